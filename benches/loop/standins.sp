@@ -1,0 +1,228 @@
+* Huespan behavioural stand-ins
+
+* Behavioural stand-ins with the ports of the transistor blocks, used only while the loop was
+* first closed and one block at a time was swapped for its transistors. The loop bench takes
+* them with --standins; no signed-off run uses them.
+
+.model sb_adc adc_bridge(in_low=0.9 in_high=0.9 rise_delay=20p fall_delay=20p)
+.model sb_dac dac_bridge(out_low=0 out_high=1.8 t_rise=50p t_fall=50p)
+.model sb_dff d_dff(clk_delay=60p set_delay=60p reset_delay=60p rise_delay=20p fall_delay=20p)
+.model sb_and d_and(rise_delay=200p fall_delay=20p)
+.model sb_or d_or(rise_delay=20p fall_delay=20p)
+.model sb_inv d_inverter(rise_delay=10p fall_delay=10p)
+.model sb_one d_pullup
+.model sb_zero d_pulldown
+
+* ideal references: currents into the receivers' diodes, taps as fractions of vdd
+.subckt bias vdd vss pd ibn_vco ibn_ota icp_ref vmid vlo vhi
+ivco vdd ibn_vco 20u
+iota vdd ibn_ota 10u
+iref vdd icp_ref 20u
+emid vmid vss vdd vss 0.5
+elo vlo vss vdd vss 0.36111
+ehi vhi vss vdd vss 0.63889
+.ends bias
+
+* tri-state PFD: two flops with a delayed AND reset
+.subckt pfd vdd vss ref fb en up upb dn dnb
+abr [ref fb en] [dref dfb den] sb_adc
+aone one sb_one
+azero zero sb_zero
+aenb den denb sb_inv
+aupf one dref zero rst dup dupb sb_dff
+adnf one dfb zero rst ddn ddnb sb_dff
+aand [dup ddn] rstand sb_and
+aor [rstand denb] rst sb_or
+adac [dup dupb ddn ddnb] [up upb dn dnb] sb_dac
+.ends pfd
+
+* pump: ideal steered currents, Icp = 2 uA * (10 + trim)
+.subckt cp vdd vss up upb dn dnb trim4 trim3 trim2 trim1 trim0 icp_ref ibn_ota vctrl
+rref icp_ref vss 10k
+rota ibn_ota vss 10k
+bcp vss vctrl i = 2u*(10 + 16*u(v(trim4)-0.9) + 8*u(v(trim3)-0.9) + 4*u(v(trim2)-0.9) + 2*u(v(trim1)-0.9) + u(v(trim0)-0.9))
++ * (0.5*(1+tanh(20*(v(up)-0.9))) - 0.5*(1+tanh(20*(v(dn)-0.9))))
+.ends cp
+
+* filter with ideal parts
+.subckt lpf vss vctrl vset set setb
+r1 vctrl nc 12k
+c1 nc vss 55p
+c2 vctrl vss 1.1p
+.ends lpf
+
+* ring: amplitude-regulated quadrature oscillator, x = cos(theta), y = sin(theta),
+* f = fband * (1 + 0.35 * (vctrl - 0.9)) with fband = 350 MHz * 1.06^band
+.subckt vco vdd vss vctrl ibn band3 band2 band1 band0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
+rbn ibn vss 10k
+.func wband() {2*pi*350e6*pow(1.06, 8*u(v(band3)-0.9) + 4*u(v(band2)-0.9) + 2*u(v(band1)-0.9) + u(v(band0)-0.9))}
+bw wr vss v = 1e-9*wband()*(1 + 0.35*(v(vctrl) - 0.9))
+bx vss x i = 1p*(-1e9*v(wr)*v(y) + 2e8*(1 - v(x)*v(x) - v(y)*v(y))*v(x))
+cx x vss 1p
+by vss y i = 1p*(1e9*v(wr)*v(x) + 2e8*(1 - v(x)*v(x) - v(y)*v(y))*v(y))
+cy y vss 1p
+bph0 ph0 vss v = 0.9*(1 + tanh(6*(v(y)*1.000000000 - v(x)*0.000000000)))
+bph1 ph1 vss v = 0.9*(1 + tanh(6*(v(y)*0.707106781 - v(x)*0.707106781)))
+bph2 ph2 vss v = 0.9*(1 + tanh(6*(v(y)*0.000000000 - v(x)*1.000000000)))
+bph3 ph3 vss v = 0.9*(1 + tanh(6*(v(y)*-0.707106781 - v(x)*0.707106781)))
+bph4 ph4 vss v = 0.9*(1 + tanh(6*(v(y)*-1.000000000 - v(x)*0.000000000)))
+bph5 ph5 vss v = 0.9*(1 + tanh(6*(v(y)*-0.707106781 - v(x)*-0.707106781)))
+bph6 ph6 vss v = 0.9*(1 + tanh(6*(v(y)*-0.000000000 - v(x)*-1.000000000)))
+bph7 ph7 vss v = 0.9*(1 + tanh(6*(v(y)*0.707106781 - v(x)*-0.707106781)))
+.ends vco
+
+* divider: bridges to the behavioural counter and register of standin_div.sv, which runs in
+* the logic's co-simulation; the loop bench adds the digital ports sdin and sdout to the core
+.subckt div vdd vss ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 m4 m3 m2 m1 m0 ms tsel q d0 d1 d2 d3 d4 d5 d6 d7 sdin14 sdin13 sdin12 sdin11 sdin10 sdin9 sdin8 sdin7 sdin6 sdin5 sdin4 sdin3 sdin2 sdin1 sdin0 sdout8 sdout7 sdout6 sdout5 sdout4 sdout3 sdout2 sdout1 sdout0
+abr [ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 m4 m3 m2 m1 m0 ms tsel] [sdin14 sdin13 sdin12 sdin11 sdin10 sdin9 sdin8 sdin7 sdin6 sdin5 sdin4 sdin3 sdin2 sdin1 sdin0] sb_adc
+adac [sdout8 sdout7 sdout6 sdout5 sdout4 sdout3 sdout2 sdout1 sdout0] [q d0 d1 d2 d3 d4 d5 d6 d7] sb_dac
+.ends div
+
+* selector: ideal two-hot multiplexers
+.subckt psel vdd vss d0 d1 d2 d3 d4 d5 d6 d7 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 ae ao
+bae ae vss v = u(v(sel0)-0.9)*v(d0) + u(v(sel2)-0.9)*v(d2) + u(v(sel4)-0.9)*v(d4) + u(v(sel6)-0.9)*v(d6)
+bao ao vss v = u(v(sel1)-0.9)*v(d1) + u(v(sel3)-0.9)*v(d3) + u(v(sel5)-0.9)*v(d5) + u(v(sel7)-0.9)*v(d7)
+.ends psel
+
+* interpolator: weighted sum of ae and ao through one RC, then a comparator
+.subckt pi vdd vss ae ao w31 w30 w29 w28 w27 w26 w25 w24 w23 w22 w21 w20 w19 w18 w17 w16 w15 w14 w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0 fb
+bmix mix vss v = (v(ae)*(32 - (u(v(w0)-0.9) + u(v(w1)-0.9) + u(v(w2)-0.9) + u(v(w3)-0.9) + u(v(w4)-0.9) + u(v(w5)-0.9) + u(v(w6)-0.9) + u(v(w7)-0.9) + u(v(w8)-0.9) + u(v(w9)-0.9) + u(v(w10)-0.9) + u(v(w11)-0.9) + u(v(w12)-0.9) + u(v(w13)-0.9) + u(v(w14)-0.9) + u(v(w15)-0.9) + u(v(w16)-0.9) + u(v(w17)-0.9) + u(v(w18)-0.9) + u(v(w19)-0.9) + u(v(w20)-0.9) + u(v(w21)-0.9) + u(v(w22)-0.9) + u(v(w23)-0.9) + u(v(w24)-0.9) + u(v(w25)-0.9) + u(v(w26)-0.9) + u(v(w27)-0.9) + u(v(w28)-0.9) + u(v(w29)-0.9) + u(v(w30)-0.9) + u(v(w31)-0.9))) + v(ao)*(u(v(w0)-0.9) + u(v(w1)-0.9) + u(v(w2)-0.9) + u(v(w3)-0.9) + u(v(w4)-0.9) + u(v(w5)-0.9) + u(v(w6)-0.9) + u(v(w7)-0.9) + u(v(w8)-0.9) + u(v(w9)-0.9) + u(v(w10)-0.9) + u(v(w11)-0.9) + u(v(w12)-0.9) + u(v(w13)-0.9) + u(v(w14)-0.9) + u(v(w15)-0.9) + u(v(w16)-0.9) + u(v(w17)-0.9) + u(v(w18)-0.9) + u(v(w19)-0.9) + u(v(w20)-0.9) + u(v(w21)-0.9) + u(v(w22)-0.9) + u(v(w23)-0.9) + u(v(w24)-0.9) + u(v(w25)-0.9) + u(v(w26)-0.9) + u(v(w27)-0.9) + u(v(w28)-0.9) + u(v(w29)-0.9) + u(v(w30)-0.9) + u(v(w31)-0.9)))/32
+rsum mix sum 3.1k
+csum sum vss 0.6p
+bfb fb vss v = 0.9*(1 + tanh(30*(v(sum) - 0.9)))
+.ends pi
+
+* code register: 41 ideal flops on q rising
+.subckt creg vdd vss q c_in40 c_in39 c_in38 c_in37 c_in36 c_in35 c_in34 c_in33 c_in32 c_in31 c_in30 c_in29 c_in28 c_in27 c_in26 c_in25 c_in24 c_in23 c_in22 c_in21 c_in20 c_in19 c_in18 c_in17 c_in16 c_in15 c_in14 c_in13 c_in12 c_in11 c_in10 c_in9 c_in8 c_in7 c_in6 c_in5 c_in4 c_in3 c_in2 c_in1 c_in0 c_out40 c_out39 c_out38 c_out37 c_out36 c_out35 c_out34 c_out33 c_out32 c_out31 c_out30 c_out29 c_out28 c_out27 c_out26 c_out25 c_out24 c_out23 c_out22 c_out21 c_out20 c_out19 c_out18 c_out17 c_out16 c_out15 c_out14 c_out13 c_out12 c_out11 c_out10 c_out9 c_out8 c_out7 c_out6 c_out5 c_out4 c_out3 c_out2 c_out1 c_out0
+aq [q] [dq] sb_adc
+aone one sb_one
+azero zero sb_zero
+abr0 [c_in0] [dc0] sb_adc
+aff0 dc0 dq zero zero dout0 nc0 sb_dff
+adb0 [dout0] [c_out0] sb_dac
+abr1 [c_in1] [dc1] sb_adc
+aff1 dc1 dq zero zero dout1 nc1 sb_dff
+adb1 [dout1] [c_out1] sb_dac
+abr2 [c_in2] [dc2] sb_adc
+aff2 dc2 dq zero zero dout2 nc2 sb_dff
+adb2 [dout2] [c_out2] sb_dac
+abr3 [c_in3] [dc3] sb_adc
+aff3 dc3 dq zero zero dout3 nc3 sb_dff
+adb3 [dout3] [c_out3] sb_dac
+abr4 [c_in4] [dc4] sb_adc
+aff4 dc4 dq zero zero dout4 nc4 sb_dff
+adb4 [dout4] [c_out4] sb_dac
+abr5 [c_in5] [dc5] sb_adc
+aff5 dc5 dq zero zero dout5 nc5 sb_dff
+adb5 [dout5] [c_out5] sb_dac
+abr6 [c_in6] [dc6] sb_adc
+aff6 dc6 dq zero zero dout6 nc6 sb_dff
+adb6 [dout6] [c_out6] sb_dac
+abr7 [c_in7] [dc7] sb_adc
+aff7 dc7 dq zero zero dout7 nc7 sb_dff
+adb7 [dout7] [c_out7] sb_dac
+abr8 [c_in8] [dc8] sb_adc
+aff8 dc8 dq zero zero dout8 nc8 sb_dff
+adb8 [dout8] [c_out8] sb_dac
+abr9 [c_in9] [dc9] sb_adc
+aff9 dc9 dq zero zero dout9 nc9 sb_dff
+adb9 [dout9] [c_out9] sb_dac
+abr10 [c_in10] [dc10] sb_adc
+aff10 dc10 dq zero zero dout10 nc10 sb_dff
+adb10 [dout10] [c_out10] sb_dac
+abr11 [c_in11] [dc11] sb_adc
+aff11 dc11 dq zero zero dout11 nc11 sb_dff
+adb11 [dout11] [c_out11] sb_dac
+abr12 [c_in12] [dc12] sb_adc
+aff12 dc12 dq zero zero dout12 nc12 sb_dff
+adb12 [dout12] [c_out12] sb_dac
+abr13 [c_in13] [dc13] sb_adc
+aff13 dc13 dq zero zero dout13 nc13 sb_dff
+adb13 [dout13] [c_out13] sb_dac
+abr14 [c_in14] [dc14] sb_adc
+aff14 dc14 dq zero zero dout14 nc14 sb_dff
+adb14 [dout14] [c_out14] sb_dac
+abr15 [c_in15] [dc15] sb_adc
+aff15 dc15 dq zero zero dout15 nc15 sb_dff
+adb15 [dout15] [c_out15] sb_dac
+abr16 [c_in16] [dc16] sb_adc
+aff16 dc16 dq zero zero dout16 nc16 sb_dff
+adb16 [dout16] [c_out16] sb_dac
+abr17 [c_in17] [dc17] sb_adc
+aff17 dc17 dq zero zero dout17 nc17 sb_dff
+adb17 [dout17] [c_out17] sb_dac
+abr18 [c_in18] [dc18] sb_adc
+aff18 dc18 dq zero zero dout18 nc18 sb_dff
+adb18 [dout18] [c_out18] sb_dac
+abr19 [c_in19] [dc19] sb_adc
+aff19 dc19 dq zero zero dout19 nc19 sb_dff
+adb19 [dout19] [c_out19] sb_dac
+abr20 [c_in20] [dc20] sb_adc
+aff20 dc20 dq zero zero dout20 nc20 sb_dff
+adb20 [dout20] [c_out20] sb_dac
+abr21 [c_in21] [dc21] sb_adc
+aff21 dc21 dq zero zero dout21 nc21 sb_dff
+adb21 [dout21] [c_out21] sb_dac
+abr22 [c_in22] [dc22] sb_adc
+aff22 dc22 dq zero zero dout22 nc22 sb_dff
+adb22 [dout22] [c_out22] sb_dac
+abr23 [c_in23] [dc23] sb_adc
+aff23 dc23 dq zero zero dout23 nc23 sb_dff
+adb23 [dout23] [c_out23] sb_dac
+abr24 [c_in24] [dc24] sb_adc
+aff24 dc24 dq zero zero dout24 nc24 sb_dff
+adb24 [dout24] [c_out24] sb_dac
+abr25 [c_in25] [dc25] sb_adc
+aff25 dc25 dq zero zero dout25 nc25 sb_dff
+adb25 [dout25] [c_out25] sb_dac
+abr26 [c_in26] [dc26] sb_adc
+aff26 dc26 dq zero zero dout26 nc26 sb_dff
+adb26 [dout26] [c_out26] sb_dac
+abr27 [c_in27] [dc27] sb_adc
+aff27 dc27 dq zero zero dout27 nc27 sb_dff
+adb27 [dout27] [c_out27] sb_dac
+abr28 [c_in28] [dc28] sb_adc
+aff28 dc28 dq zero zero dout28 nc28 sb_dff
+adb28 [dout28] [c_out28] sb_dac
+abr29 [c_in29] [dc29] sb_adc
+aff29 dc29 dq zero zero dout29 nc29 sb_dff
+adb29 [dout29] [c_out29] sb_dac
+abr30 [c_in30] [dc30] sb_adc
+aff30 dc30 dq zero zero dout30 nc30 sb_dff
+adb30 [dout30] [c_out30] sb_dac
+abr31 [c_in31] [dc31] sb_adc
+aff31 dc31 dq zero zero dout31 nc31 sb_dff
+adb31 [dout31] [c_out31] sb_dac
+abr32 [c_in32] [dc32] sb_adc
+aff32 dc32 dq zero zero dout32 nc32 sb_dff
+adb32 [dout32] [c_out32] sb_dac
+abr33 [c_in33] [dc33] sb_adc
+aff33 dc33 dq zero zero dout33 nc33 sb_dff
+adb33 [dout33] [c_out33] sb_dac
+abr34 [c_in34] [dc34] sb_adc
+aff34 dc34 dq zero zero dout34 nc34 sb_dff
+adb34 [dout34] [c_out34] sb_dac
+abr35 [c_in35] [dc35] sb_adc
+aff35 dc35 dq zero zero dout35 nc35 sb_dff
+adb35 [dout35] [c_out35] sb_dac
+abr36 [c_in36] [dc36] sb_adc
+aff36 dc36 dq zero zero dout36 nc36 sb_dff
+adb36 [dout36] [c_out36] sb_dac
+abr37 [c_in37] [dc37] sb_adc
+aff37 dc37 dq zero zero dout37 nc37 sb_dff
+adb37 [dout37] [c_out37] sb_dac
+abr38 [c_in38] [dc38] sb_adc
+aff38 dc38 dq zero zero dout38 nc38 sb_dff
+adb38 [dout38] [c_out38] sb_dac
+abr39 [c_in39] [dc39] sb_adc
+aff39 dc39 dq zero zero dout39 nc39 sb_dff
+adb39 [dout39] [c_out39] sb_dac
+abr40 [c_in40] [dc40] sb_adc
+aff40 dc40 dq zero zero dout40 nc40 sb_dff
+adb40 [dout40] [c_out40] sb_dac
+.ends creg
+
+* output buffer: a comparator
+.subckt obuf vdd vss in en clk_out
+bout clk_out vss v = 0.9*(1 + tanh(30*(v(in) - 0.9))) * u(v(en) - 0.9)
+.ends obuf

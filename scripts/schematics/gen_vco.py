@@ -1,0 +1,136 @@
+#!/usr/bin/env python3
+# VCO schematic
+
+from schgen import Sheet
+
+# set the sizes (um); docs/vco.md gives the reasons and the sweeps that chose them
+Lb   = 0.5     # bias/starving length
+Wnd  = 2       # ibn diode
+Wni  = 4       # Imin mirror (x Wni/Wnd of ibn)
+Wvi  = 4       # V-to-I nmos
+Lvi  = 1
+Lr   = 15      # degeneration res_high_po_0p35 length
+Wpd  = 4       # pmos diode
+Wpm  = 4       # pmos to nmos diode
+Wnd2 = 2       # nmos diode for vbn
+Wph  = 32      # header
+Wnf  = 16      # footer
+Wp, Wn, Li = 4, 2, 0.15          # ring inverter
+Wlp, Wln, Wlh, Wlf = 3, 1.5, 24, 12  # latch inverter and its header and footer
+Cu   = 1.2     # unit MIM side
+Wsw  = 0.5     # switch W per unit
+Wb1n, Wb1p, Wb2n, Wb2p = 0.5, 1.0, 1.0, 2.0  # phase buffers
+Cdec = 10      # bias bypass MIM side
+cw_ring, cw_ph, cw_bias = "3f", "2f", "10f"
+
+# print the sizes into the sheet as Python prints them (W=1.0 stays 1.0)
+s = Sheet(num=str)
+
+
+# place an nfet
+def nfet(n, x, y, d, gt, src, b, W, L, m="nfet_01v8"):
+    s.mos_at(m, n, x, y, d, gt, src, b, W, L)
+
+
+# place a pfet; a standard pfet of L 0.3 or more becomes lvt
+def pfet(n, x, y, d, gt, src, b, W, L, m="pfet_01v8"):
+    if L >= 0.3 and m == "pfet_01v8":
+        m = "pfet_01v8_lvt"
+    s.mos_at(m, n, x, y, d, gt, src, b, W, L)
+
+
+# list the ports
+ports = [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "vctrl"), ("ipin", "ibn"),
+         ("ipin", "band3"), ("ipin", "band2"), ("ipin", "band1"), ("ipin", "band0")] + \
+        [("opin", "ph%d" % k) for k in range(8)]
+for i, (t, n) in enumerate(ports):
+    s.port_at(t, -400, -600 + 20 * i, i + 1, n)
+
+# place the bias: x 0..1200, y -300
+y = -300
+s.note(-400, -760, "vco: 4-stage pseudo-differential current-starved ring, latches, 4-bit MIM band bank, 8 matched phase buffers")
+s.note(-400, -730, "ibn (20 uA from bias) sets the minimum starving current; vctrl adds current through a degenerated NMOS V-to-I")
+nfet("MNB", 0, y, "ibn", "ibn", "vss", "vss", Wnd, Lvi)
+s.note(40, y - 60, f"ibn diode: 20 uA, L={Lvi} for flicker")
+nfet("MNI", 200, y, "vbp", "ibn", "vss", "vss", Wni, Lvi)
+s.note(240, y - 90, f"Imin = {Wni/Wnd:g} x ibn = 40 uA: ring runs at any vctrl")
+nfet("MVI", 400, y, "vbp", "vctrl", "vdeg", "vss", Wvi, Lvi)
+s.note(440, y - 60, "V-to-I: L 1 for flicker")
+s.res_at("res_high_po_0p35", "RDEG", 600, y, "vdeg", "vss", "vss", Lr)
+s.note(620, y - 90, "~16 kOhm: Iv ~10 uA at 0.9 V, dIv/dV ~ 38 uA/V, so Kvco ~ 0.35 f/V")
+pfet("MPD", 800, y, "vbp", "vbp", "vdd", "vdd", Wpd, Lb)
+s.note(840, y - 60, "pmos diode, Imin + Iv (~50 uA); lvt: the standard pfet at L 0.5 has |Vth| ~ 1 V")
+pfet("MPM", 1000, y, "vbn", "vbp", "vdd", "vdd", Wpm, Lb)
+s.note(1040, y - 90, "1:1 copy to the nmos diode")
+nfet("MND", 1200, y, "vbn", "vbn", "vss", "vss", Wnd2, Lb)
+s.note(1240, y - 60, "nmos diode for the footers")
+s.mim_at("CDP", 1400, y, "vdd", "vbp", Cdec, Cdec)
+s.note(1420, y - 90, "vbp bypass ~0.18 pF: filters ring kickback, pole far above the loop")
+s.mim_at("CDN", 1600, y, "vbn", "vss", Cdec, Cdec)
+s.note(1620, y - 60, "vbn bypass")
+s.cap_at("cw_vbp", 1800, y, "vbp", "vss", cw_bias)
+s.note(1820, y - 60, "cw: bias lines along 8 cells, ~100 um")
+s.cap_at("cw_vbn", 1900, y, "vbn", "vss", cw_bias)
+
+# place the band inverters (switch on = band bit low = slower)
+for i in range(4):
+    x = 2100 + 200 * i
+    pfet(f"MPB{i}", x, y - 60, f"bandb{i}", f"band{i}", "vdd", "vdd", 0.84, 0.15)
+    nfet(f"MNB{i}", x, y + 60, f"bandb{i}", f"band{i}", "vss", "vss", 0.42, 0.15)
+s.note(2140, y - 160, "band inverters: switches on (caps in) when the band bit is 0, band 15 fastest")
+
+# close the ring: a_k = INV(a_{k-1}), b_k = INV(b_{k-1}), a1 = INV(b4), b1 = INV(a4)
+drive = {"a1": "b4", "b1": "a4"}
+for k in range(2, 5):
+    drive[f"a{k}"] = f"a{k-1}"
+    drive[f"b{k}"] = f"b{k-1}"
+nodes = ["a1", "b1", "a2", "b2", "a3", "b3", "a4", "b4"]
+
+# place a cell a ring node: starved inverter, latch inverter, band bank
+for j, nd in enumerate(nodes):
+    x = 400 * j
+    y0 = 0
+    pfet(f"MPH_{nd}", x, y0, f"ph_{nd}", "vbp", "vdd", "vdd", Wph, Lb)
+    pfet(f"MP_{nd}", x, y0 + 100, nd, drive[nd], f"ph_{nd}", "vdd", Wp, Li)
+    nfet(f"MN_{nd}", x, y0 + 220, nd, drive[nd], f"nf_{nd}", "vss", Wn, Li)
+    nfet(f"MNF_{nd}", x, y0 + 320, f"nf_{nd}", "vbn", "vss", "vss", Wnf, Lb)
+    s.cap_at(f"cw_{nd}", x + 100, y0 + 460, nd, "vss", cw_ring)
+    # drive nd from its complement through the latch inverter
+    other = ("b" if nd[0] == "a" else "a") + nd[1]
+    pfet(f"MLH_{nd}", x + 200, y0, f"lh_{nd}", "vbp", "vdd", "vdd", Wlh, Lb)
+    pfet(f"MLP_{nd}", x + 200, y0 + 100, nd, other, f"lh_{nd}", "vdd", Wlp, Li)
+    nfet(f"MLN_{nd}", x + 200, y0 + 220, nd, other, f"lf_{nd}", "vss", Wln, Li)
+    nfet(f"MLF_{nd}", x + 200, y0 + 320, f"lf_{nd}", "vbn", "vss", "vss", Wlf, Lb)
+    # add the band bank
+    for i in range(4):
+        yy = y0 + 700 + 200 * i
+        s.mim_at(f"CB{i}_{nd}", x, yy, nd, f"cb{i}_{nd}", Cu, Cu, 2 ** i)
+        nfet(f"MS{i}_{nd}", x + 200, yy, f"cb{i}_{nd}", f"bandb{i}", "vss", "vss", round(Wsw * 2 ** i, 3), 0.15)
+
+# write the size comments of the ring cells
+s.note(-700, 0, f"header: {Wph/Wpd:g}x the pmos diode, L={Lb}: light starving, low flicker")
+s.note(-700, 100, "inverter: min L for speed, Wp = 2 Wn")
+s.note(-700, 320, f"footer: {Wnf/Wnd2:g}x the nmos diode, L={Lb}")
+s.note(-700, 460, "cw: ~25 um of m1/m2 a ring node")
+s.note(-700, 200, "latch (right of each cell): 3/4 of the main inverter and its starving pair;")
+s.note(-700, 225, "at 1/2 the state with every a equal to its b held still; at 3/4 it does not")
+s.note(-700, 700, f"band unit: MIM {Cu}x{Cu} um ~{1.778*Cu*Cu+0.12*Cu:.1f} fF; x1 x2 x4 x8;")
+s.note(-700, 725, f"switch W {Wsw} um a unit: R_on C ~ 10 ps")
+
+# place the phase buffers
+phase_src = ["a1", "b2", "a3", "b4", "b1", "a2", "b3", "a4"]
+for k, nd in enumerate(phase_src):
+    x = 400 * k
+    y0 = 1700
+    pfet(f"MBP1_{k}", x, y0, f"pi{k}", nd, "vdd", "vdd", Wb1p, 0.15)
+    nfet(f"MBN1_{k}", x, y0 + 100, f"pi{k}", nd, "vss", "vss", Wb1n, 0.15)
+    pfet(f"MBP2_{k}", x + 200, y0, f"ph{k}", f"pi{k}", "vdd", "vdd", Wb2p, 0.15)
+    nfet(f"MBN2_{k}", x + 200, y0 + 100, f"ph{k}", f"pi{k}", "vss", "vss", Wb2n, 0.15)
+    s.cap_at(f"cw_ph{k}", x + 300, y0 + 240, f"ph{k}", "vss", cw_ph)
+s.note(-700, 1700, "phase buffers: 8 identical chains;")
+s.note(-700, 1725, "first small to load the ring lightly,")
+s.note(-700, 1750, "second drives the 1 um/2 um divider input + wire")
+s.note(-700, 1940, "cw: ~20 um to the block edge")
+
+# write the schematic
+s.write("vco")

@@ -1,0 +1,3 @@
+# xschem set-up for the Huespan schematics
+source $env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]/xschem

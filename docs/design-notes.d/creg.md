@@ -1,0 +1,3 @@
+## creg
+
+No failure met in the first cut (`benches/dev/creg_capture.sp`, tt, 27 C, 1.8 V).
