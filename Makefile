@@ -31,7 +31,7 @@ clean:
 # loop-run logic: its testbench, and the module that ngspice's d_cosim loads (Icarus)
 RTL := $(wildcard rtl/huespan_*.sv)
 
-.PHONY: cosim cosim-smoke test-logic
+.PHONY: cosim cosim-smoke test-logic logic-figures
 
 cosim: build/huespan_cosim.vvp
 
@@ -65,3 +65,12 @@ test: all test-logic
 	done; \
 	echo "test: open items (signoff/pending)"; cat signoff/pending; \
 	exit $$status
+
+# figures of the logic bench for signoff: the testbench runs quietly, then its reset count
+logic-figures: $(RTL) tests/logic/tb_loop_logic.sv
+	@mkdir -p build
+	@iverilog -g2012 -o build/tb_loop_logic.vvp -s tb_loop_logic $(RTL) tests/logic/tb_loop_logic.sv
+	@vvp -n build/tb_loop_logic.vvp > build/tb_loop_logic.out
+	@grep -q '^[0-9]* passed, 0 failed$$' build/tb_loop_logic.out || { echo "logic: the testbench failed"; exit 1; }
+	@sed -n 's/^reset: \([0-9]*\) unknown output samples$$/reset_unknowns = \1/p' build/tb_loop_logic.out | grep . \
+	  || { echo "logic: the testbench printed no reset count"; exit 1; }

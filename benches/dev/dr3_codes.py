@@ -15,7 +15,7 @@ M_BASE = 15                 # m = floor(W); the count is m + ms
 UPDATE = 8e-9               # code update after q's rise
 EDGE = 100e-12              # code source edges
 SKEW = 1e-12                # per-bit offset so no two source edges coincide
-N0 = 15                     # ph0 edge of q rise 0: the first count after power-up is 15 (run)
+N0 = 15                     # ph0 edge of q rise 0, the first after power-up's 15-cycle count
 
 # p_k: code latched at q rise k. Step 1 is a warm-up (no change). The steps cross the
 # tsel flip both ways (7 -> 0 with a carry, 0 -> 7), enter i = 0 from i = 1 (DR-3's case,
@@ -58,7 +58,7 @@ def main():
     ts = [e * T for e in edge]
     updates = [t + UPDATE for t in ts[:-1]]          # update u after q rise u - 1
     words = [word(p) for p in CODES]
-    # ms presented at the update before q rise k is the carry of count k + 1
+    # ms held before q rise u is the carry of count u + 1, the count that rise starts
     ms = [carry[1]] + [carry[u + 1] if u + 1 < len(carry) else 0 for u in range(1, len(CODES))]
     tstop = ts[-1] + 8e-9
 
@@ -73,14 +73,16 @@ def main():
     w("* ms = carry, presented one reference cycle ahead of the codes (DR-1); code sources")
     w("* (2 kohm, 100 ps edges) change 8 ns after q's rise. Codes p_k, latched at q rise k:")
     w("*   " + " ".join(str(p) for p in CODES))
-    w("* For each step, settle = the latest of: the new pair's selector enables (en 90 %, enb")
-    w("* 10 %) and the dropped pair's (en 10 %, enb 90 %); every changed w bit at pi's input and")
-    w("* its slice complement wb (90 % of the swing); tsel and div's tselb (90 %). Margins: the")
-    w("* selected d_i's rise (0.9 V) minus the selector and slice settle; div's register d0 (d0r,")
-    w("* the mux input, 0.9 V) minus the tsel settle; settle_margin_ps is the lesser. Checks: d0")
-    w("* carries d0r (tsel 0) or d8r (tsel 1, no runt from d0r above 10 %), unchanged enables")
-    w("* hold, q rises on schedule. fb_period_error_steps = (fb period - M T - (p_k - p_(k-1))")
-    w("* T/256) / (T/256). failures counts negative margins, errors above 4 steps, failed checks.")
+    w("* Each changed bit settles when both its nodes pass 90 % of the swing: a new selector")
+    w("* input's en and enb, a dropped one's (off), w at pi's input and the slice's wb, tsel and")
+    w("* div's tselb. Deadlines are where the edge starts (10 %): the selected d_i at the")
+    w("* selector for the new enables and w; a dropped input's own d_j for its enables; div's")
+    w("* register d0r at the tsel mux for tsel. settle_margin_ps is the least deadline - settle")
+    w("* of the step (sel/w and tsel parts shown). Checks: d0 carries d0r (tsel 0) or d8r (tsel")
+    w("* 1, no runt above 10 %); enables whose sel holds stay put; q rises on schedule; every")
+    w("* edge present. fb_period_error_steps = (fb period - M T - (p_k - p_(k-1)) T/256) / (T/256).")
+    w("* failures counts negative margins, errors above 4 steps and failed checks.")
+    w("* Run time about 14 min on one thread.")
     w("")
     w(".lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt")
     w(".include ../../build/div.spice")
@@ -176,7 +178,7 @@ while k le nstep
   let tq = -1
   meas tran tq trig at=$&ts targ v(q) val=0.9 rise=1 td=$&ts
   if (tq lt 0) or (tq gt 0.6n)
-    echo step $&k q_rise_off_schedule tq = $&tq
+    echo step $&k q rise off schedule, tq = $&tq
     let nfail = nfail + 1
   end
   let tfb = -1
@@ -185,27 +187,31 @@ while k le nstep
     echo step $&k fb edge missing
     let nfail = nfail + 1
   end
+  * deadlines, where each edge starts (10 %): div's register d0r at the mux input,
+  * the selected d_i at the selector input
   let i = iv[k]
   let td0r = -1
   let tdi = -1
-  let td0 = -1
-  meas tran td0r trig at=$&ts targ v(xdiv.d0r) val=0.9 rise=1 td=$&ts
-  meas tran tdi trig at=$&ts targ v(d$&i) val=0.9 rise=1 td=$&ts
-  meas tran td0 trig at=$&ts targ v(d0) val=0.9 rise=1 td=$&ts
-  if (td0r lt 0) or (tdi lt 0) or (td0 lt 0)
+  let td0r5 = -1
+  let td05 = -1
+  meas tran td0r trig at=$&ts targ v(xdiv.d0r) val=0.18 rise=1 td=$&ts
+  meas tran tdi trig at=$&ts targ v(d$&i) val=0.18 rise=1 td=$&ts
+  meas tran td0r5 trig at=$&ts targ v(xdiv.d0r) val=0.9 rise=1 td=$&ts
+  meas tran td05 trig at=$&ts targ v(d0) val=0.9 rise=1 td=$&ts
+  if (td0r lt 0) or (tdi lt 0) or (td0r5 lt 0) or (td05 lt 0)
     echo step $&k divided edge missing
     let nfail = nfail + 1
   end
-  * d0 carries d0r (tsel 0) or d8r = d0r + T (tsel 1)
+  * d0 carries d0r (tsel 0) or d8r = d0r + T (tsel 1), after the mux and the selector load
   let ib = 41*k + 32
   let tsn = cbits[ib]
-  let dd0 = td0 - td0r - tsn*T
-  if abs(dd0) gt 0.3n
-    echo step $&k d0 carries the wrong register edge, d0 - d0r = $&dd0
+  let dd0 = td05 - td0r5 - tsn*T
+  if (dd0 lt 0) or (dd0 gt T/2)
+    echo step $&k d0 carries the wrong register edge, d0 - d0r - tsel T = $&dd0
     let nfail = nfail + 1
   end
   if tsn gt 0
-    let t2 = ts + td0r + T/2
+    let t2 = ts + td0r5 + T/2
     let d0pk = 9
     meas tran d0pk max v(d0) from=$&ts to=$&t2
     if d0pk gt 0.18
@@ -214,9 +220,9 @@ while k le nstep
     end
   end
   if k ge 1
-    * settle of the changed code bits, from ts
-    let tsp = -1
-    let tts = -1
+    * each changed bit: settle (90 % of the swing, both nodes) to its deadline
+    let msp = 1
+    let mts = 1
     let b = 0
     while b lt 41
       let ib = 41*k + b
@@ -225,6 +231,7 @@ while k le nstep
       if vn ne vo
         let t1 = -1
         let t2 = -1
+        let tdl = tdi
         if b lt 32
           if vn gt 0
             meas tran t1 trig at=$&ts targ v(w$&b) val=1.62 rise=1 td=$&ts
@@ -235,6 +242,7 @@ while k le nstep
           end
         else
           if b eq 32
+            let tdl = td0r
             if vn gt 0
               meas tran t1 trig at=$&ts targ v(tsel) val=1.62 rise=1 td=$&ts
               meas tran t2 trig at=$&ts targ v(xdiv.tselb) val=0.18 fall=1 td=$&ts
@@ -248,26 +256,28 @@ while k le nstep
               meas tran t1 trig at=$&ts targ v(xpsel.en$&j) val=1.62 rise=1 td=$&ts
               meas tran t2 trig at=$&ts targ v(xpsel.enb$&j) val=0.18 fall=1 td=$&ts
             else
+              * a dropped input must be off before its own edge
               meas tran t1 trig at=$&ts targ v(xpsel.en$&j) val=0.18 fall=1 td=$&ts
               meas tran t2 trig at=$&ts targ v(xpsel.enb$&j) val=1.62 rise=1 td=$&ts
+              let tdl = -1
+              meas tran tdl trig at=$&ts targ v(d$&j) val=0.18 rise=1 td=$&ts
             end
           end
         end
-        if (t1 lt 0) or (t2 lt 0)
-          echo step $&k bit $&b did not settle
+        if (t1 lt 0) or (t2 lt 0) or (tdl lt 0)
+          echo step $&k bit $&b did not settle or its edge is missing
           let nfail = nfail + 1
         end
         let tb = t1
         if t2 gt tb
           let tb = t2
         end
+        let mb = tdl - tb
         if b eq 32
-          if tb gt tts
-            let tts = tb
-          end
+          let mts = mb
         else
-          if tb gt tsp
-            let tsp = tb
+          if mb lt msp
+            let msp = mb
           end
         end
       else
@@ -286,14 +296,6 @@ while k le nstep
       end
       let b = b + 1
     end
-    let msp = 1
-    let mts = 1
-    if tsp ge 0
-      let msp = tdi - tsp
-    end
-    if tts ge 0
-      let mts = td0r - tts
-    end
     let mg = msp
     if mts lt mg
       let mg = mts
@@ -311,9 +313,9 @@ while k le nstep
     let mgs = mg*1e12
     if mg lt 1
       if mts lt 1
-        echo step $&k p $&pp to $&pk, i $&ip to $&i, M $&mk: settle_margin_ps = $&mgs (sel/pi to d$&i $&msps, tsel to d0r $&mtss) fb_period_error_steps = $&err
+        echo step $&k p $&pp to $&pk, i $&ip to $&i, M $&mk: settle_margin_ps = $&mgs (sel/w $&msps, tsel $&mtss) fb_period_error_steps = $&err
       else
-        echo step $&k p $&pp to $&pk, i $&ip to $&i, M $&mk: settle_margin_ps = $&mgs (sel/pi to d$&i $&msps, tsel held) fb_period_error_steps = $&err
+        echo step $&k p $&pp to $&pk, i $&ip to $&i, M $&mk: settle_margin_ps = $&mgs (sel/w $&msps, tsel held) fb_period_error_steps = $&err
       end
       if mg lt mmin
         let mmin = mg
@@ -322,7 +324,7 @@ while k le nstep
         let nfail = nfail + 1
       end
     else
-      echo step $&k p $&pp to $&pk, i $&ip to $&i, M $&mk: no code change fb_period_error_steps = $&err
+      echo step $&k p $&pp to $&pk, i $&ip to $&i, M $&mk: no code change, fb_period_error_steps = $&err
     end
     if abs(err) gt emax
       let emax = abs(err)

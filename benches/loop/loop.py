@@ -8,6 +8,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -21,10 +22,15 @@ T_REF = 1 / F_REF
 RATIO_CODE = 15 * 256 + 246          # N = 15 + 246/256, UQ5.8
 TRIM = 11
 STEP_LATE = 1.5e-9                   # fb starts this late against ref
-OPEN_CYCLES = 6                      # reference cycles with the loop open before it closes
-LOOP_CYCLES = 60                     # reference cycles with the loop closed
+OPEN_CYCLES = 3                      # reference cycles with the loop open before it closes
+LOOP_CYCLES = 60                     # full form: reference cycles with the loop closed
+SETTLE_CYCLES = 150                  # two-run form: the settling run, long enough for the filter's tail
 LAST = 16                            # cycles judged at the end
-TRANSISTOR_CYCLES = 24               # two-run form: closed-loop cycles on transistors alone
+CAL_FROM = 40e-9                     # calibration run: frequency from here to its end
+CAL_STOP = 75e-9
+RING_FROM = 40e-9                    # ring runs: frequency from here, after the bias has settled
+RING_STOP = 80e-9
+TRANSISTOR_CYCLES = 20               # two-run form: closed-loop cycles on transistors alone
 PERTURB = 50e-12                     # two-run form: extra fb delay at the transistor run's start
 FORM = "two-run"                     # DR-12: the full transistor run takes over 30 minutes a corner
 SB_DIV_PORTS = " ".join([f"sdin{i}" for i in range(14, -1, -1)] + [f"sdout{i}" for i in range(8, -1, -1)])
@@ -115,6 +121,9 @@ def count_devices(cells, core):
 
 
 def ngspice(deck, folder, name, minutes=60):
+    # one thread a run; signoff's own start-up file says the same when it runs the bench
+    if "SPICE_USERINIT_DIR" not in os.environ:
+        (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
@@ -163,6 +172,9 @@ class Loop:
     def core(self):
         """The core; with the divider's stand-in, its digital ports reach the top level."""
         text = (ROOT / "spice/huespan_core.sp").read_text()
+        if "vco" in self.standins:
+            # the stand-in ring's phases are ideal: the buffer copies that even its loads go
+            text = re.sub(r"(?m)^xobuf_load\d .*\n", "", text)
         if "div" in self.standins:
             text = text.replace("+ pfd_en lpf_set lpf_setb obuf_en bias_pd\n",
                                 "+ pfd_en lpf_set lpf_setb obuf_en bias_pd\n+ " + SB_DIV_PORTS + "\n", 1)
@@ -177,35 +189,49 @@ class Loop:
 
     # frequency of the ring at one band and vctrl, loaded as in the core, loop open
     def ring_frequency(self, band, vctrl, tag):
+        """The bias feeds the ring and the pump (idle), as in the core, and the frequency is taken
+        after the bias has settled: both moved the ring by about 1 % against a quicker deck."""
         vdd = self.vdd
         ph = [f"ph{k}" for k in range(8)]
         levels = "\n".join(f"v{name} {name} 0 {bit * vdd}" for name, bit in
-                           zip(bus("band", 3).split() + bus("m", 4).split() + ["ms", "tsel"],
-                               bits(band, 4) + bits(16, 5) + [0, 0]))
+                           zip(bus("band", 3).split() + bus("m", 4).split() + ["ms", "tsel"]
+                               + bus("trim", 4).split(), bits(band, 4) + bits(16, 5) + [0, 0] + bits(TRIM, 5)))
         loads = "\n".join(f"xload{k} vddc 0 ph{k} 0 nc_load{k} obuf" for k in range(1, 8))
+        data = self.corner.dir / f"ring_{tag}.dat"
         deck = f"""* huespan ring frequency
 {self.corner.header()}{self.cells}
 vddc vddc 0 {vdd}
 vctl vctrl 0 {vctrl}
 vpd pd 0 0
 ven en 0 {vdd}
+vup up 0 0
+vupb upb 0 {vdd}
+vdn dn 0 0
+vdnb dnb 0 {vdd}
 {levels}
 xbias vddc 0 pd ibn_vco ibn_ota icp_ref vmid vlo vhi bias
-rota ibn_ota 0 10k
-rref icp_ref 0 10k
+xcp vddc 0 up upb dn dnb {bus('trim', 4)} icp_ref ibn_ota vctrl cp
 xvco vddc 0 vctrl ibn_vco {bus('band', 3)} {' '.join(ph)} vco
 xdiv vddc 0 {' '.join(ph)} {bus('m', 4)} ms tsel q {' '.join(f'd{k}' for k in range(8))} div
 xobuf vddc 0 ph0 en clk_out obuf
 {loads}
 cload clk_out 0 100f
 .option method=trap
-.tran 20p 60n 0 25p
-.meas tran t1 when v(ph0)={vdd / 2} rise=8
-.meas tran t2 when v(ph0)={vdd / 2} rise=20
-.meas tran f_ring param='12/(t2-t1)'
+.save v(ph0)
+.tran 20p {RING_STOP:.4e} 0 25p
+.control
+run
+wrdata {data} v(ph0)
+.endc
 .end
 """
-        return measure(ngspice(deck, self.corner.dir, f"ring_{tag}"), "f_ring")
+        ngspice(deck, self.corner.dir, f"ring_{tag}")
+        t, v = read_wrdata(data, ["ph0"])
+        edges = rising_edges(t, v["ph0"], vdd / 2)
+        edges = edges[edges > RING_FROM]
+        if len(edges) < 10:
+            sys.exit(f"loop: ring_{tag}: the ring gave {len(edges)} edges after {RING_FROM * 1e9:.0f} ns")
+        return (len(edges) - 1) / (edges[-1] - edges[0])
 
     def static_inputs(self, band, ratio_m, ms, codes):
         """DC levels on the core's code inputs, for the open-loop ring runs."""
@@ -262,7 +288,7 @@ cload clk_out 0 100f
     def logic_lines(self, band, delay, t_close):
         """The loop-run logic in d_cosim, its bridges and the core's code inputs."""
         vdd = self.vdd
-        t_rst = delay + 2.5 * T_REF
+        t_rst = delay + 0.5 * T_REF
         ties = []
         for group, value, width in (("r", RATIO_CODE, 13), ("b", band, 4), ("t", TRIM, 5)):
             for k, bit in zip(range(width - 1, -1, -1), bits(value, width)):
@@ -342,18 +368,45 @@ wrdata {data} v(ref) v(xcore.fb) v(xcore.ph0) v(xcore.q) v(vctrl) v(xcore.xlpf.{
         t, v = read_wrdata(self.corner.dir / f"{tag}.dat", ["ref", "fb", "ph0", "q", "vctrl", "vc1", "i_vdd"])
         return t, v
 
-    # time the reference so that the first edge the PFD sees leads fb by STEP_LATE
-    def align(self, band, vlock, step, tag, vc1=None):
-        """An open-loop run finds fb's edges. The closed-loop run repeats it exactly up to one
-        reference period, stretched or shortened while the loop is still open, that moves the
-        later reference edges by less than a period without sweeping across a counter edge,
-        so every count and code is captured as before and fb starts exactly STEP_LATE late."""
+    # the ring's frequency inside the core, loop open, at the preset vctrl
+    def calibrate(self, band, vlock, kvco):
+        """The ring deck misses the core's ring by up to 1 %; a short open-loop run of the whole
+        core moves the preset to the core's own lock point, at the same gain."""
+        edges = reference_edges(2e-9, 0.0, 0, 6)
+        t, v = self.simulate(band, vlock, edges, 1e-3, CAL_STOP, "calibrate")
+        ph0 = rising_edges(t, v["ph0"], self.vdd / 2)
+        ph0 = ph0[ph0 > CAL_FROM]
+        if len(ph0) < 10:
+            sys.exit(f"loop: calibrate: the ring gave {len(ph0)} edges after {CAL_FROM * 1e9:.0f} ns")
+        f_core = (len(ph0) - 1) / (ph0[-1] - ph0[0])
+        moved = vlock + (loop_target() - f_core) / kvco
+        print(f"loop: the core's ring runs at {f_core / 1e6:.2f} MHz at {vlock:.4f} V; preset moved to "
+              f"{moved:.4f} V", flush=True)
+        return moved, f_core
+
+    # open-loop runs that find fb's edges, from two reference phases half a period apart
+    def prepare(self, band, vlock, tag, vc1=None):
+        """Both runs go at once; the second serves when the first leaves no safe reference shift."""
         first = OPEN_CYCLES + 2                  # index of the PFD's first reference edge
-        moved = first - 3                        # first reference edge after the moved period
-        for delay0 in (2e-9, 2e-9 + T_REF / 2):
+        moved = first - 2                        # first reference edge after the moved period
+
+        def one(delay0, name):
             edges = reference_edges(delay0, 0.0, moved, first + 3)
             t_stop = delay0 + (first + 1.6) * T_REF
-            t, v = self.simulate(band, vlock, edges, 1e-3, t_stop, f"{tag}_align", vc1)
+            return delay0, edges, self.simulate(band, vlock, edges, 1e-3, t_stop, name, vc1)
+
+        with ThreadPoolExecutor(2) as pool:
+            runs = list(pool.map(one, (2e-9, 2e-9 + T_REF / 2), (f"{tag}_align", f"{tag}_align2")))
+        return {"runs": runs, "first": first, "moved": moved, "band": band, "vlock": vlock, "vc1": vc1}
+
+    # time the reference so that the first edge the PFD sees leads fb by step
+    def align(self, prepared, step, tag):
+        """The closed-loop run repeats an open-loop run exactly up to one reference period,
+        stretched or shortened while the loop is still open, that moves the later reference
+        edges by less than a period without sweeping across a counter edge, so every count and
+        code is captured as before and fb starts exactly `step` late."""
+        first, moved = prepared["first"], prepared["moved"]
+        for delay0, edges, (t, v) in prepared["runs"]:
             ref = rising_edges(t, v["ref"], self.vdd / 2)
             fb = rising_edges(t, v["fb"], self.vdd / 2)
             q = rising_edges(t, v["q"], self.vdd / 2)
@@ -372,11 +425,13 @@ wrdata {data} v(ref) v(xcore.fb) v(xcore.ph0) v(xcore.q) v(vctrl) v(xcore.xlpf.{
                 shift = min(choices, key=abs)
                 print(f"loop: {tag}: reference period {moved} moved by {shift * 1e9:.3f} ns so that fb "
                       f"starts {step * 1e12:.0f} ps late", flush=True)
-                return delay0, shift, moved, first
-        sys.exit("loop: no reference timing keeps the code capture away from the counter's edge")
+                return delay0, shift
+        sys.exit(f"loop: {tag}: no reference timing keeps the code capture away from the counter's edge")
 
-    def run(self, band, vlock, cycles, step=STEP_LATE, tag="loop", vc1=None):
-        delay0, shift, moved, first = self.align(band, vlock, step, tag, vc1)
+    def run(self, band, vlock, cycles, step=STEP_LATE, tag="closed", vc1=None, prepared=None):
+        prepared = prepared or self.prepare(band, vlock, tag, vc1)
+        first, moved = prepared["first"], prepared["moved"]
+        delay0, shift = self.align(prepared, step, tag)
         edges = reference_edges(delay0, shift, moved, first + cycles + 2)
         t_close = edges[first - 2] + 2e-9
         t_stop = edges[first + cycles] + 1e-9
@@ -454,6 +509,8 @@ def judge(t, v, vdd, w, t_close, last=LAST):
         "settle_spread_ps": spread * 1e12,
         "period_dev_max_steps": max(abs(d) for d in deviation),
         "power_mw": current * vdd * 1e3,
+        "settled": bool(settled),
+        "within": within,
         "locked": int(settled and within and periods_ok),
     }
 
@@ -493,9 +550,15 @@ def full_form(corner, loop, band, vlock, cycles):
 
 def two_run_form(corner, band, vlock, kvco, cycles, transistor_cycles):
     """DR-12: a settling run with the ring and the divider path behavioural (the ring fitted at
-    this corner), then a run on transistors alone started in lock from the settling run."""
+    this corner), then a run on transistors alone started in lock from the settling run. The
+    transistor run's open-loop runs go beside the settling run, from the preset vctrl."""
     settle = Loop(corner, ["vco", "div", "creg", "psel", "pi"], ring_fit=(loop_target(), kvco, vlock))
-    t, v, t_first, seconds_a = settle.run(band, vlock, cycles, STEP_LATE, "settle")
+    core = Loop(corner, [])
+    with ThreadPoolExecutor(2) as pool:
+        settling = pool.submit(settle.run, band, vlock, cycles, STEP_LATE, "settle")
+        opening = pool.submit(core.prepare, band, vlock, "transistor")
+        t, v, t_first, seconds_a = settling.result()
+        prepared = opening.result()
     a = judge(t, v, corner.vdd, settle.w, t_first)
     if a is None:
         sys.exit("loop: settling run: too few reference and feedback edge pairs after the loop closed")
@@ -504,10 +567,9 @@ def two_run_form(corner, band, vlock, kvco, cycles, transistor_cycles):
     vc1_end = float(np.interp(t[-1], t, v["vc1"]))
     e_lock = a["phase_error_ps"] * 1e-12
 
-    # transistors alone, from the settled state, with fb a further PERTURB late
-    core = Loop(corner, [])
-    t, v, t_first, seconds_b = core.run(band, vctrl_end, transistor_cycles, e_lock + PERTURB, "transistor",
-                                        vc1=vc1_end)
+    # transistors alone, from the preset vctrl that the settling run held, with fb a further PERTURB late
+    t, v, t_first, seconds_b = core.run(band, vlock, transistor_cycles, e_lock + PERTURB, "transistor",
+                                        prepared=prepared)
     b = judge(t, v, corner.vdd, core.w, t_first)
     if b is None:
         sys.exit("loop: transistor run: too few reference and feedback edge pairs after the loop closed")
@@ -515,7 +577,13 @@ def two_run_form(corner, band, vlock, kvco, cycles, transistor_cycles):
     error = b["error"]
     r = b["ref_times"]
     rise = float(np.interp(r[4], t, v["vctrl"]) - np.interp(r[0], t, v["vctrl"]))
-    corrected = int(rise > 0 and error[4] < error[0] and error[0] > e_lock)
+    # the pump must raise vctrl in the cycles where fb is later than on average, and lower it
+    # where fb is earlier; vctrl is read 1 ns before each reference edge, outside the pulses
+    before = np.interp(r - 1e-9, t, v["vctrl"])
+    step = np.diff(before)
+    spread = error[:-1] - np.mean(error[:-1])
+    corr = float(np.corrcoef(spread, step)[0, 1]) if np.std(spread) > 0 and np.std(step) > 0 else 0.0
+    corrected = int(corr > 0.5)
     holds = int(bool(np.all(np.abs(error[-LAST:]) < 250e-12)) and b["period_dev_max_steps"] <= 4)
 
     print(f"loop: settling run at {corner.name}: pump, filter, PFD, bias and buffer as transistors; ring "
@@ -523,12 +591,17 @@ def two_run_form(corner, band, vlock, kvco, cycles, transistor_cycles):
     print(f"settle_initial_error_ps = {a['initial_error_ps']:.1f}")
     print(f"settle_spread_ps = {a['settle_spread_ps']:.1f}")
     print(f"settle_phase_error_ps = {a['phase_error_ps']:.2f}")
-    print(f"settle_locked = {a['locked']}")
+    settled = int(a["settled"] and a["within"])
+    print(f"settle_period_dev_max_steps = {a['period_dev_max_steps']:.2f}")
+    print(f"settle_settled = {settled}")
+    print(f"settle_vctrl_end_v = {vctrl_end:.4f}")
+    print(f"settle_c1_end_v = {vc1_end:.4f}")
     print(f"settle_run_minutes = {seconds_a / 60:.2f}")
     print(f"loop: transistor run at {corner.name}: every block transistors, {transistor_cycles} cycles from "
-          f"the settled vctrl and phase, fb {PERTURB * 1e12:.0f} ps later than settled")
+          f"vctrl {vlock:.4f} V and the settled phase, fb {PERTURB * 1e12:.0f} ps later than settled")
     print(f"transistor_initial_error_ps = {b['initial_error_ps']:.1f}")
     print(f"transistor_vctrl_rise_mv = {rise * 1e3:.3f}")
+    print(f"transistor_correction_corr = {corr:.3f}")
     print(f"transistor_correction_right = {corrected}")
     print(f"period_dev_max_steps = {b['period_dev_max_steps']:.2f}")
     print(f"vctrl_lock_v = {tail_mean(t, v, b, 'vctrl'):.4f}")
@@ -536,8 +609,9 @@ def two_run_form(corner, band, vlock, kvco, cycles, transistor_cycles):
     print(f"power_mw = {b['power_mw']:.3f}")
     print(f"transistor_run_minutes = {seconds_b / 60:.2f}")
     print("loop: phase_error_ps, power_mw and period_dev_max_steps come from the transistor run; "
-          "locked needs the settling run settled and the transistor run correcting and holding")
-    print(f"locked = {int(a['locked'] and corrected and holds)}")
+          "locked needs the settling run settled within 5 % of its 1.5 ns step and within 250 ps, and the "
+          "transistor run correcting with the right sign, within 250 ps and within 4 steps on every period")
+    print(f"locked = {int(settled and corrected and holds)}")
 
 
 def loop_target():
@@ -556,7 +630,7 @@ def main():
     parser.add_argument("--band", type=int, help="skip the band search")
     parser.add_argument("--vctrl", type=float, help="skip the secant for the preset vctrl")
     parser.add_argument("--kvco", type=float, help="ring gain in Hz/V, with --band and --vctrl")
-    parser.add_argument("--cycles", type=int, default=LOOP_CYCLES)
+    parser.add_argument("--cycles", type=int, help="closed-loop cycles of the full form or of the settling run")
     parser.add_argument("--transistor-cycles", type=int, default=TRANSISTOR_CYCLES)
     args = parser.parse_args()
 
@@ -580,12 +654,16 @@ def main():
         print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
     print(f"vctrl_preset_v = {vlock:.4f}")
     print(f"devices = {devices}")
+    if not math.isnan(kvco) and not standins:
+        vlock, f_core = loop.calibrate(band, vlock, kvco)
+        print(f"f_core_at_preset_mhz = {f_core / 1e6:.3f}")
+        print(f"vctrl_calibrated_v = {vlock:.4f}")
     if args.form == "full":
-        full_form(corner, loop, band, vlock, args.cycles)
+        full_form(corner, loop, band, vlock, args.cycles or LOOP_CYCLES)
     else:
         if math.isnan(kvco):
             sys.exit("loop: the two-run form needs the ring's gain (run the preset, or give --kvco)")
-        two_run_form(corner, band, vlock, kvco, args.cycles, args.transistor_cycles)
+        two_run_form(corner, band, vlock, kvco, args.cycles or SETTLE_CYCLES, args.transistor_cycles)
     print(f"bench_minutes = {(time.time() - start) / 60:.2f}")
 
 

@@ -58,7 +58,24 @@ signoff sim signoff/huespan.toml loop --corner tt
 python3 benches/loop/loop.py --corner tt --workdir build/loop     # the same run, outside signoff
 ```
 
-LOOP_TIMING
+## Loop run time and size (DR-12)
+
+The core holds DEVICES kit devices (transistors, res_high_po and cap_mim_m3_1) in its blocks,
+placed as in `spice/huespan_core.sp`, and the loop-run logic in Icarus. On transistors alone, one
+reference cycle of the closed loop takes FULL_RATE of one ngspice thread at tt on this machine
+(FULL_RUN), so the full run that figures.md describes, 3 open and 40 closed cycles, would take
+over 30 minutes a corner. The loop bench therefore uses the two-run form of the specification:
+
+- a settling run: bias, PFD, pump, filter and output buffer as transistors; the ring behavioural,
+  fitted at that corner to the transistor ring's frequency and gain at the preset band (measured
+  by the bench itself with the real divider and buffer loads); the divider, code register,
+  selector and interpolator behavioural (`benches/loop/standins.sp`). It starts with fb 1.5 ns
+  late and runs 150 closed-loop cycles, long enough for the filter's R*C1 tail.
+- a transistor run: every block as transistors, started in lock (the preset vctrl that the
+  settling run held, and its final phase error plus 50 ps), 20 closed-loop cycles. It gives the
+  count check, the sign of the correction, the static phase error and the power.
+
+At tt the whole bench took BENCH_TIME (TWO_RUN_DETAIL).
 
 ## Layout of the repository
 
