@@ -6,7 +6,7 @@ NETS   := $(SCH:xschem/%.sch=build/%.spice)
 
 .PHONY: all tools netlists clean test
 
-all: tools netlists build/huespan_cosim.vvp
+all: tools netlists build/huespan_cosim.vvp build/standin_cosim.vvp
 
 # stop early with a clear message when a tool or the kit is missing
 tools:

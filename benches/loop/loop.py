@@ -133,7 +133,8 @@ def ngspice(deck, folder, name, minutes=60):
     except subprocess.TimeoutExpired:
         sys.exit(f"loop: {name} ran out of time after {minutes} minutes")
     text = log.read_text(errors="replace") if log.exists() else ""
-    if done.returncode != 0 or re.search(r"^\s*Error|simulation aborted|timestep too small", text, re.I | re.M):
+    if done.returncode != 0 or re.search(r"^\s*Error|simulation aborted|timestep too small|mismatched|cannot open|"
+                                         r"failed to", text, re.I | re.M):
         print(f"loop: ngspice failed in {name}; see {log}", file=sys.stderr)
         sys.exit(1)
     return text
@@ -304,6 +305,9 @@ wrdata {data} v(ph0)
         if "div" in self.standins:
             program = "standin_cosim.vvp"
             extra_in, extra_out = " " + bus("sdin", 14), " " + bus("sdout", 8)
+        # d_cosim only warns when its program is missing, and the run would go on without logic
+        if not (ROOT / "build" / program).exists():
+            sys.exit(f"loop: build/{program} is missing: run make first")
         return f"""
 * loop-run logic (Icarus through d_cosim); standard-cell drive modelled as 2 kOhm
 .model lg_adc adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=50p fall_delay=50p
