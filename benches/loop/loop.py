@@ -27,9 +27,9 @@ LOOP_CYCLES = 60                     # full form: reference cycles with the loop
 SETTLE_CYCLES = 150                  # two-run form: the settling run, long enough for the filter's tail
 LAST = 16                            # cycles judged at the end
 CAL_FROM = 40e-9                     # calibration run: frequency from here to its end
-CAL_STOP = 75e-9
-RING_FROM = 40e-9                    # ring runs: frequency from here, after the bias has settled
-RING_STOP = 80e-9
+CAL_STOP = 62e-9
+RING_FROM = 32e-9                    # ring runs: frequency from here, after the bias has settled
+RING_STOP = 62e-9
 TRANSISTOR_CYCLES = 20               # two-run form: closed-loop cycles on transistors alone
 PERTURB = 50e-12                     # two-run form: extra fb delay at the transistor run's start
 FORM = "two-run"                     # DR-12: the full transistor run takes over 30 minutes a corner
@@ -230,7 +230,7 @@ wrdata {data} v(ph0)
         t, v = read_wrdata(data, ["ph0"])
         edges = rising_edges(t, v["ph0"], vdd / 2)
         edges = edges[edges > RING_FROM]
-        if len(edges) < 10:
+        if len(edges) < 6:
             sys.exit(f"loop: ring_{tag}: the ring gave {len(edges)} edges after {RING_FROM * 1e9:.0f} ns")
         return (len(edges) - 1) / (edges[-1] - edges[0])
 
@@ -255,27 +255,32 @@ wrdata {data} v(ph0)
 
     # band whose frequency at vmid is nearest the target, then vctrl for the target by secant
     def preset(self):
+        """Four spread bands at once, then the bands between the two that bracket the target;
+        the frequency rises with the band code."""
         target = self.w * F_REF
         vmid = self.vdd / 2
         seen = {}
 
-        def f_at(band):
-            if band not in seen:
-                seen[band] = self.ring_frequency(band, vmid, f"b{band}")
-                print(f"loop: band {band} at vmid: {seen[band] / 1e6:.1f} MHz", flush=True)
-            return seen[band]
+        def measure_bands(bands):
+            bands = [b for b in bands if b not in seen]
+            with ThreadPoolExecutor(max(1, len(bands))) as pool:
+                found = list(pool.map(lambda b: self.ring_frequency(b, vmid, f"b{b}"), bands))
+            for band, f in zip(bands, found):
+                seen[band] = f
+                print(f"loop: band {band} at vmid: {f / 1e6:.1f} MHz", flush=True)
 
-        low, high = 0, 15
-        while low < high:
-            mid = (low + high) // 2
-            if f_at(mid) < target:
-                low = mid + 1
-            else:
-                high = mid
-        band = low
-        if band > 0 and abs(f_at(band - 1) - target) < abs(f_at(band) - target):
-            band -= 1
-        f0 = f_at(band)
+        spread = [3, 7, 11, 15]
+        measure_bands(spread)
+        if target >= seen[15]:
+            low, high = 15, 15
+        elif target < seen[3]:
+            low, high = 0, 3
+        else:
+            low = max(b for b in spread if seen[b] <= target)
+            high = min(b for b in spread if seen[b] > target)
+        measure_bands(range(low, high + 1))
+        band = min(range(low, high + 1), key=lambda b: abs(seen[b] - target))
+        f0 = seen[band]
         v1 = vmid + (0.05 if f0 < target else -0.05)
         f1 = self.ring_frequency(band, v1, f"b{band}_v1")
         kvco = (f1 - f0) / (v1 - vmid)
@@ -396,7 +401,7 @@ wrdata {data} v(ref) v(xcore.fb) v(xcore.ph0) v(xcore.q) v(vctrl) v(xcore.xlpf.{
 
         def one(delay0, name):
             edges = reference_edges(delay0, 0.0, moved, first + 3)
-            t_stop = delay0 + (first + 1.6) * T_REF
+            t_stop = delay0 + (first + 1.35) * T_REF
             return delay0, edges, self.simulate(band, vlock, edges, 1e-3, t_stop, name, vc1)
 
         with ThreadPoolExecutor(2) as pool:

@@ -60,20 +60,25 @@ python3 benches/loop/loop.py --corner tt --workdir build/loop     # the same run
 
 ## Loop run time and size (DR-12)
 
-The core holds DEVICES kit devices (transistors, res_high_po and cap_mim_m3_1) in its blocks,
-placed as in `spice/huespan_core.sp`, and the loop-run logic in Icarus. On transistors alone, one
-reference cycle of the closed loop takes FULL_RATE of one ngspice thread at tt on this machine
-(FULL_RUN), so the full run that figures.md describes, 3 open and 40 closed cycles, would take
-over 30 minutes a corner. The loop bench therefore uses the two-run form of the specification:
+The core holds 2,134 kit devices (transistors, res_high_po and cap_mim_m3_1) in its blocks,
+placed as in `spice/huespan_core.sp`, and the loop-run logic runs in Icarus beside it. On
+transistors alone, one reference cycle takes about 2.4 minutes of one ngspice thread at tt on
+this machine: the open-loop part of a full-form run, 6.6 reference cycles, took 16 minutes while
+four other runs shared the machine. The specification's full run, 3 open and 40 closed cycles,
+would therefore take about 100 minutes a corner (an estimate from that rate; the full-form run
+was stopped there), over the 30 minutes that allow it. The loop bench therefore uses the specification's two-run form:
 
-- a settling run: bias, PFD, pump, filter and output buffer as transistors; the ring behavioural,
-  fitted at that corner to the transistor ring's frequency and gain at the preset band (measured
-  by the bench itself with the real divider and buffer loads); the divider, code register,
+- The preset. Ring runs with the bias, pump, divider and buffer loads attached find the band
+  whose frequency at vmid is nearest 798.05 MHz and the gain there; a short open-loop run of the
+  whole core then moves vctrl to the core's own lock point.
+- A settling run: bias, PFD, pump, filter and output buffer as transistors; the ring behavioural,
+  fitted at that corner to the transistor ring's lock point and gain; the divider, code register,
   selector and interpolator behavioural (`benches/loop/standins.sp`). It starts with fb 1.5 ns
   late and runs 150 closed-loop cycles, long enough for the filter's R*C1 tail.
-- a transistor run: every block as transistors, started in lock (the preset vctrl that the
-  settling run held, and its final phase error plus 50 ps), 20 closed-loop cycles. It gives the
-  count check, the sign of the correction, the static phase error and the power.
+- A transistor run: every block as transistors, started in lock (the preset vctrl, and the
+  settling run's final phase error plus 50 ps), 20 closed-loop cycles. It gives the count check,
+  the sign of the correction (vctrl must step up in the cycles where fb is later than on
+  average), the static phase error and the power.
 
 At tt the whole bench took BENCH_TIME (TWO_RUN_DETAIL).
 

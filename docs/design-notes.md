@@ -1,0 +1,215 @@
+# Design notes
+
+Each design failure met while the blocks and the loop were built, with its cause and fix. Unless
+a note says otherwise, the runs were made on the schematics (transistors, estimated wire loads)
+at tt, 1.8 V, 27 C. Notes marked open are not fixed yet.
+
+## Loop bench
+
+The loop was first closed with behavioural stand-ins for every block (`benches/loop/standins.sp`,
+the divider's in `benches/loop/standin_div.sv`), then one block at a time was swapped for its
+transistors. Each run below is `benches/loop/loop.py --form full` at tt, band 14 of the
+stand-in ring, preset vctrl 0.924 V, 40 closed-loop cycles, fb starting 1.5 ns late. The phase
+errors of these short runs still carry the filter's slow tail (R*C1 = 660 ns), so they are not
+static phase errors. Device counts are before the output buffer's load copies were added.
+
+| transistor blocks | kit devices | locked | phase error (ps) | period check (steps) | loop run (min) |
+|---|---:|---:|---:|---:|---:|
+| none (all stand-ins) | 0 | 1 | -78.7 | 2.96 | 0.6 |
+| lpf | 7 | 1 | -84.1 | 3.14 | 0.8 |
+| lpf, obuf | 17 | 1 | -93.4 | 1.48 | 0.8 |
+| lpf, obuf, bias | 88 | 1 | -92.6 | 1.92 | 1.0 |
+| lpf, obuf, bias, cp | 126 | 1 | -89.6 | 1.66 | 1.7 |
+| lpf, obuf, bias, cp, pfd | 176 | 1 | -163.4 | 1.71 | 2.4 |
+| the above and pi | 535 | 1 | -111.0 | 1.43 | 6.6 |
+| the above and psel | 671 | 1 | -127.0 | 1.57 | 16.2 |
+FULL_SWAP_ROW
+
+
+- Co-simulation: Icarus (d_cosim "ivlng") serves one instance per ngspice run, and an Icarus and a Verilator instance, or two Verilator libraries, in one run ended in a segmentation fault. Fix: the divider's behavioural stand-in runs inside the logic's Icarus instance (benches/loop/standin_cosim.sv), its digital ports brought to the top of the bench.
+- Divider stand-in counted with its phases reversed: a d_cosim input vector puts its first node on the highest bit, and the stand-in read ph0 from the lowest. Fix: the phases are unpacked bit by bit; a short run checked d1 - d0 = T/8 and d0 - q = 1.5 T.
+- The start with fb 1.5 ns late missed by up to 4 ns: the alignment run and the loop run used reference delays that differed by up to a period, so the band and count presets, which the logic applies at a reference edge, reached the ring at other times and left it at another phase. Fix: both runs share the same reference edges until the loop is still open, then one period is stretched or shortened; the shift never sweeps a reference edge across a counter edge, so the codes captured are the same.
+- The ring's preset came out 1.7 % fast. The ring bench loads each phase with one inverter, and put 798 MHz at 0.898 V in band 13; in the core each phase drives the divider's two input stages and an output-buffer input, and the ring runs at 785.5 MHz at vmid. Fix: the loop bench measures the ring with the bias, the divider and the buffer and its copies attached before it presets band and vctrl (band 13, 0.9437 V at tt).
+- ph0 was 6 to 9 ps late (ring bench): the output buffer loaded ph0 alone. Fix: seven disabled copies of the buffer load ph1 to ph7 in the core.
+- The bench's own ngspice runs used every core: outside signoff no start-up file set one thread, so four runs at once loaded eight cores and ran several times slower. Fix: the bench writes a start-up file with one thread into each run folder when signoff has not given one.
+- The full transistor loop took too long for CI (DR-12). Its open-loop part, 6.6 reference cycles at tt, took 16 minutes on one ngspice thread while four other runs shared the machine, about 2.4 minutes a reference cycle, so the 3 open and 40 closed cycles of the full form would take about 100 minutes a corner (an estimate from that rate; the full-form run was stopped there). Fix: the loop bench uses the two-run form of the specification (README, "Loop run time and size").
+- The ring ran 0.8 % fast in the core against the preset. The ring deck terminated the bias block's pump outputs in resistors and took the frequency over 10 to 25 ns, before the bias had settled; in the core the ring ran at 804.6 MHz where 798.05 MHz was wanted. Adding the idle pump and taking the frequency after 40 ns left 0.5 %. Fix: a short open-loop run of the whole core measures the ring at the preset vctrl, and the preset moves by the difference at the measured gain before the loop runs.
+- A first CI run on a clean clone had no divider in its settling runs: `make` did not build the stand-in's co-simulation, and d_cosim only warns about a missing program, so q and fb never moved and the reference alignment found no edges. Fix: `make` builds it, the bench stops when it is missing, and a run log that mentions mismatched ports or a file that cannot be opened fails the run.
+- Open: once in 150 cycles of a settling run the divider stand-in held q high for 19 ring cycles, so the code register missed one capture and one fb period came 10 steps short. The cause is not found. The settling run is judged on settling only; the count check belongs to the transistor run, as the two-run form of the specification says.
+
+## Schematics
+
+- The ten schematics in `xschem/` are laid out by `scripts/schematics/gen_<block>.py`, which share
+  the placement code in `scripts/schematics/schgen.py`; each sheet has a line naming its script.
+- The scripts own the device sizes and the size comments beside the devices. To change a block,
+  edit its script, run `python3 scripts/schematics/gen_<block>.py` from the repository root and
+  then `make build/<block>.spice`; an edit made in xschem is lost at the next run.
+
+## bias
+
+- **Pump reference at half its current.** R_ref was drawn as five filter-resistor units with
+  `mult=2`; icp_ref came out 9.9 uA. Cause: the kit's res_high_po model is a behavioural
+  resistor inside a subcircuit and ngspice ignores `m`/`mult` on it. Fix: the parallel units are
+  drawn as separate devices (RRna/RRnb). MIM capacitors do honour `MF`.
+- **icp_ref 17 uA instead of 20 uA.** The first V/R cell forced vdd/3 across R_ref with an nfet
+  follower fed from a pmos diode. Cause: pfet_01v8 needs about 1.15 V Vsg at 10-20 uA, so the
+  diode left the follower's drain at 0.63 V (triode) and the pmos-input OTA's tail had 0.07 V.
+  Fix: the OTA drives a pmos common-source device (MPA) into R_ref and MPRO copies it to the
+  port; the OTA pair is pfet_01v8_lvt.
+- **85 uA drawn in power-down.** Cause: the OTA pair's well was tied to the tail node; pulling
+  og to vdd in pd forward-biased the drain-to-well junction and the current ran on through the
+  other input device into the nmos mirror. Fix: the pair's well is on vdd, and the ladder's
+  switch moved to the foot (nfet, gate pdb) so pd lets vref rise to vdd and turns the pair off.
+  Power-down supply current is now 0.6 nA (tt, bias_dc.sp, with the pump attached).
+
+## pfd
+
+- **Reset overlap 357 ps against a 150-300 ps target.** The first cut had two inverters in the
+  reset path. Cause: the flop's own reset (nand, nand, a falls, b rises, output stage) already
+  takes about 0.25 ns. Fix: no extra inverters; stronger reset devices (MN1 1.26, MP3 2.1,
+  rst nand 2.1 um). Overlap now 0.24 ns (tt, pfd_pulse.sp).
+- **up and dn not aligned at zero phase.** The upb/dnb path shared its first inverter with the
+  reset nand and the keeper, so upb moved 30-50 ps after up. Fix: each complementary output
+  has its own first inverter. (The bench also had one ref driver for four PFDs; each input now
+  has its own driver.)
+- **Pump charge at zero phase, 6 fC a cycle** (see cp.md). Part of the fix is here: the final
+  drivers are skewed (up/upb: 2.52 n, 0.84 p; dn/dnb: 0.42 n, 5 p) so up/upb cross low and dn/dnb
+  cross high and the pump's switches make before they break. Their widths at 0.9 V therefore
+  differ; the bench prints the width the pump sees (its charge / 42 uA).
+
+## cp
+
+- **6 fC of net charge each reference cycle at zero phase** (0.31 uA mean, about 150 ps of
+  static phase offset in closed loop; pump_lock.sp, tt). Causes: the UP steering switches were
+  pfet_01v8, which turns on only with its gate near 0 V (|Vth| about 1 V at the source's
+  1.1 V), so both UP switches were off through most of each edge and the UP source charged its
+  drain node, which then emptied into vctrl; and upb lagged up by 30-50 ps (pfd.md). Fix:
+  UP switches pfet_01v8_lvt 3/0.35, DN switches nfet 3/0.35 (same gate area, so the pfd
+  outputs see equal loads), pfd outputs skewed for make-before-break. Now 0.5 fC a cycle
+  (22 nA, about 12 ps at 42 uA).
+- **pfet_01v8_lvt at L = 0.15 stops ngspice** ("incomplete or empty netlist"): the kit's lvt
+  pfet starts at L = 0.35 um.
+- **Open: the dummy-node OTA sources or sinks only its 20 uA tail.** With one source held on
+  for a long time (DC bench, acquisition with large phase error) the other source pulls vd
+  to a rail; in lock vd carries only the mismatch. The idle follower error is -8 mV at
+  vctrl = 0.9 V and -21 mV at 1.2 V (cp_dc.sp). A class-AB output stage would fix both.
+
+## lpf
+
+- **C1 0.75 % high.** 30 units of 30.24 um gave 55.4 pF (2.0 fF/um2 plus edge); units are now
+  30.13 um square.
+- **Open: the block has no vdd**, so the preset pfets' well is tied to vset. With set = 0 their
+  drain junctions forward-bias when vctrl or the R-C1 node rises more than about 0.4 V above
+  vset (vctrl above about 1.3 V with vset = vmid). A vdd port on lpf would remove this.
+
+## vco
+
+**Ring held still with every a equal to its b.** Failing case: tt, band 15, vctrl 0.9 V, with
+the latches at about half the main inverters (first unstarved and long, then with their own
+starving pair at 1/2): started from a1 forced low, the ring settled into a static state with
+a_k = b_k, since the eight inverters of the two rails form an even loop. Cause: a latch weaker
+than the inverters driving its nodes cannot break that state. Fix: each latch inverter and its
+starving pair at 3/4 of the main inverter; from the same start the ring now runs
+(checked at tt, ss and ff). The bench still starts it with a1 low and b1 high.
+
+**Standard PMOS current sources had no headroom.** Failing case: header and bias diode in
+pfet_01v8 at L 0.5: the diode needed Vsg = 1.6 V at 50 uA (vbp = 0.2 V). Cause: the standard
+pfet's |Vth| rises to about 1 V at L >= 0.25 (1.5 uA/um at Vsg = 1 V, L 0.3, against
+30 uA/um at L 0.15). Fix: pfet_01v8_lvt at L 0.5 (23 uA/um at Vsg = 1 V) for the headers,
+the bias diode and its copy.
+
+**Degeneration resistor five times too small.** Failing case: res_high_po_0p35 L 6 gave 6.9 kOhm,
+not the 35 kOhm planned, and Kvco came out near 0.6 f/V. Cause: res_high_po is about
+320 Ohm/sq (2 kOhm/sq is res_xhigh_po). Fix: length from the measured 1.06 kOhm/um at
+W 0.35; L 15 um gives 15.9 kOhm.
+
+**Top band short at ss.** Failing case: band 15 at vctrl 1.15 V reached 788 MHz, then 816 MHz at
+ss (1.71 V, 125 C), below the 820 MHz that DR-9 asks, while tt gave 931 to 975 MHz. Cause: at
+band 15 the inverters' own delay, which slows at ss, is a large part of the stage delay, while
+band 0 is set by the mirrored current into the bank (ibn held at 20 uA), so ss lowers the top
+band by 16 % and the bottom by 6 %. Fix: starving pairs at 8x the bias diodes (from 5.5x) and a
+larger band unit (1.2 um, from 1.05 um) to hold band 0 near 340 MHz; ss band 15 now reaches
+about 857 MHz.
+
+**Power average over measured edges not allowed.** Failing case: `.meas ... avg i(vdd)
+from=t1 to=t2` with t1, t2 from earlier measures stops ngspice (undefined parameter). Fix: the
+supply current is averaged over a fixed window (15 to 40 ns); the ring draws it evenly.
+
+## div: reload glitch after the 1 -> 16 reload limited the counter to 1.1-1.4 GHz
+
+- Failure: `benches/dev/div_fmax.sp` at 1.4 GHz (tt, 27 C, 1.8 V, schematic with wire
+  estimates): for m = 16 the count came out 18 with q high for 5 cycles; the counter went
+  1 -> 16 -> 0 -> 16 instead of 1 -> 16 -> 15.
+- Cause: the reload term for states above 16, c4 & (c0 | c1 | c2 | c3), took the OR from
+  the decrement's zero-detect chain (flop output inverter, NAND3, NOR2: four levels). On the
+  1 -> 16 reload c4 rises before that OR falls, so rl pulses high, and at 714 ps it had not
+  settled before the next ck edge: the counter loaded again and took 16 -> 0 as a count step.
+- Fix: the OR is made from the flop nodes in two levels (NOR2 pairs, NAND2), and the
+  decrement's z4 is its inverse. The same bench then passes at 1.1 and 1.3 GHz and fails at
+  1.5 GHz with the same signature: rl (reload detect, then rl/rlb, then the AOI before each
+  flop) is still the critical path.
+
+## creg
+
+No failure met in the first cut (`benches/dev/creg_capture.sp`, tt, 27 C, 1.8 V).
+
+## pi: coarse time step made the INL look wavy
+
+The first pass of the psel+pi bench used a 50 ps maximum step to save time. It
+put a wavy 4 to 9 ps error on the fb edge times, which read as INL of about
+0.9 step at 800 MHz. Cause: the slow summing-node exponential is integrated too
+coarsely at that step. Fix: a 20 ps maximum step, checked on 16 codes at
+800 MHz against 5 ps, leaves a constant 0.7 ps offset and 0.1 ps of scatter
+(INL within 0.04 step). KLU is used to keep the run at about 19 min a
+frequency at tt.
+
+## pi: edge times were 1 ps coarse
+
+`meas` in the control language keeps six significant digits, so edge times
+near 5 us came back rounded to 1 ps (0.2 step at 800 MHz). Fix: each edge is
+measured from the start of its own code slot (`trig at=`), which keeps 0.01 ps.
+
+## pi: first code measured from the operating point
+
+In the same first pass, code 0, the first edge after the DC operating point,
+came 1.2 steps late against its neighbours. Fix: one warm-up slot with code 0
+runs before the measured codes, so every measured edge follows a full cycle.
+
+## pi: bench stopped at 4.52 us with timestep too small
+
+The 800 MHz pass stopped at 4.521 us, in the first code of index 7, on the
+branch of the w31 source. Cause: the code sources all switched at the same
+nominal instant, and at microsecond times their computed edges differed only
+by rounding, which left two breakpoints 1e-23 s apart. Fix: each code source
+is offset by a few ps (3 ps a bit, all within 100 ps), so no two edges
+coincide. A short run that starts directly in index 7 (sel7 and sel0 on, d8 on
+the d0 input) gives edges at the expected places.
+
+## pi: 400 MHz pass stops at 0.51 us (open)
+
+With the staggered code sources, the 400 MHz pass still stopped with timestep
+too small at 506.05 ns, at the end of a d0 rising edge, reported on the w29
+source branch. Only codes 0 to 23 were measured (steps 0.93 to 1.03 of T/256).
+Not yet fixed. Candidates are a non-convergence with KLU at that point, to be
+checked by a run without KLU, and a tighter `minbreak`.
+
+## obuf: serializer load was undersized in the bench
+
+The first load inverter (Wn 10, Wp 20 um) took only 40 fF of gate charge per
+edge, measured by integrating its input current, so power and edge rate were
+optimistic. Fix: Wn 25, Wp 50 um, which measures 94 fF. The bench prints the
+measured load beside its figures.
+
+## Loop-run logic and its co-simulation
+
+- The reset test first failed on known outputs. Icarus 13 returns 1 from `$isunknown` applied
+  to a concatenation even when every bit is known. The testbench now gathers the outputs in
+  one vector with a continuous assignment and tests that.
+- A d_cosim wrapper with one 61-bit output port hung ngspice (no progress in 300 s). The
+  Icarus shim keeps one 32-bit word a port. The outputs now leave on two ports of 29 and 32
+  bits, which keeps the node order of one vector. Verilator's shim has the same limit
+  (`1 << i` on an int), so a Verilator build would need the same split.
+- The smoke deck stopped with "timestep too small" at the first ref rise after the loop was
+  closed mid-run, whatever the d_cosim delay. It ran only when the step was capped. The
+  deck now uses a 100 ps maximum step (200 ps also passed).
+- `ref` is a SystemVerilog keyword, so the clock port is named `ref_clk`.
