@@ -26,8 +26,8 @@ OPEN_CYCLES = 3                      # reference cycles with the loop open befor
 LOOP_CYCLES = 60                     # full form: reference cycles with the loop closed
 SETTLE_CYCLES = 150                  # two-run form: the settling run, long enough for the filter's tail
 LAST = 16                            # cycles judged at the end
-CAL_FROM = 40e-9                     # calibration run: frequency from here to its end
-CAL_STOP = 62e-9
+CAL_FROM = 100e-9                    # calibration run: frequency from here to its end
+CAL_STOP = 140e-9
 RING_FROM = 32e-9                    # ring runs: frequency from here, after the bias has settled
 RING_STOP = 62e-9
 TRANSISTOR_CYCLES = 20               # two-run form: closed-loop cycles on transistors alone
@@ -381,7 +381,7 @@ wrdata {data} v(ref) v(xcore.fb) v(xcore.ph0) v(xcore.q) v(vctrl) v(xcore.xlpf.{
     def calibrate(self, band, vlock, kvco):
         """The ring deck misses the core's ring by up to 1 %; a short open-loop run of the whole
         core moves the preset to the core's own lock point, at the same gain."""
-        edges = reference_edges(2e-9, 0.0, 0, 6)
+        edges = reference_edges(2e-9, 0.0, 0, 8)
         t, v = self.simulate(band, vlock, edges, 1e-3, CAL_STOP, "calibrate")
         ph0 = rising_edges(t, v["ph0"], self.vdd / 2)
         ph0 = ph0[ph0 > CAL_FROM]

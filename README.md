@@ -30,7 +30,22 @@ the reference. The scheme follows "A 32-Step Phase-Compensated Spread-Spectrum R
 Every figure names the run that made it and whether it comes from the transistor schematic or
 from a model. Only `signoff run` signs a figure off; the table copies its last report.
 
-RESULTS_TABLE
+| figure | result | limit | run | source |
+|---|---|---|---|---|
+| lock at tt (`lock_tt`) | not measured yet: the tt loop bench of the last CI run on a clean clone ran past its 90-minute limit | 1 | loop bench, two-run form | transistor run: schematic transistors, every block |
+| lock at ss_hot | 0: settled in the settling run (-42 ps after 150 cycles), but the transistor run drifted to -515 ps because its preset vctrl left the ring 0.2 % fast | 1 | loop bench, two-run form, last CI run | settling run: transistor pump, PFD, filter, bias, buffer with behavioural ring and divider path; transistor run: schematic transistors |
+| power at 798 MHz, ss_hot | 4.17 mW | 16 mW (tt) | loop bench, transistor run | schematic transistors, buffer and 100 fF included |
+| fb period against W*T, ss_hot | 2.47 steps | 4 steps | loop bench, transistor run | schematic transistors |
+| settling from fb 1.5 ns late | tt -39 ps, ss_hot -42 ps, ff_cold -41 ps after 150 cycles | 5 % of the step | loop bench, settling runs of the last CI run | as above |
+| logic outputs unknown after reset | 0 | 0 | logic bench (`make logic-figures`, Icarus) | RTL |
+| ring range over 0.65 to 1.15 V, tt | 331 to 1047 MHz | 400 and 800 MHz | `benches/dev/vco_tune.sp` (ring bench, not the osc bench) | schematic transistors |
+| divider, tt | 64 (m, ms) patterns right; right to 1.3 GHz; spacing error 3.15 ps at 800 MHz | | `benches/dev/div_count.sp`, `div_fmax.sp`, `div_phases.sp` | schematic transistors |
+| interpolator INL at 800 MHz, tt | 0.98 steps | 2 steps at ss_hot, mismatch, extracted | `benches/dev/interp_inl.sp` | schematic transistors, no mismatch |
+| code settle margin (DR-3), tt, 800 MHz | 713 ps | > 0 | `benches/dev/dr3_settle.sp` | schematic transistors |
+| Icp*R, tt | 0.501 V | 0.504 V | `benches/dev/bias_dc.sp` | schematic transistors |
+
+The development benches ran once at tt; they are not the specification's osc, interp and pump
+benches, which are not built yet.
 
 The rows of the specification that are not met yet, and the parts not built yet, are listed
 with their reasons in `signoff/pending`, which CI prints.
@@ -80,7 +95,11 @@ was stopped there), over the 30 minutes that allow it. The loop bench therefore 
   the sign of the correction (vctrl must step up in the cycles where fb is later than on
   average), the static phase error and the power.
 
-At tt the whole bench took BENCH_TIME (TWO_RUN_DETAIL).
+In the last CI run on a clean clone the bench took 85.5 minutes at ss_hot (settling run 6.4, transistor
+run 55.8) and ran past its then 90-minute limit at tt; the band search has since been run in
+parallel slots and the limit set to 110 minutes. The ring's lock point is now measured later in
+the calibration run (100 to 140 ns), because at ss_hot the ring was still speeding up after the
+earlier window; this change has not been through a loop run yet.
 
 ## Layout of the repository
 

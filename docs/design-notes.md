@@ -23,7 +23,7 @@ static phase errors. Device counts are before the output buffer's load copies we
 | lpf, obuf, bias, cp, pfd | 176 | 1 | -163.4 | 1.71 | 2.4 |
 | the above and pi | 535 | 1 | -111.0 | 1.43 | 6.6 |
 | the above and psel | 671 | 1 | -127.0 | 1.57 | 16.2 |
-FULL_SWAP_ROW
+| every block (two-run form's transistor run, ss_hot, last CI run) | 2,134 | 0 | -515 | 2.47 | 55.8 |
 
 
 - Co-simulation: Icarus (d_cosim "ivlng") serves one instance per ngspice run, and an Icarus and a Verilator instance, or two Verilator libraries, in one run ended in a segmentation fault. Fix: the divider's behavioural stand-in runs inside the logic's Icarus instance (benches/loop/standin_cosim.sv), its digital ports brought to the top of the bench.
@@ -35,6 +35,7 @@ FULL_SWAP_ROW
 - The full transistor loop took too long for CI (DR-12). Its open-loop part, 6.6 reference cycles at tt, took 16 minutes on one ngspice thread while four other runs shared the machine, about 2.4 minutes a reference cycle, so the 3 open and 40 closed cycles of the full form would take about 100 minutes a corner (an estimate from that rate; the full-form run was stopped there). Fix: the loop bench uses the two-run form of the specification (README, "Loop run time and size").
 - The ring ran 0.8 % fast in the core against the preset. The ring deck terminated the bias block's pump outputs in resistors and took the frequency over 10 to 25 ns, before the bias had settled; in the core the ring ran at 804.6 MHz where 798.05 MHz was wanted. Adding the idle pump and taking the frequency after 40 ns left 0.5 %. Fix: a short open-loop run of the whole core measures the ring at the preset vctrl, and the preset moves by the difference at the measured gain before the loop runs.
 - A first CI run on a clean clone had no divider in its settling runs: `make` did not build the stand-in's co-simulation, and d_cosim only warns about a missing program, so q and fb never moved and the reference alignment found no edges. Fix: `make` builds it, the bench stops when it is missing, and a run log that mentions mismatched ports or a file that cannot be opened fails the run.
+- Open: at ss_hot the transistor run started 0.2 % fast and its error ran to -515 ps in 20 cycles, so the corner did not lock (last CI run). Cause: the calibration took the ring's frequency over 40 to 75 ns, while the bias was still settling and the ring still speeding up. First fix, not yet run: the frequency is taken over 100 to 140 ns. The tt bench of the same CI run went past its 90-minute limit, so lock at tt is not measured on this code.
 - Open: once in 150 cycles of a settling run the divider stand-in held q high for 19 ring cycles, so the code register missed one capture and one fb period came 10 steps short. The cause is not found. The settling run is judged on settling only; the count check belongs to the transistor run, as the two-run form of the specification says.
 
 ## Schematics
