@@ -42,11 +42,15 @@ build/huespan_cosim.vvp: $(RTL)
 cosim-smoke: build/huespan_cosim.vvp
 	ngspice -b benches/dev/cosim_smoke.sp
 
-test-logic: $(RTL) tests/logic/tb_loop_logic.sv
+# run the logic's testbench once; both targets below read its output
+build/tb_loop_logic.out: $(RTL) tests/logic/tb_loop_logic.sv
 	@mkdir -p build
 	iverilog -g2012 -Wall -o build/tb_loop_logic.vvp -s tb_loop_logic $(RTL) tests/logic/tb_loop_logic.sv
-	vvp -n build/tb_loop_logic.vvp | tee build/tb_loop_logic.out
-	@grep -q '^[0-9]* passed, 0 failed$$' build/tb_loop_logic.out
+	vvp -n build/tb_loop_logic.vvp > $@
+
+test-logic: build/tb_loop_logic.out
+	@cat $<
+	@grep -q '^[0-9]* passed, 0 failed$$' $<
 
 # behavioural divider stand-in for the loop bench; Icarus serves one d_cosim instance a run,
 # so the stand-in shares the logic's
@@ -67,10 +71,7 @@ test: all test-logic
 	exit $$status
 
 # figures of the logic bench for signoff: the testbench runs quietly, then its reset count
-logic-figures: $(RTL) tests/logic/tb_loop_logic.sv
-	@mkdir -p build
-	@iverilog -g2012 -o build/tb_loop_logic.vvp -s tb_loop_logic $(RTL) tests/logic/tb_loop_logic.sv
-	@vvp -n build/tb_loop_logic.vvp > build/tb_loop_logic.out
-	@grep -q '^[0-9]* passed, 0 failed$$' build/tb_loop_logic.out || { echo "logic: the testbench failed"; exit 1; }
-	@sed -n 's/^reset: \([0-9]*\) unknown output samples$$/reset_unknowns = \1/p' build/tb_loop_logic.out | grep . \
+logic-figures: build/tb_loop_logic.out
+	@grep -q '^[0-9]* passed, 0 failed$$' $< || { echo "logic: the testbench failed"; exit 1; }
+	@sed -n 's/^reset: \([0-9]*\) unknown output samples$$/reset_unknowns = \1/p' $< | grep . \
 	  || { echo "logic: the testbench printed no reset count"; exit 1; }
