@@ -6,7 +6,7 @@ NETS   := $(SCH:xschem/%.sch=build/%.spice)
 
 .PHONY: all tools netlists clean test
 
-all: tools netlists build/huespan_cosim.vvp build/standin_cosim.vvp
+all: tools netlists build/huespan_cosim.vvp
 
 # stop early with a clear message when a tool or the kit is missing
 tools:
@@ -51,12 +51,6 @@ build/tb_loop_logic.out: $(RTL) tests/logic/tb_loop_logic.sv
 test-logic: build/tb_loop_logic.out
 	@cat $<
 	@grep -q '^[0-9]* passed, 0 failed$$' $<
-
-# behavioural divider stand-in for the loop bench; Icarus serves one d_cosim instance a run,
-# so the stand-in shares the logic's
-build/standin_cosim.vvp: $(RTL) benches/loop/standin_div.sv benches/loop/standin_cosim.sv
-	@mkdir -p build
-	iverilog -g2012 -Wall -o $@ -s standin_cosim $^
 
 # the project's tests: the logic's own bench, then signoff on every configuration
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -6,6 +6,8 @@ module huespan_accum (
   input  logic        clk,
   input  logic        rst_n,
   input  logic [28:0] word,    // W_k, UQ5.24
+  input  logic        load,    // take the preset code instead of a step
+  input  logic [7:0]  code_in, // preset code p, the top eight bits of phi
   output logic [23:0] phase,   // phi of the step whose count is presented
   output logic [4:0]  m,       // floor(W) of that step
   output logic        ms       // its carry
@@ -33,6 +35,11 @@ module huespan_accum (
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       phase <= '0;
+      m     <= 5'd8;
+      ms    <= 1'b0;
+    end else if (load) begin
+      // as in reset: a count of 8 beside the preset code
+      phase <= {code_in, 16'd0};
       m     <= 5'd8;
       ms    <= 1'b0;
     end else begin

@@ -4,9 +4,11 @@
 
 // The ngspice Icarus shim keeps one 32-bit word a port, so the 61 output bits leave on two
 // ports. Their bits are adjacent in the d_cosim output list: dout_hi is dout[60:32] and
-// dout_lo is dout[31:0], most significant bit first.
+// dout_lo is dout[31:0], most significant bit first. The preset code follows din in the
+// input list.
 module huespan_cosim (
   input  logic [24:0] din,
+  input  logic [7:0]  code_in,
   output logic [28:0] dout_hi,
   output logic [31:0] dout_lo
 );
@@ -27,6 +29,7 @@ module huespan_cosim (
     .ratio    (din[21:9]),
     .band_in  (din[8:5]),
     .trim_in  (din[4:0]),
+    .code_in,
     .m, .ms, .sel, .tsel, .w, .band, .trim,
     .pfd_en, .lpf_set, .lpf_setb, .obuf_en, .bias_pd
   );

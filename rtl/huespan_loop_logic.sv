@@ -9,6 +9,7 @@ module huespan_loop_logic (
   input  logic [12:0] ratio,
   input  logic [3:0]  band_in,
   input  logic [4:0]  trim_in,
+  input  logic [7:0]  code_in,
   output logic [4:0]  m,
   output logic        ms,
   output logic [7:0]  sel,
@@ -28,13 +29,23 @@ module huespan_loop_logic (
   logic [7:0]  sel_next;
   logic        tsel_next;
   logic [31:0] w_next;
+  logic        started;
 
   huespan_fword fword (
     .clk(ref_clk), .rst_n, .ratio, .word
   );
 
+  // Load the preset code at the first ref rise after reset, so that a run can place the
+  // count of 15 and the index wrap where it is judged.
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n)
+      started <= 1'b0;
+    else
+      started <= 1'b1;
+  end
+
   huespan_accum accum (
-    .clk(ref_clk), .rst_n, .word, .phase, .m, .ms
+    .clk(ref_clk), .rst_n, .word, .load(!started), .code_in, .phase, .m, .ms
   );
 
   huespan_decoder decoder (

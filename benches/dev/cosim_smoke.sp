@@ -64,12 +64,21 @@ alo_r0 r0 tie_lo
 alo_b3 b3 tie_lo
 alo_t4 t4 tie_lo
 alo_t2 t2 tie_lo
+alo_p7 p7 tie_lo
+alo_p6 p6 tie_lo
+alo_p5 p5 tie_lo
+alo_p4 p4 tie_lo
+alo_p3 p3 tie_lo
+alo_p2 p2 tie_lo
+alo_p1 p1 tie_lo
+alo_p0 p0 tie_lo
 .model tie_hi d_pullup load=0
 .model tie_lo d_pulldown load=0
 
-* logic: din = ref rst_n loop_open ratio[12:0] band_in[3:0] trim_in[4:0]
+* logic: din = ref rst_n loop_open ratio[12:0] band_in[3:0] trim_in[4:0], then code_in[7:0]
 acosim [ref_d rst_d open_d
-+ r12 r11 r10 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0 b3 b2 b1 b0 t4 t3 t2 t1 t0]
++ r12 r11 r10 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0 b3 b2 b1 b0 t4 t3 t2 t1 t0
++ p7 p6 p5 p4 p3 p2 p1 p0]
 + [
 + d_m4 d_m3 d_m2 d_m1 d_m0 d_ms d_sel7 d_sel6
 + d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0 d_tsel d_w31

@@ -21,20 +21,25 @@ F_REF = 50e6
 T_REF = 1 / F_REF
 RATIO_CODE = 15 * 256 + 246          # N = 15 + 246/256, UQ5.8
 TRIM = 11
+CODE_PRESET = 125                    # accumulator's code after reset; see judged_steps()
 STEP_LATE = 1.5e-9                   # fb starts this late against ref
+START_LATE = 50e-12                  # two-run form: fb this late at the transistor run's start
 OPEN_CYCLES = 3                      # reference cycles with the loop open before it closes
 LOOP_CYCLES = 60                     # full form: reference cycles with the loop closed
 SETTLE_CYCLES = 150                  # two-run form: the settling run, long enough for the filter's tail
+TRANSISTOR_CYCLES = 20               # two-run form: closed-loop cycles on transistors alone (DR-30)
 LAST = 16                            # cycles judged at the end
-CAL_FROM = 100e-9                    # calibration run: frequency from here to its end
+CAL_FROM = 100e-9                    # calibration run: ring frequency from here to its end
 CAL_STOP = 140e-9
-RING_FROM = 32e-9                    # ring runs: frequency from here, after the bias has settled
-RING_STOP = 62e-9
-TRANSISTOR_CYCLES = 20               # two-run form: closed-loop cycles on transistors alone
-PERTURB = 50e-12                     # two-run form: extra fb delay at the transistor run's start
+RING_FROM = 12e-9                    # ring runs: frequency from here to their end
+RING_STOP = 32e-9
+RING_STEP = 0.05                     # ring runs: vctrl step for the gain
+RUNS_AT_ONCE = 2                     # the bench is budgeted two cores
+TRTOL = 7                            # every transient deck; --trtol 1 for the comparison run
 FORM = "two-run"                     # DR-12: the full transistor run takes over 30 minutes a corner
-SB_DIV_PORTS = " ".join([f"sdin{i}" for i in range(14, -1, -1)] + [f"sdout{i}" for i in range(8, -1, -1)])
+SB_PI_DELAY = 100e-12                # stand-in interpolator's delay line before fitting
 LPF_C1_NODE = "nc"                   # the filter node between R and C1
+CODE_NODES = [f"sel{k}" for k in range(8)] + ["tsel"] + [f"w{k}" for k in range(32)]
 
 
 def bus(name, high, low=0):
@@ -82,7 +87,14 @@ def split_subckts(text):
     return blocks, rest
 
 
-def cells_text(corner, standins):
+def standin_text(vdd, pi_delay):
+    """The stand-ins at this corner's levels, with the interpolator's delay line."""
+    text = (ROOT / "benches/loop/standins.sp").read_text()
+    return (text.replace("VHALF", f"{vdd / 2:g}").replace("VFULL", f"{vdd:g}")
+            .replace("PI_DELAY", f"{pi_delay * 1e12:.2f}p"))
+
+
+def cells_text(corner, standins, pi_delay=SB_PI_DELAY):
     """The blocks' netlists, with the named blocks taken from the behavioural stand-ins."""
     if corner.netlist_file:
         text = Path(corner.netlist_file).read_text()
@@ -95,15 +107,15 @@ def cells_text(corner, standins):
         sys.exit(f"loop: no netlist for {', '.join(missing)}")
     out = [blocks[b] for b in blocks if b not in standins]
     if standins:
-        extra, models = split_subckts((ROOT / "benches/loop/standins.sp").read_text())
-        out += [line.replace("ROOT/", f"{ROOT}/") for line in models if line.startswith(".model")]
+        extra, models = split_subckts(standin_text(corner.vdd, pi_delay))
+        out += [line for line in models if line.startswith(".model")]
         out += [extra[b] for b in standins]
     return "\n\n".join(out) + "\n"
 
 
-def fitted_ring(f_lock, kvco, vlock):
+def fitted_ring(vdd, f_lock, kvco, vlock):
     """The ring's stand-in fitted at this corner: linear in vctrl through the lock point."""
-    extra, _ = split_subckts((ROOT / "benches/loop/standins.sp").read_text())
+    extra, _ = split_subckts(standin_text(vdd, SB_PI_DELAY))
     text = extra["vco"]
     text = re.sub(r"(?m)^\.func wband\(\).*$", "", text)
     text = re.sub(r"(?m)^bw wr vss v = .*$",
@@ -120,10 +132,16 @@ def count_devices(cells, core):
     return sum(each.get(name.lower(), 0) for name in placed)
 
 
+def solver_options():
+    """One solver setting for every transient deck of the bench (DR-27)."""
+    return f".option method=trap klu trtol={TRTOL}\n"
+
+
 def ngspice(deck, folder, name, minutes=60):
     # one thread a run; signoff's own start-up file says the same when it runs the bench
     if "SPICE_USERINIT_DIR" not in os.environ:
-        (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+        (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+                                           f"set numdgt=10\nset xtrtol={TRTOL}\n")
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
@@ -137,6 +155,12 @@ def ngspice(deck, folder, name, minutes=60):
                                          r"failed to", text, re.I | re.M):
         print(f"loop: ngspice failed in {name}; see {log}", file=sys.stderr)
         sys.exit(1)
+    # XSPICE lowers trtol to 1 unless the start-up file sets xtrtol; every deck must run alike
+    if re.search(r"^\s*a\S*\s", deck, re.M | re.I):
+        override = re.search(r"Override trtol to (\d+)", text)
+        got = int(override.group(1)) if override else 1
+        if got != TRTOL:
+            sys.exit(f"loop: {name} ran at trtol {got}, not {TRTOL}: the start-up file needs set xtrtol={TRTOL}")
     return text
 
 
@@ -149,21 +173,21 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w={wp} ad={wp*0.29} as={wp*0.29} p
 """
 
 
-def measure(text, name):
-    found = re.search(rf"^\s*{name}\s*=\s*([-+0-9.eE]+)", text, re.M)
-    if not found:
-        sys.exit(f"loop: no value for {name}")
-    return float(found.group(1))
+def run_all(jobs):
+    """Run the given callables, at most RUNS_AT_ONCE at a time, and return their results."""
+    with ThreadPoolExecutor(RUNS_AT_ONCE) as pool:
+        futures = [pool.submit(job) for job in jobs]
+        return [future.result() for future in futures]
 
 
 class Loop:
-    def __init__(self, corner, standins, ring_fit=None):
+    def __init__(self, corner, standins, ring_fit=None, pi_delay=SB_PI_DELAY):
         self.corner = corner
         self.standins = standins
-        self.cells = cells_text(corner, standins)
+        self.cells = cells_text(corner, standins, pi_delay)
         if ring_fit:
             blocks, _ = split_subckts(self.cells)
-            self.cells = self.cells.replace(blocks["vco"], fitted_ring(*ring_fit))
+            self.cells = self.cells.replace(blocks["vco"], fitted_ring(corner.vdd, *ring_fit))
         self.vdd = corner.vdd
         self.w = RATIO_CODE / 256
 
@@ -171,27 +195,19 @@ class Loop:
         return self.corner.header() + self.cells + BENCH_CELLS + self.core() + "\n"
 
     def core(self):
-        """The core; with the divider's stand-in, its digital ports reach the top level."""
         text = (ROOT / "spice/huespan_core.sp").read_text()
         if "vco" in self.standins:
             # the stand-in ring's phases are ideal: the buffer copies that even its loads go
             text = re.sub(r"(?m)^xobuf_load\d .*\n", "", text)
-        if "div" in self.standins:
-            text = text.replace("+ pfd_en lpf_set lpf_setb obuf_en bias_pd\n",
-                                "+ pfd_en lpf_set lpf_setb obuf_en bias_pd\n+ " + SB_DIV_PORTS + "\n", 1)
-            text = re.sub(r"(?m)^(xdiv .*) div$", r"\1 " + SB_DIV_PORTS + " div", text)
         return text
-
-    def core_ports(self):
-        return " " + SB_DIV_PORTS if "div" in self.standins else ""
 
     def ring_ic(self):
         return ".ic v(xcore.xvco.x)=1 v(xcore.xvco.y)=0\n" if "vco" in self.standins else ""
 
     # frequency of the ring at one band and vctrl, loaded as in the core, loop open
     def ring_frequency(self, band, vctrl, tag):
-        """The bias feeds the ring and the pump (idle), as in the core, and the frequency is taken
-        after the bias has settled: both moved the ring by about 1 % against a quicker deck."""
+        """The bias feeds the ring and the pump (idle), as in the core; the divider and the
+        buffer with its copies load the phases."""
         vdd = self.vdd
         ph = [f"ph{k}" for k in range(8)]
         levels = "\n".join(f"v{name} {name} 0 {bit * vdd}" for name, bit in
@@ -217,8 +233,7 @@ xdiv vddc 0 {' '.join(ph)} {bus('m', 4)} ms tsel q {' '.join(f'd{k}' for k in ra
 xobuf vddc 0 ph0 en clk_out obuf
 {loads}
 cload clk_out 0 100f
-.option method=trap
-.save v(ph0)
+{solver_options()}.save v(ph0)
 .tran 20p {RING_STOP:.4e} 0 25p
 .control
 run
@@ -234,82 +249,72 @@ wrdata {data} v(ph0)
             sys.exit(f"loop: ring_{tag}: the ring gave {len(edges)} edges after {RING_FROM * 1e9:.0f} ns")
         return (len(edges) - 1) / (edges[-1] - edges[0])
 
-    def static_inputs(self, band, ratio_m, ms, codes):
-        """DC levels on the core's code inputs, for the open-loop ring runs."""
-        lines = []
-        for name, value in zip(bus("m", 4).split(), bits(ratio_m, 5)):
-            lines.append(f"v{name} {name} 0 {value * self.vdd}")
-        lines.append(f"vms ms 0 {ms * self.vdd}")
-        sel = [0] * 8
-        sel[0] = sel[1] = 1
-        word = sel[::-1] + [0] + [0] * 32
-        for name, value in zip(bus("c_in", 40).split(), word):
-            lines.append(f"v{name} {name} 0 {value * self.vdd}")
-        for name, value in zip(bus("band", 3).split(), bits(band, 4)):
-            lines.append(f"v{name} {name} 0 {value * self.vdd}")
-        for name, value in zip(bus("trim", 4).split(), bits(TRIM, 5)):
-            lines.append(f"v{name} {name} 0 {value * self.vdd}")
-        lines += [f"vpfd_en pfd_en 0 0", "vlpf_set lpf_set 0 0", f"vlpf_setb lpf_setb 0 {self.vdd}",
-                  f"vobuf_en obuf_en 0 {self.vdd}", "vbias_pd bias_pd 0 0"]
-        return "\n".join(lines)
-
-    # band whose frequency at vmid is nearest the target, then vctrl for the target by secant
+    # band whose frequency at vmid is nearest the target, and the ring's gain there
     def preset(self):
-        """Four spread bands at once, then the bands between the two that bracket the target;
-        the frequency rises with the band code."""
-        target = self.w * F_REF
+        """Two spread bands place the target; the band they point to is run at vmid and one
+        step towards the target, then its neighbour when the target may lie nearer to it."""
+        target = loop_target()
         vmid = self.vdd / 2
         seen = {}
 
-        def measure_bands(bands):
-            bands = [b for b in bands if b not in seen]
-            with ThreadPoolExecutor(max(1, len(bands))) as pool:
-                found = list(pool.map(lambda b: self.ring_frequency(b, vmid, f"b{b}"), bands))
-            for band, f in zip(bands, found):
-                seen[band] = f
-                print(f"loop: band {band} at vmid: {f / 1e6:.1f} MHz", flush=True)
+        def measure(points):
+            points = [p for p in points if p not in seen]
+            found = run_all([lambda p=p: self.ring_frequency(p[0], p[1], f"b{p[0]}_{p[1]:.3f}")
+                             for p in points])
+            for point, f in zip(points, found):
+                seen[point] = f
+                print(f"loop: band {point[0]} at {point[1]:.3f} V: {f / 1e6:.1f} MHz", flush=True)
 
-        spread = [3, 7, 11, 15]
-        measure_bands(spread)
-        if target >= seen[15]:
-            low, high = 15, 15
-        elif target < seen[3]:
-            low, high = 0, 3
-        else:
-            low = max(b for b in spread if seen[b] <= target)
-            high = min(b for b in spread if seen[b] > target)
-        measure_bands(range(low, high + 1))
-        band = min(range(low, high + 1), key=lambda b: abs(seen[b] - target))
-        f0 = seen[band]
-        v1 = vmid + (0.05 if f0 < target else -0.05)
-        f1 = self.ring_frequency(band, v1, f"b{band}_v1")
-        kvco = (f1 - f0) / (v1 - vmid)
+        # the period falls about linearly with the band code, as the bank's capacitance does
+        low, high = 4, 11
+        measure([(low, vmid), (high, vmid)])
+        slope = (1 / seen[(high, vmid)] - 1 / seen[(low, vmid)]) / (high - low)
+        if slope >= 0:
+            sys.exit("loop: the ring's frequency does not rise with the band code")
+
+        def near(band):
+            return min(15, max(0, band))
+
+        def guess(band):
+            return 1 / (1 / seen[(high, vmid)] + (band - high) * slope)
+
+        band = near(round(high + (1 / target - 1 / seen[(high, vmid)]) / slope))
+        while True:
+            side = 1 if seen.get((band, vmid), guess(band)) <= target else -1
+            v1 = round(vmid + side * RING_STEP, 3)
+            measure([(band, vmid), (band, v1)])
+            f0 = seen[(band, vmid)]
+            if (f0 <= target) != (side > 0):
+                continue
+            other = near(band + side)
+            if other == band or abs(f0 - target) < 0.35 * abs(guess(other) - guess(band)):
+                break
+            measure([(other, vmid)])
+            if abs(seen[(other, vmid)] - target) >= abs(f0 - target):
+                break
+            band = other
+        kvco = (seen[(band, v1)] - f0) / (v1 - vmid)
         if kvco <= 0:
             sys.exit(f"loop: ring gain is not positive at band {band} ({kvco / 1e6:.1f} MHz/V)")
         vlock = vmid + (target - f0) / kvco
-        print(f"loop: band {band}, kvco {kvco / 1e6:.1f} MHz/V, preset vctrl {vlock:.4f} V", flush=True)
+        print(f"loop: band {band}, kvco {kvco / 1e6:.1f} MHz/V, ring-deck lock point {vlock:.4f} V", flush=True)
         return band, vlock, kvco
-
 
     def logic_lines(self, band, delay, t_close):
         """The loop-run logic in d_cosim, its bridges and the core's code inputs."""
         vdd = self.vdd
         t_rst = delay + 0.5 * T_REF
         ties = []
-        for group, value, width in (("r", RATIO_CODE, 13), ("b", band, 4), ("t", TRIM, 5)):
+        for group, value, width in (("r", RATIO_CODE, 13), ("b", band, 4), ("t", TRIM, 5), ("p", CODE_PRESET, 8)):
             for k, bit in zip(range(width - 1, -1, -1), bits(value, width)):
                 ties.append(f"a{group}{k} {group}{k} {'lg_hi' if bit else 'lg_lo'}")
-        inputs = " ".join(f"r{k}" for k in range(12, -1, -1)) + " " + " ".join(f"b{k}" for k in range(3, -1, -1)) \
-            + " " + " ".join(f"t{k}" for k in range(4, -1, -1))
+        inputs = " ".join([bus("r", 12), bus("b", 3), bus("t", 4), bus("p", 7)])
         outputs = (bus("m", 4) + " ms " + bus("c_in", 40) + " " + bus("band", 3) + " " + bus("trim", 4)
                    + " pfd_en lpf_set_logic lpf_setb_logic obuf_en bias_pd").split()
         digital = " ".join(f"lg_{name}" for name in outputs)
         driven = " ".join(f"dr_{name}" for name in outputs)
         drives = "\n".join(f"rdr_{name} dr_{name} {name} 2k" for name in outputs)
-        program, extra_in, extra_out = "huespan_cosim.vvp", "", ""
-        if "div" in self.standins:
-            program = "standin_cosim.vvp"
-            extra_in, extra_out = " " + bus("sdin", 14), " " + bus("sdout", 8)
+        program = "huespan_cosim.vvp"
         # d_cosim only warns when its program is missing, and the run would go on without logic
         if not (ROOT / "build" / program).exists():
             sys.exit(f"loop: build/{program} is missing: run make first")
@@ -328,7 +333,7 @@ ropen open_src loop_open 1k
 copen loop_open 0 5f
 abin [ref rst_n loop_open] [lg_ref lg_rst lg_open] lg_adc
 {chr(10).join(ties)}
-acosim [lg_ref lg_rst lg_open {inputs}{extra_in}] [{digital}{extra_out}] lg_logic
+acosim [lg_ref lg_rst lg_open {inputs}] [{digital}] lg_logic
 adac [{digital}] [{driven}] lg_dac
 {drives}
 * the filter's preset switch stays open: vctrl starts from its initial condition
@@ -343,6 +348,7 @@ vlpf_setb lpf_setb 0 {vdd}
         vc1 = vlock if vc1 is None else vc1
         delay = edges[0]
         data = self.corner.dir / f"{tag}.dat"
+        codes = " ".join(f"v(xcore.{name})" for name in CODE_NODES)
         return f"""* huespan loop run
 {self.common()}
 vddc vddc 0 {vdd}
@@ -357,68 +363,53 @@ xrb2 vdda 0 ref_b ref bench_inv wn=2 wp=4
 cw_ref ref 0 5f
 {self.logic_lines(band, delay, t_close)}
 xcore vddc 0 ref clk_out vctrl {bus('m', 4)} ms {bus('c_in', 40)} {bus('band', 3)} {bus('trim', 4)}
-+ pfd_en lpf_set lpf_setb obuf_en bias_pd{self.core_ports()} huespan_core
++ pfd_en lpf_set lpf_setb obuf_en bias_pd huespan_core
 cload clk_out 0 100f
 
 .ic v(vctrl)={vlock:.5f} v(xcore.xlpf.{LPF_C1_NODE})={vc1:.5f}
-{self.ring_ic()}
-.option method=trap
-.save v(ref) v(xcore.fb) v(xcore.ph0) v(xcore.q) v(vctrl) v(xcore.xlpf.{LPF_C1_NODE}) i(vddc)
+{self.ring_ic()}{solver_options()}.save v(ref) v(xcore.fb) v(xcore.ph0) v(xcore.q) v(vctrl) v(xcore.xlpf.{LPF_C1_NODE}) i(vddc) {codes}
 .tran 20p {t_stop:.5e} 0 25p
 .control
 run
-wrdata {data} v(ref) v(xcore.fb) v(xcore.ph0) v(xcore.q) v(vctrl) v(xcore.xlpf.{LPF_C1_NODE}) i(vddc)
+wrdata {data} v(ref) v(xcore.fb) v(xcore.ph0) v(xcore.q) v(vctrl) v(xcore.xlpf.{LPF_C1_NODE}) i(vddc) {codes}
 .endc
 .end
 """
 
     def simulate(self, band, vlock, edges, t_close, t_stop, tag, vc1=None):
         ngspice(self.core_deck(band, vlock, edges, t_close, t_stop, tag, vc1), self.corner.dir, tag, minutes=120)
-        t, v = read_wrdata(self.corner.dir / f"{tag}.dat", ["ref", "fb", "ph0", "q", "vctrl", "vc1", "i_vdd"])
+        t, v = read_wrdata(self.corner.dir / f"{tag}.dat",
+                           ["ref", "fb", "ph0", "q", "vctrl", "vc1", "i_vdd"] + CODE_NODES)
         return t, v
 
-    # the ring's frequency inside the core, loop open, at the preset vctrl
-    def calibrate(self, band, vlock, kvco):
-        """The ring deck misses the core's ring by up to 1 %; a short open-loop run of the whole
-        core moves the preset to the core's own lock point, at the same gain."""
-        edges = reference_edges(2e-9, 0.0, 0, 8)
-        t, v = self.simulate(band, vlock, edges, 1e-3, CAL_STOP, "calibrate")
-        ph0 = rising_edges(t, v["ph0"], self.vdd / 2)
-        ph0 = ph0[ph0 > CAL_FROM]
-        if len(ph0) < 10:
-            sys.exit(f"loop: calibrate: the ring gave {len(ph0)} edges after {CAL_FROM * 1e9:.0f} ns")
-        f_core = (len(ph0) - 1) / (ph0[-1] - ph0[0])
-        moved = vlock + (loop_target() - f_core) / kvco
-        print(f"loop: the core's ring runs at {f_core / 1e6:.2f} MHz at {vlock:.4f} V; preset moved to "
-              f"{moved:.4f} V", flush=True)
-        return moved, f_core
-
-    # open-loop runs that find fb's edges, from two reference phases half a period apart
-    def prepare(self, band, vlock, tag, vc1=None):
-        """Both runs go at once; the second serves when the first leaves no safe reference shift."""
-        first = OPEN_CYCLES + 2                  # index of the PFD's first reference edge
-        moved = first - 2                        # first reference edge after the moved period
-
-        def one(delay0, name):
+    # open-loop runs that find fb's edges: a second, half a period later, only when needed
+    def find_timing(self, band, vlock, step, tag, vc1=None, skip_first=False):
+        first, moved = first_edges()
+        for k, delay0 in enumerate((2e-9, 2e-9 + T_REF / 2)):
+            if k == 0 and skip_first:
+                continue
             edges = reference_edges(delay0, 0.0, moved, first + 3)
             t_stop = delay0 + (first + 1.35) * T_REF
-            return delay0, edges, self.simulate(band, vlock, edges, 1e-3, t_stop, name, vc1)
-
-        with ThreadPoolExecutor(2) as pool:
-            runs = list(pool.map(one, (2e-9, 2e-9 + T_REF / 2), (f"{tag}_align", f"{tag}_align2")))
-        return {"runs": runs, "first": first, "moved": moved, "band": band, "vlock": vlock, "vc1": vc1}
+            name = f"{tag}_align" if k == 0 else f"{tag}_align2"
+            timing = self.align([(delay0, edges, self.simulate(band, vlock, edges, 1e-3, t_stop, name, vc1))],
+                                step, tag)
+            if timing is not None:
+                return timing
+            print(f"loop: {tag}: no safe reference shift from the run starting at {delay0 * 1e9:.0f} ns", flush=True)
+        sys.exit(f"loop: {tag}: no reference timing keeps the code capture away from the counter's edge")
 
     # time the reference so that the first edge the PFD sees leads fb by step
-    def align(self, prepared, step, tag):
+    def align(self, runs, step, tag, scale=1.0):
         """The closed-loop run repeats an open-loop run exactly up to one reference period,
         stretched or shortened while the loop is still open, that moves the later reference
         edges by less than a period without sweeping across a counter edge, so every count and
-        code is captured as before and fb starts exactly `step` late."""
-        first, moved = prepared["first"], prepared["moved"]
-        for delay0, edges, (t, v) in prepared["runs"]:
+        code is captured as before and fb starts `step` late. With scale, the open-loop run's
+        ring edges are taken as if its ring ran 1/scale times as fast from time zero."""
+        first, moved = first_edges()
+        for delay0, edges, (t, v) in runs:
             ref = rising_edges(t, v["ref"], self.vdd / 2)
-            fb = rising_edges(t, v["fb"], self.vdd / 2)
-            q = rising_edges(t, v["q"], self.vdd / 2)
+            fb = rising_edges(t, v["fb"], self.vdd / 2) * scale
+            q = rising_edges(t, v["q"], self.vdd / 2) * scale
             ref_first = ref[np.argmin(np.abs(ref - edges[first]))]
             steady = ref[(ref > ref_first - (first - moved + 0.5) * T_REF) & (ref < ref_first + 0.5 * T_REF)]
             choices = []
@@ -435,12 +426,14 @@ wrdata {data} v(ref) v(xcore.fb) v(xcore.ph0) v(xcore.q) v(vctrl) v(xcore.xlpf.{
                 print(f"loop: {tag}: reference period {moved} moved by {shift * 1e9:.3f} ns so that fb "
                       f"starts {step * 1e12:.0f} ps late", flush=True)
                 return delay0, shift
-        sys.exit(f"loop: {tag}: no reference timing keeps the code capture away from the counter's edge")
+        return None
 
-    def run(self, band, vlock, cycles, step=STEP_LATE, tag="closed", vc1=None, prepared=None):
-        prepared = prepared or self.prepare(band, vlock, tag, vc1)
-        first, moved = prepared["first"], prepared["moved"]
-        delay0, shift = self.align(prepared, step, tag)
+    def run(self, band, vlock, cycles, step=STEP_LATE, tag="closed", vc1=None, timing=None):
+        """A closed-loop run; timing (delay0, shift) from align(), or found here."""
+        first, moved = first_edges()
+        if timing is None:
+            timing = self.find_timing(band, vlock, step, tag, vc1)
+        delay0, shift = timing
         edges = reference_edges(delay0, shift, moved, first + cycles + 2)
         t_close = edges[first - 2] + 2e-9
         t_stop = edges[first + cycles] + 1e-9
@@ -449,6 +442,30 @@ wrdata {data} v(ref) v(xcore.fb) v(xcore.ph0) v(xcore.q) v(vctrl) v(xcore.xlpf.{
         seconds = time.time() - start
         t_first = edges[first] - 0.25 * T_REF
         return t, v, t_first, seconds
+
+    # the transistor core's ring at the ring-deck lock point, loop open, as the run will start
+    def calibrate(self, band, vlock, kvco):
+        """The ring deck misses the core's ring by up to 1 %; an open-loop run of the whole core
+        with the transistor run's own reference edges and solver settings measures the ring
+        there, and its fb and q edges time the transistor run."""
+        first, moved = first_edges()
+        edges = reference_edges(2e-9, 0.0, moved, int(CAL_STOP / T_REF) + 2)
+        t, v = self.simulate(band, vlock, edges, 1e-3, CAL_STOP, "calibrate")
+        ph0 = rising_edges(t, v["ph0"], self.vdd / 2)
+        ph0 = ph0[ph0 > CAL_FROM]
+        if len(ph0) < 10:
+            sys.exit(f"loop: calibrate: the ring gave {len(ph0)} edges after {CAL_FROM * 1e9:.0f} ns")
+        f_core = (len(ph0) - 1) / (ph0[-1] - ph0[0])
+        moved_v = vlock + (loop_target() - f_core) / kvco
+        print(f"loop: the core's ring runs at {f_core / 1e6:.3f} MHz at {vlock:.4f} V over "
+              f"{CAL_FROM * 1e9:.0f} to {CAL_STOP * 1e9:.0f} ns; lock point moved to {moved_v:.4f} V", flush=True)
+        return moved_v, f_core, (2e-9, edges, (t, v))
+
+
+def first_edges():
+    """Index of the PFD's first reference edge, and of the first edge after the moved period."""
+    first = OPEN_CYCLES + 2
+    return first, first - 2
 
 
 def reference_edges(delay, shift, moved, count):
@@ -464,6 +481,7 @@ def reference_pwl(edges, vdd, edge=1e-10):
         points += [(rise, 0.0), (rise + edge, vdd), (fall, vdd), (fall + edge, 0.0)]
     return " ".join(f"{t:.12e} {v:g}" for t, v in points)
 
+
 def rising_edges(t, v, level):
     above = v >= level
     idx = np.nonzero(~above[:-1] & above[1:])[0]
@@ -478,11 +496,55 @@ def read_wrdata(path, names):
     return data[:, 0], {name: data[:, 2 * k + 1] for k, name in enumerate(names)}
 
 
+def captured_codes(t, v, vdd, times):
+    """The code p = 32 i + s that creg holds at each of the given times, and its tsel; -1
+    where the select is not two adjacent hot bits."""
+    codes, tsels = [], []
+    for when in times:
+        level = {name: np.interp(when, t, v[name]) > vdd / 2 for name in CODE_NODES}
+        index = [k for k in range(8) if level[f"sel{k}"] and level[f"sel{(k + 1) % 8}"]]
+        count = sum(level[f"w{k}"] for k in range(32))
+        if len(index) != 1 or sum(level[f"sel{k}"] for k in range(8)) != 2:
+            codes.append(-1)
+        else:
+            i = index[0]
+            codes.append(32 * i + (count if i % 2 == 0 else (32 - count) % 32))
+        tsels.append(int(level["tsel"]))
+    return codes, tsels
+
+
+def path_delay(t, v, vdd, t_from):
+    """fb's delay behind the ring: t(fb) - t(ph0 before q) - (1.5 + p/256) T, averaged over
+    the fb edges after t_from, with p the code creg holds."""
+    fb = rising_edges(t, v["fb"], vdd / 2)
+    q = rising_edges(t, v["q"], vdd / 2)
+    ph0 = rising_edges(t, v["ph0"], vdd / 2)
+    found = []
+    for edge in fb[fb > t_from]:
+        before = q[q < edge]
+        if len(before) == 0:
+            continue
+        q_edge = before[-1]
+        clock = ph0[ph0 < q_edge]
+        ring = ph0[(ph0 > q_edge - 3e-9) & (ph0 < q_edge + 3e-9)]
+        if len(clock) == 0 or len(ring) < 3:
+            continue
+        period = float(np.mean(np.diff(ring)))
+        code = captured_codes(t, v, vdd, [edge])[0][0]
+        if code < 0:
+            continue
+        found.append(edge - clock[-1] - (1.5 + code / 256) * period)
+    if not found:
+        sys.exit("loop: no fb edge gave a path delay")
+    return float(np.median(found))
+
+
 def judge(t, v, vdd, w, t_close, last=LAST):
     """Per-cycle phase error, lock, period check and power from one closed-loop run."""
     ref = rising_edges(t, v["ref"], vdd / 2)
     fb = rising_edges(t, v["fb"], vdd / 2)
     ph0 = rising_edges(t, v["ph0"], vdd / 2)
+    q = rising_edges(t, v["q"], vdd / 2)
     ref = ref[ref > t_close]
     pairs = []
     for r in ref:
@@ -498,11 +560,16 @@ def judge(t, v, vdd, w, t_close, last=LAST):
     e_last = error[tail]
     mean_error = float(np.mean(e_last))
     spread = float(np.max(np.abs(e_last - mean_error)))
-    deviation = []
+    deviation, counts = [], []
     for k in range(len(f) - last, len(f)):
         inside = ph0[(ph0 >= f[k - 1]) & (ph0 <= f[k])]
         ring_t = float(np.mean(np.diff(inside)))
         deviation.append(((f[k] - f[k - 1]) - w * ring_t) / (ring_t / 256))
+        ends = q[q < f[k]]
+        counts.append(int(round((ends[-1] - ends[-2]) / ring_t)) if len(ends) >= 2 else -1)
+    codes, tsels = captured_codes(t, v, vdd, f[len(f) - last:])
+    indices = [c // 32 if c >= 0 else -1 for c in codes]
+    wraps = sum(1 for a, b in zip(indices, indices[1:]) if a == 0 and b == 7)
     start, stop = r[len(r) - last], r[-1]
     keep = (t >= start) & (t <= stop)
     current = np.trapezoid(-v["i_vdd"][keep], t[keep]) / (stop - start)
@@ -517,11 +584,30 @@ def judge(t, v, vdd, w, t_close, last=LAST):
         "phase_error_ps": mean_error * 1e12,
         "settle_spread_ps": spread * 1e12,
         "period_dev_max_steps": max(abs(d) for d in deviation),
+        "counts": counts,
+        "codes": codes,
+        "indices": indices,
+        "tsels": tsels,
+        "has_count_15": int(15 in counts),
+        "has_tsel": int(any(tsels)),
+        "has_wrap": int(wraps > 0),
         "power_mw": current * vdd * 1e3,
         "settled": bool(settled),
         "within": within,
+        "periods_ok": bool(periods_ok),
         "locked": int(settled and within and periods_ok),
     }
+
+
+def print_judged(result, prefix=""):
+    """The counts, codes and indices of the judged cycles (DR-23)."""
+    print(f"loop: {prefix}judged counts M: {' '.join(str(c) for c in result['counts'])}")
+    print(f"loop: {prefix}judged codes p: {' '.join(str(c) for c in result['codes'])}")
+    print(f"loop: {prefix}judged indices: {' '.join(str(i) for i in result['indices'])}; "
+          f"tsel: {' '.join(str(s) for s in result['tsels'])}")
+    print(f"{prefix}judged_count_15 = {result['has_count_15']}")
+    print(f"{prefix}judged_tsel = {result['has_tsel']}")
+    print(f"{prefix}judged_wrap = {result['has_wrap']}")
 
 
 def write_cycles(path, result, t, v):
@@ -537,6 +623,18 @@ def tail_mean(t, v, result, name, last=LAST):
     return float(np.mean(v[name][keep]))
 
 
+def open_drift(t, v, vdd, t_close):
+    """Before the loop closes: fb's drift against ref each reference cycle, over the fb edges
+    after the first counts, and the ring's frequency over the last 40 ns."""
+    fb = rising_edges(t, v["fb"], vdd / 2)
+    fb = fb[(fb > 2.5 * T_REF) & (fb < t_close + T_REF)]
+    ph0 = rising_edges(t, v["ph0"], vdd / 2)
+    ph0 = ph0[(ph0 > t_close - 40e-9) & (ph0 < t_close + T_REF)]
+    drift = float(np.mean(np.diff(fb)) - T_REF) if len(fb) >= 2 else float("nan")
+    ring = (len(ph0) - 1) / (ph0[-1] - ph0[0]) if len(ph0) >= 3 else float("nan")
+    return drift, ring, len(fb) - 1
+
+
 def full_form(corner, loop, band, vlock, cycles):
     """One closed-loop run with every block as transistors (or the chosen stand-ins)."""
     t, v, t_first, seconds = loop.run(band, vlock, cycles)
@@ -547,71 +645,125 @@ def full_form(corner, loop, band, vlock, cycles):
     what = ("the schematic transistors, every block" if not loop.standins
             else f"a run with behavioural stand-ins for {', '.join(loop.standins)}")
     print(f"loop: one closed-loop run at {corner.name}; every figure below comes from {what}")
+    print_judged(result)
     print(f"vctrl_lock_v = {tail_mean(t, v, result, 'vctrl'):.4f}")
     print(f"initial_error_ps = {result['initial_error_ps']:.1f}")
     print(f"settle_spread_ps = {result['settle_spread_ps']:.1f}")
     print(f"period_dev_max_steps = {result['period_dev_max_steps']:.2f}")
     print(f"phase_error_ps = {result['phase_error_ps']:.2f}")
     print(f"power_mw = {result['power_mw']:.3f}")
-    print(f"locked = {result['locked']}")
+    locked = result["locked"] and result["has_count_15"] and result["has_tsel"] and result["has_wrap"]
+    print(f"locked = {int(locked)}")
     print(f"loop_run_minutes = {seconds / 60:.2f}")
 
 
-def two_run_form(corner, band, vlock, kvco, cycles, transistor_cycles):
-    """DR-12: a settling run with the ring and the divider path behavioural (the ring fitted at
-    this corner), then a run on transistors alone started in lock from the settling run. The
-    transistor run's open-loop runs go beside the settling run, from the preset vctrl."""
-    settle = Loop(corner, ["vco", "div", "creg", "psel", "pi"], ring_fit=(loop_target(), kvco, vlock))
+def two_run_form(corner, band, vlock0, kvco, cycles, transistor_cycles):
+    """DR-12: a settling run with the ring and the divider path behavioural, fitted at this
+    corner, and a run on transistors alone started in lock. An open-loop calibration run of
+    the core moves the lock point and times the transistor run, with a short stand-in run beside
+    it for the stand-in path's own delay; the settling run then goes beside the transistor run."""
+    target = loop_target()
     core = Loop(corner, [])
-    with ThreadPoolExecutor(2) as pool:
-        settling = pool.submit(settle.run, band, vlock, cycles, STEP_LATE, "settle")
-        opening = pool.submit(core.prepare, band, vlock, "transistor")
-        t, v, t_first, seconds_a = settling.result()
-        prepared = opening.result()
-    a = judge(t, v, corner.vdd, settle.w, t_first)
+    probe = Loop(corner, ["vco", "div", "creg", "psel", "pi"], ring_fit=(target, kvco, vlock0))
+    first, moved = first_edges()
+
+    # calibrate the core's ring; beside it, the stand-in path's own delay, loop open
+    def probe_run():
+        edges = reference_edges(2e-9, 0.0, moved, first + 3)
+        return probe.simulate(band, vlock0, edges, 1e-3, edges[first] + 0.5 * T_REF, "probe")
+
+    start = time.time()
+    (vlock, f_core, cal_run), (t_p, v_p) = run_all([lambda: core.calibrate(band, vlock0, kvco), probe_run])
+    seconds_cal = time.time() - start
+    t_c, v_c = cal_run[2]
+    delay_tr = path_delay(t_c, v_c, corner.vdd, 2 * T_REF)
+    delay_sb = path_delay(t_p, v_p, corner.vdd, 2 * T_REF)
+    pi_delay = SB_PI_DELAY + delay_tr - delay_sb
+    if pi_delay < 10e-12:
+        sys.exit(f"loop: the stand-in path is slower than the transistors by {(delay_sb - delay_tr) * 1e12:.0f} ps")
+
+    # time the transistor run from the calibration run, its ring taken at the moved lock point
+    timing = core.align([cal_run], START_LATE, "transistor", scale=f_core / target)
+    if timing is None:
+        print("loop: transistor: no safe reference shift in the calibration run", flush=True)
+        timing = core.find_timing(band, vlock, START_LATE, "transistor", skip_first=True)
+
+    settle = Loop(corner, ["vco", "div", "creg", "psel", "pi"], ring_fit=(target, kvco, vlock), pi_delay=pi_delay)
+    (t_a, v_a, first_a, seconds_a), (t, v, t_first, seconds_b) = run_all([
+        lambda: settle.run(band, vlock, cycles, STEP_LATE, "settle"),
+        lambda: core.run(band, vlock, transistor_cycles, START_LATE, "transistor", timing=timing)])
+
+    a = judge(t_a, v_a, corner.vdd, settle.w, first_a)
     if a is None:
         sys.exit("loop: settling run: too few reference and feedback edge pairs after the loop closed")
-    write_cycles(corner.dir / "loop_cycles.csv", a, t, v)
-    vctrl_end = float(np.interp(t[-1], t, v["vctrl"]))
-    vc1_end = float(np.interp(t[-1], t, v["vc1"]))
-    e_lock = a["phase_error_ps"] * 1e-12
+    write_cycles(corner.dir / "loop_cycles.csv", a, t_a, v_a)
+    delay_settle = path_delay(t_a, v_a, corner.vdd, first_a)
+    vctrl_end = float(np.interp(t_a[-1], t_a, v_a["vctrl"]))
+    vc1_end = float(np.interp(t_a[-1], t_a, v_a["vc1"]))
 
-    # transistors alone, from the preset vctrl that the settling run held, with fb a further PERTURB late
-    t, v, t_first, seconds_b = core.run(band, vlock, transistor_cycles, e_lock + PERTURB, "transistor",
-                                        prepared=prepared)
     b = judge(t, v, corner.vdd, core.w, t_first)
     if b is None:
         sys.exit("loop: transistor run: too few reference and feedback edge pairs after the loop closed")
     write_cycles(corner.dir / "transistor_cycles.csv", b, t, v)
+    drift, ring_open, drift_cycles = open_drift(t, v, corner.vdd, t_first)
     error = b["error"]
     r = b["ref_times"]
-    rise = float(np.interp(r[4], t, v["vctrl"]) - np.interp(r[0], t, v["vctrl"]))
-    # the pump must raise vctrl in the cycles where fb is later than on average, and lower it
-    # where fb is earlier; vctrl is read 1 ns before each reference edge, outside the pulses
-    before = np.interp(r - 1e-9, t, v["vctrl"])
-    step = np.diff(before)
-    spread = error[:-1] - np.mean(error[:-1])
-    corr = float(np.corrcoef(spread, step)[0, 1]) if np.std(spread) > 0 and np.std(step) > 0 else 0.0
-    corrected = int(corr > 0.5)
-    holds = int(bool(np.all(np.abs(error[-LAST:]) < 250e-12)) and b["period_dev_max_steps"] <= 4)
+    # each cycle the pump must move C1 by Icp*e/C1 with the sign of the phase error e: its voltage,
+    # read 1 ns before each reference edge, is regressed on the error of the edge between
+    c1 = np.interp(r - 1e-9, t, v["vc1"])
+    c1_step = np.diff(c1)
+    if np.std(error[:-1]) > 0 and np.std(c1_step) > 0:
+        corr = float(np.corrcoef(error[:-1], c1_step)[0, 1])
+        slope, offset = np.polyfit(error[:-1], c1_step, 1)
+    else:
+        corr, slope, offset = 0.0, 0.0, 0.0
+    corrected = int(corr > 0.5 and slope > 0)
+    holds = int(b["within"] and b["periods_ok"])
+    events = int(b["has_count_15"] and b["has_tsel"] and b["has_wrap"])
+    settled = int(a["settled"] and a["within"])
+
+    print(f"loop: calibration at {corner.name}: band {band}, ring-deck lock point {vlock0:.4f} V, "
+          f"the core's ring {f_core / 1e6:.3f} MHz there, lock point {vlock:.4f} V "
+          f"({seconds_cal / 60:.2f} min with the stand-in probe beside it)")
+    print(f"vctrl_calibrated_v = {vlock:.4f}")
+    print(f"f_core_at_preset_mhz = {f_core / 1e6:.3f}")
+    print(f"path_delay_transistor_ps = {delay_tr * 1e12:.1f}")
+    print(f"path_delay_standin_unfitted_ps = {delay_sb * 1e12:.1f}")
+    print(f"path_delay_settle_ps = {delay_settle * 1e12:.1f}")
+    print(f"standin_line_delay_ps = {pi_delay * 1e12:.1f}")
 
     print(f"loop: settling run at {corner.name}: pump, filter, PFD, bias and buffer as transistors; ring "
-          f"behavioural, fitted to the transistor ring at this corner; divider path behavioural")
+          f"behavioural, linear through {target / 1e6:.2f} MHz at {vlock:.4f} V with the ring deck's gain; "
+          f"divider path behavioural at this corner's levels, its delay fitted to the transistors'")
     print(f"settle_initial_error_ps = {a['initial_error_ps']:.1f}")
     print(f"settle_spread_ps = {a['settle_spread_ps']:.1f}")
     print(f"settle_phase_error_ps = {a['phase_error_ps']:.2f}")
-    settled = int(a["settled"] and a["within"])
     print(f"settle_period_dev_max_steps = {a['period_dev_max_steps']:.2f}")
     print(f"settle_settled = {settled}")
     print(f"settle_vctrl_end_v = {vctrl_end:.4f}")
     print(f"settle_c1_end_v = {vc1_end:.4f}")
     print(f"settle_run_minutes = {seconds_a / 60:.2f}")
-    print(f"loop: transistor run at {corner.name}: every block transistors, {transistor_cycles} cycles from "
-          f"vctrl {vlock:.4f} V and the settled phase, fb {PERTURB * 1e12:.0f} ps later than settled")
+
+    print(f"loop: transistor run at {corner.name}: every block transistors, vctrl and C1 from "
+          f"{vlock:.4f} V, {transistor_cycles} closed cycles with fb {START_LATE * 1e12:.0f} ps late at the first")
+    print(f"transistor_open_fb_drift_ps = {drift * 1e12:.2f}")
+    print(f"loop: fb's drift is its mean period less 20 ns over the {drift_cycles} open-loop periods after the "
+          f"first counts; the ring ran at {ring_open / 1e6:.3f} MHz over the last 40 ns before the loop closed")
+    print(f"transistor_open_ring_error_pct = {(ring_open / target - 1) * 100:.4f}")
+    n = min(10, len(a["error"]), len(error))
+    print("loop: first cycles' phase error (ps), settling run: "
+          + " ".join(f"{e * 1e12:.0f}" for e in a["error"][:n]))
+    print("loop: first cycles' phase error (ps), transistor run: "
+          + " ".join(f"{e * 1e12:.0f}" for e in error[:n]))
     print(f"transistor_initial_error_ps = {b['initial_error_ps']:.1f}")
-    print(f"transistor_vctrl_rise_mv = {rise * 1e3:.3f}")
     print(f"transistor_correction_corr = {corr:.3f}")
+    print(f"transistor_c1_step_uv_per_ps = {slope * 1e-6:.4f}")
+    if slope > 0:
+        print(f"transistor_pump_balance_ps = {-offset / slope * 1e12:.1f}")
+    print(f"loop: the pump's charge each cycle against the phase error: C1 steps {slope * 1e-6:.3f} uV per ps "
+          f"(Icp/C1 at 42 uA and 55 pF is 0.764), correlation {corr:.3f}; no net charge at the balance error")
     print(f"transistor_correction_right = {corrected}")
+    print_judged(b)
     print(f"period_dev_max_steps = {b['period_dev_max_steps']:.2f}")
     print(f"vctrl_lock_v = {tail_mean(t, v, b, 'vctrl'):.4f}")
     print(f"phase_error_ps = {b['phase_error_ps']:.2f}")
@@ -619,8 +771,10 @@ def two_run_form(corner, band, vlock, kvco, cycles, transistor_cycles):
     print(f"transistor_run_minutes = {seconds_b / 60:.2f}")
     print("loop: phase_error_ps, power_mw and period_dev_max_steps come from the transistor run; "
           "locked needs the settling run settled within 5 % of its 1.5 ns step and within 250 ps, and the "
-          "transistor run correcting with the right sign, within 250 ps and within 4 steps on every period")
-    print(f"locked = {int(settled and corrected and holds)}")
+          "transistor run correcting with the right sign (C1's step each cycle rising with the phase error), "
+          "within 250 ps and 4 steps on every period, its "
+          "judged cycles holding a count of 15, a code at index 7 and an index wrap")
+    print(f"locked = {int(settled and corrected and holds and events)}")
 
 
 def loop_target():
@@ -628,6 +782,7 @@ def loop_target():
 
 
 def main():
+    global TRTOL
     parser = argparse.ArgumentParser(description="closed transistor loop at N = 15 + 246/256")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--process", default="tt")
@@ -637,11 +792,15 @@ def main():
     parser.add_argument("--form", choices=["two-run", "full"], default=FORM)
     parser.add_argument("--standins", default="", help="full form: blocks taken from the behavioural stand-ins")
     parser.add_argument("--band", type=int, help="skip the band search")
-    parser.add_argument("--vctrl", type=float, help="skip the secant for the preset vctrl")
+    parser.add_argument("--vctrl", type=float, help="skip the band search: the ring-deck lock point")
     parser.add_argument("--kvco", type=float, help="ring gain in Hz/V, with --band and --vctrl")
     parser.add_argument("--cycles", type=int, help="closed-loop cycles of the full form or of the settling run")
     parser.add_argument("--transistor-cycles", type=int, default=TRANSISTOR_CYCLES)
+    parser.add_argument("--trtol", type=int, default=TRTOL, help="trtol of every deck (7; 1 for the comparison)")
     args = parser.parse_args()
+    TRTOL = args.trtol
+    if "SPICE_USERINIT_DIR" in os.environ and TRTOL != 7:
+        sys.exit("loop: under signoff the start-up file sets the solver; --trtol runs outside it")
 
     corner = Corner(args)
     standins = [b for b in args.standins.split(",") if b]
@@ -651,7 +810,7 @@ def main():
     loop = Loop(corner, standins)
     devices = count_devices(loop.cells, loop.core())
     print(f"loop: corner {corner.name}, {devices} kit devices in the core, stand-ins: "
-          f"{', '.join(standins) or 'none'}, form: {args.form}", flush=True)
+          f"{', '.join(standins) or 'none'}, form: {args.form}, trtol {TRTOL} with KLU in every deck", flush=True)
 
     start = time.time()
     if args.band is not None and args.vctrl is not None:
@@ -663,11 +822,13 @@ def main():
         print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
     print(f"vctrl_preset_v = {vlock:.4f}")
     print(f"devices = {devices}")
-    if not math.isnan(kvco) and not standins:
-        vlock, f_core = loop.calibrate(band, vlock, kvco)
-        print(f"f_core_at_preset_mhz = {f_core / 1e6:.3f}")
-        print(f"vctrl_calibrated_v = {vlock:.4f}")
+    print(f"trtol = {TRTOL}")
+    print(f"preset_minutes = {(time.time() - start) / 60:.2f}", flush=True)
     if args.form == "full":
+        if not math.isnan(kvco) and not standins:
+            vlock, f_core, _ = loop.calibrate(band, vlock, kvco)
+            print(f"f_core_at_preset_mhz = {f_core / 1e6:.3f}")
+            print(f"vctrl_calibrated_v = {vlock:.4f}")
         full_form(corner, loop, band, vlock, args.cycles or LOOP_CYCLES)
     else:
         if math.isnan(kvco):

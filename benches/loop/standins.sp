@@ -2,14 +2,21 @@
 
 * Behavioural stand-ins with the ports of the transistor blocks, used only while the loop was
 * first closed and one block at a time was swapped for its transistors. The loop bench takes
-* them with --standins; no signed-off run uses them.
+* them with --standins, and the settling run of the two-run form takes the ring and the divider
+* path from here. The bench writes the corner's levels for VHALF and VFULL, and for PI_DELAY the
+* interpolator's delay line, fitted to the transistor path at the corner.
 
-.model sb_adc adc_bridge(in_low=0.9 in_high=0.9 rise_delay=20p fall_delay=20p)
-.model sb_dac dac_bridge(out_low=0 out_high=1.8 t_rise=50p t_fall=50p)
+.model sb_adc adc_bridge(in_low=VHALF in_high=VHALF rise_delay=20p fall_delay=20p)
+.model sb_dac dac_bridge(out_low=0 out_high=VFULL t_rise=50p t_fall=50p)
 .model sb_dff d_dff(clk_delay=60p set_delay=60p reset_delay=60p rise_delay=20p fall_delay=20p)
 .model sb_and d_and(rise_delay=200p fall_delay=20p)
 .model sb_or d_or(rise_delay=20p fall_delay=20p)
 .model sb_inv d_inverter(rise_delay=10p fall_delay=10p)
+.model sb_dff_fast d_dff(clk_delay=20p set_delay=20p reset_delay=20p rise_delay=5p fall_delay=5p)
+.model sb_and_fast d_and(rise_delay=5p fall_delay=5p)
+.model sb_or_fast d_or(rise_delay=5p fall_delay=5p)
+.model sb_xor_fast d_xor(rise_delay=5p fall_delay=5p)
+.model sb_buf_fast d_buffer(rise_delay=5p fall_delay=5p)
 .model sb_one d_pullup
 .model sb_zero d_pulldown
 
@@ -40,8 +47,8 @@ adac [dup dupb ddn ddnb] [up upb dn dnb] sb_dac
 .subckt cp vdd vss up upb dn dnb trim4 trim3 trim2 trim1 trim0 icp_ref ibn_ota vctrl
 rref icp_ref vss 10k
 rota ibn_ota vss 10k
-bcp vss vctrl i = 2u*(10 + 16*u(v(trim4)-0.9) + 8*u(v(trim3)-0.9) + 4*u(v(trim2)-0.9) + 2*u(v(trim1)-0.9) + u(v(trim0)-0.9))
-+ * (0.5*(1+tanh(20*(v(up)-0.9))) - 0.5*(1+tanh(20*(v(dn)-0.9))))
+bcp vss vctrl i = 2u*(10 + 16*u(v(trim4)-VHALF) + 8*u(v(trim3)-VHALF) + 4*u(v(trim2)-VHALF) + 2*u(v(trim1)-VHALF) + u(v(trim0)-VHALF))
++ * (0.5*(1+tanh(20*(v(up)-VHALF))) - 0.5*(1+tanh(20*(v(dn)-VHALF))))
 .ends cp
 
 * filter with ideal parts
@@ -55,41 +62,115 @@ c2 vctrl vss 1.1p
 * f = fband * (1 + 0.35 * (vctrl - 0.9)) with fband = 350 MHz * 1.06^band
 .subckt vco vdd vss vctrl ibn band3 band2 band1 band0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
 rbn ibn vss 10k
-.func wband() {2*pi*350e6*pow(1.06, 8*u(v(band3)-0.9) + 4*u(v(band2)-0.9) + 2*u(v(band1)-0.9) + u(v(band0)-0.9))}
+.func wband() {2*pi*350e6*pow(1.06, 8*u(v(band3)-VHALF) + 4*u(v(band2)-VHALF) + 2*u(v(band1)-VHALF) + u(v(band0)-VHALF))}
 bw wr vss v = 1e-9*wband()*(1 + 0.35*(v(vctrl) - 0.9))
 bx vss x i = 1p*(-1e9*v(wr)*v(y) + 2e8*(1 - v(x)*v(x) - v(y)*v(y))*v(x))
 cx x vss 1p
 by vss y i = 1p*(1e9*v(wr)*v(x) + 2e8*(1 - v(x)*v(x) - v(y)*v(y))*v(y))
 cy y vss 1p
-bph0 ph0 vss v = 0.9*(1 + tanh(6*(v(y)*1.000000000 - v(x)*0.000000000)))
-bph1 ph1 vss v = 0.9*(1 + tanh(6*(v(y)*0.707106781 - v(x)*0.707106781)))
-bph2 ph2 vss v = 0.9*(1 + tanh(6*(v(y)*0.000000000 - v(x)*1.000000000)))
-bph3 ph3 vss v = 0.9*(1 + tanh(6*(v(y)*-0.707106781 - v(x)*0.707106781)))
-bph4 ph4 vss v = 0.9*(1 + tanh(6*(v(y)*-1.000000000 - v(x)*0.000000000)))
-bph5 ph5 vss v = 0.9*(1 + tanh(6*(v(y)*-0.707106781 - v(x)*-0.707106781)))
-bph6 ph6 vss v = 0.9*(1 + tanh(6*(v(y)*-0.000000000 - v(x)*-1.000000000)))
-bph7 ph7 vss v = 0.9*(1 + tanh(6*(v(y)*0.707106781 - v(x)*-0.707106781)))
+bph0 ph0 vss v = VHALF*(1 + tanh(6*(v(y)*1.000000000 - v(x)*0.000000000)))
+bph1 ph1 vss v = VHALF*(1 + tanh(6*(v(y)*0.707106781 - v(x)*0.707106781)))
+bph2 ph2 vss v = VHALF*(1 + tanh(6*(v(y)*0.000000000 - v(x)*1.000000000)))
+bph3 ph3 vss v = VHALF*(1 + tanh(6*(v(y)*-0.707106781 - v(x)*0.707106781)))
+bph4 ph4 vss v = VHALF*(1 + tanh(6*(v(y)*-1.000000000 - v(x)*0.000000000)))
+bph5 ph5 vss v = VHALF*(1 + tanh(6*(v(y)*-0.707106781 - v(x)*-0.707106781)))
+bph6 ph6 vss v = VHALF*(1 + tanh(6*(v(y)*-0.000000000 - v(x)*-1.000000000)))
+bph7 ph7 vss v = VHALF*(1 + tanh(6*(v(y)*0.707106781 - v(x)*-0.707106781)))
 .ends vco
 
-* divider: bridges to the behavioural counter and register of standin_div.sv, which runs in
-* the logic's co-simulation; the loop bench adds the digital ports sdin and sdout to the core
-.subckt div vdd vss ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 m4 m3 m2 m1 m0 ms tsel q d0 d1 d2 d3 d4 d5 d6 d7 sdin14 sdin13 sdin12 sdin11 sdin10 sdin9 sdin8 sdin7 sdin6 sdin5 sdin4 sdin3 sdin2 sdin1 sdin0 sdout8 sdout7 sdout6 sdout5 sdout4 sdout3 sdout2 sdout1 sdout0
-abr [ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 m4 m3 m2 m1 m0 ms tsel] [sdin14 sdin13 sdin12 sdin11 sdin10 sdin9 sdin8 sdin7 sdin6 sdin5 sdin4 sdin3 sdin2 sdin1 sdin0] sb_adc
-adac [sdout8 sdout7 sdout6 sdout5 sdout4 sdout3 sdout2 sdout1 sdout0] [q d0 d1 d2 d3 d4 d5 d6 d7] sb_dac
+* divider: XSPICE gates, so that the only co-simulated inputs are the logic's; a counter on ph0
+* that takes (m, ms) at its reload, q high for three ring cycles, and the eight-phase register
+.subckt div vdd vss ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 m4 m3 m2 m1 m0 ms tsel q d0 d1 d2 d3 d4 d5 d6 d7
+abr [ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 m4 m3 m2 m1 m0 ms tsel] [p0 p1 p2 p3 p4 p5 p6 p7 dm4 dm3 dm2 dm1 dm0 dms dtsel] sb_adc
+alow low sb_zero
+
+* reload at 0, or at 1 when the count's ms was 0
+azero [nc4 nc3 nc2 nc1 nc0] zero sb_and_fast
+aone [nc4 nc3 nc2 nc1 c0] one sb_and_fast
+aoneh [one nmsh] oneh sb_and_fast
+areload [zero oneh] reload sb_or_fast
+anreload reload nreload sb_inv
+
+* count down: bit i toggles when every lower bit is 0
+ab1 nc0 b1 sb_buf_fast
+ab2 [nc0 nc1] b2 sb_and_fast
+ab3 [nc0 nc1 nc2] b3 sb_and_fast
+ab4 [nc0 nc1 nc2 nc3] b4 sb_and_fast
+adec1 [c1 b1] dec1 sb_xor_fast
+adec2 [c2 b2] dec2 sb_xor_fast
+adec3 [c3 b3] dec3 sb_xor_fast
+adec4 [c4 b4] dec4 sb_xor_fast
+
+* next count: m at the reload, else the decrement
+al0 [reload dm0] l0 sb_and_fast
+ak0 [nreload nc0] k0 sb_and_fast
+an0 [l0 k0] n0 sb_or_fast
+al1 [reload dm1] l1 sb_and_fast
+ak1 [nreload dec1] k1 sb_and_fast
+an1 [l1 k1] n1 sb_or_fast
+al2 [reload dm2] l2 sb_and_fast
+ak2 [nreload dec2] k2 sb_and_fast
+an2 [l2 k2] n2 sb_or_fast
+al3 [reload dm3] l3 sb_and_fast
+ak3 [nreload dec3] k3 sb_and_fast
+an3 [l3 k3] n3 sb_or_fast
+al4 [reload dm4] l4 sb_and_fast
+ak4 [nreload dec4] k4 sb_and_fast
+an4 [l4 k4] n4 sb_or_fast
+alms [reload dms] lms sb_and_fast
+akms [nreload msh] kms sb_and_fast
+anms [lms kms] nms sb_or_fast
+afc0 n0 p0 low low c0 nc0 sb_dff_fast
+afc1 n1 p0 low low c1 nc1 sb_dff_fast
+afc2 n2 p0 low low c2 nc2 sb_dff_fast
+afc3 n3 p0 low low c3 nc3 sb_dff_fast
+afc4 n4 p0 low low c4 nc4 sb_dff_fast
+afms nms p0 low low msh nmsh sb_dff_fast
+
+* q high for three ring cycles from the reload
+ah1a [h1 h0] h1k sb_and_fast
+ah1n [reload h1k] nh1 sb_or_fast
+ah0a [h1 nh0] h0k sb_and_fast
+ah0n [reload h0k] nh0n sb_or_fast
+afh1 nh1 p0 low low h1 nh1q sb_dff_fast
+afh0 nh0n p0 low low h0 nh0 sb_dff_fast
+aq [h1 h0] dq sb_or_fast
+afq1 dq p0 low low q1 nq1 sb_dff_fast
+
+* register: d_i = q1 on ph(4+i) for i < 4, d0 on ph(i-4) for i >= 4, d8 = d0 a cycle later
+afr0 q1 p4 low low r0 nr0 sb_dff_fast
+afr8 r0 p4 low low r8 nr8 sb_dff_fast
+afr1 q1 p5 low low r1 nr1 sb_dff_fast
+afr2 q1 p6 low low r2 nr2 sb_dff_fast
+afr3 q1 p7 low low r3 nr3 sb_dff_fast
+afr4 r0 p0 low low r4 nr4 sb_dff_fast
+afr5 r0 p1 low low r5 nr5 sb_dff_fast
+afr6 r0 p2 low low r6 nr6 sb_dff_fast
+afr7 r0 p3 low low r7 nr7 sb_dff_fast
+antsel dtsel ntsel sb_inv
+at8 [dtsel r8] t8 sb_and_fast
+at0 [ntsel r0] t0 sb_and_fast
+aout0 [t8 t0] r0m sb_or_fast
+adac [dq r0m r1 r2 r3 r4 r5 r6 r7] [q d0 d1 d2 d3 d4 d5 d6 d7] sb_dac
 .ends div
 
 * selector: ideal two-hot multiplexers
 .subckt psel vdd vss d0 d1 d2 d3 d4 d5 d6 d7 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 ae ao
-bae ae vss v = u(v(sel0)-0.9)*v(d0) + u(v(sel2)-0.9)*v(d2) + u(v(sel4)-0.9)*v(d4) + u(v(sel6)-0.9)*v(d6)
-bao ao vss v = u(v(sel1)-0.9)*v(d1) + u(v(sel3)-0.9)*v(d3) + u(v(sel5)-0.9)*v(d5) + u(v(sel7)-0.9)*v(d7)
+bae ae vss v = u(v(sel0)-VHALF)*v(d0) + u(v(sel2)-VHALF)*v(d2) + u(v(sel4)-VHALF)*v(d4) + u(v(sel6)-VHALF)*v(d6)
+bao ao vss v = u(v(sel1)-VHALF)*v(d1) + u(v(sel3)-VHALF)*v(d3) + u(v(sel5)-VHALF)*v(d5) + u(v(sel7)-VHALF)*v(d7)
 .ends psel
 
 * interpolator: weighted sum of ae and ao through one RC, then a comparator
 .subckt pi vdd vss ae ao w31 w30 w29 w28 w27 w26 w25 w24 w23 w22 w21 w20 w19 w18 w17 w16 w15 w14 w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0 fb
-bmix mix vss v = (v(ae)*(32 - (u(v(w0)-0.9) + u(v(w1)-0.9) + u(v(w2)-0.9) + u(v(w3)-0.9) + u(v(w4)-0.9) + u(v(w5)-0.9) + u(v(w6)-0.9) + u(v(w7)-0.9) + u(v(w8)-0.9) + u(v(w9)-0.9) + u(v(w10)-0.9) + u(v(w11)-0.9) + u(v(w12)-0.9) + u(v(w13)-0.9) + u(v(w14)-0.9) + u(v(w15)-0.9) + u(v(w16)-0.9) + u(v(w17)-0.9) + u(v(w18)-0.9) + u(v(w19)-0.9) + u(v(w20)-0.9) + u(v(w21)-0.9) + u(v(w22)-0.9) + u(v(w23)-0.9) + u(v(w24)-0.9) + u(v(w25)-0.9) + u(v(w26)-0.9) + u(v(w27)-0.9) + u(v(w28)-0.9) + u(v(w29)-0.9) + u(v(w30)-0.9) + u(v(w31)-0.9))) + v(ao)*(u(v(w0)-0.9) + u(v(w1)-0.9) + u(v(w2)-0.9) + u(v(w3)-0.9) + u(v(w4)-0.9) + u(v(w5)-0.9) + u(v(w6)-0.9) + u(v(w7)-0.9) + u(v(w8)-0.9) + u(v(w9)-0.9) + u(v(w10)-0.9) + u(v(w11)-0.9) + u(v(w12)-0.9) + u(v(w13)-0.9) + u(v(w14)-0.9) + u(v(w15)-0.9) + u(v(w16)-0.9) + u(v(w17)-0.9) + u(v(w18)-0.9) + u(v(w19)-0.9) + u(v(w20)-0.9) + u(v(w21)-0.9) + u(v(w22)-0.9) + u(v(w23)-0.9) + u(v(w24)-0.9) + u(v(w25)-0.9) + u(v(w26)-0.9) + u(v(w27)-0.9) + u(v(w28)-0.9) + u(v(w29)-0.9) + u(v(w30)-0.9) + u(v(w31)-0.9)))/32
+bmix mix vss v = (v(ae)*(32 - (u(v(w0)-VHALF) + u(v(w1)-VHALF) + u(v(w2)-VHALF) + u(v(w3)-VHALF) + u(v(w4)-VHALF) + u(v(w5)-VHALF) + u(v(w6)-VHALF) + u(v(w7)-VHALF) + u(v(w8)-VHALF) + u(v(w9)-VHALF) + u(v(w10)-VHALF) + u(v(w11)-VHALF) + u(v(w12)-VHALF) + u(v(w13)-VHALF) + u(v(w14)-VHALF) + u(v(w15)-VHALF) + u(v(w16)-VHALF) + u(v(w17)-VHALF) + u(v(w18)-VHALF) + u(v(w19)-VHALF) + u(v(w20)-VHALF) + u(v(w21)-VHALF) + u(v(w22)-VHALF) + u(v(w23)-VHALF) + u(v(w24)-VHALF) + u(v(w25)-VHALF) + u(v(w26)-VHALF) + u(v(w27)-VHALF) + u(v(w28)-VHALF) + u(v(w29)-VHALF) + u(v(w30)-VHALF) + u(v(w31)-VHALF))) + v(ao)*(u(v(w0)-VHALF) + u(v(w1)-VHALF) + u(v(w2)-VHALF) + u(v(w3)-VHALF) + u(v(w4)-VHALF) + u(v(w5)-VHALF) + u(v(w6)-VHALF) + u(v(w7)-VHALF) + u(v(w8)-VHALF) + u(v(w9)-VHALF) + u(v(w10)-VHALF) + u(v(w11)-VHALF) + u(v(w12)-VHALF) + u(v(w13)-VHALF) + u(v(w14)-VHALF) + u(v(w15)-VHALF) + u(v(w16)-VHALF) + u(v(w17)-VHALF) + u(v(w18)-VHALF) + u(v(w19)-VHALF) + u(v(w20)-VHALF) + u(v(w21)-VHALF) + u(v(w22)-VHALF) + u(v(w23)-VHALF) + u(v(w24)-VHALF) + u(v(w25)-VHALF) + u(v(w26)-VHALF) + u(v(w27)-VHALF) + u(v(w28)-VHALF) + u(v(w29)-VHALF) + u(v(w30)-VHALF) + u(v(w31)-VHALF)))/32
 rsum mix sum 3.1k
 csum sum vss 0.6p
-bfb fb vss v = 0.9*(1 + tanh(30*(v(sum) - 0.9)))
+bcmp cmp vss v = VHALF*(1 + tanh(30*(v(sum) - VHALF)))
+* matched delay line: the path delay of the transistor divider, selector and interpolator
+rline cmp line_in 50
+tline line_in vss line_out vss z0=50 td=PI_DELAY
+rterm line_out vss 50
+bfb fb vss v = VHALF*(1 + tanh(30*(2*v(line_out) - VHALF)))
 .ends pi
 
 * code register: 41 ideal flops on q rising
@@ -224,5 +305,5 @@ adb40 [dout40] [c_out40] sb_dac
 
 * output buffer: a comparator
 .subckt obuf vdd vss in en clk_out
-bout clk_out vss v = 0.9*(1 + tanh(30*(v(in) - 0.9))) * u(v(en) - 0.9)
+bout clk_out vss v = VHALF*(1 + tanh(30*(v(in) - VHALF))) * u(v(en) - VHALF)
 .ends obuf

@@ -12,6 +12,7 @@ module tb_loop_logic;
   logic [12:0] ratio;
   logic [3:0]  band_in;
   logic [4:0]  trim_in;
+  logic [7:0]  code_in;
   logic [4:0]  m;
   logic        ms;
   logic [7:0]  sel;
@@ -90,8 +91,9 @@ module tb_loop_logic;
   endtask
 
   // Apply an asynchronous reset with the given ratio
-  task automatic reset_with(input logic [12:0] ratio_value);
+  task automatic reset_with(input logic [12:0] ratio_value, input logic [7:0] code_value);
     rst_n     = 1'b0;
+    code_in   = code_value;
     loop_open = 1'b0;
     ratio     = ratio_value;
     band_in   = 4'd7;
@@ -105,7 +107,8 @@ module tb_loop_logic;
   // Times are in steps of T/256. At each q rise the counter takes the (m, ms) presented
   // since the last ref rise for the count it starts, and creg takes the codes for the fb
   // edge it makes: fb_j = q_j + p, q_(j+1) = q_j + 256 M.
-  task automatic test_period(input logic [12:0] ratio_value, input int cycles);
+  task automatic test_period(input logic [12:0] ratio_value, input int cycles,
+                             input logic [7:0] code_preset = 8'd0);
     int ratio_clamped = (ratio_value < 13'd2048) ? 2048
                       : (ratio_value > 13'd4096) ? 4096 : int'(ratio_value);
     longint q_time = 0;
@@ -116,7 +119,7 @@ module tb_loop_logic;
     int code_value;
     bit ok = 1'b1;
 
-    reset_with(ratio_value);
+    reset_with(ratio_value, code_preset);
     for (int n = 1; n <= cycles; n++) begin
       @(posedge ref_clk);
       #1;
@@ -139,8 +142,8 @@ module tb_loop_logic;
       fb_last = fb_time;
     end
     ok &= (worst <= 1);
-    $display("period: N = %0d + %0d/256, %0d cycles, M %0d..%0d, worst error %0d step(s)",
-             ratio_clamped / 256, ratio_clamped % 256, cycles, m_low, m_high, worst);
+    $display("period: N = %0d + %0d/256, preset code %0d, %0d cycles, M %0d..%0d, worst error %0d step(s)",
+             ratio_clamped / 256, ratio_clamped % 256, code_preset, cycles, m_low, m_high, worst);
     check(ok, $sformatf("fb period for ratio %0d", ratio_value));
   endtask
 
@@ -152,6 +155,7 @@ module tb_loop_logic;
     ratio     = 'x;
     band_in   = 'x;
     trim_in   = 'x;
+    code_in   = 'x;
     #(RefPeriod * 2.25);
     rst_n = 1'b0;
     #1;
@@ -166,6 +170,7 @@ module tb_loop_logic;
     ratio     = 13'd4086;
     band_in   = 4'd9;
     trim_in   = 5'd11;
+    code_in   = 8'd125;
     @(negedge ref_clk);
     rst_n = 1'b1;
     repeat (40) begin
@@ -201,6 +206,8 @@ module tb_loop_logic;
 
     $display("fb period test (DR-1)");
     test_period(13'd4086, 600);   // 15 + 246/256, the loop run's point
+    test_period(13'd4086, 100, 8'd125);   // the same from the loop run's preset code
+    test_period(13'd3200, 100, 8'd255);
     test_period(13'd2048, 100);   // 8
     test_period(13'd4096, 100);   // 16
     test_period(13'd3200, 300);   // 12.5

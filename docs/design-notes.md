@@ -7,7 +7,7 @@ at tt, 1.8 V, 27 C. Notes marked open are not fixed yet.
 ## Loop bench
 
 The loop was first closed with behavioural stand-ins for every block (`benches/loop/standins.sp`,
-the divider's in `benches/loop/standin_div.sv`), then one block at a time was swapped for its
+the divider then in Verilog, now of XSPICE gates), then one block at a time was swapped for its
 transistors. Each run below is `benches/loop/loop.py --form full` at tt, band 14 of the
 stand-in ring, preset vctrl 0.924 V, 40 closed-loop cycles, fb starting 1.5 ns late. The phase
 errors of these short runs still carry the filter's slow tail (R*C1 = 660 ns), so they are not
@@ -23,11 +23,11 @@ static phase errors. Device counts are before the output buffer's load copies we
 | lpf, obuf, bias, cp, pfd | 176 | 1 | -163.4 | 1.71 | 2.4 |
 | the above and pi | 535 | 1 | -111.0 | 1.43 | 6.6 |
 | the above and psel | 671 | 1 | -127.0 | 1.57 | 16.2 |
-| every block (two-run form's transistor run, ss_hot, last CI run) | 2,134 | 0 | -515 | 2.47 | 55.8 |
+| every block (two-run form's transistor run, ss_hot, first CI run, trtol 1) | 2,134 | 0 | -515 | 2.47 | 55.8 |
+| every block (two-run form's transistor run, tt, KLU and trtol 7) | 2,134 | 1 | -91.7 | 1.48 | 27.0 |
 
 
-- Co-simulation: Icarus (d_cosim "ivlng") serves one instance per ngspice run, and an Icarus and a Verilator instance, or two Verilator libraries, in one run ended in a segmentation fault. Fix: the divider's behavioural stand-in runs inside the logic's Icarus instance (benches/loop/standin_cosim.sv), its digital ports brought to the top of the bench.
-- Divider stand-in counted with its phases reversed: a d_cosim input vector puts its first node on the highest bit, and the stand-in read ph0 from the lowest. Fix: the phases are unpacked bit by bit; a short run checked d1 - d0 = T/8 and d0 - q = 1.5 T.
+- Co-simulation: Icarus (d_cosim "ivlng") serves one instance per ngspice run, and an Icarus and a Verilator instance, or two Verilator libraries, in one run ended in a segmentation fault. The divider's stand-in therefore first ran inside the logic's Icarus instance; it is now built of XSPICE gates (see below).
 - The start with fb 1.5 ns late missed by up to 4 ns: the alignment run and the loop run used reference delays that differed by up to a period, so the band and count presets, which the logic applies at a reference edge, reached the ring at other times and left it at another phase. Fix: both runs share the same reference edges until the loop is still open, then one period is stretched or shortened; the shift never sweeps a reference edge across a counter edge, so the codes captured are the same.
 - The ring's preset came out 1.7 % fast. The ring bench loads each phase with one inverter, and put 798 MHz at 0.898 V in band 13; in the core each phase drives the divider's two input stages and an output-buffer input, and the ring runs at 785.5 MHz at vmid. Fix: the loop bench measures the ring with the bias, the divider and the buffer and its copies attached before it presets band and vctrl (band 13, 0.9437 V at tt).
 - ph0 was 6 to 9 ps late (ring bench): the output buffer loaded ph0 alone. Fix: seven disabled copies of the buffer load ph1 to ph7 in the core.
@@ -35,8 +35,53 @@ static phase errors. Device counts are before the output buffer's load copies we
 - The full transistor loop took too long for CI (DR-12). Its open-loop part, 6.6 reference cycles at tt, took 16 minutes on one ngspice thread while four other runs shared the machine, about 2.4 minutes a reference cycle, so the 3 open and 40 closed cycles of the full form would take about 100 minutes a corner (an estimate from that rate; the full-form run was stopped there). Fix: the loop bench uses the two-run form of the specification (README, "Loop run time and size").
 - The ring ran 0.8 % fast in the core against the preset. The ring deck terminated the bias block's pump outputs in resistors and took the frequency over 10 to 25 ns, before the bias had settled; in the core the ring ran at 804.6 MHz where 798.05 MHz was wanted. Adding the idle pump and taking the frequency after 40 ns left 0.5 %. Fix: a short open-loop run of the whole core measures the ring at the preset vctrl, and the preset moves by the difference at the measured gain before the loop runs.
 - A first CI run on a clean clone had no divider in its settling runs: `make` did not build the stand-in's co-simulation, and d_cosim only warns about a missing program, so q and fb never moved and the reference alignment found no edges. Fix: `make` builds it, the bench stops when it is missing, and a run log that mentions mismatched ports or a file that cannot be opened fails the run.
-- Open: at ss_hot the transistor run started 0.2 % fast and its error ran to -515 ps in 20 cycles, so the corner did not lock (last CI run). Cause: the calibration took the ring's frequency over 40 to 75 ns, while the bias was still settling and the ring still speeding up. First fix, not yet run: the frequency is taken over 100 to 140 ns. The tt bench of the same CI run went past its 90-minute limit, so lock at tt is not measured on this code.
-- Open: once in 150 cycles of a settling run the divider stand-in held q high for 19 ring cycles, so the code register missed one capture and one fb period came 10 steps short. The cause is not found. The settling run is judged on settling only; the count check belongs to the transistor run, as the two-run form of the specification says.
+- At ss_hot the transistor run of the first CI run started 0.2 % fast and its error ran to
+  -515 ps in 20 cycles. Cause: the ring was calibrated in a ring deck at trtol 7 over 40 to 75 ns,
+  while the core deck, which holds XSPICE devices, ran at trtol 1, and the ring was still
+  speeding up (next note). Fix: every deck of the bench runs with KLU at trtol 7 (`set xtrtol=7`
+  in the start-up file; the bench stops if a log shows another trtol), and the calibration is an
+  open-loop run of the whole core with the transistor run's own reference edges, so the ring is
+  measured in the deck it will run in. On the tt ring the two settings differ by 0.12 % at the
+  same vctrl (core at 100 to 140 ns: 803.54 MHz at 0.9388 V at trtol 1, 803.64 MHz at 0.9426 V at
+  trtol 7, with 287 MHz/V between).
+- The ring speeds up for microseconds after its band is set. In an open-loop core run at tt,
+  band 13, 0.9437 V, the ring ran at 802.9 MHz at 34 ns, 803.8 at 94 ns, 804.4 at 213 ns and
+  804.8 at 372 ns, about linearly in the logarithm of time. Cause: the bottom plate of each
+  switched-off bank capacitor floats; it swings below ground with its ring node, the switch's
+  drain junction clamps it, and the charge this pumps in is drained only by subthreshold
+  leakage, so the plate rises slowly (0.28 V at 30 ns, 0.38 V at 100 ns, 0.42 V at 300 ns) and the
+  junction's capacitance falls with it. The ring deck of the band search measures over 12 to
+  32 ns and reads 0.7 % low against the core at 100 to 140 ns. In the transistor run the loop
+  tracks the speed-up with a lag: the phase error moves from -50 ps to -119 ps over 20 cycles
+  while the pump's balance point is -21 ps. Open: the fix belongs to the band bank (off bottom
+  plates held, DR-19); until then the calibration corrects the offset at 100 to 140 ns and the
+  lag stays in phase_error_ps.
+- Settling runs garbled the logic's codes: the code word stood still for a cycle and then rose by
+  ten steps a cycle, and the select lost its two hot bits for 16 cycles at a time (tt and ss_hot,
+  every 40 to 80 cycles), which is also the likely cause of the divider stand-in that once held q
+  high for 19 ring cycles. The divider stand-in ran inside the logic's Icarus co-simulation, so
+  the ring's eight phases entered it at 6.4 G events a second, while in the transistor runs only
+  ref, reset and loop-open do. The mechanism inside the co-simulation was not found; the Icarus
+  shim does not step back when ngspice rejects a time step. Fix: the divider stand-in is built of
+  XSPICE gates and flops, and only the logic runs in Icarus; a 150-cycle settling run at tt then
+  held every code. The path delay, first put into the stand-in divider's input bridge (1.45 ns
+  against ring pulses of 0.63 ns), is now a matched delay line (a lossless line between 50 Ohm
+  resistors) at the stand-in interpolator's output, fitted at the corner. At tt the transistor
+  path from the ring's edge to fb, with the code's share taken out, is 2.90 ns; the unfitted
+  stand-in path is 1.46 ns, and the fitted settling run measures 2.90 ns.
+- The correction check read 0.24 on a transistor run that corrected as it should. Cause: it
+  correlated the step of vctrl, which carries the proportional path's tail and the ring's
+  drift, with each error's distance from the mean. Fix: the check regresses C1's step each cycle
+  on the phase error; at tt the slope is 0.76 uV per ps (Icp/C1 = 0.764), the correlation 0.9985,
+  and the pump puts no net charge at -21 ps.
+- The band search guessed the band linearly in frequency and ran five rounds of ring decks at tt.
+  The ring's period falls about linearly with the band code, since the bank's capacitance does,
+  so the guess is now made in period, and the search takes two rounds of two decks.
+- The judged cycles held no count of 15 (DR-23): the accumulator started at code 0 after reset,
+  so the wrap from index 0 to 7 came at the second reference edge and again 25.6 cycles later,
+  outside the last 16 of 20. Fix: the logic loads a preset code (`code_in`) at the first
+  reference edge after reset; the bench presets 125, and at tt the judged counts are 16 except
+  one 15, with codes 55 down to 5, then 251, 241 and 231 (tsel) and on to 161.
 
 ## Schematics
 

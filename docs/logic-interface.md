@@ -20,13 +20,19 @@ takes (m, ms) at the reload that starts a count and creg takes the codes when th
 
 | output | in reset | after reset |
 |---|---|---|
-| m, ms | 8, 0 | floor(W), carry |
+| m, ms | 8, 0 | 8, 0 at the first ref rise, then floor(W), carry |
+| phase | 0 | `code_in` in its top eight bits at the first ref rise, then the accumulated phase |
 | sel, tsel, w | 00000011, 0, 0 (code 0) | decoded codes |
 | band, trim | 0, 11 | `band_in`, `trim_in` registered on ref rise |
 | lpf_set, lpf_setb | 1, 0 | `loop_open` and its complement, registered on ref rise |
 | pfd_en | 0 | not `lpf_set`, registered on ref fall |
 | obuf_en | 0 | 1 from the first ref rise |
 | bias_pd | 0 | 0 |
+
+The preset code lets a run place its steps: at N = 15 + 246/256 the code falls by ten steps a
+cycle, and the count of 15, the wrap from index 0 to index 7 and the codes with tsel set all come
+in the cycle after the code passes below 10. The loop bench presets 125 so that they fall among
+the cycles it judges.
 
 When the loop is closed, the preset switch opens at a ref rise and the PFD is enabled at the
 next ref fall, between a feedback edge and the next reference edge.
@@ -35,7 +41,7 @@ next ref fall, between a feedback edge and the next reference edge.
 
 The wrapper runs in ngspice's d_cosim under Icarus Verilog (`simulation="ivlng"`). Build it
 with `make cosim`, which writes `build/huespan_cosim.vvp`. List the d_cosim nodes in the order
-below, most significant bit first. The outputs leave on two ports (`dout_hi` = dout[60:32],
+below, most significant bit first, and `code_in[7:0]` after din. The outputs leave on two ports (`dout_hi` = dout[60:32],
 `dout_lo` = dout[31:0]) because the Icarus shim carries at most 32 bits a port; the node list
 is the same as for one 61-bit vector.
 
@@ -61,7 +67,7 @@ root) are:
 abridge_in [ref rst_n loop_open] [ref_d rst_d open_d] adc_in
 .model adc_in adc_bridge in_low=0.9 in_high=0.9 rise_delay=50p fall_delay=50p
 
-acosim [ref_d rst_d open_d r12 ... r0 b3 ... b0 t4 ... t0]
+acosim [ref_d rst_d open_d r12 ... r0 b3 ... b0 t4 ... t0 p7 ... p0]
 + [d_m4 ... d_m0 d_ms d_sel7 ... d_sel0 d_tsel d_w31 ... d_w0 d_band3 ... d_band0
 +  d_trim4 ... d_trim0 d_pfd_en d_lpf_set d_lpf_setb d_obuf_en d_bias_pd] huespan_logic
 .model huespan_logic d_cosim simulation="ivlng" sim_args=["build/huespan_cosim.vvp"]
