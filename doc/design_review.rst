@@ -1,127 +1,309 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading it against the requirements and
-working concrete cases through it. A second reading added DR-16 to DR-18. Each case below is
-stated as it fails, with its severity, the fix taken into the plan (or the reason for none) and
-the test or run that covers it. The status of each run is kept in ``docs/review.md``.
+The design was reviewed by reading it against the requirements and working concrete cases
+through it. DR-1 to DR-15 came from the plan before any circuit existed, and DR-16 to DR-18 from
+a second reading of it. DR-19 to DR-28 came from the netlists and short corner runs of the first
+transistor loop, and DR-29 to DR-32 from the plan as those findings changed it. The table holds
+DR-1 to DR-32. Each case is stated as it fails, with its severity, the fix taken into the design
+(or the reason for none), the test or run that covers it and that run's latest result. "Not
+built yet" means that the part or the run that would show the result does not exist yet.
 
 .. list-table::
    :header-rows: 1
-   :widths: 8 38 8 26 20
+   :widths: 6 28 7 23 18 18
 
    * - Case
      - Failing case
      - Severity
      - Fix
      - Covered by
+     - Latest result
    * - DR-1
      - At 798 MHz the count and the codes were taken one step apart, so one feedback edge in
        25.6 came 1.25 ns early and the loop could not hold lock.
      - High
      - Count M_k = floor(W_k) + c_k with the carry of the step's own phase; (m, ms) presented
        one reference cycle before the codes of the same step.
-     - Logic testbench period check; loop run's period check over its last 16 cycles.
+     - Logic testbench period check (``make test-logic``) at ten ratios and from two preset
+       codes; loop bench period check over its last 16 cycles.
+     - Logic: worst error 0 steps. Loop bench transistor run: tt 1.48 steps, ss_hot
+       2.09 steps, over judged cycles that hold a count of 15.
    * - DR-2
      - The tri-state slices invert, so fb followed the divided phases' falling edges and moved
        by a ring period whenever the high time of q changed with M.
      - High
      - An inverter after the summing node; q high for three ring cycles whatever M is.
-     - Loop run at 798 MHz, where M alternates 15 and 16.
+     - Loop run at 798 MHz, whose judged cycles hold counts of 16 and one count of 15.
+     - tt 1.48 steps, ss_hot 2.09 steps. The first CI run judged counts of 16 only (DR-23),
+       so an earlier entry saying M alternated 15 and 16 there was wrong.
    * - DR-3
      - At the slow corner and 800 MHz the codes had half a ring period to settle before d0.
      - High
      - d0 is sampled one ring cycle later, which gives the codes 1.5 T.
-     - div+creg+psel+pi settle bench stepping across i = 7 to 0.
+     - Settle bench of div, creg, psel and pi (``benches/dev/dr3_settle.sp``) at 800 MHz,
+       stepping across i = 7 to 0 and back, with tsel flips.
+     - tt: least settle margin 713 ps, worst fb period error 1.01 steps, 0 failures. ss_hot
+       not run yet.
    * - DR-4
      - Only d0 passed the tsel multiplexer and ph0 also clocked the counter, a skew of 10 to 16
        steps that the interpolator bench could not see.
      - High
      - An identical 2:1 multiplexer on every output, the counter on its own ph0 buffer, equal
        loads on all eight phases.
-     - Divider bench spacing error; model edge table (not built yet).
+     - Divider bench spacing error of d0 to d8 (``benches/dev/div_phases.sp``); model edge
+       table.
+     - tt: worst spacing error 3.15 ps at 800 MHz (0.6 step), d8 4.45 ps (0.9 step). Other
+       corners and the model's edge table not built yet.
    * - DR-5
      - A one-hot select cannot put d_i on ae and d_(i+1) on ao at once.
      - High
      - Two adjacent hot bits, even bits to the even multiplexer.
      - Decoder assertion over all 256 codes in the logic testbench.
+     - 256 codes, 0 wrong.
    * - DR-6
      - A sustained UP drives the ring above the divider's range; a counter that drops counts
        keeps UP on and the loop locks up.
      - High
      - Divider and register work to the ring's highest frequency plus 10 %; vctrl preset to
        vmid before any reacquisition.
-     - Divider fmax bench (tt only so far); oscillator bench and model case (not built yet).
+     - Divider fmax bench (``benches/dev/div_fmax.sp``); oscillator bench and model case.
+     - tt: counts right to 1.3 GHz (ring's highest at tt: 1.15 GHz at vctrl = vdd). ss and
+       the oscillator bench not built yet.
    * - DR-7
      - Codes cross from the reference to q with no synchroniser; a torn M or select could
        reach a dead state or short a multiplexer.
      - Medium
      - m steady with a one-bit ms, load clamped to 7 to 16 with no dead state,
        break-before-make selector with keepers.
-     - Counter bench loading every (m, ms) pattern; selector break-before-make bench.
+     - Counter bench loading every (m, ms) pattern (``benches/dev/div_count.sp``); selector
+       break-before-make bench (``benches/dev/psel_bbm.sp``).
+     - tt: 64 patterns, 0 wrong, counts within 7 to 16; break-before-make margin 529 ps.
    * - DR-8
      - Calibrated cold and warmed while locked, vctrl leaves the window.
      - High
      - Band nearest the target at vmid; cal_err unless the target lies inside the window by
        the measured drift plus 0.5 %.
-     - Model case from cold to hot (not built yet).
+     - Model case from cold to hot.
+     - Not built yet.
    * - DR-9
      - The range rows could pass at 399 and 801 MHz while N = 8 with spread and 798 MHz near the
        window's top fail.
      - Medium
      - Design targets of 390 and 820 MHz at every corner, window defined by pump mismatch too.
-     - Oscillator bench at every corner (not built yet).
+     - Oscillator bench at every corner.
+     - Not built yet. Ring bench at tt: 331 to 1047 MHz over the window.
    * - DR-10
      - Icp*R from a beta multiplier spreads by +47 % and -29 % over corners.
      - High
      - Pump reference as a voltage across a res_high_po matched to the filter resistor.
-     - Bias bench (Icp*R at tt); pump bench at every corner (not built yet).
+     - Bias bench printing Icp*R (``benches/dev/bias_dc.sp``); pump bench at every corner.
+     - tt: 0.5014 V (target 0.504). Other corners not run yet, pump bench not built yet.
    * - DR-11
      - The loop budget left out sampling, path delay and count precision.
      - Medium
      - R 12 kOhm, C1 55 pF, C2 1.1 pF, Icp 42 uA; the model samples the pump.
-     - Model bench over every band and corner (not built yet).
+     - Model bench over every band and corner.
+     - Not built yet.
    * - DR-12
      - The loop bench's model fit and transistor loop in series did not fit the CI time.
      - Medium
      - The loop bench fits only what it needs; the tt loop run is timed first and the two-run
        form serves where one corner takes over 30 minutes.
-     - Timed loop run, recorded in the README.
+     - Timed loop run with its device count, recorded in the README.
+     - 2,134 kit devices. About 1.1 min a reference cycle on transistors at tt with KLU at
+       trtol 7, so the two-run form serves. Loop bench 37.5 min at tt and 36.0 min at ss_hot
+       (three corners on one machine).
    * - DR-13
      - Locking near a window edge at the slow corner adds 30 to 60 ps of pump offset.
      - Medium
      - Lock points near vmid.
-     - Loop run prints its lock vctrl; static phase error row.
+     - Loop run prints its lock vctrl and phase error; static phase error row.
+     - tt: lock point 0.923 V, phase error -91.7 ps, about 70 ps of it the lag behind the
+       ring's slow speed-up (the pump balances at -22 ps). ss_hot: lock point 0.815 V,
+       -297 ps.
    * - DR-14
      - The spread reduction had no margin line; 14 dB is out of reach with a triangle.
      - Low
      - Gaussian RBW in the spectrum script; stretch row left to a later profile.
-     - Model bench (not built yet).
+     - Model bench.
+     - Not built yet.
    * - DR-15
      - Disabling spread or writing RATIO mid-profile steps the ratio and loses lock.
      - Medium
      - Shadow registers applied where the spread offset is zero.
-     - Logic bench scenario (not built yet).
+     - Logic bench scenario.
+     - Not built yet.
    * - DR-16
      - With bands spaced at 80 % of their span, a target midway between two centres lies
        0.1 of a span from the window's edge, less than the allowed drift.
      - High
      - Budget overlap as at least twice the drift plus 1 % and extend the end bands by the
        drift plus 0.5 %; check both in the oscillator bench at every corner.
-     - Transistor ring at tt: adjacent bands overlap by at least 39 % (centres about half a
-       span apart), so the case does not arise there; at ss the top bands overlap by 3 %,
-       so it holds there. Oscillator bench and drift run (not built yet).
+     - Oscillator bench at every corner and the drift run.
+     - Not built yet. Transistor ring at tt: adjacent bands overlap by at least 39 % (centres
+       about half a span apart), so the case does not arise there. At ss the top bands overlap
+       by only 3 %, so it holds there.
    * - DR-17
      - Nothing can put vlo or vhi on the filter's preset input, so the trim counts at vlo and
        vhi read the same frequency and the Kvco measurement is meaningless.
      - High
      - A transistor 3:1 selector from vmid, vlo and vhi to vset, driven by the sequencer, with
        its settling simulated on the real filter.
-     - Not built yet; the core wires vset to vmid.
+     - Filter bench settling vctrl to each tap at every corner; the model's trim case.
+     - Not built yet. The core wires vset to vmid.
    * - DR-18
      - A RATIO write while locked keeps the old band and skips the drift-margin check, so lock
        is lost later as the temperature moves.
      - Medium
      - Applying a changed RATIO clears lock and reruns band search, trim and the margin check,
        with spread held off until relock.
-     - Logic bench scenarios for both ratio changes (not built yet).
+     - Logic bench scenarios for both ratio changes.
+     - Not built yet.
+   * - DR-19
+     - At ss_hot band 14 tops out at 753.6 MHz and band 15 starts at 775.2 MHz, so the two
+       barely meet over the pump's window. The off bank still takes 19 % off the top band, and
+       the earlier sweeps lacked the corner's res and cap models.
+     - High
+     - Less off-capacitance in the bank (narrower switches, off bottom plates held) and a finer
+       top step, swept at the sign-off corners.
+     - Oscillator bench at every corner.
+     - Not built yet. An open-loop core run of the loop bench at tt, band 13, saw the ring rise
+       from 802.9 MHz at 34 ns to 804.8 MHz at 372 ns after its band was set, because the off
+       capacitors' bottom plates float and the switch junctions pump them. The held bottom
+       plates are not built yet.
+   * - DR-20
+     - At ss_hot the off preset switch leaks from vctrl into its pfet's drain-to-well diode,
+       because the filter has no vdd and the well sits on vset (17.5 nA at 1.10 V up to 1.1 uA
+       at 1.30 V). This gives 16 to 46 ps of static phase error against 20 ps budgeted.
+     - Medium
+     - A vdd port on the filter, with the pfet wells tied to it.
+     - Filter bench printing the leakage at 125 C across the window.
+     - Not built yet.
+   * - DR-21
+     - A bias pfet_01v8 of W 0.42, L 20 lies in a model bin that stops ngspice at ss
+       ("Pclm is not positive"). The loop ran only because ng_nomodcheck hides every model
+       check.
+     - Medium
+     - L 15 (or W 0.55), and every block's operating point run once at each corner without
+       ng_nomodcheck.
+     - That operating-point run, with its result recorded.
+     - Not built yet.
+   * - DR-22
+     - The ring moves with vdd about as much as with vctrl (+289 MHz/V against a Kvco of
+       284 MHz/V at tt, band 13). Ripple of 1 mV at 50 MHz on vdd gives about -51 dBc and
+       6 mV reaches -35 dBc, which neither the pump bench nor the noise budget sees.
+     - Medium
+     - Pushing measured at every corner and stated in the datasheet with the ripple the spur
+       row assumes, and a supply term in the noise model. A regulated ring supply is the next
+       step.
+     - Oscillator bench pushing figure; supply line of the noise model.
+     - Not built yet.
+   * - DR-23
+     - The transistor run's 16 judged cycles held only counts of 16 and indices 0 to 5, so a
+       1.25 ns slip outside them still read as locked. The run also started from the preset
+       vctrl, and the ring was calibrated at a different trtol from the XSPICE decks.
+     - High
+     - Preset the accumulator's phase so that a count of 15, a tsel step and an index wrap fall
+       in the judged cycles. One solver setting in every deck. Start from the settled vctrl and
+       C1, with fb's open-loop drift under 4 ps a cycle.
+     - Loop bench prints the counts, codes and indices it judged, and locked needs a count of
+       15, a code at index 7 and a wrap among them. The transistor run starts from the
+       calibrated lock point with vctrl and C1 equal and prints fb's open-loop drift.
+     - tt: counts 16 with one 15, codes 55 down to 5 then 251 to 161, tsel on three.
+       Open-loop drift 8.1 ps a cycle, not under the 4 ps asked: the ring runs 0.05 % slow
+       before the loop closes because it keeps speeding up after its band is set (DR-19), and
+       the calibration takes it over 100 to 140 ns.
+   * - DR-24
+     - At ss_hot, 800 MHz and index 0, every enabled slice delays its input by 0.69 ps through
+       Miller charge, so fb bows by -17.4 ps at w = 16 and the INL is 2.40 steps before
+       mismatch. The development bench drove psel harder and read 1.39 steps.
+     - Medium
+     - Matched buffers after the selector drive the slices with edges of 150 ps or less at
+       ss_hot (tightened by DR-32). The interp bench puts div's own output stage in front.
+     - Interp bench at ss_hot.
+     - Not built yet.
+   * - DR-25
+     - At 400 MHz and ss_hot, w = 16, with M alternating 7 and 8 (N = 8 with spread), the
+       summing node starts each edge 3.1 % or 1.2 % below vdd, and fb moves 33.9 ps
+       (3.5 steps) between the two.
+     - Medium
+     - Precharge the summing node to vdd while every d is low, to within 0.2 % before each
+       edge.
+     - pi bench alternating M = 7 and 8 at 400 MHz, ss_hot.
+     - Not built yet.
+   * - DR-26
+     - Each selected d drives 32 slice gates and 30 fF of wire through its transmission gate,
+       about 150 fF. At ss_hot the ae edge takes 1.26 ns from 20 to 80 %, which the spacing
+       bench missed with its 10 fF load.
+     - Medium
+     - The buffers of DR-24, and d drivers sized for psel plus the buffer input.
+     - Divider spacing bench loaded with psel and its buffers, with fixed-seed mismatch.
+     - Not built yet.
+   * - DR-27
+     - The loop bench took 110 of CI's 120 minutes. XSPICE decks ran at trtol 1, calibration
+       ran in series, every corner made two alignment runs and the transistor run had 23
+       cycles, which put 12 runs on 8 cores for three corners.
+     - Medium
+     - KLU at trtol 7 in every transient deck once phase_error_ps moves less than 5 ps against
+       trtol 1. One alignment run, a second only when no safe shift is found. Calibration and
+       alignment beside the settling run, within 45 minutes a corner on two cores.
+     - KLU at trtol 7 in every deck after a comparison with trtol 1; one alignment run from
+       the calibration run; calibration beside a stand-in probe, settling beside the
+       transistor run.
+     - tt: phase_error_ps -91.69 ps at trtol 7 against -95.61 ps at trtol 1. Bench 37.5 min at
+       tt, 36.0 min at ss_hot.
+   * - DR-28
+     - The settling run's stand-ins for the divider path switched at 0.9 V between fixed
+       1.8 V levels, with fixed delays, at the 1.71 V and 1.89 V corners too. The loop delay
+       and the settled phase that seeds the transistor run came from unfitted parts.
+     - Medium
+     - Stand-in levels from the corner's vdd and the path delay from the div and pi benches at
+       that corner.
+     - Stand-ins at the corner's levels with a delay line fitted to the transistors' path
+       delay; the loop bench prints both delays.
+     - tt: transistors 2.90 ns, fitted settling run 2.90 ns.
+   * - DR-29
+     - The overlap rule needs 7 bands at a drift of 3 %, 11 at 5 % and 28 at 7 % with Kvco of
+       0.35 f per volt and a 0.5 V window. At ss, with Kvco near 0.2 f per volt, 3 % already
+       needs 19 to 24, and the first ring drifts about 15 % at tt, band 13, vctrl at vmid.
+     - High
+     - Chosen from simulation and recorded: either a temperature-compensated starving current
+       that keeps the drift at 3 % or less at every corner, or a slow re-centering integrator
+       of vctrl - vmid (under 1 kHz) that keeps vctrl's drift under 3 %. Kvco at least 0.3 f
+       per volt at every corner. The rule bounds the largest band step.
+     - Oscillator bench at every corner counting the bands needed, with a band change from 7
+       to 8 while running at ff_cold; logic bench listing the ratios that raise cal_err.
+     - Not built yet. An open-loop core run of the loop bench at tt, band 13, saw the ring rise
+       from 802.9 MHz at 34 ns to 804.8 MHz at 372 ns after its band was set, because the off
+       capacitors' bottom plates float and the switch junctions pump them. The fix of DR-19
+       (off bottom plates held) is not built yet.
+   * - DR-30
+     - phase_error_ps, locked and power_mw are judged over the last 16 reference cycles, but
+       the transistor run had ten. Its start offset decays over about six cycles, so a
+       12-cycle mean still carries about 20 ps of it.
+     - High
+     - At least 20 transistor cycles with the last 16 judged, and the time recovered as in
+       DR-27. In the two-run form step_error_pct compares the model with the settling run's
+       step, and the transistor run's first cycles are printed beside it.
+     - 20 closed transistor cycles with the last 16 judged; the first cycles of the settling
+       run and the transistor run printed side by side.
+     - tt: 20 cycles. step_error_pct is not printed because the model is not built yet.
+   * - DR-31
+     - The precharge had no timing source. Keyed on q low, it turns on 3.75 ns after q rises
+       at 800 MHz and fights the falling node. Keyed on every d low, it releases after the
+       earliest edge has begun and adds 0.3 to 3.5 steps at index 0.
+     - Medium
+     - div makes pchg, set at the fall of d8 and cleared at the rise of q, and the pmos is sized
+       to reach 0.2 % in 3.75 ns. fb after M = 7 and after M = 8 must agree within 1 ps.
+     - pi bench of DR-25, printing both margins.
+     - Not built yet.
+   * - DR-32
+     - The Miller delay scales with edge time, so 150 ps buffer edges still leave about 2.1 ps
+       (0.42 step) of bow against 0.2 step budgeted. The two buffers also add an even/odd skew
+       of 1.2 ps for each mV of threshold mismatch at slow edges.
+     - Medium
+     - Buffer output edges of 70 ps or less at ss_hot from inputs up to 200 ps, first stages
+       sized for a 3 sigma skew of 2 ps or less, and both terms in the INL budget.
+     - Interp bench at ss_hot with mismatch.
+     - Not built yet.

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Tuning-curve plot of the vco from scripts/vco_sweep.py tables.
 
-Usage: python3 scripts/vco_plot.py -o docs/vco_tuning.png TT_BANDS [SS_BANDS FF_BANDS] [--fine TT_FINE]
+Usage: python3 scripts/vco_plot.py -o doc/vco_tuning.png TT_BANDS [SS_BANDS FF_BANDS] [--fine TT_FINE]
 Each input is the printed output of `vco_sweep.py --corner C bands` (or `fine B`).
 tt: every band; ss and ff: their lowest and highest band, dashed and dotted.
 """

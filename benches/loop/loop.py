@@ -20,7 +20,8 @@ PROCESS_LIB = {"tt": "tt", "ss": "ss", "ff": "ff", "sf": "sf", "fs": "fs"}
 F_REF = 50e6
 T_REF = 1 / F_REF
 RATIO_CODE = 15 * 256 + 246          # N = 15 + 246/256, UQ5.8
-TRIM = 11
+TRIM = 11                            # pump trim at the typical lock point: Icp = (10 + trim) * 2 uA
+KVCO_REF = 287.4e6 / 798.05e6        # the ring's gain there, a share of f per volt
 CODE_PRESET = 125                    # accumulator's code after reset; see judged_steps()
 STEP_LATE = 1.5e-9                   # fb starts this late against ref
 START_LATE = 50e-12                  # two-run form: fb this late at the transistor run's start
@@ -181,8 +182,9 @@ def run_all(jobs):
 
 
 class Loop:
-    def __init__(self, corner, standins, ring_fit=None, pi_delay=SB_PI_DELAY):
+    def __init__(self, corner, standins, ring_fit=None, pi_delay=SB_PI_DELAY, trim=TRIM):
         self.corner = corner
+        self.trim = trim
         self.standins = standins
         self.cells = cells_text(corner, standins, pi_delay)
         if ring_fit:
@@ -305,7 +307,7 @@ wrdata {data} v(ph0)
         vdd = self.vdd
         t_rst = delay + 0.5 * T_REF
         ties = []
-        for group, value, width in (("r", RATIO_CODE, 13), ("b", band, 4), ("t", TRIM, 5), ("p", CODE_PRESET, 8)):
+        for group, value, width in (("r", RATIO_CODE, 13), ("b", band, 4), ("t", self.trim, 5), ("p", CODE_PRESET, 8)):
             for k, bit in zip(range(width - 1, -1, -1), bits(value, width)):
                 ties.append(f"a{group}{k} {group}{k} {'lg_hi' if bit else 'lg_lo'}")
         inputs = " ".join([bus("r", 12), bus("b", 3), bus("t", 4), bus("p", 7)])
@@ -460,6 +462,13 @@ wrdata {data} v(ref) v(xcore.fb) v(xcore.ph0) v(xcore.q) v(vctrl) v(xcore.xlpf.{
         print(f"loop: the core's ring runs at {f_core / 1e6:.3f} MHz at {vlock:.4f} V over "
               f"{CAL_FROM * 1e9:.0f} to {CAL_STOP * 1e9:.0f} ns; lock point moved to {moved_v:.4f} V", flush=True)
         return moved_v, f_core, (2e-9, edges, (t, v))
+
+
+def preset_trim(kvco):
+    """The trim the calibration chooses: Icp*Kvco as at the typical lock point. Icp*R is held
+    by the pump's reference (DR-10), so this holds the loop's proportional gain."""
+    units = (10 + TRIM) * KVCO_REF * loop_target() / kvco
+    return int(min(31, max(0, round(units - 10))))
 
 
 def first_edges():
@@ -663,8 +672,9 @@ def two_run_form(corner, band, vlock0, kvco, cycles, transistor_cycles):
     the core moves the lock point and times the transistor run, with a short stand-in run beside
     it for the stand-in path's own delay; the settling run then goes beside the transistor run."""
     target = loop_target()
-    core = Loop(corner, [])
-    probe = Loop(corner, ["vco", "div", "creg", "psel", "pi"], ring_fit=(target, kvco, vlock0))
+    trim = preset_trim(kvco)
+    core = Loop(corner, [], trim=trim)
+    probe = Loop(corner, ["vco", "div", "creg", "psel", "pi"], ring_fit=(target, kvco, vlock0), trim=trim)
     first, moved = first_edges()
 
     # calibrate the core's ring; beside it, the stand-in path's own delay, loop open
@@ -688,7 +698,8 @@ def two_run_form(corner, band, vlock0, kvco, cycles, transistor_cycles):
         print("loop: transistor: no safe reference shift in the calibration run", flush=True)
         timing = core.find_timing(band, vlock, START_LATE, "transistor", skip_first=True)
 
-    settle = Loop(corner, ["vco", "div", "creg", "psel", "pi"], ring_fit=(target, kvco, vlock), pi_delay=pi_delay)
+    settle = Loop(corner, ["vco", "div", "creg", "psel", "pi"], ring_fit=(target, kvco, vlock), pi_delay=pi_delay,
+                  trim=trim)
     (t_a, v_a, first_a, seconds_a), (t, v, t_first, seconds_b) = run_all([
         lambda: settle.run(band, vlock, cycles, STEP_LATE, "settle"),
         lambda: core.run(band, vlock, transistor_cycles, START_LATE, "transistor", timing=timing)])
@@ -725,6 +736,7 @@ def two_run_form(corner, band, vlock0, kvco, cycles, transistor_cycles):
     print(f"loop: calibration at {corner.name}: band {band}, ring-deck lock point {vlock0:.4f} V, "
           f"the core's ring {f_core / 1e6:.3f} MHz there, lock point {vlock:.4f} V "
           f"({seconds_cal / 60:.2f} min with the stand-in probe beside it)")
+    print(f"trim = {trim}")
     print(f"vctrl_calibrated_v = {vlock:.4f}")
     print(f"f_core_at_preset_mhz = {f_core / 1e6:.3f}")
     print(f"path_delay_transistor_ps = {delay_tr * 1e12:.1f}")

@@ -3,7 +3,7 @@
 
 from schgen import Sheet
 
-# set the sizes (um); docs/vco.md gives the reasons and the sweeps that chose them
+# set the sizes (um); doc/vco.md gives the reasons and the sweeps that chose them
 Lb   = 0.5     # bias/starving length
 Wnd  = 2       # ibn diode
 Wni  = 4       # Imin mirror (x Wni/Wnd of ibn)

@@ -77,29 +77,40 @@ python3 benches/loop/loop.py --corner tt --workdir build/loop     # the same run
 
 The core holds 2,134 kit devices (transistors, res_high_po and cap_mim_m3_1) in its blocks,
 placed as in `spice/huespan_core.sp`, and the loop-run logic runs in Icarus beside it. On
-transistors alone, one reference cycle takes about 2.4 minutes of one ngspice thread at tt on
-this machine: the open-loop part of a full-form run, 6.6 reference cycles, took 16 minutes while
-four other runs shared the machine. The specification's full run, 3 open and 40 closed cycles,
-would therefore take about 100 minutes a corner (an estimate from that rate; the full-form run
-was stopped there), over the 30 minutes that allow it. The loop bench therefore uses the specification's two-run form:
+transistors alone, one reference cycle takes about 1.1 minutes of one ngspice thread at tt with
+KLU at trtol 7, so the specification's full run of 3 open and 40 closed cycles would take about
+50 minutes a corner, over the 30 minutes that allow it. The loop bench therefore uses the
+specification's two-run form. Every transient deck of the bench runs with KLU at trtol 7 (DR-27):
+XSPICE lowers trtol to 1 unless the start-up file sets `xtrtol`, which `[spice] init` in
+`signoff/huespan.toml` does, and the bench stops when a log shows another trtol. The bench keeps
+two ngspice runs going at most.
 
-- The preset. Ring runs with the bias, pump, divider and buffer loads attached find the band
-  whose frequency at vmid is nearest 798.05 MHz and the gain there; a short open-loop run of the
-  whole core then moves vctrl to the core's own lock point.
-- A settling run: bias, PFD, pump, filter and output buffer as transistors; the ring behavioural,
-  fitted at that corner to the transistor ring's lock point and gain; the divider, code register,
-  selector and interpolator behavioural (`benches/loop/standins.sp`). It starts with fb 1.5 ns
-  late and runs 150 closed-loop cycles, long enough for the filter's R*C1 tail.
-- A transistor run: every block as transistors, started in lock (the preset vctrl, and the
-  settling run's final phase error plus 50 ps), 20 closed-loop cycles. It gives the count check,
-  the sign of the correction (vctrl must step up in the cycles where fb is later than on
-  average), the static phase error and the power.
+1. Band search. Ring decks with the bias, the idle pump, the divider and the buffer loads
+   attached, two at a time, find the band whose frequency at vmid is nearest 798.05 MHz and the
+   ring's gain there.
+2. Calibration. An open-loop run of the whole core, with the transistor run's own reference
+   edges and solver settings, measures the ring over 100 to 140 ns and moves the lock point by
+   the difference at the measured gain. Its fb and q edges, scaled to the moved lock point, time
+   the transistor run; a second open-loop run half a reference period later serves only when no
+   safe shift is found. Beside it a short stand-in run measures the stand-in path's own delay.
+3. A settling run and a transistor run, side by side. The settling run has the bias, PFD, pump,
+   filter and output buffer as transistors; the ring behavioural, linear through 798.05 MHz at
+   the lock point with the ring deck's gain; the divider of XSPICE gates and the code register,
+   selector and interpolator behavioural, at the corner's levels, with a delay line fitted so
+   that the path from the ring's edge to fb equals the transistors' (`benches/loop/standins.sp`).
+   It starts with fb 1.5 ns late and runs 150 closed-loop cycles, long enough for the filter's
+   R*C1 tail. The transistor run has every block as transistors, vctrl and C1 at the lock point,
+   and 20 closed-loop cycles from fb 50 ps late.
 
-In the last CI run on a clean clone the bench took 85.5 minutes at ss_hot (settling run 6.4, transistor
-run 55.8) and ran past its then 90-minute limit at tt; the band search has since been run in
-parallel slots and the limit set to 110 minutes. The ring's lock point is now measured later in
-the calibration run (100 to 140 ns), because at ss_hot the ring was still speeding up after the
-earlier window; this change has not been through a loop run yet.
+The logic loads code 125 into the accumulator after reset, so the 16 judged cycles of the
+transistor run hold the count of 15, the wrap from index 0 to index 7 and three codes with tsel
+set; the bench prints the counts, codes and indices it judged. The transistor run gives the count
+check, the sign of the correction (C1's step each cycle must rise with the phase error), the
+static phase error and the power; `locked` also needs the settling run settled.
+
+The loop bench took 37.5 minutes at tt on this machine with two other corners running (band search
+2.1, calibration 7.5, transistor run 27.0 with the settling run beside it) and 36.0 minutes at
+ss_hot. The minutes of the last CI run are in the table below.
 
 ## Layout of the repository
 
@@ -108,9 +119,9 @@ earlier window; this change has not been through a loop run yet.
 | `xschem/` | the ten leaf blocks, one schematic each, sizes explained beside the devices |
 | `spice/huespan_core.sp` | the assembled analog core, hand-written SPICE above the blocks |
 | `rtl/` | the loop-run logic: frequency word, phase accumulator, decoder, presets, d_cosim wrapper |
-| `benches/loop/` | the loop bench, its behavioural stand-ins and the divider stand-in |
+| `benches/loop/` | the loop bench and its behavioural stand-ins |
 | `benches/dev/` | block benches used while designing (tt, one corner) |
 | `tests/logic/` | the logic's self-checking testbench (Icarus) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `docs/` | design notes, the review table, block notes and plots |
+| `doc/` | design notes, the review table, the logic interface, block notes and plots |
 | `scripts/` | plot scripts for the committed PNGs |

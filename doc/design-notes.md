@@ -44,6 +44,11 @@ static phase errors. Device counts are before the output buffer's load copies we
   measured in the deck it will run in. On the tt ring the two settings differ by 0.12 % at the
   same vctrl (core at 100 to 140 ns: 803.54 MHz at 0.9388 V at trtol 1, 803.64 MHz at 0.9426 V at
   trtol 7, with 287 MHz/V between).
+  The setting was adopted after one loop bench at tt at each (KLU, the same netlists, run with
+  `--trtol 1` outside signoff and under signoff): phase_error_ps -95.61 ps at trtol 1 against
+  -91.69 ps at trtol 7, 3.9 ps apart; power 4.715 against 4.719 mW; worst fb period 1.49 against
+  1.48 steps. The transistor run took 54.1 against 27.0 minutes, the bench 79.0 against
+  40.8 minutes with the same band search.
 - The ring speeds up for microseconds after its band is set. In an open-loop core run at tt,
   band 13, 0.9437 V, the ring ran at 802.9 MHz at 34 ns, 803.8 at 94 ns, 804.4 at 213 ns and
   804.8 at 372 ns, about linearly in the logarithm of time. Cause: the bottom plate of each

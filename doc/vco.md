@@ -92,7 +92,7 @@ Frequency in MHz, every band at the window's ends and middle:
 make build/vco.spice
 cd benches/dev && ngspice -b vco_tune.sp          # one point: .param vc, bnd
 python3 scripts/vco_sweep.py --corner tt bands > /tmp/tt.txt   # also ss, ff; fine B; top
-python3 scripts/vco_plot.py -o docs/vco_tuning.png /tmp/tt.txt /tmp/ss.txt /tmp/ff.txt --fine /tmp/fine.txt
+python3 scripts/vco_plot.py -o doc/vco_tuning.png /tmp/tt.txt /tmp/ss.txt /tmp/ff.txt --fine /tmp/fine.txt
 ```
 
 ![tuning curves](vco_tuning.png)
