@@ -27,16 +27,17 @@ built yet" means that the part or the run that would show the result does not ex
        one reference cycle before the codes of the same step.
      - Logic testbench period check (``make test-logic``) at ten ratios and from two preset
        codes; loop bench period check over its last 16 cycles.
-     - Logic: worst error 0 steps. Loop bench transistor run: tt 1.48 steps, ss_hot
-       2.09 steps, over judged cycles that hold a count of 15.
+     - Logic: worst error 0 steps. Loop bench transistor run, last CI run: tt 1.48, ss_hot
+       2.10 and ff_cold 0.99 steps, over judged cycles that hold a count of 15.
    * - DR-2
      - The tri-state slices invert, so fb followed the divided phases' falling edges and moved
        by a ring period whenever the high time of q changed with M.
      - High
      - An inverter after the summing node; q high for three ring cycles whatever M is.
      - Loop run at 798 MHz, whose judged cycles hold counts of 16 and one count of 15.
-     - tt 1.48 steps, ss_hot 2.09 steps. The first CI run judged counts of 16 only (DR-23),
-       so an earlier entry saying M alternated 15 and 16 there was wrong.
+     - tt 1.48, ss_hot 2.10 and ff_cold 0.99 steps in the last CI run. The first CI run
+       judged counts of 16 only (DR-23), so an earlier entry saying M alternated 15 and 16
+       there was wrong.
    * - DR-3
      - At the slow corner and 800 MHz the codes had half a ring period to settle before d0.
      - High
@@ -111,9 +112,9 @@ built yet" means that the part or the run that would show the result does not ex
      - The loop bench fits only what it needs; the tt loop run is timed first and the two-run
        form serves where one corner takes over 30 minutes.
      - Timed loop run with its device count, recorded in the README.
-     - 2,134 kit devices. About 1.1 min a reference cycle on transistors at tt with KLU at
-       trtol 7, so the two-run form serves. Loop bench 37.5 min at tt and 36.0 min at ss_hot
-       (three corners on one machine).
+     - 2,134 kit devices. About 1 min a reference cycle on transistors at tt with KLU at
+       trtol 7, so the two-run form serves. Last CI run: loop bench 33.7 min at tt, 31.7 at
+       ss_hot, 93.0 at ff_cold; the whole ``.ci/run`` 93.1 min.
    * - DR-13
      - Locking near a window edge at the slow corner adds 30 to 60 ps of pump offset.
      - Medium
@@ -121,7 +122,7 @@ built yet" means that the part or the run that would show the result does not ex
      - Loop run prints its lock vctrl and phase error; static phase error row.
      - tt: lock point 0.923 V, phase error -91.7 ps, about 70 ps of it the lag behind the
        ring's slow speed-up (the pump balances at -22 ps). ss_hot: lock point 0.815 V,
-       -297 ps.
+       -204 ps at trim 28. ff_cold: lock point 0.906 V, -39.8 ps.
    * - DR-14
      - The spread reduction had no margin line; 14 dB is out of reach with a triangle.
      - Low
@@ -251,8 +252,9 @@ built yet" means that the part or the run that would show the result does not ex
      - KLU at trtol 7 in every deck after a comparison with trtol 1; one alignment run from
        the calibration run; calibration beside a stand-in probe, settling beside the
        transistor run.
-     - tt: phase_error_ps -91.69 ps at trtol 7 against -95.61 ps at trtol 1. Bench 37.5 min at
-       tt, 36.0 min at ss_hot.
+     - tt: phase_error_ps -91.69 ps at trtol 7 against -95.61 ps at trtol 1. Last CI run:
+       33.7 min at tt and 31.7 at ss_hot, but 93.0 at ff_cold, whose decks need twice the
+       Newton iterations of tt, so the 45-minute budget is not met there.
    * - DR-28
      - The settling run's stand-ins for the divider path switched at 0.9 V between fixed
        1.8 V levels, with fixed delays, at the 1.71 V and 1.89 V corners too. The loop delay
@@ -262,7 +264,8 @@ built yet" means that the part or the run that would show the result does not ex
        that corner.
      - Stand-ins at the corner's levels with a delay line fitted to the transistors' path
        delay; the loop bench prints both delays.
-     - tt: transistors 2.90 ns, fitted settling run 2.90 ns.
+     - Transistors against the fitted settling run: tt 2.90 and 2.91 ns, ss_hot 3.59 and
+       3.61 ns, ff_cold 2.29 and 2.31 ns.
    * - DR-29
      - The overlap rule needs 7 bands at a drift of 3 %, 11 at 5 % and 28 at 7 % with Kvco of
        0.35 f per volt and a 0.5 V window. At ss, with Kvco near 0.2 f per volt, 3 % already
@@ -288,7 +291,8 @@ built yet" means that the part or the run that would show the result does not ex
        step, and the transistor run's first cycles are printed beside it.
      - 20 closed transistor cycles with the last 16 judged; the first cycles of the settling
        run and the transistor run printed side by side.
-     - tt: 20 cycles. step_error_pct is not printed because the model is not built yet.
+     - 20 cycles at every corner. step_error_pct is not printed because the model is not
+       built yet.
    * - DR-31
      - The precharge had no timing source. Keyed on q low, it turns on 3.75 ns after q rises
        at 800 MHz and fights the falling node. Keyed on every d low, it releases after the

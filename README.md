@@ -28,15 +28,19 @@ the reference. The scheme follows "A 32-Step Phase-Compensated Spread-Spectrum R
 ## Results
 
 Every figure names the run that made it and whether it comes from the transistor schematic or
-from a model. Only `signoff run` signs a figure off; the table copies its last report.
+from a model. Only `signoff run` signs a figure off; the table copies its last report. The loop
+bench's figures come from the last CI run on a clean clone (SIGNOFF OPEN, 93 minutes).
 
 | figure | result | limit | run | source |
 |---|---|---|---|---|
-| lock at tt (`lock_tt`) | not measured yet: the tt loop bench of the last CI run on a clean clone ran past its 90-minute limit | 1 | loop bench, two-run form | transistor run: schematic transistors, every block |
-| lock at ss_hot | 0: settled in the settling run (-42 ps after 150 cycles), but the transistor run drifted to -515 ps because its preset vctrl left the ring 0.2 % fast | 1 | loop bench, two-run form, last CI run | settling run: transistor pump, PFD, filter, bias, buffer with behavioural ring and divider path; transistor run: schematic transistors |
-| power at 798 MHz, ss_hot | 4.17 mW | 16 mW (tt) | loop bench, transistor run | schematic transistors, buffer and 100 fF included |
-| fb period against W*T, ss_hot | 2.47 steps | 4 steps | loop bench, transistor run | schematic transistors |
-| settling from fb 1.5 ns late | tt -39 ps, ss_hot -42 ps, ff_cold -41 ps after 150 cycles | 5 % of the step | loop bench, settling runs of the last CI run | as above |
+| lock at tt (`lock_tt`) | 1 | 1 | loop bench, two-run form, last CI run | settling run and transistor run (below) |
+| lock at ss_hot, ff_cold | ss_hot 0 (phase error passes -250 ps); ff_cold 1 | 1 | as above | as above |
+| static phase error (mean of the last 16 cycles) | tt -91.7 ps, ss_hot -204.2 ps, ff_cold -39.8 ps | within 100 ps | loop bench, transistor run | schematic transistors, every block |
+| power at 798 MHz, tt | 4.72 mW | 16 mW | loop bench, transistor run | schematic transistors, buffer and 100 fF included |
+| fb period against W*T, worst of the last 16 | tt 1.48, ss_hot 2.10, ff_cold 0.99 steps | 4 steps | loop bench, transistor run | schematic transistors |
+| correction of the right sign: C1's step each cycle against the phase error | tt 0.773 uV/ps (correlation 0.993), ss_hot 0.886 uV/ps (0.955), ff_cold 0.669 uV/ps (0.997) | slope above 0, correlation above 0.5 | loop bench, transistor run | schematic transistors |
+| settling from fb 1.5 ns late, 150 cycles | tt -3.3 ps, ss_hot 2.8 ps, ff_cold 12.4 ps (spread over the last 16: 11.7, 14.2, 13.7 ps) | 5 % of the step, 250 ps | loop bench, settling run | transistor bias, PFD, pump, filter and buffer; behavioural ring, divider path fitted at the corner |
+| path delay from the ring's edge to fb | tt 2.90 ns, ss_hot 3.59 ns, ff_cold 2.29 ns (transistors); the fitted settling run within 15 ps of each | | loop bench, calibration and settling runs | schematic transistors; stand-ins |
 | logic outputs unknown after reset | 0 | 0 | logic bench (`make logic-figures`, Icarus) | RTL |
 | ring range over 0.65 to 1.15 V, tt | 331 to 1047 MHz | 400 and 800 MHz | `benches/dev/vco_tune.sp` (ring bench, not the osc bench) | schematic transistors |
 | divider, tt | 64 (m, ms) patterns right; right to 1.3 GHz; spacing error 3.15 ps at 800 MHz | | `benches/dev/div_count.sp`, `div_fmax.sp`, `div_phases.sp` | schematic transistors |
@@ -77,9 +81,10 @@ python3 benches/loop/loop.py --corner tt --workdir build/loop     # the same run
 
 The core holds 2,134 kit devices (transistors, res_high_po and cap_mim_m3_1) in its blocks,
 placed as in `spice/huespan_core.sp`, and the loop-run logic runs in Icarus beside it. On
-transistors alone, one reference cycle takes about 1.1 minutes of one ngspice thread at tt with
-KLU at trtol 7, so the specification's full run of 3 open and 40 closed cycles would take about
-50 minutes a corner, over the 30 minutes that allow it. The loop bench therefore uses the
+transistors alone, one reference cycle takes about 1 minute of one ngspice thread at tt with
+KLU at trtol 7 and nearly 3 minutes at ff_cold, so the specification's full run of 3 open and
+40 closed cycles would take about 45 minutes at tt and over 2 hours at ff_cold, over the
+30 minutes that allow it. The loop bench therefore uses the
 specification's two-run form. Every transient deck of the bench runs with KLU at trtol 7 (DR-27):
 XSPICE lowers trtol to 1 unless the start-up file sets `xtrtol`, which `[spice] init` in
 `signoff/huespan.toml` does, and the bench stops when a log shows another trtol. The bench keeps
@@ -99,8 +104,11 @@ two ngspice runs going at most.
    selector and interpolator behavioural, at the corner's levels, with a delay line fitted so
    that the path from the ring's edge to fb equals the transistors' (`benches/loop/standins.sp`).
    It starts with fb 1.5 ns late and runs 150 closed-loop cycles, long enough for the filter's
-   R*C1 tail. The transistor run has every block as transistors, vctrl and C1 at the lock point,
-   and 20 closed-loop cycles from fb 50 ps late.
+   R*C1 tail. The transistor run has every block as transistors, the pump trim that holds
+   Icp*Kvco at the typical value (11 at tt, 28 at ss_hot, 2 at ff_cold), vctrl and C1 at the lock
+   point, and 20 closed-loop cycles. Its reference is timed for fb 50 ps late at the first cycle;
+   since the timing is scaled from the calibration run, fb starts at -67 ps at tt, -191 ps at
+   ss_hot and -1.5 ps at ff_cold.
 
 The logic loads code 125 into the accumulator after reset, so the 16 judged cycles of the
 transistor run hold the count of 15, the wrap from index 0 to index 7 and three codes with tsel
@@ -108,9 +116,20 @@ set; the bench prints the counts, codes and indices it judged. The transistor ru
 check, the sign of the correction (C1's step each cycle must rise with the phase error), the
 static phase error and the power; `locked` also needs the settling run settled.
 
-The loop bench took 37.5 minutes at tt on this machine with two other corners running (band search
-2.1, calibration 7.5, transistor run 27.0 with the settling run beside it) and 36.0 minutes at
-ss_hot. The minutes of the last CI run are in the table below.
+The last CI run on a clean clone (8 cores, empty HOME) took these times. Core-minutes add up the
+ngspice runs of a bench, two at a time at most.
+
+| bench | corner | minutes | core-minutes |
+|---|---|---:|---:|
+| loop | tt | 33.7 | 42 |
+| loop | ss_hot | 31.7 | 41 |
+| loop | ff_cold | 93.0 | 106 |
+| logic | none | under 1 | under 1 |
+| `.ci/run` whole | | 93.1 | 187 |
+
+The loop bench is budgeted 45 minutes a corner on two cores. It meets that at tt and ss_hot but
+not at ff_cold, whose decks need about twice the Newton iterations of tt, so its limit in
+`signoff/huespan.toml` is 100 minutes.
 
 ## Layout of the repository
 

@@ -24,7 +24,9 @@ static phase errors. Device counts are before the output buffer's load copies we
 | the above and pi | 535 | 1 | -111.0 | 1.43 | 6.6 |
 | the above and psel | 671 | 1 | -127.0 | 1.57 | 16.2 |
 | every block (two-run form's transistor run, ss_hot, first CI run, trtol 1) | 2,134 | 0 | -515 | 2.47 | 55.8 |
-| every block (two-run form's transistor run, tt, KLU and trtol 7) | 2,134 | 1 | -91.7 | 1.48 | 27.0 |
+| every block (two-run form's transistor run, tt, KLU and trtol 7, last CI run) | 2,134 | 1 | -91.7 | 1.48 | 24.5 |
+| the same at ss_hot, trim 28 | 2,134 | 0 | -204.2 | 2.10 | 22.3 |
+| the same at ff_cold, trim 2 | 2,134 | 1 | -39.8 | 0.99 | 70.0 |
 
 
 - Co-simulation: Icarus (d_cosim "ivlng") serves one instance per ngspice run, and an Icarus and a Verilator instance, or two Verilator libraries, in one run ended in a segmentation fault. The divider's stand-in therefore first ran inside the logic's Icarus instance; it is now built of XSPICE gates (see below).
@@ -74,11 +76,28 @@ static phase errors. Device counts are before the output buffer's load copies we
   resistors) at the stand-in interpolator's output, fitted at the corner. At tt the transistor
   path from the ring's edge to fb, with the code's share taken out, is 2.90 ns; the unfitted
   stand-in path is 1.46 ns, and the fitted settling run measures 2.90 ns.
+- Open: the settling run ends above the lock point its stand-in ring was fitted through (tt:
+  vctrl and C1 at 0.9266 V against 0.9231 V; ss_hot: 0.8210 V against 0.8146 V), so the
+  behavioural ring runs about 0.1 % below the frequency it is given. The cause is not found. The
+  transistor run starts from the calibrated lock point, not from the settling run's end.
 - The correction check read 0.24 on a transistor run that corrected as it should. Cause: it
   correlated the step of vctrl, which carries the proportional path's tail and the ring's
   drift, with each error's distance from the mean. Fix: the check regresses C1's step each cycle
   on the phase error; at tt the slope is 0.76 uV per ps (Icp/C1 = 0.764), the correlation 0.9985,
   and the pump puts no net charge at -21 ps.
+- At ss_hot the transistor run lagged far behind the ring: -297 ps over its last 16 cycles with
+  the typical trim 11, since the ring's gain there is 158 MHz/V against 287 at tt. The
+  calibration of the logic sets the trim to hold Icp*Kvco (Icp*R is held by the pump's
+  reference), and the bench now presets the trim by that rule from the ring deck's gain: 11 at
+  tt, 28 at ss_hot, 2 at ff_cold. At ss_hot the error over the last 16 cycles is then -204 ps,
+  and C1's step is 0.886 uV per ps. Open: it still passes -250 ps. The run starts 191 ps early,
+  because the calibration moved vctrl by 58 mV and the timing taken from the calibration run
+  does not scale exactly, and the ring keeps speeding up (previous note).
+- The loop bench at ff_cold takes about twice the time of tt. A ring deck (32 ns, band 11) needed
+  19,081 Newton iterations for 1,683 time points (152 rejected) at ff_cold, against 6,874 for
+  1,335 (30 rejected) at tt. In the last CI run its calibration took 17.9 minutes against 6.9,
+  its transistor run 70.0 against 24.5, and the bench 93.0 against 33.7. The bench's limit is
+  100 minutes; the 45-minute budget is not met at ff_cold (open).
 - The band search guessed the band linearly in frequency and ran five rounds of ring decks at tt.
   The ring's period falls about linearly with the band code, since the bank's capacitance does,
   so the guess is now made in period, and the search takes two rounds of two decks.
