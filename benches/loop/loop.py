@@ -22,7 +22,7 @@ T_REF = 1 / F_REF
 RATIO_CODE = 15 * 256 + 246          # N = 15 + 246/256, UQ5.8
 TRIM = 11                            # pump trim at the typical lock point: Icp = (10 + trim) * 2 uA
 KVCO_REF = 287.4e6 / 798.05e6        # the ring's gain there, a share of f per volt
-CODE_PRESET = 125                    # accumulator's code after reset; see judged_steps()
+CODE_PRESET = 125                    # accumulator's code after reset: puts M = 15 and the wrap in the judged cycles
 STEP_LATE = 1.5e-9                   # fb starts this late against ref
 START_LATE = 50e-12                  # two-run form: fb this late at the transistor run's start
 OPEN_CYCLES = 3                      # reference cycles with the loop open before it closes
@@ -523,7 +523,7 @@ def captured_codes(t, v, vdd, times):
 
 
 def path_delay(t, v, vdd, t_from):
-    """fb's delay behind the ring: t(fb) - t(ph0 before q) - (1.5 + p/256) T, averaged over
+    """fb's delay behind the ring: t(fb) - t(ph0 before q) - (1.5 + p/256) T, the median over
     the fb edges after t_from, with p the code creg holds."""
     fb = rising_edges(t, v["fb"], vdd / 2)
     q = rising_edges(t, v["q"], vdd / 2)
