@@ -8,25 +8,25 @@
 + c_in40 c_in39 c_in38 c_in37 c_in36 c_in35 c_in34 c_in33 c_in32 c_in31 c_in30 c_in29 c_in28 c_in27 c_in26 c_in25 c_in24 c_in23 c_in22 c_in21 c_in20 c_in19 c_in18 c_in17 c_in16 c_in15 c_in14 c_in13 c_in12 c_in11 c_in10 c_in9 c_in8 c_in7 c_in6 c_in5 c_in4 c_in3 c_in2 c_in1 c_in0
 + band3 band2 band1 band0
 + trim4 trim3 trim2 trim1 trim0
-+ pfd_en lpf_set lpf_setb obuf_en bias_pd
++ pfd_en pre_mid pre_lo pre_hi obuf_en bias_pd
 
 * references and taps
 xbias vdd vss bias_pd ibn_vco ibn_ota icp_ref vmid vlo vhi bias
 
-* phase detector, pump and filter; the preset switch takes vset from the mid tap
+* phase detector, pump and filter; the filter's preset selector takes one of the three taps
 xpfd vdd vss ref fb pfd_en up upb dn dnb pfd
 xcp vdd vss up upb dn dnb trim4 trim3 trim2 trim1 trim0 icp_ref ibn_ota vctrl cp
-xlpf vss vctrl vmid lpf_set lpf_setb lpf
+xlpf vdd vss vctrl vmid vlo vhi pre_mid pre_lo pre_hi lpf
 
 * eight-phase ring
 xvco vdd vss vctrl ibn_vco band3 band2 band1 band0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vco
 
 * fractional divider: counter and phase register, code register, selector, interpolator
-xdiv vdd vss ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 m4 m3 m2 m1 m0 ms tsel q d0 d1 d2 d3 d4 d5 d6 d7 div
+xdiv vdd vss ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 m4 m3 m2 m1 m0 ms tsel q d0 d1 d2 d3 d4 d5 d6 d7 pchg div
 xcreg vdd vss q c_in40 c_in39 c_in38 c_in37 c_in36 c_in35 c_in34 c_in33 c_in32 c_in31 c_in30 c_in29 c_in28 c_in27 c_in26 c_in25 c_in24 c_in23 c_in22 c_in21 c_in20 c_in19 c_in18 c_in17 c_in16 c_in15 c_in14 c_in13 c_in12 c_in11 c_in10 c_in9 c_in8 c_in7 c_in6 c_in5 c_in4 c_in3 c_in2 c_in1 c_in0
 + sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 tsel w31 w30 w29 w28 w27 w26 w25 w24 w23 w22 w21 w20 w19 w18 w17 w16 w15 w14 w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0 creg
 xpsel vdd vss d0 d1 d2 d3 d4 d5 d6 d7 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 ae ao psel
-xpi vdd vss ae ao w31 w30 w29 w28 w27 w26 w25 w24 w23 w22 w21 w20 w19 w18 w17 w16 w15 w14 w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0 fb pi
+xpi vdd vss ae ao w31 w30 w29 w28 w27 w26 w25 w24 w23 w22 w21 w20 w19 w18 w17 w16 w15 w14 w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0 pchg fb pi
 
 * output clock to the serializer; disabled copies load ph1..ph7 as the buffer loads ph0, so
 * the eight phases see equal loads

@@ -48,7 +48,7 @@ Vm3 m3 0 PWL({0*tp} 0 {27*tp} 0 {27.08*tp} 1.8 {43*tp} 1.8 {43.08*tp} 0 {50*tp} 
 Vm4 m4 0 PWL({0*tp} 0 {11*tp} 0 {11.08*tp} 1.8 {27*tp} 1.8 {27.08*tp} 0 {60*tp} 0 {60.08*tp} 1.8)
 Vms ms 0 PWL({0*tp} 0 {27*tp} 0 {27.08*tp} 1.8 {43*tp} 1.8 {43.08*tp} 0 {50*tp} 0 {50.08*tp} 1.8)
 
-Xdiv vdd vss ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 m4 m3 m2 m1 m0 ms tsel q d0 d1 d2 d3 d4 d5 d6 d7 div
+Xdiv vdd vss ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 m4 m3 m2 m1 m0 ms tsel q d0 d1 d2 d3 d4 d5 d6 d7 pchg div
 XNq qb q vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XPq qb q vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.49 as=0.49 pd=3.94 ps=3.94
 Cqb qb 0 3f

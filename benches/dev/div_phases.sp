@@ -47,7 +47,7 @@ Vm0 m0 0 0
 Vms ms 0 0
 Vtin tin 0 {tselv}
 
-Xdiv vdd vss ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 m4 m3 m2 m1 m0 ms tsel q d0 d1 d2 d3 d4 d5 d6 d7 div
+Xdiv vdd vss ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 m4 m3 m2 m1 m0 ms tsel q d0 d1 d2 d3 d4 d5 d6 d7 pchg div
 Xcreg vdd vss q
 + vss vss vss vss vss vss vss vss tin vss vss vss vss vss vss vss vss vss vss vss vss
 + vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss

@@ -113,10 +113,14 @@ XW29 w29 vdd wsrc j=29
 XW30 w30 vdd wsrc j=30
 XW31 w31 vdd wsrc j=31
 
+* precharge: from the last phase's fall (d8 at t0 + 4 T) to 1.5 T before d0
+Vpc pc 0 PULSE(0 {vdd} {t0+4*T+100p} 50p 50p {tc-5.5*T-150p} {tc})
+Rpc pc pchg 1k
+
 * device under test
 XSEL vdd vss d0 d1 d2 d3 d4 d5 d6 d7 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 ae ao psel
 XPI vdd vss ae ao w31 w30 w29 w28 w27 w26 w25 w24 w23 w22 w21 w20 w19 w18 w17 w16
-+ w15 w14 w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0 fb pi
++ w15 w14 w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0 pchg fb pi
 XLD fb vdd vss pfdload
 
 .control

@@ -18,9 +18,9 @@ XN1 sb s 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 
 XP2 a sb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XN2 a sb 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* half the slices on each input
+* half the slices on each input, precharge off
 XPI vddp 0 a a vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 fb pi
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 fb pi
 * PFD flop clock input, about 10 fF
 XPL y fb vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XNL y fb 0 0 sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58

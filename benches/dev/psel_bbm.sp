@@ -36,9 +36,9 @@ Rs6 0 sel6 1k
 Rs7 0 sel7 1k
 
 XSEL vdd 0 d0 d1 d2 d3 d4 d5 d6 d7 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 ae ao psel
-* pi load, half the slices on each input
+* pi load, half the slices on each input, precharge off
 XPI vdd 0 ae ao vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 fb pi
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 fb pi
 
 .control
 set num_threads=1

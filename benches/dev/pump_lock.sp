@@ -1,7 +1,7 @@
 pump_lock: bias + pfd + cp + lpf with ref and fb in phase at 50 MHz (tt, 27 C, 1.8 V)
 * Run in benches/dev: ngspice -b pump_lock.sp
 * ref and fb: one 50 MHz PULSE (80 ps edges), each input through its own kit-device inverter.
-* lpf preset to the bias block's vmid for the first 40 ns (set/setb), then released.
+* lpf preset to the bias block's vmid for the first 40 ns (pre_mid), then released.
 * vctrl and ibn_vco are loaded by the real oscillator (build/vco.spice, band 8, phases unloaded).
 * Figures over cycles 10..19 (200..400 ns): ripple on vctrl and the mean net pump current.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -19,8 +19,7 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.5
 .ends
 vdd vdd 0 1.8
 vpd pd 0 0
-vset set 0 pwl(0 1.8 40n 1.8 40.1n 0)
-vsetb setb 0 pwl(0 0 40n 0 40.1n 1.8)
+vpre pre_mid 0 pwl(0 1.8 40n 1.8 40.1n 0)
 * trim = 11 (01011)
 vt4 t4 0 0
 vt3 t3 0 1.8
@@ -34,7 +33,7 @@ xb vdd 0 pd ivco iota icp vmid vlo vhi bias
 xp vdd 0 ref fb vdd up upb dn dnb pfd
 xc vdd 0 up upb dn dnb t4 t3 t2 t1 t0 icp iota vcp cp
 vm vcp vctrl 0
-xf 0 vctrl vmid set setb lpf
+xf vdd 0 vctrl vmid vlo vhi pre_mid 0 0 lpf
 xv vdd 0 vctrl ivco vdd 0 0 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vco
 .control
 set num_threads=1

@@ -1,5 +1,5 @@
 * vco_tune: vco frequency and supply power at one vctrl and band (tt, 27 C, 1.8 V)
-* Set the point with .param vc (vctrl, V) and bnd (band code 0..15); 13 at 0.9 V is near 798 MHz.
+* Set the point with .param vc (vctrl, V) and bnd (band code 0..15); 13 at 0.93 V gives about 802 MHz.
 * Run from benches/dev after `make build/vco.spice`:  ngspice -b vco_tune.sp
 * Prints f_osc (MHz, ph0 averaged over 10 cycles from its 4th rise), p_vco (mW, ring + bias +
 * phase buffers, loads excluded), and the ph0-ph1, ph0-ph4 spacing in ps.

@@ -11,7 +11,7 @@ s = GridSheet(cols=8)
 
 # write the title and list the ports
 s.title("bias: beta-multiplier (constant-gm) reference with start-up, 10 uA a branch; PMOS mirror outputs\n"
-        "ibn_vco 20 uA, ibn_ota 10 uA; icp_ref 20 uA = (vdd/3) / 30 kOhm, with R built from the loop filter resistor (DR-10);\n"
+        "ibn_vco 21 uA (a quarter core current, three quarters V/R), ibn_ota 10 uA; icp_ref 20 uA = (vdd/3) / 30 kOhm, with R built from the loop filter resistor (DR-10);\n"
         "taps vlo/vmid/vhi from a 36-unit res_high_po ladder (about 5 uA); pd = 1 turns every current off")
 s.ports([("iopin", "vdd"), ("iopin", "vss"), ("ipin", "pd"), ("opin", "ibn_vco"), ("opin", "ibn_ota"),
          ("opin", "icp_ref"), ("opin", "vmid"), ("opin", "vlo"), ("opin", "vhi")])
@@ -26,7 +26,7 @@ s.fet("MP1", "pfet_01v8", "vbn", "vbp", "vdd", "vdd", WPM, LPM, c="core pmos 1:1
 s.fet("MP2", "pfet_01v8", "vbp", "vbp", "vdd", "vdd", WPM, LPM)
 
 # add the start-up
-s.fet("MPS1", "pfet_01v8", "st", "pd", "vdd", "vdd", 0.42, 20, c="start-up: weak pull-up 0.42/20 (under 1 uA) holds st high while the core is off")
+s.fet("MPS1", "pfet_01v8", "st", "pd", "vdd", "vdd", 0.42, 15, c="start-up: weak pull-up 0.42/15 (under 1 uA) holds st high while the core is off; L 20 falls in a model bin that is invalid at ss")
 s.fet("MNS2", "nfet_01v8", "st", "vbn", "vss", "vss", 1, 0.5, c="core running (vbn up): st pulled low, start-up off")
 s.fet("MNS1", "nfet_01v8", "vbp", "st", "vss", "vss", 0.42, 1, c="st high: draws current from vbp to start the core")
 s.fet("MNS3", "nfet_01v8", "st", "pd", "vss", "vss", 0.42, 0.15, c="pd: start-up held off")
@@ -37,7 +37,11 @@ s.fet("MPPD", "pfet_01v8", "vbp", "pdb", "vdd", "vdd", 0.84, 0.15, c="pd: vbp to
 s.fet("MNPD", "nfet_01v8", "vbn", "pd", "vss", "vss", 0.42, 0.15, c="pd: vbn to vss")
 
 # copy the core current to the outputs
-s.fet("MPOV", "pfet_01v8", "ibn_vco", "vbp", "vdd", "vdd", WPM, LPM, m=2, c="ibn_vco: 2 units = 20 uA")
+s.fet("MPOV", "pfet_01v8", "ibn_vco", "vbp", "vdd", "vdd", 2.5, LPM, m=2,
+      c="ibn_vco, core share: 2 x 2.5/1, about 6 uA; the core current rises about 50 % from -40 to 125 C")
+s.fet("MPOVR", "pfet_01v8", "ibn_vco", "og", "vdd", "vdd", 12, LPM,
+      c="ibn_vco, V/R share: 12/1 on the R_ref drive, 15 uA, falls about 8 % from -40 to 125 C; "
+        "the mix leaves the ring's frequency at vmid within 3 % over temperature")
 s.fet("MPOO", "pfet_01v8", "ibn_ota", "vbp", "vdd", "vdd", WPM, LPM, m=1, c="ibn_ota: 1 unit = 10 uA")
 
 # build the tap ladder

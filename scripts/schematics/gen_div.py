@@ -8,10 +8,11 @@ s = RowSheet()
 # list the ports and the title
 ports = [("io", "vdd"), ("io", "vss")] + [("i", "ph%d" % k) for k in range(8)] + \
         [("i", "m%d" % k) for k in (4, 3, 2, 1, 0)] + [("i", "ms"), ("i", "tsel"), ("o", "q")] + \
-        [("o", "d%d" % k) for k in range(8)]
+        [("o", "d%d" % k) for k in range(8)] + [("o", "pchg")]
 s.pins(ports)
 s.title("div: 5-bit TSPC down counter on ph0 (M = clamp(m) + ms, 7..16), "
-        "q high 3 ring cycles, register of eight divided phases, tsel 2:1 mux on every output")
+        "q high 3 ring cycles, register of eight divided phases, tsel 2:1 mux on every output, "
+        "pchg from d8 falling to q rising")
 
 # buffer the phase inputs: each ph_k sees one input buffer and one counter-buffer first stage
 for k in range(8):
@@ -102,12 +103,29 @@ s.inv("tsel", "tselb", 0.42, 0.84, why="tsel inverter, minimum: tsel settles 1.5
 for k in range(8):
     sel, selb = ("tsel", "tselb") if k == 0 else ("vss", "vdd")
     b = "d8r" if k == 0 else "vss"
-    s.triinv("d%dr" % k, selb, sel, "dm%d" % k, why="mux %d input A (d%d): enabled when tsel = 0%s" %
+    s.triinv("d%dr" % k, selb, sel, "dm%d" % k, wn=1.6, wp=3.2,
+             why="mux %d input A (d%d): enabled when tsel = 0%s; stacks n 1.6 / p 3.2 drive the output stage" %
              (k, k, "" if k == 0 else ", select tied"))
-    s.triinv(b, sel, selb, "dm%d" % k, why="mux %d input B (%s): enabled when tsel = 1" % (k, "d8" if k == 0 else "tied off"))
-    s.inv("dm%d" % k, "d%d" % k, 0.84, 1.68,
-          why="d%d output inverter: n 0.84 / p 1.68 drives the selector's gates (~10 fF) with ~50 ps edges" % k)
+    s.triinv(b, sel, selb, "dm%d" % k, wn=1.6, wp=3.2,
+             why="mux %d input B (%s): enabled when tsel = 1" % (k, "d8" if k == 0 else "tied off"))
+    s.inv("dm%d" % k, "d%d" % k, 5.0, 10.0,
+          why="d%d output inverter: n 5 / p 10 drives 25 fF of wire, a TG and through it the selector's "
+              "buffer and bus (~60 fF), 176 ps bus rise at ss_hot" % k)
     s.capw("d%d" % k, "5f", "~30 um route to the selector at ~0.15 fF/um")
+
+# tap every register output with a minimum inverter: d8's tap times pchg, the others keep the loads equal
+for k in range(9):
+    s.inv("d%dr" % k, "d%dr_tap" % k, 0.42, 0.84,
+          why="d8r tap for pchg" if k == 8 else "dummy tap on d%dr: equal register-output loads" % k)
+
+# make pchg: high from d8 falling to q rising, while every divided phase is low
+s.inv("q", "q_tap", 0.42, 0.84, why="q tap for pchg, minimum")
+s.inv("d0c", "d0c_tap", 0.42, 0.84, why="d0c tap for pchg, minimum: covers the gap between q falling and d8 rising")
+s.nand(["q_tap", "d0c_tap", "d8r_tap"], "pchgb", wn=1.0, wp=1.0,
+       why="pchgb = q | d0c | d8: low only while all three are low")
+s.inv("pchgb", "pchg", 1.0, 2.0,
+      why="pchg output: n 1.0 / p 2.0 drives ~60 um of wire and the interpolator's precharge inverter")
+s.capw("pchg", "9f", "~60 um route to the interpolator at ~0.15 fF/um")
 
 # write the schematic
 s.write("div")

@@ -3,13 +3,14 @@
 
 from schgen import GridSheet
 
-s = GridSheet(cols=4)
+s = GridSheet(cols=6)
 
 # write the title and list the ports
-s.title("lpf: second-order loop filter, R 12 kOhm + C1 55 pF || C2 1.1 pF, with vctrl preset\n"
-        "set = 1 (setb = 0) ties vctrl and the R-C1 node to vset; the block has no vdd,\n"
-        "so the preset pfets sit in a well tied to vset (no forward bias while vctrl is within vset +- 0.4 V)")
-s.ports([("iopin", "vss"), ("iopin", "vctrl"), ("ipin", "vset"), ("ipin", "set"), ("ipin", "setb")])
+s.title("lpf: second-order loop filter, R 12 kOhm + C1 55 pF || C2 1.1 pF, with a 3:1 vctrl preset\n"
+        "pre_mid, pre_lo or pre_hi (one-hot, or all low) puts vmid, vlo or vhi on vctrl and on the R-C1 node;\n"
+        "the complements are made here, and every pfet well sits on vdd so no junction opens inside the window")
+s.ports([("iopin", "vdd"), ("iopin", "vss"), ("iopin", "vctrl"), ("ipin", "vmid"), ("ipin", "vlo"),
+         ("ipin", "vhi"), ("ipin", "pre_mid"), ("ipin", "pre_lo"), ("ipin", "pre_hi")])
 
 # place the filter R, C1 and C2
 s.res("R1", "res_high_po_1p41", "vctrl", "nc", "vss", 50.9,
@@ -19,11 +20,19 @@ s.mim("C1", "nc", "vss", 30.13, 30.13, 30,
 s.mim("C2", "vctrl", "vss", 23.41, 23.41, 1,
       c="C2 = 1.1 pF: one 23.41 um square unit, ripple pole at 1/(2 pi R C2) = 12 MHz")
 
-# add the preset switches
-s.tg("S1", "vset", "vctrl", "set", "setb", wn=2, wp=4, pb="vset",
-     c="preset of vctrl: 2/0.15 n + 4/0.15 p, about 1 kOhm on against 1.1 pF and the pump node")
-s.tg("S2", "vset", "nc", "set", "setb", wn=4, wp=8, pb="vset",
-     c="preset of the R-C1 node: 4/0.15 n + 8/0.15 p, about 0.5 kOhm x 55 pF = 30 ns")
+# make the complements of the preset selects
+for tap in ("mid", "lo", "hi"):
+    s.inv("PB" + tap.upper(), "pre_" + tap, "pre_%sb" % tap,
+          c="pre_%sb: minimum inverter, it drives two switch gates of about 10 fF" % tap)
+
+# add the preset switches, one pair a tap
+for tap in ("mid", "lo", "hi"):
+    t = tap.upper()
+    s.tg("V" + t, "v" + tap, "vctrl", "pre_" + tap, "pre_%sb" % tap, wn=2, wp=4, l=0.5,
+         c="v%s to vctrl: 2/0.5 n + 4/0.5 p; L 0.5 keeps the off leakage at 125 C in the pA" % tap)
+    s.tg("C" + t, "v" + tap, "nc", "pre_" + tap, "pre_%sb" % tap, wn=6, wp=12, l=0.5,
+         c="v%s to the R-C1 node: 6/0.5 n + 12/0.5 p, about 5 kOhm at ss_hot against the tap's own "
+           "90-140 kOhm, which sets the settling" % tap)
 
 # add the wire loads
 s.cw("vctrl", "20f", "vctrl route to cp and vco, about 200 um of metal at 0.1 fF/um")

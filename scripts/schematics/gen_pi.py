@@ -5,6 +5,7 @@ from schgen import FreeSheet
 
 RL = 35          # slice resistor length (um), res_high_po_0p35
 CW, CL = 27, 27  # summing capacitor sides (um)
+PW = 16          # precharge pmos width (um)
 
 s = FreeSheet()
 
@@ -13,6 +14,7 @@ for n in ["vdd", "vss", "ae", "ao"]:
     s.port("iopin" if n in ("vdd", "vss") else "ipin", n)
 for j in range(31, -1, -1):
     s.port("ipin", "w%d" % j)
+s.port("ipin", "pchg")
 s.port("opin", "fb")
 s.text(-400, -2300, "Slice j drives ao when w[j] = 1, ae when w[j] = 0. Both tri-state inverters of a slice")
 s.text(-400, -2270, "load ae and ao whatever w is, so the phase inputs see a fixed load.")
@@ -46,6 +48,13 @@ s.inv("O1", 1200, y, "sum", "fs1", 0.42, 0.84, note="first stage small: little l
 s.inv("O2", 1500, y, "fs1", "fs2", 0.84, 1.68)
 s.inv("O3", 1800, y, "fs2", "fb", 1.5, 3.0, note="fb rises with the divided phases (three inversions after the slices)")
 s.wire_cap("fb", 2100, y, "10f", "route to the PFD, 60 um")
+
+# precharge the summing node while every divided phase is low
+y = 1700
+s.inv("PG", 0, y, "pchg", "pchgn", 1.0, 2.0, note="drives the precharge gate, about 30 fF")
+s.fet("p", "MPRE", 300, y, PW, 0.15, "pchgn", "sum", "vdd", "vdd",
+      note="p %g: sum within 0.2 %% of vdd 3.75 ns after the last phase falls (M = 7, 400 MHz, ss_hot)" % PW)
+s.wire_cap("pchgn", 600, y, "3f", "local gate route, 20 um")
 
 # write the schematic
 s.write("pi")

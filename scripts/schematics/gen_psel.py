@@ -20,7 +20,7 @@ s.text(-400, -2270, "and turns off one NAND delay after sel falls, so two gates 
 # place one column a phase input
 for k in range(8):
     x = k * 1400
-    out = "ae" if k % 2 == 0 else "ao"
+    bus = "se" if k % 2 == 0 else "so"
     first = (k == 0)
     # delay sel -> dl through 4 long-channel inverters
     nets = ["sel%d" % k, "da%d" % k, "db%d" % k, "dc%d" % k, "dl%d" % k]
@@ -36,21 +36,32 @@ for k in range(8):
     # invert enb -> en
     s.inv("E%d" % k, x + 600, 400, "enb%d" % k, "en%d" % k, 0.84, 1.68,
           note=("drives both TG gates of one input" if first else None))
-    # pass d_k to ae/ao through a transmission gate
-    s.fet("n", "MTN%d" % k, x + 900, 400, 1.5, 0.15, "en%d" % k, out, "d%d" % k, "vss",
-          "TG 1.5/3: about 300 ohm into 32 slice inputs, about 150 fF" if first else None)
-    s.fet("p", "MTP%d" % k, x + 900, 560, 3.0, 0.15, "enb%d" % k, out, "d%d" % k, "vdd")
-    s.wire_cap("d%d" % k, x + 1200, 400, "6f", "40 um of met2 from the register, 0.15 fF/um" if first else "40 um from the register")
+    # pass d_k to its mux bus through a transmission gate
+    s.fet("n", "MTN%d" % k, x + 900, 400, 2.5, 0.15, "en%d" % k, bus, "d%d" % k, "vss",
+          "TG 2.5/5: 176 ps bus rise at ss_hot into the buffer and four TG drains" if first else None)
+    s.fet("p", "MTP%d" % k, x + 900, 560, 5.0, 0.15, "enb%d" % k, bus, "d%d" % k, "vdd")
+    s.wire_cap("d%d" % k, x + 1200, 400, "20f", "130 um of met2 from the register, 0.15 fF/um" if first else "130 um from the register")
 
-# hold ae and ao with weak keepers
-for i, o in enumerate(["ae", "ao"]):
+# hold the mux buses with weak keepers
+for i, bus in enumerate(["se", "so"]):
     x = i * 800
-    s.inv("K%s" % o, x, 1200, o, o + "k", 0.42, 0.42,
-          note=("keeper sense: minimum, small load on " + o))
-    s.inv("W%s" % o, x + 300, 1200, o + "k", o, 0.42, 0.42, l=2.0,
+    s.inv("K%s" % bus, x, 1200, bus, bus + "k", 0.42, 0.42,
+          note=("keeper sense: minimum, small load on " + bus))
+    s.inv("W%s" % bus, x + 300, 1200, bus + "k", bus, 0.42, 0.42, l=2.0,
           note="weak feedback, L 2: about 10 uA, the TG overrides it")
-s.wire_cap("ae", 1800, 1200, "4f", "four TG drains on a 25 um local bus")
-s.wire_cap("ao", 2100, 1200, "4f", "four TG drains on a 25 um local bus")
+s.wire_cap("se", 1800, 1200, "4f", "four TG drains on a 25 um local bus")
+s.wire_cap("so", 2100, 1200, "4f", "four TG drains on a 25 um local bus")
+
+# buffer both buses into the slices: two identical non-inverting buffers
+for i, (bus, out) in enumerate([("se", "ae"), ("so", "ao")]):
+    x = i * 800
+    first = (i == 0)
+    s.fet("p", "MPB1%s" % out, x, 1700, 4.0, 0.15, bus, out + "b", "vdd", "vdd",
+          "stage 1 p 4/0.15: only the falling input edge, which fb ignores, rests on it" if first else None)
+    s.fet("n", "MNB1%s" % out, x, 1860, 6.0, 0.5, bus, out + "b", "vss", "vss",
+          "stage 1 n 6/0.5: sigma(Vt) 1.9 mV at 0.19 ps/mV of a 200 ps input; 3 sigma even/odd skew 1.9 ps with stage 2" if first else None)
+    s.inv("B2%s" % out, x + 300, 1700, out + "b", out, 14.0, 28.0,
+          note=("stage 2 n 14 / p 28: 59 ps rise, 54 ps fall into 32 slices and 30 fF at ss_hot" if first else None))
 
 # write the schematic
 s.write("psel")

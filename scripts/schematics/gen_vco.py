@@ -6,10 +6,10 @@ from schgen import Sheet
 # set the sizes (um); doc/vco.md gives the reasons and the sweeps that chose them
 Lb   = 0.5     # bias/starving length
 Wnd  = 2       # ibn diode
-Wni  = 4       # Imin mirror (x Wni/Wnd of ibn)
-Wvi  = 4       # V-to-I nmos
+Wni  = 3       # Imin mirror (x Wni/Wnd of ibn)
+Wvi  = 12      # V-to-I nmos
 Lvi  = 1
-Lr   = 15      # degeneration res_high_po_0p35 length
+Lr   = 10      # degeneration res_high_po_0p35 length
 Wpd  = 4       # pmos diode
 Wpm  = 4       # pmos to nmos diode
 Wnd2 = 2       # nmos diode for vbn
@@ -17,8 +17,9 @@ Wph  = 32      # header
 Wnf  = 16      # footer
 Wp, Wn, Li = 4, 2, 0.15          # ring inverter
 Wlp, Wln, Wlh, Wlf = 3, 1.5, 24, 12  # latch inverter and its header and footer
-Cu   = 1.2     # unit MIM side
-Wsw  = 0.5     # switch W per unit
+Cu   = 1.35    # unit MIM side
+Wsw  = [0.42, 0.5, 1, 2]  # switch W, x1 x2 x4 x8
+Wpu, Lpu = 0.42, 1         # off-plate pull-up
 Wb1n, Wb1p, Wb2n, Wb2p = 0.5, 1.0, 1.0, 2.0  # phase buffers
 Cdec = 10      # bias bypass MIM side
 cw_ring, cw_ph, cw_bias = "3f", "2f", "10f"
@@ -49,15 +50,15 @@ for i, (t, n) in enumerate(ports):
 # place the bias: x 0..1200, y -300
 y = -300
 s.note(-400, -760, "vco: 4-stage pseudo-differential current-starved ring, latches, 4-bit MIM band bank, 8 matched phase buffers")
-s.note(-400, -730, "ibn (20 uA from bias) sets the minimum starving current; vctrl adds current through a degenerated NMOS V-to-I")
+s.note(-400, -730, "ibn (21 uA from bias, mixed so that f at vmid stays within 3 % over -40..125 C) sets the floor; vctrl adds current through a degenerated NMOS V-to-I")
 nfet("MNB", 0, y, "ibn", "ibn", "vss", "vss", Wnd, Lvi)
 s.note(40, y - 60, f"ibn diode: 20 uA, L={Lvi} for flicker")
 nfet("MNI", 200, y, "vbp", "ibn", "vss", "vss", Wni, Lvi)
-s.note(240, y - 90, f"Imin = {Wni/Wnd:g} x ibn = 40 uA: ring runs at any vctrl")
+s.note(240, y - 90, f"Imin = {Wni/Wnd:g} x ibn, about 32 uA: ring runs at any vctrl")
 nfet("MVI", 400, y, "vbp", "vctrl", "vdeg", "vss", Wvi, Lvi)
-s.note(440, y - 60, "V-to-I: L 1 for flicker")
+s.note(440, y - 60, "V-to-I: L 1 for flicker, wide for a small Vgs share")
 s.res_at("res_high_po_0p35", "RDEG", 600, y, "vdeg", "vss", "vss", Lr)
-s.note(620, y - 90, "~16 kOhm: Iv ~10 uA at 0.9 V, dIv/dV ~ 38 uA/V, so Kvco ~ 0.35 f/V")
+s.note(620, y - 90, "~11 kOhm: Iv ~17 uA at 0.9 V; Kvco ~ 0.5 f/V at tt, above 0.3 f/V at every corner")
 pfet("MPD", 800, y, "vbp", "vbp", "vdd", "vdd", Wpd, Lb)
 s.note(840, y - 60, "pmos diode, Imin + Iv (~50 uA); lvt: the standard pfet at L 0.5 has |Vth| ~ 1 V")
 pfet("MPM", 1000, y, "vbn", "vbp", "vdd", "vdd", Wpm, Lb)
@@ -105,7 +106,8 @@ for j, nd in enumerate(nodes):
     for i in range(4):
         yy = y0 + 700 + 200 * i
         s.mim_at(f"CB{i}_{nd}", x, yy, nd, f"cb{i}_{nd}", Cu, Cu, 2 ** i)
-        nfet(f"MS{i}_{nd}", x + 200, yy, f"cb{i}_{nd}", f"bandb{i}", "vss", "vss", round(Wsw * 2 ** i, 3), 0.15)
+        nfet(f"MS{i}_{nd}", x + 200, yy, f"cb{i}_{nd}", f"bandb{i}", "vss", "vss", Wsw[i], 0.15)
+        s.mos_at("pfet_01v8", f"MU{i}_{nd}", x + 300, yy, f"cb{i}_{nd}", "vbp", "vdd", "vdd", Wpu, Lpu)
 
 # write the size comments of the ring cells
 s.note(-700, 0, f"header: {Wph/Wpd:g}x the pmos diode, L={Lb}: light starving, low flicker")
@@ -115,7 +117,9 @@ s.note(-700, 460, "cw: ~25 um of m1/m2 a ring node")
 s.note(-700, 200, "latch (right of each cell): 3/4 of the main inverter and its starving pair;")
 s.note(-700, 225, "at 1/2 the state with every a equal to its b held still; at 3/4 it does not")
 s.note(-700, 700, f"band unit: MIM {Cu}x{Cu} um ~{1.778*Cu*Cu+0.12*Cu:.1f} fF; x1 x2 x4 x8;")
-s.note(-700, 725, f"switch W {Wsw} um a unit: R_on C ~ 10 ps")
+s.note(-700, 725, "switch W 0.42, 0.5, 1, 2 um: R_on C under 20 ps; narrow for a small off-capacitance")
+s.note(-700, 750, "pull-up: standard pfet 0.42/1 on vbp, well under 1 uA; holds an off plate near vdd")
+s.note(-700, 775, "so its switch junction is reverse biased and cannot pump it; far too weak to load the node")
 
 # place the phase buffers
 phase_src = ["a1", "b2", "a3", "b4", "b1", "a2", "b3", "a4"]
