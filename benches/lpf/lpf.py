@@ -1,0 +1,196 @@
+#!/usr/bin/env python3
+# Loop filter preset and leakage
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+TAPS = ["mid", "lo", "hi"]
+T_EDGE = 20e-9                       # preset select rises here
+T_STOP = 120e-6                      # long enough for the slowest tap to reach 1 mV at ss_hot
+SETTLE_BAND = 1e-3
+LEAK_POINTS = [0.65, 0.9, 1.15]      # the pump's window, low end to high end
+PULL = 0.1
+
+
+def fail(message):
+    print(f"lpf: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+class Corner:
+    def __init__(self):
+        self.name = os.environ.get("SIGNOFF_CORNER", "tt")
+        self.vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+        self.temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+        header = os.environ.get("SIGNOFF_HEADER")
+        netlist = os.environ.get("SIGNOFF_NETLIST")
+        if not header or not netlist:
+            fail("run me through signoff sim: $SIGNOFF_HEADER and $SIGNOFF_NETLIST give the corner and the cells")
+        self.header = Path(header).read_text()
+        self.cells = Path(netlist).read_text()
+        self.dir = Path(os.environ.get("SIGNOFF_DIR", "/tmp/lpf-bench")).resolve()
+        self.dir.mkdir(parents=True, exist_ok=True)
+        for block in ("bias", "lpf"):
+            if not re.search(rf"(?im)^\s*\.subckt\s+{block}\s", self.cells):
+                fail(f"no subcircuit {block} in {netlist}")
+
+
+def ngspice(corner, deck, name):
+    if "SPICE_USERINIT_DIR" not in os.environ:
+        (corner.dir / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    path = corner.dir / f"{name}.sp"
+    path.write_text(deck)
+    log = corner.dir / f"{name}.log"
+    done = subprocess.run(["ngspice", "-b", "-o", str(log), str(path)], cwd=corner.dir,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    text = log.read_text(errors="replace") if log.exists() else ""
+    if done.returncode != 0 or re.search(r"^\s*Error|simulation aborted|timestep too small|cannot open|"
+                                         r"failed to|singular matrix", text, re.I | re.M):
+        fail(f"ngspice failed in {name}; see {log}")
+    return text
+
+
+def read_columns(path, count):
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 2 * count or len(data) < 3:
+        fail(f"{path} holds {data.shape}, expected {2 * count} columns")
+    return data[:, 0], [data[:, 2 * k + 1] for k in range(count)]
+
+
+def settling_time(t, v, target, band, t_start):
+    """Time from t_start to the last moment v lies outside target +- band; None if it ends outside."""
+    outside = np.abs(v - target) > band
+    if outside[-1]:
+        return None
+    index = np.nonzero(outside)[0]
+    if len(index) == 0:
+        return 0.0
+    last = index[-1]
+    return t[last + 1] - t_start
+
+
+DRIVER = """
+* select driver: a kit inverter pair, as the sequencer's output stage
+.subckt seldrv vdd vss a y
+xn1 m a vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp1 m a vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn2 y m vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp2 y m vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends seldrv
+"""
+
+
+def settle_deck(corner, data):
+    """Six copies of bias and lpf: each tap reached from 0 V and from vdd; a seventh copy with
+    every select low gives the unloaded taps."""
+    vdd = corner.vdd
+    lines, ics, probes = [], [], []
+    cases = [(tap, start) for tap in TAPS for start in ("0", "vdd")]
+    for k, (tap, start) in enumerate(cases):
+        sel = {t: (f"s{k}" if t == tap else "0") for t in TAPS}
+        lines.append(f"xb{k} vdd 0 0 ivco{k} iota{k} icp{k} vmid{k} vlo{k} vhi{k} bias")
+        lines.append(f"xd{k} vdd 0 go s{k} seldrv")
+        lines.append(f"xf{k} vdd 0 vc{k} vmid{k} vlo{k} vhi{k} {sel['mid']} {sel['lo']} {sel['hi']} lpf")
+        level = 0 if start == "0" else vdd
+        ics.append(f".ic v(vc{k})={level} v(xf{k}.nc)={level}")
+        probes.append(f"v(vc{k})")
+    lines.append("xbr vdd 0 0 ivcor iotar icpr vmidr vlor vhir bias")
+    lines.append("xfr vdd 0 vcr vmidr vlor vhir 0 0 0 lpf")
+    probes += ["v(vmidr)", "v(vlor)", "v(vhir)"]
+    return cases, f"""* lpf preset settling
+{corner.header}
+{corner.cells}
+{DRIVER}
+vdd vdd 0 {vdd}
+vgo go 0 pwl(0 0 {T_EDGE:.4e} 0 {T_EDGE + 100e-12:.4e} {vdd})
+{chr(10).join(lines)}
+{chr(10).join(ics)}
+.option method=trap klu
+.tran 2n {T_STOP:.4e} 0 20n
+.control
+run
+wrdata {data} {' '.join(probes)}
+.endc
+.end
+"""
+
+
+def leak_deck(corner, data, unloaded):
+    """Every select low; a source holds vctrl across the window and carries the leakage. Beside
+    it, each tap is selected and pulled 100 mV low, which gives its source resistance."""
+    pulls = []
+    for k, tap in enumerate(TAPS):
+        sel = {t: ("vdd" if t == tap else "0") for t in TAPS}
+        pulls += [f"xbp{k} vdd 0 0 ivcop{k} iotap{k} icpp{k} vmidp{k} vlop{k} vhip{k} bias",
+                  f"vpull{k} vcp{k} 0 {unloaded[tap] - PULL:.5f}",
+                  f"xfp{k} vdd 0 vcp{k} vmidp{k} vlop{k} vhip{k} {sel['mid']} {sel['lo']} {sel['hi']} lpf"]
+    return f"""* lpf leakage with the preset off
+{corner.header}
+{corner.cells}
+vdd vdd 0 {corner.vdd}
+xb vdd 0 0 ivco iota icp vmid vlo vhi bias
+vforce vc 0 {LEAK_POINTS[0]}
+xf vdd 0 vc vmid vlo vhi 0 0 0 lpf
+{chr(10).join(pulls)}
+.control
+dc vforce {LEAK_POINTS[0]} {LEAK_POINTS[-1]} {(LEAK_POINTS[-1] - LEAK_POINTS[0]) / (len(LEAK_POINTS) - 1)}
+wrdata {data} i(vforce) {' '.join(f"i(vpull{k})" for k in range(len(TAPS)))}
+.endc
+.end
+"""
+
+
+def main():
+    corner = Corner()
+    print(f"lpf: corner {corner.name}, {corner.vdd:g} V, {corner.temp:g} C; bias and lpf from the schematics", flush=True)
+
+    # settle each tap from both rails
+    data = corner.dir / "settle.dat"
+    cases, deck = settle_deck(corner, data)
+    print(f"lpf: settling run, {len(cases)} cases over {T_STOP * 1e6:.0f} us", flush=True)
+    ngspice(corner, deck, "settle")
+    t, cols = read_columns(data, len(cases) + 3)
+    unloaded = {tap: cols[len(cases) + i][-1] for i, tap in enumerate(TAPS)}
+    for tap in TAPS:
+        print(f"tap_{tap}_v = {unloaded[tap]:.4f}")
+    worst = 0.0
+    for k, (tap, start) in enumerate(cases):
+        settle = settling_time(t, cols[k], unloaded[tap], SETTLE_BAND, T_EDGE)
+        error = cols[k][-1] - unloaded[tap]
+        if settle is None:
+            fail(f"vctrl has not come within 1 mV of {tap} from {start} after {(T_STOP - T_EDGE) * 1e6:.0f} us "
+                 f"(error {error * 1e3:.2f} mV)")
+        worst = max(worst, settle)
+        print(f"settle_{tap}_from_{start}_us = {settle * 1e6:.2f}")
+        print(f"error_{tap}_from_{start}_mv = {error * 1e3:.3f}")
+    print(f"settle_max_us = {worst * 1e6:.2f}")
+
+    # measure the leakage with every select low
+    data = corner.dir / "leak.dat"
+    ngspice(corner, leak_deck(corner, data, unloaded), "leak")
+    sweep, cols = read_columns(data, 1 + len(TAPS))
+    if len(sweep) != len(LEAK_POINTS) or np.max(np.abs(sweep - LEAK_POINTS)) > 1e-6:
+        fail(f"leakage sweep gave points {sweep}, expected {LEAK_POINTS}")
+    # the source's current flows out of vctrl into the filter as a positive -i(vforce)
+    leak = -cols[0]
+    for volts, amps in zip(LEAK_POINTS, leak):
+        print(f"leak_{volts:.2f}_na = {amps * 1e9:.4f}".replace(".", "v", 1))
+    print(f"leak_max_na = {np.max(np.abs(leak)) * 1e9:.4f}")
+
+    # report each tap's source resistance through its switches
+    for k, tap in enumerate(TAPS):
+        pulled = cols[1 + k][0]
+        if pulled <= 0:
+            fail(f"pulling {tap} 100 mV low drew {pulled:.3e} A: a sign is wrong")
+        print(f"tap_{tap}_pull_ua = {pulled * 1e6:.4f}")
+        print(f"tap_{tap}_source_kohm = {PULL / pulled / 1e3:.2f}")
+
+
+if __name__ == "__main__":
+    main()

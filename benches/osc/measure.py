@@ -1,0 +1,146 @@
+# Oscillator bench measurements
+
+import math
+
+
+class MeasureError(Exception):
+    pass
+
+
+def crossings(times, values, level):
+    """Rising crossings of level, linearly interpolated between samples."""
+    if len(times) != len(values) or len(times) < 2:
+        raise MeasureError("waveform needs matching time and value columns of two samples or more")
+    edges = []
+    for k in range(1, len(times)):
+        t0, t1 = times[k - 1], times[k]
+        v0, v1 = values[k - 1], values[k]
+        if any(map(lambda x: x != x, (t0, t1, v0, v1))) or t1 < t0:
+            raise MeasureError("waveform holds a non-number or goes back in time at sample %d" % k)
+        if v0 < level <= v1 and v1 > v0:
+            edges.append(t0 + (t1 - t0) * (level - v0) / (v1 - v0))
+    return edges
+
+
+def frequency(times, values, level, start, least_edges=5):
+    """Mean frequency from the rising crossings after start."""
+    edges = [t for t in crossings(times, values, level) if t >= start]
+    if len(edges) < least_edges:
+        raise MeasureError("%d rising edges after %.3g s, %d needed" % (len(edges), start, least_edges))
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def window(vctrl, i_up, i_dn, v_ref, spread=0.10, mismatch=0.05):
+    """Compliance window around v_ref: UP and DN each within spread of their current at
+    v_ref and within mismatch of each other; ends interpolated between sweep points."""
+    n = len(vctrl)
+    if n < 3 or len(i_up) != n or len(i_dn) != n:
+        raise MeasureError("pump sweep needs three points or more in each column")
+    if any(vctrl[k] >= vctrl[k + 1] for k in range(n - 1)):
+        raise MeasureError("pump sweep must rise in vctrl")
+    if not vctrl[0] < v_ref < vctrl[-1]:
+        raise MeasureError("reference %.3f V lies outside the sweep" % v_ref)
+    k = max(j for j in range(n - 1) if vctrl[j] <= v_ref)
+    share = (v_ref - vctrl[k]) / (vctrl[k + 1] - vctrl[k])
+    up0 = i_up[k] + share * (i_up[k + 1] - i_up[k])
+    dn0 = i_dn[k] + share * (i_dn[k + 1] - i_dn[k])
+    if up0 <= 0 or dn0 <= 0:
+        raise MeasureError("pump currents at the reference must both be positive (up %.3g, dn %.3g)" % (up0, dn0))
+
+    # score each point: its worst margin against the three rules, positive inside
+    def margin(j):
+        up, dn = i_up[j], i_dn[j]
+        return min(spread - abs(up / up0 - 1), spread - abs(dn / dn0 - 1),
+                   mismatch - abs(up - dn) / ((up + dn) / 2) if up + dn > 0 else -1)
+
+    scores = [margin(j) for j in range(n)]
+    if scores[k] <= 0 and scores[k + 1] <= 0:
+        raise MeasureError("the pump fails the window rules at the reference itself")
+
+    # walk out from the reference to the first failing point, then interpolate the crossing
+    def edge(start, step):
+        j = start
+        while 0 <= j + step < n and scores[j + step] > 0:
+            j += step
+        if not 0 <= j + step < n:
+            raise MeasureError("the window reaches the end of the sweep")
+        a, b = scores[j], scores[j + step]
+        return vctrl[j] + (vctrl[j + step] - vctrl[j]) * a / (a - b)
+
+    inside = k if scores[k] > 0 else k + 1
+    return edge(inside, -1), edge(inside, 1)
+
+
+def interpolate(x, xs, ys):
+    """Straight-line value at x through the sorted points (xs, ys); ends extrapolated."""
+    if len(xs) < 2 or len(xs) != len(ys):
+        raise MeasureError("interpolation needs two points or more")
+    pairs = sorted(zip(xs, ys))
+    for (x0, y0), (x1, y1) in zip(pairs, pairs[1:]):
+        if x1 == x0:
+            raise MeasureError("two points at the same x")
+    k = 0
+    while k < len(pairs) - 2 and x > pairs[k + 1][0]:
+        k += 1
+    (x0, y0), (x1, y1) = pairs[k], pairs[k + 1]
+    return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
+
+
+def spans(table):
+    """Each band's (low, high) frequency from {band: [f, ...]}, bands in order."""
+    if not table:
+        raise MeasureError("no bands")
+    out = []
+    for band in sorted(table):
+        found = table[band]
+        if len(found) < 2 or any(f != f or f <= 0 for f in found):
+            raise MeasureError("band %d needs two positive frequencies" % band)
+        out.append((band, min(found), max(found)))
+    return out
+
+
+def overlaps(band_spans):
+    """For each adjacent pair: shared span over the narrower span, and over the shared
+    span's middle frequency."""
+    pairs = []
+    for (b0, lo0, hi0), (b1, lo1, hi1) in zip(band_spans, band_spans[1:]):
+        if b1 != b0 + 1:
+            raise MeasureError("bands %d and %d are not adjacent" % (b0, b1))
+        low, high = sorted(((lo0, hi0), (lo1, hi1)))
+        shared = low[1] - high[0]
+        narrower = min(hi0 - lo0, hi1 - lo1)
+        if narrower <= 0:
+            raise MeasureError("band %d or %d has no span" % (b0, b1))
+        middle = (low[1] + high[0]) / 2
+        pairs.append((b0, b1, shared / narrower, shared / middle))
+    if not pairs:
+        raise MeasureError("overlap needs two bands or more")
+    return pairs
+
+
+def worst(items, key, name):
+    """The item whose key is least, with the name of what it was taken over."""
+    items = list(items)
+    if not items:
+        raise MeasureError("no %s to take the worst of" % name)
+    values = [key(item) for item in items]
+    if any(v != v for v in values):
+        raise MeasureError("a %s gave a non-number" % name)
+    return items[values.index(min(values))]
+
+
+def drift(by_temp):
+    """Frequency change over temperature as a share of the middle temperature's frequency."""
+    if len(by_temp) < 3 or any(f != f or f <= 0 for f in by_temp.values()):
+        raise MeasureError("drift needs three positive frequencies")
+    temps = sorted(by_temp)
+    middle = by_temp[temps[len(temps) // 2]]
+    return (max(by_temp.values()) - min(by_temp.values())) / middle
+
+
+def bands_needed(span, d, low=398.0, high=800.0):
+    """Bands that cover low to high when each step is the least span less 2 d + 1 %."""
+    step = span - (2 * d + 0.01)
+    if step <= 0:
+        return math.inf
+    return math.ceil(math.log(high / low) / math.log(1 + step) - 1e-9)

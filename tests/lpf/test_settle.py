@@ -1,0 +1,53 @@
+#!/usr/bin/env python3
+# Filter preset settling measurement tests
+
+import sys
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches" / "lpf"))
+import lpf  # noqa: E402
+
+FAILED = []
+
+
+def check(name, condition):
+    print(f"{'ok  ' if condition else 'FAIL'} {name}", flush=True)
+    if not condition:
+        FAILED.append(name)
+
+
+# check an exponential from 0 V to 0.9 V with tau 5 us: 1 mV after 5 us x ln(900) = 34.01 us
+t = np.linspace(0, 100e-6, 200001)
+rise = np.where(t < 20e-9, 0.0, 0.9 * (1 - np.exp(-(t - 20e-9) / 5e-6)))
+settle = lpf.settling_time(t, rise, 0.9, 1e-3, 20e-9)
+check("rise from 0 V settles in 34.01 us", settle is not None and abs(settle - 34.01e-6) < 0.01e-6)
+
+# check the same from above: the sign of the step must not matter
+fall = 1.8 - rise * 1.8 / 0.9 * 0.5
+settle = lpf.settling_time(t, fall, 0.9, 1e-3, 20e-9)
+check("fall from 1.8 V settles in 34.01 us", settle is not None and abs(settle - 34.01e-6) < 0.01e-6)
+
+# check that a later excursion outside the band counts, and an unsettled end fails
+bump = rise + np.where((t > 60e-6) & (t < 61e-6), 2e-3, 0.0)
+settle = lpf.settling_time(t, bump, 0.9, 1e-3, 20e-9)
+check("a 2 mV bump at 60 us moves settling past it", settle is not None and settle > 60.9e-6)
+check("an end outside the band gives no time", lpf.settling_time(t, rise, 0.95, 1e-3, 20e-9) is None)
+check("a target off by the whole step gives no time", lpf.settling_time(t, rise, 0.0, 1e-3, 20e-9) is None)
+
+# check that a garbled or short trace fails
+with tempfile.TemporaryDirectory() as folder:
+    for name, text in [("garbled", "0 1\n1e-9 x\n2e-9 1\n"), ("short", "0 1\n"), ("columns", "0 1 0\n1 1 1\n2 2 2\n")]:
+        path = Path(folder) / f"{name}.dat"
+        path.write_text(text)
+        try:
+            lpf.read_columns(path, 1)
+            refused = False
+        except (SystemExit, ValueError):
+            refused = True
+        check(f"a {name} trace fails", refused)
+
+print(f"{len(FAILED)} failed")
+sys.exit(1 if FAILED else 0)

@@ -1,0 +1,100 @@
+#!/usr/bin/env python3
+# Oscillator bench measurement tests
+
+import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches" / "osc"))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+checks = 0
+
+
+def check(name, ok):
+    global checks
+    checks += 1
+    print(("ok   " if ok else "FAIL ") + name, flush=True)
+    if not ok:
+        sys.exit(1)
+
+
+def fails(name, call):
+    try:
+        call()
+    except MeasureError:
+        check(name, True)
+        return
+    check(name, False)
+
+
+def sine(freq, stop, step, phase=0.0):
+    n = int(stop / step)
+    t = [k * step for k in range(n)]
+    return t, [0.9 + 0.9 * math.sin(2 * math.pi * freq * x + phase) for x in t]
+
+
+# time a known sine's edges and frequency
+t, v = sine(800e6, 20e-9, 5e-12)
+edges = measure.crossings(t, v, 0.9)
+check("crossings: first rising edge of a sine at 0", abs(edges[0] - 1.25e-9) < 2e-12)
+check("crossings: only rising edges counted", len(edges) == 15)
+f = measure.frequency(t, v, 0.9, 2e-9)
+check("frequency: 800 MHz within 0.1 %", abs(f / 800e6 - 1) < 1e-3)
+t, v = sine(400e6, 20e-9, 5e-12, phase=math.pi)
+edges = measure.crossings(t, v, 0.9)
+check("crossings: a falling start gives its rising edge half a period later", abs(edges[0] - 1.25e-9) < 2e-12)
+check("frequency: 400 MHz, not 800 MHz", abs(measure.frequency(t, v, 0.9, 0) / 400e6 - 1) < 1e-3)
+fails("frequency: too few edges fails", lambda: measure.frequency(t, v, 0.9, 18e-9))
+fails("crossings: a non-number fails", lambda: measure.crossings([0, 1e-9, 2e-9], [0, float("nan"), 1], 0.5))
+fails("crossings: time going back fails", lambda: measure.crossings([0, 2e-9, 1e-9], [0, 1, 0], 0.5))
+fails("crossings: columns of unequal length fail", lambda: measure.crossings([0, 1e-9], [0], 0.5))
+
+# find a known pump window: both fall 1/V below 0.6 V, UP alone falls 1/V above 1.2 V
+vc = [0.3 + 0.01 * k for k in range(121)]
+up = [20e-6 * (1 - max(0, x - 1.2) - max(0, 0.6 - x)) for x in vc]
+dn = [20e-6 * (1 - max(0, 0.6 - x)) for x in vc]
+lo, hi = measure.window(vc, up, dn, 0.9)
+check("window: both off by 10 %% at 0.5 V (got %.4f)" % lo, abs(lo - 0.5) < 1e-6)
+check("window: mismatch of 5 %% ends it at about 1.2488 V (got %.4f)" % hi, abs(hi - 1.24878) < 1e-3)
+lo2, hi2 = measure.window(vc, dn, up, 0.9)
+check("window: UP and DN swapped give the same window", abs(lo2 - lo) < 1e-9 and abs(hi2 - hi) < 1e-9)
+fails("window: a falling sweep fails", lambda: measure.window(vc[::-1], up, dn, 0.9))
+fails("window: a reference outside the sweep fails", lambda: measure.window(vc, up, dn, 1.8))
+fails("window: a window that reaches the sweep's end fails", lambda: measure.window(vc, [20e-6] * 121, [20e-6] * 121, 0.9))
+fails("window: mismatched pump at the reference fails", lambda: measure.window(vc, up, [10e-6] * 121, 0.9))
+fails("window: a short column fails", lambda: measure.window(vc, up[:-1], dn, 0.9))
+
+# overlap of bands with known spans
+table = {0: [100.0, 120.0], 1: [110.0, 135.0], 2: [130.0, 150.0]}
+pairs = measure.overlaps(measure.spans(table))
+check("overlap: 0/1 share 10 of a 20 span", abs(pairs[0][2] - 0.5) < 1e-12)
+check("overlap: 1/2 share 5 of a 20 span", abs(pairs[1][2] - 0.25) < 1e-12)
+check("overlap: 0/1 share 10 MHz at 115 MHz", abs(pairs[0][3] - 10 / 115) < 1e-12)
+gap = measure.overlaps(measure.spans({0: [100.0, 110.0], 1: [115.0, 125.0]}))
+check("overlap: a gap is negative", gap[0][2] < 0)
+reversed_bands = measure.overlaps(measure.spans({0: [130.0, 150.0], 1: [110.0, 135.0]}))
+check("overlap: bands falling with the code give the same share", abs(reversed_bands[0][2] - 0.25) < 1e-12)
+fails("overlap: bands that are not adjacent fail", lambda: measure.overlaps(measure.spans({0: [1.0, 2.0], 2: [1.5, 3.0]})))
+fails("spans: one frequency a band fails", lambda: measure.spans({0: [100.0]}))
+fails("spans: a non-number fails", lambda: measure.spans({0: [100.0, float("nan")]}))
+
+# take the worst in either order
+items = [("a", 3.0), ("b", -1.0), ("c", 2.0)]
+check("worst: least of three", measure.worst(items, lambda x: x[1], "pair")[0] == "b")
+check("worst: least of three, reversed", measure.worst(items[::-1], lambda x: x[1], "pair")[0] == "b")
+fails("worst: nothing to choose fails", lambda: measure.worst([], lambda x: x, "pair"))
+fails("worst: a non-number fails", lambda: measure.worst([1.0, float("nan")], lambda x: x, "pair"))
+
+# drift, interpolation and the band count
+check("drift: 700, 800, 820 MHz is 15 %", abs(measure.drift({-40: 700.0, 27: 800.0, 125: 820.0}) - 0.15) < 1e-12)
+check("drift: order of the readings does not matter", abs(measure.drift({125: 820.0, 27: 800.0, -40: 700.0}) - 0.15) < 1e-12)
+fails("drift: two temperatures fail", lambda: measure.drift({27: 800.0, 125: 820.0}))
+check("interpolate: middle of a line", abs(measure.interpolate(0.9, [0.65, 1.15], [700.0, 800.0]) - 750.0) < 1e-9)
+check("interpolate: points given high first", abs(measure.interpolate(0.9, [1.15, 0.65], [800.0, 700.0]) - 750.0) < 1e-9)
+check("bands needed: 7 at d 3 % and a 17.5 % span", measure.bands_needed(0.175, 0.03) == 7)
+check("bands needed: 28.3, so 29, at d 7 %", measure.bands_needed(0.175, 0.07) == 29)
+check("bands needed: none can hold a rule wider than the span", measure.bands_needed(0.10, 0.05) == math.inf)
+
+print("test_measure: %d checks passed" % checks)

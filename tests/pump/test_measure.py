@@ -1,0 +1,106 @@
+#!/usr/bin/env python3
+# Pump bench measurement tests
+
+import math
+import sys
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches" / "pump"))
+import pump  # noqa: E402
+
+FAILED = []
+
+
+def check(name, condition):
+    print(f"{'ok  ' if condition else 'FAIL'} {name}", flush=True)
+    if not condition:
+        FAILED.append(name)
+
+
+def raises(function, *args):
+    try:
+        function(*args)
+    except ValueError:
+        return True
+    return False
+
+
+# check the tone amplitude against a known ripple on a drifting trace
+t = np.sort(np.concatenate((np.linspace(0, 100e-9, 4001), [13.37e-9, 51.1e-9])))
+ripple = 1.5e-3 * np.sin(2 * np.pi * 50e6 * t + 0.7) + 0.4e-3 * np.cos(2 * np.pi * 100e6 * t)
+drift = 0.9 + 2e-3 * t / 100e-9
+amplitude = pump.tone_amplitude(t, ripple + drift, 50e6, 20e-9, 3)
+check("tone amplitude 1.5 mV on a 2 mV drift", abs(amplitude - 1.5e-3) < 0.01e-3)
+check("tone amplitude ignores the second harmonic",
+      abs(pump.tone_amplitude(t, 0.4e-3 * np.cos(2 * np.pi * 100e6 * t), 50e6, 20e-9, 3)) < 1e-6)
+check("tone amplitude refuses a window past the trace", raises(pump.tone_amplitude, t, ripple, 50e6, 50e-9, 3))
+
+# check the interpolation to zero charge: a number and a phasor, both orders of the pair
+check("offset at zero charge between -0.1 and +0.3 fC is a quarter of the way",
+      abs(pump.at_zero(-0.1e-15, 0.3e-15, -5e-12, 5e-12) + 2.5e-12) < 1e-18)
+check("the same pair in the other order gives the same offset",
+      abs(pump.at_zero(0.3e-15, -0.1e-15, 5e-12, -5e-12) + 2.5e-12) < 1e-18)
+check("phasor at zero charge", abs(pump.at_zero(-1.0, 3.0, 1 + 1j, 5 + 1j) - (2 + 1j)) < 1e-12)
+check("charges of one sign fail", raises(pump.at_zero, 0.1, 0.3, 0.0, 1.0))
+
+# check that the phasor keeps the sign of the ripple: opposite ripples must not interpolate to the sum
+p_plus = pump.tone_phasor(t, 1e-3 * np.sin(2 * np.pi * 50e6 * t), 50e6, 20e-9, 3)
+p_minus = pump.tone_phasor(t, -1e-3 * np.sin(2 * np.pi * 50e6 * t), 50e6, 20e-9, 3)
+check("opposite ripples interpolate to zero halfway", abs(pump.at_zero(-1.0, 1.0, p_plus, p_minus)) < 1e-6)
+
+# check the charge integral with known current pulses of 10 ps edges
+knots = np.array([0, 5, 5.01, 6, 6.01, 12, 12.01, 12.5, 12.51, 20]) * 1e-9
+level = np.array([0, 0, 42, 42, 0, 0, -42, -42, 0, 0]) * 1e-6
+tq = np.linspace(0, 20e-9, 2001)
+current = np.interp(tq, knots, level)
+check("charge of +1 ns and -0.5 ns at 42 uA is 21 fC", abs(pump.integral(tq, current, 0, 20e-9) - 21e-15) < 0.01e-15)
+check("charge over a window cut inside both pulses is 10.92 fC",
+      abs(pump.integral(tq, current, 5.5e-9, 12.25e-9) - 10.92e-15) < 0.01e-15)
+check("charge window outside the trace fails", raises(pump.integral, tq, current, -1e-9, 10e-9))
+
+# check the crossing times and their direction: a clock with 100 ps edges
+clock = np.interp(tq, np.array([0, 4.95, 5.05, 9.95, 10.05, 14.95, 15.05, 20]) * 1e-9,
+                  [0, 0, 1.8, 1.8, 0, 0, 1.8, 1.8])
+check("rising crossings at 5 and 15 ns", np.allclose(pump.crossings(tq, clock, 0.9), [5e-9, 15e-9], atol=1e-13))
+check("falling crossing at 10 ns", np.allclose(pump.crossings(tq, clock, 0.9, rising=False), [10e-9], atol=1e-13))
+
+# check the zero crossing, both orders of sign
+x = np.array([-400e-12, -200e-12, 0.0, 200e-12, 400e-12])
+y = 42e-6 * (x - 30e-12)
+check("zero at +30 ps for a rising line", abs(pump.zero_crossing(x, y) - 30e-12) < 1e-15)
+check("zero at +30 ps for a falling line", abs(pump.zero_crossing(x, -y) - 30e-12) < 1e-15)
+check("zero refuses a line with no sign change", raises(pump.zero_crossing, x, y + 1))
+check("zero refuses unsorted points", raises(pump.zero_crossing, x[::-1], y[::-1]))
+check("zero refuses a nan", raises(pump.zero_crossing, x, np.where(x == 0, np.nan, y)))
+
+# check the slope gives the pump's gain and its sign
+check("slope of 42 uA", abs(pump.slope(x, y) - 42e-6) < 1e-12)
+check("slope keeps a negative sign", pump.slope(x, -y) < 0)
+check("slope refuses one point", raises(pump.slope, x[:1], y[:1]))
+
+# check the spur: Kvco 287 MHz/V, 1 mV, 50 MHz gives beta 5.74e-3, -50.84 dBc
+check("spur of 287 MHz/V and 1 mV is -50.84 dBc", abs(pump.spur_dbc(287e6, 1e-3, 50e6) + 50.84) < 0.01)
+check("spur doubles V1 for +6.02 dB",
+      abs(pump.spur_dbc(287e6, 2e-3, 50e6) - pump.spur_dbc(287e6, 1e-3, 50e6) - 20 * math.log10(2)) < 1e-9)
+check("spur refuses a negative gain", raises(pump.spur_dbc, -287e6, 1e-3, 50e6))
+
+# check that a garbled or short wrdata file fails
+with tempfile.TemporaryDirectory() as folder:
+    good = Path(folder) / "good.dat"
+    good.write_text("0 1 0 2\n1e-9 1.1 1e-9 2.1\n2e-9 1.2 2e-9 2.2\n")
+    t, v = pump.read_columns(good, ["a", "b"])
+    check("wrdata reads two vectors", np.allclose(v["b"], [2, 2.1, 2.2]))
+    check("wrdata with the wrong count fails", raises(pump.read_columns, good, ["a"]))
+    bad = Path(folder) / "bad.dat"
+    bad.write_text("0 1 0 2\n1e-9 oops 1e-9 2.1\n2e-9 1.2 2e-9 2.2\n")
+    check("garbled wrdata fails", raises(pump.read_columns, bad, ["a", "b"]))
+    nan = Path(folder) / "nan.dat"
+    nan.write_text("0 1 0 2\n1e-9 nan 1e-9 2.1\n2e-9 1.2 2e-9 2.2\n")
+    check("wrdata with a nan fails", raises(pump.read_columns, nan, ["a", "b"]))
+    check("missing wrdata fails", raises(pump.read_columns, Path(folder) / "none.dat", ["a", "b"]))
+
+print(f"{len(FAILED)} failed")
+sys.exit(1 if FAILED else 0)
