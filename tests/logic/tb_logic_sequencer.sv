@@ -1,0 +1,326 @@
+// Control logic testbench: start-up, calibration, lock and ratio changes
+
+`timescale 1ns / 1ps
+
+module tb_logic_sequencer;
+
+  `include "tb_harness.svh"
+
+  // the band a perfect search picks: frequency at vmid nearest the target
+  function automatic int nearest_band(input real target);
+    int best = 0;
+    for (int b = 1; b < 16; b++) begin
+      real e_b = analog.frequency(b, 0.9) - target;
+      real e_best = analog.frequency(best, 0.9) - target;
+      if (e_b < 0) e_b = -e_b;
+      if (e_best < 0) e_best = -e_best;
+      if (e_b < e_best) best = b;
+    end
+    return best;
+  endfunction
+
+  // the trim a perfect count gives: (10 + trim) x span nearest the typical product
+  function automatic int ideal_trim(input real span);
+    int best = 0;
+    real target = real'(TrimProduct) * CountLength / 1024.0;
+    for (int t = 1; t < 32; t++) begin
+      real e_t = (10 + t) * span - target;
+      real e_best = (10 + best) * span - target;
+      if (e_t < 0) e_t = -e_t;
+      if (e_best < 0) e_best = -e_best;
+      if (e_t < e_best) best = t;
+    end
+    return best;
+  endfunction
+
+  // the trim the logic must give from its own counts
+  function automatic int trim_from_counts(input int low, input int high, input int ratio_cal,
+                                          input int ratio_now);
+    int best = 0;
+    longint gain = longint'(high - low) * ratio_cal;
+    longint target = longint'(ratio_now) * (TrimProduct * CountLength / 1024);
+    longint e_best = -1;
+    for (int t = 0; t < 32; t++) begin
+      longint e_t = (10 + t) * gain - target;
+      if (e_t < 0) e_t = -e_t;
+      if (e_best < 0 || e_t < e_best) begin
+        e_best = e_t;
+        best = t;
+      end
+    end
+    return best;
+  endfunction
+
+  // start from reset at a ratio and check the calibration against the ring model
+  task automatic start_at(input logic [12:0] ratio, input string name);
+    real n = real'(ratio) / 256.0;
+    real target = n * 50.0;
+    int expected_band = nearest_band(target);
+    int cycles, low_expected, high_expected, low, high;
+    logic [31:0] counts;
+
+    $display("start-up at N = %0.4f (%0.1f MHz), %s", n, target, name);
+    reset_dut();
+    apb_write(AddrRatio, {19'd0, ratio});
+    wait_lock(40000, cycles);
+    check(lock, $sformatf("lock within 40000 cycles (%0d)", cycles));
+    check(int'(band) == expected_band,
+          $sformatf("band %0d is the one nearest %0.1f MHz at vmid (%0d)", band, target,
+                    expected_band));
+    apb_read(AddrCounts, counts);
+    low  = int'(counts[15:0]);
+    high = int'(counts[31:16]);
+    low_expected  = int'(CountLength * analog.frequency(expected_band, 0.65) / target);
+    high_expected = int'(CountLength * analog.frequency(expected_band, 1.15) / target);
+    check(low >= low_expected - 2 && low <= low_expected + 2
+          && high >= high_expected - 2 && high <= high_expected + 2,
+          $sformatf("counts at vlo %0d and vhi %0d match the ring (%0d, %0d)", low, high,
+                    low_expected, high_expected));
+    check(int'(trim) == trim_from_counts(low, high, ratio, ratio),
+          $sformatf("trim %0d from the counts", trim));
+    check(int'(trim) - ideal_trim(real'(high_expected - low_expected)) <= 1
+          && ideal_trim(real'(high_expected - low_expected)) - int'(trim) <= 1,
+          $sformatf("trim %0d within one of the ideal %0d", trim,
+                    ideal_trim(real'(high_expected - low_expected))));
+    check(!dut.cal_err && obuf_en && pfd_en && !pre_mid, "closed, no cal_err, output on");
+  endtask
+
+  // check the order of the start-up from reset
+  task automatic test_order();
+    int bias_cycles = 0, mid_cycles = 0, cycles;
+    bit pfd_early = 1'b0;
+    $display("start-up order");
+    reset_dut();
+    while (!pre_mid && bias_cycles < 5000) begin
+      @(posedge ref_clk);
+      #1;
+      if (pfd_en || pre_lo || pre_hi) pfd_early = 1'b1;
+      bias_cycles++;
+    end
+    check(bias_cycles >= BiasWait && !pfd_early && !bias_pd,
+          $sformatf("bias wait of %0d cycles, preset and PFD off", bias_cycles));
+    while (pre_mid && mid_cycles < 100000) begin
+      @(posedge ref_clk);
+      #1;
+      mid_cycles++;
+    end
+    check(mid_cycles >= PresetWait + 16 * CountLength,
+          $sformatf("vmid held through the band search (%0d cycles)", mid_cycles));
+    check(pre_lo && !pfd_en, "vlo preset follows");
+    while (!pre_hi && mid_cycles < 100000) begin
+      @(posedge ref_clk);
+      #1;
+    end
+    check(pre_hi && !pfd_en, "vhi preset follows");
+    wait (!pre_hi);
+    @(posedge ref_clk);
+    #1;
+    check(pre_mid && !pfd_en, "vmid again before closing");
+    wait (!pre_mid);
+    #1;
+    check(!pfd_en, "preset opens with the PFD still off");
+    @(negedge ref_clk);
+    #1;
+    check(pfd_en, "PFD on at the next ref fall");
+    cycles = 0;
+    while (!lock && cycles < 20000) begin
+      @(posedge ref_clk);
+      cycles++;
+    end
+    check(lock && cycles >= LockCycles,
+          $sformatf("lock claimed %0d cycles after closing, not before %0d", cycles, LockCycles));
+    check(analog.preset_errors == 0, "presets one-hot and never with the PFD on");
+  endtask
+
+  // a ring with half the tuning slope needs more pump current
+  task automatic test_trim_gain();
+    int trim_typical;
+    $display("trim with a ring of half the gain");
+    analog.gain_scale = 1.0;
+    start_at(13'd4086, "typical ring");
+    trim_typical = int'(trim);
+    analog.gain_scale = 0.5;
+    start_at(13'd4086, "half gain");
+    check(int'(trim) > trim_typical + 8,
+          $sformatf("trim rises from %0d to %0d", trim_typical, trim));
+    analog.gain_scale = 1.0;
+  endtask
+
+  // cases that cannot calibrate must raise cal_err and never claim lock
+  task automatic test_cal_err();
+    int cycles, lock_seen;
+    logic [31:0] status;
+
+    $display("cal_err: drift larger than any band's window");
+    reset_dut();
+    apb_write(AddrDrift, 32'd1023);       // 25 %
+    apb_write(AddrSsc, {5'd0, 11'd794, 2'd0, 10'd327, 3'd0, 1'b1});
+    cycles = 0;
+    lock_seen = 0;
+    while (cycles < 60000) begin
+      @(posedge ref_clk);
+      if (lock) lock_seen++;
+      cycles++;
+    end
+    apb_read(AddrStatus, status);
+    check(status[2] && dut.cal_err, "cal_err set in STATUS");
+    check(analog.locked, "the stand-in loop has locked");
+    check(lock_seen == 0 && !status[0], "no lock claimed");
+    check(dut.spread.offset == 0, "no spread while cal_err is set");
+
+    $display("cal_err: ring too slow for N = 16");
+    analog.scale = 0.6;
+    reset_dut();
+    apb_write(AddrRatio, 32'd4096);
+    cycles = 0;
+    lock_seen = 0;
+    while (cycles < 60000) begin
+      @(posedge ref_clk);
+      if (lock) lock_seen++;
+      cycles++;
+    end
+    check(dut.cal_err && int'(band) == 15, $sformatf("cal_err set in band %0d", band));
+    check(lock_seen == 0, "no lock claimed");
+
+    // with no lock after the acquisition limit the loop opens to vmid and calibrates again
+    cycles = 0;
+    while (!pre_mid && cycles < 80000) begin
+      @(posedge ref_clk);
+      #1;
+      cycles++;
+    end
+    check(pre_mid && !pfd_en && !lock,
+          $sformatf("acquisition limit: vmid preset again %0d cycles later", cycles));
+    analog.scale = 1.0;
+  endtask
+
+  // loss of lock: the ring drifts out of the band, the logic presets vmid and recalibrates
+  task automatic test_loss();
+    int cycles, band_before;
+    bit pfd_with_preset = 1'b0;
+    bit preset_seen = 1'b0;
+    logic [31:0] status;
+
+    $display("loss of lock and recovery");
+    start_at(13'd4086, "before the drift");
+    band_before = int'(band);
+    analog.scale = 0.8;
+    cycles = 0;
+    while (lock && cycles < 1000) begin
+      @(posedge ref_clk);
+      cycles++;
+    end
+    check(!lock, $sformatf("loss detected %0d cycles after the drift", cycles));
+    apb_read(AddrStatus, status);
+    check(status[1], "loss-of-lock sticky bit set");
+
+    // the PFD must be off before the preset, and the preset on before the PFD returns
+    cycles = 0;
+    while (!pfd_en || !preset_seen) begin
+      @(posedge ref_clk or negedge ref_clk);
+      #1;
+      if (pre_mid) preset_seen = 1'b1;
+      if (pfd_en && (pre_mid || pre_lo || pre_hi)) pfd_with_preset = 1'b1;
+      cycles++;
+      if (cycles > 200000) break;
+    end
+    check(preset_seen && !pfd_with_preset, "vmid preset before any reacquisition");
+    wait_lock(40000, cycles);
+    check(lock && !dut.cal_err, $sformatf("relocked in band %0d (was %0d)", band, band_before));
+    apb_write(AddrStatus, 32'h2);
+    apb_read(AddrStatus, status);
+    check(!status[1], "sticky bit clears on write of one");
+    analog.scale = 1.0;
+  endtask
+
+  // ratio changes while locked
+  task automatic test_ratio_small();
+    int cycles, band_before, drops = 0, presets = 0;
+    $display("ratio change of 1/256 while locked");
+    start_at(13'd4086, "before the change");
+    band_before = int'(band);
+    apb_write(AddrRatio, 32'd4087);
+    for (cycles = 0; cycles < 3000; cycles++) begin
+      @(posedge ref_clk);
+      #1;
+      if (!lock) drops++;
+      if (pre_mid || pre_lo || pre_hi || !pfd_en) presets++;
+    end
+    check(dut.ratio == 13'd4087, "new ratio applied");
+    check(drops == 0 && presets == 0, "lock held, no preset, PFD on throughout");
+    check(int'(band) == band_before, "band kept");
+    check(int'(trim) == trim_from_counts(int'(dut.count_lo), int'(dut.count_hi), 4086, 4087),
+          $sformatf("trim recomputed for the new ratio (%0d)", trim));
+  endtask
+
+  task automatic test_ratio_large(input logic [12:0] from, input logic [12:0] to);
+    int cycles, band_before, spread_early = 0;
+    bit dropped = 1'b0;
+    bit preset_seen = 1'b0;
+    $display("ratio change %0d -> %0d while locked, spread on", from / 256, to / 256);
+    start_at(from, "before the change");
+    band_before = int'(band);
+    apb_write(AddrSsc, {5'd0, 11'd794, 2'd0, 10'd327, 3'd0, 1'b1});
+    repeat (2000) @(posedge ref_clk);
+    check(dut.spread.offset != 0 || dut.spread.position != 0, "spread running");
+    apb_write(AddrRatio, {19'd0, to});
+    cycles = 0;
+    while (cycles < 80000 && !(dropped && lock)) begin
+      @(posedge ref_clk);
+      #1;
+      if (!lock) dropped = 1'b1;
+      if (pre_mid) preset_seen = 1'b1;
+      if (dropped && !lock && dut.spread.offset != 0) spread_early++;
+      cycles++;
+    end
+    check(dropped && preset_seen, "lock cleared and vmid preset for recalibration");
+    check(lock && int'(band) == nearest_band(real'(to) / 256.0 * 50.0),
+          $sformatf("relocked in band %0d (was %0d)", band, band_before));
+    check(spread_early == 0, "spread held off until relock");
+    check(!dut.cal_err, "no cal_err");
+    apb_write(AddrSsc, {5'd0, 11'd794, 2'd0, 10'd327, 3'd0, 1'b0});
+  endtask
+
+  // reset with unknown inputs
+  task automatic test_reset();
+    int unknown = 0;
+    $display("reset with unknown inputs");
+    rst_n = 1'bx;
+    psel = 1'bx; penable = 1'bx; pwrite = 1'bx; paddr = 'x; pwdata = 'x;
+    #(RefPeriod * 2.25);
+    rst_n = 1'b0;
+    psel = 1'b0;
+    #1;
+    if ($isunknown(outputs)) unknown++;
+    #(RefPeriod * 3);
+    if ($isunknown(outputs)) unknown++;
+    check(unknown == 0, "outputs known in reset");
+    check(!pfd_en && !pre_mid && !pre_lo && !pre_hi && !lock && !bias_pd,
+          "PFD off, no preset, no lock in reset");
+    @(negedge ref_clk);
+    rst_n = 1'b1;
+    watching = 1'b1;
+    repeat (200) @(posedge ref_clk);
+  endtask
+
+  initial begin
+    $display("control logic testbench: sequencer");
+    test_reset();
+    test_order();
+    start_at(13'd4086, "798 MHz");
+    start_at(13'd2048, "400 MHz");
+    start_at(13'd3840, "750 MHz");
+    test_trim_gain();
+    test_cal_err();
+    test_loss();
+    test_ratio_small();
+    test_ratio_large(13'd3840, 13'd4096);
+    test_ratio_large(13'd2048, 13'd4096);
+    check(unknown_samples == 0, $sformatf("no unknown output after reset (%0d samples)",
+                                          unknown_samples));
+    check(count_errors == 0, "every count inside 7..16");
+    $display("%0d passed, %0d failed", passed, failed);
+    $finish(0);
+  end
+
+endmodule

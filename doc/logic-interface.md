@@ -91,15 +91,236 @@ reset. `make cosim-smoke` runs ten reference cycles of the wrapper inside ngspic
 N = 15 + 246/256 (tt, 27 C, 1.8 V) and compares m, ms, the code, tsel, lpf_set and pfd_en with
 the accumulator's expected values each cycle.
 
-## Rules for the logic still to be built
+## Control logic ports
 
-The start-up sequencer, band search, trim, lock detection, spread ramp and register block are
-not built yet (they are listed in `signoff/pending`). Two rules from the design review bind them:
+The control logic (`rtl/huespan_logic.sv`, module `huespan_logic`) is the top of the digital
+part. It holds the start-up sequencer, the band search and trim, lock detection, the spread
+ramp, the register block and the loop-run datapath above. Every output except `pfd_en` changes
+on the ref rise; `pfd_en` changes on the ref fall. Every output to the analog core is a flop
+output, `lock` is the AND of two flops, and none is unknown in or after reset. `prdata` and `pslverr` are decoded from the bus
+inputs in the access phase.
 
-- Applying a changed RATIO clears lock and reruns band search, trim and the drift-margin check
-  (cal_err), with spread held off until the loop has locked again (DR-18). The logic bench
-  will carry a ratio change from 15 to 16 and one from 8 to 16.
-- The trim counts at vlo and vhi need those voltages on the filter's preset input. The core
-  now wires vset to vmid; a transistor 3:1 selector from vmid, vlo and vhi to vset, with
-  select lines from the sequencer, comes with the sequencer, and its settling is simulated on
-  the real filter at all three voltages (DR-17).
+| port | dir | width | meaning |
+|---|---|---|---|
+| `ref_clk` | in | 1 | 50 MHz reference; clocks everything except the feedback counter, and is the register port's pclk |
+| `rst_n` | in | 1 | asynchronous reset, active low |
+| `paddr` | in | 8 | register byte address (word aligned) |
+| `psel`, `penable`, `pwrite` | in | 1 each | APB control |
+| `pwdata` | in | 32 | write data |
+| `prdata` | out | 32 | read data |
+| `pready` | out | 1 | always 1 (no wait states) |
+| `pslverr` | out | 1 | refused write or unknown address |
+| `fb` | in | 1 | feedback clock; clocks a small Gray counter that is read across on ref |
+| `band` | out | 4 | ring band code, 15 fastest |
+| `trim` | out | 5 | pump trim, Icp = 2 uA x (10 + trim) |
+| `pre_mid`, `pre_lo`, `pre_hi` | out | 1 each | filter preset selector (vmid, vlo, vhi), one-hot or all off |
+| `pfd_en` | out | 1 | PFD enable, set on a ref fall after the preset has opened |
+| `obuf_en` | out | 1 | output buffer enable, set at the first lock and held until power-down or reset |
+| `bias_pd` | out | 1 | bias power-down |
+| `m`, `ms` | out | 5, 1 | count of step k + 1 (floor(W) and carry), as in the loop-run logic |
+| `sel`, `tsel`, `w` | out | 8, 1, 32 | selector and interpolator codes of step k, as in the loop-run logic |
+| `lock` | out | 1 | loop locked and calibration valid |
+
+The files below make up the control logic, together with `huespan_accum` and
+`huespan_decoder` from the loop-run logic.
+
+| module | file | role |
+|---|---|---|
+| `huespan_logic` | `rtl/huespan_logic.sv` | top, code registers, PFD enable on ref fall |
+| `huespan_regs` | `rtl/huespan_regs.sv` | APB registers, write checks, shadow values, spread step divider |
+| `huespan_sequencer` | `rtl/huespan_sequencer.sv` | start-up, band search, trim, window check, lock and loss of lock |
+| `huespan_spread` | `rtl/huespan_spread.sv` | shadow apply at delta = 0 and the triangular frequency word |
+| `huespan_fbcount` | `rtl/huespan_fbcount.sv` | 8-bit Gray counter on fb, read on ref through two flops |
+
+## Parameters
+
+Every wait and count length is a parameter of `huespan_logic`. The defaults are the product
+values, and a testbench can shorten them. Waits must stay below 2^20 cycles and `CountLength`
+at or below 8192, so that the counts fit their 16-bit registers.
+
+| parameter | default | meaning |
+|---|---|---|
+| `BiasWait` | 1024 | ref cycles (20.5 us) from reset or power-up before the first preset |
+| `PresetWait` | 4096 | ref cycles (82 us) for vctrl to settle on a preset tap; the taps settle to 1 mV in 24 to 47 us on the filter (lpf bench, schematic) |
+| `BandWait` | 32 | ref cycles after each band change before counting |
+| `CountLength` | 1024 | ref cycles in each frequency count |
+| `LockCycles` | 1024 | ref cycles without a cycle slip before lock is claimed |
+| `AcquireLimit` | 65536 | ref cycles allowed for lock after closing before a new calibration |
+| `TrimProduct` | 3611 | typical (10 + trim) x count span, for a 1024-cycle count |
+| `RatioReset` | 4086 | RATIO after reset (15 + 246/256) |
+| `DepthReset`, `HalfReset` | 327, 794 | SSC depth and half-period after reset |
+| `DriftReset` | 123 | DRIFT after reset (3.0 %) |
+
+`TrimProduct` is 21 x 172: 21 is 10 + 11 (42 uA, the nominal pump current) and 172 is the
+count span between vlo (0.65 V) and vhi (1.15 V) over 1024 cycles for band 13 at the typical
+corner and N = 15 + 246/256, from the oscillator bench's schematic figures (729 and 863 MHz).
+Set it again when the measured oscillator gain changes.
+
+## Start-up and calibration
+
+After reset the sequencer runs these steps, each on its own ref cycles:
+
+1. Bias wait: the bias is on, the PFD is off and no preset is selected.
+2. Preset: `pre_mid` puts vmid on vctrl for `PresetWait` cycles.
+3. Band search: for each band from 0 to 15 it waits `BandWait` cycles and counts fb rises over
+   `CountLength` cycles. The band whose count at vmid is nearest `CountLength` is kept.
+4. Gain count: with that band, `pre_lo` and then `pre_hi` are held for `PresetWait` cycles
+   each and fb is counted at vlo and at vhi.
+5. Check and trim: vmid is put back for `PresetWait` cycles, the window check below sets or
+   clears cal_err, and the trim is computed.
+6. Close: the preset opens at a ref rise and `pfd_en` rises at the next ref fall.
+7. Lock detection, then the spread if it is enabled.
+
+The count is taken on fb with the loop open, the divider running at the ratio and the PFD off.
+The feedback then runs at f/N, so a ring exactly on target gives `CountLength` rises whatever
+the ratio, and the count compares the ring with the target directly. The ring itself is too
+fast for logic on ref. Each count is exact to one edge at each end of its window (0.1 % at
+1024 cycles), and the gain count (vhi minus vlo) to two edges, which is 1.2 % for a span of
+172 counts and 2.2 % for the smallest span at the slow corner (band 0, about 90 counts).
+
+With the stand-in ring of the testbench (typical-corner band table), lock is claimed 22,050
+ref cycles (441 us) after a ratio write that follows reset.
+
+The trim sets Icp x Kvco / N to its typical value. The pump current is 2 uA x (10 + trim), and
+Kvco / N is proportional to the count span, so the sequencer picks the trim from 0 to 31 that
+brings (10 + trim) x span x N_count nearest `TrimProduct` x (`CountLength` / 1024) x N, where
+N_count is the ratio at which the counts were taken and N the ratio in use. With `manual trim`
+set in CTRL the written trim is used instead, and with `manual band` the band search is
+skipped and the written band is used. The counts at vlo and vhi are taken in both cases.
+
+## Window check and cal_err
+
+The target lies inside the chosen band's window by a margin m = d + 0.5 %, where d is the
+ring's drift over -40 to 125 C at fixed band and vctrl, written to DRIFT in units of 2^-12
+(123 is 3.0 %; the 0.5 % is added as 21 units). With C_lo and C_hi the counts at vlo and vhi,
+taken at ratio N_count, and N the ratio in use, the check passes when
+
+    C_lo x N_count x (1 + m)  <=  CountLength x N  <=  C_hi x N_count x (1 - m).
+
+cal_err is set when the check fails during a calibration and is cleared by the next one that
+passes. The loop is still closed, but `lock` stays low and the spread stays off while cal_err
+is set. A calibration that fails only on the margin can therefore leave a loop that follows
+the reference with `lock` low.
+
+## Lock and loss of lock
+
+The logic counts the difference between fb rises and ref cycles from the moment the loop is
+closed. A fb edge that coincides with ref can be read on either side, so a locked loop stays
+within one cycle, and a difference of two cycles is a cycle slip.
+
+- Lock is claimed after `LockCycles` cycles without a slip, unless cal_err is set. A slip
+  restarts the count.
+- Loss of lock is a slip while locked. Lock falls, STATUS.lost is set and stays set until it
+  is written with a one, the PFD turns off at the next ref fall, and `pre_mid` puts vmid on
+  vctrl one ref rise later. The whole calibration is then run again from the preset.
+- If lock is not reached within `AcquireLimit` cycles of closing, the loop is opened and the
+  calibration is run again in the same way. STATUS.lost is not set.
+
+The rule detects only whole cycle slips, so it does not measure the phase error of a locked
+loop.
+
+## Spread
+
+The frequency word is W_k = N x (1 - delta_k) in UQ5.24. The logic holds the product
+A = N x D (D in units of 2^-16, so A is in units of 2^-24) and a position t that steps from 0
+to H and back to 0, one step a ref cycle, where H is the half-period. W_k = N - floor(A t / H)
+exactly, from a quotient and remainder of A / H that are computed when SSC or RATIO is written.
+The profile turns at t = H, where delta = D exactly, and one period is 2H cycles (1,588 at the
+default H of 794, 31.49 kHz).
+
+Writes to RATIO and SSC go to shadow registers. The shadow values are applied at a ref rise
+where delta is zero, once their step is computed (about 24 cycles after the write). With the
+spread off, delta is always zero and a write takes effect after those cycles. Disabling the spread
+therefore finishes the running profile, and a new depth or half-period starts with the next
+profile. The spread runs only while `lock` is high.
+
+Because N is at least 8 and D at most 327 / 65536 (0.499 %), W never falls below 7.960. The
+accumulator still clamps every W to 7..16.
+
+## Ratio changes
+
+A new ratio applied while the loop is closed is checked against the stored counts of the
+present band with the window check above. The spread is held at delta = 0 from the apply until
+the check is done.
+
+- If the new ratio passes, lock is kept, the trim is recomputed for the new ratio, and the
+  spread resumes.
+- If it fails, lock is cleared, the loop is opened with the PFD off before the vmid preset,
+  and band search, trim and the window check are run again. The spread stays off until lock
+  is claimed again.
+
+A ratio applied during a calibration restarts it from the vmid preset. Writing the ratio that
+is already in use changes nothing.
+
+## Registers
+
+Addresses are byte addresses. A field that is not listed reads as zero and ignores writes.
+
+| address | name | bits | field | access | reset |
+|---|---|---|---|---|---|
+| 0x00 | RATIO | 12:0 | N, UQ5.8, 2048 to 4096 | RW | 4086 |
+| 0x04 | SSC | 0 | spread enable | RW | 0 |
+| | | 13:4 | depth D, units of 2^-16, at most 327 | RW | 327 |
+| | | 26:16 | half-period H, ref cycles, 1 to 2047 | RW | 794 |
+| 0x08 | CTRL | 3:0 | band for manual band | RW | 0 |
+| | | 8:4 | trim for manual trim | RW | 11 |
+| | | 9 | manual band | RW | 0 |
+| | | 10 | manual trim | RW | 0 |
+| | | 11 | loop open: hold vmid with the PFD off and count fb every `CountLength` cycles | RW | 0 |
+| | | 12 | relock: write 1 to open the loop and calibrate again | W, reads 0 | 0 |
+| | | 13 | power-down: bias off, loop open, output off | RW | 0 |
+| 0x0C | STATUS | 0 | lock | R | 0 |
+| | | 1 | loss of lock, sticky | R, W1C | 0 |
+| | | 2 | cal_err | R | 0 |
+| | | 3 | RATIO write refused | R, W1C | 0 |
+| | | 4 | SSC depth clamped | R, W1C | 0 |
+| | | 5 | SSC write refused | R, W1C | 0 |
+| | | 6 | unknown address or write to a read-only register | R, W1C | 0 |
+| | | 10:7 | band | R | 0 |
+| | | 15:11 | trim | R | 11 |
+| | | 16 | calibrating (loop open in the sequence) | R | 0 |
+| | | 17 | spread running | R | 0 |
+| | | 31:20 | last fb count, saturated at 4095 | R | 0 |
+| 0x10 | DRIFT | 9:0 | ring drift d, units of 2^-12 | RW | 123 |
+| 0x14 | COUNTS | 15:0 | count at vlo of the present band | R | 0 |
+| | | 31:16 | count at vhi of the present band | R | 0 |
+
+The register port has no wait states. A write is checked as a whole:
+
+| write | response | STATUS flag |
+|---|---|---|
+| RATIO outside 8 to 16, or any bit above bit 12 set | refused, `pslverr` high, shadow kept | bit 3 |
+| SSC with depth above 327 | taken with depth 327, `pslverr` low | bit 4 |
+| SSC with half-period 0 | refused as a whole, `pslverr` high, shadow kept | bit 5 |
+| unknown or unaligned address, write to COUNTS | ignored, `pslverr` high (reads return 0) | bit 6 |
+
+None of these can take the loop outside 7 to 16.
+
+## Clock crossing
+
+The fb counter is the only logic not on ref. It is reset by `rst_n` asynchronously, and only
+differences of its value are used, so the value it holds when reset is released does not
+matter. Only one bit of its Gray code changes on each fb edge, so ref reads the value before
+or after that edge. The codes and (m, ms) reach the divider and creg, which are clocked by the
+counter output, without a synchroniser. That is safe because every value they can catch while
+the loop is not locked is harmless, and at lock the counter output rises at least 2 ns before
+ref.
+
+## Control logic verification
+
+Three Icarus testbenches close the logic around a behavioural stand-in for the analog core
+(`tests/logic/analog_standin.sv`): a ring that follows the typical-corner band table of the
+oscillator bench between vlo, vmid and vhi, a filter that sits on the selected preset tap or,
+with the PFD on, slews vctrl to where the ring is on W x 50 MHz, and an ideal divider. Each
+testbench prints its checks and ends with "N passed, 0 failed". All run with the product
+parameters.
+
+| testbench | checks |
+|---|---|
+| `tests/logic/tb_logic_sequencer.sv` | no unknown output in or after reset with unknown inputs; bias wait, preset order, PFD after the preset; band nearest the target at 400, 750 and 798 MHz; counts at vlo and vhi against the ring; trim from the counts and within one of the ideal, and its rise for a ring of half the gain; cal_err with a 25 % drift (loop follows, no lock, no spread) and with a ring too slow for N = 16, then a new vmid preset at the acquisition limit; loss of lock and recovery with vmid preset before the PFD returns; a 1/256 ratio change that keeps lock, band and preset; 15 to 16 and 8 to 16 with the spread on, recalibrated, spread off until relock |
+| `tests/logic/tb_logic_spread.sv` | every word on N - floor(A t / H) over whole periods; turning at delta = D every 1,588 cycles; depth 0.499 %; W at least 7.96 at N = 8, locked without cal_err; depth, half-period, ratio and disable written in mid-profile and applied only where delta is zero; lock held throughout |
+| `tests/logic/tb_logic_registers.sv` | reset values; every bad write refused or clamped, flagged and answered with `pslverr` as in the table above; depth 1023 at N = 8 keeps W at 7.96 or above; loop open, manual band and trim, power-down and relock |
+
+Every testbench also requires every count m + ms to stay inside 7 to 16 and no output to be
+unknown after the first reset. The stand-in has no loop dynamics, pump or noise, so these
+testbenches check the logic's decisions and sequences, not the loop's settling.
