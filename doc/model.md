@@ -1,0 +1,127 @@
+# Real-number model of the analog core
+
+The model in `model/` stands in for the analog core of the PLL (`spice/huespan_core.sp`) so that the
+logic can be run for hundreds of microseconds in Verilator, where the transistor loop manages a few
+microseconds in ngspice. Each block is one SystemVerilog module that reads like its equation, and
+`huespan_analog_model` joins them with the same ports that the logic drives.
+
+| module | file | equation |
+|---|---|---|
+| `huespan_pfd_model` | `huespan_pfd_model.sv` | ref sets up, fb sets dn, both clear `t_reset` after the later one; held clear while `pfd_en` is low |
+| `huespan_cp_model` | `huespan_cp_model.sv` | I = Icp (1 + mismatch/2) up − Icp (1 − mismatch/2) dn − `i_leak`, Icp = `icp_unit` (10 + trim) |
+| `huespan_lpf_model` | `huespan_lpf_model.sv` | R, C1 and C2 solved exactly for a constant current; with a preset switch on, vctrl and C1 settle to its tap with `tau_preset` |
+| `huespan_vco_model` | `huespan_vco_model.sv` | f = (f0[band] + kv[band] (vctrl − `vco_vref`)) (1 + `vco_tc` (T − 27)) + `vco_push` (vdd − `vdd_nominal`); an edge of one of the eight phases every 1/8 of the phase integral |
+| `huespan_div_model` | `huespan_div_model.sv` | M = clamp(m, 7, 16) + ms (16 for m ≥ 16), taken at the reload; q on the ph0 edge that ends a count; d_j on the ring edge 1.5 + j/8 cycles after it |
+| `huespan_pi_model` | `huespan_pi_model.sv` | creg takes sel, tsel and w on q; fb = (1 − n/32) t_ae + (n/32) t_ao + `edge_error`[p] T/256 + `path_delay`, n the slices on ao |
+| `huespan_analog_model` | `huespan_analog_model.sv` | event scheduler, reference clock |
+| `huespan_model_pkg` | `huespan_model_pkg.sv` | parameters and their file reader |
+
+With a steady ring these give fb_k − fb_(k−1) = M_k T + (p_k − p_(k−1)) T/256 = W_k T, as the
+architecture describes under Fractional division.
+
+## Time
+
+The model keeps time as a real number of seconds and moves from one event to the next. An event is
+a reference edge, an edge of one of the ring's eight phases, the end of a PFD reset or an fb edge.
+Between events the pump current is constant, so the filter's voltages and the integral of vctrl
+have a closed form, and the ring's phase, the integral of a frequency linear in vctrl, is exact.
+The next ring edge is found by Newton's method on that integral, bracketed so that it cannot
+escape the interval. Simulation time is advanced to each event with a delay, so the logic sees ref
+and fb as ordinary clocks, and the divider and creg take m, ms and the codes as the logic holds
+them at that instant, also before lock when the capture is asynchronous.
+
+Events were chosen over a fixed time step because a step fine enough for 1/256 of an 800 MHz period
+(4.9 ps) would cost about 4,000 steps a reference cycle. Each reference cycle costs about 140
+events here: the cold start with its 6,352 cycles of spread (about 28,900 reference cycles in
+all) runs in 2.8 s, and the 150-cycle step in 0.02 s. Each testbench takes 20 to 55 s to build
+with `-j 2`.
+
+The reference source is part of the assembled model, so that the scheduler knows every reference
+edge in advance. The output buffer is not modelled (`obuf_en` is accepted and unused), and
+`bias_pd` stops the ring and the pump.
+
+## Parameters
+
+The testbench reads one parameter file a corner, in `name = value` lines, where `#` starts a
+comment. An unknown name, a value that is not a number or a missing file stops the run. The
+typical corner is `tests/cases/model_tt.params`.
+
+| name | meaning | unit |
+|---|---|---|
+| `f_ref`, `vdd`, `vdd_nominal`, `temp` | corner | Hz, V, V, °C |
+| `tap_mid`, `tap_lo`, `tap_hi` | preset taps, shares of vdd | |
+| `t_reset` | PFD reset pulse | s |
+| `icp_unit` or `pump_gain` | pump current per trim unit, or the pump's gain at the file's trim (charge a cycle per second of phase offset) | A |
+| `mismatch`, `i_leak` | (Iup − Idn)/Icp, leakage out of vctrl | , A |
+| `r`, `c1`, `c2`, `tau_preset` | filter, preset time constant | Ω, F, F, s |
+| `vco_vref`, `vco_f0_B`, `vco_kv_B` | line of band B through `vco_vref` | V, Hz, Hz/V |
+| `vco_tc`, `vco_push` | drift with temperature, pushing with vdd | 1/°C, Hz/V |
+| `f_lock`, `kvco`, `v_lock` | lock point of `band`; they replace that band's line, and `v_start` is `v_lock` unless given | Hz, Hz/V, V |
+| `path_delay` | fb behind the ring edge, less (1.5 + p/256) T | s |
+| `band`, `trim`, `ratio` | preset band and trim, N in steps of 1/256 | |
+| `step`, `v_start`, `cycles`, `open_cycles`, `code_preset` | step run: fb offset at the first PFD edge, vctrl and C1 at the start, closed-loop cycles, open cycles, the logic's preset code | s, V |
+
+The edge table is a separate file of 256 lines, each a code and its error in steps of T/256, given
+with `+table=FILE`; without it every code sits on its ideal step. The interpolator bench's INL and
+the divided-phase spacing error measured through the register are meant to fill it.
+
+The typical file holds figures recorded earlier, not a fresh bench run: band 13 with the ring
+deck's gain of 287.42 MHz/V through 798.05 MHz at the calibrated lock point of 0.9231 V, the
+transistor path delay of 2.90 ns and trim 11 from the loop bench at tt, the pump's gain of
+42.5 µA from C1's step of 0.773 µV per ps in the same run, and a mismatch of 8.8 % with the 0.24 ns
+reset pulse, which puts the pump's balance at the −22 ps that run measured. The other bands come
+from the ring bench at tt (0.9 V, with the gain taken across 0.65 to 1.15 V), and `vco_tc` from the
+15 % drift over −40 to 125 °C measured on the first ring. Leakage and pushing are not measured yet
+and are zero.
+
+## Running
+
+Build and run every test with the commands of the `test-model` target. Each testbench is built by
+Verilator with `--binary --timing`. Pass `+verilator+quiet` so that only the testbench's own lines
+are printed.
+
+| testbench | what it checks |
+|---|---|
+| `tests/model/tb_blocks.sv` | each block against a known answer: the filter against its impedance's step response, the ring's frequency and phase at a known vctrl, the pump's charge for fb late and early, Icp over trim, M for all 64 (m, ms) against the counter's load gates, fb for all 256 codes through the RTL decoder, the edge table and torn codes |
+| `tests/model/tb_model.sv`, `+mode=step` | the loop-run logic with fb `step` late at the first PFD edge; prints e_model(k) in seconds, one a line; with `+check`, every error of the last 16 cycles within 5 % of the step |
+| `tests/model/tb_model.sv`, `+mode=lock` | the loop-run logic, vctrl preset to vmid with the loop open, then closed at whatever phase; the last 16 errors within 100 ps |
+| `tests/model/tb_cold.sv` | the control logic from reset with its registers at their reset values: band search, trim, lock at 798.05 MHz, 512 cycles in lock, then the spread switched on over the register port and four modulation periods, each fb period checked against the W that the logic's accumulator took for that step, with δ ≤ D and W ≥ 7.96 |
+
+In every closed-loop run, once 17 phase errors in a row have stayed within 250 ps (or the logic
+has asserted `lock`), every later fb period must be W T within one step of T/256, with T the
+ring's mean period over it, and W must be at least 7.96. The phase error of a cycle is the fb
+edge less the nearest reference edge. With the spread on, one step is allowed 0.1 step more:
+the code keeps 8 of the phase's 24 bits, so a period can miss W T by up to one step with no
+fault, and while the loop tracks the profile its own correction moves the period by a few
+hundredths of a step. A count taken one reference cycle apart from its code misses by 256 steps.
+
+The loop bench gets e_model(k) for its comparison with
+
+```
+build/model/tb_model/tb_model +params=FILE +mode=step +verilator+quiet
+```
+
+which prints `cycles` lines (150 in the typical file) and nothing else on stdout.
+
+## Results at tt
+
+From `tests/cases/model_tt.params` (recorded figures, model):
+
+| run | result |
+|---|---|
+| step, fb 1.5 ns late, 150 cycles | e(0) 1500 ps; the last 16 within −24.5 ± 0.7 ps; worst fb period 0.28 steps from W T |
+| lock from vmid, 400 cycles | last 16 at −22.1 ps; worst fb period 0.18 steps |
+| cold start | lock at reference cycle 22,058 (441 µs), band 13, trim 10; 512 cycles in lock within 22.1 ps and 0.008 steps |
+| spread, four periods of 1,588 cycles | least W 15.88130 (δ 0.4990 %), phase error within 51.1 ps, worst fb period 1.009 steps from W T |
+
+Against the loop bench's settling run at tt (transistor pump, PFD, filter and bias, behavioural
+ring and divider path), the model falls faster over the first cycles (1035 ps against 1142 ps at
+k = 2), and the peak |e_tr(k) − e_model(k)| / |e(0)| over 150 cycles is 21.5 %. The peak lies at
+k = 77, where the settling run's error jumps to −372 ps for a few cycles while the model's is
+−47 ps; over the first 60 cycles the peak is 14.9 %.
+
+## Not modelled yet
+
+The corners other than tt have no parameter file, and the model's parameters are not yet fitted
+by a bench at the corner. Loss of lock, acquisition from far off, a ratio change and drift while
+locked are not run. The edge table has no measured entries yet.
