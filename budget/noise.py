@@ -1,0 +1,455 @@
+#!/usr/bin/env python3
+# Huespan jitter budget
+
+import argparse
+import hashlib
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loop as loopmodel  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+DECKS = Path(__file__).resolve().parent / "decks"
+BOLTZMANN = 1.380649e-23
+
+F_OUT = 800e6
+N_OUT = 16
+BAND = (10e3, 25e6)
+
+# PFD and pump at the typical lock point (schematic, pfd_pulse development bench, tt): the
+# reset pulse, the loop run's static phase error, and the pump gain from the charge at +-500 ps
+RESET_PULSE = 242e-12
+STATIC_ERROR = 91.7e-12
+PUMP_GAIN_SWEEP = 42.33e-6 / (2 * math.pi)
+
+# ring's gain and pushing: points either side of the ring decks' vctrl and supply
+RING_POINTS = {"vctrl_low": (0.85, 1.8), "vctrl_high": (0.95, 1.8), "vdd_low": (0.9, 1.75), "vdd_high": (0.9, 1.85)}
+RING_FROM = 50e-9
+# assumed, not measured: white supply noise on the ring's vdd, and the reference's phase noise
+SUPPLY_NOISE = 100e-9
+REFERENCE_FLOOR_DBC = -150.0
+
+# charge kicks
+KICK_CHARGE = 2e-15
+KICK_WIDTH = 10e-12
+KICKS = 30
+KICK_SPACING = 5 + 1 / 30
+KICK_START = 80e-9
+RING_PERIOD_GUESS = 1 / 794e6
+GUARD_CYCLES = 2
+
+# nodes kicked and the device whose noise enters there (one each a stage, 8 stages)
+KICK_NODES = {
+    "header": "ph_a1",
+    "footer": "nf_a1",
+    "latch_header": "lh_a1",
+    "latch_footer": "lf_a1",
+}
+STAGES = 8
+
+CORNER_FILES = [
+    "continuous/parameters_fet_{fet}.spice", "continuous/parameters_res_{res}.spice",
+    "continuous/parameters_cap_{cap}.spice", "continuous/models_global.spice",
+    "continuous/models_fet.spice", "continuous/models_bjt.spice", "continuous/models_diodes.spice",
+    "continuous/models_resistors.spice", "continuous/models_capacitors.spice", "corners/{fet}.spice",
+    "corners/{fet}/specialized_cells.spice", "rescap/res_{rescap}__cap_{capcap}.spice",
+    "rescap/res_{rescap}__cap_{capcap}__lin.spice",
+]
+
+
+# write the corner header
+def header_text():
+    """Signoff's header when it runs the script, otherwise the kit's tt corner as signoff loads
+    it (nominal res and cap, 27 C, 1.8 V)."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        return Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        sys.exit("noise: PDK_ROOT is not set and no SIGNOFF_HEADER was given")
+    base = Path(pdk) / "sky130A/libs.tech/combined"
+    lines = ["* tt", ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    for name in CORNER_FILES:
+        path = base / name.format(fet="tt", res="nom", cap="nom", rescap="typical", capcap="typical")
+        if not path.exists():
+            sys.exit(f"noise: kit file missing: {path}")
+        lines.append(f".include {path}")
+    lines += [".option seed=1", ".temp 27", ".param vdd=1.8"]
+    return "\n".join(lines) + "\n"
+
+
+def netlist(block):
+    path = ROOT / "build" / f"{block}.spice"
+    if not path.exists():
+        sys.exit(f"noise: {path} is missing (make {path.relative_to(ROOT)})")
+    return path.read_text()
+
+
+def kicked_ring(node, times):
+    """The ring's netlist with one PWL current source into node; the rest is unchanged."""
+    text = netlist("vco")
+    points = ["0 0"]
+    for t in times:
+        points += [f"{t:.6e} 0", f"{t + KICK_WIDTH / 2:.6e} {2 * KICK_CHARGE / KICK_WIDTH:.6e}",
+                   f"{t + KICK_WIDTH:.6e} 0"]
+    source = f"ikick vss {node} pwl({' '.join(points)})\n"
+    if not re.search(rf"(?m)^\S+ .*\b{re.escape(node)}\b", text):
+        sys.exit(f"noise: node {node} is not in build/vco.spice")
+    return re.sub(r"(?m)^\.ends", source + ".ends", text, count=1)
+
+
+def kick_times():
+    return [KICK_START + k * KICK_SPACING * RING_PERIOD_GUESS for k in range(KICKS)]
+
+
+# run one deck
+def run_deck(deck, folder, cells, outputs, extra=None):
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, text in (extra or {}).items():
+        (folder / name).write_text(text)
+    for name in outputs:
+        (folder / name).unlink(missing_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / "header.spice").write_text(header_text())
+    (folder / "cells.spice").write_text(cells)
+    shutil.copy(DECKS / deck, folder / deck)
+    with open(folder / "ngspice.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "ngspice.log").read_text()
+    missing = [name for name in outputs if not (folder / name).exists()]
+    if done.returncode != 0 or missing or re.search(r"(?im)^\s*error", text):
+        sys.exit(f"noise: {deck} in {folder} failed (exit {done.returncode}, missing {missing}); see ngspice.log")
+    print(f"noise: {deck} done in {folder}", flush=True)
+    return folder
+
+
+def read_columns(path):
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[0] < 2 or not np.all(np.isfinite(data)):
+        raise ValueError(f"noise: {path} holds no usable data")
+    return data[:, 0], data[:, 1]
+
+
+def rising_edges(t, v, level):
+    k = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
+    return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+
+
+# find each kick's phase step
+def kick_steps(edges, kicks, guard=GUARD_CYCLES):
+    """Fit t_n = t0 + n T + a n^2 + b n^3 + sum of steps, leaving out the edges within guard
+    cycles after each kick (the amplitude's recovery). Returns each kick's place in the cycle
+    (0..1 after ph0's rising edge), its step in phase (rad, positive when the edges move
+    early), the period and the fit's rms residual (s)."""
+    edges = np.asarray(edges, dtype=float)
+    kicks = np.asarray(kicks, dtype=float)
+    if len(kicks) == 0 or len(edges) < 8:
+        raise ValueError("noise: too few edges or kicks to fit")
+    if kicks[0] <= edges[0] or kicks[-1] >= edges[-1]:
+        raise ValueError("noise: every kick must lie between the first and last edge")
+    period = float(np.median(np.diff(edges)))
+    n = np.arange(len(edges), dtype=float)
+    scale = n[-1]
+    columns = [np.ones_like(n), n, (n / scale) ** 2, (n / scale) ** 3]
+    keep = np.ones(len(edges), dtype=bool)
+    for kick in kicks:
+        columns.append((edges > kick).astype(float))
+        keep &= ~((edges > kick) & (edges <= kick + guard * period))
+    matrix = np.array(columns).T[keep]
+    solution, _, rank, _ = np.linalg.lstsq(matrix, edges[keep], rcond=None)
+    if rank < matrix.shape[1]:
+        raise ValueError("noise: the kicks are too close together to separate")
+    residual = edges[keep] - matrix @ solution
+    period = solution[1]
+    steps = -2 * np.pi * solution[4:] / period
+    places = np.array([((kick - edges[edges < kick][-1]) / period) % 1 for kick in kicks])
+    return places, steps, float(period), float(np.sqrt(np.mean(residual ** 2)))
+
+
+def isf_moments(places, sensitivity):
+    """Mean and rms over one cycle of a sampled periodic function, by the trapezoid rule on
+    the samples sorted by place."""
+    places = np.asarray(places, dtype=float)
+    sensitivity = np.asarray(sensitivity, dtype=float)
+    if len(places) < 4 or len(places) != len(sensitivity):
+        raise ValueError("noise: need at least 4 samples of the sensitivity")
+    if np.any((places < 0) | (places >= 1)) or not np.all(np.isfinite(sensitivity)):
+        raise ValueError("noise: places must lie in [0, 1) and samples be finite")
+    order = np.argsort(places)
+    x = np.concatenate([places[order], [places[order][0] + 1]])
+    y = np.concatenate([sensitivity[order], [sensitivity[order][0]]])
+    head = x[0]
+    x = np.concatenate([[0.0], x[:-1] - head, [1.0]])
+    y = np.concatenate([[y[0]], y[:-1], [y[0]]])
+    mean = trapezoid(y, x)
+    square = trapezoid(y ** 2, x)
+    return float(mean), float(math.sqrt(square))
+
+
+def trapezoid(y, x):
+    y = np.asarray(y, dtype=float)
+    x = np.asarray(x, dtype=float)
+    return float(np.sum((y[1:] + y[:-1]) * np.diff(x)) / 2)
+
+
+def jitter_seconds(f, phase_psd, f_out=F_OUT, band=BAND):
+    """rms jitter from a one-sided phase-noise density (rad^2/Hz) integrated over band."""
+    f = np.asarray(f, dtype=float)
+    phase_psd = np.asarray(phase_psd, dtype=float)
+    if f.shape != phase_psd.shape or len(f) < 2 or np.any(np.diff(f) <= 0):
+        raise ValueError("noise: frequencies must rise and match the density")
+    if not np.all(np.isfinite(phase_psd)) or np.any(phase_psd < 0):
+        raise ValueError("noise: the density must be finite and not negative")
+    if f[0] > band[0] * (1 + 1e-9) or f[-1] < band[1] * (1 - 1e-9):
+        raise ValueError(f"noise: the density does not cover {band[0]:g} to {band[1]:g} Hz")
+    grid = np.logspace(math.log10(band[0]), math.log10(band[1]), 4001)
+    values = np.exp(np.interp(np.log(grid), np.log(f), np.log(np.maximum(phase_psd, 1e-300))))
+    return math.sqrt(trapezoid(values, grid)) / (2 * math.pi * f_out)
+
+
+def spectrum_at(path, grid):
+    """A .noise density (A or V per root Hz) read from wrdata, squared and put on grid."""
+    f, density = read_columns(path)
+    if grid[0] < f[0] * (1 - 1e-9) or grid[-1] > f[-1] * (1 + 1e-9):
+        raise ValueError(f"noise: {path} does not cover {grid[0]:g} to {grid[-1]:g} Hz")
+    return np.exp(np.interp(np.log(grid), np.log(f), np.log(np.maximum(density, 1e-300) ** 2)))
+
+
+def referred_at(path, grid):
+    """Output noise of a .noise run referred to its input by the lowest frequency's gain (wrdata
+    of inoise and onoise), squared and put on grid. ngspice's inoise divides by the gain at
+    each frequency, which would count the bias path's own pole as noise."""
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 4 or not np.all(np.isfinite(data)) or np.any(data[:, 1] <= 0):
+        raise ValueError(f"noise: {path} does not hold inoise and onoise")
+    f, output = data[:, 0], data[:, 3]
+    if grid[0] < f[0] * (1 - 1e-9) or grid[-1] > f[-1] * (1 + 1e-9):
+        raise ValueError(f"noise: {path} does not cover {grid[0]:g} to {grid[-1]:g} Hz")
+    gain = data[0, 3] / data[0, 1]
+    return np.exp(np.interp(np.log(grid), np.log(f), np.log(np.maximum(output / gain, 1e-300) ** 2)))
+
+
+def white_and_flicker(path, grid):
+    """The density's high-frequency floor (its last point) and the rest, on grid."""
+    _, density = read_columns(path)
+    white = float(density[-1]) ** 2
+    total = spectrum_at(path, grid)
+    return white, np.maximum(total - white, 0.0)
+
+
+# run the budget's decks
+def run_pump(work):
+    return run_deck("pump_noise.sp", work / "pump", netlist("bias") + netlist("cp"),
+                    ["pump_bias.dat", "pump_alone.dat"])
+
+
+def run_ring(work):
+    outputs = ["ring_bias_vbn.dat", "ring_bias_vbp.dat", "ring_alone_vbn.dat", "ring_alone_vbp.dat",
+               "ring_header.dat", "ring_footer.dat", "ring_latch_header.dat", "ring_latch_footer.dat"]
+    return run_deck("ring_noise.sp", work / "ring", netlist("bias") + netlist("vco"), outputs)
+
+
+def run_kicks(work, name):
+    cells = netlist("bias") + kicked_ring(KICK_NODES[name], kick_times())
+    return run_deck("ring_isf.sp", work / f"isf_{name}", cells, ["isf.dat"])
+
+
+def run_point(work, name):
+    vlock, vsup = RING_POINTS[name]
+    return run_deck("ring_gain.sp", work / f"gain_{name}", netlist("bias") + netlist("vco"), ["ring.dat"],
+                    {"point.spice": f".param vlock={vlock} vsup={vsup}\n"})
+
+
+def ring_frequency(folder):
+    t, v = read_columns(folder / "ring.dat")
+    edges = rising_edges(t, v, float(v.max()) / 2)
+    edges = edges[edges > RING_FROM]
+    if len(edges) < 10:
+        raise ValueError(f"noise: {folder} gave {len(edges)} ring edges after {RING_FROM * 1e9:.0f} ns")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def ring_gains(work):
+    """Kvco and the supply pushing (Hz/V) of the ring as the decks run it."""
+    f = {name: ring_frequency(work / f"gain_{name}") for name in RING_POINTS}
+    kvco = (f["vctrl_high"] - f["vctrl_low"]) / (RING_POINTS["vctrl_high"][0] - RING_POINTS["vctrl_low"][0])
+    pushing = (f["vdd_high"] - f["vdd_low"]) / (RING_POINTS["vdd_high"][1] - RING_POINTS["vdd_low"][1])
+    if kvco <= 0:
+        raise ValueError(f"noise: the ring's gain is not positive ({kvco / 1e6:.1f} MHz/V)")
+    return kvco, pushing
+
+
+def kick_result(folder):
+    t, v = read_columns(folder / "isf.dat")
+    edges = rising_edges(t, v, float(v.max()) / 2)
+    edges = edges[edges > KICK_START - 20e-9]
+    places, steps, period, residual = kick_steps(edges, np.array(kick_times()) + KICK_WIDTH / 2)
+    return places, steps / KICK_CHARGE, period, residual
+
+
+def netlists_used(work, isf=True):
+    """Short hashes of the netlists in the run folders. Every folder must hold the same bias
+    and ring, so that no figure mixes runs of two versions of a block."""
+    found = {}
+    folders = ["pump", "ring"] + [f"gain_{name}" for name in RING_POINTS]
+    folders += [f"isf_{name}" for name in KICK_NODES] if isf else []
+    for folder in folders:
+        path = work / folder / "cells.spice"
+        if not path.exists():
+            sys.exit(f"noise: {path} is missing; run without --reuse")
+        text = "\n".join(x for x in path.read_text().splitlines() if not x.startswith("ikick"))
+        for block in re.findall(r"(?ms)^\.subckt (\S+).*?^\.ends", text):
+            body = re.search(rf"(?ms)^\.subckt {block}\b.*?^\.ends", text).group(0)
+            stamp = hashlib.sha1(body.encode()).hexdigest()[:10]
+            if found.setdefault(block, stamp) != stamp:
+                sys.exit(f"noise: the runs used two versions of {block}; run without --reuse")
+    return found
+
+
+# shape each source to the output
+def budget(work, loop, kvco, pushing, isf=True):
+    """Output phase-noise density (rad^2/Hz) of each source on a grid over the band, with the
+    loop's shaping; every figure an estimate from simulated sensitivities and device noise."""
+    grid = np.logspace(math.log10(BAND[0]), math.log10(BAND[1]), 400)
+    to_output = np.abs(loopmodel.closed_loop(loop, grid)) ** 2
+    from_ring = np.abs(loopmodel.ring_transfer(loop, grid)) ** 2
+    kvco_term = kvco ** 2 / grid ** 2
+    found = {}
+
+    # gate the pump's noise by its on-time each reference cycle
+    duty = (RESET_PULSE + STATIC_ERROR / 2) / loop.t_ref
+    white, flicker = white_and_flicker(work / "pump" / "pump_alone.dat", grid)
+    pump = duty * white + duty ** 2 * flicker
+    white_b, flicker_b = white_and_flicker(work / "pump" / "pump_bias.dat", grid)
+    with_bias = duty * white_b + duty ** 2 * flicker_b
+    found["pump"] = pump / loop.detector_gain ** 2 * to_output
+    found["bias (pump reference)"] = np.maximum(with_bias - pump, 0) / loop.detector_gain ** 2 * to_output
+
+    # add the filter resistor, seen at vctrl through C2
+    temperature = 273.15 + 27
+    share = loop.c1 / (loop.c1 + loop.c2)
+    pole = loop.r * loop.c1 * loop.c2 / (loop.c1 + loop.c2)
+    resistor = 4 * BOLTZMANN * temperature * loop.r * share ** 2 / (1 + (2 * np.pi * grid * pole) ** 2)
+    found["filter R"] = resistor * kvco_term * from_ring
+
+    # refer the ring's starving bias to vctrl (vbn sees every device of it)
+    ring_bias = referred_at(work / "ring" / "ring_alone_vbn.dat", grid)
+    with_bias = referred_at(work / "ring" / "ring_bias_vbn.dat", grid)
+    found["ring starving bias"] = ring_bias * kvco_term * from_ring
+    found["bias (ring reference)"] = np.maximum(with_bias - ring_bias, 0) * kvco_term * from_ring
+
+    # weight each stage device by its node's sensitivity from the kicks
+    stages = np.zeros_like(grid)
+    if isf:
+        for name in KICK_NODES:
+            places, sensitivity, _, _ = kick_result(work / f"isf_{name}")
+            mean, rms = isf_moments(places, sensitivity)
+            white, flicker = white_and_flicker(work / "ring" / f"ring_{name}.dat", grid)
+            stages += STAGES * (mean ** 2 * (white + flicker) + (rms ** 2 - mean ** 2) * white) / (2 * np.pi * grid) ** 2
+        found["ring stages"] = stages * from_ring
+
+    # add the supply, assumed white on the ring's vdd
+    found["supply (assumed)"] = pushing ** 2 * SUPPLY_NOISE ** 2 / grid ** 2 * from_ring
+    return grid, found
+
+
+def starving_bias_lower(work, loop, kvco, grid):
+    """The starving-bias terms referred through vbp, which leaves out the nmos copy's own noise
+    (XMPM, XMND): a lower bound beside the vbn figure."""
+    shaping = kvco ** 2 / grid ** 2 * np.abs(loopmodel.ring_transfer(loop, grid)) ** 2
+    alone = referred_at(work / "ring" / "ring_alone_vbp.dat", grid)
+    with_bias = referred_at(work / "ring" / "ring_bias_vbp.dat", grid)
+    return alone * shaping, np.maximum(with_bias - alone, 0) * shaping
+
+
+def reference_psd(loop, grid):
+    """The reference's assumed floor, as the output sees it."""
+    floor = 2 * 10 ** (REFERENCE_FLOOR_DBC / 10)
+    return floor * np.abs(loopmodel.closed_loop(loop, grid)) ** 2
+
+
+def plot(grid, found, reference, path):
+    try:
+        import matplotlib
+    except ImportError:
+        sys.exit("noise: --plot needs matplotlib, which is not installed")
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(6.4, 4.2), dpi=100)
+    for name, psd in found.items():
+        axes.semilogx(grid, 10 * np.log10(np.maximum(psd / 2, 1e-30)), label=name)
+    axes.semilogx(grid, 10 * np.log10(sum(found.values()) / 2), "k", linewidth=2, label="total")
+    axes.semilogx(grid, 10 * np.log10(reference / 2), "k:", label="reference (assumed, not in total)")
+    axes.set_ylim(-160, -60)
+    axes.set_xlabel("offset from 800 MHz (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_title("Phase noise by source, tt, estimate (schematic .noise, kicks, loop model)", fontsize=9)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+    print(f"noise: wrote {path}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Jitter budget at 800 MHz, N = 16 (estimates)")
+    parser.add_argument("--workdir", default="/tmp/budget-python/noise")
+    parser.add_argument("--reuse", action="store_true", help="read the runs already in workdir")
+    parser.add_argument("--no-isf", action="store_true", help="leave out the ring stages' term")
+    parser.add_argument("--plot", help="write the phase noise by source to this PNG")
+    args = parser.parse_args()
+    work = Path(args.workdir).resolve()
+
+    if not args.reuse:
+        jobs = [run_pump, run_ring] + [lambda w, n=name: run_point(w, n) for name in RING_POINTS]
+        jobs += [lambda w, n=name: run_kicks(w, n) for name in ([] if args.no_isf else KICK_NODES)]
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            list(pool.map(lambda job: job(work), jobs))
+
+    used = netlists_used(work, isf=not args.no_isf)
+    loop = loopmodel.Loop(**{**loopmodel.TYPICAL, "n": N_OUT, "pump_gain": PUMP_GAIN_SWEEP})
+    kvco, pushing = ring_gains(work)
+    grid, found = budget(work, loop, kvco, pushing, isf=not args.no_isf)
+    print("noise: tt, 800 MHz, N 16; schematic .noise and charge kicks, loop model; every figure an estimate")
+    print("netlists: " + ", ".join(f"{block} {stamp}" for block, stamp in sorted(used.items())))
+    print(f"ring: kvco {kvco / 1e6:.1f} MHz/V, pushing {pushing / 1e6:.1f} MHz/V (band 13, vctrl 0.9 V, tt)")
+    found_loop = loopmodel.figures(loop)
+    print(f"loop: bw {found_loop['bandwidth_hz'] / 1e6:.3f} MHz, peaking {found_loop['peaking_db']:.3f} dB, "
+          f"pump gain {loop.detector_gain * 2 * math.pi * 1e6:.2f} uA/cycle")
+    if not args.no_isf:
+        for name in KICK_NODES:
+            places, sensitivity, period, residual = kick_result(work / f"isf_{name}")
+            mean, rms = isf_moments(places, sensitivity)
+            print(f"isf_{name}: {len(places)} kicks, ring {1e-6 / period:.1f} MHz, "
+                  f"mean {mean:.3e} rms {rms:.3e} rad/C, fit residual {residual * 1e15:.0f} fs")
+    total = 0.0
+    for name, psd in found.items():
+        jitter = jitter_seconds(grid, psd)
+        total += jitter ** 2
+        print(f"jitter_ps[{name}] = {jitter * 1e12:.2f}")
+    print(f"jitter_ps = {math.sqrt(total) * 1e12:.2f}" + ("" if not args.no_isf else "  (ring stages missing)"))
+    whole = sum(found.values())
+    for offset in (100e3, 1e6, 10e6):
+        level = np.interp(math.log(offset), np.log(grid), whole) / 2
+        print(f"phase_noise_dbc_hz[{offset / 1e6:g} MHz] = {10 * math.log10(level):.1f}")
+    lower = starving_bias_lower(work, loop, kvco, grid)
+    print(f"jitter_ps_lower[ring starving bias, vbp only] = {jitter_seconds(grid, lower[0]) * 1e12:.2f}")
+    print(f"jitter_ps_lower[bias (ring reference), vbp only] = {jitter_seconds(grid, lower[1]) * 1e12:.2f}")
+    reference = jitter_seconds(grid, reference_psd(loop, grid))
+    if args.plot:
+        plot(grid, found, reference_psd(loop, grid), args.plot)
+    print(f"reference_jitter_ps = {reference * 1e12:.2f}  (assumed {REFERENCE_FLOOR_DBC:.0f} dBc/Hz floor at 50 MHz, not in the figure)")
+
+
+if __name__ == "__main__":
+    main()
