@@ -6,7 +6,7 @@ NETS   := $(SCH:xschem/%.sch=build/%.spice)
 
 .PHONY: all tools netlists clean test
 
-all: tools netlists build/huespan_cosim.vvp
+all: tools netlists build/huespan_cosim.vvp model
 
 # stop early with a clear message when a tool or the kit is missing
 tools:
@@ -15,6 +15,7 @@ tools:
 	@command -v ngspice >/dev/null || { echo "make: ngspice is missing"; exit 1; }
 	@command -v xschem >/dev/null || { echo "make: xschem is missing"; exit 1; }
 	@command -v verilator >/dev/null || { echo "make: Verilator is missing"; exit 1; }
+	@command -v yosys >/dev/null || { echo "make: Yosys is missing"; exit 1; }
 	@command -v iverilog >/dev/null || { echo "make: Icarus Verilog (iverilog) is missing"; exit 1; }
 
 netlists: $(NETS)
@@ -31,7 +32,7 @@ clean:
 # loop-run logic: its testbench, and the module that ngspice's d_cosim loads (Icarus)
 RTL := $(wildcard rtl/huespan_*.sv)
 
-.PHONY: cosim cosim-smoke test-logic logic-figures
+.PHONY: cosim cosim-smoke test-logic logic-figures lint-logic synth-logic
 
 cosim: build/huespan_cosim.vvp
 
@@ -45,17 +46,97 @@ cosim-smoke: build/huespan_cosim.vvp
 # run the logic's testbench once; both targets below read its output
 build/tb_loop_logic.out: $(RTL) tests/logic/tb_loop_logic.sv
 	@mkdir -p build
-	iverilog -g2012 -Wall -o build/tb_loop_logic.vvp -s tb_loop_logic $(RTL) tests/logic/tb_loop_logic.sv
-	vvp -n build/tb_loop_logic.vvp > $@
+	@iverilog -g2012 -Wall -o build/tb_loop_logic.vvp -s tb_loop_logic $(RTL) tests/logic/tb_loop_logic.sv > build/tb_loop_logic.log 2>&1 \
+	  || { cat build/tb_loop_logic.log; echo "logic: tb_loop_logic does not build"; exit 1; }
+	@vvp -n build/tb_loop_logic.vvp > $@
 
-test-logic: build/tb_loop_logic.out
-	@cat $<
-	@grep -q '^[0-9]* passed, 0 failed$$' $<
+# control logic: testbenches around a behavioural stand-in, lint and synthesis
+LOGIC_TB := sequencer spread registers
+
+build/tb_logic_%.out: $(RTL) tests/logic/tb_logic_%.sv tests/logic/tb_harness.svh tests/logic/analog_standin.sv
+	@mkdir -p build
+	iverilog -g2012 -Wall -I tests/logic -o build/tb_logic_$*.vvp -s tb_logic_$* $(RTL) tests/logic/analog_standin.sv tests/logic/tb_logic_$*.sv
+	vvp -n build/tb_logic_$*.vvp > $@
+
+test-logic: build/tb_loop_logic.out $(LOGIC_TB:%=build/tb_logic_%.out) lint-logic synth-logic
+	@for out in build/tb_loop_logic.out $(LOGIC_TB:%=build/tb_logic_%.out); do \
+	  cat $$out; grep -q '^[0-9]* passed, 0 failed$$' $$out || exit 1; done
+
+lint-logic:
+	verilator --lint-only -Wall --top-module huespan_logic $(RTL)
+
+synth-logic:
+	@mkdir -p build
+	yosys -p "read_slang $(RTL) --top huespan_logic; synth -top huespan_logic; stat" > build/synth_logic.log
+	@grep -E '^ +[0-9]+ cells' build/synth_logic.log | tail -1
+
+# real-number model of the analog core, closed around the logic in Verilator
+MODEL_DIR ?= build/model
+MODEL_SV := model/huespan_model_pkg.sv model/huespan_vco_model.sv model/huespan_lpf_model.sv \
+  model/huespan_pfd_model.sv model/huespan_cp_model.sv model/huespan_div_model.sv \
+  model/huespan_pi_model.sv model/huespan_analog_model.sv
+MODEL_LOOP_RTL := rtl/huespan_fword.sv rtl/huespan_accum.sv rtl/huespan_decoder.sv \
+  rtl/huespan_preset.sv rtl/huespan_loop_logic.sv
+MODEL_LOGIC_RTL := rtl/huespan_fword.sv rtl/huespan_accum.sv rtl/huespan_decoder.sv \
+  rtl/huespan_fbcount.sv rtl/huespan_regs.sv rtl/huespan_sequencer.sv rtl/huespan_spread.sv \
+  rtl/huespan_logic.sv
+MODEL_VERILATE := verilator --binary --timing -j 2 -Wno-fatal -CFLAGS -DVL_USER_FINISH
+MODEL_TT := tests/cases/model_tt.params
+
+.PHONY: model test-model model-step
+
+model: $(MODEL_DIR)/tb_model/tb_model
+
+$(MODEL_DIR)/tb_blocks/tb_blocks: $(MODEL_SV) rtl/huespan_decoder.sv tests/model/tb_blocks.sv tests/model/quiet_finish.cpp
+	mkdir -p $(MODEL_DIR)/tb_blocks
+	$(MODEL_VERILATE) --top-module tb_blocks --Mdir $(MODEL_DIR)/tb_blocks -o tb_blocks $^
+
+$(MODEL_DIR)/tb_model/tb_model: $(MODEL_SV) $(MODEL_LOOP_RTL) tests/model/tb_model.sv tests/model/quiet_finish.cpp
+	mkdir -p $(MODEL_DIR)/tb_model
+	$(MODEL_VERILATE) --top-module tb_model --Mdir $(MODEL_DIR)/tb_model -o tb_model $^
+
+# quiet: the logic bench's figures are read from the same output
+$(MODEL_DIR)/tb_cold/tb_cold: $(MODEL_SV) $(MODEL_LOGIC_RTL) tests/model/tb_cold.sv tests/model/quiet_finish.cpp
+	@mkdir -p $(MODEL_DIR)/tb_cold
+	@$(MODEL_VERILATE) --top-module tb_cold --Mdir $(MODEL_DIR)/tb_cold -o tb_cold $^ > $(MODEL_DIR)/tb_cold.log 2>&1 \
+	  || { cat $(MODEL_DIR)/tb_cold.log; echo "model: tb_cold does not build"; exit 1; }
+
+# e_model(k), k = 0..149, one a line in seconds: make model-step PARAMS=file
+model-step: $(MODEL_DIR)/tb_model/tb_model
+	@$< +params=$(or $(PARAMS),$(MODEL_TT)) +mode=step +verilator+quiet
+
+test-model: $(MODEL_DIR)/tb_blocks/tb_blocks $(MODEL_DIR)/tb_model/tb_model $(MODEL_DIR)/tb_cold/tb_cold
+	$(MODEL_DIR)/tb_blocks/tb_blocks +verilator+quiet
+	$(MODEL_DIR)/tb_model/tb_model +params=$(MODEL_TT) +mode=step +check +verilator+quiet > $(MODEL_DIR)/step_tt.txt
+	test $$(wc -l < $(MODEL_DIR)/step_tt.txt) -eq 150
+	$(MODEL_DIR)/tb_model/tb_model +params=$(MODEL_TT) +mode=lock +cycles=400 +verilator+quiet
+	$(MODEL_DIR)/tb_model/tb_model +params=$(MODEL_TT) +mode=step +check +table=tests/cases/model_edges_zero.table +verilator+quiet > /dev/null
+	$(MODEL_DIR)/tb_cold/tb_cold +params=$(MODEL_TT) +verilator+quiet
+	@echo "model: a garbled parameter file, a missing one and a short edge table must each stop the run"
+	! $(MODEL_DIR)/tb_model/tb_model +params=tests/cases/model_garbled.params +verilator+quiet > /dev/null 2>&1
+	! $(MODEL_DIR)/tb_model/tb_model +params=tests/cases/no_such.params +verilator+quiet > /dev/null 2>&1
+	! $(MODEL_DIR)/tb_model/tb_model +params=$(MODEL_TT) +table=tests/cases/model_edges_short.table +verilator+quiet > /dev/null 2>&1
+	@echo "model: every test passed"
+
+# measurement code of the benches and the budget: known answers, worst-of order, garbled input
+.PHONY: test-benches interp-tt
+
+test-benches:
+	python3 tests/osc/test_measure.py
+	python3 tests/pump/test_measure.py
+	python3 tests/lpf/test_settle.py
+	python3 tests/interp/test_measure.py
+	python3 -m unittest discover -s tests/budget
+
+# the selector and interpolator over all 256 codes at tt, schematic, no mismatch (about 40 minutes
+# on three cores); the INL rows need the extracted layout with mismatch at ss_hot
+interp-tt: netlists
+	python3 benches/interp/interp.py --corner tt --workdir build/interp/tt
 
 # the project's tests: the logic's own bench, then signoff on every configuration
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: all test-logic
+test: all test-logic test-model test-benches
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "test: signoff run $$config"; \
@@ -64,8 +145,15 @@ test: all test-logic
 	echo "test: open items (signoff/pending)"; cat signoff/pending; \
 	exit $$status
 
-# figures of the logic bench for signoff: the testbench runs quietly, then its reset count
-logic-figures: build/tb_loop_logic.out
-	@grep -q '^[0-9]* passed, 0 failed$$' $< || { echo "logic: the testbench failed"; exit 1; }
+# figures of the logic bench for signoff: the reset count from the Icarus testbench, then the
+# failed checks and the scenarios of the logic closed around the real-number model (Verilator)
+# (make test-logic gates the Icarus testbench's own checks)
+logic-figures: build/tb_loop_logic.out $(MODEL_DIR)/tb_cold/tb_cold
+	@grep -q '^[0-9]* passed, [0-9]* failed$$' $< || { echo "logic: the Icarus testbench printed no count"; exit 1; }
 	@sed -n 's/^reset: \([0-9]*\) unknown output samples$$/reset_unknowns = \1/p' $< | grep . \
 	  || { echo "logic: the testbench printed no reset count"; exit 1; }
+	@$(MODEL_DIR)/tb_cold/tb_cold +params=$(MODEL_TT) +verilator+quiet > $(MODEL_DIR)/cold.out 2>&1; \
+	  status=$$?; cat $(MODEL_DIR)/cold.out; \
+	  grep -q '^cold: [0-9]* failures$$' $(MODEL_DIR)/cold.out || { echo "logic: the model bench printed no failure count (exit $$status)"; exit 1; }; \
+	  sed -n 's/^cold: \([0-9]*\) failures$$/failures = \1/p' $(MODEL_DIR)/cold.out; \
+	  echo "scenarios = $$(grep -c '^cold: scenario done: ' $(MODEL_DIR)/cold.out)"

@@ -44,8 +44,8 @@ built yet" means that the part or the run that would show the result does not ex
      - d0 is sampled one ring cycle later, which gives the codes 1.5 T.
      - Settle bench of div, creg, psel and pi (``benches/dev/dr3_settle.sp``) at 800 MHz,
        stepping across i = 7 to 0 and back, with tsel flips.
-     - tt: least settle margin 713 ps, worst fb period error 1.01 steps, 0 failures. ss_hot
-       not run yet.
+     - tt: least settle margin 717.6 ps, worst fb period error 1.35 steps, 0 failures (after the
+       second cut of div, psel and pi). ss_hot not run yet.
    * - DR-4
      - Only d0 passed the tsel multiplexer and ph0 also clocked the counter, a skew of 10 to 16
        steps that the interpolator bench could not see.
@@ -68,9 +68,12 @@ built yet" means that the part or the run that would show the result does not ex
      - High
      - Divider and register work to the ring's highest frequency plus 10 %; vctrl preset to
        vmid before any reacquisition.
-     - Divider fmax bench (``benches/dev/div_fmax.sp``); oscillator bench and model case.
-     - tt: counts right to 1.3 GHz (ring's highest at tt: 1.15 GHz at vctrl = vdd). ss and
-       the oscillator bench not built yet.
+     - Divider fmax bench (benches/dev/div_fmax.sp); the oscillator bench's highest frequency at vctrl
+       = vdd; loss of lock with the preset to vmid in the logic testbench.
+     - Divider counts right to 1.3 GHz at tt. The second ring reaches 1234 MHz at tt, 941 at ss_hot
+       and 1606 at ff_cold at vctrl = vdd (osc bench), so the 10 % margin is not met at tt and
+       the divider is not run at ff_cold yet (open). The logic presets vmid on loss of lock
+       before recalibrating (tests/logic/tb_logic_sequencer.sv, around a stand-in).
    * - DR-7
      - Codes cross from the reference to q with no synchroniser; a torn M or select could
        reach a dead state or short a multiplexer.
@@ -85,82 +88,103 @@ built yet" means that the part or the run that would show the result does not ex
      - High
      - Band nearest the target at vmid; cal_err unless the target lies inside the window by
        the measured drift plus 0.5 %.
-     - Model case from cold to hot.
-     - Not built yet.
+     - cal_err in the sequencer from the stored band counts and the drift register; logic testbench
+       around a stand-in; the model case from cold to hot is not built yet.
+     - cal_err raised and no lock claimed in a case that cannot calibrate (stand-in). The model case
+       from -40 to 125 C and the list of ratios that raise cal_err at each corner are not built
+       yet.
    * - DR-9
      - The range rows could pass at 399 and 801 MHz while N = 8 with spread and 798 MHz near the
        window's top fail.
      - Medium
      - Design targets of 390 and 820 MHz at every corner, window defined by pump mismatch too.
      - Oscillator bench at every corner.
-     - Not built yet. Ring bench at tt: 331 to 1047 MHz over the window.
+     - Osc bench, schematic: 247.5 to 1211.4 MHz at tt, 182.4 to 922.9 at ss_hot, 338.2 to 1572.1 at
+       ff_cold over the pump's window, against 390 and 820 MHz.
    * - DR-10
      - Icp*R from a beta multiplier spreads by +47 % and -29 % over corners.
      - High
      - Pump reference as a voltage across a res_high_po matched to the filter resistor.
-     - Bias bench printing Icp*R (``benches/dev/bias_dc.sp``); pump bench at every corner.
-     - tt: 0.5014 V (target 0.504). Other corners not run yet, pump bench not built yet.
+     - Pump bench at every corner (schematic): Icp*R from the pump's DC currents and the filter
+       resistor as drawn.
+     - Icp*R 0.498 V at tt, 0.475 V at ss_hot, 0.523 V at ff_cold (pump bench, schematic, run while
+       the second cut was built).
    * - DR-11
      - The loop budget left out sampling, path delay and count precision.
      - Medium
      - R 12 kOhm, C1 55 pF, C2 1.1 pF, Icp 42 uA; the model samples the pump.
-     - Model bench over every band and corner.
-     - Not built yet.
+     - budget/loop.py with the sampled pump and the measured path delay; the model bench over every
+       band and corner is not built yet.
+     - budget/loop.py at the typical lock point with recorded figures (Icp 42 uA, Kvco 287.4 MHz/V of
+       the first ring, path delay 2.90 ns): -3 dB 1.93 MHz and 1.01 dB of peaking with an
+       impulse sampler (2.16 MHz with a zero-order hold). The model bench over every band is
+       not built yet.
    * - DR-12
      - The loop bench's model fit and transistor loop in series did not fit the CI time.
      - Medium
      - The loop bench fits only what it needs; the tt loop run is timed first and the two-run
        form serves where one corner takes over 30 minutes.
      - Timed loop run with its device count, recorded in the README.
-     - 2,134 kit devices. About 1 min a reference cycle on transistors at tt with KLU at
-       trtol 7, so the two-run form serves. Last CI run: loop bench 33.7 min at tt, 31.7 at
-       ss_hot, 93.0 at ff_cold; the whole ``.ci/run`` 93.1 min.
+     - 2,222 kit devices in the core. On this landing's netlists, run under signoff sim beside the
+       other corners on a loaded machine: the transistor run took 41.9 minutes at tt (20 ps
+       step) and the tt bench 64 minutes; the CI run's times are in the README.
    * - DR-13
      - Locking near a window edge at the slow corner adds 30 to 60 ps of pump offset.
      - Medium
      - Lock points near vmid.
      - Loop run prints its lock vctrl and phase error; static phase error row.
-     - tt: lock point 0.923 V, phase error -91.7 ps, about 70 ps of it the lag behind the
-       ring's slow speed-up (the pump balances at -22 ps). ss_hot: lock point 0.815 V,
-       -204 ps at trim 28. ff_cold: lock point 0.906 V, -39.8 ps.
+     - Loop bench on this landing's netlists, transistor run: tt -53.7 ps at a lock point of 0.865 V
+       (pump balance -17 ps); ss_hot +57.9 ps at 0.807 V (judged from that run's transistor
+       data; its settling run was rerun at 25 ps). ff_cold not recorded before the CI run.
    * - DR-14
      - The spread reduction had no margin line; 14 dB is out of reach with a triangle.
      - Low
      - Gaussian RBW in the spectrum script; stretch row left to a later profile.
-     - Model bench.
-     - Not built yet.
+     - budget/spectrum.py prints the ideal triangle's figure; the model bench that runs it on the
+       model's edges is not built yet.
+     - Ideal 0.5 % triangle at 800 MHz: 13.80 dB in a Gaussian 100 kHz RBW, 12.95 dB brick-wall (unit
+       tests). The model's own figure is not built yet.
    * - DR-15
      - Disabling spread or writing RATIO mid-profile steps the ratio and loses lock.
      - Medium
      - Shadow registers applied where the spread offset is zero.
-     - Logic bench scenario.
-     - Not built yet.
+     - Logic testbench around a behavioural stand-in (tests/logic/tb_logic_spread.sv); the Verilator
+       bench around the real-number model runs four spread periods.
+     - Shadow values applied only at delta = 0 (26 checks pass); a planted apply-at-any-time slip
+       failed 4 of them. Around the model: four modulation periods at N 15 + 246/256 with lock
+       held, every fb period within 1.01 steps of W T.
    * - DR-16
      - With bands spaced at 80 % of their span, a target midway between two centres lies
        0.1 of a span from the window's edge, less than the allowed drift.
      - High
      - Budget overlap as at least twice the drift plus 1 % and extend the end bands by the
        drift plus 0.5 %; check both in the oscillator bench at every corner.
-     - Oscillator bench at every corner and the drift run.
-     - Not built yet. Transistor ring at tt: adjacent bands overlap by at least 39 % (centres
-       about half a span apart), so the case does not arise there. At ss the top bands overlap
-       by only 3 %, so it holds there.
+     - Oscillator bench at every corner: drift d, overlap against 2 d + 1 % of f, both ends against
+       the drift.
+     - Osc bench, schematic: overlap of f 28.5 % against 9.2 % needed at tt, 17.7 % against 16.1 % at
+       ss_hot, 39.4 % against 8.7 % at ff_cold; range 247.5 to 1211.4 MHz at tt, 182.4 to 922.9
+       at ss_hot, 338.2 to 1572.1 at ff_cold, beyond both ends with the drift added.
    * - DR-17
      - Nothing can put vlo or vhi on the filter's preset input, so the trim counts at vlo and
        vhi read the same frequency and the Kvco measurement is meaningless.
      - High
      - A transistor 3:1 selector from vmid, vlo and vhi to vset, driven by the sequencer, with
        its settling simulated on the real filter.
-     - Filter bench settling vctrl to each tap at every corner; the model's trim case.
-     - Not built yet. The core wires vset to vmid.
+     - lpf bench settling vctrl to each tap on the real filter at every corner; the sequencer waits on
+       each tap.
+     - Selector built. vctrl settles to 1 mV of each tap in 24 to 47 us (lpf bench, three corners,
+       schematic), set by the taps' 75 to 120 kOhm; the sequencer waits 4,096 reference cycles
+       (82 us). The model's trim case runs in the cold-start scenario (trim 10 at tt).
    * - DR-18
      - A RATIO write while locked keeps the old band and skips the drift-margin check, so lock
        is lost later as the temperature moves.
      - Medium
      - Applying a changed RATIO clears lock and reruns band search, trim and the margin check,
        with spread held off until relock.
-     - Logic bench scenarios for both ratio changes.
-     - Not built yet.
+     - Logic testbench around a behavioural stand-in: a 1/256 change keeps lock, 15 to 16 and 8 to 16
+       rerun calibration. Scenarios around the model not built yet.
+     - Both ratio changes and the 1/256 change pass around the stand-in
+       (tests/logic/tb_logic_sequencer.sv). Not yet run around the real-number model.
    * - DR-19
      - At ss_hot band 14 tops out at 753.6 MHz and band 15 starts at 775.2 MHz, so the two
        barely meet over the pump's window. The off bank still takes 19 % off the top band, and
@@ -168,19 +192,19 @@ built yet" means that the part or the run that would show the result does not ex
      - High
      - Less off-capacitance in the bank (narrower switches, off bottom plates held) and a finer
        top step, swept at the sign-off corners.
-     - Oscillator bench at every corner.
-     - Not built yet. An open-loop core run of the loop bench at tt, band 13, saw the ring rise
-       from 802.9 MHz at 34 ns to 804.8 MHz at 372 ns after its band was set, because the off
-       capacitors' bottom plates float and the switch junctions pump them. The held bottom
-       plates are not built yet.
+     - Oscillator bench at every corner; a band change from 7 to 8 while running at ff_cold.
+     - Narrower switches and held off bottom plates. Least overlap of adjacent bands 73.4 % at tt,
+       58.6 % at ss_hot, 83.3 % at ff_cold (osc bench, schematic). Band 7 to 8 at ff_cold:
+       within 0.2 % of the new frequency in 7.3 ns, no creep over 105 ns.
    * - DR-20
      - At ss_hot the off preset switch leaks from vctrl into its pfet's drain-to-well diode,
        because the filter has no vdd and the well sits on vset (17.5 nA at 1.10 V up to 1.1 uA
        at 1.30 V). This gives 16 to 46 ps of static phase error against 20 ps budgeted.
      - Medium
      - A vdd port on the filter, with the pfet wells tied to it.
-     - Filter bench printing the leakage at 125 C across the window.
-     - Not built yet.
+     - lpf bench printing the leakage off vctrl with every preset gate off, at every corner.
+     - vdd port with the wells on it: 0.11 nA at worst at ss_hot over 0.65 to 1.15 V (lpf bench,
+       schematic).
    * - DR-21
      - A bias pfet_01v8 of W 0.42, L 20 lies in a model bin that stops ngspice at ss
        ("Pclm is not positive"). The loop ran only because ng_nomodcheck hides every model
@@ -188,8 +212,9 @@ built yet" means that the part or the run that would show the result does not ex
      - Medium
      - L 15 (or W 0.55), and every block's operating point run once at each corner without
        ng_nomodcheck.
-     - That operating-point run, with its result recorded.
-     - Not built yet.
+     - benches/op/op.py: every block's operating point at each corner without ng_nomodcheck.
+     - L 15. No block stops on a model error at any corner; the old L 20 device stops at ss with Pclm
+       not positive, as a check of the run.
    * - DR-22
      - The ring moves with vdd about as much as with vctrl (+289 MHz/V against a Kvco of
        284 MHz/V at tt, band 13). Ripple of 1 mV at 50 MHz on vdd gives about -51 dBc and
@@ -198,8 +223,11 @@ built yet" means that the part or the run that would show the result does not ex
      - Pushing measured at every corner and stated in the datasheet with the ripple the spur
        row assumes, and a supply term in the noise model. A regulated ring supply is the next
        step.
-     - Oscillator bench pushing figure; supply line of the noise model.
-     - Not built yet.
+     - Oscillator bench pushing figure; the pump bench states the supply ripple it assumes; noise.py's
+       supply line.
+     - Pushing 365 MHz/V at tt, 487 at ss_hot, 324 at ff_cold (osc bench); the pump bench's spur
+       assumes a quiet supply; noise.py gives 9.0 ps at tt for an assumed 100 nV per root Hz.
+       Not in a datasheet yet.
    * - DR-23
      - The transistor run's 16 judged cycles held only counts of 16 and indices 0 to 5, so a
        1.25 ns slip outside them still read as locked. The run also started from the preset
@@ -211,10 +239,10 @@ built yet" means that the part or the run that would show the result does not ex
      - Loop bench prints the counts, codes and indices it judged, and locked needs a count of
        15, a code at index 7 and a wrap among them. The transistor run starts from the
        calibrated lock point with vctrl and C1 equal and prints fb's open-loop drift.
-     - tt: counts 16 with one 15, codes 55 down to 5 then 251 to 161, tsel on three.
-       Open-loop drift 8.1 ps a cycle, not under the 4 ps asked: the ring runs 0.05 % slow
-       before the loop closes because it keeps speeding up after its band is set (DR-19), and
-       the calibration takes it over 100 to 140 ns.
+     - tt: counts 16 with one 15, codes 55 down to 5 then 251 to 161, tsel on three. The ring now runs
+       within 0.03 % of the target before the loop closes (it ran 0.05 % slow before the bottom
+       plates were held); fb's open-loop drift reads 6.7 ps a cycle over the single open period
+       after the first counts, not yet under the 4 ps asked.
    * - DR-24
      - At ss_hot, 800 MHz and index 0, every enabled slice delays its input by 0.69 ps through
        Miller charge, so fb bows by -17.4 ps at w = 16 and the INL is 2.40 steps before
@@ -222,8 +250,11 @@ built yet" means that the part or the run that would show the result does not ex
      - Medium
      - Matched buffers after the selector drive the slices with edges of 150 ps or less at
        ss_hot (tightened by DR-32). The interp bench puts div's own output stage in front.
-     - Interp bench at ss_hot.
-     - Not built yet.
+     - Interp bench with div's own output stage in front (schematic, tt so far); ss_hot with mismatch
+       needs the drawn interpolator.
+     - Buffers after the selector: 58.7 ps rising, 54.1 ps falling at ss_hot into 32 slices and 30 fF.
+       Interp bench at tt, no mismatch: 0.54 steps at 400 MHz, 1.42 steps at 800 MHz (code 0
+       sits 0.76 steps below codes 1 to 5, not explained yet).
    * - DR-25
      - At 400 MHz and ss_hot, w = 16, with M alternating 7 and 8 (N = 8 with spread), the
        summing node starts each edge 3.1 % or 1.2 % below vdd, and fb moves 33.9 ps
@@ -231,16 +262,17 @@ built yet" means that the part or the run that would show the result does not ex
      - Medium
      - Precharge the summing node to vdd while every d is low, to within 0.2 % before each
        edge.
-     - pi bench alternating M = 7 and 8 at 400 MHz, ss_hot.
-     - Not built yet.
+     - benches/interp/pchg_memory.sp: ss_hot, 400 MHz, w = 16, M alternating 7 and 8.
+     - fb differs by 0.18 ps between the two counts; the summing node starts within 0.1 % of vdd.
    * - DR-26
      - Each selected d drives 32 slice gates and 30 fF of wire through its transmission gate,
        about 150 fF. At ss_hot the ae edge takes 1.26 ns from 20 to 80 %, which the spacing
        bench missed with its 10 fF load.
      - Medium
      - The buffers of DR-24, and d drivers sized for psel plus the buffer input.
-     - Divider spacing bench loaded with psel and its buffers, with fixed-seed mismatch.
-     - Not built yet.
+     - Selector bus edge at ss_hot with the new drivers; the divider spacing bench with psel and
+       mismatch is not run yet.
+     - The se bus rises in 176 ps at ss_hot (594 ps before). Spacing bench with mismatch not run yet.
    * - DR-27
      - The loop bench took 110 of CI's 120 minutes. XSPICE decks ran at trtol 1, calibration
        ran in series, every corner made two alignment runs and the transistor run had 23
@@ -252,9 +284,10 @@ built yet" means that the part or the run that would show the result does not ex
      - KLU at trtol 7 in every deck after a comparison with trtol 1; one alignment run from
        the calibration run; calibration beside a stand-in probe, settling beside the
        transistor run.
-     - tt: phase_error_ps -91.69 ps at trtol 7 against -95.61 ps at trtol 1. Last CI run:
-       33.7 min at tt and 31.7 at ss_hot, but 93.0 at ff_cold, whose decks need twice the
-       Newton iterations of tt, so the 45-minute budget is not met there.
+     - tt: phase_error_ps -91.69 ps at trtol 7 against -95.61 ps at trtol 1 (first landing). The
+       transistor decks now use a 21 ps largest step, which stops the Newton restarts at
+       ff_cold; the decks with stand-ins keep 25 ps. The 45-minute budget at ff_cold is checked
+       by the CI run (README).
    * - DR-28
      - The settling run's stand-ins for the divider path switched at 0.9 V between fixed
        1.8 V levels, with fixed delays, at the 1.71 V and 1.89 V corners too. The loop delay
@@ -264,8 +297,9 @@ built yet" means that the part or the run that would show the result does not ex
        that corner.
      - Stand-ins at the corner's levels with a delay line fitted to the transistors' path
        delay; the loop bench prints both delays.
-     - Transistors against the fitted settling run: tt 2.90 and 2.91 ns, ss_hot 3.59 and
-       3.61 ns, ff_cold 2.29 and 2.31 ns.
+     - Transistors against the fitted settling run at tt: 2.41 ns (path after the second cut of div,
+       psel and pi). Earlier: tt 2.90 and 2.91 ns, ss_hot 3.59 and 3.61 ns, ff_cold 2.29 and
+       2.31 ns.
    * - DR-29
      - The overlap rule needs 7 bands at a drift of 3 %, 11 at 5 % and 28 at 7 % with Kvco of
        0.35 f per volt and a 0.5 V window. At ss, with Kvco near 0.2 f per volt, 3 % already
@@ -289,10 +323,13 @@ built yet" means that the part or the run that would show the result does not ex
      - At least 20 transistor cycles with the last 16 judged, and the time recovered as in
        DR-27. In the two-run form step_error_pct compares the model with the settling run's
        step, and the transistor run's first cycles are printed beside it.
-     - 20 closed transistor cycles with the last 16 judged; the first cycles of the settling
-       run and the transistor run printed side by side.
-     - 20 cycles at every corner. step_error_pct is not printed because the model is not
-       built yet.
+     - 20 closed transistor cycles with the last 16 judged; step_error_pct from the real-number model
+       fitted at the corner (pump gain from a phase-offset sweep, filter from its impedance,
+       the settling run's ring line and path delay) against the settling run's 1.5 ns step,
+       with both runs' first cycles printed.
+     - step_error_pct 12.8 % at tt and 15.8 % at ss_hot (the ss_hot figure from that corner's settling
+       run rerun at 25 ps), the model correcting faster in the first cycles (tt cycle 7: 410 ps
+       against 220 ps).
    * - DR-31
      - The precharge had no timing source. Keyed on q low, it turns on 3.75 ns after q rises
        at 800 MHz and fights the falling node. Keyed on every d low, it releases after the
@@ -300,8 +337,10 @@ built yet" means that the part or the run that would show the result does not ex
      - Medium
      - div makes pchg, set at the fall of d8 and cleared at the rise of q, and the pmos is sized
        to reach 0.2 % in 3.75 ns. fb after M = 7 and after M = 8 must agree within 1 ps.
-     - pi bench of DR-25, printing both margins.
-     - Not built yet.
+     - benches/interp/pchg_memory.sp printing both margins; path_delay.sp at tt.
+     - At ss_hot, 400 MHz: the precharge turns on 67.8 ps after the last d falls and off 3.84 ns
+       before the first divided edge. At tt, 800 MHz: off 1.73 ns before d0, on 212 ps after d7
+       falls.
    * - DR-32
      - The Miller delay scales with edge time, so 150 ps buffer edges still leave about 2.1 ps
        (0.42 step) of bow against 0.2 step budgeted. The two buffers also add an even/odd skew
@@ -309,5 +348,7 @@ built yet" means that the part or the run that would show the result does not ex
      - Medium
      - Buffer output edges of 70 ps or less at ss_hot from inputs up to 200 ps, first stages
        sized for a 3 sigma skew of 2 ps or less, and both terms in the INL budget.
-     - Interp bench at ss_hot with mismatch.
-     - Not built yet.
+     - Buffer edges at ss_hot; the skew from the kit's threshold matching and simulated sensitivities;
+       interp bench at ss_hot with mismatch when drawn.
+     - Edges 54 to 59 ps at ss_hot from 200 ps inputs; 3-sigma even/odd skew 1.9 ps (estimate, no
+       Monte Carlo).

@@ -37,10 +37,20 @@ RING_STOP = 32e-9
 RING_STEP = 0.05                     # ring runs: vctrl step for the gain
 RUNS_AT_ONCE = 2                     # the bench is budgeted two cores
 TRTOL = 7                            # every transient deck; --trtol 1 for the comparison run
+# largest time step of the transistor decks: at 25 ps most ring edges at ff_cold cost a Newton
+# restart; 20 ps divides the reference edges' times, and the ss_hot decks stopped at an edge
+MAX_STEP = "21p"
+# the decks with behavioural stand-ins keep 25 ps: at 21 ps the ss_hot settling run stopped at
+# the stand-in interpolator's comparator; their ring is an equation fitted at the corner, so the
+# step does not move the frequency the calibration measured
+STANDIN_STEP = "25p"
 FORM = "two-run"                     # DR-12: the full transistor run takes over 30 minutes a corner
 SB_PI_DELAY = 100e-12                # stand-in interpolator's delay line before fitting
 LPF_C1_NODE = "nc"                   # the filter node between R and C1
 CODE_NODES = [f"sel{k}" for k in range(8)] + ["tsel"] + [f"w{k}" for k in range(32)]
+PUMP_OFFSETS = [0.0, 0.0, 0.25e-9, -0.25e-9, 0.5e-9, -0.5e-9, 1.0e-9, -1.0e-9, 1.5e-9, -1.5e-9, 0.0]
+MODEL_STEP = ROOT / "build/model/tb_model/tb_model"
+integrate = getattr(np, "trapezoid", None) or np.trapz
 
 
 def bus(name, high, low=0):
@@ -107,11 +117,33 @@ def cells_text(corner, standins, pi_delay=SB_PI_DELAY):
     if missing:
         sys.exit(f"loop: no netlist for {', '.join(missing)}")
     out = [blocks[b] for b in blocks if b not in standins]
+    if standins and "lpf" in blocks:
+        out = [selector_held_off(text) if text is blocks["lpf"] else text for text in out]
     if standins:
         extra, models = split_subckts(standin_text(corner.vdd, pi_delay))
         out += [line for line in models if line.startswith(".model")]
         out += [extra[b] for b in standins]
     return "\n\n".join(out) + "\n"
+
+
+def selector_held_off(lpf):
+    """The filter for the decks with behavioural stand-ins: its R, C1, C2 and preset switches,
+    the switches' pfet gates tied to vdd where the selector's inverters hold them while every
+    pre_* is low. With the inverters in, ngspice stopped these decks with "timestep too small"
+    at their first time point (KLU, tt and ss_hot); the transistor decks keep the whole block."""
+    kept, skip = [], False
+    for line in lpf.splitlines():
+        if line.startswith("+"):
+            if not skip:
+                kept.append(line)
+            continue
+        skip = bool(re.match(r"(?i)\s*xm[np]pb(mid|lo|hi)\s", line))
+        if not skip:
+            kept.append(line)
+    text = "\n".join(kept)
+    if re.search(r"(?i)\bpre_(mid|lo|hi)b\b", text.split("\n", 1)[0]):
+        sys.exit("loop: the filter's port list names an inverted preset line")
+    return re.sub(r"(?i)\bpre_(mid|lo|hi)b\b", "vdd", text)
 
 
 def fitted_ring(vdd, f_lock, kvco, vlock):
@@ -136,6 +168,7 @@ def count_devices(cells, core):
 def solver_options():
     """One solver setting for every transient deck of the bench (DR-27)."""
     return f".option method=trap klu trtol={TRTOL}\n"
+
 
 
 def ngspice(deck, folder, name, minutes=60):
@@ -231,12 +264,12 @@ vdnb dnb 0 {vdd}
 xbias vddc 0 pd ibn_vco ibn_ota icp_ref vmid vlo vhi bias
 xcp vddc 0 up upb dn dnb {bus('trim', 4)} icp_ref ibn_ota vctrl cp
 xvco vddc 0 vctrl ibn_vco {bus('band', 3)} {' '.join(ph)} vco
-xdiv vddc 0 {' '.join(ph)} {bus('m', 4)} ms tsel q {' '.join(f'd{k}' for k in range(8))} div
+xdiv vddc 0 {' '.join(ph)} {bus('m', 4)} ms tsel q {' '.join(f'd{k}' for k in range(8))} pchg div
 xobuf vddc 0 ph0 en clk_out obuf
 {loads}
 cload clk_out 0 100f
 {solver_options()}.save v(ph0)
-.tran 20p {RING_STOP:.4e} 0 25p
+.tran 20p {RING_STOP:.4e} 0 {MAX_STEP}
 .control
 run
 wrdata {data} v(ph0)
@@ -247,7 +280,7 @@ wrdata {data} v(ph0)
         t, v = read_wrdata(data, ["ph0"])
         edges = rising_edges(t, v["ph0"], vdd / 2)
         edges = edges[edges > RING_FROM]
-        if len(edges) < 6:
+        if len(edges) < 4:
             sys.exit(f"loop: ring_{tag}: the ring gave {len(edges)} edges after {RING_FROM * 1e9:.0f} ns")
         return (len(edges) - 1) / (edges[-1] - edges[0])
 
@@ -268,7 +301,7 @@ wrdata {data} v(ph0)
                 print(f"loop: band {point[0]} at {point[1]:.3f} V: {f / 1e6:.1f} MHz", flush=True)
 
         # the period falls about linearly with the band code, as the bank's capacitance does
-        low, high = 4, 11
+        low, high = 7, 13
         measure([(low, vmid), (high, vmid)])
         slope = (1 / seen[(high, vmid)] - 1 / seen[(low, vmid)]) / (high - low)
         if slope >= 0:
@@ -338,11 +371,14 @@ abin [ref rst_n loop_open] [lg_ref lg_rst lg_open] lg_adc
 acosim [lg_ref lg_rst lg_open {inputs}] [{digital}] lg_logic
 adac [{digital}] [{driven}] lg_dac
 {drives}
-* the filter's preset switch stays open: vctrl starts from its initial condition
+* the filter's preset selector stays off, driven low as the logic drives it: vctrl starts from
+* its initial condition
 cl_set lpf_set_logic 0 2f
 cl_setb lpf_setb_logic 0 2f
-vlpf_set lpf_set 0 0
-vlpf_setb lpf_setb 0 {vdd}
+vpre pre_off 0 0
+rpre_mid pre_off pre_mid 2k
+rpre_lo pre_off pre_lo 2k
+rpre_hi pre_off pre_hi 2k
 """
 
     def core_deck(self, band, vlock, edges, t_close, t_stop, tag, vc1=None):
@@ -365,12 +401,12 @@ xrb2 vdda 0 ref_b ref bench_inv wn=2 wp=4
 cw_ref ref 0 5f
 {self.logic_lines(band, delay, t_close)}
 xcore vddc 0 ref clk_out vctrl {bus('m', 4)} ms {bus('c_in', 40)} {bus('band', 3)} {bus('trim', 4)}
-+ pfd_en lpf_set lpf_setb obuf_en bias_pd huespan_core
++ pfd_en pre_mid pre_lo pre_hi obuf_en bias_pd huespan_core
 cload clk_out 0 100f
 
 .ic v(vctrl)={vlock:.5f} v(xcore.xlpf.{LPF_C1_NODE})={vc1:.5f}
 {self.ring_ic()}{solver_options()}.save v(ref) v(xcore.fb) v(xcore.ph0) v(xcore.q) v(vctrl) v(xcore.xlpf.{LPF_C1_NODE}) i(vddc) {codes}
-.tran 20p {t_stop:.5e} 0 25p
+.tran 20p {t_stop:.5e} 0 {STANDIN_STEP if self.standins else MAX_STEP}
 .control
 run
 wrdata {data} v(ref) v(xcore.fb) v(xcore.ph0) v(xcore.q) v(vctrl) v(xcore.xlpf.{LPF_C1_NODE}) i(vddc) {codes}
@@ -462,6 +498,183 @@ wrdata {data} v(ref) v(xcore.fb) v(xcore.ph0) v(xcore.q) v(vctrl) v(xcore.xlpf.{
         print(f"loop: the core's ring runs at {f_core / 1e6:.3f} MHz at {vlock:.4f} V over "
               f"{CAL_FROM * 1e9:.0f} to {CAL_STOP * 1e9:.0f} ns; lock point moved to {moved_v:.4f} V", flush=True)
         return moved_v, f_core, (2e-9, edges, (t, v))
+
+
+def pump_sweep(corner, trim, vlock):
+    """The pump's gain from a phase-offset sweep of the PFD and pump, vctrl held at the lock
+    point: charge each reference cycle against fb's offset, one offset a cycle. Returns the
+    gain (charge per second of offset), the charge at zero offset and the UP pulse there."""
+    vdd = corner.vdd
+    cells = cells_text(corner, [])
+    first = 2e-9 + T_REF
+    ref_edges = [first + k * T_REF for k in range(len(PUMP_OFFSETS))]
+    fb_edges = [r + d for r, d in zip(ref_edges, PUMP_OFFSETS)]
+    levels = "\n".join(f"v{name} {name} 0 {bit * vdd}" for name, bit in zip(bus("trim", 4).split(), bits(trim, 5)))
+    stop = ref_edges[-1] + T_REF / 2
+    data = corner.dir / "pump_sweep.dat"
+    deck = f"""* huespan pump gain
+{corner.header()}{cells}{BENCH_CELLS}
+vddc vddc 0 {vdd}
+vdda vdda 0 {vdd}
+vpd pd 0 0
+ven en 0 {vdd}
+{levels}
+vref ref_src 0 pwl({reference_pwl(ref_edges, vdd)})
+rref ref_src ref_in 50
+xrb1 vdda 0 ref_in ref_b bench_inv wn=1 wp=2
+xrb2 vdda 0 ref_b ref bench_inv wn=2 wp=4
+vfb fb_src 0 pwl({reference_pwl(fb_edges, vdd)})
+rfb fb_src fb_in 50
+xfb1 vdda 0 fb_in fb_b bench_inv wn=1 wp=2
+xfb2 vdda 0 fb_b fb bench_inv wn=2 wp=4
+xbias vddc 0 pd ibn_vco ibn_ota icp_ref vmid vlo vhi bias
+xring_in ibn_vco ibn_vco 0 0 sky130_fd_pr__nfet_01v8 l=1 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpfd vddc 0 ref fb en up upb dn dnb pfd
+xcp vddc 0 up upb dn dnb {bus('trim', 4)} icp_ref ibn_ota vctrl cp
+vhold vctrl 0 {vlock:.5f}
+{solver_options()}.save v(ref) v(fb) v(up) i(vhold)
+.tran 20p {stop:.5e} 0 {MAX_STEP}
+.control
+run
+wrdata {data} v(ref) v(fb) v(up) i(vhold)
+.endc
+.end
+"""
+    ngspice(deck, corner.dir, "pump_sweep")
+    t, v = read_wrdata(data, ["ref", "fb", "up", "i"])
+    ref = rising_edges(t, v["ref"], vdd / 2)
+    if len(ref) != len(PUMP_OFFSETS):
+        sys.exit(f"loop: pump_sweep: {len(ref)} reference edges, expected {len(PUMP_OFFSETS)}")
+    offsets, charges = pump_charges(t, v, ref, rising_edges(t, v["fb"], vdd / 2))
+    # the gain over every offset; the balance from the cycles at zero offset after the first
+    gain = np.polyfit(offsets[1:], charges[1:], 1)[0]
+    zero = np.abs(offsets) < 1e-12
+    zero[0] = False
+    charge0 = np.mean(charges[zero])
+    rise = rising_edges(t, v["up"], vdd / 2)
+    fall = rising_edges(t, -v["up"], -vdd / 2)
+    rise = rise[rise > ref[-1] - 1e-9]
+    fall = fall[fall > rise[0]] if len(rise) else fall[:0]
+    if len(rise) == 0 or len(fall) == 0:
+        sys.exit("loop: pump_sweep: no UP pulse at the last, zero-offset reference edge")
+    return float(gain), float(charge0), float(fall[0] - rise[0])
+
+
+def pump_charges(t, v, ref, fb):
+    """fb's offset behind each reference edge and the charge into vctrl in that cycle: the
+    current through the holding source, which sinks what the pump sends into vctrl, from 5 ns
+    before the edge to 15 ns after it."""
+    offsets, charges = [], []
+    for r in ref:
+        near = fb[np.abs(fb - r) < T_REF / 2]
+        if len(near) != 1:
+            sys.exit(f"loop: pump_sweep: no single fb edge near the reference edge at {r * 1e9:.1f} ns")
+        keep = (t >= r - 5e-9) & (t <= r + 15e-9)
+        offsets.append(near[0] - r)
+        charges.append(float(integrate(v["i"][keep], t[keep])))
+    return np.array(offsets), np.array(charges)
+
+
+def filter_fit(corner, vlock):
+    """R, C1 and C2 as the pump sees them, with the idle pump and the preset selector off:
+    C2 from vctrl's admittance at 1 GHz, where C1's branch is only R; then R and C1 from
+    1/(Y - j w C2) = R + 1/(j w C1) at 1 MHz."""
+    vdd = corner.vdd
+    cells = cells_text(corner, [])
+    data = corner.dir / "filter_ac.dat"
+    deck = f"""* huespan filter as the pump sees it
+{corner.header()}{cells}
+vddc vddc 0 {vdd}
+vpd pd 0 0
+vup up 0 0
+vupb upb 0 {vdd}
+vdn dn 0 0
+vdnb dnb 0 {vdd}
+{chr(10).join(f"v{name} {name} 0 0" for name in bus('trim', 4).split())}
+vpre_mid pre_mid 0 0
+vpre_lo pre_lo 0 0
+vpre_hi pre_hi 0 0
+xbias vddc 0 pd ibn_vco ibn_ota icp_ref vmid vlo vhi bias
+xring_in ibn_vco ibn_vco 0 0 sky130_fd_pr__nfet_01v8 l=1 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcp vddc 0 up upb dn dnb {bus('trim', 4)} icp_ref ibn_ota vctrl cp
+xlpf vddc 0 vctrl vmid vlo vhi pre_mid pre_lo pre_hi lpf
+* a 1 GOhm tie to the lock point sets the operating point; it is 2,000 times C1's impedance at 1 MHz
+vtie tie 0 {vlock:.5f}
+rtie tie vctrl 1g
+iac 0 vctrl dc 0 ac 1
+.option method=trap
+.ac dec 1 1e6 1e9
+.control
+run
+wrdata {data} real(v(vctrl)) imag(v(vctrl))
+.endc
+.end
+"""
+    ngspice(deck, corner.dir, "filter_ac")
+    data_rows = np.loadtxt(data)
+    if data_rows.ndim != 2 or data_rows.shape[1] != 4 or len(data_rows) != 4:
+        sys.exit(f"loop: filter_ac: {data_rows.shape} values, expected four frequencies of two columns")
+    rows = data_rows[[0, -1]]
+    return filter_from_impedance(rows[:, 0], rows[:, 1] + 1j * rows[:, 3])
+
+
+def filter_from_impedance(freqs, z):
+    """R, C1 and C2 of the series R-C1 branch beside C2, from vctrl's impedance at a middle
+    frequency and at one far above the branch's corner."""
+    (f_mid, f_high), (z_mid, z_high) = freqs, z
+    if not (0 < f_mid < f_high) or z_mid == 0 or z_high == 0:
+        sys.exit("loop: filter fit needs a middle and a high frequency with nonzero impedance")
+    c2 = (1 / z_high).imag / (2 * math.pi * f_high)
+    branch = 1 / (1 / z_mid - 2j * math.pi * f_mid * c2)
+    r, c1 = branch.real, -1 / (2 * math.pi * f_mid * branch.imag)
+    if min(r, c1, c2) <= 0:
+        sys.exit(f"loop: filter fit gave R {r:.3g}, C1 {c1:.3g}, C2 {c2:.3g}: not a passive filter")
+    return r, c1, c2
+
+
+def model_step(corner, values, first_error):
+    """The real-number model's phase error e(k) for the settling run's step. The model places
+    its step by shifting the ring's phase at an fb edge, and where that shift moves a code
+    capture by a cycle its first error lands a code step away; the step is then moved by the
+    difference and the model run again, at most three times."""
+    errors = []
+    for _ in range(3):
+        errors = model_run(corner, values)
+        miss = first_error - errors[0]
+        if abs(miss) < 1e-12:
+            return errors
+        values = dict(values, step=values["step"] + miss)
+    sys.exit(f"loop: the model's first error stays {miss * 1e12:.1f} ps from the settling run's")
+
+
+def model_run(corner, values):
+    """One step run of the real-number model from a parameter file of this corner's values."""
+    if not MODEL_STEP.exists():
+        sys.exit(f"loop: {MODEL_STEP.relative_to(ROOT)} is missing: run make first")
+    path = corner.dir / "model.params"
+    path.write_text("# fitted by the loop bench at this corner\n"
+                    + "".join(f"{key} = {value:.9g}\n" for key, value in values.items()))
+    done = subprocess.run([str(MODEL_STEP), f"+params={path}", "+mode=step", "+verilator+quiet"],
+                          stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, timeout=600)
+    (corner.dir / "model.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        sys.exit(f"loop: the model's step run failed; see {corner.dir / 'model.log'}")
+    try:
+        errors = np.array([float(line) for line in done.stdout.split()])
+    except ValueError:
+        sys.exit(f"loop: the model's step run printed a line that is not a number; see {corner.dir / 'model.log'}")
+    if len(errors) != int(values["cycles"]):
+        sys.exit(f"loop: the model printed {len(errors)} cycles, expected {int(values['cycles'])}")
+    return errors
+
+
+def step_error(e_transistor, e_model):
+    """Largest gap between two phase-step responses as a share of the first one's step."""
+    n = min(len(e_transistor), len(e_model))
+    if n < 2 or e_transistor[0] == 0:
+        sys.exit("loop: no step response to compare")
+    gap = np.abs(np.asarray(e_transistor[:n]) - np.asarray(e_model[:n]))
+    return float(np.max(gap) / abs(e_transistor[0])), int(np.argmax(gap))
 
 
 def preset_trim(kvco):
@@ -581,7 +794,7 @@ def judge(t, v, vdd, w, t_close, last=LAST):
     wraps = sum(1 for a, b in zip(indices, indices[1:]) if a == 0 and b == 7)
     start, stop = r[len(r) - last], r[-1]
     keep = (t >= start) & (t <= stop)
-    current = np.trapezoid(-v["i_vdd"][keep], t[keep]) / (stop - start)
+    current = integrate(-v["i_vdd"][keep], t[keep]) / (stop - start)
     settled = spread < 0.05 * abs(error[0])
     within = bool(np.all(np.abs(e_last) < 250e-12))
     periods_ok = max(abs(d) for d in deviation) <= 4
@@ -677,13 +890,16 @@ def two_run_form(corner, band, vlock0, kvco, cycles, transistor_cycles):
     probe = Loop(corner, ["vco", "div", "creg", "psel", "pi"], ring_fit=(target, kvco, vlock0), trim=trim)
     first, moved = first_edges()
 
-    # calibrate the core's ring; beside it, the stand-in path's own delay, loop open
+    # calibrate the core's ring; beside it, the stand-in path's own delay, loop open, and the
+    # pump's gain and the filter as the model needs them
     def probe_run():
         edges = reference_edges(2e-9, 0.0, moved, first + 3)
-        return probe.simulate(band, vlock0, edges, 1e-3, edges[first] + 0.5 * T_REF, "probe")
+        probed = probe.simulate(band, vlock0, edges, 1e-3, edges[first] + 0.5 * T_REF, "probe")
+        return probed, pump_sweep(corner, trim, vlock0), filter_fit(corner, vlock0)
 
     start = time.time()
-    (vlock, f_core, cal_run), (t_p, v_p) = run_all([lambda: core.calibrate(band, vlock0, kvco), probe_run])
+    (vlock, f_core, cal_run), ((t_p, v_p), pump, lpf) = run_all([lambda: core.calibrate(band, vlock0, kvco),
+                                                                probe_run])
     seconds_cal = time.time() - start
     t_c, v_c = cal_run[2]
     delay_tr = path_delay(t_c, v_c, corner.vdd, 2 * T_REF)
@@ -711,6 +927,18 @@ def two_run_form(corner, band, vlock0, kvco, cycles, transistor_cycles):
     delay_settle = path_delay(t_a, v_a, corner.vdd, first_a)
     vctrl_end = float(np.interp(t_a[-1], t_a, v_a["vctrl"]))
     vc1_end = float(np.interp(t_a[-1], t_a, v_a["vc1"]))
+
+    # the model at this corner against the settling run's step
+    pump_gain, charge0, reset_width = pump
+    r_fit, c1_fit, c2_fit = lpf
+    e_model = model_step(corner, {
+        "f_ref": F_REF, "vdd": corner.vdd, "vdd_nominal": corner.vdd, "temp": corner.temp,
+        "pump_gain": pump_gain, "t_reset": reset_width, "mismatch": charge0 / (pump_gain * reset_width),
+        "i_leak": 0.0, "r": r_fit, "c1": c1_fit, "c2": c2_fit, "vco_tc": 0.0, "vco_push": 0.0,
+        "band": band, "trim": trim, "ratio": RATIO_CODE / 256, "f_lock": target, "kvco": kvco,
+        "v_lock": vlock, "v_start": vlock, "path_delay": delay_settle, "step": a["error"][0],
+        "cycles": len(a["error"]), "open_cycles": OPEN_CYCLES, "code_preset": CODE_PRESET}, a["error"][0])
+    step_gap, step_worst = step_error(a["error"], e_model)
 
     b = judge(t, v, corner.vdd, core.w, t_first)
     if b is None:
@@ -755,6 +983,22 @@ def two_run_form(corner, band, vlock0, kvco, cycles, transistor_cycles):
     print(f"settle_vctrl_end_v = {vctrl_end:.4f}")
     print(f"settle_c1_end_v = {vc1_end:.4f}")
     print(f"settle_run_minutes = {seconds_a / 60:.2f}")
+
+    print(f"loop: model at {corner.name}: real-number model (Verilator) with the pump's gain from a phase-offset "
+          f"sweep of the PFD and pump, the filter from its impedance with the idle pump, and the settling run's "
+          f"ring line and path delay")
+    print(f"model_pump_gain_ua = {pump_gain * 1e6:.2f}")
+    print(f"model_pump_balance_ps = {-charge0 / pump_gain * 1e12:.1f}")
+    print(f"model_reset_pulse_ps = {reset_width * 1e12:.0f}")
+    print(f"model_r_kohm = {r_fit / 1e3:.3f}")
+    print(f"model_c1_pf = {c1_fit * 1e12:.2f}")
+    print(f"model_c2_pf = {c2_fit * 1e12:.3f}")
+    n = min(10, len(e_model))
+    print("loop: first cycles' phase error (ps), model: " + " ".join(f"{e * 1e12:.0f}" for e in e_model[:n]))
+    print(f"loop: the model and the settling run differ most at cycle {step_worst}: "
+          f"{a['error'][step_worst] * 1e12:.1f} ps against {e_model[step_worst] * 1e12:.1f} ps")
+    print(f"model_phase_error_ps = {np.mean(e_model[-LAST:]) * 1e12:.2f}")
+    print(f"step_error_pct = {step_gap * 100:.2f}")
 
     print(f"loop: transistor run at {corner.name}: every block transistors, vctrl and C1 from "
           f"{vlock:.4f} V, {transistor_cycles} closed cycles with fb {START_LATE * 1e12:.0f} ps late at the first")

@@ -52,7 +52,7 @@ bcp vss vctrl i = 2u*(10 + 16*u(v(trim4)-VHALF) + 8*u(v(trim3)-VHALF) + 4*u(v(tr
 .ends cp
 
 * filter with ideal parts
-.subckt lpf vss vctrl vset set setb
+.subckt lpf vdd vss vctrl vmid vlo vhi pre_mid pre_lo pre_hi
 r1 vctrl nc 12k
 c1 nc vss 55p
 c2 vctrl vss 1.1p
@@ -80,7 +80,7 @@ bph7 ph7 vss v = VHALF*(1 + tanh(6*(v(y)*0.707106781 - v(x)*-0.707106781)))
 
 * divider: XSPICE gates, so that the only co-simulated inputs are the logic's; a counter on ph0
 * that takes (m, ms) at its reload, q high for three ring cycles, and the eight-phase register
-.subckt div vdd vss ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 m4 m3 m2 m1 m0 ms tsel q d0 d1 d2 d3 d4 d5 d6 d7
+.subckt div vdd vss ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 m4 m3 m2 m1 m0 ms tsel q d0 d1 d2 d3 d4 d5 d6 d7 pchg
 abr [ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 m4 m3 m2 m1 m0 ms tsel] [p0 p1 p2 p3 p4 p5 p6 p7 dm4 dm3 dm2 dm1 dm0 dms dtsel] sb_adc
 alow low sb_zero
 
@@ -152,6 +152,8 @@ at8 [dtsel r8] t8 sb_and_fast
 at0 [ntsel r0] t0 sb_and_fast
 aout0 [t8 t0] r0m sb_or_fast
 adac [dq r0m r1 r2 r3 r4 r5 r6 r7] [q d0 d1 d2 d3 d4 d5 d6 d7] sb_dac
+* the stand-in interpolator has no precharge
+rpchg pchg vss 100k
 .ends div
 
 * selector: ideal two-hot multiplexers
@@ -161,7 +163,7 @@ bao ao vss v = u(v(sel1)-VHALF)*v(d1) + u(v(sel3)-VHALF)*v(d3) + u(v(sel5)-VHALF
 .ends psel
 
 * interpolator: weighted sum of ae and ao through one RC, then a comparator
-.subckt pi vdd vss ae ao w31 w30 w29 w28 w27 w26 w25 w24 w23 w22 w21 w20 w19 w18 w17 w16 w15 w14 w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0 fb
+.subckt pi vdd vss ae ao w31 w30 w29 w28 w27 w26 w25 w24 w23 w22 w21 w20 w19 w18 w17 w16 w15 w14 w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0 pchg fb
 bmix mix vss v = (v(ae)*(32 - (u(v(w0)-VHALF) + u(v(w1)-VHALF) + u(v(w2)-VHALF) + u(v(w3)-VHALF) + u(v(w4)-VHALF) + u(v(w5)-VHALF) + u(v(w6)-VHALF) + u(v(w7)-VHALF) + u(v(w8)-VHALF) + u(v(w9)-VHALF) + u(v(w10)-VHALF) + u(v(w11)-VHALF) + u(v(w12)-VHALF) + u(v(w13)-VHALF) + u(v(w14)-VHALF) + u(v(w15)-VHALF) + u(v(w16)-VHALF) + u(v(w17)-VHALF) + u(v(w18)-VHALF) + u(v(w19)-VHALF) + u(v(w20)-VHALF) + u(v(w21)-VHALF) + u(v(w22)-VHALF) + u(v(w23)-VHALF) + u(v(w24)-VHALF) + u(v(w25)-VHALF) + u(v(w26)-VHALF) + u(v(w27)-VHALF) + u(v(w28)-VHALF) + u(v(w29)-VHALF) + u(v(w30)-VHALF) + u(v(w31)-VHALF))) + v(ao)*(u(v(w0)-VHALF) + u(v(w1)-VHALF) + u(v(w2)-VHALF) + u(v(w3)-VHALF) + u(v(w4)-VHALF) + u(v(w5)-VHALF) + u(v(w6)-VHALF) + u(v(w7)-VHALF) + u(v(w8)-VHALF) + u(v(w9)-VHALF) + u(v(w10)-VHALF) + u(v(w11)-VHALF) + u(v(w12)-VHALF) + u(v(w13)-VHALF) + u(v(w14)-VHALF) + u(v(w15)-VHALF) + u(v(w16)-VHALF) + u(v(w17)-VHALF) + u(v(w18)-VHALF) + u(v(w19)-VHALF) + u(v(w20)-VHALF) + u(v(w21)-VHALF) + u(v(w22)-VHALF) + u(v(w23)-VHALF) + u(v(w24)-VHALF) + u(v(w25)-VHALF) + u(v(w26)-VHALF) + u(v(w27)-VHALF) + u(v(w28)-VHALF) + u(v(w29)-VHALF) + u(v(w30)-VHALF) + u(v(w31)-VHALF)))/32
 rsum mix sum 3.1k
 csum sum vss 0.6p

@@ -107,6 +107,28 @@ static phase errors. Device counts are before the output buffer's load copies we
   reference edge after reset; the bench presets 125, and at tt the judged counts are 16 except
   one 15, with codes 55 down to 5, then 251, 241 and 231 (tsel) and on to 161.
 
+- The loop bench at ff_cold took twice the time of tt because one Newton solve at most ring
+  edges failed to converge there and each failure cost about 100 iterations with the step cut
+  to 1/8 (16 ns of the open-loop core: 37 rejected points at ff_cold against 3 at tt; ff at 27 C
+  and tt at -40 C are both fast). The failures sit at the edges of the seven disabled buffer
+  copies that load ph1 to ph7: enabling them stopped the failures, which points at their NAND's
+  inner node; putting the enable device on top with a hold device on that node did not (36
+  rejected). A largest step of 20 ps instead of 25 ps stopped the failures and halved the time
+  of a 40 ns ff_cold deck, and lies nearer a 10 ps reference than 25 ps does (ring period
+  +0.048 % against -0.074 %). At exactly 20 ps the time points fall on the reference edges, and
+  the ss_hot decks stopped there with "timestep too small"; the transistor decks now use 21 ps.
+  The decks with behavioural stand-ins keep 25 ps, because at 21 ps the ss_hot settling run
+  stopped at the stand-in interpolator's comparator after 64 cycles.
+- The model comparison of DR-30: the bench fits the pump's gain from a phase-offset sweep of the
+  PFD and pump with vctrl held (one offset a cycle, -1.5 to 1.5 ns; at tt 41.8 uA, balance
+  -16.7 ps, UP pulse 150 ps at zero offset) and R, C1 and C2 from vctrl's impedance with the
+  idle pump (tt: 12.00 kOhm, 55.2 pF, 1.17 pF), runs the model's step with the settling run's
+  ring line and path delay, and prints step_error_pct. On the settling run of an earlier tt
+  bench, whose codes were garbled near cycle 77, the gap was 21.8 %, 12 % by cycle 10: the
+  model corrects about a fifth faster in the first cycles than the settling run.
+- With the second ring, band 4 runs below 300 MHz at ss_hot, so a 20 ns ring deck gave only five
+  edges and the band search stopped. The search now starts from bands 7 and 13.
+
 ## Schematics
 
 - The ten schematics in `xschem/` are laid out by `scripts/schematics/gen_<block>.py`, which share
@@ -168,9 +190,23 @@ static phase errors. Device counts are before the output buffer's load copies we
 
 - **C1 0.75 % high.** 30 units of 30.24 um gave 55.4 pF (2.0 fF/um2 plus edge); units are now
   30.13 um square.
-- **Open: the block has no vdd**, so the preset pfets' well is tied to vset. With set = 0 their
-  drain junctions forward-bias when vctrl or the R-C1 node rises more than about 0.4 V above
-  vset (vctrl above about 1.3 V with vset = vmid). A vdd port on lpf would remove this.
+- **Preset switch leaked at ss_hot (DR-20).** The block had no vdd, so the preset pfets' wells
+  sat on vset and vctrl lost 17.5 nA to 1.1 uA into their drain-to-well diodes above 1.1 V.
+  Fix: a vdd port with every pfet well on it, switches at L 0.5. The lpf bench reads 0.11 nA at
+  worst at ss_hot over 0.65 to 1.15 V with every gate off.
+- **Nothing put vlo or vhi on vctrl (DR-17).** Fix: a 3:1 selector of transmission gates
+  (pre_mid, pre_lo, pre_hi), one to vctrl and one to the R-C1 node for each tap, with the
+  complements made inside the block.
+- **Preset settling is set by the tap ladder, not the switches.** The 5 uA res_high_po ladder
+  gives each tap 75 to 120 kOhm against C1, so vctrl takes 24 to 47 us to come within 1 mV of a
+  tap (lpf bench, three corners); the switches measure 3.5 to 10 kOhm at ss_hot. A wait of 256
+  reference cycles left about 0.12 V of error at ss_hot. Fix: the sequencer waits 4,096
+  cycles (82 us) on each tap; buffered taps would shorten it.
+- **The decks with behavioural stand-ins stopped at their first time point** ("timestep too
+  small", KLU, tt and ss_hot) once the filter held its selector; with the selector's three
+  inverters taken out and the pfet gates tied to vdd (their state while every pre_* is low)
+  they run. The transistor decks keep the whole block. The cause inside the solver was not
+  found (open).
 
 ## vco
 
@@ -283,3 +319,97 @@ measured load beside its figures.
   closed mid-run, whatever the d_cosim delay. It ran only when the step was capped. The
   deck now uses a 100 ps maximum step (200 ps also passed).
 - `ref` is a SystemVerilog keyword, so the clock port is named `ref_clk`.
+
+## Oscillator and bias (second cut)
+
+- **DR-21.** The bias start-up pfet of 0.42/20 lies in a model bin that is invalid at ss, and
+  `ng_nomodcheck` hid it. Fix: L 15. The operating point of every block now runs at each corner
+  without `ng_nomodcheck` (`benches/op/op.py`): no block stops on a model error; the warnings
+  left are the kit's parameter notes and the divider's gmin stepping.
+- **Ring drift about 15 % (DR-29).** ibn_vco was a plain copy of the beta multiplier's current,
+  which rises about 53 % from -40 to 125 C. Fix: about three quarters of ibn_vco is now copied
+  from the V/R pump reference (which falls about 8 % over the range). d is now 4.1 % at tt,
+  7.6 % at ss_hot and 3.8 % at ff_cold (osc bench), still over the 3 % asked: the bottom
+  bands follow the starving current alone and rise with temperature, while the top bands
+  carry the ring's own slowing when hot. Open; a fixed load on every node or the re-centering
+  path of DR-29 is the next step.
+- **Off-capacitance of the bank (DR-19).** The floating bottom plates of the off units were
+  pumped by the switch junctions, so the ring sped up for microseconds after its band was set.
+  Fix: narrower switches and a short pfet pull-up (gate on vbp) on every bottom plate. A first
+  pull-up of 0.42/8 gated by the band bit hung 28 fF of channel on each plate and pulled band 15
+  at tt down to 655 MHz. A band change from 7 to 8 while running at ff_cold settles within
+  0.2 % in 7.3 ns and does not creep over the next 105 ns.
+- **Bottom of the range at ff_cold.** Band 0 ran at 435 MHz there. Fix: MIM units of 1.35 um
+  instead of 1.2 um.
+
+## Divider, selector and interpolator (second cut)
+
+- **A tap net shorted a counter flop.** The new q tap was named `qb`, already the q-hold
+  flop's stage-3 node, so q rose every 2 to 4 ring cycles. Fix: tap nets are named `*_tap` and
+  each new net was checked to have one driver.
+- **The selector's buffers met slow inputs (DR-24, DR-26).** The long-channel first stage
+  needed for matching, behind the old d driver, gave a 594 ps bus rise at ss_hot. Fix: d
+  outputs 5/10, mux stacks 1.6/3.2 and transmission gates 2.5/5, which give 176 ps; the
+  buffers then drive the 32 slices with 59 ps rising and 54 ps falling edges at ss_hot. The
+  3-sigma even/odd skew is 1.9 ps, estimated from the kit's threshold matching and simulated
+  delay sensitivities (no Monte Carlo run).
+- **Previous-count memory (DR-25, DR-31).** div now makes pchg from d8 falling to q rising, and
+  a 16 um pmos precharges the summing node. fb after M = 7 and after M = 8 differs by 0.18 ps
+  at ss_hot, 400 MHz, w = 16 (`benches/interp/pchg_memory.sp`).
+- **The interpolator bench's 20 ps step is no longer accurate enough.** With 55 ps edges on ae
+  and ao, 20 ps at trtol 7 moved edges by up to 0.5 steps against a 5 ps step, and trtol 1
+  cut that to 0.16 steps, not the 0.04 wanted. Open.
+- **Open: code 0 sits 0.76 steps below codes 1 to 5** in the interp bench at tt, 800 MHz
+  (INL 1.42 steps); not explained yet.
+
+## Pump bench
+
+- **The zero-charge search wandered.** At trtol 7 the charge a cycle is resolved to 0.1 to
+  0.3 fC, so a secant search on 1 to 2 ps steps went nowhere. Fix: a pair of runs 10 ps
+  apart, interpolated to zero charge.
+- **Over 10 minutes at ff_cold.** The divider-loaded ring decks took about 2.5 minutes a round
+  and the searches ran one at a time. Fix: a 6 to 18 ns ring window, the band search started
+  from bands 11 and 15, and searches in pairs.
+
+## Control logic
+
+- The spread ramp took one step on the cycle a changed ratio was applied, before the
+  sequencer's window check could hold it, so lock dropped with δ above zero for one cycle. Fix:
+  the ramp holds at δ = 0 on the edge that applies a changed ratio and while the check runs.
+- The testbench's monitor of the shadow registers could never fire: it sampled the applied
+  values after the update on both sides of its comparison, which a planted apply-at-any-time
+  slip showed. Fix: the monitor takes the values before the edge and compares them after it.
+- The first window check built two 42-bit products at once (13,451 generic cells after Yosys
+  `synth`). One shared 29 × 16 multiplier over six cycles brought the logic to 8,081 cells.
+- Icarus 13 rejects `inside` ("sorry: not supported"), so the register decode uses `case`.
+
+## Real-number model
+
+- The model lost the testbench's start offset (e(0) came out -7.5 ns) because it set the ring's
+  phase to the exact edge value at every edge. Fix: the phase stays as integrated.
+- The testbench saw vctrl one event early: the scheduler advanced its state before waiting for
+  the event. Fix: wait first, then solve the interval.
+- After a reference edge the next interval was planned before the logic's registers changed, so
+  the model saw the logic one event late. Fix: a 1 fs wait after each reference edge.
+- The period check skipped cycles whose last 17 errors lay outside 250 ps, so a count taken one
+  cycle apart from its code, which never settles, escaped it. Fix: once locked, every later
+  period is checked.
+- With the loop bench's fitted values the model's first error came out 49 ps (ten code steps)
+  above the step it was given at tt. The model places the step by shifting the ring's phase at
+  an fb edge, and with the ring at its lock frequency from reset the shift moved a code capture
+  by one reference cycle. The loop bench now moves the step by the difference and runs the
+  model again, at most three times, until the first errors agree within 1 ps.
+
+## Noise budget
+
+- Open: the jitter estimate is 38.4 ps at tt (schematic `.noise` and charge kicks through the
+  loop model) against the 15 ps limit. vctrl drives only part of the ring's starving current;
+  the rest comes through small diodes and mirrors (the ring's nmos copy, its ibn diode and copy,
+  the bias block's beta multiplier), whose flicker noise moves the frequency directly and which
+  the 1.9 MHz loop suppresses only in band. At 1 MHz the ring's nmos copy alone carries half the
+  noise power on its bias node. Candidate fixes, not tried: larger gate area on those devices,
+  or a low-pass on the fixed part of the starving current alone (filtering the whole bias would
+  also filter vctrl and put a pole in the loop).
+- The first complete noise run mixed two versions of the ring and bias netlists, which were
+  regenerated while it ran; its figure was void. `budget/noise.py` now records a hash of each
+  block in every run folder and stops when two versions appear.
