@@ -43,7 +43,7 @@
   bit watching = 1'b0;
   logic last_error;
 
-  huespan_logic dut (.*);
+  huespan_logic #(.PresetWait(PresetWait)) dut (.*);
 
   assign word = dut.word;
   assign outputs = {band, trim, pre_mid, pre_lo, pre_hi, pfd_en, obuf_en, bias_pd, m, ms, sel,
