@@ -84,7 +84,7 @@ class Corner:
         return f"{name} {' '.join(wired)} {cell}"
 
 
-def ngspice(corner, name, deck, minutes=18):
+def ngspice(corner, name, deck):
     # clear this deck's old data files, so that a run that writes nothing cannot pass old values
     for old in corner.dir.glob(f"{name}_*.dat"):
         old.unlink()
@@ -95,11 +95,10 @@ def ngspice(corner, name, deck, minutes=18):
     path = corner.dir / f"{name}.sp"
     path.write_text(deck)
     log = corner.dir / f"{name}.log"
-    try:
-        done = subprocess.run(["ngspice", "-b", "-o", str(log), str(path)], cwd=corner.dir,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        sys.exit(f"osc: {name} ran out of time after {minutes} minutes")
+    # no time-out of its own: the bench's limit in the configuration stops it, and a deck slowed by
+    # other runs on the machine must not fail a corner that the limit still allows
+    done = subprocess.run(["ngspice", "-b", "-o", str(log), str(path)], cwd=corner.dir,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     text = log.read_text(errors="replace") if log.exists() else ""
     if done.returncode != 0 or re.search(r"^\s*Error|simulation aborted|timestep too small|cannot open|"
                                          r"failed to|no such vector", text, re.I | re.M):
@@ -157,7 +156,7 @@ wrdata {data['dn']} i(vctl)
 .endc
 .end
 """
-    ngspice(corner, "window", deck, minutes=3)
+    ngspice(corner, "window", deck)
     (vc,), (i_up,) = read_columns(data["up"], 1)
     (vc2,), (i_dn,) = read_columns(data["dn"], 1)
     if vc != vc2:

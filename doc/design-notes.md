@@ -342,6 +342,11 @@ measured load beside its figures.
 - **Bottom of the range at ff_cold.** Band 0 ran at 435 MHz there. Fix: MIM units of 1.35 um
   instead of 1.2 um.
 
+- **The osc bench failed CI at ff_cold.** Each of its decks had its own 18-minute time-out, and
+  beside the three loop benches one ff_cold deck took longer, so the corner gave no figures.
+  Fix: the decks have no time-out of their own; the bench's limit in the configuration (now
+  45 minutes) stops it.
+
 ## Divider, selector and interpolator (second cut)
 
 - **A tap net shorted a counter flop.** The new q tap was named `qb`, already the q-hold
