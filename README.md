@@ -28,8 +28,9 @@ the reference. The scheme follows "A 32-Step Phase-Compensated Spread-Spectrum R
 ## Results
 
 Every figure names the run that made it and whether it comes from the transistor schematic or
-from a model. Only `signoff run` signs a figure off; the CI run's verdict and minutes are
-recorded below the loop bench's description. The loop figures in this table come from the
+from a model. Only `signoff run` signs a figure off, and no CI run of this landing has ended
+green yet: its first whole run stopped on the osc bench's own time-out at ff_cold, since
+removed. The loop figures in this table come from the
 loop bench run under `signoff sim` at tt and ss_hot on this landing's netlists, before the CI
 run (at ss_hot the transistor run's data were judged by the bench's own functions after its
 settling run had stopped at a 21 ps step and was rerun at 25 ps, the step the bench now uses
