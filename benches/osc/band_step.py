@@ -55,7 +55,7 @@ def main():
         lines.append(f"xbandd{k} vddc 0 bandn{k} band{k} bench_inv")
     lines.append(INVERTER)
     lines += [".control", f"tran 20p {STOP:.3e} 0 25p", "wrdata band_step_0.dat v(ph0)", ".endc", ".end", ""]
-    osc.ngspice(corner, "band_step", "\n".join(lines), minutes=30)
+    osc.ngspice(corner, "band_step", "\n".join(lines))
     (t,), (v,) = osc.read_columns(corner.dir / "band_step_0.dat", 1)
     edges = measure.crossings(t, v, vdd / 2)
     periods = [(b, b - a) for a, b in zip(edges, edges[1:]) if a > 5e-9]
@@ -82,5 +82,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except measure.MeasureError as error:
+    except (measure.MeasureError, osc.SimulationError) as error:
         sys.exit(f"band_step: {error}")

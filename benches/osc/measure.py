@@ -22,12 +22,24 @@ def crossings(times, values, level):
     return edges
 
 
-def frequency(times, values, level, start, least_edges=5):
-    """Mean frequency from the rising crossings after start."""
-    edges = [t for t in crossings(times, values, level) if t >= start]
+def frequency(times, values, level, start, least_edges=5, end=None):
+    """Mean frequency from the rising crossings after start (and up to end, where given)."""
+    if end is not None and end <= start:
+        raise MeasureError("measurement ends at %.3g s, before its start at %.3g s" % (end, start))
+    edges = [t for t in crossings(times, values, level) if t >= start and (end is None or t <= end)]
     if len(edges) < least_edges:
         raise MeasureError("%d rising edges after %.3g s, %d needed" % (len(edges), start, least_edges))
     return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def period_at(band, known):
+    """A band's period from {band: period} at the same vctrl: a straight line in the band code through
+    the two nearest known bands, since each step of the code takes a fixed capacitance off every node."""
+    if len(known) < 2 or any(p != p or p <= 0 for p in known.values()):
+        raise MeasureError("a period estimate needs two bands of positive period")
+    nearest = sorted(sorted(known), key=lambda b: abs(b - band))[:2]
+    (b0, p0), (b1, p1) = sorted((b, known[b]) for b in nearest)
+    return p0 + (p1 - p0) * (band - b0) / (b1 - b0)
 
 
 def window(vctrl, i_up, i_dn, v_ref, spread=0.10, mismatch=0.05):

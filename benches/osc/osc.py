@@ -2,12 +2,13 @@
 # Huespan oscillator bench
 
 import argparse
+import heapq
 import os
 import re
 import subprocess
 import sys
+import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -25,11 +26,28 @@ PUSH_STEP = 0.05               # vdd moved by this much each way for the pushing
 TARGET = 800e6
 START = 2e-9                   # ring runs: edges counted from here
 EDGES = 4                      # ring runs: edges wanted after START
-TMAX = 25e-12
+LONGER = 2.5                   # a run short of EDGES edges is made again with its guess divided by this
+# Largest step. At -40 C a 30 ps step took 12 to 15 Newton iterations a point against 6 at 20 ps,
+# which halves the ff_cold bench; band 15 at the window's top still reads 0.25 % higher at 15 ps.
+TMAX = 20e-12
+FAILED = re.compile(r"^(ngspice \d+ -> )?\s*Error|simulation aborted|timestep too small|cannot open|failed to|"
+                    r"no such vector|no such command", re.I | re.M)
+PRINTING = threading.Lock()
 
 
 def bits(value, width):
     return [(value >> i) & 1 for i in range(width - 1, -1, -1)]
+
+
+def say(line):
+    # write each line whole, since the ring sessions report from their own threads
+    with PRINTING:
+        sys.stdout.write(line + "\n")
+        sys.stdout.flush()
+
+
+class SimulationError(Exception):
+    pass
 
 
 def split_subckts(text):
@@ -84,14 +102,18 @@ class Corner:
         return f"{name} {' '.join(wired)} {cell}"
 
 
+def start_file(corner):
+    # one thread a run; signoff's start-up file says the same when it runs the bench
+    if "SPICE_USERINIT_DIR" not in os.environ:
+        (corner.dir / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+
+
 def ngspice(corner, name, deck):
     # clear this deck's old data files, so that a run that writes nothing cannot pass old values
     for old in corner.dir.glob(f"{name}_*.dat"):
         old.unlink()
 
-    # one thread a run; signoff's start-up file says the same when it runs the bench
-    if "SPICE_USERINIT_DIR" not in os.environ:
-        (corner.dir / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    start_file(corner)
     path = corner.dir / f"{name}.sp"
     path.write_text(deck)
     log = corner.dir / f"{name}.log"
@@ -100,9 +122,8 @@ def ngspice(corner, name, deck):
     done = subprocess.run(["ngspice", "-b", "-o", str(log), str(path)], cwd=corner.dir,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     text = log.read_text(errors="replace") if log.exists() else ""
-    if done.returncode != 0 or re.search(r"^\s*Error|simulation aborted|timestep too small|cannot open|"
-                                         r"failed to|no such vector", text, re.I | re.M):
-        sys.exit(f"osc: ngspice failed in {name}; see {log}")
+    if done.returncode != 0 or FAILED.search(text):
+        raise SimulationError(f"ngspice failed in {name}; see {log}")
     return text
 
 
@@ -166,7 +187,12 @@ wrdata {data['dn']} i(vctl)
 
 
 # ring: loaded as in the core (bias, idle pump, divider, buffer and its copies)
-def ring_deck(corner, points, tag):
+LEVELS = [f"band{k}" for k in range(3, -1, -1)] + [f"m{k}" for k in range(4, -1, -1)] + ["ms", "tsel"] + \
+         [f"trim{k}" for k in range(4, -1, -1)]
+FIXED = [0, 0, 0, 0] + bits(16, 5) + [0, 0] + bits(TRIM, 5)
+
+
+def ring_netlist(corner):
     vdd0 = corner.vdd
     lines = [f"""* huespan ring frequency
 .include {corner.header_file}
@@ -179,10 +205,7 @@ vup up 0 0
 vupb upb 0 {vdd0}
 vdn dn 0 0
 vdnb dnb 0 {vdd0}"""]
-    levels = [f"band{k}" for k in range(3, -1, -1)] + [f"m{k}" for k in range(4, -1, -1)] + ["ms", "tsel"] + \
-             [f"trim{k}" for k in range(4, -1, -1)]
-    fixed = [0, 0, 0, 0] + bits(16, 5) + [0, 0] + bits(TRIM, 5)
-    for name, bit in zip(levels, fixed):
+    for name, bit in zip(LEVELS, FIXED):
         lines.append(f"v{name} {name} 0 {bit * vdd0}")
     supply = {"vdd": "vddc", "vss": "0"}
     lines.append(corner.instance("xbias", "bias", supply))
@@ -195,18 +218,28 @@ vdnb dnb 0 {vdd0}"""]
     lines.append("cload clk_out 0 100f")
     lines.append(".option method=trap klu trtol=7")
     lines.append(".ic v(xvco.a1)=0 v(xvco.b1)={:g}".format(vdd0))
-    lines.append(".control")
-    for k, p in enumerate(points):
-        vdd = p["vdd"]
-        lines.append(f"option temp={p['temp']:g}")
-        sources = {"vddc": vdd, "ven": vdd, "vupb": vdd, "vdnb": vdd, "vctl": p["vctrl"]}
-        for name, bit in zip(levels, [*bits(p["band"], 4), *fixed[4:]]):
-            sources[f"v{name}"] = bit * vdd
-        lines += [f"alter {name} dc = {value:.6g}" for name, value in sources.items()]
-        stop = START + EDGES / p["guess"] + 0.5e-9
-        lines.append(f"tran 20p {stop:.4e} 0 {TMAX:.0e}")
-        lines.append(f"wrdata {tag}_{k}.dat v(ph0)")
-        lines.append("destroy all")
+    return "\n".join(lines)
+
+
+def point_commands(point, stop, data):
+    """Set the sources for one point, run it to stop and write ph0 to data."""
+    vdd = point["vdd"]
+    lines = [f"option temp={point['temp']:g}"]
+    sources = {"vddc": vdd, "ven": vdd, "vupb": vdd, "vdnb": vdd, "vctl": point["vctrl"]}
+    for name, bit in zip(LEVELS, [*bits(point["band"], 4), *FIXED[4:]]):
+        sources[f"v{name}"] = bit * vdd
+    lines += [f"alter {name} dc = {value:.6g}" for name, value in sources.items()]
+    lines.append(f"tran 20p {stop:.4e} 0 {TMAX:.3g}")
+    lines.append(f"wrdata {data} v(ph0)")
+    lines.append("destroy all")
+    return lines
+
+
+def ring_deck(corner, points, tag):
+    """The ring netlist with its points run one after another in a control block."""
+    lines = [ring_netlist(corner), ".control"]
+    for k, point in enumerate(points):
+        lines += point_commands(point, stops(point)[0], f"{tag}_{k}.dat")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -216,45 +249,199 @@ def guess(band, corner):
     return 240e6 * (1.07 ** band)
 
 
+def stops(point):
+    """A point's run length, and the longer one it gets when the first holds too few edges; rounded
+    as the deck prints them, since each is also the end of that run's measurement."""
+    first = START + EDGES / point["guess"] + 0.5e-9
+    second = START + EDGES / (point["guess"] / LONGER) + 0.5e-9
+    return float(f"{first:.4e}"), float(f"{second:.4e}")
+
+
+class Session:
+    """One ngspice process in pipe mode on the ring netlist; each point is sent to it as commands, so
+    that the netlist and models are read once and points can be handed out one at a time."""
+
+    def __init__(self, corner, name):
+        self.corner, self.name, self.marks, self.count = corner, name, 0, 0
+        deck = corner.dir / f"{name}.sp"
+        deck.write_text(ring_netlist(corner) + "\n.end\n")
+        start_file(corner)
+        self.log_path = corner.dir / f"{name}.log"
+        self.log = self.log_path.open("w")
+        self.process = subprocess.Popen(["ngspice", "-p", str(deck)], cwd=corner.dir, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.send(["set noaskquit"])
+
+    def send(self, commands):
+        """Send commands and return what ngspice printed up to the echoed mark that follows them."""
+        self.marks += 1
+        mark = f"osc-mark-{self.marks}"
+        try:
+            self.process.stdin.write("\n".join(commands + [f"echo {mark}"]) + "\n")
+            self.process.stdin.flush()
+        except (BrokenPipeError, ValueError):
+            raise SimulationError(f"ngspice in {self.name} has stopped; see {self.log_path}")
+        lines = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == mark:
+                break
+            lines.append(line)
+        else:
+            raise SimulationError(f"ngspice in {self.name} stopped before its run ended; see {self.log_path}")
+        self.log.flush()
+        text = "".join(lines)
+        if FAILED.search(text):
+            raise SimulationError(f"ngspice failed in {self.name}; see {self.log_path}")
+        return text
+
+    def run(self, point, stop, data):
+        # clear the point's old data file, so that a run that writes nothing cannot pass old values
+        path = self.corner.dir / data
+        if path.exists():
+            path.unlink()
+        self.send(point_commands(point, stop, data))
+        (t,), (v,) = read_columns(path, 1)
+        return t, v
+
+    def measure(self, point, long_first):
+        """A point's frequency over the same edges as a run of its first length, or of its second where
+        the first holds fewer than EDGES: run to the first length, and again to the second if short,
+        or run once to the second length where the point is expected to fall short."""
+        first, second = stops(point)
+        tag = f"{self.name}_{self.count}"
+        self.count += 1
+        level = point["vdd"] / 2
+        t, v = self.run(point, second if long_first else first, f"{tag}.dat")
+        try:
+            return measure.frequency(t, v, level, START, least_edges=EDGES, end=first)
+        except MeasureError as error:
+            short = error
+        if not long_first:
+            say(f"osc: {tag} ran short ({short}); running it again to {second * 1e9:.1f} ns")
+            t, v = self.run(point, second, f"{tag}x.dat")
+        try:
+            return measure.frequency(t, v, level, START, least_edges=EDGES, end=second)
+        except MeasureError as error:
+            raise MeasureError(f"{tag} (band {point['band']}, vctrl {point['vctrl']:.3f} V, {point['temp']:g} C, "
+                               f"vdd {point['vdd']:.3f} V): {error}")
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+            self.process.wait()
+        self.log.close()
+
+    def kill(self):
+        if self.process.poll() is None:
+            self.process.kill()
+
+
+class Pool:
+    """Ring sessions that take points from one queue, lowest rank first. A point whose period, from
+    the finished points at the same vctrl, temperature and vdd, gives fewer than EDGES - 0.5 edges in
+    its first length runs once to its second length instead of twice."""
+
+    def __init__(self, corner, tag):
+        self.corner, self.tag = corner, tag
+        self.queue, self.count, self.sessions, self.threads = [], 0, [], []
+        self.periods = {}
+        self.failure = None
+        self.changed = threading.Condition()
+
+    def open(self, count):
+        for _ in range(count):
+            session = Session(self.corner, f"{self.tag}{len(self.sessions)}")
+            self.sessions.append(session)
+            thread = threading.Thread(target=self.work, args=(session,), daemon=True)
+            self.threads.append(thread)
+            thread.start()
+
+    def add(self, points, rank):
+        with self.changed:
+            for p in points:
+                p.setdefault("vdd", self.corner.vdd)
+                p.setdefault("temp", self.corner.temp)
+                p.setdefault("guess", guess(p["band"], self.corner))
+                heapq.heappush(self.queue, (rank, self.count, p))
+                self.count += 1
+            self.changed.notify_all()
+
+    def wait(self, points):
+        with self.changed:
+            while self.failure is None and any("f" not in p for p in points):
+                self.changed.wait()
+            if self.failure is not None:
+                raise self.failure
+
+    def close(self):
+        with self.changed:
+            for _ in self.sessions:
+                heapq.heappush(self.queue, (float("inf"), self.count, None))
+                self.count += 1
+            self.changed.notify_all()
+        for thread in self.threads:
+            thread.join()
+        for session in self.sessions:
+            session.close()
+        if self.failure is not None:
+            raise self.failure
+
+    def stop(self):
+        for session in self.sessions:
+            session.kill()
+
+    def key(self, p):
+        return round(p["vctrl"], 6), p["temp"], round(p["vdd"], 6)
+
+    def long_first(self, p):
+        known = self.periods.get(self.key(p), {})
+        if len(known) < 2:
+            return False
+        expected = (stops(p)[0] - START) / measure.period_at(p["band"], known)
+        return expected < EDGES - 0.5
+
+    def work(self, session):
+        while True:
+            with self.changed:
+                while not self.queue:
+                    self.changed.wait()
+                point = heapq.heappop(self.queue)[2]
+                if point is None or self.failure is not None:
+                    return
+                long_first = self.long_first(point)
+            began = time.time()
+            try:
+                f = session.measure(point, long_first)
+            except Exception as error:
+                with self.changed:
+                    self.failure = self.failure or error
+                    self.changed.notify_all()
+                return
+            say(f"osc: {session.name}: band {point['band']} at {point['vctrl']:.3f} V, {point['temp']:g} C, "
+                f"vdd {point['vdd']:.3f} V: {f / 1e6:.2f} MHz in {time.time() - began:.0f} s"
+                f"{', run long at once' if long_first else ''}")
+            with self.changed:
+                point["f"] = f
+                self.periods.setdefault(self.key(point), {})[point["band"]] = 1 / f
+                self.changed.notify_all()
+
+
 def run_points(corner, points, tag):
-    """Split the points over RUNS_AT_ONCE decks; return each point's frequency."""
-    for p in points:
-        p.setdefault("vdd", corner.vdd)
-        p.setdefault("temp", corner.temp)
-        p.setdefault("guess", guess(p["band"], corner))
-    groups = [points[k::RUNS_AT_ONCE] for k in range(RUNS_AT_ONCE)]
-    groups = [g for g in groups if g]
-
-    def one(k, group):
-        name = f"{tag}{k}"
-        ngspice(corner, name, ring_deck(corner, group, name))
-        found = []
-        for j, p in enumerate(group):
-            (t,), (v,) = read_columns(corner.dir / f"{name}_{j}.dat", 1)
-            try:
-                found.append(measure.frequency(t, v, p["vdd"] / 2, START, least_edges=4))
-                continue
-            except MeasureError as error:
-                first = error
-
-            # a ring slower than its guess gets one run of twice the length
-            print(f"osc: {name} point {j} ran short ({first}); running it again, twice as long", flush=True)
-            again = dict(p, guess=p["guess"] / 2.5)
-            ngspice(corner, f"{name}_{j}x", ring_deck(corner, [again], f"{name}_{j}x"))
-            (t,), (v,) = read_columns(corner.dir / f"{name}_{j}x_0.dat", 1)
-            try:
-                found.append(measure.frequency(t, v, p["vdd"] / 2, START, least_edges=4))
-            except MeasureError as error:
-                raise MeasureError(f"{name} point {j} (band {p['band']}, vctrl {p['vctrl']:.3f} V, "
-                                   f"{p['temp']:g} C, vdd {p['vdd']:.3f} V): {error}")
-        return found
-
-    with ThreadPoolExecutor(RUNS_AT_ONCE) as pool:
-        futures = [pool.submit(one, k, g) for k, g in enumerate(groups)]
-        results = [f.result() for f in futures]
-    for k, group in enumerate(groups):
-        for p, f in zip(group, results[k]):
-            p["f"] = f
+    """Run the points on RUNS_AT_ONCE ring sessions, fastest bands first so that the slow ones can be
+    sized from them; return them with each one's frequency."""
+    pool = Pool(corner, tag)
+    try:
+        pool.add(sorted(points, key=lambda p: -p["band"]), 1)
+        pool.open(RUNS_AT_ONCE)
+        pool.wait(points)
+        pool.close()
+    except BaseException:
+        pool.stop()
+        raise
     return points
 
 
@@ -275,27 +462,56 @@ def main():
     began = time.time()
     vdd, vmid = corner.vdd, corner.vdd / 2
 
-    # find the pump's window
-    lo, hi = pump_window(corner)
-    ring_deck(corner, [], "check")
-    for net in corner.opened:
-        print(f"osc: {net} is a port the core does not wire in this bench; left open as an output")
-    print(f"osc: {corner.name}: pump window {lo:.3f} to {hi:.3f} V", flush=True)
+    # start the points that need no pump window, longest first, on all sessions but one
+    others = [{"band": b, "vctrl": vmid, "temp": t, "use": "drift"} for b in DRIFT_BANDS for t in TEMPS]
+    others += [{"band": b, "vctrl": vmid + s * KVCO_STEP, "use": "kvco"} for b in DRIFT_BANDS for s in (-1, 1)]
+    others.append({"band": 15, "vctrl": vdd, "use": "top"})
+    others.sort(key=lambda p: p["band"])
+    pool = Pool(corner, "ring")
+    try:
+        pool.add(others, 2)
+        pool.open(RUNS_AT_ONCE - 1)
 
-    # run every band at the window's ends, the drift bands at vmid and each temperature, the top at vdd
-    points = [{"band": b, "vctrl": v, "use": "span"} for b in range(16) for v in (lo, hi)]
-    points += [{"band": b, "vctrl": vmid, "temp": t, "use": "drift"} for b in DRIFT_BANDS for t in TEMPS]
-    points += [{"band": b, "vctrl": vmid + s * KVCO_STEP, "use": "kvco"} for b in DRIFT_BANDS for s in (-1, 1)]
-    points.append({"band": 15, "vctrl": vdd, "use": "top"})
-    run_points(corner, points, "ring")
-    print(f"osc: {corner.name}: {len(points)} ring points in {time.time() - began:.0f} s", flush=True)
+        # find the pump's window beside them
+        lo, hi = pump_window(corner)
+        ring_netlist(corner)
+        for net in corner.opened:
+            say(f"osc: {net} is a port the core does not wire in this bench; left open as an output")
+        say(f"osc: {corner.name}: pump window {lo:.3f} to {hi:.3f} V")
 
-    table = {}
+        # run every band at the window's ends, fastest first, so that the slow ones can be sized from them
+        spans = [{"band": b, "vctrl": v, "use": "span"} for b in range(15, -1, -1) for v in (lo, hi)]
+        pool.add(spans, 1)
+        pool.open(1)
+        pool.wait(spans)
+
+        # take the band and vctrl nearest 800 MHz at vmid, then move vdd both ways
+        table = {}
+        for p in spans:
+            table.setdefault(p["band"], []).append(p["f"])
+        band_spans = measure.spans(table)
+        near = None
+        for b, fl, fh in band_spans:
+            if fl <= TARGET <= fh:
+                v = measure.interpolate(TARGET, [fl, fh], [lo, hi])
+                if near is None or abs(v - vmid) < abs(near[1] - vmid):
+                    near = (b, v)
+        if near is None:
+            sys.exit("osc: no band reaches 800 MHz inside the window")
+        push = [{"band": near[0], "vctrl": near[1], "vdd": vdd + s * PUSH_STEP, "use": "push"} for s in (-1, 1)]
+        pool.add(push, 0)
+        pool.wait(others + push)
+        pool.close()
+    except BaseException:
+        pool.stop()
+        raise
+    points = sorted(spans, key=lambda p: (p["band"], p["vctrl"])) + others
+    print(f"osc: {corner.name}: {len(points)} ring points and {len(push)} pushing points in "
+          f"{time.time() - began:.0f} s", flush=True)
+
     for p in points:
         if p["use"] == "span":
-            table.setdefault(p["band"], []).append(p["f"])
             print(f"osc: band {p['band']:2d} at {p['vctrl']:.3f} V: {p['f'] / 1e6:.1f} MHz")
-    band_spans = measure.spans(table)
     pairs = measure.overlaps(band_spans)
     drifts = {}
     for b in DRIFT_BANDS:
@@ -319,17 +535,6 @@ def main():
     kvco = measure.worst(gains, lambda x: x[1], "band")
     f_top = [p for p in points if p["use"] == "top"][0]["f"]
 
-    # take the band and vctrl nearest 800 MHz at vmid, then move vdd both ways
-    near = None
-    for b, fl, fh in band_spans:
-        if fl <= TARGET <= fh:
-            v = measure.interpolate(TARGET, [fl, fh], [lo, hi])
-            if near is None or abs(v - vmid) < abs(near[1] - vmid):
-                near = (b, v)
-    if near is None:
-        sys.exit("osc: no band reaches 800 MHz inside the window")
-    push = [{"band": near[0], "vctrl": near[1], "vdd": vdd + s * PUSH_STEP, "use": "push"} for s in (-1, 1)]
-    run_points(corner, push, "push")
     pushing = (push[1]["f"] - push[0]["f"]) / (2 * PUSH_STEP)
     print(f"osc: {corner.name}: 800 MHz in band {near[0]} at vctrl {near[1]:.3f} V (interpolated); "
           f"{push[0]['f'] / 1e6:.1f} and {push[1]['f'] / 1e6:.1f} MHz at vdd {push[0]['vdd']:.3f} and "
@@ -342,7 +547,7 @@ def main():
         ("overlap_min_pct", 100 * measure.worst(pairs, lambda x: x[2], "pair")[2], ".1f", source),
         ("drift_pct", 100 * d, ".2f", f"runs ring0-2, bands {', '.join(map(str, DRIFT_BANDS))} at vctrl "
                                       f"{vmid:.3f} V and -40, 27, 125 C; worst band {d_band}"),
-        ("pushing_mhz_per_v", pushing / 1e6, ".0f", f"runs push0-1, band {near[0]} at {near[1]:.3f} V, "
+        ("pushing_mhz_per_v", pushing / 1e6, ".0f", f"runs ring0-2, band {near[0]} at {near[1]:.3f} V, "
                                                    f"vdd {vdd:g} V +/- {PUSH_STEP * 1000:.0f} mV"),
         ("kvco_min_frac_per_v", kvco[1], ".3f", f"bands {', '.join(map(str, DRIFT_BANDS))} over vmid +/- "
                                                 f"{KVCO_STEP} V, worst band {kvco[0]}"),
@@ -372,5 +577,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except MeasureError as error:
+    except (MeasureError, SimulationError) as error:
         sys.exit(f"osc: {error}")

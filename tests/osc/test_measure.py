@@ -47,6 +47,20 @@ edges = measure.crossings(t, v, 0.9)
 check("crossings: a falling start gives its rising edge half a period later", abs(edges[0] - 1.25e-9) < 2e-12)
 check("frequency: 400 MHz, not 800 MHz", abs(measure.frequency(t, v, 0.9, 0) / 400e6 - 1) < 1e-3)
 fails("frequency: too few edges fails", lambda: measure.frequency(t, v, 0.9, 18e-9))
+
+# end a measurement early: a sine that doubles its frequency at 10 ns
+t, v = sine(400e6, 10e-9, 5e-12)
+t2, v2 = sine(800e6, 10e-9, 5e-12)
+t, v = t + [10e-9 + x for x in t2[1:]], v + v2[1:]
+f = measure.frequency(t, v, 0.9, 0, least_edges=4, end=10e-9)
+check("frequency: end keeps the 400 MHz part (got %.1f MHz)" % (f / 1e6), abs(f / 400e6 - 1) < 1e-3)
+f = measure.frequency(t, v, 0.9, 10e-9, least_edges=4)
+check("frequency: start keeps the 800 MHz part (got %.1f MHz)" % (f / 1e6), abs(f / 800e6 - 1) < 1e-3)
+edges = measure.crossings(t, v, 0.9)
+f = measure.frequency(t, v, 0.9, 0, least_edges=2, end=edges[1])
+check("frequency: an edge exactly at end is counted", abs(f / 400e6 - 1) < 1e-3)
+fails("frequency: too few edges before end fails", lambda: measure.frequency(t, v, 0.9, 0, least_edges=4, end=5e-9))
+fails("frequency: an end before the start fails", lambda: measure.frequency(t, v, 0.9, 5e-9, least_edges=2, end=4e-9))
 fails("crossings: a non-number fails", lambda: measure.crossings([0, 1e-9, 2e-9], [0, float("nan"), 1], 0.5))
 fails("crossings: time going back fails", lambda: measure.crossings([0, 2e-9, 1e-9], [0, 1, 0], 0.5))
 fails("crossings: columns of unequal length fail", lambda: measure.crossings([0, 1e-9], [0], 0.5))
@@ -93,6 +107,15 @@ check("drift: order of the readings does not matter", abs(measure.drift({125: 82
 fails("drift: two temperatures fail", lambda: measure.drift({27: 800.0, 125: 820.0}))
 check("interpolate: middle of a line", abs(measure.interpolate(0.9, [0.65, 1.15], [700.0, 800.0]) - 750.0) < 1e-9)
 check("interpolate: points given high first", abs(measure.interpolate(0.9, [1.15, 0.65], [800.0, 700.0]) - 750.0) < 1e-9)
+
+# estimate a period from two known bands: 1 ns at band 15, growing 0.25 ns a band below it
+known = {15: 1.0e-9, 11: 2.0e-9}
+check("period: between two bands", abs(measure.period_at(13, known) - 1.5e-9) < 1e-15)
+check("period: below both bands, extrapolated", abs(measure.period_at(3, known) - 4.0e-9) < 1e-15)
+check("period: nearest two of four bands", abs(measure.period_at(1, {15: 9.0, 11: 9.0, 3: 3.5e-9, 2: 3.75e-9}) - 4.0e-9) < 1e-15)
+check("period: bands given in either order", measure.period_at(3, {11: 2.0e-9, 15: 1.0e-9}) == measure.period_at(3, known))
+fails("period: one band fails", lambda: measure.period_at(3, {15: 1.0e-9}))
+fails("period: a non-number fails", lambda: measure.period_at(3, {15: 1.0e-9, 11: float("nan")}))
 check("bands needed: 7 at d 3 % and a 17.5 % span", measure.bands_needed(0.175, 0.03) == 7)
 check("bands needed: 28.3, so 29, at d 7 %", measure.bands_needed(0.175, 0.07) == 29)
 check("bands needed: none can hold a rule wider than the span", measure.bands_needed(0.10, 0.05) == math.inf)

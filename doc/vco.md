@@ -133,9 +133,12 @@ python3 benches/osc/band_step.py --header HEADER   # ff_cold band 7 to 8; HEADER
 ```
 
 `vco_plot.py` reads the bench's printout (`command.log` in the run folder under
-`build/signoff/`). One corner takes 7.5 minutes at tt, 11 minutes at ss_hot and 18.5 minutes at
-ff_cold on three ngspice threads. At ss_hot the slow low bands need a second, longer run for
-some points, which the bench makes by itself.
+`build/signoff/`). The bench hands its points to three ngspice sessions in pipe mode, so each
+reads the netlist once, and sizes the run of a slow point from the bands it has finished. The
+ring runs take a 20 ps largest step: at 30 ps, -40 C cost Newton 12 to 15 iterations a time
+point against 6, and the top bands read up to 0.5 % lower. One corner takes about 6 minutes at
+tt, 7 at ss_hot and 11 at ff_cold beside other runs on 8 cores. The figures above were taken at
+30 ps; the CI run's figures in the README are at 20 ps.
 
 ## Open points
 
