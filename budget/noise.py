@@ -6,7 +6,6 @@ import hashlib
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -41,9 +40,9 @@ REFERENCE_FLOOR_DBC = -150.0
 # charge kicks
 KICK_CHARGE = 2e-15
 KICK_WIDTH = 10e-12
-KICKS = 30
-KICK_SPACING = 5 + 1 / 30
-KICK_START = 80e-9
+KICKS = 20
+KICK_SPACING = 5 + 1 / KICKS
+KICK_START = 60e-9
 RING_PERIOD_GUESS = 1 / 794e6
 GUARD_CYCLES = 2
 
@@ -112,7 +111,7 @@ def kick_times():
 
 
 # run one deck
-def run_deck(deck, folder, cells, outputs, extra=None):
+def run_deck(deck, folder, cells, outputs, extra=None, stop=None):
     folder.mkdir(parents=True, exist_ok=True)
     for name, text in (extra or {}).items():
         (folder / name).write_text(text)
@@ -121,7 +120,12 @@ def run_deck(deck, folder, cells, outputs, extra=None):
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     (folder / "header.spice").write_text(header_text())
     (folder / "cells.spice").write_text(cells)
-    shutil.copy(DECKS / deck, folder / deck)
+    text = (DECKS / deck).read_text()
+    if stop is not None:
+        if "TSTOP" not in text:
+            sys.exit(f"noise: {deck} has no TSTOP to set")
+        text = text.replace("TSTOP", f"{stop * 1e9:.1f}n")
+    (folder / deck).write_text(text)
     with open(folder / "ngspice.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     text = (folder / "ngspice.log").read_text()
@@ -260,7 +264,8 @@ def run_ring(work):
 
 def run_kicks(work, name):
     cells = netlist("bias") + kicked_ring(KICK_NODES[name], kick_times())
-    return run_deck("ring_isf.sp", work / f"isf_{name}", cells, ["isf.dat"])
+    stop = kick_times()[-1] + (GUARD_CYCLES + 6) * RING_PERIOD_GUESS + 5e-9
+    return run_deck("ring_isf.sp", work / f"isf_{name}", cells, ["isf.dat"], stop=stop)
 
 
 def run_point(work, name):
@@ -296,11 +301,11 @@ def kick_result(folder):
     return places, steps / KICK_CHARGE, period, residual
 
 
-def netlists_used(work, isf=True):
+def netlists_used(work, isf=True, gains=True):
     """Short hashes of the netlists in the run folders. Every folder must hold the same bias
     and ring, so that no figure mixes runs of two versions of a block."""
     found = {}
-    folders = ["pump", "ring"] + [f"gain_{name}" for name in RING_POINTS]
+    folders = ["pump", "ring"] + ([f"gain_{name}" for name in RING_POINTS] if gains else [])
     folders += [f"isf_{name}" for name in KICK_NODES] if isf else []
     for folder in folders:
         path = work / folder / "cells.spice"

@@ -1,6 +1,6 @@
 * huespan ring impulse sensitivity from charge kicks
 * cells.spice holds the bias block and a copy of the ring whose only change is one PWL
-* current source (ikick) into the node under test, 2 fC a kick, 30 kicks 5 1/30 cycles apart.
+* current source (ikick) into the node under test, 2 fC a kick, 20 kicks 5 1/20 cycles apart from 60 ns.
 * ibn from the bias block; vctrl held by a source at the lock point; band 13.
 * Each phase drives a divider input stage (Wn 1, Wp 2 um) and 5 fF; ph0 also the output
 * buffer's first inverter, as in the ring bench.
@@ -48,8 +48,9 @@ cw7 ph7 0 5f
 
 .ic v(xvco.a1)=0 v(xvco.b1)={vdd}
 
-* 2 ps steps: about 600 a cycle, so a kick's shift of a few ps is resolved
-.tran 1p 280n 0 2p
+* 2 ps steps: about 600 a cycle, so a kick's shift of a few ps is resolved; noise.py sets
+* TSTOP a few cycles after the last kick
+.tran 1p TSTOP 0 2p
 .save v(ph0)
 .control
 set num_threads=1
