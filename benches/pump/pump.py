@@ -21,7 +21,7 @@ CYCLES = 4                                # reference cycles a pump run
 JUDGED = (1, 3)                           # cycles whose net charge and ripple are judged
 SWEEP_PS = [[-300, 0, 300], [-100, 100]]  # two decks, run side by side
 SEARCH_ROUNDS = 3
-SEARCH_SPREAD = 5e-12                     # each round's pair lies this far either side of its estimate
+SEARCH_SPREAD = 5e-12                     # the first round's pair lies this far either side of its estimate
 RING_FROM = 6e-9                          # the period still drifts about 0.3 % from here on
 RING_STOP = 18e-9
 RING_STEP = 0.05
@@ -105,6 +105,18 @@ def zero_crossing(x, y):
     if y[-1] == 0:
         return float(x[-1])
     raise ValueError("y does not change sign")
+
+
+def extrapolated_zero(x, y, reach=0.4 * T_REF):
+    """x where the least-squares line through the points crosses zero, within reach of zero."""
+    x, y = np.asarray(x, float), np.asarray(y, float)
+    k = slope(x, y)
+    if k == 0:
+        raise ValueError("the points are flat")
+    zero = float(np.mean(x) - np.mean(y) / k)
+    if abs(zero) > reach:
+        raise ValueError(f"the line crosses zero at {zero * 1e12:.0f} ps, beyond {reach * 1e12:.0f} ps")
+    return zero
 
 
 def slope(x, y):
@@ -411,7 +423,13 @@ def main():
     gain = slope(offsets, charges)          # C per s of offset, that is A per cycle's share of T
     if gain <= 0:
         fail("net charge does not rise as fb falls later: the pump's sign is wrong")
-    delay = zero_crossing([applied[k] for k in order], charges)
+    try:
+        delay = zero_crossing([applied[k] for k in order], charges)
+    except ValueError:
+        # a balance beyond the sweep: start the search where the sweep's line crosses zero
+        delay = extrapolated_zero([applied[k] for k in order], charges)
+        print(f"pump: net charge keeps its sign over the sweep; the search starts at {delay * 1e12:+.1f} ps, "
+              f"where the sweep's line crosses zero", flush=True)
 
     # bracket zero net charge with the ring loading vctrl, two runs a round; vctrl's waveform
     # is linear in the offset, so the offset and the ripple phasor are interpolated to zero charge
@@ -425,8 +443,11 @@ def main():
         (off_a, q_a, t_a, v_a, start), (off_b, q_b, t_b, v_b, _) = runs
         if q_a * q_b < 0:
             break
+        # a pair that missed: the charge's scatter from run to run can exceed its change over the
+        # pair, so the next pair lies twice as far apart
         zero = float(np.mean([d - run[1] / gain for d, run in zip(delays, runs)]))
-        delays = [zero - SEARCH_SPREAD, zero + SEARCH_SPREAD]
+        spread = SEARCH_SPREAD * 2 ** search
+        delays = [zero - spread, zero + spread]
     else:
         fail(f"no pair of runs bracketed zero net charge in {SEARCH_ROUNDS} rounds")
     offset = at_zero(q_a, q_b, off_a, off_b)

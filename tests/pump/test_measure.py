@@ -76,6 +76,13 @@ check("zero refuses a line with no sign change", raises(pump.zero_crossing, x, y
 check("zero refuses unsorted points", raises(pump.zero_crossing, x[::-1], y[::-1]))
 check("zero refuses a nan", raises(pump.zero_crossing, x, np.where(x == 0, np.nan, y)))
 
+# balance beyond the sweep: charge = 40 uA x (offset - 900 ps), sampled at -300..300 ps
+sweep = np.array([-300e-12, -100e-12, 0.0, 100e-12, 300e-12])
+check("line's zero at +900 ps beyond a rising sweep", abs(pump.extrapolated_zero(sweep, 40e-6 * (sweep - 900e-12)) - 900e-12) < 1e-15)
+check("line's zero at -900 ps beyond a falling sweep", abs(pump.extrapolated_zero(sweep, -40e-6 * (sweep + 900e-12)) + 900e-12) < 1e-15)
+check("line's zero refuses a crossing past 0.4 T", raises(pump.extrapolated_zero, sweep, 40e-6 * (sweep - 9e-9)))
+check("line's zero refuses a flat line", raises(pump.extrapolated_zero, sweep, np.full(5, 1e-15)))
+
 # check the slope gives the pump's gain and its sign
 check("slope of 42 uA", abs(pump.slope(x, y) - 42e-6) < 1e-12)
 check("slope keeps a negative sign", pump.slope(x, -y) < 0)
