@@ -32,8 +32,10 @@ TRANSISTOR_CYCLES = 20               # two-run form: closed-loop cycles on trans
 LAST = 16                            # cycles judged at the end
 CAL_FROM = 100e-9                    # calibration run: ring frequency from here to its end
 CAL_STOP = 140e-9
-RING_FROM = 12e-9                    # ring runs: frequency from here to their end
-RING_STOP = 32e-9
+# ring runs: frequency from RING_FROM to their end; the bias still pulls the period by a few
+# tenths of a percent there, which the calibration run of the core takes out
+RING_FROM = 8e-9
+RING_STOP = 22e-9
 RING_STEP = 0.05                     # ring runs: vctrl step for the gain
 RUNS_AT_ONCE = 2                     # the bench is budgeted two cores
 TRTOL = 7                            # every transient deck; --trtol 1 for the comparison run
