@@ -48,6 +48,12 @@ module huespan_analog_model
   // scheduled edges
   real    t_ref_toggle;
   real    fb_queue[$];
+
+  // the edge table's share of each fb edge, so that a testbench can take the interpolator's
+  // own error out of a period it checks against the logic's codes
+  real    fb_error_queue[$];
+  real    fb_error = 0.0;
+  real    fb_error_before = 0.0;
   real    t_fb_fall = Never;
 
   // ph0 edges since the last fb rise, for the ring's mean period
@@ -98,8 +104,10 @@ module huespan_analog_model
       if (q_rise) pi.capture();
     end
     d = div.divided_index(vco.edge_count);
-    if (d >= 0 && pi.record(d, t))
+    if (d >= 0 && pi.record(d, t)) begin
       fb_queue.push_back(pi.fb_time(1.0 / vco.frequency(lpf.vctrl)));
+      fb_error_queue.push_back(pi.table_error);
+    end
   endfunction
 
   function automatic void fb_rise();
@@ -107,6 +115,8 @@ module huespan_analog_model
     pfd.fb_edge(t);
     t_fb_before = t_fb_rise;
     t_fb_rise = t;
+    fb_error_before = fb_error;
+    fb_error = (fb_error_queue.size() > 0) ? fb_error_queue.pop_front() : 0.0;
     fb_count++;
     fb_ring_period = (ph0_count > 1) ? (ph0_last - ph0_first) / (ph0_count - 1) : 0.0;
     ph0_first = -1.0;
@@ -134,6 +144,10 @@ module huespan_analog_model
     forever begin
       if (!pfd_en) pfd.hold();
       i = cp.current(pfd.up, pfd.dn);
+
+      // Stop the pump at the rails: it cannot drive vctrl above vdd or below ground, and a
+      // ring that cannot reach its target would otherwise run up a line past the supply.
+      if ((i > 0.0 && lpf.vctrl >= vdd) || (i < 0.0 && lpf.vctrl <= 0.0)) i = 0.0;
 
       // pick the next event: 0 ref, 1 pfd reset, 2 fb rise, 3 fb fall, 4 ring edge
       t_next = t_ref_toggle;

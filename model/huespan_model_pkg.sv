@@ -29,10 +29,12 @@ package huespan_model_pkg;
   real c2 = 1.1e-12;
   real tau_preset = 20e-9;
 
-  // vco: f = (f0[band] + kv[band] * (vctrl - vco_vref)) * (1 + tc * (temp - 27)) + push * (vdd - vdd_nominal)
+  // vco: f = (f0[band] + kv[band] * x + k2[band] * x^2) * (1 + tc * (temp - 27)) + push * (vdd - vdd_nominal),
+  // x = vctrl - vco_vref
   real vco_vref = 0.9;
   real vco_f0[16];
   real vco_kv[16];
+  real vco_k2[16];
   real vco_tc = 0.0;
   real vco_push = 0.0;
 
@@ -87,6 +89,12 @@ package huespan_model_pkg;
       index = key.substr(7, key.len() - 1).atoi();
       if (index < 0 || index > 15) fail({source, ": no band in ", key});
       vco_kv[index] = value;
+      return;
+    end
+    if (key.len() > 7 && key.substr(0, 6) == "vco_k2_") begin
+      index = key.substr(7, key.len() - 1).atoi();
+      if (index < 0 || index > 15) fail({source, ": no band in ", key});
+      vco_k2[index] = value;
       return;
     end
     case (key)
@@ -176,6 +184,7 @@ package huespan_model_pkg;
       if (f_lock <= 0.0 || kvco <= 0.0 || v_lock <= 0.0)
         fail({path, ": f_lock, kvco and v_lock go together"});
       vco_kv[band_preset] = kvco;
+      vco_k2[band_preset] = 0.0;
       vco_f0[band_preset] = f_lock + kvco * (vco_vref - v_lock);
       if (!v_start_given) v_start = v_lock;
     end

@@ -20,6 +20,7 @@ module huespan_pi_model
   real         d_time[9];
   logic [8:0]  seen = '0;
   bit          made = 1'b1;
+  real         table_error = 0.0;
 
   // creg on q
   function automatic void capture();
@@ -87,7 +88,8 @@ module huespan_pi_model
     else if (count_ao == 0) t_mix = t_ae / count_ae;
     else t_mix = (1.0 - share) * t_ae / count_ae + share * t_ao / count_ao;
     p = code();
-    if (p >= 0) t_mix += edge_error[p] * period / 256.0;
+    table_error = (p >= 0) ? edge_error[p] * period / 256.0 : 0.0;
+    t_mix += table_error;
     made = 1'b1;
     return t_mix + path_delay;
   endfunction

@@ -18,25 +18,21 @@ module huespan_vco_model
     return 1.0 + vco_tc * (temp - 27.0);
   endfunction
 
-  // f = offset + gain * vctrl
-  function automatic real gain();
+  // f = f0 + kv x + k2 x^2 with x = vctrl - vco_vref, then drift and pushing
+  function automatic real frequency(real vctrl);
+    real x;
     if (bias_pd) return 0.0;
-    return vco_kv[band] * temperature_scale();
-  endfunction
-
-  function automatic real offset();
-    if (bias_pd) return 0.0;
-    return (vco_f0[band] - vco_kv[band] * vco_vref) * temperature_scale()
+    x = vctrl - vco_vref;
+    return (vco_f0[band] + vco_kv[band] * x + vco_k2[band] * x * x) * temperature_scale()
            + vco_push * (vdd - vdd_nominal);
   endfunction
 
-  function automatic real frequency(real vctrl);
-    return offset() + gain() * vctrl;
-  endfunction
-
-  // phase gained over h seconds, given the integral of vctrl over them
+  // Phase gained over h seconds, given the integral of vctrl over them. The frequency is taken
+  // at vctrl's mean: exact for a linear ring, and for the square term the error is k2 times
+  // vctrl's variance over h, which between two ring edges is far below a femtosecond.
   function automatic real phase_gain(real h, real vctrl_area);
-    return offset() * h + gain() * vctrl_area;
+    if (h <= 0.0) return 0.0;
+    return h * frequency(vctrl_area / h);
   endfunction
 
   function automatic void advance(real h, real vctrl_area);

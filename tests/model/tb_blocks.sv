@@ -107,6 +107,16 @@ module tb_blocks;
     vco.advance(10e-9, 0.9231 * 10e-9);
     expect_near("cycles in 10 ns", vco.theta, 7.98046875, 1e-9);
 
+    $display("blocks: vco, square term: -200 MHz/V^2 about 0.9 V");
+    vco_k2[13] = -200e6;
+    expect_near("f at 1.1 V", vco.frequency(1.1), vco_f0[13] + 287.42e6 * 0.2 - 200e6 * 0.04, 1.0);
+    expect_near("f at 0.7 V", vco.frequency(0.7), vco_f0[13] - 287.42e6 * 0.2 - 200e6 * 0.04, 1.0);
+    vco.theta = 0.0;
+    vco.advance(10e-9, 1.1 * 10e-9);
+    expect_near("cycles in 10 ns at 1.1 V", vco.theta, vco.frequency(1.1) * 10e-9, 1e-9);
+    vco.theta = 0.0;
+    vco_k2[13] = 0.0;
+
     $display("blocks: vco, eight phases");
     start = vco.edge_count;
     for (int k = 1; k <= 16; k++)
