@@ -65,7 +65,10 @@ module huespan_logic #(
   logic        lost, cal_err, spread_allowed, calibrating, closed;
   logic [15:0] last_count, count_lo, count_hi;
 
-  logic [28:0] word;
+  logic [28:0] word_ramp, word;
+  logic        ratio_hold;
+  logic [12:0] ratio_run;
+  logic [12:0] ratio_count;
   logic        started;
   // Only the top eight bits of the phase form the code.
   /* verilator lint_off UNUSEDSIGNAL */
@@ -100,7 +103,8 @@ module huespan_logic #(
   ) sequencer (
     .clk(ref_clk), .rst_n, .increment, .ratio, .drift,
     .band_value, .trim_value, .manual_band, .manual_trim, .loop_open, .relock, .power_down,
-    .band, .trim, .pre_mid, .pre_lo, .pre_hi, .closed, .obuf_en, .bias_pd,
+    .band, .trim, .pre_mid, .pre_lo, .pre_hi, .closed, .ratio_hold, .ratio_run, .ratio_count,
+    .obuf_en, .bias_pd,
     .lock, .lost, .cal_err, .spread_allowed, .calibrating, .last_count, .count_lo, .count_hi
   );
 
@@ -110,8 +114,19 @@ module huespan_logic #(
     .clk(ref_clk), .rst_n,
     .ratio_shadow, .enable_shadow, .half_shadow, .quotient_shadow, .remainder_shadow,
     .shadow_ready, .shadow_taken, .run_allowed(spread_allowed),
-    .ratio, .enable, .word
+    .ratio, .enable, .word(word_ramp)
   );
+
+  // Divide by the integer count ratio while the loop is open, and hold the ratio in use while
+  // the sequencer judges a new one.
+  always_comb begin
+    if (!closed)
+      word = {ratio_count, 16'd0};
+    else if (ratio_hold)
+      word = {ratio_run, 16'd0};
+    else
+      word = word_ramp;
+  end
 
   // count 8 at the first ref rise after reset, as the loop-run logic does
   always_ff @(posedge ref_clk or negedge rst_n) begin

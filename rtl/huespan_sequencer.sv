@@ -32,6 +32,9 @@ module huespan_sequencer #(
   output logic        pre_lo,
   output logic        pre_hi,
   output logic        closed,
+  output logic        ratio_hold,
+  output logic [12:0] ratio_run,
+  output logic [12:0] ratio_count,
   output logic        obuf_en,
   output logic        bias_pd,
 
@@ -56,7 +59,6 @@ module huespan_sequencer #(
   localparam logic [19:0] CountLoad   = 20'(CountLength - 1);
   localparam logic [19:0] AcquireLoad = 20'(AcquireLimit - 1);
   localparam logic [19:0] LockLoad    = 20'(LockCycles);
-  localparam logic [15:0] Target      = 16'(CountLength);
   localparam logic [15:0] TrimScaled  = 16'(TrimProduct * CountLength / 1024);
   localparam logic [12:0] MarginFloor = 13'd21;    // 0.5 % in units of 2^-12
 
@@ -64,13 +66,21 @@ module huespan_sequencer #(
   logic [19:0] timer;
   logic [15:0] count;
   logic [15:0] count_sum;
-  logic [15:0] distance;
-  logic [15:0] best_distance;
+  logic [20:0] target_count;
+  logic [20:0] distance;
+  logic [20:0] best_distance;
+  logic [5:0]  ratio_rounded;
   logic [3:0]  best_band;
   logic [12:0] ratio_cal;
   logic [12:0] ratio_seen;
   logic        recheck;
   logic        locked;
+  logic        neighbour_done;
+  logic        try_neighbour;
+  logic        loop_kept;
+  logic [12:0] ratio_step;
+  logic        step_large;
+  logic        requalify;
 
   logic [28:0] product_lo, product_hi;
   logic [26:0] product_target;
@@ -83,7 +93,7 @@ module huespan_sequencer #(
   logic [28:0] factor_a;
   logic [15:0] factor_b;
   logic [41:0] product;
-  logic        in_window;
+  logic        above_low, below_high, in_window;
 
   logic [34:0] trim_acc;
   logic [34:0] trim_error;
@@ -95,9 +105,26 @@ module huespan_sequencer #(
   logic        slip;
   logic [19:0] stable;
 
+  // Count with the divider on an integer ratio, the nearest to N inside 8..16. A fractional
+  // word steps once a ref cycle but is taken once a fb cycle, so with the loop open its mean
+  // division is not N, and the counts would be off by up to 1 %.
+  assign ratio_rounded = 6'(ratio_cal[12:8]) + 6'(ratio_cal[7]);
+  always_comb begin
+    if (ratio_rounded < 6'd8)
+      ratio_count = 13'd8 << 8;
+    else if (ratio_rounded > 6'd16)
+      ratio_count = 13'd16 << 8;
+    else
+      ratio_count = {ratio_rounded[4:0], 8'd0};
+  end
+
   // count fb rises over a window, saturating
   assign count_sum = (count > 16'hFFFF - {8'd0, increment}) ? 16'hFFFF : count + {8'd0, increment};
-  assign distance  = (count_sum > Target) ? count_sum - Target : Target - count_sum;
+
+  // compare count x N_count with CountLength x N in the band search, without the 1/256 bits
+  assign target_count = 21'((29'(ratio_cal) * 29'(CountLength)) >> 8);
+  assign distance     = (product[28:8] > target_count) ? product[28:8] - target_count
+                                                       : target_count - product[28:8];
 
   // Track the feedback phase against ref in whole cycles. Sampling a fb edge that coincides
   // with ref can read either side of it, so a locked loop stays within one cycle and a
@@ -109,7 +136,7 @@ module huespan_sequencer #(
     if (!rst_n) begin
       phase  <= '0;
       stable <= '0;
-    end else if (!closed || slip) begin
+    end else if (!closed || slip || requalify) begin
       phase  <= '0;
       stable <= '0;
     end else begin
@@ -123,12 +150,13 @@ module huespan_sequencer #(
   assign margin  = {3'd0, drift} + MarginFloor;
   assign centre  = {3'd0, product_target, 12'd0};
 
-  // share one multiplier over the check's six products
+  // share one multiplier over the check's six products and the band search
   always_comb begin
     case (step)
-      3'd0:    begin factor_a = 29'(count_lo);   factor_b = 16'(ratio_cal);             end
-      3'd1:    begin factor_a = 29'(count_hi);   factor_b = 16'(ratio_cal);             end
-      3'd2:    begin factor_a = 29'(span);       factor_b = 16'(ratio_cal);             end
+      3'd0:    begin factor_a = 29'(state == Check ? count_lo : count_sum);
+                     factor_b = 16'(ratio_count);                                       end
+      3'd1:    begin factor_a = 29'(count_hi);   factor_b = 16'(ratio_count);           end
+      3'd2:    begin factor_a = 29'(span);       factor_b = 16'(ratio_count);           end
       3'd3:    begin factor_a = 29'(ratio);      factor_b = TrimScaled;                 end
       3'd4:    begin factor_a = product_lo;      factor_b = 16'(13'd4096 + margin);     end
       default: begin factor_a = product_hi;      factor_b = 16'(13'd4096 - margin);     end
@@ -136,9 +164,39 @@ module huespan_sequencer #(
   end
 
   assign product = 42'(45'(factor_a) * 45'(factor_b));
-  assign in_window  = (edge_lo <= centre) && (centre <= edge_hi);
+
+  assign above_low  = edge_lo <= centre;
+  assign below_high = centre <= edge_hi;
+  assign in_window  = above_low && below_high;
+
+  // A band that misses the window on one side only may leave the target to the next band on
+  // that side. One that misses on both sides has a window narrower than the margin, as its
+  // neighbours will, so none is tried.
+  assign try_neighbour = !recheck && !neighbour_done
+                         && ((above_low && !below_high && band != 4'd15)
+                             || (!above_low && below_high && band != 4'd0));
 
   assign span = count_hi - count_lo;
+
+  // Keep the divider on the ratio in use while a new one is judged, so that a ratio that fails
+  // the window check never reaches the closed loop.
+  assign loop_kept  = state == Acquire || state == Locked
+                      || (recheck && (state == Check || state == Judge || state == Trim));
+  assign ratio_hold = loop_kept && (ratio != ratio_seen
+                                    || (recheck && (state == Check || state == Judge)));
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      ratio_run <= '0;
+    else if (!ratio_hold)
+      ratio_run <= ratio;
+  end
+
+  // A step above N / 1024 moves the closed loop's phase by more than about 100 ps, so such a
+  // change keeps the band but claims lock again only after LockCycles without a slip.
+  assign ratio_step = (ratio > ratio_run) ? ratio - ratio_run : ratio_run - ratio;
+  assign step_large = {ratio_step, 10'd0} > {10'd0, ratio_run};
+  assign requalify  = state == Judge && recheck && in_window && step_large;
 
   assign trim_error = (trim_acc > {6'd0, trim_target}) ? trim_acc - {6'd0, trim_target}
                                                         : {6'd0, trim_target} - trim_acc;
@@ -157,6 +215,7 @@ module huespan_sequencer #(
       ratio_seen     <= '0;
       recheck        <= 1'b0;
       locked         <= 1'b0;
+      neighbour_done <= 1'b0;
       lost           <= 1'b0;
       cal_err        <= 1'b0;
       last_count     <= '0;
@@ -229,18 +288,21 @@ module huespan_sequencer #(
               timer <= CountLoad;
               count <= '0;
             end else if (manual_band) begin
-              band  <= band_value;
-              state <= LowSettle;
-              timer <= PresetLoad;
+              band           <= band_value;
+              neighbour_done <= 1'b1;
+              state          <= LowSettle;
+              timer          <= PresetLoad;
             end else begin
-              band          <= '0;
-              best_distance <= '1;
-              state         <= BandSettle;
-              timer         <= BandLoad;
+              band           <= '0;
+              best_distance  <= '1;
+              neighbour_done <= 1'b0;
+              state          <= BandSettle;
+              timer          <= BandLoad;
             end
           end
 
           Park: begin
+            ratio_cal <= ratio;
             if (!loop_open) begin
               state <= Preset;
               timer <= PresetLoad;
@@ -341,9 +403,18 @@ module huespan_sequencer #(
               locked  <= 1'b0;
               recheck <= 1'b0;
               state   <= Open;
+            end else if (try_neighbour) begin
+              // Count the neighbour on the target's side at vlo and vhi and check it once.
+              // Adding 15 steps down, so one adder serves both ways.
+              band           <= band + (below_high ? 4'hF : 4'h1);
+              neighbour_done <= 1'b1;
+              state          <= LowSettle;
+              timer          <= PresetLoad;
             end else begin
               if (!recheck)
                 cal_err <= !in_window;
+              if (requalify)
+                locked <= 1'b0;
               state <= Trim;
             end
           end

@@ -40,6 +40,8 @@
   int failed = 0;
   int unknown_samples = 0;
   int count_errors = 0;
+  int open_counts = 0;
+  int open_count_errors = 0;
   bit watching = 1'b0;
   logic last_error;
 
@@ -55,6 +57,14 @@
 
   always #(RefPeriod / 2) ref_clk = !ref_clk;
 
+  // the integer ratio of the open-loop counts: N rounded, inside 8..16, in units of 1/256
+  function automatic int count_ratio(input int ratio);
+    int n = (ratio + 128) / 256;
+    if (n < 8) n = 8;
+    if (n > 16) n = 16;
+    return n * 256;
+  endfunction
+
   // watch every output and every count after the first reset
   always @(posedge ref_clk) begin
     #1;
@@ -63,6 +73,11 @@
         unknown_samples++;
       if (int'(m) + int'(ms) < 7 || int'(m) + int'(ms) > 16)
         count_errors++;
+      if (pre_lo || pre_hi) begin
+        open_counts++;
+        if (ms || int'(m) * 256 != count_ratio(int'(dut.ratio)))
+          open_count_errors++;
+      end
     end
   end
 

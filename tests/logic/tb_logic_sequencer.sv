@@ -55,6 +55,7 @@ module tb_logic_sequencer;
   task automatic start_at(input logic [12:0] ratio, input string name);
     real n = real'(ratio) / 256.0;
     real target = n * 50.0;
+    real count_target = real'(count_ratio(int'(ratio))) / 256.0 * 50.0;
     int expected_band = nearest_band(target);
     int cycles, low_expected, high_expected, low, high;
     logic [31:0] counts;
@@ -70,13 +71,13 @@ module tb_logic_sequencer;
     apb_read(AddrCounts, counts);
     low  = int'(counts[15:0]);
     high = int'(counts[31:16]);
-    low_expected  = int'(CountLength * analog.frequency(expected_band, 0.65) / target);
-    high_expected = int'(CountLength * analog.frequency(expected_band, 1.15) / target);
+    low_expected  = int'(CountLength * analog.frequency(expected_band, 0.65) / count_target);
+    high_expected = int'(CountLength * analog.frequency(expected_band, 1.15) / count_target);
     check(low >= low_expected - 2 && low <= low_expected + 2
           && high >= high_expected - 2 && high <= high_expected + 2,
           $sformatf("counts at vlo %0d and vhi %0d match the ring (%0d, %0d)", low, high,
                     low_expected, high_expected));
-    check(int'(trim) == trim_from_counts(low, high, ratio, ratio),
+    check(int'(trim) == trim_from_counts(low, high, count_ratio(int'(ratio)), ratio),
           $sformatf("trim %0d from the counts", trim));
     check(int'(trim) - ideal_trim(real'(high_expected - low_expected)) <= 1
           && ideal_trim(real'(high_expected - low_expected)) - int'(trim) <= 1,
@@ -164,6 +165,8 @@ module tb_logic_sequencer;
     end
     apb_read(AddrStatus, status);
     check(status[2] && dut.cal_err, "cal_err set in STATUS");
+    check(int'(band) == nearest_band(4086.0 / 256.0 * 50.0),
+          $sformatf("band %0d kept: the window misses on both sides, so no neighbour", band));
     check(analog.locked, "the stand-in loop has locked");
     check(lock_seen == 0 && !status[0], "no lock claimed");
     check(dut.spread.offset == 0, "no spread while cal_err is set");
@@ -249,7 +252,7 @@ module tb_logic_sequencer;
     check(dut.ratio == 13'd4087, "new ratio applied");
     check(drops == 0 && presets == 0, "lock held, no preset, PFD on throughout");
     check(int'(band) == band_before, "band kept");
-    check(int'(trim) == trim_from_counts(int'(dut.count_lo), int'(dut.count_hi), 4086, 4087),
+    check(int'(trim) == trim_from_counts(int'(dut.count_lo), int'(dut.count_hi), 4096, 4087),
           $sformatf("trim recomputed for the new ratio (%0d)", trim));
   endtask
 
@@ -281,6 +284,98 @@ module tb_logic_sequencer;
     apb_write(AddrSsc, {5'd0, 11'd794, 2'd0, 10'd327, 3'd0, 1'b0});
   endtask
 
+  // Reset and calibrate at a ratio, noting the band of every vlo count up to the close, then
+  // wait for lock. The counts and the trim must belong to the band the loop closes in.
+  task automatic calibrate_watch(input logic [12:0] ratio, input logic [31:0] ctrl,
+                                 input string name, output string bands, output bit err_early);
+    real target = real'(ratio) / 256.0 * 50.0;
+    real count_target = real'(count_ratio(int'(ratio))) / 256.0 * 50.0;
+    int cycles, low, high, low_expected, high_expected;
+    logic [31:0] counts;
+    bit low_before = 1'b0;
+
+    $display("neighbour band: %s, N = %0.4f (%0.1f MHz)", name, real'(ratio) / 256.0, target);
+    reset_dut();
+    if (ctrl != 0) apb_write(AddrCtrl, ctrl);
+    apb_write(AddrRatio, {19'd0, ratio});
+    bands = "";
+    err_early = 1'b0;
+    cycles = 0;
+    while (!pfd_en && cycles < 60000) begin
+      @(posedge ref_clk);
+      #1;
+      if (pre_lo && !low_before) bands = {bands, $sformatf(" %0d", band)};
+      if (dut.cal_err && !dut.closed && pre_lo) err_early = 1'b1;
+      low_before = pre_lo;
+      cycles++;
+    end
+    check(pfd_en, $sformatf("loop closed in band %0d after vlo counts in bands%s", band, bands));
+    apb_read(AddrCounts, counts);
+    low  = int'(counts[15:0]);
+    high = int'(counts[31:16]);
+    low_expected  = int'(CountLength * analog.frequency(int'(band), 0.65) / count_target);
+    high_expected = int'(CountLength * analog.frequency(int'(band), 1.15) / count_target);
+    check(low >= low_expected - 2 && low <= low_expected + 2
+          && high >= high_expected - 2 && high <= high_expected + 2,
+          $sformatf("counts at vlo %0d and vhi %0d are band %0d's (%0d, %0d)", low, high, band,
+                    low_expected, high_expected));
+    check(int'(trim) == trim_from_counts(low, high, count_ratio(int'(ratio)), ratio),
+          $sformatf("trim %0d from band %0d's counts", trim, band));
+    wait_lock(4000, cycles);
+  endtask
+
+  // The band nearest the target at vmid misses it by the margin on one side while the next
+  // band on that side holds it. The stand-in's windows are narrowed for this, then restored.
+  task automatic test_neighbour();
+    string bands;
+    bit err_early;
+    int cycles, drops = 0;
+
+    // band 12 ends below 750 MHz less 3.5 %, band 13 starts low enough to hold it
+    analog.table_hi[12] = 770;
+    analog.table_lo[13] = 700;
+    calibrate_watch(13'd3840, 32'd0, "nearest band 12 misses above", bands, err_early);
+    check(bands == " 12 13", $sformatf("bands 12 then 13 counted (%s)", bands));
+    check(lock && int'(band) == 13 && !dut.cal_err && !err_early,
+          "locked in band 13 without cal_err");
+
+    // a small ratio change is checked against band 13's stored counts
+    apb_write(AddrRatio, 32'd3841);
+    for (cycles = 0; cycles < 3000; cycles++) begin
+      @(posedge ref_clk);
+      #1;
+      if (!lock || pre_mid || pre_lo || pre_hi || !pfd_en) drops++;
+    end
+    check(drops == 0 && int'(band) == 13 && dut.ratio == 13'd3841,
+          "RATIO 3841 keeps lock and band 13");
+    check(int'(trim) == trim_from_counts(int'(dut.count_lo), int'(dut.count_hi), 3840, 3841),
+          $sformatf("trim %0d from band 13's stored counts", trim));
+
+    // with manual band only the written band is counted
+    calibrate_watch(13'd3840, 32'h0000_020C, "manual band 12", bands, err_early);
+    check(bands == " 12", $sformatf("only band 12 counted (%s)", bands));
+    check(dut.cal_err && !lock && int'(band) == 12, "cal_err in band 12, no lock");
+
+    // band 13 as the stand-in has it misses 750 MHz by the margin from below
+    analog.table_lo[13] = 729;
+    calibrate_watch(13'd3840, 32'd0, "both bands miss", bands, err_early);
+    check(bands == " 12 13", $sformatf("bands 12 then 13 counted (%s)", bands));
+    check(dut.cal_err && !lock && int'(band) == 13, "cal_err in band 13, no lock");
+    repeat (2000) @(posedge ref_clk);
+    check(analog.locked && !lock, "the stand-in loop follows in band 13 with lock low");
+    analog.table_hi[12] = 793;
+
+    // band 12 starts above 718.75 MHz plus 3.5 %, band 11 ends high enough to hold it
+    analog.table_lo[12] = 700;
+    analog.table_hi[11] = 760;
+    calibrate_watch(13'd3680, 32'd0, "nearest band 12 misses below", bands, err_early);
+    check(bands == " 12 11", $sformatf("bands 12 then 11 counted (%s)", bands));
+    check(lock && int'(band) == 11 && !dut.cal_err && !err_early,
+          "locked in band 11 without cal_err");
+    analog.table_lo[12] = 668;
+    analog.table_hi[11] = 732;
+  endtask
+
   // reset with unknown inputs
   task automatic test_reset();
     int unknown = 0;
@@ -310,15 +405,21 @@ module tb_logic_sequencer;
     start_at(13'd4086, "798 MHz");
     start_at(13'd2048, "400 MHz");
     start_at(13'd3840, "750 MHz");
+    start_at(13'd2990, "584 MHz, counted at N = 12");
+    start_at(13'd2170, "424 MHz, counted at N = 8");
     test_trim_gain();
     test_cal_err();
     test_loss();
     test_ratio_small();
     test_ratio_large(13'd3840, 13'd4096);
     test_ratio_large(13'd2048, 13'd4096);
+    test_neighbour();
     check(unknown_samples == 0, $sformatf("no unknown output after reset (%0d samples)",
                                           unknown_samples));
     check(count_errors == 0, "every count inside 7..16");
+    check(open_counts > 0 && open_count_errors == 0,
+          $sformatf("divider on N rounded to an integer, no carry, in every vlo and vhi cycle (%0d, %0d off)",
+                    open_counts, open_count_errors));
     $display("%0d passed, %0d failed", passed, failed);
     $finish(0);
   end

@@ -163,28 +163,48 @@ After reset the sequencer runs these steps, each on its own ref cycles:
 1. Bias wait: the bias is on, the PFD is off and no preset is selected.
 2. Preset: `pre_mid` puts vmid on vctrl for `PresetWait` cycles.
 3. Band search: for each band from 0 to 15 it waits `BandWait` cycles and counts fb rises over
-   `CountLength` cycles. The band whose count at vmid is nearest `CountLength` is kept.
+   `CountLength` cycles. The band whose count at vmid is nearest `CountLength` x N / N_count
+   is kept.
 4. Gain count: with that band, `pre_lo` and then `pre_hi` are held for `PresetWait` cycles
    each and fb is counted at vlo and at vhi.
-5. Check and trim: vmid is put back for `PresetWait` cycles, the window check below sets or
-   clears cal_err, and the trim is computed.
-6. Close: the preset opens at a ref rise and `pfd_en` rises at the next ref fall.
-7. Lock detection, then the spread if it is enabled.
+5. Check: vmid is put back for `PresetWait` cycles and the window check below is made.
+6. Neighbour band: if the band misses the window on one side only, the next band on that
+   side is counted at vlo and at vhi, vmid is put back and the check is made again, once
+   (see Window check and cal_err).
+7. Trim: the window check of the band that is kept sets or clears cal_err, and the trim is
+   computed from that band's counts.
+8. Close: the preset opens at a ref rise and `pfd_en` rises at the next ref fall.
+9. Lock detection, then the spread if it is enabled.
 
-The count is taken on fb with the loop open, the divider running at the ratio and the PFD off.
-The feedback then runs at f/N, so a ring exactly on target gives `CountLength` rises whatever
-the ratio, and the count compares the ring with the target directly. The ring itself is too
-fast for logic on ref. Each count is exact to one edge at each end of its window (0.1 % at
-1024 cycles), and the gain count (vhi minus vlo) to two edges, which is 1.2 % for a span of
-172 counts and 2.2 % for the smallest span at the slow corner (band 0, about 90 counts).
+The count is taken on fb with the loop open and the PFD off, while the divider runs at the
+integer ratio N_count, which is N rounded to the nearest integer and held inside 8 to 16
+(N = 11.68 is counted at 12, N = 8.48 at 8). The fraction is zero and the spread is off, so
+every fb period is exactly N_count ring periods, and a ring on target gives
+`CountLength` x N / N_count rises. The sequencer compares count x N_count with
+`CountLength` x N, which compares the ring with the target directly. The ring itself is too
+fast for logic on ref.
 
-With the stand-in ring of the testbench (typical-corner band table), lock is claimed 22,050
-ref cycles (441 us) after a ratio write that follows reset.
+The divider is not left at N during the counts, because it takes one (m, ms) a fb cycle while
+the accumulator steps once a ref cycle. With the loop open and fb away from ref, a fractional
+word then does not divide by N on average. In the real-number model at the slow corner the
+mean modulus over a vlo count was 9.979 at N = 9.875, and the count was 1.0 % low.
+
+Each count is exact to one edge at each end of its window (0.1 % at 1024 cycles), and the gain
+count (vhi minus vlo) to two edges, which is 1.2 % for a span of 172 counts and 2.2 % for the
+smallest span at the slow corner (band 0, about 90 counts). Around the real-number model
+(model bench testbench, every eighth of 8 to 16) the counts at vlo, vmid and vhi of the band
+kept differ from the ring's curve by at most 0.07 % with the slow-corner parameters and 0.09 %
+with the typical ones.
+
+Around the real-number model with the typical parameters, lock is claimed 37,418 ref cycles
+(748 us) after reset: the bias wait, four presets of `PresetWait`, a band search of 16 x 1,056
+cycles, two gain counts and `LockCycles`. A calibration that counts the neighbour band takes
+14,343 cycles (287 us) longer, for three more presets and two more counts.
 
 The trim sets Icp x Kvco / N to its typical value. The pump current is 2 uA x (10 + trim), and
 Kvco / N is proportional to the count span, so the sequencer picks the trim from 0 to 31 that
 brings (10 + trim) x span x N_count nearest `TrimProduct` x (`CountLength` / 1024) x N, where
-N_count is the ratio at which the counts were taken and N the ratio in use. With `manual trim`
+N_count is the integer ratio at which the counts were taken and N the ratio in use. With `manual trim`
 set in CTRL the written trim is used instead, and with `manual band` the band search is
 skipped and the written band is used. The counts at vlo and vhi are taken in both cases.
 
@@ -193,9 +213,32 @@ skipped and the written band is used. The counts at vlo and vhi are taken in bot
 The target lies inside the chosen band's window by a margin m = d + 0.5 %, where d is the
 ring's drift over -40 to 125 C at fixed band and vctrl, written to DRIFT in units of 2^-12
 (123 is 3.0 %; the 0.5 % is added as 21 units). With C_lo and C_hi the counts at vlo and vhi,
-taken at ratio N_count, and N the ratio in use, the check passes when
+taken at the integer ratio N_count, and N the ratio in use, the check passes when
 
     C_lo x N_count x (1 + m)  <=  CountLength x N  <=  C_hi x N_count x (1 - m).
+
+The band search compares the bands at vmid only, but a band's window need not be centred
+on vmid. At the slow corner the curves bend, so vmid lies 8 to 9 % below the top of a band's
+window and 10 to 12 % above its bottom (model bench testbench with the slow-corner
+parameters). A target between the vmid points of two bands can then lie nearer the lower
+band at vmid and still be held only by the upper one.
+
+When the searched band fails only the upper bound (CountLength x N above
+C_hi x N_count x (1 - m)), the sequencer therefore counts band + 1 at vlo and vhi, and when it
+fails only the lower bound, band - 1. It checks that band once and computes the trim from its
+counts. If it passes, it is kept and cal_err is cleared. No neighbour is tried in these cases:
+
+- with `manual band` set in CTRL,
+- when the band fails both bounds, because the margin is then wider than its window, and the
+  windows of its neighbours are about as wide (18 to 20 % of vmid at the slow corner),
+- when there is no band on that side (band 15 and a target above it, band 0 and one below),
+- when a new ratio is checked against the stored counts of the present band (see Ratio
+  changes).
+
+If the neighbour fails as well, cal_err is set and the loop is closed in the neighbour band.
+Its counts are the ones held, so the trim, COUNTS and the check of any later ratio all belong
+to the band in use, whereas going back to the searched band would need its counts stored
+twice or counted again.
 
 cal_err is set when the check fails during a calibration and is cleared by the next one that
 passes. The loop is still closed, but `lock` stays low and the spread stays off while cal_err
@@ -240,11 +283,19 @@ accumulator still clamps every W to 7..16.
 ## Ratio changes
 
 A new ratio applied while the loop is closed is checked against the stored counts of the
-present band with the window check above. The spread is held at delta = 0 from the apply until
-the check is done.
+present band with the window check above. From the apply until the check is done, the divider
+keeps the ratio in use and the spread is held at delta = 0, so a ratio that fails the check
+never reaches the closed loop. The stored counts belong to the N_count of the calibration
+that took them, and the check and the trim of every later ratio use that N_count, not the
+new ratio rounded.
 
-- If the new ratio passes, lock is kept, the trim is recomputed for the new ratio, and the
-  spread resumes.
+- If the new ratio passes and differs from the old one by at most N/1024, lock is kept, the
+  trim is recomputed for the new ratio, and the spread resumes. Such a step moves fb by at most
+  one ring period over 64 reference cycles, well inside the 250 ps that lock stands for.
+- If it passes with a larger step, the band is kept, the trim is recomputed and the loop stays
+  closed, but lock is cleared and claimed again after `LockCycles` without a slip. The spread
+  stays off until then. A 6 % step (4086 to 3840) moved the phase error by 6 ns in the model
+  before the loop caught up, which is why lock is not kept through it.
 - If it fails, lock is cleared, the loop is opened with the PFD off before the vmid preset,
   and band search, trim and the window check are run again. The spread stays off until lock
   is claimed again.
@@ -310,16 +361,53 @@ ref.
 
 Three Icarus testbenches close the logic around a behavioural stand-in for the analog core
 (`tests/logic/analog_standin.sv`): a ring that follows the typical-corner band table of the
-oscillator bench between vlo, vmid and vhi, a filter that sits on the selected preset tap or,
-with the PFD on, slews vctrl to where the ring is on W x 50 MHz, and an ideal divider. Each
+oscillator bench between vlo, vmid and vhi (the sequencer testbench narrows some bands'
+windows for the neighbour band cases), a filter that sits on the selected preset tap or, with
+the PFD on, slews vctrl to where the ring is on W x 50 MHz, and an ideal divider. Each
 testbench prints its checks and ends with "N passed, 0 failed". All run with the product
 parameters.
 
 | testbench | checks |
 |---|---|
-| `tests/logic/tb_logic_sequencer.sv` | no unknown output in or after reset with unknown inputs; bias wait, preset order, PFD after the preset; band nearest the target at 400, 750 and 798 MHz; counts at vlo and vhi against the ring; trim from the counts and within one of the ideal, and its rise for a ring of half the gain; cal_err with a 25 % drift (loop follows, no lock, no spread) and with a ring too slow for N = 16, then a new vmid preset at the acquisition limit; loss of lock and recovery with vmid preset before the PFD returns; a 1/256 ratio change that keeps lock, band and preset; 15 to 16 and 8 to 16 with the spread on, recalibrated, spread off until relock |
+| `tests/logic/tb_logic_sequencer.sv` | no unknown output in or after reset with unknown inputs; bias wait, preset order, PFD after the preset; band nearest the target at 400, 424, 584, 750 and 798 MHz; counts at vlo and vhi against the ring at N_count (424 MHz counted at N = 8, 584 MHz at 12); the divider on N_count with no carry in every vlo and vhi cycle; trim from the counts and within one of the ideal, and its rise for a ring of half the gain; cal_err with a 25 % drift (loop follows, no lock, no spread) and with a ring too slow for N = 16, then a new vmid preset at the acquisition limit; loss of lock and recovery with vmid preset before the PFD returns; a 1/256 ratio change that keeps lock, band and preset; 15 to 16 and 8 to 16 with the spread on, recalibrated, spread off until relock; neighbour band with narrowed windows: band 12 missing 750 MHz above and band 13 counted and locked, band 12 missing 718.75 MHz below and band 11 locked, each with the bands counted in order, counts at N_count, trim and no cal_err, then a 1/256 change checked against band 13's counts; band 13 failing too (cal_err in band 13, loop following); manual band 12 (no neighbour counted, cal_err); no neighbour when the 25 % drift fails both bounds |
 | `tests/logic/tb_logic_spread.sv` | every word on N - floor(A t / H) over whole periods; turning at delta = D every 1,588 cycles; depth 0.499 %; W at least 7.96 at N = 8, locked without cal_err; depth, half-period, ratio and disable written in mid-profile and applied only where delta is zero; lock held throughout |
 | `tests/logic/tb_logic_registers.sv` | reset values; every bad write refused or clamped, flagged and answered with `pslverr` as in the table above; depth 1023 at N = 8 keeps W at 7.96 or above; loop open, manual band and trim, power-down and relock |
+
+The same logic is closed around the real-number model in Verilator by `tests/model/tb_cold.sv`,
+which `make logic-figures` runs for the logic bench. It counts a scenario only once its own
+checks have run, and checks throughout that every count stays inside 7 to 16, that W is at
+least 7.96, that W is N_count while the loop is open, that delta never exceeds D, that new ratio and spread values are applied only where
+delta is zero, and, while lock is high, that every fb period is W T within 1.1 steps and every
+phase error within 250 ps. Its scenarios run with the parameter file given by `+params`
+(the typical one in `make logic-figures`). Where a scenario expects a band, it expects the
+one the calibration picks on the model's own curves: the nearest at vmid, or its neighbour
+when the nearest misses the window on one side.
+
+| scenario | what happens |
+|---|---|
+| cold start | from vctrl at 0 to lock at 798.05 MHz, band 13 |
+| spread | four modulation periods at N = 15 + 246/256, least W at N (1 - D) |
+| mid-profile rewrites | depth, half-period, RATIO and disable written in mid-profile, applied only at delta = 0, lock held |
+| bad writes | every refused or clamped write of the register table while locked with the spread on, flagged, lock held |
+| ratio changes | 1/256 and 3/256 at N near 16, 2/256 at N = 8 with spread (lock kept); 4086 to 3840 (band kept, lock claimed again); 15 to 16, 16 to 8 and 8 to 16 (recalibrated, spread off until relock) |
+| N = 8 with spread | band 2 without cal_err, least W 7.96008 |
+| loss of lock | the ring's phase moved by three reference periods, and vctrl kicked to vdd: lock falls, PFD off, vmid preset, fresh lock, STATUS.lost held until cleared |
+| start at the rails | reset with vctrl at vdd, and the loop closed with vctrl at vdd (+31.6 %) and at 0 (-33.2 %): lock without reopening |
+| +-20 % acquisition | the loop closed with the ring at 957.7 and 638.4 MHz: lock 1,025 cycles later |
+| calibration that cannot succeed | DRIFT 1023, and band 0 forced at 798 MHz: cal_err, no lock, no spread; the acquisition limit reopens the loop; a normal calibration then clears cal_err |
+| drift while locked | calibrated at -40 C and warmed to 125 C over 40,000 cycles with the parameter file's drift: lock held, but vctrl climbs from 0.976 to 1.473 V, the top of the pump's window at tt |
+| neighbour band | DRIFT 200 (margin 5.40 %) at N = 12.125, where band 9, nearest at vmid, holds the target only 4.98 % inside its top: bands 9 and 10 counted, lock in band 10 without cal_err, counts within 0.2 % of band 10's curve, trim from them |
+| second corner | only with `+second=FILE`: the second file is loaded and, at every eighth of 8 to 16 where its nearest band misses the window at DRIFT 123, a cold start must count that band and its neighbour, then lock in the neighbour without cal_err, or set cal_err there when the neighbour misses too |
+
+With `+second=tests/cases/model_ss_hot.params` the second corner scenario runs seven ratios.
+At N = 10.375 and 10.5 band 12 locks (nearest band 11), at 11.75 band 13, at 13.25 band 14
+and at 15.125 band 15, each without cal_err, 51,763 cycles after reset. At 14.875 and 15.0
+band 14 holds the target only 2.8 and 1.9 % inside its top and band 15 only 2.0 and 2.8 %
+inside its bottom, against a margin of 3.5 %, so cal_err is set in band 15. That is a gap in
+the band coverage at the slow corner, not a fault of the sequence.
+
+The model's pump stops at 0 V and at vdd, so a band that cannot reach its target leaves vctrl
+at a rail instead of beyond it.
 
 Every testbench also requires every count m + ms to stay inside 7 to 16 and no output to be
 unknown after the first reset. The stand-in has no loop dynamics, pump or noise, so these
