@@ -85,7 +85,7 @@ MODEL_TT := tests/cases/model_tt.params
 
 .PHONY: model test-model model-step
 
-model: $(MODEL_DIR)/tb_model/tb_model
+model: $(MODEL_DIR)/tb_model/tb_model $(MODEL_DIR)/tb_bench/tb_bench
 
 $(MODEL_DIR)/tb_blocks/tb_blocks: $(MODEL_SV) rtl/huespan_decoder.sv tests/model/tb_blocks.sv tests/model/quiet_finish.cpp
 	mkdir -p $(MODEL_DIR)/tb_blocks
@@ -101,17 +101,26 @@ $(MODEL_DIR)/tb_cold/tb_cold: $(MODEL_SV) $(MODEL_LOGIC_RTL) tests/model/tb_cold
 	@$(MODEL_VERILATE) --top-module tb_cold --Mdir $(MODEL_DIR)/tb_cold -o tb_cold $^ > $(MODEL_DIR)/tb_cold.log 2>&1 \
 	  || { cat $(MODEL_DIR)/tb_cold.log; echo "model: tb_cold does not build"; exit 1; }
 
+# the model bench's testbench: the logic and the model at one corner's fitted parameters
+$(MODEL_DIR)/tb_bench/tb_bench: $(MODEL_SV) $(MODEL_LOGIC_RTL) benches/model/tb_bench.sv tests/model/quiet_finish.cpp
+	@mkdir -p $(MODEL_DIR)/tb_bench
+	@$(MODEL_VERILATE) --top-module tb_bench --Mdir $(MODEL_DIR)/tb_bench -o tb_bench $^ > $(MODEL_DIR)/tb_bench.log 2>&1 \
+	  || { cat $(MODEL_DIR)/tb_bench.log; echo "model: tb_bench does not build"; exit 1; }
+
 # e_model(k), k = 0..149, one a line in seconds: make model-step PARAMS=file
 model-step: $(MODEL_DIR)/tb_model/tb_model
 	@$< +params=$(or $(PARAMS),$(MODEL_TT)) +mode=step +verilator+quiet
 
-test-model: $(MODEL_DIR)/tb_blocks/tb_blocks $(MODEL_DIR)/tb_model/tb_model $(MODEL_DIR)/tb_cold/tb_cold
+test-model: $(MODEL_DIR)/tb_blocks/tb_blocks $(MODEL_DIR)/tb_model/tb_model $(MODEL_DIR)/tb_cold/tb_cold $(MODEL_DIR)/tb_bench/tb_bench
 	$(MODEL_DIR)/tb_blocks/tb_blocks +verilator+quiet
 	$(MODEL_DIR)/tb_model/tb_model +params=$(MODEL_TT) +mode=step +check +verilator+quiet > $(MODEL_DIR)/step_tt.txt
 	test $$(wc -l < $(MODEL_DIR)/step_tt.txt) -eq 150
 	$(MODEL_DIR)/tb_model/tb_model +params=$(MODEL_TT) +mode=lock +cycles=400 +verilator+quiet
 	$(MODEL_DIR)/tb_model/tb_model +params=$(MODEL_TT) +mode=step +check +table=tests/cases/model_edges_zero.table +verilator+quiet > /dev/null
-	$(MODEL_DIR)/tb_cold/tb_cold +params=$(MODEL_TT) +verilator+quiet
+	$(MODEL_DIR)/tb_cold/tb_cold +params=$(MODEL_TT) +second=tests/cases/model_ss_hot.params +verilator+quiet
+	@echo "model: the model bench's testbench locks at 800 MHz on the typical line, and stops short of a lock it has no time for"
+	$(MODEL_DIR)/tb_bench/tb_bench +params=$(MODEL_TT) +ratio=4096 +verilator+quiet | grep -qx 'vctrl_v = 0.929895'
+	! $(MODEL_DIR)/tb_bench/tb_bench +params=$(MODEL_TT) +limit=1000 +verilator+quiet > /dev/null 2>&1
 	@echo "model: a garbled parameter file, a missing one and a short edge table must each stop the run"
 	! $(MODEL_DIR)/tb_model/tb_model +params=tests/cases/model_garbled.params +verilator+quiet > /dev/null 2>&1
 	! $(MODEL_DIR)/tb_model/tb_model +params=tests/cases/no_such.params +verilator+quiet > /dev/null 2>&1
@@ -126,6 +135,8 @@ test-benches:
 	python3 tests/pump/test_measure.py
 	python3 tests/lpf/test_settle.py
 	python3 tests/interp/test_measure.py
+	python3 tests/loop/test_loop_bench.py
+	python3 tests/modelbench/test_model_bench.py
 	python3 -m unittest discover -s tests/budget
 
 # the selector and interpolator over all 256 codes at tt, schematic, no mismatch (about 40 minutes
@@ -152,7 +163,7 @@ logic-figures: build/tb_loop_logic.out $(MODEL_DIR)/tb_cold/tb_cold
 	@grep -q '^[0-9]* passed, [0-9]* failed$$' $< || { echo "logic: the Icarus testbench printed no count"; exit 1; }
 	@sed -n 's/^reset: \([0-9]*\) unknown output samples$$/reset_unknowns = \1/p' $< | grep . \
 	  || { echo "logic: the testbench printed no reset count"; exit 1; }
-	@$(MODEL_DIR)/tb_cold/tb_cold +params=$(MODEL_TT) +verilator+quiet > $(MODEL_DIR)/cold.out 2>&1; \
+	@$(MODEL_DIR)/tb_cold/tb_cold +params=$(MODEL_TT) +second=tests/cases/model_ss_hot.params +verilator+quiet > $(MODEL_DIR)/cold.out 2>&1; \
 	  status=$$?; cat $(MODEL_DIR)/cold.out; \
 	  grep -q '^cold: [0-9]* failures$$' $(MODEL_DIR)/cold.out || { echo "logic: the model bench printed no failure count (exit $$status)"; exit 1; }; \
 	  sed -n 's/^cold: \([0-9]*\) failures$$/failures = \1/p' $(MODEL_DIR)/cold.out; \
