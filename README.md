@@ -28,13 +28,9 @@ the reference. The scheme follows "A 32-Step Phase-Compensated Spread-Spectrum R
 ## Results
 
 Every figure names the run that made it and whether it comes from the transistor schematic or
-from a model. Only `signoff run` signs a figure off, and no CI run of this landing has ended
-green yet: its first whole run stopped on the osc bench's own time-out at ff_cold, since
-removed. The loop figures in this table come from the
-loop bench run under `signoff sim` at tt and ss_hot on this landing's netlists, before the CI
-run (at ss_hot the transistor run's data were judged by the bench's own functions after its
-settling run had stopped at a 21 ps step and was rerun at 25 ps, the step the bench now uses
-for it).
+from a model. Only `signoff run` signs a figure off. The previous landing's CI run on a clean
+clone ended green in 66 minutes; the figures below come from runs under `signoff sim` on this
+landing's netlists, one bench at one corner, until this landing's CI run replaces them.
 
 | figure | result | limit | run | source |
 |---|---|---|---|---|
@@ -80,7 +76,7 @@ that failed is listed in `signoff/pending`.
 | target | what it runs |
 |---|---|
 | `make test-logic` | the logic's Icarus testbenches (loop-run logic, sequencer, spread, registers), Verilator lint and a Yosys synthesis |
-| `make test-model` | the real-number model's known answers, its step and lock runs, and the cold start with spread around the logic (Verilator) |
+| `make test-model` | the real-number model's known answers, its step and lock runs, the model bench's testbench, and the logic's scenarios around the model (Verilator) |
 | `make test-benches` | the short tests of the benches' measurement code and of `budget/` |
 | `make logic-figures` | the logic bench's figures (reset unknowns; failures and scenarios around the model) |
 | `make interp-tt` | the selector and interpolator over all 256 codes at tt, schematic (about 40 minutes) |
@@ -89,6 +85,7 @@ While designing, run one bench at one corner:
 
 ```
 signoff sim signoff/huespan.toml loop --corner tt
+signoff sim signoff/huespan.toml model --corner tt                # blocks measured, model fitted and run
 python3 benches/loop/loop.py --corner tt --workdir build/loop     # the same run, outside signoff
 python3 benches/op/op.py --workdir build/op                       # every block's operating point, three corners
 ```
@@ -168,7 +165,7 @@ its limit in `signoff/huespan.toml` is 100 minutes. On this landing's netlists u
 | `rtl/` | the logic: sequencer, registers, spread, fb counter, frequency word, accumulator, decoder, and the loop-run logic with its d_cosim wrapper |
 | `model/` | the real-number model of the analog core, one module a block |
 | `budget/` | the loop, spectrum and noise budget in Python, with the noise decks |
-| `benches/` | the signoff benches (`loop`, `osc`, `pump`, `lpf`), the interpolator bench, the operating-point run and the development benches |
+| `benches/` | the signoff benches (`loop`, `osc`, `pump`, `lpf`, `model`), the interpolator bench, the operating-point run and the development benches |
 | `tests/` | testbenches of the logic and the model, tests of the measurement code, test cases and planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design notes, the review table, the logic interface, the model, the budget, block notes and plots |

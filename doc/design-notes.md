@@ -347,6 +347,19 @@ measured load beside its figures.
   Fix: the decks have no time-out of their own; the bench's limit in the configuration (now
   45 minutes) stops it.
 
+## Oscillator bench run time
+
+- The ring decks ran at a 30 ps largest step, not the 25 ps the bench named: `f"{25e-12:.0e}"`
+  prints `3e-11`. At -40 C that step left Newton at 12 to 15 iterations a time point with about
+  one point in five rejected (the divider's TSPC flops; 5 to 6 at 27 and 125 C), so ff_cold took
+  18 minutes. Fix: a 20 ps step, printed as given; the top bands read up to 0.5 % higher.
+- At ss_hot 14 slow points ran short of four edges and were run again from scratch, each in a
+  deck of its own. Fix: the bench sizes a point's run from the bands it has finished, and three
+  ngspice sessions in pipe mode take the points one at a time, so the netlist is read three
+  times a corner instead of once a deck.
+- `band_step.py` still passed a `minutes` argument that `ngspice()` no longer takes, so it would
+  have stopped with a TypeError. Fixed; not run since.
+
 ## Divider, selector and interpolator (second cut)
 
 - **A tap net shorted a counter flop.** The new q tap was named `qb`, already the q-hold
@@ -375,6 +388,14 @@ measured load beside its figures.
 - **Over 10 minutes at ff_cold.** The divider-loaded ring decks took about 2.5 minutes a round
   and the searches ran one at a time. Fix: a 6 to 18 ns ring window, the band search started
   from bands 11 and 15, and searches in pairs.
+- **A balance beyond the sweep gave no figure.** With a 2 uA leak into vctrl (a planted
+  miswire of one DN trim switch) the net charge stayed between -50 and -26 fC over the
+  -300 to +300 ps sweep, and the bench stopped in its zero search instead of reporting the
+  spur. Fix: the search starts where the sweep's line crosses zero, up to 0.4 of a reference
+  period away.
+- **The zero search missed at a large offset.** Near +960 ps the charge scattered by about
+  0.5 fC from run to run, more than its change over a 10 ps pair, and three pairs failed to
+  bracket zero. Fix: each pair that misses is followed by one twice as wide.
 
 ## Control logic
 
@@ -387,6 +408,29 @@ measured load beside its figures.
 - The first window check built two 42-bit products at once (13,451 generic cells after Yosys
   `synth`). One shared 29 × 16 multiplier over six cycles brought the logic to 8,081 cells.
 - Icarus 13 rejects `inside` ("sorry: not supported"), so the register decode uses `case`.
+- Around the model, a ratio change reached the closed loop before its window check: locked at
+  N = 16 with RATIO 8 applied, the divider took the new ratio at once while lock stayed high for
+  the eight cycles of the check, the phase error reached 10 ns with lock asserted, and the slip
+  then set STATUS.lost. Fix: the divider keeps the ratio in use until the check is done.
+- A ratio change that passed the window check kept lock through a transient of several
+  nanoseconds (4086 to 3840 in band 13 reached 6.0 ns). Fix: lock is kept only for a step of at
+  most N/1024 (94 ps at most in the model); a larger passing step keeps the band and the closed
+  loop, recomputes the trim, and claims lock again after `LockCycles`.
+- The band search kept the band nearest the target at vmid, which assumes each band's window is
+  centred on vmid. At ss_hot the curves bend, so vmid sits 8 to 9 % below a window's top and 10
+  to 12 % above its bottom, and between two bands' vmid points the lower band could miss the
+  3.5 % margin while the upper one held the target: the model bench found cal_err at 10.375,
+  10.5, 11.75, 13.25 and 15.125. Fix: when the band fails only one bound, the sequencer counts
+  and checks the next band on that side once and keeps it if it passes. 14.875 and 15.0 still
+  raise cal_err there, since no band's vlo to vhi window holds them with the margin (open).
+- The open-loop counts were off at fractional ratios by up to 1.0 % at ss_hot (0.5 % at tt).
+  The accumulator steps once a reference cycle while the divider takes one (m, ms) an fb cycle,
+  so with the loop open and fb away from ref the divider did not divide by N on average (mean
+  modulus 9.979 at N = 9.875; several counts at exactly 896 = 7/8 of 1024, where fb and ref
+  repeat every eight cycles). The error entered the band choice, the window check and the trim.
+  Fix: every open-loop count runs the divider at N_count, N rounded to an integer within 8 to
+  16, and the band search, window check and trim scale by N / N_count. The counts now lie
+  within 0.07 % of the ring's curve at ss_hot and 0.09 % at tt (model bench testbench).
 
 ## Real-number model
 
@@ -404,6 +448,18 @@ measured load beside its figures.
   an fb edge, and with the ring at its lock frequency from reset the shift moved a code capture
   by one reference cycle. The loop bench now moves the step by the difference and runs the
   model again, at most three times, until the first errors agree within 1 ps.
+- A band that cannot reach its target drove the model's vctrl to 4.08 V (band 0 at 798 MHz),
+  where the loop settled. Fix: the pump stops at 0 V and at vdd.
+- A straight line per band through vlo and vhi put the band's frequency at vmid about 2 % low
+  at tt (band 13: 799 MHz on the line, 818 MHz on the ring), because the ring's curve bows over
+  the window. The band search counts at vmid and the trim at vlo and vhi, so both cannot match a
+  straight line. Fix: each band is a parabola through the three taps, and the loop budget takes
+  the gain as the parabola's slope at the lock point.
+- With the interpolator's edge table in, the model bench's spread run failed 220 period checks
+  by up to 2.3 steps at 800 MHz. The check compared each fb period with W T, so it counted the
+  interpolator's own INL (1.42 steps at code 1 on the schematic) against the logic. Fix: the
+  model records the table's share of each fb edge and the check takes it out; the INL has rows
+  of its own.
 
 ## Noise budget
 

@@ -10,7 +10,7 @@ microseconds in ngspice. Each block is one SystemVerilog module that reads like 
 | `huespan_pfd_model` | `huespan_pfd_model.sv` | ref sets up, fb sets dn, both clear `t_reset` after the later one; held clear while `pfd_en` is low |
 | `huespan_cp_model` | `huespan_cp_model.sv` | I = Icp (1 + mismatch/2) up − Icp (1 − mismatch/2) dn − `i_leak`, Icp = `icp_unit` (10 + trim) |
 | `huespan_lpf_model` | `huespan_lpf_model.sv` | R, C1 and C2 solved exactly for a constant current; with a preset switch on, vctrl and C1 settle to its tap with `tau_preset` |
-| `huespan_vco_model` | `huespan_vco_model.sv` | f = (f0[band] + kv[band] (vctrl − `vco_vref`)) (1 + `vco_tc` (T − 27)) + `vco_push` (vdd − `vdd_nominal`); an edge of one of the eight phases every 1/8 of the phase integral |
+| `huespan_vco_model` | `huespan_vco_model.sv` | f = (f0[band] + kv[band] x + k2[band] x²) (1 + `vco_tc` (T − 27)) + `vco_push` (vdd − `vdd_nominal`), x = vctrl − `vco_vref`; an edge of one of the eight phases every 1/8 of the phase integral |
 | `huespan_div_model` | `huespan_div_model.sv` | M = clamp(m, 7, 16) + ms (16 for m ≥ 16), taken at the reload; q on the ph0 edge that ends a count; d_j on the ring edge 1.5 + j/8 cycles after it |
 | `huespan_pi_model` | `huespan_pi_model.sv` | creg takes sel, tsel and w on q; fb = (1 − n/32) t_ae + (n/32) t_ao + `edge_error`[p] T/256 + `path_delay`, n the slices on ao |
 | `huespan_analog_model` | `huespan_analog_model.sv` | event scheduler, reference clock |
@@ -24,7 +24,9 @@ architecture describes under Fractional division.
 The model keeps time as a real number of seconds and moves from one event to the next. An event is
 a reference edge, an edge of one of the ring's eight phases, the end of a PFD reset or an fb edge.
 Between events the pump current is constant, so the filter's voltages and the integral of vctrl
-have a closed form, and the ring's phase, the integral of a frequency linear in vctrl, is exact.
+have a closed form. The ring's phase is its frequency at vctrl's mean over the interval times the
+interval, which is exact for a straight line and, for the square term, wrong by k2 times vctrl's
+variance over one interval between ring edges, far below a femtosecond.
 The next ring edge is found by Newton's method on that integral, bracketed so that it cannot
 escape the interval. Simulation time is advanced to each event with a delay, so the logic sees ref
 and fb as ordinary clocks, and the divider and creg take m, ms and the codes as the logic holds
@@ -32,8 +34,8 @@ them at that instant, also before lock when the capture is asynchronous.
 
 Events were chosen over a fixed time step because a step fine enough for 1/256 of an 800 MHz period
 (4.9 ps) would cost about 4,000 steps a reference cycle. Each reference cycle costs about 140
-events here: the cold start with its 6,352 cycles of spread (about 28,900 reference cycles in
-all) runs in 2.8 s, and the 150-cycle step in 0.02 s. Each testbench takes 20 to 55 s to build
+events here: a cold start to lock with four modulation periods of spread (about 44,000 reference
+cycles in all) runs in about 4 s, and the 150-cycle step in 0.02 s. Each testbench takes 20 to 55 s to build
 with `-j 2`.
 
 The reference source is part of the assembled model, so that the scheduler knows every reference
@@ -54,7 +56,7 @@ typical corner is `tests/cases/model_tt.params`.
 | `icp_unit` or `pump_gain` | pump current per trim unit, or the pump's gain at the file's trim (charge a cycle per second of phase offset) | A |
 | `mismatch`, `i_leak` | (Iup − Idn)/Icp, leakage out of vctrl | , A |
 | `r`, `c1`, `c2`, `tau_preset` | filter, preset time constant | Ω, F, F, s |
-| `vco_vref`, `vco_f0_B`, `vco_kv_B` | line of band B through `vco_vref` | V, Hz, Hz/V |
+| `vco_vref`, `vco_f0_B`, `vco_kv_B`, `vco_k2_B` | curve of band B about `vco_vref` | V, Hz, Hz/V, Hz/V² |
 | `vco_tc`, `vco_push` | drift with temperature, pushing with vdd | 1/°C, Hz/V |
 | `f_lock`, `kvco`, `v_lock` | lock point of `band`; they replace that band's line, and `v_start` is `v_lock` unless given | Hz, Hz/V, V |
 | `path_delay` | fb behind the ring edge, less (1.5 + p/256) T | s |
@@ -62,8 +64,12 @@ typical corner is `tests/cases/model_tt.params`.
 | `step`, `v_start`, `cycles`, `open_cycles`, `code_preset` | step run: fb offset at the first PFD edge, vctrl and C1 at the start, closed-loop cycles, open cycles, the logic's preset code | s, V |
 
 The edge table is a separate file of 256 lines, each a code and its error in steps of T/256, given
-with `+table=FILE`; without it every code sits on its ideal step. The interpolator bench's INL and
-the divided-phase spacing error measured through the register are meant to fill it.
+with `+table=FILE`; without it every code sits on its ideal step. The model bench fills it from
+the interpolator bench's table (`benches/model/edge_table_tt_800.csv`: schematic, tt, 800 MHz, no
+mismatch, from `make interp-tt`), at every corner until the drawn interpolator's bench runs at
+each corner. The model keeps the table's share of each fb edge (`fb_error`), so that a
+testbench can check a period against the logic's W without counting the interpolator's INL,
+which its own rows judge.
 
 The typical file holds figures recorded earlier, not a fresh bench run: band 13 with the ring
 deck's gain of 287.42 MHz/V through 798.05 MHz at the calibrated lock point of 0.9231 V, the
@@ -103,6 +109,34 @@ build/model/tb_model/tb_model +params=FILE +mode=step +verilator+quiet
 
 which prints `cycles` lines (150 in the typical file) and nothing else on stdout.
 
+## Model bench
+
+The `model` bench (`benches/model/model.py`, run by signoff at tt, ss_hot and ff_cold) fits the
+model at the corner from the schematic blocks in the same run and then runs it around the
+control logic. It measures:
+
+| parameter | run |
+|---|---|
+| `tap_mid`, `tap_lo`, `tap_hi` | operating point of the bias block |
+| `vco_f0_B`, `vco_kv_B`, `vco_k2_B` | every band at vlo, vmid and vhi in the osc bench's ring decks (bias, idle pump, divider and buffer loads), a parabola through the three |
+| `vco_push` | band 13 at vmid with vdd 50 mV either side |
+| `icp_unit`, `mismatch`, `t_reset` | the loop bench's phase-offset sweep of PFD and pump at trim 11, vctrl held at vmid |
+| `r`, `c1`, `c2` | the filter's impedance at 1 MHz and 1 GHz with the idle pump |
+| `path_delay` | the whole core open at count 8 and code 16, vctrl held at vmid, band 13, less code 16's table error |
+
+`vco_tc` and leakage are zero in the fitted file, since the bench runs at the corner's own
+temperature, and `tau_preset` is the lpf bench's typical figure. The testbench
+`benches/model/tb_bench.sv` then runs the logic and the model from reset at every eighth of the
+ratio range (8 to 16, 65 runs), writing RATIO after reset, and prints the band and trim the logic
+chose, whether it locked or raised cal_err, and vctrl in lock. For each lock point,
+`budget/loop.py` takes the band's slope at that vctrl, the pump current of that trim, the filter
+and the path delay, and gives the closed-loop bandwidth and peaking; the bench prints the least
+and greatest bandwidth and the greatest peaking. It then locks at N = 16 (800 MHz), records the
+output edges over four modulation periods with the spread on and off, and prints
+`budget/spectrum.py`'s reduction of the fundamental beside the ideal triangle's. At tt it also
+runs the jitter budget's `.noise` and charge-kick decks and shapes them by the loop at the
+800 MHz lock point; that figure is an estimate.
+
 ## Results at tt
 
 From `tests/cases/model_tt.params` (recorded figures, model):
@@ -111,7 +145,7 @@ From `tests/cases/model_tt.params` (recorded figures, model):
 |---|---|
 | step, fb 1.5 ns late, 150 cycles | e(0) 1500 ps; the last 16 within −24.5 ± 0.7 ps; worst fb period 0.28 steps from W T |
 | lock from vmid, 400 cycles | last 16 at −22.1 ps; worst fb period 0.18 steps |
-| cold start | lock at reference cycle 22,058 (441 µs), band 13, trim 10; 512 cycles in lock within 22.1 ps and 0.008 steps |
+| cold start | lock at reference cycle 37,418 (748 µs), band 13, trim 10; 512 cycles in lock within 22.1 ps and 0.008 steps |
 | spread, four periods of 1,588 cycles | least W 15.88130 (δ 0.4990 %), phase error within 51.1 ps, worst fb period 1.009 steps from W T |
 
 Against the loop bench's settling run at tt (transistor pump, PFD, filter and bias, behavioural
@@ -122,6 +156,8 @@ k = 77, where the settling run's error jumps to −372 ps for a few cycles while
 
 ## Not modelled yet
 
-The corners other than tt have no parameter file, and the model's parameters are not yet fitted
-by a bench at the corner. Loss of lock, acquisition from far off, a ratio change and drift while
-locked are not run. The edge table has no measured entries yet.
+Drift with temperature is one coefficient for every band, and the typical file's value is the
+first ring's (15 % over −40 to 125 °C); the second ring drifts 4.1 % at tt and in opposite
+directions at band 0 and band 15 (osc bench), so the temperature scenario of the logic bench
+overstates the drift. The output buffer, supply noise and the reference's own jitter are not
+modelled. The edge table is the schematic's at tt and 800 MHz at every corner.
