@@ -70,10 +70,11 @@ built yet" means that the part or the run that would show the result does not ex
        vmid before any reacquisition.
      - Divider fmax bench (benches/dev/div_fmax.sp); the oscillator bench's highest frequency at vctrl
        = vdd; loss of lock with the preset to vmid in the logic testbench.
-     - Divider counts right to 1.3 GHz at tt. The second ring reaches 1234 MHz at tt, 941 at ss_hot
-       and 1606 at ff_cold at vctrl = vdd (osc bench), so the 10 % margin is not met at tt and
-       the divider is not run at ff_cold yet (open). The logic presets vmid on loss of lock
-       before recalibrating (tests/logic/tb_logic_sequencer.sv, around a stand-in).
+     - Divider counts right to 1.3 GHz at tt. The second ring reaches 1239 MHz at tt, 942 at ss_hot
+       and 1614 at ff_cold at vctrl = vdd (osc bench, CI run of this landing, 20 ps step), so the
+       10 % margin is not met at tt and the divider is not run at ff_cold yet (open). Around the
+       model, loss of lock turns the PFD off and presets vmid before recalibrating, and a fresh
+       lock follows (logic bench).
    * - DR-7
      - Codes cross from the reference to q with no synchroniser; a torn M or select could
        reach a dead state or short a multiplexer.
@@ -86,13 +87,20 @@ built yet" means that the part or the run that would show the result does not ex
    * - DR-8
      - Calibrated cold and warmed while locked, vctrl leaves the window.
      - High
-     - Band nearest the target at vmid; cal_err unless the target lies inside the window by
-       the measured drift plus 0.5 %.
-     - cal_err in the sequencer from the stored band counts and the drift register; logic testbench
-       around a stand-in; the model case from cold to hot is not built yet.
-     - cal_err raised and no lock claimed in a case that cannot calibrate (stand-in). The model case
-       from -40 to 125 C and the list of ratios that raise cal_err at each corner are not built
-       yet.
+     - Band nearest the target at vmid; cal_err unless the target lies inside the window by the
+       measured drift plus 0.5 %. A band that misses on one side only hands over to its neighbour
+       on that side, which is counted and checked once. The counts are taken at an integer ratio.
+     - cal_err in the sequencer from the stored band counts and the drift register; logic
+       testbenches around a stand-in; the logic bench around the model (calibration at -40 C warmed
+       to 125 C, calibrations that cannot succeed, the neighbour band); the model bench's list of
+       refused ratios at every corner.
+     - Around the model with the typical file: calibrated at -40 C and warmed to 125 C with the
+       first ring's 15 % drift, lock holds with DRIFT at 3.0 % but vctrl climbs to 1.473 V, the top
+       of the pump's window; with DRIFT at that drift cal_err is raised and no lock claimed. With
+       the model fitted at ss_hot, 2 of 65 ratios from 8 to 16 raise cal_err (14.875 and 15.0,
+       where no band's window holds the margin, listed as calibration_coverage); the neighbour step
+       took the other five that the first model bench run refused. None at tt or ff_cold (model
+       bench).
    * - DR-9
      - The range rows could pass at 399 and 801 MHz while N = 8 with spread and 798 MHz near the
        window's top fail.
@@ -113,12 +121,13 @@ built yet" means that the part or the run that would show the result does not ex
      - The loop budget left out sampling, path delay and count precision.
      - Medium
      - R 12 kOhm, C1 55 pF, C2 1.1 pF, Icp 42 uA; the model samples the pump.
-     - budget/loop.py with the sampled pump and the measured path delay; the model bench over every
-       band and corner is not built yet.
-     - budget/loop.py at the typical lock point with recorded figures (Icp 42 uA, Kvco 287.4 MHz/V of
-       the first ring, path delay 2.90 ns): -3 dB 1.93 MHz and 1.01 dB of peaking with an
-       impulse sampler (2.16 MHz with a zero-order hold). The model bench over every band is
-       not built yet.
+     - The model bench at every corner: the model fitted from the schematic blocks in the same run,
+       65 ratios from 8 to 16 locked around the logic with the band and trim it chose, each lock
+       point's bandwidth and peaking through budget/loop.py with the band's slope at its vctrl.
+     - Model bench, CI run of this landing: -3 dB bandwidth 1.569 to 2.051 MHz at tt, 1.540 to
+       2.214 at ss_hot and 1.657 to 2.617 at ff_cold; peaking at most 1.18, 0.96 and 1.44 dB. The
+       least bandwidth lies at the top of a band's window, where the ring's curve flattens; at
+       ff_cold the trim reaches 0 in the lower bands.
    * - DR-12
      - The loop bench's model fit and transistor loop in series did not fit the CI time.
      - Medium
@@ -140,19 +149,22 @@ built yet" means that the part or the run that would show the result does not ex
      - The spread reduction had no margin line; 14 dB is out of reach with a triangle.
      - Low
      - Gaussian RBW in the spectrum script; stretch row left to a later profile.
-     - budget/spectrum.py prints the ideal triangle's figure; the model bench that runs it on the
-       model's edges is not built yet.
-     - Ideal 0.5 % triangle at 800 MHz: 13.80 dB in a Gaussian 100 kHz RBW, 12.95 dB brick-wall (unit
-       tests). The model's own figure is not built yet.
+     - budget/spectrum.py on the model's output edges over four modulation periods at 800 MHz,
+       spread on against off, with the interpolator's edge table from the schematic bench at tt
+       (model bench).
+     - Model bench, CI run of this landing: 13.84 dB at tt, 13.87 at ss_hot, 13.81 at ff_cold
+       against 13.80 dB for the ideal triangle (Gaussian 100 kHz RBW); the 14 dB stretch is out of
+       reach with a triangle, as stated.
    * - DR-15
      - Disabling spread or writing RATIO mid-profile steps the ratio and loses lock.
      - Medium
      - Shadow registers applied where the spread offset is zero.
-     - Logic testbench around a behavioural stand-in (tests/logic/tb_logic_spread.sv); the Verilator
-       bench around the real-number model runs four spread periods.
+     - Logic testbench around a behavioural stand-in (tests/logic/tb_logic_spread.sv); the logic
+       bench around the real-number model (four spread periods, mid-profile rewrites).
      - Shadow values applied only at delta = 0 (26 checks pass); a planted apply-at-any-time slip
        failed 4 of them. Around the model: four modulation periods at N 15 + 246/256 with lock
-       held, every fb period within 1.01 steps of W T.
+       held; depth, half-period, RATIO and the disable written in mid-profile applied only at delta
+       = 0 (exactly three applies), lock held (logic bench, 0 failures).
    * - DR-16
      - With bands spaced at 80 % of their span, a target midway between two centres lies
        0.1 of a span from the window's edge, less than the allowed drift.
@@ -160,10 +172,12 @@ built yet" means that the part or the run that would show the result does not ex
      - Budget overlap as at least twice the drift plus 1 % and extend the end bands by the
        drift plus 0.5 %; check both in the oscillator bench at every corner.
      - Oscillator bench at every corner: drift d, overlap against 2 d + 1 % of f, both ends against
-       the drift.
-     - Osc bench, schematic: overlap of f 28.5 % against 9.2 % needed at tt, 17.7 % against 16.1 % at
-       ss_hot, 39.4 % against 8.7 % at ff_cold; range 247.5 to 1211.4 MHz at tt, 182.4 to 922.9
-       at ss_hot, 338.2 to 1572.1 at ff_cold, beyond both ends with the drift added.
+       the drift; the model bench's list of ratios refused at each corner.
+     - Osc bench, CI run of this landing (20 ps step): overlap of f 28.6 % against 9.2 % needed at
+       tt, 17.8 % against 16.1 % at ss_hot, 39.3 % against 8.4 % at ff_cold; range 247.5 to 1215.1
+       MHz at tt, 182.4 to 923.9 at ss_hot, 338.3 to 1578.9 at ff_cold. The rule holds on the
+       pump's window, but the calibration's window is vlo to vhi: with it the model bench refuses
+       14.875 and 15.0 at ss_hot (listed as calibration_coverage).
    * - DR-17
      - Nothing can put vlo or vhi on the filter's preset input, so the trim counts at vlo and
        vhi read the same frequency and the Kvco measurement is meaningless.
@@ -179,12 +193,16 @@ built yet" means that the part or the run that would show the result does not ex
      - A RATIO write while locked keeps the old band and skips the drift-margin check, so lock
        is lost later as the temperature moves.
      - Medium
-     - Applying a changed RATIO clears lock and reruns band search, trim and the margin check,
-       with spread held off until relock.
-     - Logic testbench around a behavioural stand-in: a 1/256 change keeps lock, 15 to 16 and 8 to 16
-       rerun calibration. Scenarios around the model not built yet.
-     - Both ratio changes and the 1/256 change pass around the stand-in
-       (tests/logic/tb_logic_sequencer.sv). Not yet run around the real-number model.
+     - A ratio applied while locked is checked against the present band's stored counts while the
+       divider keeps the old ratio. Within N/1024 lock is kept and the trim recomputed; a larger
+       step that passes keeps the band and claims lock again after LockCycles; one that fails
+       clears lock and reruns band search, trim and the margin check, with the spread off until
+       relock.
+     - Logic testbench around a behavioural stand-in; the logic bench around the real-number model.
+     - Around the model: 1/256 and 3/256 changes near N = 16 and 2/256 at N = 8 with spread keep
+       lock (peak error 22 to 94 ps); 4086 to 3840 keeps band 13 and claims lock again; 15 to 16,
+       16 to 8 and 8 to 16 recalibrate, with the PFD off before the vmid preset and the spread off
+       until relock (logic bench, 13 scenarios, 0 failures).
    * - DR-19
      - At ss_hot band 14 tops out at 753.6 MHz and band 15 starts at 775.2 MHz, so the two
        barely meet over the pump's window. The off bank still takes 19 % off the top band, and
@@ -225,9 +243,10 @@ built yet" means that the part or the run that would show the result does not ex
        step.
      - Oscillator bench pushing figure; the pump bench states the supply ripple it assumes; noise.py's
        supply line.
-     - Pushing 365 MHz/V at tt, 487 at ss_hot, 324 at ff_cold (osc bench); the pump bench's spur
-       assumes a quiet supply; noise.py gives 9.0 ps at tt for an assumed 100 nV per root Hz.
-       Not in a datasheet yet.
+     - Pushing 361 MHz/V at tt, 487 at ss_hot, 312 at ff_cold (osc bench, CI run of this landing);
+       the pump bench's spur assumes a quiet supply; the model bench's jitter budget at tt gives
+       9.5 ps for an assumed 100 nV per root Hz on the ring's supply, with its pushing of 421 MHz/V
+       at vmid. Not in a datasheet yet.
    * - DR-23
      - The transistor run's 16 judged cycles held only counts of 16 and indices 0 to 5, so a
        1.25 ns slip outside them still read as locked. The run also started from the preset
@@ -284,10 +303,13 @@ built yet" means that the part or the run that would show the result does not ex
      - KLU at trtol 7 in every deck after a comparison with trtol 1; one alignment run from
        the calibration run; calibration beside a stand-in probe, settling beside the
        transistor run.
-     - tt: phase_error_ps -91.69 ps at trtol 7 against -95.61 ps at trtol 1 (first landing). The
-       transistor decks now use a 21 ps largest step, which stops the Newton restarts at
-       ff_cold; the decks with stand-ins keep 25 ps. The 45-minute budget at ff_cold is checked
-       by the CI run (README).
+     - tt: phase_error_ps -91.69 ps at trtol 7 against -95.61 ps at trtol 1 (first landing). CI run
+       of this landing (clean clone, 8 cores): the loop bench took 64.3 minutes at tt, 60.5 at
+       ss_hot and 81.1 at ff_cold, and signoff's spec checks 81 minutes, with the osc and model
+       benches sharing the cores with the loop's calibration runs (about 23 ngspice runs on 8 cores
+       at first); the 45-minute and 60-minute budgets are not met (open). The osc bench's ring runs
+       had used a 30 ps step, not the 25 ps named; at 20 ps its ff_cold corner alone takes 10
+       minutes instead of 18.
    * - DR-28
      - The settling run's stand-ins for the divider path switched at 0.9 V between fixed
        1.8 V levels, with fixed delays, at the 1.71 V and 1.89 V corners too. The loop delay
@@ -309,12 +331,14 @@ built yet" means that the part or the run that would show the result does not ex
        that keeps the drift at 3 % or less at every corner, or a slow re-centering integrator
        of vctrl - vmid (under 1 kHz) that keeps vctrl's drift under 3 %. Kvco at least 0.3 f
        per volt at every corner. The rule bounds the largest band step.
-     - Oscillator bench at every corner counting the bands needed, with a band change from 7
-       to 8 while running at ff_cold; logic bench listing the ratios that raise cal_err.
-     - Not built yet. An open-loop core run of the loop bench at tt, band 13, saw the ring rise
-       from 802.9 MHz at 34 ns to 804.8 MHz at 372 ns after its band was set, because the off
-       capacitors' bottom plates float and the switch junctions pump them. The fix of DR-19
-       (off bottom plates held) is not built yet.
+     - Oscillator bench at every corner counting the bands needed (drift, Kvco, overlap rule), with
+       a band change from 7 to 8 while running at ff_cold (benches/osc/band_step.py); the model
+       bench listing the ratios that raise cal_err at each corner.
+     - Starving current about three quarters from the V/R reference, bottom plates held (DR-19).
+       Osc bench, CI run of this landing: d 4.10 % at tt, 7.56 % at ss_hot, 3.68 % at ff_cold,
+       still over 3 % (listed as ring_drift); Kvco at least 0.494, 0.377 and 0.596 f per volt; the
+       overlap rule holds at every corner with the measured d. Model bench: cal_err at 0, 2 and 0
+       of 65 ratios.
    * - DR-30
      - phase_error_ps, locked and power_mw are judged over the last 16 reference cycles, but
        the transistor run had ten. Its start offset decays over about six cycles, so a

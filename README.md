@@ -28,31 +28,34 @@ the reference. The scheme follows "A 32-Step Phase-Compensated Spread-Spectrum R
 ## Results
 
 Every figure names the run that made it and whether it comes from the transistor schematic or
-from a model. Only `signoff run` signs a figure off. The previous landing's CI run on a clean
-clone ended green in 66 minutes; the figures below come from runs under `signoff sim` on this
-landing's netlists, one bench at one corner, until this landing's CI run replaces them.
+from a model. Only `signoff run` signs a figure off. "CI" below is the `.ci/run` of this landing
+on a clean clone (8 cores, empty HOME); the lpf, summing-node and interpolator figures come from
+the runs named, outside CI.
 
 | figure | result | limit | run | source |
 |---|---|---|---|---|
-| range over the pump's window (`range_low`, `range_high`) | tt 247.5 to 1211.4 MHz, ss_hot 182.4 to 922.9, ff_cold 338.2 to 1572.1 | 400 and 800 MHz | osc bench, each corner | schematic transistors, ring loaded as in the core |
-| least overlap of adjacent bands (`band_overlap`) | tt 73.4 %, ss_hot 58.6 %, ff_cold 83.3 % | 10 % | osc bench | schematic transistors |
-| ring drift over -40 to 125 C, pushing | d 4.1 %, 7.6 %, 3.8 %; 365, 487, 324 MHz/V | d 3 % (DR-29) | osc bench | schematic transistors |
-| reference spur (`ref_spur`) | tt -72.4 dBc, ss_hot -74.6, ff_cold -71.6 (quiet supply) | -35 dBc | pump bench | schematic transistors, Kvco measured at the lock point |
-| Icp*R | tt 0.498 V, ss_hot 0.475 V, ff_cold 0.523 V | | pump bench | schematic transistors |
-| lock at tt (`lock_tt`) | 1 | 1 | loop bench, two-run form | settling run and transistor run |
-| static phase error (mean of the last 16 cycles) | tt -53.7 ps, ss_hot +57.9 ps | within 100 ps | loop bench, transistor run | schematic transistors, every block |
-| power at 798 MHz, tt | 4.79 mW | 16 mW | loop bench, transistor run | schematic transistors, buffer and 100 fF included |
-| fb period against W*T, worst of the last 16 | tt 1.32, ss_hot 1.36 steps | 4 steps | loop bench, transistor run | schematic transistors |
-| settling from fb 1.5 ns late, 150 cycles | tt 3.9 ps, ss_hot -0.3 ps | 5 % of the step, 250 ps | loop bench, settling run | transistor bias, PFD, pump, filter and buffer; behavioural ring, divider path fitted at the corner |
-| model against the settling run (`model_agreement`) | tt 12.8 %, ss_hot 15.8 % | 20 % | loop bench, model step | real-number model fitted at the corner |
-| logic outputs unknown after reset | 0 | 0 | logic bench (Icarus) | RTL |
-| failed checks around the model, scenarios | 0; 2 (cold start to lock, spread for four periods) | 0; 6 | logic bench (Verilator, typical parameters) | RTL and real-number model |
+| range over the pump's window (`range_low`, `range_high`) | tt 247.5 to 1215.1 MHz, ss_hot 182.4 to 923.9, ff_cold 338.3 to 1578.9 | 400 and 800 MHz | osc bench, CI | schematic transistors, ring loaded as in the core |
+| least overlap of adjacent bands (`band_overlap`) | tt 73.5 %, ss_hot 58.8 %, ff_cold 82.9 % | 10 % | osc bench, CI | schematic transistors |
+| ring drift over -40 to 125 C, pushing | d 4.10 %, 7.56 %, 3.68 %; 361, 487, 312 MHz/V | d 3 % (DR-29) | osc bench, CI | schematic transistors |
+| reference spur (`ref_spur`) | tt -72.4 dBc, ss_hot -74.6, ff_cold -71.6 (quiet supply) | -35 dBc | pump bench, CI | schematic transistors, Kvco measured at the lock point |
+| Icp*R | tt 0.498 V, ss_hot 0.475 V, ff_cold 0.523 V | | pump bench, CI | schematic transistors |
+| lock (`lock_tt`, `lock`) | 1 at tt, ss_hot and ff_cold | 1 | loop bench, two-run form, CI | settling run and transistor run |
+| static phase error, mean of the last 16 cycles (`static_phase_error`) | tt -48.1 ps, ss_hot +36.4 ps, ff_cold -25.8 ps | within 100 ps | loop bench, transistor run, CI | schematic transistors, every block |
+| power at 798 MHz, tt (`power`) | 4.79 mW (ss_hot 4.22, ff_cold 5.54) | 16 mW | loop bench, transistor run, CI | schematic transistors, buffer and 100 fF included |
+| fb period against W*T, worst of the last 16 | tt 1.11, ss_hot 1.36, ff_cold 1.36 steps | 4 steps | loop bench, transistor run, CI | schematic transistors |
+| settling from fb 1.5 ns late, 150 cycles | tt 2.8 ps, ss_hot -0.4 ps, ff_cold 16.6 ps | 5 % of the step, 250 ps | loop bench, settling run, CI | transistor bias, PFD, pump, filter and buffer; behavioural ring, divider path fitted at the corner |
+| model against the settling run (`model_agreement`) | tt 12.7 %, ss_hot 14.8 %, ff_cold 10.4 % | 20 % | loop bench, model step, CI | real-number model fitted at the corner |
+| closed-loop bandwidth over 65 lock points from N = 8 to 16 (`bandwidth_min`, `bandwidth_max`) | tt 1.569 to 2.051 MHz, ss_hot 1.540 to 2.214, ff_cold 1.657 to 2.617 | 1.5 to 3 MHz | model bench, CI | real-number model fitted at the corner from the schematic blocks, band and trim chosen by the logic |
+| peaking over the same lock points (`peaking`) | tt 1.18 dB, ss_hot 0.96, ff_cold 1.44 | 2 dB | model bench, CI | as above |
+| reduction of the fundamental, 0.5 % down-spread at 800 MHz (`emi_reduction`) | tt 13.84 dB, ss_hot 13.87, ff_cold 13.81 (ideal triangle 13.80) | 12 dB | model bench, CI | model with the schematic interpolator's edge table at tt, Gaussian 100 kHz RBW |
+| jitter 10 kHz to 25 MHz at 800 MHz, tt (`jitter`) | 39.1 ps (estimate); ring starving bias 32.9, bias reference 18.5, assumed supply 9.5 | 15 ps | model bench, CI | schematic `.noise` and charge kicks shaped by the loop fitted at the 800 MHz lock point |
+| ratios refused by calibration (cal_err), of 65 | tt 0, ss_hot 2 (14.875 and 15.0), ff_cold 0 | | model bench, CI | model fitted at the corner, logic RTL |
+| logic outputs unknown after reset (`logic_reset`) | 0 | 0 | logic bench (Icarus), CI | RTL |
+| failed checks around the model, scenarios (`logic_bench`, `logic_scenarios`) | 0; 13 | 0; 6 | logic bench (Verilator), CI | RTL and real-number model, typical and fitted ss_hot parameters |
+| planted faults | logic_odd_weight: 64,076 failed checks (CI); cp_trim_switch_to_vctrl: ref_spur -26.1, -32.2, -21.6 dBc; lpf_short_resistor: bandwidth_min 1.03 MHz at tt, 0.93 at ss_hot | missed rows | logic: CI's fault run; circuit faults: signoff's faults check of those two alone, clean clone | schematic transistors and the fitted model |
 | filter preset settling to 1 mV, leakage at ss_hot | 24 to 47 us; 0.11 nA | | lpf bench, three corners | schematic transistors |
 | summing-node memory, M = 7 against 8 at 400 MHz, ss_hot | 0.18 ps | 1 ps (DR-31) | `benches/interp/pchg_memory.sp` | schematic transistors |
 | interpolator INL at tt, no mismatch | 400 MHz 0.54, 800 MHz 1.42 steps | 2 steps at ss_hot, mismatch, extracted | `make interp-tt` | schematic transistors |
-| loop bandwidth, peaking at the typical lock point | 1.93 MHz, 1.01 dB | 1.5 to 3 MHz, 2 dB | `budget/loop.py` | recorded figures of the first ring (Kvco 287 MHz/V) |
-| jitter 10 kHz to 25 MHz at 800 MHz, tt | 38.4 ps (estimate) | 15 ps | `budget/noise.py` | schematic `.noise` and charge kicks through the loop |
-| ideal triangle's reduction | 13.80 dB | 12 dB | `budget/spectrum.py` | 0.5 % triangle, Gaussian 100 kHz RBW |
 
 The rows of the specification that are not met yet, and the parts not built yet, are listed
 with their reasons in `signoff/pending`, which CI prints.
@@ -105,8 +108,8 @@ decks use a largest step of 21 ps and the decks with behavioural stand-ins 25 ps
 notes). The bench keeps two ngspice runs going at most.
 
 1. Band search. Ring decks with the bias, the idle pump, the divider and the buffer loads
-   attached, two at a time, find the band whose frequency at vmid is nearest 798.05 MHz and the
-   ring's gain there.
+   attached, two at a time and 22 ns long, find the band whose frequency at vmid is nearest
+   798.05 MHz and the ring's gain there.
 2. Calibration. An open-loop run of the whole core, with the transistor run's own reference
    edges and solver settings, measures the ring over 100 to 140 ns and moves the lock point by
    the difference at the measured gain. Its fb and q edges, scaled to the moved lock point, time
@@ -123,10 +126,10 @@ notes). The bench keeps two ngspice runs going at most.
    R*C1 tail. The filter's three preset inverters are left out of this run, their pfet gates
    tied to vdd as the inverters hold them (the deck stopped at its first time point with them).
    The transistor run has every block as transistors, the pump trim that holds Icp*Kvco at the
-   value of the first ring's typical lock point (3 at tt, 8 at ss_hot with the second ring),
-   vctrl and C1 at the lock point, and 20 closed-loop cycles. Its reference is timed for fb
-   50 ps late at the first cycle; since the timing is scaled from the calibration run, fb starts
-   at 19 ps at tt and -41 ps at ss_hot.
+   value of the first ring's typical lock point (3 at tt, 8 at ss_hot and 0 at ff_cold with the
+   second ring), vctrl and C1 at the lock point, and 20 closed-loop cycles. Its reference is
+   timed for fb 50 ps late at the first cycle; since the timing is scaled from the calibration
+   run, fb started at -4.3 ps at tt, -109.5 ps at ss_hot and +10.2 ps at ff_cold in CI.
 4. The model. The real-number model, with the pump's gain, the filter, the settling run's ring
    line and path delay, runs the same 1.5 ns step, and `step_error_pct` is the largest gap
    between its phase error and the settling run's over the 150 cycles, as a share of the step.
@@ -137,23 +140,43 @@ set; the bench prints the counts, codes and indices it judged. The transistor ru
 check, the sign of the correction (C1's step each cycle must rise with the phase error), the
 static phase error and the power; `locked` also needs the settling run settled.
 
-The CI run of the first landing on a clean clone (8 cores, empty HOME) took these times, at a
-25 ps step and without the osc and pump benches. Core-minutes add up the ngspice runs of a
-bench, two at a time at most.
+The CI run of this landing on a clean clone (8 cores, empty HOME) took these times. The last
+column adds up the wall time of each ngspice run of a bench; in the first half hour about 23
+runs shared the 8 cores, so it overstates the cores' time.
 
-| bench | corner | minutes | core-minutes |
+| bench | corner | minutes | ngspice run-minutes |
 |---|---|---:|---:|
-| loop | tt | 33.7 | 42 |
-| loop | ss_hot | 31.7 | 41 |
-| loop | ff_cold | 93.0 | 106 |
-| logic | none | under 1 | under 1 |
-| `.ci/run` whole | | 93.1 | 187 |
+| loop | tt | 64.3 | 85 |
+| loop | ss_hot | 60.5 | 84 |
+| loop | ff_cold | 81.1 | 99 |
+| osc | tt | 17.8 | 52 |
+| osc | ss_hot | 22.5 | 66 |
+| osc | ff_cold | 26.2 | 76 |
+| model | tt | 34.6 | 64 |
+| model | ss_hot | 22.9 | 68 |
+| model | ff_cold | 23.7 | 80 |
+| pump | tt | 5.2 | 10 |
+| pump | ss_hot | 5.0 | 9 |
+| pump | ff_cold | 13.1 | 24 |
+| logic | none | 3.4 | 0 |
+| `make test` before signoff (build, logic, model and bench tests) | | 10 | |
+| `signoff run`, spec | | 81.1 | |
+| `signoff run`, faults | | stopped after 9 | |
 
-The loop bench is budgeted 45 minutes a corner on two cores. It met that at tt and ss_hot but
-not at ff_cold, whose decks needed about twice the Newton iterations of tt at a 25 ps step, so
-its limit in `signoff/huespan.toml` is 100 minutes. On this landing's netlists under
-`signoff sim`, with three corners and other runs sharing the machine, the tt bench took
-64 minutes (transistor run 41.9 minutes at a 20 ps step).
+That run was stopped in its faults check, after the logic fault's run had given 64,076 failed
+checks where the clean logic bench gives none: its two circuit faults patched the schematics but simulated the netlists built
+before the patch, so they could not be caught. Each now names the `make` target that rebuilds
+its netlist; the faults check of those two was then run alone on a clean clone with a
+configuration holding only their rows and benches: the faulty pump bench gave -26.1, -32.2 and -21.6 dBc
+at tt, ss_hot and ff_cold, and the faulty model bench a least bandwidth of 1.03 MHz at tt and
+0.93 MHz at ss_hot. No whole `.ci/run` of the
+final commit has been made.
+
+None of the budget holds yet: the loop bench is budgeted 45 minutes a corner on two cores and
+every other bench 10 minutes, the whole run 60 minutes and 480 core-minutes. On their own the
+osc bench takes 6 to 11 minutes a corner and the model bench 12; in CI they share the cores
+with the loop bench's calibration runs, which then take 22 to 29 minutes instead of about 10,
+and the loop bench's transistor run of 20 cycles (36 to 42 minutes) sets the whole run's length.
 
 ## Layout of the repository
 

@@ -397,6 +397,14 @@ measured load beside its figures.
   0.5 fC from run to run, more than its change over a 10 ps pair, and three pairs failed to
   bracket zero. Fix: each pair that misses is followed by one twice as wide.
 
+## Planted faults
+
+- In the first CI run with the two circuit faults, signoff patched the schematics in its copy
+  of the project but simulated the netlists built before the patch, because a fault remakes
+  nothing unless its `build` key says what: the faulty pump and model benches gave the clean
+  figures (-72.39 dBc, -74.58 dBc). Fix: each circuit fault names `make build/BLOCK.spice` as
+  its build.
+
 ## Control logic
 
 - The spread ramp took one step on the cycle a changed ratio was applied, before the
