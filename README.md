@@ -169,7 +169,8 @@ before the patch, so they could not be caught. Each now names the `make` target 
 its netlist; the faults check of those two was then run alone on a clean clone with a
 configuration holding only their rows and benches: the faulty pump bench gave -26.1, -32.2 and -21.6 dBc
 at tt, ss_hot and ff_cold, and the faulty model bench a least bandwidth of 1.03 MHz at tt and
-0.93 MHz at ss_hot. No whole `.ci/run` of the
+0.93 MHz at ss_hot. The filter fault is left out of CI's configuration (see `signoff/pending`):
+rerunning the model bench at three corners would add about 25 minutes to a run of about 95. No whole `.ci/run` of the
 final commit has been made.
 
 None of the budget holds yet: the loop bench is budgeted 45 minutes a corner on two cores and
