@@ -167,7 +167,8 @@ That run was stopped in its faults check, after the logic fault's run had given 
 checks where the clean logic bench gives none: its two circuit faults patched the schematics but simulated the netlists built
 before the patch, so they could not be caught. Each now names the `make` target that rebuilds
 its netlist; the faults check of those two was then run alone on a clean clone with a
-configuration holding only their rows and benches: the faulty pump bench gave -26.1, -32.2 and -21.6 dBc
+configuration holding only their rows and benches, which caught both (faults: 2 of 2, 39 minutes
+with its clean reruns). The faulty pump bench gave -26.1, -32.2 and -21.6 dBc
 at tt, ss_hot and ff_cold, and the faulty model bench a least bandwidth of 1.03 MHz at tt and
 0.93 MHz at ss_hot. The filter fault is left out of CI's configuration (see `signoff/pending`):
 rerunning the model bench at three corners would add about 25 minutes to a run of about 95. No whole `.ci/run` of the
