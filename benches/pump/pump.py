@@ -4,17 +4,24 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches" / "osc"))
+import measure as osc_measure  # noqa: E402
+
 F_REF = 50e6
 T_REF = 1 / F_REF
-TARGET = (15 * 256 + 246) / 256 * F_REF   # 798.05 MHz
-TRIM = 11                                 # pump trim at the typical lock point
+RATIO = 15 * 256 + 246                    # frequency word in 1/256
+TARGET = RATIO / 256 * F_REF              # 798.05 MHz
+LOGIC = ROOT / "rtl" / "huespan_logic.sv"
 EDGE = 100e-12                            # clock source edges, before the kit inverters
 FIRST_EDGE = 5e-9
 CYCLES = 4                                # reference cycles a pump run
@@ -27,6 +34,7 @@ RING_STOP = 18e-9
 RING_STEP = 0.05
 SPREAD_BANDS = (11, 15)                   # bands near 798 MHz at the corners, so the guess is close
 RUNS_AT_ONCE = 2
+WINDOW_SWEEP = (0.05, 0.005)              # vctrl from 50 mV off each rail, in 5 mV steps
 
 
 # shared measurement helpers
@@ -36,13 +44,13 @@ def fail(message):
     sys.exit(1)
 
 
-def read_columns(path, names):
-    """ngspice wrdata: a time column before each vector."""
+def read_columns(path, names, least=3):
+    """ngspice wrdata: a time or sweep column before each vector."""
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise ValueError(f"{path}: {error}")
-    if data.shape[1] != 2 * len(names) or len(data) < 3:
+    if data.shape[1] != 2 * len(names) or len(data) < least:
         raise ValueError(f"{path} holds {data.shape}, expected {2 * len(names)} columns")
     if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
         raise ValueError(f"{path}: not a finite, ordered trace")
@@ -220,10 +228,12 @@ def ring_frequency(corner, band, vctrl):
     levels = dict(zip([f"band{k}" for k in range(3, -1, -1)], bits(band, 4)))
     levels.update(zip([f"m{k}" for k in range(4, -1, -1)], bits(16, 5)))
     levels.update(ms=0, tsel=0)
-    levels.update(zip([f"trim{k}" for k in range(4, -1, -1)], bits(TRIM, 5)))
+    # hold the idle pump's trim low: vctrl is a source here, so the trim cannot reach the ring
+    levels.update(zip([f"trim{k}" for k in range(4, -1, -1)], bits(0, 5)))
     sources = "\n".join(f"v{n} {n} 0 {b * vdd:g}" for n, b in levels.items())
     common = dict(vdd="vddc", vss="0", vctrl="vctrl", **{n: n for n in levels})
-    lines = [corner.inst("xbias", "bias", dict(common, pd="0", ibn_vco="ibn_vco", ibn_ota="ibn_ota", icp_ref="icp_ref")),
+    lines = [corner.inst("xbias", "bias", dict(common, pd="0", ibn_vco="ibn_vco", ibn_ota="ibn_ota", icp_ref="icp_ref",
+                                               vlo="vlo", vhi="vhi")),
              corner.inst("xcp", "cp", dict(common, up="0", upb="vddc", dn="0", dnb="vddc", icp_ref="icp_ref",
                                            ibn_ota="ibn_ota")),
              corner.inst("xvco", "vco", dict(common, ibn="ibn_vco", **ph)),
@@ -240,31 +250,33 @@ vctl vctrl 0 {vctrl}
 {chr(10).join(lines)}
 cload clk_out 0 100f
 .option method=trap klu trtol=7
-.save v(ph0)
+.save v(ph0) v(vlo) v(vhi)
 .tran 20p {RING_STOP:.4e} 0 25p
 .control
 run
-wrdata {data} v(ph0)
+wrdata {data} v(ph0) v(vlo) v(vhi)
 .endc
 .end
 """
     ngspice(corner, deck, tag)
-    t, v = read_columns(data, ["ph0"])
+    t, v = read_columns(data, ["ph0", "vlo", "vhi"])
     edges = crossings(t, v["ph0"], vdd / 2)
     edges = edges[edges > RING_FROM]
     if len(edges) < 4:
         fail(f"{tag}: the ring gave {len(edges)} edges after {RING_FROM * 1e9:.0f} ns")
-    return (len(edges) - 1) / (edges[-1] - edges[0])
+    return (len(edges) - 1) / (edges[-1] - edges[0]), float(v["vlo"][-1]), float(v["vhi"][-1])
 
 
 def lock_point(corner, vmid):
-    """Band whose frequency at vmid is nearest the target, its gain and the lock point."""
-    seen = {}
+    """Band whose frequency at vmid is nearest the target, its gain, the lock point and the
+    bias block's vlo and vhi taps."""
+    seen, taps = {}, []
 
     def measure(points):
         points = [p for p in points if p not in seen]
-        for p, f in zip(points, run_all([lambda p=p: ring_frequency(corner, *p) for p in points])):
+        for p, (f, v_lo, v_hi) in zip(points, run_all([lambda p=p: ring_frequency(corner, *p) for p in points])):
             seen[p] = f
+            taps.append((v_lo, v_hi))
             print(f"pump: band {p[0]} at {p[1]:.3f} V: {f / 1e6:.1f} MHz", flush=True)
 
     low, high = SPREAD_BANDS
@@ -299,12 +311,42 @@ def lock_point(corner, vmid):
     kvco = (seen[(band, v1)] - f0) / (v1 - vmid)
     if kvco <= 0:
         fail(f"ring gain is not positive at band {band}")
-    return band, kvco, vmid + (TARGET - f0) / kvco, (min(vmid, v1), max(vmid, v1))
+    return band, kvco, vmid + (TARGET - f0) / kvco, (min(vmid, v1), max(vmid, v1)), taps[0]
+
+
+# pump trim as the sequencer's calibration picks it
+
+def logic_parameter(text, name):
+    """An integer parameter's default in the logic's top module."""
+    found = re.search(rf"(?m)^\s*parameter\s+int\s+{name}\s*=\s*(\d+)\s*,?\s*$", text)
+    if not found:
+        raise ValueError(f"no integer parameter {name} in the logic")
+    return int(found.group(1))
+
+
+def count_ratio(ratio):
+    """The integer ratio the calibration counts with, in 1/256: the word rounded, inside 8..16."""
+    rounded = (ratio >> 8) + ((ratio >> 7) & 1)
+    return min(16, max(8, rounded)) << 8
+
+
+def calibration_trim(kvco, v_lo, v_hi, ratio, count_length, trim_product):
+    """The trim the sequencer keeps: (10 + trim) x span x N_count nearest ratio x TrimProduct,
+    in its integers, the span of the counts at vlo and vhi taken from the gain at the lock point.
+    Returns the trim and the span."""
+    if kvco <= 0 or v_hi <= v_lo or ratio <= 0 or count_length <= 0 or trim_product <= 0:
+        raise ValueError("the gain, the tap span, the ratio and the logic's parameters must be positive")
+    n_count = count_ratio(ratio)
+    span = round(kvco * (v_hi - v_lo) * count_length / (n_count / 256 * F_REF))
+    gain = span * n_count
+    target = ratio * (trim_product * count_length // 1024)
+    errors = [abs(gain * (10 + trim) - target) for trim in range(32)]
+    return errors.index(min(errors)), span
 
 
 # pump runs: bias, pfd, cp and lpf as transistors at the lock point
 
-def pump_deck(corner, offsets, vlock, band=None):
+def pump_deck(corner, offsets, vlock, trim, band=None):
     vdd = corner.vdd
     lines, ics, probes = [], [], []
     trims = dict(zip([f"trim{k}" for k in range(4, -1, -1)], [f"t{k}" for k in range(4, -1, -1)]))
@@ -325,7 +367,7 @@ def pump_deck(corner, offsets, vlock, band=None):
             lines.append(corner.inst(f"xv{k}", "vco", dict(n, vctrl=f"vc{k}", ibn=f"ivco{k}", **levels)))
         ics.append(f".ic v(vc{k})={vlock:.5f} v(xl{k}.nc)={vlock:.5f}")
         probes += [f"v(ref{k})", f"v(fb{k})", f"i(vm{k})", f"v(vc{k})"]
-    sources = [f"vt{k} t{k} 0 {b * vdd:g}" for k, b in zip(range(4, -1, -1), bits(TRIM, 5))]
+    sources = [f"vt{k} t{k} 0 {b * vdd:g}" for k, b in zip(range(4, -1, -1), bits(trim, 5))]
     if band is not None:
         sources += [f"vb{k} b{k} 0 {b * vdd:g}" for k, b in zip(range(3, -1, -1), bits(band, 4))]
     return probes, f"""* pump bench: pfd, cp, lpf and bias at the lock point
@@ -342,9 +384,9 @@ vr r 0 {clock_pwl(vdd, 0.0)}
 """
 
 
-def pump_run(corner, offsets, vlock, tag, band=None):
+def pump_run(corner, offsets, vlock, trim, tag, band=None):
     """Each copy's fb offset at the pfd (ps), its net charge a cycle (C) and its vctrl trace."""
-    probes, deck = pump_deck(corner, offsets, vlock, band)
+    probes, deck = pump_deck(corner, offsets, vlock, trim, band)
     data = corner.dir / f"{tag}.dat"
     deck += f".control\nrun\nwrdata {data} {' '.join(probes)}\n.endc\n.end\n"
     ngspice(corner, deck, tag)
@@ -362,10 +404,11 @@ def pump_run(corner, offsets, vlock, tag, band=None):
     return out
 
 
-def dc_pump(corner, vlock):
-    """UP alone and DN alone into vctrl held at the lock point, and the filter's R."""
+def dc_pump(corner, vlock, trim):
+    """UP alone and DN alone into vctrl, held at the lock point and swept across the rails, and
+    the filter's R. Returns the currents at the lock point, R and the compliance window."""
     vdd = corner.vdd
-    data = corner.dir / "dc.dat"
+    point, sweep = corner.dir / "dc_lock.dat", corner.dir / "dc_sweep.dat"
     trims = dict(zip([f"trim{k}" for k in range(4, -1, -1)], [f"t{k}" for k in range(4, -1, -1)]))
     lines = []
     for k, (up, dn) in enumerate([(1, 0), (0, 1)]):
@@ -375,46 +418,70 @@ def dc_pump(corner, vlock):
                                                    vctrl=f"vc{k}")),
                   f"vu{k} u{k} 0 {up * vdd:g}", f"vub{k} ub{k} 0 {(1 - up) * vdd:g}",
                   f"vd{k} d{k} 0 {dn * vdd:g}", f"vdb{k} db{k} 0 {(1 - dn) * vdd:g}",
-                  f"vh{k} vc{k} 0 {vlock:.5f}"]
-    sources = [f"vt{k} t{k} 0 {b * vdd:g}" for k, b in zip(range(4, -1, -1), bits(TRIM, 5))]
-    deck = f"""* pump bench: pump currents and filter resistance
+                  f"vh{k} vc{k} vc 0"]
+    sources = [f"vt{k} t{k} 0 {b * vdd:g}" for k, b in zip(range(4, -1, -1), bits(trim, 5))]
+    deck = f"""* pump bench: pump currents, compliance window and filter resistance
 {corner.header}
 {corner.cells}
 vdd vdd 0 {vdd}
+vsweep vc 0 {vlock:.5f}
 {chr(10).join(sources)}
 {chr(10).join(lines)}
 {corner.resistor_line()}
 vra ra 0 0.1
 .control
 op
-wrdata {data} i(vh0) i(vh1) i(vra)
+wrdata {point} i(vh0) i(vh1) i(vra)
+dc vsweep {WINDOW_SWEEP[0]:g} {vdd - WINDOW_SWEEP[0]:.3f} {WINDOW_SWEEP[1]:g}
+wrdata {sweep} i(vh0) i(vh1)
 .endc
 .end
 """
     ngspice(corner, deck, "dc")
-    row = np.loadtxt(data, ndmin=2)[0]
-    up, dn, resistance = row[1], -row[3], 0.1 / -row[5]
+    _, row = read_columns(point, ["up", "dn", "r"], least=1)
+    # UP pushes into the source's + node, DN pulls out of it
+    up, dn, resistance = row["up"][0], -row["dn"][0], 0.1 / -row["r"][0]
     if up <= 0 or dn <= 0 or resistance <= 0:
         fail(f"dc: UP {up:.3e} A, DN {dn:.3e} A, R {resistance:.3e} Ohm: a sign is wrong")
-    return up, dn, resistance
+    # a pump that fails the window rules still has a spur to report, so go on without a window
+    vctrl, currents = read_columns(sweep, ["up", "dn"])
+    try:
+        window = osc_measure.window(list(vctrl), list(currents["up"]), list(-currents["dn"]), vdd / 2)
+    except osc_measure.MeasureError as error:
+        print(f"pump: no compliance window around {vdd / 2:.3f} V: {error}", flush=True)
+        window = None
+    return up, dn, resistance, window
 
 
 def main():
+    started = time.monotonic()
+    os.nice(10)
     corner = Corner()
     vdd = corner.vdd
     print(f"pump: corner {corner.name}, {vdd:g} V, {corner.temp:g} C; bias, pfd, cp, lpf, vco, div and obuf "
           f"from their schematics", flush=True)
 
     # find the lock point and the ring's gain there
-    band, kvco, vlock, span = lock_point(corner, vdd / 2)
+    band, kvco, vlock, span, (v_lo, v_hi) = lock_point(corner, vdd / 2)
     print(f"pump: band {band}, lock point {vlock:.4f} V, gain over {span[0]:.3f}..{span[1]:.3f} V", flush=True)
+
+    # pick the trim as the calibration would at this lock point
+    try:
+        logic = LOGIC.read_text()
+        count_length, trim_product = logic_parameter(logic, "CountLength"), logic_parameter(logic, "TrimProduct")
+        trim, count_span = calibration_trim(kvco, v_lo, v_hi, RATIO, count_length, trim_product)
+    except (OSError, ValueError) as error:
+        fail(f"no trim: {error}")
+    print(f"pump: taps {v_lo:.4f} and {v_hi:.4f} V, count span {count_span} over {count_length} cycles: "
+          f"trim {trim}, Icp {10 + trim} units", flush=True)
 
     # sweep the phase offset and take the pump's DC currents beside it
     applied = [p * 1e-12 for part in SWEEP_PS for p in part]
-    parts = run_all([lambda: pump_run(corner, [p * 1e-12 for p in SWEEP_PS[0]], vlock, "sweep0"),
-                     lambda: (pump_run(corner, [p * 1e-12 for p in SWEEP_PS[1]], vlock, "sweep1"), dc_pump(corner, vlock))])
+    parts = run_all([lambda: pump_run(corner, [p * 1e-12 for p in SWEEP_PS[0]], vlock, trim, "sweep0"),
+                     lambda: (pump_run(corner, [p * 1e-12 for p in SWEEP_PS[1]], vlock, trim, "sweep1"),
+                              dc_pump(corner, vlock, trim))])
     sweep = parts[0] + parts[1][0]
-    up, dn, resistance = parts[1][1]
+    up, dn, resistance, window = parts[1][1]
     order = np.argsort(applied)
     offsets = [sweep[k][0] for k in order]
     charges = [sweep[k][1] for k in order]
@@ -435,7 +502,7 @@ def main():
     # is linear in the offset, so the offset and the ripple phasor are interpolated to zero charge
     delays = [delay - SEARCH_SPREAD, delay + SEARCH_SPREAD]
     for search in range(1, SEARCH_ROUNDS + 1):
-        runs = run_all([lambda d=d, k=k: pump_run(corner, [d], vlock, f"search{search}_{k}", band)[0]
+        runs = run_all([lambda d=d, k=k: pump_run(corner, [d], vlock, trim, f"search{search}_{k}", band)[0]
                         for k, d in enumerate(delays)])
         for run in runs:
             print(f"pump: search {search}: fb {run[0] * 1e12:+.2f} ps after ref: {run[1] * 1e15:+.4f} fC a cycle",
@@ -459,6 +526,7 @@ def main():
     icp = (up + dn) / 2
     print("pump: figures from the schematics at this corner; supply ideal and quiet (no ripple assumed)")
     print(f"band = {band}")
+    print(f"trim = {trim}")
     print(f"vctrl_lock_v = {vlock:.4f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
     print(f"static_offset_ps = {offset * 1e12:.2f}")
@@ -472,9 +540,18 @@ def main():
     print(f"mismatch_pct = {(up - dn) / icp * 100:.3f}")
     print(f"r_filter_kohm = {resistance / 1e3:.4f}")
     print(f"icp_r_v = {icp * resistance:.4f}")
+    print(f"window_found = {int(window is not None)}")
+    if window is not None:
+        print(f"window_lo_v = {window[0]:.3f}")
+        print(f"window_hi_v = {window[1]:.3f}")
     print(f"ripple_v1_mv = {v1 * 1e3:.4f}")
     print(f"supply_ripple_mv = 0")
     print(f"ref_spur_dbc = {spur:.2f}")
+
+    # report the bench's own time
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"core_minutes = {(children.ru_utime + children.ru_stime) / 60:.2f}")
+    print(f"bench_minutes = {(time.monotonic() - started) / 60:.2f}")
 
 
 if __name__ == "__main__":

@@ -94,6 +94,26 @@ check("spur doubles V1 for +6.02 dB",
       abs(pump.spur_dbc(287e6, 2e-3, 50e6) - pump.spur_dbc(287e6, 1e-3, 50e6) - 20 * math.log10(2)) < 1e-9)
 check("spur refuses a negative gain", raises(pump.spur_dbc, -287e6, 1e-3, 50e6))
 
+# check the calibration's trim: (10 + trim) x span x 16 nearest 4086 x 3611 / 256 = 3602.2
+logic = (Path(__file__).resolve().parents[2] / "rtl" / "huespan_logic.sv").read_text()
+check("the logic's TrimProduct reads 3611", pump.logic_parameter(logic, "TrimProduct") == 3611)
+check("the logic's CountLength reads 1024", pump.logic_parameter(logic, "CountLength") == 1024)
+check("a missing parameter fails", raises(pump.logic_parameter, logic, "NoSuchParameter"))
+check("a garbled parameter fails", raises(pump.logic_parameter, "  parameter int TrimProduct = 36x1,\n", "TrimProduct"))
+check("ratio 15 + 246/256 counts at 16", pump.count_ratio(4086) == 16 * 256)
+check("ratio 12.5 rounds up to 13", pump.count_ratio(12 * 256 + 128) == 13 * 256)
+check("ratio 12.49 rounds down to 12", pump.count_ratio(12 * 256 + 127) == 12 * 256)
+check("ratio 7 counts at 8", pump.count_ratio(7 * 256) == 8 * 256)
+check("ratio 16.9 counts at 16", pump.count_ratio(16 * 256 + 230) == 16 * 256)
+for kvco, trim, span in [(562.5e6, 0, 360), (312.5e6, 8, 200), (181.25e6, 21, 116), (450e6, 3, 288), (50e6, 31, 32)]:
+    found = pump.calibration_trim(kvco, 0.65, 1.15, 4086, 1024, 3611)
+    check(f"{kvco / 1e6:g} MHz/V over 0.5 V gives span {span} and trim {trim} (got {found})", found == (trim, span))
+check("twice the gain moves trim 8 to 0", pump.calibration_trim(625e6, 0.65, 1.15, 4086, 1024, 3611)[0] == 0)
+check("a tie keeps the lower trim, as the sequencer does",
+      pump.calibration_trim(3.125e6, 0.65, 1.15, 4096, 1024, 21) == (0, 2))
+check("swapped taps fail", raises(pump.calibration_trim, 312.5e6, 1.15, 0.65, 4086, 1024, 3611))
+check("a negative gain fails", raises(pump.calibration_trim, -312.5e6, 0.65, 1.15, 4086, 1024, 3611))
+
 # check that a garbled or short wrdata file fails
 with tempfile.TemporaryDirectory() as folder:
     good = Path(folder) / "good.dat"
@@ -108,6 +128,11 @@ with tempfile.TemporaryDirectory() as folder:
     nan.write_text("0 1 0 2\n1e-9 nan 1e-9 2.1\n2e-9 1.2 2e-9 2.2\n")
     check("wrdata with a nan fails", raises(pump.read_columns, nan, ["a", "b"]))
     check("missing wrdata fails", raises(pump.read_columns, Path(folder) / "none.dat", ["a", "b"]))
+    point = Path(folder) / "point.dat"
+    point.write_text("0 2e-5 0 -2.1e-5\n")
+    t, v = pump.read_columns(point, ["up", "dn"], least=1)
+    check("an operating point's wrdata reads one row", v["dn"][0] == -2.1e-5)
+    check("an operating point's wrdata still needs a row", raises(pump.read_columns, Path(folder) / "none.dat", ["up"], 1))
 
 print(f"{len(FAILED)} failed")
 sys.exit(1 if FAILED else 0)
