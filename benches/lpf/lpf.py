@@ -3,8 +3,10 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -14,7 +16,7 @@ TAPS = ["mid", "lo", "hi"]
 T_EDGE = 20e-9                       # preset select rises here
 T_STOP = 120e-6                      # long enough for the slowest tap to reach 1 mV at ss_hot
 SETTLE_BAND = 1e-3
-LEAK_POINTS = [0.65, 0.9, 1.15]      # the pump's window, low end to high end
+LEAK_STEPS = 10                      # leakage points from the lo tap to the hi tap, less one
 PULL = 0.1
 
 
@@ -43,7 +45,7 @@ class Corner:
 
 def ngspice(corner, deck, name):
     if "SPICE_USERINIT_DIR" not in os.environ:
-        (corner.dir / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+        (corner.dir / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset xtrtol=7\n")
     path = corner.dir / f"{name}.sp"
     path.write_text(deck)
     log = corner.dir / f"{name}.log"
@@ -57,10 +59,31 @@ def ngspice(corner, deck, name):
 
 
 def read_columns(path, count):
-    data = np.loadtxt(path)
-    if data.ndim != 2 or data.shape[1] != 2 * count or len(data) < 3:
+    """ngspice wrdata: a time or sweep column before each vector."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        fail(f"{path}: {error}")
+    if data.shape[1] != 2 * count or len(data) < 3:
         fail(f"{path} holds {data.shape}, expected {2 * count} columns")
+    if not np.all(np.isfinite(data)):
+        fail(f"{path}: a value is not a finite number")
     return data[:, 0], [data[:, 2 * k + 1] for k in range(count)]
+
+
+def leak_points(low, high, steps):
+    """Sweep points from low to high in equal steps, both ends included."""
+    if not 0 < low < high or steps < 1:
+        raise ValueError(f"no sweep from {low} to {high} V in {steps} steps")
+    return [low + (high - low) * k / steps for k in range(steps + 1)]
+
+
+def worst_leak(amps):
+    """The leakage of either sign farthest from zero, with its sign."""
+    amps = np.asarray(amps, float)
+    if amps.size == 0 or not np.all(np.isfinite(amps)):
+        raise ValueError("no finite leakage points")
+    return float(amps[np.argmax(np.abs(amps))])
 
 
 def settling_time(t, v, target, band, t_start):
@@ -121,9 +144,10 @@ wrdata {data} {' '.join(probes)}
 """
 
 
-def leak_deck(corner, data, unloaded):
-    """Every select low; a source holds vctrl across the window and carries the leakage. Beside
-    it, each tap is selected and pulled 100 mV low, which gives its source resistance."""
+def leak_deck(corner, data, unloaded, points):
+    """Every select low; a source holds vctrl from the lo tap to the hi tap and carries the
+    leakage. Beside it, each tap is selected and pulled 100 mV low, which gives its source
+    resistance."""
     pulls = []
     for k, tap in enumerate(TAPS):
         sel = {t: ("vdd" if t == tap else "0") for t in TAPS}
@@ -135,11 +159,11 @@ def leak_deck(corner, data, unloaded):
 {corner.cells}
 vdd vdd 0 {corner.vdd}
 xb vdd 0 0 ivco iota icp vmid vlo vhi bias
-vforce vc 0 {LEAK_POINTS[0]}
+vforce vc 0 {points[0]:.5f}
 xf vdd 0 vc vmid vlo vhi 0 0 0 lpf
 {chr(10).join(pulls)}
 .control
-dc vforce {LEAK_POINTS[0]} {LEAK_POINTS[-1]} {(LEAK_POINTS[-1] - LEAK_POINTS[0]) / (len(LEAK_POINTS) - 1)}
+dc vforce {points[0]:.5f} {points[-1]:.5f} {points[1] - points[0]:.6f}
 wrdata {data} i(vforce) {' '.join(f"i(vpull{k})" for k in range(len(TAPS)))}
 .endc
 .end
@@ -147,6 +171,8 @@ wrdata {data} i(vforce) {' '.join(f"i(vpull{k})" for k in range(len(TAPS)))}
 
 
 def main():
+    started = time.monotonic()
+    os.nice(10)
     corner = Corner()
     print(f"lpf: corner {corner.name}, {corner.vdd:g} V, {corner.temp:g} C; bias and lpf from the schematics", flush=True)
 
@@ -171,17 +197,21 @@ def main():
         print(f"error_{tap}_from_{start}_mv = {error * 1e3:.3f}")
     print(f"settle_max_us = {worst * 1e6:.2f}")
 
-    # measure the leakage with every select low
+    # measure the leakage with every select low, over the taps that bound the lock points
     data = corner.dir / "leak.dat"
-    ngspice(corner, leak_deck(corner, data, unloaded), "leak")
+    points = leak_points(unloaded["lo"], unloaded["hi"], LEAK_STEPS)
+    ngspice(corner, leak_deck(corner, data, unloaded, points), "leak")
     sweep, cols = read_columns(data, 1 + len(TAPS))
-    if len(sweep) != len(LEAK_POINTS) or np.max(np.abs(sweep - LEAK_POINTS)) > 1e-6:
-        fail(f"leakage sweep gave points {sweep}, expected {LEAK_POINTS}")
+    if len(sweep) < LEAK_STEPS or abs(sweep[0] - points[0]) > 1e-4 or abs(sweep[-1] - points[-1]) > 1e-3:
+        fail(f"leakage sweep ran {sweep[0]:.4f} to {sweep[-1]:.4f} V in {len(sweep)} points, "
+             f"expected {points[0]:.4f} to {points[-1]:.4f} V")
     # the source's current flows out of vctrl into the filter as a positive -i(vforce)
     leak = -cols[0]
-    for volts, amps in zip(LEAK_POINTS, leak):
-        print(f"leak_{volts:.2f}_na = {amps * 1e9:.4f}".replace(".", "v", 1))
-    print(f"leak_max_na = {np.max(np.abs(leak)) * 1e9:.4f}")
+    for volts, amps in zip(sweep, leak):
+        print(f"lpf: leakage at {volts:.3f} V: {amps * 1e9:+.4f} nA")
+    worst = worst_leak(leak)
+    print(f"leak_worst_na = {worst * 1e9:.4f}")
+    print(f"leak_max_na = {abs(worst) * 1e9:.4f}")
 
     # report each tap's source resistance through its switches
     for k, tap in enumerate(TAPS):
@@ -190,6 +220,11 @@ def main():
             fail(f"pulling {tap} 100 mV low drew {pulled:.3e} A: a sign is wrong")
         print(f"tap_{tap}_pull_ua = {pulled * 1e6:.4f}")
         print(f"tap_{tap}_source_kohm = {PULL / pulled / 1e3:.2f}")
+
+    # report the bench's own time
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"core_minutes = {(children.ru_utime + children.ru_stime) / 60:.2f}")
+    print(f"bench_minutes = {(time.monotonic() - started) / 60:.2f}")
 
 
 if __name__ == "__main__":

@@ -37,11 +37,36 @@ check("a 2 mV bump at 60 us moves settling past it", settle is not None and sett
 check("an end outside the band gives no time", lpf.settling_time(t, rise, 0.95, 1e-3, 20e-9) is None)
 check("a target off by the whole step gives no time", lpf.settling_time(t, rise, 0.0, 1e-3, 20e-9) is None)
 
+# check the leakage points and the worst leakage, in both orders and signs
+points = lpf.leak_points(0.6, 1.1, 10)
+check("11 leakage points from 0.6 to 1.1 V, 50 mV apart",
+      len(points) == 11 and abs(points[0] - 0.6) < 1e-12 and abs(points[-1] - 1.1) < 1e-12 and abs(points[1] - 0.65) < 1e-12)
+for low, high, steps in [(1.1, 0.6, 10), (0.6, 0.6, 10), (0.6, 1.1, 0)]:
+    try:
+        lpf.leak_points(low, high, steps)
+        refused = False
+    except ValueError:
+        refused = True
+    check(f"leakage points from {low} to {high} V in {steps} steps fail", refused)
+amps = [0.1e-9, -0.3e-9, 0.2e-9]
+check("worst leakage -0.3 nA of -0.3, 0.1 and 0.2", lpf.worst_leak(amps) == -0.3e-9)
+check("worst leakage in the other order", lpf.worst_leak(amps[::-1]) == -0.3e-9)
+check("worst leakage keeps a positive sign", lpf.worst_leak([-x for x in amps]) == 0.3e-9)
+for name, values in [("an empty", []), ("a nan", [0.1e-9, float("nan")])]:
+    try:
+        lpf.worst_leak(values)
+        refused = False
+    except ValueError:
+        refused = True
+    check(f"{name} leakage sweep fails", refused)
+
 # check that a garbled or short trace fails
 with tempfile.TemporaryDirectory() as folder:
-    for name, text in [("garbled", "0 1\n1e-9 x\n2e-9 1\n"), ("short", "0 1\n"), ("columns", "0 1 0\n1 1 1\n2 2 2\n")]:
+    for name, text in [("garbled", "0 1\n1e-9 x\n2e-9 1\n"), ("short", "0 1\n"), ("columns", "0 1 0\n1 1 1\n2 2 2\n"),
+                       ("nan", "0 1\n1e-9 nan\n2e-9 1\n"), ("missing", None)]:
         path = Path(folder) / f"{name}.dat"
-        path.write_text(text)
+        if text is not None:
+            path.write_text(text)
         try:
             lpf.read_columns(path, 1)
             refused = False
