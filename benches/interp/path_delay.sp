@@ -7,7 +7,7 @@ path_delay: ring phase to fb through div, psel and pi at code 0 (tt, 27 C, 1.8 V
 * before d0 rises, on (pchgn falling) after d7, the last phase, falls. Supply power over
 * four counts (here 100 MHz of counts, twice the loop's rate), phase drivers included.
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../build/div.spice
 .include ../../build/psel.spice
 .include ../../build/pi.spice

@@ -8,19 +8,19 @@ pchg_memory: fb after M = 7 and after M = 8 with the summing-node precharge (ss_
 * and both pchg margins: precharge on after the last d falls, and off before the first d rises.
 
 .param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_fet_ss.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_high.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_high.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_global.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_bjt.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_diodes.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_resistors.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_capacitors.spice
-.include /opt/pdk/sky130A/libs.tech/combined/corners/ss.spice
-.include /opt/pdk/sky130A/libs.tech/combined/corners/ss/specialized_cells.spice
-.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_high__cap_high.spice
-.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_high__cap_high__lin.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_fet_ss.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_res_high.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_cap_high.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_global.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_bjt.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_diodes.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_resistors.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_capacitors.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/corners/ss.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/corners/ss/specialized_cells.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/rescap/res_high__cap_high.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/rescap/res_high__cap_high__lin.spice
 .temp 125
 .include ../../build/div.spice
 .include ../../build/creg.spice
