@@ -41,7 +41,7 @@ build/huespan_cosim.vvp: $(RTL)
 	iverilog -g2012 -Wall -o $@ -s huespan_cosim $(RTL)
 
 cosim-smoke: build/huespan_cosim.vvp
-	ngspice -b benches/dev/cosim_smoke.sp
+	ngspice -b tests/logic/cosim_smoke.sp
 
 # run the logic's testbench once; both targets below read its output
 build/tb_loop_logic.out: $(RTL) tests/logic/tb_loop_logic.sv

@@ -1,7 +1,7 @@
 Huespan loop logic in d_cosim: ten reference cycles at N = 15 + 246/256
-* Run from the repository root after `make cosim`: ngspice -b benches/dev/cosim_smoke.sp
+* Run from the repository root: make cosim-smoke
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .option method=trap
 

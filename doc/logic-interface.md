@@ -60,8 +60,7 @@ is the same as for one 61-bit vector.
 | | | | 1 | obuf_en |
 | | | | 0 | bias_pd |
 
-The instance and model cards used by `benches/dev/cosim_smoke.sp` (run from the repository
-root) are:
+The instance and model cards used by `tests/logic/cosim_smoke.sp` (`make cosim-smoke`) are:
 
 ```
 abridge_in [ref rst_n loop_open] [ref_d rst_d open_d] adc_in
