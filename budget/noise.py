@@ -24,7 +24,7 @@ F_OUT = 800e6
 N_OUT = 16
 BAND = (10e3, 25e6)
 
-# PFD and pump at the typical lock point (schematic, pfd_pulse development bench, tt): the
+# PFD and pump at the typical lock point (schematic, a PFD and pump deck since removed, tt): the
 # reset pulse, the loop run's static phase error, and the pump gain from the charge at +-500 ps
 RESET_PULSE = 242e-12
 STATIC_ERROR = 91.7e-12

@@ -36,9 +36,9 @@ The typical lock point (798.05 MHz, N 15.96, trim 11) uses Icp 42 uA, R 12 kOhm,
 C2 1.1 pF, Kvco 287.4 MHz/V and a path delay of 2.90 ns. Kvco and the delay come from the loop
 bench's band-search and calibration runs at tt (schematic) as its last CI run recorded them,
 before the ring's V-to-I was changed. The trim holds Icp*Kvco, so the loop's figures move with
-Kvco only through the trim's steps of 2 uA (about 5 %). The pump gain measured by the
-development bench `benches/dev/pfd_pulse.sp` at tt (charge at +-500 ps of phase offset) is
-42.3 uA / (2 pi), within 1 % of Icp.
+Kvco only through the trim's steps of 2 uA (about 5 %). The pump gain measured by a deck of
+the PFD and pump at trim 11 (since removed) at tt, from the charge at +-500 ps of phase offset,
+is 42.3 uA / (2 pi), within 1 % of Icp.
 
 | sampling model | crossover | phase margin | -3 dB bandwidth | peaking |
 |---|---:|---:|---:|---:|

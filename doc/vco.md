@@ -112,7 +112,7 @@ Every band at the two ends of that corner's pump window, in MHz:
 - Pushing is measured with the whole supply moved by +/- 50 mV at that point. About a third of
   it comes from the V/R share of ibn, which follows vdd.
 - Ring power at tt: 1.76 mW from the vco's own supply (ring, its bias and the phase buffers)
-  at 802.5 MHz, band 13, vctrl 0.93 V, in `benches/dev/vco_tune.sp`, where ibn is 20 uA from a
+  at 802.5 MHz, band 13, vctrl 0.93 V, in a deck of the ring alone (since removed), where ibn is 20 uA from a
   kit PMOS mirror and each phase drives a divider-sized inverter. ph0 to ph1 is 149.7 ps and
   ph0 to ph4 618.0 ps there (T/8 = 155.8 ps).
 - Band change 7 to 8 while running at ff_cold (`benches/osc/band_step.py`, one run, vctrl at
