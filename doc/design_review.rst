@@ -42,7 +42,7 @@ built yet" means that the part or the run that would show the result does not ex
      - At the slow corner and 800 MHz the codes had half a ring period to settle before d0.
      - High
      - d0 is sampled one ring cycle later, which gives the codes 1.5 T.
-     - Settle bench of div, creg, psel and pi (``benches/dev/dr3_settle.sp``) at 800 MHz,
+     - Settle deck of div, creg, psel and pi at 800 MHz (a development deck, since removed),
        stepping across i = 7 to 0 and back, with tsel flips.
      - tt: least settle margin 717.6 ps, worst fb period error 1.35 steps, 0 failures (after the
        second cut of div, psel and pi). ss_hot not run yet.
@@ -52,8 +52,8 @@ built yet" means that the part or the run that would show the result does not ex
      - High
      - An identical 2:1 multiplexer on every output, the counter on its own ph0 buffer, equal
        loads on all eight phases.
-     - Divider bench spacing error of d0 to d8 (``benches/dev/div_phases.sp``); model edge
-       table.
+     - Divider spacing error of d0 to d8 (a development deck, since removed); the model bench's
+       edge table, which adds div's simulated phase spacing at its corner.
      - tt: worst spacing error 3.15 ps at 800 MHz (0.6 step), d8 4.45 ps (0.9 step). Other
        corners and the model's edge table not built yet.
    * - DR-5
@@ -68,7 +68,7 @@ built yet" means that the part or the run that would show the result does not ex
      - High
      - Divider and register work to the ring's highest frequency plus 10 %; vctrl preset to
        vmid before any reacquisition.
-     - Divider fmax bench (benches/dev/div_fmax.sp); the oscillator bench's highest frequency at vctrl
+     - Divider fmax deck (a development deck, since removed); the oscillator bench's highest frequency at vctrl
        = vdd; loss of lock with the preset to vmid in the logic testbench.
      - Divider counts right to 1.3 GHz at tt. The second ring reaches 1239 MHz at tt, 942 at ss_hot
        and 1614 at ff_cold at vctrl = vdd (osc bench, CI run of this landing, 20 ps step), so the
@@ -81,8 +81,8 @@ built yet" means that the part or the run that would show the result does not ex
      - Medium
      - m steady with a one-bit ms, load clamped to 7 to 16 with no dead state,
        break-before-make selector with keepers.
-     - Counter bench loading every (m, ms) pattern (``benches/dev/div_count.sp``); selector
-       break-before-make bench (``benches/dev/psel_bbm.sp``).
+     - Counter deck loading every (m, ms) pattern and a selector break-before-make deck (development
+       decks, since removed; their last results are in the design notes).
      - tt: 64 patterns, 0 wrong, counts within 7 to 16; break-before-make margin 529 ps.
    * - DR-8
      - Calibrated cold and warmed while locked, vctrl leaves the window.

@@ -243,7 +243,7 @@ supply current is averaged over a fixed window (15 to 40 ns); the ring draws it 
 
 ## div: reload glitch after the 1 -> 16 reload limited the counter to 1.1-1.4 GHz
 
-- Failure: `benches/dev/div_fmax.sp` at 1.4 GHz (tt, 27 C, 1.8 V, schematic with wire
+- Failure: the divider's fmax deck (since removed) at 1.4 GHz (tt, 27 C, 1.8 V, schematic with wire
   estimates): for m = 16 the count came out 18 with q high for 5 cycles; the counter went
   1 -> 16 -> 0 -> 16 instead of 1 -> 16 -> 15.
 - Cause: the reload term for states above 16, c4 & (c0 | c1 | c2 | c3), took the OR from
@@ -257,7 +257,7 @@ supply current is averaged over a fixed window (15 to 40 ns); the ring draws it 
 
 ## creg
 
-No failure met in the first cut (`benches/dev/creg_capture.sp`, tt, 27 C, 1.8 V).
+No failure met in the first cut (a capture deck, since removed, at tt, 27 C, 1.8 V).
 
 ## pi: coarse time step made the INL look wavy
 
@@ -396,6 +396,58 @@ measured load beside its figures.
 - **The zero search missed at a large offset.** Near +960 ps the charge scattered by about
   0.5 fC from run to run, more than its change over a 10 ps pair, and three pairs failed to
   bracket zero. Fix: each pair that misses is followed by one twice as wide.
+- **The pump's rows were taken at trim 11 at every corner**, while the loop locks at lower
+  trims, so ref_spur, Icp*R and the compliance window described a pump current up to twice the
+  one in use, and the planted trim-switch fault was caught only because trim 11 sets the switch
+  it breaks. Fix: the bench picks its trim by the sequencer's arithmetic (the count span
+  from the lock point's gain times vhi - vlo, N = 16, the trim whose (10 + trim) times the span
+  is nearest the sequencer's product), 2 at tt, 7 at ss_hot and 0 at ff_cold, and takes every
+  figure there: ref_spur -73.86, -75.10 and -73.22 dBc, Icp*R 0.285, 0.385 and 0.250 V
+  (schematic, `signoff sim`, pump bench). The loop bench still presets its own trim by a rule
+  that holds Icp*Kvco at the first ring's typical value (3, 8 and 0), about 7 % higher at tt
+  than the sequencer's; the two rules are not yet one (open).
+- **The faulty pump stopped the bench at the window rules.** With a trim switch's drain on
+  vctrl, UP (25.1 uA) and DN (26.9 uA) broke the 5 % rule before any spur was measured, and a
+  bench that stops gives signoff no figure. Fix: the bench reports the missing window and
+  still measures the spur: -31.88 dBc at ss_hot, where trim 7 sets the broken switch; at tt
+  (trim 2) the switch is off and the row holds (-73.56 dBc).
+- `.option gminsteps=0` saved nothing on an ff_cold ring deck of this bench (51.4 s against
+  51.6 s), so it is not used here.
+
+## Filter bench rows
+
+The filter bench had no rows, so signoff ran it under none. It now has two of the project's
+own: the preset's settling to 1 mV within the sequencer's wait of 4,096 reference cycles
+(81.92 us), and the leakage at vctrl over the taps within 15 nA, the current that costs 20 ps
+of static phase error at ss_hot's least pump current (trim 0, about 15.8 uA). Figures
+(schematic, `signoff sim`, lpf bench): settling 37.1, 47.3 and 31.8 us, leakage 0.003, 0.110 and
+0.003 nA at tt, ss_hot and ff_cold.
+
+## Development decks, removed
+
+The single-block decks that the first cuts were designed with were removed once a
+specification bench covered them. Their last results, each rerun on the schematics at tt,
+27 C, 1.8 V before removal (one ngspice run each):
+
+| block | result |
+|---|---|
+| bias | ibn_vco 22.2 uA, ibn_ota 9.84 uA, icp_ref 19.9 uA, R 12.0 kOhm (Icp*R 0.501 V at trim 11); taps 0.651, 0.901, 1.151 V; power-down supply 0.59 nA; after a 1 us vdd ramp ibn_vco reaches 18 uA at 0.91 us |
+| cp alone | UP / DN at vmid 19.8 / 20.1 uA (trim 0), 41.4 / 42.1 (trim 11), 80.0 / 81.9 (trim 31); window 0.21-1.57, 0.22-1.47, 0.24-1.32 V; idle follower error -8.3 mV at 0.9 V, -21 mV at 1.2 V |
+| pfd | reset pulse 242 ps; the pump sees 12.2 ps at zero offset and +502.8 / -505.4 ps at +-500 ps, a gain of 42.3 uA/2pi at trim 11 |
+| pfd, cp, lpf against the ring | 2.44 mV peak-to-peak ripple, 21.6 nA mean net current, 0.54 fC a cycle at trim 11 |
+| vco alone | band 13 at 0.9 V: 787.3 MHz, 1.73 mW, ph0 to ph1 152.6 ps, ph0 to ph4 629.1 ps |
+| creg | clock to output 423 to 475 ps, no wrong bit |
+| psel | break-before-make 512 ps, make delay 664 ps, ae held at the rails |
+| pi summing node | tau 1.87 ns, fb delay 1.80 ns, 234 / 497 nA static |
+| obuf into 94.6 fF | duty 52.8 %, delay 221 / 249 ps, 20-80 % rise 79 ps, 0.48 mW, 1.0 mV when disabled |
+| div counter | all 64 (m, ms) patterns right, 65 counts checked; counts right at 1.3 GHz, at 1.5 GHz m = 16 counted 18 |
+| div phases | worst spacing error 3.29 ps at 800 MHz (d8 4.09 ps), 3.23 ps at 400 MHz (d8 4.79 ps); flop and mux delay 82 to 91 ps |
+| div, creg, psel, pi settle at 800 MHz | least code settle margin 717.6 ps, worst fb period error 1.35 steps, no failures |
+
+The interpolator's INL deck was not rerun; the interp bench replaces it. The co-simulation
+smoke deck moved to `tests/logic/cosim_smoke.sp` (`make cosim-smoke`: 0 errors over ten
+cycles). The summing-node memory and path-delay decks under `benches/interp/` now include the
+kit from `PDK_ROOT` (rerun: M = 7 against 8 differ by 0.19 ps; ph4 to fb 2397.9 ps).
 
 ## Planted faults
 
