@@ -5,6 +5,7 @@ import argparse
 import heapq
 import os
 import re
+import resource
 import subprocess
 import sys
 import threading
@@ -30,6 +31,11 @@ LONGER = 2.5                   # a run short of EDGES edges is made again with i
 # Largest step. At -40 C a 30 ps step took 12 to 15 Newton iterations a point against 6 at 20 ps,
 # which halves the ff_cold bench; band 15 at the window's top still reads 0.25 % higher at 15 ps.
 TMAX = 20e-12
+# The ring is loaded by the divider's first two inverter stages on each phase, not the whole divider:
+# at tt and ff_cold the rest moved no ring period by more than 0.05 % and took three quarters of
+# each run's time.
+DIVIDER_STAGES = 2
+SUPPLIES = ("vdd", "vss")
 FAILED = re.compile(r"^(ngspice \d+ -> )?\s*Error|simulation aborted|timestep too small|cannot open|failed to|"
                     r"no such vector|no such command", re.I | re.M)
 PRINTING = threading.Lock()
@@ -64,6 +70,56 @@ def split_subckts(text):
     return blocks
 
 
+def divider_front(text, stages=DIVIDER_STAGES):
+    """The divider's subcircuit cut to the stages the ring drives: the transistors gated by ph0 to
+    ph7, then those gated by their drains, and so on for the given number of stages, with the wire
+    loads on their nets. The port list stays, so the instance is wired as in the core."""
+    lines = re.sub(r"\n\+", " ", text).splitlines()
+    head = re.match(r"\s*\.subckt\s+(\S+)\s+(.*)$", lines[0], re.I) if lines else None
+    if not head or not re.match(r"\s*\.ends\b", lines[-1], re.I):
+        raise MeasureError("the divider's netlist is not one subcircuit")
+    phases = [f"ph{k}" for k in range(8)]
+    missing = [p for p in phases if p not in head.group(2).split()]
+    if missing:
+        raise MeasureError(f"the divider has no port {', '.join(missing)}")
+
+    # sort the body into transistors and wire loads
+    fets, loads = [], []
+    for line in lines[1:-1]:
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0][0] in "xX" and len(fields) >= 6 and re.search(r"__[np]fet", fields[5], re.I):
+            fets.append((fields, line))
+        elif fields[0][0] in "cC" and len(fields) >= 4:
+            loads.append((fields, line))
+        else:
+            raise MeasureError(f"the divider holds an element the cut does not know: {fields[0]}")
+
+    # follow the phases stage by stage, through gates
+    nets, kept = set(phases), []
+    for stage in range(stages):
+        layer = [(f, line) for f, line in fets if f[2] in nets and (f, line) not in kept]
+        if not layer:
+            raise MeasureError(f"no divider transistor at stage {stage + 1} from the phases")
+        for f, _ in layer:
+            if f[3] not in SUPPLIES or f[4] not in SUPPLIES:
+                raise MeasureError(f"{f[0]} at stage {stage + 1} is stacked; the cut keeps whole inverters only")
+        kept += layer
+        nets = {f[1] for f, _ in layer} - set(SUPPLIES)
+    touched = {net for f, _ in kept for net in f[1:3]}
+    wires = [line for f, line in loads if {f[1], f[2]} <= touched | set(SUPPLIES) and {f[1], f[2]} & touched]
+    return "\n".join([lines[0]] + [line for _, line in kept] + wires + [lines[-1]])
+
+
+def child_minutes(usage):
+    """User and system time of the waited-for children, in minutes."""
+    seconds = usage.ru_utime + usage.ru_stime
+    if not seconds >= 0:
+        raise MeasureError(f"child time of {seconds} s")
+    return seconds / 60
+
+
 class Corner:
     def __init__(self, args):
         self.name = os.environ.get("SIGNOFF_CORNER", args.corner)
@@ -84,6 +140,7 @@ class Corner:
         missing = [c for c in CELLS if c not in blocks]
         if missing:
             sys.exit(f"osc: no netlist for {', '.join(missing)}")
+        blocks["div"] = divider_front(blocks["div"])
         self.cells = "\n\n".join(blocks[c] for c in CELLS) + "\n"
         self.ports = {c: re.match(r"\s*\.subckt\s+\S+\s+([^\n]*)", blocks[c], re.I).group(1).split() for c in CELLS}
 
@@ -186,7 +243,7 @@ wrdata {data['dn']} i(vctl)
     return measure.window(vc, i_up, [-i for i in i_dn], vdd / 2)
 
 
-# ring: loaded as in the core (bias, idle pump, divider, buffer and its copies)
+# ring: loaded as in the core (bias, idle pump, the divider's input stages, buffer and its copies)
 LEVELS = [f"band{k}" for k in range(3, -1, -1)] + [f"m{k}" for k in range(4, -1, -1)] + ["ms", "tsel"] + \
          [f"trim{k}" for k in range(4, -1, -1)]
 FIXED = [0, 0, 0, 0] + bits(16, 5) + [0, 0] + bits(TRIM, 5)
@@ -458,6 +515,7 @@ def main():
     ap.add_argument("--header", default=None)
     ap.add_argument("--workdir", default="/tmp/osc")
     args = ap.parse_args()
+    os.nice(10)
     corner = Corner(args)
     began = time.time()
     vdd, vmid = corner.vdd, corner.vdd / 2
@@ -540,7 +598,8 @@ def main():
           f"{push[0]['f'] / 1e6:.1f} and {push[1]['f'] / 1e6:.1f} MHz at vdd {push[0]['vdd']:.3f} and "
           f"{push[1]['vdd']:.3f} V")
 
-    source = "runs window and ring0-2 at the corner, band ends at the pump window"
+    source = ("runs window and ring0-2 at the corner, band ends at the pump window, ring loaded by the buffer, "
+              "its copies and the divider's first two stages")
     fig = [
         ("f_low_mhz", band_spans[0][1] / 1e6, ".1f", source),
         ("f_high_mhz", band_spans[-1][2] / 1e6, ".1f", source),
@@ -572,6 +631,8 @@ def main():
     figure("band_near_800", near[0], "d", "band whose window holds 800 MHz nearest vmid")
     figure("vctrl_near_800_v", near[1], ".3f", "interpolated between the window's ends")
     print(f"osc: {corner.name}: done in {time.time() - began:.0f} s", flush=True)
+    print(f"core_minutes = {child_minutes(resource.getrusage(resource.RUSAGE_CHILDREN)):.2f}")
+    print(f"bench_minutes = {(time.time() - began) / 60:.2f}", flush=True)
 
 
 if __name__ == "__main__":

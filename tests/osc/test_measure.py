@@ -120,4 +120,51 @@ check("bands needed: 7 at d 3 % and a 17.5 % span", measure.bands_needed(0.175, 
 check("bands needed: 28.3, so 29, at d 7 %", measure.bands_needed(0.175, 0.07) == 29)
 check("bands needed: none can hold a rule wider than the span", measure.bands_needed(0.10, 0.05) == math.inf)
 
+# cut the divider to the stages the ring drives
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches" / "osc"))
+import osc  # noqa: E402
+
+
+def inverter(name, a, y):
+    return (f"XMN{name} {y} {a} vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1\n"
+            f"XMP{name} {y} {a} vdd vdd sky130_fd_pr__pfet_01v8 L=0.15\n+ W=2\n")
+
+
+ports = "vdd vss " + " ".join(f"ph{k}" for k in range(8)) + " m0 q"
+body = "".join(inverter(f"a{k}", f"ph{k}", f"pb{k}") + inverter(f"b{k}", f"pb{k}", f"bb{k}") for k in range(8))
+body += ("XMNS1 q bb0 s1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1\n"
+         "XMNS2 s1 m0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1\n"
+         "cw_pb0 pb0 vss 3f m=1\ncw_bb0 bb0 vss 4f m=1\ncw_s1 s1 vss 2f m=1\ncw_q q vss 5f m=1\n")
+divider = f".subckt div {ports}\n{body}.ends\n"
+front = osc.divider_front(divider, 2)
+names = [line.split()[0] for line in front.splitlines()[1:-1]]
+check("divider front: two stages keep both inverters of every phase (%d devices)" % sum(n.startswith("X") for n in names),
+      sum(n.startswith("X") for n in names) == 32)
+check("divider front: the third stage and its wire loads are cut",
+      "XMNS1" not in names and "cw_s1" not in names and "cw_q" not in names)
+check("divider front: wire loads on the kept nets stay", "cw_pb0" in names and "cw_bb0" in names)
+check("divider front: ports and continued lines kept whole",
+      front.splitlines()[0] == f".subckt div {ports}" and
+      [line.split()[-1] for line in front.splitlines() if line.startswith("XMPa0")] == ["W=2"])
+check("divider front: one stage keeps only the inverters on the phases",
+      sum(line.startswith("X") for line in osc.divider_front(divider, 1).splitlines()) == 16)
+fails("divider front: a missing phase port fails", lambda: osc.divider_front(divider.replace(" ph7 ", " px7 ")))
+fails("divider front: a stacked transistor in a kept stage fails", lambda: osc.divider_front(divider, 3))
+fails("divider front: an element it does not know fails", lambda: osc.divider_front(divider.replace(
+    "cw_q q vss 5f m=1", "rq q vss 1k")))
+fails("divider front: a phase that drives nothing fails", lambda: osc.divider_front(
+    f".subckt div {ports}\ncw_q q vss 5f\n.ends\n"))
+fails("divider front: text that is not one subcircuit fails", lambda: osc.divider_front(body))
+
+
+# core minutes from the children's user and system time
+class Usage:
+    def __init__(self, user, system):
+        self.ru_utime, self.ru_stime = user, system
+
+
+check("child minutes: 90 s user and 30 s system are 2 minutes", abs(osc.child_minutes(Usage(90.0, 30.0)) - 2.0) < 1e-12)
+fails("child minutes: a non-number fails", lambda: osc.child_minutes(Usage(float("nan"), 1.0)))
+fails("child minutes: a negative time fails", lambda: osc.child_minutes(Usage(-5.0, 1.0)))
+
 print("test_measure: %d checks passed" % checks)
