@@ -4,7 +4,10 @@
 import argparse
 import importlib.util
 import math
+import os
+import queue
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -35,7 +38,7 @@ TRIM_SWEEP = 11                   # trim of the pump sweep; Icp scales as 10 + t
 RATIOS = list(range(8 * 256, 16 * 256 + 1, 32))   # 8 to 16 in eighths
 RATIO_EMI = 16 * 256              # 800 MHz
 DEPTH_CODE, HALF_PERIOD = 327, 794
-RUNS_AT_ONCE = 4
+RUNS_AT_ONCE = 3
 PATH_COUNT = 8                    # divider count of the path run
 PATH_CODE = 16                    # code of the path run: index 0, 16 slices on ao
 PATH_BAND = 13
@@ -246,14 +249,59 @@ def emi(corner, params, table):
     return spectrum.emi_reduction_db(edges[1], edges[0], period=period)
 
 
-def jitter(corner, loop, kvco, pushing):
-    """The jitter budget's runs at this corner (estimates from .noise and charge kicks),
-    shaped by the loop at the 800 MHz lock point, with this bench's gain and pushing."""
+def noise_decks(corner):
+    """The jitter budget's decks at this corner: charge kicks on the ring, the longest, then the
+    pump's and the ring's .noise."""
     work = corner.dir / "noise"
-    jobs = [lambda w, n=name: noise.run_kicks(w, n) for name in noise.KICK_NODES]
-    jobs += [noise.run_pump, noise.run_ring]
-    with ThreadPoolExecutor(RUNS_AT_ONCE) as pool:
-        list(pool.map(lambda job: job(work), jobs))
+    jobs = [lambda name=name: noise.run_kicks(work, name) for name in noise.KICK_NODES]
+    return jobs + [lambda: noise.run_pump(work), lambda: noise.run_ring(work)]
+
+
+def measure_blocks(corner, taps):
+    """The rings, the pump, the filter and the divider path, and where jitter is judged the noise
+    decks, on RUNS_AT_ONCE ngspice runs: the path deck, the longest, then the pump and the filter
+    on one run; the ring sessions on the others; the noise decks on whichever run is free first.
+    Returns the ring table and pushing, the pump, the filter, the path delay and the noise decks run."""
+    vlo, vmid, vhi = taps
+    waiting, ran = queue.SimpleQueue(), []
+    if corner.name in JITTER_CORNERS:
+        for job in noise_decks(corner):
+            waiting.put(job)
+
+    def drain():
+        while True:
+            try:
+                job = waiting.get_nowait()
+            except queue.Empty:
+                return
+            job()
+            ran.append(job)
+
+    def blocks():
+        delay = path_run(corner, vmid)
+        found = (loop_bench.pump_sweep(corner, TRIM_SWEEP, vmid), loop_bench.filter_fit(corner, vmid), delay)
+        drain()
+        return found
+
+    def rings():
+        found = ring_table(corner, taps)
+        with ThreadPoolExecutor(RUNS_AT_ONCE - 1) as pool:
+            list(pool.map(lambda _: drain(), range(RUNS_AT_ONCE - 1)))
+        return found
+
+    osc_bench.RUNS_AT_ONCE = RUNS_AT_ONCE - 1
+    with ThreadPoolExecutor(2) as pool:
+        ring_job, block_job = pool.submit(rings), pool.submit(blocks)
+        return ring_job.result(), block_job.result(), len(ran)
+
+
+def jitter(corner, loop, kvco, pushing, decks_run):
+    """The jitter budget at this corner (estimates from .noise and charge kicks), from the noise
+    decks this run made, shaped by the loop at the 800 MHz lock point, with this bench's gain and
+    pushing."""
+    work = corner.dir / "noise"
+    if decks_run != len(noise_decks(corner)):
+        sys.exit(f"model: {decks_run} of the {len(noise_decks(corner))} noise decks ran in this bench run")
     noise.netlists_used(work, gains=False)
     grid, found = noise.budget(work, loop, kvco, pushing)
     total = 0.0
@@ -272,23 +320,17 @@ def main():
     parser.add_argument("--temp", default="27")
     parser.add_argument("--workdir", default="build/model_bench")
     args = parser.parse_args()
+    os.nice(10)
     corner = loop_bench.Corner(args)
     if not corner.header_file:
         sys.exit("model: run under signoff (signoff sim signoff/huespan.toml model --corner tt)")
     began = time.time()
 
-    # measure: taps, then the rings beside the pump, the filter and the divider path
+    # measure: taps, then the rings beside the divider path, the pump and the filter
     vmid, vlo, vhi = bias_taps(corner)
     say(f"{corner.name}: taps {vlo:.4f}, {vmid:.4f}, {vhi:.4f} V")
-    osc_bench.RUNS_AT_ONCE = RUNS_AT_ONCE - 1
-    with ThreadPoolExecutor(2) as pool:
-        rings = pool.submit(ring_table, corner, (vlo, vmid, vhi))
-
-        def blocks():
-            return (loop_bench.pump_sweep(corner, TRIM_SWEEP, vmid), loop_bench.filter_fit(corner, vmid),
-                    path_run(corner, vmid))
-        (gain, charge0, reset_width), (r, c1, c2), delay = pool.submit(blocks).result()
-        table, pushing = rings.result()
+    (table, pushing), ((gain, charge0, reset_width), (r, c1, c2), delay), noise_run = \
+        measure_blocks(corner, (vlo, vmid, vhi))
     say(f"{corner.name}: blocks measured in {(time.time() - began) / 60:.1f} min")
 
     fit = {"vmid": vmid, "vlo": vlo, "vhi": vhi, "icp_unit": gain / (10 + TRIM_SWEEP), "t_reset": reset_width,
@@ -359,12 +401,13 @@ def main():
         if not at_800:
             sys.exit("model: no lock at 800 MHz for the jitter budget")
         loop = lock_loop(at_800[0], fit)
-        seconds = jitter(corner, loop, loop.kvco, pushing)
+        seconds = jitter(corner, loop, loop.kvco, pushing, noise_run)
         say("jitter: estimate from .noise of the pump, bias and ring and charge kicks on the ring, shaped by "
             "the loop at the 800 MHz lock point")
         print(f"jitter_ps = {seconds * 1e12:.2f}")
     else:
         say(f"jitter: the row names the typical corner; not run at {corner.name}")
+    print(f"core_minutes = {osc_bench.child_minutes(resource.getrusage(resource.RUSAGE_CHILDREN)):.2f}")
     print(f"bench_minutes = {(time.time() - began) / 60:.2f}")
 
 

@@ -4,7 +4,10 @@
 import math
 import sys
 import tempfile
+import threading
+import time
 import unittest
+from types import SimpleNamespace
 from pathlib import Path
 
 import numpy as np
@@ -47,6 +50,64 @@ class Quadratic(unittest.TestCase):
             model.quadratic((0.65, 0.65, 1.15), (1e8, 2e8, 3e8), 0.9)
         with self.assertRaises(ValueError):
             model.quadratic((0.65, 0.9, 1.15), (1e8, 0.0, 3e8), 0.9)
+
+
+class Blocks(unittest.TestCase):
+    """The block measurements with each deck stubbed by a short sleep that counts the runs at once."""
+
+    def run_blocks(self, name):
+        lock, state, ran = threading.Lock(), {"now": 0, "most": 0}, []
+
+        def deck(label, result, runs=1):
+            def run(*args):
+                with lock:
+                    state["now"] += runs() if callable(runs) else runs
+                    state["most"] = max(state["most"], state["now"])
+                time.sleep(0.05)
+                with lock:
+                    state["now"] -= runs() if callable(runs) else runs
+                    ran.append(label)
+                return result
+            return run
+
+        saved = (model.path_run, model.loop_bench.pump_sweep, model.loop_bench.filter_fit, model.ring_table,
+                 model.noise_decks)
+        try:
+            model.path_run = deck("path", 2.4e-9)
+            model.loop_bench.pump_sweep = deck("pump", (42e-6, 1e-15, 150e-12))
+            model.loop_bench.filter_fit = deck("filter", (12e3, 55e-12, 1.2e-12))
+            model.ring_table = deck("rings", ({0: [1.0, 2.0, 3.0]}, 4e8), lambda: model.osc_bench.RUNS_AT_ONCE)
+            model.noise_decks = lambda corner: [deck(f"noise{k}", None) for k in range(6)]
+            corner = SimpleNamespace(name=name, dir=Path(tempfile.mkdtemp()))
+            found = model.measure_blocks(corner, (0.65, 0.9, 1.15))
+        finally:
+            (model.path_run, model.loop_bench.pump_sweep, model.loop_bench.filter_fit, model.ring_table,
+             model.noise_decks) = saved
+        return found, ran, state["most"]
+
+    def test_typical_corner(self):
+        print("model bench: at tt every noise deck runs once beside the blocks, at most three runs at once")
+        found, ran, most = self.run_blocks("tt")
+        self.assertEqual(found[0], ({0: [1.0, 2.0, 3.0]}, 4e8))
+        self.assertEqual(found[1], ((42e-6, 1e-15, 150e-12), (12e3, 55e-12, 1.2e-12), 2.4e-9))
+        self.assertEqual(found[2], 6)
+        self.assertEqual(sorted(label for label in ran if label.startswith("noise")), [f"noise{k}" for k in range(6)])
+        self.assertLessEqual(most, model.RUNS_AT_ONCE)
+        self.assertLess(ran.index("path"), ran.index("pump"))
+
+    def test_other_corner(self):
+        print("model bench: no noise deck runs where jitter is not judged")
+        found, ran, most = self.run_blocks("ss_hot")
+        self.assertEqual(found[2], 0)
+        self.assertEqual(sorted(ran), ["filter", "path", "pump", "rings"])
+        self.assertLessEqual(most, model.RUNS_AT_ONCE)
+
+    def test_jitter_needs_every_deck(self):
+        print("model bench: the jitter budget stops when a noise deck did not run in this bench run")
+        corner = SimpleNamespace(name="tt", dir=Path(tempfile.mkdtemp()))
+        for count in (0, len(model.noise_decks(corner)) - 1):
+            with self.assertRaises(SystemExit):
+                model.jitter(corner, None, 4e8, 4e8, count)
 
 
 class LockLoop(unittest.TestCase):
