@@ -31,9 +31,9 @@ LONGER = 2.5                   # a run short of EDGES edges is made again with i
 # Largest step. At -40 C a 30 ps step took 12 to 15 Newton iterations a point against 6 at 20 ps,
 # which halves the ff_cold bench; band 15 at the window's top still reads 0.25 % higher at 15 ps.
 TMAX = 20e-12
-# The ring is loaded by the divider's first two inverter stages on each phase, not the whole divider:
-# at tt and ff_cold the rest moved no ring period by more than 0.05 % and took three quarters of
-# each run's time.
+# The ring is loaded by the divider's first two inverter stages on each phase, not the whole divider.
+# The rest took four fifths of the bench's time and moved no ring frequency by more than 0.004 % at
+# tt and 0.05 % at ff_cold (band 15 at the window's top, where the 20 ps step alone reads 0.25 % high).
 DIVIDER_STAGES = 2
 SUPPLIES = ("vdd", "vss")
 FAILED = re.compile(r"^(ngspice \d+ -> )?\s*Error|simulation aborted|timestep too small|cannot open|failed to|"
