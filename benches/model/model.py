@@ -10,6 +10,7 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -44,6 +45,12 @@ PATH_CODE = 16                    # code of the path run: index 0, 16 slices on 
 PATH_BAND = 13
 PATH_STOP = 46e-9
 PATH_FROM = 14e-9
+# The path deck skips gmin stepping at ff_cold: both methods failed there before source stepping solved
+# the operating point, 56 s against 9 s, with every fb, q and ph0 edge unchanged. At tt, where gmin
+# stepping is quick, source stepping started the counter elsewhere (fb 0.68 ns later, the delay
+# 0.07 ps apart), so the other corners keep it.
+PATH_OP = ".option gminsteps=0\n"
+PATH_OP_CORNERS = ("ff_cold",)
 PUSH_STEP = 0.05                  # vdd moved this far each way for the pushing
 EDGE_TABLE = ROOT / "benches/model/edge_table_tt_800.csv"
 TAU_PRESET = 5.2e-6               # lpf bench, tt, schematic: taps settle to 1 mV in about 36 us
@@ -98,17 +105,34 @@ def quadratic(v, f, v_ref):
     return float(f0), float(kv), float(k2)
 
 
-def ring_table(corner, taps):
-    """Every band at vlo, vmid and vhi, loaded as in the core, from the osc bench's ring decks;
-    and the pushing of the 800 MHz band at vmid."""
-    osc_corner = osc_bench.Corner(argparse.Namespace(corner=corner.name, vdd=corner.vdd, temp=corner.temp,
-                                                     header=corner.header_file, workdir=str(corner.dir)))
+def ring_points(corner, taps):
+    """Every band at vlo, vmid and vhi, and the 800 MHz band at vmid with vdd moved both ways."""
     points = [{"band": b, "vctrl": v, "use": "line"} for b in range(16) for v in taps]
     points += [{"band": PATH_BAND, "vctrl": taps[1], "vdd": corner.vdd + s * PUSH_STEP, "use": "push"} for s in (-1, 1)]
-    osc_bench.run_points(osc_corner, points, "ring")
-    low, high = [p["f"] for p in points if p["use"] == "push"]
-    return {b: [p["f"] for p in points if p["band"] == b and p["use"] == "line"] for b in range(16)}, \
-        (high - low) / (2 * PUSH_STEP)
+    return points
+
+
+def ring_pool(corner, points):
+    """The osc bench's ring sessions, the ring loaded as in the core, with the points queued fastest
+    band first; the caller opens the sessions."""
+    osc_corner = osc_bench.Corner(argparse.Namespace(corner=corner.name, vdd=corner.vdd, temp=corner.temp,
+                                                     header=corner.header_file, workdir=str(corner.dir)))
+    pool = osc_bench.Pool(osc_corner, "ring")
+    pool.add(sorted(points, key=lambda p: -p["band"]), 1)
+    return pool
+
+
+def ring_table(points):
+    """Each band's frequencies at vlo, vmid and vhi, and the pushing from the two vdd points."""
+    if any("f" not in p for p in points):
+        sys.exit("model: a ring point has no frequency")
+    push = sorted((p["vdd"], p["f"]) for p in points if p["use"] == "push")
+    if len(push) != 2 or push[0][0] == push[1][0]:
+        sys.exit("model: the pushing needs two ring points at different vdd")
+    table = {b: [p["f"] for p in points if p["band"] == b and p["use"] == "line"] for b in range(16)}
+    if any(len(f) != 3 for f in table.values()):
+        sys.exit("model: every band needs three ring points")
+    return table, (push[1][1] - push[0][1]) / (push[1][0] - push[0][0])
 
 
 # fb's delay behind the ring, the core open with fixed codes
@@ -136,7 +160,7 @@ xcore vddc 0 ref clk_out vctrl {loop_bench.bus('m', 4)} ms {loop_bench.bus('c_in
 + {loop_bench.bus('trim', 4)} pfd_en pre_mid pre_lo pre_hi obuf_en bias_pd huespan_core
 cload clk_out 0 100f
 {core}
-{loop_bench.solver_options()}.save v(xcore.fb) v(xcore.q) v(xcore.ph0) {codes}
+{PATH_OP if corner.name in PATH_OP_CORNERS else ''}{loop_bench.solver_options()}.save v(xcore.fb) v(xcore.q) v(xcore.ph0) {codes}
 .tran 20p {PATH_STOP:.4e} 0 {loop_bench.MAX_STEP}
 .control
 run
@@ -259,14 +283,22 @@ def noise_decks(corner):
 
 def measure_blocks(corner, taps):
     """The rings, the pump, the filter and the divider path, and where jitter is judged the noise
-    decks, on RUNS_AT_ONCE ngspice runs: the path deck, the longest, then the pump and the filter
-    on one run; the ring sessions on the others; the noise decks on whichever run is free first.
-    Returns the ring table and pushing, the pump, the filter, the path delay and the noise decks run."""
-    vlo, vmid, vhi = taps
+    decks, on RUNS_AT_ONCE ngspice runs. One run takes the path deck, the longest, then the pump
+    and the filter; the others take the noise decks; each then becomes a ring session. Returns
+    the ring table and pushing, the pump, the filter, the path delay and the noise decks run."""
+    vmid = taps[1]
     waiting, ran = queue.SimpleQueue(), []
     if corner.name in JITTER_CORNERS:
         for job in noise_decks(corner):
             waiting.put(job)
+    points = ring_points(corner, taps)
+    rings = ring_pool(corner, points)
+    opening = threading.Lock()
+
+    def join_rings():
+        with opening:
+            if rings.pending():
+                rings.open(1)
 
     def drain():
         while True:
@@ -280,19 +312,25 @@ def measure_blocks(corner, taps):
     def blocks():
         delay = path_run(corner, vmid)
         found = (loop_bench.pump_sweep(corner, TRIM_SWEEP, vmid), loop_bench.filter_fit(corner, vmid), delay)
+        join_rings()
+        return found
+
+    def noise_then_rings():
         drain()
-        return found
+        join_rings()
 
-    def rings():
-        found = ring_table(corner, taps)
-        with ThreadPoolExecutor(RUNS_AT_ONCE - 1) as pool:
-            list(pool.map(lambda _: drain(), range(RUNS_AT_ONCE - 1)))
-        return found
-
-    osc_bench.RUNS_AT_ONCE = RUNS_AT_ONCE - 1
-    with ThreadPoolExecutor(2) as pool:
-        ring_job, block_job = pool.submit(rings), pool.submit(blocks)
-        return ring_job.result(), block_job.result(), len(ran)
+    try:
+        with ThreadPoolExecutor(RUNS_AT_ONCE) as threads:
+            jobs = [threads.submit(blocks)] + [threads.submit(noise_then_rings) for _ in range(RUNS_AT_ONCE - 1)]
+            found = jobs[0].result()
+            for job in jobs[1:]:
+                job.result()
+        rings.wait(points)
+        rings.close()
+    except BaseException:
+        rings.stop()
+        raise
+    return ring_table(points), found, len(ran)
 
 
 def jitter(corner, loop, kvco, pushing, decks_run):
@@ -326,7 +364,7 @@ def main():
         sys.exit("model: run under signoff (signoff sim signoff/huespan.toml model --corner tt)")
     began = time.time()
 
-    # measure: taps, then the rings beside the divider path, the pump and the filter
+    # measure: taps, then the divider path, pump, filter, noise decks and rings
     vmid, vlo, vhi = bias_taps(corner)
     say(f"{corner.name}: taps {vlo:.4f}, {vmid:.4f}, {vhi:.4f} V")
     (table, pushing), ((gain, charge0, reset_width), (r, c1, c2), delay), noise_run = \

@@ -427,6 +427,10 @@ class Pool:
                 self.count += 1
             self.changed.notify_all()
 
+    def pending(self):
+        with self.changed:
+            return len(self.queue)
+
     def wait(self, points):
         with self.changed:
             while self.failure is None and any("f" not in p for p in points):

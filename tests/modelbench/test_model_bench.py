@@ -53,54 +53,92 @@ class Quadratic(unittest.TestCase):
 
 
 class Blocks(unittest.TestCase):
-    """The block measurements with each deck stubbed by a short sleep that counts the runs at once."""
+    """The block measurements with each deck stubbed by a short sleep that counts the runs at once;
+    a ring session counts from its opening to the pool's closing."""
 
-    def run_blocks(self, name):
-        lock, state, ran = threading.Lock(), {"now": 0, "most": 0}, []
+    def run_blocks(self, name, sessions_wanted=3):
+        lock, state, ran = threading.Lock(), {"now": 0, "most": 0, "sessions": 0}, []
 
-        def deck(label, result, runs=1):
+        def count(step):
+            with lock:
+                state["now"] += step
+                state["most"] = max(state["most"], state["now"])
+
+        def deck(label, result):
             def run(*args):
-                with lock:
-                    state["now"] += runs() if callable(runs) else runs
-                    state["most"] = max(state["most"], state["now"])
+                count(1)
                 time.sleep(0.05)
+                count(-1)
                 with lock:
-                    state["now"] -= runs() if callable(runs) else runs
                     ran.append(label)
                 return result
             return run
 
-        saved = (model.path_run, model.loop_bench.pump_sweep, model.loop_bench.filter_fit, model.ring_table,
+        class Rings:
+            open_at_most = sessions_wanted
+
+            def __init__(self, corner, points):
+                self.points = points
+
+            def pending(self):
+                return len(self.points) if state["sessions"] < self.open_at_most else 0
+
+            def open(self, sessions):
+                count(sessions)
+                state["sessions"] += sessions
+
+            def wait(self, points):
+                time.sleep(0.05)
+                for k, p in enumerate(points):
+                    p["f"] = 1e8 * (1 + k) if p["use"] == "line" else 8e8 + 4e8 * (p["vdd"] - 1.8)
+
+            def close(self):
+                count(-state["sessions"])
+
+            def stop(self):
+                pass
+
+        saved = (model.path_run, model.loop_bench.pump_sweep, model.loop_bench.filter_fit, model.ring_pool,
                  model.noise_decks)
         try:
             model.path_run = deck("path", 2.4e-9)
             model.loop_bench.pump_sweep = deck("pump", (42e-6, 1e-15, 150e-12))
             model.loop_bench.filter_fit = deck("filter", (12e3, 55e-12, 1.2e-12))
-            model.ring_table = deck("rings", ({0: [1.0, 2.0, 3.0]}, 4e8), lambda: model.osc_bench.RUNS_AT_ONCE)
+            model.ring_pool = Rings
             model.noise_decks = lambda corner: [deck(f"noise{k}", None) for k in range(6)]
-            corner = SimpleNamespace(name=name, dir=Path(tempfile.mkdtemp()))
+            corner = SimpleNamespace(name=name, dir=Path(tempfile.mkdtemp()), vdd=1.8)
             found = model.measure_blocks(corner, (0.65, 0.9, 1.15))
         finally:
-            (model.path_run, model.loop_bench.pump_sweep, model.loop_bench.filter_fit, model.ring_table,
+            (model.path_run, model.loop_bench.pump_sweep, model.loop_bench.filter_fit, model.ring_pool,
              model.noise_decks) = saved
-        return found, ran, state["most"]
+        return found, ran, state
 
     def test_typical_corner(self):
-        print("model bench: at tt every noise deck runs once beside the blocks, at most three runs at once")
-        found, ran, most = self.run_blocks("tt")
-        self.assertEqual(found[0], ({0: [1.0, 2.0, 3.0]}, 4e8))
-        self.assertEqual(found[1], ((42e-6, 1e-15, 150e-12), (12e3, 55e-12, 1.2e-12), 2.4e-9))
-        self.assertEqual(found[2], 6)
+        print("model bench: at tt every noise deck runs once before its run becomes a ring session, three at once")
+        found, ran, state = self.run_blocks("tt")
+        (table, pushing), blocks, decks = found
+        self.assertEqual(table[0], [1e8, 2e8, 3e8])
+        self.assertAlmostEqual(pushing, 4e8, delta=1)
+        self.assertEqual(blocks, ((42e-6, 1e-15, 150e-12), (12e3, 55e-12, 1.2e-12), 2.4e-9))
+        self.assertEqual(decks, 6)
         self.assertEqual(sorted(label for label in ran if label.startswith("noise")), [f"noise{k}" for k in range(6)])
-        self.assertLessEqual(most, model.RUNS_AT_ONCE)
+        self.assertEqual(state["sessions"], model.RUNS_AT_ONCE)
+        self.assertLessEqual(state["most"], model.RUNS_AT_ONCE)
         self.assertLess(ran.index("path"), ran.index("pump"))
 
     def test_other_corner(self):
         print("model bench: no noise deck runs where jitter is not judged")
-        found, ran, most = self.run_blocks("ss_hot")
+        found, ran, state = self.run_blocks("ss_hot")
         self.assertEqual(found[2], 0)
-        self.assertEqual(sorted(ran), ["filter", "path", "pump", "rings"])
-        self.assertLessEqual(most, model.RUNS_AT_ONCE)
+        self.assertEqual(sorted(ran), ["filter", "path", "pump"])
+        self.assertEqual(state["sessions"], model.RUNS_AT_ONCE)
+        self.assertLessEqual(state["most"], model.RUNS_AT_ONCE)
+
+    def test_no_session_without_points(self):
+        print("model bench: a run that finds no ring point left opens no ring session")
+        found, ran, state = self.run_blocks("tt", sessions_wanted=1)
+        self.assertEqual(state["sessions"], 1)
+        self.assertEqual(found[0][0][0], [1e8, 2e8, 3e8])
 
     def test_jitter_needs_every_deck(self):
         print("model bench: the jitter budget stops when a noise deck did not run in this bench run")
@@ -108,6 +146,36 @@ class Blocks(unittest.TestCase):
         for count in (0, len(model.noise_decks(corner)) - 1):
             with self.assertRaises(SystemExit):
                 model.jitter(corner, None, 4e8, 4e8, count)
+
+
+class RingTable(unittest.TestCase):
+    def points(self):
+        corner = SimpleNamespace(vdd=1.71)
+        points = model.ring_points(corner, (0.6, 0.85, 1.1))
+        for p in points:
+            p["f"] = 400e6 + 100e6 * p["band"] + 300e6 * p["vctrl"] if p["use"] == "line" else \
+                700e6 + 450e6 * (p["vdd"] - 1.71)
+        return points
+
+    def test_known_table(self):
+        print("model bench: three points a band in vctrl order, pushing over the 0.1 V between its vdd points")
+        table, pushing = model.ring_table(self.points())
+        self.assertEqual(sorted(table), list(range(16)))
+        self.assertAlmostEqual(table[2][0], 780e6, delta=1)
+        self.assertAlmostEqual(table[2][2], 930e6, delta=1)
+        self.assertAlmostEqual(pushing, 450e6, delta=1)
+        self.assertAlmostEqual(model.ring_table(self.points()[::-1])[1], 450e6, delta=1)
+
+    def test_missing_points(self):
+        print("model bench: a point with no frequency, or a missing pushing or band point, stops the bench")
+        points = self.points()
+        del points[5]["f"]
+        with self.assertRaises(SystemExit):
+            model.ring_table(points)
+        with self.assertRaises(SystemExit):
+            model.ring_table([p for p in self.points() if p["use"] == "line"])
+        with self.assertRaises(SystemExit):
+            model.ring_table(self.points()[1:])
 
 
 class LockLoop(unittest.TestCase):

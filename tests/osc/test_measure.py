@@ -167,4 +167,11 @@ check("child minutes: 90 s user and 30 s system are 2 minutes", abs(osc.child_mi
 fails("child minutes: a non-number fails", lambda: osc.child_minutes(Usage(float("nan"), 1.0)))
 fails("child minutes: a negative time fails", lambda: osc.child_minutes(Usage(-5.0, 1.0)))
 
+# points still queued in a ring pool
+from types import SimpleNamespace  # noqa: E402
+pool = osc.Pool(SimpleNamespace(vdd=1.8, temp=27.0), "ring")
+check("pool: nothing queued at first", pool.pending() == 0)
+pool.add([{"band": b, "vctrl": 0.9} for b in (3, 15, 0)], 1)
+check("pool: three points queued", pool.pending() == 3)
+
 print("test_measure: %d checks passed" % checks)
