@@ -45,12 +45,6 @@ PATH_CODE = 16                    # code of the path run: index 0, 16 slices on 
 PATH_BAND = 13
 PATH_STOP = 46e-9
 PATH_FROM = 14e-9
-# The path deck skips gmin stepping at ff_cold: both methods failed there before source stepping solved
-# the operating point, 56 s against 9 s, with every fb, q and ph0 edge unchanged. At tt, where gmin
-# stepping is quick, source stepping started the counter elsewhere (fb 0.68 ns later, the delay
-# 0.07 ps apart), so the other corners keep it.
-PATH_OP = ".option gminsteps=0\n"
-PATH_OP_CORNERS = ("ff_cold",)
 PUSH_STEP = 0.05                  # vdd moved this far each way for the pushing
 EDGE_TABLE = ROOT / "benches/model/edge_table_tt_800.csv"
 TAU_PRESET = 5.2e-6               # lpf bench, tt, schematic: taps settle to 1 mV in about 36 us
@@ -133,6 +127,14 @@ def ring_table(points):
     if any(len(f) != 3 for f in table.values()):
         sys.exit("model: every band needs three ring points")
     return table, (push[1][1] - push[0][1]) / (push[1][0] - push[0][0])
+
+
+# The path deck skips gmin stepping at ff_cold: both methods failed there before source stepping solved
+# the operating point, 56 s against 9 s, with every fb, q and ph0 edge unchanged. At tt, where gmin
+# stepping is quick, source stepping started the counter elsewhere (fb 0.68 ns later, the delay
+# 0.07 ps apart), so the other corners keep it.
+PATH_OP = ".option gminsteps=0\n"
+PATH_OP_CORNERS = ("ff_cold",)
 
 
 # fb's delay behind the ring, the core open with fixed codes
