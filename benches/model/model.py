@@ -4,9 +4,13 @@
 import argparse
 import importlib.util
 import math
+import os
+import queue
 import re
+import resource
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -35,7 +39,7 @@ TRIM_SWEEP = 11                   # trim of the pump sweep; Icp scales as 10 + t
 RATIOS = list(range(8 * 256, 16 * 256 + 1, 32))   # 8 to 16 in eighths
 RATIO_EMI = 16 * 256              # 800 MHz
 DEPTH_CODE, HALF_PERIOD = 327, 794
-RUNS_AT_ONCE = 4
+RUNS_AT_ONCE = 3
 PATH_COUNT = 8                    # divider count of the path run
 PATH_CODE = 16                    # code of the path run: index 0, 16 slices on ao
 PATH_BAND = 13
@@ -95,17 +99,42 @@ def quadratic(v, f, v_ref):
     return float(f0), float(kv), float(k2)
 
 
-def ring_table(corner, taps):
-    """Every band at vlo, vmid and vhi, loaded as in the core, from the osc bench's ring decks;
-    and the pushing of the 800 MHz band at vmid."""
-    osc_corner = osc_bench.Corner(argparse.Namespace(corner=corner.name, vdd=corner.vdd, temp=corner.temp,
-                                                     header=corner.header_file, workdir=str(corner.dir)))
+def ring_points(corner, taps):
+    """Every band at vlo, vmid and vhi, and the 800 MHz band at vmid with vdd moved both ways."""
     points = [{"band": b, "vctrl": v, "use": "line"} for b in range(16) for v in taps]
     points += [{"band": PATH_BAND, "vctrl": taps[1], "vdd": corner.vdd + s * PUSH_STEP, "use": "push"} for s in (-1, 1)]
-    osc_bench.run_points(osc_corner, points, "ring")
-    low, high = [p["f"] for p in points if p["use"] == "push"]
-    return {b: [p["f"] for p in points if p["band"] == b and p["use"] == "line"] for b in range(16)}, \
-        (high - low) / (2 * PUSH_STEP)
+    return points
+
+
+def ring_pool(corner, points):
+    """The osc bench's ring sessions, the ring loaded as in the core, with the points queued fastest
+    band first; the caller opens the sessions."""
+    osc_corner = osc_bench.Corner(argparse.Namespace(corner=corner.name, vdd=corner.vdd, temp=corner.temp,
+                                                     header=corner.header_file, workdir=str(corner.dir)))
+    pool = osc_bench.Pool(osc_corner, "ring")
+    pool.add(sorted(points, key=lambda p: -p["band"]), 1)
+    return pool
+
+
+def ring_table(points):
+    """Each band's frequencies at vlo, vmid and vhi, and the pushing from the two vdd points."""
+    if any("f" not in p for p in points):
+        sys.exit("model: a ring point has no frequency")
+    push = sorted((p["vdd"], p["f"]) for p in points if p["use"] == "push")
+    if len(push) != 2 or push[0][0] == push[1][0]:
+        sys.exit("model: the pushing needs two ring points at different vdd")
+    table = {b: [p["f"] for p in points if p["band"] == b and p["use"] == "line"] for b in range(16)}
+    if any(len(f) != 3 for f in table.values()):
+        sys.exit("model: every band needs three ring points")
+    return table, (push[1][1] - push[0][1]) / (push[1][0] - push[0][0])
+
+
+# The path deck skips gmin stepping at ff_cold: both methods failed there before source stepping solved
+# the operating point, 56 s against 9 s, with every fb, q and ph0 edge unchanged. At tt, where gmin
+# stepping is quick, source stepping started the counter elsewhere (fb 0.68 ns later, the delay
+# 0.07 ps apart), so the other corners keep it.
+PATH_OP = ".option gminsteps=0\n"
+PATH_OP_CORNERS = ("ff_cold",)
 
 
 # fb's delay behind the ring, the core open with fixed codes
@@ -133,7 +162,7 @@ xcore vddc 0 ref clk_out vctrl {loop_bench.bus('m', 4)} ms {loop_bench.bus('c_in
 + {loop_bench.bus('trim', 4)} pfd_en pre_mid pre_lo pre_hi obuf_en bias_pd huespan_core
 cload clk_out 0 100f
 {core}
-{loop_bench.solver_options()}.save v(xcore.fb) v(xcore.q) v(xcore.ph0) {codes}
+{PATH_OP if corner.name in PATH_OP_CORNERS else ''}{loop_bench.solver_options()}.save v(xcore.fb) v(xcore.q) v(xcore.ph0) {codes}
 .tran 20p {PATH_STOP:.4e} 0 {loop_bench.MAX_STEP}
 .control
 run
@@ -246,14 +275,73 @@ def emi(corner, params, table):
     return spectrum.emi_reduction_db(edges[1], edges[0], period=period)
 
 
-def jitter(corner, loop, kvco, pushing):
-    """The jitter budget's runs at this corner (estimates from .noise and charge kicks),
-    shaped by the loop at the 800 MHz lock point, with this bench's gain and pushing."""
+def noise_decks(corner):
+    """The jitter budget's decks at this corner: charge kicks on the ring, the longest, then the
+    pump's and the ring's .noise."""
     work = corner.dir / "noise"
-    jobs = [lambda w, n=name: noise.run_kicks(w, n) for name in noise.KICK_NODES]
-    jobs += [noise.run_pump, noise.run_ring]
-    with ThreadPoolExecutor(RUNS_AT_ONCE) as pool:
-        list(pool.map(lambda job: job(work), jobs))
+    jobs = [lambda name=name: noise.run_kicks(work, name) for name in noise.KICK_NODES]
+    return jobs + [lambda: noise.run_pump(work), lambda: noise.run_ring(work)]
+
+
+def measure_blocks(corner, taps):
+    """The rings, the pump, the filter and the divider path, and where jitter is judged the noise
+    decks, on RUNS_AT_ONCE ngspice runs. One run takes the path deck, the longest, then the pump
+    and the filter; the others take the noise decks; each then becomes a ring session. Returns
+    the ring table and pushing, the pump, the filter, the path delay and the noise decks run."""
+    vmid = taps[1]
+    waiting, ran = queue.SimpleQueue(), []
+    if corner.name in JITTER_CORNERS:
+        for job in noise_decks(corner):
+            waiting.put(job)
+    points = ring_points(corner, taps)
+    rings = ring_pool(corner, points)
+    opening = threading.Lock()
+
+    def join_rings():
+        with opening:
+            if rings.pending():
+                rings.open(1)
+
+    def drain():
+        while True:
+            try:
+                job = waiting.get_nowait()
+            except queue.Empty:
+                return
+            job()
+            ran.append(job)
+
+    def blocks():
+        delay = path_run(corner, vmid)
+        found = (loop_bench.pump_sweep(corner, TRIM_SWEEP, vmid), loop_bench.filter_fit(corner, vmid), delay)
+        join_rings()
+        return found
+
+    def noise_then_rings():
+        drain()
+        join_rings()
+
+    try:
+        with ThreadPoolExecutor(RUNS_AT_ONCE) as threads:
+            jobs = [threads.submit(blocks)] + [threads.submit(noise_then_rings) for _ in range(RUNS_AT_ONCE - 1)]
+            found = jobs[0].result()
+            for job in jobs[1:]:
+                job.result()
+        rings.wait(points)
+        rings.close()
+    except BaseException:
+        rings.stop()
+        raise
+    return ring_table(points), found, len(ran)
+
+
+def jitter(corner, loop, kvco, pushing, decks_run):
+    """The jitter budget at this corner (estimates from .noise and charge kicks), from the noise
+    decks this run made, shaped by the loop at the 800 MHz lock point, with this bench's gain and
+    pushing."""
+    work = corner.dir / "noise"
+    if decks_run != len(noise_decks(corner)):
+        sys.exit(f"model: {decks_run} of the {len(noise_decks(corner))} noise decks ran in this bench run")
     noise.netlists_used(work, gains=False)
     grid, found = noise.budget(work, loop, kvco, pushing)
     total = 0.0
@@ -272,23 +360,17 @@ def main():
     parser.add_argument("--temp", default="27")
     parser.add_argument("--workdir", default="build/model_bench")
     args = parser.parse_args()
+    os.nice(10)
     corner = loop_bench.Corner(args)
     if not corner.header_file:
         sys.exit("model: run under signoff (signoff sim signoff/huespan.toml model --corner tt)")
     began = time.time()
 
-    # measure: taps, then the rings beside the pump, the filter and the divider path
+    # measure: taps, then the divider path, pump, filter, noise decks and rings
     vmid, vlo, vhi = bias_taps(corner)
     say(f"{corner.name}: taps {vlo:.4f}, {vmid:.4f}, {vhi:.4f} V")
-    osc_bench.RUNS_AT_ONCE = RUNS_AT_ONCE - 1
-    with ThreadPoolExecutor(2) as pool:
-        rings = pool.submit(ring_table, corner, (vlo, vmid, vhi))
-
-        def blocks():
-            return (loop_bench.pump_sweep(corner, TRIM_SWEEP, vmid), loop_bench.filter_fit(corner, vmid),
-                    path_run(corner, vmid))
-        (gain, charge0, reset_width), (r, c1, c2), delay = pool.submit(blocks).result()
-        table, pushing = rings.result()
+    (table, pushing), ((gain, charge0, reset_width), (r, c1, c2), delay), noise_run = \
+        measure_blocks(corner, (vlo, vmid, vhi))
     say(f"{corner.name}: blocks measured in {(time.time() - began) / 60:.1f} min")
 
     fit = {"vmid": vmid, "vlo": vlo, "vhi": vhi, "icp_unit": gain / (10 + TRIM_SWEEP), "t_reset": reset_width,
@@ -359,12 +441,13 @@ def main():
         if not at_800:
             sys.exit("model: no lock at 800 MHz for the jitter budget")
         loop = lock_loop(at_800[0], fit)
-        seconds = jitter(corner, loop, loop.kvco, pushing)
+        seconds = jitter(corner, loop, loop.kvco, pushing, noise_run)
         say("jitter: estimate from .noise of the pump, bias and ring and charge kicks on the ring, shaped by "
             "the loop at the 800 MHz lock point")
         print(f"jitter_ps = {seconds * 1e12:.2f}")
     else:
         say(f"jitter: the row names the typical corner; not run at {corner.name}")
+    print(f"core_minutes = {osc_bench.child_minutes(resource.getrusage(resource.RUSAGE_CHILDREN)):.2f}")
     print(f"bench_minutes = {(time.time() - began) / 60:.2f}")
 
 
