@@ -359,6 +359,37 @@ measured load beside its figures.
   times a corner instead of once a deck.
 - `band_step.py` still passed a `minutes` argument that `ngspice()` no longer takes, so it would
   have stopped with a TypeError. Fixed; not run since.
+- The ring decks carried the whole divider, 703 of the deck's 1,018 transistors, and device
+  loading took 80 % of each point's time (13.5 s of 17.0 s at tt, band 15 at 0.215 V over
+  8.5 ns, 440 time points). Fix: the ring decks of the osc and model benches keep only the
+  divider's two input inverter stages on each phase (64 transistors and their wire loads),
+  which is the load the ring sees from the divider; `divider_front()` stops the bench when a
+  redrawn divider input has another shape. Every ring point at tt moved by at most 0.004 %; at
+  ff_cold every point by at most 0.015 % except band 15 at the window's top and at vdd (+0.047 %
+  and +0.038 %), so f_high moved from 1578.9 to 1579.7 MHz and the least overlap from 82.9 to
+  83.0 %. The bench went from 6.1 to 1.2 minutes at tt and from 8.7 to 1.5 at ff_cold (16.5 to
+  3.2 and 20.0 to 3.6 core-minutes), each run alone.
+- Stepping vctrl within one run does not save time. The ring's bias settles with a time
+  constant of about 6 ns after a step (tt, band 15, 0.215 to 1.479 V: 832 MHz just after,
+  1110 MHz 8.5 ns later, 1215 MHz settled), so each level would need about 37 ns to settle
+  within 0.1 %. Every point keeps its own operating point in the same ngspice session.
+- With the divider cut, a ring point's operating point at -40 C takes about 1 s (10 s with the
+  whole divider, where dynamic gmin stepping failed first), so the ring decks keep gmin
+  stepping.
+
+## Model bench run time
+
+- The model bench's path deck took 56 s for its operating point at ff_cold, because both gmin
+  methods failed before source stepping. Fix: `.option gminsteps=0` in that deck at ff_cold,
+  9 s, with every fb, q and ph0 edge unchanged. At tt the same option started the counter in
+  another state (fb 0.68 ns later, path delay 2396.4 against 2396.3 ps), so it is used at
+  ff_cold alone.
+- The bench ran four ngspice runs at once, and at tt the jitter budget's decks ran after the
+  lock runs. Fix: three runs at once; one takes the path deck, then the pump and filter, the
+  others the noise decks, and each then joins the ring sessions while points remain. The
+  bench went from 16.1 to 6.2 minutes at tt (34.0 to 17.9 core-minutes) with every figure
+  identical. The four charge-kick decks of the jitter budget are now about ten of those 17.9
+  core-minutes.
 
 ## Divider, selector and interpolator (second cut)
 
