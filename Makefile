@@ -128,7 +128,7 @@ test-model: $(MODEL_DIR)/tb_blocks/tb_blocks $(MODEL_DIR)/tb_model/tb_model $(MO
 	@echo "model: every test passed"
 
 # measurement code of the benches and the budget: known answers, worst-of order, garbled input
-.PHONY: test-benches interp-tt
+.PHONY: test-benches interp-tt interp-check
 
 test-benches:
 	python3 tests/osc/test_measure.py
@@ -139,10 +139,14 @@ test-benches:
 	python3 tests/modelbench/test_model_bench.py
 	python3 -m unittest discover -s tests/budget
 
-# the selector and interpolator over all 256 codes at tt, schematic, no mismatch (about 40 minutes
-# on three cores); the INL rows need the extracted layout with mismatch at ss_hot
+# the selector and interpolator over all 256 codes at tt, schematic, no mismatch, outside sign-off
 interp-tt: netlists
 	python3 benches/interp/interp.py --corner tt --workdir build/interp/tt
+
+# the interpolator bench's edges against slots of 7 ring periods at a 5 ps maximum step: 16 codes
+# at 400 and 800 MHz, ss_hot, schematic, no mismatch; every edge within 0.05 steps
+interp-check: netlists
+	python3 benches/interp/interp.py --check --corner ss_hot --vdd 1.71 --temp 125 --workdir build/interp/check --sessions 3
 
 # the project's tests: the logic's own bench, then signoff on every configuration
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

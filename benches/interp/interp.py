@@ -2,33 +2,53 @@
 # Selector and interpolator linearity bench
 
 import argparse
-import math
+import hashlib
+import importlib.util
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, inl_steps, parse_edges, worst
+
+# load the measurements by path: the model bench also loads the oscillator bench's own measure
+def load_measure():
+    spec = importlib.util.spec_from_file_location("interp_measure", Path(__file__).resolve().parent / "measure.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+measure = load_measure()
+MeasureError = measure.MeasureError
+compare_edges, inl_steps, parse_edges = measure.compare_edges, measure.inl_steps, measure.parse_edges
+parse_phases, phase_spacing, worst = measure.parse_phases, measure.phase_spacing, measure.worst
+table_with_phases = measure.table_with_phases
 
 ROOT = Path(__file__).resolve().parents[2]
 CELLS = ["div", "psel", "pi"]
+FREQUENCIES = [400, 800]
 
-# ring frequency (MHz) and the count that spaces the code slots: 7, the shortest, leaves the
-# summing node the least time to recover
-FREQUENCIES = {400: 7, 800: 7}
-RUNS_AT_ONCE = 3
-CHUNKS = 3
+# each session loads the models once (about 25 s) and runs its codes one after another
+SESSIONS_AT_ONCE = 2
+CHUNKS = 2
 
-# Step check, tt, 800 MHz, codes 0, 16, 31, 224, 240 and 255 (slots of 8 ring periods), each
-# edge against a 5 ps maximum step (trtol 1 and 7 gave the same edges there): 20 ps at trtol 1
-# spread the edges by 0.16 steps peak to peak, 50 ps at trtol 1 by 0.17, and 20 ps at trtol 7
-# by 0.34. --step-check repeats the comparison for 20 ps.
+# Every code's edge is a transient of its own from the precharged operating point, stopped a
+# little after fb's edge; the next code's stop follows from this edge. bypass and saving fb alone
+# cut the cost of a point; the accuracy check (make interp-check) compares the edges with slots
+# of 7 ring periods at a 5 ps maximum step.
 MAX_STEP = 20e-12
 TRTOL = 1
+STOP_MARGIN = 150e-12
+FIRST_MARGIN = 4e-9
+CHECK_CODES = list(range(0, 256, 17))
+# the divider's own count at each frequency sets the reference's slot, and with it the precharge
+CHECK_SLOTS = {400: 8, 800: 16}
+CHECK_STEP = 5e-12
+CHECK_LIMIT = 0.05
 
 # div output stage: the register flops' output inverters, the tsel muxes and the output inverters
 FLOPS = 9
@@ -40,6 +60,12 @@ STAGE_NET = re.compile(r"^(d[0-7]|d[0-8]r|dm[0-7]|dm[0-7]_\w+|tselb|pchg)$")
 EDGE = 60e-12
 PCHG_LEAD = 100e-12
 CODE_EDGE = 100e-12
+PHASE_START = 1.5             # ring periods from pchgb rising to d0's flop edge, as q to d0 in div
+
+# div alone: count 16 (m = 16, ms = 0) at 800 MHz, its register edges in the third count
+DIV_MHZ = 800
+DIV_COUNT = 16
+DIV_COUNTS = 3
 
 
 def log(message):
@@ -104,6 +130,14 @@ def code_bits(code):
     return sel, 1 if index == 7 else 0, w
 
 
+def code_levels(code):
+    sel, tsel, w = code_bits(code)
+    levels = {"sel%d" % k: sel[k] for k in range(8)}
+    levels["tsel"] = tsel
+    levels.update({"w%d" % j: w[j] for j in range(32)})
+    return levels
+
+
 # piecewise-linear source text for one bit over the slots
 def pwl(name, node, levels, changes, vdd):
     points = ["0 %g" % (levels[0] * vdd)]
@@ -114,66 +148,139 @@ def pwl(name, node, levels, changes, vdd):
     return text
 
 
-def deck(header, cells, stage, codes, mhz, count, vdd, max_step, title, probe_sum=False):
+# flops and precharge as div drives them: each flop's stage-3 node through n 0.6 / p 1.0,
+# pchgb through div's NAND strength (n 1.0 series / p 1.0)
+def drivers(vdd, period, start, slot, high_periods, pchg_periods):
+    out = []
+    for k in range(FLOPS):
+        rise = start + PHASE_START * period + k * period / 8
+        out.append("Vr%d r%d_in 0 PULSE(0 %g %.6e %.3e %.3e %.6e %.6e)"
+                   % (k, k, vdd, rise - EDGE / 2, EDGE, EDGE, high_periods * period - EDGE, slot))
+        out.append("XNr%d r%d_s3 r%d_in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78" % (k, k, k))
+        out.append("XPr%d r%d_s3 r%d_in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58" % (k, k, k))
+    out.append("Vpg pg_in 0 PULSE(%g 0 %.6e %.3e %.3e %.6e %.6e)"
+               % (vdd, start + PCHG_LEAD - EDGE / 2, EDGE, EDGE, pchg_periods * period - EDGE, slot))
+    out.append("XNpg pchgb pg_in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58")
+    out.append("XPpg pchgb pg_in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58")
+    return out
+
+
+# the blocks as in the core, fb into a PFD clock input
+def blocks_placed():
+    return ["Xout vdd vss " + " ".join(STAGE_PORTS[2:]) + " divout",
+            "Xsel vdd vss d0 d1 d2 d3 d4 d5 d6 d7 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 ae ao psel",
+            "Xpi vdd vss ae ao " + " ".join("w%d" % j for j in range(31, -1, -1)) + " pchg fb pi",
+            "XPL fbl fb vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58",
+            "XNL fbl fb vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58"]
+
+
+# reference deck: the codes in slots of several ring periods in one transient
+def slot_deck(env, codes, mhz, count, max_step, title):
+    vdd = env["vdd"]
     period = 1e-6 / mhz
     slot = count * period
     start = 2 * period
     slots = len(codes)
     stop = start + slots * slot
-    out = ["%s" % title, ".include %s" % header, cells, stage,
-           ".option method=trap klu trtol=%g" % TRTOL,
-           "Vdd vdd 0 %g" % vdd,
-           "Vss vss 0 0"]
-
-    # drive each register flop's stage-3 node as a TSPC flop does, through n 0.6 / p 1.0
-    for k in range(FLOPS):
-        rise = start + 1.5 * period + k * period / 8
-        out.append("Vr%d r%d_in 0 PULSE(0 %g %.6e %.3e %.3e %.6e %.6e)"
-                   % (k, k, vdd, rise - EDGE / 2, EDGE, EDGE, 3 * period - EDGE, slot))
-        out.append("XNr%d r%d_s3 r%d_in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78" % (k, k, k))
-        out.append("XPr%d r%d_s3 r%d_in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58" % (k, k, k))
-
-    # drive pchgb high from q rising to d8 falling, through div's NAND strength (n 1.0 series / p 1.0)
-    out.append("Vpg pg_in 0 PULSE(%g 0 %.6e %.3e %.3e %.6e %.6e)"
-               % (vdd, start + PCHG_LEAD - EDGE / 2, EDGE, EDGE, 5.5 * period - EDGE, slot))
-    out.append("XNpg pchgb pg_in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58")
-    out.append("XPpg pchgb pg_in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58")
+    out = [title, ".include %s" % env["header"], env["cells"], env["stage"],
+           ".option method=trap klu trtol=%g" % TRTOL, "Vdd vdd 0 %g" % vdd, "Vss vss 0 0"]
+    out += drivers(vdd, period, start, slot, count - 4, count - 1.5)
 
     # change the codes one ring period before each slot, while every phase is low
-    bits = [code_bits(code) for code in codes]
+    bits = [code_levels(code) for code in codes]
     changes = [start + j * slot - period for j in range(1, slots)]
-    for k in range(8):
-        out.append(pwl("sel%d" % k, "sel%d" % k, [b[0][k] for b in bits], changes, vdd))
-    out.append(pwl("tsel", "tsel", [b[1] for b in bits], changes, vdd))
-    for j in range(32):
-        out.append(pwl("w%d" % j, "w%d" % j, [b[2][j] for b in bits], changes, vdd))
+    for name in bits[0]:
+        out.append(pwl(name, name, [b[name] for b in bits], changes, vdd))
+    out += blocks_placed()
 
-    # place the blocks as in the core, fb into a PFD clock input
-    out.append("Xout vdd vss " + " ".join(STAGE_PORTS[2:]) + " divout")
-    out.append("Xsel vdd vss d0 d1 d2 d3 d4 d5 d6 d7 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 ae ao psel")
-    out.append("Xpi vdd vss ae ao " + " ".join("w%d" % j for j in range(31, -1, -1)) + " pchg fb pi")
-    out.append("XPL fbl fb vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58")
-    out.append("XNL fbl fb vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58")
-
-    # measure fb's rising edge in each slot from the slot's start; slot 0 is a warm-up
-    ctl = [".control", "set numdgt=12", "tran 2p %.6e 0 %.3e" % (stop, max_step)]
+    # fb's rising edge in each slot from the slot's start; slot 0 is a warm-up
+    ctl = [".control", "set numdgt=12", "save fb", "tran 2p %.6e 0 %.3e" % (stop, max_step)]
     for j in range(1, slots):
         ts = start + j * slot
         ctl.append("let tr = -1")
         ctl.append("meas tran tr trig at=%.6e targ v(fb) val=%g rise=1 td=%.6e" % (ts, vdd / 2, ts))
         ctl.append("echo edge %d $&tr" % codes[j])
-        if probe_sum:
-            ctl.append("let tr = -1")
-            ctl.append("meas tran tr trig at=%.6e targ v(xpi.sum) val=%g fall=1 td=%.6e" % (ts, vdd / 2, ts))
-            ctl.append("echo sum %d $&tr" % codes[j])
-    ctl += ["rusage time", "quit", ".endc", ".end"]
+    ctl += ["quit", ".endc", ".end"]
+    return "\n".join(out + ctl) + "\n"
+
+
+# The circuit text is the same in every session of a run, so that the kit's mismatch draws
+# (taken in netlist order from the seed) are the same devices' in every session.
+def code_deck(env, codes, mhz, title, margin=STOP_MARGIN):
+    vdd = env["vdd"]
+    period = 1e-6 / mhz
+    out = [title, ".include %s" % env["header"], env["cells"], env["stage"],
+           ".option method=trap klu trtol=%g bypass=1 noinit" % TRTOL, "Vdd vdd 0 %g" % vdd, "Vss vss 0 0"]
+    out += drivers(vdd, period, 0, 1, 3, 5.5)
+    names = list(code_levels(0))
+    for name in names:
+        out.append("V%s %s_src 0 0\nR%s %s_src %s 1k" % (name, name, name, name, name))
+    out += blocks_placed()
+
+    # each code from its own operating point: precharged, every phase low
+    first = codes[0]
+    stop = (PHASE_START + ((first >> 5) + 1) / 8) * period + FIRST_MARGIN
+    ctl = [".control", "set numdgt=12", "save fb", "let stopv = %.6e" % stop]
+    levels = {name: 0 for name in names}
+    for n, code in enumerate(codes):
+        for name, level in code_levels(code).items():
+            if level != levels[name] or n == 0:
+                ctl.append("alter v%s dc = %g" % (name, level * vdd))
+        levels = code_levels(code)
+        ctl.append("tran 2p $&stopv 0 %.3e" % MAX_STEP)
+        ctl.append("let tr = -1")
+        ctl.append("meas tran tr when v(fb)=%g rise=1" % (vdd / 2))
+        ctl.append("echo edge %d $&tr" % code)
+        if n + 1 < len(codes):
+            shift = (codes[n + 1] - code) * period / 256
+            ctl.append("let stopv = tr + %.6e" % (shift + margin))
+    ctl += ["quit", ".endc", ".end"]
+    return "\n".join(out + ctl) + "\n"
+
+
+# div alone, driven by the ring's eight phases, loaded by psel and pi at code 0
+def div_deck(env, title):
+    vdd = env["vdd"]
+    period = 1e-6 / DIV_MHZ
+    stop = (DIV_COUNTS * DIV_COUNT + 4) * period
+    out = [title, ".include %s" % env["header"], env["div"], env["cells"],
+           ".option method=trap klu trtol=%g bypass=1" % TRTOL, "Vdd vdd 0 %g" % vdd, "Vss vss 0 0",
+           # ring phase driver: 60 ps source edges through an inverter pair, n 1 / p 2 then n 2 / p 4
+           ".subckt phdrv in out vdd vss",
+           "XN1 a in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+           "XP1 a in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+           "XN2 out a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+           "XP2 out a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+           ".ends"]
+    for k in range(8):
+        delay = period / 4 + k * period / 8
+        out.append("Vph%d ph%d_in 0 PULSE(%g 0 %.6e %.3e %.3e %.6e %.6e)"
+                   % (k, k, vdd, delay, EDGE, EDGE, period / 2 - EDGE, period))
+        out.append("Xph%d ph%d_in ph%d vdd vss phdrv" % (k, k, k))
+    levels = code_levels(0)
+    levels.update({"m4": 1, "m3": 0, "m2": 0, "m1": 0, "m0": 0, "ms": 0})
+    for name, level in levels.items():
+        out.append("V%s %s 0 %g" % (name, name, level * vdd))
+    out.append("Xdiv vdd vss ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 m4 m3 m2 m1 m0 ms tsel q "
+               "d0 d1 d2 d3 d4 d5 d6 d7 pchg div")
+    out += blocks_placed()[1:]
+
+    # each register flop's stage-3 node falls as its divided phase rises; the last count's edges
+    frm = (DIV_COUNTS - 1) * DIV_COUNT * period
+    ctl = [".control", "set numdgt=12", "save " + " ".join("xdiv.r%d_s3" % k for k in range(FLOPS)) + " q",
+           "tran 2p %.6e 0 %.3e" % (stop, MAX_STEP)]
+    for k in range(FLOPS):
+        ctl.append("let tf = -1")
+        ctl.append("meas tran tf when v(xdiv.r%d_s3)=%g fall=1 td=%.6e" % (k, vdd / 2, frm))
+        ctl.append("echo phase %d $&tf" % k)
+    ctl += ["quit", ".endc", ".end"]
     return "\n".join(out + ctl) + "\n"
 
 
 def ngspice(text, folder, name):
     folder.mkdir(parents=True, exist_ok=True)
-    if "SPICE_USERINIT_DIR" not in os.environ:
-        (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n")
+    if "SPICE_USERINIT_DIR" not in os.environ and not (folder / ".spiceinit").exists():
+        (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset xtrtol=7\n")
     path = folder / ("%s.sp" % name)
     path.write_text(text)
     logfile = folder / ("%s.log" % name)
@@ -188,29 +295,121 @@ def ngspice(text, folder, name):
     return result
 
 
-# split a code list into contiguous runs, each led by a warm-up slot with the previous code
-def chunks(codes, parts):
-    size = math.ceil(len(codes) / parts)
-    out = []
-    for i in range(0, len(codes), size):
-        part = codes[i:i + size]
-        out.append([(part[0] - 1) % 256] + part)
-    return out
+def run_all(jobs, folder, sessions):
+    with ThreadPoolExecutor(sessions) as pool:
+        return list(pool.map(lambda job: ngspice(job[1], folder, job[0]), jobs))
 
 
-def measure(env, codes, mhz, max_step, tag):
-    count = FREQUENCIES[mhz]
+def split(codes, parts):
+    size = -(-len(codes) // parts)
+    return [codes[i:i + size] for i in range(0, len(codes), size)]
+
+
+def code_jobs(env, codes, mhz, tag, parts, margin=STOP_MARGIN):
     jobs = []
-    for n, part in enumerate(chunks(codes, CHUNKS)):
-        title = "interp %s: %d MHz, codes %d-%d, %s" % (tag, mhz, part[1], part[-1], env["corner"])
-        jobs.append((deck(env["header"], env["cells"], env["stage"], part, mhz, count, env["vdd"],
-                          max_step, title), "%s_%d_%d" % (tag, mhz, n)))
+    for n, part in enumerate(split(codes, parts)):
+        title = "interp %s: %d MHz, codes %d-%d, %s" % (tag, mhz, part[0], part[-1], env["label"])
+        jobs.append(("%s_%d_%d" % (tag, mhz, n), code_deck(env, part, mhz, title, margin)))
     return jobs
 
 
-def collect(logs, codes):
-    text = "\n".join(logs)
-    return parse_edges(text, codes)
+# each edge after its first selected phase's flop edge and before its session stopped it
+def edges_in_window(found, codes, period):
+    late = [k for k in codes
+            if not (PHASE_START + (k >> 5) / 8) * period < found[k] < (PHASE_START + 1.125) * period + FIRST_MARGIN]
+    if late:
+        raise MeasureError("codes %s: fb edge outside its window" % late[:8])
+    return [found[k] for k in codes]
+
+
+def fingerprint(blocks):
+    return {name: hashlib.sha256(blocks[name].encode()).hexdigest() for name in CELLS}
+
+
+def environment(header, netlist_text, vdd, label):
+    blocks = split_subckts(netlist_text)
+    missing = [c for c in CELLS if c not in blocks]
+    if missing:
+        raise SystemExit("interp: no netlist for %s" % ", ".join(missing))
+    stage, devices = output_stage(blocks["div"])
+    return {"header": header, "cells": "\n".join(blocks[c] for c in ("psel", "pi")), "stage": stage,
+            "div": blocks["div"], "vdd": vdd, "label": label, "devices": devices,
+            "sha256": fingerprint(blocks)}
+
+
+# The model's table: INL of every code at 800 MHz plus the spacing error of the divided phases
+# that each code interpolates between, in steps of T/256, mean removed.
+def model_edge_table(header, netlist_text, vdd, folder, label, sessions=3):
+    env = environment(header, netlist_text, vdd, label)
+    period = 1e-6 / 800
+    codes = list(range(256))
+    jobs = [("div_800", div_deck(env, "interp div register: 800 MHz, count 16, %s" % label))]
+    jobs += code_jobs(env, codes, 800, "table", sessions)
+    logs = run_all(jobs, Path(folder), sessions)
+    spacing = phase_spacing(parse_phases(logs[0], FLOPS), period)
+    found = parse_edges("\n".join(logs[1:]), codes)
+    inl = inl_steps(edges_in_window(found, codes, period), period)
+    return table_with_phases(inl, spacing, period), inl, spacing, env["sha256"]
+
+
+def run_dir(args):
+    folder = Path(os.environ.get("SIGNOFF_DIR", args.workdir)).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+# Outside sign-off: the corner's devices with its res and cap, without mismatch, included as
+# sign-off's own header includes them
+HEADER_CORNERS = {"tt": ("tt", "nom", "nom", "typical", "typical"), "ss_hot": ("ss", "high", "high", "high", "high")}
+
+
+def corner_header(folder, corner, vdd, temp):
+    header = os.environ.get("SIGNOFF_HEADER")
+    if header:
+        return header
+    if corner not in HEADER_CORNERS:
+        raise SystemExit("interp: corner %s needs SIGNOFF_HEADER (its res and cap models)" % corner)
+    fet, res, cap, res_file, cap_file = HEADER_CORNERS[corner]
+    combined = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined"
+    names = ["continuous/parameters_fet_%s.spice" % fet, "continuous/parameters_res_%s.spice" % res,
+             "continuous/parameters_cap_%s.spice" % cap]
+    names += ["continuous/models_%s.spice" % kind for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    names += ["corners/%s.spice" % fet, "corners/%s/specialized_cells.spice" % fet,
+              "rescap/res_%s__cap_%s.spice" % (res_file, cap_file), "rescap/res_%s__cap_%s__lin.spice" % (res_file, cap_file)]
+    text = "".join(".param %s=%s\n" % pair for pair in (("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0),
+                   ("corner_factor", 1), ("process_mc_factor", 1), ("mismatch_factor", 1)))
+    text += "".join(".include %s\n" % (combined / name) for name in names)
+    header = folder / "header.spice"
+    header.write_text(text + ".temp %g\n.param vdd=%g\n" % (temp, vdd))
+    return str(header)
+
+
+# the codes against slots of 7 ring periods at a 5 ps maximum step, both frequencies
+def accuracy_check(env, folder, sessions):
+    jobs = []
+    for mhz in FREQUENCIES:
+        part = [(CHECK_CODES[0] - 1) % 256] + CHECK_CODES
+        jobs.append(("reference_%d" % mhz, slot_deck(env, part, mhz, CHECK_SLOTS[mhz], CHECK_STEP,
+                     "interp reference: %d MHz, slots of %d periods, max step 5 ps, %s"
+                     % (mhz, CHECK_SLOTS[mhz], env["label"]))))
+        jobs += code_jobs(env, CHECK_CODES, mhz, "check", 1, margin=400e-12)
+    logs = run_all(jobs, folder, sessions)
+    worst_error = 0
+    for n, mhz in enumerate(FREQUENCIES):
+        step = 1e-6 / mhz / 256
+        reference = parse_edges(logs[2 * n], CHECK_CODES)
+        fast = parse_edges(logs[2 * n + 1], CHECK_CODES)
+        offset, errors = compare_edges(fast, reference, step)
+        for code in CHECK_CODES:
+            log("%d MHz code %3d: %.4f steps from the reference" % (mhz, code, errors[code]))
+        value, _ = worst(list(errors.values()))
+        worst_error = max(worst_error, abs(value))
+        print("check_%d_offset_ps = %.3f" % (mhz, offset * 1e12))
+        print("check_%d_error_steps = %.4f" % (mhz, abs(value)))
+    if worst_error > CHECK_LIMIT:
+        log("an edge is %.3f steps from the reference, more than %.2f" % (worst_error, CHECK_LIMIT))
+        return 1
+    return 0
 
 
 def main():
@@ -218,79 +417,55 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--vdd", type=float, default=1.8)
     parser.add_argument("--temp", type=float, default=27)
-    parser.add_argument("--workdir", default="/tmp/interp")
-    parser.add_argument("--step-check", action="store_true")
-    parser.add_argument("--runs", type=int, default=RUNS_AT_ONCE)
+    parser.add_argument("--workdir", default="build/interp/run")
+    parser.add_argument("--check", action="store_true")
+    parser.add_argument("--codes", help="comma-separated codes, for a trial run")
+    parser.add_argument("--sessions", type=int, default=SESSIONS_AT_ONCE)
     args = parser.parse_args()
+    os.nice(10)
+    begun = time.time()
 
-    # read the corner and the cells
-    folder = Path(os.environ.get("SIGNOFF_DIR", args.workdir)).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
+    # read the corner, the sample and the cells
+    folder = run_dir(args)
     vdd = float(os.environ.get("SIGNOFF_VDD", args.vdd))
     corner = os.environ.get("SIGNOFF_CORNER", args.corner)
-    header = os.environ.get("SIGNOFF_HEADER")
-    if not header:
-        if corner != "tt":
-            raise SystemExit("interp: corner %s needs SIGNOFF_HEADER (its res and cap models)" % corner)
-        header = folder / "header.spice"
-        lib = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
-        header.write_text(".lib %s %s\n.temp %g\n.param vdd=%g\n" % (lib, corner.split("_")[0], args.temp, vdd))
+    header = corner_header(folder, corner, vdd, args.temp)
+    seed = os.environ.get("SIGNOFF_SEED")
+    label = "%s, %s" % (corner, "mismatch seed %s" % seed if seed else "no mismatch")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     text = Path(netlist).read_text() if netlist else "\n".join(
         (ROOT / "build" / ("%s.spice" % c)).read_text() for c in CELLS)
-    blocks = split_subckts(text)
-    missing = [c for c in CELLS if c not in blocks]
-    if missing:
-        raise SystemExit("interp: no netlist for %s" % ", ".join(missing))
-    stage, devices = output_stage(blocks["div"])
-    cells = "\n".join(blocks[c] for c in ("psel", "pi"))
-    env = {"header": header, "cells": cells, "stage": stage, "vdd": vdd, "corner": corner}
-    log("%s, vdd %g; div output stage: %d devices copied from the div netlist" % (corner, vdd, devices))
+    env = environment(header, text, vdd, label)
+    log("%s, vdd %g; div output stage: %d devices copied from the div netlist" % (label, vdd, env["devices"]))
 
-    # compare maximum steps on a few codes, against a 5 ps reference
-    if args.step_check:
-        codes = [0, 16, 31, 224, 240, 255]
-        settings = [5e-12, MAX_STEP]
-        jobs = []
-        for max_step in settings:
-            tag = "step%dp" % round(max_step * 1e12)
-            part = [(codes[0] - 1) % 256] + codes
-            jobs.append((deck(header, cells, stage, part, 800, FREQUENCIES[800], vdd, max_step,
-                              "interp step check: %s, 800 MHz, max step %s" % (corner, tag), True), tag))
-        with ThreadPoolExecutor(args.runs) as pool:
-            logs = list(pool.map(lambda job: ngspice(job[0], folder, job[1]), jobs))
-        edges = [collect([one], codes) for one in logs]
-        step = 1.25e-9 / 256
-        diff = [(edges[1][c] - edges[0][c]) / step for c in codes]
-        mean = sum(diff) / len(diff)
-        print("step_check_offset_steps = %.4f" % mean)
-        print("step_check_error_steps = %.4f" % max(abs(d - mean) for d in diff))
-        return
+    if args.check:
+        status = accuracy_check(env, folder, args.sessions)
+        finish(begun)
+        sys.exit(status)
 
-    # run every code at both frequencies, at most three runs at once
-    codes = list(range(256))
+    # every code at both frequencies, each session one chunk of codes
+    codes = [int(c) for c in args.codes.split(",")] if args.codes else list(range(256))
     jobs = []
     for mhz in FREQUENCIES:
-        jobs += measure(env, codes, mhz, MAX_STEP, "inl")
-    begun = time.time()
-    with ThreadPoolExecutor(args.runs) as pool:
-        logs = list(pool.map(lambda job: ngspice(job[0], folder, job[1]), jobs))
-    log("all runs done in %.0f s" % (time.time() - begun))
+        jobs += code_jobs(env, codes, mhz, "inl", CHUNKS)
+    logs = run_all(jobs, folder, args.sessions)
 
     # judge each frequency and write its edge table
     status = 0
     for n, mhz in enumerate(FREQUENCIES):
         period = 1e-6 / mhz
         try:
-            found = collect(logs[n * CHUNKS:(n + 1) * CHUNKS], codes)
-            times = [found[k] for k in codes]
-            late = [k for k in codes if not period < times[k] < FREQUENCIES[mhz] * period - 0.5e-9]
-            if late:
-                raise MeasureError("codes %s: fb edge outside its slot" % late[:8])
-            inl = inl_steps(times, period)
+            found = parse_edges("\n".join(logs[n * CHUNKS:(n + 1) * CHUNKS]), codes)
+            times = edges_in_window(found, codes, period)
+            if not args.codes:
+                inl = inl_steps(times, period)
         except MeasureError as error:
             print("interp: %d MHz: %s" % (mhz, error), file=sys.stderr)
             status = 1
+            continue
+        if args.codes:
+            for k in codes:
+                print("edge_%d_%d_ps = %.4f" % (mhz, k, found[k] * 1e12))
             continue
         value, code = worst(inl)
         table = folder / ("edge_table_%d.csv" % mhz)
@@ -302,9 +477,15 @@ def main():
         print("inl_%d_steps = %.4f" % (mhz, abs(value)))
         print("inl_%d_worst_code = %d" % (mhz, code))
         print("dnl_%d_steps = %.4f" % (mhz, dnl))
-        log("%d MHz: peak INL %.3f steps at code %d (schematic, %s, no mismatch); table %s"
-            % (mhz, value, code, corner, table))
+        log("%d MHz: peak INL %.3f steps at code %d (schematic, %s); table %s" % (mhz, value, code, label, table))
+    finish(begun)
     sys.exit(status)
+
+
+def finish(begun):
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print("core_minutes = %.2f" % ((used.ru_utime + used.ru_stime) / 60))
+    print("bench_minutes = %.2f" % ((time.time() - begun) / 60))
 
 
 if __name__ == "__main__":

@@ -7,30 +7,41 @@ class MeasureError(Exception):
     pass
 
 
-# read "edge CODE SECONDS" lines from an ngspice log, one per code
-def parse_edges(text, codes):
+# read "TAG KEY SECONDS" lines from an ngspice log, one per key
+def parse_times(text, tag, keys):
     found = {}
     for line in text.splitlines():
         words = line.split()
-        if not words or words[0] != "edge":
+        if not words or words[0] != tag:
             continue
         if len(words) != 3:
-            raise MeasureError("garbled edge line: %r" % line)
+            raise MeasureError("garbled %s line: %r" % (tag, line))
         try:
-            code = int(words[1])
+            key = int(words[1])
             value = float(words[2])
         except ValueError:
-            raise MeasureError("garbled edge line: %r" % line)
+            raise MeasureError("garbled %s line: %r" % (tag, line))
         if not math.isfinite(value) or value <= 0:
-            raise MeasureError("code %d: no fb edge (%r)" % (code, words[2]))
-        if code in found:
-            raise MeasureError("code %d measured twice" % code)
-        found[code] = value
-    missing = sorted(set(codes) - set(found))
-    extra = sorted(set(found) - set(codes))
+            raise MeasureError("%s %d: no edge (%r)" % (tag, key, words[2]))
+        if key in found:
+            raise MeasureError("%s %d measured twice" % (tag, key))
+        found[key] = value
+    missing = sorted(set(keys) - set(found))
+    extra = sorted(set(found) - set(keys))
     if missing or extra:
-        raise MeasureError("codes missing %s, unexpected %s" % (missing[:8], extra[:8]))
+        raise MeasureError("%s: missing %s, unexpected %s" % (tag, missing[:8], extra[:8]))
     return found
+
+
+# fb edge of each code: "edge CODE SECONDS"
+def parse_edges(text, codes):
+    return parse_times(text, "edge", codes)
+
+
+# register edge of each divided phase: "phase K SECONDS", k = 0 to count - 1
+def parse_phases(text, count):
+    found = parse_times(text, "phase", range(count))
+    return [found[k] for k in range(count)]
 
 
 # INL of 256 edge times: slope fixed at T/256, mean offset removed, in steps
@@ -54,3 +65,42 @@ def worst(values):
         raise MeasureError("no values")
     index = max(range(len(values)), key=lambda i: abs(values[i]))
     return values[index], index
+
+
+# spacing error of each divided phase from k T/8 after phase 0, in seconds
+def phase_spacing(times, period):
+    if len(times) < 2:
+        raise MeasureError("need at least two phase edges, got %d" % len(times))
+    if not period > 0:
+        raise MeasureError("period must be positive")
+    errors = [t - times[0] - k * period / 8 for k, t in enumerate(times)]
+    if any(not math.isfinite(e) or abs(e) > period / 16 for e in errors):
+        raise MeasureError("a phase edge is more than T/16 from its place: %s" % errors)
+    return errors
+
+
+# add to each code's INL the spacing error of the two phases it interpolates between,
+# weighted as its slices are (s/32 toward phase i + 1), and remove the mean again
+def table_with_phases(inl, spacing, period):
+    if len(inl) != 256:
+        raise MeasureError("need 256 codes, got %d" % len(inl))
+    if len(spacing) != 9:
+        raise MeasureError("need the spacing of phases 0 to 8, got %d" % len(spacing))
+    step = period / 256
+    total = []
+    for code, value in enumerate(inl):
+        index, fraction = code >> 5, (code & 31) / 32
+        shift = (1 - fraction) * spacing[index] + fraction * spacing[index + 1]
+        total.append(value + shift / step)
+    mean = sum(total) / 256
+    return [t - mean for t in total]
+
+
+# each fast edge against its reference, common offset removed, in steps
+def compare_edges(fast, reference, step):
+    if set(fast) != set(reference) or not fast:
+        raise MeasureError("the two runs measured different codes")
+    if not step > 0:
+        raise MeasureError("step must be positive")
+    offset = sum(fast[k] - reference[k] for k in fast) / len(fast)
+    return offset, {k: (fast[k] - reference[k] - offset) / step for k in sorted(fast)}

@@ -29,6 +29,7 @@ def load_bench(name, path):
 
 loop_bench = load_bench("loop_bench", ROOT / "benches/loop/loop.py")
 osc_bench = load_bench("osc_bench", ROOT / "benches/osc/osc.py")
+interp_bench = load_bench("interp_bench", ROOT / "benches/interp/interp.py")
 
 F_REF = 50e6
 TRIM_SWEEP = 11                   # trim of the pump sweep; Icp scales as 10 + trim
@@ -42,7 +43,7 @@ PATH_BAND = 13
 PATH_STOP = 46e-9
 PATH_FROM = 14e-9
 PUSH_STEP = 0.05                  # vdd moved this far each way for the pushing
-EDGE_TABLE = ROOT / "benches/model/edge_table_tt_800.csv"
+EDGE_TABLE = 3                    # ngspice sessions at once for the edge table
 TAU_PRESET = 5.2e-6               # lpf bench, tt, schematic: taps settle to 1 mV in about 36 us
 TB_BENCH = ROOT / "build/model/tb_bench/tb_bench"
 JITTER_CORNERS = ("tt",)
@@ -146,21 +147,35 @@ wrdata {data} v(xcore.fb) v(xcore.q) v(xcore.ph0) {codes}
     return loop_bench.path_delay(t, v, vdd, PATH_FROM)
 
 
-def edge_table(path, out):
-    """The interpolator bench's table (code, edge less k steps, error in steps) as the model's
-    code and error lines."""
-    rows = []
-    for line in path.read_text().splitlines():
-        if not line.strip() or line.startswith("#") or line.startswith("code"):
-            continue
-        fields = line.split(",")
-        if len(fields) != 3:
-            sys.exit(f"model: {path.name}: not a line of code, time and error: {line}")
-        rows.append((int(fields[0]), float(fields[2])))
-    if sorted(code for code, _ in rows) != list(range(256)):
-        sys.exit(f"model: {path.name} does not hold each of the 256 codes once")
-    out.write_text("".join(f"{code} {error:.6f}\n" for code, error in sorted(rows)))
-    return dict(rows)
+def write_edge_table(errors, out):
+    """The model's table: a code and its error in steps a line, all 256 codes."""
+    if len(errors) != 256 or not all(math.isfinite(e) for e in errors):
+        sys.exit(f"model: an edge table needs 256 finite errors, got {len(errors)}")
+    out.write_text("".join(f"{code} {error:.6f}\n" for code, error in enumerate(errors)))
+
+
+def edge_table(corner, out):
+    """Every code's edge error at 800 MHz, simulated at the corner without mismatch: div's register
+    driven by the ring's phases, its output stage, psel and pi, as the model's code and error lines."""
+    if corner.netlist_file:
+        text = Path(corner.netlist_file).read_text()
+    else:
+        text = "\n".join((ROOT / "build" / f"{cell}.spice").read_text() for cell in interp_bench.CELLS)
+    try:
+        errors, inl, spacing, digests = interp_bench.model_edge_table(
+            corner.header_file, text, corner.vdd, corner.dir / "edge_table", f"{corner.name}, no mismatch",
+            sessions=EDGE_TABLE)
+    except interp_bench.MeasureError as error:
+        sys.exit(f"model: edge table: {error}")
+    write_edge_table(errors, out)
+    step = 1.25e-9 / 256
+    say("divided phase spacing errors at 800 MHz: " + ", ".join(f"{e / step:+.3f}" for e in spacing) + " steps")
+    for cell in interp_bench.CELLS:
+        say(f"edge table netlist {cell}: sha256 {digests[cell]}")
+    peak, code = interp_bench.worst(errors)
+    print(f"edge_table_inl_steps = {abs(peak):.4f}")
+    print(f"edge_table_worst_code = {code}")
+    return dict(enumerate(errors))
 
 
 def parse_figures(text, names):
@@ -300,7 +315,7 @@ def main():
     params = corner.dir / "model.params"
     write_params(params, corner, fit)
     table_file = corner.dir / "edge_table.txt"
-    errors = edge_table(EDGE_TABLE, table_file)
+    errors = edge_table(corner, table_file)
     fit["path_delay"] = delay - errors[PATH_CODE] * (1 / table[PATH_BAND][1]) / 256
     write_params(params, corner, fit)
 
@@ -348,8 +363,8 @@ def main():
 
     # spread at 800 MHz with the interpolator's edge table
     reduction = emi(corner, params, table_file)
-    say("edge table from the interpolator bench on the schematic at tt, 800 MHz, no mismatch "
-        "(make interp-tt), used at every corner until the drawn block's bench runs")
+    say(f"edge table simulated in this run at {corner.name}, 800 MHz, schematic, no mismatch: div's register "
+        "and output stage, psel and pi")
     print(f"ideal_triangle_db = {spectrum.ideal_triangle_db():.2f}")
     print(f"emi_reduction_db = {reduction:.2f}")
 

@@ -6,7 +6,9 @@ import os
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "benches", "interp"))
-from measure import MeasureError, inl_steps, parse_edges, worst
+from measure import (MeasureError, compare_edges, inl_steps, parse_edges, parse_phases,  # noqa: E402
+                     phase_spacing, table_with_phases, worst)
+import interp  # noqa: E402
 
 PERIOD = 1.25e-9
 STEP = PERIOD / 256
@@ -23,7 +25,7 @@ def check(name, condition):
 def raises(function, *args):
     try:
         function(*args)
-    except MeasureError:
+    except (MeasureError, interp.MeasureError):
         return True
     return False
 
@@ -68,6 +70,63 @@ check("parse: a short line fails", raises(parse_edges, good + "\nedge 256", rang
 check("inl: 255 edges fail", raises(inl_steps, times[:255], PERIOD))
 check("inl: a nan edge fails", raises(inl_steps, times[:255] + [math.nan], PERIOD))
 check("inl: a zero period fails", raises(inl_steps, times, 0.0))
+
+# divided phases: known spacing errors of 1 ps late on phase 1, 2 ps early on phase 2, 3 ps late on 8
+late = [0.0] * 9
+late[1], late[2], late[8] = 1e-12, -2e-12, 3e-12
+phases = [4e-9 + k * PERIOD / 8 + late[k] for k in range(9)]
+spacing = phase_spacing(phases, PERIOD)
+check("spacing: phase 1 late by 1 ps", abs(spacing[1] - 1e-12) < 1e-18)
+check("spacing: phase 2 early by 2 ps", abs(spacing[2] + 2e-12) < 1e-18)
+check("spacing: phase 8 one period after phase 0, 3 ps late", abs(spacing[8] - 3e-12) < 1e-18)
+check("spacing: phase 0 is the origin", spacing[0] == 0.0)
+check("spacing: phases at T/4 (twice the spacing) fail", raises(phase_spacing, [k * PERIOD / 4 for k in range(9)], PERIOD))
+check("spacing: the other frequency's period fails", raises(phase_spacing, phases, 2 * PERIOD))
+check("spacing: one edge fails", raises(phase_spacing, phases[:1], PERIOD))
+text = "\n".join("phase %d %.12e" % (k, t) for k, t in enumerate(phases))
+check("parse: nine phases read", parse_phases(text, 9) == [float("%.12e" % t) for t in phases])
+check("parse: a missing phase 8 fails", raises(parse_phases, text.replace("phase 8 ", "note 8 "), 9))
+check("parse: a failed phase measure fails", raises(parse_phases, text.replace("phase 3 %.12e" % phases[3], "phase 3 -1"), 9))
+check("parse: a garbled phase line fails", raises(parse_phases, text + "\nphase 9 x", 10))
+
+# edge table: phase 1 one step late reaches codes 1-63 by their slices' weights, mean removed
+one = [0.0] * 9
+one[1] = STEP
+table = table_with_phases([0.0] * 256, one, PERIOD)
+check("table: code 32 (phase 1 alone) 0.875 steps", abs(table[32] - 0.875) < 1e-9)
+check("table: code 16 (half way to phase 1) 0.375 steps", abs(table[16] - 0.375) < 1e-9)
+check("table: code 48 (half way from phase 1) 0.375 steps", abs(table[48] - 0.375) < 1e-9)
+check("table: code 100 (phases 3 and 4) -0.125 steps", abs(table[100] + 0.125) < 1e-9)
+early = [-e for e in one]
+check("table: an early phase gives the opposite sign", abs(table_with_phases([0.0] * 256, early, PERIOD)[32] + 0.875) < 1e-9)
+check("table: twice the period halves the steps", abs(table_with_phases([0.0] * 256, one, 2 * PERIOD)[32] - 0.4375) < 1e-9)
+eighth = [0.0] * 8 + [STEP]
+check("table: code 255 takes 31/32 of phase 8", abs(table_with_phases([0.0] * 256, eighth, PERIOD)[255] - (31 / 32 - 15.5 / 256)) < 1e-9)
+bowed = [0.0] * 256
+bowed[7] = 1.0
+check("table: the INL is kept", abs(table_with_phases(bowed, [0.0] * 9, PERIOD)[7] - (1 - 1 / 256)) < 1e-9)
+check("table: 255 codes fail", raises(table_with_phases, [0.0] * 255, one, PERIOD))
+check("table: eight phases fail", raises(table_with_phases, [0.0] * 256, one[:8], PERIOD))
+
+# accuracy check: a common 2 ps offset removed, code 17 0.1 step off
+reference = {k: 5e-9 + k * STEP for k in interp.CHECK_CODES}
+fast = {k: t + 2e-12 + (0.1 * STEP if k == 17 else 0) for k, t in reference.items()}
+offset, errors = compare_edges(fast, reference, STEP)
+check("compare: offset 2 ps plus a sixteenth of 0.1 step", abs(offset - (2e-12 + 0.1 * STEP / 16)) < 1e-18)
+check("compare: code 17 0.09375 steps", abs(errors[17] - 0.09375) < 1e-9)
+check("compare: code 0 -0.00625 steps", abs(errors[0] + 0.00625) < 1e-9)
+check("compare: swapped runs give the opposite sign", abs(compare_edges(reference, fast, STEP)[1][17] + 0.09375) < 1e-9)
+check("compare: twice the step halves the error", abs(compare_edges(fast, reference, 2 * STEP)[1][17] - 0.046875) < 1e-9)
+check("compare: different codes fail", raises(compare_edges, fast, dict(list(reference.items())[1:]), STEP))
+check("compare: no codes fail", raises(compare_edges, {}, {}, STEP))
+
+# window: an edge before its first selected phase or after the session's stop fails
+window = {k: (interp.PHASE_START + (k >> 5) / 8) * PERIOD + 2.8e-9 for k in range(256)}
+check("window: edges 2.8 ns after their phase pass", interp.edges_in_window(window, range(256), PERIOD)[100] == window[100])
+for code, value in ((40, (interp.PHASE_START + 1 / 8) * PERIOD - 1e-12), (200, 12e-9)):
+    bad = dict(window)
+    bad[code] = value
+    check("window: code %d at %.3f ns fails" % (code, value * 1e9), raises(interp.edges_in_window, bad, range(256), PERIOD))
 
 print("%d failures" % failures)
 sys.exit(1 if failures else 0)

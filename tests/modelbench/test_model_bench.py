@@ -79,38 +79,22 @@ class Figures(unittest.TestCase):
 
 
 class EdgeTable(unittest.TestCase):
-    def write(self, rows):
-        folder = Path(tempfile.mkdtemp())
-        path = folder / "table.csv"
-        path.write_text("# comment\ncode,t_minus_kstep_ps,inl_steps\n" + "".join(rows))
-        return path, folder / "out.txt"
-
-    def test_converted(self):
-        print("model bench: the interpolator table becomes the model's code and error lines")
-        path, out = self.write([f"{k},4000.0,{0.01 * k:.4f}\n" for k in range(256)])
-        errors = model.edge_table(path, out)
-        self.assertAlmostEqual(errors[200], 2.0)
+    def test_written(self):
+        print("model bench: the simulated errors become the model's code and error lines")
+        out = Path(tempfile.mkdtemp()) / "out.txt"
+        model.write_edge_table([0.01 * k for k in range(256)], out)
         lines = out.read_text().splitlines()
         self.assertEqual(len(lines), 256)
         self.assertEqual(lines[3], "3 0.030000")
+        self.assertEqual(lines[200], "200 2.000000")
 
-    def test_missing_code_and_garbled(self):
-        print("model bench: a table missing a code or with a garbled line stops the bench")
-        path, out = self.write([f"{k},4000.0,0.0\n" for k in range(255)])
+    def test_short_and_nan(self):
+        print("model bench: a table short of a code or holding nan stops the bench")
+        out = Path(tempfile.mkdtemp()) / "out.txt"
         with self.assertRaises(SystemExit):
-            model.edge_table(path, out)
-        path, out = self.write([f"{k},4000.0,0.0\n" for k in range(256)] + ["7;1;2\n"])
+            model.write_edge_table([0.0] * 255, out)
         with self.assertRaises(SystemExit):
-            model.edge_table(path, out)
-
-
-class CommittedTable(unittest.TestCase):
-    def test_committed_table(self):
-        print("model bench: the committed edge table holds 256 codes with errors of a few steps")
-        errors = model.edge_table(model.EDGE_TABLE, Path(tempfile.mkdtemp()) / "out.txt")
-        values = np.array([errors[k] for k in range(256)])
-        self.assertLess(abs(values.mean()), 0.01)
-        self.assertLess(np.abs(values).max(), 4.0)
+            model.write_edge_table([0.0] * 255 + [math.nan], out)
 
 
 if __name__ == "__main__":
