@@ -38,9 +38,10 @@ CHUNKS = 2
 
 # Every code's edge is a transient of its own from the precharged operating point, stopped a
 # little after fb's edge; the next code's stop follows from this edge. bypass and saving fb alone
-# cut the cost of a point; the accuracy check (make interp-check) compares the edges with slots
-# of 7 ring periods at a 5 ps maximum step.
-MAX_STEP = 20e-12
+# cut the cost of a point. The accuracy check (make interp-check) compares the edges with slots of
+# the divider's own count at a 5 ps maximum step: at 20 ps they spread by up to 0.22 steps at
+# 800 MHz, at 10 ps by 0.05.
+MAX_STEP = 10e-12
 TRTOL = 1
 STOP_MARGIN = 150e-12
 FIRST_MARGIN = 4e-9
@@ -184,7 +185,8 @@ def slot_deck(env, codes, mhz, count, max_step, title):
     stop = start + slots * slot
     out = [title, ".include %s" % env["header"], env["cells"], env["stage"],
            ".option method=trap klu trtol=%g" % TRTOL, "Vdd vdd 0 %g" % vdd, "Vss vss 0 0"]
-    out += drivers(vdd, period, start, slot, count - 4, count - 1.5)
+    # as div: q high for 3 ring periods, pchgb high until d8 falls, precharge for the rest of the count
+    out += drivers(vdd, period, start, slot, 3, 5.5)
 
     # change the codes one ring period before each slot, while every phase is low
     bits = [code_levels(code) for code in codes]
@@ -388,7 +390,9 @@ def corner_header(folder, corner, vdd, temp):
 def accuracy_check(env, folder, sessions):
     jobs = []
     for mhz in FREQUENCIES:
-        part = [(CHECK_CODES[0] - 1) % 256] + CHECK_CODES
+        # warm up on the first code itself: after code 255 the tsel mux is still settling at
+        # code 0's edge, which is the code change's effect and not the code's own edge
+        part = [CHECK_CODES[0]] + CHECK_CODES
         jobs.append(("reference_%d" % mhz, slot_deck(env, part, mhz, CHECK_SLOTS[mhz], CHECK_STEP,
                      "interp reference: %d MHz, slots of %d periods, max step 5 ps, %s"
                      % (mhz, CHECK_SLOTS[mhz], env["label"]))))

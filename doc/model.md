@@ -64,10 +64,11 @@ typical corner is `tests/cases/model_tt.params`.
 | `step`, `v_start`, `cycles`, `open_cycles`, `code_preset` | step run: fb offset at the first PFD edge, vctrl and C1 at the start, closed-loop cycles, open cycles, the logic's preset code | s, V |
 
 The edge table is a separate file of 256 lines, each a code and its error in steps of T/256, given
-with `+table=FILE`; without it every code sits on its ideal step. The model bench fills it from
-the interpolator bench's table (`benches/model/edge_table_tt_800.csv`: schematic, tt, 800 MHz, no
-mismatch, from `make interp-tt`), at every corner until the drawn interpolator's bench runs at
-each corner. The model keeps the table's share of each fb edge (`fb_error`), so that a
+with `+table=FILE`; without it every code sits on its ideal step. The model bench simulates it in
+its own run at its corner, at 800 MHz without mismatch: every code through div's output stage, psel
+and pi with the interpolator bench's decks, plus the spacing error of div's register driven by the
+ring's eight phases, each phase's error weighted into the codes that interpolate toward it. The
+bench prints the sha256 of the div, psel and pi netlists the table came from. The model keeps the table's share of each fb edge (`fb_error`), so that a
 testbench can check a period against the logic's W without counting the interpolator's INL,
 which its own rows judge.
 
