@@ -39,8 +39,8 @@ CHUNKS = 2
 # Every code's edge is a transient of its own from the precharged operating point, stopped a
 # little after fb's edge; the next code's stop follows from this edge. bypass and saving fb alone
 # cut the cost of a point. The accuracy check (make interp-check) compares the edges with slots of
-# the divider's own count at a 5 ps maximum step: at 20 ps they spread by up to 0.22 steps at
-# 800 MHz, at 10 ps by 0.05.
+# the divider's own count at a 5 ps maximum step: at 20 ps they were up to 0.20 steps off at
+# 800 MHz, at 10 ps up to 0.062 (code 255) and 0.043 at 400 MHz.
 MAX_STEP = 10e-12
 TRTOL = 1
 STOP_MARGIN = 150e-12
