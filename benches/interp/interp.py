@@ -426,7 +426,8 @@ def main():
     parser.add_argument("--codes", help="comma-separated codes, for a trial run")
     parser.add_argument("--sessions", type=int, default=SESSIONS_AT_ONCE)
     args = parser.parse_args()
-    os.nice(10)
+    # yield the cores to the loop bench, whose serial chain sets sign-off's wall time
+    os.nice(19)
     begun = time.time()
 
     # read the corner, the sample and the cells

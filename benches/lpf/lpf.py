@@ -172,7 +172,8 @@ wrdata {data} i(vforce) {' '.join(f"i(vpull{k})" for k in range(len(TAPS)))}
 
 def main():
     started = time.monotonic()
-    os.nice(10)
+    # yield the cores to the loop bench, whose serial chain sets sign-off's wall time
+    os.nice(19)
     corner = Corner()
     print(f"lpf: corner {corner.name}, {corner.vdd:g} V, {corner.temp:g} C; bias and lpf from the schematics", flush=True)
 

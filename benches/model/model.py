@@ -375,7 +375,8 @@ def main():
     parser.add_argument("--temp", default="27")
     parser.add_argument("--workdir", default="build/model_bench")
     args = parser.parse_args()
-    os.nice(10)
+    # yield the cores to the loop bench, whose serial chain sets sign-off's wall time
+    os.nice(19)
     corner = loop_bench.Corner(args)
     if not corner.header_file:
         sys.exit("model: run under signoff (signoff sim signoff/huespan.toml model --corner tt)")

@@ -519,7 +519,8 @@ def main():
     ap.add_argument("--header", default=None)
     ap.add_argument("--workdir", default="/tmp/osc")
     args = ap.parse_args()
-    os.nice(10)
+    # yield the cores to the loop bench, whose serial chain sets sign-off's wall time
+    os.nice(19)
     corner = Corner(args)
     began = time.time()
     vdd, vmid = corner.vdd, corner.vdd / 2

@@ -455,7 +455,8 @@ wrdata {sweep} i(vh0) i(vh1)
 
 def main():
     started = time.monotonic()
-    os.nice(10)
+    # yield the cores to the loop bench, whose serial chain sets sign-off's wall time
+    os.nice(19)
     corner = Corner()
     vdd = corner.vdd
     print(f"pump: corner {corner.name}, {vdd:g} V, {corner.temp:g} C; bias, pfd, cp, lpf, vco, div and obuf "
