@@ -411,6 +411,44 @@ measured load beside its figures.
 - **Open: code 0 sits 0.76 steps below codes 1 to 5** in the interp bench at tt, 800 MHz
   (INL 1.42 steps); not explained yet.
 
+## Interpolator bench in sign-off
+
+The interp bench now runs each code's fb edge as its own transient from the precharged
+operating point, in ngspice sessions that load the models once and take a chunk of codes
+each (`bypass`, fb alone saved, KLU, trtol 1, 10 ps largest step), two sessions at a time, one
+fixed-seed mismatch sample a run. Figures below are schematic, ss_hot, `signoff sim` runs.
+
+- **The slot reference precharged too briefly.** Slots of 7 ring periods at 800 MHz precharge
+  the summing node for 1.9 ns, while the divider precharges for M - 5.5 periods (13 ns at
+  M = 16), and the fully precharged edges differed from the slot edges by up to 2.4 steps.
+  Fix: the reference deck uses slots of the divider's own count (8 at 400 MHz, 16 at 800 MHz),
+  q high for 3 periods and pchgb high until d8 falls.
+- **Code 0 after code 255 in the reference.** The tsel change 2.5 periods before d0's edge left
+  code 0 0.18 steps early at 800 MHz. Fix: the reference warms up on its first code. In the
+  core creg changes tsel 1.5 periods before d0, so the wrap also deserves a look in the loop
+  bench's tsel step (not checked yet).
+- **The precharge release must be simulated.** Starting each code with the precharge already
+  released skewed the 800 MHz edges by -0.16 to +0.21 steps, because pchgb rises 1.4 periods
+  before d0 and still acts on the edge. Each code's transient starts before pchgb rises.
+- **The model bench's oscillator import hid the interpolator's measurement module** (both are
+  named `measure`). The interpolator bench loads its own by path.
+- **The step against its cost.** Against slots at a 5 ps step on 16 codes (`make
+  interp-check`): a 20 ps largest step left edges 0.20 steps off at 800 MHz, 12 ps 0.089,
+  10 ps 0.062 (400 MHz 0.043), 5 ps 0.054. At 10 ps one sample costs 37 core-minutes, over
+  the 35 budgeted, and code 255 at 800 MHz is 0.062 steps off, over the 0.05 wanted; every
+  other code is within 0.039. Open: 10 ps is kept because sample 1 lies near the limit.
+- **Mismatch reaches the devices.** signoff's header sets the kit's mismatch switch and the
+  seed; codes 2 and 3 of seed 1, run in different sessions, gave the same edges to seven
+  digits, and seed 2 moved the 400 MHz edges by about 92 ps. Samples 1 and 2: 400 MHz 1.06 and
+  0.69 steps, 800 MHz 2.07 (code 198) and 1.13 steps, 37.1 and 37.0 core-minutes each. Sample
+  1 misses the 2-step limit on the schematic.
+- **The model bench's edge table** is simulated in its own run at its corner (800 MHz, no
+  mismatch, three sessions) with div's own register driven by the ring's eight phases; each
+  divided phase's spacing error is added to the codes that use it. At tt the table's peak is
+  0.98 steps (code 255), the phase spacing errors +0.63 to +0.66 steps on the odd phases and
+  -0.68 on d8, 14.9 core-minutes; emi_reduction 13.84 dB with it, as with the former
+  committed table.
+
 ## Pump bench
 
 - **The zero-charge search wandered.** At trtol 7 the charge a cycle is resolved to 0.1 to
