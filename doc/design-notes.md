@@ -445,8 +445,8 @@ fixed-seed mismatch sample a run. Figures below are schematic, ss_hot, `signoff 
 - **The model bench's edge table** is simulated in its own run at its corner (800 MHz, no
   mismatch, three sessions) with div's own register driven by the ring's eight phases; each
   divided phase's spacing error is added to the codes that use it. At tt the table's peak is
-  0.98 steps (code 255), the phase spacing errors +0.63 to +0.66 steps on the odd phases and
-  -0.68 on d8, 14.9 core-minutes; emi_reduction 13.84 dB with it, as with the former
+  0.98 steps (code 255), the phase spacing errors +0.63 to +0.66 steps on d1 to d3 and d5 to d7,
+  0 on d0 and d4, and -0.68 on d8, 14.9 core-minutes; emi_reduction 13.84 dB with it, as with the former
   committed table.
 
 ## Pump bench
