@@ -128,6 +128,30 @@ static phase errors. Device counts are before the output buffer's load copies we
   model corrects about a fifth faster in the first cycles than the settling run.
 - With the second ring, band 4 runs below 300 MHz at ss_hot, so a 20 ns ring deck gave only five
   edges and the band search stopped. The search now starts from bands 7 and 13.
+- **The repaired judgement finds the loop unlocked (open).** A loop bench was built with the
+  stricter judgement (the mean of the last 16 settling errors within 5 % of the step, the
+  transistor run started from the settling run's final vctrl and C1, two open-loop calibration
+  runs 4 mV either side of the lock point with the handed-over drift predicted from the line
+  through them, a third run when the lock point lies outside them, the stand-in ring as a phase
+  integrator, the slope of the last 16 transistor errors bounded by 1 ps a cycle, and the model
+  run from the transistor run's starting state). It was run under `signoff sim` at every
+  corner and is kept in the history, not in the tree, because it fails the lock rows:
+
+  | corner | locked | phase error (ps) | slope (ps a cycle) | predicted handoff drift (ps a cycle) | step error (%) | bench (min) |
+  |---|---:|---:|---:|---:|---:|---:|
+  | tt | 0 | -63.90 | -7.43 | -0.43 | 5.28 | 38.9 |
+  | ss_hot | 0 | +29.79 | +3.47 | -0.91 | 7.37 | 38.4 |
+  | ff_cold | 0 | -22.54 | -2.89 | +0.03 | 3.27 | 51.6 |
+
+  The settling run settled at every corner (mean -9 to +17 ps), the correction's sign was
+  right, the worst fb period was 1.42 steps and no cycle slipped, so only the slope bound
+  fails. Cause: in an open-loop core run at tt held at 0.866 V for 500 ns, the ring's
+  frequency rises by about 0.09 % between 170 and 320 ns and is then flat, and the closed
+  transistor run departs from the calibration line by the same amount over the same time.
+  The selector code is not the cause (index 3 and index 7 gave 798.9328 and 798.9327 MHz).
+  The floating bank plates or a slow bias node are the likely sources; not found yet. At ss_hot
+  the first run extrapolated the line 20 mV beyond its two calibration points and ran 0.075 %
+  slow (+107.5 ps); the third calibration run mended that (+29.8 ps).
 
 ## Schematics
 
