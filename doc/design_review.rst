@@ -4,8 +4,9 @@ Design review
 The design was reviewed by reading it against the requirements and working concrete cases
 through it. DR-1 to DR-15 came from the plan before any circuit existed, and DR-16 to DR-18 from
 a second reading of it. DR-19 to DR-28 came from the netlists and short corner runs of the first
-transistor loop, and DR-29 to DR-32 from the plan as those findings changed it. The table holds
-DR-1 to DR-32. Each case is stated as it fails, with its severity, the fix taken into the design
+transistor loop, and DR-29 to DR-32 from the plan as those findings changed it. DR-33 to DR-49
+came from a reading of the landed benches, budget, logic and model with short runs at tt, and
+DR-50 to DR-54 from the plan as those changed it. The table holds DR-1 to DR-54. Each case is stated as it fails, with its severity, the fix taken into the design
 (or the reason for none), the test or run that covers it and that run's latest result. "Not
 built yet" means that the part or the run that would show the result does not exist yet.
 
@@ -376,3 +377,178 @@ built yet" means that the part or the run that would show the result does not ex
        interp bench at ss_hot with mismatch when drawn.
      - Edges 54 to 59 ps at ss_hot from 200 ps inputs; 3-sigma even/odd skew 1.9 ps (estimate, no
        Monte Carlo).
+   * - DR-33
+     - The spread row used one committed edge table, made at tt with no mismatch, at every
+       corner, without the divider's phase spacing, so no edit to pi, psel or div could move it.
+     - High
+     - The model bench simulates its own edge table at its corner (div's register and output
+       stage, psel and pi at 800 MHz) and adds each divided phase's spacing error; it prints the
+       netlists' hashes. The committed table is deleted.
+     - Model bench at every corner.
+     - tt: table peak 0.98 steps (code 255), spacing errors +0.63 to +0.66 steps on d1 to d3 and
+       d5 to d7, -0.68 on d8; emi_reduction 13.84 dB (``signoff sim``). ss_hot and ff_cold from
+       the CI run of this landing.
+   * - DR-34
+     - Bandwidth and peaking were judged over whichever lock points locked; with 64 of 65 lock
+       runs failing the bench still printed figures.
+     - High
+     - A ratio that neither locks nor raises a listed cal_err fails the bench; the count judged
+       is printed.
+     - Model bench; a test with one failed lock run.
+     - Not built yet (the bench prints lock_points and lock_points_missed only).
+   * - DR-35
+     - ``locked`` accepted a settling run parked at +204 ps after the 1.5 ns step, since only the
+       spread about the mean was bounded.
+     - High
+     - The mean of the last 16 errors within 5 % of the step as well as the spread;
+       known-answer tests of the judgement, the path delay and the code capture.
+     - Loop bench tests; loop bench at every corner.
+     - Built and run, kept out of the tree: with it the loop is unlocked at every corner
+       (DR-38). The landed judgement stays until the ring's slow drift is mended.
+   * - DR-36
+     - The logic's scenarios ran around committed parameter files with the first ring's gain and
+       a drift of the wrong sign.
+     - High
+     - The logic bench fits its own plant from block runs at tt; the model bench runs the
+       corner's scenarios around its own fit.
+     - Logic bench; model bench at every corner.
+     - Not built yet.
+   * - DR-37
+     - The model was compared only with the settling run, whose ring and path are the model's
+       own line and a delay, so the comparison tested the pump, PFD and filter alone.
+     - Medium
+     - Keep step_error_pct and also run the model from the transistor run's start over its
+       cycles, printing the largest gap as a share of the first error.
+     - Loop bench at every corner.
+     - Built and run with the repaired judgement (not in the tree): 338, 138 and 70 % at tt,
+       ss_hot and ff_cold, the transistor ring drifting away from the line (DR-38).
+   * - DR-38
+     - The static phase error was the mean of a transient: the transistor run started with C1 at
+       vctrl and lasted 20 cycles against R*C1 of 33.
+     - High
+     - Start the transistor run from the settling run's final vctrl and C1; bound the slope of
+       the last 16 errors and the predicted open-loop drift at the handoff, each 1 ps a cycle.
+     - Loop bench at every corner.
+     - Built and run (not in the tree): predicted handoff drift -0.43, -0.91 and +0.03 ps a
+       cycle, but slopes of -7.4, +3.5 and -2.9 ps a cycle at tt, ss_hot and ff_cold, because
+       the ring speeds up by about 0.09 % between 170 and 320 ns after start-up (open).
+   * - DR-39
+     - The jitter budget applied the whole Kvco to vbn and ran its decks at band 13, 0.9 V and
+       trim 11.
+     - High
+     - A weighted output keeping the bias nodes' correlation, each node's gain from offset runs
+       at the lock point's band, trim, vctrl and reset width.
+     - Model bench at tt.
+     - Not built yet.
+   * - DR-40
+     - The pump's rows used trim 11 at every corner while the loop locks with lower trims, and
+       the pump fault was caught only because trim 11 sets its switch.
+     - Medium
+     - The pump bench picks its trim by the sequencer's arithmetic at its corner and prints it;
+       the fault must move ref_spur at that trim.
+     - Pump bench at every corner; the pump fault in CI.
+     - Trims 2, 7, 0; ref_spur -73.86, -75.10, -73.22 dBc; the fault gives -31.88 dBc at ss_hot
+       (trim 7 sets its switch) (``signoff sim``). The loop bench still presets 3, 8, 0 by its
+       own rule (open).
+   * - DR-41
+     - A passing RATIO recheck left cal_err set, and lock never rose.
+     - High
+     - A passing recheck clears cal_err; Locked is never entered with cal_err set.
+     - Logic bench scenario.
+     - Not built yet.
+   * - DR-42
+     - Phase hits of 0.5 to 1.5 reference periods left lock high with 7 to 10 ns of error.
+     - High
+     - Sample fb's count away from the locked edge, treat a one-cycle difference as a slip, and
+       need an exact count over the window before lock.
+     - Logic bench phase-hit scenarios.
+     - Not built yet.
+   * - DR-43
+     - The model's drift had the wrong sign and was written at one corner.
+     - Medium
+     - A signed drift coefficient per band and corner from the osc decks' temperatures; DRIFT's
+       reset value from the worst measured d; the window excursion checked.
+     - Model and logic benches.
+     - Not built yet.
+   * - DR-44
+     - Each band was a three-point parabola used from 0 V to vdd, whose gain turns negative near
+       vdd at ss_hot.
+     - Medium
+     - Each band a monotone piecewise-linear curve from a sweep over 0 to vdd.
+     - Model bench.
+     - Not built yet.
+   * - DR-45
+     - The model's pump was ideal to the rails.
+     - Medium
+     - UP and DN current against vctrl from the pump's decks at the corner.
+     - Model bench.
+     - Not built yet.
+   * - DR-46
+     - The ring's fixed starving current carries the flicker of small mirrors (22 ps of the
+       budget at tt).
+     - High
+     - Low-pass the fixed reference's gate with a kit resistor and MIM capacitor, large
+       degenerated mirrors, twice the minimum length in the starving devices.
+     - Model bench jitter at tt; osc bench at every corner.
+     - Not built yet (jitter 39.1 ps estimate at tt, model bench).
+   * - DR-47
+     - The ring's V/R share of its current is forced from a tap at vdd/3, so the ring is pushed
+       361 to 487 MHz/V.
+     - Medium
+     - Take that share from a voltage that does not follow vdd; state the pushing.
+     - osc bench pushing at every corner.
+     - Not built yet (pushing 361, 487, 313 MHz/V).
+   * - DR-48
+     - The drift d is 7.6 % at ss_hot, so calibration refuses 14.875 and 15.0 there.
+     - High
+     - A slow re-centering integrator of vctrl - vmid, or a compensated starving current.
+     - osc bench's d and the model bench's cal_err list at every corner.
+     - Not built yet.
+   * - DR-49
+     - Eight INL samples on the slot decks would cost about 800 core-minutes, more than a whole
+       CI run.
+     - High
+     - One ngspice session a chunk of codes, each code's edge from its precharged state, bypass
+       and fb alone saved; checked against slot decks on 16 codes.
+     - interp bench in CI; ``make interp-check``.
+     - 37 core-minutes a sample against 35; step check worst 0.062 steps (code 255, 800 MHz)
+       against 0.05, every other code within 0.039 (``signoff sim``, ss_hot). Open.
+   * - DR-50
+     - A slope bound alone passes a handoff error of over 200 ps, since the frequency error's
+       response peaks inside the judged window.
+     - High
+     - The predicted open-loop drift at the handed-over vctrl under 1 ps a cycle, from two
+       calibration runs either side of the lock point; the slope bound stays.
+     - Loop bench at every corner.
+     - Built and run (not in the tree): predicted drift within 1 ps a cycle at every corner;
+       the measured slopes are not, see DR-38.
+   * - DR-51
+     - A RATIO change that keeps lock steps W at once, and +2.1 % takes the code capture to its
+       2 ns floor at tt.
+     - Medium
+     - Apply such a change as a ramp of W of at most 0.02 % a reference cycle.
+     - Logic bench ratio-change scenarios.
+     - Not built yet.
+   * - DR-52
+     - Start-up counts would run while a bias low-pass settles, and the model has no bias pole.
+     - Medium
+     - A bias wait of at least 8 tau at the largest corner RC, or a bypass switch during the
+       wait; the pole in the model; the vmid count repeated after the vhi count.
+     - Transistor start-up of bias and vco at ss_hot; the logic bench's cold start.
+     - Not built yet (the low-pass itself is not built).
+   * - DR-53
+     - A re-centering integrator cannot show its fix in an open-loop osc bench and can use its
+       range before lock.
+     - Medium
+     - Preset it to mid-range at every vmid preset and hold it through the counts; measure its
+       gain, range and offset per corner; put it in the model and in the transistor run's start.
+     - A transistor bench of the integrator; the model's drift scenario.
+     - Not built yet.
+   * - DR-54
+     - The CI budget does not add up once the INL samples are inside it.
+     - High
+     - Loop bench at most 30 minutes a corner on two cores, interp near its floor, the model's
+       edge table at 800 MHz alone, each fault aimed at the shortest bench whose row it moves,
+       the other benches at the lowest priority so that the loop bench keeps its cores.
+     - CI, the README's table of minutes and core-minutes.
+     - See the README's table from the CI run of this landing.
