@@ -83,6 +83,8 @@ that failed is listed in `signoff/pending`.
 | `make test-benches` | the short tests of the benches' measurement code and of `budget/` |
 | `make logic-figures` | the logic bench's figures (reset unknowns; failures and scenarios around the model) |
 | `make interp-tt` | the selector and interpolator over all 256 codes at tt, schematic (about 40 minutes) |
+| `make interp-check` | the interp bench's edges on 16 codes at 400 and 800 MHz, ss_hot, against slots of the divider's own count at a 5 ps step (about 13 core-minutes) |
+| `make cosim-smoke` | ten reference cycles of the loop-run logic in ngspice's co-simulation |
 
 While designing, run one bench at one corner:
 
@@ -190,7 +192,7 @@ and the loop bench's transistor run of 20 cycles (36 to 42 minutes) sets the who
 | `rtl/` | the logic: sequencer, registers, spread, fb counter, frequency word, accumulator, decoder, and the loop-run logic with its d_cosim wrapper |
 | `model/` | the real-number model of the analog core, one module a block |
 | `budget/` | the loop, spectrum and noise budget in Python, with the noise decks |
-| `benches/` | the signoff benches (`loop`, `osc`, `pump`, `lpf`, `model`), the interpolator bench, the operating-point run and the development benches |
+| `benches/` | the signoff benches (`loop`, `osc`, `pump`, `lpf`, `model`, `interp`), the summing-node and path-delay decks of the interpolator, and the operating-point run |
 | `tests/` | testbenches of the logic and the model, tests of the measurement code, test cases and planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design notes, the review table, the logic interface, the model, the budget, block notes and plots |
