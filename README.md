@@ -82,7 +82,7 @@ that failed is listed in `signoff/pending`.
 | `make test-model` | the real-number model's known answers, its step and lock runs, the model bench's testbench, and the logic's scenarios around the model (Verilator) |
 | `make test-benches` | the short tests of the benches' measurement code and of `budget/` |
 | `make logic-figures` | the logic bench's figures (reset unknowns; failures and scenarios around the model) |
-| `make interp-tt` | the selector and interpolator over all 256 codes at tt, schematic (about 40 minutes) |
+| `make interp-tt` | the interp bench at tt without mismatch, schematic (not timed at tt since the bench was rewritten; a sample at ss_hot costs 37 core-minutes) |
 | `make interp-check` | the interp bench's edges on 16 codes at 400 and 800 MHz, ss_hot, against slots of the divider's own count at a 5 ps step (about 13 core-minutes) |
 | `make cosim-smoke` | ten reference cycles of the loop-run logic in ngspice's co-simulation |
 
