@@ -5,6 +5,7 @@ import argparse
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -1092,6 +1093,8 @@ def main():
         if math.isnan(kvco):
             sys.exit("loop: the two-run form needs the ring's gain (run the preset, or give --kvco)")
         two_run_form(corner, band, vlock, kvco, args.cycles or SETTLE_CYCLES, args.transistor_cycles)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"core_minutes = {(children.ru_utime + children.ru_stime) / 60:.2f}")
     print(f"bench_minutes = {(time.time() - start) / 60:.2f}")
 
 
