@@ -28,34 +28,37 @@ the reference. The scheme follows "A 32-Step Phase-Compensated Spread-Spectrum R
 ## Results
 
 Every figure names the run that made it and whether it comes from the transistor schematic or
-from a model. Only `signoff run` signs a figure off. "CI" below is the `.ci/run` of this landing
-on a clean clone (8 cores, empty HOME); the lpf, summing-node and interpolator figures come from
-the runs named, outside CI.
+from a model. Only `signoff run` signs a figure off. "CI" below is the `.ci/run` of commit
+e12a7d9 on a clean clone (8 cores, empty HOME); the summing-node figure and the interpolator's
+step check come from the runs named, outside CI. No block is drawn yet, so every transistor
+figure is from the schematics with estimated wire loads.
 
 | figure | result | limit | run | source |
 |---|---|---|---|---|
-| range over the pump's window (`range_low`, `range_high`) | tt 247.5 to 1215.1 MHz, ss_hot 182.4 to 923.9, ff_cold 338.3 to 1578.9 | 400 and 800 MHz | osc bench, CI | schematic transistors, ring loaded as in the core |
-| least overlap of adjacent bands (`band_overlap`) | tt 73.5 %, ss_hot 58.8 %, ff_cold 82.9 % | 10 % | osc bench, CI | schematic transistors |
-| ring drift over -40 to 125 C, pushing | d 4.10 %, 7.56 %, 3.68 %; 361, 487, 312 MHz/V | d 3 % (DR-29) | osc bench, CI | schematic transistors |
-| reference spur (`ref_spur`) | tt -72.4 dBc, ss_hot -74.6, ff_cold -71.6 (quiet supply) | -35 dBc | pump bench, CI | schematic transistors, Kvco measured at the lock point |
-| Icp*R | tt 0.498 V, ss_hot 0.475 V, ff_cold 0.523 V | | pump bench, CI | schematic transistors |
+| range over the pump's window (`range_low`, `range_high`) | tt 247.5 to 1215.1 MHz, ss_hot 182.4 to 923.9, ff_cold 338.3 to 1579.7 | 400 and 800 MHz | osc bench, CI | schematic transistors, ring loaded by the bias, the idle pump and the divider's two input stages |
+| least overlap of adjacent bands (`band_overlap`) | tt 73.5 %, ss_hot 58.8 %, ff_cold 83.0 % | 10 % | osc bench, CI | schematic transistors |
+| ring drift over -40 to 125 C, pushing | d 4.10 %, 7.56 %, 3.66 %; 361, 487, 313 MHz/V | d 3 % (DR-29) | osc bench, CI | schematic transistors |
+| reference spur (`ref_spur`) at the calibration's trim | tt -73.86 dBc (trim 2), ss_hot -75.10 (trim 7), ff_cold -73.22 (trim 0), quiet supply | -35 dBc | pump bench, CI | schematic transistors, Kvco measured at the lock point |
+| Icp*R at that trim | tt 0.285 V, ss_hot 0.385 V, ff_cold 0.250 V | | pump bench, CI | schematic transistors |
 | lock (`lock_tt`, `lock`) | 1 at tt, ss_hot and ff_cold | 1 | loop bench, two-run form, CI | settling run and transistor run |
 | static phase error, mean of the last 16 cycles (`static_phase_error`) | tt -48.1 ps, ss_hot +36.4 ps, ff_cold -25.8 ps | within 100 ps | loop bench, transistor run, CI | schematic transistors, every block |
 | power at 798 MHz, tt (`power`) | 4.79 mW (ss_hot 4.22, ff_cold 5.54) | 16 mW | loop bench, transistor run, CI | schematic transistors, buffer and 100 fF included |
 | fb period against W*T, worst of the last 16 | tt 1.11, ss_hot 1.36, ff_cold 1.36 steps | 4 steps | loop bench, transistor run, CI | schematic transistors |
 | settling from fb 1.5 ns late, 150 cycles | tt 2.8 ps, ss_hot -0.4 ps, ff_cold 16.6 ps | 5 % of the step, 250 ps | loop bench, settling run, CI | transistor bias, PFD, pump, filter and buffer; behavioural ring, divider path fitted at the corner |
 | model against the settling run (`model_agreement`) | tt 12.7 %, ss_hot 14.8 %, ff_cold 10.4 % | 20 % | loop bench, model step, CI | real-number model fitted at the corner |
-| closed-loop bandwidth over 65 lock points from N = 8 to 16 (`bandwidth_min`, `bandwidth_max`) | tt 1.569 to 2.051 MHz, ss_hot 1.540 to 2.214, ff_cold 1.657 to 2.617 | 1.5 to 3 MHz | model bench, CI | real-number model fitted at the corner from the schematic blocks, band and trim chosen by the logic |
+| closed-loop bandwidth over 65 lock points from N = 8 to 16 (`bandwidth_min`, `bandwidth_max`) | tt 1.569 to 2.051 MHz, ss_hot 1.540 to 2.214, ff_cold 1.657 to 2.618 | 1.5 to 3 MHz | model bench, CI | real-number model fitted at the corner from the schematic blocks, band and trim chosen by the logic |
 | peaking over the same lock points (`peaking`) | tt 1.18 dB, ss_hot 0.96, ff_cold 1.44 | 2 dB | model bench, CI | as above |
-| reduction of the fundamental, 0.5 % down-spread at 800 MHz (`emi_reduction`) | tt 13.84 dB, ss_hot 13.87, ff_cold 13.81 (ideal triangle 13.80) | 12 dB | model bench, CI | model with the schematic interpolator's edge table at tt, Gaussian 100 kHz RBW |
+| reduction of the fundamental, 0.5 % down-spread at 800 MHz (`emi_reduction`) | tt 13.84 dB, ss_hot 13.87, ff_cold 13.81 (ideal triangle 13.80) | 12 dB | model bench, CI | model with an edge table simulated in the same run at the corner (div's register and output stage, psel and pi, 800 MHz, no mismatch; table peak 0.98, 1.13 and 3.99 steps), Gaussian 100 kHz RBW |
 | jitter 10 kHz to 25 MHz at 800 MHz, tt (`jitter`) | 39.1 ps (estimate); ring starving bias 32.9, bias reference 18.5, assumed supply 9.5 | 15 ps | model bench, CI | schematic `.noise` and charge kicks shaped by the loop fitted at the 800 MHz lock point |
 | ratios refused by calibration (cal_err), of 65 | tt 0, ss_hot 2 (14.875 and 15.0), ff_cold 0 | | model bench, CI | model fitted at the corner, logic RTL |
+| interpolator INL at ss_hot, eight fixed-seed mismatch samples (`inl_400`, `inl_800`) | 400 MHz 0.55 to 1.32 steps; 800 MHz 0.89 to 2.39 steps, four samples over 2 | 2 steps, extracted | interp bench, CI | schematic transistors with the kit's mismatch; the drawn block is not built yet |
 | logic outputs unknown after reset (`logic_reset`) | 0 | 0 | logic bench (Icarus), CI | RTL |
 | failed checks around the model, scenarios (`logic_bench`, `logic_scenarios`) | 0; 13 | 0; 6 | logic bench (Verilator), CI | RTL and real-number model, typical and fitted ss_hot parameters |
-| planted faults | logic_odd_weight: 64,076 failed checks (CI); cp_trim_switch_to_vctrl: ref_spur -26.1, -32.2, -21.6 dBc; lpf_short_resistor: bandwidth_min 1.03 MHz at tt, 0.93 at ss_hot | missed rows | logic: CI's fault run; circuit faults: signoff's faults check of those two alone, clean clone | schematic transistors and the fitted model |
-| filter preset settling to 1 mV, leakage at ss_hot | 24 to 47 us; 0.11 nA | | lpf bench, three corners | schematic transistors |
-| summing-node memory, M = 7 against 8 at 400 MHz, ss_hot | 0.18 ps | 1 ps (DR-31) | `benches/interp/pchg_memory.sp` | schematic transistors |
-| interpolator INL at tt, no mismatch | 400 MHz 0.54, 800 MHz 1.42 steps | 2 steps at ss_hot, mismatch, extracted | `make interp-tt` | schematic transistors |
+| filter preset settling to 1 mV (`lpf_preset_settle`, the project's own row) | tt 37.1 us, ss_hot 47.3, ff_cold 31.8 | 81.92 us, the sequencer's wait | lpf bench, CI | schematic transistors |
+| leakage at vctrl over the taps (`lpf_leakage`, the project's own row) | tt 0.003 nA, ss_hot 0.110, ff_cold 0.003 | 15 nA | lpf bench, CI | schematic transistors |
+| planted faults | FAULTS_ROW | missed rows | signoff's faults check, CI | schematic transistors and the fitted model |
+| summing-node memory, M = 7 against 8 at 400 MHz, ss_hot | 0.19 ps | 1 ps (DR-31) | `benches/interp/pchg_memory.sp` | schematic transistors |
+| interp bench's edges against slots at a 5 ps step, 16 codes, ss_hot | 400 MHz 0.043, 800 MHz 0.062 steps (code 255) | 0.05 steps | `make interp-check` | schematic transistors |
 
 The rows of the specification that are not met yet, and the parts not built yet, are listed
 with their reasons in `signoff/pending`, which CI prints.

@@ -472,6 +472,14 @@ fixed-seed mismatch sample a run. Figures below are schematic, ss_hot, `signoff 
   0.98 steps (code 255), the phase spacing errors +0.63 to +0.66 steps on d1 to d3 and d5 to d7,
   0 on d0 and d4, and -0.68 on d8, 14.9 core-minutes; emi_reduction 13.84 dB with it, as with the former
   committed table.
+- **Open: the interpolator bows by 4 steps at ff_cold.** In the CI run of this landing the
+  model bench's 800 MHz tables (no mismatch) peaked at 0.98 steps at tt (code 255) and 1.13 at
+  ss_hot (code 0), but at 3.99 steps at ff_cold: the error falls from -1.67 steps at code 0 to
+  -3.99 at code 32 and rises to +2.55 near code 200, a smooth bow across each divided phase
+  rather than a single bad code. The likely cause is the summing node's RC (res_high_po low,
+  -40 C) falling short of the phase spacing, which the RC-curvature term of the INL budget
+  does not cover at that corner; not checked yet. The INL rows judge ss_hot only, and
+  emi_reduction at ff_cold is 13.81 dB with this table.
 
 ## Pump bench
 
