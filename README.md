@@ -56,7 +56,7 @@ figure is from the schematics with estimated wire loads.
 | failed checks around the model, scenarios (`logic_bench`, `logic_scenarios`) | 0; 13 | 0; 6 | logic bench (Verilator), CI | RTL and real-number model, typical and fitted ss_hot parameters |
 | filter preset settling to 1 mV (`lpf_preset_settle`, the project's own row) | tt 37.1 us, ss_hot 47.3, ff_cold 31.8 | 81.92 us, the sequencer's wait | lpf bench, CI | schematic transistors |
 | leakage at vctrl over the taps (`lpf_leakage`, the project's own row) | tt 0.003 nA, ss_hot 0.110, ff_cold 0.003 | 15 nA | lpf bench, CI | schematic transistors |
-| planted faults | FAULTS_ROW | missed rows | signoff's faults check, CI | schematic transistors and the fitted model |
+| planted faults | logic_odd_weight: 64,076 failed checks; cp_trim_switch_to_vctrl: ref_spur -31.88 dBc at ss_hot (trim 7 sets the broken switch; tt -73.56 and ff_cold -73.34, whose trims leave it off); lpf_short_resistor: bandwidth_min 1.027 MHz at tt, 0.933 at ss_hot, 1.160 at ff_cold (this fault is no longer in CI's configuration, see below) | missed rows | signoff's faults check, CI | schematic transistors and the fitted model |
 | summing-node memory, M = 7 against 8 at 400 MHz, ss_hot | 0.19 ps | 1 ps (DR-31) | `benches/interp/pchg_memory.sp` | schematic transistors |
 | interp bench's edges against slots at a 5 ps step, 16 codes, ss_hot | 400 MHz 0.043, 800 MHz 0.062 steps (code 255) | 0.05 steps | `make interp-check` | schematic transistors |
 
@@ -145,45 +145,47 @@ set; the bench prints the counts, codes and indices it judged. The transistor ru
 check, the sign of the correction (C1's step each cycle must rise with the phase error), the
 static phase error and the power; `locked` also needs the settling run settled.
 
-The CI run of this landing on a clean clone (8 cores, empty HOME) took these times. The last
-column adds up the wall time of each ngspice run of a bench; in the first half hour about 23
-runs shared the 8 cores, so it overstates the cores' time.
+The CI run of commit e12a7d9 on a clean clone (8 cores, empty HOME) took 117.5 minutes and
+771.6 core-minutes (user and system time of the whole `.ci/run`), and ended SIGNOFF OPEN with
+every failure on the pending list: about 3 minutes of build and tests, 79.5 minutes of
+`signoff run`'s spec check and 34.9 minutes of its faults check. Each bench prints its wall
+minutes and the user and system time of its child processes (`bench_minutes`,
+`core_minutes`); in that run the loop bench printed no core-minutes yet, so its figure is the
+whole run's less every other bench's and less about 10 for the build and the logic.
 
-| bench | corner | minutes | ngspice run-minutes |
+| bench | corner | minutes | core-minutes |
 |---|---|---:|---:|
-| loop | tt | 64.3 | 85 |
-| loop | ss_hot | 60.5 | 84 |
-| loop | ff_cold | 81.1 | 99 |
-| osc | tt | 17.8 | 52 |
-| osc | ss_hot | 22.5 | 66 |
-| osc | ff_cold | 26.2 | 76 |
-| model | tt | 34.6 | 64 |
-| model | ss_hot | 22.9 | 68 |
-| model | ff_cold | 23.7 | 80 |
-| pump | tt | 5.2 | 10 |
-| pump | ss_hot | 5.0 | 9 |
-| pump | ff_cold | 13.1 | 24 |
-| logic | none | 3.4 | 0 |
-| `make test` before signoff (build, logic, model and bench tests) | | 10 | |
-| `signoff run`, spec | | 81.1 | |
-| `signoff run`, faults | | stopped after 9 | |
+| loop | tt | 30.8 | about 115 for the three corners, by difference |
+| loop | ss_hot | 29.3 | |
+| loop | ff_cold | 41.6 | |
+| osc | tt / ss_hot / ff_cold | 4.3 / 4.8 / 5.3 | 4.1 / 4.9 / 4.8 |
+| model | tt / ss_hot / ff_cold | 29.2 / 25.4 / 27.9 | 42.7 / 31.3 / 41.1 |
+| interp | ss_hot, samples 1 to 8 | 38.0 to 48.5 | 42.0 to 44.6, 345.6 in all |
+| pump | tt / ss_hot / ff_cold | 4.1 / 3.2 / 13.7 | 3.1 / 2.4 / 11.4 |
+| lpf | tt / ss_hot / ff_cold | 1.5 / 1.1 / 1.1 | 0.7 / 0.5 / 0.5 |
+| logic | none | under 3 | |
+| faults: pump (cp_trim_switch_to_vctrl) | tt / ss_hot / ff_cold | 3.2 / 2.6 / 7.8 | 4.2 / 3.3 / 13.1 |
+| faults: model (lpf_short_resistor) | tt / ss_hot / ff_cold | 22.0 / 18.0 / 16.9 | 52.9 / 40.5 / 39.0 |
 
-That run was stopped in its faults check, after the logic fault's run had given 64,076 failed
-checks where the clean logic bench gives none: its two circuit faults patched the schematics but simulated the netlists built
-before the patch, so they could not be caught. Each now names the `make` target that rebuilds
-its netlist; the faults check of those two was then run alone on a clean clone with a
-configuration holding only their rows and benches, which caught both (faults: 2 of 2, 39 minutes
-with its clean reruns). The faulty pump bench gave -26.1, -32.2 and -21.6 dBc
-at tt, ss_hot and ff_cold, and the faulty model bench a least bandwidth of 1.03 MHz at tt and
-0.93 MHz at ss_hot. The filter fault is left out of CI's configuration (see `signoff/pending`):
-rerunning the model bench at three corners would add about 25 minutes to a run of about 95. No whole `.ci/run` of the
-final commit has been made.
+signoff starts at most eight bench runs at once, in the order of the rows, so the loop bench's
+three corners and the interpolator's samples start first and the model, pump, filter and logic
+benches wait for their slots. Every bench but loop runs its simulations at the lowest priority,
+so the loop bench keeps its cores: it now takes 29 to 42 minutes a corner, against 60 to 81 in
+the run before, and the interpolator's eight samples (each 37 core-minutes alone, 42 to 45
+beside the others) and the model bench set the spec check's length. The filter fault's rerun of
+the model bench at three corners took 22 of the faults check's 35 minutes and brought the whole
+run to 117.5 of CI's 120, so that fault is left out of CI's configuration again (listed in
+`signoff/pending`); without it the run should take about 95 minutes (an estimate from the same run's parts).
 
-None of the budget holds yet: the loop bench is budgeted 45 minutes a corner on two cores and
-every other bench 10 minutes, the whole run 60 minutes and 480 core-minutes. On their own the
-osc bench takes 6 to 11 minutes a corner and the model bench 12; in CI they share the cores
-with the loop bench's calibration runs, which then take 22 to 29 minutes instead of about 10,
-and the loop bench's transistor run of 20 cycles (36 to 42 minutes) sets the whole run's length.
+None of the CI budget holds yet: 90 minutes for the whole run (60 the aim), 30 minutes a corner
+for the loop bench and 10 for every other bench. The spec check alone needs about
+80 minutes of eight cores for its roughly 600 core-minutes, so a 60-minute run needs about 200
+core-minutes less: the interpolator's samples near their floor of about 25 core-minutes each
+(about 140 less; fewer time points between the precharge release and the edge, or a larger step
+once the accuracy check allows it), the model bench's edge table run beside its ring decks
+instead of after them (about 5 minutes of its wall time), and the model bench at ss_hot and
+ff_cold without the work it repeats from tt's set-up. The loop bench then sets the length at
+ff_cold (41.6 minutes, of which the transistor run is 20 cycles on 2,222 devices).
 
 ## Layout of the repository
 
