@@ -183,8 +183,7 @@ for the loop bench and 10 for every other bench. The spec check alone needs abou
 core-minutes less: the interpolator's samples near their floor of about 25 core-minutes each
 (about 140 less; fewer time points between the precharge release and the edge, or a larger step
 once the accuracy check allows it), the model bench's edge table run beside its ring decks
-instead of after them (about 5 minutes of its wall time), and the model bench at ss_hot and
-ff_cold without the work it repeats from tt's set-up. The loop bench then sets the length at
+instead of after them (about 5 minutes of its wall time). The loop bench then sets the length at
 ff_cold (41.6 minutes, of which the transistor run is 20 cycles on 2,222 devices).
 
 ## Layout of the repository
