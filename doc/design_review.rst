@@ -386,8 +386,9 @@ built yet" means that the part or the run that would show the result does not ex
        netlists' hashes. The committed table is deleted.
      - Model bench at every corner.
      - tt: table peak 0.98 steps (code 255), spacing errors +0.63 to +0.66 steps on d1 to d3 and
-       d5 to d7, -0.68 on d8; emi_reduction 13.84 dB (``signoff sim``). ss_hot and ff_cold from
-       the CI run of this landing.
+       d5 to d7, -0.68 on d8; emi_reduction 13.84 dB. CI run of this landing: emi_reduction
+       13.84, 13.87 and 13.81 dB at tt, ss_hot and ff_cold with tables peaking at 0.98, 1.13 and
+       3.99 steps (the ff_cold bow is open, see the design notes).
    * - DR-34
      - Bandwidth and peaking were judged over whichever lock points locked; with 64 of 65 lock
        runs failing the bench still printed figures.
@@ -511,8 +512,9 @@ built yet" means that the part or the run that would show the result does not ex
      - One ngspice session a chunk of codes, each code's edge from its precharged state, bypass
        and fb alone saved; checked against slot decks on 16 codes.
      - interp bench in CI; ``make interp-check``.
-     - 37 core-minutes a sample against 35; step check worst 0.062 steps (code 255, 800 MHz)
-       against 0.05, every other code within 0.039 (``signoff sim``, ss_hot). Open.
+     - 37 core-minutes a sample alone, 42 to 45 in CI, against 35; step check worst 0.062
+       steps (code 255, 800 MHz) against 0.05, every other code within 0.039 (ss_hot). INL in
+       CI: 400 MHz 0.55 to 1.32 steps, 800 MHz 0.89 to 2.39 (schematic). Open.
    * - DR-50
      - A slope bound alone passes a handoff error of over 200 ps, since the frequency error's
        response peaks inside the judged window.
