@@ -9,6 +9,8 @@ import sys
 import time
 from pathlib import Path
 
+import importlib.util
+
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -170,6 +172,38 @@ wrdata {data} i(vforce) {' '.join(f"i(vpull{k})" for k in range(len(TAPS)))}
 """
 
 
+def impedance_deck(corner, data, vtie):
+    """Every select low; a 1 GOhm tie holds vctrl at the mid tap and an AC current drives it."""
+    return f"""* lpf impedance at vctrl with the preset off
+{corner.header}
+{corner.cells}
+vdd vdd 0 {corner.vdd}
+xb vdd 0 0 ivco iota icp vmid vlo vhi bias
+xf vdd 0 vc vmid vlo vhi 0 0 0 lpf
+vtie tie 0 {vtie:.5f}
+rtie tie vc 1g
+iac 0 vc dc 0 ac 1
+.ac dec 1 1e6 1e9
+.control
+run
+wrdata {data} real(v(vc)) imag(v(vc))
+.endc
+.end
+"""
+
+
+def filter_fit(path):
+    """R, C1 and C2 from the impedance at 1 MHz and 1 GHz, by the loop bench's own fit."""
+    spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches/loop/loop.py")
+    loop_bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(loop_bench)
+    freqs, (real, imag) = read_columns(path, 2)
+    if len(freqs) != 4 or abs(freqs[0] - 1e6) > 1 or abs(freqs[-1] - 1e9) > 1e3:
+        fail(f"{path}: impedance at {list(freqs)} Hz, expected 1 MHz to 1 GHz in four decades")
+    z = real + 1j * imag
+    return loop_bench.filter_from_impedance((freqs[0], freqs[-1]), (z[0], z[-1]))
+
+
 def main():
     started = time.monotonic()
     # yield the cores to the loop bench, whose serial chain sets sign-off's wall time
@@ -221,6 +255,15 @@ def main():
             fail(f"pulling {tap} 100 mV low drew {pulled:.3e} A: a sign is wrong")
         print(f"tap_{tap}_pull_ua = {pulled * 1e6:.4f}")
         print(f"tap_{tap}_source_kohm = {PULL / pulled / 1e3:.2f}")
+
+    # fit the filter from its impedance at the mid tap
+    data = corner.dir / "impedance.dat"
+    ngspice(corner, impedance_deck(corner, data, unloaded["mid"]), "impedance")
+    r, c1, c2 = filter_fit(data)
+    print(f"r_kohm = {r / 1e3:.3f}")
+    print(f"c1_pf = {c1 * 1e12:.2f}")
+    print(f"c2_pf = {c2 * 1e12:.3f}")
+    print(f"zero_khz = {1 / (2 * np.pi * r * c1) / 1e3:.1f}")
 
     # report the bench's own time
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
