@@ -199,7 +199,7 @@ def filter_fit(path):
     spec.loader.exec_module(loop_bench)
     freqs, (real, imag) = read_columns(path, 2)
     if len(freqs) != 4 or abs(freqs[0] - 1e6) > 1 or abs(freqs[-1] - 1e9) > 1e3:
-        fail(f"{path}: impedance at {list(freqs)} Hz, expected 1 MHz to 1 GHz in four decades")
+        fail(f"{path}: impedance at {len(freqs)} frequencies from {freqs[0]:.3g} to {freqs[-1]:.3g} Hz, expected 1 MHz to 1 GHz in four decades")
     z = real + 1j * imag
     return loop_bench.filter_from_impedance((freqs[0], freqs[-1]), (z[0], z[-1]))
 

@@ -74,5 +74,29 @@ with tempfile.TemporaryDirectory() as folder:
             refused = True
         check(f"a {name} trace fails", refused)
 
+# check the filter fit on a known R, C1 and C2 written as ngspice's wrdata writes it
+def impedance_file(path, freqs, r, c1, c2):
+    w = 2 * np.pi * np.asarray(freqs)
+    z = 1 / (1j * w * c2 + 1 / (r + 1 / (1j * w * c1)))
+    path.write_text("".join(f"{f:.6e} {v.real:.9e} {f:.6e} {v.imag:.9e}\n" for f, v in zip(freqs, z)))
+
+
+with tempfile.TemporaryDirectory() as folder:
+    path = Path(folder) / "impedance.dat"
+    impedance_file(path, [1e6, 1e7, 1e8, 1e9], 12e3, 55e-12, 1.15e-12)
+    r, c1, c2 = lpf.filter_fit(path)
+    check("fit gives R 12 kOhm", abs(r / 12e3 - 1) < 0.01)
+    check("fit gives C1 55 pF", abs(c1 / 55e-12 - 1) < 0.01)
+    check("fit gives C2 1.15 pF", abs(c2 / 1.15e-12 - 1) < 0.01)
+    impedance_file(path, [1e6, 1e7, 1e8, 1e9], 6e3, 55e-12, 1.15e-12)
+    check("half the resistor is seen", abs(lpf.filter_fit(path)[0] / 6e3 - 1) < 0.01)
+    impedance_file(path, [1e6, 1e7, 1e8], 12e3, 55e-12, 1.15e-12)
+    try:
+        lpf.filter_fit(path)
+        refused = False
+    except SystemExit:
+        refused = True
+    check("three frequencies fail", refused)
+
 print(f"{len(FAILED)} failed")
 sys.exit(1 if FAILED else 0)
