@@ -56,7 +56,8 @@ figure is from the schematics with estimated wire loads.
 | failed checks around the model, scenarios (`logic_bench`, `logic_scenarios`) | 0; 13 | 0; 6 | logic bench (Verilator), CI | RTL and real-number model, typical and fitted ss_hot parameters |
 | filter preset settling to 1 mV (`lpf_preset_settle`, the project's own row) | tt 37.1 us, ss_hot 47.3, ff_cold 31.8 | 81.92 us, the sequencer's wait | lpf bench, CI | schematic transistors |
 | leakage at vctrl over the taps (`lpf_leakage`, the project's own row) | tt 0.003 nA, ss_hot 0.110, ff_cold 0.003 | 15 nA | lpf bench, CI | schematic transistors |
-| planted faults | logic_odd_weight: 64,076 failed checks; cp_trim_switch_to_vctrl: ref_spur -31.88 dBc at ss_hot (trim 7 sets the broken switch; tt -73.56 and ff_cold -73.34, whose trims leave it off); lpf_short_resistor: bandwidth_min 1.027 MHz at tt, 0.933 at ss_hot, 1.160 at ff_cold (this fault is no longer in CI's configuration, see below) | missed rows | signoff's faults check, CI | schematic transistors and the fitted model |
+| filter resistance from the impedance at vctrl (`lpf_resistance`, the project's own row) | tt 12.00 kOhm, ss_hot 14.37, ff_cold 10.03 (lpf bench run alone, commit bdac358) | 9.5 to 15.1 kOhm, the span over which the model bench met the bandwidth rows, widened by 5 % | lpf bench, CI | schematic transistors |
+| planted faults | logic_odd_weight: 64,076 failed checks; cp_trim_switch_to_vctrl: ref_spur -31.88 dBc at ss_hot (trim 7 sets the broken switch; tt -73.56 and ff_cold -73.34, whose trims leave it off); lpf_short_resistor: lpf_resistance 7.34 kOhm at ss_hot in a run of the filter bench on a patched copy (commit bdac358; aimed at the filter bench since then, where the model bench's rerun cost 22 minutes of CI) | missed rows | signoff's faults check, CI | schematic transistors and the fitted model |
 | summing-node memory, M = 7 against 8 at 400 MHz, ss_hot | 0.19 ps | 1 ps (DR-31) | `benches/interp/pchg_memory.sp` | schematic transistors |
 | interp bench's edges against slots at a 5 ps step, 16 codes, ss_hot | 400 MHz 0.043, 800 MHz 0.062 steps (code 255) | 0.05 steps | `make interp-check` | schematic transistors |
 
