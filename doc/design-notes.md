@@ -149,7 +149,7 @@ static phase errors. Device counts are before the output buffer's load copies we
   frequency rises by about 0.09 % between 170 and 320 ns and is then flat, and the closed
   transistor run departs from the calibration line by the same amount over the same time.
   The selector code is not the cause (index 3 and index 7 gave 798.9328 and 798.9327 MHz).
-  The floating bank plates or a slow bias node are the likely sources; not found yet. At ss_hot
+  The cause is in the band bank (next item). At ss_hot
   the first run extrapolated the line 20 mV beyond its two calibration points and ran 0.075 %
   slow (+107.5 ps); the third calibration run mended that (+29.8 ps).
 
@@ -363,6 +363,21 @@ measured load beside its figures.
   pull-up of 0.42/8 gated by the band bit hung 28 fF of channel on each plate and pulled band 15
   at tt down to 655 MHz. A band change from 7 to 8 while running at ff_cold settles within
   0.2 % in 7.3 ns and does not creep over the next 105 ns.
+- **The ring still crept for hundreds of nanoseconds after its band was raised from 0.** In an
+  open-loop deck of the bias block, ring, idle pump, divider input stages and buffer, with the
+  band raised from 0 at 20 ns as the logic does after reset and vctrl held, the frequency over
+  20 ns windows from 100 to 500 ns rose 0.11 % at tt (band 13), fell 0.12 % at ss_hot (band 15)
+  and moved 0.02 % at ff_cold (band 9). With the band set at the operating point the same deck
+  held within 0.001 %, and every bias node within 0.1 mV. Cause: a plate whose switch opens
+  starts at 0 V, the switch's junction lifts it to about 0.3 V, and the weak 0.42/1 pull-up then
+  raises it over microseconds while the junction's capacitance falls. Fix, built on a branch
+  and not in the tree yet: a 0.42/0.15 pull-up on vbp with a 0.42/0.15 pfet in series gated by
+  the bank's bandb line, so that it is off while its switch is on. The plates then settle within
+  35 ns and the ring holds within 0.0014 %, 0.0009 % and 0.0026 % at tt, ss_hot and ff_cold
+  (scratch deck, schematic). Open before it is taken: an off plate now peaks 0.24 to 0.28 V
+  above vdd, and the osc bench, which times its ring in the first nanoseconds after the
+  operating point, reads 4.5 to 6.1 % above the settled ring at its 800 MHz lock point (3.3 and
+  0.3 % before), so its ring decks must first be timed after the plates settle.
 - **Bottom of the range at ff_cold.** Band 0 ran at 435 MHz there. Fix: MIM units of 1.35 um
   instead of 1.2 um.
 
