@@ -146,7 +146,7 @@ interp-tt: netlists
 # the interpolator bench's edges against slots of the divider's own count at a 5 ps maximum step: 16 codes
 # at 400 and 800 MHz, ss_hot, schematic, no mismatch; every edge within 0.05 steps
 interp-check: netlists
-	python3 benches/interp/interp.py --check --corner ss_hot --vdd 1.71 --temp 125 --workdir build/interp/check --sessions 3
+	python3 benches/interp/interp.py --check --corner ss_hot --vdd 1.71 --temp 125 --workdir build/interp/check --sessions 2
 
 # the project's tests: the logic's own bench, then signoff on every configuration
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -26,6 +26,7 @@ measure = load_measure()
 MeasureError = measure.MeasureError
 compare_edges, inl_steps, parse_edges = measure.compare_edges, measure.inl_steps, measure.parse_edges
 parse_phases, phase_spacing, worst = measure.parse_phases, measure.phase_spacing, measure.worst
+parse_wave, rising_crossing = measure.parse_wave, measure.rising_crossing
 table_with_phases = measure.table_with_phases
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -39,12 +40,19 @@ CHUNKS = 2
 # Every code's edge is a transient of its own from the precharged operating point, stopped a
 # little after fb's edge; the next code's stop follows from this edge. bypass and saving fb alone
 # cut the cost of a point. The accuracy check (make interp-check) compares the edges with slots of
-# the divider's own count at a 5 ps maximum step: at 20 ps they were up to 0.20 steps off at
-# 800 MHz, at 10 ps up to 0.062 (code 255) and 0.043 at 400 MHz.
-MAX_STEP = 10e-12
+# the divider's own count at a 5 ps maximum step.
 TRTOL = 1
 STOP_MARGIN = 150e-12
 FIRST_MARGIN = 4e-9
+
+# Steps of up to 60 ps are taken until shortly before the selected phase's flop edge and about
+# 9 ps from there to fb's edge. ngspice has one maximum step for a whole transient, so three
+# sines 60 degrees apart, each on a capacitor tied to nothing else, start at the window and hold
+# the step there through their truncation error. The divider deck keeps a plain 10 ps maximum.
+COARSE_STEP = 60e-12
+PACER_HZ = 11e9
+WINDOW_LEAD = 0.2e-9
+MAX_STEP = 10e-12
 CHECK_CODES = list(range(0, 256, 17))
 # the divider's own count at each frequency sets the reference's slot, and with it the precharge
 CHECK_SLOTS = {400: 8, 800: 16}
@@ -206,13 +214,32 @@ def slot_deck(env, codes, mhz, count, max_step, title):
     return "\n".join(out + ctl) + "\n"
 
 
+# step pacer: sines on capacitors of their own, idle until each code's window
+def pacer_lines():
+    lines = []
+    for k in range(3):
+        lines.append("Vpace%d pace%d 0 SIN(4 1 %g 1 0 %d)" % (k, k, PACER_HZ, 60 * k))
+        lines.append("Cpace%d pace%d 0 1p" % (k, k))
+    return lines
+
+
+def pacer_start(start):
+    return ["alter @vpace%d[sin] = [ 4 1 %g %.6e 0 %d ]" % (k, PACER_HZ, start, 60 * k) for k in range(3)]
+
+
+# fb's record of one code in one session
+def wave_name(session, code):
+    return "%s_fb_%d.txt" % (session, code)
+
+
 # The circuit text is the same in every session of a run, so that the kit's mismatch draws
 # (taken in netlist order from the seed) are the same devices' in every session.
-def code_deck(env, codes, mhz, title, margin=STOP_MARGIN):
+def code_deck(env, codes, mhz, title, session, margin=STOP_MARGIN):
     vdd = env["vdd"]
     period = 1e-6 / mhz
     out = [title, ".include %s" % env["header"], env["cells"], env["stage"],
            ".option method=trap klu trtol=%g bypass=1 noinit" % TRTOL, "Vdd vdd 0 %g" % vdd, "Vss vss 0 0"]
+    out += pacer_lines()
     out += drivers(vdd, period, 0, 1, 3, 5.5)
     names = list(code_levels(0))
     for name in names:
@@ -229,10 +256,12 @@ def code_deck(env, codes, mhz, title, margin=STOP_MARGIN):
             if level != levels[name] or n == 0:
                 ctl.append("alter v%s dc = %g" % (name, level * vdd))
         levels = code_levels(code)
-        ctl.append("tran 2p $&stopv 0 %.3e" % MAX_STEP)
+        ctl += pacer_start((PHASE_START + (code >> 5) / 8) * period - WINDOW_LEAD)
+        ctl.append("tran 2p $&stopv 0 %.3e" % COARSE_STEP)
         ctl.append("let tr = -1")
         ctl.append("meas tran tr when v(fb)=%g rise=1" % (vdd / 2))
         ctl.append("echo edge %d $&tr" % code)
+        ctl.append("wrdata %s v(fb)" % wave_name(session, code))
         if n + 1 < len(codes):
             shift = (codes[n + 1] - code) * period / 256
             ctl.append("let stopv = tr + %.6e" % (shift + margin))
@@ -311,8 +340,30 @@ def code_jobs(env, codes, mhz, tag, parts, margin=STOP_MARGIN):
     jobs = []
     for n, part in enumerate(split(codes, parts)):
         title = "interp %s: %d MHz, codes %d-%d, %s" % (tag, mhz, part[0], part[-1], env["label"])
-        jobs.append(("%s_%d_%d" % (tag, mhz, n), code_deck(env, part, mhz, title, margin)))
+        session = "%s_%d_%d" % (tag, mhz, n)
+        jobs.append((session, code_deck(env, part, mhz, title, session, margin), part))
     return jobs
+
+
+# Each code's edge is the cubic crossing in fb's record; the session's own linear measure of
+# the same crossing must agree with it to a tenth of a step, or the record is not that edge's.
+def code_edges(jobs, logs, folder, codes, period, level):
+    found = {}
+    for (session, _, part), text in zip(jobs, logs):
+        for code, rough in parse_edges(text, part).items():
+            record = Path(folder) / wave_name(session, code)
+            if not record.exists():
+                raise MeasureError("code %d: no record of fb (%s)" % (code, record.name))
+            edge = rising_crossing(*parse_wave(record.read_text()), level)
+            if abs(edge - rough) > period / 2560:
+                raise MeasureError("code %d: cubic edge %.3f ps and measured %.3f ps disagree"
+                                   % (code, edge * 1e12, rough * 1e12))
+            found[code] = edge
+    missing = sorted(set(codes) - set(found))
+    extra = sorted(set(found) - set(codes))
+    if missing or extra:
+        raise MeasureError("edges: missing %s, unexpected %s" % (missing[:8], extra[:8]))
+    return found
 
 
 # each edge after its first selected phase's flop edge and before its session stopped it
@@ -349,7 +400,7 @@ def model_edge_table(header, netlist_text, vdd, folder, label, sessions=3):
     jobs += code_jobs(env, codes, 800, "table", sessions)
     logs = run_all(jobs, Path(folder), sessions)
     spacing = phase_spacing(parse_phases(logs[0], FLOPS), period)
-    found = parse_edges("\n".join(logs[1:]), codes)
+    found = code_edges(jobs[1:], logs[1:], folder, codes, period, vdd / 2)
     inl = inl_steps(edges_in_window(found, codes, period), period)
     return table_with_phases(inl, spacing, period), inl, spacing, env["sha256"]
 
@@ -402,7 +453,8 @@ def accuracy_check(env, folder, sessions):
     for n, mhz in enumerate(FREQUENCIES):
         step = 1e-6 / mhz / 256
         reference = parse_edges(logs[2 * n], CHECK_CODES)
-        fast = parse_edges(logs[2 * n + 1], CHECK_CODES)
+        fast = code_edges(jobs[2 * n + 1:2 * n + 2], logs[2 * n + 1:2 * n + 2], folder, CHECK_CODES,
+                          1e-6 / mhz, env["vdd"] / 2)
         offset, errors = compare_edges(fast, reference, step)
         for code in CHECK_CODES:
             log("%d MHz code %3d: %.4f steps from the reference" % (mhz, code, errors[code]))
@@ -460,7 +512,8 @@ def main():
     for n, mhz in enumerate(FREQUENCIES):
         period = 1e-6 / mhz
         try:
-            found = parse_edges("\n".join(logs[n * CHUNKS:(n + 1) * CHUNKS]), codes)
+            found = code_edges(jobs[n * CHUNKS:(n + 1) * CHUNKS], logs[n * CHUNKS:(n + 1) * CHUNKS],
+                               folder, codes, period, vdd / 2)
             times = edges_in_window(found, codes, period)
             if not args.codes:
                 inl = inl_steps(times, period)

@@ -104,3 +104,58 @@ def compare_edges(fast, reference, step):
         raise MeasureError("step must be positive")
     offset = sum(fast[k] - reference[k] for k in fast) / len(fast)
     return offset, {k: (fast[k] - reference[k] - offset) / step for k in sorted(fast)}
+
+
+# read a wrdata file of one vector: "TIME VALUE" a line, time rising
+def parse_wave(text):
+    times, values = [], []
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2:
+            raise MeasureError("garbled waveform line: %r" % line)
+        try:
+            t, v = float(words[0]), float(words[1])
+        except ValueError:
+            raise MeasureError("garbled waveform line: %r" % line)
+        if not (math.isfinite(t) and math.isfinite(v)):
+            raise MeasureError("waveform value is not a number: %r" % line)
+        if times and t <= times[-1]:
+            raise MeasureError("waveform time does not rise at %r" % line)
+        times.append(t)
+        values.append(v)
+    return times, values
+
+
+# first rising crossing of a level, on the cubic through the two samples either side of it
+def rising_crossing(times, values, level):
+    if len(times) != len(values) or len(times) < 4:
+        raise MeasureError("need at least four samples, got %d" % len(times))
+    crossing = next((i for i in range(len(values) - 1) if values[i] < level <= values[i + 1]), None)
+    if crossing is None:
+        raise MeasureError("no rising crossing of %g" % level)
+
+    # shift the four samples inward at either end of the record
+    first = min(max(crossing - 1, 0), len(times) - 4)
+    points = list(zip(times[first:first + 4], values[first:first + 4]))
+
+    def cubic(t):
+        total = 0.0
+        for j, (tj, vj) in enumerate(points):
+            weight = vj
+            for m, (tm, _) in enumerate(points):
+                if m != j:
+                    weight *= (t - tm) / (tj - tm)
+            total += weight
+        return total - level
+
+    # bisect between the bracketing samples, where the cubic passes through both
+    low, high = times[crossing], times[crossing + 1]
+    for _ in range(60):
+        middle = (low + high) / 2
+        if cubic(middle) < 0:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2

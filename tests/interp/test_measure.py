@@ -7,7 +7,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "benches", "interp"))
 from measure import (MeasureError, compare_edges, inl_steps, parse_edges, parse_phases,  # noqa: E402
-                     phase_spacing, table_with_phases, worst)
+                     parse_wave, phase_spacing, rising_crossing, table_with_phases, worst)
 import interp  # noqa: E402
 
 PERIOD = 1.25e-9
@@ -127,6 +127,44 @@ for code, value in ((40, (interp.PHASE_START + 1 / 8) * PERIOD - 1e-12), (200, 1
     bad = dict(window)
     bad[code] = value
     check("window: code %d at %.3f ns fails" % (code, value * 1e9), raises(interp.edges_in_window, bad, range(256), PERIOD))
+
+# crossing: a cubic through uneven samples is met exactly, where a straight line misses
+LEVEL = 0.855
+cross = 4.5e-9
+uneven = [4.40e-9, 4.47e-9, 4.493e-9, 4.512e-9, 4.55e-9, 4.61e-9]
+def ramp_cubic(t):
+    return LEVEL + 8e9 * (t - cross) + 4e29 * (t - cross) ** 3
+samples = [ramp_cubic(t) for t in uneven]
+check("crossing: a cubic waveform's crossing exact", abs(rising_crossing(uneven, samples, LEVEL) - cross) < 1e-18)
+chord = uneven[2] + (LEVEL - samples[2]) * (uneven[3] - uneven[2]) / (samples[3] - samples[2])
+check("crossing: the straight line is off on it", abs(chord - cross) > 1e-14)
+later = [t + 2e-12 for t in uneven]
+check("crossing: a 2 ps later record gives a 2 ps later edge",
+      abs(rising_crossing(later, samples, LEVEL) - cross - 2e-12) < 1e-18)
+
+# crossing: a smooth edge on 10 ps samples within 0.01 ps; the first rising crossing, not the fall
+def edge(t):
+    return 1.71 / (1 + math.exp(-(t - 5.0037e-9) / 25e-12))
+grid = [4.8e-9 + 10e-12 * n for n in range(40)]
+found = rising_crossing(grid, [edge(t) for t in grid], LEVEL)
+check("crossing: a 25 ps logistic edge within 0.01 ps", abs(found - 5.0037e-9) < 1e-14)
+dip = [4.5e-9 + 10e-12 * n for n in range(80)]
+wave = [1.71 if t < 4.65e-9 else edge(t) for t in dip]
+check("crossing: a fall before the edge is passed over", abs(rising_crossing(dip, wave, LEVEL) - 5.0037e-9) < 1e-14)
+check("crossing: a crossing in the first interval", abs(rising_crossing(uneven[2:], samples[2:], LEVEL) - cross) < 1e-18)
+check("crossing: a crossing in the last interval", abs(rising_crossing(uneven[:4], samples[:4], LEVEL) - cross) < 1e-18)
+
+# crossing: no crossing, three samples, or a garbled record fail
+check("crossing: a record below the level fails", raises(rising_crossing, grid, [0.5] * len(grid), LEVEL))
+check("crossing: a falling edge alone fails", raises(rising_crossing, grid, [1.71 - edge(t) for t in grid], LEVEL))
+check("crossing: three samples fail", raises(rising_crossing, uneven[2:5], samples[2:5], LEVEL))
+record = "\n".join(" %.12e  %.12e" % (t, v) for t, v in zip(uneven, samples))
+check("wave: six samples read", parse_wave(record) == ([float("%.12e" % t) for t in uneven], [float("%.12e" % v) for v in samples]))
+check("wave: a garbled value fails", raises(parse_wave, record + "\n4.7e-9 x"))
+check("wave: a short line fails", raises(parse_wave, record + "\n4.7e-9"))
+check("wave: time going back fails", raises(parse_wave, record + "\n4.0e-9 1.0"))
+check("wave: nan fails", raises(parse_wave, record + "\n4.7e-9 nan"))
+check("wave: an empty record has no crossing", raises(lambda: rising_crossing(*parse_wave(""), LEVEL)))
 
 print("%d failures" % failures)
 sys.exit(1 if failures else 0)
