@@ -166,5 +166,35 @@ check("wave: time going back fails", raises(parse_wave, record + "\n4.0e-9 1.0")
 check("wave: nan fails", raises(parse_wave, record + "\n4.7e-9 nan"))
 check("wave: an empty record has no crossing", raises(lambda: rising_crossing(*parse_wave(""), LEVEL)))
 
+# code edges: the cubic crossing of each code's record, checked against the session's measure
+import tempfile  # noqa: E402
+from pathlib import Path  # noqa: E402
+folder = Path(tempfile.mkdtemp())
+jobs = [("s_800_0", "", [0, 17]), ("s_800_1", "", [34])]
+truth = {0: 5.0037e-9, 17: 5.0037e-9 + 17 * STEP, 34: 5.0037e-9 + 34 * STEP}
+for session, _, part in jobs:
+    for code in part:
+        shifted = [t + truth[code] - 5.0037e-9 for t in grid]
+        (folder / interp.wave_name(session, code)).write_text(
+            "\n".join(" %.12e  %.12e" % (t, edge(t - truth[code] + 5.0037e-9)) for t in shifted))
+logs = ["edge 0 %.6e\nedge 17 %.6e" % (truth[0], truth[17]), "edge 34 %.6e" % truth[34]]
+edges = interp.code_edges(jobs, logs, folder, [0, 17, 34], PERIOD, LEVEL)
+check("code edges: three codes within 0.01 ps", all(abs(edges[k] - truth[k]) < 1e-14 for k in truth))
+check("code edges: a code missing from the list fails", raises(interp.code_edges, jobs, logs, folder, [0, 17, 34, 51], PERIOD, LEVEL))
+late = ["edge 0 %.6e\nedge 17 %.6e" % (truth[0], truth[17] + 0.2 * STEP), logs[1]]
+check("code edges: a measure 0.2 steps off its record fails", raises(interp.code_edges, jobs, late, folder, [0, 17, 34], PERIOD, LEVEL))
+(folder / interp.wave_name("s_800_1", 34)).unlink()
+check("code edges: a missing record fails", raises(interp.code_edges, jobs, logs, folder, [0, 17, 34], PERIOD, LEVEL))
+(folder / interp.wave_name("s_800_1", 34)).write_text(" 1e-9 0.1\n 2e-9 0.2\n 3e-9 0.3\n 4e-9 0.4\n")
+check("code edges: a record without the edge fails", raises(interp.code_edges, jobs, logs, folder, [0, 17, 34], PERIOD, LEVEL))
+
+# code deck: each code's step window opens 0.2 ns before its selected phase's flop edge
+fake = {"header": "header.spice", "cells": "", "stage": "", "vdd": 1.8}
+deck = interp.code_deck(fake, [0, 255], 800, "title", "s_800_0")
+opens = [float(line.split()[7]) for line in deck.splitlines() if line.startswith("alter @vpace0[sin]")]
+check("deck: code 0's window at 1.675 ns", len(opens) == 2 and abs(opens[0] - 1.675e-9) < 1e-15)
+check("deck: code 255's window at 2.76875 ns", len(opens) == 2 and abs(opens[1] - 2.76875e-9) < 1e-15)
+check("deck: every code's fb recorded", deck.count("wrdata s_800_0_fb_") == 2)
+
 print("%d failures" % failures)
 sys.exit(1 if failures else 0)
