@@ -49,6 +49,8 @@ FIRST_MARGIN = 4e-9
 # 9 ps from there to fb's edge. ngspice has one maximum step for a whole transient, so three
 # sines 60 degrees apart, each on a capacitor tied to nothing else, start at the window and hold
 # the step there through their truncation error. The divider deck keeps a plain 10 ps maximum.
+# Note that code decks at a plain 5 ps step are still up to 0.054 steps from the slot reference,
+# whose precharge is finite, so a finer step does not bring the check lower.
 COARSE_STEP = 60e-12
 PACER_HZ = 11e9
 WINDOW_LEAD = 0.2e-9
