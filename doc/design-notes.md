@@ -475,7 +475,26 @@ fixed-seed mismatch sample a run. Figures below are schematic, ss_hot, `signoff 
   interp-check`): a 20 ps largest step left edges 0.20 steps off at 800 MHz, 12 ps 0.089,
   10 ps 0.062 (400 MHz 0.043), 5 ps 0.054. At 10 ps one sample costs 37 core-minutes, over
   the 35 budgeted, and code 255 at 800 MHz is 0.062 steps off, over the 0.05 wanted; every
-  other code is within 0.039. Open: 10 ps is kept because sample 1 lies near the limit.
+  other code is within 0.039. 10 ps was kept because sample 1 lies near the limit.
+- **Where the minutes went.** Each code's operating point took 0.1 to 0.17 s against 4.4 to
+  7.9 s for its transient. An edge took 566 to 988 points at 6.5 to 8.6 ms a point, about 80 %
+  of them at the 10 ps limit, most in the quiet time before the selected phase's edge and on
+  the summing node's slow ramp. `gminsteps=0` changed neither the operating point nor any edge.
+- **A finer step does not meet the check.** Code decks at a plain 5 ps step are 0.054 steps
+  (800 MHz) and 0.051 (400 MHz) from the 5 ps slot reference, and a cubic crossing instead of
+  the linear one moved the 10 ps figure only from 0.062 to 0.058. At 400 MHz, slots of 8 and
+  16 periods moved code 0 by 0.85 ps against the code decks: the divider's finite precharge
+  leaves a code-dependent residue that the fully precharged code decks lack, which sets a
+  floor near 0.05 steps.
+- **Steps where the edge is.** Each code now takes steps of up to 60 ps until 0.2 ns before its
+  selected phase's flop edge, and about 9 ps from there to fb's edge. ngspice has no largest
+  step that changes within one transient, so the deck holds a pacer: three 11 GHz sines, 60
+  degrees apart, each across a 1 pF capacitor tied to nothing else, restarted for each code.
+  fb's crossing is the cubic through its four nearest samples. On the check's 16 codes the
+  Newton iterations fell 24 %; the check reads 0.049 steps at 800 MHz and 0.038 at 400 MHz
+  (code 255), and sample 1 took 32.2 core-minutes beside other runs (INL 1.066 and 2.081
+  steps, as before). A two-phase pacer caused about 135 rejected points a code and saved
+  nothing; chgtol=1e-16 at 40 ps cost 34 % more points.
 - **Mismatch reaches the devices.** signoff's header sets the kit's mismatch switch and the
   seed; codes 2 and 3 of seed 1, run in different sessions, gave the same edges to seven
   digits, and seed 2 moved the 400 MHz edges by about 92 ps. Samples 1 and 2: 400 MHz 1.06 and
@@ -538,6 +557,13 @@ own: the preset's settling to 1 mV within the sequencer's wait of 4,096 referenc
 of static phase error at ss_hot's least pump current (trim 0, about 15.8 uA). Figures
 (schematic, `signoff sim`, lpf bench): settling 37.1, 47.3 and 31.8 us, leakage 0.003, 0.110 and
 0.003 nA at tt, ss_hot and ff_cold.
+
+A third row holds the filter's series resistance, fitted with C1 and C2 from the impedance at
+vctrl at 1 MHz and 1 GHz with the preset off, within 9.5 to 15.1 kOhm: the span of R (10.0 to
+14.4 kOhm) over which the model bench met the bandwidth rows, widened by 5 %. It gave 12.00,
+14.37 and 10.03 kOhm. The planted filter fault (R1 drawn at half length) used to be aimed at
+bandwidth_min through the model bench, whose rerun at three corners cost 22 minutes of CI; it
+is now aimed at this row and reads 7.34 kOhm at ss_hot.
 
 ## Development decks, removed
 
