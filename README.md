@@ -59,7 +59,7 @@ figure is from the schematics with estimated wire loads.
 | filter resistance from the impedance at vctrl (`lpf_resistance`, the project's own row) | tt 12.00 kOhm, ss_hot 14.37, ff_cold 10.03 (lpf bench run alone, commit bdac358) | 9.5 to 15.1 kOhm, the span over which the model bench met the bandwidth rows, widened by 5 % | lpf bench, CI | schematic transistors |
 | planted faults | logic_odd_weight: 64,076 failed checks; cp_trim_switch_to_vctrl: ref_spur -31.88 dBc at ss_hot (trim 7 sets the broken switch; tt -73.56 and ff_cold -73.34, whose trims leave it off); lpf_short_resistor: lpf_resistance 7.34 kOhm at ss_hot in a run of the filter bench on a patched copy (commit bdac358; aimed at the filter bench since then, where the model bench's rerun cost 22 minutes of CI) | missed rows | signoff's faults check, CI | schematic transistors and the fitted model |
 | summing-node memory, M = 7 against 8 at 400 MHz, ss_hot | 0.19 ps | 1 ps (DR-31) | `benches/interp/pchg_memory.sp` | schematic transistors |
-| interp bench's edges against slots at a 5 ps step, 16 codes, ss_hot | 400 MHz 0.043, 800 MHz 0.062 steps (code 255) | 0.05 steps | `make interp-check` | schematic transistors |
+| interp bench's edges against slots at a 5 ps step, 16 codes, ss_hot | 400 MHz 0.038, 800 MHz 0.049 steps (both code 255; run of commit 4b6c430) | 0.05 steps | `make interp-check` | schematic transistors |
 
 The rows of the specification that are not met yet, and the parts not built yet, are listed
 with their reasons in `signoff/pending`, which CI prints.
@@ -86,8 +86,8 @@ that failed is listed in `signoff/pending`.
 | `make test-model` | the real-number model's known answers, its step and lock runs, the model bench's testbench, and the logic's scenarios around the model (Verilator) |
 | `make test-benches` | the short tests of the benches' measurement code and of `budget/` |
 | `make logic-figures` | the logic bench's figures (reset unknowns; failures and scenarios around the model) |
-| `make interp-tt` | the interp bench at tt without mismatch, schematic (not timed at tt since the bench was rewritten; a sample at ss_hot costs 37 core-minutes) |
-| `make interp-check` | the interp bench's edges on 16 codes at 400 and 800 MHz, ss_hot, against slots of the divider's own count at a 5 ps step (about 13 core-minutes) |
+| `make interp-tt` | the interp bench at tt without mismatch, schematic (not timed at tt since the bench was rewritten; sample 1 at ss_hot cost 32.2 core-minutes beside other runs) |
+| `make interp-check` | the interp bench's edges on 16 codes at 400 and 800 MHz, ss_hot, against slots of the divider's own count at a 5 ps step (about 12 core-minutes, 6 minutes with two sessions) |
 | `make cosim-smoke` | ten reference cycles of the loop-run logic in ngspice's co-simulation |
 
 While designing, run one bench at one corner:
