@@ -40,14 +40,14 @@ TRIM_SWEEP = 11                   # trim of the pump sweep; Icp scales as 10 + t
 RATIOS = list(range(8 * 256, 16 * 256 + 1, 32))   # 8 to 16 in eighths
 RATIO_EMI = 16 * 256              # 800 MHz
 DEPTH_CODE, HALF_PERIOD = 327, 794
-RUNS_AT_ONCE = 3
+RUNS_AT_ONCE = 3                  # ngspice runs at once for the blocks and the lock points
 PATH_COUNT = 8                    # divider count of the path run
 PATH_CODE = 16                    # code of the path run: index 0, 16 slices on ao
 PATH_BAND = 13
 PATH_STOP = 46e-9
 PATH_FROM = 14e-9
 PUSH_STEP = 0.05                  # vdd moved this far each way for the pushing
-EDGE_TABLE = 3                    # ngspice sessions at once for the edge table
+EDGE_TABLE = 3                    # the edge table's own sessions, beside the blocks from the start
 TAU_PRESET = 5.2e-6               # lpf bench, tt, schematic: taps settle to 1 mV in about 36 us
 TB_BENCH = ROOT / "build/model/tb_bench/tb_bench"
 JITTER_CORNERS = ("tt",)
@@ -300,9 +300,10 @@ def noise_decks(corner):
 
 def measure_blocks(corner, taps):
     """The rings, the pump, the filter and the divider path, and where jitter is judged the noise
-    decks, on RUNS_AT_ONCE ngspice runs. One run takes the path deck, the longest, then the pump
-    and the filter; the others take the noise decks; each then becomes a ring session. Returns
-    the ring table and pushing, the pump, the filter, the path delay and the noise decks run."""
+    decks, on RUNS_AT_ONCE ngspice runs. One run takes the path deck, then the pump and the
+    filter; the others take the noise decks, the longest; every run then takes the noise decks
+    left and becomes a ring session. Returns the ring table and pushing, the pump, the filter,
+    the path delay and the noise decks run."""
     vmid = taps[1]
     waiting, ran = queue.SimpleQueue(), []
     if corner.name in JITTER_CORNERS:
@@ -329,7 +330,7 @@ def measure_blocks(corner, taps):
     def blocks():
         delay = path_run(corner, vmid)
         found = (loop_bench.pump_sweep(corner, TRIM_SWEEP, vmid), loop_bench.filter_fit(corner, vmid), delay)
-        join_rings()
+        noise_then_rings()
         return found
 
     def noise_then_rings():
@@ -381,13 +382,19 @@ def main():
     if not corner.header_file:
         sys.exit("model: run under signoff (signoff sim signoff/huespan.toml model --corner tt)")
     began = time.time()
+    table_file = corner.dir / "edge_table.txt"
+    with ThreadPoolExecutor(1) as background:
+        # start the edge table beside the blocks, since it needs nothing from them
+        table_job = background.submit(edge_table, corner, table_file)
 
-    # measure: taps, then the divider path, pump, filter, noise decks and rings
-    vmid, vlo, vhi = bias_taps(corner)
-    say(f"{corner.name}: taps {vlo:.4f}, {vmid:.4f}, {vhi:.4f} V")
-    (table, pushing), ((gain, charge0, reset_width), (r, c1, c2), delay), noise_run = \
-        measure_blocks(corner, (vlo, vmid, vhi))
-    say(f"{corner.name}: blocks measured in {(time.time() - began) / 60:.1f} min")
+        # measure: taps, then the divider path, pump, filter, noise decks and rings
+        vmid, vlo, vhi = bias_taps(corner)
+        say(f"{corner.name}: taps {vlo:.4f}, {vmid:.4f}, {vhi:.4f} V")
+        (table, pushing), ((gain, charge0, reset_width), (r, c1, c2), delay), noise_run = \
+            measure_blocks(corner, (vlo, vmid, vhi))
+        say(f"{corner.name}: blocks measured in {(time.time() - began) / 60:.1f} min")
+        errors = table_job.result()
+    say(f"{corner.name}: edge table and blocks done in {(time.time() - began) / 60:.1f} min")
 
     fit = {"vmid": vmid, "vlo": vlo, "vhi": vhi, "icp_unit": gain / (10 + TRIM_SWEEP), "t_reset": reset_width,
            "mismatch": charge0 / (gain * reset_width), "r": r, "c1": c1, "c2": c2, "path_delay": delay, "pushing": pushing, "bands": {}}
@@ -396,9 +403,6 @@ def main():
         f_lo, f_mid, f_hi = table[band]
         say(f"band {band:2d}: {f_lo / 1e6:7.1f} {f_mid / 1e6:7.1f} {f_hi / 1e6:7.1f} MHz at vlo, vmid, vhi")
     params = corner.dir / "model.params"
-    write_params(params, corner, fit)
-    table_file = corner.dir / "edge_table.txt"
-    errors = edge_table(corner, table_file)
     fit["path_delay"] = delay - errors[PATH_CODE] * (1 / table[PATH_BAND][1]) / 256
     write_params(params, corner, fit)
 

@@ -134,6 +134,20 @@ class Blocks(unittest.TestCase):
         self.assertEqual(state["sessions"], model.RUNS_AT_ONCE)
         self.assertLessEqual(state["most"], model.RUNS_AT_ONCE)
 
+    def test_one_run_at_once(self):
+        print("model bench: with one run at once the path run also takes every noise deck, then the rings")
+        saved = model.RUNS_AT_ONCE
+        try:
+            model.RUNS_AT_ONCE = 1
+            found, ran, state = self.run_blocks("tt", sessions_wanted=1)
+        finally:
+            model.RUNS_AT_ONCE = saved
+        self.assertEqual(found[2], 6)
+        self.assertEqual(ran[:3], ["path", "pump", "filter"])
+        self.assertEqual(sorted(ran[3:]), [f"noise{k}" for k in range(6)])
+        self.assertEqual(state["sessions"], 1)
+        self.assertEqual(state["most"], 1)
+
     def test_no_session_without_points(self):
         print("model bench: a run that finds no ring point left opens no ring session")
         found, ran, state = self.run_blocks("tt", sessions_wanted=1)
