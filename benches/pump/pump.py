@@ -7,6 +7,7 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -26,6 +27,7 @@ EDGE = 100e-12                            # clock source edges, before the kit i
 FIRST_EDGE = 5e-9
 CYCLES = 4                                # reference cycles a pump run
 JUDGED = (1, 3)                           # cycles whose net charge and ripple are judged
+PUMP_STOP = FIRST_EDGE + JUDGED[1] * T_REF + 2e-9   # just past the reference edge that ends them
 SWEEP_PS = [[-300, 0, 300], [-100, 100]]  # two decks, run side by side
 SEARCH_ROUNDS = 3
 SEARCH_SPREAD = 5e-12                     # the first round's pair lies this far either side of its estimate
@@ -33,7 +35,7 @@ RING_FROM = 6e-9                          # the period still drifts about 0.3 % 
 RING_STOP = 18e-9
 RING_STEP = 0.05
 SPREAD_BANDS = (11, 15)                   # bands near 798 MHz at the corners, so the guess is close
-RUNS_AT_ONCE = 2
+RUNS_AT_ONCE = 3
 WINDOW_SWEEP = (0.05, 0.005)              # vctrl from 50 mV off each rail, in 5 mV steps
 
 
@@ -176,14 +178,19 @@ class Corner:
         return f"xrfilter ra 0 0 {line.group(5)}"
 
 
+# every thread's runs share RUNS_AT_ONCE slots
+SLOTS = threading.BoundedSemaphore(RUNS_AT_ONCE)
+
+
 def ngspice(corner, deck, name):
     if "SPICE_USERINIT_DIR" not in os.environ:
         (corner.dir / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset xtrtol=7\n")
     path = corner.dir / f"{name}.sp"
     path.write_text(deck)
     log = corner.dir / f"{name}.log"
-    done = subprocess.run(["ngspice", "-b", "-o", str(log), str(path)], cwd=corner.dir,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    with SLOTS:
+        done = subprocess.run(["ngspice", "-b", "-o", str(log), str(path)], cwd=corner.dir,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     text = log.read_text(errors="replace") if log.exists() else ""
     if done.returncode != 0 or re.search(r"^\s*Error|simulation aborted|timestep too small|cannot open|"
                                          r"failed to|singular matrix", text, re.I | re.M):
@@ -296,15 +303,18 @@ def lock_point(corner, vmid):
     v1 = toward(band)
     other = min(15, max(0, band + (1 if guess(band) < TARGET else -1)))
     wanted = [p for p in [(band, vmid), (band, v1), (other, vmid)] if p not in seen]
-    measure(wanted[:2])
+    measure(wanted[:RUNS_AT_ONCE])
 
     # settle the nearer of the two bands, and its gain on the target's side
     f0 = seen[(band, vmid)]
     other = band + (1 if f0 < TARGET else -1)
     if 0 <= other <= 15 and abs(f0 - TARGET) >= 0.35 * abs(guess(other) - guess(band)):
         v_other = toward(other)
-        measure([(other, vmid), (other, v_other)])
+        if (other, vmid) not in seen:
+            measure([(other, vmid), (other, v_other)])
+        # the neighbour's second point is needed only where the neighbour is nearer
         if abs(seen[(other, vmid)] - TARGET) < abs(f0 - TARGET):
+            measure([(other, v_other)])
             band, v1, f0 = other, v_other, seen[(other, vmid)]
     if (band, v1) not in seen:
         measure([(band, v1)])
@@ -380,7 +390,7 @@ vr r 0 {clock_pwl(vdd, 0.0)}
 {chr(10).join(lines)}
 {chr(10).join(ics)}
 .option method=trap klu trtol=7
-.tran 5p {FIRST_EDGE + CYCLES * T_REF - 1e-9:.4e} 0 50p
+.tran 5p {PUMP_STOP:.4e} 0 50p
 """
 
 
@@ -476,13 +486,11 @@ def main():
     print(f"pump: taps {v_lo:.4f} and {v_hi:.4f} V, count span {count_span} over {count_length} cycles: "
           f"trim {trim}, Icp {10 + trim} units", flush=True)
 
-    # sweep the phase offset and take the pump's DC currents beside it
+    # sweep the phase offset
     applied = [p * 1e-12 for part in SWEEP_PS for p in part]
-    parts = run_all([lambda: pump_run(corner, [p * 1e-12 for p in SWEEP_PS[0]], vlock, trim, "sweep0"),
-                     lambda: (pump_run(corner, [p * 1e-12 for p in SWEEP_PS[1]], vlock, trim, "sweep1"),
-                              dc_pump(corner, vlock, trim))])
-    sweep = parts[0] + parts[1][0]
-    up, dn, resistance, window = parts[1][1]
+    parts = run_all([lambda part=part, k=k: pump_run(corner, [p * 1e-12 for p in part], vlock, trim, f"sweep{k}")
+                     for k, part in enumerate(SWEEP_PS)])
+    sweep = parts[0] + parts[1]
     order = np.argsort(applied)
     offsets = [sweep[k][0] for k in order]
     charges = [sweep[k][1] for k in order]
@@ -498,6 +506,10 @@ def main():
         delay = extrapolated_zero([applied[k] for k in order], charges)
         print(f"pump: net charge keeps its sign over the sweep; the search starts at {delay * 1e12:+.1f} ps, "
               f"where the sweep's line crosses zero", flush=True)
+
+    # take the pump's DC currents beside the search
+    beside = ThreadPoolExecutor(1)
+    currents = beside.submit(dc_pump, corner, vlock, trim)
 
     # bracket zero net charge with the ring loading vctrl, two runs a round; vctrl's waveform
     # is linear in the offset, so the offset and the ripple phasor are interpolated to zero charge
@@ -518,6 +530,8 @@ def main():
         delays = [zero - spread, zero + spread]
     else:
         fail(f"no pair of runs bracketed zero net charge in {SEARCH_ROUNDS} rounds")
+    up, dn, resistance, window = currents.result()
+    beside.shutdown()
     offset = at_zero(q_a, q_b, off_a, off_b)
     phasors = [tone_phasor(t, v, F_REF, start, JUDGED[1] - JUDGED[0]) for t, v in ((t_a, v_a), (t_b, v_b))]
     v1 = abs(at_zero(q_a, q_b, *phasors))

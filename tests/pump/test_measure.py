@@ -134,5 +134,48 @@ with tempfile.TemporaryDirectory() as folder:
     check("an operating point's wrdata reads one row", v["dn"][0] == -2.1e-5)
     check("an operating point's wrdata still needs a row", raises(pump.read_columns, Path(folder) / "none.dat", ["up"], 1))
 
+
+# search the lock point on a stubbed ring: period falls linearly with the band, frequency rises with vctrl
+def lock_search(runs, f_mid):
+    """The search's band, gain and lock point, and the points it ran, with band b at vmid running
+    at f_mid(b) and 400 MHz/V."""
+    ran = []
+
+    def ring(corner, band, vctrl):
+        ran.append((band, vctrl))
+        return f_mid(band) + 400e6 * (vctrl - 0.9), 0.65, 1.15
+
+    saved = (pump.ring_frequency, pump.RUNS_AT_ONCE)
+    try:
+        pump.ring_frequency, pump.RUNS_AT_ONCE = ring, runs
+        band, kvco, vlock, span, taps = pump.lock_point(None, 0.9)
+    finally:
+        pump.ring_frequency, pump.RUNS_AT_ONCE = saved
+    return band, kvco, vlock, ran
+
+
+def linear_period(t0, step):
+    return lambda band: 1 / (t0 + step * band)
+
+
+far = linear_period(1 / 818e6 + 10 * 80e-12, -80e-12)       # band 10 at 818 MHz, band 9 farther
+for runs in (2, 3):
+    band, kvco, vlock, ran = lock_search(runs, far)
+    check(f"{runs} runs: band 10 at 818 MHz is kept over band 9", band == 10)
+    check(f"{runs} runs: the gain is 400 MHz/V", abs(kvco - 400e6) < 1)
+    check(f"{runs} runs: the lock point lies 49.9 mV below vmid", abs(vlock - (0.9 + (pump.TARGET - 818e6) / 400e6)) < 1e-4)
+    if runs > 2:
+        check(f"{runs} runs: the farther band's second point is not run", (9, 0.95) not in ran)
+    else:
+        check(f"{runs} runs: the farther band's two points run together", ran[-2:] == [(9, 0.9), (9, 0.95)])
+    check(f"{runs} runs: no point runs twice", len(ran) == len(set(ran)))
+near = linear_period(1 / 810e6 + 10 * 70e-12, -70e-12)      # band 10 at 810 MHz, band 9 at 767 MHz
+nearer = lambda band: {10: 830e6, 9: 790e6}.get(band, near(band))
+for runs in (2, 3):
+    band, kvco, vlock, ran = lock_search(runs, nearer)
+    check(f"{runs} runs: band 9 at 790 MHz is taken over band 10 at 830 MHz", band == 9)
+    check(f"{runs} runs: the nearer band's gain comes from its own second point", (9, 0.95) in ran and abs(kvco - 400e6) < 1)
+    check(f"{runs} runs: its lock point lies above vmid", abs(vlock - (0.9 + (pump.TARGET - 790e6) / 400e6)) < 1e-4)
+
 print(f"{len(FAILED)} failed")
 sys.exit(1 if FAILED else 0)
