@@ -48,9 +48,9 @@ cw7 ph7 0 5f
 
 .ic v(xvco.a1)=0 v(xvco.b1)={vdd}
 
-* 2 ps steps: about 600 a cycle, so a kick's shift of a few ps is resolved; noise.py sets
-* TSTOP a few cycles after the last kick
-.tran 1p TSTOP 0 2p
+* 6 ps steps, about 200 a cycle: 2 ps cost three times as much and moved the jitter by 0.005 ps;
+* noise.py sets TSTOP a few cycles after the last kick
+.tran 2p TSTOP 0 6p
 .save v(ph0)
 .control
 set num_threads=1
