@@ -429,6 +429,16 @@ measured load beside its figures.
   bench went from 16.1 to 6.2 minutes at tt (34.0 to 17.9 core-minutes) with every figure
   identical. The four charge-kick decks of the jitter budget are now about ten of those 17.9
   core-minutes.
+- The edge table ran after the blocks. Fix: it starts at the bench's start in its own three
+  sessions beside the blocks' three runs, and the path run also takes the noise decks left.
+  Every figure is unchanged; the table is identical whether split into two sessions or three.
+  At tt with two runs at a time the bench went from 29.1 to 21.3 minutes on a shared machine
+  (`signoff sim`, schematic). About 40 of its core-minutes at tt are ngspice: the edge table
+  about 20, the four charge-kick decks about 12, the rings 3 to 4.5 and the path deck 3.
+- The charge-kick decks ran at a 2 ps largest step, 97,964 points each. At 6 ps the jitter moved
+  from 39.10 to 39.095 ps (ring stages 3.55 to 3.54 ps) and the decks took about a third of
+  the time (scratch run at tt with that run's own loop), so they run at 6 ps. A 6 ps step with
+  the kicks from 35 ns gave 41.7 ps, the ring not yet settled, and was not taken.
 
 ## Divider, selector and interpolator (second cut)
 
@@ -548,6 +558,14 @@ fixed-seed mismatch sample a run. Figures below are schematic, ss_hot, `signoff 
   (trim 2) the switch is off and the row holds (-73.56 dBc).
 - `.option gminsteps=0` saved nothing on an ff_cold ring deck of this bench (51.4 s against
   51.6 s), so it is not used here.
+- The pump decks ran a reference cycle past the judged ones (84 ns). Fix: they end at 67 ns;
+  at ff_cold the search deck went from 62 to 45 s with identical figures. The far band's
+  second ring point was always run; it now runs only when that band is nearer the target,
+  and the DC deck runs beside the search. At ff_cold, one run at a time on a shared machine,
+  the bench took 6.4 minutes against 6.8 at two. Every point of the DC deck's sweep goes
+  through gmin stepping at every corner (cause not found); with gminsteps=0 on the ff_cold
+  ring decks the operating point fell from 11 to 8 s but the ring moved 0.01 %, so they keep
+  gmin stepping.
 
 ## Filter bench rows
 
