@@ -377,7 +377,16 @@ measured load beside its figures.
   (scratch deck, schematic). Open before it is taken: an off plate now peaks 0.24 to 0.28 V
   above vdd, and the osc bench, which times its ring in the first nanoseconds after the
   operating point, reads 4.5 to 6.1 % above the settled ring at its 800 MHz lock point (3.3 and
-  0.3 % before), so its ring decks must first be timed after the plates settle.
+  0.3 % before), so its ring decks must first be timed after the plates settle. With the fix,
+  the osc ring runs 0.2 to 2.8 % fast just after the operating point and settles with a time
+  constant of about 12 ns, slowest at low vctrl (band 15 at the window's low end within 0.05 %
+  from 46 ns at tt, 50.5 ns at ss_hot, 40 ns at ff_cold). Counting the osc bench's 4 edges from
+  60 ns instead of 2 ns brings its band ends within 0.02 % of the settled ring and keeps the
+  range, overlap and overlap-rule rows met at every corner (ss_hot's overlap rule 18.38 % against
+  15.59 % needed), but costs 11.7 to 14.6 core-minutes a corner against 2.3 to 3.5 (branch runs,
+  two sessions). Its straight-line 800 MHz lock point then lands about 768 MHz at tt, 780 at
+  ss_hot and 798 at ff_cold, because the band's curve is not straight there. Both changes
+  wait for a cheaper settled start.
 - **Bottom of the range at ff_cold.** Band 0 ran at 435 MHz there. Fix: MIM units of 1.35 um
   instead of 1.2 um.
 
