@@ -152,6 +152,31 @@ static phase errors. Device counts are before the output buffer's load copies we
   The cause is in the band bank (next item). At ss_hot
   the first run extrapolated the line 20 mV beyond its two calibration points and ran 0.075 %
   slow (+107.5 ps); the third calibration run mended that (+29.8 ps).
+- With the ring's creep mended (branch, next section), the repaired judgement still finds the
+  loop unlocked, on the slope bound alone. Runs of the bench on that branch (`signoff sim`,
+  schematic, beside other runs):
+
+  | corner | locked | phase error (ps) | slope (ps a cycle) | handoff drift (ps a cycle) | step error (%) | trim | bench (min) |
+  |---|---:|---:|---:|---:|---:|---:|---:|
+  | tt | 0 | -16.76 | -1.02 | -0.31 | 6.63 | 2 | 29.8 |
+  | ss_hot | 0 | -34.28 | -1.28 | -0.79 | 7.88 | 8 | 28.6 |
+  | ff_cold | 0 | +0.01 | -1.93 | +0.03 | 3.02 | 0 | 44.4 |
+
+  The settling run settled everywhere, no cycle slipped and the worst fb period was 1.11 to
+  1.41 steps. Cause: the transistor run starts 23 to 75 ps off the phase the loop settles at
+  (it is aimed 50 ps late), and that kick still decays in the 16 judged cycles; the model run
+  from the same start gives the same slope. The model predicts -0.31 and -0.11 ps a cycle at
+  tt and ff_cold with 28 transistor cycles (about 6 minutes more at tt). Open.
+- The loop bench preset its pump trim by a rule of its own (3, 8 and 0). On the branch it takes
+  the sequencer's arithmetic, the pump bench's function, from the band search's gain and the
+  bias taps: 2, 8 and 0 with the mended ring (ss_hot gave 7 before the mend, at a count span of
+  207 against 203, close to a step of the rule), so the pump bench must be rerun on the mended
+  ring for the two to agree.
+- Two checks for the chain's time, neither taken: two open cycles instead of three gave the same
+  code sequence from the same fb edge at tt, but no safe reference shift, so the transistor run
+  would need a second open run in series; `gminsteps=0` on the ff_cold ring decks cut their
+  operating point from about 27 to 7.5 s but moved ph0 edges by up to 510 ps (the ring starts
+  at another phase) and the frequency by 0.0036 %.
 
 ## Schematics
 
