@@ -1008,6 +1008,21 @@ def correction(t, v, result):
     return 0.0, 0.0, 0.0
 
 
+def two_run_verdict(a, b, drift, corr, c1_gain):
+    """Lock from the settling run a, the transistor run b, the predicted handoff drift and the
+    pump's correction; each part is returned beside it."""
+    parts = {
+        "settled": int(a["settled"] and a["within"]),
+        "drift": int(abs(drift) < DRIFT_MAX),
+        "corrected": int(corr > 0.5 and c1_gain > 0),
+        "holds": int(b["within"] and b["periods_ok"]),
+        "slope": int(abs(b["slope_ps"]) < DRIFT_MAX * 1e12),
+        "events": int(b["has_count_15"] and b["has_tsel"] and b["has_wrap"]),
+    }
+    parts["locked"] = int(all(parts.values()))
+    return parts
+
+
 def two_run_form(corner, band, vlock0, kvco, cycles, transistor_cycles, probe):
     """Two open-loop calibration runs of the core give its ring line; a settling run
     with the ring and the divider path behavioural, fitted to that line, takes the 1.5 ns
@@ -1083,12 +1098,8 @@ def two_run_form(corner, band, vlock0, kvco, cycles, transistor_cycles, probe):
     tr_gap, tr_worst = step_error(b["error"], e_model_tr)
     links["model"] = time.time() - start
 
-    holds = int(b["within"] and b["periods_ok"])
-    events = int(b["has_count_15"] and b["has_tsel"] and b["has_wrap"])
-    settled = int(a["settled"] and a["within"])
-    corrected = int(corr > 0.5 and c1_gain > 0)
-    slope_ok = int(abs(b["slope_ps"]) < DRIFT_MAX * 1e12)
-    drift_ok = int(abs(drift) < DRIFT_MAX)
+    verdict = two_run_verdict(a, b, drift, corr, c1_gain)
+    settled, corrected = verdict["settled"], verdict["corrected"]
 
     print(f"loop: calibration at {corner.name}: band {band}, ring-deck lock point {vlock0:.4f} V, two core runs "
           f"at {line.v_low:.4f} and {line.v_high:.4f} V side by side")
@@ -1175,7 +1186,7 @@ def two_run_form(corner, band, vlock0, kvco, cycles, transistor_cycles, probe):
           "a cycle at the handed-over vctrl, and the transistor run correcting with the right sign, its last 16 "
           "errors within 250 ps with a slope under 1 ps a cycle, every period within 4 steps, no slip, and its "
           "judged cycles holding a count of 15, a code at index 7 and an index wrap")
-    print(f"locked = {int(settled and drift_ok and corrected and holds and events and slope_ok)}")
+    print(f"locked = {verdict['locked']}")
 
 
 def loop_target():
