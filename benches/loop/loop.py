@@ -1058,7 +1058,13 @@ def two_run_form(corner, band, vlock0, kvco, cycles, transistor_cycles, probe):
     write_cycles(corner.dir / "loop_cycles.csv", a, t_a, v_a)
     delay_settle = path_delay(t_a, v_a, corner.vdd, first_a)
     vctrl_h, vc1_h, t_hand = settled_state(t_a, v_a, a)
-    drift = line.drift(vctrl_h)
+
+    # with the pump idle the handed-over vctrl and C1 share their charge within R*C2 (14 ns at
+    # tt), long before the loop closes: the ring runs at that voltage, not at vctrl's ripple
+    pump_gain, charge0, reset_width = pump
+    r_fit, c1_fit, c2_fit = lpf
+    v_charge = (c1_fit * vc1_h + c2_fit * vctrl_h) / (c1_fit + c2_fit)
+    drift = line.drift(v_charge)
 
     # hand the settled state to the transistors, the reference timed from the calibration run
     # nearer the lock point, its ring scaled to the line's frequency at the handed-over vctrl
@@ -1080,8 +1086,6 @@ def two_run_form(corner, band, vlock0, kvco, cycles, transistor_cycles, probe):
 
     # the model at this corner, from the settling run's step and from the transistor run's start
     start = time.time()
-    pump_gain, charge0, reset_width = pump
-    r_fit, c1_fit, c2_fit = lpf
     values = {
         "f_ref": F_REF, "vdd": corner.vdd, "vdd_nominal": corner.vdd, "temp": corner.temp,
         "pump_gain": pump_gain, "t_reset": reset_width, "mismatch": charge0 / (pump_gain * reset_width),
@@ -1091,8 +1095,6 @@ def two_run_form(corner, band, vlock0, kvco, cycles, transistor_cycles, probe):
         "cycles": len(a["error"]), "open_cycles": OPEN_CYCLES, "code_preset": CODE_PRESET}
     e_model = model_step(corner, values, a["error"][0])
     step_gap, step_worst = step_error(a["error"], e_model)
-    # the model holds one filter voltage at its start: the handed-over charge over C1 + C2
-    v_charge = (c1_fit * vc1_h + c2_fit * vctrl_h) / (c1_fit + c2_fit)
     e_model_tr = model_step(corner, dict(values, v_start=v_charge, path_delay=delay_tr, step=b["error"][0],
                                          cycles=len(b["error"])), b["error"][0])
     tr_gap, tr_worst = step_error(b["error"], e_model_tr)
@@ -1126,8 +1128,10 @@ def two_run_form(corner, band, vlock0, kvco, cycles, transistor_cycles, probe):
           f"reference edge")
     print(f"settle_vctrl_end_v = {vctrl_h:.5f}")
     print(f"settle_c1_end_v = {vc1_h:.5f}")
-    print(f"loop: the core's ring line gives {line.frequency(vctrl_h) / 1e6:.4f} MHz at the handed-over vctrl, "
-          f"{line.outside(vctrl_h) * 1e3:.1f} mV outside the calibrated span")
+    print(f"settle_charge_v = {v_charge:.5f}")
+    print(f"loop: the core's ring line gives {line.frequency(v_charge) / 1e6:.4f} MHz at the handed-over charge's "
+          f"{v_charge:.5f} V, {line.outside(v_charge) * 1e3:.1f} mV outside the calibrated span "
+          f"({line.drift(vctrl_h) * 1e12:.3f} ps a cycle at vctrl itself)")
     print(f"handoff_drift_ps = {drift * 1e12:.3f}")
 
     print(f"loop: model at {corner.name}: real-number model (Verilator) with the pump's gain from a phase-offset "
@@ -1183,7 +1187,7 @@ def two_run_form(corner, band, vlock0, kvco, cycles, transistor_cycles, probe):
     print("loop: phase_error_ps, power_mw, slope_ps and period_dev_max_steps come from the transistor run; "
           "locked needs the settling run settled (the mean of its last 16 errors and their spread about it each "
           "under 5 % of its 1.5 ns step, all within 250 ps), the core's ring line predicting under 1 ps of drift "
-          "a cycle at the handed-over vctrl, and the transistor run correcting with the right sign, its last 16 "
+          "a cycle at the handed-over filter's voltage, and the transistor run correcting with the right sign, its last 16 "
           "errors within 250 ps with a slope under 1 ps a cycle, every period within 4 steps, no slip, and its "
           "judged cycles holding a count of 15, a code at index 7 and an index wrap")
     print(f"locked = {verdict['locked']}")
