@@ -527,15 +527,30 @@ wrdata {data} v(ref) v(xcore.fb) v(xcore.ph0) v(xcore.q) v(vctrl) v(xcore.xlpf.{
         first, moved = first_edges()
         edges = reference_edges(2e-9, 0.0, moved, int(CAL_STOP / T_REF) + 2)
         points = [round(vcenter - CAL_OFFSET, 5), round(vcenter + CAL_OFFSET, 5)]
-        runs = run_all([lambda v=v, tag=tag: self.simulate(band, v, edges, 1e-3, CAL_STOP, tag)
-                        for v, tag in zip(points, ("calibrate_low", "calibrate_high"))])
-        found = [ring_frequency_after(t, v, self.vdd, CAL_FROM, "calibrate") for t, v in runs]
-        line = RingLine(points, found, [(2e-9, edges, run) for run in runs])
-        for vctrl, f in zip(points, found):
-            print(f"loop: the core's ring runs at {f / 1e6:.3f} MHz at {vctrl:.4f} V over "
-                  f"{CAL_FROM * 1e9:.0f} to {CAL_STOP * 1e9:.0f} ns", flush=True)
-        print(f"loop: the core's ring line: {line.gain / 1e6:.1f} MHz/V, lock point {line.vlock:.4f} V", flush=True)
+        found = run_all([lambda v=v, tag=tag: self.calibration_run(band, v, edges, tag)
+                         for v, tag in zip(points, ("calibrate_low", "calibrate_high"))])
+        line = RingLine(points, [f for f, _ in found], [run for _, run in found])
+
+        # a lock point far outside the span is extrapolated: run the core there, and take the
+        # line through that run and the nearer of the first two
+        if line.outside(line.vlock) > CAL_OFFSET:
+            print(f"loop: the line's lock point {line.vlock:.4f} V lies {line.outside(line.vlock) * 1e3:.1f} mV "
+                  f"outside the calibrated span: a third calibration run there", flush=True)
+            third = round(line.vlock, 5)
+            f_third, run_third = self.calibration_run(band, third, edges, "calibrate_third")
+            near = 0 if abs(third - points[0]) <= abs(third - points[1]) else 1
+            pairs = sorted([(points[near], found[near][0], found[near][1]), (third, f_third, run_third)])
+            line = RingLine([p[0] for p in pairs], [p[1] for p in pairs], [p[2] for p in pairs])
+        print(f"loop: the core's ring line: {line.gain / 1e6:.1f} MHz/V through {line.v_low:.4f} and "
+              f"{line.v_high:.4f} V, lock point {line.vlock:.4f} V", flush=True)
         return line
+
+    def calibration_run(self, band, vctrl, edges, tag):
+        t, v = self.simulate(band, vctrl, edges, 1e-3, CAL_STOP, tag)
+        f = ring_frequency_after(t, v, self.vdd, CAL_FROM, tag)
+        print(f"loop: the core's ring runs at {f / 1e6:.3f} MHz at {vctrl:.4f} V over "
+              f"{CAL_FROM * 1e9:.0f} to {CAL_STOP * 1e9:.0f} ns", flush=True)
+        return f, (2e-9, edges, (t, v))
 
 
 def ring_frequency_after(t, v, vdd, t_from, tag):
@@ -1103,8 +1118,8 @@ def two_run_form(corner, band, vlock0, kvco, cycles, transistor_cycles, probe):
     verdict = two_run_verdict(a, b, drift, corr, c1_gain)
     settled, corrected = verdict["settled"], verdict["corrected"]
 
-    print(f"loop: calibration at {corner.name}: band {band}, ring-deck lock point {vlock0:.4f} V, two core runs "
-          f"at {line.v_low:.4f} and {line.v_high:.4f} V side by side")
+    print(f"loop: calibration at {corner.name}: band {band}, ring-deck lock point {vlock0:.4f} V, the core's "
+          f"ring line through its runs at {line.v_low:.4f} and {line.v_high:.4f} V")
     print(f"trim = {trim}")
     print(f"f_core_low_mhz = {line.f_low / 1e6:.4f}")
     print(f"f_core_high_mhz = {line.f_high / 1e6:.4f}")
