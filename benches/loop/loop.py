@@ -3,6 +3,7 @@
 
 import argparse
 import contextlib
+import importlib.util
 import math
 import os
 import re
@@ -23,8 +24,8 @@ PROCESS_LIB = {"tt": "tt", "ss": "ss", "ff": "ff", "sf": "sf", "fs": "fs"}
 F_REF = 50e6
 T_REF = 1 / F_REF
 RATIO_CODE = 15 * 256 + 246          # N = 15 + 246/256, UQ5.8
-TRIM = 11                            # pump trim at the typical lock point: Icp = (10 + trim) * 2 uA
-KVCO_REF = 287.4e6 / 798.05e6        # the ring's gain there, a share of f per volt
+TRIM = 11                            # the idle pump's trim in the ring decks: Icp = (10 + trim) * 2 uA
+KVCO_REF = 287.4e6 / 798.05e6        # the probe's stand-in ring gain, a share of f per volt
 CODE_PRESET = 125                    # accumulator's code after reset: puts M = 15 and the wrap in the judged cycles
 STEP_LATE = 1.5e-9                   # fb starts this late against ref
 START_LATE = 50e-12                  # two-run form: fb this late at the transistor run's start
@@ -59,6 +60,8 @@ LPF_C1_NODE = "nc"                   # the filter node between R and C1
 CODE_NODES = [f"sel{k}" for k in range(8)] + ["tsel"] + [f"w{k}" for k in range(32)]
 PUMP_OFFSETS = [0.0, 0.0, 0.25e-9, -0.25e-9, 0.5e-9, -0.5e-9, 1.0e-9, -1.0e-9, 1.5e-9, -1.5e-9, 0.0]
 MODEL_STEP = ROOT / "build/model/tb_model/tb_model"
+PUMP_BENCH = ROOT / "benches/pump/pump.py"
+LOGIC = ROOT / "rtl/huespan_logic.sv"
 integrate = getattr(np, "trapezoid", None) or np.trapz
 
 
@@ -260,6 +263,7 @@ class Loop:
             self.cells = self.cells.replace(blocks["vco"], fitted_ring(corner.vdd, *ring_fit))
         self.vdd = corner.vdd
         self.w = RATIO_CODE / 256
+        self.taps = {}
 
     def common(self):
         return self.corner.header() + self.cells + BENCH_CELLS + self.core() + "\n"
@@ -303,17 +307,18 @@ xdiv vddc 0 {' '.join(ph)} {bus('m', 4)} ms tsel q {' '.join(f'd{k}' for k in ra
 xobuf vddc 0 ph0 en clk_out obuf
 {loads}
 cload clk_out 0 100f
-{solver_options()}.save v(ph0)
+{solver_options()}.save v(ph0) v(vlo) v(vhi)
 .tran 20p {RING_STOP:.4e} 0 {MAX_STEP}
 .control
 run
 rusage all
-wrdata {data} v(ph0)
+wrdata {data} v(ph0) v(vlo) v(vhi)
 .endc
 .end
 """
         ngspice(deck, self.corner.dir, f"ring_{tag}")
-        t, v = read_wrdata(data, ["ph0"])
+        t, v = read_wrdata(data, ["ph0", "vlo", "vhi"])
+        self.taps[(band, vctrl)] = (float(v["vlo"][-1]), float(v["vhi"][-1]))
         edges = rising_edges(t, v["ph0"], vdd / 2)
         edges = edges[edges > RING_FROM]
         if len(edges) < 4:
@@ -369,7 +374,7 @@ wrdata {data} v(ph0)
             sys.exit(f"loop: ring gain is not positive at band {band} ({kvco / 1e6:.1f} MHz/V)")
         vlock = vmid + (target - f0) / kvco
         print(f"loop: band {band}, kvco {kvco / 1e6:.1f} MHz/V, ring-deck lock point {vlock:.4f} V", flush=True)
-        return band, vlock, kvco
+        return band, vlock, kvco, self.taps[(band, vmid)]
 
     def logic_lines(self, band, delay, t_close):
         """The loop-run logic in d_cosim, its bridges and the core's code inputs."""
@@ -772,11 +777,20 @@ def step_error(e_transistor, e_model):
     return float(np.max(gap) / abs(e_transistor[0])), int(np.argmax(gap))
 
 
-def preset_trim(kvco):
-    """The trim the calibration chooses: Icp*Kvco as at the typical lock point. Icp*R is held
-    by the pump's reference, so this holds the loop's proportional gain."""
-    units = (10 + TRIM) * KVCO_REF * loop_target() / kvco
-    return int(min(31, max(0, round(units - 10))))
+def sequencer_trim(kvco, taps):
+    """The trim the sequencer's calibration keeps for this gain and the bias block's vlo and vhi
+    taps, by the pump bench's arithmetic in the logic's integers. Returns the trim and the
+    count span."""
+    spec = importlib.util.spec_from_file_location("pump_bench", PUMP_BENCH)
+    pump = importlib.util.module_from_spec(spec)
+    try:
+        spec.loader.exec_module(pump)
+        logic = LOGIC.read_text()
+        count_length = pump.logic_parameter(logic, "CountLength")
+        trim_product = pump.logic_parameter(logic, "TrimProduct")
+        return pump.calibration_trim(kvco, taps[0], taps[1], RATIO_CODE, count_length, trim_product)
+    except (OSError, ValueError, AttributeError) as error:
+        sys.exit(f"loop: no trim: {error}")
 
 
 def first_edges():
@@ -1038,12 +1052,14 @@ def two_run_verdict(a, b, drift, corr, c1_gain):
     return parts
 
 
-def two_run_form(corner, band, vlock0, kvco, cycles, transistor_cycles, probe):
+def two_run_form(corner, band, vlock0, kvco, taps, cycles, transistor_cycles, probe):
     """Two open-loop calibration runs of the core give its ring line; a settling run
     with the ring and the divider path behavioural, fitted to that line, takes the 1.5 ns
     step; a run on transistors alone starts from the settling run's final vctrl and C1."""
     target = loop_target()
-    trim = preset_trim(kvco)
+    trim, span = sequencer_trim(kvco, taps)
+    print(f"loop: taps {taps[0]:.4f} and {taps[1]:.4f} V, count span {span}: trim {trim}, Icp {10 + trim} units",
+          flush=True)
     core = Loop(corner, [], trim=trim)
     links = {}
 
@@ -1121,6 +1137,7 @@ def two_run_form(corner, band, vlock0, kvco, cycles, transistor_cycles, probe):
     print(f"loop: calibration at {corner.name}: band {band}, ring-deck lock point {vlock0:.4f} V, the core's "
           f"ring line through its runs at {line.v_low:.4f} and {line.v_high:.4f} V")
     print(f"trim = {trim}")
+    print(f"trim_count_span = {span}")
     print(f"f_core_low_mhz = {line.f_low / 1e6:.4f}")
     print(f"f_core_high_mhz = {line.f_high / 1e6:.4f}")
     print(f"kvco_core_mhz_per_v = {line.gain / 1e6:.2f}")
@@ -1251,8 +1268,13 @@ def main():
     started = time.time()
     if args.band is not None and args.vctrl is not None:
         band, vlock, kvco = args.band, args.vctrl, (args.kvco or float("nan"))
+        taps = None
+        if args.form == "two-run":
+            # the trim needs the bias block's taps: one ring deck at vmid gives them
+            loop.ring_frequency(band, corner.vdd / 2, f"b{band}_taps")
+            taps = loop.taps[(band, corner.vdd / 2)]
     else:
-        band, vlock, kvco = loop.preset()
+        band, vlock, kvco, taps = loop.preset()
     print(f"band = {band}")
     if not math.isnan(kvco):
         print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
@@ -1269,7 +1291,7 @@ def main():
     else:
         if math.isnan(kvco):
             sys.exit("loop: the two-run form needs the ring's gain (run the preset, or give --kvco)")
-        two_run_form(corner, band, vlock, kvco, args.cycles or SETTLE_CYCLES, args.transistor_cycles, probe)
+        two_run_form(corner, band, vlock, kvco, taps, args.cycles or SETTLE_CYCLES, args.transistor_cycles, probe)
     background.shutdown()
 
     # every child has been waited for
