@@ -430,9 +430,11 @@ built yet" means that the part or the run that would show the result does not ex
      - Start the transistor run from the settling run's final vctrl and C1; bound the slope of
        the last 16 errors and the predicted open-loop drift at the handoff, each 1 ps a cycle.
      - Loop bench at every corner.
-     - Built and run (not in the tree): predicted handoff drift -0.43, -0.91 and +0.03 ps a
-       cycle, but slopes of -7.4, +3.5 and -2.9 ps a cycle at tt, ss_hot and ff_cold, because
-       the ring speeds up by about 0.09 % between 170 and 320 ns after start-up (open).
+     - Built and run (not in the tree): the ring's creep after a band change is traced to the
+       off plates' weak pull-up and mended on a branch; there the slopes are -1.02, -1.28 and
+       -1.93 ps a cycle at tt, ss_hot and ff_cold (handoff drift -0.31, -0.79, +0.03), so
+       locked is 0 on the slope bound alone, the start's 23 to 75 ps kick still decaying
+       (open).
    * - DR-39
      - The jitter budget applied the whole Kvco to vbn and ran its decks at band 13, 0.9 V and
        trim 11.
@@ -450,7 +452,8 @@ built yet" means that the part or the run that would show the result does not ex
      - Pump bench at every corner; the pump fault in CI.
      - Trims 2, 7, 0; ref_spur -73.86, -75.10, -73.22 dBc; the fault gives -31.88 dBc at ss_hot
        (trim 7 sets its switch) (``signoff sim``). The loop bench still presets 3, 8, 0 by its
-       own rule (open).
+       own rule in the tree; on the branch with the mended ring it takes the pump bench's rule
+       and gets 2, 8, 0 (open until both are rerun on the same ring).
    * - DR-41
      - A passing RATIO recheck left cal_err set, and lock never rose.
      - High
@@ -522,8 +525,8 @@ built yet" means that the part or the run that would show the result does not ex
      - The predicted open-loop drift at the handed-over vctrl under 1 ps a cycle, from two
        calibration runs either side of the lock point; the slope bound stays.
      - Loop bench at every corner.
-     - Built and run (not in the tree): predicted drift within 1 ps a cycle at every corner;
-       the measured slopes are not, see DR-38.
+     - Built and run (not in the tree): predicted drift -0.31, -0.79 and +0.03 ps a cycle with
+       the mended ring; the measured slopes are not within 1 ps a cycle, see DR-38.
    * - DR-51
      - A RATIO change that keeps lock steps W at once, and +2.1 % takes the code capture to its
        2 ns floor at tt.
