@@ -29,7 +29,7 @@ the reference. The scheme follows "A 32-Step Phase-Compensated Spread-Spectrum R
 
 Every figure names the run that made it and whether it comes from the transistor schematic or
 from a model. Only `signoff run` signs a figure off. "CI" below is the `.ci/run` of commit
-e12a7d9 on a clean clone (8 cores, empty HOME); the summing-node figure and the interpolator's
+1d049ba on a clean clone (8 cores, empty HOME); the summing-node figure and the interpolator's
 step check come from the runs named, outside CI. No block is drawn yet, so every transistor
 figure is from the schematics with estimated wire loads.
 
@@ -48,16 +48,16 @@ figure is from the schematics with estimated wire loads.
 | model against the settling run (`model_agreement`) | tt 12.7 %, ss_hot 14.8 %, ff_cold 10.4 % | 20 % | loop bench, model step, CI | real-number model fitted at the corner |
 | closed-loop bandwidth over 65 lock points from N = 8 to 16 (`bandwidth_min`, `bandwidth_max`) | tt 1.569 to 2.051 MHz, ss_hot 1.540 to 2.214, ff_cold 1.657 to 2.618 | 1.5 to 3 MHz | model bench, CI | real-number model fitted at the corner from the schematic blocks, band and trim chosen by the logic |
 | peaking over the same lock points (`peaking`) | tt 1.18 dB, ss_hot 0.96, ff_cold 1.44 | 2 dB | model bench, CI | as above |
-| reduction of the fundamental, 0.5 % down-spread at 800 MHz (`emi_reduction`) | tt 13.84 dB, ss_hot 13.87, ff_cold 13.81 (ideal triangle 13.80) | 12 dB | model bench, CI | model with an edge table simulated in the same run at the corner (div's register and output stage, psel and pi, 800 MHz, no mismatch; table peak 0.98, 1.13 and 3.99 steps), Gaussian 100 kHz RBW |
+| reduction of the fundamental, 0.5 % down-spread at 800 MHz (`emi_reduction`) | tt 13.84 dB, ss_hot 13.87, ff_cold 13.81 (ideal triangle 13.80) | 12 dB | model bench, CI | model with an edge table simulated in the same run at the corner (div's register and output stage, psel and pi, 800 MHz, no mismatch; table peak 1.00, 1.13 and 4.03 steps), Gaussian 100 kHz RBW |
 | jitter 10 kHz to 25 MHz at 800 MHz, tt (`jitter`) | 39.1 ps (estimate); ring starving bias 32.9, bias reference 18.5, assumed supply 9.5 | 15 ps | model bench, CI | schematic `.noise` and charge kicks shaped by the loop fitted at the 800 MHz lock point |
 | ratios refused by calibration (cal_err), of 65 | tt 0, ss_hot 2 (14.875 and 15.0), ff_cold 0 | | model bench, CI | model fitted at the corner, logic RTL |
-| interpolator INL at ss_hot, eight fixed-seed mismatch samples (`inl_400`, `inl_800`) | 400 MHz 0.55 to 1.32 steps; 800 MHz 0.89 to 2.39 steps, four samples over 2 | 2 steps, extracted | interp bench, CI | schematic transistors with the kit's mismatch; the drawn block is not built yet |
+| interpolator INL at ss_hot, eight fixed-seed mismatch samples (`inl_400`, `inl_800`) | 400 MHz 0.54 to 1.31 steps; 800 MHz 0.89 to 2.38 steps, four samples over 2 | 2 steps, extracted | interp bench, CI | schematic transistors with the kit's mismatch; the drawn block is not built yet |
 | logic outputs unknown after reset (`logic_reset`) | 0 | 0 | logic bench (Icarus), CI | RTL |
 | failed checks around the model, scenarios (`logic_bench`, `logic_scenarios`) | 0; 13 | 0; 6 | logic bench (Verilator), CI | RTL and real-number model, typical and fitted ss_hot parameters |
 | filter preset settling to 1 mV (`lpf_preset_settle`, the project's own row) | tt 37.1 us, ss_hot 47.3, ff_cold 31.8 | 81.92 us, the sequencer's wait | lpf bench, CI | schematic transistors |
 | leakage at vctrl over the taps (`lpf_leakage`, the project's own row) | tt 0.003 nA, ss_hot 0.110, ff_cold 0.003 | 15 nA | lpf bench, CI | schematic transistors |
-| filter resistance from the impedance at vctrl (`lpf_resistance`, the project's own row) | tt 12.00 kOhm, ss_hot 14.37, ff_cold 10.03 (lpf bench run alone, commit bdac358) | 9.5 to 15.1 kOhm, the span over which the model bench met the bandwidth rows, widened by 5 % | lpf bench, CI | schematic transistors |
-| planted faults | logic_odd_weight: 64,076 failed checks; cp_trim_switch_to_vctrl: ref_spur -31.88 dBc at ss_hot (trim 7 sets the broken switch; tt -73.56 and ff_cold -73.34, whose trims leave it off); lpf_short_resistor: lpf_resistance 7.34 kOhm at ss_hot in a run of the filter bench on a patched copy (commit bdac358; aimed at the filter bench since then, where the model bench's rerun cost 22 minutes of CI) | missed rows | signoff's faults check, CI | schematic transistors and the fitted model |
+| filter resistance from the impedance at vctrl (`lpf_resistance`, the project's own row) | tt 12.00 kOhm, ss_hot 14.37, ff_cold 10.03 | 9.5 to 15.1 kOhm, the span over which the model bench met the bandwidth rows, widened by 5 % | lpf bench, CI | schematic transistors |
+| planted faults | logic_odd_weight: 64,076 failed checks; cp_trim_switch_to_vctrl: ref_spur -31.88 dBc at ss_hot (trim 7 sets the broken switch; tt -73.56 and ff_cold -73.34, whose trims leave it off); lpf_short_resistor: lpf_resistance 6.14 kOhm at tt, 7.34 at ss_hot, 5.13 at ff_cold | missed rows | signoff's faults check, CI | schematic transistors and the fitted model |
 | summing-node memory, M = 7 against 8 at 400 MHz, ss_hot | 0.19 ps | 1 ps (DR-31) | `benches/interp/pchg_memory.sp` | schematic transistors |
 | interp bench's edges against slots at a 5 ps step, 16 codes, ss_hot | 400 MHz 0.038, 800 MHz 0.049 steps (both code 255; run of commit 4b6c430) | 0.05 steps | `make interp-check` | schematic transistors |
 
@@ -146,46 +146,42 @@ set; the bench prints the counts, codes and indices it judged. The transistor ru
 check, the sign of the correction (C1's step each cycle must rise with the phase error), the
 static phase error and the power; `locked` also needs the settling run settled.
 
-The CI run of commit e12a7d9 on a clean clone (8 cores, empty HOME) took 117.5 minutes and
-771.6 core-minutes (user and system time of the whole `.ci/run`), and ended SIGNOFF OPEN with
-every failure on the pending list: about 3 minutes of build and tests, 79.5 minutes of
-`signoff run`'s spec check and 34.9 minutes of its faults check. Each bench prints its wall
-minutes and the user and system time of its child processes (`bench_minutes`,
-`core_minutes`); in that run the loop bench printed no core-minutes yet, so its figure is the
-whole run's less every other bench's and less about 10 for the build and the logic.
+The CI run of commit 1d049ba on a clean clone (8 cores, empty HOME) took 52.2 minutes and
+377.5 core-minutes (user and system time of the whole `.ci/run`), and ended SIGNOFF OPEN with
+every failure on the pending list: about 3 minutes of build and tests, 46.4 minutes of
+`signoff run`'s spec check and 3.0 minutes of its faults check, with all three planted faults
+in the configuration. Each bench prints its wall minutes and the user and system time of its
+child processes (`bench_minutes`, `core_minutes`).
 
 | bench | corner | minutes | core-minutes |
 |---|---|---:|---:|
-| loop | tt | 30.8 | about 115 for the three corners, by difference |
-| loop | ss_hot | 29.3 | |
-| loop | ff_cold | 41.6 | |
-| osc | tt / ss_hot / ff_cold | 4.3 / 4.8 / 5.3 | 4.1 / 4.9 / 4.8 |
-| model | tt / ss_hot / ff_cold | 29.2 / 25.4 / 27.9 | 42.7 / 31.3 / 41.1 |
-| interp | ss_hot, samples 1 to 8 | 38.0 to 48.5 | 42.0 to 44.6, 345.6 in all |
-| pump | tt / ss_hot / ff_cold | 4.1 / 3.2 / 13.7 | 3.1 / 2.4 / 11.4 |
-| lpf | tt / ss_hot / ff_cold | 1.5 / 1.1 / 1.1 | 0.7 / 0.5 / 0.5 |
+| loop | tt / ss_hot / ff_cold | 25.2 / 23.2 / 33.6 | 27.5 / 25.6 / 36.9 |
+| osc | tt / ss_hot / ff_cold | 3.7 / 4.2 / 4.9 | 3.2 / 4.0 / 4.2 |
+| model | tt / ss_hot / ff_cold | 15.5 / 14.0 / 14.5 | 22.1 / 19.6 / 25.3 |
+| interp | ss_hot, samples 1 to 8 | 20.6 to 27.9 | 21.2 to 23.5, 179.6 in all |
+| pump | tt / ss_hot / ff_cold | 3.8 / 3.1 / 5.3 | 2.9 / 2.0 / 6.2 |
+| lpf | tt / ss_hot / ff_cold | 0.8 / 0.9 / 0.7 | 0.4 / 0.4 / 0.4 |
 | logic | none | under 3 | |
-| faults: pump (cp_trim_switch_to_vctrl) | tt / ss_hot / ff_cold | 3.2 / 2.6 / 7.8 | 4.2 / 3.3 / 13.1 |
-| faults: model (lpf_short_resistor) | tt / ss_hot / ff_cold | 22.0 / 18.0 / 16.9 | 52.9 / 40.5 / 39.0 |
+| faults: pump (cp_trim_switch_to_vctrl) | tt / ss_hot / ff_cold | 1.0 / 0.9 / 2.0 | 2.2 / 1.6 / 4.8 |
+| faults: lpf (lpf_short_resistor) | tt / ss_hot / ff_cold | 0.4 / 0.4 / 0.3 | 0.4 / 0.4 / 0.3 |
 
 signoff starts at most eight bench runs at once, in the order of the rows, so the loop bench's
 three corners and the interpolator's samples start first and the model, pump, filter and logic
 benches wait for their slots. Every bench but loop runs its simulations at the lowest priority,
-so the loop bench keeps its cores: it now takes 29 to 42 minutes a corner, against 60 to 81 in
-the run before, and the interpolator's eight samples (each 37 core-minutes alone, 42 to 45
-beside the others) and the model bench set the spec check's length. The filter fault's rerun of
-the model bench at three corners took 22 of the faults check's 35 minutes and brought the whole
-run to 117.5 of CI's 120, so that fault is left out of CI's configuration again (listed in
-`signoff/pending`); without it the run should take about 95 minutes (an estimate from the same run's parts).
+so the loop bench keeps its cores. Against the run before (117.5 minutes, 771.6 core-minutes)
+the minutes came back from the interpolator's step window (each sample 21 to 24 core-minutes
+against 42 to 45), the model bench's edge table run beside its blocks and its charge-kick
+decks at a 6 ps step (14 to 16 minutes a corner against 25 to 29), shorter pump decks (ff_cold
+5.3 minutes against 13.7), and the filter fault aimed at the filter bench instead of the model
+bench (under half a minute a corner against 17 to 22).
 
-None of the CI budget holds yet: 90 minutes for the whole run (60 the aim), 30 minutes a corner
-for the loop bench and 10 for every other bench. The spec check alone needs about
-80 minutes of eight cores for its roughly 600 core-minutes, so a 60-minute run needs about 200
-core-minutes less: the interpolator's samples near their floor of about 25 core-minutes each
-(about 140 less; fewer time points between the precharge release and the edge, or a larger step
-once the accuracy check allows it), the model bench's edge table run beside its ring decks
-instead of after them (about 5 minutes of its wall time). The loop bench then sets the length at
-ff_cold (41.6 minutes, of which the transistor run is 20 cycles on 2,222 devices).
+The whole run is now within the 90 minutes budgeted and the 60 aimed at. Two parts of the
+budget still miss: the loop bench takes 33.6 minutes at ff_cold against 30 a corner (its
+transistor run of 20 cycles on 2,222 devices sets it, and it sets the spec check's length with
+the interpolator's last samples), and the model bench 14 to 16 minutes a corner against 10. A
+shorter run would come first from the loop bench's ff_cold chain and from starting the model
+bench's edge table earlier; the interpolator's samples already cost less than the 25
+core-minutes once estimated as their floor.
 
 ## Layout of the repository
 
