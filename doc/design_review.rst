@@ -386,9 +386,9 @@ built yet" means that the part or the run that would show the result does not ex
        netlists' hashes. The committed table is deleted.
      - Model bench at every corner.
      - tt: table peak 0.98 steps (code 255), spacing errors +0.63 to +0.66 steps on d1 to d3 and
-       d5 to d7, -0.68 on d8; emi_reduction 13.84 dB. CI run of this landing: emi_reduction
-       13.84, 13.87 and 13.81 dB at tt, ss_hot and ff_cold with tables peaking at 0.98, 1.13 and
-       3.99 steps (the ff_cold bow is open, see the design notes).
+       d5 to d7, -0.68 on d8; emi_reduction 13.84 dB. CI run of 1d049ba: emi_reduction
+       13.84, 13.87 and 13.81 dB at tt, ss_hot and ff_cold with tables peaking at 1.00, 1.13 and
+       4.03 steps (the ff_cold bow is open, see the design notes).
    * - DR-34
      - Bandwidth and peaking were judged over whichever lock points locked; with 64 of 65 lock
        runs failing the bench still printed figures.
@@ -515,9 +515,10 @@ built yet" means that the part or the run that would show the result does not ex
      - One ngspice session a chunk of codes, each code's edge from its precharged state, bypass
        and fb alone saved; checked against slot decks on 16 codes.
      - interp bench in CI; ``make interp-check``.
-     - 37 core-minutes a sample alone, 42 to 45 in CI, against 35; step check worst 0.062
-       steps (code 255, 800 MHz) against 0.05, every other code within 0.039 (ss_hot). INL in
-       CI: 400 MHz 0.55 to 1.32 steps, 800 MHz 0.89 to 2.39 (schematic). Open.
+     - With steps of up to 60 ps before each code's window, about 9 ps in it and a cubic
+       crossing: 21.2 to 23.5 core-minutes a sample in the CI run of 1d049ba, against 35; step
+       check worst 0.049 steps (code 255, 800 MHz) against 0.05, 0.038 at 400 MHz (ss_hot). INL
+       in that run: 400 MHz 0.54 to 1.31 steps, 800 MHz 0.89 to 2.38 (schematic).
    * - DR-50
      - A slope bound alone passes a handoff error of over 200 ps, since the frequency error's
        response peaks inside the judged window.
@@ -556,4 +557,7 @@ built yet" means that the part or the run that would show the result does not ex
        edge table at 800 MHz alone, each fault aimed at the shortest bench whose row it moves,
        the other benches at the lowest priority so that the loop bench keeps its cores.
      - CI, the README's table of minutes and core-minutes.
-     - See the README's table from the CI run of this landing.
+     - CI run of 1d049ba: 52.2 minutes and 377.5 core-minutes with all three faults (the filter
+       fault aimed at the filter bench, 0.3 to 0.4 minutes a corner). The loop bench takes
+       33.6 minutes at ff_cold against 30, the model bench 14 to 16 minutes a corner against 10
+       (open).
