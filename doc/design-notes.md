@@ -167,6 +167,26 @@ static phase errors. Device counts are before the output buffer's load copies we
   (it is aimed 50 ps late), and that kick still decays in the 16 judged cycles; the model run
   from the same start gives the same slope. The model predicts -0.31 and -0.11 ps a cycle at
   tt and ff_cold with 28 transistor cycles (about 6 minutes more at tt). Open.
+- On the final ring fix (gated 0.42/0.15 pull-ups) with the osc bench timed from 60 ns, the
+  repaired judgement locks at every corner once two more changes are made (branch runs,
+  schematic, three corners side by side):
+
+  | corner | locked | phase error (ps) | slope (ps a cycle) | handoff drift (ps a cycle) | step error (%) | trim | bench (min) |
+  |---|---:|---:|---:|---:|---:|---:|---:|
+  | tt | 1 | -18.02 | -0.06 | -0.08 | 5.21 | 1 | 27.4 |
+  | ss_hot | 1 | -36.27 | +0.08 | -0.05 | 8.25 | 7 | 25.7 |
+  | ff_cold | 1 | -7.84 | +0.07 | -0.01 | 3.50 | 0 | 34.0 |
+
+  First, 28 transistor cycles instead of 20, so that the start's 22 to 80 ps offset decays
+  before the judged 16. The accumulator's code falls by 10 a cycle, so the code preset moved
+  from 125 to 205 to keep the count of 15, the wrap and the tsel steps in the judged window.
+  Second, a 250-cycle settling run instead of 150: with 150, ss_hot failed on the predicted
+  handoff drift alone (-1.08 ps a cycle), because the filter's tail had not decayed and the
+  handed-over charge sat 0.11 mV above the lock point; the model at the ss_hot fit puts the
+  tail's slope at 0.20 ps a cycle after 150 cycles and 0.014 after 250. Open on that branch:
+  the settling run's worst fb period at ss_hot is 4.54 steps (behavioural ring, not judged),
+  the model's gap to the transistor errors is 54 % at tt (errors near -18 ps against -11), and
+  the pump bench's trim at tt (2) differs from the loop bench's (1) on the same ring.
 - The loop bench preset its pump trim by a rule of its own (3, 8 and 0). On the branch it takes
   the sequencer's arithmetic, the pump bench's function, from the band search's gain and the
   bias taps: 2, 8 and 0 with the mended ring (ss_hot gave 7 before the mend, at a count span of
