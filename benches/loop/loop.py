@@ -26,13 +26,17 @@ T_REF = 1 / F_REF
 RATIO_CODE = 15 * 256 + 246          # N = 15 + 246/256, UQ5.8
 TRIM = 11                            # the idle pump's trim in the ring decks: Icp = (10 + trim) * 2 uA
 KVCO_REF = 287.4e6 / 798.05e6        # the probe's stand-in ring gain, a share of f per volt
-CODE_PRESET = 125                    # accumulator's code after reset: puts M = 15 and the wrap in the judged cycles
+# accumulator's code after reset: the code falls by 10 a cycle, so 205 puts the count of 15, the
+# wrap to index 7 and tsel at the seventh of the last 16 cycles of a 28-cycle transistor run
+CODE_PRESET = 205
 STEP_LATE = 1.5e-9                   # fb starts this late against ref
 START_LATE = 50e-12                  # two-run form: fb this late at the transistor run's start
 OPEN_CYCLES = 3                      # reference cycles with the loop open before it closes
 LOOP_CYCLES = 60                     # full form: reference cycles with the loop closed
 SETTLE_CYCLES = 150                  # two-run form: the settling run, long enough for the filter's tail
-TRANSISTOR_CYCLES = 20               # two-run form: closed-loop cycles on transistors alone
+# two-run form: closed-loop cycles on transistors alone; the run starts tens of ps off its lock
+# phase, and 12 cycles ahead of the judged 16 let that kick decay before the slope is taken
+TRANSISTOR_CYCLES = 28
 LAST = 16                            # cycles judged at the end
 CAL_FROM = 94e-9                     # calibration runs: ring frequency from here to their end
 CAL_STOP = 134e-9                    # the transistor run's timing needs the edges to 132 ns
