@@ -34,7 +34,7 @@ START_LATE = 50e-12                  # two-run form: fb this late at the transis
 OPEN_CYCLES = 3                      # reference cycles with the loop open before it closes
 LOOP_CYCLES = 60                     # full form: reference cycles with the loop closed
 # two-run form: the settling run, long enough for the filter's tail; at 150 cycles the ss_hot run
-# still drifted 0.8 ps a cycle at its end and handed over a charge 0.11 mV off the lock point
+# handed over a charge 0.11 mV above the ring's lock point, 1.1 ps of drift a cycle
 SETTLE_CYCLES = 250
 # two-run form: closed-loop cycles on transistors alone; the run starts tens of ps off its lock
 # phase, and 12 cycles ahead of the judged 16 let that kick decay before the slope is taken
