@@ -432,9 +432,11 @@ built yet" means that the part or the run that would show the result does not ex
      - Loop bench at every corner.
      - Built and run (not in the tree): the ring's creep after a band change is traced to the
        off plates' weak pull-up and mended on a branch; there the slopes are -1.02, -1.28 and
-       -1.93 ps a cycle at tt, ss_hot and ff_cold (handoff drift -0.31, -0.79, +0.03), so
-       locked is 0 on the slope bound alone, the start's 23 to 75 ps kick still decaying
-       (open).
+       -1.93 ps a cycle at tt, ss_hot and ff_cold (handoff drift -0.31, -0.79, +0.03), the
+       start's kick still decaying. With the final ring fix, 28 transistor cycles and a
+       250-cycle settling run the branch locks at every corner (slopes -0.06, +0.08, +0.07;
+       drift -0.08, -0.05, -0.01 ps a cycle). Not in the tree until the mended ring has been
+       through a whole CI run (open).
    * - DR-39
      - The jitter budget applied the whole Kvco to vbn and ran its decks at band 13, 0.9 V and
        trim 11.
@@ -526,8 +528,8 @@ built yet" means that the part or the run that would show the result does not ex
      - The predicted open-loop drift at the handed-over vctrl under 1 ps a cycle, from two
        calibration runs either side of the lock point; the slope bound stays.
      - Loop bench at every corner.
-     - Built and run (not in the tree): predicted drift -0.31, -0.79 and +0.03 ps a cycle with
-       the mended ring; the measured slopes are not within 1 ps a cycle, see DR-38.
+     - Built and run (not in the tree): predicted drift -0.08, -0.05 and -0.01 ps a cycle with
+       the mended ring and a 250-cycle settling run, slopes within 1 ps a cycle, see DR-38.
    * - DR-51
      - A RATIO change that keeps lock steps W at once, and +2.1 % takes the code capture to its
        2 ns floor at tt.
