@@ -2,12 +2,15 @@
 # Huespan loop run
 
 import argparse
+import contextlib
+import importlib.util
 import math
 import os
 import re
 import resource
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -21,24 +24,33 @@ PROCESS_LIB = {"tt": "tt", "ss": "ss", "ff": "ff", "sf": "sf", "fs": "fs"}
 F_REF = 50e6
 T_REF = 1 / F_REF
 RATIO_CODE = 15 * 256 + 246          # N = 15 + 246/256, UQ5.8
-TRIM = 11                            # pump trim at the typical lock point: Icp = (10 + trim) * 2 uA
-KVCO_REF = 287.4e6 / 798.05e6        # the ring's gain there, a share of f per volt
-CODE_PRESET = 125                    # accumulator's code after reset: puts M = 15 and the wrap in the judged cycles
+TRIM = 11                            # the idle pump's trim in the ring decks: Icp = (10 + trim) * 2 uA
+KVCO_REF = 287.4e6 / 798.05e6        # the probe's stand-in ring gain, a share of f per volt
+# accumulator's code after reset: the code falls by 10 a cycle, so 205 puts the count of 15, the
+# wrap to index 7 and tsel at the seventh of the last 16 cycles of a 28-cycle transistor run
+CODE_PRESET = 205
 STEP_LATE = 1.5e-9                   # fb starts this late against ref
 START_LATE = 50e-12                  # two-run form: fb this late at the transistor run's start
 OPEN_CYCLES = 3                      # reference cycles with the loop open before it closes
 LOOP_CYCLES = 60                     # full form: reference cycles with the loop closed
-SETTLE_CYCLES = 150                  # two-run form: the settling run, long enough for the filter's tail
-TRANSISTOR_CYCLES = 20               # two-run form: closed-loop cycles on transistors alone (DR-30)
+# two-run form: the settling run, long enough for the filter's tail; at 150 cycles the ss_hot run
+# handed over a charge 0.11 mV above the ring's lock point, 1.1 ps of drift a cycle
+SETTLE_CYCLES = 250
+# two-run form: closed-loop cycles on transistors alone; the run starts tens of ps off its lock
+# phase, and 12 cycles ahead of the judged 16 let that kick decay before the slope is taken
+TRANSISTOR_CYCLES = 28
 LAST = 16                            # cycles judged at the end
-CAL_FROM = 100e-9                    # calibration run: ring frequency from here to its end
-CAL_STOP = 140e-9
+CAL_FROM = 94e-9                     # calibration runs: ring frequency from here to their end
+CAL_STOP = 134e-9                    # the transistor run's timing needs the edges to 132 ns
+CAL_OFFSET = 4e-3                    # the two calibration runs sit this far either side
+DRIFT_MAX = 1e-12                    # handoff drift and error slope, each a reference cycle
 # ring runs: frequency from RING_FROM to their end; the bias still pulls the period by a few
 # tenths of a percent there, which the calibration run of the core takes out
 RING_FROM = 8e-9
 RING_STOP = 22e-9
 RING_STEP = 0.05                     # ring runs: vctrl step for the gain
 RUNS_AT_ONCE = 2                     # the bench is budgeted two cores
+SLOTS = None                         # main() holds the bench to RUNS_AT_ONCE ngspice runs
 TRTOL = 7                            # every transient deck; --trtol 1 for the comparison run
 # largest time step of the transistor decks: at 25 ps most ring edges at ff_cold cost a Newton
 # restart; 20 ps divides the reference edges' times, and the ss_hot decks stopped at an edge
@@ -47,12 +59,15 @@ MAX_STEP = "21p"
 # the stand-in interpolator's comparator; their ring is an equation fitted at the corner, so the
 # step does not move the frequency the calibration measured
 STANDIN_STEP = "25p"
-FORM = "two-run"                     # DR-12: the full transistor run takes over 30 minutes a corner
+STANDINS = ["vco", "div", "creg", "psel", "pi"]   # two-run form: the settling run's behavioural blocks
+FORM = "two-run"                     # the full transistor run takes over 30 minutes a corner
 SB_PI_DELAY = 100e-12                # stand-in interpolator's delay line before fitting
 LPF_C1_NODE = "nc"                   # the filter node between R and C1
 CODE_NODES = [f"sel{k}" for k in range(8)] + ["tsel"] + [f"w{k}" for k in range(32)]
 PUMP_OFFSETS = [0.0, 0.0, 0.25e-9, -0.25e-9, 0.5e-9, -0.5e-9, 1.0e-9, -1.0e-9, 1.5e-9, -1.5e-9, 0.0]
 MODEL_STEP = ROOT / "build/model/tb_model/tb_model"
+PUMP_BENCH = ROOT / "benches/pump/pump.py"
+LOGIC = ROOT / "rtl/huespan_logic.sv"
 integrate = getattr(np, "trapezoid", None) or np.trapz
 
 
@@ -169,8 +184,13 @@ def count_devices(cells, core):
 
 
 def solver_options():
-    """One solver setting for every transient deck of the bench (DR-27)."""
+    """One solver setting for every transient deck of the bench."""
     return f".option method=trap klu trtol={TRTOL}\n"
+
+
+# the core decks skip gmin stepping: at ff_cold both methods failed before source stepping
+# solved the point, 155 s against 52 s, with every edge of the first 40 ns unchanged
+CORE_OP = ".option gminsteps=0\n"
 
 
 
@@ -182,11 +202,15 @@ def ngspice(deck, folder, name, minutes=60):
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
-    try:
-        done = subprocess.run(["ngspice", "-b", "-o", str(log), str(path)], cwd=folder,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        sys.exit(f"loop: {name} ran out of time after {minutes} minutes")
+    with SLOTS or contextlib.nullcontext():
+        start = time.time()
+        try:
+            done = subprocess.run(["ngspice", "-b", "-o", str(log), str(path)], cwd=folder,
+                                  stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                  timeout=minutes * 60)
+        except subprocess.TimeoutExpired:
+            sys.exit(f"loop: {name} ran out of time after {minutes} minutes")
+        seconds = time.time() - start
     text = log.read_text(errors="replace") if log.exists() else ""
     if done.returncode != 0 or re.search(r"^\s*Error|simulation aborted|timestep too small|mismatched|cannot open|"
                                          r"failed to", text, re.I | re.M):
@@ -198,7 +222,24 @@ def ngspice(deck, folder, name, minutes=60):
         got = int(override.group(1)) if override else 1
         if got != TRTOL:
             sys.exit(f"loop: {name} ran at trtol {got}, not {TRTOL}: the start-up file needs set xtrtol={TRTOL}")
+    usage = deck_usage(text)
+    if usage:
+        print(f"loop: {name}: {seconds / 60:.2f} min, " + ", ".join(usage), flush=True)
     return text
+
+
+def deck_usage(log):
+    """Time points, rejected points and analysis seconds from a log with rusage all."""
+    found = []
+    for label, pattern in (("time points", r"Transient timepoints = (\d+)"),
+                           ("rejected", r"Rejected timepoints = (\d+)"),
+                           ("iterations", r"Transient iterations = (\d+)"),
+                           ("s in the analysis", r"Total analysis time \(seconds\) = ([\d.]+)"),
+                           ("s loading devices", r"Transient load time = ([\d.]+)")):
+        match = re.search(pattern, log)
+        if match:
+            found.append(f"{match.group(1)} {label}")
+    return found
 
 
 BENCH_CELLS = """
@@ -228,6 +269,7 @@ class Loop:
             self.cells = self.cells.replace(blocks["vco"], fitted_ring(corner.vdd, *ring_fit))
         self.vdd = corner.vdd
         self.w = RATIO_CODE / 256
+        self.taps = {}
 
     def common(self):
         return self.corner.header() + self.cells + BENCH_CELLS + self.core() + "\n"
@@ -240,7 +282,7 @@ class Loop:
         return text
 
     def ring_ic(self):
-        return ".ic v(xcore.xvco.x)=1 v(xcore.xvco.y)=0\n" if "vco" in self.standins else ""
+        return ".ic v(xcore.xvco.th)=0\n" if "vco" in self.standins else ""
 
     # frequency of the ring at one band and vctrl, loaded as in the core, loop open
     def ring_frequency(self, band, vctrl, tag):
@@ -271,16 +313,18 @@ xdiv vddc 0 {' '.join(ph)} {bus('m', 4)} ms tsel q {' '.join(f'd{k}' for k in ra
 xobuf vddc 0 ph0 en clk_out obuf
 {loads}
 cload clk_out 0 100f
-{solver_options()}.save v(ph0)
+{solver_options()}.save v(ph0) v(vlo) v(vhi)
 .tran 20p {RING_STOP:.4e} 0 {MAX_STEP}
 .control
 run
-wrdata {data} v(ph0)
+rusage all
+wrdata {data} v(ph0) v(vlo) v(vhi)
 .endc
 .end
 """
         ngspice(deck, self.corner.dir, f"ring_{tag}")
-        t, v = read_wrdata(data, ["ph0"])
+        t, v = read_wrdata(data, ["ph0", "vlo", "vhi"])
+        self.taps[(band, vctrl)] = (float(v["vlo"][-1]), float(v["vhi"][-1]))
         edges = rising_edges(t, v["ph0"], vdd / 2)
         edges = edges[edges > RING_FROM]
         if len(edges) < 4:
@@ -336,7 +380,7 @@ wrdata {data} v(ph0)
             sys.exit(f"loop: ring gain is not positive at band {band} ({kvco / 1e6:.1f} MHz/V)")
         vlock = vmid + (target - f0) / kvco
         print(f"loop: band {band}, kvco {kvco / 1e6:.1f} MHz/V, ring-deck lock point {vlock:.4f} V", flush=True)
-        return band, vlock, kvco
+        return band, vlock, kvco, self.taps[(band, vmid)]
 
     def logic_lines(self, band, delay, t_close):
         """The loop-run logic in d_cosim, its bridges and the core's code inputs."""
@@ -408,10 +452,11 @@ xcore vddc 0 ref clk_out vctrl {bus('m', 4)} ms {bus('c_in', 40)} {bus('band', 3
 cload clk_out 0 100f
 
 .ic v(vctrl)={vlock:.5f} v(xcore.xlpf.{LPF_C1_NODE})={vc1:.5f}
-{self.ring_ic()}{solver_options()}.save v(ref) v(xcore.fb) v(xcore.ph0) v(xcore.q) v(vctrl) v(xcore.xlpf.{LPF_C1_NODE}) i(vddc) {codes}
+{self.ring_ic()}{'' if self.standins else CORE_OP}{solver_options()}.save v(ref) v(xcore.fb) v(xcore.ph0) v(xcore.q) v(vctrl) v(xcore.xlpf.{LPF_C1_NODE}) i(vddc) {codes}
 .tran 20p {t_stop:.5e} 0 {STANDIN_STEP if self.standins else MAX_STEP}
 .control
 run
+rusage all
 wrdata {data} v(ref) v(xcore.fb) v(xcore.ph0) v(xcore.q) v(vctrl) v(xcore.xlpf.{LPF_C1_NODE}) i(vddc) {codes}
 .endc
 .end
@@ -484,23 +529,79 @@ wrdata {data} v(ref) v(xcore.fb) v(xcore.ph0) v(xcore.q) v(vctrl) v(xcore.xlpf.{
         t_first = edges[first] - 0.25 * T_REF
         return t, v, t_first, seconds
 
-    # the transistor core's ring at the ring-deck lock point, loop open, as the run will start
-    def calibrate(self, band, vlock, kvco):
-        """The ring deck misses the core's ring by up to 1 %; an open-loop run of the whole core
-        with the transistor run's own reference edges and solver settings measures the ring
-        there, and its fb and q edges time the transistor run."""
+    # the transistor core's ring either side of the ring-deck lock point, loop open
+    def calibrate(self, band, vcenter):
+        """The ring deck misses the core's ring by up to 1 %. Two open-loop runs of the whole
+        core side by side, with the transistor run's own reference edges and solver settings,
+        measure the ring CAL_OFFSET either side of the ring-deck lock point; their fb and q
+        edges time the transistor run."""
         first, moved = first_edges()
         edges = reference_edges(2e-9, 0.0, moved, int(CAL_STOP / T_REF) + 2)
-        t, v = self.simulate(band, vlock, edges, 1e-3, CAL_STOP, "calibrate")
-        ph0 = rising_edges(t, v["ph0"], self.vdd / 2)
-        ph0 = ph0[ph0 > CAL_FROM]
-        if len(ph0) < 10:
-            sys.exit(f"loop: calibrate: the ring gave {len(ph0)} edges after {CAL_FROM * 1e9:.0f} ns")
-        f_core = (len(ph0) - 1) / (ph0[-1] - ph0[0])
-        moved_v = vlock + (loop_target() - f_core) / kvco
-        print(f"loop: the core's ring runs at {f_core / 1e6:.3f} MHz at {vlock:.4f} V over "
-              f"{CAL_FROM * 1e9:.0f} to {CAL_STOP * 1e9:.0f} ns; lock point moved to {moved_v:.4f} V", flush=True)
-        return moved_v, f_core, (2e-9, edges, (t, v))
+        points = [round(vcenter - CAL_OFFSET, 5), round(vcenter + CAL_OFFSET, 5)]
+        found = run_all([lambda v=v, tag=tag: self.calibration_run(band, v, edges, tag)
+                         for v, tag in zip(points, ("calibrate_low", "calibrate_high"))])
+        line = RingLine(points, [f for f, _ in found], [run for _, run in found])
+
+        # a lock point far outside the span is extrapolated: run the core there, and take the
+        # line through that run and the nearer of the first two
+        if line.outside(line.vlock) > CAL_OFFSET:
+            print(f"loop: the line's lock point {line.vlock:.4f} V lies {line.outside(line.vlock) * 1e3:.1f} mV "
+                  f"outside the calibrated span: a third calibration run there", flush=True)
+            third = round(line.vlock, 5)
+            f_third, run_third = self.calibration_run(band, third, edges, "calibrate_third")
+            near = 0 if abs(third - points[0]) <= abs(third - points[1]) else 1
+            pairs = sorted([(points[near], found[near][0], found[near][1]), (third, f_third, run_third)])
+            line = RingLine([p[0] for p in pairs], [p[1] for p in pairs], [p[2] for p in pairs])
+        print(f"loop: the core's ring line: {line.gain / 1e6:.1f} MHz/V through {line.v_low:.4f} and "
+              f"{line.v_high:.4f} V, lock point {line.vlock:.4f} V", flush=True)
+        return line
+
+    def calibration_run(self, band, vctrl, edges, tag):
+        t, v = self.simulate(band, vctrl, edges, 1e-3, CAL_STOP, tag)
+        f = ring_frequency_after(t, v, self.vdd, CAL_FROM, tag)
+        print(f"loop: the core's ring runs at {f / 1e6:.3f} MHz at {vctrl:.4f} V over "
+              f"{CAL_FROM * 1e9:.0f} to {CAL_STOP * 1e9:.0f} ns", flush=True)
+        return f, (2e-9, edges, (t, v))
+
+
+def ring_frequency_after(t, v, vdd, t_from, tag):
+    """The ring's mean frequency over its ph0 edges after t_from."""
+    ph0 = rising_edges(t, v["ph0"], vdd / 2)
+    ph0 = ph0[ph0 > t_from]
+    if len(ph0) < 10:
+        sys.exit(f"loop: {tag}: the ring gave {len(ph0)} edges after {t_from * 1e9:.0f} ns")
+    return (len(ph0) - 1) / (ph0[-1] - ph0[0])
+
+
+class RingLine:
+    """The core's ring frequency against vctrl, the straight line through two calibration runs."""
+
+    def __init__(self, points, frequencies, runs):
+        (self.v_low, self.v_high), (self.f_low, self.f_high) = points, frequencies
+        if not self.v_low < self.v_high:
+            sys.exit("loop: the calibration points are not in rising order")
+        self.gain = (self.f_high - self.f_low) / (self.v_high - self.v_low)
+        if self.gain <= 0:
+            sys.exit(f"loop: the core's ring gain is not positive ({self.gain / 1e6:.1f} MHz/V)")
+        self.runs = runs
+        self.vlock = self.v_low + (loop_target() - self.f_low) / self.gain
+
+    def frequency(self, vctrl):
+        return self.f_low + self.gain * (vctrl - self.v_low)
+
+    def drift(self, vctrl):
+        """fb's drift each reference cycle with the loop open at vctrl: N/f - T."""
+        return T_REF * (loop_target() / self.frequency(vctrl) - 1)
+
+    def outside(self, vctrl):
+        """How far vctrl lies outside the calibrated span (0 inside)."""
+        return max(self.v_low - vctrl, vctrl - self.v_high, 0.0)
+
+    def nearest(self, vctrl):
+        """The calibration run nearer vctrl, and its ring frequency."""
+        if abs(vctrl - self.v_low) <= abs(vctrl - self.v_high):
+            return self.runs[0], self.f_low
+        return self.runs[1], self.f_high
 
 
 def pump_sweep(corner, trim, vlock):
@@ -539,6 +640,7 @@ vhold vctrl 0 {vlock:.5f}
 .tran 20p {stop:.5e} 0 {MAX_STEP}
 .control
 run
+rusage all
 wrdata {data} v(ref) v(fb) v(up) i(vhold)
 .endc
 .end
@@ -609,6 +711,7 @@ iac 0 vctrl dc 0 ac 1
 .ac dec 1 1e6 1e9
 .control
 run
+rusage all
 wrdata {data} real(v(vctrl)) imag(v(vctrl))
 .endc
 .end
@@ -680,11 +783,20 @@ def step_error(e_transistor, e_model):
     return float(np.max(gap) / abs(e_transistor[0])), int(np.argmax(gap))
 
 
-def preset_trim(kvco):
-    """The trim the calibration chooses: Icp*Kvco as at the typical lock point. Icp*R is held
-    by the pump's reference (DR-10), so this holds the loop's proportional gain."""
-    units = (10 + TRIM) * KVCO_REF * loop_target() / kvco
-    return int(min(31, max(0, round(units - 10))))
+def sequencer_trim(kvco, taps):
+    """The trim the sequencer's calibration keeps for this gain and the bias block's vlo and vhi
+    taps, by the pump bench's arithmetic in the logic's integers. Returns the trim and the
+    count span."""
+    spec = importlib.util.spec_from_file_location("pump_bench", PUMP_BENCH)
+    pump = importlib.util.module_from_spec(spec)
+    try:
+        spec.loader.exec_module(pump)
+        logic = LOGIC.read_text()
+        count_length = pump.logic_parameter(logic, "CountLength")
+        trim_product = pump.logic_parameter(logic, "TrimProduct")
+        return pump.calibration_trim(kvco, taps[0], taps[1], RATIO_CODE, count_length, trim_product)
+    except (OSError, ValueError, AttributeError) as error:
+        sys.exit(f"loop: no trim: {error}")
 
 
 def first_edges():
@@ -771,11 +883,16 @@ def judge(t, v, vdd, w, t_close, last=LAST):
     ph0 = rising_edges(t, v["ph0"], vdd / 2)
     q = rising_edges(t, v["q"], vdd / 2)
     ref = ref[ref > t_close]
-    pairs = []
+
+    # pair each reference edge with its one fb edge; a reference edge whose half-period
+    # window lies inside the record and holds no single fb edge is a slip
+    pairs, slips = [], 0
     for r in ref:
         near = fb[np.abs(fb - r) < T_REF / 2]
         if len(near) == 1:
             pairs.append((r, near[0]))
+        elif r + T_REF / 2 <= t[-1]:
+            slips += 1
     if len(pairs) < last + 2:
         return None
     r = np.array([p[0] for p in pairs])
@@ -785,9 +902,16 @@ def judge(t, v, vdd, w, t_close, last=LAST):
     e_last = error[tail]
     mean_error = float(np.mean(e_last))
     spread = float(np.max(np.abs(e_last - mean_error)))
+    slope = float(np.polyfit(np.arange(last), e_last, 1)[0])
+
+    # every judged fb period against W ring periods, and the count that ended it
     deviation, counts = [], []
     for k in range(len(f) - last, len(f)):
         inside = ph0[(ph0 >= f[k - 1]) & (ph0 <= f[k])]
+        if len(inside) < 2 or f[k] - f[k - 1] > 1.5 * T_REF:
+            deviation.append(math.inf)
+            counts.append(-1)
+            continue
         ring_t = float(np.mean(np.diff(inside)))
         deviation.append(((f[k] - f[k - 1]) - w * ring_t) / (ring_t / 256))
         ends = q[q < f[k]]
@@ -795,19 +919,25 @@ def judge(t, v, vdd, w, t_close, last=LAST):
     codes, tsels = captured_codes(t, v, vdd, f[len(f) - last:])
     indices = [c // 32 if c >= 0 else -1 for c in codes]
     wraps = sum(1 for a, b in zip(indices, indices[1:]) if a == 0 and b == 7)
+
     start, stop = r[len(r) - last], r[-1]
     keep = (t >= start) & (t <= stop)
     current = integrate(-v["i_vdd"][keep], t[keep]) / (stop - start)
-    settled = spread < 0.05 * abs(error[0])
+
+    # settled: the judged errors' mean and their spread about it, each within 5 % of the step
+    step = abs(error[0])
+    settled = abs(mean_error) < 0.05 * step and spread < 0.05 * step
     within = bool(np.all(np.abs(e_last) < 250e-12))
     periods_ok = max(abs(d) for d in deviation) <= 4
     return {
         "cycles": len(error),
         "error": error,
         "ref_times": r,
+        "slips": slips,
         "initial_error_ps": error[0] * 1e12,
         "phase_error_ps": mean_error * 1e12,
         "settle_spread_ps": spread * 1e12,
+        "slope_ps": slope * 1e12,
         "period_dev_max_steps": max(abs(d) for d in deviation),
         "counts": counts,
         "codes": codes,
@@ -818,14 +948,14 @@ def judge(t, v, vdd, w, t_close, last=LAST):
         "has_wrap": int(wraps > 0),
         "power_mw": current * vdd * 1e3,
         "settled": bool(settled),
-        "within": within,
+        "within": within and slips == 0,
         "periods_ok": bool(periods_ok),
-        "locked": int(settled and within and periods_ok),
+        "locked": int(settled and within and periods_ok and slips == 0),
     }
 
 
 def print_judged(result, prefix=""):
-    """The counts, codes and indices of the judged cycles (DR-23)."""
+    """The counts, codes and indices of the judged cycles."""
     print(f"loop: {prefix}judged counts M: {' '.join(str(c) for c in result['counts'])}")
     print(f"loop: {prefix}judged codes p: {' '.join(str(c) for c in result['codes'])}")
     print(f"loop: {prefix}judged indices: {' '.join(str(i) for i in result['indices'])}; "
@@ -882,114 +1012,168 @@ def full_form(corner, loop, band, vlock, cycles):
     print(f"loop_run_minutes = {seconds / 60:.2f}")
 
 
-def two_run_form(corner, band, vlock0, kvco, cycles, transistor_cycles):
-    """DR-12: a settling run with the ring and the divider path behavioural, fitted at this
-    corner, and a run on transistors alone started in lock. An open-loop calibration run of
-    the core moves the lock point and times the transistor run, with a short stand-in run beside
-    it for the stand-in path's own delay; the settling run then goes beside the transistor run."""
+def probe_run(corner):
+    """The stand-in path's own delay, loop open: the stand-in ring ignores the band and is
+    fitted to run at the target from its starting vctrl, so this run needs no band search."""
     target = loop_target()
-    trim = preset_trim(kvco)
-    core = Loop(corner, [], trim=trim)
-    probe = Loop(corner, ["vco", "div", "creg", "psel", "pi"], ring_fit=(target, kvco, vlock0), trim=trim)
+    vstart = corner.vdd / 2
+    probe = Loop(corner, STANDINS, ring_fit=(target, KVCO_REF * target, vstart))
     first, moved = first_edges()
+    edges = reference_edges(2e-9, 0.0, moved, first + 3)
+    t, v = probe.simulate(0, vstart, edges, 1e-3, edges[first] + 0.5 * T_REF, "probe")
+    return path_delay(t, v, corner.vdd, 2 * T_REF)
 
-    # calibrate the core's ring; beside it, the stand-in path's own delay, loop open, and the
-    # pump's gain and the filter as the model needs them
-    def probe_run():
-        edges = reference_edges(2e-9, 0.0, moved, first + 3)
-        probed = probe.simulate(band, vlock0, edges, 1e-3, edges[first] + 0.5 * T_REF, "probe")
-        return probed, pump_sweep(corner, trim, vlock0), filter_fit(corner, vlock0)
 
+def settled_state(t, v, result):
+    """vctrl and C1 1 ns before the settling run's last reference edge, the pump idle."""
+    when = result["ref_times"][-1] - 1e-9
+    return float(np.interp(when, t, v["vctrl"])), float(np.interp(when, t, v["vc1"])), when
+
+
+def correction(t, v, result):
+    """C1's step each cycle regressed on the phase error of the edge between: the pump must
+    move C1 by Icp*e/C1 with the sign of e. Returns the correlation, the slope and the offset."""
+    error = result["error"]
+    c1 = np.interp(result["ref_times"] - 1e-9, t, v["vc1"])
+    c1_step = np.diff(c1)
+    if np.std(error[:-1]) > 0 and np.std(c1_step) > 0:
+        corr = float(np.corrcoef(error[:-1], c1_step)[0, 1])
+        slope, offset = np.polyfit(error[:-1], c1_step, 1)
+        return corr, float(slope), float(offset)
+    return 0.0, 0.0, 0.0
+
+
+def two_run_verdict(a, b, drift, corr, c1_gain):
+    """Lock from the settling run a, the transistor run b, the predicted handoff drift and the
+    pump's correction; each part is returned beside it."""
+    parts = {
+        "settled": int(a["settled"] and a["within"]),
+        "drift": int(abs(drift) < DRIFT_MAX),
+        "corrected": int(corr > 0.5 and c1_gain > 0),
+        "holds": int(b["within"] and b["periods_ok"]),
+        "slope": int(abs(b["slope_ps"]) < DRIFT_MAX * 1e12),
+        "events": int(b["has_count_15"] and b["has_tsel"] and b["has_wrap"]),
+    }
+    parts["locked"] = int(all(parts.values()))
+    return parts
+
+
+def two_run_form(corner, band, vlock0, kvco, taps, cycles, transistor_cycles, probe):
+    """Two open-loop calibration runs of the core give its ring line; a settling run
+    with the ring and the divider path behavioural, fitted to that line, takes the 1.5 ns
+    step; a run on transistors alone starts from the settling run's final vctrl and C1."""
+    target = loop_target()
+    trim, span = sequencer_trim(kvco, taps)
+    print(f"loop: taps {taps[0]:.4f} and {taps[1]:.4f} V, count span {span}: trim {trim}, Icp {10 + trim} units",
+          flush=True)
+    core = Loop(corner, [], trim=trim)
+    links = {}
+
+    # calibrate the core's ring either side of the ring-deck lock point
     start = time.time()
-    (vlock, f_core, cal_run), ((t_p, v_p), pump, lpf) = run_all([lambda: core.calibrate(band, vlock0, kvco),
-                                                                probe_run])
-    seconds_cal = time.time() - start
-    t_c, v_c = cal_run[2]
+    line = core.calibrate(band, vlock0)
+    links["calibration"] = time.time() - start
+    vlock = line.vlock
+    (_, _, (t_c, v_c)), _ = line.nearest(vlock)
     delay_tr = path_delay(t_c, v_c, corner.vdd, 2 * T_REF)
-    delay_sb = path_delay(t_p, v_p, corner.vdd, 2 * T_REF)
+    delay_sb = probe.result()
     pi_delay = SB_PI_DELAY + delay_tr - delay_sb
     if pi_delay < 10e-12:
         sys.exit(f"loop: the stand-in path is slower than the transistors by {(delay_sb - delay_tr) * 1e12:.0f} ps")
 
-    # time the transistor run from the calibration run, its ring taken at the moved lock point
-    timing = core.align([cal_run], START_LATE, "transistor", scale=f_core / target)
-    if timing is None:
-        print("loop: transistor: no safe reference shift in the calibration run", flush=True)
-        timing = core.find_timing(band, vlock, START_LATE, "transistor", skip_first=True)
-
-    settle = Loop(corner, ["vco", "div", "creg", "psel", "pi"], ring_fit=(target, kvco, vlock), pi_delay=pi_delay,
-                  trim=trim)
-    (t_a, v_a, first_a, seconds_a), (t, v, t_first, seconds_b) = run_all([
+    # settle from the 1.5 ns step on the core's ring line; beside it, the pump's gain and the
+    # filter as the model needs them
+    settle = Loop(corner, STANDINS, ring_fit=(target, line.gain, vlock), pi_delay=pi_delay, trim=trim)
+    start = time.time()
+    (t_a, v_a, first_a, seconds_a), (pump, lpf) = run_all([
         lambda: settle.run(band, vlock, cycles, STEP_LATE, "settle"),
-        lambda: core.run(band, vlock, transistor_cycles, START_LATE, "transistor", timing=timing)])
-
+        lambda: (pump_sweep(corner, trim, vlock), filter_fit(corner, vlock))])
+    links["settle"] = time.time() - start
     a = judge(t_a, v_a, corner.vdd, settle.w, first_a)
     if a is None:
         sys.exit("loop: settling run: too few reference and feedback edge pairs after the loop closed")
     write_cycles(corner.dir / "loop_cycles.csv", a, t_a, v_a)
     delay_settle = path_delay(t_a, v_a, corner.vdd, first_a)
-    vctrl_end = float(np.interp(t_a[-1], t_a, v_a["vctrl"]))
-    vc1_end = float(np.interp(t_a[-1], t_a, v_a["vc1"]))
+    vctrl_h, vc1_h, t_hand = settled_state(t_a, v_a, a)
 
-    # the model at this corner against the settling run's step
+    # with the pump idle the handed-over vctrl and C1 share their charge within R*C2 (14 ns at
+    # tt), long before the loop closes: the ring runs at that voltage, not at vctrl's ripple
     pump_gain, charge0, reset_width = pump
     r_fit, c1_fit, c2_fit = lpf
-    e_model = model_step(corner, {
-        "f_ref": F_REF, "vdd": corner.vdd, "vdd_nominal": corner.vdd, "temp": corner.temp,
-        "pump_gain": pump_gain, "t_reset": reset_width, "mismatch": charge0 / (pump_gain * reset_width),
-        "i_leak": 0.0, "r": r_fit, "c1": c1_fit, "c2": c2_fit, "vco_tc": 0.0, "vco_push": 0.0,
-        "band": band, "trim": trim, "ratio": RATIO_CODE / 256, "f_lock": target, "kvco": kvco,
-        "v_lock": vlock, "v_start": vlock, "path_delay": delay_settle, "step": a["error"][0],
-        "cycles": len(a["error"]), "open_cycles": OPEN_CYCLES, "code_preset": CODE_PRESET}, a["error"][0])
-    step_gap, step_worst = step_error(a["error"], e_model)
+    v_charge = (c1_fit * vc1_h + c2_fit * vctrl_h) / (c1_fit + c2_fit)
+    drift = line.drift(v_charge)
 
+    # hand the settled state to the transistors, the reference timed from the calibration run
+    # nearer the lock point, its ring scaled to the line's frequency at the handed-over vctrl
+    timing = core.align([line.nearest(vctrl_h)[0]], START_LATE, "transistor",
+                        scale=line.nearest(vctrl_h)[1] / line.frequency(vctrl_h))
+    start = time.time()
+    if timing is None:
+        print("loop: transistor: no safe reference shift in the calibration run", flush=True)
+        timing = core.find_timing(band, vctrl_h, START_LATE, "transistor", vc1=vc1_h, skip_first=True)
+    t, v, t_first, seconds_b = core.run(band, vctrl_h, transistor_cycles, START_LATE, "transistor",
+                                        vc1=vc1_h, timing=timing)
+    links["transistor"] = time.time() - start
     b = judge(t, v, corner.vdd, core.w, t_first)
     if b is None:
         sys.exit("loop: transistor run: too few reference and feedback edge pairs after the loop closed")
     write_cycles(corner.dir / "transistor_cycles.csv", b, t, v)
-    drift, ring_open, drift_cycles = open_drift(t, v, corner.vdd, t_first)
-    error = b["error"]
-    r = b["ref_times"]
-    # each cycle the pump must move C1 by Icp*e/C1 with the sign of the phase error e: its voltage,
-    # read 1 ns before each reference edge, is regressed on the error of the edge between
-    c1 = np.interp(r - 1e-9, t, v["vc1"])
-    c1_step = np.diff(c1)
-    if np.std(error[:-1]) > 0 and np.std(c1_step) > 0:
-        corr = float(np.corrcoef(error[:-1], c1_step)[0, 1])
-        slope, offset = np.polyfit(error[:-1], c1_step, 1)
-    else:
-        corr, slope, offset = 0.0, 0.0, 0.0
-    corrected = int(corr > 0.5 and slope > 0)
-    holds = int(b["within"] and b["periods_ok"])
-    events = int(b["has_count_15"] and b["has_tsel"] and b["has_wrap"])
-    settled = int(a["settled"] and a["within"])
+    open_drift_fb, ring_open, drift_cycles = open_drift(t, v, corner.vdd, t_first)
+    corr, c1_gain, c1_offset = correction(t, v, b)
 
-    print(f"loop: calibration at {corner.name}: band {band}, ring-deck lock point {vlock0:.4f} V, "
-          f"the core's ring {f_core / 1e6:.3f} MHz there, lock point {vlock:.4f} V "
-          f"({seconds_cal / 60:.2f} min with the stand-in probe beside it)")
+    # the model at this corner, from the settling run's step and from the transistor run's start
+    start = time.time()
+    values = {
+        "f_ref": F_REF, "vdd": corner.vdd, "vdd_nominal": corner.vdd, "temp": corner.temp,
+        "pump_gain": pump_gain, "t_reset": reset_width, "mismatch": charge0 / (pump_gain * reset_width),
+        "i_leak": 0.0, "r": r_fit, "c1": c1_fit, "c2": c2_fit, "vco_tc": 0.0, "vco_push": 0.0,
+        "band": band, "trim": trim, "ratio": RATIO_CODE / 256, "f_lock": target, "kvco": line.gain,
+        "v_lock": vlock, "v_start": vlock, "path_delay": delay_settle, "step": a["error"][0],
+        "cycles": len(a["error"]), "open_cycles": OPEN_CYCLES, "code_preset": CODE_PRESET}
+    e_model = model_step(corner, values, a["error"][0])
+    step_gap, step_worst = step_error(a["error"], e_model)
+    e_model_tr = model_step(corner, dict(values, v_start=v_charge, path_delay=delay_tr, step=b["error"][0],
+                                         cycles=len(b["error"])), b["error"][0])
+    tr_gap, tr_worst = step_error(b["error"], e_model_tr)
+    links["model"] = time.time() - start
+
+    verdict = two_run_verdict(a, b, drift, corr, c1_gain)
+    settled, corrected = verdict["settled"], verdict["corrected"]
+
+    print(f"loop: calibration at {corner.name}: band {band}, ring-deck lock point {vlock0:.4f} V, the core's "
+          f"ring line through its runs at {line.v_low:.4f} and {line.v_high:.4f} V")
     print(f"trim = {trim}")
-    print(f"vctrl_calibrated_v = {vlock:.4f}")
-    print(f"f_core_at_preset_mhz = {f_core / 1e6:.3f}")
+    print(f"trim_count_span = {span}")
+    print(f"f_core_low_mhz = {line.f_low / 1e6:.4f}")
+    print(f"f_core_high_mhz = {line.f_high / 1e6:.4f}")
+    print(f"kvco_core_mhz_per_v = {line.gain / 1e6:.2f}")
+    print(f"vctrl_calibrated_v = {vlock:.5f}")
     print(f"path_delay_transistor_ps = {delay_tr * 1e12:.1f}")
     print(f"path_delay_standin_unfitted_ps = {delay_sb * 1e12:.1f}")
     print(f"path_delay_settle_ps = {delay_settle * 1e12:.1f}")
     print(f"standin_line_delay_ps = {pi_delay * 1e12:.1f}")
 
     print(f"loop: settling run at {corner.name}: pump, filter, PFD, bias and buffer as transistors; ring "
-          f"behavioural, linear through {target / 1e6:.2f} MHz at {vlock:.4f} V with the ring deck's gain; "
+          f"behavioural, the core's ring line through {target / 1e6:.2f} MHz at {vlock:.5f} V; "
           f"divider path behavioural at this corner's levels, its delay fitted to the transistors'")
     print(f"settle_initial_error_ps = {a['initial_error_ps']:.1f}")
-    print(f"settle_spread_ps = {a['settle_spread_ps']:.1f}")
     print(f"settle_phase_error_ps = {a['phase_error_ps']:.2f}")
+    print(f"settle_spread_ps = {a['settle_spread_ps']:.1f}")
+    print(f"settle_slope_ps = {a['slope_ps']:.3f}")
     print(f"settle_period_dev_max_steps = {a['period_dev_max_steps']:.2f}")
     print(f"settle_settled = {settled}")
-    print(f"settle_vctrl_end_v = {vctrl_end:.4f}")
-    print(f"settle_c1_end_v = {vc1_end:.4f}")
-    print(f"settle_run_minutes = {seconds_a / 60:.2f}")
+    print(f"loop: handoff {(t_a[-1] - t_hand) * 1e9:.1f} ns before the settling run's end, 1 ns before its last "
+          f"reference edge")
+    print(f"settle_vctrl_end_v = {vctrl_h:.5f}")
+    print(f"settle_c1_end_v = {vc1_h:.5f}")
+    print(f"settle_charge_v = {v_charge:.5f}")
+    print(f"loop: the core's ring line gives {line.frequency(v_charge) / 1e6:.4f} MHz at the handed-over charge's "
+          f"{v_charge:.5f} V, {line.outside(v_charge) * 1e3:.1f} mV outside the calibrated span "
+          f"({line.drift(vctrl_h) * 1e12:.3f} ps a cycle at vctrl itself)")
+    print(f"handoff_drift_ps = {drift * 1e12:.3f}")
 
     print(f"loop: model at {corner.name}: real-number model (Verilator) with the pump's gain from a phase-offset "
-          f"sweep of the PFD and pump, the filter from its impedance with the idle pump, and the settling run's "
-          f"ring line and path delay")
+          f"sweep of the PFD and pump, the filter from its impedance with the idle pump, and the core's ring line")
     print(f"model_pump_gain_ua = {pump_gain * 1e6:.2f}")
     print(f"model_pump_balance_ps = {-charge0 / pump_gain * 1e12:.1f}")
     print(f"model_reset_pulse_ps = {reset_width * 1e12:.0f}")
@@ -997,43 +1181,54 @@ def two_run_form(corner, band, vlock0, kvco, cycles, transistor_cycles):
     print(f"model_c1_pf = {c1_fit * 1e12:.2f}")
     print(f"model_c2_pf = {c2_fit * 1e12:.3f}")
     n = min(10, len(e_model))
-    print("loop: first cycles' phase error (ps), model: " + " ".join(f"{e * 1e12:.0f}" for e in e_model[:n]))
+    print("loop: first cycles' phase error (ps), model from the step: " + " ".join(f"{e * 1e12:.0f}" for e in e_model[:n]))
     print(f"loop: the model and the settling run differ most at cycle {step_worst}: "
           f"{a['error'][step_worst] * 1e12:.1f} ps against {e_model[step_worst] * 1e12:.1f} ps")
     print(f"model_phase_error_ps = {np.mean(e_model[-LAST:]) * 1e12:.2f}")
     print(f"step_error_pct = {step_gap * 100:.2f}")
+    print("loop: phase error (ps), model from the transistor run's start: "
+          + " ".join(f"{e * 1e12:.0f}" for e in e_model_tr))
+    print(f"loop: the model and the transistor run differ most at cycle {tr_worst}: "
+          f"{b['error'][tr_worst] * 1e12:.1f} ps against {e_model_tr[tr_worst] * 1e12:.1f} ps, "
+          f"model started at {v_charge:.5f} V with the transistor path delay")
+    print(f"transistor_gap_pct = {tr_gap * 100:.1f}")
 
-    print(f"loop: transistor run at {corner.name}: every block transistors, vctrl and C1 from "
-          f"{vlock:.4f} V, {transistor_cycles} closed cycles with fb {START_LATE * 1e12:.0f} ps late at the first")
-    print(f"transistor_open_fb_drift_ps = {drift * 1e12:.2f}")
+    print(f"loop: transistor run at {corner.name}: every block transistors, vctrl {vctrl_h:.5f} V and C1 "
+          f"{vc1_h:.5f} V from the settling run, {transistor_cycles} closed cycles with fb "
+          f"{START_LATE * 1e12:.0f} ps late at the first")
+    print(f"transistor_open_fb_drift_ps = {open_drift_fb * 1e12:.2f}")
     print(f"loop: fb's drift is its mean period less 20 ns over the {drift_cycles} open-loop periods after the "
           f"first counts; the ring ran at {ring_open / 1e6:.3f} MHz over the last 40 ns before the loop closed")
     print(f"transistor_open_ring_error_pct = {(ring_open / target - 1) * 100:.4f}")
-    n = min(10, len(a["error"]), len(error))
-    print("loop: first cycles' phase error (ps), settling run: "
-          + " ".join(f"{e * 1e12:.0f}" for e in a["error"][:n]))
-    print("loop: first cycles' phase error (ps), transistor run: "
-          + " ".join(f"{e * 1e12:.0f}" for e in error[:n]))
+    n = min(10, len(a["error"]), len(b["error"]))
+    print("loop: first cycles' phase error (ps), settling run: " + " ".join(f"{e * 1e12:.0f}" for e in a["error"][:n]))
+    print("loop: phase error (ps), transistor run: " + " ".join(f"{e * 1e12:.0f}" for e in b["error"]))
     print(f"transistor_initial_error_ps = {b['initial_error_ps']:.1f}")
     print(f"transistor_correction_corr = {corr:.3f}")
-    print(f"transistor_c1_step_uv_per_ps = {slope * 1e-6:.4f}")
-    if slope > 0:
-        print(f"transistor_pump_balance_ps = {-offset / slope * 1e12:.1f}")
-    print(f"loop: the pump's charge each cycle against the phase error: C1 steps {slope * 1e-6:.3f} uV per ps "
-          f"(Icp/C1 at 42 uA and 55 pF is 0.764), correlation {corr:.3f}; no net charge at the balance error")
+    print(f"transistor_c1_step_uv_per_ps = {c1_gain * 1e-6:.4f}")
+    if c1_gain > 0:
+        print(f"transistor_pump_balance_ps = {-c1_offset / c1_gain * 1e12:.1f}")
     print(f"transistor_correction_right = {corrected}")
     print_judged(b)
+    print(f"transistor_slips = {b['slips']}")
     print(f"period_dev_max_steps = {b['period_dev_max_steps']:.2f}")
-    print(f"vctrl_lock_v = {tail_mean(t, v, b, 'vctrl'):.4f}")
+    print(f"vctrl_lock_v = {tail_mean(t, v, b, 'vctrl'):.5f}")
+    print(f"slope_ps = {b['slope_ps']:.3f}")
     print(f"phase_error_ps = {b['phase_error_ps']:.2f}")
     print(f"power_mw = {b['power_mw']:.3f}")
+    print(f"calibration_minutes = {links['calibration'] / 60:.2f}")
+    print(f"settle_link_minutes = {links['settle'] / 60:.2f}")
+    print(f"settle_run_minutes = {seconds_a / 60:.2f}")
+    print(f"transistor_link_minutes = {links['transistor'] / 60:.2f}")
     print(f"transistor_run_minutes = {seconds_b / 60:.2f}")
-    print("loop: phase_error_ps, power_mw and period_dev_max_steps come from the transistor run; "
-          "locked needs the settling run settled within 5 % of its 1.5 ns step and within 250 ps, and the "
-          "transistor run correcting with the right sign (C1's step each cycle rising with the phase error), "
-          "within 250 ps and 4 steps on every period, its "
+    print(f"model_minutes = {links['model'] / 60:.2f}")
+    print("loop: phase_error_ps, power_mw, slope_ps and period_dev_max_steps come from the transistor run; "
+          "locked needs the settling run settled (the mean of its last 16 errors and their spread about it each "
+          "under 5 % of its 1.5 ns step, all within 250 ps), the core's ring line predicting under 1 ps of drift "
+          "a cycle at the handed-over filter's voltage, and the transistor run correcting with the right sign, its last 16 "
+          "errors within 250 ps with a slope under 1 ps a cycle, every period within 4 steps, no slip, and its "
           "judged cycles holding a count of 15, a code at index 7 and an index wrap")
-    print(f"locked = {int(settled and corrected and holds and events)}")
+    print(f"locked = {verdict['locked']}")
 
 
 def loop_target():
@@ -1041,7 +1236,8 @@ def loop_target():
 
 
 def main():
-    global TRTOL
+    global TRTOL, SLOTS
+    start = time.time()
     parser = argparse.ArgumentParser(description="closed transistor loop at N = 15 + 246/256")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--process", default="tt")
@@ -1061,6 +1257,7 @@ def main():
     if "SPICE_USERINIT_DIR" in os.environ and TRTOL != 7:
         sys.exit("loop: under signoff the start-up file sets the solver; --trtol runs outside it")
 
+    SLOTS = threading.Semaphore(RUNS_AT_ONCE)
     corner = Corner(args)
     standins = [b for b in args.standins.split(",") if b]
     for block in standins:
@@ -1071,30 +1268,41 @@ def main():
     print(f"loop: corner {corner.name}, {devices} kit devices in the core, stand-ins: "
           f"{', '.join(standins) or 'none'}, form: {args.form}, trtol {TRTOL} with KLU in every deck", flush=True)
 
-    start = time.time()
+    # the stand-in path's delay needs no band: run it beside the band search
+    background = ThreadPoolExecutor(1)
+    probe = background.submit(probe_run, corner) if args.form == "two-run" else None
+    started = time.time()
     if args.band is not None and args.vctrl is not None:
         band, vlock, kvco = args.band, args.vctrl, (args.kvco or float("nan"))
+        taps = None
+        if args.form == "two-run":
+            # the trim needs the bias block's taps: one ring deck at vmid gives them
+            loop.ring_frequency(band, corner.vdd / 2, f"b{band}_taps")
+            taps = loop.taps[(band, corner.vdd / 2)]
     else:
-        band, vlock, kvco = loop.preset()
+        band, vlock, kvco, taps = loop.preset()
     print(f"band = {band}")
     if not math.isnan(kvco):
         print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
     print(f"vctrl_preset_v = {vlock:.4f}")
     print(f"devices = {devices}")
     print(f"trtol = {TRTOL}")
-    print(f"preset_minutes = {(time.time() - start) / 60:.2f}", flush=True)
+    print(f"preset_minutes = {(time.time() - started) / 60:.2f}", flush=True)
     if args.form == "full":
-        if not math.isnan(kvco) and not standins:
-            vlock, f_core, _ = loop.calibrate(band, vlock, kvco)
-            print(f"f_core_at_preset_mhz = {f_core / 1e6:.3f}")
-            print(f"vctrl_calibrated_v = {vlock:.4f}")
+        if not standins:
+            line = loop.calibrate(band, vlock)
+            vlock = line.vlock
+            print(f"vctrl_calibrated_v = {vlock:.5f}")
         full_form(corner, loop, band, vlock, args.cycles or LOOP_CYCLES)
     else:
         if math.isnan(kvco):
             sys.exit("loop: the two-run form needs the ring's gain (run the preset, or give --kvco)")
-        two_run_form(corner, band, vlock, kvco, args.cycles or SETTLE_CYCLES, args.transistor_cycles)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"core_minutes = {(children.ru_utime + children.ru_stime) / 60:.2f}")
+        two_run_form(corner, band, vlock, kvco, taps, args.cycles or SETTLE_CYCLES, args.transistor_cycles, probe)
+    background.shutdown()
+
+    # every child has been waited for
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"core_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
     print(f"bench_minutes = {(time.time() - start) / 60:.2f}")
 
 

@@ -58,24 +58,25 @@ c1 nc vss 55p
 c2 vctrl vss 1.1p
 .ends lpf
 
-* ring: amplitude-regulated quadrature oscillator, x = cos(theta), y = sin(theta),
+* ring: a phase integrator, th in cycles, ph(k) = sin(2 pi th - k pi/4) through a tanh limiter,
 * f = fband * (1 + 0.35 * (vctrl - 0.9)) with fband = 350 MHz * 1.06^band
+* The phase is integrated as a straight line, which trap keeps exact at any time step. A
+* quadrature pair under trap runs slow by (w h)^2/12, 0.13 % at 25 ps, which is 26 ps of fb
+* drift a reference cycle.
 .subckt vco vdd vss vctrl ibn band3 band2 band1 band0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
 rbn ibn vss 10k
 .func wband() {2*pi*350e6*pow(1.06, 8*u(v(band3)-VHALF) + 4*u(v(band2)-VHALF) + 2*u(v(band1)-VHALF) + u(v(band0)-VHALF))}
 bw wr vss v = 1e-9*wband()*(1 + 0.35*(v(vctrl) - 0.9))
-bx vss x i = 1p*(-1e9*v(wr)*v(y) + 2e8*(1 - v(x)*v(x) - v(y)*v(y))*v(x))
-cx x vss 1p
-by vss y i = 1p*(1e9*v(wr)*v(x) + 2e8*(1 - v(x)*v(x) - v(y)*v(y))*v(y))
-cy y vss 1p
-bph0 ph0 vss v = VHALF*(1 + tanh(6*(v(y)*1.000000000 - v(x)*0.000000000)))
-bph1 ph1 vss v = VHALF*(1 + tanh(6*(v(y)*0.707106781 - v(x)*0.707106781)))
-bph2 ph2 vss v = VHALF*(1 + tanh(6*(v(y)*0.000000000 - v(x)*1.000000000)))
-bph3 ph3 vss v = VHALF*(1 + tanh(6*(v(y)*-0.707106781 - v(x)*0.707106781)))
-bph4 ph4 vss v = VHALF*(1 + tanh(6*(v(y)*-1.000000000 - v(x)*0.000000000)))
-bph5 ph5 vss v = VHALF*(1 + tanh(6*(v(y)*-0.707106781 - v(x)*-0.707106781)))
-bph6 ph6 vss v = VHALF*(1 + tanh(6*(v(y)*-0.000000000 - v(x)*-1.000000000)))
-bph7 ph7 vss v = VHALF*(1 + tanh(6*(v(y)*0.707106781 - v(x)*-0.707106781)))
+bth vss th i = 1p*1e9*v(wr)/(2*pi)
+cth th vss 1p
+bph0 ph0 vss v = VHALF*(1 + tanh(6*sin(2*pi*v(th) - 0*pi/4)))
+bph1 ph1 vss v = VHALF*(1 + tanh(6*sin(2*pi*v(th) - 1*pi/4)))
+bph2 ph2 vss v = VHALF*(1 + tanh(6*sin(2*pi*v(th) - 2*pi/4)))
+bph3 ph3 vss v = VHALF*(1 + tanh(6*sin(2*pi*v(th) - 3*pi/4)))
+bph4 ph4 vss v = VHALF*(1 + tanh(6*sin(2*pi*v(th) - 4*pi/4)))
+bph5 ph5 vss v = VHALF*(1 + tanh(6*sin(2*pi*v(th) - 5*pi/4)))
+bph6 ph6 vss v = VHALF*(1 + tanh(6*sin(2*pi*v(th) - 6*pi/4)))
+bph7 ph7 vss v = VHALF*(1 + tanh(6*sin(2*pi*v(th) - 7*pi/4)))
 .ends vco
 
 * divider: XSPICE gates, so that the only co-simulated inputs are the logic's; a counter on ph0

@@ -25,7 +25,11 @@ DRIFT_BANDS = (0, 15)
 KVCO_STEP = 0.25               # gain taken over vmid +/- this, the calibration taps
 PUSH_STEP = 0.05               # vdd moved by this much each way for the pushing figure
 TARGET = 800e6
-START = 2e-9                   # ring runs: edges counted from here
+# Ring runs count their edges from START. The bank's off plates are pulled up by a small current
+# on vbp, so the ring runs fast after the operating point and slows as they settle, slowest at low
+# vctrl. Band 15 at the window's low end came within 0.05 % of its 60 to 80 ns frequency from 46 ns
+# at tt, 50.5 ns at ss_hot and 40 ns at ff_cold, having read 2.3 to 2.8 % fast from 2 ns.
+START = 60e-9
 EDGES = 4                      # ring runs: edges wanted after START
 LONGER = 2.5                   # a run short of EDGES edges is made again with its guess divided by this
 # Largest step. At -40 C a 30 ps step took 12 to 15 Newton iterations a point against 6 at 20 ps,

@@ -19,7 +19,8 @@ Wp, Wn, Li = 4, 2, 0.15          # ring inverter
 Wlp, Wln, Wlh, Wlf = 3, 1.5, 24, 12  # latch inverter and its header and footer
 Cu   = 1.35    # unit MIM side
 Wsw  = [0.42, 0.5, 1, 2]  # switch W, x1 x2 x4 x8
-Wpu, Lpu = 0.42, 1         # off-plate pull-up
+Wpu, Lpu = 0.42, 0.15      # off-plate pull-up
+Wpg = 0.42                 # pull-up gate, on only while its switch is off
 Wb1n, Wb1p, Wb2n, Wb2p = 0.5, 1.0, 1.0, 2.0  # phase buffers
 Cdec = 10      # bias bypass MIM side
 cw_ring, cw_ph, cw_bias = "3f", "2f", "10f"
@@ -107,7 +108,8 @@ for j, nd in enumerate(nodes):
         yy = y0 + 700 + 200 * i
         s.mim_at(f"CB{i}_{nd}", x, yy, nd, f"cb{i}_{nd}", Cu, Cu, 2 ** i)
         nfet(f"MS{i}_{nd}", x + 200, yy, f"cb{i}_{nd}", f"bandb{i}", "vss", "vss", Wsw[i], 0.15)
-        s.mos_at("pfet_01v8", f"MU{i}_{nd}", x + 300, yy, f"cb{i}_{nd}", "vbp", "vdd", "vdd", Wpu, Lpu)
+        pfet(f"MG{i}_{nd}", x + 300, yy - 60, f"pu{i}_{nd}", f"bandb{i}", "vdd", "vdd", Wpg, 0.15)
+        pfet(f"MU{i}_{nd}", x + 300, yy + 60, f"cb{i}_{nd}", "vbp", f"pu{i}_{nd}", "vdd", Wpu, Lpu)
 
 # write the size comments of the ring cells
 s.note(-700, 0, f"header: {Wph/Wpd:g}x the pmos diode, L={Lb}: light starving, low flicker")
@@ -118,8 +120,10 @@ s.note(-700, 200, "latch (right of each cell): 3/4 of the main inverter and its 
 s.note(-700, 225, "at 1/2 the state with every a equal to its b held still; at 3/4 it does not")
 s.note(-700, 700, f"band unit: MIM {Cu}x{Cu} um ~{1.778*Cu*Cu+0.12*Cu:.1f} fF; x1 x2 x4 x8;")
 s.note(-700, 725, "switch W 0.42, 0.5, 1, 2 um: R_on C under 20 ps; narrow for a small off-capacitance")
-s.note(-700, 750, "pull-up: standard pfet 0.42/1 on vbp, well under 1 uA; holds an off plate near vdd")
-s.note(-700, 775, "so its switch junction is reverse biased and cannot pump it; far too weak to load the node")
+s.note(-700, 750, "pull-up: pfet 0.42/0.15 on vbp lifts an off plate from 0 V to its level within 35 ns of a")
+s.note(-700, 775, "band change; a 0.42/1 took microseconds and the ring sped up by 0.1 % meanwhile. A longer")
+s.note(-700, 800, "gate loads the plate (lvt 0.42/1 slowed band 13 by 0.6 %, 0.42/2 by 4 %) and a stronger one")
+s.note(-700, 825, "lifts the plate's peak further above vdd; MG cuts the pull-up off while its switch is on")
 
 # place the phase buffers
 phase_src = ["a1", "b2", "a3", "b4", "b1", "a2", "b3", "a4"]

@@ -104,5 +104,229 @@ xmpsmid vmid pre_midb vctrl vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2
             loop.selector_held_off(self.LPF.replace("pre_hi\n", "pre_hi pre_hib\n", 1))
 
 
+VDD = 1.8
+W = loop.RATIO_CODE / 256
+RING_T = loop.T_REF / W
+RAMP = 20e-12
+
+
+def clock(t, rises, falls):
+    """A clock through the given edge times, each a 20 ps linear ramp centred on its time."""
+    rises, falls = np.asarray(rises), np.asarray(falls)
+    up = np.clip((t[:, None] - rises[None, :]) / RAMP + 0.5, 0, 1)
+    down = np.clip((t[:, None] - falls[None, :]) / RAMP + 0.5, 0, 1)
+    return VDD * (up.sum(axis=1) - down.sum(axis=1))
+
+
+def ring(t, period, start=0.0):
+    """A square ring phase of the given period, built cycle by cycle without a sum over edges."""
+    phase = (t - start) / period
+    edge = np.floor(phase + 0.5)
+    near_rise = (phase - edge) * period
+    rise = np.clip(near_rise / RAMP + 0.5, 0, 1)
+    half = np.floor(phase) + 0.5
+    fall = np.clip((phase - half) * period / RAMP + 0.5, 0, 1)
+    high = np.where(phase - np.floor(phase) < 0.5, 1.0, 0.0)
+    level = np.where(np.abs(near_rise) < RAMP, rise, np.where(np.abs((phase - half) * period) < RAMP, 1 - fall, high))
+    return VDD * level
+
+
+def code_levels(t, select, words, tsel=0):
+    """Constant code nodes: the select bits given as a list of hot indices, and the count of
+    hot interpolator words."""
+    v = {f"sel{k}": np.full_like(t, VDD if k in select else 0.0) for k in range(8)}
+    v["tsel"] = np.full_like(t, VDD * tsel)
+    v.update({f"w{k}": np.full_like(t, VDD if k < words else 0.0) for k in range(32)})
+    return v
+
+
+def record(errors, fb_moves=None, drop=None, current=1e-3, stop_after=1e-9):
+    """A closed-loop record: reference edges every T from 10 ns, fb late by errors[k], a ring
+    of W periods a reference period, q a count before each fb edge, and the supply current."""
+    ref = 10e-9 + np.arange(len(errors)) * loop.T_REF
+    fb = ref + np.asarray(errors)
+    for k, move in (fb_moves or {}).items():
+        fb[k] += move
+    if drop is not None:
+        fb = np.delete(fb, drop)
+    t = np.arange(0, ref[-1] + stop_after, 5e-12)
+    v = {"ref": clock(t, ref, ref + loop.T_REF / 2), "fb": clock(t, fb, fb + 2e-9),
+         "ph0": ring(t, RING_T), "q": clock(t, fb - 3e-9, fb - 1e-9),
+         "i_vdd": np.full_like(t, -current), "vctrl": np.full_like(t, 0.9), "vc1": np.full_like(t, 0.9)}
+    v.update(code_levels(t, [2, 3], 5))
+    return t, v
+
+
+def settling(offset, cycles=40, step=1.5e-9):
+    """A step of 1.5 ns decaying over five cycles to the given offset."""
+    k = np.arange(cycles)
+    return offset + (step - offset) * np.exp(-k / 5.0) * (k < 20)
+
+
+class Judge(unittest.TestCase):
+    def test_settled_at_zero(self):
+        print("loop bench: a 1.5 ns step settled at 0 ps is locked, with power and codes read back")
+        t, v = record(settling(0.0))
+        result = loop.judge(t, v, VDD, W, 5e-9)
+        self.assertEqual(result["locked"], 1)
+        self.assertAlmostEqual(result["initial_error_ps"], 1500, delta=0.5)
+        self.assertAlmostEqual(result["phase_error_ps"], 0, delta=0.5)
+        self.assertAlmostEqual(result["power_mw"], 1.8, delta=0.01)
+        self.assertEqual(result["codes"], [69] * loop.LAST)
+        self.assertLess(result["period_dev_max_steps"], 0.2)
+        self.assertEqual(result["slips"], 0)
+
+    def test_settled_off_zero(self):
+        print("loop bench: a step settled at +204 ps or -204 ps is not locked, though its spread is nil")
+        for offset in (204e-12, -204e-12):
+            t, v = record(settling(offset))
+            result = loop.judge(t, v, VDD, W, 5e-9)
+            self.assertAlmostEqual(result["phase_error_ps"], offset * 1e12, delta=0.5)
+            self.assertLess(result["settle_spread_ps"], 1)
+            self.assertFalse(result["settled"])
+            self.assertEqual(result["locked"], 0)
+
+    def test_mean_bound(self):
+        print("loop bench: settled means within 5 % of the step: 60 ps passes and 90 ps fails, either sign")
+        for offset, settled in ((60e-12, True), (-60e-12, True), (90e-12, False), (-90e-12, False)):
+            t, v = record(settling(offset))
+            self.assertEqual(loop.judge(t, v, VDD, W, 5e-9)["settled"], settled, offset)
+
+    def test_bad_period_first_and_last(self):
+        print("loop bench: an fb period 10 steps off at the first or the last judged cycle fails the period check")
+        errors = np.zeros(40)
+        step = RING_T / 256
+        for index in (40 - loop.LAST - 1, 39):
+            for sign in (1, -1):
+                t, v = record(errors, fb_moves={index: sign * 10 * step})
+                result = loop.judge(t, v, VDD, W, 5e-9)
+                self.assertAlmostEqual(result["period_dev_max_steps"], 10, delta=0.3)
+                self.assertFalse(result["periods_ok"])
+                self.assertEqual(result["locked"], 0)
+        t, v = record(errors, fb_moves={40 - loop.LAST - 1: 3 * step})
+        self.assertTrue(loop.judge(t, v, VDD, W, 5e-9)["periods_ok"])
+
+    def test_missing_fb(self):
+        print("loop bench: a reference edge with no fb edge in the judged cycles is a slip, not locked")
+        t, v = record(np.zeros(40), drop=30)
+        result = loop.judge(t, v, VDD, W, 5e-9)
+        self.assertEqual(result["slips"], 1)
+        self.assertFalse(result["within"])
+        self.assertEqual(result["locked"], 0)
+
+    def test_last_fb_after_record(self):
+        print("loop bench: the last reference edge, its fb past the record's end, is left out, not a slip")
+        t, v = record(np.full(40, 1.2e-9), stop_after=1e-9)
+        result = loop.judge(t, v, VDD, W, 5e-9)
+        self.assertEqual(result["slips"], 0)
+        self.assertEqual(result["cycles"], 39)
+
+    def test_short_record(self):
+        print("loop bench: a record with fewer than 18 judged pairs gives no judgement")
+        t, v = record(np.zeros(17))
+        self.assertIsNone(loop.judge(t, v, VDD, W, 5e-9))
+
+    def test_slope(self):
+        print("loop bench: the slope of the last 16 errors, 1.5 ps a cycle, both signs")
+        for slope in (1.5e-12, -1.5e-12):
+            errors = 20e-12 + slope * np.arange(40)
+            t, v = record(errors)
+            self.assertAlmostEqual(loop.judge(t, v, VDD, W, 5e-9)["slope_ps"], slope * 1e12, delta=0.02)
+
+
+class Verdict(unittest.TestCase):
+    SETTLED = {"settled": True, "within": True}
+    HELD = {"within": True, "periods_ok": True, "slope_ps": 0.2, "has_count_15": 1, "has_tsel": 1,
+            "has_wrap": 1}
+
+    def test_all_met(self):
+        print("loop bench: settled, handed over within 1 ps a cycle, correcting and holding: locked")
+        self.assertEqual(loop.two_run_verdict(self.SETTLED, self.HELD, 0.5e-12, 0.99, 7e5)["locked"], 1)
+
+    def test_slope_and_drift(self):
+        print("loop bench: a slope or a predicted drift over 1 ps a cycle, either sign, is not locked")
+        for slope in (1.2, -1.2):
+            held = dict(self.HELD, slope_ps=slope)
+            self.assertEqual(loop.two_run_verdict(self.SETTLED, held, 0.0, 0.99, 7e5)["locked"], 0)
+        for drift in (1.2e-12, -1.2e-12):
+            self.assertEqual(loop.two_run_verdict(self.SETTLED, self.HELD, drift, 0.99, 7e5)["locked"], 0)
+
+    def test_each_part(self):
+        print("loop bench: an unsettled step, a wrong correction or a missing event is not locked")
+        self.assertEqual(loop.two_run_verdict(dict(self.SETTLED, settled=False), self.HELD, 0, 0.99, 7e5)["locked"], 0)
+        self.assertEqual(loop.two_run_verdict(self.SETTLED, self.HELD, 0, 0.99, -7e5)["locked"], 0)
+        self.assertEqual(loop.two_run_verdict(self.SETTLED, dict(self.HELD, has_wrap=0), 0, 0.99, 7e5)["locked"], 0)
+
+
+class Codes(unittest.TestCase):
+    def test_known_codes(self):
+        print("loop bench: codes at even, odd and wrapping indices, and tsel")
+        t = np.array([0.0, 1e-9])
+        for select, words, tsel, code in (([2, 3], 5, 0, 69), ([3, 4], 5, 0, 123), ([7, 0], 5, 1, 251),
+                                          ([0, 1], 0, 0, 0), ([1, 2], 0, 0, 32)):
+            codes, tsels = loop.captured_codes(t, code_levels(t, select, words, tsel), VDD, [0.5e-9])
+            self.assertEqual((codes[0], tsels[0]), (code, tsel), select)
+
+    def test_garbled_select(self):
+        print("loop bench: a select with one, three or two apart hot bits gives no code")
+        t = np.array([0.0, 1e-9])
+        for select in ([2], [2, 3, 4], [2, 4]):
+            codes, _ = loop.captured_codes(t, code_levels(t, select, 5), VDD, [0.5e-9])
+            self.assertEqual(codes[0], -1, select)
+
+
+class PathDelay(unittest.TestCase):
+    def path(self, delay, select, words, fb_extra=None):
+        """q just after a ring edge each count, fb a delay after the ring edge 1.5 + p/256 periods on."""
+        code = loop.captured_codes(np.array([0.0, 1.0]), code_levels(np.array([0.0, 1.0]), select, words),
+                                   VDD, [0.5])[0][0]
+        edge = (8 + np.arange(12) * 16) * RING_T
+        q = edge + 0.2 * RING_T
+        fb = edge + (1.5 + code / 256) * RING_T + delay
+        if fb_extra is not None:
+            fb = fb_extra(fb)
+        t = np.arange(0, fb[-1] + 3e-9, 5e-12)
+        v = {"fb": clock(t, fb, fb + 2e-9), "q": clock(t, q, q + 3 * RING_T), "ph0": ring(t, RING_T)}
+        v.update(code_levels(t, select, words))
+        return t, v
+
+    def test_known_delay(self):
+        print("loop bench: a 2.9 ns path delay back at codes 69 and 123")
+        for select, words in (([2, 3], 5), ([3, 4], 5)):
+            t, v = self.path(2.9e-9, select, words)
+            self.assertAlmostEqual(loop.path_delay(t, v, VDD, 0.0), 2.9e-9, delta=0.5e-12)
+
+    def test_no_fb(self):
+        print("loop bench: no fb edge after the start, or no code, stops the bench")
+        t, v = self.path(2.9e-9, [2, 3], 5)
+        with self.assertRaises(SystemExit):
+            loop.path_delay(t, v, VDD, t[-1])
+        t, v = self.path(2.9e-9, [2, 4], 5)
+        with self.assertRaises(SystemExit):
+            loop.path_delay(t, v, VDD, 0.0)
+
+
+class SequencerTrim(unittest.TestCase):
+    # a gain of 468.75 MHz/V over taps 0.5 V apart counts a span of 300 in 1,024 cycles at N 16,
+    # and 12 units of 300 x 4096 come nearest the logic's 4086 x 3611
+    def test_known_trim(self):
+        print("loop bench: the sequencer's trim at a known span, and at twice and half the gain")
+        self.assertEqual(loop.sequencer_trim(468.75e6, (0.65, 1.15)), (2, 300))
+        self.assertEqual(loop.sequencer_trim(937.5e6, (0.65, 1.15)), (0, 600))
+        self.assertEqual(loop.sequencer_trim(234.375e6, (0.65, 1.15)), (14, 150))
+
+    def test_swapped_taps_and_missing_logic(self):
+        print("loop bench: swapped taps or a missing logic file give no trim")
+        with self.assertRaises(SystemExit):
+            loop.sequencer_trim(468.75e6, (1.15, 0.65))
+        kept = loop.LOGIC
+        loop.LOGIC = kept.with_name("missing_logic.sv")
+        try:
+            with self.assertRaises(SystemExit):
+                loop.sequencer_trim(468.75e6, (0.65, 1.15))
+        finally:
+            loop.LOGIC = kept
+
+
 if __name__ == "__main__":
     unittest.main(verbosity=0)
