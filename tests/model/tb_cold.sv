@@ -38,6 +38,17 @@ module tb_cold;
   localparam real PeriodAllowance = 0.1;
   localparam real ErrorLimit = 250e-12;
 
+  // The codes change at ref rise and creg takes them at q rise, which must lead it by 2 ns.
+  localparam real CaptureFloor = 2e-9;
+
+  // ref cycles for a passing recheck to bring lock, and for a phase hit to be corrected to
+  // 250 ps or to clear lock
+  localparam int RecheckLock = 2048;
+  localparam int HitSettle   = 100;
+
+  // W moves to a new ratio by at most 2^-15 of itself a ref cycle
+  localparam real RampRate = 1.0 / 32768.0;
+
   logic        ref_clk, fb;
   logic        rst_n = 1'b0;
   logic [7:0]  paddr = '0;
@@ -210,6 +221,39 @@ module tb_cold;
             $sformatf("phase error %.1f ps while locked at cycle %0d", e * 1e12, cycle));
     end
     lock_edges = (lock && !disturbed) ? lock_edges + 1 : 0;
+  end
+
+  // Fail on lock, or the sequencer's Locked state, while cal_err is set.
+  int lock_with_error = 0;
+
+  always @(posedge ref_clk) begin
+    if (watching && rst_n && logic_core.cal_err && (lock || logic_core.sequencer.locked)) begin
+      if (lock_with_error == 0)
+        report($sformatf("FAIL lock %0d, Locked %0d with cal_err set at cycle %0d", lock,
+                         logic_core.sequencer.locked, cycle));
+      lock_with_error++;
+    end
+  end
+
+  // While the loop is closed during a ratio change, keep the least gap from q rise, where creg takes
+  // the codes, to the next ref rise, where they change; a q rise just after ref counts as a
+  // negative gap. Keep the largest phase error over the same fb rises.
+  bit  change_watching = 1'b0;
+  real gap_least = 1.0;
+  real change_peak = 0.0;
+
+  always @(model.div.edge_q) begin
+    real gap;
+    if (change_watching && pfd_en) begin
+      gap = model.t_ref_next - model.t;
+      if (gap > 0.5 / f_ref) gap -= 1.0 / f_ref;
+      if (gap < gap_least) gap_least = gap;
+    end
+  end
+
+  always @(posedge fb) begin
+    if (change_watching && pfd_en && magnitude(phase_error()) > change_peak)
+      change_peak = magnitude(phase_error());
   end
 
   // register port: setup phase, then the access phase sampled before the rise
@@ -393,6 +437,9 @@ module tb_cold;
   endfunction
 
   task automatic scenario_done(string what);
+    check(lock_with_error == 0, $sformatf("lock or Locked with cal_err set for %0d cycles",
+                                          lock_with_error));
+    lock_with_error = 0;
     report(figures());
     report({"scenario done: ", what});
   endtask
@@ -635,21 +682,20 @@ module tb_cold;
   localparam int Requalified = 1;
   localparam int Recalibrated = 2;
 
-  // Write a ratio while locked and follow the outcome: inside the band's window a step of at
-  // most N / 1024 keeps lock and a larger one claims it again in the same band; outside the
-  // window the loop opens and calibrates again.
-  task automatic change_ratio(input int ratio, input string what, output int outcome);
+  // Write a ratio while locked and follow the outcome: inside the band's window lock is kept
+  // while W ramps to the new ratio; outside it the loop opens and calibrates again. Print the
+  // largest phase error and the least capture gap until the loop opens.
+  task automatic change_ratio(input int ratio, input string what, output int outcome,
+                              input int drift = DriftReset);
     int band_before, ratio_before, drops = 0, presets = 0, waited = 0, spread_early = 0;
-    int pfd_off = -1, preset_on = -1, lock_off = -1, expected;
-    real peak_outer = error_peak, peak;
+    int pfd_off = -1, preset_on = -1, lock_off = -1, expected, follow;
+    real peak_outer = error_peak;
     string names [3] = '{"lock kept", "lock claimed again in the same band", "a new calibration"};
     logic [31:0] data;
     band_before = int'(band_q);
     ratio_before = int'(logic_core.ratio);
-    if (!window_passes(band_before, target_of(ratio), DriftReset)) expected = Recalibrated;
-    else if ((ratio > ratio_before ? ratio - ratio_before : ratio_before - ratio) * 1024
-             > ratio_before) expected = Requalified;
-    else expected = Kept;
+    expected = window_passes(band_before, target_of(ratio), drift) ? Kept : Recalibrated;
+    follow = 3000 + int'(magnitude($ln(real'(ratio) / real'(ratio_before))) / RampRate);
     write(AddrRatio, 32'(ratio));
     while (int'(logic_core.ratio) != ratio && waited < 4000) begin
       @(posedge ref_clk);
@@ -658,24 +704,27 @@ module tb_cold;
     check(waited < 4000, $sformatf("%s: RATIO %0d not applied", what, ratio));
 
     // follow the loop until it has decided and, if lock fell, until lock again
-    error_peak = 0.0;
+    change_peak = 0.0;
+    gap_least = 1.0;
+    change_watching = 1'b1;
     waited = 0;
-    while (waited < 3000 || (!lock && waited < limit)) begin
+    while (waited < follow || (!lock && waited < limit)) begin
       @(posedge ref_clk);
       waited++;
       if (!lock) begin
         drops++;
         if (lock_off < 0) lock_off = waited;
       end
+      if (!pfd_en) change_watching = 1'b0;
       if (!pfd_en && pfd_off < 0) pfd_off = waited;
       if (pre_mid) begin
         presets++;
         if (preset_on < 0) preset_on = waited;
       end
       if (drops > 0 && !lock && logic_core.spread.offset != 0) spread_early++;
-      if (drops > 0 && lock && waited > 3000) break;
+      if (drops > 0 && lock && waited > follow) break;
     end
-    peak = error_peak;
+    change_watching = 1'b0;
     if (peak_outer > error_peak) error_peak = peak_outer;
     outcome = (drops == 0) ? Kept : (presets == 0 && pfd_off < 0) ? Requalified : Recalibrated;
     check(outcome == expected, $sformatf("%s: %s, expected %s", what, names[outcome],
@@ -685,6 +734,10 @@ module tb_cold;
     check(!data[StatusCalErr] && !data[StatusLost], $sformatf("%s: STATUS %08h", what, data));
     check(spread_early == 0, $sformatf("%s: spread ran for %0d cycles before lock", what,
                                        spread_early));
+    if (outcome == Kept)
+      check(gap_least >= CaptureFloor && change_peak <= ErrorLimit,
+            $sformatf("%s: least capture gap %.2f ns, peak |e| %.1f ps with lock kept", what,
+                      gap_least * 1e9, change_peak * 1e12));
     if (outcome != Recalibrated) begin
       check(int'(band_q) == band_before, $sformatf("%s: band changed", what));
       check(int'(trim_q) == trim_from_counts(int'(logic_core.count_lo),
@@ -692,15 +745,17 @@ module tb_cold;
                                              count_ratio(int'(logic_core.sequencer.ratio_cal)),
                                              ratio),
             $sformatf("%s: trim %0d not recomputed for the new ratio", what, trim_q));
-      report($sformatf("%s: %s, band %0d, trim %0d, lock low for %0d cycles, peak |e| while locked %.1f ps",
-                       what, names[outcome], band_q, trim_q, drops, peak * 1e12));
+      report($sformatf("%s: %s, band %0d, trim %0d, lock low for %0d cycles, peak |e| %.1f ps, least capture gap %.2f ns",
+                       what, names[outcome], band_q, trim_q, drops, change_peak * 1e12,
+                       gap_least * 1e9));
     end else begin
       check(pfd_off >= 0 && preset_on >= 0 && pfd_off <= preset_on,
             $sformatf("%s: PFD off at %0d, vmid preset at %0d", what, pfd_off, preset_on));
       check(band_expected(ratio), $sformatf("%s: band %0d, not the one the calibration picks", what,
                                             band_q));
-      report($sformatf("%s: lock cleared at %0d, PFD off at %0d, vmid at %0d, relock at %0d cycles, band %0d -> %0d",
-                       what, lock_off, pfd_off, preset_on, waited, band_before, band_q));
+      report($sformatf("%s: lock cleared at %0d, PFD off at %0d, vmid at %0d, relock at %0d cycles, band %0d -> %0d, peak |e| until the loop opened %.1f ps, least capture gap %.2f ns",
+                       what, lock_off, pfd_off, preset_on, waited, band_before, band_q,
+                       change_peak * 1e12, gap_least * 1e9));
     end
   endtask
 
@@ -1120,6 +1175,181 @@ module tb_cold;
     scenario_done($sformatf("neighbour band at every ratio of %s where the nearest misses", file));
   endtask
 
+  // At N 12.125 band 9 ends 4.98 % above the target on the typical curves and band 10 starts
+  // 5.80 % below it, so a margin of 6.13 % (DRIFT 230) fails both, and cal_err is set in band
+  // 10. A ratio near the middle of band 10's window must then pass the recheck, clear cal_err
+  // and bring lock within RecheckLock cycles, with the loop kept closed in band 10.
+  task automatic scenario_recheck();
+    localparam int Drift = 230;
+    real margin = real'(Drift + 21) / 4096.0;
+    real low, high;
+    int ratio, waited = 0, presets = 0, band_before;
+    bit got;
+    logic [31:0] data;
+    start_figures();
+    calibrate_at(3104, Drift, "recheck, cal_err in the neighbour band");
+    band_before = int'(band_q);
+    read(AddrStatus, data);
+    check(data[StatusCalErr] && !data[StatusLock], $sformatf("recheck: STATUS %08h before", data));
+
+    // the ratio at the geometric middle of the window, inside it by the margin
+    low = ring_frequency(band_before, tap_lo * vdd) * (1.0 + margin);
+    high = ring_frequency(band_before, tap_hi * vdd) * (1.0 - margin);
+    ratio = int'($sqrt(low * high) / f_ref * 256.0);
+    check(window_passes(band_before, target_of(ratio), Drift),
+          $sformatf("recheck: RATIO %0d not inside band %0d's window", ratio, band_before));
+    report($sformatf("recheck: RATIO %0d (%.2f MHz) written, band %0d holds %.2f to %.2f MHz with the margin",
+                     ratio, target_of(ratio) * 1e-6, band_before, low * 1e-6, high * 1e-6));
+
+    // lock within RecheckLock cycles of the write, in the same band
+    write(AddrRatio, 32'(ratio));
+    while (!lock && waited < RecheckLock) begin
+      @(posedge ref_clk);
+      waited++;
+      if (pre_mid || pre_lo || pre_hi || !pfd_en) presets++;
+    end
+    got = lock;
+    read(AddrStatus, data);
+    check(got, $sformatf("recheck: no lock %0d cycles after the write, STATUS %08h", waited, data));
+    check(!data[StatusCalErr], $sformatf("recheck: cal_err still set, STATUS %08h", data));
+    check(presets == 0 && int'(band_q) == band_before,
+          $sformatf("recheck: loop opened for %0d cycles, band %0d -> %0d", presets, band_before,
+                    band_q));
+    if (got) begin
+      report($sformatf("recheck: cal_err cleared and lock %0d cycles after the write, band %0d, trim %0d",
+                       waited, band_q, trim_q));
+      hold(512, "recheck");
+    end
+    write(AddrDrift, 32'(DriftReset));
+    scenario_done("a passing RATIO recheck clears cal_err and lock rises");
+  endtask
+
+  // step the feedback phase: every later ring edge, and so fb, moves by a number of ref periods
+  task automatic phase_hit(input real periods);
+    model.delay_ring(periods / f_ref);
+  endtask
+
+  // outcomes a phase hit must have
+  localparam int HitHeld = 0;
+  localparam int HitLost = 1;
+  localparam int HitEither = 2;
+
+  // Hit the locked loop's feedback phase and follow it. Within HitSettle cycles lock must
+  // fall with STATUS.lost set, or the phase error must be back under 250 ps with lock held. A
+  // hit of a whole period or more is a cycle slip and must clear lock; one under half a
+  // period must be corrected with lock held; half a period may go either way.
+  task automatic hit_locked(input real periods, input int expected);
+    string what = $sformatf("phase hit of %.2f reference periods", periods);
+    int start, lock_off = -1, last_bad = -1, waited;
+    real e, peak = 0.0;
+    bit got;
+    logic [31:0] data;
+    write(AddrStatus, 32'h2);
+    read(AddrStatus, data);
+    check(data[StatusLock] && !data[StatusLost], $sformatf("%s: STATUS %08h before", what, data));
+    @(posedge ref_clk);
+    start = cycle;
+    disturbed = 1'b1;
+    phase_hit(periods);
+    while (cycle - start < 20 * HitSettle) begin
+      @(posedge fb);
+      if (!lock) begin
+        lock_off = cycle - start;
+        break;
+      end
+      e = phase_error();
+      if (magnitude(e) > peak) peak = magnitude(e);
+      if (magnitude(e) > ErrorLimit) last_bad = cycle - start;
+      if (cycle - start >= HitSettle) disturbed = 1'b0;
+    end
+    disturbed = 1'b0;
+    read(AddrStatus, data);
+    check(expected == HitEither || (lock_off >= 0) == (expected == HitLost),
+          $sformatf("%s: lock %s", what, (lock_off >= 0) ? string'("fell") : string'("held")));
+    if (lock_off >= 0) begin
+      check(lock_off <= HitSettle, $sformatf("%s: lock fell %0d cycles after", what, lock_off));
+      check(last_bad < 0 || last_bad <= HitSettle,
+            $sformatf("%s: lock high with |e| over 250 ps %0d cycles after", what, last_bad));
+      check(data[StatusLost], $sformatf("%s: lock fell with STATUS %08h", what, data));
+      wait_lock(limit, got, waited);
+      check(got, $sformatf("%s: no lock again in %0d cycles", what, limit));
+      read(AddrStatus, data);
+      check(data[StatusLost] && data[StatusLock] && band_expected(int'(logic_core.ratio)),
+            $sformatf("%s: STATUS %08h, band %0d after relock", what, data, band_q));
+      report($sformatf("%s: lock fell %0d cycles after (peak |e| before %.2f ns), STATUS.lost set, relock %0d cycles later in band %0d",
+                       what, lock_off, peak * 1e9, waited, band_q));
+    end else begin
+      check(last_bad <= HitSettle,
+            $sformatf("%s: lock high with |e| over 250 ps %0d cycles after", what, last_bad));
+      check(data[StatusLock] && !data[StatusLost], $sformatf("%s: STATUS %08h, lock held", what,
+                                                             data));
+      report($sformatf("%s: lock held, peak |e| %.2f ns, under 250 ps from %0d cycles after",
+                       what, peak * 1e9, last_bad + 1));
+    end
+    write(AddrStatus, 32'h2);
+    hold(512, {what, ", after"});
+  endtask
+
+  task automatic scenario_phase_hits();
+    bit got;
+    start_figures();
+    report("phase hits while locked at 798 MHz");
+    write(AddrRatio, 32'd4086);
+    wait_cycles(100);
+    relock("phase hits, N 15 + 246/256", got);
+    if (!got) return;
+    hit_locked(0.25, HitHeld);
+    hit_locked(0.5, HitEither);
+    hit_locked(1.0, HitLost);
+    hit_locked(1.5, HitLost);
+    scenario_done("phase hits of 0.25, 0.5, 1.0 and 1.5 reference periods while locked");
+  endtask
+
+  // Change the ratio by 9 % inside one band's window, up and back down, from the lowest ratio
+  // that a band holds together with 1.09 times it, each with 0.5 % to spare for the counts.
+  // Where no window is wide enough for that at the reset DRIFT, DRIFT is lowered to the
+  // largest value that allows it. The band is given by manual band, so that the search cannot
+  // pick its neighbour.
+  task automatic scenario_ratio_window();
+    int low = 0, high = 0, b = 0, outcome, drift, waited;
+    bit got;
+    start_figures();
+    for (drift = DriftReset; drift >= 0 && low == 0; drift--)
+      for (b = 0; b < 16 && low == 0; b++) begin
+        int r = int'($ceil(ring_frequency(b, tap_lo * vdd) * (1.0 + real'(drift + 21) / 4096.0)
+                           * 1.005 / f_ref * 256.0));
+        int r_up = int'(real'(r) * 1.09);
+        if (r >= 2048 && r_up <= 4096 && window_passes(b, target_of(r), drift)
+            && window_passes(b, target_of(r_up) * 1.005, drift)) begin
+          low = r;
+          high = r_up;
+        end
+      end
+    drift++;
+    b--;
+    check(low != 0, "no band holds a change of 9 % inside its window");
+    if (low == 0) return;
+    report($sformatf("9 %% inside band %0d's window at DRIFT %0d (margin %.2f %%): RATIO %0d and %0d (%.2f and %.2f MHz)",
+                     b, drift, real'(drift + 21) / 40.96, low, high, target_of(low) * 1e-6,
+                     target_of(high) * 1e-6));
+    write(AddrDrift, 32'(drift));
+    write(AddrRatio, 32'(low));
+    wait_cycles(100);
+    recalibrate(CtrlManualBand | 32'(b));
+    wait_cycles(16);
+    wait_lock(limit, got, waited);
+    check(got && int'(band_q) == b, $sformatf("9 %% change: no lock in band %0d (band %0d)", b,
+                                              band_q));
+    if (!got) return;
+    change_ratio(high, "9 % up inside the window", outcome, drift);
+    check(outcome == Kept, "a 9 % change inside the window must keep lock");
+    change_ratio(low, "9 % down inside the window", outcome, drift);
+    check(outcome == Kept, "a 9 % change inside the window must keep lock");
+    write(AddrDrift, 32'(DriftReset));
+    write(AddrCtrl, 32'd0);
+    scenario_done("RATIO changes of 9 % inside one band's window, up and down");
+  endtask
+
   initial begin
     if (!$value$plusargs("params=%s", path)) $fatal(1, "cold: give +params=FILE");
     load(path);
@@ -1136,9 +1366,14 @@ module tb_cold;
     scenario_cal_fail();
     scenario_temperature();
     scenario_neighbour();
+    scenario_recheck();
+    scenario_phase_hits();
+    scenario_ratio_window();
     if ($value$plusargs("second=%s", second_path)) scenario_second_file(second_path);
     else report("no +second=FILE: the neighbour band at a second corner was not run");
 
+    check(lock_with_error == 0, $sformatf("lock or Locked with cal_err set for %0d cycles",
+                                          lock_with_error));
     report($sformatf("%0d locked fb periods checked in all", checked_all));
     $fdisplay(32'h8000_0002, "cold: %0d failures", failures);
     if (failures != 0) $fatal(1, "cold: failed");
