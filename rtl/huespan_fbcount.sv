@@ -28,8 +28,9 @@ module huespan_fbcount (
     end
   end
 
-  // bring the Gray count across on ref through two flops
-  always_ff @(posedge ref_clk or negedge rst_n) begin
+  // Bring the Gray count across on ref fall through two flops. At lock fb rises next to ref
+  // rise, so sampling half a cycle away makes every count exact and a one-cycle slip visible.
+  always_ff @(negedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       gray_meta <= '0;
       gray_ref  <= '0;

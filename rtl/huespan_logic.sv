@@ -13,7 +13,8 @@ module huespan_logic #(
   parameter logic [12:0] RatioReset   = 13'd4086,
   parameter logic [8:0]  DepthReset   = 9'd327,
   parameter logic [10:0] HalfReset    = 11'd794,
-  parameter logic [9:0]  DriftReset   = 10'd123
+  parameter logic [9:0]  DriftReset   = 10'd123,
+  parameter int          RampShift    = 16
 ) (
   // reference and reset
   input  logic        ref_clk,
@@ -65,7 +66,10 @@ module huespan_logic #(
   logic        lost, cal_err, spread_allowed, calibrating, closed;
   logic [15:0] last_count, count_lo, count_hi;
 
-  logic [28:0] word_ramp, word;
+  logic [21:0] offset;
+  logic [28:0] word;
+  logic [28:0] ratio_target, ratio_word, ramp_step;
+  logic        ramping, run_allowed;
   logic        ratio_hold;
   logic [12:0] ratio_run;
   logic [12:0] ratio_count;
@@ -85,7 +89,7 @@ module huespan_logic #(
     .clk(ref_clk), .rst_n,
     .paddr, .psel, .penable, .pwrite, .pwdata, .prdata, .pready, .pslverr,
     .lock, .lost, .cal_err, .band, .trim, .last_count, .count_lo, .count_hi, .calibrating,
-    .spreading(enable && spread_allowed),
+    .spreading(enable && run_allowed),
     .ratio_shadow, .enable_shadow, .half_shadow, .quotient_shadow,
     .remainder_shadow, .shadow_ready, .shadow_taken,
     .band_value, .trim_value, .manual_band, .manual_trim, .loop_open, .relock, .power_down,
@@ -113,19 +117,39 @@ module huespan_logic #(
   ) spread (
     .clk(ref_clk), .rst_n,
     .ratio_shadow, .enable_shadow, .half_shadow, .quotient_shadow, .remainder_shadow,
-    .shadow_ready, .shadow_taken, .run_allowed(spread_allowed),
-    .ratio, .enable, .word(word_ramp)
+    .shadow_ready, .shadow_taken, .run_allowed,
+    .ratio, .enable, .offset
   );
 
-  // Divide by the integer count ratio while the loop is open, and hold the ratio in use while
-  // the sequencer judges a new one.
+  // Ramp the closed loop's ratio to a new one by 2^-16 of itself a cycle (0.0015 %), so that a
+  // change that keeps lock moves the phase by tens of ps, not by ns. The ratio in use is held
+  // while the sequencer judges a new one, and an open loop takes the ratio at once.
+  assign ratio_target = {ratio_hold ? ratio_run : ratio, 16'd0};
+  assign ramp_step    = ratio_word >> RampShift;
+  assign ramping      = ratio_word != ratio_target;
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n)
+      ratio_word <= {RatioReset, 16'd0};
+    else if (!closed)
+      ratio_word <= ratio_target;
+    else if (ratio_target > ratio_word + ramp_step)
+      ratio_word <= ratio_word + ramp_step;
+    else if (ratio_target + ramp_step < ratio_word)
+      ratio_word <= ratio_word - ramp_step;
+    else
+      ratio_word <= ratio_target;
+  end
+
+  // hold the spread at delta = 0 while the ratio ramps
+  assign run_allowed = spread_allowed && !ramping;
+
+  // divide by the integer count ratio while the loop is open
   always_comb begin
     if (!closed)
       word = {ratio_count, 16'd0};
-    else if (ratio_hold)
-      word = {ratio_run, 16'd0};
     else
-      word = word_ramp;
+      word = ratio_word - {7'd0, offset};
   end
 
   // count 8 at the first ref rise after reset, as the loop-run logic does

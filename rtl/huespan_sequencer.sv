@@ -78,9 +78,6 @@ module huespan_sequencer #(
   logic        neighbour_done;
   logic        try_neighbour;
   logic        loop_kept;
-  logic [12:0] ratio_step;
-  logic        step_large;
-  logic        requalify;
 
   logic [28:0] product_lo, product_hi;
   logic [26:0] product_target;
@@ -101,7 +98,6 @@ module huespan_sequencer #(
   logic [4:0]  candidate;
   logic [4:0]  best_trim;
 
-  logic signed [9:0] phase, phase_next;
   logic        slip;
   logic [19:0] stable;
 
@@ -126,24 +122,17 @@ module huespan_sequencer #(
   assign distance     = (product[28:8] > target_count) ? product[28:8] - target_count
                                                        : target_count - product[28:8];
 
-  // Track the feedback phase against ref in whole cycles. Sampling a fb edge that coincides
-  // with ref can read either side of it, so a locked loop stays within one cycle and a
-  // difference of two means a cycle slip.
-  assign phase_next = phase + $signed({2'b00, increment}) - 10'sd1;
-  assign slip       = closed && (phase_next > 10'sd1 || phase_next < -10'sd1);
+  // The fb count is read on ref fall, away from the locked edge, so a locked loop gives
+  // exactly one fb rise a cycle and any other count is a slip.
+  assign slip = closed && increment != 8'd1;
 
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      phase  <= '0;
+    if (!rst_n)
       stable <= '0;
-    end else if (!closed || slip || requalify) begin
-      phase  <= '0;
+    else if (!closed || slip)
       stable <= '0;
-    end else begin
-      phase <= phase_next;
-      if (stable != 20'hFFFFF)
-        stable <= stable + 20'd1;
-    end
+    else if (stable != 20'hFFFFF)
+      stable <= stable + 20'd1;
   end
 
   // check lo x (1 + m) <= target <= hi x (1 - m), with m = drift + 0.5 %
@@ -191,12 +180,6 @@ module huespan_sequencer #(
     else if (!ratio_hold)
       ratio_run <= ratio;
   end
-
-  // A step above N / 1024 moves the closed loop's phase by more than about 100 ps, so such a
-  // change keeps the band but claims lock again only after LockCycles without a slip.
-  assign ratio_step = (ratio > ratio_run) ? ratio - ratio_run : ratio_run - ratio;
-  assign step_large = {ratio_step, 10'd0} > {10'd0, ratio_run};
-  assign requalify  = state == Judge && recheck && in_window && step_large;
 
   assign trim_error = (trim_acc > {6'd0, trim_target}) ? trim_acc - {6'd0, trim_target}
                                                         : {6'd0, trim_target} - trim_acc;
@@ -411,11 +394,9 @@ module huespan_sequencer #(
               state          <= LowSettle;
               timer          <= PresetLoad;
             end else begin
-              if (!recheck)
-                cal_err <= !in_window;
-              if (requalify)
-                locked <= 1'b0;
-              state <= Trim;
+              // a recheck reaches here only inside the window, and clears cal_err
+              cal_err <= !in_window;
+              state   <= Trim;
             end
           end
 
@@ -448,7 +429,7 @@ module huespan_sequencer #(
             if (ratio != ratio_seen) begin
               recheck <= 1'b1;
               state   <= Check;
-            end else if (stable >= LockLoad) begin
+            end else if (stable >= LockLoad && !cal_err) begin
               locked <= 1'b1;
               state  <= Locked;
             end else if (timer == 0)

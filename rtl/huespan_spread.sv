@@ -21,7 +21,7 @@ module huespan_spread #(
 
   output logic [12:0] ratio,             // applied N, UQ5.8
   output logic        enable,            // applied spread enable
-  output logic [28:0] word               // W, UQ5.24
+  output logic [21:0] offset             // N x delta, units of 2^-24
 );
 
   logic [10:0] half;
@@ -31,7 +31,6 @@ module huespan_spread #(
   logic        delta_zero;
   logic [10:0] position;
   logic        rising;
-  logic [21:0] offset;
   logic [10:0] residue;
 
   logic [12:0] ratio_next;
@@ -102,7 +101,6 @@ module huespan_spread #(
       rising    <= 1'b1;
       offset    <= '0;
       residue   <= '0;
-      word      <= {RatioReset, 16'd0};
     end else begin
       ratio     <= ratio_next;
       enable    <= enable_next;
@@ -113,7 +111,6 @@ module huespan_spread #(
       rising    <= rising_next;
       offset    <= offset_next;
       residue   <= residue_next;
-      word      <= {ratio_next, 16'd0} - {7'd0, offset_next};
     end
   end
 

@@ -46,8 +46,8 @@ module tb_cold;
   localparam int RecheckLock = 2048;
   localparam int HitSettle   = 100;
 
-  // W moves to a new ratio by at most 2^-15 of itself a ref cycle
-  localparam real RampRate = 1.0 / 32768.0;
+  // W moves to a new ratio by 2^-16 of itself a ref cycle
+  localparam real RampRate = 1.0 / 65536.0;
 
   logic        ref_clk, fb;
   logic        rst_n = 1'b0;
@@ -129,8 +129,9 @@ module tb_cold;
     return real'(logic_core.word) * Lsb;
   endfunction
 
-  // While a new ratio is judged the divider keeps the one in use.
+  // While a new ratio is judged the divider keeps the one in use, and a closed loop ramps to it.
   function automatic real ratio_now();
+    if (logic_core.closed) return real'(logic_core.ratio_word) * Lsb;
     return real'(logic_core.ratio_hold ? logic_core.ratio_run : logic_core.ratio) / 256.0;
   endfunction
 
@@ -688,7 +689,7 @@ module tb_cold;
   task automatic change_ratio(input int ratio, input string what, output int outcome,
                               input int drift = DriftReset);
     int band_before, ratio_before, drops = 0, presets = 0, waited = 0, spread_early = 0;
-    int pfd_off = -1, preset_on = -1, lock_off = -1, expected, follow;
+    int pfd_off = -1, preset_on = -1, lock_off = -1, relock_at = -1, expected, follow;
     real peak_outer = error_peak;
     string names [3] = '{"lock kept", "lock claimed again in the same band", "a new calibration"};
     logic [31:0] data;
@@ -722,7 +723,10 @@ module tb_cold;
         if (preset_on < 0) preset_on = waited;
       end
       if (drops > 0 && !lock && logic_core.spread.offset != 0) spread_early++;
-      if (drops > 0 && lock && waited > follow) break;
+      if (drops > 0 && lock) begin
+        relock_at = waited;
+        break;
+      end
     end
     change_watching = 1'b0;
     if (peak_outer > error_peak) error_peak = peak_outer;
@@ -754,7 +758,7 @@ module tb_cold;
       check(band_expected(ratio), $sformatf("%s: band %0d, not the one the calibration picks", what,
                                             band_q));
       report($sformatf("%s: lock cleared at %0d, PFD off at %0d, vmid at %0d, relock at %0d cycles, band %0d -> %0d, peak |e| until the loop opened %.1f ps, least capture gap %.2f ns",
-                       what, lock_off, pfd_off, preset_on, waited, band_before, band_q,
+                       what, lock_off, pfd_off, preset_on, relock_at, band_before, band_q,
                        change_peak * 1e12, gap_least * 1e9));
     end
   endtask
