@@ -129,7 +129,7 @@ The files below make up the control logic, together with `huespan_accum` and
 | `huespan_regs` | `rtl/huespan_regs.sv` | APB registers, write checks, shadow values, spread step divider |
 | `huespan_sequencer` | `rtl/huespan_sequencer.sv` | start-up, band search, trim, window check, lock and loss of lock |
 | `huespan_spread` | `rtl/huespan_spread.sv` | shadow apply at delta = 0 and the triangular frequency word |
-| `huespan_fbcount` | `rtl/huespan_fbcount.sv` | 8-bit Gray counter on fb, read on ref through two flops |
+| `huespan_fbcount` | `rtl/huespan_fbcount.sv` | 8-bit Gray counter on fb, read on ref fall through two flops |
 
 ## Parameters
 
@@ -149,6 +149,7 @@ at or below 8192, so that the counts fit their 16-bit registers.
 | `RatioReset` | 4086 | RATIO after reset (15 + 246/256) |
 | `DepthReset`, `HalfReset` | 327, 794 | SSC depth and half-period after reset |
 | `DriftReset` | 123 | DRIFT after reset (3.0 %) |
+| `RampShift` | 16 | a closed loop's W moves to a new ratio by 2^-`RampShift` of itself a ref cycle |
 
 `TrimProduct` is 21 x 172: 21 is 10 + 11 (42 uA, the nominal pump current) and 172 is the
 count span between vlo (0.65 V) and vhi (1.15 V) over 1024 cycles for band 13 at the typical
@@ -239,27 +240,41 @@ Its counts are the ones held, so the trim, COUNTS and the check of any later rat
 to the band in use, whereas going back to the searched band would need its counts stored
 twice or counted again.
 
-cal_err is set when the check fails during a calibration and is cleared by the next one that
-passes. The loop is still closed, but `lock` stays low and the spread stays off while cal_err
-is set. A calibration that fails only on the margin can therefore leave a loop that follows
-the reference with `lock` low.
+cal_err is set when the check fails during a calibration. It is cleared by the next
+calibration that passes, and by a ratio recheck that passes (see Ratio changes). The loop is
+still closed, but the sequencer never enters its locked state while cal_err is set, so `lock`
+stays low and the spread stays off. A calibration that fails only on the margin therefore
+leaves a loop that follows the reference with `lock` low until the acquisition limit, when the
+loop is opened and the calibration is run again. Write RATIO to a value inside the band's
+window to clear cal_err without a new calibration. Lock then rises within 2,048 ref cycles of
+the write (66 cycles around the real-number model, most of them for the shadow apply and the
+check), because the loop has already followed the reference for `LockCycles` without a slip.
 
 ## Lock and loss of lock
 
-The logic counts the difference between fb rises and ref cycles from the moment the loop is
-closed. A fb edge that coincides with ref can be read on either side, so a locked loop stays
-within one cycle, and a difference of two cycles is a cycle slip.
+The fb counter is read on the ref fall. At lock every fb rise lies within a few hundred ps of
+a ref rise, half a cycle away from the sample, so a locked loop gives exactly one fb rise a
+ref cycle. Any other count (none, or two) is a cycle slip.
 
-- Lock is claimed after `LockCycles` cycles without a slip, unless cal_err is set. A slip
-  restarts the count.
+- Lock is claimed after `LockCycles` consecutive cycles of exactly one fb rise, and only while
+  cal_err is clear. A slip restarts the count.
 - Loss of lock is a slip while locked. Lock falls, STATUS.lost is set and stays set until it
   is written with a one, the PFD turns off at the next ref fall, and `pre_mid` puts vmid on
   vctrl one ref rise later. The whole calibration is then run again from the preset.
 - If lock is not reached within `AcquireLimit` cycles of closing, the loop is opened and the
   calibration is run again in the same way. STATUS.lost is not set.
 
-The rule detects only whole cycle slips, so it does not measure the phase error of a locked
-loop.
+A phase error under half a reference period (10 ns) never changes the count, so the rule
+relies on the loop to remove it. A hit to the feedback phase must clear lock or be brought
+back under 250 ps within 100 ref cycles (2 us). Around the real-number model at 798 MHz and
+the typical parameters, the results are:
+
+| phase hit | result |
+|---|---|
+| 0.25 periods (5 ns) | lock held, under 250 ps after 57 cycles |
+| 0.5 periods (10 ns) | lock held, under 250 ps after 75 cycles (either outcome is allowed) |
+| 1.0 periods | lock cleared 5 cycles later, STATUS.lost set |
+| 1.5 periods | lock cleared 5 cycles later, STATUS.lost set |
 
 ## Spread
 
@@ -274,7 +289,7 @@ Writes to RATIO and SSC go to shadow registers. The shadow values are applied at
 where delta is zero, once their step is computed (about 24 cycles after the write). With the
 spread off, delta is always zero and a write takes effect after those cycles. Disabling the spread
 therefore finishes the running profile, and a new depth or half-period starts with the next
-profile. The spread runs only while `lock` is high.
+profile. The spread runs only while `lock` is high and W is not ramping to a new ratio.
 
 Because N is at least 8 and D at most 327 / 65536 (0.499 %), W never falls below 7.960. The
 accumulator still clamps every W to 7..16.
@@ -288,16 +303,28 @@ never reaches the closed loop. The stored counts belong to the N_count of the ca
 that took them, and the check and the trim of every later ratio use that N_count, not the
 new ratio rounded.
 
-- If the new ratio passes and differs from the old one by at most N/1024, lock is kept, the
-  trim is recomputed for the new ratio, and the spread resumes. Such a step moves fb by at most
-  one ring period over 64 reference cycles, well inside the 250 ps that lock stands for.
-- If it passes with a larger step, the band is kept, the trim is recomputed and the loop stays
-  closed, but lock is cleared and claimed again after `LockCycles` without a slip. The spread
-  stays off until then. A 6 % step (4086 to 3840) moved the phase error by 6 ns in the model
-  before the loop caught up, which is why lock is not kept through it.
+- If the new ratio passes, the band is kept, the trim is recomputed for the new ratio, and
+  cal_err is cleared. W then ramps to the new ratio by 2^-16 of itself each ref cycle
+  (0.0015 %), and lock is kept. The spread is held at delta = 0 until the ramp ends and then
+  resumes.
 - If it fails, lock is cleared, the loop is opened with the PFD off before the vmid preset,
   and band search, trim and the window check are run again. The spread stays off until lock
   is claimed again.
+
+The ramp is needed because the loop's phase error follows a step of W by about
+93 ns x dW/W. Without it a 6 % step moved fb by 6 ns in the real-number model, past the code
+capture's 2 ns margin. A 9 % change takes about 5,650 cycles (113 us) to ramp. The table gives
+the largest phase error and the least capture gap (q rise to the next ref rise) that the
+real-number model shows with the typical parameters. The capture gap at lock is 4.8 ns at
+798 MHz in the model.
+
+| change | band | largest phase error | least capture gap |
+|---|---|---|---|
+| 4085 to 4086 (1/256) | 13 | 22 ps | 4.80 ns |
+| 4086 to 3840 (6 %) | 13 | 93 ps | 4.82 ns |
+| 2048 to 2050, spread on | 2 | 56 ps | 6.65 ns |
+| 2126 to 2317 (+9 %) | 4 | 43 ps | 6.19 ns |
+| 2317 to 2126 (-9 %) | 4 | 97 ps | 6.31 ns |
 
 A ratio applied during a calibration restarts it from the vmid preset. Writing the ratio that
 is already in use changes nothing.
@@ -350,11 +377,11 @@ None of these can take the loop outside 7 to 16.
 
 The fb counter is the only logic not on ref. It is reset by `rst_n` asynchronously, and only
 differences of its value are used, so the value it holds when reset is released does not
-matter. Only one bit of its Gray code changes on each fb edge, so ref reads the value before
-or after that edge. The codes and (m, ms) reach the divider and creg, which are clocked by the
-counter output, without a synchroniser. That is safe because every value they can catch while
-the loop is not locked is harmless, and at lock the counter output rises at least 2 ns before
-ref.
+matter. Only one bit of its Gray code changes on each fb edge, so the ref fall reads the
+value before or after that edge. The codes and (m, ms) reach the divider and creg, which are
+clocked by the counter output, without a synchroniser. That is safe because every value they
+can catch while the loop is not locked is harmless, and at lock the counter output rises at
+least 2 ns before ref.
 
 ## Control logic verification
 
@@ -375,9 +402,12 @@ parameters.
 The same logic is closed around the real-number model in Verilator by `tests/model/tb_cold.sv`,
 which `make logic-figures` runs for the logic bench. It counts a scenario only once its own
 checks have run, and checks throughout that every count stays inside 7 to 16, that W is at
-least 7.96, that W is N_count while the loop is open, that delta never exceeds D, that new ratio and spread values are applied only where
-delta is zero, and, while lock is high, that every fb period is W T within 1.1 steps and every
-phase error within 250 ps. Its scenarios run with the parameter file given by `+params`
+least 7.96, that W is N_count while the loop is open, that delta never exceeds D, that new
+ratio and spread values are applied only where delta is zero, that neither `lock` nor the
+sequencer's locked state is ever high while cal_err is set, and, while lock is high, that
+every fb period is W T within 1.1 steps and every phase error within 250 ps. During each
+ratio change it also records the least capture gap and the largest phase error until the loop
+opens, and a change that keeps lock fails below a 2 ns gap. Its scenarios run with the parameter file given by `+params`
 (the typical one in `make logic-figures`). Where a scenario expects a band, it expects the
 one the calibration picks on the model's own curves: the nearest at vmid, or its neighbour
 when the nearest misses the window on one side.
@@ -388,19 +418,22 @@ when the nearest misses the window on one side.
 | spread | four modulation periods at N = 15 + 246/256, least W at N (1 - D) |
 | mid-profile rewrites | depth, half-period, RATIO and disable written in mid-profile, applied only at delta = 0, lock held |
 | bad writes | every refused or clamped write of the register table while locked with the spread on, flagged, lock held |
-| ratio changes | 1/256 and 3/256 at N near 16, 2/256 at N = 8 with spread (lock kept); 4086 to 3840 (band kept, lock claimed again); 15 to 16, 16 to 8 and 8 to 16 (recalibrated, spread off until relock) |
+| ratio changes | 1/256 and 3/256 at N near 16, 4086 to 3840 and 2/256 at N = 8 with spread (ramped, lock kept, capture gap at least 2 ns); 15 to 16, 16 to 8 and 8 to 16 (recalibrated, spread off until relock) |
 | N = 8 with spread | band 2 without cal_err, least W 7.96008 |
 | loss of lock | the ring's phase moved by three reference periods, and vctrl kicked to vdd: lock falls, PFD off, vmid preset, fresh lock, STATUS.lost held until cleared |
 | start at the rails | reset with vctrl at vdd, and the loop closed with vctrl at vdd (+31.6 %) and at 0 (-33.2 %): lock without reopening |
-| +-20 % acquisition | the loop closed with the ring at 957.7 and 638.4 MHz: lock 1,025 cycles later |
+| +-20 % acquisition | the loop closed with the ring at 957.7 and 638.4 MHz: lock 1,067 and 1,062 cycles later |
 | calibration that cannot succeed | DRIFT 1023, and band 0 forced at 798 MHz: cal_err, no lock, no spread; the acquisition limit reopens the loop; a normal calibration then clears cal_err |
 | drift while locked | calibrated at -40 C and warmed to 125 C over 40,000 cycles with the parameter file's drift: lock held, but vctrl climbs from 0.976 to 1.473 V, the top of the pump's window at tt |
 | neighbour band | DRIFT 200 (margin 5.40 %) at N = 12.125, where band 9, nearest at vmid, holds the target only 4.98 % inside its top: bands 9 and 10 counted, lock in band 10 without cal_err, counts within 0.2 % of band 10's curve, trim from them |
+| recheck | DRIFT 230 (margin 6.13 %) at N = 12.125, where bands 9 and 10 both miss: cal_err in band 10 with the loop following; RATIO 3197, in the middle of band 10's window, then clears cal_err and brings lock within 2,048 cycles (66), with the loop kept closed in band 10 |
+| phase hits | the feedback phase moved by 0.25, 0.5, 1.0 and 1.5 reference periods while locked at 798 MHz: lock held for 0.25 and cleared with STATUS.lost for 1.0 and 1.5, either for 0.5; within 100 cycles lock is low or the phase error under 250 ps |
+| 9 % inside a window | the lowest ratio that a band holds together with 1.09 times it, with 0.5 % to spare (band 4, RATIO 2126 and 2317 at the typical corner), calibrated with manual band, then changed up and back down: lock kept, capture gap at least 2 ns |
 | second corner | only with `+second=FILE`: the second file is loaded and, at every eighth of 8 to 16 where its nearest band misses the window at DRIFT 123, a cold start must count that band and its neighbour, then lock in the neighbour without cal_err, or set cal_err there when the neighbour misses too |
 
 With `+second=tests/cases/model_ss_hot.params` the second corner scenario runs seven ratios.
 At N = 10.375 and 10.5 band 12 locks (nearest band 11), at 11.75 band 13, at 13.25 band 14
-and at 15.125 band 15, each without cal_err, 51,763 cycles after reset. At 14.875 and 15.0
+and at 15.125 band 15, each without cal_err, 51,763 or 51,764 cycles after reset. At 14.875 and 15.0
 band 14 holds the target only 2.8 and 1.9 % inside its top and band 15 only 2.0 and 2.8 %
 inside its bottom, against a margin of 3.5 %, so cal_err is set in band 15. That is a gap in
 the band coverage at the slow corner, not a fault of the sequence.
