@@ -256,6 +256,31 @@ module tb_logic_sequencer;
           $sformatf("trim recomputed for the new ratio (%0d)", trim));
   endtask
 
+  // a change of 4.5 % inside band 13's window: W ramps by at most 2^-16 of itself a cycle
+  task automatic test_ratio_ramp();
+    int cycles, band_before, drops = 0, presets = 0, fast = 0, ramp_end = -1;
+    logic [28:0] word_before;
+    $display("ratio change 4086 -> 3900 inside the window while locked");
+    start_at(13'd4086, "before the change");
+    band_before = int'(band);
+    apb_write(AddrRatio, 32'd3900);
+    word_before = word;
+    for (cycles = 0; cycles < 6000; cycles++) begin
+      @(posedge ref_clk);
+      #1;
+      if (!lock) drops++;
+      if (pre_mid || pre_lo || pre_hi || !pfd_en) presets++;
+      if (word_before - word > (word_before >> 16) || word > word_before) fast++;
+      if (word == {13'd3900, 16'd0} && ramp_end < 0) ramp_end = cycles;
+      word_before = word;
+    end
+    check(drops == 0 && presets == 0, "lock held, no preset, PFD on throughout");
+    check(int'(band) == band_before, "band kept");
+    check(fast == 0, $sformatf("W falls by at most 2^-16 of itself a cycle (%0d faster)", fast));
+    check(ramp_end > 2900 && ramp_end < 3300,
+          $sformatf("W reaches the new ratio after %0d cycles (3,053 of ramp after the apply and the check)", ramp_end));
+  endtask
+
   task automatic test_ratio_large(input logic [12:0] from, input logic [12:0] to);
     int cycles, band_before, spread_early = 0;
     bit dropped = 1'b0;
@@ -411,6 +436,7 @@ module tb_logic_sequencer;
     test_cal_err();
     test_loss();
     test_ratio_small();
+    test_ratio_ramp();
     test_ratio_large(13'd3840, 13'd4096);
     test_ratio_large(13'd2048, 13'd4096);
     test_neighbour();
