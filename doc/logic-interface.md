@@ -311,9 +311,9 @@ new ratio rounded.
   and band search, trim and the window check are run again. The spread stays off until lock
   is claimed again.
 
-The ramp is needed because the loop's phase error follows a step of W by about
-93 ns x dW/W. Without it a 6 % step moved fb by 6 ns in the real-number model, past the code
-capture's 2 ns margin. A 9 % change takes about 5,650 cycles (113 us) to ramp. The table gives
+The ramp is needed because the phase error after a step of W peaks near 93 ns x dW/W.
+Without it a 6 % step moved fb by 6 ns in the real-number model, past the code capture's 2 ns
+margin. A 9 % change takes about 5,650 cycles (113 us) to ramp. The table gives
 the largest phase error and the least capture gap (q rise to the next ref rise) that the
 real-number model shows with the typical parameters. The capture gap at lock is 4.8 ns at
 798 MHz in the model.
