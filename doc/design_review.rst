@@ -195,15 +195,16 @@ built yet" means that the part or the run that would show the result does not ex
        is lost later as the temperature moves.
      - Medium
      - A ratio applied while locked is checked against the present band's stored counts while the
-       divider keeps the old ratio. Within N/1024 lock is kept and the trim recomputed; a larger
-       step that passes keeps the band and claims lock again after LockCycles; one that fails
+       divider keeps the old ratio. A change that passes keeps lock and the band, the trim is
+       recomputed and W ramps to the new ratio (DR-51); one that fails
        clears lock and reruns band search, trim and the margin check, with the spread off until
        relock.
      - Logic testbench around a behavioural stand-in; the logic bench around the real-number model.
      - Around the model: 1/256 and 3/256 changes near N = 16 and 2/256 at N = 8 with spread keep
-       lock (peak error 22 to 94 ps); 4086 to 3840 keeps band 13 and claims lock again; 15 to 16,
-       16 to 8 and 8 to 16 recalibrate, with the PFD off before the vmid preset and the spread off
-       until relock (logic bench, 13 scenarios, 0 failures).
+       lock (peak error 22 to 73 ps); 4086 to 3840 and 9 % changes in band 4 keep lock through
+       the ramp (93 and 97 ps); 15 to 16, 16 to 8 and 8 to 16 recalibrate, with the PFD off
+       before the vmid preset and the spread off until relock (logic bench, 16 scenarios, 0
+       failures).
    * - DR-19
      - At ss_hot band 14 tops out at 753.6 MHz and band 15 starts at 775.2 MHz, so the two
        barely meet over the pump's window. The off bank still takes 19 % off the top band, and
@@ -461,14 +462,20 @@ built yet" means that the part or the run that would show the result does not ex
      - High
      - A passing recheck clears cal_err; Locked is never entered with cal_err set.
      - Logic bench scenario.
-     - Not built yet.
+     - Built: a scenario with cal_err set in band 10 and RATIO then written inside its window
+       failed on the old logic (no lock after 2,048 cycles) and passes now (lock 66 cycles after
+       the write); a monitor check fails any scenario with lock high while cal_err is set. Logic
+       bench, typical parameters, 0 failures in 16 scenarios (helper's run outside CI).
    * - DR-42
      - Phase hits of 0.5 to 1.5 reference periods left lock high with 7 to 10 ns of error.
      - High
      - Sample fb's count away from the locked edge, treat a one-cycle difference as a slip, and
        need an exact count over the window before lock.
      - Logic bench phase-hit scenarios.
-     - Not built yet.
+     - Built: fb's count crosses on ref's falling edge, any count other than one is a slip, lock
+       needs LockCycles exact counts. Before: a one-period hit kept lock with 8.96 ns of error for
+       93 cycles. Now: 1.0 and 1.5 periods clear lock within 5 cycles, 0.25 and 0.5 periods are
+       corrected within 57 and 75 cycles with lock held (limit 100 cycles, 250 ps).
    * - DR-43
      - The model's drift had the wrong sign and was written at one corner.
      - Medium
@@ -536,7 +543,10 @@ built yet" means that the part or the run that would show the result does not ex
      - Medium
      - Apply such a change as a ramp of W of at most 0.02 % a reference cycle.
      - Logic bench ratio-change scenarios.
-     - Not built yet.
+     - Built: W ramps by 2^-16 of itself a cycle (0.0015 %) with the spread held at delta = 0.
+       Before: 4086 to 3840 dropped lock with 5.99 ns of error and fb 9.90 ns past the capture.
+       Now every passing change keeps lock; peak error 22 to 97 ps, least capture gap 4.76 ns
+       (1/256, 3/256, 6 % and 9 % changes; 15 to 16, 16 to 8 and 8 to 16 recalibrate).
    * - DR-52
      - Start-up counts would run while a bias low-pass settles, and the model has no bias pole.
      - Medium

@@ -687,9 +687,9 @@ kit from `PDK_ROOT` (rerun: M = 7 against 8 differ by 0.19 ps; ph4 to fb 2397.9 
   the eight cycles of the check, the phase error reached 10 ns with lock asserted, and the slip
   then set STATUS.lost. Fix: the divider keeps the ratio in use until the check is done.
 - A ratio change that passed the window check kept lock through a transient of several
-  nanoseconds (4086 to 3840 in band 13 reached 6.0 ns). Fix: lock is kept only for a step of at
-  most N/1024 (94 ps at most in the model); a larger passing step keeps the band and the closed
-  loop, recomputes the trim, and claims lock again after `LockCycles`.
+  nanoseconds (4086 to 3840 in band 13 reached 6.0 ns). A first fix kept lock only for a step of
+  at most N/1024 and claimed lock again after `LockCycles` for a larger one; the ramp below
+  replaced it.
 - The band search kept the band nearest the target at vmid, which assumes each band's window is
   centred on vmid. At ss_hot the curves bend, so vmid sits 8 to 9 % below a window's top and 10
   to 12 % above its bottom, and between two bands' vmid points the lower band could miss the
@@ -705,6 +705,31 @@ kit from `PDK_ROOT` (rerun: M = 7 against 8 differ by 0.19 ps; ph4 to fb 2397.9 
   Fix: every open-loop count runs the divider at N_count, N rounded to an integer within 8 to
   16, and the band search, window check and trim scale by N / N_count. The counts now lie
   within 0.07 % of the ring's curve at ss_hot and 0.09 % at tt (model bench testbench).
+- A passing ratio recheck left cal_err set, so lock never rose. A scenario with DRIFT 230 at
+  N = 12.125, cal_err set in band 10 and then RATIO 3197 written inside band 10's window failed
+  on the old logic: no lock 2,048 cycles after the write, cal_err still set. A monitor check
+  added with it found the sequencer in its locked state with cal_err set in five scenarios.
+  Cause: the judge state updated cal_err after a calibration only, and acquisition entered the
+  locked state whatever cal_err was. Fix: a passing recheck clears cal_err, and the locked state
+  is entered only with cal_err clear; a loop with cal_err set follows the reference until the
+  acquisition limit and is then calibrated again. Lock now rises 66 cycles after the write.
+- A whole-cycle slip left lock high. Around the model at 798 MHz, a phase hit of one reference
+  period kept lock asserted with 8.96 ns of error, under 250 ps only after 93 cycles, and
+  STATUS.lost stayed clear. Cause: fb's count was sampled on ref's rising edge, next to the
+  locked edge, so a difference of one had to be tolerated. Fix: the count crosses on ref's
+  falling edge, any count other than one is a slip, and lock needs `LockCycles` exact counts.
+  Hits of 1.0 and 1.5 periods now clear lock within 5 cycles; 0.25 and 0.5 periods are pulled
+  back under 250 ps within 57 and 75 cycles with lock held.
+- A ratio step that passed the window check crossed the code capture. On the old logic 4086 to
+  3840 (6 %) dropped lock for 1,025 cycles with a peak error of 5.99 ns and fb's edge 9.90 ns
+  past the capture point; the 9 % changes in band 4 did the same. Cause: W stepped at once, and
+  the phase error peaks near 93 ns times the step's share of W. Fix: every passing change keeps
+  lock and W ramps by 2^-16 of itself a reference cycle with the spread held at delta = 0. A
+  first rate of 2^-15 gave fb periods 1.12 and 1.15 steps off W*T at 415 MHz, over the
+  monitor's 1.1 steps; at 2^-16 the peak error is 97 ps and the least capture gap 4.76 ns.
+- Writing the 9 % scenario, the band chosen by the calibration could not hold both ratios at
+  DRIFT 123, and a ratio on the window's edge failed on the count's quantisation, so the
+  scenario sets its band by hand with 0.5 % to spare at both ends.
 
 ## Real-number model
 
