@@ -145,16 +145,18 @@ at or below 8192, so that the counts fit their 16-bit registers.
 | `CountLength` | 1024 | ref cycles in each frequency count |
 | `LockCycles` | 1024 | ref cycles without a cycle slip before lock is claimed |
 | `AcquireLimit` | 65536 | ref cycles allowed for lock after closing before a new calibration |
-| `TrimProduct` | 3611 | typical (10 + trim) x count span, for a 1024-cycle count |
+| `TrimProduct` | 3900 | target (10 + trim) x count span, for a 1024-cycle count |
 | `RatioReset` | 4086 | RATIO after reset (15 + 246/256) |
 | `DepthReset`, `HalfReset` | 327, 794 | SSC depth and half-period after reset |
 | `DriftReset` | 123 | DRIFT after reset (3.0 %) |
 | `RampShift` | 16 | a closed loop's W moves to a new ratio by 2^-`RampShift` of itself a ref cycle |
 
-`TrimProduct` is 21 x 172: 21 is 10 + 11 (42 uA, the nominal pump current) and 172 is the
-count span between vlo (0.65 V) and vhi (1.15 V) over 1024 cycles for band 13 at the typical
-corner and N = 15 + 246/256, from the oscillator bench's schematic figures (729 and 863 MHz).
-Set it again when the measured oscillator gain changes.
+`TrimProduct` sets the loop gain the trim aims at. At 3611 (21 x 172, the first ring's typical
+lock point at the nominal 42 uA) the model bench's lock points over the three corners spanned
+1.474 to 2.621 MHz of bandwidth on the mended ring, the least at tt (ratio 14.125, band 11,
+locked at 1.016 V where the band's gain is about a fifth below its vlo to vhi mean). 3900 puts
+that span about equally far inside the 1.5 to 3 MHz rows. At ff_cold every lock point is at trim
+0 already, so its figures do not move. Set it again when the measured oscillator gain changes.
 
 ## Start-up and calibration
 
