@@ -730,6 +730,15 @@ kit from `PDK_ROOT` (rerun: M = 7 against 8 differ by 0.19 ps; ph4 to fb 2397.9 
 - Writing the 9 % scenario, the band chosen by the calibration could not hold both ratios at
   DRIFT 123, and a ratio on the window's edge failed on the count's quantisation, so the
   scenario sets its band by hand with 0.5 % to spare at both ends.
+- On the mended ring the least bandwidth at tt fell to 1.474 MHz, under the 1.5 MHz row (model
+  bench at commit c1ac29d, `signoff sim`, schematic blocks; ss_hot 1.536 to 2.311, ff_cold 1.633
+  to 2.621). Ratio 14.125 locked in band 11 at 1.016 V, where the band's gain is about a fifth
+  below the vlo to vhi mean the trim is taken from (435 MHz/V from vlo to vmid, 310 from vmid to
+  vhi). Fix: `TrimProduct` from 3611 to 3900, which puts the span of every corner's lock points
+  about equally far inside 1.5 to 3 MHz; ff_cold's lock points are all at trim 0 and do not move.
+  The model bench at tt then gave 1.630 to 2.193 MHz and 1.145 dB of peaking (commit 8d888eb).
+  A trim from the half of the window the target lies in would follow the band's curve instead
+  and is not built.
 
 ## Real-number model
 
