@@ -116,35 +116,39 @@ notes). The bench keeps two ngspice runs going at most.
 1. Band search. Ring decks with the bias, the idle pump, the divider and the buffer loads
    attached, two at a time and 22 ns long, find the band whose frequency at vmid is nearest
    798.05 MHz and the ring's gain there.
-2. Calibration. An open-loop run of the whole core, with the transistor run's own reference
-   edges and solver settings, measures the ring over 100 to 140 ns and moves the lock point by
-   the difference at the measured gain. Its fb and q edges, scaled to the moved lock point, time
-   the transistor run; a second open-loop run half a reference period later serves only when no
-   safe shift is found. Beside it a short stand-in run measures the stand-in path's own delay,
-   a phase-offset sweep of the PFD and pump with vctrl held gives the pump's gain, and an AC run
-   of the filter with the idle pump gives R, C1 and C2 for the model.
-3. A settling run and a transistor run, side by side. The settling run has the bias, PFD, pump,
-   filter and output buffer as transistors; the ring behavioural, linear through 798.05 MHz at
-   the lock point with the ring deck's gain; the divider of XSPICE gates and the code register,
-   selector and interpolator behavioural, at the corner's levels, with a delay line fitted so
-   that the path from the ring's edge to fb equals the transistors' (`benches/loop/standins.sp`).
-   It starts with fb 1.5 ns late and runs 150 closed-loop cycles, long enough for the filter's
-   R*C1 tail. The filter's three preset inverters are left out of this run, their pfet gates
-   tied to vdd as the inverters hold them (the deck stopped at its first time point with them).
-   The transistor run has every block as transistors, the pump trim that holds Icp*Kvco at the
-   value of the first ring's typical lock point (3 at tt, 8 at ss_hot and 0 at ff_cold with the
-   second ring), vctrl and C1 at the lock point, and 20 closed-loop cycles. Its reference is
-   timed for fb 50 ps late at the first cycle; since the timing is scaled from the calibration
-   run, fb started at -4.3 ps at tt, -109.5 ps at ss_hot and +10.2 ps at ff_cold in CI.
-4. The model. The real-number model, with the pump's gain, the filter, the settling run's ring
-   line and path delay, runs the same 1.5 ns step, and `step_error_pct` is the largest gap
-   between its phase error and the settling run's over the 150 cycles, as a share of the step.
+2. Calibration. Two open-loop runs of the whole core side by side, with the transistor run's
+   own reference edges and solver settings, hold vctrl 4 mV either side of the ring deck's lock
+   point and measure the ring from 94 to 134 ns. The line through them gives the core's lock
+   point and gain, and the open-loop drift it predicts at any vctrl. Their fb and q edges,
+   scaled to the lock point, time the transistor run. The pump trim is the one the sequencer's
+   arithmetic keeps for the count span that gain gives between the bias taps (`TrimProduct` read
+   from the logic). Beside them a short stand-in run measures the stand-in path's own delay, a
+   phase-offset sweep of the PFD and pump with vctrl held gives the pump's gain, and an AC run of
+   the filter with the idle pump gives R, C1 and C2 for the model.
+3. A settling run. The bias, PFD, pump, filter and output buffer are transistors; the ring is
+   behavioural, linear through 798.05 MHz at the lock point with the core's gain; the divider is
+   XSPICE gates and the code register, selector and interpolator behavioural, at the corner's
+   levels, with a delay line fitted so that the path from the ring's edge to fb equals the
+   transistors' (`benches/loop/standins.sp`). It starts with fb 1.5 ns late and runs 250
+   closed-loop cycles, long enough for the filter's R*C1 tail to decay. The filter's three preset
+   inverters are left out of this run, their pfet gates tied to vdd as the inverters hold them.
+4. A transistor run. Every block is transistors, started from the settling run's final vctrl
+   and C1 voltage 1 ns before its last reference edge, with 28 closed-loop cycles and fb timed
+   50 ps late at the first. The line predicts the ring's open-loop drift at the handed-over
+   charge (`handoff_drift_ps`).
+5. The model. The real-number model, with the pump's gain, the filter and the core's ring line,
+   runs the settling run's 1.5 ns step (`step_error_pct`, the largest gap as a share of the
+   step) and the transistor run from its own start (`transistor_gap_pct`, as a share of its
+   first error).
 
-The logic loads code 125 into the accumulator after reset, so the 16 judged cycles of the
+The logic loads code 205 into the accumulator after reset, so the 16 judged cycles of the
 transistor run hold the count of 15, the wrap from index 0 to index 7 and three codes with tsel
-set; the bench prints the counts, codes and indices it judged. The transistor run gives the count
-check, the sign of the correction (C1's step each cycle must rise with the phase error), the
-static phase error and the power; `locked` also needs the settling run settled.
+set; the bench prints the counts, codes and indices it judged. `locked` needs the settling run
+settled (the mean of its last 16 errors and their spread each under 5 % of the step), the
+predicted drift at the handoff under 1 ps a cycle, and the transistor run correcting with the
+right sign (C1's step each cycle must rise with the phase error), its last 16 errors within
+250 ps with a slope under 1 ps a cycle, every fb period within 4 steps of W*T and no slip. The
+transistor run also gives the static phase error and the power.
 
 The CI run of commit 1d049ba on a clean clone (8 cores, empty HOME) took 52.2 minutes and
 377.5 core-minutes (user and system time of the whole `.ci/run`), and ended SIGNOFF OPEN with
