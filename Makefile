@@ -135,6 +135,7 @@ test-benches:
 	python3 tests/pump/test_measure.py
 	python3 tests/lpf/test_settle.py
 	python3 tests/interp/test_measure.py
+	python3 tests/crossings/test_crossings.py
 	python3 tests/loop/test_loop_bench.py
 	python3 tests/modelbench/test_model_bench.py
 	python3 -m unittest discover -s tests/budget
