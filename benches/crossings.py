@@ -138,9 +138,10 @@ def main():
     netlist.write_text("\n".join([f"* The cells of bench {args.bench}"]
                                  + [(ROOT / "build" / f"{c}.spice").read_text() for c in cells]))
     start_file(folder / "spice")
+    passives = {"typical": "typ"}.get(corner["rescap"], corner["rescap"])
     os.environ.update({
         "SIGNOFF_CORNER": args.corner, "SIGNOFF_PROCESS": corner["process"], "SIGNOFF_VDD": str(corner["vdd"]),
-        "SIGNOFF_TEMP": str(corner["temp"]), "SIGNOFF_RES": corner["rescap"], "SIGNOFF_CAP": corner["rescap"],
+        "SIGNOFF_TEMP": str(corner["temp"]), "SIGNOFF_RES": passives, "SIGNOFF_CAP": passives,
         "SIGNOFF_SEED": "", "SIGNOFF_DIR": str(folder), "SIGNOFF_NETLIST": str(netlist),
         "SIGNOFF_HEADER": str(header), "SPICE_USERINIT_DIR": str(folder / "spice"), "OPENBLAS_NUM_THREADS": "1",
     })
