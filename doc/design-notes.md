@@ -663,6 +663,50 @@ smoke deck moved to `tests/logic/cosim_smoke.sp` (`make cosim-smoke`: 0 errors o
 cycles). The summing-node memory and path-delay decks under `benches/interp/` now include the
 kit from `PDK_ROOT` (rerun: M = 7 against 8 differ by 0.19 ps; ph4 to fb 2397.9 ps).
 
+## Crossings
+
+The block benches were run once, outside CI, at four crossings that the specification's ranges
+allow but its three corners do not reach: ss at -40 C and 1.71 V with typical passives
+(ss_cold), ff at 125 C and 1.71 V with typical passives (ff_hot_low), ss at 125 C and 1.71 V
+with res and cap low (ss_hot_rc_low), and ff at -40 C and 1.89 V with res and cap high
+(ff_cold_rc_high), on the schematics of commit c1ac29d. `python3 benches/crossings.py BENCH
+CORNER` repeats a run (osc, pump, lpf, interp or op); it writes the corner's model header as
+sign-off does and holds each bench to two ngspice runs at a time. Sign-off itself cannot run a
+bench at a corner its limits file does not list.
+
+| figure | limit | ss_cold | ff_hot_low | ss_hot_rc_low | ff_cold_rc_high |
+|---|---|---:|---:|---:|---:|
+| lowest band at vlo (MHz) | at most 400 | 220.1 | 257.1 | 309.1 | 175.0 |
+| highest band at vhi (MHz) | at least 800 | 1052.7 | 1227.7 | 984.4 | 1520.1 |
+| least band overlap (%) | at least 10 | 68.3 | 67.2 | 51.1 | 82.1 |
+| shared span against 2d + 1 % (%) | | 23.39 / 11.07 | 23.49 / 15.93 | 9.46 / 6.90 | 55.07 / 18.22 |
+| drift d (%) | | 5.04 | 7.47 | 2.95 | 8.61 |
+| ref_spur (dBc) | at most -35 | -69.92 | -77.59 | -79.91 | -75.15 |
+| pump trim, static offset (ps) | | 3, -18.5 | 5, -11.4 | 20, -12.3 | 0, +11.1 |
+| preset settle (us) | at most 81.92 | fails (hi from 0) | 39.16 | 28.34 | 51.03 |
+| filter R (kOhm) | 9.5 to 15.1 | 11.574 | 12.824 | 10.766 | 13.381 |
+| leakage (nA) | at most 15 | 0.0029 | 0.1102 | 0.1102 | 0.0032 |
+
+Every band oscillated, the pump balanced and every block solved its operating point with the
+kit's model checks on. Without mismatch the selector and interpolator peaked at 1.51 and 1.19
+steps of INL at 800 MHz at ss_cold and ff_hot_low, against 1.64 at ss_hot (0.61, 0.50 and
+0.63 at 400 MHz), so the mismatch samples at ss_hot stay the binding case.
+
+- **The preset to the hi tap did not settle at ss_cold.** vctrl was 19.9 mV short at 80 us,
+  just before the sequencer counts at 81.92 us, and 2.70 mV short at 120 us. Cause: the hi
+  tap's transmission gates are nearly off at ss, -40 C and 1.71 V (about 0.62 V of gate drive
+  on the nfet and 1.09 V on the pfet), so the tap's source resistance is 779 kOhm against 87 to
+  145 kOhm elsewhere. The miss needs the slow process, the cold end and the low supply together
+  (it passes at 1.8 V and at 0 C, and fails with either passive corner).
+- **The pump trim sits at its floor at ff_cold_rc_high.** The count span is 507 against 347 at
+  ff_cold and Kvco 755 against 516 MHz/V, with Icp*R unchanged, so trim 0 leaves the loop gain
+  about 1.3 times ff_cold's. Scaling ff_cold's greatest bandwidth by that ratio gives about
+  3.4 MHz against the 3 MHz row. That is arithmetic; the model bench was not run there (open).
+- **The divider's reload at ss_cold.** In the pump bench's full-divider ring deck, M = 16
+  counted 18 every period at 1052 MHz (band 15 at the top of the pump's window), the reload
+  signature of the divider section. It counts right at 982, 879 and 794 MHz, so only the top of
+  band 15 above the range is affected.
+
 ## Planted faults
 
 - In the first CI run with the two circuit faults, signoff patched the schematics in its copy
