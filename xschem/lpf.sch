@@ -111,23 +111,25 @@ C {lab_pin.sym} 1480 520 0 0 {name=l64 sig_type=std_logic lab=pre_hi}
 C {lab_pin.sym} 1520 490 0 1 {name=l65 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 1520 550 0 1 {name=l66 sig_type=std_logic lab=vhi}
 C {lab_pin.sym} 1520 520 0 1 {name=l67 sig_type=std_logic lab=vss}
-T {vhi to vctrl: 2/0.5 n + 4/0.5 p; L 0.5 keeps the off leakage at 125 C in the pA} 1550 460 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 780 0 0 {name=MPVHI L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {vhi to vctrl: 2/0.5 n + 4/0.5 lvt p; L 0.5 keeps the off leakage at 125 C in the pA} 1550 460 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 780 0 0 {name=MPVHI L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 780 0 0 {name=l68 sig_type=std_logic lab=pre_hib}
 C {lab_pin.sym} 20 810 0 1 {name=l69 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 20 750 0 1 {name=l70 sig_type=std_logic lab=vhi}
 C {lab_pin.sym} 20 780 0 1 {name=l71 sig_type=std_logic lab=vdd}
+T {lvt: at ss, -40 C, 1.71 V vhi leaves the nfet 0.62 V and a standard pfet 1.09 V of drive, both near the cold slow threshold, and the preset from 0 V missed the 82 us wait} 50 720 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 780 0 0 {name=MNCHI L=0.5 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 780 0 0 {name=l72 sig_type=std_logic lab=pre_hi}
 C {lab_pin.sym} 320 750 0 1 {name=l73 sig_type=std_logic lab=nc}
 C {lab_pin.sym} 320 810 0 1 {name=l74 sig_type=std_logic lab=vhi}
 C {lab_pin.sym} 320 780 0 1 {name=l75 sig_type=std_logic lab=vss}
-T {vhi to the R-C1 node: 6/0.5 n + 12/0.5 p, about 5 kOhm at ss_hot against the tap's own 90-140 kOhm, which sets the settling} 350 720 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 780 0 0 {name=MPCHI L=0.5 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {vhi to the R-C1 node: 6/0.5 n + 12/0.5 lvt p, as vctrl's pair} 350 720 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 780 0 0 {name=MPCHI L=0.5 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 580 780 0 0 {name=l76 sig_type=std_logic lab=pre_hib}
 C {lab_pin.sym} 620 810 0 1 {name=l77 sig_type=std_logic lab=nc}
 C {lab_pin.sym} 620 750 0 1 {name=l78 sig_type=std_logic lab=vhi}
 C {lab_pin.sym} 620 780 0 1 {name=l79 sig_type=std_logic lab=vdd}
+T {lvt for the same reason as MPVHI} 650 720 0 0 0.18 0.18 {}
 C {capa.sym} 900 780 0 0 {name=cw_vctrl value=20f}
 C {lab_pin.sym} 900 750 0 1 {name=l80 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 900 810 0 1 {name=l81 sig_type=std_logic lab=vss}

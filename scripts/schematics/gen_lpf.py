@@ -26,13 +26,24 @@ for tap in ("mid", "lo", "hi"):
           c="pre_%sb: minimum inverter, it drives two switch gates of about 10 fF" % tap)
 
 # add the preset switches, one pair a tap
-for tap in ("mid", "lo", "hi"):
+for tap in ("mid", "lo"):
     t = tap.upper()
     s.tg("V" + t, "v" + tap, "vctrl", "pre_" + tap, "pre_%sb" % tap, wn=2, wp=4, l=0.5,
          c="v%s to vctrl: 2/0.5 n + 4/0.5 p; L 0.5 keeps the off leakage at 125 C in the pA" % tap)
     s.tg("C" + t, "v" + tap, "nc", "pre_" + tap, "pre_%sb" % tap, wn=6, wp=12, l=0.5,
          c="v%s to the R-C1 node: 6/0.5 n + 12/0.5 p, about 5 kOhm at ss_hot against the tap's own "
            "90-140 kOhm, which sets the settling" % tap)
+
+# add the hi tap's switches with low-threshold pfets
+s.fet("MNVHI", "nfet_01v8", "vctrl", "pre_hi", "vhi", "vss", 2, 0.5,
+      c="vhi to vctrl: 2/0.5 n + 4/0.5 lvt p; L 0.5 keeps the off leakage at 125 C in the pA")
+s.fet("MPVHI", "pfet_01v8_lvt", "vctrl", "pre_hib", "vhi", "vdd", 4, 0.5,
+      c="lvt: at ss, -40 C, 1.71 V vhi leaves the nfet 0.62 V and a standard pfet 1.09 V of drive, "
+        "both near the cold slow threshold, and the preset from 0 V missed the 82 us wait")
+s.fet("MNCHI", "nfet_01v8", "nc", "pre_hi", "vhi", "vss", 6, 0.5,
+      c="vhi to the R-C1 node: 6/0.5 n + 12/0.5 lvt p, as vctrl's pair")
+s.fet("MPCHI", "pfet_01v8_lvt", "nc", "pre_hib", "vhi", "vdd", 12, 0.5,
+      c="lvt for the same reason as MPVHI")
 
 # add the wire loads
 s.cw("vctrl", "20f", "vctrl route to cp and vco, about 200 um of metal at 0.1 fF/um")
