@@ -697,7 +697,14 @@ steps of INL at 800 MHz at ss_cold and ff_hot_low, against 1.64 at ss_hot (0.61,
   tap's transmission gates are nearly off at ss, -40 C and 1.71 V (about 0.62 V of gate drive
   on the nfet and 1.09 V on the pfet), so the tap's source resistance is 779 kOhm against 87 to
   145 kOhm elsewhere. The miss needs the slow process, the cold end and the low supply together
-  (it passes at 1.8 V and at 0 C, and fails with either passive corner).
+  (it passes at 1.8 V and at 0 C, and fails with either passive corner). Fix: the hi tap's two
+  pfets are the kit's low-threshold pfet at the same sizes. At ss_cold the hi tap then settles
+  in 31.8 us, the slowest tap in 47.0 us and the tap's source resistance is 84 kOhm (crossings
+  run of commit d6465c2); at the three sign-off corners the rows hold (`signoff sim`: settle
+  36.79, 47.17 and 28.61 us, R unchanged). The leakage at vctrl at ss_hot fell from 0.110 to
+  0.008 nA: the figure is the net of about 0.3 nA of pfet and nfet drain-junction current, and
+  the low-threshold pfets' junctions leak about a fifth as much. When the filter is drawn, these
+  two pfets need the low-threshold implant.
 - **The pump trim sits at its floor at ff_cold_rc_high.** The count span is 507 against 347 at
   ff_cold and Kvco 755 against 516 MHz/V, with Icp*R unchanged, so trim 0 leaves the loop gain
   about 1.3 times ff_cold's. Scaling ff_cold's greatest bandwidth by that ratio gives about
