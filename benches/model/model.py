@@ -110,13 +110,10 @@ def quadratic(v, f, v_ref):
 
 
 def ring_grid(vdd, taps):
-    """vctrl of a band's curve: thirds from 0 V to vlo, the calibration taps and the halves
-    between them, thirds from vhi to vdd."""
+    """vctrl of a band's curve: the calibration taps and the halves between them, and the rails
+    with the halves from them to the window."""
     vlo, vmid, vhi = taps
-    below = [vlo * k / 3 for k in range(3)]
-    window = [vlo, (vlo + vmid) / 2, vmid, (vmid + vhi) / 2, vhi]
-    above = [vhi + (vdd - vhi) * k / 3 for k in (1, 2, 3)]
-    return below + window + above
+    return [0.0, vlo / 2, vlo, (vlo + vmid) / 2, vmid, (vmid + vhi) / 2, vhi, (vhi + vdd) / 2, vdd]
 
 
 def band_curve(v, f):
@@ -166,7 +163,7 @@ def ring_points(corner, taps):
         for v in grid:
             p = {"band": b, "vctrl": v, "use": "line"}
             if v < taps[0]:
-                p["guess"] = osc_bench.guess(b, corner) * max(0.2, v / taps[0])
+                p["guess"] = osc_bench.guess(b, corner) * max(0.6, v / taps[0])
             points.append(p)
     points += [{"band": b, "vctrl": vmid, "temp": t, "use": "drift"} for b in range(16)
                for t in DRIFT_TEMPS if t != corner.temp]
@@ -694,7 +691,8 @@ def main():
 
     # fit only: the logic bench's plant
     if args.fit_only:
-        taps = bias_taps(corner)
+        vmid, vlo, vhi = bias_taps(corner)
+        taps = (vlo, vmid, vhi)
         say(f"{corner.name}: taps {taps[0]:.4f}, {taps[1]:.4f}, {taps[2]:.4f} V")
         fit = fit_blocks(corner, taps, False)
         write_params(Path(args.fit_only), corner, fit)
@@ -711,7 +709,8 @@ def main():
         table_job = background.submit(edge_table, corner, table_file)
 
         # measure: taps, then the divider path, pump, filter, noise decks and rings
-        taps = bias_taps(corner)
+        vmid, vlo, vhi = bias_taps(corner)
+        taps = (vlo, vmid, vhi)
         say(f"{corner.name}: taps {taps[0]:.4f}, {taps[1]:.4f}, {taps[2]:.4f} V")
         fit = fit_blocks(corner, taps, corner.name in JITTER_CORNERS)
         say(f"{corner.name}: blocks measured in {(time.time() - began) / 60:.1f} min")

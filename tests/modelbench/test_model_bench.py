@@ -181,10 +181,10 @@ class RingTable(unittest.TestCase):
         return points
 
     def test_grid(self):
-        print("model bench: eleven curve points a band from 0 V to vdd, the taps among them")
+        print("model bench: nine curve points a band from 0 V to vdd, the taps among them")
         grid = model.ring_grid(1.8, (0.6, 0.9, 1.2))
-        self.assertEqual(len(grid), 11)
-        for want, got in zip([0, 0.2, 0.4, 0.6, 0.75, 0.9, 1.05, 1.2, 1.4, 1.6, 1.8], grid):
+        self.assertEqual(len(grid), 9)
+        for want, got in zip([0, 0.3, 0.6, 0.75, 0.9, 1.05, 1.2, 1.5, 1.8], grid):
             self.assertAlmostEqual(want, got, delta=1e-12)
 
     def test_known_table(self):
@@ -205,7 +205,7 @@ class RingTable(unittest.TestCase):
         points = self.points(temp=125)
         self.assertEqual(sorted({p["temp"] for p in points if p["use"] == "drift"}), [-40, 27])
         curves, drifts, _ = model.ring_table(points, 125, 0.85)
-        self.assertAlmostEqual(drifts[2][125], curves[2][1][5], delta=1)
+        self.assertAlmostEqual(drifts[2][125], curves[2][1][4], delta=1)
         self.assertAlmostEqual(model.drift_coefficient(drifts[2], 125), 1e-3 / 1.098, delta=1e-9)
 
     def test_missing_points(self):
