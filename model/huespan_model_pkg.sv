@@ -295,8 +295,9 @@ package huespan_model_pkg;
   endfunction
 
   // Check the curves once the file is read: every point given, vctrl rising, each band's
-  // frequency rising with vctrl and the pump's shares finite and not negative. The worst band's
-  // drift becomes vco_tc, the figure the scenarios size DRIFT from.
+  // frequency never falling and rising over the curve, and the pump's shares finite and not
+  // negative. A flat foot is allowed: below its threshold the ring runs on its fixed current.
+  // The worst band's drift becomes vco_tc, the figure the scenarios size DRIFT from.
   function automatic void check_curves(string path);
     bit all_given;
     if (vco_points < 0 || vco_points == 1 || vco_points > CurveMost)
@@ -306,8 +307,10 @@ package huespan_model_pkg;
       for (int b = 0; b < 16; b++) begin
         if (!vco_f_given[b][k]) fail($sformatf("%s: no vco_f_%0d_%0d", path, b, k));
         if (!(vco_f[b][k] > 0.0)) fail($sformatf("%s: vco_f_%0d_%0d is not positive", path, b, k));
-        if (k > 0 && !(vco_f[b][k] > vco_f[b][k - 1]))
-          fail($sformatf("%s: band %0d's curve does not rise at point %0d", path, b, k));
+        if (k > 0 && !(vco_f[b][k] >= vco_f[b][k - 1]))
+          fail($sformatf("%s: band %0d's curve falls at point %0d", path, b, k));
+        if (k == vco_points - 1 && !(vco_f[b][k] > vco_f[b][0]))
+          fail($sformatf("%s: band %0d's curve is flat", path, b));
       end
     end
     for (int b = 0; b < 16; b++)

@@ -110,23 +110,38 @@ def quadratic(v, f, v_ref):
 
 
 def ring_grid(vdd, taps):
-    """vctrl of a band's curve: the calibration taps and the halves between them, and the rails
-    with the halves from them to the window."""
+    """vctrl of a band's curve: the three calibration taps, where the counts are taken, and each
+    rail with the point halfway from it to the window, where the ring's curve bends."""
     vlo, vmid, vhi = taps
-    return [0.0, vlo / 2, vlo, (vlo + vmid) / 2, vmid, (vmid + vhi) / 2, vhi, (vhi + vdd) / 2, vdd]
+    return [0.0, vlo / 2, vlo, vmid, vhi, (vhi + vdd) / 2, vdd]
+
+
+# Below the starving transistor's threshold the ring runs on its fixed current alone, so a band's
+# lowest points can lie flat, and two runs there differ by a few hundredths of a per cent. A point
+# that falls below an earlier one by less than this is taken at the earlier one's frequency.
+FLAT = 1e-3
 
 
 def band_curve(v, f):
-    """A band's curve as lists, checked: finite, vctrl and frequency both rising, f positive."""
+    """A band's curve as lists, checked: finite, vctrl rising, frequency positive and never falling
+    by FLAT or more. Returns the curve, made non-decreasing, and the number of points raised."""
     v, f = [float(x) for x in v], [float(x) for x in f]
     if len(v) != len(f) or len(v) < 2 or not all(math.isfinite(x) for x in v + f):
         raise ValueError(f"a curve needs two or more finite points, got {len(v)} and {len(f)}")
     if any(b <= a for a, b in zip(v, v[1:])):
         raise ValueError("the curve's vctrl does not rise")
-    if f[0] <= 0 or any(b <= a for a, b in zip(f, f[1:])):
-        raise ValueError("the band's frequency does not rise with vctrl: " +
-                         ", ".join(f"{x / 1e6:.2f}" for x in f) + " MHz")
-    return v, f
+    if f[0] <= 0 or f[-1] <= f[0]:
+        raise ValueError("the band's frequency does not rise over its curve")
+    raised, level = 0, f[0]
+    for k in range(1, len(f)):
+        if f[k] < level:
+            if f[k] <= level * (1 - FLAT):
+                raise ValueError(f"the band's frequency falls with vctrl at {v[k]:.3f} V: " +
+                                 ", ".join(f"{x / 1e6:.2f}" for x in f) + " MHz")
+            f[k] = level
+            raised += 1
+        level = f[k]
+    return v, f, raised
 
 
 def curve_at(v, f, at):
@@ -195,9 +210,12 @@ def ring_table(points, temp, vmid):
         if len(line) < 3:
             sys.exit(f"model: band {b} has {len(line)} curve points")
         try:
-            curves[b] = band_curve([v for v, _ in line], [f for _, f in line])
+            v, f, raised = band_curve([v for v, _ in line], [f for _, f in line])
         except ValueError as error:
             sys.exit(f"model: band {b}: {error}")
+        curves[b] = (v, f)
+        if raised:
+            say(f"band {b}: {raised} curve points within {FLAT:.1%} below the one before, taken flat")
         if curves[b][0] != curves[0][0]:
             sys.exit(f"model: band {b}'s curve points are not band 0's")
         drifts[b] = {p["temp"]: p["f"] for p in points if p["band"] == b and p["use"] == "drift"}
@@ -469,7 +487,7 @@ def noise_decks(corner):
     return jobs + [lambda: noise.run_pump(work), lambda: noise.run_ring(work)]
 
 
-def measure_blocks(corner, taps, with_noise):
+def measure_blocks(corner, taps, with_noise, after=None):
     """The rings, the pump, the filter and the divider path, and where jitter is judged the noise
     decks, on RUNS_AT_ONCE ngspice runs. One run takes the path deck, then the pump's gain, the
     filter and the pump's DC sweep; the others take the noise decks, the longest; every run then
@@ -484,10 +502,11 @@ def measure_blocks(corner, taps, with_noise):
     points = ring_points(corner, taps)
     rings = ring_pool(corner, points)
     opening = threading.Lock()
+    closing = []
 
     def join_rings():
         with opening:
-            if rings.pending():
+            if rings.pending() and not closing:
                 rings.open(1)
 
     def drain():
@@ -510,6 +529,13 @@ def measure_blocks(corner, taps, with_noise):
         drain()
         join_rings()
 
+    # once the edge table's run ends, it becomes a ring session too
+    def join_after():
+        if after.exception() is None:
+            join_rings()
+
+    if after is not None:
+        after.add_done_callback(lambda _: threading.Thread(target=join_after, daemon=True).start())
     try:
         with ThreadPoolExecutor(RUNS_AT_ONCE) as threads:
             jobs = [threads.submit(blocks)] + [threads.submit(noise_then_rings) for _ in range(RUNS_AT_ONCE - 1)]
@@ -517,8 +543,12 @@ def measure_blocks(corner, taps, with_noise):
             for job in jobs[1:]:
                 job.result()
         rings.wait(points)
+        with opening:
+            closing.append(True)
         rings.close()
     except BaseException:
+        with opening:
+            closing.append(True)
         rings.stop()
         raise
     return ring_table(points, corner.temp, vmid), found, len(ran)
@@ -597,11 +627,11 @@ def write_header(corner):
     return str(header)
 
 
-def fit_blocks(corner, taps, with_noise):
+def fit_blocks(corner, taps, with_noise, after=None):
     """Every block measured at the corner and the model's parameters fitted from them."""
     vlo, vmid, vhi = taps
     (curves, drift_points, pushing), (pump, (r, c1, c2), delay, (sweep_v, currents)), noise_run = \
-        measure_blocks(corner, taps, with_noise)
+        measure_blocks(corner, taps, with_noise, after)
     gain, charge0, reset_width = pump
     fit = {"vmid": vmid, "vlo": vlo, "vhi": vhi, "icp_unit": gain / (10 + TRIM_SWEEP), "t_reset": reset_width,
            "gain": gain, "charge0": charge0, "mismatch": charge0 / (gain * reset_width), "r": r, "c1": c1, "c2": c2,
@@ -712,7 +742,7 @@ def main():
         vmid, vlo, vhi = bias_taps(corner)
         taps = (vlo, vmid, vhi)
         say(f"{corner.name}: taps {taps[0]:.4f}, {taps[1]:.4f}, {taps[2]:.4f} V")
-        fit = fit_blocks(corner, taps, corner.name in JITTER_CORNERS)
+        fit = fit_blocks(corner, taps, corner.name in JITTER_CORNERS, table_job)
         say(f"{corner.name}: blocks measured in {(time.time() - began) / 60:.1f} min")
         take_out_table_error(fit, table_job.result())
     say(f"{corner.name}: edge table and blocks done in {(time.time() - began) / 60:.1f} min")

@@ -181,10 +181,10 @@ class RingTable(unittest.TestCase):
         return points
 
     def test_grid(self):
-        print("model bench: nine curve points a band from 0 V to vdd, the taps among them")
+        print("model bench: seven curve points a band from 0 V to vdd, the taps among them")
         grid = model.ring_grid(1.8, (0.6, 0.9, 1.2))
-        self.assertEqual(len(grid), 9)
-        for want, got in zip([0, 0.3, 0.6, 0.75, 0.9, 1.05, 1.2, 1.5, 1.8], grid):
+        self.assertEqual(len(grid), 7)
+        for want, got in zip([0, 0.3, 0.6, 0.9, 1.2, 1.5, 1.8], grid):
             self.assertAlmostEqual(want, got, delta=1e-12)
 
     def test_known_table(self):
@@ -205,7 +205,7 @@ class RingTable(unittest.TestCase):
         points = self.points(temp=125)
         self.assertEqual(sorted({p["temp"] for p in points if p["use"] == "drift"}), [-40, 27])
         curves, drifts, _ = model.ring_table(points, 125, 0.85)
-        self.assertAlmostEqual(drifts[2][125], curves[2][1][4], delta=1)
+        self.assertAlmostEqual(drifts[2][125], curves[2][1][3], delta=1)
         self.assertAlmostEqual(model.drift_coefficient(drifts[2], 125), 1e-3 / 1.098, delta=1e-9)
 
     def test_missing_points(self):
@@ -224,8 +224,8 @@ class RingTable(unittest.TestCase):
     def test_turning_curve(self):
         print("model bench: a band whose frequency falls as vctrl rises stops the bench")
         points = self.points()
-        top = [p for p in points if p["band"] == 15 and p["use"] == "line"][-1]
-        top["f"] = 100e6
+        top = [p for p in points if p["band"] == 15 and p["use"] == "line"][-2]
+        top["f"] *= 1.1
         with self.assertRaises(SystemExit):
             model.ring_table(points, 27, 0.85)
 
@@ -233,7 +233,8 @@ class RingTable(unittest.TestCase):
 class Curves(unittest.TestCase):
     def test_known_curve(self):
         print("model bench: the curve straight between its points and held at its ends, its local gain")
-        v, f = model.band_curve([0, 0.5, 1.0, 1.8], [100e6, 300e6, 400e6, 700e6])
+        v, f, raised = model.band_curve([0, 0.5, 1.0, 1.8], [100e6, 300e6, 400e6, 700e6])
+        self.assertEqual(raised, 0)
         self.assertAlmostEqual(model.curve_at(v, f, 0.25), 200e6, delta=1)
         self.assertAlmostEqual(model.curve_at(v, f, 1.4), 550e6, delta=1)
         self.assertAlmostEqual(model.curve_at(v, f, -0.2), 100e6, delta=1)
@@ -244,11 +245,20 @@ class Curves(unittest.TestCase):
         self.assertAlmostEqual(model.local_gain(v, f, 1.3), 400e6 - 600e6 * 0.4, delta=10)
         self.assertAlmostEqual(model.local_gain(v[::-1][::-1], f, 0.05), 400e6 + 600e6 * 0.85, delta=10)
 
+    def test_flat_foot(self):
+        print("model bench: a curve's flat foot, read 0.05 % lower at 0 V, is taken flat; the rest unchanged")
+        for f in ([826.05e6, 826.5e6, 900e6], [826.5e6, 826.1e6, 900e6]):
+            v, got, raised = model.band_curve([0, 0.3, 0.6], f)
+            self.assertEqual(got[1], max(f[:2]))
+            self.assertEqual(got[0], f[0])
+            self.assertEqual(got[2], 900e6)
+            self.assertEqual(raised, int(f[1] < f[0]))
+
     def test_bad_curves(self):
-        print("model bench: a flat, falling, non-positive, short or nan curve is refused")
-        for v, f in (([0, 1, 2], [1e8, 1e8, 2e8]), ([0, 1, 2], [1e8, 3e8, 2e8]), ([0, 1, 2], [0, 1e8, 2e8]),
+        print("model bench: a curve falling by 0.1 % or more, flat overall, non-positive, short or nan is refused")
+        for v, f in (([0, 1, 2], [1e8, 1e8, 1e8]), ([0, 1, 2], [1e8, 3e8, 2e8]), ([0, 1, 2], [0, 1e8, 2e8]),
                      ([0], [1e8]), ([0, 1, 2], [1e8, math.nan, 2e8]), ([0, 1, 1], [1e8, 2e8, 3e8]),
-                     ([0, 1], [1e8, 2e8, 3e8])):
+                     ([0, 1], [1e8, 2e8, 3e8]), ([0, 0.3, 0.6], [826.5e6, 825.6e6, 9e8])):
             with self.assertRaises(ValueError):
                 model.band_curve(v, f)
 
