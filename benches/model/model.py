@@ -719,8 +719,10 @@ def main():
         corner.header_file = write_header(corner)
     began = time.time()
 
-    # fit only: the logic bench's plant
+    # fit only: the logic bench's plant, with the edge table's runs given to the blocks
     if args.fit_only:
+        global RUNS_AT_ONCE
+        RUNS_AT_ONCE += EDGE_TABLE
         vmid, vlo, vhi = bias_taps(corner)
         taps = (vlo, vmid, vhi)
         say(f"{corner.name}: taps {taps[0]:.4f}, {taps[1]:.4f}, {taps[2]:.4f} V")

@@ -153,7 +153,7 @@ runs the jitter budget's `.noise` and charge-kick decks and shapes them by the l
 
 ## Results at tt
 
-From `tests/cases/model_tt.params` (recorded figures, model):
+From the hand-written `tests/cases/model_handwritten.params` (recorded figures, model):
 
 | run | result |
 |---|---|
