@@ -40,7 +40,7 @@ TRIM_SWEEP = 11                   # trim of the pump sweep; Icp scales as 10 + t
 RATIOS = list(range(8 * 256, 16 * 256 + 1, 32))   # 8 to 16 in eighths
 RATIO_EMI = 16 * 256              # 800 MHz
 DEPTH_CODE, HALF_PERIOD = 327, 794
-RUNS_AT_ONCE = 2                  # ngspice runs at once for the blocks and the lock points
+RUNS_AT_ONCE = 3                  # ngspice runs at once for the blocks and the lock points
 PATH_COUNT = 8                    # divider count of the path run
 PATH_CODE = 16                    # code of the path run: index 0, 16 slices on ao
 PATH_BAND = 13
@@ -56,7 +56,8 @@ PUMP_POINTS = 61                  # pump shares written at vdd k / 60
 PENDING_CAL_ERR = {"ss_hot": (14.875, 15.0)}
 SECOND_FILE_CORNERS = ("ss_hot",)  # the neighbour band at every ratio where the nearest misses
 TB_COLD = ROOT / "build/model/tb_cold/tb_cold"
-EDGE_TABLE = 1                    # the edge table's own sessions, beside the blocks from the start
+EDGE_TABLE = 3                    # the edge table's own sessions, beside the blocks from the start
+FIT_RUNS = 3                      # ngspice runs at once of a fit-only run, which has no edge table
 TAU_PRESET = 5.2e-6               # lpf bench, tt, schematic: taps settle to 1 mV in about 36 us
 TB_BENCH = ROOT / "build/model/tb_bench/tb_bench"
 JITTER_CORNERS = ("tt",)
@@ -719,10 +720,10 @@ def main():
         corner.header_file = write_header(corner)
     began = time.time()
 
-    # fit only: the logic bench's plant, with the edge table's runs given to the blocks
+    # fit only: the logic bench's plant
     if args.fit_only:
         global RUNS_AT_ONCE
-        RUNS_AT_ONCE += EDGE_TABLE
+        RUNS_AT_ONCE = FIT_RUNS
         vmid, vlo, vhi = bias_taps(corner)
         taps = (vlo, vmid, vhi)
         say(f"{corner.name}: taps {taps[0]:.4f}, {taps[1]:.4f}, {taps[2]:.4f} V")
