@@ -187,5 +187,6 @@ logic-figures: build/tb_loop_logic.out $(MODEL_DIR)/tb_cold/tb_cold netlists
 	  grep -q '^cold: [0-9]* failures$$' $(MODEL_DIR)/cold.out || { echo "logic: the model bench printed no failure count (exit $$status)"; exit 1; }; \
 	  sed -n 's/^cold: \([0-9]*\) failures$$/failures = \1/p' $(MODEL_DIR)/cold.out; \
 	  echo "scenarios = $$(grep -c '^cold: scenario done: ' $(MODEL_DIR)/cold.out)"; \
-	  times | tail -1 | tr 'ms' '  ' | awk '{ printf "core_minutes = %.2f\n", ($$1 * 60 + $$2 + $$3 * 60 + $$4) / 60 }'; \
+	  times > $(LOGIC_FIT)/times.txt; tail -1 $(LOGIC_FIT)/times.txt | tr 'ms' '  ' \
+	    | awk '{ printf "core_minutes = %.2f\n", ($$1 * 60 + $$2 + $$3 * 60 + $$4) / 60 }'; \
 	  awk -v began=$$began -v now=$$(date +%s) 'BEGIN { printf "bench_minutes = %.2f\n", (now - began) / 60 }'
