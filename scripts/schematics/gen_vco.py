@@ -16,8 +16,9 @@ Lvi  = 1
 Lr   = 10      # degeneration res_high_po_0p35 length
 Wpd  = 4       # pmos diode unit
 Wpm  = 4       # pmos to nmos diode unit
-Wnd2, Lnd2 = 5.2, 2  # nmos diode unit for vbn
-Mdi  = 4       # units of each diode and the copy
+Wnd2 = 2       # nmos diode unit for vbn
+Mdi  = 4       # units of the pmos diode
+Mdn  = 8       # units of the copy and the nmos diode
 Wph  = 32      # header
 Wnf  = 16      # footer
 Wp, Wn, Li = 4, 2, 0.15          # ring inverter
@@ -80,10 +81,11 @@ for k in range(Mvi):
 s.note(620, y - 90, "~11 kOhm a unit: Iv ~68 uA at 0.9 V; Kvco ~ 0.5 f/V at tt, above 0.3 f/V at every corner")
 pfet("MPD", 800, y, "vbp", "vbp", "vdd", "vdd", Wpd, Lb, mult=Mdi)
 s.note(840, y - 60, f"pmos diode, Imin + Iv (~200 uA), half the header: {Mdi} units of the former diode at its current density, so vbp is unchanged and its flicker power 1/{Mdi}; lvt: the standard pfet at L 0.5 has |Vth| ~ 1 V")
-pfet("MPM", 1000, y, "vbn", "vbp", "vdd", "vdd", Wpm, Lb, mult=Mdi)
-s.note(1040, y - 90, "1:1 copy to the nmos diode")
-nfet("MND", 1200, y, "vbn", "vbn", "vss", "vss", Wnd2, Lnd2, mult=Mdi)
-s.note(1240, y - 60, f"nmos diode for the footers, half a footer: L {Lnd2} for 10x the gate area, since its flicker set most of the ring's bias noise; W sized for the former vbn at tt")
+pfet("MPM", 1000, y, "vbn", "vbp", "vdd", "vdd", Wpm, Lb, mult=Mdn)
+s.note(1040, y - 90, f"{Mdn // Mdi}:1 copy to the nmos diode")
+nfet("MND", 1200, y, "vbn", "vbn", "vss", "vss", Wnd2, Lb, mult=Mdn)
+s.note(1240, y - 60, f"nmos diode for the footers, as wide as a footer: {Mdn} units of the former diode at its current density, since its flicker set most of the ring's bias noise;")
+s.note(1240, y - 35, "a longer diode than the footers moved vbn by -12 to +14 mV from -40 to 125 C and doubled the drift")
 s.mim_at("CDP", 1400, y, "vdd", "vbp", Cdec, Cdec)
 s.note(1420, y - 90, "vbp bypass ~0.18 pF: filters ring kickback, pole far above the loop")
 s.mim_at("CDN", 1600, y, "vbn", "vss", Cdec, Cdec)
@@ -132,7 +134,7 @@ for j, nd in enumerate(nodes):
 # write the size comments of the ring cells
 s.note(-700, 0, f"header: {Wph/(Wpd*Mdi):g}x the pmos diode, L={Lb}: light starving, low flicker")
 s.note(-700, 100, "inverter: min L for speed, Wp = 2 Wn")
-s.note(-700, 320, f"footer: 2x the nmos diode's current, L={Lb}")
+s.note(-700, 320, f"footer: the nmos diode's current, L={Lb}")
 s.note(-700, 460, "cw: ~25 um of m1/m2 a ring node")
 s.note(-700, 200, "latch (right of each cell): 3/4 of the main inverter and its starving pair;")
 s.note(-700, 225, "at 1/2 the state with every a equal to its b held still; at 3/4 it does not")
