@@ -136,15 +136,56 @@ python3 budget/noise.py --workdir /tmp/budget-noise --band 13 --trim 3 --vctrl 0
 python3 budget/noise.py --workdir /tmp/budget-noise --band 13 --trim 3 --vctrl 0.860 --reset-ps 153 --error-ps -14.1 --reuse
 ```
 
+### Results at tt
+
+Every figure below is an estimate from the schematic's `.noise`, offset and kick runs through the
+loop model, made by the model bench at tt (`signoff sim signoff/huespan.toml model --corner tt`
+on the netlists of commit f9e847b). The bench locked 800 MHz in band 13 with trim 2 at vctrl
+0.847 V and measured a reset pulse of 153 ps and a static phase error of -14.2 ps, so the pump
+conducts for 0.80 % of each period. The offset runs gave -1123.2 MHz/V on vbp and
++1212.0 MHz/V on vbn, and the ring runs of the same bench a pushing of 301 MHz/V.
+
+| source | rms jitter, 10 kHz to 25 MHz |
+|---|---:|
+| supply, assumed 100 nV/rtHz | 6.74 ps |
+| ring starving bias | 5.96 ps |
+| ring stages (kicks and device noise) | 3.99 ps |
+| bias block, ring reference | 3.40 ps |
+| filter R | 1.48 ps |
+| pump | 0.49 ps |
+| bias block, pump reference | 0.00 ps |
+| total (rss) | 10.53 ps |
+
+The ring's bias no longer dominates. Its fixed part reaches the ring through a low-pass of
+about 100 kHz and degenerated mirrors, and its diodes are four and eight units of the former
+ones, so what is left is mostly the diodes' and the V-to-I's own flicker near the loop's
+bandwidth. The assumed supply noise is now the largest term. It scales with the density
+assumed and with the pushing, which is mostly the ring's own now that no share of ibn follows
+vdd.
+
+The budget run alone at the lock point of the tree before the bias was changed (band 13,
+trim 3, vctrl 0.860 V, reset pulse 153 ps, static phase error -14.1 ps, the typical loop with
+the offset runs' Kvco) shows what the method alone changes on that circuit. The first row is
+the former method (`noise.py` of commit c1ac29d run without its kick decks), with the stages'
+3.16 ps of the second row added:
+
+| method, same circuit | ring starving bias | bias, ring reference | supply | total |
+|---|---:|---:|---:|---:|
+| whole Kvco on vbn, decks at band 13, 0.9 V, trim 11 | 33.11 ps | 18.67 ps | 9.30 ps | 39.29 ps |
+| weighted vbp and vbn at the lock point | 24.77 ps | 17.28 ps | 8.37 ps | 31.53 ps |
+
 ## Tests
 
 ```
 python3 -m unittest discover -s tests/budget -v
 ```
 
-The tests need NumPy and, for the deck tests, `build/vco.spice`. They check each measurement
-against a known answer: the filter's zero and pole, a first-order loop's bandwidth, the closed
-form of the sampled loop gain against its alias sum and against a time-domain run, both orders
-of every worst-case pick, the ideal triangle's 13.8 and 12.95 dB, a steady and a moved clock,
-the jitter of a flat and a 1/f^2 density, kick steps and places from synthetic edges, and bad
-or missing inputs, which must raise.
+The tests need NumPy, ngspice and, for the deck tests, `build/vco.spice`. They check each
+measurement against a known answer: the filter's zero and pole, a first-order loop's
+bandwidth, the closed form of the sampled loop gain against its alias sum and against a
+time-domain run, both orders of every worst-case pick, the ideal triangle's 13.8 and 12.95 dB,
+a steady and a moved clock, the jitter of a flat and a 1/f^2 density, kick steps and places from
+synthetic edges, the weighted output of one resistor's noise seen on two nodes (gains 2 and 1
+give 1.5 times its density, 1 and 2 give none, so a sum of squares or swapped gains fail), node
+gains from synthetic rings with both signs and a swapped pair, the lock point's bits and duty,
+the offset probes on the ring-side gates alone, and bad or missing inputs, which must raise.
