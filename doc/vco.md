@@ -136,8 +136,9 @@ Every band at the two ends of that corner's pump window, in MHz:
   follows vdd any more; what is left is the ring's own pushing and the bias's small remainder.
 - Ring power at tt: 1.76 mW from the vco's own supply (ring, its bias and the phase buffers)
   at 802.5 MHz, band 13, vctrl 0.93 V, in a deck of the ring alone (since removed), with the
-  former bias. The quiet bias adds ADDED_CURRENT at tt (operating points of the bias block and
-  the vco, before and after, with the ring at its operating point).
+  former bias. The quiet bias adds 0.53 mA at tt, 0.96 mW (25 uA in the bias block and 506 uA in
+  the vco), from operating points of both blocks before and after with the ring at its
+  operating point.
 - Band change 7 to 8 while running at ff_cold (`benches/osc/band_step.py`, one run with the
   former bias, vctrl at vmid, band bits driven by kit inverters with 100 ps edges): 666.7 MHz
   before, 716.1 MHz after; the period is within 0.2 % of its final value 7.3 ns after the step
