@@ -39,9 +39,12 @@ with temperature and neither share follows the supply. A low-pass filters its fi
   final floor current. The sequencer's bias wait (1,024 reference cycles, 20.48 us) is longer
   than 8 tau at the largest RC, which is at ss_hot (res and cap high). In a transistor run of the
   bias block and the vco at ss_hot, from pd falling, the copies' current is within 0.2 % of its
-  final value after 15.3 us, and the tail's time constant is 2.25 us (8 tau is 18.0 us). The
-  ring stayed at its operating point in that run and did not oscillate, which does not change
-  the floor path. The preset wait of 81.92 us follows before the first count.
+  final value after 15.3 us, and the tail's time constant is 2.25 us (8 tau is 18.0 us). That
+  run used the vco of commit 778b358, whose floor path (diode, low-pass, copies) is the one
+  drawn now; only the nmos diode and its copy have changed since. Its ring stayed at its
+  operating point and did not oscillate. The same run on the present netlists started the ring
+  and had reached only 14.4 us after 10 minutes, so it was stopped. The preset wait of 81.92 us
+  follows the bias wait before the first count.
 - Temperature. The bias block's beta-multiplier current rises about 40 % from -40 to 125 C,
   while its Vgs/R current (the core's nmos Vgs, flat within 3 mV over temperature and supply,
   over res_high_po) falls about 8 %. ibn takes about a third of the first and two thirds of the
