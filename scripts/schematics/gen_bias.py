@@ -12,7 +12,7 @@ s = GridSheet(cols=8)
 
 # write the title and list the ports
 s.title("bias: beta-multiplier (constant-gm) reference with start-up, 10 uA a branch; PMOS mirror outputs\n"
-        "ibn_vco 23 uA (a third core current, two thirds Vgs/R with the core's nmos Vgs, which follows neither vdd nor temperature), ibn_ota 10 uA;\n"
+        "ibn_vco 23 uA (a third core current, two thirds Vgs/R with the core's nmos Vgs, which does not follow vdd), ibn_ota 10 uA;\n"
         "icp_ref 20 uA = (vdd/3) / 30 kOhm, with R built from the loop filter resistor;\n"
         "taps vlo/vmid/vhi from a 36-unit res_high_po ladder (about 5 uA); pd = 1 turns every current off")
 s.ports([("iopin", "vdd"), ("iopin", "vss"), ("ipin", "pd"), ("opin", "ibn_vco"), ("opin", "ibn_ota"),
@@ -73,7 +73,7 @@ for i in range(5):
 s.fet("MPRO", "pfet_01v8", "icp_ref", "og", "vdd", "vdd", WPM, LPM, m=2, c="icp_ref output, copy of MPA: 20 uA sourced")
 s.fet("MPOP", "pfet_01v8", "og", "pdb", "vdd", "vdd", 0.84, 0.15, c="pd: og to vdd, icp_ref off")
 
-# build the ring's Vgs/R reference: a second OTA forces the core's nmos Vgs (vbn, 0.785 V within 3 mV from -40 to 125 C and over vdd +-5 %) across R_v
+# build the ring's Vgs/R reference: a second OTA forces the core's nmos Vgs across R_v (vbn, 0.746 V at tt, 0.755 to 0.742 V from -40 to 125 C, 1.5 mV for 0.1 V of vdd)
 s.fet("MPT2", "pfet_01v8", "vt", "vbp", "vdd", "vdd", WPM, LPM, c="Vgs/R OTA: a copy of the V/R OTA, tail 10 uA")
 s.fet("MPJ1", "pfet_01v8_lvt", "va", "xv", "vt", "vdd", 8, 1, c="+ input (top of R_v)")
 s.fet("MPJ2", "pfet_01v8_lvt", "ov", "vbn", "vt", "vdd", 8, 1, c="- input: the core's nmos Vgs instead of a ladder tap, so the ring's fixed current does not follow vdd")
@@ -85,7 +85,7 @@ for i in range(RVN):
     top = "xv" if i == RVN - 1 else "xv%d" % (i + 1)
     bot = "vss" if i == 0 else "xv%d" % i
     s.res("RV%d" % (i + 1), "res_high_po_1p41", top, bot, "vss", RV,
-          c=("R_v about 40 kOhm: %d of 1.41 x %g um in series, the same kind as R_ref so the share keeps its temperature slope" % (RVN, RV) if i == 0 else ""))
+          c=("R_v about 38 kOhm: %d of 1.41 x %g um in series, the same kind as R_ref so the share keeps its temperature slope" % (RVN, RV) if i == 0 else ""))
 s.fet("MPOP2", "pfet_01v8", "ov", "pdb", "vdd", "vdd", 0.84, 0.15, c="pd: ov to vdd, the ring's Vgs/R share off")
 
 # add the wire loads
