@@ -57,11 +57,11 @@ for i, (t, n) in enumerate(ports):
 # place the bias: x 0..1200, y -300
 y = -300
 s.note(-400, -760, "vco: 4-stage pseudo-differential current-starved ring, latches, 4-bit MIM band bank, 8 matched phase buffers")
-s.note(-400, -730, "ibn (22 uA from bias, mixed so that f at vmid stays within 3 % over -40..125 C) sets the floor through a low-pass; vctrl adds current through degenerated NMOS V-to-I units")
+s.note(-400, -730, "ibn (23 uA from bias, mixed so that f at vmid moves little over -40..125 C) sets the floor through a low-pass; vctrl adds current through degenerated NMOS V-to-I units")
 nfet("MNB", 0, y, "ibn", "ibn", "sb", "vss", Wnd, Lnd)
 s.note(40, y - 60, f"ibn diode {Wnd}/{Lnd}: 16x the old gate area for flicker")
 s.res_at("res_high_po_1p41", "RSB", 0, y + 150, "sb", "vss", "vss", Lrs)
-s.note(40, y + 190, "about 13 kOhm: gm*Rs near 2 at 22 uA, so the mirrors' flicker current falls by about 9")
+s.note(40, y + 190, "about 13 kOhm: gm*Rs near 2 at 23 uA, so the mirrors' flicker current falls by about 9")
 for k in range(Nrf):
     top = "ibn" if k == 0 else f"rf{k}"
     bottom = "gf" if k == Nrf - 1 else f"rf{k + 1}"
@@ -70,7 +70,7 @@ s.note(100, y - 230, f"low-pass on the mirror gate: {Nrf} x 0.35/{Lrf} um (about
 s.note(100, y - 205, "8 tau at ss_hot stays inside the 1024-cycle bias wait, and 100 kHz lies far below the loop's 1.5 MHz")
 s.mim_at("CF", 400, y - 150, "gf", "vss", Cf, Cf, Mcf)
 nfet("MNI", 200, y, "vbp", "gf", "si", "vss", Wnd, Lnd, mult=Mni)
-s.note(240, y - 90, f"Imin = {Mni} x ibn, about 130 uA: ring runs at any vctrl")
+s.note(240, y - 90, f"Imin = {Mni} x ibn, about 140 uA: ring runs at any vctrl")
 for k in range(Mni):
     s.res_at("res_high_po_1p41", f"RSI{k}", 200 + 40 * k, y + 150, "si", "vss", "vss", Lrs)
 s.note(240, y + 190, f"{Mni} units of RSB in parallel, one for each mirror unit")
