@@ -141,7 +141,8 @@ Every band at the two ends of that corner's pump window, in MHz:
   at 802.5 MHz, band 13, vctrl 0.93 V, in a deck of the ring alone (since removed), with the
   former bias. The quiet bias adds 0.53 mA at tt, 0.96 mW (25 uA in the bias block and 506 uA in
   the vco), from operating points of both blocks before and after with the ring at its
-  operating point.
+  operating point. The loop bench's transistor run at tt (798 MHz, buffer and 100 fF included)
+  reads 5.71 mW for the whole IP, against 4.79 mW before.
 - Band change 7 to 8 while running at ff_cold (`benches/osc/band_step.py`, one run with the
   former bias, vctrl at vmid, band bits driven by kit inverters with 100 ps edges): 666.7 MHz
   before, 716.1 MHz after; the period is within 0.2 % of its final value 7.3 ns after the step
