@@ -793,6 +793,19 @@ steps of INL at 800 MHz at ss_cold and ff_hot_low, against 1.64 at ss_hot (0.61,
 
 ## Real-number model
 
+- Built on a branch (merge 18218b3 keeps it in history), not in the tree: each band a measured
+  curve over 0 to vdd at seven points, a signed drift coefficient a band from runs at the other
+  two temperatures, the pump's UP and DN currents against vctrl at five trims, every lock point
+  judged, and the logic bench fitting its plant at tt from the schematics in its own run. Model
+  bench figures there: bandwidth 1.504 to 1.997, 1.516 to 2.242 and 1.616 to 2.522 MHz at tt,
+  ss_hot and ff_cold (`TrimProduct` 3611), peaking 1.218, 0.966 and 1.467 dB. Open there: the
+  logic's scenarios were written around the hand-written plant and fail around the fitted one
+  (15 to 16 locks in one band on the tt curves, no neighbour-band case at N = 12.125, the ss_hot
+  temperature scenario steps from 125 to -40 C at once), and each corner costs 50 to 60
+  core-minutes against 25. Failures met: below about 0.33 V every band runs on the ring's fixed
+  current and repeated runs differ by 0.01 %, so a fall under 0.1 % is taken as flat; the bias
+  taps came back as vmid, vlo, vhi and the first fit took vlo first.
+
 - The model lost the testbench's start offset (e(0) came out -7.5 ns) because it set the ring's
   phase to the exact edge value at every edge. Fix: the phase stays as integrated.
 - The testbench saw vctrl one event early: the scheduler advanced its state before waiting for
@@ -830,6 +843,29 @@ steps of INL at 800 MHz at ss_cold and ff_hot_low, against 1.64 at ss_hot (0.61,
   noise power on its bias node. Candidate fixes, not tried: larger gate area on those devices,
   or a low-pass on the fixed part of the starving current alone (filtering the whole bias would
   also filter vctrl and put a pole in the loop).
+- On the mended ring with `TrimProduct` 3900 the estimate is 39.8 ps at tt (model bench,
+  commit 8d888eb): 33.5 ps from the ring's starving bias, 19.0 from the bias block's reference.
+- The budget applied the whole Kvco to vbn, which drives only the ring's footers, and ran its
+  decks at band 13, 0.9 V and trim 11. Fix, built on a branch (merge 5fff5af keeps it in
+  history): the ring's bias noise through one `.noise` of a noiseless weighted output
+  Kp v(vbp) + Kn v(vbn), so the two nodes keep their correlation, with Kp and Kn from offset
+  runs of 20 mV at the lock point, every deck at the lock point's band, trim and vctrl, and the
+  pump's duty from the same run's reset width. On the unchanged circuit the budget alone gave
+  39.29 ps by the old method and 31.53 ps by the new one.
+- On the same branch the ring's fixed starving current was made quiet and supply-independent:
+  the ibn diode 8/4 over 13 kOhm, a low-pass of about 150 kOhm and 10 pF on the copies' gate
+  (tau 2.25 us at ss_hot, so 8 tau fits inside the 20.5 us bias wait), degenerated copies, the
+  ring's diodes as units of the former devices at their former current density, and the V/R
+  share forced from the core's nmos Vgs by a second amplifier in the bias block instead of from
+  the vdd/3 tap. The model bench at tt then estimates 10.53 ps (supply, assumed 100 nV/rtHz,
+  6.74; ring bias 5.96; stages 3.99; bias reference 3.40), pushing falls to 194, 326 and
+  205 MHz/V at tt, ss_hot and ff_cold, and the osc rows hold at every corner (overlap rule 17.8 %
+  against 14.2 % at ss_hot); the loop locks at tt at 5.71 mW. Failures met on the way: wide
+  single diodes lost the narrow-width threshold of the old ones and ran 5 % slow; an L = 2 nmos
+  diode against L = 0.5 footers moved vbn by -12 to +14 mV over temperature and doubled d at
+  tt; a 200 kOhm low-pass did not settle within the bias wait. Not in the tree: the model, pump
+  and loop benches have not been run at ss_hot and ff_cold on it, and the pump fault's trim may
+  move.
 - The first complete noise run mixed two versions of the ring and bias netlists, which were
   regenerated while it ran; its figure was void. `budget/noise.py` now records a hash of each
   block in every run folder and stops when two versions appear.
