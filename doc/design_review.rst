@@ -397,7 +397,9 @@ built yet" means that the part or the run that would show the result does not ex
      - A ratio that neither locks nor raises a listed cal_err fails the bench; the count judged
        is printed.
      - Model bench; a test with one failed lock run.
-     - Not built yet (the bench prints lock_points and lock_points_missed only).
+     - Built on a branch, not in the tree (see DR-44): the bench fails on a ratio that neither
+       locks nor raises a listed cal_err; at ss_hot it judged 62 of 65 with 15.25, 15.375 and
+       15.5 refused. The tree's bench prints lock_points and lock_points_missed only.
    * - DR-35
      - ``locked`` accepted a settling run parked at +204 ps after the 1.5 ns step, since only the
        spread about the mean was bounded.
@@ -414,7 +416,9 @@ built yet" means that the part or the run that would show the result does not ex
      - The logic bench fits its own plant from block runs at tt; the model bench runs the
        corner's scenarios around its own fit.
      - Logic bench; model bench at every corner.
-     - Not built yet.
+     - Built on a branch, not in the tree: the logic bench fits its plant at tt in its own run
+       and the model bench runs the scenarios around its fit; the scenarios, written around the
+       hand-written plant, fail 2, 7 and 5 times at tt, ss_hot and ff_cold there (open).
    * - DR-37
      - The model was compared only with the settling run, whose ring and path are the model's
        own line and a delay, so the comparison tested the pump, PFD and filter alone.
@@ -445,7 +449,8 @@ built yet" means that the part or the run that would show the result does not ex
      - A weighted output keeping the bias nodes' correlation, each node's gain from offset runs
        at the lock point's band, trim, vctrl and reset width.
      - Model bench at tt.
-     - Not built yet.
+     - Built on a branch, not in the tree: on the unchanged circuit the budget gives 31.53 ps
+       by the new method against 39.29 ps by the old.
    * - DR-40
      - The pump's rows used trim 11 at every corner while the loop locks with lower trims, and
        the pump fault was caught only because trim 11 sets its switch.
@@ -482,20 +487,23 @@ built yet" means that the part or the run that would show the result does not ex
      - A signed drift coefficient per band and corner from the osc decks' temperatures; DRIFT's
        reset value from the worst measured d; the window excursion checked.
      - Model and logic benches.
-     - Not built yet.
+     - Built on a branch, not in the tree: worst d 4.11 %, 7.25 % and 2.74 % (band 0, 0, 15) at
+       tt, ss_hot and ff_cold; DRIFT's reset would be 297 to cover them (still 123).
    * - DR-44
      - Each band was a three-point parabola used from 0 V to vdd, whose gain turns negative near
        vdd at ss_hot.
      - Medium
      - Each band a monotone piecewise-linear curve from a sweep over 0 to vdd.
      - Model bench.
-     - Not built yet.
+     - Built on a branch, not in the tree: seven points a band, bandwidth 1.504 to 1.997,
+       1.516 to 2.242 and 1.616 to 2.522 MHz at the three corners (``signoff sim``).
    * - DR-45
      - The model's pump was ideal to the rails.
      - Medium
      - UP and DN current against vctrl from the pump's decks at the corner.
      - Model bench.
-     - Not built yet.
+     - Built on a branch, not in the tree: shares of the vmid current against vctrl at trims
+       0, 8, 16, 24 and 31.
    * - DR-46
      - The ring's fixed starving current carries the flicker of small mirrors (22 ps of the
        budget at tt).
@@ -503,14 +511,17 @@ built yet" means that the part or the run that would show the result does not ex
      - Low-pass the fixed reference's gate with a kit resistor and MIM capacitor, large
        degenerated mirrors, twice the minimum length in the starving devices.
      - Model bench jitter at tt; osc bench at every corner.
-     - Not built yet (jitter 39.1 ps estimate at tt, model bench).
+     - Built on a branch, not in the tree: 10.53 ps at tt (estimate, model bench), osc rows met
+       at every corner; model, pump and loop not yet run at ss_hot and ff_cold on it. The tree
+       gives 39.8 ps on the mended ring.
    * - DR-47
      - The ring's V/R share of its current is forced from a tap at vdd/3, so the ring is pushed
        361 to 487 MHz/V.
      - Medium
      - Take that share from a voltage that does not follow vdd; state the pushing.
      - osc bench pushing at every corner.
-     - Not built yet (pushing 361, 487, 313 MHz/V).
+     - Built on a branch with DR-46, not in the tree: the share forced from the core's nmos Vgs,
+       pushing 194, 326 and 205 MHz/V (361, 487 and 313 before).
    * - DR-48
      - The drift d is 7.6 % at ss_hot, so calibration refuses 14.875 and 15.0 there.
      - High
