@@ -26,19 +26,18 @@ T_REF = 1 / F_REF
 RATIO_CODE = 15 * 256 + 246          # N = 15 + 246/256, UQ5.8
 TRIM = 11                            # the idle pump's trim in the ring decks: Icp = (10 + trim) * 2 uA
 KVCO_REF = 287.4e6 / 798.05e6        # the probe's stand-in ring gain, a share of f per volt
-# accumulator's code after reset: the code falls by 10 a cycle, so 205 puts the count of 15, the
-# wrap to index 7 and tsel at the seventh of the last 16 cycles of a 28-cycle transistor run
-CODE_PRESET = 205
+# accumulator's code after reset: the code falls by 10 a cycle, so 125 puts the count of 15, the
+# wrap to index 7 and tsel at the seventh of the last 16 cycles of a 20-cycle transistor run
+CODE_PRESET = 125
 STEP_LATE = 1.5e-9                   # fb starts this late against ref
-START_LATE = 50e-12                  # two-run form: fb this late at the transistor run's start
 OPEN_CYCLES = 3                      # reference cycles with the loop open before it closes
 LOOP_CYCLES = 60                     # full form: reference cycles with the loop closed
 # two-run form: the settling run, long enough for the filter's tail; at 150 cycles the ss_hot run
 # handed over a charge 0.11 mV above the ring's lock point, 1.1 ps of drift a cycle
 SETTLE_CYCLES = 250
-# two-run form: closed-loop cycles on transistors alone; the run starts tens of ps off its lock
-# phase, and 12 cycles ahead of the judged 16 let that kick decay before the slope is taken
-TRANSISTOR_CYCLES = 28
+# two-run form: closed-loop cycles on transistors alone. The run is aimed at the pump's balance,
+# so the 4 cycles ahead of the judged 16 only need to absorb the aim's miss
+TRANSISTOR_CYCLES = 20
 LAST = 16                            # cycles judged at the end
 CAL_FROM = 94e-9                     # calibration runs: ring frequency from here to their end
 CAL_STOP = 134e-9                    # the transistor run's timing needs the edges to 132 ns
@@ -477,25 +476,26 @@ wrdata {data} v(ref) v(xcore.fb) v(xcore.ph0) v(xcore.q) v(vctrl) v(xcore.xlpf.{
             edges = reference_edges(delay0, 0.0, moved, first + 3)
             t_stop = delay0 + (first + 1.35) * T_REF
             name = f"{tag}_align" if k == 0 else f"{tag}_align2"
-            timing = self.align([(delay0, edges, self.simulate(band, vlock, edges, 1e-3, t_stop, name, vc1))],
-                                step, tag)
+            found = self.run_edges(*self.simulate(band, vlock, edges, 1e-3, t_stop, name, vc1))
+            timing = self.align([(delay0, edges, found)], step, tag)
             if timing is not None:
                 return timing
             print(f"loop: {tag}: no safe reference shift from the run starting at {delay0 * 1e9:.0f} ns", flush=True)
         sys.exit(f"loop: {tag}: no reference timing keeps the code capture away from the counter's edge")
 
+    def run_edges(self, t, v):
+        """The rising edges of ref, fb and q in a run."""
+        return tuple(rising_edges(t, v[name], self.vdd / 2) for name in ("ref", "fb", "q"))
+
     # time the reference so that the first edge the PFD sees leads fb by step
-    def align(self, runs, step, tag, scale=1.0):
+    def align(self, runs, step, tag):
         """The closed-loop run repeats an open-loop run exactly up to one reference period,
         stretched or shortened while the loop is still open, that moves the later reference
         edges by less than a period without sweeping across a counter edge, so every count and
-        code is captured as before and fb starts `step` late. With scale, the open-loop run's
-        ring edges are taken as if its ring ran 1/scale times as fast from time zero."""
+        code is captured as before and fb starts `step` late. Each run gives its reference
+        timing and its ref, fb and q edges."""
         first, moved = first_edges()
-        for delay0, edges, (t, v) in runs:
-            ref = rising_edges(t, v["ref"], self.vdd / 2)
-            fb = rising_edges(t, v["fb"], self.vdd / 2) * scale
-            q = rising_edges(t, v["q"], self.vdd / 2) * scale
+        for delay0, edges, (ref, fb, q) in runs:
             ref_first = ref[np.argmin(np.abs(ref - edges[first]))]
             steady = ref[(ref > ref_first - (first - moved + 0.5) * T_REF) & (ref < ref_first + 0.5 * T_REF)]
             choices = []
@@ -510,7 +510,7 @@ wrdata {data} v(ref) v(xcore.fb) v(xcore.ph0) v(xcore.q) v(vctrl) v(xcore.xlpf.{
             if choices:
                 shift = min(choices, key=abs)
                 print(f"loop: {tag}: reference period {moved} moved by {shift * 1e9:.3f} ns so that fb "
-                      f"starts {step * 1e12:.0f} ps late", flush=True)
+                      f"starts {step * 1e12:.1f} ps late", flush=True)
                 return delay0, shift
         return None
 
@@ -602,6 +602,31 @@ class RingLine:
         if abs(vctrl - self.v_low) <= abs(vctrl - self.v_high):
             return self.runs[0], self.f_low
         return self.runs[1], self.f_high
+
+    def edges_at(self, vctrl, vdd):
+        """The reference timing of the calibration runs and their ref, fb and q edges taken
+        linearly to vctrl."""
+        (delay0, edges, (t_low, v_low)), (_, _, (t_high, v_high)) = self.runs
+        low = [rising_edges(t_low, v_low[name], vdd / 2) for name in ("ref", "fb", "q")]
+        high = [rising_edges(t_high, v_high[name], vdd / 2) for name in ("ref", "fb", "q")]
+        weight = (vctrl - self.v_low) / (self.v_high - self.v_low)
+        return delay0, edges, interpolated_edges(low, high, weight)
+
+
+def interpolated_edges(low, high, weight):
+    """ref from the low run; each fb and q edge at weight between its time in the low run (0)
+    and the high run (1), the two runs' edges paired in order. The runs share their reference
+    edges, so their counter edges may part by a few hundred ps but never by a quarter period."""
+    ref, *pairs = low
+    found = [ref]
+    for name, a, b in zip(("fb", "q"), pairs, high[1:]):
+        count = min(len(a), len(b))
+        if count < 2 or abs(len(a) - len(b)) > 1:
+            sys.exit(f"loop: the calibration runs gave {len(a)} and {len(b)} {name} edges")
+        if np.any(np.abs(a[:count] - b[:count]) > T_REF / 4):
+            sys.exit(f"loop: the calibration runs' {name} edges do not pair up")
+        found.append(a[:count] + weight * (b[:count] - a[:count]))
+    return tuple(found)
 
 
 def pump_sweep(corner, trim, vlock):
@@ -1103,15 +1128,16 @@ def two_run_form(corner, band, vlock0, kvco, taps, cycles, transistor_cycles, pr
     v_charge = (c1_fit * vc1_h + c2_fit * vctrl_h) / (c1_fit + c2_fit)
     drift = line.drift(v_charge)
 
-    # hand the settled state to the transistors, the reference timed from the calibration run
-    # nearer the lock point, its ring scaled to the line's frequency at the handed-over vctrl
-    timing = core.align([line.nearest(vctrl_h)[0]], START_LATE, "transistor",
-                        scale=line.nearest(vctrl_h)[1] / line.frequency(vctrl_h))
+    # hand the settled state to the transistors, fb aimed at the pump's balance, where the loop
+    # will settle, and the reference timed from the calibration runs' edges taken to the
+    # handed-over charge; scaling one run's edges from time zero missed by 30 ps at ff_cold
+    aim = -charge0 / pump_gain
+    timing = core.align([line.edges_at(v_charge, corner.vdd)], aim, "transistor")
     start = time.time()
     if timing is None:
         print("loop: transistor: no safe reference shift in the calibration run", flush=True)
-        timing = core.find_timing(band, vctrl_h, START_LATE, "transistor", vc1=vc1_h, skip_first=True)
-    t, v, t_first, seconds_b = core.run(band, vctrl_h, transistor_cycles, START_LATE, "transistor",
+        timing = core.find_timing(band, vctrl_h, aim, "transistor", vc1=vc1_h, skip_first=True)
+    t, v, t_first, seconds_b = core.run(band, vctrl_h, transistor_cycles, aim, "transistor",
                                         vc1=vc1_h, timing=timing)
     links["transistor"] = time.time() - start
     b = judge(t, v, corner.vdd, core.w, t_first)
@@ -1194,8 +1220,9 @@ def two_run_form(corner, band, vlock0, kvco, taps, cycles, transistor_cycles, pr
     print(f"transistor_gap_pct = {tr_gap * 100:.1f}")
 
     print(f"loop: transistor run at {corner.name}: every block transistors, vctrl {vctrl_h:.5f} V and C1 "
-          f"{vc1_h:.5f} V from the settling run, {transistor_cycles} closed cycles with fb "
-          f"{START_LATE * 1e12:.0f} ps late at the first")
+          f"{vc1_h:.5f} V from the settling run, {transistor_cycles} closed cycles with fb aimed "
+          f"{aim * 1e12:.1f} ps late at the first, the pump's balance in its phase-offset sweep")
+    print(f"transistor_aim_ps = {aim * 1e12:.2f}")
     print(f"transistor_open_fb_drift_ps = {open_drift_fb * 1e12:.2f}")
     print(f"loop: fb's drift is its mean period less 20 ns over the {drift_cycles} open-loop periods after the "
           f"first counts; the ring ran at {ring_open / 1e6:.3f} MHz over the last 40 ns before the loop closed")
