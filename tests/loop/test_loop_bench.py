@@ -306,6 +306,62 @@ class PathDelay(unittest.TestCase):
             loop.path_delay(t, v, VDD, 0.0)
 
 
+def counter_edges(shift_per_cycle, cycles=7):
+    """ref every period from 2 ns, fb 0.3 ns and q 4 ns after it, each later by shift_per_cycle a cycle."""
+    ref = 2e-9 + np.arange(cycles) * loop.T_REF
+    drift = np.arange(cycles) * shift_per_cycle
+    return ref, ref + 0.3e-9 + drift, ref - 4e-9 + drift
+
+
+class CalibrationEdges(unittest.TestCase):
+    def test_known_weight(self):
+        print("loop bench: edges a quarter of the way from the low run to the high run")
+        low, high = counter_edges(40e-12), counter_edges(-60e-12)
+        ref, fb, q = loop.interpolated_edges(low, high, 0.25)
+        self.assertTrue(np.allclose(ref, low[0], atol=1e-15))
+        self.assertTrue(np.allclose(fb, counter_edges(15e-12)[1], atol=1e-15))
+        self.assertTrue(np.allclose(q, counter_edges(15e-12)[2], atol=1e-15))
+
+    def test_both_orders(self):
+        print("loop bench: the weight counts from the first run given, in either order")
+        low, high = counter_edges(40e-12), counter_edges(-60e-12)
+        forward = loop.interpolated_edges(low, high, 0.25)[1]
+        self.assertTrue(np.allclose(loop.interpolated_edges(high, low, 0.75)[1], forward, atol=1e-15))
+        self.assertFalse(np.allclose(loop.interpolated_edges(low, high, 0.75)[1], forward, atol=1e-13))
+
+    def test_record_end(self):
+        print("loop bench: one run's last edge past its record end is left out")
+        low, high = counter_edges(40e-12), counter_edges(-60e-12)
+        high = (high[0], high[1][:-1], high[2])
+        fb = loop.interpolated_edges(low, high, 0.5)[1]
+        self.assertEqual(len(fb), len(low[1]) - 1)
+        self.assertTrue(np.allclose(fb, counter_edges(-10e-12)[1][:-1], atol=1e-15))
+
+    def test_unpaired_and_short(self):
+        print("loop bench: a missing first edge, too few edges or a run without edges stops the bench")
+        low, high = counter_edges(40e-12), counter_edges(-60e-12)
+        for broken in ((high[0], high[1][1:], high[2]), (high[0], high[1], high[2][1:]),
+                       (high[0], high[1][:1], high[2]), (high[0], np.array([]), high[2])):
+            with self.assertRaises(SystemExit):
+                loop.interpolated_edges(low, broken, 0.5)
+            with self.assertRaises(SystemExit):
+                loop.interpolated_edges(broken, low, 0.5)
+
+    def test_line_edges_at(self):
+        print("loop bench: the calibration runs' edges taken to a vctrl a quarter of the way up the line")
+        t = np.arange(0, 150e-9, 5e-12)
+        runs = []
+        for shift in (40e-12, -60e-12):
+            ref, fb, q = counter_edges(shift)
+            v = {"ref": clock(t, ref, ref + 10e-9), "fb": clock(t, fb, fb + 2e-9), "q": clock(t, q, q + 3e-9)}
+            runs.append((2e-9, list(ref), (t, v)))
+        line = loop.RingLine([0.90, 0.91], [795e6, 801e6], runs)
+        delay0, edges, (ref, fb, q) = line.edges_at(0.9025, VDD)
+        self.assertEqual(delay0, 2e-9)
+        self.assertTrue(np.allclose(fb, counter_edges(15e-12)[1], atol=0.1e-12))
+        self.assertTrue(np.allclose(q, counter_edges(15e-12)[2][1:], atol=0.1e-12))
+
+
 class SequencerTrim(unittest.TestCase):
     # a gain of 468.75 MHz/V over taps 0.5 V apart counts a span of 300 in 1,024 cycles at N 16,
     # and 12 units of 300 x 4096 come nearest the logic's 4086 x 3611
