@@ -863,7 +863,11 @@ def captured_codes(t, v, vdd, times):
     where the select is not two adjacent hot bits."""
     codes, tsels = [], []
     for when in times:
-        level = {name: np.interp(when, t, v[name]) > vdd / 2 for name in CODE_NODES}
+        # interpolate within the few points around each time: over the whole record, 41 nodes
+        # at each of the settling run's 250 fb edges took a minute
+        near = np.searchsorted(t, when)
+        window = slice(max(near - 2, 0), near + 2)
+        level = {name: np.interp(when, t[window], v[name][window]) > vdd / 2 for name in CODE_NODES}
         index = [k for k in range(8) if level[f"sel{k}"] and level[f"sel{(k + 1) % 8}"]]
         count = sum(level[f"w{k}"] for k in range(32))
         if len(index) != 1 or sum(level[f"sel{k}"] for k in range(8)) != 2:
