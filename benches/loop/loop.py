@@ -616,16 +616,20 @@ class RingLine:
 def interpolated_edges(low, high, weight):
     """ref from the low run; each fb and q edge at weight between its time in the low run (0)
     and the high run (1), the two runs' edges paired in order. The runs share their reference
-    edges, so their counter edges may part by a few hundred ps but never by a quarter period."""
+    edges, so their counter edges may part by a few hundred ps but never by a quarter period;
+    one run may hold one edge more at its start (before the logic's reset) or at its end."""
     ref, *pairs = low
     found = [ref]
     for name, a, b in zip(("fb", "q"), pairs, high[1:]):
-        count = min(len(a), len(b))
-        if count < 2 or abs(len(a) - len(b)) > 1:
-            sys.exit(f"loop: the calibration runs gave {len(a)} and {len(b)} {name} edges")
-        if np.any(np.abs(a[:count] - b[:count]) > T_REF / 4):
-            sys.exit(f"loop: the calibration runs' {name} edges do not pair up")
-        found.append(a[:count] + weight * (b[:count] - a[:count]))
+        for x, y in ((a, b), (a[1:], b), (a, b[1:])):
+            count = min(len(x), len(y))
+            if count >= 2 and abs(len(x) - len(y)) <= 1 and np.all(np.abs(x[:count] - y[:count]) <= T_REF / 4):
+                found.append(x[:count] + weight * (y[:count] - x[:count]))
+                break
+        else:
+            sys.exit(f"loop: the calibration runs' {name} edges do not pair up: "
+                     f"{' '.join(f'{e * 1e9:.3f}' for e in a[:12])} ns against "
+                     f"{' '.join(f'{e * 1e9:.3f}' for e in b[:12])} ns")
     return tuple(found)
 
 

@@ -337,10 +337,20 @@ class CalibrationEdges(unittest.TestCase):
         self.assertEqual(len(fb), len(low[1]) - 1)
         self.assertTrue(np.allclose(fb, counter_edges(-10e-12)[1][:-1], atol=1e-15))
 
-    def test_unpaired_and_short(self):
-        print("loop bench: a missing first edge, too few edges or a run without edges stops the bench")
+    def test_edge_before_reset(self):
+        print("loop bench: one run's extra first edge is left out of the pairs, in either run")
         low, high = counter_edges(40e-12), counter_edges(-60e-12)
-        for broken in ((high[0], high[1][1:], high[2]), (high[0], high[1], high[2][1:]),
+        early = (high[0], np.concatenate([[1e-9], high[1]]), high[2])
+        self.assertTrue(np.allclose(loop.interpolated_edges(low, early, 0.25)[1], counter_edges(15e-12)[1],
+                                    atol=1e-15))
+        early = (low[0], np.concatenate([[1e-9], low[1]]), low[2])
+        self.assertTrue(np.allclose(loop.interpolated_edges(early, high, 0.25)[1], counter_edges(15e-12)[1],
+                                    atol=1e-15))
+
+    def test_unpaired_and_short(self):
+        print("loop bench: a missing middle edge, too few edges or a run without edges stops the bench")
+        low, high = counter_edges(40e-12), counter_edges(-60e-12)
+        for broken in ((high[0], np.delete(high[1], 3), high[2]), (high[0], high[1], np.delete(high[2], 2)),
                        (high[0], high[1][:1], high[2]), (high[0], np.array([]), high[2])):
             with self.assertRaises(SystemExit):
                 loop.interpolated_edges(low, broken, 0.5)
