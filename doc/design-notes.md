@@ -192,6 +192,19 @@ static phase errors. Device counts are before the output buffer's load copies we
   bias taps: 2, 8 and 0 with the mended ring (ss_hot gave 7 before the mend, at a count span of
   207 against 203, close to a step of the rule), so the pump bench must be rerun on the mended
   ring for the two to agree.
+- The loop bench took 37.1 minutes at ff_cold on a shared machine (band search 1.5,
+  calibration 6.0, settling link 6.7, transistor run 22.3). Its transistor run was aimed 50 ps
+  late but started at +80 ps, because its reference was timed from one calibration run's edges
+  scaled from time zero, and 12 cycles ahead of the judged 16 let that start decay. Built on a
+  branch (merge kept in history), not in the tree: fb aimed at the pump's balance from the
+  phase-offset sweep, the reference timed from both calibration runs' fb and q edges taken
+  linearly to the handed-over charge (the start then missed its aim by 0.5 ps at ff_cold and
+  1.1 ps at tt), 20 closed cycles with the code preset at 125, and the code capture interpolated
+  near each edge only (the settling run's path delay from 71 s to 0.06 s). ff_cold then took
+  31.2 minutes (transistor run 18.0) and tt 23.6, both locked (`signoff sim`, one corner at a
+  time on a loaded machine). Not taken: ss_hot was not run to its end, and with a start near the
+  balance the model's gap to the transistor run, a share of the first error of 5 to 8 ps, reads
+  126 to 163 % and no longer tests the model.
 - Two checks for the chain's time, neither taken: two open cycles instead of three gave the same
   code sequence from the same fb edge at tt, but no safe reference shift, so the transistor run
   would need a second open run in series; `gminsteps=0` on the ff_cold ring decks cut their
