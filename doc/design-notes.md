@@ -633,6 +633,13 @@ fixed-seed mismatch sample a run. Figures below are schematic, ss_hot, `signoff 
   through gmin stepping at every corner (cause not found); with gminsteps=0 on the ff_cold
   ring decks the operating point fell from 11 to 8 s but the ring moved 0.01 %, so they keep
   gmin stepping.
+- With `TrimProduct` 3900 the pump bench picks trims 2, 8 and 1 at tt, ss_hot and ff_cold and
+  the loop bench 2, 8 and 0 (`signoff sim`, commit 8d888eb). At ff_cold 798 MHz lies midway
+  between bands 9 and 10 at vmid: the pump bench's ring decks read 769.1 and 827.7 MHz, so it
+  takes band 9 (0.7 MHz nearer), and the loop bench's read 768.2 and 827.7 MHz, so it takes
+  band 10 (0.2 MHz nearer). The two bands' gains differ (516 and 613 MHz/V), hence the trims.
+  The planted pump fault, which needs an odd trim, is now seen at ff_cold: -22.8 dBc at trim 1
+  against the -35 dBc limit (a scratch copy with the patch, `signoff sim`).
 
 ## Filter bench rows
 
