@@ -407,8 +407,8 @@ built yet" means that the part or the run that would show the result does not ex
      - The mean of the last 16 errors within 5 % of the step as well as the spread;
        known-answer tests of the judgement, the path delay and the code capture.
      - Loop bench tests; loop bench at every corner.
-     - Built and run, kept out of the tree: with it the loop is unlocked at every corner
-       (DR-38). The landed judgement stays until the ring's slow drift is mended.
+     - Built, with the mended ring (DR-38). CI run of cf9b8ba: locked 1 at tt, ss_hot and
+       ff_cold; settling run's mean 10.08, -0.01 and 19.86 ps against 75 ps.
    * - DR-36
      - The logic's scenarios ran around committed parameter files with the first ring's gain and
        a drift of the wrong sign.
@@ -426,8 +426,8 @@ built yet" means that the part or the run that would show the result does not ex
      - Keep step_error_pct and also run the model from the transistor run's start over its
        cycles, printing the largest gap as a share of the first error.
      - Loop bench at every corner.
-     - Built and run with the repaired judgement (not in the tree): 338, 138 and 70 % at tt,
-       ss_hot and ff_cold, the transistor ring drifting away from the line (DR-38).
+     - Built. CI run of cf9b8ba: 51.6, 15.0 and 13.8 % of the first error at tt, ss_hot and
+       ff_cold (338, 138 and 70 % before the ring was mended); step_error_pct 6.00, 8.70, 3.22.
    * - DR-38
      - The static phase error was the mean of a transient: the transistor run started with C1 at
        vctrl and lasted 20 cycles against R*C1 of 33.
@@ -440,8 +440,9 @@ built yet" means that the part or the run that would show the result does not ex
        -1.93 ps a cycle at tt, ss_hot and ff_cold (handoff drift -0.31, -0.79, +0.03), the
        start's kick still decaying. With the final ring fix, 28 transistor cycles and a
        250-cycle settling run the branch locks at every corner (slopes -0.06, +0.08, +0.07;
-       drift -0.08, -0.05, -0.01 ps a cycle). Not in the tree until the mended ring has been
-       through a whole CI run (open).
+       drift -0.08, -0.05, -0.01 ps a cycle). Taken into the tree; CI run of cf9b8ba: slopes
+       0.026, 0.129 and 0.190 ps a cycle, handoff drift -0.099, -0.078 and -0.142, static
+       phase error -19.33, -35.71 and -8.99 ps.
    * - DR-39
      - The jitter budget applied the whole Kvco to vbn and ran its decks at band 13, 0.9 V and
        trim 11.
@@ -458,10 +459,11 @@ built yet" means that the part or the run that would show the result does not ex
      - The pump bench picks its trim by the sequencer's arithmetic at its corner and prints it;
        the fault must move ref_spur at that trim.
      - Pump bench at every corner; the pump fault in CI.
-     - Trims 2, 7, 0; ref_spur -73.86, -75.10, -73.22 dBc; the fault gives -31.88 dBc at ss_hot
-       (trim 7 sets its switch) (``signoff sim``). The loop bench still presets 3, 8, 0 by its
-       own rule in the tree; on the branch with the mended ring it takes the pump bench's rule
-       and gets 2, 8, 0 (open until both are rerun on the same ring).
+     - CI run of cf9b8ba (mended ring, TrimProduct 3900): trims 2, 8, 1; ref_spur -72.53,
+       -71.73, -73.37 dBc; the fault gives -22.80 dBc at ff_cold, where trim 1 sets its switch.
+       The loop bench takes the same rule and gets 2, 8, 0: at ff_cold 798 MHz lies within
+       0.1 % of midway between bands 9 and 10 at vmid, and the two benches' own counts pick
+       different bands.
    * - DR-41
      - A passing RATIO recheck left cal_err set, and lock never rose.
      - High
@@ -546,8 +548,8 @@ built yet" means that the part or the run that would show the result does not ex
      - The predicted open-loop drift at the handed-over vctrl under 1 ps a cycle, from two
        calibration runs either side of the lock point; the slope bound stays.
      - Loop bench at every corner.
-     - Built and run (not in the tree): predicted drift -0.08, -0.05 and -0.01 ps a cycle with
-       the mended ring and a 250-cycle settling run, slopes within 1 ps a cycle, see DR-38.
+     - Built. CI run of cf9b8ba: predicted drift -0.099, -0.078 and -0.142 ps a cycle, slopes
+       within 0.19 ps a cycle, see DR-38.
    * - DR-51
      - A RATIO change that keeps lock steps W at once, and +2.1 % takes the code capture to its
        2 ns floor at tt.
@@ -580,7 +582,7 @@ built yet" means that the part or the run that would show the result does not ex
        edge table at 800 MHz alone, each fault aimed at the shortest bench whose row it moves,
        the other benches at the lowest priority so that the loop bench keeps its cores.
      - CI, the README's table of minutes and core-minutes.
-     - CI run of 1d049ba: 52.2 minutes and 377.5 core-minutes with all three faults (the filter
-       fault aimed at the filter bench, 0.3 to 0.4 minutes a corner). The loop bench takes
-       33.6 minutes at ff_cold against 30, the model bench 14 to 16 minutes a corner against 10
-       (open).
+     - CI run of cf9b8ba: 54.6 minutes and 390.6 core-minutes with all three faults. The loop
+       bench takes 30.4 and 36.0 minutes at tt and ff_cold against 30, the model bench 16.5 to
+       18.1 minutes a corner and the osc bench 12 to 14 against 10 (open). A branch with a
+       20-cycle transistor run aimed at the pump's balance took 31.2 minutes at ff_cold.

@@ -29,35 +29,35 @@ the reference. The scheme follows "A 32-Step Phase-Compensated Spread-Spectrum R
 
 Every figure names the run that made it and whether it comes from the transistor schematic or
 from a model. Only `signoff run` signs a figure off. "CI" below is the `.ci/run` of commit
-1d049ba on a clean clone (8 cores, empty HOME); the summing-node figure and the interpolator's
+cf9b8ba on a clean clone (8 cores, empty HOME); the summing-node figure and the interpolator's
 step check come from the runs named, outside CI. No block is drawn yet, so every transistor
 figure is from the schematics with estimated wire loads.
 
 | figure | result | limit | run | source |
 |---|---|---|---|---|
-| range over the pump's window (`range_low`, `range_high`) | tt 247.5 to 1215.1 MHz, ss_hot 182.4 to 923.9, ff_cold 338.3 to 1579.7 | 400 and 800 MHz | osc bench, CI | schematic transistors, ring loaded by the bias, the idle pump and the divider's two input stages |
-| least overlap of adjacent bands (`band_overlap`) | tt 73.5 %, ss_hot 58.8 %, ff_cold 83.0 % | 10 % | osc bench, CI | schematic transistors |
-| ring drift over -40 to 125 C, pushing | d 4.10 %, 7.56 %, 3.66 %; 361, 487, 313 MHz/V | d 3 % (DR-29) | osc bench, CI | schematic transistors |
-| reference spur (`ref_spur`) at the calibration's trim | tt -73.86 dBc (trim 2), ss_hot -75.10 (trim 7), ff_cold -73.22 (trim 0), quiet supply | -35 dBc | pump bench, CI | schematic transistors, Kvco measured at the lock point |
-| Icp*R at that trim | tt 0.285 V, ss_hot 0.385 V, ff_cold 0.250 V | | pump bench, CI | schematic transistors |
-| lock (`lock_tt`, `lock`) | 1 at tt, ss_hot and ff_cold | 1 | loop bench, two-run form, CI | settling run and transistor run |
-| static phase error, mean of the last 16 cycles (`static_phase_error`) | tt -48.1 ps, ss_hot +36.4 ps, ff_cold -25.8 ps | within 100 ps | loop bench, transistor run, CI | schematic transistors, every block |
-| power at 798 MHz, tt (`power`) | 4.79 mW (ss_hot 4.22, ff_cold 5.54) | 16 mW | loop bench, transistor run, CI | schematic transistors, buffer and 100 fF included |
-| fb period against W*T, worst of the last 16 | tt 1.11, ss_hot 1.36, ff_cold 1.36 steps | 4 steps | loop bench, transistor run, CI | schematic transistors |
-| settling from fb 1.5 ns late, 150 cycles | tt 2.8 ps, ss_hot -0.4 ps, ff_cold 16.6 ps | 5 % of the step, 250 ps | loop bench, settling run, CI | transistor bias, PFD, pump, filter and buffer; behavioural ring, divider path fitted at the corner |
-| model against the settling run (`model_agreement`) | tt 12.7 %, ss_hot 14.8 %, ff_cold 10.4 % | 20 % | loop bench, model step, CI | real-number model fitted at the corner |
-| closed-loop bandwidth over 65 lock points from N = 8 to 16 (`bandwidth_min`, `bandwidth_max`) | tt 1.569 to 2.051 MHz, ss_hot 1.540 to 2.214, ff_cold 1.657 to 2.618 | 1.5 to 3 MHz | model bench, CI | real-number model fitted at the corner from the schematic blocks, band and trim chosen by the logic |
-| peaking over the same lock points (`peaking`) | tt 1.18 dB, ss_hot 0.96, ff_cold 1.44 | 2 dB | model bench, CI | as above |
-| reduction of the fundamental, 0.5 % down-spread at 800 MHz (`emi_reduction`) | tt 13.84 dB, ss_hot 13.87, ff_cold 13.81 (ideal triangle 13.80) | 12 dB | model bench, CI | model with an edge table simulated in the same run at the corner (div's register and output stage, psel and pi, 800 MHz, no mismatch; table peak 1.00, 1.13 and 4.03 steps), Gaussian 100 kHz RBW |
-| jitter 10 kHz to 25 MHz at 800 MHz, tt (`jitter`) | 39.1 ps (estimate); ring starving bias 32.9, bias reference 18.5, assumed supply 9.5 | 15 ps | model bench, CI | schematic `.noise` and charge kicks shaped by the loop fitted at the 800 MHz lock point |
-| ratios refused by calibration (cal_err), of 65 | tt 0, ss_hot 2 (14.875 and 15.0), ff_cold 0 | | model bench, CI | model fitted at the corner, logic RTL |
+| range over the pump's window (`range_low`, `range_high`) | tt 244.6 to 1252.3 MHz, ss_hot 181.3 to 958.6, ff_cold 334.4 to 1618.9 | 400 and 800 MHz | osc bench, CI | schematic transistors, ring loaded by the bias, the idle pump and the divider's two input stages, timed from 60 ns once the bank's off plates have settled |
+| least overlap of adjacent bands (`band_overlap`) | tt 73.3 %, ss_hot 58.1 %, ff_cold 82.7 % | 10 % | osc bench, CI | schematic transistors |
+| ring drift over -40 to 125 C, pushing | d 4.16 %, 7.30 %, 2.71 %; 333, 446, 311 MHz/V | d 3 % (DR-29) | osc bench, CI | schematic transistors |
+| reference spur (`ref_spur`) at the calibration's trim | tt -72.53 dBc (trim 2), ss_hot -71.73 (trim 8), ff_cold -73.37 (trim 1), quiet supply | -35 dBc | pump bench, CI | schematic transistors, Kvco measured at the lock point |
+| Icp*R at that trim | tt 0.285 V, ss_hot 0.408 V, ff_cold 0.275 V | | pump bench, CI | schematic transistors |
+| lock (`lock_tt`, `lock`) | 1 at tt, ss_hot and ff_cold; slope of the last 16 errors 0.026, 0.129, 0.190 ps a cycle; predicted drift at the handoff -0.099, -0.078, -0.142 ps a cycle | 1 | loop bench, two-run form, CI | settling run and transistor run |
+| static phase error, mean of the last 16 cycles (`static_phase_error`) | tt -19.33 ps, ss_hot -35.71 ps, ff_cold -8.99 ps | within 100 ps | loop bench, transistor run, CI | schematic transistors, every block |
+| power at 798 MHz, tt (`power`) | 4.81 mW (ss_hot 4.24, ff_cold 5.56) | 16 mW | loop bench, transistor run, CI | schematic transistors, buffer and 100 fF included |
+| fb period against W*T, worst of the last 16 | tt 1.25, ss_hot 1.41, ff_cold 1.36 steps | 4 steps | loop bench, transistor run, CI | schematic transistors |
+| settling from fb 1.5 ns late, 250 cycles, mean of the last 16 | tt 10.08 ps, ss_hot -0.01 ps, ff_cold 19.86 ps | 5 % of the step, 250 ps | loop bench, settling run, CI | transistor bias, PFD, pump, filter and buffer; behavioural ring, divider path fitted at the corner |
+| model against the settling run (`model_agreement`); against the transistor run | tt 6.00 %, ss_hot 8.70 %, ff_cold 3.22 %; 51.6, 15.0, 13.8 % of the first error | 20 % | loop bench, model step, CI | real-number model fitted at the corner |
+| closed-loop bandwidth over the lock points from N = 8 to 16 (`bandwidth_min`, `bandwidth_max`) | tt 1.630 to 2.193 MHz, ss_hot 1.674 to 2.458, ff_cold 1.783 to 2.621 | 1.5 to 3 MHz | model bench, CI | real-number model fitted at the corner from the schematic blocks, band and trim chosen by the logic |
+| peaking over the same lock points (`peaking`) | tt 1.15 dB, ss_hot 0.90, ff_cold 1.36 | 2 dB | model bench, CI | as above |
+| reduction of the fundamental, 0.5 % down-spread at 800 MHz (`emi_reduction`) | tt 13.84 dB, ss_hot 13.86, ff_cold 13.81 (ideal triangle 13.80) | 12 dB | model bench, CI | model with an edge table simulated in the same run at the corner (div's register and output stage, psel and pi, 800 MHz, no mismatch; table peak 1.00, 1.13 and 4.03 steps), Gaussian 100 kHz RBW |
+| jitter 10 kHz to 25 MHz at 800 MHz, tt (`jitter`) | 39.77 ps (estimate); ring starving bias 33.5, bias reference 19.0, assumed supply 9.2 | 15 ps | model bench, CI | schematic `.noise` and charge kicks shaped by the loop fitted at the 800 MHz lock point |
+| ratios refused by calibration (cal_err), of 65 | tt 0, ss_hot 3 (15.25, 15.375 and 15.5), ff_cold 0 | | model bench, CI | model fitted at the corner, logic RTL |
 | interpolator INL at ss_hot, eight fixed-seed mismatch samples (`inl_400`, `inl_800`) | 400 MHz 0.54 to 1.31 steps; 800 MHz 0.89 to 2.38 steps, four samples over 2 | 2 steps, extracted | interp bench, CI | schematic transistors with the kit's mismatch; the drawn block is not built yet |
 | logic outputs unknown after reset (`logic_reset`) | 0 | 0 | logic bench (Icarus), CI | RTL |
-| failed checks around the model, scenarios (`logic_bench`, `logic_scenarios`) | 0; 13 | 0; 6 | logic bench (Verilator), CI | RTL and real-number model, typical and fitted ss_hot parameters |
-| filter preset settling to 1 mV (`lpf_preset_settle`, the project's own row) | tt 37.1 us, ss_hot 47.3, ff_cold 31.8 | 81.92 us, the sequencer's wait | lpf bench, CI | schematic transistors |
-| leakage at vctrl over the taps (`lpf_leakage`, the project's own row) | tt 0.003 nA, ss_hot 0.110, ff_cold 0.003 | 15 nA | lpf bench, CI | schematic transistors |
+| failed checks around the model, scenarios (`logic_bench`, `logic_scenarios`) | 0; 16 | 0; 6 | logic bench (Verilator), CI | RTL and real-number model, typical and ss_hot parameter files written by hand from earlier bench figures |
+| filter preset settling to 1 mV (`lpf_preset_settle`; `lpf_preset_settle_cold` at ss, -40 C, 1.71 V; the project's own rows) | tt 36.79 us, ss_hot 47.17, ff_cold 28.61; 58.39 | 81.92 us, the sequencer's wait | lpf bench, CI | schematic transistors |
+| leakage at vctrl over the taps (`lpf_leakage`, the project's own row) | tt 0.003 nA, ss_hot 0.008, ff_cold 0.003 | 15 nA | lpf bench, CI | schematic transistors |
 | filter resistance from the impedance at vctrl (`lpf_resistance`, the project's own row) | tt 12.00 kOhm, ss_hot 14.37, ff_cold 10.03 | 9.5 to 15.1 kOhm, the span over which the model bench met the bandwidth rows, widened by 5 % | lpf bench, CI | schematic transistors |
-| planted faults | logic_odd_weight: 64,076 failed checks; cp_trim_switch_to_vctrl: ref_spur -31.88 dBc at ss_hot (trim 7 sets the broken switch; tt -73.56 and ff_cold -73.34, whose trims leave it off); lpf_short_resistor: lpf_resistance 6.14 kOhm at tt, 7.34 at ss_hot, 5.13 at ff_cold | missed rows | signoff's faults check, CI | schematic transistors and the fitted model |
+| planted faults | logic_odd_weight: 85,758 failed checks; cp_trim_switch_to_vctrl: ref_spur -22.80 dBc at ff_cold (trim 1 sets the broken switch; tt -72.15 and ss_hot -71.79, whose trims 2 and 8 leave it off); lpf_short_resistor: lpf_resistance 6.14 kOhm at tt, 7.34 at ss_hot, 5.13 at ff_cold | missed rows | signoff's faults check, CI | schematic transistors and the fitted model |
 | summing-node memory, M = 7 against 8 at 400 MHz, ss_hot | 0.19 ps | 1 ps (DR-31) | `benches/interp/pchg_memory.sp` | schematic transistors |
 | interp bench's edges against slots at a 5 ps step, 16 codes, ss_hot | 400 MHz 0.038, 800 MHz 0.049 steps (both code 255; run of commit 4b6c430) | 0.05 steps | `make interp-check` | schematic transistors |
 
@@ -150,42 +150,43 @@ right sign (C1's step each cycle must rise with the phase error), its last 16 er
 250 ps with a slope under 1 ps a cycle, every fb period within 4 steps of W*T and no slip. The
 transistor run also gives the static phase error and the power.
 
-The CI run of commit 1d049ba on a clean clone (8 cores, empty HOME) took 52.2 minutes and
-377.5 core-minutes (user and system time of the whole `.ci/run`), and ended SIGNOFF OPEN with
-every failure on the pending list: about 3 minutes of build and tests, 46.4 minutes of
-`signoff run`'s spec check and 3.0 minutes of its faults check, with all three planted faults
+The CI run of commit cf9b8ba on a clean clone (8 cores, empty HOME) took 54.6 minutes and
+390.6 core-minutes (user and system time of the whole `.ci/run`), and ended SIGNOFF OPEN with
+every failure on the pending list: about 3 minutes of build and tests, 48.6 minutes of
+`signoff run`'s spec check and 3.2 minutes of its faults check, with all three planted faults
 in the configuration. Each bench prints its wall minutes and the user and system time of its
 child processes (`bench_minutes`, `core_minutes`).
 
 | bench | corner | minutes | core-minutes |
 |---|---|---:|---:|
-| loop | tt / ss_hot / ff_cold | 25.2 / 23.2 / 33.6 | 27.5 / 25.6 / 36.9 |
-| osc | tt / ss_hot / ff_cold | 3.7 / 4.2 / 4.9 | 3.2 / 4.0 / 4.2 |
-| model | tt / ss_hot / ff_cold | 15.5 / 14.0 / 14.5 | 22.1 / 19.6 / 25.3 |
-| interp | ss_hot, samples 1 to 8 | 20.6 to 27.9 | 21.2 to 23.5, 179.6 in all |
-| pump | tt / ss_hot / ff_cold | 3.8 / 3.1 / 5.3 | 2.9 / 2.0 / 6.2 |
-| lpf | tt / ss_hot / ff_cold | 0.8 / 0.9 / 0.7 | 0.4 / 0.4 / 0.4 |
-| logic | none | under 3 | |
-| faults: pump (cp_trim_switch_to_vctrl) | tt / ss_hot / ff_cold | 1.0 / 0.9 / 2.0 | 2.2 / 1.6 / 4.8 |
-| faults: lpf (lpf_short_resistor) | tt / ss_hot / ff_cold | 0.4 / 0.4 / 0.3 | 0.4 / 0.4 / 0.3 |
+| loop | tt / ss_hot / ff_cold | 30.4 / 29.0 / 36.0 | 31.1 / 29.4 / 38.0 |
+| osc | tt / ss_hot / ff_cold | 12.2 / 12.5 / 13.6 | 11.3 / 11.4 / 13.0 |
+| model | tt / ss_hot / ff_cold | 18.1 / 16.5 / 16.9 | 29.6 / 26.4 / 32.5 |
+| interp | ss_hot, samples 1 to 8 | 15.9 to 23.7 | 16.8 to 18.1, 139.0 in all |
+| pump | tt / ss_hot / ff_cold | 3.7 / 2.9 / 9.5 | 2.4 / 1.6 / 7.1 |
+| lpf | tt / ss_hot / ff_cold; ss_hot at -40 C, 1.71 V | 1.0 / 0.9 / 1.1; 0.7 | 0.3 / 0.3 / 0.4; 0.3 |
+| logic | none | about 1 | |
+| faults: pump (cp_trim_switch_to_vctrl) | tt / ss_hot / ff_cold | 0.7 / 0.7 / 2.5 | 1.5 / 1.2 / 5.4 |
+| faults: lpf (lpf_short_resistor) | tt / ss_hot / ff_cold | 0.3 / 0.3 / 0.3 | 0.3 / 0.3 / 0.3 |
 
 signoff starts at most eight bench runs at once, in the order of the rows, so the loop bench's
 three corners and the interpolator's samples start first and the model, pump, filter and logic
 benches wait for their slots. Every bench but loop runs its simulations at the lowest priority,
-so the loop bench keeps its cores. Against the run before (117.5 minutes, 771.6 core-minutes)
-the minutes came back from the interpolator's step window (each sample 21 to 24 core-minutes
-against 42 to 45), the model bench's edge table run beside its blocks and its charge-kick
-decks at a 6 ps step (14 to 16 minutes a corner against 25 to 29), shorter pump decks (ff_cold
-5.3 minutes against 13.7), and the filter fault aimed at the filter bench instead of the model
-bench (under half a minute a corner against 17 to 22).
+so the loop bench keeps its cores. Against the run of commit 1d049ba (52.2 minutes, 377.5
+core-minutes) the osc bench costs about three times as much, since its ring decks now count
+from 60 ns, once the bank's off plates have settled (the model bench's ring points pay the
+same), and the loop bench's longer settling run (250 cycles) and transistor run (28 cycles)
+add 2 to 6 minutes a corner. With the same decks each interpolator sample cost 16.8 to 18.1
+core-minutes against 21.2 to 23.5; the cause was not examined.
 
-The whole run is now within the 90 minutes budgeted and the 60 aimed at. Two parts of the
-budget still miss: the loop bench takes 33.6 minutes at ff_cold against 30 a corner (its
-transistor run of 20 cycles on 2,222 devices sets it, and it sets the spec check's length with
-the interpolator's last samples), and the model bench 14 to 16 minutes a corner against 10. A
-shorter run would come first from the loop bench's ff_cold chain and from starting the model
-bench's edge table earlier; the interpolator's samples already cost less than the 25
-core-minutes once estimated as their floor.
+The whole run is within the 90 minutes budgeted and the 60 aimed at. Parts of the budget still
+miss: the loop bench takes 30.4 and 36.0 minutes at tt and ff_cold against 30 a corner (its
+28-cycle transistor run on 2,222 devices sets it, and with the interpolator's last samples it
+sets the spec check's length), the model bench 16.5 to 18.1 minutes a corner and the osc bench
+12 to 14 against 10. A shorter run would come first from the loop bench's transistor run (a
+branch aimed at the pump's balance with 20 cycles took 31.2 minutes at ff_cold, see the design
+notes) and from a settled start of the ring decks that does not wait 60 ns (for example the off
+plates' operating point solved with their switches open).
 
 ## Layout of the repository
 
