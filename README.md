@@ -97,7 +97,13 @@ signoff sim signoff/huespan.toml loop --corner tt
 signoff sim signoff/huespan.toml model --corner tt                # blocks measured, model fitted and run
 python3 benches/loop/loop.py --corner tt --workdir build/loop     # the same run, outside signoff
 python3 benches/op/op.py --workdir build/op                       # every block's operating point, three corners
+python3 benches/crossings.py lpf ss_cold                          # a block bench at a corner sign-off does not list
 ```
+
+`benches/crossings.py` runs the osc, pump, lpf, interp or op bench at the four crossings of the
+specification's ranges that the three corners do not reach (ss_cold, ff_hot_low, ss_hot_rc_low,
+ff_cold_rc_high), writing the corner's model header as sign-off does. Their results are in the
+design notes.
 
 ## Loop run time and size (DR-12)
 
