@@ -53,7 +53,7 @@ figure is from the schematics with estimated wire loads.
 | ratios refused by calibration (cal_err), of 65 | tt 0, ss_hot 3 (15.25, 15.375 and 15.5), ff_cold 0 | | model bench, CI | model fitted at the corner, logic RTL |
 | interpolator INL at ss_hot, eight fixed-seed mismatch samples (`inl_400`, `inl_800`) | 400 MHz 0.54 to 1.31 steps; 800 MHz 0.89 to 2.38 steps, four samples over 2 | 2 steps, extracted | interp bench, CI | schematic transistors with the kit's mismatch; the drawn block is not built yet |
 | logic outputs unknown after reset (`logic_reset`) | 0 | 0 | logic bench (Icarus), CI | RTL |
-| failed checks around the model, scenarios (`logic_bench`, `logic_scenarios`) | 0; 16 | 0; 6 | logic bench (Verilator), CI | RTL and real-number model, typical and ss_hot parameter files written by hand from earlier bench figures |
+| failed checks around the model, scenarios (`logic_bench`, `logic_scenarios`) | 0; 16 | 0; 6 | logic bench (Verilator), CI | RTL and real-number model around committed parameter files: typical figures written from earlier runs, and an ss_hot fit copied from a model bench run of 2026-12-21 (DR-36 open) |
 | filter preset settling to 1 mV (`lpf_preset_settle`; `lpf_preset_settle_cold` at ss, -40 C, 1.71 V; the project's own rows) | tt 36.79 us, ss_hot 47.17, ff_cold 28.61; 58.39 | 81.92 us, the sequencer's wait | lpf bench, CI | schematic transistors |
 | leakage at vctrl over the taps (`lpf_leakage`, the project's own row) | tt 0.003 nA, ss_hot 0.008, ff_cold 0.003 | 15 nA | lpf bench, CI | schematic transistors |
 | filter resistance from the impedance at vctrl (`lpf_resistance`, the project's own row) | tt 12.00 kOhm, ss_hot 14.37, ff_cold 10.03 | 9.5 to 15.1 kOhm, the span over which the model bench met the bandwidth rows, widened by 5 % | lpf bench, CI | schematic transistors |
