@@ -9,6 +9,7 @@ import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -24,14 +25,16 @@ F_OUT = 800e6
 N_OUT = 16
 BAND = (10e3, 25e6)
 
-# PFD and pump at the typical lock point (schematic, a PFD and pump deck since removed, tt): the
-# reset pulse, the loop run's static phase error, and the pump gain from the charge at +-500 ps
-RESET_PULSE = 242e-12
-STATIC_ERROR = 91.7e-12
-PUMP_GAIN_SWEEP = 42.33e-6 / (2 * math.pi)
-
-# ring's gain and pushing: points either side of the ring decks' vctrl and supply
-RING_POINTS = {"vctrl_low": (0.85, 1.8), "vctrl_high": (0.95, 1.8), "vdd_low": (0.9, 1.75), "vdd_high": (0.9, 1.85)}
+# ring nodes whose noise the budget weights, and the ring-side gates each one drives; the bias
+# devices that set the other node (the nmos copy and its diode) keep their own gates
+OFFSET_NODES = {"vbp": ("XMPH_", "XMLH_", "XMU"), "vbn": ("XMNF_", "XMLF_")}
+OFFSET_STEP = 0.02
+OFFSET_RUNS = {f"{node}_{side}": (node, sign * OFFSET_STEP) for node in OFFSET_NODES
+               for side, sign in (("low", -1), ("high", 1))}
+# the standalone budget also finds Kvco and the pushing the same way
+SUPPLY_STEP = 0.05
+STANDALONE_RUNS = {"vctrl_low": ("vctrl", -OFFSET_STEP), "vctrl_high": ("vctrl", OFFSET_STEP),
+                   "vdd_low": ("vdd", -SUPPLY_STEP), "vdd_high": ("vdd", SUPPLY_STEP)}
 RING_FROM = 50e-9
 # assumed, not measured: white supply noise on the ring's vdd, and the reference's phase noise
 SUPPLY_NOISE = 100e-9
@@ -91,6 +94,75 @@ def netlist(block):
     if not path.exists():
         sys.exit(f"noise: {path} is missing (make {path.relative_to(ROOT)})")
     return path.read_text()
+
+
+@dataclass
+class LockPoint:
+    """The 800 MHz lock point as the model bench finds it: band and trim chosen by the logic,
+    vctrl where the loop settles, and the pump's reset width and static phase error from the
+    same run (s)."""
+
+    band: int
+    trim: int
+    vctrl: float
+    reset_width: float
+    static_error: float
+
+    def __post_init__(self):
+        if not (isinstance(self.band, int) and 0 <= self.band < 16):
+            raise ValueError(f"noise: band must be 0 to 15, got {self.band!r}")
+        if not (isinstance(self.trim, int) and 0 <= self.trim < 32):
+            raise ValueError(f"noise: trim must be 0 to 31, got {self.trim!r}")
+        if not (math.isfinite(self.vctrl) and 0 < self.vctrl < 2):
+            raise ValueError(f"noise: vctrl must lie between 0 and 2 V, got {self.vctrl!r}")
+        if not (math.isfinite(self.reset_width) and 0 < self.reset_width < 2e-9):
+            raise ValueError(f"noise: the reset width must lie between 0 and 2 ns, got {self.reset_width!r}")
+        if not (math.isfinite(self.static_error) and abs(self.static_error) < 2e-9):
+            raise ValueError(f"noise: the static phase error must lie within 2 ns, got {self.static_error!r}")
+
+    def duty(self, t_ref):
+        """Share of a reference period in which the pump conducts: both switches for the reset
+        pulse, one of them also for the static phase error."""
+        return (self.reset_width + abs(self.static_error) / 2) / t_ref
+
+
+def point_text(point, dvbp=0.0, dvbn=0.0, dvctrl=0.0, dvdd=0.0):
+    """The parameters every deck takes from the lock point (bits as 0 or 1)."""
+    bits = [f"band{k}={(point.band >> k) & 1}" for k in range(4)]
+    bits += [f"trim{k}={(point.trim >> k) & 1}" for k in range(5)]
+    return (f".param vlock={point.vctrl + dvctrl:.6g} dvbp={dvbp:.6g} dvbn={dvbn:.6g}\n"
+            f".param vsup={{vdd + {dvdd:.6g}}}\n.param " + " ".join(bits) + "\n")
+
+
+def offset_ring(text=None):
+    """The ring's netlist with each starving node's ring-side gates moved onto a probe node,
+    which a source of dvbp or dvbn above the node drives; at 0 V it is the same circuit."""
+    text = netlist("vco") if text is None else text
+    lines = text.splitlines()
+    moved = {node: 0 for node in OFFSET_NODES}
+    for k, line in enumerate(lines):
+        words = line.split()
+        for node, prefixes in OFFSET_NODES.items():
+            if len(words) > 4 and words[0].startswith(prefixes) and words[2] == node:
+                words[2] = f"{node}_probe"
+                lines[k] = " ".join(words)
+                moved[node] += 1
+    if not all(moved.values()):
+        sys.exit(f"noise: no ring-side gate found on {[n for n, c in moved.items() if not c]} in the ring's netlist")
+    sources = [f"voffset_{node} {node}_probe {node} dc {{d{node}}}" for node in OFFSET_NODES]
+    text = "\n".join(lines) + "\n"
+    return re.sub(r"(?m)^\.ends", "\n".join(sources) + "\n.ends", text, count=1)
+
+
+def weighted_source(name, output, nodes, gains):
+    """A noiseless VCVS whose output is the sum of gain times voltage over nodes, so a .noise
+    run at output keeps the nodes' correlation."""
+    if len(nodes) != len(gains) or not nodes:
+        raise ValueError("noise: one gain a node")
+    if not all(math.isfinite(g) for g in gains):
+        raise ValueError(f"noise: gains must be finite, got {gains}")
+    inputs = " ".join(f"{node} 0" for node in nodes)
+    return f"{name} {output} 0 poly({len(nodes)}) {inputs} 0 " + " ".join(f"{g:.6e}" for g in gains) + "\n"
 
 
 def kicked_ring(node, times):
@@ -251,27 +323,36 @@ def white_and_flicker(path, grid):
 
 
 # run the budget's decks
-def run_pump(work):
+def run_pump(work, point):
     return run_deck("pump_noise.sp", work / "pump", netlist("bias") + netlist("cp"),
-                    ["pump_bias.dat", "pump_alone.dat"])
+                    ["pump_bias.dat", "pump_alone.dat"], {"point.spice": point_text(point)})
 
 
-def run_ring(work):
-    outputs = ["ring_bias_vbn.dat", "ring_bias_vbp.dat", "ring_alone_vbn.dat", "ring_alone_vbp.dat",
-               "ring_header.dat", "ring_footer.dat", "ring_latch_header.dat", "ring_latch_footer.dat"]
-    return run_deck("ring_noise.sp", work / "ring", netlist("bias") + netlist("vco"), outputs)
+def run_ring(work, point, gains):
+    """The .noise of the ring's weighted output, gains (Hz/V) on vbp and vbn from the offset
+    runs, with the bias block and with a bench current of the same value."""
+    outputs = ["ring_bias.dat", "ring_alone.dat", "ring_header.dat", "ring_footer.dat",
+               "ring_latch_header.dat", "ring_latch_footer.dat"]
+    order = list(OFFSET_NODES)
+    weights = weighted_source("ewa", "wa", [f"xa.{n}" for n in order], [gains[n] for n in order])
+    weights += weighted_source("ewb", "wb", [f"xb.{n}" for n in order], [gains[n] for n in order])
+    return run_deck("ring_noise.sp", work / "ring", netlist("bias") + netlist("vco"), outputs,
+                    {"point.spice": point_text(point), "weights.spice": weights})
 
 
-def run_kicks(work, name):
+def run_kicks(work, name, point):
     cells = netlist("bias") + kicked_ring(KICK_NODES[name], kick_times())
     stop = kick_times()[-1] + (GUARD_CYCLES + 6) * RING_PERIOD_GUESS + 5e-9
-    return run_deck("ring_isf.sp", work / f"isf_{name}", cells, ["isf.dat"], stop=stop)
+    return run_deck("ring_isf.sp", work / f"isf_{name}", cells, ["isf.dat"], {"point.spice": point_text(point)},
+                    stop=stop)
 
 
-def run_point(work, name):
-    vlock, vsup = RING_POINTS[name]
-    return run_deck("ring_gain.sp", work / f"gain_{name}", netlist("bias") + netlist("vco"), ["ring.dat"],
-                    {"point.spice": f".param vlock={vlock} vsup={vsup}\n"})
+def run_offset(work, name, point):
+    """The ring at the lock point with one node, vctrl or the supply moved by a small step."""
+    node, step = {**OFFSET_RUNS, **STANDALONE_RUNS}[name]
+    moved = {f"d{node}": step}
+    return run_deck("ring_offset.sp", work / f"offset_{name}", netlist("bias") + offset_ring(), ["ring.dat"],
+                    {"point.spice": point_text(point, **moved)})
 
 
 def ring_frequency(folder):
@@ -283,14 +364,38 @@ def ring_frequency(folder):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
-def ring_gains(work):
-    """Kvco and the supply pushing (Hz/V) of the ring as the decks run it."""
-    f = {name: ring_frequency(work / f"gain_{name}") for name in RING_POINTS}
-    kvco = (f["vctrl_high"] - f["vctrl_low"]) / (RING_POINTS["vctrl_high"][0] - RING_POINTS["vctrl_low"][0])
-    pushing = (f["vdd_high"] - f["vdd_low"]) / (RING_POINTS["vdd_high"][1] - RING_POINTS["vdd_low"][1])
-    if kvco <= 0:
-        raise ValueError(f"noise: the ring's gain is not positive ({kvco / 1e6:.1f} MHz/V)")
-    return kvco, pushing
+def slopes(frequencies, runs):
+    """Each moved quantity's gain (Hz/V) from its low and high run: the frequency difference
+    over the step between them."""
+    found = {}
+    for name, (node, step) in runs.items():
+        if name.endswith("_high"):
+            low = name[:-5] + "_low"
+            if low not in runs or runs[low][0] != node or runs[low][1] >= step:
+                raise ValueError(f"noise: {name} has no lower partner")
+            found[node] = (frequencies[name] - frequencies[low]) / (step - runs[low][1])
+    if not found or not all(math.isfinite(g) for g in found.values()):
+        raise ValueError(f"noise: no usable gain in {found}")
+    return found
+
+
+def node_gains(work):
+    """The ring's gain in Hz per volt on each starving node, from the offset runs at the lock
+    point. vbp slows the ring as it rises and vbn speeds it up; any other sign is an error."""
+    runs = OFFSET_RUNS
+    gains = slopes({name: ring_frequency(work / f"offset_{name}") for name in runs}, runs)
+    if not (gains["vbp"] < 0 < gains["vbn"]):
+        raise ValueError(f"noise: the ring's node gains have the wrong sign: {gains}")
+    return gains
+
+
+def standalone_gains(work):
+    """Kvco and the pushing (Hz/V) from the offset runs of vctrl and the supply."""
+    runs = STANDALONE_RUNS
+    gains = slopes({name: ring_frequency(work / f"offset_{name}") for name in runs}, runs)
+    if gains["vctrl"] <= 0:
+        raise ValueError(f"noise: the ring's gain is not positive ({gains['vctrl'] / 1e6:.1f} MHz/V)")
+    return gains["vctrl"], gains["vdd"]
 
 
 def kick_result(folder):
@@ -301,19 +406,23 @@ def kick_result(folder):
     return places, steps / KICK_CHARGE, period, residual
 
 
-def netlists_used(work, isf=True, gains=True):
+def netlists_used(work, isf=True, standalone=False):
     """Short hashes of the netlists in the run folders. Every folder must hold the same bias
-    and ring, so that no figure mixes runs of two versions of a block."""
+    and ring, so that no figure mixes runs of two versions of a block; the kick source and
+    the offset probes are taken out first."""
     found = {}
-    folders = ["pump", "ring"] + ([f"gain_{name}" for name in RING_POINTS] if gains else [])
+    runs = {**OFFSET_RUNS, **(STANDALONE_RUNS if standalone else {})}
+    folders = ["pump", "ring"] + [f"offset_{name}" for name in runs]
     folders += [f"isf_{name}" for name in KICK_NODES] if isf else []
     for folder in folders:
         path = work / folder / "cells.spice"
         if not path.exists():
             sys.exit(f"noise: {path} is missing; run without --reuse")
-        text = "\n".join(x for x in path.read_text().splitlines() if not x.startswith("ikick"))
+        text = "\n".join(x for x in path.read_text().splitlines() if not x.startswith(("ikick", "voffset_")))
+        text = re.sub(r"\b(vb[pn])_probe\b", r"\1", text)
         for block in re.findall(r"(?ms)^\.subckt (\S+).*?^\.ends", text):
             body = re.search(rf"(?ms)^\.subckt {block}\b.*?^\.ends", text).group(0)
+            body = "\n".join(line.rstrip() for line in body.splitlines())
             stamp = hashlib.sha1(body.encode()).hexdigest()[:10]
             if found.setdefault(block, stamp) != stamp:
                 sys.exit(f"noise: the runs used two versions of {block}; run without --reuse")
@@ -321,17 +430,17 @@ def netlists_used(work, isf=True, gains=True):
 
 
 # shape each source to the output
-def budget(work, loop, kvco, pushing, isf=True):
+def budget(work, loop, pushing, point, isf=True):
     """Output phase-noise density (rad^2/Hz) of each source on a grid over the band, with the
     loop's shaping; every figure an estimate from simulated sensitivities and device noise."""
     grid = np.logspace(math.log10(BAND[0]), math.log10(BAND[1]), 400)
     to_output = np.abs(loopmodel.closed_loop(loop, grid)) ** 2
     from_ring = np.abs(loopmodel.ring_transfer(loop, grid)) ** 2
-    kvco_term = kvco ** 2 / grid ** 2
+    kvco_term = loop.kvco ** 2 / grid ** 2
     found = {}
 
     # gate the pump's noise by its on-time each reference cycle
-    duty = (RESET_PULSE + STATIC_ERROR / 2) / loop.t_ref
+    duty = point.duty(loop.t_ref)
     white, flicker = white_and_flicker(work / "pump" / "pump_alone.dat", grid)
     pump = duty * white + duty ** 2 * flicker
     white_b, flicker_b = white_and_flicker(work / "pump" / "pump_bias.dat", grid)
@@ -346,11 +455,11 @@ def budget(work, loop, kvco, pushing, isf=True):
     resistor = 4 * BOLTZMANN * temperature * loop.r * share ** 2 / (1 + (2 * np.pi * grid * pole) ** 2)
     found["filter R"] = resistor * kvco_term * from_ring
 
-    # refer the ring's starving bias to vctrl (vbn sees every device of it)
-    ring_bias = referred_at(work / "ring" / "ring_alone_vbn.dat", grid)
-    with_bias = referred_at(work / "ring" / "ring_bias_vbn.dat", grid)
-    found["ring starving bias"] = ring_bias * kvco_term * from_ring
-    found["bias (ring reference)"] = np.maximum(with_bias - ring_bias, 0) * kvco_term * from_ring
+    # take the ring's frequency noise from its weighted output, vbp and vbn together
+    ring_bias = spectrum_at(work / "ring" / "ring_alone.dat", grid)
+    with_bias = spectrum_at(work / "ring" / "ring_bias.dat", grid)
+    found["ring starving bias"] = ring_bias / grid ** 2 * from_ring
+    found["bias (ring reference)"] = np.maximum(with_bias - ring_bias, 0) / grid ** 2 * from_ring
 
     # weight each stage device by its node's sensitivity from the kicks
     stages = np.zeros_like(grid)
@@ -365,15 +474,6 @@ def budget(work, loop, kvco, pushing, isf=True):
     # add the supply, assumed white on the ring's vdd
     found["supply (assumed)"] = pushing ** 2 * SUPPLY_NOISE ** 2 / grid ** 2 * from_ring
     return grid, found
-
-
-def starving_bias_lower(work, loop, kvco, grid):
-    """The starving-bias terms referred through vbp, which leaves out the nmos copy's own noise
-    (XMPM, XMND): a lower bound beside the vbn figure."""
-    shaping = kvco ** 2 / grid ** 2 * np.abs(loopmodel.ring_transfer(loop, grid)) ** 2
-    alone = referred_at(work / "ring" / "ring_alone_vbp.dat", grid)
-    with_bias = referred_at(work / "ring" / "ring_bias_vbp.dat", grid)
-    return alone * shaping, np.maximum(with_bias - alone, 0) * shaping
 
 
 def reference_psd(loop, grid):
@@ -406,31 +506,61 @@ def plot(grid, found, reference, path):
     print(f"noise: wrote {path}")
 
 
+def run_all(work, point, runs=OFFSET_RUNS, isf=True, workers=2):
+    """The offset runs first, whose gains the ring's .noise deck takes, then the other decks."""
+    jobs = [lambda n=name: run_offset(work, n, point) for name in runs]
+    jobs += [lambda n=name: run_kicks(work, n, point) for name in (KICK_NODES if isf else [])]
+    jobs += [lambda: run_pump(work, point)]
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        offsets = [pool.submit(job) for job in jobs[:len(runs)]]
+        rest = [pool.submit(job) for job in jobs[len(runs):]]
+        for job in offsets:
+            job.result()
+        gains = node_gains(work)
+        rest.append(pool.submit(run_ring, work, point, gains))
+        for job in rest:
+            job.result()
+    return gains
+
+
 def main():
-    parser = argparse.ArgumentParser(description="Jitter budget at 800 MHz, N = 16 (estimates)")
+    parser = argparse.ArgumentParser(description="Jitter budget at 800 MHz, N = 16 (estimates), at a lock point")
     parser.add_argument("--workdir", default="/tmp/budget-python/noise")
+    parser.add_argument("--band", type=int, required=True)
+    parser.add_argument("--trim", type=int, required=True)
+    parser.add_argument("--vctrl", type=float, required=True, help="V")
+    parser.add_argument("--reset-ps", type=float, required=True, help="the pump's reset pulse")
+    parser.add_argument("--error-ps", type=float, required=True, help="static phase error")
+    parser.add_argument("--icp-unit-ua", type=float, default=2.0, help="pump current a trim step")
     parser.add_argument("--reuse", action="store_true", help="read the runs already in workdir")
     parser.add_argument("--no-isf", action="store_true", help="leave out the ring stages' term")
     parser.add_argument("--plot", help="write the phase noise by source to this PNG")
+    parser.add_argument("--workers", type=int, default=2, help="ngspice runs at once")
     args = parser.parse_args()
     work = Path(args.workdir).resolve()
+    point = LockPoint(args.band, args.trim, args.vctrl, args.reset_ps * 1e-12, args.error_ps * 1e-12)
 
+    # run the decks, the gains of vctrl and the supply beside the nodes'
     if not args.reuse:
-        jobs = [run_pump, run_ring] + [lambda w, n=name: run_point(w, n) for name in RING_POINTS]
-        jobs += [lambda w, n=name: run_kicks(w, n) for name in ([] if args.no_isf else KICK_NODES)]
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            list(pool.map(lambda job: job(work), jobs))
+        run_all(work, point, {**OFFSET_RUNS, **STANDALONE_RUNS}, isf=not args.no_isf, workers=args.workers)
+    used = netlists_used(work, isf=not args.no_isf, standalone=True)
+    gains = node_gains(work)
+    kvco, pushing = standalone_gains(work)
+    icp = args.icp_unit_ua * 1e-6 * (10 + point.trim)
+    loop = loopmodel.Loop(**{**loopmodel.TYPICAL, "n": N_OUT, "icp": icp, "kvco": kvco})
+    grid, found = budget(work, loop, pushing, point, isf=not args.no_isf)
 
-    used = netlists_used(work, isf=not args.no_isf)
-    loop = loopmodel.Loop(**{**loopmodel.TYPICAL, "n": N_OUT, "pump_gain": PUMP_GAIN_SWEEP})
-    kvco, pushing = ring_gains(work)
-    grid, found = budget(work, loop, kvco, pushing, isf=not args.no_isf)
-    print("noise: tt, 800 MHz, N 16; schematic .noise and charge kicks, loop model; every figure an estimate")
+    # print the sources
+    print("noise: 800 MHz, N 16; schematic .noise and charge kicks, typical loop with this ring's Kvco; "
+          "every figure an estimate")
     print("netlists: " + ", ".join(f"{block} {stamp}" for block, stamp in sorted(used.items())))
-    print(f"ring: kvco {kvco / 1e6:.1f} MHz/V, pushing {pushing / 1e6:.1f} MHz/V (band 13, vctrl 0.9 V, tt)")
+    print(f"point: band {point.band}, trim {point.trim}, vctrl {point.vctrl:.3f} V, pump on "
+          f"{point.duty(loop.t_ref) * 100:.2f} % of the period")
+    print(f"ring: kvco {kvco / 1e6:.1f} MHz/V, pushing {pushing / 1e6:.1f} MHz/V, "
+          f"vbp {gains['vbp'] / 1e6:.1f} MHz/V, vbn {gains['vbn'] / 1e6:.1f} MHz/V")
     found_loop = loopmodel.figures(loop)
     print(f"loop: bw {found_loop['bandwidth_hz'] / 1e6:.3f} MHz, peaking {found_loop['peaking_db']:.3f} dB, "
-          f"pump gain {loop.detector_gain * 2 * math.pi * 1e6:.2f} uA/cycle")
+          f"icp {icp * 1e6:.1f} uA")
     if not args.no_isf:
         for name in KICK_NODES:
             places, sensitivity, period, residual = kick_result(work / f"isf_{name}")
@@ -447,9 +577,6 @@ def main():
     for offset in (100e3, 1e6, 10e6):
         level = np.interp(math.log(offset), np.log(grid), whole) / 2
         print(f"phase_noise_dbc_hz[{offset / 1e6:g} MHz] = {10 * math.log10(level):.1f}")
-    lower = starving_bias_lower(work, loop, kvco, grid)
-    print(f"jitter_ps_lower[ring starving bias, vbp only] = {jitter_seconds(grid, lower[0]) * 1e12:.2f}")
-    print(f"jitter_ps_lower[bias (ring reference), vbp only] = {jitter_seconds(grid, lower[1]) * 1e12:.2f}")
     reference = jitter_seconds(grid, reference_psd(loop, grid))
     if args.plot:
         plot(grid, found, reference_psd(loop, grid), args.plot)

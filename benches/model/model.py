@@ -5,7 +5,6 @@ import argparse
 import importlib.util
 import math
 import os
-import queue
 import re
 import resource
 import subprocess
@@ -290,25 +289,11 @@ def emi(corner, params, table):
     return spectrum.emi_reduction_db(edges[1], edges[0], period=period)
 
 
-def noise_decks(corner):
-    """The jitter budget's decks at this corner: charge kicks on the ring, the longest, then the
-    pump's and the ring's .noise."""
-    work = corner.dir / "noise"
-    jobs = [lambda name=name: noise.run_kicks(work, name) for name in noise.KICK_NODES]
-    return jobs + [lambda: noise.run_pump(work), lambda: noise.run_ring(work)]
-
-
 def measure_blocks(corner, taps):
-    """The rings, the pump, the filter and the divider path, and where jitter is judged the noise
-    decks, on RUNS_AT_ONCE ngspice runs. One run takes the path deck, then the pump and the
-    filter; the others take the noise decks, the longest; every run then takes the noise decks
-    left and becomes a ring session. Returns the ring table and pushing, the pump, the filter,
-    the path delay and the noise decks run."""
+    """The rings, the pump, the filter and the divider path on RUNS_AT_ONCE ngspice runs. One
+    run takes the path deck, then the pump and the filter, and then becomes a ring session like
+    the others. Returns the ring table and pushing, the pump, the filter and the path delay."""
     vmid = taps[1]
-    waiting, ran = queue.SimpleQueue(), []
-    if corner.name in JITTER_CORNERS:
-        for job in noise_decks(corner):
-            waiting.put(job)
     points = ring_points(corner, taps)
     rings = ring_pool(corner, points)
     opening = threading.Lock()
@@ -318,28 +303,15 @@ def measure_blocks(corner, taps):
             if rings.pending():
                 rings.open(1)
 
-    def drain():
-        while True:
-            try:
-                job = waiting.get_nowait()
-            except queue.Empty:
-                return
-            job()
-            ran.append(job)
-
     def blocks():
         delay = path_run(corner, vmid)
         found = (loop_bench.pump_sweep(corner, TRIM_SWEEP, vmid), loop_bench.filter_fit(corner, vmid), delay)
-        noise_then_rings()
-        return found
-
-    def noise_then_rings():
-        drain()
         join_rings()
+        return found
 
     try:
         with ThreadPoolExecutor(RUNS_AT_ONCE) as threads:
-            jobs = [threads.submit(blocks)] + [threads.submit(noise_then_rings) for _ in range(RUNS_AT_ONCE - 1)]
+            jobs = [threads.submit(blocks)] + [threads.submit(join_rings) for _ in range(RUNS_AT_ONCE - 1)]
             found = jobs[0].result()
             for job in jobs[1:]:
                 job.result()
@@ -348,18 +320,19 @@ def measure_blocks(corner, taps):
     except BaseException:
         rings.stop()
         raise
-    return ring_table(points), found, len(ran)
+    return ring_table(points), found
 
 
-def jitter(corner, loop, kvco, pushing, decks_run):
+def jitter(corner, loop, pushing, point, decks):
     """The jitter budget at this corner (estimates from .noise and charge kicks), from the noise
-    decks this run made, shaped by the loop at the 800 MHz lock point, with this bench's gain and
+    decks this run made at the 800 MHz lock point, shaped by the loop there, with this bench's
     pushing."""
     work = corner.dir / "noise"
-    if decks_run != len(noise_decks(corner)):
-        sys.exit(f"model: {decks_run} of the {len(noise_decks(corner))} noise decks ran in this bench run")
-    noise.netlists_used(work, gains=False)
-    grid, found = noise.budget(work, loop, kvco, pushing)
+    gains = decks.result()
+    print(f"ring_gain_vbp_mhz_per_v = {gains['vbp'] / 1e6:.1f}")
+    print(f"ring_gain_vbn_mhz_per_v = {gains['vbn'] / 1e6:.1f}")
+    noise.netlists_used(work)
+    grid, found = noise.budget(work, loop, pushing, point)
     total = 0.0
     for name, psd in found.items():
         part = noise.jitter_seconds(grid, psd)
@@ -387,11 +360,10 @@ def main():
         # start the edge table beside the blocks, since it needs nothing from them
         table_job = background.submit(edge_table, corner, table_file)
 
-        # measure: taps, then the divider path, pump, filter, noise decks and rings
+        # measure: taps, then the divider path, pump, filter and rings
         vmid, vlo, vhi = bias_taps(corner)
         say(f"{corner.name}: taps {vlo:.4f}, {vmid:.4f}, {vhi:.4f} V")
-        (table, pushing), ((gain, charge0, reset_width), (r, c1, c2), delay), noise_run = \
-            measure_blocks(corner, (vlo, vmid, vhi))
+        (table, pushing), ((gain, charge0, reset_width), (r, c1, c2), delay) = measure_blocks(corner, (vlo, vmid, vhi))
         say(f"{corner.name}: blocks measured in {(time.time() - began) / 60:.1f} min")
         errors = table_job.result()
     say(f"{corner.name}: edge table and blocks done in {(time.time() - began) / 60:.1f} min")
@@ -420,9 +392,21 @@ def main():
         f"from the core open at count {PATH_COUNT}, code {PATH_CODE}, band {PATH_BAND}, less that code's "
         f"table error; rings from the osc bench's decks; every block a schematic at {corner.name}")
 
+    # lock at 800 MHz first where jitter is judged: the noise decks run at that point beside the rest
+    first, decks, noise_pool = None, None, ThreadPoolExecutor(1)
+    if corner.name in JITTER_CORNERS:
+        first = lock_point(corner, params, table_file, RATIO_EMI)
+        if first["locked"] != 1 or first["cal_err"] != 0 or first["failures"] != 0:
+            sys.exit("model: no lock at 800 MHz for the jitter budget")
+        point = noise.LockPoint(int(first["band"]), int(first["trim"]), first["vctrl_v"], reset_width, -charge0 / gain)
+        say(f"noise decks at band {point.band}, trim {point.trim}, vctrl {point.vctrl:.3f} V, reset pulse "
+            f"{reset_width * 1e12:.0f} ps, static phase error {point.static_error * 1e12:.1f} ps")
+        decks = noise_pool.submit(noise.run_all, corner.dir / "noise", point, workers=RUNS_AT_ONCE)
+
     # lock at every eighth of the ratio range, around the logic
     with ThreadPoolExecutor(RUNS_AT_ONCE) as pool:
-        points = list(pool.map(lambda code: lock_point(corner, params, table_file, code), RATIOS))
+        points = list(pool.map(lambda code: first if first and code == RATIO_EMI
+                               else lock_point(corner, params, table_file, code), RATIOS))
     locked = [p for p in points if p["locked"] == 1 and p["cal_err"] == 0 and p["failures"] == 0]
     for p in points:
         say(f"ratio {p['ratio_code'] / 256:.3f}: band {p['band']:.0f}, trim {p['trim']:.0f}, vctrl "
@@ -461,12 +445,13 @@ def main():
         if not at_800:
             sys.exit("model: no lock at 800 MHz for the jitter budget")
         loop = lock_loop(at_800[0], fit)
-        seconds = jitter(corner, loop, loop.kvco, pushing, noise_run)
+        seconds = jitter(corner, loop, pushing, point, decks)
         say("jitter: estimate from .noise of the pump, bias and ring and charge kicks on the ring, shaped by "
             "the loop at the 800 MHz lock point")
         print(f"jitter_ps = {seconds * 1e12:.2f}")
     else:
         say(f"jitter: the row names the typical corner; not run at {corner.name}")
+    noise_pool.shutdown()
     print(f"core_minutes = {osc_bench.child_minutes(resource.getrusage(resource.RUSAGE_CHILDREN)):.2f}")
     print(f"bench_minutes = {(time.time() - began) / 60:.2f}")
 

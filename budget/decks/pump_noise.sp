@@ -1,12 +1,13 @@
 * huespan pump noise at the lock point
+* point.spice sets the lock point's trim and vctrl (vlock).
 * Both switches of each pump held on, as in the PFD's reset pulse; vctrl held at the lock point
 * through a 0 V meter whose current a noiseless CCVS turns into the output (1 V per A).
 * xa: the bias block feeds icp_ref and ibn_ota (pump and bias); xb: bench sources at the bias
 * block's nominal 20 uA and 10 uA (pump alone). The difference is the bias block's share.
 .include header.spice
 .include cells.spice
+.include point.spice
 .option method=trap
-.param vlock=0.944
 
 vdd vdd 0 {vdd}
 vpd pd 0 0
@@ -15,12 +16,12 @@ vupb upb 0 0
 vdn dn 0 {vdd}
 vdnb dnb 0 0
 
-* trim 11
-vt4 trim4 0 0
-vt3 trim3 0 {vdd}
-vt2 trim2 0 0
-vt1 trim1 0 {vdd}
-vt0 trim0 0 {vdd}
+* trim of the lock point
+vt4 trim4 0 {trim4*vdd}
+vt3 trim3 0 {trim3*vdd}
+vt2 trim2 0 {trim2*vdd}
+vt1 trim1 0 {trim1*vdd}
+vt0 trim0 0 {trim0*vdd}
 
 * pump with the bias block
 xbias vdd 0 pd ibn_vco ibn_ota icp_ref vmid vlo vhi bias

@@ -1,20 +1,20 @@
 * huespan ring impulse sensitivity from charge kicks
 * cells.spice holds the bias block and a copy of the ring whose only change is one PWL
 * current source (ikick) into the node under test, 2 fC a kick, 20 kicks 5 1/20 cycles apart from 60 ns.
-* ibn from the bias block; vctrl held by a source at the lock point; band 13.
+* ibn from the bias block; point.spice sets the lock point's band and vctrl (vlock).
 * Each phase drives a divider input stage (Wn 1, Wp 2 um) and 5 fF; ph0 also the output
 * buffer's first inverter, as in the ring bench.
 .include header.spice
 .include cells.spice
+.include point.spice
 .option method=trap
-.param vlock=0.9
 
 vdd vdd 0 {vdd}
 vpd pd 0 0
-vb3 band3 0 {vdd}
-vb2 band2 0 {vdd}
-vb1 band1 0 0
-vb0 band0 0 {vdd}
+vb3 band3 0 {band3*vdd}
+vb2 band2 0 {band2*vdd}
+vb1 band1 0 {band1*vdd}
+vb0 band0 0 {band0*vdd}
 vctl vctrl 0 {vlock}
 
 xbias vdd 0 pd ibn_vco ibn_ota icp_ref vmid vlo vhi bias

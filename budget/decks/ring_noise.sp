@@ -1,30 +1,32 @@
 * huespan ring noise sources at the lock point
-* xa: the ring with ibn from the bias block; xb: the ring with a bench 20 uA (ring alone).
-* Both inoise and onoise are written for the starving bias nodes; the budget refers onoise to
-* vctrl by the lowest frequency's gain. vbn sees every device of the starving bias, vbp all but
-* the nmos copy (XMPM, XMND).
+* xa: the ring with ibn from the bias block; xb: the ring with a bench current set to xa's ibn
+* after the first op (ring alone). weights.spice holds wa and wb, each the sum of the ring's
+* gain (Hz/V) times vbp and vbn from the offset runs, so their noise is the ring's frequency
+* noise with the two nodes' correlation kept. point.spice sets the band and vctrl (vlock).
 * The op holds the ring at its metastable point, which moves neither vbp nor vbn.
 * hd, fd, ld, lf: copies of the stage's header, footer and latch header and footer at the
 * op's vbp and vbn, drains held in saturation (header 1.35 V, footer 0.45 V), current read by
 * a noiseless CCVS. Their gate sources are set from the op before the noise runs.
 .include header.spice
 .include cells.spice
+.include point.spice
+.include weights.spice
 .option method=trap
-.param vlock=0.9
 
 vdd vdd 0 {vdd}
 vpd pd 0 0
-vb3 band3 0 {vdd}
-vb2 band2 0 {vdd}
-vb1 band1 0 0
-vb0 band0 0 {vdd}
+vb3 band3 0 {band3*vdd}
+vb2 band2 0 {band2*vdd}
+vb1 band1 0 {band1*vdd}
+vb0 band0 0 {band0*vdd}
 
 * ring with the bias block
 xbias vdd 0 pd ibn_vco ibn_ota icp_ref vmid vlo vhi bias
 rota ibn_ota 0 10k
 rref icp_ref 0 10k
 vca ca 0 dc {vlock} ac 1
-xa vdd 0 ca ibn_vco band3 band2 band1 band0 a0 a1 a2 a3 a4 a5 a6 a7 vco
+vmi ibn_vco ibn_a 0
+xa vdd 0 ca ibn_a band3 band2 band1 band0 a0 a1 a2 a3 a4 a5 a6 a7 vco
 
 * ring alone
 vcb cb 0 dc {vlock} ac 1
@@ -57,26 +59,20 @@ set num_threads=1
 op
 let vbp = v(xa.vbp)
 let vbn = v(xa.vbn)
-print v(xa.vbp) v(xa.vbn) v(xb.vbp) v(xb.vbn) i(vmh) i(vmf) i(vml) i(vmn)
+let ibn = i(vmi)
+print v(xa.vbp) v(xa.vbn) i(vmi) i(vmh) i(vmf) i(vml) i(vmn)
 alter vgp dc = vbp
 alter vgn dc = vbn
+alter ib dc = ibn
 op
-print v(gp) v(gn) i(vmh) i(vmf) i(vml) i(vmn)
-noise v(xa.vbn) vca dec 20 1k 2g
+print v(gp) v(gn) v(xa.vbp) v(xa.vbn) v(xb.vbp) v(xb.vbn) v(wa) v(wb) i(vmh) i(vmf) i(vml) i(vmn)
+noise v(wa) vca dec 20 1k 2g
 setplot previous
-wrdata ring_bias_vbn.dat inoise_spectrum onoise_spectrum
+wrdata ring_bias.dat onoise_spectrum
 destroy all
-noise v(xa.vbp) vca dec 20 1k 2g
+noise v(wb) vcb dec 20 1k 2g
 setplot previous
-wrdata ring_bias_vbp.dat inoise_spectrum onoise_spectrum
-destroy all
-noise v(xb.vbn) vcb dec 20 1k 2g
-setplot previous
-wrdata ring_alone_vbn.dat inoise_spectrum onoise_spectrum
-destroy all
-noise v(xb.vbp) vcb dec 20 1k 2g
-setplot previous
-wrdata ring_alone_vbp.dat inoise_spectrum onoise_spectrum
+wrdata ring_alone.dat onoise_spectrum
 destroy all
 noise v(oh) vdummy dec 20 1k 2g
 setplot previous

@@ -5,14 +5,20 @@ from schgen import Sheet
 
 # set the sizes (um); doc/vco.md gives the reasons and the sweeps that chose them
 Lb   = 0.5     # bias/starving length
-Wnd  = 2       # ibn diode
-Wni  = 3       # Imin mirror (x Wni/Wnd of ibn)
-Wvi  = 12      # V-to-I nmos
+Wnd, Lnd = 8, 4  # ibn diode and each unit of its mirror
+Mni  = 6       # Imin mirror units (x 6 of ibn)
+Lrs  = 55      # unit degeneration res_high_po_1p41 length
+Lrf, Nrf = 46, 3   # low-pass res_high_po_0p35 segments
+Cf, Mcf = 25, 8    # low-pass MIM side and units
+Wvi  = 12      # V-to-I nmos unit
+Mvi  = 4       # V-to-I units
 Lvi  = 1
 Lr   = 10      # degeneration res_high_po_0p35 length
-Wpd  = 4       # pmos diode
-Wpm  = 4       # pmos to nmos diode
-Wnd2 = 2       # nmos diode for vbn
+Wpd  = 4       # pmos diode unit
+Wpm  = 4       # pmos to nmos diode unit
+Wnd2 = 2       # nmos diode unit for vbn
+Mdi  = 4       # units of the pmos diode
+Mdn  = 8       # units of the copy and the nmos diode
 Wph  = 32      # header
 Wnf  = 16      # footer
 Wp, Wn, Li = 4, 2, 0.15          # ring inverter
@@ -30,15 +36,15 @@ s = Sheet(num=str)
 
 
 # place an nfet
-def nfet(n, x, y, d, gt, src, b, W, L, m="nfet_01v8"):
-    s.mos_at(m, n, x, y, d, gt, src, b, W, L)
+def nfet(n, x, y, d, gt, src, b, W, L, m="nfet_01v8", mult=1):
+    s.mos_at(m, n, x, y, d, gt, src, b, W, L, mult=mult)
 
 
 # place a pfet; a standard pfet of L 0.3 or more becomes lvt
-def pfet(n, x, y, d, gt, src, b, W, L, m="pfet_01v8"):
+def pfet(n, x, y, d, gt, src, b, W, L, m="pfet_01v8", mult=1):
     if L >= 0.3 and m == "pfet_01v8":
         m = "pfet_01v8_lvt"
-    s.mos_at(m, n, x, y, d, gt, src, b, W, L)
+    s.mos_at(m, n, x, y, d, gt, src, b, W, L, mult=mult)
 
 
 # list the ports
@@ -51,21 +57,35 @@ for i, (t, n) in enumerate(ports):
 # place the bias: x 0..1200, y -300
 y = -300
 s.note(-400, -760, "vco: 4-stage pseudo-differential current-starved ring, latches, 4-bit MIM band bank, 8 matched phase buffers")
-s.note(-400, -730, "ibn (21 uA from bias, mixed so that f at vmid stays within 3 % over -40..125 C) sets the floor; vctrl adds current through a degenerated NMOS V-to-I")
-nfet("MNB", 0, y, "ibn", "ibn", "vss", "vss", Wnd, Lvi)
-s.note(40, y - 60, f"ibn diode: 20 uA, L={Lvi} for flicker")
-nfet("MNI", 200, y, "vbp", "ibn", "vss", "vss", Wni, Lvi)
-s.note(240, y - 90, f"Imin = {Wni/Wnd:g} x ibn, about 32 uA: ring runs at any vctrl")
-nfet("MVI", 400, y, "vbp", "vctrl", "vdeg", "vss", Wvi, Lvi)
-s.note(440, y - 60, "V-to-I: L 1 for flicker, wide for a small Vgs share")
-s.res_at("res_high_po_0p35", "RDEG", 600, y, "vdeg", "vss", "vss", Lr)
-s.note(620, y - 90, "~11 kOhm: Iv ~17 uA at 0.9 V; Kvco ~ 0.5 f/V at tt, above 0.3 f/V at every corner")
-pfet("MPD", 800, y, "vbp", "vbp", "vdd", "vdd", Wpd, Lb)
-s.note(840, y - 60, "pmos diode, Imin + Iv (~50 uA); lvt: the standard pfet at L 0.5 has |Vth| ~ 1 V")
-pfet("MPM", 1000, y, "vbn", "vbp", "vdd", "vdd", Wpm, Lb)
-s.note(1040, y - 90, "1:1 copy to the nmos diode")
-nfet("MND", 1200, y, "vbn", "vbn", "vss", "vss", Wnd2, Lb)
-s.note(1240, y - 60, "nmos diode for the footers")
+s.note(-400, -730, "ibn (23 uA from bias, mixed so that f at vmid moves little over -40..125 C) sets the floor through a low-pass; vctrl adds current through degenerated NMOS V-to-I units")
+nfet("MNB", 0, y, "ibn", "ibn", "sb", "vss", Wnd, Lnd)
+s.note(40, y - 60, f"ibn diode {Wnd}/{Lnd}: 16x the old gate area for flicker")
+s.res_at("res_high_po_1p41", "RSB", 0, y + 150, "sb", "vss", "vss", Lrs)
+s.note(40, y + 190, "about 13 kOhm: gm*Rs near 2 at 23 uA, so the mirrors' flicker current falls by about 9")
+for k in range(Nrf):
+    top = "ibn" if k == 0 else f"rf{k}"
+    bottom = "gf" if k == Nrf - 1 else f"rf{k + 1}"
+    s.res_at("res_high_po_0p35", f"RF{k}", 100 + 60 * k, y - 150, top, bottom, "vss", Lrf)
+s.note(100, y - 230, f"low-pass on the mirror gate: {Nrf} x 0.35/{Lrf} um (about 150 kOhm) and {Mcf} MIM {Cf} um (about 10 pF), tau about 1.5 us;")
+s.note(100, y - 205, "8 tau at ss_hot stays inside the 1024-cycle bias wait, and 100 kHz lies far below the loop's 1.5 MHz")
+s.mim_at("CF", 400, y - 150, "gf", "vss", Cf, Cf, Mcf)
+nfet("MNI", 200, y, "vbp", "gf", "si", "vss", Wnd, Lnd, mult=Mni)
+s.note(240, y - 90, f"Imin = {Mni} x ibn, about 140 uA: ring runs at any vctrl")
+for k in range(Mni):
+    s.res_at("res_high_po_1p41", f"RSI{k}", 200 + 40 * k, y + 150, "si", "vss", "vss", Lrs)
+s.note(240, y + 190, f"{Mni} units of RSB in parallel, one for each mirror unit")
+nfet("MVI", 400, y, "vbp", "vctrl", "vdeg", "vss", Wvi, Lvi, mult=Mvi)
+s.note(440, y - 60, f"V-to-I: {Mvi} units of 12/1, L 1 for flicker, wide for a small Vgs share")
+for k in range(Mvi):
+    s.res_at("res_high_po_0p35", f"RDEG{k}", 600 + 40 * k, y, "vdeg", "vss", "vss", Lr)
+s.note(620, y - 90, "~11 kOhm a unit: Iv ~68 uA at 0.9 V; Kvco ~ 0.5 f/V at tt, above 0.3 f/V at every corner")
+pfet("MPD", 800, y, "vbp", "vbp", "vdd", "vdd", Wpd, Lb, mult=Mdi)
+s.note(840, y - 60, f"pmos diode, Imin + Iv (~200 uA), half the header: {Mdi} units of the former diode at its current density, so vbp is unchanged and its flicker power 1/{Mdi}; lvt: the standard pfet at L 0.5 has |Vth| ~ 1 V")
+pfet("MPM", 1000, y, "vbn", "vbp", "vdd", "vdd", Wpm, Lb, mult=Mdn)
+s.note(1040, y - 90, f"{Mdn // Mdi}:1 copy to the nmos diode")
+nfet("MND", 1200, y, "vbn", "vbn", "vss", "vss", Wnd2, Lb, mult=Mdn)
+s.note(1240, y - 60, f"nmos diode for the footers, as wide as a footer: {Mdn} units of the former diode at its current density, since its flicker set most of the ring's bias noise;")
+s.note(1240, y - 35, "a longer diode than the footers moved vbn by -12 to +14 mV from -40 to 125 C and doubled the drift")
 s.mim_at("CDP", 1400, y, "vdd", "vbp", Cdec, Cdec)
 s.note(1420, y - 90, "vbp bypass ~0.18 pF: filters ring kickback, pole far above the loop")
 s.mim_at("CDN", 1600, y, "vbn", "vss", Cdec, Cdec)
@@ -112,9 +132,9 @@ for j, nd in enumerate(nodes):
         pfet(f"MU{i}_{nd}", x + 300, yy + 60, f"cb{i}_{nd}", "vbp", f"pu{i}_{nd}", "vdd", Wpu, Lpu)
 
 # write the size comments of the ring cells
-s.note(-700, 0, f"header: {Wph/Wpd:g}x the pmos diode, L={Lb}: light starving, low flicker")
+s.note(-700, 0, f"header: {Wph/(Wpd*Mdi):g}x the pmos diode, L={Lb}: light starving, low flicker")
 s.note(-700, 100, "inverter: min L for speed, Wp = 2 Wn")
-s.note(-700, 320, f"footer: {Wnf/Wnd2:g}x the nmos diode, L={Lb}")
+s.note(-700, 320, f"footer: the nmos diode's current, L={Lb}")
 s.note(-700, 460, "cw: ~25 um of m1/m2 a ring node")
 s.note(-700, 200, "latch (right of each cell): 3/4 of the main inverter and its starving pair;")
 s.note(-700, 225, "at 1/2 the state with every a equal to its b held still; at 3/4 it does not")

@@ -1,6 +1,8 @@
 # Jitter budget tests
 
 import math
+import shutil
+import subprocess
 import sys
 import tempfile
 import unittest
@@ -110,6 +112,119 @@ class ReadTest(unittest.TestCase):
                 noise.read_columns(garbled)
             with self.assertRaises(OSError):
                 noise.read_columns(Path(folder) / "none.dat")
+
+
+class WeightTest(unittest.TestCase):
+    """The ring's frequency noise is the sum of each node's gain times its voltage, taken in
+    one .noise run so that the two nodes' correlation is kept."""
+
+    def weighted_noise(self, gains):
+        # one 10 kOhm resistor's noise on m; n = -0.5 m through a noiseless VCVS
+        if not shutil.which("ngspice"):
+            self.fail("ngspice is not on the path")
+        deck = ("* weighting check\n.subckt pair\nr1 m 0 10k\nen n 0 m 0 -0.5\n.ends\n"
+                "vin in 0 dc 0 ac 1\nrin in 0 1k\nxa pair\n"
+                + noise.weighted_source("ew", "w", ["xa.m", "xa.n"], gains)
+                + ".control\nnoise v(w) vin lin 3 1k 3k\nsetplot previous\nwrdata out.dat onoise_spectrum\n"
+                  ".endc\n.end\n")
+        with tempfile.TemporaryDirectory() as folder:
+            (Path(folder) / "w.sp").write_text(deck)
+            subprocess.run(["ngspice", "-b", "w.sp"], cwd=folder, capture_output=True, check=True)
+            _, density = noise.read_columns(Path(folder) / "out.dat")
+        return float(density[0]) / math.sqrt(4 * noise.BOLTZMANN * 300.15 * 10e3)
+
+    def test_correlated_sum(self):
+        print("noise: weighted output of two correlated nodes, both orders of unequal gains", flush=True)
+        self.assertAlmostEqual(self.weighted_noise([2.0, 1.0]), 1.5, delta=0.01)
+        self.assertAlmostEqual(self.weighted_noise([1.0, 2.0]), 0.0, delta=0.01)
+        self.assertAlmostEqual(self.weighted_noise([1.0, -2.0]), 2.0, delta=0.01)
+
+    def test_source_rejects(self):
+        with self.assertRaises(ValueError):
+            noise.weighted_source("ew", "w", ["a", "b"], [1.0])
+        with self.assertRaises(ValueError):
+            noise.weighted_source("ew", "w", ["a"], [float("nan")])
+
+
+class GainTest(unittest.TestCase):
+    runs = {"vbp_low": ("vbp", -0.02), "vbp_high": ("vbp", 0.02), "vbn_low": ("vbn", -0.02), "vbn_high": ("vbn", 0.02)}
+
+    def test_slopes(self):
+        print("noise: node gains from the offset runs, signs and partners", flush=True)
+        f = {"vbp_low": 810e6, "vbp_high": 790e6, "vbn_low": 785e6, "vbn_high": 815e6}
+        gains = noise.slopes(f, self.runs)
+        self.assertAlmostEqual(gains["vbp"] / -500e6, 1.0, delta=1e-9)
+        self.assertAlmostEqual(gains["vbn"] / 750e6, 1.0, delta=1e-9)
+        uneven = {"vctrl_low": ("vctrl", -0.01), "vctrl_high": ("vctrl", 0.03)}
+        self.assertAlmostEqual(noise.slopes({"vctrl_low": 799e6, "vctrl_high": 803e6}, uneven)["vctrl"] / 100e6, 1.0,
+                               delta=1e-9)
+
+    def test_slopes_reject(self):
+        with self.assertRaises(ValueError):
+            noise.slopes({"vbp_high": 1e9}, {"vbp_high": ("vbp", 0.02)})
+        with self.assertRaises(ValueError):
+            noise.slopes({"a_low": 1e9, "a_high": 1e9}, {"a_low": ("a", 0.02), "a_high": ("a", -0.02)})
+        with self.assertRaises(KeyError):
+            noise.slopes({"vbp_low": 1e9}, self.runs)
+
+    def test_node_gains_sign(self):
+        # write rings whose frequencies give each sign, then the swapped pair, which must raise
+        with tempfile.TemporaryDirectory() as folder:
+            work = Path(folder)
+
+            def ring(name, f):
+                (work / f"offset_{name}").mkdir(exist_ok=True)
+                t = np.arange(0, 100e-9, 2e-12)
+                np.savetxt(work / f"offset_{name}" / "ring.dat", np.array([t, 0.9 + 0.9 * np.sin(2 * np.pi * f * t)]).T)
+
+            for name, f in {"vbp_low": 810e6, "vbp_high": 790e6, "vbn_low": 785e6, "vbn_high": 815e6}.items():
+                ring(name, f)
+            gains = noise.node_gains(work)
+            self.assertAlmostEqual(gains["vbp"] / -500e6, 1.0, delta=0.002)
+            self.assertAlmostEqual(gains["vbn"] / 750e6, 1.0, delta=0.002)
+            ring("vbp_low", 790e6)
+            ring("vbp_high", 810e6)
+            with self.assertRaises(ValueError):
+                noise.node_gains(work)
+            (work / "offset_vbn_low" / "ring.dat").write_text("0 0.1\n1e-9 nan\n")
+            with self.assertRaises(ValueError):
+                noise.node_gains(work)
+
+
+class PointTest(unittest.TestCase):
+    def test_point(self):
+        print("noise: the lock point's bits, duty and bounds", flush=True)
+        point = noise.LockPoint(13, 3, 0.86, 153e-12, -14.1e-12)
+        text = noise.point_text(point, dvbn=0.02)
+        self.assertIn("band3=1", text)
+        self.assertIn("band1=0", text)
+        self.assertIn("band0=1", text)
+        self.assertIn("trim1=1", text)
+        self.assertIn("trim2=0", text)
+        self.assertIn("vlock=0.86 ", text)
+        self.assertIn("dvbn=0.02", text)
+        self.assertIn("dvbp=0 ", text)
+        self.assertAlmostEqual(point.duty(20e-9), (153e-12 + 7.05e-12) / 20e-9, delta=1e-12)
+        self.assertAlmostEqual(noise.LockPoint(13, 3, 0.86, 153e-12, 14.1e-12).duty(20e-9), point.duty(20e-9))
+        for bad in ((16, 3, 0.86, 153e-12, 0.0), (13, 32, 0.86, 153e-12, 0.0), (13, 3, float("nan"), 153e-12, 0.0),
+                    (13, 3, 0.86, 0.0, 0.0), (13, 3, 0.86, 153e-12, 5e-9)):
+            with self.assertRaises(ValueError):
+                noise.LockPoint(*bad)
+
+    def test_offset_ring(self):
+        print("noise: the offset ring moves only the ring-side gates", flush=True)
+        text = ("* x\n.subckt vco vdd vss\nXMPD vbp vbp vdd vdd p\nXMPM vbn vbp vdd vdd p\nXMND vbn vbn vss vss n\n"
+                "XMPH_a1 ph_a1 vbp vdd vdd p\nXMU0_a1 c vbp pu vdd p\nXMNF_a1 nf_a1 vbn vss vss n\n.ends\n")
+        moved = noise.offset_ring(text)
+        self.assertIn("XMPH_a1 ph_a1 vbp_probe vdd vdd p", moved)
+        self.assertIn("XMU0_a1 c vbp_probe pu vdd p", moved)
+        self.assertIn("XMNF_a1 nf_a1 vbn_probe vss vss n", moved)
+        self.assertIn("XMPM vbn vbp vdd vdd p", moved)
+        self.assertIn("XMND vbn vbn vss vss n", moved)
+        self.assertIn("voffset_vbp vbp_probe vbp dc {dvbp}", moved)
+        self.assertIn("voffset_vbn vbn_probe vbn dc {dvbn}", moved)
+        with self.assertRaises(SystemExit):
+            noise.offset_ring(text.replace("XMNF_a1", "XMQ_a1"))
 
 
 class DeckTest(unittest.TestCase):

@@ -7,6 +7,7 @@ import tempfile
 import threading
 import time
 import unittest
+from concurrent.futures import Future
 from types import SimpleNamespace
 from pathlib import Path
 
@@ -98,53 +99,38 @@ class Blocks(unittest.TestCase):
             def stop(self):
                 pass
 
-        saved = (model.path_run, model.loop_bench.pump_sweep, model.loop_bench.filter_fit, model.ring_pool,
-                 model.noise_decks)
+        saved = (model.path_run, model.loop_bench.pump_sweep, model.loop_bench.filter_fit, model.ring_pool)
         try:
             model.path_run = deck("path", 2.4e-9)
             model.loop_bench.pump_sweep = deck("pump", (42e-6, 1e-15, 150e-12))
             model.loop_bench.filter_fit = deck("filter", (12e3, 55e-12, 1.2e-12))
             model.ring_pool = Rings
-            model.noise_decks = lambda corner: [deck(f"noise{k}", None) for k in range(6)]
             corner = SimpleNamespace(name=name, dir=Path(tempfile.mkdtemp()), vdd=1.8)
             found = model.measure_blocks(corner, (0.65, 0.9, 1.15))
         finally:
-            (model.path_run, model.loop_bench.pump_sweep, model.loop_bench.filter_fit, model.ring_pool,
-             model.noise_decks) = saved
+            (model.path_run, model.loop_bench.pump_sweep, model.loop_bench.filter_fit, model.ring_pool) = saved
         return found, ran, state
 
     def test_typical_corner(self):
-        print("model bench: at tt every noise deck runs once before its run becomes a ring session, three at once")
+        print("model bench: the path, pump and filter on one run, then every run a ring session, three at once")
         found, ran, state = self.run_blocks("tt")
-        (table, pushing), blocks, decks = found
+        (table, pushing), blocks = found
         self.assertEqual(table[0], [1e8, 2e8, 3e8])
         self.assertAlmostEqual(pushing, 4e8, delta=1)
         self.assertEqual(blocks, ((42e-6, 1e-15, 150e-12), (12e3, 55e-12, 1.2e-12), 2.4e-9))
-        self.assertEqual(decks, 6)
-        self.assertEqual(sorted(label for label in ran if label.startswith("noise")), [f"noise{k}" for k in range(6)])
-        self.assertEqual(state["sessions"], model.RUNS_AT_ONCE)
-        self.assertLessEqual(state["most"], model.RUNS_AT_ONCE)
-        self.assertLess(ran.index("path"), ran.index("pump"))
-
-    def test_other_corner(self):
-        print("model bench: no noise deck runs where jitter is not judged")
-        found, ran, state = self.run_blocks("ss_hot")
-        self.assertEqual(found[2], 0)
-        self.assertEqual(sorted(ran), ["filter", "path", "pump"])
+        self.assertEqual(ran, ["path", "pump", "filter"])
         self.assertEqual(state["sessions"], model.RUNS_AT_ONCE)
         self.assertLessEqual(state["most"], model.RUNS_AT_ONCE)
 
     def test_one_run_at_once(self):
-        print("model bench: with one run at once the path run also takes every noise deck, then the rings")
+        print("model bench: with one run at once the path run takes the pump and filter, then the rings")
         saved = model.RUNS_AT_ONCE
         try:
             model.RUNS_AT_ONCE = 1
             found, ran, state = self.run_blocks("tt", sessions_wanted=1)
         finally:
             model.RUNS_AT_ONCE = saved
-        self.assertEqual(found[2], 6)
-        self.assertEqual(ran[:3], ["path", "pump", "filter"])
-        self.assertEqual(sorted(ran[3:]), [f"noise{k}" for k in range(6)])
+        self.assertEqual(ran, ["path", "pump", "filter"])
         self.assertEqual(state["sessions"], 1)
         self.assertEqual(state["most"], 1)
 
@@ -155,11 +141,17 @@ class Blocks(unittest.TestCase):
         self.assertEqual(found[0][0][0], [1e8, 2e8, 3e8])
 
     def test_jitter_needs_every_deck(self):
-        print("model bench: the jitter budget stops when a noise deck did not run in this bench run")
+        print("model bench: the jitter budget stops when a noise deck failed or left no output in this run")
         corner = SimpleNamespace(name="tt", dir=Path(tempfile.mkdtemp()))
-        for count in (0, len(model.noise_decks(corner)) - 1):
-            with self.assertRaises(SystemExit):
-                model.jitter(corner, None, 4e8, 4e8, count)
+        point = model.noise.LockPoint(13, 3, 0.86, 150e-12, -14e-12)
+        failed = Future()
+        failed.set_exception(SystemExit("noise: ring_noise.sp failed"))
+        with self.assertRaises(SystemExit):
+            model.jitter(corner, None, 4e8, point, failed)
+        done = Future()
+        done.set_result({"vbp": -1e9, "vbn": 1e9})
+        with self.assertRaises(SystemExit):
+            model.jitter(corner, None, 4e8, point, done)
 
 
 class RingTable(unittest.TestCase):

@@ -1,6 +1,7 @@
-* huespan ring frequency at one vctrl and supply
-* point.spice sets vlock (vctrl) and vsup (supply of ring, bias and loads); ibn from the bias
-* block; band 13. The gain and pushing come from runs at neighbouring points.
+* huespan ring frequency at the lock point with one quantity moved
+* point.spice sets the band, vlock (vctrl), vsup (supply of ring, bias and loads) and the
+* offsets dvbp and dvbn, which the ring's probe sources add to the ring-side gates of vbp and
+* vbn. ibn from the bias block. The gains come from runs either side of the lock point.
 * Each phase drives a divider input stage (Wn 1, Wp 2 um) and 5 fF; ph0 also the output
 * buffer's first inverter, as in the ring bench.
 .include header.spice
@@ -10,10 +11,10 @@
 
 vdd vdd 0 {vsup}
 vpd pd 0 0
-vb3 band3 0 {vsup}
-vb2 band2 0 {vsup}
-vb1 band1 0 0
-vb0 band0 0 {vsup}
+vb3 band3 0 {band3*vsup}
+vb2 band2 0 {band2*vsup}
+vb1 band1 0 {band1*vsup}
+vb0 band0 0 {band0*vsup}
 vctl vctrl 0 {vlock}
 
 xbias vdd 0 pd ibn_vco ibn_ota icp_ref vmid vlo vhi bias

@@ -78,18 +78,29 @@ Run `python3 budget/spectrum.py` for the ideal triangle, or add `--on ON.txt --o
 
 Every jitter figure here is an estimate from simulated sensitivities and device noise.
 ngspice's devices are silent in a transient, so nothing is taken from the jitter of a
-noiseless run. The budget is made at 800 MHz (N = 16) with the loop above and integrated from
-10 kHz to 25 MHz. Each source's phase-noise density at the output is found as follows.
+noiseless run. The budget is made at 800 MHz (N = 16) and integrated from 10 kHz to 25 MHz.
+Every deck runs at the 800 MHz lock point: the band and trim that the logic chose there, and
+the vctrl where the model settled. Each source's phase-noise density at the output is found as
+follows.
 
 | source | how it is estimated | shaped by |
 |---|---|---|
-| pump | `.noise` of cp with both switches on, vctrl held at the lock point (0.944 V), trim 11, the output current read through a noiseless CCVS | the pump is on for the reset pulse (242 ps) plus half the static phase error (92 ps) each period, so white noise is scaled by that duty and flicker by its square, then divided by Kpd^2 and multiplied by \|H\|^2 |
+| pump | `.noise` of cp with both switches on, vctrl held at the lock point, the lock point's trim, the output current read through a noiseless CCVS | the pump conducts for the reset pulse plus half the static phase error each period, both from the pump sweep of the same run, so white noise is scaled by that duty and flicker by its square, then divided by Kpd^2 and multiplied by \|H\|^2 |
 | bias, pump reference | the same with the bias block feeding icp_ref and ibn_ota, less the pump alone | as the pump |
 | filter R | 4kTR at 27 C, seen at vctrl through C2 | Kvco^2 / f^2 and \|1 - G/(1 + L)\|^2 |
-| ring starving bias | `.noise` at the ring's bias nodes (ring with a bench 20 uA on ibn), referred to vctrl by the low-frequency gain from vctrl to that node. vbn sees every device of the starving bias and gives the figure; vbp misses the nmos copy and gives a lower bound | Kvco^2 / f^2, as R |
+| ring starving bias | `.noise` of a weighted output, Kp v(vbp) + Kn v(vbn), with Kp and Kn the ring's gain in Hz per volt on each node; ring fed by a bench current equal to the bias block's | 1 / f^2, as R |
 | bias, ring reference | the same with ibn from the bias block, less the ring alone | as R |
-| ring stages | each stage's header, footer and latch header and footer: their current noise from `.noise` of a copy biased at the op's vbp and vbn in saturation, and the sensitivity of the ring's phase to charge at their drain node from 30 kicks of 2 fC in one transient | 8 stages, the sensitivity's mean for flicker and its rms for white noise, over f^2, then as R |
-| supply | the ring's pushing, measured by the gain runs below, times an assumed white 100 nV/rtHz on vdd | as R |
+| ring stages | each stage's header, footer and latch header and footer: their current noise from `.noise` of a copy biased at the op's vbp and vbn in saturation, and the sensitivity of the ring's phase to charge at their drain node from 20 kicks of 2 fC in one transient | 8 stages, the sensitivity's mean for flicker and its rms for white noise, over f^2, then as R |
+| supply | the ring's pushing times an assumed white 100 nV/rtHz on vdd | as R |
+
+vbp drives the headers and vbn the footers, and a noise current in the starving bias moves
+both nodes at once. The weighted output is a noiseless VCVS whose output is Kp v(vbp) +
+Kn v(vbn), so one `.noise` run gives the ring's frequency noise with the two nodes'
+correlation kept. Kp and Kn come from four short transient runs of the ring at the lock point
+(`ring_offset.sp`), in which a source of +-20 mV moves the gates of every ring-side device on
+one node (headers, latch headers and the bank's pull-ups on vbp, footers and latch footers on
+vbn) while the bias devices that set the other node keep theirs. Kp is negative, since a
+higher vbp starves the headers, and Kn is positive. The budget stops if either sign is wrong.
 
 Assumptions, stated once:
 
@@ -100,55 +111,68 @@ Assumptions, stated once:
 - The stage devices' noise is taken at their conducting bias over the whole cycle, which
   overstates it. The switching transistors' own noise is left out.
 - Noise folded down from multiples of the reference frequency is left out.
-- The ring decks hold vctrl at 0.9 V in band 13 and load each phase with one divider input
-  stage and 5 fF, as the ring bench does. Kvco and the pushing for the ring's terms come from
-  four short runs of the same ring (`ring_gain.sp`) at vctrl 0.85 and 0.95 V and at vdd 1.75 and
-  1.85 V, the bias block included. The loop itself stays at the typical lock point, whose
-  Icp*Kvco the trim holds.
+- The ring decks hold vctrl with a source and load each phase with one divider input stage and
+  5 fF, as the ring bench does.
 - The PFD, divider and interpolator are not in the budget.
 
-The decks are `budget/decks/pump_noise.sp`, `ring_noise.sp`, `ring_gain.sp` and
+The decks are `budget/decks/pump_noise.sp`, `ring_noise.sp`, `ring_offset.sp` and
 `ring_isf.sp`. `noise.py` writes each into its own run folder with the corner header
-(signoff's `$SIGNOFF_HEADER` when it is set, otherwise the kit's tt corner loaded the same way)
-and the present netlists from `build/`. The `.noise` decks use the default solver, because KLU breaks `.noise`. Every deck
-runs with trap and one thread, two at a time. The kick runs take about 9 minutes each. The
-budget prints a short hash of each netlist and stops when the run folders hold two versions of
-a block, so that no figure mixes runs of an old and a new netlist.
+(signoff's `$SIGNOFF_HEADER` when it is set, otherwise the kit's tt corner loaded the same
+way), the present netlists from `build/` and a `point.spice` of the lock point. The offset runs
+go first, since the ring's `.noise` deck takes their gains. The `.noise` decks use the default
+solver, because KLU breaks `.noise`. Every deck runs with trap and one thread. The kick runs
+take several minutes each. The budget prints a short hash of each netlist and stops when the
+run folders hold two versions of a block, so that no figure mixes runs of an old and a new
+netlist.
+
+The model bench runs the budget at tt: after the blocks are measured it locks at 800 MHz first,
+starts the noise decks at that point on three runs, and locks the other ratios beside them. The
+loop is the one fitted at that lock point, with the bench's own Kvco and pushing. You can also
+run the budget alone at a lock point you give. It then takes Kvco and the pushing from four
+more offset runs and uses the typical loop of the section above with that Kvco:
 
 ```
-python3 budget/noise.py --workdir /tmp/budget-noise            # every run, then the budget
-python3 budget/noise.py --workdir /tmp/budget-noise --reuse    # the budget from those runs
+python3 budget/noise.py --workdir /tmp/budget-noise --band 13 --trim 3 --vctrl 0.860 --reset-ps 153 --error-ps -14.1
+python3 budget/noise.py --workdir /tmp/budget-noise --band 13 --trim 3 --vctrl 0.860 --reset-ps 153 --error-ps -14.1 --reuse
 ```
 
 ### Results at tt
 
-Every figure below is an estimate from the schematic's `.noise` and kick runs through the loop
-model, made in `/tmp/budget-python/noise2` by `budget/noise.py` (the pump, ring and kick runs, then the
-four gain runs, then `--reuse` for the budget) with the tt corner and the netlists of bias, cp and vco whose hashes
-it prints (64892b8cad, 2afa9ef4d8, 4d8d95d563). In those runs the ring gave 815.6 MHz at
-vctrl 0.9 V in band 13, Kvco 460.2 MHz/V and a pushing of 407.5 MHz/V. The loop is the typical
-lock point at N = 16 (1.94 MHz, 1.01 dB with the pump gain of the phase-offset sweep).
+Every figure below is an estimate from the schematic's `.noise`, offset and kick runs through the
+loop model, made by the model bench at tt (`signoff sim signoff/huespan.toml model --corner tt`
+on the netlists of commit f9e847b). The bench locked 800 MHz in band 13 with trim 2 at vctrl
+0.847 V and measured a reset pulse of 153 ps and a static phase error of -14.2 ps, so the pump
+conducts for 0.80 % of each period. The offset runs gave -1123.2 MHz/V on vbp and
++1212.0 MHz/V on vbn, and the ring runs of the same bench a pushing of 301 MHz/V.
 
 | source | rms jitter, 10 kHz to 25 MHz |
 |---|---:|
-| ring starving bias (vbn; through vbp, the lower bound, 19.4 ps) | 32.4 ps |
-| bias block, ring reference (through vbp 17.1 ps) | 18.3 ps |
-| supply, assumed 100 nV/rtHz | 9.0 ps |
-| ring stages (kicks and device noise) | 3.0 ps |
-| filter R | 1.4 ps |
-| pump | 0.5 ps |
-| bias block, pump reference | 0.02 ps |
-| total (rss) | 38.4 ps |
-| reference, assumed -150 dBc/Hz floor, not in the total | 0.24 ps |
+| supply, assumed 100 nV/rtHz | 6.74 ps |
+| ring starving bias | 5.96 ps |
+| ring stages (kicks and device noise) | 3.99 ps |
+| bias block, ring reference | 3.40 ps |
+| filter R | 1.48 ps |
+| pump | 0.49 ps |
+| bias block, pump reference | 0.00 ps |
+| total (rss) | 10.53 ps |
 
-The sum is L(f) = -81.6 dBc/Hz at 100 kHz, -81.3 dBc/Hz at 1 MHz and -102.9 dBc/Hz at 10 MHz.
-The estimate is over the specification's limit of 15 ps. The ring's starving current is the
-cause: vctrl drives only part of it, and the rest comes through small diodes and mirrors (the
-nmos copy XMND, the ibn diode XMNB and its copy XMNI, and the bias block's beta multiplier)
-whose flicker noise moves the ring's frequency directly. A one-off `.noise` run with the
-per-device summary puts half of the noise power on vbn at 1 MHz in the nmos copy's flicker.
-Larger gate areas for those devices, or a low-pass filter on the fixed part of the starving
-current, are the candidate fixes. The kick runs show that the stages themselves add only 3 ps.
+The ring's bias no longer dominates. Its fixed part reaches the ring through a low-pass of
+about 100 kHz and degenerated mirrors, and its diodes are four and eight units of the former
+ones, so what is left is mostly the diodes' and the V-to-I's own flicker near the loop's
+bandwidth. The assumed supply noise is now the largest term. It scales with the density
+assumed and with the pushing, which is mostly the ring's own now that no share of ibn follows
+vdd.
+
+The budget run alone at the lock point of the tree before the bias was changed (band 13,
+trim 3, vctrl 0.860 V, reset pulse 153 ps, static phase error -14.1 ps, the typical loop with
+the offset runs' Kvco) shows what the method alone changes on that circuit. The first row is
+the former method (`noise.py` of commit c1ac29d run without its kick decks), with the stages'
+3.16 ps of the second row added:
+
+| method, same circuit | ring starving bias | bias, ring reference | supply | total |
+|---|---:|---:|---:|---:|
+| whole Kvco on vbn, decks at band 13, 0.9 V, trim 11 | 33.11 ps | 18.67 ps | 9.30 ps | 39.29 ps |
+| weighted vbp and vbn at the lock point | 24.77 ps | 17.28 ps | 8.37 ps | 31.53 ps |
 
 ## Tests
 
@@ -156,9 +180,12 @@ current, are the candidate fixes. The kick runs show that the stages themselves 
 python3 -m unittest discover -s tests/budget -v
 ```
 
-The tests need NumPy and, for the deck tests, `build/vco.spice`. They check each measurement
-against a known answer: the filter's zero and pole, a first-order loop's bandwidth, the closed
-form of the sampled loop gain against its alias sum and against a time-domain run, both orders
-of every worst-case pick, the ideal triangle's 13.8 and 12.95 dB, a steady and a moved clock,
-the jitter of a flat and a 1/f^2 density, kick steps and places from synthetic edges, and bad
-or missing inputs, which must raise.
+The tests need NumPy, ngspice and, for the deck tests, `build/vco.spice`. They check each
+measurement against a known answer: the filter's zero and pole, a first-order loop's
+bandwidth, the closed form of the sampled loop gain against its alias sum and against a
+time-domain run, both orders of every worst-case pick, the ideal triangle's 13.8 and 12.95 dB,
+a steady and a moved clock, the jitter of a flat and a 1/f^2 density, kick steps and places from
+synthetic edges, the weighted output of one resistor's noise seen on two nodes (gains 2 and 1
+give 1.5 times its density, 1 and 2 give none, so a sum of squares or swapped gains fail), node
+gains from synthetic rings with both signs and a swapped pair, the lock point's bits and duty,
+the offset probes on the ring-side gates alone, and bad or missing inputs, which must raise.
