@@ -81,11 +81,11 @@ MODEL_LOGIC_RTL := rtl/huespan_fword.sv rtl/huespan_accum.sv rtl/huespan_decoder
   rtl/huespan_fbcount.sv rtl/huespan_regs.sv rtl/huespan_sequencer.sv rtl/huespan_spread.sv \
   rtl/huespan_logic.sv
 MODEL_VERILATE := verilator --binary --timing -j 2 -Wno-fatal -CFLAGS -DVL_USER_FINISH
-MODEL_TT := tests/cases/model_tt.params
+MODEL_CASE := tests/cases/model_handwritten.params
 
 .PHONY: model test-model model-step
 
-model: $(MODEL_DIR)/tb_model/tb_model $(MODEL_DIR)/tb_bench/tb_bench
+model: $(MODEL_DIR)/tb_model/tb_model $(MODEL_DIR)/tb_bench/tb_bench $(MODEL_DIR)/tb_cold/tb_cold
 
 $(MODEL_DIR)/tb_blocks/tb_blocks: $(MODEL_SV) rtl/huespan_decoder.sv tests/model/tb_blocks.sv tests/model/quiet_finish.cpp
 	mkdir -p $(MODEL_DIR)/tb_blocks
@@ -109,22 +109,26 @@ $(MODEL_DIR)/tb_bench/tb_bench: $(MODEL_SV) $(MODEL_LOGIC_RTL) benches/model/tb_
 
 # e_model(k), k = 0..149, one a line in seconds: make model-step PARAMS=file
 model-step: $(MODEL_DIR)/tb_model/tb_model
-	@$< +params=$(or $(PARAMS),$(MODEL_TT)) +mode=step +verilator+quiet
+	@$< +params=$(or $(PARAMS),$(MODEL_CASE)) +mode=step +verilator+quiet
 
+# the hand-written case feeds no figure: the model and logic benches fit their own parameters
 test-model: $(MODEL_DIR)/tb_blocks/tb_blocks $(MODEL_DIR)/tb_model/tb_model $(MODEL_DIR)/tb_cold/tb_cold $(MODEL_DIR)/tb_bench/tb_bench
 	$(MODEL_DIR)/tb_blocks/tb_blocks +verilator+quiet
-	$(MODEL_DIR)/tb_model/tb_model +params=$(MODEL_TT) +mode=step +check +verilator+quiet > $(MODEL_DIR)/step_tt.txt
-	test $$(wc -l < $(MODEL_DIR)/step_tt.txt) -eq 150
-	$(MODEL_DIR)/tb_model/tb_model +params=$(MODEL_TT) +mode=lock +cycles=400 +verilator+quiet
-	$(MODEL_DIR)/tb_model/tb_model +params=$(MODEL_TT) +mode=step +check +table=tests/cases/model_edges_zero.table +verilator+quiet > /dev/null
-	$(MODEL_DIR)/tb_cold/tb_cold +params=$(MODEL_TT) +second=tests/cases/model_ss_hot.params +verilator+quiet
-	@echo "model: the model bench's testbench locks at 800 MHz on the typical line, and stops short of a lock it has no time for"
-	$(MODEL_DIR)/tb_bench/tb_bench +params=$(MODEL_TT) +ratio=4096 +verilator+quiet | grep -qx 'vctrl_v = 0.929895'
-	! $(MODEL_DIR)/tb_bench/tb_bench +params=$(MODEL_TT) +limit=1000 +verilator+quiet > /dev/null 2>&1
+	$(MODEL_DIR)/tb_model/tb_model +params=$(MODEL_CASE) +mode=step +check +verilator+quiet > $(MODEL_DIR)/step_case.txt
+	test $$(wc -l < $(MODEL_DIR)/step_case.txt) -eq 150
+	$(MODEL_DIR)/tb_model/tb_model +params=$(MODEL_CASE) +mode=lock +cycles=400 +verilator+quiet
+	$(MODEL_DIR)/tb_model/tb_model +params=$(MODEL_CASE) +mode=step +check +table=tests/cases/model_edges_zero.table +verilator+quiet > /dev/null
+	$(MODEL_DIR)/tb_cold/tb_cold +params=$(MODEL_CASE) +verilator+quiet
+	@echo "model: the model bench's testbench locks at 800 MHz on the hand-written line, and stops short of a lock it has no time for"
+	$(MODEL_DIR)/tb_bench/tb_bench +params=$(MODEL_CASE) +ratio=4096 +verilator+quiet | grep -qx 'vctrl_v = 0.929895'
+	! $(MODEL_DIR)/tb_bench/tb_bench +params=$(MODEL_CASE) +limit=1000 +verilator+quiet > /dev/null 2>&1
+	@echo "model: the measured-curve form loads and locks; one band's curve turning down must stop the run"
+	$(MODEL_DIR)/tb_bench/tb_bench +params=tests/cases/model_curves.params +ratio=3072 +verilator+quiet | grep -qx 'locked = 1'
+	! $(MODEL_DIR)/tb_bench/tb_bench +params=tests/cases/model_nonmonotone.params +ratio=3072 +verilator+quiet > /dev/null 2>&1
 	@echo "model: a garbled parameter file, a missing one and a short edge table must each stop the run"
 	! $(MODEL_DIR)/tb_model/tb_model +params=tests/cases/model_garbled.params +verilator+quiet > /dev/null 2>&1
 	! $(MODEL_DIR)/tb_model/tb_model +params=tests/cases/no_such.params +verilator+quiet > /dev/null 2>&1
-	! $(MODEL_DIR)/tb_model/tb_model +params=$(MODEL_TT) +table=tests/cases/model_edges_short.table +verilator+quiet > /dev/null 2>&1
+	! $(MODEL_DIR)/tb_model/tb_model +params=$(MODEL_CASE) +table=tests/cases/model_edges_short.table +verilator+quiet > /dev/null 2>&1
 	@echo "model: every test passed"
 
 # measurement code of the benches and the budget: known answers, worst-of order, garbled input
@@ -162,14 +166,28 @@ test: all test-logic test-model test-benches
 	exit $$status
 
 # figures of the logic bench for signoff: the reset count from the Icarus testbench, then the
-# failed checks and the scenarios of the logic closed around the real-number model (Verilator)
+# failed checks and the scenarios of the logic closed around the real-number model (Verilator),
+# whose parameters the model bench's measuring code fits at tt in this run from the schematics
 # (make test-logic gates the Icarus testbench's own checks)
-logic-figures: build/tb_loop_logic.out $(MODEL_DIR)/tb_cold/tb_cold
+LOGIC_FIT := build/logic_fit
+LOGIC_ENV := env -u SIGNOFF_CORNER -u SIGNOFF_PROCESS -u SIGNOFF_VDD -u SIGNOFF_TEMP -u SIGNOFF_HEADER \
+  -u SIGNOFF_NETLIST -u SIGNOFF_DIR
+
+logic-figures: build/tb_loop_logic.out $(MODEL_DIR)/tb_cold/tb_cold netlists
 	@grep -q '^[0-9]* passed, [0-9]* failed$$' $< || { echo "logic: the Icarus testbench printed no count"; exit 1; }
 	@sed -n 's/^reset: \([0-9]*\) unknown output samples$$/reset_unknowns = \1/p' $< | grep . \
 	  || { echo "logic: the testbench printed no reset count"; exit 1; }
-	@$(MODEL_DIR)/tb_cold/tb_cold +params=$(MODEL_TT) +second=tests/cases/model_ss_hot.params +verilator+quiet > $(MODEL_DIR)/cold.out 2>&1; \
+	@began=$$(date +%s); rm -rf $(LOGIC_FIT) && mkdir -p $(LOGIC_FIT); \
+	  echo "logic: fitting the model at tt from the schematics (the model bench's measuring code)"; \
+	  $(LOGIC_ENV) python3 benches/model/model.py --corner tt --process tt --vdd 1.8 --temp 27 \
+	    --workdir $(LOGIC_FIT) --fit-only $(LOGIC_FIT)/model.params > $(LOGIC_FIT)/fit.out 2>&1; \
+	  status=$$?; sed 's/^/logic fit: /' $(LOGIC_FIT)/fit.out; \
+	  test $$status -eq 0 -a -s $(LOGIC_FIT)/model.params || { echo "logic: the model fit at tt failed (exit $$status)"; exit 1; }; \
+	  $(MODEL_DIR)/tb_cold/tb_cold +params=$(LOGIC_FIT)/model.params +verilator+quiet > $(MODEL_DIR)/cold.out 2>&1; \
 	  status=$$?; cat $(MODEL_DIR)/cold.out; \
 	  grep -q '^cold: [0-9]* failures$$' $(MODEL_DIR)/cold.out || { echo "logic: the model bench printed no failure count (exit $$status)"; exit 1; }; \
 	  sed -n 's/^cold: \([0-9]*\) failures$$/failures = \1/p' $(MODEL_DIR)/cold.out; \
-	  echo "scenarios = $$(grep -c '^cold: scenario done: ' $(MODEL_DIR)/cold.out)"
+	  echo "scenarios = $$(grep -c '^cold: scenario done: ' $(MODEL_DIR)/cold.out)"; \
+	  times > $(LOGIC_FIT)/times.txt; tail -1 $(LOGIC_FIT)/times.txt | tr 'ms' '  ' \
+	    | awk '{ printf "core_minutes = %.2f\n", ($$1 * 60 + $$2 + $$3 * 60 + $$4) / 60 }'; \
+	  awk -v began=$$began -v now=$$(date +%s) 'BEGIN { printf "bench_minutes = %.2f\n", (now - began) / 60 }'

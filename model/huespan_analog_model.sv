@@ -143,7 +143,7 @@ module huespan_analog_model
     t_ref_next = t_ref_toggle;
     forever begin
       if (!pfd_en) pfd.hold();
-      i = cp.current(pfd.up, pfd.dn);
+      i = cp.current(pfd.up, pfd.dn, lpf.vctrl);
 
       // Stop the pump at the rails: it cannot drive vctrl above vdd or below ground, and a
       // ring that cannot reach its target would otherwise run up a line past the supply.

@@ -29,14 +29,34 @@ package huespan_model_pkg;
   real c2 = 1.1e-12;
   real tau_preset = 20e-9;
 
-  // vco: f = (f0[band] + kv[band] * x + k2[band] * x^2) * (1 + tc * (temp - 27)) + push * (vdd - vdd_nominal),
-  // x = vctrl - vco_vref
+  // vco: f = g[band](vctrl) * (1 + tc[band] * (temp - 27)) + push * (vdd - vdd_nominal). g is the
+  // band's measured curve, straight between its points over 0 to vdd, where the file gives one;
+  // otherwise f0 + kv x + k2 x^2 with x = vctrl - vco_vref.
+  localparam int CurveMost = 64;
   real vco_vref = 0.9;
   real vco_f0[16];
   real vco_kv[16];
   real vco_k2[16];
   real vco_tc = 0.0;
+  real vco_tc_band[16];
+  bit  vco_tc_given[16];
   real vco_push = 0.0;
+  int  vco_points = 0;
+  real vco_v[CurveMost];
+  real vco_f[16][CurveMost];
+  bit  vco_f_given[16][CurveMost];
+
+  // cp: UP and DN against vctrl as shares of their current at vmid, measured at a few trims and
+  // taken straight between points and between trims; without them the pump is ideal to the rails
+  localparam int TrimMost = 8;
+  int  cp_points = 0;
+  int  cp_trims = 0;
+  real cp_v[CurveMost];
+  real cp_trim[TrimMost];
+  real cp_up[TrimMost][CurveMost];
+  real cp_dn[TrimMost][CurveMost];
+  bit  cp_up_given[TrimMost][CurveMost];
+  bit  cp_dn_given[TrimMost][CurveMost];
 
   // div, psel, pi: fb follows the interpolated divided edge by path_delay; the edge
   // table holds each code's error in steps of T/256
@@ -77,8 +97,81 @@ package huespan_model_pkg;
     return 1'b1;
   endfunction
 
+  // a key of the form prefix_N or prefix_N_K, with its numbers; anything else gives 0
+  function automatic int indices(string key, string prefix, output int first, output int second);
+    int count, digits;
+    first = -1;
+    second = -1;
+    if (key.len() <= prefix.len() || key.substr(0, prefix.len() - 1) != prefix) return 0;
+    count = 1;
+    digits = 0;
+    first = 0;
+    for (int k = prefix.len(); k < key.len(); k++) begin
+      if (key[k] >= "0" && key[k] <= "9" && digits < 6) begin
+        if (count == 1) first = first * 10 + int'(key[k] - "0");
+        else second = second * 10 + int'(key[k] - "0");
+        digits++;
+      end else if (key[k] == "_" && count == 1 && digits > 0) begin
+        count = 2;
+        digits = 0;
+        second = 0;
+      end else return 0;
+    end
+    return (digits > 0) ? count : 0;
+  endfunction
+
+  function automatic bit in_range(int index, int most);
+    return index >= 0 && index < most;
+  endfunction
+
+  // curve and drift keys; returns 0 for any other key
+  function automatic bit set_curve_key(string key, real value, string source);
+    int a, b;
+    if (indices(key, "vco_v_", a, b) == 1) begin
+      if (!in_range(a, CurveMost)) fail({source, ": no curve point in ", key});
+      vco_v[a] = value;
+      return 1'b1;
+    end
+    if (indices(key, "vco_f_", a, b) == 2) begin
+      if (!in_range(a, 16) || !in_range(b, CurveMost)) fail({source, ": no band or point in ", key});
+      vco_f[a][b] = value;
+      vco_f_given[a][b] = 1'b1;
+      return 1'b1;
+    end
+    if (indices(key, "vco_tc_", a, b) == 1) begin
+      if (!in_range(a, 16)) fail({source, ": no band in ", key});
+      vco_tc_band[a] = value;
+      vco_tc_given[a] = 1'b1;
+      return 1'b1;
+    end
+    if (indices(key, "cp_v_", a, b) == 1) begin
+      if (!in_range(a, CurveMost)) fail({source, ": no pump point in ", key});
+      cp_v[a] = value;
+      return 1'b1;
+    end
+    if (indices(key, "cp_trim_", a, b) == 1) begin
+      if (!in_range(a, TrimMost)) fail({source, ": no pump trim in ", key});
+      cp_trim[a] = value;
+      return 1'b1;
+    end
+    if (indices(key, "cp_up_", a, b) == 2) begin
+      if (!in_range(a, TrimMost) || !in_range(b, CurveMost)) fail({source, ": no trim or point in ", key});
+      cp_up[a][b] = value;
+      cp_up_given[a][b] = 1'b1;
+      return 1'b1;
+    end
+    if (indices(key, "cp_dn_", a, b) == 2) begin
+      if (!in_range(a, TrimMost) || !in_range(b, CurveMost)) fail({source, ": no trim or point in ", key});
+      cp_dn[a][b] = value;
+      cp_dn_given[a][b] = 1'b1;
+      return 1'b1;
+    end
+    return 1'b0;
+  endfunction
+
   function automatic void set_key(string key, real value, string source);
     int index;
+    if (set_curve_key(key, value, source)) return;
     if (key.len() > 7 && key.substr(0, 6) == "vco_f0_") begin
       index = key.substr(7, key.len() - 1).atoi();
       if (index < 0 || index > 15) fail({source, ": no band in ", key});
@@ -117,6 +210,9 @@ package huespan_model_pkg;
       "vco_vref":    vco_vref = value;
       "vco_tc":      vco_tc = value;
       "vco_push":    vco_push = value;
+      "vco_points":  vco_points = int'(value);
+      "cp_points":   cp_points = int'(value);
+      "cp_trims":    cp_trims = int'(value);
       "path_delay":  path_delay = value;
       "band":        band_preset = int'(value);
       "trim":        trim_preset = int'(value);
@@ -189,12 +285,111 @@ package huespan_model_pkg;
       if (!v_start_given) v_start = v_lock;
     end
     if (pump_gain != 0.0) icp_unit = pump_gain / (10.0 + trim_preset);
+    check_curves(path);
     if (band_preset < 0 || band_preset > 15) fail({path, ": band outside 0..15"});
     if (trim_preset < 0 || trim_preset > 31) fail({path, ": trim outside 0..31"});
     if (ratio < 8.0 || ratio > 16.0 || ratio * 256.0 != $floor(ratio * 256.0))
       fail({path, ": ratio must be 8..16 in steps of 1/256"});
     if (r <= 0.0 || c1 <= 0.0 || c2 <= 0.0 || icp_unit <= 0.0 || f_ref <= 0.0)
       fail({path, ": r, c1, c2, icp_unit and f_ref must be positive"});
+  endfunction
+
+  // Check the curves once the file is read: every point given, vctrl rising, each band's
+  // frequency never falling and rising over the curve, and the pump's shares finite and not
+  // negative. A flat foot is allowed: below its threshold the ring runs on its fixed current.
+  // The worst band's drift becomes vco_tc, the figure the scenarios size DRIFT from.
+  function automatic void check_curves(string path);
+    bit all_given;
+    if (vco_points < 0 || vco_points == 1 || vco_points > CurveMost)
+      fail($sformatf("%s: vco_points %0d is not 0 or 2..%0d", path, vco_points, CurveMost));
+    for (int k = 0; k < vco_points; k++) begin
+      if (k > 0 && !(vco_v[k] > vco_v[k - 1])) fail($sformatf("%s: vco_v_%0d does not rise", path, k));
+      for (int b = 0; b < 16; b++) begin
+        if (!vco_f_given[b][k]) fail($sformatf("%s: no vco_f_%0d_%0d", path, b, k));
+        if (!(vco_f[b][k] > 0.0)) fail($sformatf("%s: vco_f_%0d_%0d is not positive", path, b, k));
+        if (k > 0 && !(vco_f[b][k] >= vco_f[b][k - 1]))
+          fail($sformatf("%s: band %0d's curve falls at point %0d", path, b, k));
+        if (k == vco_points - 1 && !(vco_f[b][k] > vco_f[b][0]))
+          fail($sformatf("%s: band %0d's curve is flat", path, b));
+      end
+    end
+    for (int b = 0; b < 16; b++)
+      for (int k = vco_points; k < CurveMost; k++)
+        if (vco_f_given[b][k]) fail($sformatf("%s: vco_f_%0d_%0d beyond vco_points", path, b, k));
+    all_given = 1'b1;
+    for (int b = 0; b < 16; b++)
+      if (!vco_tc_given[b]) begin
+        vco_tc_band[b] = vco_tc;
+        all_given = 1'b0;
+      end
+    if (all_given) begin
+      vco_tc = 0.0;
+      for (int b = 0; b < 16; b++)
+        if (magnitude(vco_tc_band[b]) > magnitude(vco_tc)) vco_tc = vco_tc_band[b];
+    end
+
+    if (cp_points < 0 || cp_points == 1 || cp_points > CurveMost || cp_trims < 0 || cp_trims > TrimMost
+        || (cp_points == 0) != (cp_trims == 0))
+      fail($sformatf("%s: cp_points %0d and cp_trims %0d do not make a table", path, cp_points, cp_trims));
+    for (int j = 0; j < cp_trims; j++)
+      if (j > 0 && !(cp_trim[j] > cp_trim[j - 1])) fail($sformatf("%s: cp_trim_%0d does not rise", path, j));
+    for (int k = 0; k < cp_points; k++) begin
+      if (k > 0 && !(cp_v[k] > cp_v[k - 1])) fail($sformatf("%s: cp_v_%0d does not rise", path, k));
+      for (int j = 0; j < cp_trims; j++) begin
+        if (!cp_up_given[j][k] || !cp_dn_given[j][k]) fail($sformatf("%s: no cp_up or cp_dn %0d_%0d", path, j, k));
+        if (!(cp_up[j][k] >= 0.0 && cp_up[j][k] < 2.0 && cp_dn[j][k] >= 0.0 && cp_dn[j][k] < 2.0))
+          fail($sformatf("%s: pump share %0d_%0d outside 0..2", path, j, k));
+      end
+    end
+  endfunction
+
+  // y at x on a curve straight between its points, held at its ends
+  function automatic real on_line(real x, real x0, real x1, real y0, real y1);
+    return y0 + (y1 - y0) * (x - x0) / (x1 - x0);
+  endfunction
+
+  function automatic real ring_curve(int b, real v);
+    int k;
+    if (v <= vco_v[0]) return vco_f[b][0];
+    if (v >= vco_v[vco_points - 1]) return vco_f[b][vco_points - 1];
+    k = 1;
+    while (vco_v[k] < v) k++;
+    return on_line(v, vco_v[k - 1], vco_v[k], vco_f[b][k - 1], vco_f[b][k]);
+  endfunction
+
+  // ring frequency of a band at vctrl, before drift and pushing
+  function automatic real ring_line(int b, real v);
+    real x;
+    if (vco_points > 0) return ring_curve(b, v);
+    x = v - vco_vref;
+    return vco_f0[b] + vco_kv[b] * x + vco_k2[b] * x * x;
+  endfunction
+
+  // ring frequency with drift and pushing
+  function automatic real ring_at(int b, real v);
+    return ring_line(b, v) * (1.0 + vco_tc_band[b] * (temp - 27.0)) + vco_push * (vdd - vdd_nominal);
+  endfunction
+
+  // pump share at one measured trim
+  function automatic real pump_share_at(int j, real v, bit up);
+    int k;
+    if (v <= cp_v[0]) return up ? cp_up[j][0] : cp_dn[j][0];
+    if (v >= cp_v[cp_points - 1]) return up ? cp_up[j][cp_points - 1] : cp_dn[j][cp_points - 1];
+    k = 1;
+    while (cp_v[k] < v) k++;
+    return up ? on_line(v, cp_v[k - 1], cp_v[k], cp_up[j][k - 1], cp_up[j][k])
+              : on_line(v, cp_v[k - 1], cp_v[k], cp_dn[j][k - 1], cp_dn[j][k]);
+  endfunction
+
+  // UP or DN as a share of its current at vmid, at vctrl v and a trim
+  function automatic real pump_share(real trim, real v, bit up);
+    int j;
+    if (cp_points == 0) return 1.0;
+    if (cp_trims == 1 || trim <= cp_trim[0]) return pump_share_at(0, v, up);
+    if (trim >= cp_trim[cp_trims - 1]) return pump_share_at(cp_trims - 1, v, up);
+    j = 1;
+    while (cp_trim[j] < trim) j++;
+    return on_line(trim, cp_trim[j - 1], cp_trim[j], pump_share_at(j - 1, v, up), pump_share_at(j, v, up));
   endfunction
 
   // Read 256 lines of code and error in steps.

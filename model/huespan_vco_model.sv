@@ -13,23 +13,16 @@ module huespan_vco_model
   real    theta = 0.0;
   longint edge_count = 0;
 
-  // drift with temperature
-  function automatic real temperature_scale();
-    return 1.0 + vco_tc * (temp - 27.0);
-  endfunction
-
-  // f = f0 + kv x + k2 x^2 with x = vctrl - vco_vref, then drift and pushing
+  // the band's curve, then drift and pushing
   function automatic real frequency(real vctrl);
-    real x;
     if (bias_pd) return 0.0;
-    x = vctrl - vco_vref;
-    return (vco_f0[band] + vco_kv[band] * x + vco_k2[band] * x * x) * temperature_scale()
-           + vco_push * (vdd - vdd_nominal);
+    return ring_at(int'(band), vctrl);
   endfunction
 
   // Phase gained over h seconds, given the integral of vctrl over them. The frequency is taken
-  // at vctrl's mean: exact for a linear ring, and for the square term the error is k2 times
-  // vctrl's variance over h, which between two ring edges is far below a femtosecond.
+  // at vctrl's mean: exact on a straight piece of the curve, and for a bend the error is the
+  // curvature times vctrl's variance over h, which between two ring edges is far below a
+  // femtosecond.
   function automatic real phase_gain(real h, real vctrl_area);
     if (h <= 0.0) return 0.0;
     return h * frequency(vctrl_area / h);

@@ -46,7 +46,17 @@ PATH_BAND = 13
 PATH_STOP = 46e-9
 PATH_FROM = 14e-9
 PUSH_STEP = 0.05                  # vdd moved this far each way for the pushing
+DRIFT_TEMPS = (-40, 27, 125)      # the osc bench's temperatures for the drift
+PUMP_TRIMS = (0, 8, 16, 24, 31)   # trims of the pump's DC sweep; the calibration picks any of them
+PUMP_STEP = 0.01                  # the DC sweep's step in vctrl
+PUMP_POINTS = 61                  # pump shares written at vdd k / 60
+# Ratios the model refuses at each corner with a cal_err that the pending list names (its
+# calibration_coverage row); keep the two lists alike.
+PENDING_CAL_ERR = {"ss_hot": (14.875, 15.0)}
+SECOND_FILE_CORNERS = ("ss_hot",)  # the neighbour band at every ratio where the nearest misses
+TB_COLD = ROOT / "build/model/tb_cold/tb_cold"
 EDGE_TABLE = 3                    # the edge table's own sessions, beside the blocks from the start
+FIT_RUNS = 3                      # ngspice runs at once of a fit-only run, which has no edge table
 TAU_PRESET = 5.2e-6               # lpf bench, tt, schematic: taps settle to 1 mV in about 36 us
 TB_BENCH = ROOT / "build/model/tb_bench/tb_bench"
 JITTER_CORNERS = ("tt",)
@@ -99,10 +109,80 @@ def quadratic(v, f, v_ref):
     return float(f0), float(kv), float(k2)
 
 
+def ring_grid(vdd, taps):
+    """vctrl of a band's curve: the three calibration taps, where the counts are taken, and each
+    rail with the point halfway from it to the window, where the ring's curve bends."""
+    vlo, vmid, vhi = taps
+    return [0.0, vlo / 2, vlo, vmid, vhi, (vhi + vdd) / 2, vdd]
+
+
+# Below the starving transistor's threshold the ring runs on its fixed current alone, so a band's
+# lowest points can lie flat, and two runs there differ by a few hundredths of a per cent. A point
+# that falls below an earlier one by less than this is taken at the earlier one's frequency.
+FLAT = 1e-3
+
+
+def band_curve(v, f):
+    """A band's curve as lists, checked: finite, vctrl rising, frequency positive and never falling
+    by FLAT or more. Returns the curve, made non-decreasing, and the number of points raised."""
+    v, f = [float(x) for x in v], [float(x) for x in f]
+    if len(v) != len(f) or len(v) < 2 or not all(math.isfinite(x) for x in v + f):
+        raise ValueError(f"a curve needs two or more finite points, got {len(v)} and {len(f)}")
+    if any(b <= a for a, b in zip(v, v[1:])):
+        raise ValueError("the curve's vctrl does not rise")
+    if f[0] <= 0 or f[-1] <= f[0]:
+        raise ValueError("the band's frequency does not rise over its curve")
+    raised, level = 0, f[0]
+    for k in range(1, len(f)):
+        if f[k] < level:
+            if f[k] <= level * (1 - FLAT):
+                raise ValueError(f"the band's frequency falls with vctrl at {v[k]:.3f} V: " +
+                                 ", ".join(f"{x / 1e6:.2f}" for x in f) + " MHz")
+            f[k] = level
+            raised += 1
+        level = f[k]
+    return v, f, raised
+
+
+def curve_at(v, f, at):
+    """The curve straight between its points, held at its ends, as the model takes it."""
+    return float(np.interp(at, v, f))
+
+
+def local_gain(v, f, at):
+    """Slope at vctrl of the parabola through the three curve points nearest it."""
+    v, f = np.asarray(v, float), np.asarray(f, float)
+    nearest = np.sort(np.argsort(np.abs(v - at), kind="stable")[:3])
+    x, y = v[nearest], f[nearest]
+    k2, k1, _ = np.linalg.solve(np.vstack([x ** 2, x, np.ones(3)]).T, y)
+    return float(k1 + 2 * k2 * at)
+
+
+def drift_coefficient(by_temp, t_ref):
+    """Signed drift a degree, as a share of the frequency at t_ref: the change from the coldest
+    to the hottest point over their span."""
+    temps = sorted(by_temp)
+    if len(temps) < 2 or t_ref not in by_temp or any(not by_temp[t] > 0 for t in temps):
+        raise ValueError(f"drift needs two or more positive frequencies, one at {t_ref:g} C: {by_temp}")
+    return (by_temp[temps[-1]] - by_temp[temps[0]]) / (temps[-1] - temps[0]) / by_temp[t_ref]
+
+
 def ring_points(corner, taps):
-    """Every band at vlo, vmid and vhi, and the 800 MHz band at vmid with vdd moved both ways."""
-    points = [{"band": b, "vctrl": v, "use": "line"} for b in range(16) for v in taps]
-    points += [{"band": PATH_BAND, "vctrl": taps[1], "vdd": corner.vdd + s * PUSH_STEP, "use": "push"} for s in (-1, 1)]
+    """Every band over its curve's vctrl at the corner's temperature, every band at vmid at the
+    drift's other temperatures, and the 800 MHz band at vmid with vdd moved both ways. Points
+    below vlo get a lower guess, since the ring slows toward 0 V."""
+    vmid = taps[1]
+    grid = ring_grid(corner.vdd, taps)
+    points = []
+    for b in range(16):
+        for v in grid:
+            p = {"band": b, "vctrl": v, "use": "line"}
+            if v < taps[0]:
+                p["guess"] = osc_bench.guess(b, corner) * max(0.6, v / taps[0])
+            points.append(p)
+    points += [{"band": b, "vctrl": vmid, "temp": t, "use": "drift"} for b in range(16)
+               for t in DRIFT_TEMPS if t != corner.temp]
+    points += [{"band": PATH_BAND, "vctrl": vmid, "vdd": corner.vdd + s * PUSH_STEP, "use": "push"} for s in (-1, 1)]
     return points
 
 
@@ -112,21 +192,98 @@ def ring_pool(corner, points):
     osc_corner = osc_bench.Corner(argparse.Namespace(corner=corner.name, vdd=corner.vdd, temp=corner.temp,
                                                      header=corner.header_file, workdir=str(corner.dir)))
     pool = osc_bench.Pool(osc_corner, "ring")
-    pool.add(sorted(points, key=lambda p: -p["band"]), 1)
+    pool.add(sorted(points, key=lambda p: (-p["band"], -p["vctrl"])), 1)
     return pool
 
 
-def ring_table(points):
-    """Each band's frequencies at vlo, vmid and vhi, and the pushing from the two vdd points."""
+def ring_table(points, temp, vmid):
+    """Each band's curve over vctrl at the corner's temperature, its frequency at vmid at every
+    drift temperature, and the pushing from the two vdd points."""
     if any("f" not in p for p in points):
         sys.exit("model: a ring point has no frequency")
     push = sorted((p["vdd"], p["f"]) for p in points if p["use"] == "push")
     if len(push) != 2 or push[0][0] == push[1][0]:
         sys.exit("model: the pushing needs two ring points at different vdd")
-    table = {b: [p["f"] for p in points if p["band"] == b and p["use"] == "line"] for b in range(16)}
-    if any(len(f) != 3 for f in table.values()):
-        sys.exit("model: every band needs three ring points")
-    return table, (push[1][1] - push[0][1]) / (push[1][0] - push[0][0])
+    curves, drifts = {}, {}
+    for b in range(16):
+        line = sorted((p["vctrl"], p["f"]) for p in points if p["band"] == b and p["use"] == "line")
+        if len(line) < 3:
+            sys.exit(f"model: band {b} has {len(line)} curve points")
+        try:
+            v, f, raised = band_curve([v for v, _ in line], [f for _, f in line])
+        except ValueError as error:
+            sys.exit(f"model: band {b}: {error}")
+        curves[b] = (v, f)
+        if raised:
+            say(f"band {b}: {raised} curve points within {FLAT:.1%} below the one before, taken flat")
+        if curves[b][0] != curves[0][0]:
+            sys.exit(f"model: band {b}'s curve points are not band 0's")
+        drifts[b] = {p["temp"]: p["f"] for p in points if p["band"] == b and p["use"] == "drift"}
+        at_vmid = [f for v, f in line if abs(v - vmid) < 1e-9]
+        if len(drifts[b]) != len(DRIFT_TEMPS) - 1 or temp in drifts[b] or len(at_vmid) != 1:
+            sys.exit(f"model: band {b} lacks a drift point")
+        drifts[b][temp] = at_vmid[0]
+    return curves, drifts, (push[1][1] - push[0][1]) / (push[1][0] - push[0][0])
+
+
+# UP alone and DN alone into vctrl at every trim of PUMP_TRIMS, vctrl swept from rail to rail
+def pump_curves(corner):
+    vdd = corner.vdd
+    cells = loop_bench.cells_text(corner, [])
+    lines = []
+    for j, trim in enumerate(PUMP_TRIMS):
+        trims = " ".join(f"t{j}_{k}" for k in range(4, -1, -1))
+        lines += [f"vt{j}_{k} t{j}_{k} 0 {bit * vdd:g}" for k, bit in zip(range(4, -1, -1), loop_bench.bits(trim, 5))]
+        for side, (up, dn) in (("u", (1, 0)), ("d", (0, 1))):
+            name = f"{side}{j}"
+            lines += [f"xbias_{name} vddc 0 pd ibn_{name} iota_{name} icp_{name} vmid_{name} vlo_{name} vhi_{name} bias",
+                      f"xring_{name} ibn_{name} ibn_{name} 0 0 sky130_fd_pr__nfet_01v8 l=1 w=4 ad=1.16 as=1.16 "
+                      f"pd=8.58 ps=8.58",
+                      f"vu_{name} up_{name} 0 {up * vdd:g}", f"vub_{name} upb_{name} 0 {(1 - up) * vdd:g}",
+                      f"vd_{name} dn_{name} 0 {dn * vdd:g}", f"vdb_{name} dnb_{name} 0 {(1 - dn) * vdd:g}",
+                      f"xcp_{name} vddc 0 up_{name} upb_{name} dn_{name} dnb_{name} {trims} icp_{name} iota_{name} "
+                      f"out_{name} cp",
+                      f"vh_{name} out_{name} vc 0"]
+    probes = [f"i(vh_{side}{j})" for j in range(len(PUMP_TRIMS)) for side in "ud"]
+    data = corner.dir / "pump_dc.dat"
+    deck = f"""* huespan pump currents against vctrl
+{corner.header()}{cells}
+vddc vddc 0 {vdd}
+vpd pd 0 0
+vsweep vc 0 {vdd / 2:.4f}
+{chr(10).join(lines)}
+.control
+dc vsweep 0 {vdd:.4f} {PUMP_STEP:g}
+wrdata {data} {' '.join(probes)}
+.endc
+.end
+"""
+    loop_bench.ngspice(deck, corner.dir, "pump_dc")
+    t, v = loop_bench.read_wrdata(data, [f"{side}{j}" for j in range(len(PUMP_TRIMS)) for side in "ud"])
+    # UP pushes into the sweep's node, DN pulls out of it
+    return t, {trim: (v[f"u{j}"], -v[f"d{j}"]) for j, trim in enumerate(PUMP_TRIMS)}
+
+
+def pump_shares(vctrl, currents, vmid, grid):
+    """UP and DN at each grid point as shares of their current at vmid, every trim. Each must
+    be positive at vmid and finite everywhere; a share below zero (current the wrong way near a
+    rail) is taken as zero."""
+    vctrl = np.asarray(vctrl, float)
+    if len(vctrl) < 3 or np.any(np.diff(vctrl) <= 0) or not vctrl[0] <= vmid <= vctrl[-1]:
+        raise ValueError("the pump sweep's vctrl must rise through vmid")
+    shares = {}
+    for trim, (up, dn) in currents.items():
+        pair = []
+        for side, current in (("UP", up), ("DN", dn)):
+            current = np.asarray(current, float)
+            if len(current) != len(vctrl) or not np.all(np.isfinite(current)):
+                raise ValueError(f"trim {trim}: {side} has {len(current)} finite values, not {len(vctrl)}")
+            middle = float(np.interp(vmid, vctrl, current))
+            if not middle > 0:
+                raise ValueError(f"trim {trim}: {side} is {middle:.3e} A at vmid")
+            pair.append([max(0.0, float(np.interp(x, vctrl, current)) / middle) for x in grid])
+        shares[trim] = tuple(pair)
+    return shares
 
 
 # The path deck skips gmin stepping at ff_cold: both methods failed there before source stepping solved
@@ -246,25 +403,58 @@ def lock_point(corner, params, table, code):
 def lock_loop(point, fit):
     """The loop at one lock point: the band's local gain at its vctrl, the trim's pump gain."""
     band, trim = int(point["band"]), int(point["trim"])
-    _, kv, k2 = fit["bands"][band]
-    kvco = kv + 2 * k2 * (point["vctrl_v"] - fit["vmid"])
+    kvco = local_gain(*fit["curves"][band], point["vctrl_v"])
     icp = fit["icp_unit"] * (10 + trim)
     return budget_loop.Loop(icp=icp, r=fit["r"], c1=fit["c1"], c2=fit["c2"], kvco=kvco, n=point["ratio_code"] / 256,
                             delay=fit["path_delay"], pump_gain=icp / (2 * math.pi))
 
 
+def judge_lock_points(points, excused):
+    """Split the lock runs: those that locked cleanly, those refused with a cal_err at a ratio
+    the pending list names, and every other one, which fails the bench."""
+    judged, refused, failed = [], [], []
+    for p in points:
+        ratio = p["ratio_code"] / 256
+        if p["locked"] == 1 and p["cal_err"] == 0 and p["failures"] == 0:
+            judged.append(p)
+        elif p["cal_err"] == 1 and p["locked"] == 0 and p["failures"] == 0 and \
+                any(abs(ratio - r) < 1e-9 for r in excused):
+            refused.append(p)
+        else:
+            failed.append(p)
+    return judged, refused, failed
+
+
 def write_params(path, corner, fit):
+    """The model's parameter file. The ring curves are measured at the corner's temperature and
+    written referred to 27 C through each band's drift, as the model takes them."""
     values = {
         "f_ref": F_REF, "vdd": corner.vdd, "vdd_nominal": corner.vdd, "temp": corner.temp,
         "tap_mid": fit["vmid"] / corner.vdd, "tap_lo": fit["vlo"] / corner.vdd, "tap_hi": fit["vhi"] / corner.vdd,
         "t_reset": fit["t_reset"], "icp_unit": fit["icp_unit"], "mismatch": fit["mismatch"], "i_leak": 0.0,
         "r": fit["r"], "c1": fit["c1"], "c2": fit["c2"], "tau_preset": TAU_PRESET,
-        "vco_vref": fit["vmid"], "vco_tc": 0.0, "vco_push": fit["pushing"], "path_delay": fit["path_delay"],
+        "vco_vref": fit["vmid"], "vco_push": fit["pushing"], "path_delay": fit["path_delay"],
     }
     lines = [f"# fitted by the model bench at {corner.name} ({corner.vdd:g} V, {corner.temp:g} C), schematic\n"]
     lines += [f"{key} = {value:.9g}\n" for key, value in values.items()]
-    for band, (f0, kv, k2) in fit["bands"].items():
-        lines += [f"vco_f0_{band} = {f0:.9g}\n", f"vco_kv_{band} = {kv:.9g}\n", f"vco_k2_{band} = {k2:.9g}\n"]
+    grid = fit["curves"][0][0]
+    lines.append(f"vco_points = {len(grid)}\n")
+    lines += [f"vco_v_{k} = {v:.9g}\n" for k, v in enumerate(grid)]
+    for band, (v, f) in fit["curves"].items():
+        if v != grid:
+            sys.exit(f"model: band {band}'s curve is not on the common vctrl grid")
+        tc = fit["drift"][band]
+        scale = 1 + tc * (corner.temp - 27)
+        lines.append(f"vco_tc_{band} = {tc:.9g}\n")
+        lines += [f"vco_f_{band}_{k} = {x / scale:.9g}\n" for k, x in enumerate(f)]
+    grid, shares = fit["pump_grid"], fit["pump_shares"]
+    lines += [f"cp_points = {len(grid)}\n", f"cp_trims = {len(shares)}\n"]
+    lines += [f"cp_v_{k} = {v:.9g}\n" for k, v in enumerate(grid)]
+    for j, trim in enumerate(sorted(shares)):
+        up, dn = shares[trim]
+        lines.append(f"cp_trim_{j} = {trim}\n")
+        lines += [f"cp_up_{j}_{k} = {x:.6f}\n" for k, x in enumerate(up)]
+        lines += [f"cp_dn_{j}_{k} = {x:.6f}\n" for k, x in enumerate(dn)]
     path.write_text("".join(lines))
 
 
@@ -289,26 +479,36 @@ def emi(corner, params, table):
     return spectrum.emi_reduction_db(edges[1], edges[0], period=period)
 
 
-def measure_blocks(corner, taps):
-    """The rings, the pump, the filter and the divider path on RUNS_AT_ONCE ngspice runs. One
-    run takes the path deck, then the pump and the filter, and then becomes a ring session like
-    the others. Returns the ring table and pushing, the pump, the filter and the path delay."""
+def measure_blocks(corner, taps, after=None):
+    """The rings, the pump, the filter and the divider path on RUNS_AT_ONCE ngspice runs. One run
+    takes the path deck, then the pump's gain, the filter and the pump's DC sweep, and then becomes
+    a ring session like the others. Returns the ring curves, drift points and pushing, the pump,
+    the filter, the path delay and the pump's currents."""
     vmid = taps[1]
     points = ring_points(corner, taps)
     rings = ring_pool(corner, points)
     opening = threading.Lock()
+    closing = []
 
     def join_rings():
         with opening:
-            if rings.pending():
+            if rings.pending() and not closing:
                 rings.open(1)
 
     def blocks():
         delay = path_run(corner, vmid)
-        found = (loop_bench.pump_sweep(corner, TRIM_SWEEP, vmid), loop_bench.filter_fit(corner, vmid), delay)
+        found = (loop_bench.pump_sweep(corner, TRIM_SWEEP, vmid), loop_bench.filter_fit(corner, vmid), delay,
+                 pump_curves(corner))
         join_rings()
         return found
 
+    # once the edge table's run ends, it becomes a ring session too
+    def join_after():
+        if after.exception() is None:
+            join_rings()
+
+    if after is not None:
+        after.add_done_callback(lambda _: threading.Thread(target=join_after, daemon=True).start())
     try:
         with ThreadPoolExecutor(RUNS_AT_ONCE) as threads:
             jobs = [threads.submit(blocks)] + [threads.submit(join_rings) for _ in range(RUNS_AT_ONCE - 1)]
@@ -316,11 +516,15 @@ def measure_blocks(corner, taps):
             for job in jobs[1:]:
                 job.result()
         rings.wait(points)
+        with opening:
+            closing.append(True)
         rings.close()
     except BaseException:
+        with opening:
+            closing.append(True)
         rings.stop()
         raise
-    return ring_table(points), found
+    return ring_table(points, corner.temp, vmid), found
 
 
 def jitter(corner, loop, pushing, point, decks):
@@ -341,6 +545,133 @@ def jitter(corner, loop, pushing, point, decks):
     return math.sqrt(total)
 
 
+def parse_scenarios(text):
+    """Failed checks and finished scenarios from the logic's scenario bench."""
+    counts = re.findall(r"(?m)^cold: (\d+) failures\s*$", text)
+    if len(counts) != 1:
+        raise ValueError(f"the scenario run printed {len(counts)} failure counts")
+    return int(counts[0]), len(re.findall(r"(?m)^cold: scenario done: ", text))
+
+
+def scenarios(corner, params):
+    """The logic's scenarios around this run's fit; at the corners named, also the neighbour band
+    at every ratio where the nearest misses."""
+    if not TB_COLD.exists():
+        sys.exit(f"model: {TB_COLD.relative_to(ROOT)} is missing: run make first")
+    extra = [f"+second={params}"] if corner.name in SECOND_FILE_CORNERS else []
+    done = subprocess.run([str(TB_COLD), f"+params={params}", "+verilator+quiet", *extra],
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=1800)
+    (corner.dir / "scenarios.log").write_text(done.stdout)
+    try:
+        failures, ran = parse_scenarios(done.stdout)
+    except ValueError as error:
+        sys.exit(f"model: {error} (exit {done.returncode}); see scenarios.log")
+    if done.returncode != 0 and failures == 0:
+        sys.exit(f"model: the scenario run stopped (exit {done.returncode}); see scenarios.log")
+    return failures, ran
+
+
+def write_header(corner):
+    """Outside sign-off (the logic bench's own fit): the corner's models as sign-off includes them,
+    and a start-up file with its settings."""
+    kit = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.tech/combined"
+    if not (kit / "continuous").is_dir():
+        sys.exit(f"model: no sky130A kit under PDK_ROOT ({kit})")
+    parts = [f"parameters_fet_{corner.process}", "parameters_res_nom", "parameters_cap_nom", "models_global",
+             "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors"]
+    text = [f"* {corner.process}"] + [f".param {name}={value}" for name, value in
+                                      (("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0), ("corner_factor", 1),
+                                       ("process_mc_factor", 1), ("mismatch_factor", 1))]
+    text += [f".include {kit}/continuous/{part}.spice" for part in parts]
+    text += [f".include {kit}/corners/{corner.process}.spice",
+             f".include {kit}/corners/{corner.process}/specialized_cells.spice",
+             f".include {kit}/rescap/res_typical__cap_typical.spice",
+             f".include {kit}/rescap/res_typical__cap_typical__lin.spice",
+             ".option seed=1", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}", ""]
+    missing = [line.split()[1] for line in text if line.startswith(".include") and not Path(line.split()[1]).is_file()]
+    if missing:
+        sys.exit(f"model: the kit lacks {', '.join(missing)}")
+    header = corner.dir / "header.spice"
+    header.write_text("\n".join(text))
+    start = corner.dir / "spice"
+    start.mkdir(exist_ok=True)
+    (start / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+                                      f"set ngbehavior=hsa\nset xtrtol={loop_bench.TRTOL}\n")
+    os.environ["SPICE_USERINIT_DIR"] = str(start)
+    return str(header)
+
+
+def fit_blocks(corner, taps, after=None):
+    """Every block measured at the corner and the model's parameters fitted from them."""
+    vlo, vmid, vhi = taps
+    (curves, drift_points, pushing), (pump, (r, c1, c2), delay, (sweep_v, currents)) = \
+        measure_blocks(corner, taps, after)
+    gain, charge0, reset_width = pump
+    fit = {"vmid": vmid, "vlo": vlo, "vhi": vhi, "icp_unit": gain / (10 + TRIM_SWEEP), "t_reset": reset_width,
+           "gain": gain, "charge0": charge0, "mismatch": charge0 / (gain * reset_width), "r": r, "c1": c1, "c2": c2,
+           "path_delay": delay, "pushing": pushing, "curves": curves, "drift_points": drift_points, "drift": {}}
+    for band in range(16):
+        try:
+            fit["drift"][band] = drift_coefficient(drift_points[band], corner.temp)
+        except ValueError as error:
+            sys.exit(f"model: band {band}: {error}")
+    fit["pump_grid"] = [corner.vdd * k / (PUMP_POINTS - 1) for k in range(PUMP_POINTS)]
+    try:
+        fit["pump_shares"] = pump_shares(sweep_v, currents, vmid, fit["pump_grid"])
+    except ValueError as error:
+        sys.exit(f"model: pump DC sweep: {error}")
+    fit["pump_currents"] = (sweep_v, currents)
+    return fit
+
+
+def take_out_table_error(fit, errors):
+    """The path run's code carries its own table error: take it out where the table was simulated."""
+    fit["path_delay"] -= errors[PATH_CODE] * (1 / curve_at(*fit["curves"][PATH_BAND], fit["vmid"])) / 256
+
+
+def report_fit(corner, fit):
+    """The fitted blocks, every band's curve and drift, and the pump's window."""
+    vmid = fit["vmid"]
+    grid = fit["curves"][0][0]
+    say("ring curves (MHz) at vctrl " + ", ".join(f"{v:.3f}" for v in grid) + " V")
+    for band, (v, f) in fit["curves"].items():
+        temps = fit["drift_points"][band]
+        say(f"band {band:2d}: " + " ".join(f"{x / 1e6:7.1f}" for x in f) + "; at vmid " +
+            ", ".join(f"{temps[t] / 1e6:.1f} at {t:g} C" for t in sorted(temps)) +
+            f"; drift {fit['drift'][band] * 1e6:+.1f} ppm/C")
+    # the curve's bend: each inner point against the line through its neighbours
+    bend = max(abs(f[k] - curve_at([v[k - 1], v[k + 1]], [f[k - 1], f[k + 1]], v[k])) / f[k]
+               for v, f in fit["curves"].values() for k in range(1, len(v) - 1))
+    worst = max(range(16), key=lambda b: abs(fit["drift"][b]))
+    d = max(osc_bench.measure.drift(fit["drift_points"][b]) for b in range(16))
+    for trim, (up, dn) in sorted(fit["pump_shares"].items()):
+        inside = [x for x, u, w in zip(fit["pump_grid"], up, dn) if 0.9 <= u <= 1.1 and 0.95 <= w <= 1.05]
+        say(f"pump at trim {trim}: UP within 10 % and DN within 5 % of their vmid current on the grid from "
+            f"{min(inside, default=math.nan):.3f} to {max(inside, default=math.nan):.3f} V; at 0 V UP {up[0]:.3f}, "
+            f"DN {dn[0]:.3f}, at vdd UP {up[-1]:.3f}, DN {dn[-1]:.3f} of vmid")
+    print(f"pump_gain_ua = {fit['gain'] * 1e6:.2f}")
+    print(f"icp_unit_ua = {fit['icp_unit'] * 1e6:.3f}")
+    print(f"reset_pulse_ps = {fit['t_reset'] * 1e12:.0f}")
+    print(f"pump_balance_ps = {-fit['charge0'] / fit['gain'] * 1e12:.1f}")
+    print(f"r_kohm = {fit['r'] / 1e3:.3f}")
+    print(f"c1_pf = {fit['c1'] * 1e12:.2f}")
+    print(f"c2_pf = {fit['c2'] * 1e12:.3f}")
+    print(f"path_delay_ps = {fit['path_delay'] * 1e12:.1f}")
+    print(f"vmid_v = {vmid:.4f}")
+    print(f"pushing_mhz_per_v = {fit['pushing'] / 1e6:.0f}")
+    print(f"ring_points_per_band = {len(grid)}")
+    print(f"ring_bend_max_pct = {bend * 100:.3f}")
+    print(f"drift_worst_ppm_per_c = {fit['drift'][worst] * 1e6:+.1f}")
+    print(f"drift_worst_band = {worst}")
+    print(f"drift_max_pct = {d * 100:.2f}")
+    print(f"drift_code = {math.ceil(d * 4096)}")
+    say(f"pump gain from a phase-offset sweep at trim {TRIM_SWEEP}; UP and DN against vctrl from a DC sweep at "
+        f"trims {', '.join(map(str, PUMP_TRIMS))}; filter from its impedance; path delay from the core open at "
+        f"count {PATH_COUNT}, code {PATH_CODE}, band {PATH_BAND}; rings from the osc bench's decks, "
+        f"{len(grid)} points a band from 0 V to vdd and vmid at {', '.join(map(str, DRIFT_TEMPS))} C; drift_max_pct "
+        f"as the osc bench takes d, over every band; every block a schematic at {corner.name}")
+
+
 def main():
     parser = argparse.ArgumentParser(description="every block measured at the corner, the model fitted and run")
     parser.add_argument("--corner", default="tt")
@@ -348,13 +679,35 @@ def main():
     parser.add_argument("--vdd", default="1.8")
     parser.add_argument("--temp", default="27")
     parser.add_argument("--workdir", default="build/model_bench")
+    parser.add_argument("--fit-only", metavar="PARAMS",
+                        help="measure the blocks, write the fitted parameters here and stop (no edge table, noise, "
+                             "lock points or scenarios)")
     args = parser.parse_args()
     # yield the cores to the loop bench, whose serial chain sets sign-off's wall time
     os.nice(19)
     corner = loop_bench.Corner(args)
     if not corner.header_file:
-        sys.exit("model: run under signoff (signoff sim signoff/huespan.toml model --corner tt)")
+        if not args.fit_only:
+            sys.exit("model: run under signoff (signoff sim signoff/huespan.toml model --corner tt)")
+        corner.header_file = write_header(corner)
     began = time.time()
+
+    # fit only: the logic bench's plant
+    if args.fit_only:
+        global RUNS_AT_ONCE
+        RUNS_AT_ONCE = FIT_RUNS
+        vmid, vlo, vhi = bias_taps(corner)
+        taps = (vlo, vmid, vhi)
+        say(f"{corner.name}: taps {taps[0]:.4f}, {taps[1]:.4f}, {taps[2]:.4f} V")
+        fit = fit_blocks(corner, taps)
+        write_params(Path(args.fit_only), corner, fit)
+        report_fit(corner, fit)
+        say(f"path delay includes code {PATH_CODE}'s own interpolator error: no edge table in a fit-only run")
+        say(f"parameters written to {args.fit_only}")
+        print(f"core_minutes = {osc_bench.child_minutes(resource.getrusage(resource.RUSAGE_CHILDREN)):.2f}")
+        print(f"bench_minutes = {(time.time() - began) / 60:.2f}")
+        return
+
     table_file = corner.dir / "edge_table.txt"
     with ThreadPoolExecutor(1) as background:
         # start the edge table beside the blocks, since it needs nothing from them
@@ -362,35 +715,15 @@ def main():
 
         # measure: taps, then the divider path, pump, filter and rings
         vmid, vlo, vhi = bias_taps(corner)
-        say(f"{corner.name}: taps {vlo:.4f}, {vmid:.4f}, {vhi:.4f} V")
-        (table, pushing), ((gain, charge0, reset_width), (r, c1, c2), delay) = measure_blocks(corner, (vlo, vmid, vhi))
+        taps = (vlo, vmid, vhi)
+        say(f"{corner.name}: taps {taps[0]:.4f}, {taps[1]:.4f}, {taps[2]:.4f} V")
+        fit = fit_blocks(corner, taps, table_job)
         say(f"{corner.name}: blocks measured in {(time.time() - began) / 60:.1f} min")
-        errors = table_job.result()
+        take_out_table_error(fit, table_job.result())
     say(f"{corner.name}: edge table and blocks done in {(time.time() - began) / 60:.1f} min")
-
-    fit = {"vmid": vmid, "vlo": vlo, "vhi": vhi, "icp_unit": gain / (10 + TRIM_SWEEP), "t_reset": reset_width,
-           "mismatch": charge0 / (gain * reset_width), "r": r, "c1": c1, "c2": c2, "path_delay": delay, "pushing": pushing, "bands": {}}
-    for band in range(16):
-        fit["bands"][band] = quadratic((vlo, vmid, vhi), table[band], vmid)
-        f_lo, f_mid, f_hi = table[band]
-        say(f"band {band:2d}: {f_lo / 1e6:7.1f} {f_mid / 1e6:7.1f} {f_hi / 1e6:7.1f} MHz at vlo, vmid, vhi")
     params = corner.dir / "model.params"
-    fit["path_delay"] = delay - errors[PATH_CODE] * (1 / table[PATH_BAND][1]) / 256
     write_params(params, corner, fit)
-
-    print(f"pump_gain_ua = {gain * 1e6:.2f}")
-    print(f"icp_unit_ua = {fit['icp_unit'] * 1e6:.3f}")
-    print(f"reset_pulse_ps = {reset_width * 1e12:.0f}")
-    print(f"pump_balance_ps = {-charge0 / gain * 1e12:.1f}")
-    print(f"r_kohm = {r / 1e3:.3f}")
-    print(f"c1_pf = {c1 * 1e12:.2f}")
-    print(f"c2_pf = {c2 * 1e12:.3f}")
-    print(f"path_delay_ps = {fit['path_delay'] * 1e12:.1f}")
-    print(f"vmid_v = {vmid:.4f}")
-    print(f"pushing_mhz_per_v = {pushing / 1e6:.0f}")
-    say(f"pump gain from a phase-offset sweep at trim {TRIM_SWEEP}; filter from its impedance; path delay "
-        f"from the core open at count {PATH_COUNT}, code {PATH_CODE}, band {PATH_BAND}, less that code's "
-        f"table error; rings from the osc bench's decks; every block a schematic at {corner.name}")
+    report_fit(corner, fit)
 
     # lock at 800 MHz first where jitter is judged: the noise decks run at that point beside the rest
     first, decks, noise_pool = None, None, ThreadPoolExecutor(1)
@@ -398,26 +731,37 @@ def main():
         first = lock_point(corner, params, table_file, RATIO_EMI)
         if first["locked"] != 1 or first["cal_err"] != 0 or first["failures"] != 0:
             sys.exit("model: no lock at 800 MHz for the jitter budget")
-        point = noise.LockPoint(int(first["band"]), int(first["trim"]), first["vctrl_v"], reset_width, -charge0 / gain)
+        point = noise.LockPoint(int(first["band"]), int(first["trim"]), first["vctrl_v"], fit["t_reset"],
+                                -fit["charge0"] / fit["gain"])
         say(f"noise decks at band {point.band}, trim {point.trim}, vctrl {point.vctrl:.3f} V, reset pulse "
-            f"{reset_width * 1e12:.0f} ps, static phase error {point.static_error * 1e12:.1f} ps")
+            f"{fit['t_reset'] * 1e12:.0f} ps, static phase error {point.static_error * 1e12:.1f} ps")
         decks = noise_pool.submit(noise.run_all, corner.dir / "noise", point, workers=RUNS_AT_ONCE)
 
-    # lock at every eighth of the ratio range, around the logic
-    with ThreadPoolExecutor(RUNS_AT_ONCE) as pool:
-        points = list(pool.map(lambda code: first if first and code == RATIO_EMI
-                               else lock_point(corner, params, table_file, code), RATIOS))
-    locked = [p for p in points if p["locked"] == 1 and p["cal_err"] == 0 and p["failures"] == 0]
+    # lock at every eighth of the ratio range around the logic, the scenarios beside them
+    with ThreadPoolExecutor(1) as beside:
+        scenario_job = beside.submit(scenarios, corner, params)
+        with ThreadPoolExecutor(RUNS_AT_ONCE) as pool:
+            points = list(pool.map(lambda code: first if first and code == RATIO_EMI
+                                   else lock_point(corner, params, table_file, code), RATIOS))
+        scenario_failures, scenarios_run = scenario_job.result()
     for p in points:
         say(f"ratio {p['ratio_code'] / 256:.3f}: band {p['band']:.0f}, trim {p['trim']:.0f}, vctrl "
             f"{p['vctrl_v']:.3f} V, locked {p['locked']:.0f}, cal_err {p['cal_err']:.0f}, "
             f"{p['failures']:.0f} failed checks")
-    refused = [p["ratio_code"] / 256 for p in points if p["cal_err"] == 1]
-    if refused:
-        say(f"{corner.name}: calibration refused (cal_err) at ratio " + ", ".join(f"{r:.3f}" for r in refused))
-    print(f"lock_points = {len(locked)}")
-    print(f"lock_points_missed = {len(points) - len(locked)}")
-    print(f"cal_err_ratios = {len(refused)}")
+    excused = PENDING_CAL_ERR.get(corner.name, ())
+    locked, refused, failed = judge_lock_points(points, excused)
+    cal_err = [p["ratio_code"] / 256 for p in points if p["cal_err"] == 1]
+    say(f"{corner.name}: calibration refused (cal_err) at ratio " +
+        (", ".join(f"{r:.3f}" for r in cal_err) if cal_err else "none"))
+    say(f"{corner.name}: cal_err the pending list names here: " +
+        (", ".join(f"{r:.3f}" for r in excused) if excused else "none"))
+    for p in failed:
+        say(f"FAIL ratio {p['ratio_code'] / 256:.3f}: neither a clean lock nor a cal_err the pending list names")
+    print(f"lock_points = {len(points)}")
+    print(f"lock_points_judged = {len(locked)}")
+    print(f"lock_points_refused_pending = {len(refused)}")
+    print(f"lock_points_failed = {len(failed)}")
+    print(f"cal_err_ratios = {len(cal_err)}")
     print(f"bands_used = {len(set(int(p['band']) for p in locked))}")
     if not locked:
         sys.exit("model: no ratio locked")
@@ -445,15 +789,25 @@ def main():
         if not at_800:
             sys.exit("model: no lock at 800 MHz for the jitter budget")
         loop = lock_loop(at_800[0], fit)
-        seconds = jitter(corner, loop, pushing, point, decks)
+        seconds = jitter(corner, loop, fit["pushing"], point, decks)
         say("jitter: estimate from .noise of the pump, bias and ring and charge kicks on the ring, shaped by "
             "the loop at the 800 MHz lock point")
         print(f"jitter_ps = {seconds * 1e12:.2f}")
     else:
         say(f"jitter: the row names the typical corner; not run at {corner.name}")
+
     noise_pool.shutdown()
+
+    # the logic's scenarios around this fit
+    say(f"scenarios around the fit at {corner.name}" +
+        (", with the neighbour band at every ratio where the nearest misses" if corner.name in SECOND_FILE_CORNERS
+         else "") + "; see scenarios.log")
+    print(f"scenarios_run = {scenarios_run}")
+    print(f"scenario_failures = {scenario_failures}")
     print(f"core_minutes = {osc_bench.child_minutes(resource.getrusage(resource.RUSAGE_CHILDREN)):.2f}")
     print(f"bench_minutes = {(time.time() - began) / 60:.2f}")
+    if failed:
+        sys.exit(f"model: {len(failed)} lock points neither locked cleanly nor raised a cal_err the pending list names")
 
 
 if __name__ == "__main__":

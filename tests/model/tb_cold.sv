@@ -311,9 +311,7 @@ module tb_cold;
 
   // ring frequency of a band at vctrl on the band's curve, at the model's temperature
   function automatic real ring_frequency(int b, real v);
-    real x = v - vco_vref;
-    return (vco_f0[b] + vco_kv[b] * x + vco_k2[b] * x * x) * (1.0 + vco_tc * (temp - 27.0))
-           + vco_push * (vdd - vdd_nominal);
+    return ring_at(b, v);
   endfunction
 
   // vctrl that puts the ring of the present band at a frequency, by bisection

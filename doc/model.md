@@ -8,9 +8,9 @@ microseconds in ngspice. Each block is one SystemVerilog module that reads like 
 | module | file | equation |
 |---|---|---|
 | `huespan_pfd_model` | `huespan_pfd_model.sv` | ref sets up, fb sets dn, both clear `t_reset` after the later one; held clear while `pfd_en` is low |
-| `huespan_cp_model` | `huespan_cp_model.sv` | I = Icp (1 + mismatch/2) up − Icp (1 − mismatch/2) dn − `i_leak`, Icp = `icp_unit` (10 + trim) |
+| `huespan_cp_model` | `huespan_cp_model.sv` | I = Icp (1 + mismatch/2) s_up(vctrl) up − Icp (1 − mismatch/2) s_dn(vctrl) dn − `i_leak`, Icp = `icp_unit` (10 + trim), s_up and s_dn the pump's shares of its vmid current at that trim (1 where the file gives none) |
 | `huespan_lpf_model` | `huespan_lpf_model.sv` | R, C1 and C2 solved exactly for a constant current; with a preset switch on, vctrl and C1 settle to its tap with `tau_preset` |
-| `huespan_vco_model` | `huespan_vco_model.sv` | f = (f0[band] + kv[band] x + k2[band] x²) (1 + `vco_tc` (T − 27)) + `vco_push` (vdd − `vdd_nominal`), x = vctrl − `vco_vref`; an edge of one of the eight phases every 1/8 of the phase integral |
+| `huespan_vco_model` | `huespan_vco_model.sv` | f = g[band](vctrl) (1 + tc[band] (T − 27)) + `vco_push` (vdd − `vdd_nominal`), g the band's measured curve taken straight between its points (or f0 + kv x + k2 x², x = vctrl − `vco_vref`, where the file gives no curve); an edge of one of the eight phases every 1/8 of the phase integral |
 | `huespan_div_model` | `huespan_div_model.sv` | M = clamp(m, 7, 16) + ms (16 for m ≥ 16), taken at the reload; q on the ph0 edge that ends a count; d_j on the ring edge 1.5 + j/8 cycles after it |
 | `huespan_pi_model` | `huespan_pi_model.sv` | creg takes sel, tsel and w on q; fb = (1 − n/32) t_ae + (n/32) t_ao + `edge_error`[p] T/256 + `path_delay`, n the slices on ao |
 | `huespan_analog_model` | `huespan_analog_model.sv` | event scheduler, reference clock |
@@ -45,8 +45,11 @@ edge in advance. The output buffer is not modelled (`obuf_en` is accepted and un
 ## Parameters
 
 The testbench reads one parameter file a corner, in `name = value` lines, where `#` starts a
-comment. An unknown name, a value that is not a number or a missing file stops the run. The
-typical corner is `tests/cases/model_tt.params`.
+comment. An unknown name, a value that is not a number or a missing file stops the run, and so
+does a curve with a missing point or one whose frequency does not rise with vctrl. The model and
+logic benches write their own files from the blocks they simulate. The hand-written
+`tests/cases/model_handwritten.params` and `model_curves.params` serve the model's own tests and
+no figure.
 
 | name | meaning | unit |
 |---|---|---|
@@ -57,7 +60,9 @@ typical corner is `tests/cases/model_tt.params`.
 | `mismatch`, `i_leak` | (Iup − Idn)/Icp, leakage out of vctrl | , A |
 | `r`, `c1`, `c2`, `tau_preset` | filter, preset time constant | Ω, F, F, s |
 | `vco_vref`, `vco_f0_B`, `vco_kv_B`, `vco_k2_B` | curve of band B about `vco_vref` | V, Hz, Hz/V, Hz/V² |
-| `vco_tc`, `vco_push` | drift with temperature, pushing with vdd | 1/°C, Hz/V |
+| `vco_points`, `vco_v_K`, `vco_f_B_K` | measured curves: point K of every band at vctrl `vco_v_K`, frequency of band B there, referred to 27 °C | , V, Hz |
+| `vco_tc`, `vco_tc_B`, `vco_push` | drift with temperature (every band, or band B, signed, as a share of f), pushing with vdd | 1/°C, 1/°C, Hz/V |
+| `cp_points`, `cp_trims`, `cp_v_K`, `cp_trim_J`, `cp_up_J_K`, `cp_dn_J_K` | UP and DN at vctrl `cp_v_K` and trim `cp_trim_J`, as shares of their current at vmid; straight between points and between trims | , , V, , , |
 | `f_lock`, `kvco`, `v_lock` | lock point of `band`; they replace that band's line, and `v_start` is `v_lock` unless given | Hz, Hz/V, V |
 | `path_delay` | fb behind the ring edge, less (1.5 + p/256) T | s |
 | `band`, `trim`, `ratio` | preset band and trim, N in steps of 1/256 | |
@@ -72,7 +77,7 @@ bench prints the sha256 of the div, psel and pi netlists the table came from. Th
 testbench can check a period against the logic's W without counting the interpolator's INL,
 which its own rows judge.
 
-The typical file holds figures recorded earlier, not a fresh bench run: band 13 with the ring
+The hand-written test case holds figures recorded earlier, not a fresh bench run: band 13 with the ring
 deck's gain of 287.42 MHz/V through 798.05 MHz at the calibrated lock point of 0.9231 V, the
 transistor path delay of 2.90 ns and trim 11 from the loop bench at tt, the pump's gain of
 42.5 µA from C1's step of 0.773 µV per ps in the same run, and a mismatch of 8.8 % with the 0.24 ns
@@ -119,20 +124,28 @@ control logic. It measures:
 | parameter | run |
 |---|---|
 | `tap_mid`, `tap_lo`, `tap_hi` | operating point of the bias block |
-| `vco_f0_B`, `vco_kv_B`, `vco_k2_B` | every band at vlo, vmid and vhi in the osc bench's ring decks (bias, idle pump, divider and buffer loads), a parabola through the three |
+| `vco_v_K`, `vco_f_B_K` | every band at nine points in the osc bench's ring decks (bias, idle pump, divider and buffer loads): 0 V, vlo/2, vlo, the window's quarters, vhi, (vhi + vdd)/2 and vdd |
+| `vco_tc_B` | every band at vmid at −40, 27 and 125 °C with the corner's process and supply: the change from −40 to 125 °C over 165 °C, as a share of the frequency at the corner's temperature |
 | `vco_push` | band 13 at vmid with vdd 50 mV either side |
+| `cp_up_J_K`, `cp_dn_J_K` | UP alone and DN alone into vctrl swept from 0 V to vdd in 10 mV steps, with the bias block, at trims 0, 8, 16, 24 and 31 |
 | `icp_unit`, `mismatch`, `t_reset` | the loop bench's phase-offset sweep of PFD and pump at trim 11, vctrl held at vmid |
 | `r`, `c1`, `c2` | the filter's impedance at 1 MHz and 1 GHz with the idle pump |
 | `path_delay` | the whole core open at count 8 and code 16, vctrl held at vmid, band 13, less code 16's table error |
 
-`vco_tc` and leakage are zero in the fitted file, since the bench runs at the corner's own
-temperature, and `tau_preset` is the lpf bench's typical figure. The testbench
+The curves are measured at the corner's temperature and written referred to 27 °C through each
+band's drift, so the model at the corner's temperature gives the measured curve. Leakage is zero in
+the fitted file, and `tau_preset` is the lpf bench's typical figure. The testbench
 `benches/model/tb_bench.sv` then runs the logic and the model from reset at every eighth of the
 ratio range (8 to 16, 65 runs), writing RATIO after reset, and prints the band and trim the logic
-chose, whether it locked or raised cal_err, and vctrl in lock. For each lock point,
-`budget/loop.py` takes the band's slope at that vctrl, the pump current of that trim, the filter
-and the path delay, and gives the closed-loop bandwidth and peaking; the bench prints the least
-and greatest bandwidth and the greatest peaking. It then locks at N = 16 (800 MHz), records the
+chose, whether it locked or raised cal_err, and vctrl in lock. Every run is judged: a ratio that
+neither locks cleanly nor raises a cal_err that the pending list names for that corner fails the
+bench, and the count judged is printed. For each clean lock point, `budget/loop.py` takes the
+slope at that vctrl of the parabola through the band's three curve points nearest it, the pump
+current of that trim, the filter and the path delay, and gives the closed-loop bandwidth and
+peaking; the bench prints the least and greatest bandwidth and the greatest peaking. Beside the
+lock runs, `tests/model/tb_cold.sv` runs the logic's scenarios around the same fit (at ss_hot also
+the neighbour band at every ratio where the nearest misses), and the bench prints
+`scenarios_run` and `scenario_failures`. It then locks at N = 16 (800 MHz), records the
 output edges over four modulation periods with the spread on and off, and prints
 `budget/spectrum.py`'s reduction of the fundamental beside the ideal triangle's. At tt it also
 runs the jitter budget's `.noise` and charge-kick decks and shapes them by the loop at the
@@ -140,7 +153,7 @@ runs the jitter budget's `.noise` and charge-kick decks and shapes them by the l
 
 ## Results at tt
 
-From `tests/cases/model_tt.params` (recorded figures, model):
+From the hand-written `tests/cases/model_handwritten.params` (recorded figures, model):
 
 | run | result |
 |---|---|
@@ -157,8 +170,6 @@ k = 77, where the settling run's error jumps to −372 ps for a few cycles while
 
 ## Not modelled yet
 
-Drift with temperature is one coefficient for every band, and the typical file's value is the
-first ring's (15 % over −40 to 125 °C); the second ring drifts 4.1 % at tt and in opposite
-directions at band 0 and band 15 (osc bench), so the temperature scenario of the logic bench
-overstates the drift. The output buffer, supply noise and the reference's own jitter are not
+Drift with temperature is one straight coefficient a band, taken at vmid and applied over the
+whole curve. The output buffer, supply noise and the reference's own jitter are not
 modelled. The edge table is the schematic's at tt and 800 MHz at every corner.
