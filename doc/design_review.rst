@@ -6,9 +6,14 @@ through it. DR-1 to DR-15 came from the plan before any circuit existed, and DR-
 a second reading of it. DR-19 to DR-28 came from the netlists and short corner runs of the first
 transistor loop, and DR-29 to DR-32 from the plan as those findings changed it. DR-33 to DR-49
 came from a reading of the landed benches, budget, logic and model with short runs at tt, and
-DR-50 to DR-54 from the plan as those changed it. The table holds DR-1 to DR-54. Each case is stated as it fails, with its severity, the fix taken into the design
-(or the reason for none), the test or run that covers it and that run's latest result. "Not
-built yet" means that the part or the run that would show the result does not exist yet.
+DR-50 to DR-54 from the plan as those changed it. DR-55 to DR-68 came from a review of the
+landing of commit 88609e9, which ran the whole CI on a clean clone of that commit and reran
+parts of it: the loop bench's code and tests with mutations applied to copies, the quiet-bias
+branch's noise decks and its bias started at ss, -40 C, 1.71 V and at ff, 125 C, 1.89 V, and the
+model's fitted plants continued past the transistor run. The table holds DR-1 to DR-68. Each
+case is stated as it fails, with its severity, the fix taken into the design (or the reason for
+none), the test or run that covers it and that run's latest result. "Not built yet" means that
+the part or the run that would show the result does not exist yet.
 
 .. list-table::
    :header-rows: 1
@@ -98,10 +103,10 @@ built yet" means that the part or the run that would show the result does not ex
      - Around the model with the typical file: calibrated at -40 C and warmed to 125 C with the
        first ring's 15 % drift, lock holds with DRIFT at 3.0 % but vctrl climbs to 1.473 V, the top
        of the pump's window; with DRIFT at that drift cal_err is raised and no lock claimed. With
-       the model fitted at ss_hot, 2 of 65 ratios from 8 to 16 raise cal_err (14.875 and 15.0,
-       where no band's window holds the margin, listed as calibration_coverage); the neighbour step
-       took the other five that the first model bench run refused. None at tt or ff_cold (model
-       bench).
+       the model fitted at ss_hot, the neighbour step took five of the ratios that the first model
+       bench run refused. In the CI run of cf9b8ba 3 of 65 ratios from 8 to 16 raise cal_err at
+       ss_hot (15.25, 15.375 and 15.5, where no band's vlo to vhi window holds the margin, listed as
+       calibration_coverage) and none at tt or ff_cold (model bench, model fitted at the corner).
    * - DR-9
      - The range rows could pass at 399 and 801 MHz while N = 8 with spread and 798 MHz near the
        window's top fail.
@@ -168,28 +173,36 @@ built yet" means that the part or the run that would show the result does not ex
        = 0 (exactly three applies), lock held (logic bench, 0 failures).
    * - DR-16
      - With bands spaced at 80 % of their span, a target midway between two centres lies
-       0.1 of a span from the window's edge, less than the allowed drift.
+       0.1 of a span from the window's edge, less than the allowed drift, and the end bands
+       leave 2.5 % against about 7 % of drift.
      - High
      - Budget overlap as at least twice the drift plus 1 % and extend the end bands by the
        drift plus 0.5 %; check both in the oscillator bench at every corner.
      - Oscillator bench at every corner: drift d, overlap against 2 d + 1 % of f, both ends against
        the drift; the model bench's list of ratios refused at each corner.
-     - Osc bench, CI run of this landing (20 ps step): overlap of f 28.6 % against 9.2 % needed at
-       tt, 17.8 % against 16.1 % at ss_hot, 39.3 % against 8.4 % at ff_cold; range 247.5 to 1215.1
-       MHz at tt, 182.4 to 923.9 at ss_hot, 338.3 to 1578.9 at ff_cold. The rule holds on the
-       pump's window, but the calibration's window is vlo to vhi: with it the model bench refuses
-       14.875 and 15.0 at ss_hot (listed as calibration_coverage).
+     - Osc bench, CI run of cf9b8ba (schematic): the overlap and end-band rules hold at every
+       corner with the measured d of 4.16 %, 7.30 % and 2.71 % at tt, ss_hot and ff_cold. With
+       the quiet bias (osc bench on the netlists of commit f9e847b, now in the tree): overlap of f
+       30.8 % against 9.3 % needed at tt, 17.8 % against 14.2 % at ss_hot and 42.7 % against 5.5 %
+       at ff_cold, with d 4.14, 6.61 and 2.23 %; band 15 reaches 960.6 MHz at ss_hot against the
+       856.9 MHz the rule needs. The drift itself is over 3 % at tt and ss_hot (ring_drift), and
+       the calibration's window is vlo to vhi, so the model bench refuses 15.25, 15.375 and 15.5
+       at ss_hot (calibration_coverage). Both stay pending (open).
    * - DR-17
      - Nothing can put vlo or vhi on the filter's preset input, so the trim counts at vlo and
        vhi read the same frequency and the Kvco measurement is meaningless.
      - High
      - A transistor 3:1 selector from vmid, vlo and vhi to vset, driven by the sequencer, with
        its settling simulated on the real filter.
-     - lpf bench settling vctrl to each tap on the real filter at every corner; the sequencer waits on
-       each tap.
-     - Selector built. vctrl settles to 1 mV of each tap in 24 to 47 us (lpf bench, three corners,
-       schematic), set by the taps' 75 to 120 kOhm; the sequencer waits 4,096 reference cycles
-       (82 us). The model's trim case runs in the cold-start scenario (trim 10 at tt).
+     - lpf bench settle rows on the real filter (lpf_preset_settle at every corner,
+       lpf_preset_settle_cold at ss, -40 C, 1.71 V), against the sequencer's wait of 4,096
+       reference cycles (81.92 us) on each tap; the logic bench's cold start.
+     - Fixed. The selector is built, its hi tap on low-threshold pfets so that it settles at ss,
+       -40 C, 1.71 V. CI run of cf9b8ba (lpf bench, schematic): vctrl within 1 mV of the slowest
+       tap in 36.79, 47.17 and 28.61 us at tt, ss_hot and ff_cold, and 58.39 us at ss, -40 C,
+       1.71 V.
+       The cold-start scenario counts at vlo and vhi and sets the trim from them (trim 10 at tt
+       around the hand-written plant, model).
    * - DR-18
      - A RATIO write while locked keeps the old band and skips the drift-margin check, so lock
        is lost later as the temperature moves.
@@ -199,12 +212,16 @@ built yet" means that the part or the run that would show the result does not ex
        recomputed and W ramps to the new ratio (DR-51); one that fails
        clears lock and reruns band search, trim and the margin check, with the spread off until
        relock.
-     - Logic testbench around a behavioural stand-in; the logic bench around the real-number model.
-     - Around the model: 1/256 and 3/256 changes near N = 16 and 2/256 at N = 8 with spread keep
-       lock (peak error 22 to 73 ps); 4086 to 3840 and 9 % changes in band 4 keep lock through
-       the ramp (93 and 97 ps); 15 to 16, 16 to 8 and 8 to 16 recalibrate, with the PFD off
-       before the vmid preset and the spread off until relock (logic bench, 16 scenarios, 0
-       failures).
+     - Logic testbench around a behavioural stand-in; the logic bench's recheck and forced
+       recalibration scenarios around the real-number model (16 to 8 and 8 to 16 with the spread
+       on).
+     - Fixed. Around the model: 1/256 and 3/256 changes near N = 16 and 2/256 at N = 8 with spread
+       keep lock (peak error 22 to 73 ps); 4086 to 3840 and 9 % changes in band 4 keep lock
+       through the ramp (93 and 97 ps); 15 to 16, 16 to 8 and 8 to 16 recalibrate, with the PFD
+       off before the vmid preset and the spread off until relock (logic bench around committed
+       parameter files, CI run of cf9b8ba, 16 scenarios, 0 failures). Around the fitted plant the
+       scenario's demand that 15 to 16 recalibrate fails because band 12 holds both ratios, an
+       assumption of the scenario and not of the logic (DR-67).
    * - DR-19
      - At ss_hot band 14 tops out at 753.6 MHz and band 15 starts at 775.2 MHz, so the two
        barely meet over the pump's window. The off bank still takes 19 % off the top band, and
@@ -340,7 +357,9 @@ built yet" means that the part or the run that would show the result does not ex
        Osc bench, CI run of this landing: d 4.10 % at tt, 7.56 % at ss_hot, 3.68 % at ff_cold,
        still over 3 % (listed as ring_drift); Kvco at least 0.494, 0.377 and 0.596 f per volt; the
        overlap rule holds at every corner with the measured d. Model bench: cal_err at 0, 2 and 0
-       of 65 ratios.
+       of 65 ratios. CI run of cf9b8ba: d 4.16 %, 7.30 % and 2.71 %, cal_err at 0, 3 and 0 of 65.
+       With the quiet bias (osc bench on the netlists of commit f9e847b, now in the tree): d 4.14,
+       6.61 and 2.23 %, still over 3 % at tt and ss_hot (ring_drift).
    * - DR-30
      - phase_error_ps, locked and power_mw are judged over the last 16 reference cycles, but
        the transistor run had ten. Its start offset decays over about six cycles, so a
@@ -397,9 +416,10 @@ built yet" means that the part or the run that would show the result does not ex
      - A ratio that neither locks nor raises a listed cal_err fails the bench; the count judged
        is printed.
      - Model bench; a test with one failed lock run.
-     - Built on a branch, not in the tree (see DR-44): the bench fails on a ratio that neither
-       locks nor raises a listed cal_err; at ss_hot it judged 62 of 65 with 15.25, 15.375 and
-       15.5 refused. The tree's bench prints lock_points and lock_points_missed only.
+     - In the tree since commit 7fcf9b3, not yet through a CI run there. On its branch the
+       bench failed on a ratio that neither locks nor raises a listed cal_err, and at ss_hot it
+       judged 62 of 65 with 15.25, 15.375 and 15.5 refused (model bench, model fitted at the
+       corner).
    * - DR-35
      - ``locked`` accepted a settling run parked at +204 ps after the 1.5 ns step, since only the
        spread about the mean was bounded.
@@ -416,9 +436,10 @@ built yet" means that the part or the run that would show the result does not ex
      - The logic bench fits its own plant from block runs at tt; the model bench runs the
        corner's scenarios around its own fit.
      - Logic bench; model bench at every corner.
-     - Built on a branch, not in the tree: the logic bench fits its plant at tt in its own run
-       and the model bench runs the scenarios around its fit; the scenarios, written around the
-       hand-written plant, fail 2, 7 and 5 times at tt, ss_hot and ff_cold there (open).
+     - In the tree since commit 7fcf9b3, not yet through a CI run there. The committed
+       parameter files now serve only the model's own tests. On its branch the scenarios, written
+       around the hand-written plant, failed 2 of 12 at tt, 7 of 13 at ss_hot and 5 of 12 at
+       ff_cold around the fitted plants, failures of the scenarios' own assumptions (DR-67).
    * - DR-37
      - The model was compared only with the settling run, whose ring and path are the model's
        own line and a delay, so the comparison tested the pump, PFD and filter alone.
@@ -450,8 +471,10 @@ built yet" means that the part or the run that would show the result does not ex
      - A weighted output keeping the bias nodes' correlation, each node's gain from offset runs
        at the lock point's band, trim, vctrl and reset width.
      - Model bench at tt.
-     - Built on a branch, not in the tree: on the unchanged circuit the budget gives 31.53 ps
-       by the new method against 39.29 ps by the old.
+     - In the tree since commit 1865b1b, not yet through a CI run there. On the unchanged
+       circuit the budget alone gave 31.53 ps by the new method against 39.29 ps by the old
+       (estimate, schematic), with a typical 2.16 MHz loop rather than the fitted one (DR-61).
+       With the quiet bias, see DR-46.
    * - DR-40
      - The pump's rows used trim 11 at every corner while the loop locks with lower trims, and
        the pump fault was caught only because trim 11 sets its switch.
@@ -489,41 +512,51 @@ built yet" means that the part or the run that would show the result does not ex
      - A signed drift coefficient per band and corner from the osc decks' temperatures; DRIFT's
        reset value from the worst measured d; the window excursion checked.
      - Model and logic benches.
-     - Built on a branch, not in the tree: worst d 4.11 %, 7.25 % and 2.74 % (band 0, 0, 15) at
-       tt, ss_hot and ff_cold; DRIFT's reset would be 297 to cover them (still 123).
+     - In the tree since commit 7fcf9b3, not yet through a CI run there. On its branch, before
+       the quiet bias: worst d 4.11 %, 7.25 % and 2.74 % (bands 0, 0 and 15) at tt, ss_hot and
+       ff_cold (model bench, schematic rings); DRIFT's reset would need 297 to cover them and is
+       still 123. One line a band misses the ring's curvature over temperature (DR-68).
    * - DR-44
      - Each band was a three-point parabola used from 0 V to vdd, whose gain turns negative near
        vdd at ss_hot.
      - Medium
      - Each band a monotone piecewise-linear curve from a sweep over 0 to vdd.
      - Model bench.
-     - Built on a branch, not in the tree: seven points a band, bandwidth 1.504 to 1.997,
-       1.516 to 2.242 and 1.616 to 2.522 MHz at the three corners (``signoff sim``).
+     - In the tree since commit 7fcf9b3, not yet through a CI run there. On its branch, before
+       the quiet bias and with TrimProduct 3611: seven points a band, bandwidth 1.504 to 1.997,
+       1.516 to 2.242 and 1.616 to 2.522 MHz at tt, ss_hot and ff_cold (model bench,
+       ``signoff sim``).
    * - DR-45
      - The model's pump was ideal to the rails.
      - Medium
      - UP and DN current against vctrl from the pump's decks at the corner.
      - Model bench.
-     - Built on a branch, not in the tree: shares of the vmid current against vctrl at trims
-       0, 8, 16, 24 and 31.
+     - In the tree since commit 7fcf9b3, not yet through a CI run there. On its branch the
+       model took UP and DN as shares of the vmid current against vctrl at trims 0, 8, 16, 24
+       and 31 (pump decks, schematic).
    * - DR-46
      - The ring's fixed starving current carries the flicker of small mirrors (22 ps of the
        budget at tt).
      - High
-     - Low-pass the fixed reference's gate with a kit resistor and MIM capacitor, large
-       degenerated mirrors, twice the minimum length in the starving devices.
+     - A low-pass of about 150 kOhm res_high_po and 10 pF MIM on the fixed copies' gate,
+       copies degenerated to gm Rs near 2, and the ring's diodes as four and eight units of the
+       former devices at their former current density.
      - Model bench jitter at tt; osc bench at every corner.
-     - Built on a branch, not in the tree: 10.53 ps at tt (estimate, model bench), osc rows met
-       at every corner; model, pump and loop not yet run at ss_hot and ff_cold on it. The tree
-       gives 39.8 ps on the mended ring.
+     - In the tree since commit 1865b1b, not yet through a CI run there. On its branch: 10.53 ps
+       at tt (estimate, model bench, schematic; ring bias 5.96 ps, assumed supply 6.74 ps), osc
+       rows met at every corner; the model, pump and loop benches were not run at ss_hot and
+       ff_cold on it. The last CI run (cf9b8ba, former bias) gave 39.77 ps.
    * - DR-47
      - The ring's V/R share of its current is forced from a tap at vdd/3, so the ring is pushed
        361 to 487 MHz/V.
      - Medium
-     - Take that share from a voltage that does not follow vdd; state the pushing.
+     - Take that share from a voltage that does not follow vdd (the core's nmos Vgs, through a
+       second amplifier in the bias block); state the pushing.
      - osc bench pushing at every corner.
-     - Built on a branch with DR-46, not in the tree: the share forced from the core's nmos Vgs,
-       pushing 194, 326 and 205 MHz/V (361, 487 and 313 before).
+     - In the tree with DR-46 since commit 1865b1b, not yet through a CI run there. On its
+       branch: pushing 194, 326 and 205 MHz/V at tt, ss_hot and ff_cold (361, 487 and 313
+       before), osc bench, schematic, taken at an interpolated vctrl near 800 MHz rather than at
+       the lock point (DR-61).
    * - DR-48
      - The drift d is 7.6 % at ss_hot, so calibration refuses 14.875 and 15.0 there.
      - High
@@ -566,7 +599,11 @@ built yet" means that the part or the run that would show the result does not ex
      - A bias wait of at least 8 tau at the largest corner RC, or a bypass switch during the
        wait; the pole in the model; the vmid count repeated after the vhi count.
      - Transistor start-up of bias and vco at ss_hot; the logic bench's cold start.
-     - Not built yet (the low-pass itself is not built).
+     - The low-pass is in the tree since commit 1865b1b: about 150 kOhm and 10 pF, tau 2.25 us
+       at ss_hot, so 8 tau is 18.0 us against the bias wait of 20.48 us. A start-up run of bias
+       and vco at ss_hot (schematic, vco of commit 778b358) brought the copies within 0.2 % in
+       15.3 us; on the present netlists it was stopped at 14.4 us. The wait's rule, the vmid
+       recount and the model's pole are not in the tree yet.
    * - DR-53
      - A re-centering integrator cannot show its fix in an open-loop osc bench and can use its
        range before lock.
@@ -586,3 +623,195 @@ built yet" means that the part or the run that would show the result does not ex
        bench takes 30.4 and 36.0 minutes at tt and ff_cold against 30, the model bench 16.5 to
        18.1 minutes a corner and the osc bench 12 to 14 against 10 (open). A branch with a
        20-cycle transistor run aimed at the pump's balance took 31.2 minutes at ff_cold.
+   * - DR-55
+     - The static phase error is the mean of a tail that is still moving. The transistor run
+       starts 22.7, 58.2 and 79.0 ps late (50 ps aimed) at tt, ss_hot and ff_cold, and its 16
+       judged cycles lie on the filter's R*C1 tail. The fitted model, started from the run's own
+       state and continued to 300 cycles, settles at -8.7, -25.2 and +5.5 ps against the printed
+       -19.33, -35.71 and -8.99 ps, and the run's own C1-step regression puts the zero-charge
+       phase at -14.4, -29.5 and +1.1 ps. A slope bound of 1 ps a cycle cannot see a window that
+       straddles the tail's turning point.
+     - High
+     - The static phase error from a transistor run started in lock at the settled phase, with
+       no deliberate offset. The mean of the last 8 errors must lie within 2 ps of the 8 before,
+       and the zero-charge phase of the C1 regression is printed beside it.
+     - Loop bench at tt, ss_hot and ff_cold.
+     - Not in the tree yet. The last CI run (cf9b8ba) printed -19.33, -35.71 and -8.99 ps from
+       the 50 ps late start, with slopes of 0.026, 0.129 and 0.190 ps a cycle (loop bench,
+       transistor run, schematic).
+   * - DR-56
+     - Lock conditions that no test can fail. With the spread bound deleted, the 250 ps bound
+       raised to 250 ns, ``corr > 0.5`` dropped, the C1 step's sign flipped, or the two-run
+       verdict's transistor test replaced by 1, all 25 tests of the loop bench still pass.
+       ``correction()`` has no test, and the verdict is never fed an error outside 250 ps or a
+       bad period.
+     - High
+     - A known-answer test for each lock condition, each of which fails under its mutation.
+     - ``make test-benches`` with each mutation applied to a copy, the result recorded.
+     - Not in the tree yet. On commit 88609e9 the 25 tests pass under each of the five
+       mutations (review run).
+   * - DR-57
+     - The model agrees only with its own kind of ring. ``step_error_pct`` (6.00, 8.70 and
+       3.22 %) compares the model with the settling run, whose ring and divider path are the
+       model's own fits. Against the one all-transistor run the gap is 51.6 % at tt (11.7 ps at
+       cycle 19 on a 22.7 ps start), and a one-cycle dip of about 6 ps at the count of 15, the
+       wrap and tsel appears at every corner and is not in the model.
+     - Medium
+     - A second transistor run beside the first, started with a phase step of at least 150 ps,
+       with the model run from its state and the pump's measured balance; ``step_error_pct`` is
+       the worse of the two comparisons. The dip is explained and carried by the model's divider
+       from the edge table, or listed.
+     - Loop bench at tt, ss_hot and ff_cold.
+     - Not in the tree yet. CI run of cf9b8ba, one transistor run: step_error_pct 6.00, 8.70 and
+       3.22 %, gap to the transistor run 51.6, 15.0 and 13.8 % of its first error (loop bench,
+       model against the settling and transistor runs).
+   * - DR-58
+     - The pending entry blames the tool for the crossings that sign-off does not run, yet a row
+       with ``corners = ["ff_cold"]`` and ``at = {temp = 125, vdd = 1.71}`` validates, and a
+       ``[[corner]]`` of the project's own configuration is merged with the locked corners. What
+       keeps the passive crossings out is their cost, since every row without ``corners`` would
+       then run there.
+     - Medium
+     - The ``tool:`` prefix removed and the reason stated as cost. The fast process at 125 C and
+       1.71 V kept as ``at`` rows of the project's own on the short benches where a block's row
+       is at risk (pump, lpf, osc). The passive crossings run by ``benches/crossings.py`` and
+       listed with their results, the pump's floor trim at ff with the passives high included.
+     - The pump, lpf and osc benches' ``at`` rows in sign-off; ``benches/crossings.py`` for the
+       passive crossings.
+     - Not in the tree yet. Crossings run outside CI (schematics of commit c1ac29d, design
+       notes): at ff, 125 C, 1.71 V with typical passives ref_spur -77.59 dBc, preset settle
+       39.16 us and least band overlap 67.2 %; at ff, -40 C, 1.89 V with the passives high the
+       trim sits at 0, and arithmetic puts the greatest bandwidth near 3.4 MHz against 3 (the
+       model bench was not run there).
+   * - DR-59
+     - No circuit fault moves a row of the model. ``lpf_short_resistor`` first failed
+       ``bandwidth_min`` (1.03 MHz at tt), was then aimed at the project's own schematic row
+       ``lpf_resistance``, and the pending entry that said so was removed.
+       ``cp_trim_switch_to_vctrl`` moves ``ref_spur``, a pump bench row.
+     - Medium
+     - A circuit fault that fails ``bandwidth_min``, ``bandwidth_max`` or ``peaking``, with the
+       model bench split so that those rows come from a short bench (ring lines, pump currents
+       and the filter at the lock points) and the edge table and charge kicks from another, so
+       that the fault reruns only the short one. Pending until built.
+     - signoff's faults check in CI.
+     - Not built yet.
+   * - DR-60
+     - The pump fault is caught at one corner by a band choice. The broken trim switch shows
+       only at odd trims. The pump bench picks trim 1 at ff_cold by a 0.7 MHz margin over the
+       next band, where the loop bench picks trim 0, and the quiet bias moves the window gain by
+       about 6 %, enough to move every corner's trim.
+     - Medium
+     - A row of the project's own on the pump's UP and DN current at every trim code against
+       that code's share of the unit current (the trim's linearity, on which the bandwidth
+       arithmetic relies), at every corner, from one DC run, with the pump fault aimed at it.
+     - Pump bench at tt, ss_hot and ff_cold; the pump fault in CI.
+     - Not in the tree yet. CI run of cf9b8ba (pump bench, schematic): trims 2, 8 and 1, and the
+       fault caught at ff_cold alone (-22.80 dBc, against -72.15 and -71.79 dBc at tt and
+       ss_hot).
+   * - DR-61
+     - The quiet bias's supply figures are overstated. A DC sweep of vdd from 1.70 to 1.90 V
+       moves the ring's starving current 9.7 %/V at tt and 10.1 %/V at ss_hot, where the vco
+       document says 1 %/V. The 194 MHz/V pushing is taken at an interpolated 0.799 V, not at the
+       0.847 V lock point, and the budget's method-alone row uses a typical 2.16 MHz loop, not
+       the fitted one. The noise method itself is sound (its terms rerun to within 1 %).
+     - Medium
+     - Units and operating point corrected, the pushing given at the lock point, and the output
+       pfets lengthened or cascoded if the supply ripple that the spur figure assumes needs it.
+     - Osc bench pushing at every corner; a DC supply sweep of the bias and vco; the jitter
+       budget at tt.
+     - Not in the tree yet. The vco and budget documents still give 1 %/V, the pushing at the
+       interpolated point and the method-alone row on the typical loop.
+   * - DR-62
+     - CI has no margin left on a loaded machine. The review's clean clone took 89.0 minutes
+       and 577 core-minutes (spec check 80, faults 5.7; loop bench 38.8, 37.0 and 49.3 minutes)
+       beside up to three single-thread review runs, against 54.6 minutes and 391 core-minutes in
+       the README. The extracted interpolator, a model-row fault and the flow are still to come,
+       and the hard limit is 120 minutes.
+     - High
+     - The 60-minute aim becomes the budget, measured bench by bench: the loop bench at most 25
+       minutes a corner, the interp bench at most 25 core-minutes a sample, the model bench
+       split (DR-59), and each bench's time-out set from its measured time on a loaded machine.
+     - CI; the README's table of minutes and core-minutes.
+     - Not built yet. CI run of cf9b8ba: 54.6 minutes and 390.6 core-minutes; the review's run
+       of 88609e9: 89.0 minutes.
+   * - DR-63
+     - The 800 MHz INL is set by the divider's output stage, not the interpolator. With no
+       mismatch at ss_hot code 0 already sits 1.62 steps off, because d0's tsel multiplexer takes
+       its enables from ``tselb``, driven by a minimum inverter (0.42/0.84) into which dm0's
+       falling edge couples, while the other seven have their enables tied to the rails (tying
+       them moved code 0 by -1.32 steps). With mismatch (seed 7, 2.41 steps) the divider's output
+       stage alone gives 2.00 steps (multiplexer stacks 1.32, the flop's output inverter 0.60,
+       the d drivers 0.33), psel 0.23 and pi 0.24, because the summing node's time constant of
+       about 2.3 ns averages the 32 slices while a per-phase skew reaches every code of its phase
+       undivided.
+     - High
+     - A strong ``tselb`` driver with decoupling (tried: -1.10 steps at code 0) and the per-phase
+       devices sized for matching. Multiplexer stacks three times and the flop's output inverter
+       twice as wide brought seed 7 to 1.60 steps and seed 4 only to 1.95, so more is needed. The
+       setup and settle margins of DR-3 are measured again.
+     - Interp bench at ss_hot, eight samples.
+     - Not built yet. CI run of cf9b8ba (interp bench, schematic with mismatch): 0.89 to 2.38
+       steps at 800 MHz, four samples over 2 (inl_800 pending).
+   * - DR-64
+     - The ff_cold edge table rests on decks with a bad start. At ff_cold gmin stepping fails in
+       every code deck, the start is mid-rail (sum 1.44 V, fb 0.90 V), and the precharge is
+       released 100 ps in, while sum is still 80 mV below vdd. The same deck with the precharge
+       and phases 4 ns later gives 0.73 steps against 4.21 and moves nothing at ss_hot, so
+       ``emi_reduction`` at ff_cold (13.81 dB) comes from a wrong table.
+     - High
+     - A precharge of at least 4 ns before the first phase edge, a check that fails the bench
+       unless sum is within 0.2 % of vdd there, and ``make interp-check`` at ff_cold too.
+     - The model bench's edge table at ff_cold; ``make interp-check`` at ss_hot and ff_cold.
+     - Not built yet. CI run of cf9b8ba (model bench): table peak 4.03 steps and emi_reduction
+       13.81 dB at ff_cold.
+   * - DR-65
+     - The interp bench is not driven as the row says. 60 ps pulses from ideal sources drive one
+       inverter standing in for the flop's last stage at every corner, so the ring's edge rate,
+       its buffers and the flops' clocked devices and their mismatch are absent (the stand-in
+       alone gives 0.54 steps at seed 7). The codes come through 1 kOhm from ideal sources,
+       where creg drives them through 0.5/1.0 inverters.
+     - High
+     - The eight phases with the ring's measured edge rate at the corner through the ring's own
+       phase buffers, the divider's whole register with its flops clocked, and creg driving the
+       codes, all with mismatch.
+     - Interp bench at ss_hot, eight samples; the model bench's edge table.
+     - Not built yet.
+   * - DR-66
+     - Drawing pi leaves the INL in blocks that stay schematic. A linear gradient of 10 ps along
+       the slice row bows each segment by about 0.27 steps, 5 fF on a slice's x node is about
+       6.5 ps, and unequal d0 to d7 routes of about 130 um add per-phase skew undivided.
+     - Medium
+     - Slices interleaved against gradients in the layout, the d0 to d7 routes length-matched
+       and their wire loads estimated in the schematic at twice the estimate until drawn, and
+       extraction checked for res_high_po's substrate capacitance counted twice.
+     - Interp bench on the extracted interpolator (inl_400, inl_800).
+     - Not built yet (the interpolator is not drawn, interp_layout pending).
+   * - DR-67
+     - The scenarios' failures around the fitted plant are their own assumptions. Around the
+       plant fitted at tt (146 ring points, the pump and filter), all 195 lock runs at every
+       eighth of 8 to 16 at -40, 27 and 125 C lock cleanly (bandwidth 1.579 to 2.180 MHz,
+       peaking at most 1.17 dB), while the scenarios fail. "15 to 16 must recalibrate" fails
+       where band 12 rightly holds both ratios. The neighbour case at N = 12.125 finds none,
+       since on the fitted curves the nearest band never misses below a DRIFT of 344. The
+       temperature scenario writes 27 C while the loop is locked (fb period -2.06 steps, errors
+       of 295 and 330 ps at cycle 348,862) and leaves every later scenario at 27 C instead of the
+       corner's temperature.
+     - Medium
+     - Outcomes taken from the fitted windows, with 16 to 8 and 8 to 16 kept as forced
+       recalibrations. The neighbour and recheck cases are searched for on the fitted curves and
+       reported when none exists. Temperature is moved only while the loop is open or by a ramp,
+       and restored.
+     - Logic bench at tt; the model bench's scenarios at every corner.
+     - Not in the tree yet. Around the fitted plants of the model branch (now in the tree) the
+       scenarios failed 2 of 12 at tt, 7 of 13 at ss_hot and 5 of 12 at ff_cold. CI run of
+       cf9b8ba, around committed parameter files: 0 failures in 16 scenarios (logic bench).
+   * - DR-68
+     - One drift line a band cannot follow the ring. Band 13 at vmid rises 1.64 % from -40 to
+       27 C and falls 0.81 % from 27 to 125 C, and its fitted +49 ppm/C puts -40 C at -0.33 %, so
+       the temperature scenario understates the cold end.
+     - Medium
+     - Drift taken at three or more temperatures, as a curve, in the bench that reads it. The
+       model bench's ring points cut to what is read (vlo, vmid and vhi of every band, outer
+       points for the bands the calibration picks), about half of today's 146.
+     - Model bench at every corner; the logic bench's temperature scenario.
+     - Not built yet.
