@@ -37,6 +37,8 @@ RING_STEP = 0.05
 SPREAD_BANDS = (11, 15)                   # bands near 798 MHz at the corners, so the guess is close
 RUNS_AT_ONCE = 3
 WINDOW_SWEEP = (0.05, 0.005)              # vctrl from 50 mV off each rail, in 5 mV steps
+FIXED_UNITS = 10                          # the sequencer's (10 + trim) units of pump current
+TRIM_CODES = 32
 
 
 # shared measurement helpers
@@ -46,15 +48,16 @@ def fail(message):
     sys.exit(1)
 
 
-def read_columns(path, names, least=3):
-    """ngspice wrdata: a time or sweep column before each vector."""
+def read_columns(path, names, least=3, ordered=True):
+    """ngspice wrdata: a time or sweep column before each vector. Rows appended from several
+    operating points are not ordered by their first column."""
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise ValueError(f"{path}: {error}")
     if data.shape[1] != 2 * len(names) or len(data) < least:
         raise ValueError(f"{path} holds {data.shape}, expected {2 * len(names)} columns")
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
+    if not np.all(np.isfinite(data)) or (ordered and np.any(np.diff(data[:, 0]) < 0)):
         raise ValueError(f"{path}: not a finite, ordered trace")
     return data[:, 0], {name: data[:, 2 * k + 1] for k, name in enumerate(names)}
 
@@ -142,6 +145,38 @@ def spur_dbc(kvco, v1, fref):
     if kvco <= 0 or v1 <= 0 or fref <= 0:
         raise ValueError("Kvco, V1 and fref must be positive")
     return 20 * math.log10(kvco * v1 / fref / 2)
+
+
+def trim_codes(levels, vdd):
+    """Each row's trim code from the levels of trim4..trim0 (MSB first), read at vdd / 2."""
+    levels = np.asarray(levels, float)
+    if levels.ndim != 2 or levels.shape[1] != 5 or not np.all(np.isfinite(levels)):
+        raise ValueError("need five finite trim levels a row")
+    if np.any(np.abs(levels - vdd / 2) < 0.4 * vdd):
+        raise ValueError("a trim level lies between the rails")
+    return [int(sum(int(v > vdd / 2) << (4 - k) for k, v in enumerate(row))) for row in levels]
+
+
+def trim_linearity(codes, up, dn):
+    """UP and DN current at every trim code against the code's share of its own unit, the unit
+    being code 0's current over the fixed units. Returns each code's errors in per cent of its
+    share, and the worst as (per cent, code, side)."""
+    codes = [int(c) for c in codes]
+    up, dn = np.asarray(up, float), np.asarray(dn, float)
+    if sorted(codes) != list(range(TRIM_CODES)) or len(up) != TRIM_CODES or len(dn) != TRIM_CODES:
+        raise ValueError(f"need every trim code 0..{TRIM_CODES - 1} once, with an UP and a DN current each")
+    if not (np.all(np.isfinite(up)) and np.all(np.isfinite(dn)) and np.all(up > 0) and np.all(dn > 0)):
+        raise ValueError("every UP and DN current must be finite and positive")
+    errors, worst = {}, (-1.0, None, None)
+    for side, current in (("up", up), ("dn", dn)):
+        unit = current[codes.index(0)] / FIXED_UNITS
+        for code, value in zip(codes, current):
+            share = (FIXED_UNITS + code) * unit
+            error = (value - share) / share * 100
+            errors[(code, side)] = error
+            if abs(error) > worst[0]:
+                worst = (abs(error), code, side)
+    return errors, worst
 
 
 # corner, cells and ngspice
@@ -415,10 +450,11 @@ def pump_run(corner, offsets, vlock, trim, tag, band=None):
 
 
 def dc_pump(corner, vlock, trim):
-    """UP alone and DN alone into vctrl, held at the lock point and swept across the rails, and
-    the filter's R. Returns the currents at the lock point, R and the compliance window."""
+    """UP alone and DN alone into vctrl, held at the lock point and swept across the rails, the
+    filter's R, and both currents at every trim code with vctrl at vmid. Returns the currents at
+    the lock point, R, the compliance window and the trim's linearity."""
     vdd = corner.vdd
-    point, sweep = corner.dir / "dc_lock.dat", corner.dir / "dc_sweep.dat"
+    point, sweep, codes = corner.dir / "dc_lock.dat", corner.dir / "dc_sweep.dat", corner.dir / "dc_trim.dat"
     trims = dict(zip([f"trim{k}" for k in range(4, -1, -1)], [f"t{k}" for k in range(4, -1, -1)]))
     lines = []
     for k, (up, dn) in enumerate([(1, 0), (0, 1)]):
@@ -430,7 +466,11 @@ def dc_pump(corner, vlock, trim):
                   f"vd{k} d{k} 0 {dn * vdd:g}", f"vdb{k} db{k} 0 {(1 - dn) * vdd:g}",
                   f"vh{k} vc{k} vc 0"]
     sources = [f"vt{k} t{k} 0 {b * vdd:g}" for k, b in zip(range(4, -1, -1), bits(trim, 5))]
-    deck = f"""* pump bench: pump currents, compliance window and filter resistance
+    trim_steps = [f"alter vsweep dc = {vdd / 2:.5f}", "set appendwrite"]
+    for code in range(TRIM_CODES):
+        trim_steps += [f"alter vt{k} dc = {b * vdd:g}" for k, b in zip(range(4, -1, -1), bits(code, 5))]
+        trim_steps += ["op", f"wrdata {codes} v(t4) v(t3) v(t2) v(t1) v(t0) i(vh0) i(vh1)"]
+    deck = f"""* pump bench: pump currents, compliance window, filter resistance and trim linearity
 {corner.header}
 {corner.cells}
 vdd vdd 0 {vdd}
@@ -444,6 +484,7 @@ op
 wrdata {point} i(vh0) i(vh1) i(vra)
 dc vsweep {WINDOW_SWEEP[0]:g} {vdd - WINDOW_SWEEP[0]:.3f} {WINDOW_SWEEP[1]:g}
 wrdata {sweep} i(vh0) i(vh1)
+{chr(10).join(trim_steps)}
 .endc
 .end
 """
@@ -460,7 +501,16 @@ wrdata {sweep} i(vh0) i(vh1)
     except osc_measure.MeasureError as error:
         print(f"pump: no compliance window around {vdd / 2:.3f} V: {error}", flush=True)
         window = None
-    return up, dn, resistance, window
+
+    # read every trim code's currents at vmid, the code from the trim nodes themselves
+    names = ["t4", "t3", "t2", "t1", "t0", "up", "dn"]
+    try:
+        _, rows = read_columns(codes, names, least=TRIM_CODES, ordered=False)
+        applied = trim_codes(np.column_stack([rows[n] for n in names[:5]]), vdd)
+        linearity = trim_linearity(applied, rows["up"], -rows["dn"])
+    except ValueError as error:
+        fail(f"dc: trim linearity: {error}")
+    return up, dn, resistance, window, linearity
 
 
 def main():
@@ -530,7 +580,7 @@ def main():
         delays = [zero - spread, zero + spread]
     else:
         fail(f"no pair of runs bracketed zero net charge in {SEARCH_ROUNDS} rounds")
-    up, dn, resistance, window = currents.result()
+    up, dn, resistance, window, (trim_errors, trim_worst) = currents.result()
     beside.shutdown()
     offset = at_zero(q_a, q_b, off_a, off_b)
     phasors = [tone_phasor(t, v, F_REF, start, JUDGED[1] - JUDGED[0]) for t, v in ((t_a, v_a), (t_b, v_b))]
@@ -559,6 +609,12 @@ def main():
     if window is not None:
         print(f"window_lo_v = {window[0]:.3f}")
         print(f"window_hi_v = {window[1]:.3f}")
+    for code in range(TRIM_CODES):
+        print(f"pump: trim {code:2d} at {vdd / 2:.3f} V: UP {trim_errors[(code, 'up')]:+.3f} %, "
+              f"DN {trim_errors[(code, 'dn')]:+.3f} % off (10 + trim) units")
+    print(f"pump: the trim's worst code is {trim_worst[1]}, on {trim_worst[2].upper()}")
+    print(f"trim_error_max_pct = {trim_worst[0]:.3f}")
+    print(f"trim_error_worst_code = {trim_worst[1]}")
     print(f"ripple_v1_mv = {v1 * 1e3:.4f}")
     print(f"supply_ripple_mv = 0")
     print(f"ref_spur_dbc = {spur:.2f}")

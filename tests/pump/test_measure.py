@@ -135,6 +135,66 @@ with tempfile.TemporaryDirectory() as folder:
     check("an operating point's wrdata still needs a row", raises(pump.read_columns, Path(folder) / "none.dat", ["up"], 1))
 
 
+# check the trim's linearity: every code against (10 + code) tenths of code 0, UP and DN apart
+codes = list(range(32))
+up_ideal = [2.0e-6 * (10 + k) for k in codes]
+dn_ideal = [2.2e-6 * (10 + k) for k in codes]
+errors, worst = pump.trim_linearity(codes, up_ideal, dn_ideal)
+check("a linear pump reads 0 % at every code", worst[0] < 1e-9 and len(errors) == 64)
+check("UP and DN are each held to their own unit (2.0 and 2.2 uA)", max(abs(e) for e in errors.values()) < 1e-9)
+shuffled = codes[::-1]
+check("codes in any order read the same",
+      pump.trim_linearity(shuffled, up_ideal[::-1], dn_ideal[::-1])[1][0] < 1e-9)
+bent = list(up_ideal)
+bent[7] *= 1.03
+errors, worst = pump.trim_linearity(codes, bent, dn_ideal)
+check("UP 3 % high at code 7 reads 3.000 % at code 7 on UP", abs(worst[0] - 3) < 1e-9 and worst[1:] == (7, "up"))
+short = list(dn_ideal)
+short[22] *= 0.985
+errors, worst = pump.trim_linearity(codes, up_ideal, short)
+check("DN 1.5 % low at code 22 reads -1.5 % on DN", abs(errors[(22, "dn")] + 1.5) < 1e-9 and worst[1:] == (22, "dn"))
+errors, worst = pump.trim_linearity(codes, up_ideal, [c * (2 if k == 20 else 1) for k, c in enumerate(dn_ideal)])
+check("DN twice its share at code 20 reads 100 %", abs(worst[0] - 100) < 1e-9 and worst[1:] == (20, "dn"))
+doubled = [2.0e-6 * (10 + 2 * k) for k in codes]
+check("trim weights of two units a step read 75.6 % at code 31",
+      abs(pump.trim_linearity(codes, doubled, dn_ideal)[1][0] - 31 / 41 * 100) < 1e-9)
+half_fixed = [2.0e-6 * (5 + k) for k in codes]
+check("a fixed array of 5 units in place of 10 reads 75.6 % at code 31",
+      abs(pump.trim_linearity(codes, half_fixed, dn_ideal)[1][0] - 31 / 41 * 100) < 1e-9)
+leak = [c - 2.0e-6 * (k & 1) for k, c in enumerate(up_ideal)]
+errors, worst = pump.trim_linearity(codes, leak, dn_ideal)
+check("a trim0 unit lost from UP at odd codes reads 9.09 % at code 1 on UP",
+      abs(worst[0] - 100 / 11) < 1e-9 and worst[1:] == (1, "up"))
+reversed_bits = [2.0e-6 * (10 + int(f"{k:05b}"[::-1], 2)) for k in codes]
+check("UP's trim bits in reverse order are caught", pump.trim_linearity(codes, reversed_bits, dn_ideal)[1][0] > 50)
+mixed_up = [d if k & 1 else u for k, (u, d) in enumerate(zip(up_ideal, dn_ideal))]
+mixed_dn = [u if k & 1 else d for k, (u, d) in enumerate(zip(up_ideal, dn_ideal))]
+errors, worst = pump.trim_linearity(codes, mixed_up, mixed_dn)
+check("UP and DN swapped at the odd codes read 10 % (units 2.0 and 2.2 uA)", abs(worst[0] - 10) < 1e-9)
+check("DN with wrdata's sign (negative) fails", raises(pump.trim_linearity, codes, up_ideal, [-c for c in dn_ideal]))
+check("a missing code fails", raises(pump.trim_linearity, codes[:31], up_ideal[:31], dn_ideal[:31]))
+check("a code twice fails", raises(pump.trim_linearity, codes[:31] + [30], up_ideal, dn_ideal))
+check("a nan current fails", raises(pump.trim_linearity, codes, up_ideal[:5] + [np.nan] + up_ideal[6:], dn_ideal))
+check("a zero current at code 0 fails", raises(pump.trim_linearity, codes, [0.0] + up_ideal[1:], dn_ideal))
+
+# check the trim code read back from the trim nodes, MSB first
+levels = [[1.8 * int(b) for b in f"{k:05b}"] for k in codes]
+check("trim levels read back as codes 0..31", pump.trim_codes(levels, 1.8) == codes)
+check("trim4 is the MSB", pump.trim_codes([[1.8, 0, 0, 0, 0]], 1.8) == [16])
+check("a trim level at mid-rail fails", raises(pump.trim_codes, [[1.8, 0.9, 0, 0, 0]], 1.8))
+check("four levels a row fail", raises(pump.trim_codes, [[1.8, 0, 0, 0]], 1.8))
+
+# check the appended operating points: rows not ordered by the first column, every row read
+with tempfile.TemporaryDirectory() as folder:
+    appended = Path(folder) / "trim.dat"
+    appended.write_text("".join(f"{0.9 - 0.001 * (k % 3)} {1.8 if k & 1 else 0} {0.9} {2e-6 * (10 + k)}\n" for k in codes))
+    _, rows = pump.read_columns(appended, ["t0", "up"], least=32, ordered=False)
+    check("appended operating points read 32 rows", len(rows["up"]) == 32 and rows["t0"][1] == 1.8)
+    check("the same rows fail as an ordered trace", raises(pump.read_columns, appended, ["t0", "up"], 32))
+    check("31 rows fail where 32 are needed", raises(pump.read_columns, appended, ["t0", "up"], 33, False))
+    appended.write_text(appended.read_text().replace("1.8", "1.8x", 1))
+    check("a garbled appended row fails", raises(pump.read_columns, appended, ["t0", "up"], 32, False))
+
 # search the lock point on a stubbed ring: period falls linearly with the band, frequency rises with vctrl
 def lock_search(runs, f_mid):
     """The search's band, gain and lock point, and the points it ran, with band b at vmid running
