@@ -640,6 +640,34 @@ fixed-seed mismatch sample a run. Figures below are schematic, ss_hot, `signoff 
   band 10 (0.2 MHz nearer). The two bands' gains differ (516 and 613 MHz/V), hence the trims.
   The planted pump fault, which needs an odd trim, is now seen at ff_cold: -22.8 dBc at trim 1
   against the -35 dBc limit (a scratch copy with the patch, `signoff sim`).
+- **The trim's linearity had no row, and the fault left ref_spur.** The sequencer holds
+  bandwidth by taking the pump current as (10 + trim) units, and nothing but the planted fault's
+  spur at an odd trim checked the pump against that. With the quiet ring bias the pump bench
+  picks trims 2, 8 and 0 at tt, ss_hot and ff_cold, all even, so with the fault ref_spur holds
+  (-73.14, -72.42 and -72.43 dBc). Fix: after its sweep the DC deck holds vctrl at vmid and
+  steps the trim through 0 to 31 (32 operating points, under 2 s of a deck that runs beside the
+  search), and the row pump_trim_linearity holds every UP and DN current within 5 % of its
+  share, (10 + code) tenths of the same side's current at code 0. The error grows smoothly
+  with the code and is about three times larger on UP (cause not examined). With the fault, UP
+  is one unit short at every odd code, and the row reads 9.29, 9.24 and 9.32 % (code 1) at tt,
+  ss_hot and ff_cold. At ff, 125 C and 1.71 V the bench picks trim 17, and both rows there
+  miss: 9.25 % and -31.83 dBc (a scratch copy with the patch, `signoff sim`).
+- **Figures on the quiet ring bias** (schematic, `signoff sim`, commit 68b88f6). The ff, 125 C,
+  1.71 V column is the `at` point of ff_cold, run with it. The ff_cold runs shared two cores, so
+  their minutes are long.
+
+  | figure | tt | ss_hot | ff_cold | ff, 125 C, 1.71 V |
+  |---|---:|---:|---:|---:|
+  | band, trim | 13, 2 | 15, 8 | 10, 0 | 11, 17 |
+  | lock point (V) | 0.8451 | 0.7213 | 0.9087 | 0.9207 |
+  | Kvco (MHz/V) | 498.16 | 347.75 | 608.66 | 235.68 |
+  | ref_spur (dBc) | -73.69 | -72.33 | -74.25 | -91.93 |
+  | Icp*R (V) | 0.2854 | 0.4077 | 0.2497 | 0.6076 |
+  | compliance window (V) | 0.210 to 1.553 | 0.249 to 1.408 | 0.193 to 1.654 | 0.293 to 1.304 |
+  | trim_error_max_pct, UP low at code 31 (%) | 1.450 | 1.635 | 1.349 | 1.835 |
+  | DN at code 31 (%) | -0.469 | -0.518 | -0.464 | -1.062 |
+  | static offset (ps) | -5.86 | -11.84 | +7.47 | -10.05 |
+  | minutes, core-minutes | 1.37, 2.53 | 1.48, 2.24 | 5.39, 7.24 | 3.23, 2.68 |
 
 ## Filter bench rows
 
