@@ -719,8 +719,10 @@ allow but its three corners do not reach: ss at -40 C and 1.71 V with typical pa
 with res and cap low (ss_hot_rc_low), and ff at -40 C and 1.89 V with res and cap high
 (ff_cold_rc_high), on the schematics of commit c1ac29d. `python3 benches/crossings.py BENCH
 CORNER` repeats a run (osc, pump, lpf, interp or op); it writes the corner's model header as
-sign-off does and holds each bench to two ngspice runs at a time. Sign-off itself cannot run a
-bench at a corner its limits file does not list.
+sign-off does and holds each bench to two ngspice runs at a time. Sign-off could run a crossing
+as a corner of the project's own configuration, but every row without a corner list would run
+there too, which CI cannot afford, so only the crossings that `at` reaches (temperature and
+supply) are rows.
 
 | figure | limit | ss_cold | ff_hot_low | ss_hot_rc_low | ff_cold_rc_high |
 |---|---|---:|---:|---:|---:|
@@ -761,6 +763,35 @@ steps of INL at 800 MHz at ss_cold and ff_hot_low, against 1.64 at ss_hot (0.61,
   counted 18 every period at 1052 MHz (band 15 at the top of the pump's window), the reload
   signature of the divider section. It counts right at 982, 879 and 794 MHz, so only the top of
   band 15 above the range is affected.
+
+### On the quiet ring bias
+
+The passive crossings were run again on the tree with the quiet ring bias (schematic,
+`benches/crossings.py`, commit 6df72ce). The fast process at 125 C and 1.71 V, with ff_cold's
+passives low, is now held by `at` rows of the pump and filter benches; its column comes from
+`signoff sim` at ff_cold, which runs the `at` point beside the corner.
+
+| figure | limit | ss_hot_rc_low | ff_cold_rc_high | ff, 125 C, 1.71 V |
+|---|---|---:|---:|---:|
+| ref_spur (dBc) | at most -35 | -79.12 | -73.99 | -91.93 |
+| pump band, trim | | 13, 26 | 13, 0 | 11, 17 |
+| Kvco at the lock point (MHz/V) | | 179.41 | 774.44 | 235.68 |
+| Icp*R (V) | | 0.8021 | 0.2509 | 0.6076 |
+| trim_error_max_pct (%) | at most 5 | 2.242 | 1.140 | 1.835 |
+| compliance window (V) | | 0.302 to 1.155 | 0.181 to 1.672 | 0.293 to 1.304 |
+| preset settle (us) | at most 81.92 | 28.30 | 47.57 | 29.67 |
+| leakage (nA) | at most 15 | 0.0081 | 0.0032 | 0.0081 |
+| filter R (kOhm) | 9.5 to 15.1 | 10.766 | 13.381 | 10.935 |
+| lowest and highest band (MHz), least overlap (%) | 400, 800, 10 | OSC_SS | OSC_FF | 355.3, 1247.5, 62.5 |
+
+- **The pump trim still sits at its floor at ff_cold_rc_high** (open). The count span is 520
+  against 409 at ff_cold, so by the sequencer's own arithmetic trim 0 leaves the loop gain
+  1.34 times its target there, against 1.05 at ff_cold. The model bench was not run at this
+  crossing, so its bandwidth is not known.
+- **The oscillator at the fast process, 125 C and 1.71 V** keeps its rows with margin (the
+  lowest band 44.7 MHz under 400), and an `at` run of the osc bench cost 20.5 core-minutes
+  (33 minutes on two cores shared with other runs) against 2.7 for the pump bench and 0.6 for
+  the filter bench. The osc bench therefore has no `at` row there.
 
 ## Planted faults
 
