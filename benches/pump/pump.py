@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Pump ripple and reference spur
+# Pump ripple, reference spur and trim linearity
 
 import math
 import os
