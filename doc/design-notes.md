@@ -767,7 +767,7 @@ steps of INL at 800 MHz at ss_cold and ff_hot_low, against 1.64 at ss_hot (0.61,
 ### On the quiet ring bias
 
 The passive crossings were run again on the tree with the quiet ring bias (schematic,
-`benches/crossings.py`, commit 6df72ce). The fast process at 125 C and 1.71 V, with ff_cold's
+`benches/crossings.py`, commit 68b88f6). The fast process at 125 C and 1.71 V, with ff_cold's
 passives low, is now held by `at` rows of the pump and filter benches; its column comes from
 `signoff sim` at ff_cold, which runs the `at` point beside the corner.
 
@@ -782,12 +782,18 @@ passives low, is now held by `at` rows of the pump and filter benches; its colum
 | preset settle (us) | at most 81.92 | 28.30 | 47.57 | 29.67 |
 | leakage (nA) | at most 15 | 0.0081 | 0.0032 | 0.0081 |
 | filter R (kOhm) | 9.5 to 15.1 | 10.766 | 13.381 | 10.935 |
-| lowest and highest band (MHz), least overlap (%) | 400, 800, 10 | OSC_SS | OSC_FF | 355.3, 1247.5, 62.5 |
+| lowest band, highest band (MHz) | at most 400, at least 800 | 316.6, 986.6 | 162.7, 1509.7 | 355.3, 1247.5 |
+| least band overlap (%) | at least 10 | 44.9 | 84.1 | 62.5 |
+| drift d (%) | | 3.16 | 9.75 | 3.13 |
+| shared span against 2d + 1 % (%) | | 7.49 / 7.32 | 60.84 / 20.51 | 15.1 / 7.25 |
+| osc bench core-minutes | | 15.07 | 17.62 | 20.49 |
 
 - **The pump trim still sits at its floor at ff_cold_rc_high** (open). The count span is 520
   against 409 at ff_cold, so by the sequencer's own arithmetic trim 0 leaves the loop gain
   1.34 times its target there, against 1.05 at ff_cold. The model bench was not run at this
   crossing, so its bandwidth is not known.
+- **The bands' shared span holds by 0.17 % at ss_hot_rc_low** (7.49 % against 2d + 1 % =
+  7.32 %), where the earlier ring had 9.46 against 6.90 %. No row judges this rule.
 - **The oscillator at the fast process, 125 C and 1.71 V** keeps its rows with margin (the
   lowest band 44.7 MHz under 400), and an `at` run of the osc bench cost 20.5 core-minutes
   (33 minutes on two cores shared with other runs) against 2.7 for the pump bench and 0.6 for
