@@ -640,6 +640,34 @@ fixed-seed mismatch sample a run. Figures below are schematic, ss_hot, `signoff 
   band 10 (0.2 MHz nearer). The two bands' gains differ (516 and 613 MHz/V), hence the trims.
   The planted pump fault, which needs an odd trim, is now seen at ff_cold: -22.8 dBc at trim 1
   against the -35 dBc limit (a scratch copy with the patch, `signoff sim`).
+- **The trim's linearity had no row, and the fault left ref_spur.** The sequencer holds
+  bandwidth by taking the pump current as (10 + trim) units, and nothing but the planted fault's
+  spur at an odd trim checked the pump against that. With the quiet ring bias the pump bench
+  picks trims 2, 8 and 0 at tt, ss_hot and ff_cold, all even, so with the fault ref_spur holds
+  (-73.14, -72.42 and -72.43 dBc). Fix: after its sweep the DC deck holds vctrl at vmid and
+  steps the trim through 0 to 31 (32 operating points, under 2 s of a deck that runs beside the
+  search), and the row pump_trim_linearity holds every UP and DN current within 5 % of its
+  share, (10 + code) tenths of the same side's current at code 0. The error grows smoothly
+  with the code and is about three times larger on UP (cause not examined). With the fault, UP
+  is one unit short at every odd code, and the row reads 9.29, 9.24 and 9.32 % (code 1) at tt,
+  ss_hot and ff_cold. At ff, 125 C and 1.71 V the bench picks trim 17, and both rows there
+  miss: 9.25 % and -31.83 dBc (a scratch copy with the patch, `signoff sim`).
+- **Figures on the quiet ring bias** (schematic, `signoff sim`, commit 68b88f6). The ff, 125 C,
+  1.71 V column is the `at` point of ff_cold, run with it. The ff_cold runs shared two cores, so
+  their minutes are long.
+
+  | figure | tt | ss_hot | ff_cold | ff, 125 C, 1.71 V |
+  |---|---:|---:|---:|---:|
+  | band, trim | 13, 2 | 15, 8 | 10, 0 | 11, 17 |
+  | lock point (V) | 0.8451 | 0.7213 | 0.9087 | 0.9207 |
+  | Kvco (MHz/V) | 498.16 | 347.75 | 608.66 | 235.68 |
+  | ref_spur (dBc) | -73.69 | -72.33 | -74.25 | -91.93 |
+  | Icp*R (V) | 0.2854 | 0.4077 | 0.2497 | 0.6076 |
+  | compliance window (V) | 0.210 to 1.553 | 0.249 to 1.408 | 0.193 to 1.654 | 0.293 to 1.304 |
+  | trim_error_max_pct, UP low at code 31 (%) | 1.450 | 1.635 | 1.349 | 1.835 |
+  | DN at code 31 (%) | -0.469 | -0.518 | -0.464 | -1.062 |
+  | static offset (ps) | -5.86 | -11.84 | +7.47 | -10.05 |
+  | minutes, core-minutes | 1.37, 2.53 | 1.48, 2.24 | 5.39, 7.24 | 3.23, 2.68 |
 
 ## Filter bench rows
 
@@ -691,8 +719,10 @@ allow but its three corners do not reach: ss at -40 C and 1.71 V with typical pa
 with res and cap low (ss_hot_rc_low), and ff at -40 C and 1.89 V with res and cap high
 (ff_cold_rc_high), on the schematics of commit c1ac29d. `python3 benches/crossings.py BENCH
 CORNER` repeats a run (osc, pump, lpf, interp or op); it writes the corner's model header as
-sign-off does and holds each bench to two ngspice runs at a time. Sign-off itself cannot run a
-bench at a corner its limits file does not list.
+sign-off does and holds each bench to two ngspice runs at a time. Sign-off could run a crossing
+as a corner of the project's own configuration, but every row without a corner list would run
+there too, which CI cannot afford, so only the crossings that `at` reaches (temperature and
+supply) are rows.
 
 | figure | limit | ss_cold | ff_hot_low | ss_hot_rc_low | ff_cold_rc_high |
 |---|---|---:|---:|---:|---:|
@@ -733,6 +763,41 @@ steps of INL at 800 MHz at ss_cold and ff_hot_low, against 1.64 at ss_hot (0.61,
   counted 18 every period at 1052 MHz (band 15 at the top of the pump's window), the reload
   signature of the divider section. It counts right at 982, 879 and 794 MHz, so only the top of
   band 15 above the range is affected.
+
+### On the quiet ring bias
+
+The passive crossings were run again on the tree with the quiet ring bias (schematic,
+`benches/crossings.py`, commit 68b88f6). The fast process at 125 C and 1.71 V, with ff_cold's
+passives low, is now held by `at` rows of the pump and filter benches; its column comes from
+`signoff sim` at ff_cold, which runs the `at` point beside the corner.
+
+| figure | limit | ss_hot_rc_low | ff_cold_rc_high | ff, 125 C, 1.71 V |
+|---|---|---:|---:|---:|
+| ref_spur (dBc) | at most -35 | -79.12 | -73.99 | -91.93 |
+| pump band, trim | | 13, 26 | 13, 0 | 11, 17 |
+| Kvco at the lock point (MHz/V) | | 179.41 | 774.44 | 235.68 |
+| Icp*R (V) | | 0.8021 | 0.2509 | 0.6076 |
+| trim_error_max_pct (%) | at most 5 | 2.242 | 1.140 | 1.835 |
+| compliance window (V) | | 0.302 to 1.155 | 0.181 to 1.672 | 0.293 to 1.304 |
+| preset settle (us) | at most 81.92 | 28.30 | 47.57 | 29.67 |
+| leakage (nA) | at most 15 | 0.0081 | 0.0032 | 0.0081 |
+| filter R (kOhm) | 9.5 to 15.1 | 10.766 | 13.381 | 10.935 |
+| lowest band, highest band (MHz) | at most 400, at least 800 | 316.6, 986.6 | 162.7, 1509.7 | 355.3, 1247.5 |
+| least band overlap (%) | at least 10 | 44.9 | 84.1 | 62.5 |
+| drift d (%) | | 3.16 | 9.75 | 3.13 |
+| shared span against 2d + 1 % (%) | | 7.49 / 7.32 | 60.84 / 20.51 | 15.1 / 7.25 |
+| osc bench core-minutes | | 15.07 | 17.62 | 20.49 |
+
+- **The pump trim still sits at its floor at ff_cold_rc_high** (open). The count span is 520
+  against 409 at ff_cold, so by the sequencer's own arithmetic trim 0 leaves the loop gain
+  1.34 times its target there, against 1.05 at ff_cold. The model bench was not run at this
+  crossing, so its bandwidth is not known.
+- **The bands' shared span holds by 0.17 % at ss_hot_rc_low** (7.49 % against 2d + 1 % =
+  7.32 %), where the earlier ring had 9.46 against 6.90 %. No row judges this rule.
+- **The oscillator at the fast process, 125 C and 1.71 V** keeps its rows with margin (the
+  lowest band 44.7 MHz under 400), and an `at` run of the osc bench cost 20.5 core-minutes
+  (33 minutes on two cores shared with other runs) against 2.7 for the pump bench and 0.6 for
+  the filter bench. The osc bench therefore has no `at` row there.
 
 ## Planted faults
 
