@@ -156,3 +156,70 @@ def bands_needed(span, d, low=398.0, high=800.0):
     if step <= 0:
         return math.inf
     return math.ceil(math.log(high / low) / math.log(1 + step) - 1e-9)
+
+
+def supply_slope(supplies, values, at):
+    """Change of a quantity per volt of supply, as a share of its value at the supply at: the
+    least-squares line's slope over that line's value there."""
+    n = len(supplies)
+    if n < 3 or len(values) != n or any(x != x for x in list(supplies) + list(values)):
+        raise MeasureError("a supply sweep needs three or more points in each column")
+    if any(supplies[k] >= supplies[k + 1] for k in range(n - 1)):
+        raise MeasureError("the supply sweep must rise")
+    if not supplies[0] <= at <= supplies[-1]:
+        raise MeasureError("%.3f V lies outside the supply sweep" % at)
+    mean_x, mean_y = sum(supplies) / n, sum(values) / n
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(supplies, values)) / \
+        sum((x - mean_x) ** 2 for x in supplies)
+    level = mean_y + slope * (at - mean_x)
+    if level <= 0:
+        raise MeasureError("the swept quantity is %.3g at %.3f V; a positive value is needed" % (level, at))
+    return slope / level
+
+
+def final_value(times, values, tail, steady=1e-4):
+    """Mean over the last tail seconds; it must hold within steady of itself there, so a run that
+    is still moving at its end cannot give a final value."""
+    if len(times) != len(values) or len(times) < 3 or any(v != v for v in values):
+        raise MeasureError("a settling record needs matching columns of three samples or more")
+    kept = [v for t, v in zip(times, values) if t >= times[-1] - tail]
+    if len(kept) < 2:
+        raise MeasureError("fewer than two samples in the last %.3g s" % tail)
+    final = sum(kept) / len(kept)
+    if final == 0 or max(abs(v - final) for v in kept) > steady * abs(final):
+        raise MeasureError("still moving at the run's end: %.4g to %.4g over the last %.3g s"
+                           % (min(kept), max(kept), tail))
+    return final
+
+
+def settling_time(times, values, start, final, share):
+    """Time from start after which values stay within share of final."""
+    if not times or times[-1] <= start:
+        raise MeasureError("the record ends before its start at %.3g s" % start)
+    outside = [t for t, v in zip(times, values) if t >= start and abs(v - final) > share * abs(final)]
+    if not outside:
+        return 0.0
+    last = max(outside)
+    if last >= times[-1]:
+        raise MeasureError("not within %.3g %% of the final value at the record's end" % (share * 100))
+    return last - start
+
+
+def tail_time_constant(times, values, final, upper=2e-2, lower=1e-3):
+    """Time constant of the exponential tail: the straight line through the log of the error share
+    from where it last falls below upper to where it first falls below lower."""
+    errors = [abs(v - final) / abs(final) for v in values]
+    above = [k for k, e in enumerate(errors) if e > upper]
+    first = above[-1] + 1 if above else 0
+    below = [k for k in range(first, len(errors)) if errors[k] < lower]
+    if not below:
+        raise MeasureError("the error never falls below %.3g of the final value" % lower)
+    points = [(times[k], math.log(errors[k])) for k in range(first, below[0] + 1) if errors[k] > 0]
+    if len(points) < 3:
+        raise MeasureError("fewer than three samples on the tail between %.3g and %.3g" % (upper, lower))
+    n = len(points)
+    mean_t, mean_y = sum(t for t, _ in points) / n, sum(y for _, y in points) / n
+    slope = sum((t - mean_t) * (y - mean_y) for t, y in points) / sum((t - mean_t) ** 2 for t, _ in points)
+    if slope >= 0:
+        raise MeasureError("the error does not fall along the tail")
+    return -1 / slope

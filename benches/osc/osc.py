@@ -40,6 +40,7 @@ TMAX = 20e-12
 # tt and 0.05 % at ff_cold (band 15 at the window's top, where the 20 ps step alone reads 0.25 % high).
 DIVIDER_STAGES = 2
 SUPPLIES = ("vdd", "vss")
+SWEEP = (1.71, 1.89, 0.01)      # supply sweep of the ring's bias path, the specification's range
 FAILED = re.compile(r"^(ngspice \d+ -> )?\s*Error|simulation aborted|timestep too small|cannot open|failed to|"
                     r"no such vector|no such command", re.I | re.M)
 PRINTING = threading.Lock()
@@ -161,6 +162,92 @@ class Corner:
                     self.opened.append(net)
             wired.append(net)
         return f"{name} {' '.join(wired)} {cell}"
+
+
+# ring bias path: the bias block and the vco's current-setting path. The path keeps every other device of the vco and, as gate loads on vbp and
+# vbn, the ring's headers and footers, whose drains then connect to nothing else; the rest of the
+# ring's nets match RING_NET.
+RING_NET = re.compile(r"^([ab]\d|ph\d|ph_|nf_|lh_|lf_|cb\d|pu\d|pi\d|bandb?\d)")
+
+
+def path_cut(text):
+    """The vco's subcircuit cut to its current-setting path, as subcircuit vco_path (vdd vss
+    vctrl ibn), with 0 V probes on the copies' drain (vfloor) and the pmos diode's source
+    (vdiode)."""
+    lines = re.sub(r"\n\+", " ", text).splitlines()
+    head = [k for k, line in enumerate(lines) if re.match(r"\s*\.subckt\s+vco\b", line, re.I)]
+    if len(head) != 1:
+        raise MeasureError(f"{len(head)} vco subcircuits in the netlist")
+    kept, probes = [], {"floor": 0, "diode": 0}
+    for line in lines[head[0] + 1:]:
+        if re.match(r"\s*\.ends\b", line, re.I):
+            break
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0][0] in "xX" and re.search(r"__[np]fet", line):
+            nets = fields[1:5]
+        elif fields[0][0] in "xXcC":
+            nets = [f for f in fields[1:] if "=" not in f and not f.startswith("sky130")][:2]
+        else:
+            raise MeasureError(f"the vco holds an element the cut does not know: {fields[0]}")
+        ring = [n for n in nets if RING_NET.match(n)]
+        starving = len(nets) == 4 and nets[1] in ("vbp", "vbn") and {nets[2], nets[3]} <= set(SUPPLIES)
+        if ring and not (starving and ring == [nets[0]]):
+            continue
+        if fields[0].upper() == "XMNI":
+            fields[1], probes["floor"] = "floor", 1
+        if fields[0].upper() == "XMPD":
+            fields[3], probes["diode"] = "vdd_diode", 1
+        kept.append(" ".join(fields))
+    if not all(probes.values()):
+        raise MeasureError("the vco has no XMNI (the copies) or no XMPD (the pmos diode) to probe")
+    return "\n".join([".subckt vco_path vdd vss vctrl ibn", *kept, "vfloor floor vbp 0",
+                      "vdiode vdd vdd_diode 0", ".ends vco_path"]) + "\n"
+
+
+def path_netlist(corner, vdd_net, vctrl, pd):
+    """The bias block, the vco's path and an idle pump on the bias outputs, as in the core."""
+    cells = split_subckts(corner.cells)
+    supply = {"vdd": vdd_net, "vss": "0"}
+    trim = bits(TRIM, 5)
+    lines = [cells["bias"], cells["cp"], path_cut(cells["vco"]),
+             f"vctl vctrl 0 {vctrl:.4f}", "vup up 0 0", f"vupb upb 0 {corner.vdd}", "vdn dn 0 0",
+             f"vdnb dnb 0 {corner.vdd}", pd]
+    lines += [f"vtrim{k} trim{k} 0 {bit * corner.vdd}" for k, bit in zip(range(4, -1, -1), trim)]
+    lines.append(corner.instance("xbias", "bias", {**supply, "ibn_vco": "ibn_out"}))
+    lines.append(corner.instance("xcp", "cp", supply))
+    lines += ["vibn ibn_out ibn 0", f"xvco {vdd_net} 0 vctrl ibn vco_path"]
+    return "\n".join(lines)
+
+
+def supply_sweep(corner):
+    """ibn, the copies' fixed current and the pmos diode's whole current against vdd from 1.71 to
+    1.89 V, vctrl held at the corner's vdd / 2; each one's change per volt as a share of its value
+    at the corner's vdd."""
+    data = corner.dir / "supply_sweep.dat"
+    data.unlink(missing_ok=True)
+    vctrl = corner.vdd / 2
+    deck = f"""* huespan ring bias supply sweep
+.include {corner.header_file}
+vddc vddc 0 {corner.vdd}
+{path_netlist(corner, "vddc", vctrl, "vpd pd 0 0")}
+.control
+dc vddc {SWEEP[0]} {SWEEP[1]} {SWEEP[2]}
+wrdata {data} i(vibn) i(v.xvco.vfloor) i(v.xvco.vdiode)
+.endc
+.end
+"""
+    ngspice(corner, "supply_sweep", deck)
+    supplies, columns = read_columns(data, 3)
+    if any(s != supplies[0] for s in supplies):
+        raise MeasureError("the supply sweep's columns have different supply points")
+    names = ("ibn", "floor", "starving")
+    currents = {name: [abs(x) for x in column] for name, column in zip(names, columns)}
+    slopes = {name: measure.supply_slope(supplies[0], values, corner.vdd) for name, values in currents.items()}
+    levels = {name: values[min(range(len(values)), key=lambda k: abs(supplies[0][k] - corner.vdd))]
+              for name, values in currents.items()}
+    return slopes, levels, vctrl
 
 
 def start_file(corner):
@@ -546,6 +633,9 @@ def main():
             say(f"osc: {net} is a port the core does not wire in this bench; left open as an output")
         say(f"osc: {corner.name}: pump window {lo:.3f} to {hi:.3f} V")
 
+        # sweep the supply over the ring's bias path
+        slopes, levels, sweep_vctrl = supply_sweep(corner)
+
         # run every band at the window's ends, fastest first, so that the slow ones can be sized from them
         spans = [{"band": b, "vctrl": v, "use": "span"} for b in range(15, -1, -1) for v in (lo, hi)]
         pool.add(spans, 1)
@@ -629,6 +719,13 @@ def main():
         ("f_low_need_mhz", min(390, 398 * (1 - d - 0.005)), ".1f", "398 (1 - d - 0.5 %), at most 390"),
         ("f_high_need_mhz", max(820, 800 * (1 + d + 0.005)), ".1f", "800 (1 + d + 0.5 %), at least 820"),
     ]
+    sweep = (f"run supply_sweep: bias block, the vco's current-setting path and an idle pump, vdd {SWEEP[0]} to "
+             f"{SWEEP[1]} V, vctrl {sweep_vctrl:.3f} V; per volt, as a share of the value at {vdd:g} V")
+    fig += [("ibn_supply_pct_per_v", 100 * slopes["ibn"], ".2f", f"ibn ({levels['ibn'] * 1e6:.2f} uA), {sweep}"),
+            ("floor_supply_pct_per_v", 100 * slopes["floor"], ".2f",
+             f"the ring's fixed starving current ({levels['floor'] * 1e6:.1f} uA), {sweep}"),
+            ("starving_supply_pct_per_v", 100 * slopes["starving"], ".2f",
+             f"the pmos diode's whole current ({levels['starving'] * 1e6:.1f} uA), {sweep}")]
     needed = measure.bands_needed(kvco[1] * 2 * KVCO_STEP, d)
     for name, value, fmt, where in fig:
         figure(name, value, fmt, where)

@@ -174,4 +174,72 @@ check("pool: nothing queued at first", pool.pending() == 0)
 pool.add([{"band": b, "vctrl": 0.9} for b in (3, 15, 0)], 1)
 check("pool: three points queued", pool.pending() == 3)
 
+# a quantity's change per volt of supply
+volts = [1.71 + 0.01 * k for k in range(19)]
+line = [100e-6 * (1 + 0.1 * (v - 1.8)) for v in volts]
+check("supply slope: 10 %/V about 1.8 V", abs(measure.supply_slope(volts, line, 1.8) - 0.1) < 1e-9)
+check("supply slope: referred to its value at 1.71 V",
+      abs(measure.supply_slope(volts, line, 1.71) - 0.1 / (1 - 0.009)) < 1e-9)
+falling = [100e-6 * (1 - 0.05 * (v - 1.8)) for v in volts]
+check("supply slope: a falling current gives a negative share", abs(measure.supply_slope(volts, falling, 1.8) + 0.05) < 1e-9)
+fails("supply slope: a sweep that falls in vdd fails", lambda: measure.supply_slope(volts[::-1], line[::-1], 1.8))
+fails("supply slope: a point outside the sweep fails", lambda: measure.supply_slope(volts, line, 1.95))
+fails("supply slope: a non-number fails", lambda: measure.supply_slope(volts, line[:-1] + [float("nan")], 1.8))
+fails("supply slope: two points fail", lambda: measure.supply_slope(volts[:2], line[:2], 1.71))
+
+# settling of a first-order step: 100 uA with tau 2 us, from 1 us
+tau, begin = 2e-6, 1e-6
+times = [k * 10e-9 for k in range(4001)]
+step = [0.0 if t < begin else 100e-6 * (1 - math.exp(-(t - begin) / tau)) for t in times]
+final = measure.final_value(times, step, 4e-6)
+check("final value: within 1e-6 of 100 uA", abs(final / 100e-6 - 1) < 1e-6)
+check("time constant: 2 us", abs(measure.tail_time_constant(times, step, final) / tau - 1) < 1e-3)
+for share in (0.002, 0.001):
+    expected = tau * math.log(1 / share)
+    got = measure.settling_time(times, step, begin, final, share)
+    check("settling: within %g %% after tau ln(1/share) (got %.3f us)" % (share * 100, got * 1e6),
+          abs(got - expected) < 15e-9)
+check("settling: a tighter share takes longer",
+      measure.settling_time(times, step, begin, final, 0.001) > measure.settling_time(times, step, begin, final, 0.002))
+slow = [0.0 if t < begin else 100e-6 * (1 - math.exp(-(t - begin) / 20e-6)) for t in times]
+fails("final value: a record still rising at its end fails", lambda: measure.final_value(times, slow, 4e-6))
+fails("settling: a record outside the band at its end fails",
+      lambda: measure.settling_time(times, slow, begin, 100e-6, 0.001))
+fails("time constant: an error that never falls below the lower share fails",
+      lambda: measure.tail_time_constant(times[:300], step[:300], final))
+fails("final value: a garbled record fails", lambda: measure.final_value(times, step[:-1] + [float("nan")], 4e-6))
+
+# the vco cut to its current-setting path
+fet = "sky130_fd_pr__{}fet_01v8 L=0.5 W=2 mult=1 m=1"
+vco = "\n".join([
+    ".subckt vco vdd vss vctrl ibn band0 ph0",
+    "XMNB ibn ibn sb vss " + fet.format("n"),
+    "XRSB vss sb vss sky130_fd_pr__res_high_po_1p41 L=55 mult=1 m=1",
+    "XMNI vbp ibn si vss " + fet.format("n"),
+    "XMPD vbp vbp vdd vdd " + fet.format("p"),
+    "XMND vbn vbn vss vss " + fet.format("n"),
+    "XCDP vdd vbp sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1",
+    "cw_vbp vbp vss 10f m=1",
+    "XMPH_a1 ph_a1 vbp vdd vdd " + fet.format("p"),
+    "XMP_a1 a1 b4 ph_a1 vdd " + fet.format("p"),
+    "XMNF_a1 nf_a1 vbn vss vss " + fet.format("n"),
+    "XMU0_a1 cb0_a1 vbp pu0_a1 vdd " + fet.format("p"),
+    "XMNB0 bandb0 band0 vss vss " + fet.format("n"),
+    "XCB0_a1 a1 cb0_a1 sky130_fd_pr__cap_mim_m3_1 W=1.35 L=1.35 MF=1 m=1",
+    "cw_a1 a1 vss 3f m=1",
+    "XMBN1_0 pi0 a1 vss vss " + fet.format("n"),
+    ".ends"])
+cut = osc.path_cut(vco)
+names = [line.split()[0] for line in cut.splitlines()[1:-1]]
+check("path cut: the bias path, the header and footer and the two probes are kept",
+      names == ["XMNB", "XRSB", "XMNI", "XMPD", "XMND", "XCDP", "cw_vbp", "XMPH_a1", "XMNF_a1", "vfloor", "vdiode"])
+check("path cut: the copies' drain goes through vfloor",
+      "XMNI floor ibn si vss" in cut and "vfloor floor vbp 0" in cut)
+check("path cut: the pmos diode's source goes through vdiode",
+      "XMPD vbp vbp vdd_diode vdd" in cut and "vdiode vdd vdd_diode 0" in cut)
+check("path cut: the band inverter, not the ibn diode, is dropped", "XMNB0" not in names and "XMNB" in names)
+fails("path cut: a vco without the copies fails", lambda: osc.path_cut(vco.replace("XMNI ", "XMNJ ")))
+fails("path cut: an element it does not know fails", lambda: osc.path_cut(vco.replace("cw_vbp vbp", "rw vbp")))
+fails("path cut: a netlist without the vco fails", lambda: osc.path_cut(vco.replace(".subckt vco ", ".subckt ring ")))
+
 print("test_measure: %d checks passed" % checks)
