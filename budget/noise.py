@@ -482,28 +482,50 @@ def reference_psd(loop, grid):
     return floor * np.abs(loopmodel.closed_loop(loop, grid)) ** 2
 
 
-def plot(grid, found, reference, path):
-    try:
-        import matplotlib
-    except ImportError:
-        sys.exit("noise: --plot needs matplotlib, which is not installed")
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+REFERENCE_COLUMN = "reference (assumed, not in the total)"
+OFFSET_COLUMN = "offset_hz"
 
-    figure, axes = plt.subplots(figsize=(6.4, 4.2), dpi=100)
-    for name, psd in found.items():
-        axes.semilogx(grid, 10 * np.log10(np.maximum(psd / 2, 1e-30)), label=name)
-    axes.semilogx(grid, 10 * np.log10(sum(found.values()) / 2), "k", linewidth=2, label="total")
-    axes.semilogx(grid, 10 * np.log10(reference / 2), "k:", label="reference (assumed, not in total)")
-    axes.set_ylim(-160, -60)
-    axes.set_xlabel("offset from 800 MHz (Hz)")
-    axes.set_ylabel("L(f) (dBc/Hz)")
-    axes.set_title("Phase noise by source, tt, estimate (schematic .noise, kicks, loop model)", fontsize=9)
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(path)
-    print(f"noise: wrote {path}")
+
+def write_densities(path, grid, found, reference, notes):
+    """Each source's output phase-noise density (one-sided, rad^2/Hz) against offset, one
+    tab-separated column a source, the reference last; notes go above as "# key: value"."""
+    grid = np.asarray(grid, dtype=float)
+    columns = {**found, REFERENCE_COLUMN: reference}
+    for name, psd in columns.items():
+        if "\t" in name or name == OFFSET_COLUMN:
+            raise ValueError(f"noise: {name!r} cannot name a column")
+        if np.shape(psd) != grid.shape or not np.all(np.isfinite(psd)) or np.any(np.asarray(psd) < 0):
+            raise ValueError(f"noise: {name} is not a finite density on the grid")
+    lines = ["# phase noise by source at the output, one-sided, rad^2/Hz; estimate from simulated "
+             ".noise and charge kicks"]
+    lines += [f"# {key}: {value}" for key, value in notes.items()]
+    lines.append("\t".join([OFFSET_COLUMN, *columns]))
+    data = np.column_stack([grid, *columns.values()])
+    lines += ["\t".join(f"{x:.6e}" for x in row) for row in data]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_densities(path):
+    """The offsets, each column by name and the notes of a file that write_densities wrote."""
+    notes, names, rows = {}, None, []
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("# ") and ": " in line and names is None:
+            key, value = line[2:].split(": ", 1)
+            notes[key] = value
+        elif line.startswith("#") or not line.strip():
+            continue
+        elif names is None:
+            names = line.split("\t")
+        else:
+            rows.append([float(x) for x in line.split("\t")])
+    if not names or names[0] != OFFSET_COLUMN or REFERENCE_COLUMN not in names:
+        raise ValueError(f"noise: {path} has no column line with {OFFSET_COLUMN} and the reference")
+    data = np.array(rows, dtype=float)
+    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(names) or not np.all(np.isfinite(data)):
+        raise ValueError(f"noise: {path} holds no usable densities")
+    if np.any(np.diff(data[:, 0]) <= 0) or np.any(data[:, 1:] < 0):
+        raise ValueError(f"noise: {path} has offsets that do not rise or a negative density")
+    return data[:, 0], {name: data[:, k] for k, name in enumerate(names) if k}, notes
 
 
 def run_all(work, point, runs=OFFSET_RUNS, isf=True, workers=2):
@@ -534,7 +556,6 @@ def main():
     parser.add_argument("--icp-unit-ua", type=float, default=2.0, help="pump current a trim step")
     parser.add_argument("--reuse", action="store_true", help="read the runs already in workdir")
     parser.add_argument("--no-isf", action="store_true", help="leave out the ring stages' term")
-    parser.add_argument("--plot", help="write the phase noise by source to this PNG")
     parser.add_argument("--workers", type=int, default=2, help="ngspice runs at once")
     args = parser.parse_args()
     work = Path(args.workdir).resolve()
@@ -578,8 +599,10 @@ def main():
         level = np.interp(math.log(offset), np.log(grid), whole) / 2
         print(f"phase_noise_dbc_hz[{offset / 1e6:g} MHz] = {10 * math.log10(level):.1f}")
     reference = jitter_seconds(grid, reference_psd(loop, grid))
-    if args.plot:
-        plot(grid, found, reference_psd(loop, grid), args.plot)
+    write_densities(work / "phase_noise.txt", grid, found, reference_psd(loop, grid),
+                    {"run": f"budget alone in {work}", "loop": "typical, this ring's Kvco",
+                     "point": f"band {point.band}, trim {point.trim}, vctrl {point.vctrl:.3f} V"})
+    print(f"noise: densities written to {work / 'phase_noise.txt'}")
     print(f"reference_jitter_ps = {reference * 1e12:.2f}  (assumed {REFERENCE_FLOOR_DBC:.0f} dBc/Hz floor at 50 MHz, not in the figure)")
 
 

@@ -186,14 +186,30 @@ def ring_points(corner, taps):
     return points
 
 
-def ring_pool(corner, points):
+def ring_pool(corner, points, tag="ring"):
     """The osc bench's ring sessions, the ring loaded as in the core, with the points queued fastest
     band first; the caller opens the sessions."""
     osc_corner = osc_bench.Corner(argparse.Namespace(corner=corner.name, vdd=corner.vdd, temp=corner.temp,
                                                      header=corner.header_file, workdir=str(corner.dir)))
-    pool = osc_bench.Pool(osc_corner, "ring")
+    pool = osc_bench.Pool(osc_corner, tag)
     pool.add(sorted(points, key=lambda p: (-p["band"], -p["vctrl"])), 1)
     return pool
+
+
+def lock_pushing(corner, band, vctrl):
+    """The ring's pushing at a lock point: its band and vctrl, vdd moved both ways, on one session."""
+    points = [{"band": band, "vctrl": vctrl, "vdd": corner.vdd + s * PUSH_STEP, "use": "push"} for s in (-1, 1)]
+    pool = ring_pool(corner, points, "push")
+    try:
+        pool.open(1)
+        pool.wait(points)
+        pool.close()
+    except BaseException:
+        pool.stop()
+        raise
+    say(f"pushing at the lock point: band {band} at {vctrl:.3f} V, {points[0]['f'] / 1e6:.2f} and "
+        f"{points[1]['f'] / 1e6:.2f} MHz at vdd {points[0]['vdd']:.3f} and {points[1]['vdd']:.3f} V")
+    return (points[1]["f"] - points[0]["f"]) / (points[1]["vdd"] - points[0]["vdd"])
 
 
 def ring_table(points, temp, vmid):
@@ -529,19 +545,32 @@ def measure_blocks(corner, taps, after=None):
 
 def jitter(corner, loop, pushing, point, decks):
     """The jitter budget at this corner (estimates from .noise and charge kicks), from the noise
-    decks this run made at the 800 MHz lock point, shaped by the loop there, with this bench's
-    pushing."""
+    decks this run made at the 800 MHz lock point, shaped by the loop there, with the pushing
+    measured at that point. Each source's density goes to noise/phase_noise.txt."""
     work = corner.dir / "noise"
     gains = decks.result()
     print(f"ring_gain_vbp_mhz_per_v = {gains['vbp'] / 1e6:.1f}")
     print(f"ring_gain_vbn_mhz_per_v = {gains['vbn'] / 1e6:.1f}")
-    noise.netlists_used(work)
+    used = noise.netlists_used(work)
     grid, found = noise.budget(work, loop, pushing, point)
-    total = 0.0
+    total, parts = 0.0, {}
     for name, psd in found.items():
         part = noise.jitter_seconds(grid, psd)
+        parts[name] = part
         total += part ** 2
         print(f"jitter_ps_{re.sub(r'[^a-z]+', '_', name.lower()).strip('_')} = {part * 1e12:.2f}")
+    shape = budget_loop.figures(loop)
+    notes = {"run": f"model bench at {corner.name}, schematic", "folder": str(corner.dir),
+             "netlists": ", ".join(f"{block} {stamp}" for block, stamp in sorted(used.items())),
+             "point": f"band {point.band}, trim {point.trim}, vctrl {point.vctrl:.3f} V",
+             "loop": f"fitted at the lock point, -3 dB {shape['bandwidth_hz'] / 1e6:.3f} MHz, peaking "
+                     f"{shape['peaking_db']:.2f} dB, Kvco {loop.kvco / 1e6:.1f} MHz/V",
+             "pushing_mhz_per_v": f"{pushing / 1e6:.1f}",
+             "supply_noise": f"{noise.SUPPLY_NOISE * 1e9:.0f} nV/rtHz white, assumed",
+             "jitter_ps": f"{math.sqrt(total) * 1e12:.2f}"}
+    notes.update({f"jitter_ps[{name}]": f"{part * 1e12:.2f}" for name, part in parts.items()})
+    noise.write_densities(work / "phase_noise.txt", grid, found, noise.reference_psd(loop, grid), notes)
+    say(f"phase noise by source written to {work / 'phase_noise.txt'}")
     return math.sqrt(total)
 
 
@@ -726,7 +755,7 @@ def main():
     report_fit(corner, fit)
 
     # lock at 800 MHz first where jitter is judged: the noise decks run at that point beside the rest
-    first, decks, noise_pool = None, None, ThreadPoolExecutor(1)
+    first, decks, pushed, noise_pool = None, None, None, ThreadPoolExecutor(2)
     if corner.name in JITTER_CORNERS:
         first = lock_point(corner, params, table_file, RATIO_EMI)
         if first["locked"] != 1 or first["cal_err"] != 0 or first["failures"] != 0:
@@ -736,6 +765,7 @@ def main():
         say(f"noise decks at band {point.band}, trim {point.trim}, vctrl {point.vctrl:.3f} V, reset pulse "
             f"{fit['t_reset'] * 1e12:.0f} ps, static phase error {point.static_error * 1e12:.1f} ps")
         decks = noise_pool.submit(noise.run_all, corner.dir / "noise", point, workers=RUNS_AT_ONCE)
+        pushed = noise_pool.submit(lock_pushing, corner, point.band, point.vctrl)
 
     # lock at every eighth of the ratio range around the logic, the scenarios beside them
     with ThreadPoolExecutor(1) as beside:
@@ -789,7 +819,9 @@ def main():
         if not at_800:
             sys.exit("model: no lock at 800 MHz for the jitter budget")
         loop = lock_loop(at_800[0], fit)
-        seconds = jitter(corner, loop, fit["pushing"], point, decks)
+        pushing = pushed.result()
+        print(f"pushing_lock_mhz_per_v = {pushing / 1e6:.0f}")
+        seconds = jitter(corner, loop, pushing, point, decks)
         say("jitter: estimate from .noise of the pump, bias and ring and charge kicks on the ring, shaped by "
             "the loop at the 800 MHz lock point")
         print(f"jitter_ps = {seconds * 1e12:.2f}")

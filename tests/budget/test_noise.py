@@ -114,6 +114,43 @@ class ReadTest(unittest.TestCase):
                 noise.read_columns(Path(folder) / "none.dat")
 
 
+class DensityFileTest(unittest.TestCase):
+    def test_round_trip(self):
+        print("noise: densities written and read back, notes and columns in order", flush=True)
+        grid = np.logspace(4, math.log10(25e6), 50)
+        found = {"pump": 1e-14 * np.ones_like(grid), "ring stages": 1e-2 / grid ** 2}
+        reference = 3e-15 * np.ones_like(grid)
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "phase_noise.txt"
+            noise.write_densities(path, grid, found, reference, {"run": "test", "jitter_ps": "1.00"})
+            offsets, columns, notes = noise.read_densities(path)
+        np.testing.assert_allclose(offsets, grid, rtol=1e-6)
+        self.assertEqual(list(columns), ["pump", "ring stages", noise.REFERENCE_COLUMN])
+        np.testing.assert_allclose(columns["ring stages"], 1e-2 / grid ** 2, rtol=1e-6)
+        np.testing.assert_allclose(columns[noise.REFERENCE_COLUMN], 3e-15, rtol=1e-6)
+        self.assertEqual(notes, {"run": "test", "jitter_ps": "1.00"})
+
+    def test_rejects(self):
+        print("noise: density files, garbled, short, falling and missing", flush=True)
+        grid = np.logspace(4, 7, 10)
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "phase_noise.txt"
+            with self.assertRaises(ValueError):
+                noise.write_densities(path, grid, {"pump": np.ones(9)}, np.ones_like(grid), {})
+            with self.assertRaises(ValueError):
+                noise.write_densities(path, grid, {"pump": -np.ones_like(grid)}, np.ones_like(grid), {})
+            noise.write_densities(path, grid, {"pump": np.ones_like(grid)}, np.ones_like(grid), {})
+            text = path.read_text()
+            for bad in (text.replace("offset_hz", "hz"), text.replace(noise.REFERENCE_COLUMN, "ref"),
+                        text.rsplit("\n", 10)[0], text.replace("1.000000e+04", "nan"),
+                        text.replace("1.000000e+07", "1.000000e+03")):
+                path.write_text(bad)
+                with self.assertRaises(ValueError):
+                    noise.read_densities(path)
+            with self.assertRaises(OSError):
+                noise.read_densities(Path(folder) / "none.txt")
+
+
 class WeightTest(unittest.TestCase):
     """The ring's frequency noise is the sum of each node's gain times its voltage, taken in
     one .noise run so that the two nodes' correlation is kept."""
