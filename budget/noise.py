@@ -600,8 +600,12 @@ def main():
         print(f"phase_noise_dbc_hz[{offset / 1e6:g} MHz] = {10 * math.log10(level):.1f}")
     reference = jitter_seconds(grid, reference_psd(loop, grid))
     write_densities(work / "phase_noise.txt", grid, found, reference_psd(loop, grid),
-                    {"run": f"budget alone in {work}", "loop": "typical, this ring's Kvco",
-                     "point": f"band {point.band}, trim {point.trim}, vctrl {point.vctrl:.3f} V"})
+                    {"run": f"budget alone in {work}, schematic",
+                     "loop": f"typical, this ring's Kvco, -3 dB {found_loop['bandwidth_hz'] / 1e6:.3f} MHz",
+                     "point": f"band {point.band}, trim {point.trim}, vctrl {point.vctrl:.3f} V",
+                     "pushing_mhz_per_v": f"{pushing / 1e6:.1f}",
+                     "supply_noise": f"{SUPPLY_NOISE * 1e9:.0f} nV/rtHz white, assumed",
+                     "jitter_ps": f"{math.sqrt(total) * 1e12:.2f}"})
     print(f"noise: densities written to {work / 'phase_noise.txt'}")
     print(f"reference_jitter_ps = {reference * 1e12:.2f}  (assumed {REFERENCE_FLOOR_DBC:.0f} dBc/Hz floor at 50 MHz, not in the figure)")
 

@@ -91,7 +91,7 @@ follows.
 | ring starving bias | `.noise` of a weighted output, Kp v(vbp) + Kn v(vbn), with Kp and Kn the ring's gain in Hz per volt on each node; ring fed by a bench current equal to the bias block's | 1 / f^2, as R |
 | bias, ring reference | the same with ibn from the bias block, less the ring alone | as R |
 | ring stages | each stage's header, footer and latch header and footer: their current noise from `.noise` of a copy biased at the op's vbp and vbn in saturation, and the sensitivity of the ring's phase to charge at their drain node from 20 kicks of 2 fC in one transient | 8 stages, the sensitivity's mean for flicker and its rms for white noise, over f^2, then as R |
-| supply | the ring's pushing times an assumed white 100 nV/rtHz on vdd | as R |
+| supply | the ring's pushing at the lock point (DC, the bias's share included) times an assumed white 100 nV/rtHz on vdd | as R |
 
 vbp drives the headers and vbn the footers, and a noise current in the starving bias moves
 both nodes at once. The weighted output is a noiseless VCVS whose output is Kp v(vbp) +
@@ -127,7 +127,8 @@ netlist.
 
 The model bench runs the budget at tt: after the blocks are measured it locks at 800 MHz first,
 starts the noise decks at that point on three runs, and locks the other ratios beside them. The
-loop is the one fitted at that lock point, with the bench's own Kvco and pushing. You can also
+loop is the one fitted at that lock point, with the bench's own Kvco, and the pushing is measured
+there too: two ring runs at the lock point's band and vctrl with vdd moved by +/- 50 mV. You can also
 run the budget alone at a lock point you give. It then takes Kvco and the pushing from four
 more offset runs and uses the typical loop of the section above with that Kvco:
 
@@ -164,12 +165,14 @@ assumed and with the pushing, which is mostly the ring's own now that no share o
 vdd.
 
 The budget run alone at the lock point of the tree before the bias was changed (band 13,
-trim 3, vctrl 0.860 V, reset pulse 153 ps, static phase error -14.1 ps, the typical loop with
-the offset runs' Kvco) shows what the method alone changes on that circuit. The first row is
-the former method (`noise.py` of commit c1ac29d run without its kick decks), with the stages'
-3.16 ps of the second row added:
+trim 3, vctrl 0.860 V, reset pulse 153 ps, static phase error -14.1 ps) shows what the method
+alone changes on that circuit. Both rows use the typical loop of the Loop section at N 16 with
+trim 3's 26 uA and the Kvco of that run's own offset runs, not a loop fitted at a lock point, so
+they compare the two methods with each other and not with the model bench's figures above. The
+first row is the former method (`noise.py` of commit c1ac29d run without its kick decks), with
+the stages' 3.16 ps of the second row added:
 
-| method, same circuit | ring starving bias | bias, ring reference | supply | total |
+| method, same circuit, typical loop | ring starving bias | bias, ring reference | supply | total |
 |---|---:|---:|---:|---:|
 | whole Kvco on vbn, decks at band 13, 0.9 V, trim 11 | 33.11 ps | 18.67 ps | 9.30 ps | 39.29 ps |
 | weighted vbp and vbn at the lock point | 24.77 ps | 17.28 ps | 8.37 ps | 31.53 ps |

@@ -453,6 +453,20 @@ measured load beside its figures.
   Fix: the decks have no time-out of their own; the bench's limit in the configuration (now
   45 minutes) stops it.
 
+## Ring bias: supply figures
+
+- The vco document gave ibn's change with the supply as about 1 %/V, an estimate from the V/R
+  share alone. A DC sweep of the bias block and the vco's current-setting path from 1.71 to
+  1.89 V gives 9.7 to 10.1 %/V for ibn and 10.8 to 11.4 %/V for the ring's fixed starving
+  current over the three corners. Cause: the beta-multiplier core has no cascodes, and its own
+  current moves about 13 %/V at tt; the output pfets add only a few %/V. Fix: the osc bench now
+  sweeps the path at every corner and prints the three figures, and the documents state them.
+  No device was changed, because the spur figure assumes a quiet supply.
+- The pushing in the jitter budget was taken at band 13 and vmid (and in the vco document at a
+  vctrl interpolated between the window's ends), not where the loop settles. Fix: the model
+  bench measures the pushing again at the 800 MHz lock point, on the loaded ring with the lock
+  point's band and vctrl, and the budget's supply term uses that figure.
+
 ## Oscillator bench run time
 
 - The ring decks ran at a 30 ps largest step, not the 25 ps the bench named: `f"{25e-12:.0e}"`

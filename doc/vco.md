@@ -36,24 +36,26 @@ with temperature and neither share follows the supply. A low-pass filters its fi
   pfet_01v8_lvt, because the standard pfet has |Vth| near 1 V at L 0.5. vbp and vbn are
   bypassed by 0.18 pF MIM capacitors.
 - Start-up. The low-pass must settle before the first band count, since the count assumes the
-  final floor current. The sequencer's bias wait (1,024 reference cycles, 20.48 us) is longer
-  than 8 tau at the largest RC, which is at ss_hot (res and cap high). In a transistor run of the
-  bias block and the vco at ss_hot, from pd falling, the copies' current is within 0.2 % of its
-  final value after 15.3 us, and the tail's time constant is 2.25 us (8 tau is 18.0 us). That
-  run used the vco of commit 778b358, whose floor path (diode, low-pass, copies) is the one
-  drawn now; only the nmos diode and its copy have changed since. Its ring stayed at its
-  operating point and did not oscillate. The same run on the present netlists started the ring
-  and had reached only 14.4 us after 10 minutes, so it was stopped. The preset wait of 81.92 us
-  follows the bias wait before the first count.
+  final floor current. The sequencer's bias wait (1,024 reference cycles, 20.48 us) must cover it
+  at the largest RC, which is at ss_hot (res and cap high). The start-up run below puts pd low
+  1 us into a transient of the bias block, an idle pump and the vco's current-setting path, and
+  times the fixed starving current (the copies' drain current) to its final value. The ring's
+  inverters, latches, band bank and phase buffers are left out of that run, so that it takes
+  seconds instead of hours. Its headers and footers stay as the gate load on vbp and vbn, and the
+  floor current does not pass through the ring. The preset wait of 81.92 us follows the bias
+  wait before the first count.
 - Temperature. The bias block's beta-multiplier current rises about 40 % from -40 to 125 C,
   while its Vgs/R current (the core's nmos Vgs, flat within 3 mV over temperature and supply,
   over res_high_po) falls about 8 %. ibn takes about a third of the first and two thirds of the
   second (bias devices MPOV and MPOVR), which leaves the ring's frequency at vmid within about
   2 % over temperature in the top band. The low bands, whose load is mostly the bank's MIM
   capacitance, still drift 4 to 8 % (see Figures).
-- Supply. No part of ibn takes its voltage from vdd, so ibn moves about 1 %/V with the supply
-  (5 %/V when its second share was vdd/3 over a resistor). The rest of the pushing is the
-  ring's own.
+- Supply. ibn takes no voltage from vdd, but its beta-multiplier core has no cascodes, so its
+  currents still follow the supply: ibn moves about 10 %/V and the fixed starving current about
+  11 %/V (see Supply below). A probed copy of the tt sweep puts the core's own current at 13 %/V,
+  the core share of ibn at 16 %/V and the Vgs/R share at 7 %/V. Output pfets of a longer L or with
+  cascodes would remove only the few %/V their own drain voltage adds, since the core sets the rest.
+  The spur figure assumes a quiet supply (see the budget document), so the output pfets are kept.
 - Ring. a_k = not a_(k-1), b_k = not b_(k-1), closed by a1 = not b4, b1 = not a4. The main
   inverter is Wp 4 / Wn 2 um (L 0.15); latch inverters and their starving pairs are 3/4 of
   that. Phases ph0..ph7 are buffered a1, b2, a3, b4, b1, a2, b3, a4.
@@ -92,7 +94,7 @@ off vdd (the CI run in the README).
 | overlap that the drift needs, 2d + 1 % (%) | 9.3 | 9.2 | 14.2 | 16.1 | 5.5 | 8.3 |
 | drift d at vmid, -40 to 125 C, worst of bands 0 and 15 (%) | 4.14 | 4.10 | 6.61 | 7.56 | 2.23 | 3.66 |
 | least Kvco over vmid +/- 0.25 V, bands 0 and 15 (f per V) | 0.53 | 0.49 | 0.39 | 0.38 | 0.65 | 0.60 |
-| supply pushing near 800 MHz (MHz/V) | 194 | 361 | 326 | 487 | 205 | 313 |
+| supply pushing near 800 MHz, at the interpolated vctrl below (MHz/V) | 194 | 361 | 326 | 487 | 205 | 313 |
 
 The range budget holds at every corner: the bands reach below 398 (1 - d - 0.5 %) and 390 MHz
 and above 800 (1 + d + 0.5 %) and 820 MHz, and adjacent bands share more than 2d + 1 % of f.
@@ -134,9 +136,12 @@ Every band at the two ends of that corner's pump window, in MHz:
 | 15 | 817.0 | 1252.1 | 702.0 | 960.6 | 953.6 | 1617.0 |
 
 - Near 800 MHz: at tt band 13 at 0.799 V, at ss_hot band 15 at 0.680 V, at ff_cold band 9 at
-  1.026 V (interpolated between the window's ends).
-- Pushing is measured with the whole supply moved by +/- 50 mV at that point. No share of ibn
-  follows vdd any more; what is left is the ring's own pushing and the bias's small remainder.
+  1.026 V (interpolated between the window's ends). These are not lock points. The loop settles
+  where the logic's band and trim put it, so the pushing the budget uses is measured again at the
+  lock point (see Supply below).
+- Pushing is measured with the whole supply moved by +/- 50 mV at that point, so it holds the
+  bias's share (the starving current's own change with vdd) as well as the ring's. It is a DC
+  figure.
 - Ring power at tt: 1.76 mW from the vco's own supply (ring, its bias and the phase buffers)
   at 802.5 MHz, band 13, vctrl 0.93 V, in a deck of the ring alone (since removed), with the
   former bias. The quiet bias adds 0.53 mA at tt, 0.96 mW (25 uA in the bias block and 506 uA in
@@ -149,6 +154,47 @@ Every band at the two ends of that corner's pump window, in MHz:
   and holds there (715.7 to 716.2 MHz in 10 ns windows up to 105 ns after it), so the off
   plates do not creep.
 
+## Supply and start-up (schematic)
+
+The supply sweep is a DC run of the bias block, an idle pump at trim 11 and the vco's
+current-setting path, with vdd swept from 1.71 to 1.89 V and vctrl held at the corner's vdd / 2.
+Each figure is the least-squares slope over the sweep as a share of the value at the corner's
+vdd. The osc bench prints these three figures at every corner (`ibn_supply_pct_per_v`,
+`floor_supply_pct_per_v`, `starving_supply_pct_per_v`). The table comes from
+`benches/osc/bias_path.py supply` at each corner on the netlists of commit 1ae392e, with the
+corner header that sign-off writes.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---:|---:|---:|
+| ibn (uA) | 22.73 | 19.99 | 26.52 |
+| ibn change with vdd (%/V) | 9.68 | 10.07 | 9.70 |
+| fixed starving current, the copies' (uA) | 135.99 | 119.46 | 158.84 |
+| its change with vdd (%/V) | 10.85 | 11.39 | 10.79 |
+| whole starving current, the pmos diode's, at vdd / 2 (uA) | 203.88 | 176.67 | 242.77 |
+| its change with vdd (%/V) | 7.85 | 8.28 | 7.70 |
+
+At the 800 MHz lock point the model bench measures the pushing on the loaded ring, band and
+vctrl as the logic left them, with vdd moved by +/- 50 mV (`pushing_lock_mhz_per_v`). At tt
+(LOCK_PUSH_RESULT)
+
+The start-up run (`benches/osc/bias_path.py startup`, same netlists and headers) holds pd high
+with the supply up, pulls it low at 1 us through 2 kOhm with a 100 ps edge, and records the
+fixed starving current for 40 us with a 20 ns largest step. Its final value is the mean of the
+last 4 us, which must hold within 0.01 %. The time constant is fitted to the tail between 2 %
+and 0.1 % of error. The times count from pd falling. A run of the ss_hot deck with a 5 ns step
+and reltol 1e-4 moved the 0.1 % time by 14 ns.
+
+| figure | ss_hot | ff_cold |
+|---|---:|---:|
+| final fixed starving current (uA) | 119.46 | 158.84 |
+| time constant of the tail (us) | 2.27 | 1.31 |
+| within 0.2 % of the final value (us) | 15.56 | 9.07 |
+| within 0.1 % of the final value (us) | 17.12 | 9.97 |
+| 8 time constants (us) | 18.2 | 10.5 |
+
+The bias wait of 20.48 us covers the slowest case (0.1 % at ss_hot) by 3.4 us. The run starts
+from pd falling with vdd already up. A supply ramp was not simulated, and tt was not run.
+
 ![tuning curves](vco_tuning.png)
 
 ## Run it
@@ -159,6 +205,8 @@ signoff sim signoff/huespan.toml osc --corner tt        # also ss_hot, ff_cold
 python3 tests/osc/test_measure.py
 python3 scripts/vco_plot.py -o doc/vco_tuning.png tt.log ss_hot.log ff_cold.log
 python3 benches/osc/band_step.py --header HEADER   # ff_cold band 7 to 8; HEADER as signoff writes it
+python3 benches/osc/bias_path.py supply --corner tt    # the supply sweep alone, seconds
+python3 benches/osc/bias_path.py startup --corner ss_hot   # also ff_cold, seconds
 ```
 
 `vco_plot.py` reads the bench's printout (`command.log` in the run folder under
