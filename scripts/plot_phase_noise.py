@@ -4,6 +4,7 @@
 import argparse
 import math
 import sys
+import textwrap
 from pathlib import Path
 
 import numpy as np
@@ -58,7 +59,7 @@ def main():
     shares = {source: noise.jitter_seconds(offsets[inside], psd[inside]) * 1e12 for source, psd in columns.items()}
 
     # draw each source, largest first, then the total and the reference
-    figure, axes = plt.subplots(figsize=(6.4, 4.4), dpi=100)
+    figure, axes = plt.subplots(figsize=(8.4, 4.4), dpi=90)
     for source in sorted(columns, key=lambda x: -shares[x]):
         axes.semilogx(offsets, dbc(columns[source]), linewidth=1.2, label=f"{source}: {shares[source]:.2f} ps")
     axes.semilogx(offsets, dbc(total), "k", linewidth=2, label=f"total: {jitter:.2f} ps rms")
@@ -70,11 +71,11 @@ def main():
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_title(f"Phase noise by source, 800 MHz, N 16 (estimate), run {name}", fontsize=9)
     axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=7, loc="lower left")
+    axes.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1.0), borderaxespad=0)
     caption = (f"Estimate from simulated .noise and charge kicks on the schematic, shaped by the loop "
                f"({notes.get('loop', 'loop not noted')}); {notes.get('point', '')}; "
                f"supply {notes.get('supply_noise', 'not noted')}; rms over 10 kHz to 25 MHz.")
-    figure.text(0.01, 0.01, caption, fontsize=6, wrap=True)
+    figure.text(0.01, 0.01, "\n".join(textwrap.wrap(caption, 170)), fontsize=6)
     figure.tight_layout(rect=(0, 0.06, 1, 1))
     figure.savefig(args.png)
     print(f"plot_phase_noise: {len(columns)} sources, total {jitter:.2f} ps; wrote {args.png}")

@@ -140,29 +140,63 @@ python3 budget/noise.py --workdir /tmp/budget-noise --band 13 --trim 3 --vctrl 0
 ### Results at tt
 
 Every figure below is an estimate from the schematic's `.noise`, offset and kick runs through the
-loop model, made by the model bench at tt (`signoff sim signoff/huespan.toml model --corner tt`
-on the netlists of commit f9e847b). The bench locked 800 MHz in band 13 with trim 2 at vctrl
-0.847 V and measured a reset pulse of 153 ps and a static phase error of -14.2 ps, so the pump
-conducts for 0.80 % of each period. The offset runs gave -1123.2 MHz/V on vbp and
-+1212.0 MHz/V on vbn, and the ring runs of the same bench a pushing of 301 MHz/V.
+loop model, made by the model bench at tt (`signoff sim signoff/huespan.toml model --corner tt
+--out build/runs/model_tt` on the netlists of commit 040d9bd). The bench locked 800 MHz in band 13
+with trim 3 at vctrl 0.853 V and measured a reset pulse of 153 ps and a static phase error of
+-14.2 ps, so the pump conducts for 0.80 % of each period. The loop is the one fitted at that lock
+point (Kvco 494.5 MHz/V, -3 dB 2.047 MHz, peaking 0.97 dB). The offset runs gave -1114.6 MHz/V
+on vbp and +1197.8 MHz/V on vbn. The pushing at the lock point, from two ring runs of the same
+bench at band 13 and 0.853 V with vdd at 1.75 and 1.85 V, is 252 MHz/V, against 301 MHz/V at
+band 13 and vmid, which the same bench prints for the model's own parameter.
 
-| source | rms jitter, 10 kHz to 25 MHz |
+| source | rms jitter, 10 kHz to 25 MHz | share of the total power |
+|---|---:|---:|
+| ring starving bias | 5.60 ps | 35.3 % |
+| supply, assumed 100 nV/rtHz | 5.48 ps | 33.8 % |
+| ring stages (kicks and device noise) | 3.94 ps | 17.5 % |
+| bias block, ring reference | 3.11 ps | 10.9 % |
+| filter R | 1.42 ps | 2.3 % |
+| pump | 0.49 ps | 0.3 % |
+| bias block, pump reference | 0.01 ps | 0.0 % |
+| total (rss) | 9.43 ps | |
+
+![phase noise by source](phase_noise.png)
+
+The plot shows each source's phase noise and the total at the output. It is drawn by
+`scripts/plot_phase_noise.py` from `noise/phase_noise.txt`, which the model bench writes in its
+run folder (each source's density against offset, with the run's lock point, loop and jitter
+figures above it), and the script stops if the densities do not give the jitter that the run
+printed:
+
+```
+python3 scripts/plot_phase_noise.py build/runs/model_tt doc/phase_noise.png
+```
+
+The ring's bias no longer dominates on its own. Its fixed part reaches the ring through a
+low-pass of about 100 kHz and degenerated mirrors, and its diodes are four and eight units of the
+former ones, so what is left is mostly the diodes' and the V-to-I's own flicker near the loop's
+bandwidth. The assumed supply noise is as large. It scales with the density assumed and with the
+pushing, which is a DC figure and holds the bias's share: the ring's starving current moves about
+8 %/V with vdd at vctrl = vdd / 2 (vco document, Supply and start-up).
+
+The pump bench's spur figure assumes a quiet supply. With the pushing at the lock point, a
+ripple of 1 mV peak at 50 MHz on vdd would give a spur of about -52 dBc, and the specification's
+-35 dBc would be reached at about 7.0 mV peak (20 log10 of P A / (2 f_ref), P the pushing and A
+the ripple).
+
+The other figures of the same run:
+
+| figure | value |
 |---|---:|
-| supply, assumed 100 nV/rtHz | 6.74 ps |
-| ring starving bias | 5.96 ps |
-| ring stages (kicks and device noise) | 3.99 ps |
-| bias block, ring reference | 3.40 ps |
-| filter R | 1.48 ps |
-| pump | 0.49 ps |
-| bias block, pump reference | 0.00 ps |
-| total (rss) | 10.53 ps |
+| least and greatest -3 dB bandwidth over the lock points | 1.634 and 2.208 MHz |
+| greatest peaking | 1.143 dB |
+| EMI reduction, 0.5 % down-spread at 800 MHz (ideal triangle 13.80 dB) | 13.84 dB |
+| lock points judged, of 65; cal_err raised | 65; none |
+| the logic's scenarios around the fit: run, failed checks | 15, 4 |
+| bench time, beside other runs on the machine | 50.8 minutes, 89.2 core-minutes |
 
-The ring's bias no longer dominates. Its fixed part reaches the ring through a low-pass of
-about 100 kHz and degenerated mirrors, and its diodes are four and eight units of the former
-ones, so what is left is mostly the diodes' and the V-to-I's own flicker near the loop's
-bandwidth. The assumed supply noise is now the largest term. It scales with the density
-assumed and with the pushing, which is mostly the ring's own now that no share of ibn follows
-vdd.
+The four failed checks are "15 -> 16 must recalibrate", the two neighbour-band cases, which find
+no neighbour case on the fitted curves, and the recheck's STATUS check.
 
 The budget run alone at the lock point of the tree before the bias was changed (band 13,
 trim 3, vctrl 0.860 V, reset pulse 153 ps, static phase error -14.1 ps) shows what the method

@@ -455,9 +455,8 @@ measured load beside its figures.
 
 ## Ring bias: supply figures
 
-- The vco document gave ibn's change with the supply as about 1 %/V, an estimate from the V/R
-  share alone. A DC sweep of the bias block and the vco's current-setting path from 1.71 to
-  1.89 V gives 9.7 to 10.1 %/V for ibn and 10.8 to 11.4 %/V for the ring's fixed starving
+- The vco document gave ibn's change with the supply as about 1 %/V. A DC sweep of the bias
+  block and the vco's current-setting path from 1.71 to 1.89 V gives 9.7 to 10.1 %/V for ibn and 10.8 to 11.4 %/V for the ring's fixed starving
   current over the three corners. Cause: the beta-multiplier core has no cascodes, and its own
   current moves about 13 %/V at tt; the output pfets add only a few %/V. Fix: the osc bench now
   sweeps the path at every corner and prints the three figures, and the documents state them.
@@ -465,7 +464,10 @@ measured load beside its figures.
 - The pushing in the jitter budget was taken at band 13 and vmid (and in the vco document at a
   vctrl interpolated between the window's ends), not where the loop settles. Fix: the model
   bench measures the pushing again at the 800 MHz lock point, on the loaded ring with the lock
-  point's band and vctrl, and the budget's supply term uses that figure.
+  point's band and vctrl, and the budget's supply term uses that figure. At tt it reads
+  252 MHz/V at band 13 and 0.853 V, against 301 MHz/V at vmid. The supply term falls from 6.74
+  to 5.48 ps and the estimate from 10.53 to 9.43 ps (model bench at tt, commit 040d9bd), the lock
+  point having also moved from trim 2 at 0.847 V to trim 3 at 0.853 V.
 
 ## Oscillator bench run time
 

@@ -161,8 +161,9 @@ current-setting path, with vdd swept from 1.71 to 1.89 V and vctrl held at the c
 Each figure is the least-squares slope over the sweep as a share of the value at the corner's
 vdd. The osc bench prints these three figures at every corner (`ibn_supply_pct_per_v`,
 `floor_supply_pct_per_v`, `starving_supply_pct_per_v`). The table comes from
-`benches/osc/bias_path.py supply` at each corner on the netlists of commit 1ae392e, with the
-corner header that sign-off writes.
+`benches/osc/bias_path.py supply` at each corner on the netlists of commit 1ae392e, with a corner
+header that the script writes line for line as sign-off does. The osc bench run at tt (outside
+sign-off, two ring sessions) printed the same three figures.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---:|---:|---:|
@@ -174,8 +175,13 @@ corner header that sign-off writes.
 | its change with vdd (%/V) | 7.85 | 8.28 | 7.70 |
 
 At the 800 MHz lock point the model bench measures the pushing on the loaded ring, band and
-vctrl as the logic left them, with vdd moved by +/- 50 mV (`pushing_lock_mhz_per_v`). At tt
-(LOCK_PUSH_RESULT)
+vctrl as the logic left them, with vdd moved by +/- 50 mV (`pushing_lock_mhz_per_v`). Its run at
+tt (`signoff sim signoff/huespan.toml model --corner tt`, netlists of commit 040d9bd, schematic)
+locked in band 13 at vctrl 0.853 V and read 787.70 and 812.93 MHz at 1.75 and 1.85 V, which is
+252 MHz/V. The same bench reads 301 MHz/V at band 13 and vmid (0.901 V), and the osc bench
+194 MHz/V at 0.799 V, so the pushing rises with vctrl and must be taken where the loop settles.
+If the frequency followed the starving current in proportion, its 7.85 %/V at tt would account
+for about 60 MHz/V of that (an estimate, not a run); the rest is the ring's own.
 
 The start-up run (`benches/osc/bias_path.py startup`, same netlists and headers) holds pd high
 with the supply up, pulls it low at 1 us through 2 kOhm with a 100 ps edge, and records the
