@@ -91,7 +91,7 @@ follows.
 | ring starving bias | `.noise` of a weighted output, Kp v(vbp) + Kn v(vbn), with Kp and Kn the ring's gain in Hz per volt on each node; ring fed by a bench current equal to the bias block's | 1 / f^2, as R |
 | bias, ring reference | the same with ibn from the bias block, less the ring alone | as R |
 | ring stages | each stage's header, footer and latch header and footer: their current noise from `.noise` of a copy biased at the op's vbp and vbn in saturation, and the sensitivity of the ring's phase to charge at their drain node from 20 kicks of 2 fC in one transient | 8 stages, the sensitivity's mean for flicker and its rms for white noise, over f^2, then as R |
-| supply | the ring's pushing times an assumed white 100 nV/rtHz on vdd | as R |
+| supply | the ring's pushing at the lock point (DC, the bias's share included) times an assumed white 100 nV/rtHz on vdd | as R |
 
 vbp drives the headers and vbn the footers, and a noise current in the starving bias moves
 both nodes at once. The weighted output is a noiseless VCVS whose output is Kp v(vbp) +
@@ -127,7 +127,8 @@ netlist.
 
 The model bench runs the budget at tt: after the blocks are measured it locks at 800 MHz first,
 starts the noise decks at that point on three runs, and locks the other ratios beside them. The
-loop is the one fitted at that lock point, with the bench's own Kvco and pushing. You can also
+loop is the one fitted at that lock point, with the bench's own Kvco, and the pushing is measured
+there too: two ring runs at the lock point's band and vctrl with vdd moved by +/- 50 mV. You can also
 run the budget alone at a lock point you give. It then takes Kvco and the pushing from four
 more offset runs and uses the typical loop of the section above with that Kvco:
 
@@ -139,37 +140,73 @@ python3 budget/noise.py --workdir /tmp/budget-noise --band 13 --trim 3 --vctrl 0
 ### Results at tt
 
 Every figure below is an estimate from the schematic's `.noise`, offset and kick runs through the
-loop model, made by the model bench at tt (`signoff sim signoff/huespan.toml model --corner tt`
-on the netlists of commit f9e847b). The bench locked 800 MHz in band 13 with trim 2 at vctrl
-0.847 V and measured a reset pulse of 153 ps and a static phase error of -14.2 ps, so the pump
-conducts for 0.80 % of each period. The offset runs gave -1123.2 MHz/V on vbp and
-+1212.0 MHz/V on vbn, and the ring runs of the same bench a pushing of 301 MHz/V.
+loop model, made by the model bench at tt (`signoff sim signoff/huespan.toml model --corner tt
+--out build/runs/model_tt` on the netlists of commit 040d9bd). The bench locked 800 MHz in band 13
+with trim 3 at vctrl 0.853 V and measured a reset pulse of 153 ps and a static phase error of
+-14.2 ps, so the pump conducts for 0.80 % of each period. The loop is the one fitted at that lock
+point (Kvco 494.5 MHz/V, -3 dB 2.047 MHz, peaking 0.97 dB). The offset runs gave -1114.6 MHz/V
+on vbp and +1197.8 MHz/V on vbn. The pushing at the lock point, from two ring runs of the same
+bench at band 13 and 0.853 V with vdd at 1.75 and 1.85 V, is 252 MHz/V, against 301 MHz/V at
+band 13 and vmid, which the same bench prints for the model's own parameter.
 
-| source | rms jitter, 10 kHz to 25 MHz |
+| source | rms jitter, 10 kHz to 25 MHz | share of the total power |
+|---|---:|---:|
+| ring starving bias | 5.60 ps | 35.3 % |
+| supply, assumed 100 nV/rtHz | 5.48 ps | 33.8 % |
+| ring stages (kicks and device noise) | 3.94 ps | 17.5 % |
+| bias block, ring reference | 3.11 ps | 10.9 % |
+| filter R | 1.42 ps | 2.3 % |
+| pump | 0.49 ps | 0.3 % |
+| bias block, pump reference | 0.01 ps | 0.0 % |
+| total (rss) | 9.43 ps | |
+
+![phase noise by source](phase_noise.png)
+
+The plot shows each source's phase noise and the total at the output. It is drawn by
+`scripts/plot_phase_noise.py` from `noise/phase_noise.txt`, which the model bench writes in its
+run folder (each source's density against offset, with the run's lock point, loop and jitter
+figures above it), and the script stops if the densities do not give the jitter that the run
+printed:
+
+```
+python3 scripts/plot_phase_noise.py build/runs/model_tt doc/phase_noise.png
+```
+
+The ring's bias no longer dominates on its own. Its fixed part reaches the ring through a
+low-pass of about 100 kHz and degenerated mirrors, and its diodes are four and eight units of the
+former ones, so what is left is mostly the diodes' and the V-to-I's own flicker near the loop's
+bandwidth. The assumed supply noise is as large. It scales with the density assumed and with the
+pushing, which is a DC figure and holds the bias's share: the ring's starving current moves about
+8 %/V with vdd at vctrl = vdd / 2 (vco document, Supply and start-up).
+
+The pump bench's spur figure assumes a quiet supply. With the pushing at the lock point, a
+ripple of 1 mV peak at 50 MHz on vdd would give a spur of about -52 dBc, and the specification's
+-35 dBc would be reached at about 7.0 mV peak (20 log10 of P A / (2 f_ref), P the pushing and A
+the ripple).
+
+The other figures of the same run:
+
+| figure | value |
 |---|---:|
-| supply, assumed 100 nV/rtHz | 6.74 ps |
-| ring starving bias | 5.96 ps |
-| ring stages (kicks and device noise) | 3.99 ps |
-| bias block, ring reference | 3.40 ps |
-| filter R | 1.48 ps |
-| pump | 0.49 ps |
-| bias block, pump reference | 0.00 ps |
-| total (rss) | 10.53 ps |
+| least and greatest -3 dB bandwidth over the lock points | 1.634 and 2.208 MHz |
+| greatest peaking | 1.143 dB |
+| EMI reduction, 0.5 % down-spread at 800 MHz (ideal triangle 13.80 dB) | 13.84 dB |
+| lock points judged, of 65; cal_err raised | 65; none |
+| the logic's scenarios around the fit: run, failed checks | 15, 4 |
+| bench time, beside other runs on the machine | 50.8 minutes, 89.2 core-minutes |
 
-The ring's bias no longer dominates. Its fixed part reaches the ring through a low-pass of
-about 100 kHz and degenerated mirrors, and its diodes are four and eight units of the former
-ones, so what is left is mostly the diodes' and the V-to-I's own flicker near the loop's
-bandwidth. The assumed supply noise is now the largest term. It scales with the density
-assumed and with the pushing, which is mostly the ring's own now that no share of ibn follows
-vdd.
+The four failed checks are "15 -> 16 must recalibrate", the two neighbour-band cases, which find
+no neighbour case on the fitted curves, and the recheck's STATUS check.
 
 The budget run alone at the lock point of the tree before the bias was changed (band 13,
-trim 3, vctrl 0.860 V, reset pulse 153 ps, static phase error -14.1 ps, the typical loop with
-the offset runs' Kvco) shows what the method alone changes on that circuit. The first row is
-the former method (`noise.py` of commit c1ac29d run without its kick decks), with the stages'
-3.16 ps of the second row added:
+trim 3, vctrl 0.860 V, reset pulse 153 ps, static phase error -14.1 ps) shows what the method
+alone changes on that circuit. Both rows use the typical loop of the Loop section at N 16 with
+trim 3's 26 uA and the Kvco of that run's own offset runs, not a loop fitted at a lock point, so
+they compare the two methods with each other and not with the model bench's figures above. The
+first row is the former method (`noise.py` of commit c1ac29d run without its kick decks), with
+the stages' 3.16 ps of the second row added:
 
-| method, same circuit | ring starving bias | bias, ring reference | supply | total |
+| method, same circuit, typical loop | ring starving bias | bias, ring reference | supply | total |
 |---|---:|---:|---:|---:|
 | whole Kvco on vbn, decks at band 13, 0.9 V, trim 11 | 33.11 ps | 18.67 ps | 9.30 ps | 39.29 ps |
 | weighted vbp and vbn at the lock point | 24.77 ps | 17.28 ps | 8.37 ps | 31.53 ps |
