@@ -87,6 +87,13 @@ module huespan_analog_model
     return h;
   endfunction
 
+  // power-up: the ring's fixed current starts again from zero
+  bit     bias_off = 1'b0;
+
+  function automatic void power_up();
+    vco.power_up(t);
+  endfunction
+
   // move every later ring edge by dt (the testbench's start offset)
   function automatic void delay_ring(real dt);
     vco.theta -= dt * vco.frequency(lpf.vctrl);
@@ -141,7 +148,13 @@ module huespan_analog_model
     fb = 1'b0;
     t_ref_toggle = 0.5 * ref_period();
     t_ref_next = t_ref_toggle;
+    vco.power_up(0.0);
     forever begin
+      // the bias starts again when its power-down is released
+      if (bias_off && !bias_pd) vco.power_up(t);
+      bias_off = bias_pd;
+      vco.settle(t);
+
       if (!pfd_en) pfd.hold();
       i = cp.current(pfd.up, pfd.dn, lpf.vctrl);
 

@@ -29,6 +29,10 @@ package huespan_model_pkg;
   real c2 = 1.1e-12;
   real tau_preset = 20e-9;
 
+  // bias: the ring's fixed current settles through its low-pass with this time constant after
+  // power-up; 0 leaves it settled from the start
+  real tau_bias = 0.0;
+
   // vco: f = g[band](vctrl) * (1 + tc[band] * (temp - 27)) + push * (vdd - vdd_nominal). g is the
   // band's measured curve, straight between its points over 0 to vdd, where the file gives one;
   // otherwise f0 + kv x + k2 x^2 with x = vctrl - vco_vref.
@@ -207,6 +211,7 @@ package huespan_model_pkg;
       "c1":          c1 = value;
       "c2":          c2 = value;
       "tau_preset":  tau_preset = value;
+      "tau_bias":    tau_bias = value;
       "vco_vref":    vco_vref = value;
       "vco_tc":      vco_tc = value;
       "vco_push":    vco_push = value;
@@ -292,6 +297,7 @@ package huespan_model_pkg;
       fail({path, ": ratio must be 8..16 in steps of 1/256"});
     if (r <= 0.0 || c1 <= 0.0 || c2 <= 0.0 || icp_unit <= 0.0 || f_ref <= 0.0)
       fail({path, ": r, c1, c2, icp_unit and f_ref must be positive"});
+    if (tau_bias < 0.0) fail({path, ": tau_bias is negative"});
   endfunction
 
   // Check the curves once the file is read: every point given, vctrl rising, each band's

@@ -13,10 +13,28 @@ module huespan_vco_model
   real    theta = 0.0;
   longint edge_count = 0;
 
-  // the band's curve, then drift and pushing
+  // Share of the fixed current still missing after power-up. Below the starving devices'
+  // threshold the ring runs on the fixed current alone, so the band's frequency at 0 V is
+  // taken as that current's part of the frequency at any vctrl.
+  real    shortfall = 0.0;
+  real    t_on = 0.0;
+
+  // start the fixed current from zero at time t
+  function automatic void power_up(real t);
+    t_on = t;
+    shortfall = (tau_bias > 0.0) ? 1.0 : 0.0;
+  endfunction
+
+  // the shortfall at time t, held over the interval that follows
+  function automatic void settle(real t);
+    shortfall = (tau_bias > 0.0 && t > t_on) ? $exp(-(t - t_on) / tau_bias) : 0.0;
+    if (tau_bias > 0.0 && t <= t_on) shortfall = 1.0;
+  endfunction
+
+  // the band's curve, then drift and pushing, less the fixed current's shortfall
   function automatic real frequency(real vctrl);
     if (bias_pd) return 0.0;
-    return ring_at(int'(band), vctrl);
+    return ring_at(int'(band), vctrl) - shortfall * ring_at(int'(band), 0.0);
   endfunction
 
   // Phase gained over h seconds, given the integral of vctrl over them. The frequency is taken

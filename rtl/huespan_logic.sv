@@ -3,6 +3,10 @@
 `timescale 1ns / 1ps
 
 module huespan_logic #(
+  // The bias wait covers 8 tau of the ring bias low-pass (vco RF0 to RF2 and CF) at its largest
+  // RC, res and cap high at 125 C: the kit's corner models put R 14 % and C 12 % over nominal
+  // and give R C = 1.86 us, and the fitted pole with the diode's source path is 2.27 us at ss_hot
+  // (1.73 us at tt), so 8 tau is 18.2 us, 910 cycles.
   parameter int          BiasWait     = 1024,
   parameter int          PresetWait   = 4096,
   parameter int          BandWait     = 32,

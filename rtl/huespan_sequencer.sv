@@ -3,7 +3,7 @@
 `timescale 1ns / 1ps
 
 module huespan_sequencer #(
-  parameter int BiasWait     = 1024,   // ref cycles for the bias to start
+  parameter int BiasWait     = 1024,   // ref cycles for the bias and its ring low-pass, see huespan_logic
   parameter int PresetWait   = 4096,   // ref cycles for vctrl to settle on a preset tap: 47 us to 1 mV at ss_hot
   parameter int BandWait     = 32,     // ref cycles after a band change
   parameter int CountLength  = 1024,   // ref cycles of each frequency count
@@ -50,7 +50,7 @@ module huespan_sequencer #(
 
   typedef enum logic [4:0] {
     Off, Bias, Open, Preset, BandSettle, BandCount, LowSettle, LowCount, HighSettle, HighCount,
-    MidSettle, Check, Judge, Trim, Acquire, Locked, Park
+    MidSettle, MidCount, Check, Judge, Trim, Acquire, Locked, Park
   } state_t;
 
   localparam logic [19:0] BiasLoad    = 20'(BiasWait - 1);
@@ -71,6 +71,13 @@ module huespan_sequencer #(
   logic [20:0] best_distance;
   logic [5:0]  ratio_rounded;
   logic [3:0]  best_band;
+  logic [15:0] mid_previous;
+  logic [15:0] mid_kept;
+  logic [15:0] mid_below;
+  logic [15:0] mid_above;
+  logic [15:0] mid_first;
+  logic [15:0] mid_step;
+  logic        mid_apart;
   logic [12:0] ratio_cal;
   logic [12:0] ratio_seen;
   logic        recheck;
@@ -167,6 +174,14 @@ module huespan_sequencer #(
 
   assign span = count_hi - count_lo;
 
+  // The vmid count is taken again after the vhi count and compared with the band search's
+  // count of the same band. Two counts of a steady ring differ by at most one edge, so the
+  // sequence restarts only on more than one edge and more than 0.1 %: the ring moved between
+  // them, as it does while the bias low-pass is still settling.
+  assign mid_first = (band == best_band) ? mid_kept : (band > best_band) ? mid_above : mid_below;
+  assign mid_step  = (count_sum > mid_first) ? count_sum - mid_first : mid_first - count_sum;
+  assign mid_apart = mid_step > 16'd1 && 26'(mid_step) * 26'd1000 > 26'(mid_first);
+
   // Keep the divider on the ratio in use while a new one is judged, so that a ratio that fails
   // the window check never reaches the closed loop.
   assign loop_kept  = state == Acquire || state == Locked
@@ -192,6 +207,10 @@ module huespan_sequencer #(
       count          <= '0;
       best_distance  <= '1;
       best_band      <= '0;
+      mid_previous   <= '0;
+      mid_kept       <= '0;
+      mid_below      <= '0;
+      mid_above      <= '0;
       band           <= '0;
       trim           <= 5'd11;
       ratio_cal      <= '0;
@@ -271,10 +290,11 @@ module huespan_sequencer #(
               timer <= CountLoad;
               count <= '0;
             end else if (manual_band) begin
+              // count the given band once at vmid, for the repeated vmid count
               band           <= band_value;
               neighbour_done <= 1'b1;
-              state          <= LowSettle;
-              timer          <= PresetLoad;
+              state          <= BandSettle;
+              timer          <= BandLoad;
             end else begin
               band           <= '0;
               best_distance  <= '1;
@@ -314,15 +334,12 @@ module huespan_sequencer #(
                 BandSettle: state <= BandCount;
                 LowSettle:  state <= LowCount;
                 HighSettle: state <= HighCount;
-                default: begin
-                  recheck <= 1'b0;
-                  state   <= Check;
-                end
+                default:    state <= MidCount;
               endcase
             end
           end
 
-          BandCount, LowCount, HighCount: begin
+          BandCount, LowCount, HighCount, MidCount: begin
             if (ratio != ratio_cal) begin
               state <= Preset;
               timer <= PresetLoad;
@@ -334,12 +351,19 @@ module huespan_sequencer #(
               timer      <= PresetLoad;
               case (state)
                 BandCount: begin
-                  // keep the band whose count at vmid is nearest the window length
-                  if (distance < best_distance) begin
+                  // keep the band whose count at vmid is nearest the window length, with its
+                  // own count and those of the bands beside it
+                  mid_previous <= count_sum;
+                  if (distance < best_distance || manual_band) begin
                     best_distance <= distance;
                     best_band     <= band;
-                  end
-                  if (band == 4'd15) begin
+                    mid_kept      <= count_sum;
+                    mid_below     <= mid_previous;
+                  end else if (band == best_band + 4'd1)
+                    mid_above <= count_sum;
+                  if (manual_band)
+                    state <= LowSettle;
+                  else if (band == 4'd15) begin
                     band  <= (distance < best_distance) ? band : best_band;
                     state <= LowSettle;
                   end else begin
@@ -352,9 +376,18 @@ module huespan_sequencer #(
                   count_lo <= count_sum;
                   state    <= HighSettle;
                 end
-                default: begin
+                HighCount: begin
                   count_hi <= count_sum;
                   state    <= MidSettle;
+                end
+                default: begin
+                  // restart the counts from the vmid preset when the ring has moved
+                  if (mid_apart)
+                    state <= Preset;
+                  else begin
+                    recheck <= 1'b0;
+                    state   <= Check;
+                  end
                 end
               endcase
             end
@@ -463,7 +496,7 @@ module huespan_sequencer #(
       pre_lo  <= state == LowSettle || state == LowCount;
       pre_hi  <= state == HighSettle || state == HighCount;
       pre_mid <= state == Preset || state == BandSettle || state == BandCount
-                 || state == MidSettle || state == Park
+                 || state == MidSettle || state == MidCount || state == Park
                  || (!recheck && (state == Check || state == Judge || state == Trim));
       closed  <= state == Acquire || state == Locked
                  || (recheck && (state == Check || state == Judge || state == Trim));

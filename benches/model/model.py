@@ -11,6 +11,7 @@ import subprocess
 import sys
 import threading
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -286,6 +287,59 @@ def pump_shares(vctrl, currents, vmid, grid):
     return shares
 
 
+# The ring's fixed current reaches the copies' gates (gf) through the vco's low-pass. An AC current
+# into ibn sees the diode's impedance Zd, and gf follows as Zd / (1 + s C (R + Zd)), so the pole of
+# v(gf) against that current is the time constant with which the fixed current settles.
+def bias_pole(corner, vmid):
+    vdd = corner.vdd
+    cells = loop_bench.cells_text(corner, [])
+    band = " ".join(f"{bit * vdd:g}" for bit in loop_bench.bits(PATH_BAND, 4))
+    phases = " ".join(f"ph{k}" for k in range(8))
+    data = corner.dir / "bias_pole.dat"
+    deck = f"""* huespan ring bias low-pass
+{corner.header()}{cells}
+vddc vddc 0 {vdd}
+vpd pd 0 0
+vhold vctrl 0 {vmid:.5f}
+{chr(10).join(f"vb{k} b{k} 0 {level}" for k, level in zip(range(3, -1, -1), band.split()))}
+xbias vddc 0 pd ibn_vco ibn_ota icp_ref vmid vlo vhi bias
+xvco vddc 0 vctrl ibn_vco b3 b2 b1 b0 {phases} vco
+iac 0 ibn_vco dc 0 ac 1
+.ac dec 20 1e3 1e8
+.control
+run
+wrdata {data} real(v(xvco.gf)) imag(v(xvco.gf))
+.endc
+.end
+"""
+    loop_bench.ngspice(deck, corner.dir, "bias_pole")
+    rows = np.loadtxt(data)
+    if rows.ndim != 2 or rows.shape[1] != 4 or len(rows) < 10:
+        sys.exit(f"model: bias_pole: {rows.shape} values, expected a sweep of two columns")
+    return single_pole(rows[:, 0], rows[:, 1] + 1j * rows[:, 3])
+
+
+def single_pole(freqs, h):
+    """The time constant of a response's first pole, from its -3 dB frequency against its value at
+    the lowest frequency; the phase there must lie near -45 degrees."""
+    freqs, h = np.asarray(freqs, float), np.asarray(h, complex)
+    if not np.all(np.isfinite(h)) or np.any(np.diff(freqs) <= 0) or abs(h[0]) == 0:
+        raise ValueError("the response needs rising frequencies and finite values")
+    gain = np.abs(h / h[0])
+    below = np.nonzero(gain < 1 / math.sqrt(2))[0]
+    if len(below) == 0 or below[0] == 0:
+        raise ValueError("the response never falls by 3 dB inside the sweep")
+    k = below[0]
+    x = np.log(freqs[k - 1 : k + 1])
+    y = gain[k - 1 : k + 1]
+    f3 = math.exp(x[0] + (1 / math.sqrt(2) - y[0]) * (x[1] - x[0]) / (y[1] - y[0]))
+    phase = math.degrees(np.angle(np.interp(f3, freqs, h.real) + 1j * np.interp(f3, freqs, h.imag)) -
+                         np.angle(h[0]))
+    if not -55 < phase < -35:
+        raise ValueError(f"the phase at the -3 dB point ({f3:.3g} Hz) is {phase:.1f} degrees, not near -45")
+    return 1 / (2 * math.pi * f3)
+
+
 # The path deck skips gmin stepping at ff_cold: both methods failed there before source stepping solved
 # the operating point, 56 s against 9 s, with every fb, q and ph0 edge unchanged. At tt, where gmin
 # stepping is quick, source stepping started the counter elsewhere (fb 0.68 ns later, the delay
@@ -432,7 +486,7 @@ def write_params(path, corner, fit):
         "f_ref": F_REF, "vdd": corner.vdd, "vdd_nominal": corner.vdd, "temp": corner.temp,
         "tap_mid": fit["vmid"] / corner.vdd, "tap_lo": fit["vlo"] / corner.vdd, "tap_hi": fit["vhi"] / corner.vdd,
         "t_reset": fit["t_reset"], "icp_unit": fit["icp_unit"], "mismatch": fit["mismatch"], "i_leak": 0.0,
-        "r": fit["r"], "c1": fit["c1"], "c2": fit["c2"], "tau_preset": TAU_PRESET,
+        "r": fit["r"], "c1": fit["c1"], "c2": fit["c2"], "tau_preset": TAU_PRESET, "tau_bias": fit["tau_bias"],
         "vco_vref": fit["vmid"], "vco_push": fit["pushing"], "path_delay": fit["path_delay"],
     }
     lines = [f"# fitted by the model bench at {corner.name} ({corner.vdd:g} V, {corner.temp:g} C), schematic\n"]
@@ -483,7 +537,7 @@ def measure_blocks(corner, taps, after=None):
     """The rings, the pump, the filter and the divider path on RUNS_AT_ONCE ngspice runs. One run
     takes the path deck, then the pump's gain, the filter and the pump's DC sweep, and then becomes
     a ring session like the others. Returns the ring curves, drift points and pushing, the pump,
-    the filter, the path delay and the pump's currents."""
+    the filter, the path delay, the pump's currents and the ring bias's time constant."""
     vmid = taps[1]
     points = ring_points(corner, taps)
     rings = ring_pool(corner, points)
@@ -497,8 +551,12 @@ def measure_blocks(corner, taps, after=None):
 
     def blocks():
         delay = path_run(corner, vmid)
+        try:
+            tau_bias = bias_pole(corner, vmid)
+        except ValueError as error:
+            sys.exit(f"model: ring bias low-pass: {error}")
         found = (loop_bench.pump_sweep(corner, TRIM_SWEEP, vmid), loop_bench.filter_fit(corner, vmid), delay,
-                 pump_curves(corner))
+                 pump_curves(corner), tau_bias)
         join_rings()
         return found
 
@@ -571,13 +629,26 @@ def scenarios(corner, params):
     return failures, ran
 
 
+def passive_corner(name):
+    """The res and cap corners that the specification's corner table gives a corner, nom where it
+    names none."""
+    table = tomllib.loads((ROOT / "signoff/huespan.limits.toml").read_text())
+    for corner in table.get("corner", []):
+        if corner.get("name") == name:
+            return corner.get("res", "nom"), corner.get("cap", "nom")
+    sys.exit(f"model: corner {name} is not in the specification's corner table")
+
+
 def write_header(corner):
     """Outside sign-off (the logic bench's own fit): the corner's models as sign-off includes them,
-    and a start-up file with its settings."""
+    with the res and cap corners of the specification's corner table, and a start-up file with its
+    settings."""
     kit = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.tech/combined"
     if not (kit / "continuous").is_dir():
         sys.exit(f"model: no sky130A kit under PDK_ROOT ({kit})")
-    parts = [f"parameters_fet_{corner.process}", "parameters_res_nom", "parameters_cap_nom", "models_global",
+    res, cap = passive_corner(corner.name)
+    rescap = "res_typical__cap_typical" if (res, cap) == ("nom", "nom") else f"res_{res}__cap_{cap}"
+    parts = [f"parameters_fet_{corner.process}", f"parameters_res_{res}", f"parameters_cap_{cap}", "models_global",
              "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors"]
     text = [f"* {corner.process}"] + [f".param {name}={value}" for name, value in
                                       (("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0), ("corner_factor", 1),
@@ -585,8 +656,8 @@ def write_header(corner):
     text += [f".include {kit}/continuous/{part}.spice" for part in parts]
     text += [f".include {kit}/corners/{corner.process}.spice",
              f".include {kit}/corners/{corner.process}/specialized_cells.spice",
-             f".include {kit}/rescap/res_typical__cap_typical.spice",
-             f".include {kit}/rescap/res_typical__cap_typical__lin.spice",
+             f".include {kit}/rescap/{rescap}.spice",
+             f".include {kit}/rescap/{rescap}__lin.spice",
              ".option seed=1", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}", ""]
     missing = [line.split()[1] for line in text if line.startswith(".include") and not Path(line.split()[1]).is_file()]
     if missing:
@@ -604,12 +675,13 @@ def write_header(corner):
 def fit_blocks(corner, taps, after=None):
     """Every block measured at the corner and the model's parameters fitted from them."""
     vlo, vmid, vhi = taps
-    (curves, drift_points, pushing), (pump, (r, c1, c2), delay, (sweep_v, currents)) = \
+    (curves, drift_points, pushing), (pump, (r, c1, c2), delay, (sweep_v, currents), tau_bias) = \
         measure_blocks(corner, taps, after)
     gain, charge0, reset_width = pump
     fit = {"vmid": vmid, "vlo": vlo, "vhi": vhi, "icp_unit": gain / (10 + TRIM_SWEEP), "t_reset": reset_width,
            "gain": gain, "charge0": charge0, "mismatch": charge0 / (gain * reset_width), "r": r, "c1": c1, "c2": c2,
-           "path_delay": delay, "pushing": pushing, "curves": curves, "drift_points": drift_points, "drift": {}}
+           "path_delay": delay, "pushing": pushing, "tau_bias": tau_bias, "curves": curves,
+           "drift_points": drift_points, "drift": {}}
     for band in range(16):
         try:
             fit["drift"][band] = drift_coefficient(drift_points[band], corner.temp)
@@ -657,6 +729,7 @@ def report_fit(corner, fit):
     print(f"c1_pf = {fit['c1'] * 1e12:.2f}")
     print(f"c2_pf = {fit['c2'] * 1e12:.3f}")
     print(f"path_delay_ps = {fit['path_delay'] * 1e12:.1f}")
+    print(f"bias_tau_us = {fit['tau_bias'] * 1e6:.3f}")
     print(f"vmid_v = {vmid:.4f}")
     print(f"pushing_mhz_per_v = {fit['pushing'] / 1e6:.0f}")
     print(f"ring_points_per_band = {len(grid)}")
@@ -666,7 +739,8 @@ def report_fit(corner, fit):
     print(f"drift_max_pct = {d * 100:.2f}")
     print(f"drift_code = {math.ceil(d * 4096)}")
     say(f"pump gain from a phase-offset sweep at trim {TRIM_SWEEP}; UP and DN against vctrl from a DC sweep at "
-        f"trims {', '.join(map(str, PUMP_TRIMS))}; filter from its impedance; path delay from the core open at "
+        f"trims {', '.join(map(str, PUMP_TRIMS))}; filter from its impedance; ring bias low-pass from an AC current "
+        f"into ibn at band {PATH_BAND}; path delay from the core open at "
         f"count {PATH_COUNT}, code {PATH_CODE}, band {PATH_BAND}; rings from the osc bench's decks, "
         f"{len(grid)} points a band from 0 V to vdd and vmid at {', '.join(map(str, DRIFT_TEMPS))} C; drift_max_pct "
         f"as the osc bench takes d, over every band; every block a schematic at {corner.name}")
@@ -690,6 +764,7 @@ def main():
         if not args.fit_only:
             sys.exit("model: run under signoff (signoff sim signoff/huespan.toml model --corner tt)")
         corner.header_file = write_header(corner)
+        say(f"{corner.name}: res and cap corners {', '.join(passive_corner(corner.name))}, outside sign-off")
     began = time.time()
 
     # fit only: the logic bench's plant

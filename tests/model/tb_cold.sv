@@ -83,6 +83,7 @@ module tb_cold;
   );
 
   string path, second_path;
+  real   corner_temp;
   int    failures = 0;
   int    limit = 200000;
   int    cycle = 0;
@@ -224,6 +225,28 @@ module tb_cold;
     lock_edges = (lock && !disturbed) ? lock_edges + 1 : 0;
   end
 
+  // Count restarts of the count sequence: the repeated vmid count found the ring moved.
+  int    restarts = 0;
+  string state_before = "";
+  real   first_shortfall = -1.0;
+  int    first_count_cycle = -1;
+
+  always @(posedge ref_clk) begin
+    string state_now;
+    state_now = logic_core.sequencer.state.name();
+    if (watching && rst_n && state_before == "MidCount" && state_now == "Preset") begin
+      restarts++;
+      report($sformatf("count sequence restarted at cycle %0d: vmid count %0d against %0d in band %0d",
+                       cycle, logic_core.sequencer.count_sum, logic_core.sequencer.mid_first,
+                       band_q));
+    end
+    if (watching && rst_n && state_now == "BandCount" && first_count_cycle < 0) begin
+      first_count_cycle = cycle;
+      first_shortfall = model.vco.shortfall;
+    end
+    state_before = state_now;
+  end
+
   // Fail on lock, or the sequencer's Locked state, while cal_err is set.
   int lock_with_error = 0;
 
@@ -357,6 +380,71 @@ module tb_cold;
     return b;
   endfunction
 
+  // the lowest band whose window holds the target by the margin, or -1 where none does
+  function automatic int holding_band(real target, int drift);
+    for (int b = 0; b < 16; b++)
+      if (window_passes(b, target, drift)) return b;
+    return -1;
+  endfunction
+
+  // Each decision of a searched case must clear its bound by 0.3 %, three edges of a count near
+  // 1024, so that the counts' one edge at each end cannot turn it.
+  localparam real Clear = 0.003;
+
+  function automatic bit clearly_above_low(int b, real target, int drift);
+    return ring_frequency(b, tap_lo * vdd) * (1.0 + real'(drift + 21) / 4096.0) * (1.0 + Clear) <= target;
+  endfunction
+
+  function automatic bit clearly_below_high(int b, real target, int drift);
+    return target * (1.0 + Clear) <= ring_frequency(b, tap_hi * vdd) * (1.0 - real'(drift + 21) / 4096.0);
+  endfunction
+
+  function automatic bit clearly_outside(int b, real target, int drift);
+    return ring_frequency(b, tap_lo * vdd) * (1.0 + real'(drift + 21) / 4096.0) >= target * (1.0 + Clear)
+           || target >= ring_frequency(b, tap_hi * vdd) * (1.0 - real'(drift + 21) / 4096.0) * (1.0 + Clear);
+  endfunction
+
+  // the nearest band at vmid, with every other band farther by 0.3 % of the target
+  function automatic bit clearly_nearest(real target);
+    int b = nearest_band(target);
+    real near = magnitude(ring_frequency(b, tap_mid * vdd) - target);
+    for (int other = 0; other < 16; other++)
+      if (other != b && magnitude(ring_frequency(other, tap_mid * vdd) - target) < near + Clear * target)
+        return 1'b0;
+    return 1'b1;
+  endfunction
+
+  // Search the model's curves, DRIFT from its reset value up and every ratio of 8..16, for the
+  // first case where the band nearest at vmid misses the window on one side only. With holds
+  // set the next band on that side must hold the target; without it neither that band nor any
+  // other may, and the next band's window must still be 1 % wide, for a recheck inside it.
+  function automatic bit find_neighbour_case(input bit holds, output int ratio, output int drift);
+    for (drift = DriftReset; drift <= 1023; drift++)
+      for (ratio = 2048; ratio <= 4096; ratio++) begin
+        real target, margin, low, high;
+        int  b, next;
+        bit  low_miss, high_miss;
+        target = target_of(ratio);
+        margin = real'(drift + 21) / 4096.0;
+        b = nearest_band(target);
+        low = ring_frequency(b, tap_lo * vdd) * (1.0 + margin);
+        high = ring_frequency(b, tap_hi * vdd) * (1.0 - margin);
+        low_miss = low >= target * (1.0 + Clear) && target * (1.0 + Clear) <= high && b > 0;
+        high_miss = target >= high * (1.0 + Clear) && low * (1.0 + Clear) <= target && b < 15;
+        if (!(low_miss || high_miss) || !clearly_nearest(target)) continue;
+        next = low_miss ? b - 1 : b + 1;
+        if (holds && clearly_above_low(next, target, drift) && clearly_below_high(next, target, drift))
+          return 1'b1;
+        if (!holds && clearly_outside(next, target, drift) && holding_band(target, drift) < 0
+            && ring_frequency(next, tap_hi * vdd) * (1.0 - margin)
+               > ring_frequency(next, tap_lo * vdd) * (1.0 + margin) * 1.01)
+          return 1'b1;
+      end
+    ratio = 0;
+    drift = 0;
+    return 1'b0;
+  endfunction
+
   // the trim the logic must give from its own counts
   function automatic int trim_from_counts(int low, int high, int ratio_cal, int ratio_use);
     int best = 0;
@@ -443,6 +531,18 @@ module tb_cold;
     report({"scenario done: ", what});
   endtask
 
+  // the counts kept at vlo and vhi against the band's settled curve at the integer count ratio,
+  // allowing one fb edge at each end of the window, 0.2 % of a count near 1024
+  task automatic check_counts(input int b, input int ratio, input string what);
+    int low_expected, high_expected;
+    low_expected = int'(1024.0 * ring_frequency(b, tap_lo * vdd) / target_of(count_ratio(ratio)));
+    high_expected = int'(1024.0 * ring_frequency(b, tap_hi * vdd) / target_of(count_ratio(ratio)));
+    check(magnitude(real'(int'(logic_core.count_lo) - low_expected)) <= 0.002 * low_expected
+          && magnitude(real'(int'(logic_core.count_hi) - high_expected)) <= 0.002 * high_expected,
+          $sformatf("%s: counts %0d and %0d, band %0d's ring gives %0d and %0d", what,
+                    logic_core.count_lo, logic_core.count_hi, b, low_expected, high_expected));
+  endtask
+
   // cold start from reset, registers at their reset values
   task automatic cold_start(input real v_reset, input string what, output bit got);
     int waited;
@@ -456,8 +556,11 @@ module tb_cold;
     repeat (4) @(posedge ref_clk);
     @(negedge ref_clk);
     rst_n = 1'b1;
+    model.power_up();
     watching = 1'b1;
     cycle = 0;
+    restarts = 0;
+    first_count_cycle = -1;
     band_seen = band_q;
     waited = 0;
     while (!lock && waited < limit) begin
@@ -492,6 +595,18 @@ module tb_cold;
     start_figures();
     cold_start(0.0, "cold start", got);
     if (!got) return;
+
+    // The bias wait must cover the ring bias's low-pass: the first sequence of counts must
+    // hold, on the settled ring.
+    report($sformatf("cold start: bias low-pass tau %.2f us; the first count began at cycle %0d, %.1f tau after power-up, with the fixed current %.4f %% short",
+                     tau_bias * 1e6, first_count_cycle,
+                     (tau_bias > 0.0) ? real'(first_count_cycle) / f_ref / tau_bias : 0.0,
+                     first_shortfall * 100.0));
+    check(first_count_cycle > 0 && first_shortfall <= 0.002,
+          $sformatf("cold start: the first count began with the fixed current %.3f %% short, over 0.2 %%",
+                    first_shortfall * 100.0));
+    check(restarts == 0, $sformatf("cold start: the count sequence restarted %0d times", restarts));
+    check_counts(int'(band_q), 4086, "cold start");
     hold(512, "after lock");
     check(band_expected(4086), $sformatf("band %0d, not the one the calibration picks (%0d)",
                                          band_q, calibrated_band(target_of(4086), DriftReset)));
@@ -781,8 +896,14 @@ module tb_cold;
                                          band_q));
     write(AddrSsc, ssc(1, 327, 794));
     wait_cycles(800);
+
+    // 15 to 16 keeps lock where the band calibrated at 15 holds 16 by the margin, and calibrates
+    // again otherwise: change_ratio expects what the band's window on the model's curves gives
     change_ratio(4096, "RATIO 15 -> 16, spread on", outcome);
-    check(outcome == Recalibrated, "15 -> 16 must recalibrate");
+    report($sformatf("15 -> 16: band %0d %s 800 MHz by the margin, %s", band_q,
+                     window_passes(int'(band_q), target_of(4096), DriftReset) ? string'("holds")
+                                                                             : string'("does not hold"),
+                     (outcome == Kept) ? string'("lock kept") : string'("calibrated again")));
 
     // 16 to 8, then N = 8 with the spread
     change_ratio(2048, "RATIO 16 -> 8, spread on", outcome);
@@ -1012,17 +1133,19 @@ module tb_cold;
     start_figures();
     drift_model = int'($ceil(magnitude(vco_tc) * 165.0 * 4096.0));
     if (drift_model > 1023) drift_model = 1023;
+    // judge the band at -40 C; no simulation time passes
     temp = -40.0;
     b = calibrated_band(target, drift_model);
     pass = window_passes(b, target, drift_model);
-    temp = 27.0;
+    temp = corner_temp;
     report($sformatf("temperature: the model's ring drifts %.1f %% over -40 to 125 C (DRIFT %0d); band %0d %s the window check with it",
                      magnitude(vco_tc) * 165.0 * 100.0, drift_model, b, pass ? string'("passes") : string'("fails")));
 
-    // calibrate at -40 C with DRIFT set to the model's own drift
+    // calibrate at -40 C with DRIFT set to the model's own drift; the temperature steps only
+    // once the loop is open
     write(AddrDrift, 32'(drift_model));
     recalibrate();
-    while (lock) @(posedge ref_clk);
+    while (lock || pfd_en) @(posedge ref_clk);
     temp = -40.0;
     wait_close(limit, got);
     wait_cycles(LockCycles + 2000);
@@ -1055,8 +1178,19 @@ module tb_cold;
                      ramp, v_cold, v_hot, tap_lo * vdd, tap_hi * vdd));
     if (v_high > tap_hi * vdd || v_low < tap_lo * vdd)
       report("vctrl left the window between the calibration taps: the model's drift is larger than DRIFT");
-    watching = 1'b0;
-    temp = 27.0;
+
+    // back to the corner's temperature at the same rate, still locked
+    ramp = int'(real'(ramp) * (125.0 - corner_temp) / 165.0);
+    drops = 0;
+    for (int k = 1; k <= ramp; k++) begin
+      @(posedge ref_clk);
+      temp = 125.0 - (125.0 - corner_temp) * real'(k) / real'(ramp);
+      if (!lock) drops++;
+    end
+    temp = corner_temp;
+    check(drops == 0, $sformatf("lock low for %0d cycles of the return to %.0f C", drops, corner_temp));
+    report($sformatf("125 to %.0f C over %0d cycles: lock held, vctrl %.4f V", corner_temp, ramp,
+                     model.lpf.vctrl));
     scenario_done("calibration at -40 C and warming to 125 C while locked");
   endtask
 
@@ -1067,7 +1201,7 @@ module tb_cold;
     int nearest = nearest_band(target);
     int expected = calibrated_band(target, drift);
     bit passes = window_passes(expected, target, drift);
-    int waited = 0, low_expected, high_expected, highs = 0;
+    int waited = 0, highs = 0;
     bit low_before = 1'b0, err_early = 1'b0, got;
     string counted = "", wanted;
     logic [31:0] data;
@@ -1092,6 +1226,7 @@ module tb_cold;
     repeat (4) @(posedge ref_clk);
     @(negedge ref_clk);
     rst_n = 1'b1;
+    model.power_up();
     watching = 1'b1;
     cycle = 0;
     write(AddrRatio, 32'(ratio));
@@ -1111,14 +1246,7 @@ module tb_cold;
     check(!err_early, $sformatf("%s: cal_err set before the neighbour was counted", what));
     check(int'(band_q) == expected, $sformatf("%s: closed in band %0d, not %0d", what, band_q,
                                               expected));
-    // allow one fb edge at each end of the window, 0.2 % of a count near 1024
-    low_expected = int'(1024.0 * ring_frequency(expected, tap_lo * vdd) / target_of(count_ratio(ratio)));
-    high_expected = int'(1024.0 * ring_frequency(expected, tap_hi * vdd) / target_of(count_ratio(ratio)));
-    check(magnitude(real'(int'(logic_core.count_lo) - low_expected)) <= 0.002 * low_expected
-          && magnitude(real'(int'(logic_core.count_hi) - high_expected)) <= 0.002 * high_expected,
-          $sformatf("%s: counts %0d and %0d, band %0d's ring gives %0d and %0d", what,
-                    logic_core.count_lo, logic_core.count_hi, expected, low_expected,
-                    high_expected));
+    check_counts(expected, ratio, what);
     check(int'(trim_q) == trim_from_counts(int'(logic_core.count_lo), int'(logic_core.count_hi),
                                            count_ratio(ratio), ratio),
           $sformatf("%s: trim %0d not from the counts", what, trim_q));
@@ -1141,16 +1269,26 @@ module tb_cold;
       read(AddrStatus, data);
       check(data[StatusCalErr] && !data[StatusLock] && highs == 0,
             $sformatf("%s: STATUS %08h, lock high %0d cycles", what, data, highs));
+      check(holding_band(target, drift) < 0, $sformatf("%s: cal_err, but band %0d holds the target",
+                                                      what, holding_band(target, drift)));
       report($sformatf("%s: cal_err with the loop closed in band %0d, trim %0d, lock low",
                        what, band_q, trim_q));
     end
   endtask
 
-  // At N 12.125 band 9 ends 4.98 % above the target on the typical curves and band 10 starts
-  // 5.80 % below it, so a margin of 5.40 % (DRIFT 200) fails band 9 and passes band 10.
+  // The first ratio and DRIFT on the model's curves where the band nearest at vmid misses the
+  // window on one side and the next band holds the target: bands counted in order, lock in the
+  // next band without cal_err.
   task automatic scenario_neighbour();
+    int ratio, drift;
     start_figures();
-    calibrate_at(3104, 200, "neighbour band, typical curves");
+    if (!find_neighbour_case(1'b1, ratio, drift)) begin
+      report($sformatf("neighbour band: no ratio of 8..16 at DRIFT %0d to 1023 where the nearest band misses the window and the next band holds the target on these curves",
+                       DriftReset));
+      scenario_done("neighbour band: no case on these curves");
+      return;
+    end
+    calibrate_at(ratio, drift, "neighbour band");
     check(checked >= 500, "neighbour band: too few periods checked");
     scenario_done("nearest band misses the window, the next band locks without cal_err");
   endtask
@@ -1177,19 +1315,26 @@ module tb_cold;
     scenario_done($sformatf("neighbour band at every ratio of %s where the nearest misses", file));
   endtask
 
-  // At N 12.125 band 9 ends 4.98 % above the target on the typical curves and band 10 starts
-  // 5.80 % below it, so a margin of 6.13 % (DRIFT 230) fails both, and cal_err is set in band
-  // 10. A ratio near the middle of band 10's window must then pass the recheck, clear cal_err
-  // and bring lock within RecheckLock cycles, with the loop kept closed in band 10.
+  // The first ratio and DRIFT on the model's curves where the nearest band misses the window on
+  // one side and no band holds the target, so cal_err is set in the next band. A ratio near the
+  // middle of that band's window must then pass the recheck, clear cal_err and bring lock within
+  // RecheckLock cycles, with the loop kept closed in the same band.
   task automatic scenario_recheck();
-    localparam int Drift = 230;
-    real margin = real'(Drift + 21) / 4096.0;
+    int Drift, start_ratio;
+    real margin;
     real low, high;
     int ratio, waited = 0, presets = 0, band_before;
     bit got;
     logic [31:0] data;
     start_figures();
-    calibrate_at(3104, Drift, "recheck, cal_err in the neighbour band");
+    if (!find_neighbour_case(1'b0, start_ratio, Drift)) begin
+      report($sformatf("recheck: no ratio of 8..16 at DRIFT %0d to 1023 where the nearest band misses the window, no band holds the target and the next band's window is open on these curves",
+                       DriftReset));
+      scenario_done("recheck: no case on these curves");
+      return;
+    end
+    margin = real'(Drift + 21) / 4096.0;
+    calibrate_at(start_ratio, Drift, "recheck, cal_err in the neighbour band");
     band_before = int'(band_q);
     read(AddrStatus, data);
     check(data[StatusCalErr] && !data[StatusLock], $sformatf("recheck: STATUS %08h before", data));
@@ -1355,6 +1500,7 @@ module tb_cold;
   initial begin
     if (!$value$plusargs("params=%s", path)) $fatal(1, "cold: give +params=FILE");
     load(path);
+    corner_temp = temp;
     void'($value$plusargs("limit=%d", limit));
 
     scenario_cold();

@@ -100,18 +100,19 @@ class Blocks(unittest.TestCase):
                 pass
 
         saved = (model.path_run, model.loop_bench.pump_sweep, model.loop_bench.filter_fit, model.ring_pool,
-                 model.pump_curves)
+                 model.pump_curves, model.bias_pole)
         try:
             model.path_run = deck("path", 2.4e-9)
             model.loop_bench.pump_sweep = deck("pump", (42e-6, 1e-15, 150e-12))
             model.loop_bench.filter_fit = deck("filter", (12e3, 55e-12, 1.2e-12))
             model.pump_curves = deck("dc", "currents")
+            model.bias_pole = deck("pole", 1.5e-6)
             model.ring_pool = Rings
             corner = SimpleNamespace(name=name, dir=Path(tempfile.mkdtemp()), vdd=1.8, temp=27.0)
             found = model.measure_blocks(corner, (0.65, 0.9, 1.15))
         finally:
             (model.path_run, model.loop_bench.pump_sweep, model.loop_bench.filter_fit, model.ring_pool,
-             model.pump_curves) = saved
+             model.pump_curves, model.bias_pole) = saved
         return found, ran, state
 
     def test_typical_corner(self):
@@ -121,8 +122,8 @@ class Blocks(unittest.TestCase):
         self.assertEqual(curves[0][0], model.ring_grid(1.8, (0.65, 0.9, 1.15)))
         self.assertAlmostEqual(curves[0][1][0], 3e8, delta=1)
         self.assertAlmostEqual(pushing, 4.5e8, delta=1)
-        self.assertEqual(blocks, ((42e-6, 1e-15, 150e-12), (12e3, 55e-12, 1.2e-12), 2.4e-9, "currents"))
-        self.assertEqual(ran, ["path", "pump", "filter", "dc"])
+        self.assertEqual(blocks, ((42e-6, 1e-15, 150e-12), (12e3, 55e-12, 1.2e-12), 2.4e-9, "currents", 1.5e-6))
+        self.assertEqual(ran, ["path", "pole", "pump", "filter", "dc"])
         self.assertEqual(state["sessions"], model.RUNS_AT_ONCE)
         self.assertLessEqual(state["most"], model.RUNS_AT_ONCE)
 
@@ -134,7 +135,7 @@ class Blocks(unittest.TestCase):
             found, ran, state = self.run_blocks("tt", sessions_wanted=1)
         finally:
             model.RUNS_AT_ONCE = saved
-        self.assertEqual(ran, ["path", "pump", "filter", "dc"])
+        self.assertEqual(ran, ["path", "pole", "pump", "filter", "dc"])
         self.assertEqual(state["sessions"], 1)
         self.assertEqual(state["most"], 1)
 
@@ -369,7 +370,7 @@ class Params(unittest.TestCase):
         print("model bench: the parameter file holds every band's curve referred to 27 C and the pump shares")
         grid = [0.0, 0.9, 1.71]
         fit = {"vmid": 0.85, "vlo": 0.6, "vhi": 1.1, "t_reset": 2e-10, "icp_unit": 2e-6, "mismatch": 0.01,
-               "r": 12e3, "c1": 55e-12, "c2": 1.1e-12, "pushing": 4e8, "path_delay": 2.4e-9,
+               "r": 12e3, "c1": 55e-12, "c2": 1.1e-12, "pushing": 4e8, "path_delay": 2.4e-9, "tau_bias": 1.8e-6,
                "curves": {b: (grid, [1e8 * (b + 1), 2e8 * (b + 1), 3e8 * (b + 1)]) for b in range(16)},
                "drift": {b: 1e-3 for b in range(16)},
                "pump_grid": [0.0, 1.71], "pump_shares": {0: ([1.0, 0.2], [0.1, 1.0]), 31: ([1.0, 0.0], [0.0, 1.0])}}
@@ -383,6 +384,24 @@ class Params(unittest.TestCase):
         self.assertEqual(values["cp_trim_1"], "31")
         self.assertAlmostEqual(float(values["cp_up_0_1"]), 0.2, delta=1e-9)
         self.assertAlmostEqual(float(values["temp"]), 125, delta=1e-9)
+        self.assertAlmostEqual(float(values["tau_bias"]), 1.8e-6, delta=1e-15)
+
+
+class BiasPole(unittest.TestCase):
+    def test_single_pole(self):
+        print("model bench: the ring bias low-pass's time constant from its -3 dB point")
+        freqs = np.logspace(3, 8, 101)
+        tau = 1.7e-6
+        h = 5e3 / (1 + 2j * math.pi * freqs * tau)
+        self.assertAlmostEqual(model.single_pole(freqs, h), tau, delta=0.01 * tau)
+
+    def test_refused(self):
+        print("model bench: a response that never falls 3 dB, or falls with the wrong phase, is refused")
+        freqs = np.logspace(3, 8, 101)
+        with self.assertRaises(ValueError):
+            model.single_pole(freqs, np.ones(len(freqs), complex))
+        with self.assertRaises(ValueError):
+            model.single_pole(freqs, 1 / (1 + 2j * math.pi * freqs * 1e-6) ** 3)
 
 
 class Figures(unittest.TestCase):

@@ -10,7 +10,7 @@ microseconds in ngspice. Each block is one SystemVerilog module that reads like 
 | `huespan_pfd_model` | `huespan_pfd_model.sv` | ref sets up, fb sets dn, both clear `t_reset` after the later one; held clear while `pfd_en` is low |
 | `huespan_cp_model` | `huespan_cp_model.sv` | I = Icp (1 + mismatch/2) s_up(vctrl) up − Icp (1 − mismatch/2) s_dn(vctrl) dn − `i_leak`, Icp = `icp_unit` (10 + trim), s_up and s_dn the pump's shares of its vmid current at that trim (1 where the file gives none) |
 | `huespan_lpf_model` | `huespan_lpf_model.sv` | R, C1 and C2 solved exactly for a constant current; with a preset switch on, vctrl and C1 settle to its tap with `tau_preset` |
-| `huespan_vco_model` | `huespan_vco_model.sv` | f = g[band](vctrl) (1 + tc[band] (T − 27)) + `vco_push` (vdd − `vdd_nominal`), g the band's measured curve taken straight between its points (or f0 + kv x + k2 x², x = vctrl − `vco_vref`, where the file gives no curve); an edge of one of the eight phases every 1/8 of the phase integral |
+| `huespan_vco_model` | `huespan_vco_model.sv` | f = g[band](vctrl) (1 + tc[band] (T − 27)) + `vco_push` (vdd − `vdd_nominal`), g the band's measured curve taken straight between its points (or f0 + kv x + k2 x², x = vctrl − `vco_vref`, where the file gives no curve), less the fixed current's shortfall after power-up; an edge of one of the eight phases every 1/8 of the phase integral |
 | `huespan_div_model` | `huespan_div_model.sv` | M = clamp(m, 7, 16) + ms (16 for m ≥ 16), taken at the reload; q on the ph0 edge that ends a count; d_j on the ring edge 1.5 + j/8 cycles after it |
 | `huespan_pi_model` | `huespan_pi_model.sv` | creg takes sel, tsel and w on q; fb = (1 − n/32) t_ae + (n/32) t_ao + `edge_error`[p] T/256 + `path_delay`, n the slices on ao |
 | `huespan_analog_model` | `huespan_analog_model.sv` | event scheduler, reference clock |
@@ -59,6 +59,7 @@ no figure.
 | `icp_unit` or `pump_gain` | pump current per trim unit, or the pump's gain at the file's trim (charge a cycle per second of phase offset) | A |
 | `mismatch`, `i_leak` | (Iup − Idn)/Icp, leakage out of vctrl | , A |
 | `r`, `c1`, `c2`, `tau_preset` | filter, preset time constant | Ω, F, F, s |
+| `tau_bias` | time constant of the ring bias low-pass (0: settled from the start) | s |
 | `vco_vref`, `vco_f0_B`, `vco_kv_B`, `vco_k2_B` | curve of band B about `vco_vref` | V, Hz, Hz/V, Hz/V² |
 | `vco_points`, `vco_v_K`, `vco_f_B_K` | measured curves: point K of every band at vctrl `vco_v_K`, frequency of band B there, referred to 27 °C | , V, Hz |
 | `vco_tc`, `vco_tc_B`, `vco_push` | drift with temperature (every band, or band B, signed, as a share of f), pushing with vdd | 1/°C, 1/°C, Hz/V |
@@ -131,6 +132,7 @@ control logic. It measures:
 | `icp_unit`, `mismatch`, `t_reset` | the loop bench's phase-offset sweep of PFD and pump at trim 11, vctrl held at vmid |
 | `r`, `c1`, `c2` | the filter's impedance at 1 MHz and 1 GHz with the idle pump |
 | `path_delay` | the whole core open at count 8 and code 16, vctrl held at vmid, band 13, less code 16's table error |
+| `tau_bias` | bias block and ring at vmid, band 13: an AC current into ibn, and the -3 dB point of the low-pass node (gf) against it |
 
 The curves are measured at the corner's temperature and written referred to 27 °C through each
 band's drift, so the model at the corner's temperature gives the measured curve. Leakage is zero in
@@ -167,6 +169,17 @@ ring and divider path), the model falls faster over the first cycles (1035 ps ag
 k = 2), and the peak |e_tr(k) − e_model(k)| / |e(0)| over 150 cycles is 21.5 %. The peak lies at
 k = 77, where the settling run's error jumps to −372 ps for a few cycles while the model's is
 −47 ps; over the first 60 cycles the peak is 14.9 %.
+
+## Bias start-up
+
+The ring's fixed current reaches its mirror copies through the vco's low-pass, so after power-up
+it rises as 1 − exp(−t / `tau_bias`). Below the starving devices' threshold the ring runs on that
+current alone, so the model takes the band's frequency at 0 V as the fixed current's part of the
+frequency at any vctrl and subtracts exp(−t / `tau_bias`) of it. The shortfall is taken at every
+event and held over the interval that follows, which is at most half a reference period. Power-up
+is the start of the run, every release of `bias_pd`, and each cold start of the scenario testbench.
+The bench measures the pole as the transimpedance from ibn to the copies' gate, which is
+Zd / (1 + s C (R + Zd)) with Zd the diode's impedance, so it includes the diode's source path.
 
 ## Not modelled yet
 
