@@ -810,6 +810,40 @@ steps of INL at 800 MHz at ss_cold and ff_hot_low, against 1.64 at ss_hot (0.61,
   The model bench at tt then gave 1.630 to 2.193 MHz and 1.145 dB of peaking (commit 8d888eb).
   A trim from the half of the window the target lies in would follow the band's curve instead
   and is not built.
+- Around the plant fitted at tt in its own run (`make logic-figures` at commit 7fcf9b3,
+  schematic blocks, model), the scenarios failed 4 checks in 15 scenarios. Each was an
+  assumption of a scenario written around the hand-written plant, not a fault of the logic.
+  15 to 16 was required to calibrate again, but band 12, calibrated at 15, holds 800 MHz by the
+  margin on the fitted curves, and the logic kept lock in it. The neighbour-band and recheck
+  scenarios were placed at N = 12.125 with DRIFT 200 and 230, where band 10, nearest at vmid,
+  holds the target 11.4 % inside its top, so no neighbour was ever counted (three checks). Fix:
+  15 to 16 expects what the calibrated band's window gives, while 16 to 8 and 8 to 16 stay forced
+  calibrations. The neighbour and recheck cases are searched for on the model's curves, from
+  DRIFT 123 up over every ratio with each decision 0.3 % clear of its bound, and are reported
+  when none exists. A cal_err must now come only where no band holds the target. At tt the
+  search finds N = 14.0547 at DRIFT 214 (band 11 nearest, band 12 locks) and N = 13.5039 at
+  DRIFT 366 (cal_err in band 12, then RATIO 3659 locks 66 cycles after the write).
+- The temperature scenario stepped the model from 125 C back to 27 C while locked, with its
+  checks off, and left every later scenario at 27 C whatever the corner. Fix: the temperature
+  moves only while the loop is open (after the relock write, once `pfd_en` is low) or by a ramp,
+  and the scenario ramps back to the corner's temperature at the warming rate with lock held.
+- Start-up counts and the ring bias low-pass. The model had no bias pole, so any bias wait
+  passed the cold start, and the counts had no check that the ring had settled. The vco's
+  low-pass is about 150 kOhm and 10 pF, not the 1 MOhm and 20 pF first planned. The model bench's
+  measurement of the pole gives 1.73 us at tt and 2.27 us at ss_hot with res and cap high
+  (schematic), and the resistors and capacitor alone give 1.86 us with the kit's high corners at
+  125 C. Eight time constants are 18.2 us, so the wait of 1,024 cycles (20.5 us) is kept. Fix: the
+  model's ring lacks exp(-t / tau) of its fixed current's part after power-up, with tau measured
+  in the same bench run. The cold start requires the first count to begin with the fixed current
+  within 0.2 %, no restart, and counts within 0.2 % of the settled curve. The sequencer counts
+  vmid again after vhi and restarts from the vmid preset on a difference of more than one edge and
+  0.1 %. Runs with the old wait around the tt fit of 7fcf9b3 (scratch copies of its file with
+  tau added, model): with the measured 1.73 us the first count began 59.6 tau after power-up and
+  every scenario passed. With the planned 20 us it began 5.2 tau after power-up with the fixed
+  current 0.58 % short, and the cold start failed. With 150 us the repeated vmid count of band 13
+  read 1051 against 996, the counts restarted once, and lock came at cycle 74,794 instead of
+  38,442, still in band 13 at trim 3. The repeated count costs 1,024 cycles a calibration, and the
+  logic grew from 8,908 to 9,554 cells (Yosys `synth`).
 
 ## Real-number model
 
@@ -824,7 +858,8 @@ steps of INL at 800 MHz at ss_cold and ff_hot_low, against 1.64 at ss_hot (0.61,
   temperature scenario steps from 125 to -40 C at once), and each corner costs 50 to 60
   core-minutes against 25. Failures met: below about 0.33 V every band runs on the ring's fixed
   current and repeated runs differ by 0.01 %, so a fall under 0.1 % is taken as flat; the bias
-  taps came back as vmid, vlo, vhi and the first fit took vlo first.
+  taps came back as vmid, vlo, vhi and the first fit took vlo first. The fitted model is now in the
+  tree, and the scenarios take their outcomes from its curves (see Control logic).
 
 - The model lost the testbench's start offset (e(0) came out -7.5 ns) because it set the ring's
   phase to the exact edge value at every edge. Fix: the phase stays as integrated.

@@ -139,7 +139,7 @@ at or below 8192, so that the counts fit their 16-bit registers.
 
 | parameter | default | meaning |
 |---|---|---|
-| `BiasWait` | 1024 | ref cycles (20.5 us) from reset or power-up before the first preset |
+| `BiasWait` | 1024 | ref cycles (20.5 us) from reset or power-up before the first preset; at least 8 time constants of the ring bias low-pass at its largest RC (below) |
 | `PresetWait` | 4096 | ref cycles (82 us) for vctrl to settle on a preset tap; the taps settle to 1 mV in 24 to 47 us on the filter (lpf bench, schematic) |
 | `BandWait` | 32 | ref cycles after each band change before counting |
 | `CountLength` | 1024 | ref cycles in each frequency count |
@@ -150,6 +150,15 @@ at or below 8192, so that the counts fit their 16-bit registers.
 | `DepthReset`, `HalfReset` | 327, 794 | SSC depth and half-period after reset |
 | `DriftReset` | 123 | DRIFT after reset (3.0 %) |
 | `RampShift` | 16 | a closed loop's W moves to a new ratio by 2^-`RampShift` of itself a ref cycle |
+
+The ring's fixed starving current reaches its mirror copies through a low-pass in the vco
+(three 0.35 x 46 um res_high_po in series and eight 25 x 25 um MIM units). Its time constant is
+largest with res and cap high at 125 C. There the kit's corner models give 1.86 us for the
+resistors and capacitor alone, and the model bench's measurement of the pole, which includes the
+diode's source path, gives 2.27 us at ss_hot (1.73 us at tt, 1.31 us at ff_cold, schematic). Eight
+time constants are 18.2 us (910 cycles), inside the 1,024 cycles of `BiasWait`. The vmid preset
+follows before the first count, so the first count begins 5,152 cycles after power-up, about 45
+time constants at ss_hot.
 
 `TrimProduct` sets the loop gain the trim aims at. At 3611 (21 x 172, the first ring's typical
 lock point at the nominal 42 uA) the model bench's lock points over the three corners spanned
@@ -169,14 +178,21 @@ After reset the sequencer runs these steps, each on its own ref cycles:
    is kept.
 4. Gain count: with that band, `pre_lo` and then `pre_hi` are held for `PresetWait` cycles
    each and fb is counted at vlo and at vhi.
-5. Check: vmid is put back for `PresetWait` cycles and the window check below is made.
-6. Neighbour band: if the band misses the window on one side only, the next band on that
-   side is counted at vlo and at vhi, vmid is put back and the check is made again, once
-   (see Window check and cal_err).
-7. Trim: the window check of the band that is kept sets or clears cal_err, and the trim is
+5. vmid count again: vmid is put back for `PresetWait` cycles and fb is counted over
+   `CountLength` cycles once more. If this count differs from the band search's count of the
+   same band by more than one edge and by more than 0.1 %, the ring has moved between them
+   (as it does while the bias low-pass settles), and the sequence starts again at step 2.
+6. Check: the window check below is made.
+7. Neighbour band: if the band misses the window on one side only, the next band on that
+   side is counted at vlo, at vhi and again at vmid (compared with its own count in the band
+   search), and the check is made again, once (see Window check and cal_err).
+8. Trim: the window check of the band that is kept sets or clears cal_err, and the trim is
    computed from that band's counts.
-8. Close: the preset opens at a ref rise and `pfd_en` rises at the next ref fall.
-9. Lock detection, then the spread if it is enabled.
+9. Close: the preset opens at a ref rise and `pfd_en` rises at the next ref fall.
+10. Lock detection, then the spread if it is enabled.
+
+Two counts of a steady ring can differ by one edge, and near 1,024 counts that edge is 0.1 %, so
+the repeated count cannot resolve a smaller move.
 
 The count is taken on fb with the loop open and the PFD off, while the divider runs at the
 integer ratio N_count, which is N rounded to the nearest integer and held inside 8 to 16
@@ -198,17 +214,20 @@ smallest span at the slow corner (band 0, about 90 counts). Around the real-numb
 kept differ from the ring's curve by at most 0.07 % with the slow-corner parameters and 0.09 %
 with the typical ones.
 
-Around the real-number model with the typical parameters, lock is claimed 37,418 ref cycles
-(748 us) after reset: the bias wait, four presets of `PresetWait`, a band search of 16 x 1,056
-cycles, two gain counts and `LockCycles`. A calibration that counts the neighbour band takes
-14,343 cycles (287 us) longer, for three more presets and two more counts.
+Around the real-number model with the parameters fitted at tt, lock is claimed 38,442 ref
+cycles (769 us) after reset: the bias wait, four presets of `PresetWait`, a band search of
+16 x 1,056 cycles, the counts at vlo, vhi and vmid, and `LockCycles`. A calibration that counts
+the neighbour band takes about 15,370 cycles (307 us) longer, for three more presets and three
+more counts. A restart of the counts adds the whole sequence again from the vmid preset.
 
 The trim sets Icp x Kvco / N to its typical value. The pump current is 2 uA x (10 + trim), and
 Kvco / N is proportional to the count span, so the sequencer picks the trim from 0 to 31 that
 brings (10 + trim) x span x N_count nearest `TrimProduct` x (`CountLength` / 1024) x N, where
 N_count is the integer ratio at which the counts were taken and N the ratio in use. With `manual trim`
 set in CTRL the written trim is used instead, and with `manual band` the band search is
-skipped and the written band is used. The counts at vlo and vhi are taken in both cases.
+skipped and the written band is used. That band is counted once at vmid in place of the search,
+so that the repeated vmid count has a count to compare with. The counts at vlo, vhi and vmid are
+taken in both cases.
 
 ## Window check and cal_err
 
@@ -410,27 +429,31 @@ sequencer's locked state is ever high while cal_err is set, and, while lock is h
 every fb period is W T within 1.1 steps and every phase error within 250 ps. During each
 ratio change it also records the least capture gap and the largest phase error until the loop
 opens, and a change that keeps lock fails below a 2 ns gap. Its scenarios run with the parameter file given by `+params`
-(the typical one in `make logic-figures`). Where a scenario expects a band, it expects the
-one the calibration picks on the model's own curves: the nearest at vmid, or its neighbour
-when the nearest misses the window on one side.
+(in `make logic-figures`, the one fitted at tt from the schematics in the same run). Where a
+scenario expects a band, it expects the one the calibration picks on the model's own curves:
+the nearest at vmid, or its neighbour when the nearest misses the window on one side. Where it
+expects cal_err, no band may hold the target by the margin. The temperature moves only while
+the loop is open or by a ramp, and every scenario ends at the corner's temperature. Each cold
+start is a power-up, from which the ring's fixed current settles with the file's `tau_bias`.
+The figures below come from the scenarios around the tt fit (model, schematic blocks).
 
 | scenario | what happens |
 |---|---|
-| cold start | from vctrl at 0 to lock at 798.05 MHz, band 13 |
+| cold start | from power-up with vctrl at 0 to lock at 798.05 MHz in band 13 at cycle 38,442; the first count must begin with the fixed current within 0.2 % of its final value (59.6 time constants after power-up at tt), the counts must not restart, and the counts at vlo and vhi must lie within 0.2 % of the settled curve |
 | spread | four modulation periods at N = 15 + 246/256, least W at N (1 - D) |
 | mid-profile rewrites | depth, half-period, RATIO and disable written in mid-profile, applied only at delta = 0, lock held |
 | bad writes | every refused or clamped write of the register table while locked with the spread on, flagged, lock held |
-| ratio changes | 1/256 and 3/256 at N near 16, 4086 to 3840 and 2/256 at N = 8 with spread (ramped, lock kept, capture gap at least 2 ns); 15 to 16, 16 to 8 and 8 to 16 (recalibrated, spread off until relock) |
-| N = 8 with spread | band 2 without cal_err, least W 7.96008 |
+| ratio changes | 1/256 and 3/256 at N near 16, 4086 to 3840 and 2/256 at N = 8 with spread (ramped, lock kept, capture gap at least 2 ns); 15 to 16 keeps lock where the band calibrated at 15 holds 16 by the margin and calibrates again otherwise (kept in band 12 at tt); 16 to 8 and 8 to 16 calibrate again, spread off until relock |
+| N = 8 with spread | band 4 without cal_err, least W 7.96008 |
 | loss of lock | the ring's phase moved by three reference periods, and vctrl kicked to vdd: lock falls, PFD off, vmid preset, fresh lock, STATUS.lost held until cleared |
-| start at the rails | reset with vctrl at vdd, and the loop closed with vctrl at vdd (+31.6 %) and at 0 (-33.2 %): lock without reopening |
-| +-20 % acquisition | the loop closed with the ring at 957.7 and 638.4 MHz: lock 1,067 and 1,062 cycles later |
+| start at the rails | reset with vctrl at vdd, and the loop closed with vctrl at vdd (+27.6 %) and at 0 (-20.9 %): lock without reopening |
+| +-20 % acquisition | the loop closed with the ring at 957.7 and 638.4 MHz: lock 1,087 cycles later in both |
 | calibration that cannot succeed | DRIFT 1023, and band 0 forced at 798 MHz: cal_err, no lock, no spread; the acquisition limit reopens the loop; a normal calibration then clears cal_err |
-| drift while locked | calibrated at -40 C and warmed to 125 C over 40,000 cycles with the parameter file's drift: lock held, but vctrl climbs from 0.976 to 1.473 V, the top of the pump's window at tt |
-| neighbour band | DRIFT 200 (margin 5.40 %) at N = 12.125, where band 9, nearest at vmid, holds the target only 4.98 % inside its top: bands 9 and 10 counted, lock in band 10 without cal_err, counts within 0.2 % of band 10's curve, trim from them |
-| recheck | DRIFT 230 (margin 6.13 %) at N = 12.125, where bands 9 and 10 both miss: cal_err in band 10 with the loop following; RATIO 3197, in the middle of band 10's window, then clears cal_err and brings lock within 2,048 cycles (66), with the loop kept closed in band 10 |
+| drift while locked | -40 C set with the loop open, calibrated there and warmed to 125 C over 40,000 cycles with the parameter file's drift (vctrl 0.854 to 0.843 V at tt), then brought back to the corner's temperature at the same rate: lock held throughout |
+| neighbour band | the first ratio and DRIFT (from 123 up) on the model's curves where the band nearest at vmid misses the window on one side and the next band holds the target, each 0.3 % clear of its bound, or a report that none exists: both bands counted, lock in the next band without cal_err, counts within 0.2 % of its curve, trim from them (at tt N = 14.0547, DRIFT 214, bands 11 and 12) |
+| recheck | the first ratio and DRIFT found in the same way where the next band misses too and no band holds the target: cal_err in the next band with the loop following; a RATIO in the middle of that band's window then clears cal_err and brings lock within 2,048 cycles, with the loop kept closed in the same band (at tt N = 13.5039, DRIFT 366, cal_err in band 12, RATIO 3659, lock 66 cycles after the write) |
 | phase hits | the feedback phase moved by 0.25, 0.5, 1.0 and 1.5 reference periods while locked at 798 MHz: lock held for 0.25 and cleared with STATUS.lost for 1.0 and 1.5, either for 0.5; within 100 cycles lock is low or the phase error under 250 ps |
-| 9 % inside a window | the lowest ratio that a band holds together with 1.09 times it, with 0.5 % to spare (band 4, RATIO 2126 and 2317 at the typical corner), calibrated with manual band, then changed up and back down: lock kept, capture gap at least 2 ns |
+| 9 % inside a window | the lowest ratio that a band holds together with 1.09 times it, with 0.5 % to spare (band 7, RATIO 2108 and 2298 at tt), calibrated with manual band, then changed up and back down: lock kept, capture gap at least 2 ns |
 | second corner | only with `+second=FILE`: the second file is loaded and, at every eighth of 8 to 16 where its nearest band misses the window at DRIFT 123, a cold start must count that band and its neighbour, then lock in the neighbour without cal_err, or set cal_err there when the neighbour misses too |
 
 With `+second=tests/cases/model_ss_hot.params` the second corner scenario runs seven ratios.
