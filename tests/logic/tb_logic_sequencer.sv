@@ -422,6 +422,35 @@ module tb_logic_sequencer;
     watching = 1'b1;
     repeat (200) @(posedge ref_clk);
   endtask
+  // Move the ring by a share once the vhi count has begun: the repeated vmid count must restart
+  // the counts from the vmid preset when the move is over 0.1 %, and not otherwise.
+  task automatic test_ring_moved(input real share, input bit restart);
+    int low_counts = 0, cycles = 0;
+    bit low_before = 1'b0;
+    $display("ring moved by %0.2f %% during the vhi count", share * 100.0);
+    reset_dut();
+    apb_write(AddrRatio, 32'd4086);
+    while (!pre_hi && cycles < 60000) begin
+      @(posedge ref_clk);
+      cycles++;
+      if (pre_lo && !low_before) low_counts++;
+      low_before = pre_lo;
+    end
+    analog.scale = 1.0 + share;
+    while (!pfd_en && cycles < 120000) begin
+      @(posedge ref_clk);
+      cycles++;
+      if (pre_lo && !low_before) low_counts++;
+      low_before = pre_lo;
+    end
+    check(low_counts == (restart ? 2 : 1),
+          $sformatf("%0d vlo counts before closing, %s", low_counts,
+                    restart ? string'("restarted once") : string'("no restart")));
+    wait_lock(20000, cycles);
+    check(lock && int'(band) == nearest_band(4086.0 / 256.0 * 50.0),
+          $sformatf("locked in band %0d after the move", band));
+    analog.scale = 1.0;
+  endtask
 
   initial begin
     $display("control logic testbench: sequencer");
@@ -440,6 +469,8 @@ module tb_logic_sequencer;
     test_ratio_large(13'd3840, 13'd4096);
     test_ratio_large(13'd2048, 13'd4096);
     test_neighbour();
+    test_ring_moved(0.0005, 1'b0);
+    test_ring_moved(0.01, 1'b1);
     check(unknown_samples == 0, $sformatf("no unknown output after reset (%0d samples)",
                                           unknown_samples));
     check(count_errors == 0, "every count inside 7..16");

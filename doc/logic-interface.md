@@ -416,7 +416,7 @@ parameters.
 
 | testbench | checks |
 |---|---|
-| `tests/logic/tb_logic_sequencer.sv` | no unknown output in or after reset with unknown inputs; bias wait, preset order, PFD after the preset; band nearest the target at 400, 424, 584, 750 and 798 MHz; counts at vlo and vhi against the ring at N_count (424 MHz counted at N = 8, 584 MHz at 12); the divider on N_count with no carry in every vlo and vhi cycle; trim from the counts and within one of the ideal, and its rise for a ring of half the gain; cal_err with a 25 % drift (loop follows, no lock, no spread) and with a ring too slow for N = 16, then a new vmid preset at the acquisition limit; loss of lock and recovery with vmid preset before the PFD returns; a 1/256 ratio change that keeps lock, band and preset; 4086 to 3900 inside band 13's window, with lock and band kept and W falling by at most 2^-16 of itself a cycle; 15 to 16 and 8 to 16 with the spread on, recalibrated, spread off until relock; neighbour band with narrowed windows: band 12 missing 750 MHz above and band 13 counted and locked, band 12 missing 718.75 MHz below and band 11 locked, each with the bands counted in order, counts at N_count, trim and no cal_err, then a 1/256 change checked against band 13's counts; band 13 failing too (cal_err in band 13, loop following); manual band 12 (no neighbour counted, cal_err); no neighbour when the 25 % drift fails both bounds |
+| `tests/logic/tb_logic_sequencer.sv` | no unknown output in or after reset with unknown inputs; bias wait, preset order, PFD after the preset; band nearest the target at 400, 424, 584, 750 and 798 MHz; counts at vlo and vhi against the ring at N_count (424 MHz counted at N = 8, 584 MHz at 12); the divider on N_count with no carry in every vlo and vhi cycle; trim from the counts and within one of the ideal, and its rise for a ring of half the gain; cal_err with a 25 % drift (loop follows, no lock, no spread) and with a ring too slow for N = 16, then a new vmid preset at the acquisition limit; loss of lock and recovery with vmid preset before the PFD returns; a 1/256 ratio change that keeps lock, band and preset; 4086 to 3900 inside band 13's window, with lock and band kept and W falling by at most 2^-16 of itself a cycle; 15 to 16 and 8 to 16 with the spread on, recalibrated, spread off until relock; neighbour band with narrowed windows: band 12 missing 750 MHz above and band 13 counted and locked, band 12 missing 718.75 MHz below and band 11 locked, each with the bands counted in order, counts at N_count, trim and no cal_err, then a 1/256 change checked against band 13's counts; band 13 failing too (cal_err in band 13, loop following); manual band 12 (no neighbour counted, cal_err); no neighbour when the 25 % drift fails both bounds; the ring moved by 0.05 % and by 1 % during the vhi count (no restart, then one restart of the counts from the vmid preset, each followed by lock in band 13) |
 | `tests/logic/tb_logic_spread.sv` | every word on N - floor(A t / H) over whole periods; turning at delta = D every 1,588 cycles; depth 0.499 %; W at least 7.96 at N = 8, locked without cal_err; depth, half-period, ratio and disable written in mid-profile and applied only where delta is zero; lock held throughout |
 | `tests/logic/tb_logic_registers.sv` | reset values; every bad write refused or clamped, flagged and answered with `pslverr` as in the table above; depth 1023 at N = 8 keeps W at 7.96 or above; loop open, manual band and trim, power-down and relock |
 
