@@ -155,7 +155,8 @@ The ring's fixed starving current reaches its mirror copies through a low-pass i
 (three 0.35 x 46 um res_high_po in series and eight 25 x 25 um MIM units). Its time constant is
 largest with res and cap high at 125 C. There the kit's corner models give 1.86 us for the
 resistors and capacitor alone, and the model bench's measurement of the pole, which includes the
-diode's source path, gives 2.27 us at ss_hot (1.73 us at tt, 1.31 us at ff_cold, schematic). Eight
+diode's source path, gives 2.27 us at ss_hot (1.73 us at tt, 1.31 us at ff_cold; its deck run
+alone at each corner outside sign-off, schematic, res and cap as the corner table gives). Eight
 time constants are 18.2 us (910 cycles), inside the 1,024 cycles of `BiasWait`. The vmid preset
 follows before the first count, so the first count begins 5,152 cycles after power-up, about 45
 time constants at ss_hot.
