@@ -843,7 +843,10 @@ steps of INL at 800 MHz at ss_cold and ff_hot_low, against 1.64 at ss_hot (0.61,
   current 0.58 % short, and the cold start failed. With 150 us the repeated vmid count of band 13
   read 1051 against 996, the counts restarted once, and lock came at cycle 74,794 instead of
   38,442, still in band 13 at trim 3. The repeated count costs 1,024 cycles a calibration, and the
-  logic grew from 8,908 to 9,554 cells (Yosys `synth`).
+  logic grew from 8,908 to 9,554 cells (Yosys `synth`). `make logic-figures` on the RTL and model
+  of commit 2fe05d8 then gave 0 failures in 15 scenarios and 0 reset unknowns around its own tt
+  fit (bias pole 1.73 us), in 31.9 minutes and 52.1 core-minutes on a loaded machine (16.9 and
+  43.4 before, on a lighter load).
 
 ## Real-number model
 

@@ -436,7 +436,7 @@ the nearest at vmid, or its neighbour when the nearest misses the window on one 
 expects cal_err, no band may hold the target by the margin. The temperature moves only while
 the loop is open or by a ramp, and every scenario ends at the corner's temperature. Each cold
 start is a power-up, from which the ring's fixed current settles with the file's `tau_bias`.
-The figures below come from the scenarios around the tt fit (model, schematic blocks).
+The figures below come from `make logic-figures` on the RTL and model of commit 2fe05d8, around its tt fit (model, schematic blocks): 0 failures in 15 scenarios.
 
 | scenario | what happens |
 |---|---|
