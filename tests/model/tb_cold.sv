@@ -414,10 +414,18 @@ module tb_cold;
     return 1'b1;
   endfunction
 
+  // the ratio at the geometric middle of a band's window, inside it by the margin
+  function automatic int recheck_ratio(int b, int drift);
+    real margin = real'(drift + 21) / 4096.0;
+    return int'($sqrt(ring_frequency(b, tap_lo * vdd) * (1.0 + margin)
+                      * ring_frequency(b, tap_hi * vdd) * (1.0 - margin)) / f_ref * 256.0);
+  endfunction
+
   // Search the model's curves, DRIFT from its reset value up and every ratio of 8..16, for the
   // first case where the band nearest at vmid misses the window on one side only. With holds
   // set the next band on that side must hold the target; without it neither that band nor any
-  // other may, and the next band's window must still be 1 % wide, for a recheck inside it.
+  // other may, and the next band's window must still be 1 % wide, with its middle inside 8..16,
+  // for a recheck there.
   function automatic bit find_neighbour_case(input bit holds, output int ratio, output int drift);
     for (drift = DriftReset; drift <= 1023; drift++)
       for (ratio = 2048; ratio <= 4096; ratio++) begin
@@ -437,7 +445,8 @@ module tb_cold;
           return 1'b1;
         if (!holds && clearly_outside(next, target, drift) && holding_band(target, drift) < 0
             && ring_frequency(next, tap_hi * vdd) * (1.0 - margin)
-               > ring_frequency(next, tap_lo * vdd) * (1.0 + margin) * 1.01)
+               > ring_frequency(next, tap_lo * vdd) * (1.0 + margin) * 1.01
+            && recheck_ratio(next, drift) >= 2048 && recheck_ratio(next, drift) <= 4096)
           return 1'b1;
       end
     ratio = 0;
@@ -1342,7 +1351,7 @@ module tb_cold;
     // the ratio at the geometric middle of the window, inside it by the margin
     low = ring_frequency(band_before, tap_lo * vdd) * (1.0 + margin);
     high = ring_frequency(band_before, tap_hi * vdd) * (1.0 - margin);
-    ratio = int'($sqrt(low * high) / f_ref * 256.0);
+    ratio = recheck_ratio(band_before, Drift);
     check(window_passes(band_before, target_of(ratio), Drift),
           $sformatf("recheck: RATIO %0d not inside band %0d's window", ratio, band_before));
     report($sformatf("recheck: RATIO %0d (%.2f MHz) written, band %0d holds %.2f to %.2f MHz with the margin",

@@ -847,6 +847,12 @@ steps of INL at 800 MHz at ss_cold and ff_hot_low, against 1.64 at ss_hot (0.61,
   of commit 2fe05d8 then gave 0 failures in 15 scenarios and 0 reset unknowns around its own tt
   fit (bias pole 1.73 us), in 31.9 minutes and 52.1 core-minutes on a loaded machine (16.9 and
   43.4 before, on a lighter load).
+- Around a fit at ss_hot (fit-only run of the model bench with res and cap high, schematic,
+  bias pole 2.27 us), the recheck scenario's search first chose N = 15.2969, where the middle of
+  band 15's window lies at RATIO 4242, above 16, and the refused write failed three checks. Fix:
+  the search also requires the middle of the next band's window inside 8 to 16. It then takes
+  N = 13.4297 at DRIFT 142 (cal_err in band 14, RATIO 3660 locks 66 cycles after the write), and
+  the scenarios with the neighbour band at every ratio of that fit gave 0 failures.
 
 ## Real-number model
 
