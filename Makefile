@@ -177,7 +177,14 @@ logic-figures: build/tb_loop_logic.out $(MODEL_DIR)/tb_cold/tb_cold netlists
 	@grep -q '^[0-9]* passed, [0-9]* failed$$' $< || { echo "logic: the Icarus testbench printed no count"; exit 1; }
 	@sed -n 's/^reset: \([0-9]*\) unknown output samples$$/reset_unknowns = \1/p' $< | grep . \
 	  || { echo "logic: the testbench printed no reset count"; exit 1; }
-	@began=$$(date +%s); rm -rf $(LOGIC_FIT) && mkdir -p $(LOGIC_FIT); \
+	@# stop before the fit when the logic already fails its own testbench: the fit costs about
+	@# 50 core-minutes, and the failures figure is then the testbench's count
+	@failed=$$(sed -n 's/^[0-9]* passed, \([0-9]*\) failed$$/\1/p' $<); \
+	  if [ "$$failed" -ne 0 ]; then \
+	    echo "failures = $$failed"; \
+	    echo "logic: the Icarus testbench failed $$failed checks, so the scenarios around the model were not run"; \
+	    exit 0; fi; \
+	  began=$$(date +%s); rm -rf $(LOGIC_FIT) && mkdir -p $(LOGIC_FIT); \
 	  echo "logic: fitting the model at tt from the schematics (the model bench's measuring code)"; \
 	  $(LOGIC_ENV) python3 benches/model/model.py --corner tt --process tt --vdd 1.8 --temp 27 \
 	    --workdir $(LOGIC_FIT) --fit-only $(LOGIC_FIT)/model.params > $(LOGIC_FIT)/fit.out 2>&1; \
