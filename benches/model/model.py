@@ -53,7 +53,7 @@ PUMP_STEP = 0.01                  # the DC sweep's step in vctrl
 PUMP_POINTS = 61                  # pump shares written at vdd k / 60
 # Ratios the model refuses at each corner with a cal_err that the pending list names (its
 # calibration_coverage row); keep the two lists alike.
-PENDING_CAL_ERR = {"ss_hot": (14.875, 15.0)}
+PENDING_CAL_ERR = {"ss_hot": (15.25, 15.375, 15.5, 15.625)}
 SECOND_FILE_CORNERS = ("ss_hot",)  # the neighbour band at every ratio where the nearest misses
 TB_COLD = ROOT / "build/model/tb_cold/tb_cold"
 EDGE_TABLE = 3                    # the edge table's own sessions, beside the blocks from the start

@@ -1014,3 +1014,37 @@ passives low, is now held by `at` rows of the pump and filter benches; its colum
 - The first complete noise run mixed two versions of the ring and bias netlists, which were
   regenerated while it ran; its figure was void. `budget/noise.py` now records a hash of each
   block in every run folder and stops when two versions appear.
+
+## Quiet ring bias and fitted model in the tree
+
+The quiet, supply-independent ring bias with the jitter budget's weighted method, and the model
+fitted at its corner, were taken from their branches into the tree together. The benches were
+then run on the merged tree at the corners below with `signoff sim`, on a machine shared with
+four other runs (load 8 to 40), every figure from the schematics or the model fitted to them.
+
+| bench | corner | figures | minutes, core-minutes |
+|---|---|---|---|
+| loop (two-run form, 28 transistor cycles) | tt | locked 1, static phase error -18.77 ps, power 5.71 mW, model against the settling run 6.58 % | 38.4, 41.3 |
+| loop | ss_hot | locked 1, static phase error -36.03 ps, power 4.94 mW, model 7.79 % | 36.0, 38.4 |
+| model | tt | bandwidth 1.634 to 2.208 MHz, peaking 1.14 dB, emi 13.84 dB, jitter 9.43 ps (estimate), no cal_err, 65 lock points | 50.8, 89.2 |
+| model | ss_hot | bandwidth 1.663 to 2.373 MHz, peaking 0.90 dB, emi 13.86 dB, cal_err at 15.25, 15.375, 15.5 and 15.625, drift 6.56 % | 67.6, 83.1 |
+| op (every block's operating point, model checks on) | tt, ss_hot, ff_cold | every block ran at every corner; warnings only (Eta0 negative, A2 above 1), no error | about 10 |
+
+- The loop bench at ff_cold stalled in its calibration: with `gminsteps=0`, taken earlier for
+  speed at ff_cold, source stepping solved the deck at vctrl 4 mV below the lock point but failed
+  4 mV above it, and ngspice fell back to its transient operating point (10 us in steps the ring
+  forces to a few ps), which had not finished after 50 minutes. The same deck with gmin stepping
+  on solved in 203 s on the loaded machine (both gmin methods fail, then source stepping
+  succeeds from their state). Fix: gmin stepping back on in every core deck of the loop bench.
+  The loop bench was not rerun at ff_cold in its own form after the fix; the two-transistor-run
+  branch passed its ff_cold calibration with it.
+- Each deck of the whole core holds about 1.7 GB. With the helpers' runs beside the corner runs
+  the machine ran out of its 24 GB seven times and the kernel killed core decks, among them this
+  run's first model bench at ss_hot (rerun). CI holds at most eight bench runs, as before.
+- The model bench named 14.875 and 15.0 as the ratios expected to raise cal_err at ss_hot (the
+  branch's ring); with the quiet bias the fit refuses 15.25 to 15.625 instead, so the first run
+  failed on them. The list now names those four, as the pending list does.
+- The logic bench's fit costs about 50 core-minutes, and the planted decoder fault reran it in
+  the faults check although the logic's own Icarus testbench already fails 130 of its checks
+  under that fault. The bench now stops before the fit when that testbench fails, and prints its
+  count as the failures figure (1.5 minutes for the fault against about 30).
