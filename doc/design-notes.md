@@ -210,6 +210,33 @@ static phase errors. Device counts are before the output buffer's load copies we
   would need a second open run in series; `gminsteps=0` on the ff_cold ring decks cut their
   operating point from about 27 to 7.5 s but moved ph0 edges by up to 510 ps (the ring starts
   at another phase) and the frequency by 0.0036 %.
+- **Lock conditions that no test could fail.** With the spread bound deleted, the 250 ps bound
+  raised to 250 ns, the correlation test dropped or the C1 step's sign flipped, every test of the
+  loop bench still passed, and `correction()` had no test. Fix: known-answer tests for
+  `correction()` and for every condition of `locked`, each fed a record or a verdict just inside
+  and just outside its bound, both signs. Each mutation below was applied to a scratch copy of
+  `benches/loop/loop.py` and `tests/loop/test_loop_bench.py` (42 tests) run against it. Every
+  mutation failed at least one test, and the unmutated copy passed them all.
+
+  | mutation | tests that failed |
+  |---|---|
+  | settled mean removed, or its `abs()` dropped | `test_settled_off_zero`, `test_mean_bound` |
+  | spread bound removed | `test_spread_bound` |
+  | 250 ps bound raised to 250 ns | `test_250_ps_bound` |
+  | period bound removed | `test_bad_period_first_and_last` |
+  | slip left out of the 250 ps test | `test_missing_fb` |
+  | run A's slope test removed, or its `abs()` dropped | `Verdict.test_slope_and_drift` |
+  | handoff drift test removed, or its `abs()` dropped | `Verdict.test_slope_and_drift` |
+  | 2 ps test removed, or its `abs()` dropped | `test_steady` |
+  | the two halves swapped in `judge()` | `test_halves` |
+  | `corr > 0.5` dropped | `Verdict.test_correction` |
+  | the correction's sign flipped in the verdict | `test_all_met`, `Verdict.test_correction` and two more |
+  | C1's step negated in `correction()` | `test_known_slope`, `test_weak_correlation` |
+  | run B's slip left out | `Verdict.test_correction` |
+  | run A's hold test replaced by 1, or its period or 250 ps part left out | `test_run_a_holds` |
+  | the settling run's test replaced by 1, or its 250 ps part left out | `test_settling_run` |
+  | the events test replaced by 1 | `test_events` |
+  | the zero-charge phase's sign flipped | `test_known_slope` |
 
 ## Schematics
 
