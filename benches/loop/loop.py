@@ -194,9 +194,10 @@ def solver_options():
     return f".option method=trap klu trtol={TRTOL}\n"
 
 
-# the core decks skip gmin stepping: at ff_cold both methods failed before source stepping
-# solved the point, 155 s against 52 s, with every edge of the first 40 ns unchanged
-CORE_OP = ".option gminsteps=0\n"
+# Keep gmin stepping on in the core decks. Without it (gminsteps=0, once taken for speed at
+# ff_cold) the quiet ring bias's core failed source stepping at ff_cold with vctrl 4 mV above
+# the lock point, and ngspice fell back to a 10 us transient operating point that ran for hours.
+CORE_OP = ""
 
 
 
