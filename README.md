@@ -107,13 +107,12 @@ design notes.
 
 ## Loop run time and size (DR-12)
 
-The core holds 2,222 kit devices (transistors, res_high_po and cap_mim_m3_1) in its blocks,
-placed as in `spice/huespan_core.sp`, and the loop-run logic runs in Icarus beside it. On
-transistors alone, one reference cycle takes about 1 minute of one ngspice thread at tt with
-KLU at trtol 7 and nearly 3 minutes at ff_cold, so the specification's full run of 3 open and
-40 closed cycles would take about 45 minutes at tt and over 2 hours at ff_cold, over the
-30 minutes that allow it. The loop bench therefore uses the
-specification's two-run form. Every transient deck of the bench runs with KLU at trtol 7 (DR-27):
+The core holds 2,279 kit devices (transistors, res_high_po and cap_mim_m3_1) in its blocks,
+placed as in `spice/huespan_core.sp`, and the loop-run logic runs in Icarus beside it. A deck of
+the whole core needs about 1.8 GB of memory in ngspice, against 0.13 GB for the pump sweep's
+deck. The specification's full run of 3 open and 40 closed cycles on transistors alone would
+take well over the 25 minutes a corner that the budget allows, so the loop bench uses the
+specification's two-run form. Every transient deck of the bench runs with KLU at trtol 7:
 XSPICE lowers trtol to 1 unless the start-up file sets `xtrtol`, which `[spice] init` in
 `signoff/huespan.toml` does, and the bench stops when a log shows another trtol. The transistor
 decks use a largest step of 21 ps and the decks with behavioural stand-ins 25 ps (see the design
@@ -122,15 +121,14 @@ notes). The bench keeps two ngspice runs going at most.
 1. Band search. Ring decks with the bias, the idle pump, the divider and the buffer loads
    attached, two at a time and 22 ns long, find the band whose frequency at vmid is nearest
    798.05 MHz and the ring's gain there.
-2. Calibration. Two open-loop runs of the whole core side by side, with the transistor run's
+2. Calibration. Two open-loop runs of the whole core side by side, with the transistor runs'
    own reference edges and solver settings, hold vctrl 4 mV either side of the ring deck's lock
    point and measure the ring from 94 to 134 ns. The line through them gives the core's lock
-   point and gain, and the open-loop drift it predicts at any vctrl. Their fb and q edges,
-   scaled to the lock point, time the transistor run. The pump trim is the one the sequencer's
-   arithmetic keeps for the count span that gain gives between the bias taps (`TrimProduct` read
-   from the logic). Beside them a short stand-in run measures the stand-in path's own delay, a
-   phase-offset sweep of the PFD and pump with vctrl held gives the pump's gain, and an AC run of
-   the filter with the idle pump gives R, C1 and C2 for the model.
+   point and gain, and the open-loop drift it predicts at any vctrl. Their fb and q edges, taken
+   linearly to the handed-over charge, time both transistor runs. The pump trim is the one the
+   sequencer's arithmetic keeps for the count span that gain gives between the bias taps
+   (`TrimProduct` read from the logic). Beside them a short stand-in run measures the stand-in
+   path's own delay.
 3. A settling run. The bias, PFD, pump, filter and output buffer are transistors; the ring is
    behavioural, linear through 798.05 MHz at the lock point with the core's gain; the divider is
    XSPICE gates and the code register, selector and interpolator behavioural, at the corner's
@@ -138,30 +136,66 @@ notes). The bench keeps two ngspice runs going at most.
    transistors' (`benches/loop/standins.sp`). It starts with fb 1.5 ns late and runs 250
    closed-loop cycles, long enough for the filter's R*C1 tail to decay. The filter's three preset
    inverters are left out of this run, their pfet gates tied to vdd as the inverters hold them.
-4. A transistor run. Every block is transistors, started from the settling run's final vctrl
-   and C1 voltage 1 ns before its last reference edge, with 28 closed-loop cycles and fb timed
-   50 ps late at the first. The line predicts the ring's open-loop drift at the handed-over
-   charge (`handoff_drift_ps`).
-5. The model. The real-number model, with the pump's gain, the filter and the core's ring line,
-   runs the settling run's 1.5 ns step (`step_error_pct`, the largest gap as a share of the
-   step) and the transistor run from its own start (`transistor_gap_pct`, as a share of its
-   first error).
+   Beside it, a phase-offset sweep of the PFD and pump with vctrl held gives the pump's gain and
+   balance, and an AC run of the filter with the idle pump gives R, C1 and C2 for the model.
+4. Two transistor runs side by side. Every block is transistors, and both start from the settling
+   run's vctrl and C1 voltage 1 ns before its last reference edge. Run A has fb aimed at the
+   settling run's last error, so it starts in lock at the settled phase, and runs 20 closed-loop
+   cycles. Run B has fb aimed 200 ps later and runs 16 closed-loop cycles. The bench stops when
+   run B starts less than 150 ps from the settled phase. The line predicts the ring's open-loop
+   drift at the handed-over charge (`handoff_drift_ps`).
+5. The model. The real-number model, with the pump's gain and balance, the filter and the core's
+   ring line, runs the settling run's 1.5 ns step and run B from its own start (the handed-over
+   charge, the transistor path delay and run B's first error).
 
-The logic loads code 205 into the accumulator after reset, so the 16 judged cycles of the
-transistor run hold the count of 15, the wrap from index 0 to index 7 and three codes with tsel
-set; the bench prints the counts, codes and indices it judged. `locked` needs the settling run
-settled (the mean of its last 16 errors and their spread each under 5 % of the step), the
-predicted drift at the handoff under 1 ps a cycle, and the transistor run correcting with the
-right sign (C1's step each cycle must rise with the phase error), its last 16 errors within
-250 ps with a slope under 1 ps a cycle, every fb period within 4 steps of W*T and no slip. The
-transistor run also gives the static phase error and the power.
+The logic loads code 125 into the accumulator after reset, so the 16 judged cycles of run A hold
+the count of 15, the wrap from index 0 to index 7 and three codes with tsel set, and the bench
+prints the counts, codes and indices it judged. Each printed figure names its run by its prefix
+(`settle_`, `transistor_a_`, `transistor_b_`, `model_`), and a line before each row's figure
+names the run it comes from.
+
+| figure | run | what it is |
+|---|---|---|
+| `phase_error_ps` | transistor run A | mean of its last 16 errors |
+| `power_mw` | transistor run A | vdd times the mean supply current over its last 16 cycles |
+| `step_error_pct` | settling run and transistor run B, each against the model | the worse of `settle_step_error_pct` and `transistor_b_step_error_pct`, each the largest gap as a share of the run's first error |
+| `locked` | every run | 1 when each condition below holds |
+| `transistor_a_early_mean_ps`, `transistor_a_late_mean_ps`, `transistor_a_steady_ps` | transistor run A | means of the 8 errors before the last 8 and of the last 8, and their difference |
+| `transistor_a_zero_charge_phase_ps` | transistor run A | the phase error at which C1's step each cycle, regressed on the error, is zero |
+| `transistor_a_count_15_dip_ps` | transistor run A | the error at the cycle with the count of 15 (the wrap and tsel) less the mean of its neighbours; the model's divider does not carry this dip |
+| `transistor_b_correction_corr`, `transistor_b_c1_step_uv_per_ps` | transistor run B | correlation and slope of C1's step each cycle against the phase error |
+
+`locked` is 1 when all of these hold:
+
+- the settling run has settled: the mean of its last 16 errors and their spread about it are
+  each under 5 % of its 1.5 ns step, all lie within 250 ps, and no cycle slipped;
+- the core's ring line predicts under 1 ps of drift a cycle at the handed-over charge;
+- run A's last 16 errors lie within 250 ps, with a slope under 1 ps a cycle, the mean of the last
+  8 within 2 ps of the mean of the 8 before, every fb period within 4 steps of W*T and no slip;
+- run A's judged cycles hold a count of 15, a code at index 7 (tsel) and an index wrap;
+- run B corrects its step with the right sign: C1's step each cycle rises with the phase error
+  (slope above zero, correlation above 0.5), and no cycle slips.
+
+The bench was timed at tt only (`signoff sim`, schematic, before gmin stepping was put back into
+the core decks' operating point), at nice 19 on a machine shared with
+14 to 35 other runs, where its transistor runs got about 40 % of a core each. It took 55.5 minutes
+and 53.6 core-minutes: band search 2.7 minutes, calibration 7.1, settling run 7.3, transistor runs
+A and B 38.4 and 33.9 side by side (24,392 and 20,430 time points), the model under a minute. Two
+cores cannot share 53.6 core-minutes in less than 26.8 minutes, so unless its core-minutes fall
+on a free machine the bench misses the 25 minutes a corner it is budgeted. Its critical path is calibration,
+settling run and run A in series, and run A's 20 cycles are the least the judgement allows. At
+ss_hot and ff_cold the calibration took 13.4 and 18.5 minutes in the same conditions (ff_cold
+with gmin stepping in its operating point). Each deck of the whole core holds about 1.8 GB in
+ngspice, and on that machine the kernel stopped two transistor runs and a calibration run of
+earlier attempts for want of memory; leave about 4 GB free for each corner.
 
 The CI run of commit cf9b8ba on a clean clone (8 cores, empty HOME) took 54.6 minutes and
 390.6 core-minutes (user and system time of the whole `.ci/run`), and ended SIGNOFF OPEN with
 every failure on the pending list: about 3 minutes of build and tests, 48.6 minutes of
 `signoff run`'s spec check and 3.2 minutes of its faults check, with all three planted faults
-in the configuration. Each bench prints its wall minutes and the user and system time of its
-child processes (`bench_minutes`, `core_minutes`).
+in the configuration. Its loop bench had one transistor run of 28 cycles. Each bench prints its
+wall minutes and the user and system time of its child processes (`bench_minutes`,
+`core_minutes`).
 
 | bench | corner | minutes | core-minutes |
 |---|---|---:|---:|
@@ -186,13 +220,10 @@ add 2 to 6 minutes a corner. With the same decks each interpolator sample cost 1
 core-minutes against 21.2 to 23.5; the cause was not examined.
 
 The whole run is within the 90 minutes budgeted and the 60 aimed at. Parts of the budget still
-miss: the loop bench takes 30.4 and 36.0 minutes at tt and ff_cold against 30 a corner (its
-28-cycle transistor run on 2,222 devices sets it, and with the interpolator's last samples it
-sets the spec check's length), the model bench 16.5 to 18.1 minutes a corner and the osc bench
-12 to 14 against 10. A shorter run would come first from the loop bench's transistor run (a
-branch aimed at the pump's balance with 20 cycles took 31.2 minutes at ff_cold, see the design
-notes) and from a settled start of the ring decks that does not wait 60 ns (for example the off
-plates' operating point solved with their switches open).
+missed in that run: the loop bench took 30.4 and 36.0 minutes at tt and ff_cold against the 30
+then allowed, the model bench 16.5 to 18.1 minutes a corner and the osc bench 12 to 14 against 10.
+A shorter osc bench would come from a settled start of the ring decks that does not wait 60 ns (for
+example the off plates' operating point solved with their switches open).
 
 ## Layout of the repository
 
