@@ -210,6 +210,41 @@ static phase errors. Device counts are before the output buffer's load copies we
   would need a second open run in series; `gminsteps=0` on the ff_cold ring decks cut their
   operating point from about 27 to 7.5 s but moved ph0 edges by up to 510 ps (the ring starts
   at another phase) and the frequency by 0.0036 %.
+- **The static phase error was the mean of a tail still moving, and the model was compared only
+  with its own kind of ring.** The single transistor run started 23 to 79 ps off its lock phase
+  (aimed 50 ps late, timed from one calibration run's edges scaled from time zero), so its judged
+  cycles lay on the filter's R*C1 tail, and the model's gap was measured against the settling run
+  alone, whose ring and divider path are the model's own fits. Fix: two transistor runs side by
+  side from the handed-over state, timed from both calibration runs' edges taken linearly to the
+  handed-over charge. Run A is aimed at the settling run's last error with 20 cycles; the mean of
+  its last 8 errors must lie within 2 ps of the 8 before, and the zero-charge phase of its C1
+  regression is printed beside its static error. Run B is aimed 200 ps later with 16 cycles and
+  gives the correction's sign and the model's gap from its own start; `step_error_pct` is the
+  worse of the settling run's and run B's comparisons.
+- **Run A does not start at the transistor loop's own phase (open).** At tt (`signoff sim`,
+  schematic, gmin stepping still off in the core decks) the bench gave `locked` = 0 on the 2 ps
+  test alone. The settling run ended at +3.75 ps (the mean of its last 16 errors +8.90 ps), and
+  run A started at +2.05 ps, but the transistor loop settles near -17 ps, so its errors fell to
+  -17.6 ps over its 20 cycles and the mean of its last 8 (-17.65 ps) lay 2.80 ps below the mean
+  of the 8 before (-14.85 ps). Its other figures: phase_error_ps -16.25 ps, slope -0.43 ps a
+  cycle, spread 5.8 ps, zero-charge phase -15.3 ps, power 5.713 mW, worst fb period 1.27 steps,
+  no slip, and the count of 15, the wrap and tsel in the judged cycles. Run B started 199.0 ps
+  from the settled phase and corrected with the right sign (0.366 uV a ps, correlation 0.970,
+  zero-charge phase -23.5 ps). `step_error_pct` was 6.12 % from run B against 5.25 % from the
+  settling run. The pump sweep puts the balance at -9.0 ps and the model from the settling run's
+  step ends at -9.29 ps, so the settling run's stand-in path, which has no edge error of its own,
+  ends about 20 ps from where the transistors settle. Meeting the 2 ps test needs a start nearer
+  the transistors' own phase or more than 20 cycles; neither was run.
+- **The dip at the count of 15 is not in the model (open).** In run A at tt the error went from
+  -14.2 to -21.4 ps at the cycle of the count of 15, the wrap and tsel, then -20.0 and -18.2 ps,
+  which the bench prints as a dip of -4.31 ps against that cycle's neighbours. The model's divider
+  could carry it only from an edge table, an interpolator run over all 256 codes that the loop
+  bench's 25 minutes a corner do not hold, so the bench prints the dip and the model leaves it out.
+- **A deck of the whole core holds about 1.8 GB in ngspice** (1,789 MB at the calibration run's
+  peak, against 850 MB for a ring deck and 128 MB for the pump sweep, from `rusage all`). The
+  kit's device subcircuits carry their model bins inside them, which may be the cause (not
+  examined). On a machine shared with other runs the kernel's out-of-memory killer stopped both
+  transistor runs of one tt bench and a calibration run of another.
 - **Lock conditions that no test could fail.** With the spread bound deleted, the 250 ps bound
   raised to 250 ns, the correlation test dropped or the C1 step's sign flipped, every test of the
   loop bench still passed, and `correction()` had no test. Fix: known-answer tests for
