@@ -233,8 +233,14 @@ static phase errors. Device counts are before the output buffer's load copies we
   zero-charge phase -23.5 ps). `step_error_pct` was 6.12 % from run B against 5.25 % from the
   settling run. The pump sweep puts the balance at -9.0 ps and the model from the settling run's
   step ends at -9.29 ps, so the settling run's stand-in path, which has no edge error of its own,
-  ends about 20 ps from where the transistors settle. Meeting the 2 ps test needs a start nearer
-  the transistors' own phase or more than 20 cycles; neither was run.
+  ends about 20 ps from where the transistors settle. At ss_hot (the same conditions, gmin
+  stepping on) the bench failed the same way: run A started at -9.57 ps (the settling run's last
+  error -11.67 ps) and settled near -29 ps, the mean of its last 8 (-28.96 ps) 2.60 ps below the
+  8 before, phase_error_ps -27.66 ps, zero-charge phase -29.6 ps, power 4.940 mW, worst period
+  1.42 steps; run B started 202.4 ps from the settled phase and corrected with the right sign
+  (0.390 uV a ps, correlation 0.948), and `step_error_pct` was 8.25 % (run B; settling run 7.98 %).
+  Meeting the 2 ps test needs a start nearer the transistors' own phase or more than 20 cycles;
+  neither was run. The ff_cold bench had not ended when these notes were written.
 - **The dip at the count of 15 is not in the model (open).** In run A at tt the error went from
   -14.2 to -21.4 ps at the cycle of the count of 15, the wrap and tsel, then -20.0 and -18.2 ps,
   which the bench prints as a dip of -4.31 ps against that cycle's neighbours. The model's divider
