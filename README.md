@@ -184,8 +184,9 @@ A and B 38.4 and 33.9 side by side (24,392 and 20,430 time points), the model un
 cores cannot share 53.6 core-minutes in less than 26.8 minutes, so unless its core-minutes fall
 on a free machine the bench misses the 25 minutes a corner it is budgeted. Its critical path is calibration,
 settling run and run A in series, and run A's 20 cycles are the least the judgement allows. At
-ss_hot and ff_cold the calibration took 13.4 and 18.5 minutes in the same conditions (ff_cold
-with gmin stepping in its operating point). Each deck of the whole core holds about 1.8 GB in
+ss_hot, with gmin stepping in the core decks' operating point, the bench took 51.5 minutes and
+52.1 core-minutes in the same conditions (calibration 13.4, settling run 12.8, transistor runs
+20.3 and 17.7); at ff_cold its calibration took 18.5 minutes, and the whole run was not timed. Each deck of the whole core holds about 1.8 GB in
 ngspice, and on that machine the kernel stopped two transistor runs and a calibration run of
 earlier attempts for want of memory; leave about 4 GB free for each corner.
 
