@@ -176,7 +176,7 @@ names the run it comes from.
 - run B corrects its step with the right sign: C1's step each cycle rises with the phase error
   (slope above zero, correlation above 0.5), and no cycle slips.
 
-The bench was timed at tt only (`signoff sim`, schematic, before gmin stepping was put back into
+The bench was timed at tt (`signoff sim`, schematic, before gmin stepping was put back into
 the core decks' operating point), at nice 19 on a machine shared with
 14 to 35 other runs, where its transistor runs got about 40 % of a core each. It took 55.5 minutes
 and 53.6 core-minutes: band search 2.7 minutes, calibration 7.1, settling run 7.3, transistor runs
