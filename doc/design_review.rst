@@ -599,11 +599,14 @@ the part or the run that would show the result does not exist yet.
      - A bias wait of at least 8 tau at the largest corner RC, or a bypass switch during the
        wait; the pole in the model; the vmid count repeated after the vhi count.
      - Transistor start-up of bias and vco at ss_hot; the logic bench's cold start.
-     - The low-pass is in the tree since commit 1865b1b: about 150 kOhm and 10 pF, tau 2.25 us
-       at ss_hot, so 8 tau is 18.0 us against the bias wait of 20.48 us. A start-up run of bias
-       and vco at ss_hot (schematic, vco of commit 778b358) brought the copies within 0.2 % in
-       15.3 us; on the present netlists it was stopped at 14.4 us. The wait's rule, the vmid
-       recount and the model's pole are not in the tree yet.
+     - Built. The low-pass (about 150 kOhm and 10 pF) has a time constant of 2.27 us at ss_hot,
+       1.73 at tt and 1.31 at ff_cold (AC run of the model bench's fit), so 8 tau is 18.2 us
+       inside the 1024-cycle wait of 20.48 us, which stays. Start-up from pd falling
+       (``benches/osc/bias_path.py``, schematic): the fixed starving current within 0.2 % in
+       15.56 us at ss_hot and 9.07 us at ff_cold. vmid is counted again after vhi and the counts
+       restart on a difference over 0.1 % and one edge (sequencer testbench: 0.05 % holds, 1 %
+       restarts once). The model carries the pole; with tau 20 us the cold start fails 0.58 %
+       short at its first count, with 1.73 us it passes.
    * - DR-53
      - A re-centering integrator cannot show its fix in an open-loop osc bench and can use its
        range before lock.
@@ -636,9 +639,12 @@ the part or the run that would show the result does not exist yet.
        no deliberate offset. The mean of the last 8 errors must lie within 2 ps of the 8 before,
        and the zero-charge phase of the C1 regression is printed beside it.
      - Loop bench at tt, ss_hot and ff_cold.
-     - Not in the tree yet. The last CI run (cf9b8ba) printed -19.33, -35.71 and -8.99 ps from
-       the 50 ps late start, with slopes of 0.026, 0.129 and 0.190 ps a cycle (loop bench,
-       transistor run, schematic).
+     - Open (loop_settled). Built on a branch kept in history (merge 8b519ef): the run started
+       at the settling run's last phase still moved 2.80 ps at tt and 2.60 ps at ss_hot between
+       its two 8-cycle means (-14.85 to -17.65 ps and -26.35 to -28.96 ps), since the
+       transistors settle about 20 ps from the stand-ins' phase, so it reads locked = 0; the
+       zero-charge phase -15.3 and -29.6 ps. The tree keeps the 50 ps late start: -18.77 and
+       -36.03 ps at tt and ss_hot on the quiet bias (this session's runs, schematic).
    * - DR-56
      - Lock conditions that no test can fail. With the spread bound deleted, the 250 ps bound
        raised to 250 ns, ``corr > 0.5`` dropped, the C1 step's sign flipped, or the two-run
@@ -648,8 +654,9 @@ the part or the run that would show the result does not exist yet.
      - High
      - A known-answer test for each lock condition, each of which fails under its mutation.
      - ``make test-benches`` with each mutation applied to a copy, the result recorded.
-     - Not in the tree yet. On commit 88609e9 the 25 tests pass under each of the five
-       mutations (review run).
+     - Open (loop_settled). On the branch of merge 8b519ef, 42 tests with known answers for
+       ``correction()`` and every lock condition; each of 24 mutations applied to a copy made
+       at least one fail. The tree's bench keeps its 25 tests.
    * - DR-57
      - The model agrees only with its own kind of ring. ``step_error_pct`` (6.00, 8.70 and
        3.22 %) compares the model with the settling run, whose ring and divider path are the
@@ -662,9 +669,9 @@ the part or the run that would show the result does not exist yet.
        the worse of the two comparisons. The dip is explained and carried by the model's divider
        from the edge table, or listed.
      - Loop bench at tt, ss_hot and ff_cold.
-     - Not in the tree yet. CI run of cf9b8ba, one transistor run: step_error_pct 6.00, 8.70 and
-       3.22 %, gap to the transistor run 51.6, 15.0 and 13.8 % of its first error (loop bench,
-       model against the settling and transistor runs).
+     - Open (loop_settled). On the branch of merge 8b519ef the second transistor run starts
+       199.0 and 202.4 ps from the settled phase and the worse comparison is 6.12 % at tt and
+       8.25 % at ss_hot; the dip (-4.31 and -4.18 ps) is printed, not carried by the model.
    * - DR-58
      - The pending entry blames the tool for the crossings that sign-off does not run, yet a row
        with ``corners = ["ff_cold"]`` and ``at = {temp = 125, vdd = 1.71}`` validates, and a
@@ -678,11 +685,13 @@ the part or the run that would show the result does not exist yet.
        listed with their results, the pump's floor trim at ff with the passives high included.
      - The pump, lpf and osc benches' ``at`` rows in sign-off; ``benches/crossings.py`` for the
        passive crossings.
-     - Not in the tree yet. Crossings run outside CI (schematics of commit c1ac29d, design
-       notes): at ff, 125 C, 1.71 V with typical passives ref_spur -77.59 dBc, preset settle
-       39.16 us and least band overlap 67.2 %; at ff, -40 C, 1.89 V with the passives high the
-       trim sits at 0, and arithmetic puts the greatest bandwidth near 3.4 MHz against 3 (the
-       model bench was not run there).
+     - Built: the prefix removed, the reason stated as cost. Rows at ff, 125 C, 1.71 V on the
+       pump (ref_spur_ff_hot, pump_trim_linearity_ff_hot) and filter (lpf_preset_settle_ff_hot,
+       lpf_leakage_ff_hot); the osc bench there holds with margin (355.3 to 1247.5 MHz, 62.5 %)
+       but costs 20.5 core-minutes, so it has no row. Outside CI: -91.93 dBc and 1.84 % at trim
+       17, 29.67 us and 0.008 nA. Passive crossings by ``benches/crossings.py``: ff with passives
+       high sits at trim 0, whose loop gain the sequencer's arithmetic puts 1.34 times its target
+       (model bench not run there, listed under crossings).
    * - DR-59
      - No circuit fault moves a row of the model. ``lpf_short_resistor`` first failed
        ``bandwidth_min`` (1.03 MHz at tt), was then aimed at the project's own schematic row
@@ -705,9 +714,9 @@ the part or the run that would show the result does not exist yet.
        that code's share of the unit current (the trim's linearity, on which the bandwidth
        arithmetic relies), at every corner, from one DC run, with the pump fault aimed at it.
      - Pump bench at tt, ss_hot and ff_cold; the pump fault in CI.
-     - Not in the tree yet. CI run of cf9b8ba (pump bench, schematic): trims 2, 8 and 1, and the
-       fault caught at ff_cold alone (-22.80 dBc, against -72.15 and -71.79 dBc at tt and
-       ss_hot).
+     - Built: row pump_trim_linearity (5 %), pump bench this session: 1.45, 1.64 and 1.35 % at
+       tt, ss_hot and ff_cold (trims 2, 8 and 0), 1.84 % at ff, 125 C, 1.71 V. With the fault
+       applied to a copy: 9.29, 9.24 and 9.32 %, caught at every corner.
    * - DR-61
      - The quiet bias's supply figures are overstated. A DC sweep of vdd from 1.70 to 1.90 V
        moves the ring's starving current 9.7 %/V at tt and 10.1 %/V at ss_hot, where the vco
@@ -719,8 +728,11 @@ the part or the run that would show the result does not exist yet.
        pfets lengthened or cascoded if the supply ripple that the spur figure assumes needs it.
      - Osc bench pushing at every corner; a DC supply sweep of the bias and vco; the jitter
        budget at tt.
-     - Not in the tree yet. The vco and budget documents still give 1 %/V, the pushing at the
-       interpolated point and the method-alone row on the typical loop.
+     - Built: the osc bench prints the supply sweep (ibn 9.68, 10.07 and 9.70 %/V; the fixed
+       starving current 10.85, 11.39 and 10.79 %/V), the model bench the pushing at the 800 MHz
+       lock point (252 MHz/V at band 13, 0.853 V, tt) for the supply term; the documents
+       corrected. The pfets were not changed: 1 mV of 50 MHz ripple gives about -52 dBc, and
+       -35 dBc needs about 7 mV.
    * - DR-62
      - CI has no margin left on a loaded machine. The review's clean clone took 89.0 minutes
        and 577 core-minutes (spec check 80, faults 5.7; loop bench 38.8, 37.0 and 49.3 minutes)
@@ -802,9 +814,11 @@ the part or the run that would show the result does not exist yet.
        reported when none exists. Temperature is moved only while the loop is open or by a ramp,
        and restored.
      - Logic bench at tt; the model bench's scenarios at every corner.
-     - Not in the tree yet. Around the fitted plants of the model branch (now in the tree) the
-       scenarios failed 2 of 12 at tt, 7 of 13 at ss_hot and 5 of 12 at ff_cold. CI run of
-       cf9b8ba, around committed parameter files: 0 failures in 16 scenarios (logic bench).
+     - Built: outcomes from the fitted windows, neighbour and recheck cases searched for on the
+       fitted curves (at tt N = 14.0547 at DRIFT 214 and N = 13.5039 at DRIFT 366), temperature
+       moved only with the loop open or by a ramp and restored. Before: 4 failed checks around
+       the tt fit, all scenario assumptions; after: 0 in 15 scenarios at tt and 0 in 16 at
+       ss_hot (ss_hot fit with its passives high); ff_cold not fitted outside the model bench.
    * - DR-68
      - One drift line a band cannot follow the ring. Band 13 at vmid rises 1.64 % from -40 to
        27 C and falls 0.81 % from 27 to 125 C, and its fitted +49 ppm/C puts -40 C at -0.33 %, so
