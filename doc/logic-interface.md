@@ -457,12 +457,11 @@ The figures below come from `make logic-figures` on the RTL and model of commit 
 | 9 % inside a window | the lowest ratio that a band holds together with 1.09 times it, with 0.5 % to spare (band 7, RATIO 2108 and 2298 at tt), calibrated with manual band, then changed up and back down: lock kept, capture gap at least 2 ns |
 | second corner | only with `+second=FILE`: the second file is loaded and, at every eighth of 8 to 16 where its nearest band misses the window at DRIFT 123, a cold start must count that band and its neighbour, then lock in the neighbour without cal_err, or set cal_err there when the neighbour misses too |
 
-With `+second=tests/cases/model_ss_hot.params` the second corner scenario runs seven ratios.
-At N = 10.375 and 10.5 band 12 locks (nearest band 11), at 11.75 band 13, at 13.25 band 14
-and at 15.125 band 15, each without cal_err, 51,763 or 51,764 cycles after reset. At 14.875 and 15.0
-band 14 holds the target only 2.8 and 1.9 % inside its top and band 15 only 2.0 and 2.8 %
-inside its bottom, against a margin of 3.5 %, so cal_err is set in band 15. That is a gap in
-the band coverage at the slow corner, not a fault of the sequence.
+The model bench passes its own fit as the second file at ss_hot. Around the fit of ss_hot with
+the quiet ring bias (model bench's measuring code, passives high, a run outside sign-off) the
+scenarios found 0 failures in 16, and calibration refuses 15.25, 15.375, 15.5 and 15.625, where
+no band holds the target by the margin d + 0.5 %. That is a gap in the band coverage at the
+slow corner, not a fault of the sequence.
 
 The model's pump stops at 0 V and at vdd, so a band that cannot reach its target leaves vctrl
 at a rail instead of beyond it.
