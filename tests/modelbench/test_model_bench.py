@@ -343,7 +343,7 @@ class Judgement(unittest.TestCase):
     def test_pending_cal_err(self):
         print("model bench: a cal_err the pending list names is excused, one it does not name fails")
         points = self.points(**{"3808": {"locked": 0, "cal_err": 1}, "3840": {"locked": 0, "cal_err": 1}})
-        judged, refused, failed = model.judge_lock_points(points, model.PENDING_CAL_ERR["ss_hot"])
+        judged, refused, failed = model.judge_lock_points(points, (14.875, 15.0))
         self.assertEqual((len(judged), len(refused), len(failed)), (63, 2, 0))
         judged, refused, failed = model.judge_lock_points(points, (14.875,))
         self.assertEqual((len(judged), len(refused), len(failed)), (63, 1, 1))
