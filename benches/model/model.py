@@ -786,8 +786,9 @@ def main():
                         help="measure the blocks, write the fitted parameters here and stop (no edge table, noise, "
                              "lock points or scenarios)")
     args = parser.parse_args()
-    # yield the cores to the loop bench, whose serial chain sets sign-off's wall time
-    os.nice(19)
+    # Yield the cores to the loop bench, but not to the interpolator's samples: sign-off starts
+    # this bench after them, and its fitted curves (about 60 core-minutes) then set the wall time.
+    os.nice(5)
     corner = loop_bench.Corner(args)
     if not corner.header_file:
         if not args.fit_only:

@@ -85,7 +85,7 @@ that failed is listed in `signoff/pending`.
 | `make test-logic` | the logic's Icarus testbenches (loop-run logic, sequencer, spread, registers), Verilator lint and a Yosys synthesis |
 | `make test-model` | the real-number model's known answers, its step and lock runs, the model bench's testbench, and the logic's scenarios around the model (Verilator) |
 | `make test-benches` | the short tests of the benches' measurement code and of `budget/` |
-| `make logic-figures` | the logic bench's figures (reset unknowns; failures and scenarios around the model) |
+| `make logic-figures` | the logic bench's figures: reset unknowns from Icarus, then failures and scenarios around the model, which it fits at tt from the schematics in the same run (about 50 core-minutes; it stops before the fit when the Icarus testbench fails) |
 | `make interp-tt` | the interp bench at tt without mismatch, schematic (not timed at tt since the bench was rewritten; sample 1 at ss_hot cost 32.2 core-minutes beside other runs) |
 | `make interp-check` | the interp bench's edges on 16 codes at 400 and 800 MHz, ss_hot, against slots of the divider's own count at a 5 ps step (about 12 core-minutes, 6 minutes with two sessions) |
 | `make cosim-smoke` | ten reference cycles of the loop-run logic in ngspice's co-simulation |
@@ -98,6 +98,8 @@ signoff sim signoff/huespan.toml model --corner tt                # blocks measu
 python3 benches/loop/loop.py --corner tt --workdir build/loop     # the same run, outside signoff
 python3 benches/op/op.py --workdir build/op                       # every block's operating point, three corners
 python3 benches/crossings.py lpf ss_cold                          # a block bench at a corner sign-off does not list
+python3 benches/osc/bias_path.py startup --corner ss_hot          # the ring bias from pd falling; 'supply' sweeps vdd
+python3 scripts/plot_phase_noise.py build/runs/model_tt doc/phase_noise.png   # from a model bench run at tt
 ```
 
 `benches/crossings.py` runs the osc, pump, lpf, interp or op bench at the four crossings of the
@@ -117,7 +119,8 @@ specification's two-run form. Every transient deck of the bench runs with KLU at
 XSPICE lowers trtol to 1 unless the start-up file sets `xtrtol`, which `[spice] init` in
 `signoff/huespan.toml` does, and the bench stops when a log shows another trtol. The transistor
 decks use a largest step of 21 ps and the decks with behavioural stand-ins 25 ps (see the design
-notes). The bench keeps two ngspice runs going at most.
+notes). The core decks keep ngspice's gmin stepping on at every corner: with source stepping
+alone the quiet ring bias's core failed its operating point at ff_cold. The bench keeps two ngspice runs going at most.
 
 1. Band search. Ring decks with the bias, the idle pump, the divider and the buffer loads
    attached, two at a time and 22 ns long, find the band whose frequency at vmid is nearest
