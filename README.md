@@ -29,28 +29,28 @@ the reference. The scheme follows "A 32-Step Phase-Compensated Spread-Spectrum R
 
 Every figure names the run that made it and whether it comes from the transistor schematic or
 from a model. Only `signoff run` signs a figure off. "CI" below is the `.ci/run` of commit
-cf9b8ba on a clean clone (8 cores, empty HOME); the summing-node figure and the interpolator's
+1f75860 on a clean clone (8 cores, empty HOME); the summing-node figure and the interpolator's
 step check come from the runs named, outside CI. No block is drawn yet, so every transistor
 figure is from the schematics with estimated wire loads.
 
 | figure | result | limit | run | source |
 |---|---|---|---|---|
-| range over the pump's window (`range_low`, `range_high`) | tt 244.6 to 1252.3 MHz, ss_hot 181.3 to 958.6, ff_cold 334.4 to 1618.9 | 400 and 800 MHz | osc bench, CI | schematic transistors, ring loaded by the bias, the idle pump and the divider's two input stages, timed from 60 ns once the bank's off plates have settled |
-| least overlap of adjacent bands (`band_overlap`) | tt 73.3 %, ss_hot 58.1 %, ff_cold 82.7 % | 10 % | osc bench, CI | schematic transistors |
-| ring drift over -40 to 125 C, pushing | d 4.16 %, 7.30 %, 2.71 %; 333, 446, 311 MHz/V | d 3 % (DR-29) | osc bench, CI | schematic transistors |
+| range over the pump's window (`range_low`, `range_high`) | tt 241.6 to 1252.1 MHz, ss_hot 183.1 to 960.6, ff_cold 325.5 to 1617.0 | 400 and 800 MHz | osc bench, CI | schematic transistors, ring loaded by the bias, the idle pump and the divider's two input stages, timed from 60 ns once the bank's off plates have settled |
+| least overlap of adjacent bands (`band_overlap`) | tt 74.0 %, ss_hot 57.3 %, ff_cold 83.6 % | 10 % | osc bench, CI | schematic transistors |
+| ring drift over -40 to 125 C; pushing near 800 MHz at vmid; starving current against supply | d 4.14 %, 6.61 %, 2.23 %; 194, 326, 205 MHz/V; 7.85, 8.28, 7.70 %/V (the fixed share 10.85, 11.39, 10.79 %/V) | d 3 % (DR-29) | osc bench, CI | schematic transistors |
 | reference spur (`ref_spur`) at the calibration's trim | tt -72.53 dBc (trim 2), ss_hot -71.73 (trim 8), ff_cold -73.37 (trim 1), quiet supply | -35 dBc | pump bench, CI | schematic transistors, Kvco measured at the lock point |
 | Icp*R at that trim | tt 0.285 V, ss_hot 0.408 V, ff_cold 0.275 V | | pump bench, CI | schematic transistors |
-| lock (`lock_tt`, `lock`) | 1 at tt, ss_hot and ff_cold; slope of the last 16 errors 0.026, 0.129, 0.190 ps a cycle; predicted drift at the handoff -0.099, -0.078, -0.142 ps a cycle | 1 | loop bench, two-run form, CI | settling run and transistor run |
-| static phase error, mean of the last 16 cycles (`static_phase_error`) | tt -19.33 ps, ss_hot -35.71 ps, ff_cold -8.99 ps | within 100 ps | loop bench, transistor run, CI | schematic transistors, every block |
-| power at 798 MHz, tt (`power`) | 4.81 mW (ss_hot 4.24, ff_cold 5.56) | 16 mW | loop bench, transistor run, CI | schematic transistors, buffer and 100 fF included |
-| fb period against W*T, worst of the last 16 | tt 1.25, ss_hot 1.41, ff_cold 1.36 steps | 4 steps | loop bench, transistor run, CI | schematic transistors |
-| settling from fb 1.5 ns late, 250 cycles, mean of the last 16 | tt 10.08 ps, ss_hot -0.01 ps, ff_cold 19.86 ps | 5 % of the step, 250 ps | loop bench, settling run, CI | transistor bias, PFD, pump, filter and buffer; behavioural ring, divider path fitted at the corner |
-| model against the settling run (`model_agreement`); against the transistor run | tt 6.00 %, ss_hot 8.70 %, ff_cold 3.22 %; 51.6, 15.0, 13.8 % of the first error | 20 % | loop bench, model step, CI | real-number model fitted at the corner |
-| closed-loop bandwidth over the lock points from N = 8 to 16 (`bandwidth_min`, `bandwidth_max`) | tt 1.630 to 2.193 MHz, ss_hot 1.674 to 2.458, ff_cold 1.783 to 2.621 | 1.5 to 3 MHz | model bench, CI | real-number model fitted at the corner from the schematic blocks, band and trim chosen by the logic |
-| peaking over the same lock points (`peaking`) | tt 1.15 dB, ss_hot 0.90, ff_cold 1.36 | 2 dB | model bench, CI | as above |
-| reduction of the fundamental, 0.5 % down-spread at 800 MHz (`emi_reduction`) | tt 13.84 dB, ss_hot 13.86, ff_cold 13.81 (ideal triangle 13.80) | 12 dB | model bench, CI | model with an edge table simulated in the same run at the corner (div's register and output stage, psel and pi, 800 MHz, no mismatch; table peak 1.00, 1.13 and 4.03 steps), Gaussian 100 kHz RBW |
-| jitter 10 kHz to 25 MHz at 800 MHz, tt (`jitter`) | 39.77 ps (estimate); ring starving bias 33.5, bias reference 19.0, assumed supply 9.2 | 15 ps | model bench, CI | schematic `.noise` and charge kicks shaped by the loop fitted at the 800 MHz lock point |
-| ratios refused by calibration (cal_err), of 65 | tt 0, ss_hot 3 (15.25, 15.375 and 15.5), ff_cold 0 | | model bench, CI | model fitted at the corner, logic RTL |
+| lock (`lock_tt`, `lock`) | 1 at tt, ss_hot and ff_cold; slope of the last 16 errors 0.008, 0.035, -0.036 ps a cycle; predicted drift at the handoff -0.213, -0.083, 0.026 ps a cycle | 1 | loop bench, two-run form, CI | settling run and transistor run |
+| static phase error, mean of the last 16 cycles (`static_phase_error`) | tt -18.91 ps, ss_hot -36.58 ps, ff_cold -8.96 ps | within 100 ps | loop bench, transistor run, CI | schematic transistors, every block |
+| power at 798 MHz, tt (`power`) | 5.71 mW (ss_hot 4.94, ff_cold 6.72) | 16 mW | loop bench, transistor run, CI | schematic transistors, buffer and 100 fF included |
+| fb period against W*T, worst of the last 16 | tt 1.28, ss_hot 1.40, ff_cold 1.40 steps | 4 steps | loop bench, transistor run, CI | schematic transistors |
+| settling from fb 1.5 ns late, 250 cycles, mean of the last 16 | tt 10.47 ps, ss_hot 0.19 ps, ff_cold 18.21 ps | 5 % of the step, 250 ps | loop bench, settling run, CI | transistor bias, PFD, pump, filter and buffer; behavioural ring, divider path fitted at the corner |
+| model against the settling run (`model_agreement`); against the transistor run | tt 5.83 %, ss_hot 7.88 %, ff_cold 3.63 %; 107.3, 5.6, 10.8 % of the transistor run's first error (10.7, 92.9 and 88.4 ps) | 20 % | loop bench, model step, CI | real-number model fitted at the corner |
+| closed-loop bandwidth over the lock points from N = 8 to 16 (`bandwidth_min`, `bandwidth_max`) | tt 1.634 to 2.208 MHz, ss_hot 1.663 to 2.436, ff_cold 1.784 to 2.646 | 1.5 to 3 MHz | model bench, CI | real-number model fitted at the corner from the schematic blocks (each band a curve over 0 to vdd, a signed drift a band, the pump's currents against vctrl), band and trim chosen by the logic |
+| peaking over the same lock points (`peaking`) | tt 1.14 dB, ss_hot 0.90, ff_cold 1.36 | 2 dB | model bench, CI | as above |
+| reduction of the fundamental, 0.5 % down-spread at 800 MHz (`emi_reduction`) | tt 13.84 dB, ss_hot 13.86, ff_cold 13.81 (ideal triangle 13.80) | 12 dB (stretch 14) | model bench, CI | model with an edge table simulated in the same run at the corner (div's register and output stage, psel and pi, 800 MHz, no mismatch; table peak 1.00, 1.13 and 4.03 steps), Gaussian 100 kHz RBW |
+| jitter 10 kHz to 25 MHz at 800 MHz, tt (`jitter`) | 9.43 ps (estimate); ring starving bias 5.60, assumed supply 5.48, ring stages 3.94, bias reference 3.11, filter R 1.42, pump 0.49; pushing at the lock point 252 MHz/V | 15 ps (stretch 12) | model bench, CI | schematic `.noise` and charge kicks shaped by the loop fitted at the 800 MHz lock point (band 13, trim 3, 0.853 V); the supply term assumes 100 nV/rtHz; `doc/phase_noise.png` from the same bench at tt outside CI |
+| ratios refused by calibration (cal_err), of 65; scenarios around each corner's fit | tt 0, ss_hot 4 (15.25 to 15.625), ff_cold 0; 0 failures in 15, 16 and 15 scenarios | | model bench, CI | model fitted at the corner, logic RTL |
 | interpolator INL at ss_hot, eight fixed-seed mismatch samples (`inl_400`, `inl_800`) | 400 MHz 0.54 to 1.31 steps; 800 MHz 0.89 to 2.38 steps, four samples over 2 | 2 steps, extracted | interp bench, CI | schematic transistors with the kit's mismatch; the drawn block is not built yet |
 | logic outputs unknown after reset (`logic_reset`) | 0 | 0 | logic bench (Icarus), CI | RTL |
 | failed checks around the model, scenarios (`logic_bench`, `logic_scenarios`) | 0; 16 | 0; 6 | logic bench (Verilator), CI | RTL and real-number model around committed parameter files: typical figures written from earlier runs, and an ss_hot fit copied from a model bench run of 2026-12-21 (DR-36 open) |
