@@ -38,8 +38,9 @@ figure is from the schematics with estimated wire loads.
 | range over the pump's window (`range_low`, `range_high`) | tt 241.6 to 1252.1 MHz, ss_hot 183.1 to 960.6, ff_cold 325.5 to 1617.0 | 400 and 800 MHz | osc bench, CI | schematic transistors, ring loaded by the bias, the idle pump and the divider's two input stages, timed from 60 ns once the bank's off plates have settled |
 | least overlap of adjacent bands (`band_overlap`) | tt 74.0 %, ss_hot 57.3 %, ff_cold 83.6 % | 10 % | osc bench, CI | schematic transistors |
 | ring drift over -40 to 125 C; pushing near 800 MHz at vmid; starving current against supply | d 4.14 %, 6.61 %, 2.23 %; 194, 326, 205 MHz/V; 7.85, 8.28, 7.70 %/V (the fixed share 10.85, 11.39, 10.79 %/V) | d 3 % (DR-29) | osc bench, CI | schematic transistors |
-| reference spur (`ref_spur`) at the calibration's trim | tt -72.53 dBc (trim 2), ss_hot -71.73 (trim 8), ff_cold -73.37 (trim 1), quiet supply | -35 dBc | pump bench, CI | schematic transistors, Kvco measured at the lock point |
-| Icp*R at that trim | tt 0.285 V, ss_hot 0.408 V, ff_cold 0.275 V | | pump bench, CI | schematic transistors |
+| reference spur (`ref_spur`) at the calibration's trim | tt -73.69 dBc (trim 2), ss_hot -72.33 (trim 8), ff_cold -74.25 (trim 0), quiet supply; ff at 125 C and 1.71 V (`ref_spur_ff_hot`) -91.93 (trim 17) | -35 dBc | pump bench, CI | schematic transistors, Kvco measured at the lock point |
+| Icp*R at that trim | tt 0.285 V, ss_hot 0.408 V, ff_cold 0.250 V | | pump bench, CI | schematic transistors |
+| trim linearity: worst UP or DN current against its share of (10 + trim) units (`pump_trim_linearity`, `pump_trim_linearity_ff_hot`, the project's own rows) | tt 1.45 %, ss_hot 1.64 %, ff_cold 1.35 %; ff at 125 C and 1.71 V 1.84 % (all at code 31, UP) | 5 %, the loop budget's share for Icp*R | pump bench, CI | schematic transistors, one DC run at vmid |
 | lock (`lock_tt`, `lock`) | 1 at tt, ss_hot and ff_cold; slope of the last 16 errors 0.008, 0.035, -0.036 ps a cycle; predicted drift at the handoff -0.213, -0.083, 0.026 ps a cycle | 1 | loop bench, two-run form, CI | settling run and transistor run |
 | static phase error, mean of the last 16 cycles (`static_phase_error`) | tt -18.91 ps, ss_hot -36.58 ps, ff_cold -8.96 ps | within 100 ps | loop bench, transistor run, CI | schematic transistors, every block |
 | power at 798 MHz, tt (`power`) | 5.71 mW (ss_hot 4.94, ff_cold 6.72) | 16 mW | loop bench, transistor run, CI | schematic transistors, buffer and 100 fF included |
@@ -51,13 +52,13 @@ figure is from the schematics with estimated wire loads.
 | reduction of the fundamental, 0.5 % down-spread at 800 MHz (`emi_reduction`) | tt 13.84 dB, ss_hot 13.86, ff_cold 13.81 (ideal triangle 13.80) | 12 dB (stretch 14) | model bench, CI | model with an edge table simulated in the same run at the corner (div's register and output stage, psel and pi, 800 MHz, no mismatch; table peak 1.00, 1.13 and 4.03 steps), Gaussian 100 kHz RBW |
 | jitter 10 kHz to 25 MHz at 800 MHz, tt (`jitter`) | 9.43 ps (estimate); ring starving bias 5.60, assumed supply 5.48, ring stages 3.94, bias reference 3.11, filter R 1.42, pump 0.49; pushing at the lock point 252 MHz/V | 15 ps (stretch 12) | model bench, CI | schematic `.noise` and charge kicks shaped by the loop fitted at the 800 MHz lock point (band 13, trim 3, 0.853 V); the supply term assumes 100 nV/rtHz; `doc/phase_noise.png` from the same bench at tt outside CI |
 | ratios refused by calibration (cal_err), of 65; scenarios around each corner's fit | tt 0, ss_hot 4 (15.25 to 15.625), ff_cold 0; 0 failures in 15, 16 and 15 scenarios | | model bench, CI | model fitted at the corner, logic RTL |
-| interpolator INL at ss_hot, eight fixed-seed mismatch samples (`inl_400`, `inl_800`) | 400 MHz 0.54 to 1.31 steps; 800 MHz 0.89 to 2.38 steps, four samples over 2 | 2 steps, extracted | interp bench, CI | schematic transistors with the kit's mismatch; the drawn block is not built yet |
+| interpolator INL at ss_hot, eight fixed-seed mismatch samples (`inl_400`, `inl_800`) | 400 MHz 0.54 to 1.31 steps; 800 MHz 0.89 to 2.38 steps, samples 1, 4, 5 and 7 over 2 | 2 steps, extracted | interp bench, CI | schematic transistors with the kit's mismatch; the drawn block is not built yet |
 | logic outputs unknown after reset (`logic_reset`) | 0 | 0 | logic bench (Icarus), CI | RTL |
-| failed checks around the model, scenarios (`logic_bench`, `logic_scenarios`) | 0; 16 | 0; 6 | logic bench (Verilator), CI | RTL and real-number model around committed parameter files: typical figures written from earlier runs, and an ss_hot fit copied from a model bench run of 2026-12-21 (DR-36 open) |
-| filter preset settling to 1 mV (`lpf_preset_settle`; `lpf_preset_settle_cold` at ss, -40 C, 1.71 V; the project's own rows) | tt 36.79 us, ss_hot 47.17, ff_cold 28.61; 58.39 | 81.92 us, the sequencer's wait | lpf bench, CI | schematic transistors |
-| leakage at vctrl over the taps (`lpf_leakage`, the project's own row) | tt 0.003 nA, ss_hot 0.008, ff_cold 0.003 | 15 nA | lpf bench, CI | schematic transistors |
+| failed checks around the model, scenarios (`logic_bench`, `logic_scenarios`) | 0; 15 | 0; 6 | logic bench (Verilator), CI | RTL and the real-number model, which the bench fits at tt in the same run from the schematics |
+| filter preset settling to 1 mV (`lpf_preset_settle`; `lpf_preset_settle_cold` at ss, -40 C, 1.71 V; `lpf_preset_settle_ff_hot` at ff, 125 C, 1.71 V; the project's own rows) | tt 36.79 us, ss_hot 47.17, ff_cold 28.61; 58.39; 29.67 | 81.92 us, the sequencer's wait | lpf bench, CI | schematic transistors |
+| leakage at vctrl over the taps (`lpf_leakage`, `lpf_leakage_ff_hot`, the project's own rows) | tt 0.003 nA, ss_hot 0.008, ff_cold 0.003; ff at 125 C and 1.71 V 0.008 | 15 nA | lpf bench, CI | schematic transistors |
 | filter resistance from the impedance at vctrl (`lpf_resistance`, the project's own row) | tt 12.00 kOhm, ss_hot 14.37, ff_cold 10.03 | 9.5 to 15.1 kOhm, the span over which the model bench met the bandwidth rows, widened by 5 % | lpf bench, CI | schematic transistors |
-| planted faults | logic_odd_weight: 85,758 failed checks; cp_trim_switch_to_vctrl: ref_spur -22.80 dBc at ff_cold (trim 1 sets the broken switch; tt -72.15 and ss_hot -71.79, whose trims 2 and 8 leave it off); lpf_short_resistor: lpf_resistance 6.14 kOhm at tt, 7.34 at ss_hot, 5.13 at ff_cold | missed rows | signoff's faults check, CI | schematic transistors and the fitted model |
+| planted faults | logic_odd_weight: logic_bench 130 failed checks (the Icarus testbench's count; the bench stops before its fit); cp_trim_switch_to_vctrl: pump_trim_linearity 9.24 to 9.32 % at every corner; lpf_short_resistor: lpf_resistance 5.13 to 7.34 kOhm | missed rows | signoff's faults check, CI (275 s) | schematic transistors and the logic |
 | summing-node memory, M = 7 against 8 at 400 MHz, ss_hot | 0.19 ps | 1 ps (DR-31) | `benches/interp/pchg_memory.sp` | schematic transistors |
 | interp bench's edges against slots at a 5 ps step, 16 codes, ss_hot | 400 MHz 0.038, 800 MHz 0.049 steps (both code 255; run of commit 4b6c430) | 0.05 steps | `make interp-check` | schematic transistors |
 
@@ -159,43 +160,35 @@ right sign (C1's step each cycle must rise with the phase error), its last 16 er
 250 ps with a slope under 1 ps a cycle, every fb period within 4 steps of W*T and no slip. The
 transistor run also gives the static phase error and the power.
 
-The CI run of commit cf9b8ba on a clean clone (8 cores, empty HOME) took 54.6 minutes and
-390.6 core-minutes (user and system time of the whole `.ci/run`), and ended SIGNOFF OPEN with
-every failure on the pending list: about 3 minutes of build and tests, 48.6 minutes of
-`signoff run`'s spec check and 3.2 minutes of its faults check, with all three planted faults
-in the configuration. Each bench prints its wall minutes and the user and system time of its
-child processes (`bench_minutes`, `core_minutes`).
+The CI run of commit 1f75860 on a clean clone (8 cores, empty HOME) took 93.9 minutes and
+673.3 core-minutes (user and system time of the whole `.ci/run`), and ended SIGNOFF OPEN with
+every failure on the pending list: about 4 minutes of build and tests, 84.7 minutes of
+`signoff run`'s spec check and 4.6 minutes of its faults check, with all three planted faults
+in the configuration. During that run the model bench's processes were lowered from nice 19 to
+nice 5 by hand, as commit ce1a231 now does in the bench itself; the logic bench's fit ran on
+three ngspice runs, where commit fc6774d gives it six. Each bench prints its wall minutes and
+the user and system time of its child processes (`bench_minutes`, `core_minutes`).
 
 | bench | corner | minutes | core-minutes |
 |---|---|---:|---:|
-| loop | tt / ss_hot / ff_cold | 30.4 / 29.0 / 36.0 | 31.1 / 29.4 / 38.0 |
-| osc | tt / ss_hot / ff_cold | 12.2 / 12.5 / 13.6 | 11.3 / 11.4 / 13.0 |
-| model | tt / ss_hot / ff_cold | 18.1 / 16.5 / 16.9 | 29.6 / 26.4 / 32.5 |
-| interp | ss_hot, samples 1 to 8 | 15.9 to 23.7 | 16.8 to 18.1, 139.0 in all |
-| pump | tt / ss_hot / ff_cold | 3.7 / 2.9 / 9.5 | 2.4 / 1.6 / 7.1 |
-| lpf | tt / ss_hot / ff_cold; ss_hot at -40 C, 1.71 V | 1.0 / 0.9 / 1.1; 0.7 | 0.3 / 0.3 / 0.4; 0.3 |
-| logic | none | about 1 | |
-| faults: pump (cp_trim_switch_to_vctrl) | tt / ss_hot / ff_cold | 0.7 / 0.7 / 2.5 | 1.5 / 1.2 / 5.4 |
-| faults: lpf (lpf_short_resistor) | tt / ss_hot / ff_cold | 0.3 / 0.3 / 0.3 | 0.3 / 0.3 / 0.3 |
+| loop | tt / ss_hot / ff_cold | 41.6 / 40.5 / 51.5 | 44.1 / 42.8 / 58.0 |
+| osc | tt / ss_hot / ff_cold | 20.1 / 20.4 / 21.8 | 18.2 / 18.6 / 20.4 |
+| model | tt / ss_hot / ff_cold | 25.9 / 25.6 / 27.2 | 65.3 / 63.7 / 75.5 |
+| interp | ss_hot, samples 1 to 8 | 24.0 to 47.4 | 20.2 to 25.7, 181.1 in all |
+| pump | tt / ss_hot / ff_cold; ff_cold at 125 C, 1.71 V | 19.9 / 6.2 / 7.6; 3.0 | 3.0 / 2.6 / 6.7; 2.2 |
+| lpf | five corners and crossings | 1.0 to 1.2 | 0.4 to 0.5 |
+| logic | none (fit at tt and scenarios) | 15.1 | 41.6 |
+| faults: pump, lpf, logic | as their rows | 0.5 to 3.3 | 0.4 to 8.2 |
 
-signoff starts at most eight bench runs at once, in the order of the rows, so the loop bench's
-three corners and the interpolator's samples start first and the model, pump, filter and logic
-benches wait for their slots. Every bench but loop runs its simulations at the lowest priority,
-so the loop bench keeps its cores. Against the run of commit 1d049ba (52.2 minutes, 377.5
-core-minutes) the osc bench costs about three times as much, since its ring decks now count
-from 60 ns, once the bank's off plates have settled (the model bench's ring points pay the
-same), and the loop bench's longer settling run (250 cycles) and transistor run (28 cycles)
-add 2 to 6 minutes a corner. With the same decks each interpolator sample cost 16.8 to 18.1
-core-minutes against 21.2 to 23.5; the cause was not examined.
-
-The whole run is within the 90 minutes budgeted and the 60 aimed at. Parts of the budget still
-miss: the loop bench takes 30.4 and 36.0 minutes at tt and ff_cold against 30 a corner (its
-28-cycle transistor run on 2,222 devices sets it, and with the interpolator's last samples it
-sets the spec check's length), the model bench 16.5 to 18.1 minutes a corner and the osc bench
-12 to 14 against 10. A shorter run would come first from the loop bench's transistor run (a
-branch aimed at the pump's balance with 20 cycles took 31.2 minutes at ff_cold, see the design
-notes) and from a settled start of the ring decks that does not wait 60 ns (for example the off
-plates' operating point solved with their switches open).
+signoff starts at most eight bench runs at once, in the order of the rows, so the osc and loop
+benches' three corners and the interpolator's first samples start first, and the model, pump,
+filter and logic benches wait for their slots. The model bench started 45 minutes into the spec
+check and the logic bench 70 minutes in, so those two set its length. The run is over the 75
+minutes budgeted (pending row ci_time): the model bench's fitted curves (146 ring points a
+corner) and the logic bench's own fit at tt add about 150 core-minutes against the run of
+commit cf9b8ba (54.6 minutes, 390.6 core-minutes), and the quiet ring bias's core decks keep
+gmin stepping, which lengthens the loop bench at ff_cold. A shorter run would come first from
+ring points cut to what the calibration reads, and from a loop bench of fewer transistor cycles.
 
 ## Layout of the repository
 
