@@ -416,10 +416,12 @@ the part or the run that would show the result does not exist yet.
      - A ratio that neither locks nor raises a listed cal_err fails the bench; the count judged
        is printed.
      - Model bench; a test with one failed lock run.
-     - In the tree since commit 7fcf9b3, not yet through a CI run there. On its branch the
+     - In the tree since commit 7fcf9b3, first judged by CI in its run of 1f75860. On its branch the
        bench failed on a ratio that neither locks nor raises a listed cal_err, and at ss_hot it
        judged 62 of 65 with 15.25, 15.375 and 15.5 refused (model bench, model fitted at the
        corner).
+       CI run of 1f75860: 65 of 65 judged at tt and ff_cold, 61 at ss_hot with 15.25 to 15.625
+       refused as listed.
    * - DR-35
      - ``locked`` accepted a settling run parked at +204 ps after the 1.5 ns step, since only the
        spread about the mean was bounded.
@@ -436,10 +438,11 @@ the part or the run that would show the result does not exist yet.
      - The logic bench fits its own plant from block runs at tt; the model bench runs the
        corner's scenarios around its own fit.
      - Logic bench; model bench at every corner.
-     - In the tree since commit 7fcf9b3, not yet through a CI run there. The committed
+     - In the tree since commit 7fcf9b3, first judged by CI in its run of 1f75860. The committed
        parameter files now serve only the model's own tests. On its branch the scenarios, written
        around the hand-written plant, failed 2 of 12 at tt, 7 of 13 at ss_hot and 5 of 12 at
        ff_cold around the fitted plants, failures of the scenarios' own assumptions (DR-67).
+       CI run of 1f75860: the logic bench fits its own plant at tt, 0 failures in 15 scenarios.
    * - DR-37
      - The model was compared only with the settling run, whose ring and path are the model's
        own line and a delay, so the comparison tested the pump, PFD and filter alone.
@@ -471,10 +474,11 @@ the part or the run that would show the result does not exist yet.
      - A weighted output keeping the bias nodes' correlation, each node's gain from offset runs
        at the lock point's band, trim, vctrl and reset width.
      - Model bench at tt.
-     - In the tree since commit 1865b1b, not yet through a CI run there. On the unchanged
+     - In the tree since commit 1865b1b, first judged by CI in its run of 1f75860. On the unchanged
        circuit the budget alone gave 31.53 ps by the new method against 39.29 ps by the old
        (estimate, schematic), with a typical 2.16 MHz loop rather than the fitted one (DR-61).
        With the quiet bias, see DR-46.
+       CI run of 1f75860: 9.43 ps at tt (estimate), see DR-46.
    * - DR-40
      - The pump's rows used trim 11 at every corner while the loop locks with lower trims, and
        the pump fault was caught only because trim 11 sets its switch.
@@ -512,28 +516,34 @@ the part or the run that would show the result does not exist yet.
      - A signed drift coefficient per band and corner from the osc decks' temperatures; DRIFT's
        reset value from the worst measured d; the window excursion checked.
      - Model and logic benches.
-     - In the tree since commit 7fcf9b3, not yet through a CI run there. On its branch, before
+     - In the tree since commit 7fcf9b3, first judged by CI in its run of 1f75860. On its branch, before
        the quiet bias: worst d 4.11 %, 7.25 % and 2.74 % (bands 0, 0 and 15) at tt, ss_hot and
        ff_cold (model bench, schematic rings); DRIFT's reset would need 297 to cover them and is
        still 123. One line a band misses the ring's curvature over temperature (DR-68).
+       CI run of 1f75860: 0, 4 and 0 ratios refused at tt, ss_hot and ff_cold; drift 4.10, 6.56
+       and 2.25 % over the bands (model bench).
    * - DR-44
      - Each band was a three-point parabola used from 0 V to vdd, whose gain turns negative near
        vdd at ss_hot.
      - Medium
      - Each band a monotone piecewise-linear curve from a sweep over 0 to vdd.
      - Model bench.
-     - In the tree since commit 7fcf9b3, not yet through a CI run there. On its branch, before
+     - In the tree since commit 7fcf9b3, first judged by CI in its run of 1f75860. On its branch, before
        the quiet bias and with TrimProduct 3611: seven points a band, bandwidth 1.504 to 1.997,
        1.516 to 2.242 and 1.616 to 2.522 MHz at tt, ss_hot and ff_cold (model bench,
        ``signoff sim``).
+       CI run of 1f75860: bandwidth 1.634 to 2.646 MHz and peaking at most 1.36 dB over the
+       three corners on the fitted curves.
    * - DR-45
      - The model's pump was ideal to the rails.
      - Medium
      - UP and DN current against vctrl from the pump's decks at the corner.
      - Model bench.
-     - In the tree since commit 7fcf9b3, not yet through a CI run there. On its branch the
+     - In the tree since commit 7fcf9b3, first judged by CI in its run of 1f75860. On its branch the
        model took UP and DN as shares of the vmid current against vctrl at trims 0, 8, 16, 24
        and 31 (pump decks, schematic).
+       CI run of 1f75860: the model bench judges every lock point with the pump's currents
+       against vctrl at each corner.
    * - DR-46
      - The ring's fixed starving current carries the flicker of small mirrors (22 ps of the
        budget at tt).
@@ -542,10 +552,13 @@ the part or the run that would show the result does not exist yet.
        copies degenerated to gm Rs near 2, and the ring's diodes as four and eight units of the
        former devices at their former current density.
      - Model bench jitter at tt; osc bench at every corner.
-     - In the tree since commit 1865b1b, not yet through a CI run there. On its branch: 10.53 ps
+     - In the tree since commit 1865b1b, first judged by CI in its run of 1f75860. On its branch: 10.53 ps
        at tt (estimate, model bench, schematic; ring bias 5.96 ps, assumed supply 6.74 ps), osc
        rows met at every corner; the model, pump and loop benches were not run at ss_hot and
        ff_cold on it. The last CI run (cf9b8ba, former bias) gave 39.77 ps.
+       CI run of 1f75860: 9.43 ps at tt (estimate; ring starving bias 5.60, assumed supply
+       5.48, ring stages 3.94, bias reference 3.11 ps), osc, pump, loop and model rows met at
+       every corner.
    * - DR-47
      - The ring's V/R share of its current is forced from a tap at vdd/3, so the ring is pushed
        361 to 487 MHz/V.
@@ -553,10 +566,12 @@ the part or the run that would show the result does not exist yet.
      - Take that share from a voltage that does not follow vdd (the core's nmos Vgs, through a
        second amplifier in the bias block); state the pushing.
      - osc bench pushing at every corner.
-     - In the tree with DR-46 since commit 1865b1b, not yet through a CI run there. On its
+     - In the tree with DR-46 since commit 1865b1b, first judged by CI in its run of 1f75860. On its
        branch: pushing 194, 326 and 205 MHz/V at tt, ss_hot and ff_cold (361, 487 and 313
        before), osc bench, schematic, taken at an interpolated vctrl near 800 MHz rather than at
        the lock point (DR-61).
+       CI run of 1f75860: pushing 194, 326 and 205 MHz/V near 800 MHz at vmid, 252 MHz/V at the
+       tt lock point.
    * - DR-48
      - The drift d is 7.6 % at ss_hot, so calibration refuses 14.875 and 15.0 there.
      - High
@@ -744,8 +759,9 @@ the part or the run that would show the result does not exist yet.
        minutes a corner, the interp bench at most 25 core-minutes a sample, the model bench
        split (DR-59), and each bench's time-out set from its measured time on a loaded machine.
      - CI; the README's table of minutes and core-minutes.
-     - Not built yet. CI run of cf9b8ba: 54.6 minutes and 390.6 core-minutes; the review's run
-       of 88609e9: 89.0 minutes.
+     - Open (ci_time). CI run of 1f75860: 93.9 minutes and 673 core-minutes; the model bench's
+       fitted curves and the logic bench's own fit start late in sign-off's order. Time-outs set
+       from this session's runs on a loaded machine; the model bench split is not built yet.
    * - DR-63
      - The 800 MHz INL is set by the divider's output stage, not the interpolator. With no
        mismatch at ss_hot code 0 already sits 1.62 steps off, because d0's tsel multiplexer takes
