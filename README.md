@@ -165,8 +165,7 @@ The CI run of commit 1f75860 on a clean clone (8 cores, empty HOME) took 93.9 mi
 every failure on the pending list: about 4 minutes of build and tests, 84.7 minutes of
 `signoff run`'s spec check and 4.6 minutes of its faults check, with all three planted faults
 in the configuration. During that run the model bench's processes were lowered from nice 19 to
-nice 5 by hand, as commit ce1a231 now does in the bench itself; the logic bench's fit ran on
-three ngspice runs, where commit fc6774d gives it six. Each bench prints its wall minutes and
+nice 5 by hand, as commit ce1a231 now does in the bench itself. Each bench prints its wall minutes and
 the user and system time of its child processes (`bench_minutes`, `core_minutes`).
 
 | bench | corner | minutes | core-minutes |
