@@ -15,6 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "op"))
 import op  # noqa: E402
+import kit  # noqa: E402
 
 # The specification's operating ranges meet here in ways that its three corners do not: the
 # transistors' process at the other end of temperature or supply, and the passives against them.
@@ -129,8 +130,9 @@ def main():
     script, cells = BENCHES[args.bench]
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
-    header.write_text(f"* {args.corner}\n" + op.header(args.corner).replace(".temp", ".option seed=1\n.temp")
-                      + f".param vdd={corner['vdd']}\n")
+    passive = {"typical": "nom"}.get(corner["rescap"], corner["rescap"])
+    header.write_text(kit.model_header(corner["process"], corner["temp"], passive, passive, vdd=corner["vdd"], seed=1,
+                                       title=args.corner))
     netlist = folder / "cells.spice"
     missing = [c for c in cells if not (ROOT / "build" / f"{c}.spice").is_file()]
     if missing:

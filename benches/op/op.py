@@ -10,6 +10,9 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches"))
+import kit  # noqa: E402
+
 BLOCKS = ["bias", "pfd", "cp", "lpf", "vco", "div", "creg", "psel", "pi", "obuf"]
 CORNERS = {
     "tt": dict(process="tt", vdd=1.8, temp=27, rescap="typical"),
@@ -24,19 +27,8 @@ BAND = 8
 def header(corner):
     """The kit's models at one corner, with its res and cap, as signoff loads them."""
     c = CORNERS[corner]
-    lib = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined"
-    rc = {"typical": ("nom", "nom", "res_typical__cap_typical"),
-          "high": ("high", "high", "res_high__cap_high"),
-          "low": ("low", "low", "res_low__cap_low")}[c["rescap"]]
-    files = [f"continuous/parameters_fet_{c['process']}.spice", f"continuous/parameters_res_{rc[0]}.spice",
-             f"continuous/parameters_cap_{rc[1]}.spice", "continuous/models_global.spice",
-             "continuous/models_fet.spice", "continuous/models_bjt.spice", "continuous/models_diodes.spice",
-             "continuous/models_resistors.spice", "continuous/models_capacitors.spice",
-             f"corners/{c['process']}.spice", f"corners/{c['process']}/specialized_cells.spice",
-             f"rescap/{rc[2]}.spice", f"rescap/{rc[2]}__lin.spice"]
-    params = ["MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1", "process_mc_factor=1", "mismatch_factor=1"]
-    return ("".join(f".param {p}\n" for p in params) + "".join(f".include {lib / f}\n" for f in files)
-            + f".temp {c['temp']}\n")
+    passive = {"typical": "nom"}.get(c["rescap"], c["rescap"])
+    return kit.model_header(c["process"], c["temp"], passive, passive)
 
 
 def bits(value, width):

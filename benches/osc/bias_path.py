@@ -5,11 +5,12 @@ import argparse
 import os
 import sys
 import time
-import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import kit  # noqa: E402
 import osc  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -55,30 +56,11 @@ wrdata {data} i(v.xvco.vfloor) v(xvco.gf)
 
 def corner_header(name, folder):
     """The corner's models as signoff includes them, from the locked corner table."""
-    table = tomllib.loads((ROOT / "signoff/huespan.limits.toml").read_text())
-    rows = [c for c in table.get("corner", []) if c["name"] == name]
-    if len(rows) != 1:
-        sys.exit(f"bias_path: no corner {name} in signoff/huespan.limits.toml")
-    row = rows[0]
-    kit = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.tech/combined"
-    res, cap = row.get("res", "nom"), row.get("cap", "nom")
-    rescap = {"nom": "typical", "high": "high", "low": "low"}
-    parts = [f"parameters_fet_{row['process']}", f"parameters_res_{res}", f"parameters_cap_{cap}", "models_global",
-             "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors"]
-    lines = [f"* {name}"] + [f".param {p}" for p in ("MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1",
-                                                      "process_mc_factor=1", "mismatch_factor=1")]
-    lines += [f".include {kit}/continuous/{part}.spice" for part in parts]
-    pair = f"res_{rescap[res]}__cap_{rescap[cap]}"
-    lines += [f".include {kit}/corners/{row['process']}.spice",
-              f".include {kit}/corners/{row['process']}/specialized_cells.spice",
-              f".include {kit}/rescap/{pair}.spice", f".include {kit}/rescap/{pair}__lin.spice",
-              ".option seed=1", f".temp {row['temp']:g}", f".param vdd={row['vdd']:g}", ""]
-    missing = [line.split()[1] for line in lines if line.startswith(".include") and not Path(line.split()[1]).is_file()]
-    if missing:
-        sys.exit(f"bias_path: the kit lacks {', '.join(missing)}")
+    row = kit.corner_row(name)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "header.spice"
-    path.write_text("\n".join(lines))
+    path.write_text(kit.model_header(row["process"], row["temp"], row["res"], row["cap"], vdd=row["vdd"], seed=1,
+                                     title=name))
     return str(path), row
 
 
