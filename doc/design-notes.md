@@ -1115,7 +1115,8 @@ The attempts below were each measured with the osc bench (`signoff sim signoff/h
   and 0.833 f per V), so the sequencer's trims and the loop's bandwidth move, and the loop and
   model benches were not run on it. The pushing near 800 MHz falls to 119 MHz/V at tt and turns
   to -94 MHz/V at ff_cold, where the bench's interpolated point in band 10 reads about 730 MHz.
-  It is the change committed to the schematics after these notes.
+  It is kept in history on a branch (merged without its tree), not in the schematics, until the
+  loop, model and pump benches have been run on it at every corner.
 - Four more changes were run only as scratch decks of the bench's own ring sessions (bands 0 and
   15 at vmid, three temperatures, schematic), to find what sets band 15's fall. None was taken.
   A fixed load of four MIM units (about 14 fF) on every ring node cut the gap between the two
