@@ -12,7 +12,7 @@ s = GridSheet(cols=8)
 
 # write the title and list the ports
 s.title("bias: beta-multiplier (constant-gm) reference with start-up, 10 uA a branch; PMOS mirror outputs\n"
-        "ibn_vco 23 uA (a third core current, two thirds Vgs/R with the core's nmos Vgs, which does not follow vdd), ibn_ota 10 uA;\n"
+        "ibn_vco 22 uA (mostly Vgs/R with the core's nmos Vgs, which does not follow vdd), ibn_ota 10 uA;\n"
         "icp_ref 20 uA = (vdd/3) / 30 kOhm, with R built from the loop filter resistor;\n"
         "taps vlo/vmid/vhi from a 36-unit res_high_po ladder (about 5 uA); pd = 1 turns every current off")
 s.ports([("iopin", "vdd"), ("iopin", "vss"), ("ipin", "pd"), ("opin", "ibn_vco"), ("opin", "ibn_ota"),
@@ -39,11 +39,11 @@ s.fet("MPPD", "pfet_01v8", "vbp", "pdb", "vdd", "vdd", 0.84, 0.15, c="pd: vbp to
 s.fet("MNPD", "nfet_01v8", "vbn", "pd", "vss", "vss", 0.42, 0.15, c="pd: vbn to vss")
 
 # copy the core current to the outputs
-s.fet("MPOV", "pfet_01v8", "ibn_vco", "vbp", "vdd", "vdd", 2.4, LPM, m=2,
-      c="ibn_vco, core share: 2 x 2.4/1, about 7 uA; the core current rises about 40 % from -40 to 125 C")
-s.fet("MPOVR", "pfet_01v8", "ibn_vco", "ov", "vdd", "vdd", 13.9, LPM,
-      c="ibn_vco, Vgs/R share: 13.9/1 on the R_v drive, 15.5 uA, falls about 8 % from -40 to 125 C as R_v rises; "
-        "the mix leaves the ring's frequency at vmid within 3 % over temperature")
+s.fet("MPOV", "pfet_01v8", "ibn_vco", "vbp", "vdd", "vdd", 0.42, LPM, m=2,
+      c="ibn_vco, core share: 2 x 0.42/1, about 1 uA; the core current rises about 40 % from -40 to 125 C")
+s.fet("MPOVR", "pfet_01v8", "ibn_vco", "ov", "vdd", "vdd", 17.5, LPM,
+      c="ibn_vco, Vgs/R share: 17.5/1 on the R_v drive, about 21.5 uA, falls about 7 % from -40 to 125 C as R_v rises; "
+        "most of ibn, since the vctrl share of the starving current already rises with temperature")
 s.fet("MPOO", "pfet_01v8", "ibn_ota", "vbp", "vdd", "vdd", WPM, LPM, m=1, c="ibn_ota: 1 unit = 10 uA")
 
 # build the tap ladder

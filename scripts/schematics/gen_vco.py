@@ -13,7 +13,7 @@ Cf, Mcf = 25, 8    # low-pass MIM side and units
 Wvi  = 12      # V-to-I nmos unit
 Mvi  = 4       # V-to-I units
 Lvi  = 1
-Lr   = 10      # degeneration res_high_po_0p35 length
+Wr, Lr = 0.5, 46  # degeneration res_generic_nd
 Wpd  = 4       # pmos diode unit
 Wpm  = 4       # pmos to nmos diode unit
 Wnd2 = 2       # nmos diode unit for vbn
@@ -21,8 +21,8 @@ Mdi  = 4       # units of the pmos diode
 Mdn  = 8       # units of the copy and the nmos diode
 Wph  = 32      # header
 Wnf  = 16      # footer
-Wp, Wn, Li = 4, 2, 0.15          # ring inverter
-Wlp, Wln, Wlh, Wlf = 3, 1.5, 24, 12  # latch inverter and its header and footer
+Wp, Wn, Li = 5, 2.5, 0.15        # ring inverter
+Wlp, Wln, Wlh, Wlf = 3.75, 1.875, 24, 12  # latch inverter and its header and footer
 Cu   = 1.35    # unit MIM side
 Wsw  = [0.42, 0.5, 1, 2]  # switch W, x1 x2 x4 x8
 Wpu, Lpu = 0.42, 0.15      # off-plate pull-up
@@ -77,8 +77,10 @@ s.note(240, y + 190, f"{Mni} units of RSB in parallel, one for each mirror unit"
 nfet("MVI", 400, y, "vbp", "vctrl", "vdeg", "vss", Wvi, Lvi, mult=Mvi)
 s.note(440, y - 60, f"V-to-I: {Mvi} units of 12/1, L 1 for flicker, wide for a small Vgs share")
 for k in range(Mvi):
-    s.res_at("res_high_po_0p35", f"RDEG{k}", 600 + 40 * k, y, "vdeg", "vss", "vss", Lr)
+    s.res_at("res_generic_nd", f"RDEG{k}", 600 + 40 * k, y, "vdeg", "vss", "vss", Lr, w=Wr)
 s.note(620, y - 90, "~11 kOhm a unit: Iv ~68 uA at 0.9 V; Kvco ~ 0.5 f/V at tt, above 0.3 f/V at every corner")
+s.note(620, y - 65, "n-diffusion (+0.14 %/C): Iv at a fixed vctrl rose 33 % from -40 to 125 C at ss on res_high_po (+0.05 %/C),")
+s.note(620, y - 40, "because the units' Vgs falls; with the steeper resistor it rises about 19 %")
 pfet("MPD", 800, y, "vbp", "vbp", "vdd", "vdd", Wpd, Lb, mult=Mdi)
 s.note(840, y - 60, f"pmos diode, Imin + Iv (~200 uA), half the header: {Mdi} units of the former diode at its current density, so vbp is unchanged and its flicker power 1/{Mdi}; lvt: the standard pfet at L 0.5 has |Vth| ~ 1 V")
 pfet("MPM", 1000, y, "vbn", "vbp", "vdd", "vdd", Wpm, Lb, mult=Mdn)
@@ -133,7 +135,7 @@ for j, nd in enumerate(nodes):
 
 # write the size comments of the ring cells
 s.note(-700, 0, f"header: {Wph/(Wpd*Mdi):g}x the pmos diode, L={Lb}: light starving, low flicker")
-s.note(-700, 100, "inverter: min L for speed, Wp = 2 Wn")
+s.note(-700, 100, "inverter: min L for speed, Wp = 2 Wn; 5/2.5 rather than 4/2, so that band 15 slows less when hot")
 s.note(-700, 320, f"footer: the nmos diode's current, L={Lb}")
 s.note(-700, 460, "cw: ~25 um of m1/m2 a ring node")
 s.note(-700, 200, "latch (right of each cell): 3/4 of the main inverter and its starving pair;")

@@ -71,11 +71,12 @@ class Sheet:
         self.label(x + 20, y - 30 if p else y + 30, s, True)
         self.label(x + 20, y, b, True)
 
-    # place a poly resistor, body pin on the left
-    def res_at(self, model, name, x, y, plus, minus, b, l, mult=1):
+    # place a kit resistor, body pin on the left
+    def res_at(self, model, name, x, y, plus, minus, b, l, mult=1, w=None):
         self._add(name, "res")
-        self.lines.append("C {sky130_fd_pr/%s.sym} %d %d 0 0 {name=%s L=%s model=%s spiceprefix=X mult=%d}"
-                          % (model, x, y, name, self.num(l), model, mult))
+        width = "" if w is None else " W=%s" % self.num(w)
+        self.lines.append("C {sky130_fd_pr/%s.sym} %d %d 0 0 {name=%s%s L=%s model=%s spiceprefix=X mult=%d}"
+                          % (model, x, y, name, width, self.num(l), model, mult))
         self.label(x, y - 30, plus, True)
         self.label(x, y + 30, minus, True)
         self.label(x - 20, y, b, False)

@@ -2,9 +2,8 @@
 
 The vco is a four-stage pseudo-differential current-starved ring on SKY130 with a
 cross-coupled latch on each stage's two outputs, a 4-bit switched MIM band bank on every ring
-node and eight identical phase buffers. Its starving current comes from the bias block as a mix
-of a PTAT and a Vgs/R current, chosen so that the frequency at a fixed band and vctrl moves little
-with temperature and neither share follows the supply. A low-pass filters its fixed part. The schematic is `xschem/vco.sch`, written by `scripts/schematics/gen_vco.py`;
+node and eight identical phase buffers. Its starving current comes from the bias block, mostly as a
+Vgs/R current with a small PTAT share, and neither share follows the supply. A low-pass filters its fixed part. The schematic is `xschem/vco.sch`, written by `scripts/schematics/gen_vco.py`;
 `make build/vco.spice` netlists it.
 
 ```
@@ -15,20 +14,20 @@ with temperature and neither share follows the supply. A low-pass filters its fi
 |---|---|
 | vdd, vss | 1.8 V supply |
 | vctrl | control voltage; frequency rises with it |
-| ibn | about 23 uA sourced by the bias block, terminated in a degenerated NMOS diode here |
+| ibn | about 22 uA sourced by the bias block, terminated in a degenerated NMOS diode here |
 | band3..band0 | band code, full-swing logic; band 15 fastest, band 0 slowest |
 | ph0..ph7 | full-swing clocks, ph_k rises k*T/8 after ph0; ph_(k+4) = not ph_k |
 
 ## How it works
 
-- Starving current. ibn (about 23 uA) enters an NMOS diode (W 8, L 4) with a 13 kOhm
+- Starving current. ibn (about 22 uA) enters an NMOS diode (W 8, L 4) with a 13 kOhm
   res_high_po in its source, and six units of the same device and resistor copy it into vbp
   (about 140 uA, the floor, so the ring runs at any vctrl). Between the diode and the copies'
   gates sits a low-pass of about 150 kOhm res_high_po and 10 pF MIM (tau about 1.5 us, 100 kHz
   at tt), which keeps the bias block's noise and the diode's own flicker off the ring above the
   corner. The source resistors (gm Rs near 2) cut the copies' flicker current by about 9 in
-  power. vctrl adds Iv through four NMOS units (W 12, L 1), each with an 11 kOhm res_high_po
-  in its source. The sum feeds a PMOS diode (vbp) and, by a 2:1 copy, an NMOS diode (vbn). The
+  power. vctrl adds Iv through four NMOS units (W 12, L 1), each with an 11 kOhm n-diffusion
+  resistor (res_generic_nd) in its source. The sum feeds a PMOS diode (vbp) and, by a 2:1 copy, an NMOS diode (vbn). The
   diodes are four and eight units of the former single diodes at the same current density, so
   vbp and vbn, Kvco and the band ranges stay where they were, while each diode carries half a
   header's or a whole footer's current and its flicker voltage falls with its gate area. Each
@@ -44,21 +43,29 @@ with temperature and neither share follows the supply. A low-pass filters its fi
   seconds instead of hours. Its headers and footers stay as the gate load on vbp and vbn, and the
   floor current does not pass through the ring. The preset wait of 81.92 us follows the bias
   wait before the first count.
-- Temperature. The bias block's beta-multiplier current rises about 40 % from -40 to 125 C,
-  while its Vgs/R current (the core's nmos Vgs, flat within 3 mV over temperature and supply,
-  over res_high_po) falls about 8 %. ibn takes about a third of the first and two thirds of the
-  second (bias devices MPOV and MPOVR), which leaves the ring's frequency at vmid within about
-  2 % over temperature in the top band. The low bands, whose load is mostly the bank's MIM
-  capacitance, still drift 4 to 8 % (see Figures).
+- Temperature. At a fixed vctrl the V-to-I units' Vgs falls as they heat, so Iv rises. Their
+  n-diffusion source resistors (+0.14 %/C) take part of that back: Iv at vmid rises about 19 %
+  from -40 to 125 C at ss_hot, against 33 % with res_high_po. The bias block's beta-multiplier
+  current rises about 40 % over the range, while its Vgs/R current (the core's nmos Vgs, flat
+  within 3 mV over temperature and supply, over res_high_po) falls about 7 %. ibn takes about
+  1 uA of the first and 21.5 uA of the second at tt (bias devices MPOV and MPOVR). Band 15 also
+  slows by itself when hot, most at tt and ff_cold; ring inverters 1.25 times the former width
+  shrink that fall. The osc bench then reads a drift d of 2.63 % at ss_hot (band 0), 3.70 % at
+  tt and 3.50 % at ff_cold (band 15) (schematic, `signoff sim`, one run a corner on commit
+  980ecd6 with this bias and these inverters applied). The design notes hold the runs and the
+  three changes tried before this one. The tables under Figures predate both changes.
 - Supply. ibn takes no voltage from vdd, but its beta-multiplier core has no cascodes, so its
-  currents still follow the supply: ibn moves about 10 %/V and the fixed starving current about
-  11 %/V (see Supply below). A probed copy of the tt sweep puts the core's own current at 13 %/V,
+  currents still follow the supply: ibn moves about 8 %/V and the fixed starving current about
+  9 %/V in the same osc bench runs (about 10 and 11 %/V before, see Supply below). A probed copy of the tt sweep puts the core's own current at 13 %/V,
   the core share of ibn at 16 %/V and the Vgs/R share at 7 %/V. Output pfets of a longer L or with
   cascodes would remove only the few %/V their own drain voltage adds, since the core sets the rest.
   The spur figure assumes a quiet supply (see the budget document), so the output pfets are kept.
 - Ring. a_k = not a_(k-1), b_k = not b_(k-1), closed by a1 = not b4, b1 = not a4. The main
-  inverter is Wp 4 / Wn 2 um (L 0.15); latch inverters and their starving pairs are 3/4 of
-  that. Phases ph0..ph7 are buffered a1, b2, a3, b4, b1, a2, b3, a4.
+  inverter is Wp 5 / Wn 2.5 um (L 0.15), wider than the former 4/2 so that band 15 slows less
+  when hot; latch inverters and their starving pairs are 3/4 of the main ones. The wider
+  inverters raised the least Kvco over vmid +/- 0.25 V by about a third (0.591, 0.732 and
+  0.833 f per V at ss_hot, tt and ff_cold, same runs), which the loop and model benches have
+  not yet seen. Phases ph0..ph7 are buffered a1, b2, a3, b4, b1, a2, b3, a4.
 - Band bank. Each of the 8 ring nodes carries MIM units of 1.35 x 1.35 um (about 3.4 fF) x1,
   x2, x4 and x8, each with an NMOS switch to vss of W 0.42, 0.5, 1 and 2 um. A switch is on
   when its band bit is 0. The switches are narrow to keep the off-capacitance small. A standard
@@ -66,7 +73,7 @@ with temperature and neither share follows the supply. A low-pass filters its fi
   so an off plate sits high, its switch junction stays reverse biased and the ring's swing
   cannot pump it. The pull-up is too weak to load the node at the ring's frequency.
 - Phase buffers. Two inverters, 0.5/1 um then 1/2 um, the same on all eight phases.
-- Device count. 255 kit devices (88 nfet, 100 pfet, 18 pfet_lvt, 35 MIM, 14 res_high_po) and
+- Device count. 255 kit devices (88 nfet, 100 pfet, 18 pfet_lvt, 35 MIM, 10 res_high_po, 4 res_generic_nd) and
   18 `cw_` wire estimates.
 
 ## Figures (schematic, transistors)
@@ -224,11 +231,13 @@ point against 6, and the top bands read up to 0.5 % lower. One corner took 6.5 m
 
 ## Open points
 
-- The drift d is above the 3 % target at tt and ss_hot: 4.1 % at tt, 6.6 % at ss_hot and
-  2.2 % at ff_cold, set by band 0 at tt and ss_hot. The top bands hold about 2 %. The current mix can balance the low and high
-  bands against each other but not hold both under 3 %, because the low bands follow the
-  starving current alone while the top bands also carry the ring's own slowing at high
-  temperature. A fixed MIM load on each node (so every band is capacitance-dominated), or a
-  slow re-centering path, is the next step.
+- The drift d is above the 3 % target at tt and ff_cold: 3.70 % at tt, 2.63 % at ss_hot and
+  3.50 % at ff_cold, set by band 15 at tt and ff_cold. A slope of the starving current moves the
+  corners by similar amounts, and ss_hot needs a flatter current than tt and ff_cold. Wider
+  inverters shrink band 15's fall when hot but add to band 0's rise at ss_hot and cost speed. A
+  further cut in band 15's own fall, or a slow re-centering path, is the next step.
+- The pushing near 800 MHz from the same runs is 347, 119 and -94 MHz/V at ss_hot, tt and
+  ff_cold. At ff_cold the bench's interpolated point in band 10 reads about 730 MHz, so that
+  figure is not taken at 800 MHz.
 - Not run: mismatch, extraction. The phase noise is in the jitter budget (`doc/budget.md`). An extracted ring runs at 0.45
   to 0.8 of the schematic, so these ranges are schematic figures only.
