@@ -33,10 +33,14 @@ package huespan_model_pkg;
   // power-up; 0 leaves it settled from the start
   real tau_bias = 0.0;
 
-  // vco: f = g[band](vctrl) * (1 + tc[band] * (temp - 27)) + push * (vdd - vdd_nominal). g is the
-  // band's measured curve, straight between its points over 0 to vdd, where the file gives one;
-  // otherwise f0 + kv x + k2 x^2 with x = vctrl - vco_vref.
+  // vco: f = g[band](vctrl) * s[band](temp) + push * (vdd - vdd_nominal). g is the band's measured
+  // curve, straight between its points and held at its ends, where the file gives one (on the
+  // band's own points, or on the common vco_v grid); otherwise f0 + kv x + k2 x^2 with
+  // x = vctrl - vco_vref. s is the band's drift curve, its frequency at each drift temperature as a
+  // share of 27 C, straight between them and held at the ends, where the file gives one; otherwise
+  // the line 1 + tc[band] * (temp - 27).
   localparam int CurveMost = 64;
+  localparam int DriftMost = 8;
   real vco_vref = 0.9;
   real vco_f0[16];
   real vco_kv[16];
@@ -49,6 +53,13 @@ package huespan_model_pkg;
   real vco_v[CurveMost];
   real vco_f[16][CurveMost];
   bit  vco_f_given[16][CurveMost];
+  int  vco_band_points[16];
+  real vco_band_v[16][CurveMost];
+  bit  vco_band_v_given[16][CurveMost];
+  int  drift_points = 0;
+  real drift_t[DriftMost];
+  real vco_drift[16][DriftMost];
+  bit  vco_drift_given[16][DriftMost];
 
   // cp: UP and DN against vctrl as shares of their current at vmid, measured at a few trims and
   // taken straight between points and between trims; without them the pump is ideal to the rails
@@ -136,6 +147,28 @@ package huespan_model_pkg;
       vco_v[a] = value;
       return 1'b1;
     end
+    if (indices(key, "vco_v_", a, b) == 2) begin
+      if (!in_range(a, 16) || !in_range(b, CurveMost)) fail({source, ": no band or point in ", key});
+      vco_band_v[a][b] = value;
+      vco_band_v_given[a][b] = 1'b1;
+      return 1'b1;
+    end
+    if (indices(key, "vco_points_", a, b) == 1) begin
+      if (!in_range(a, 16)) fail({source, ": no band in ", key});
+      vco_band_points[a] = int'(value);
+      return 1'b1;
+    end
+    if (indices(key, "drift_t_", a, b) == 1) begin
+      if (!in_range(a, DriftMost)) fail({source, ": no drift temperature in ", key});
+      drift_t[a] = value;
+      return 1'b1;
+    end
+    if (indices(key, "vco_drift_", a, b) == 2) begin
+      if (!in_range(a, 16) || !in_range(b, DriftMost)) fail({source, ": no band or temperature in ", key});
+      vco_drift[a][b] = value;
+      vco_drift_given[a][b] = 1'b1;
+      return 1'b1;
+    end
     if (indices(key, "vco_f_", a, b) == 2) begin
       if (!in_range(a, 16) || !in_range(b, CurveMost)) fail({source, ": no band or point in ", key});
       vco_f[a][b] = value;
@@ -216,6 +249,7 @@ package huespan_model_pkg;
       "vco_tc":      vco_tc = value;
       "vco_push":    vco_push = value;
       "vco_points":  vco_points = int'(value);
+      "drift_points": drift_points = int'(value);
       "cp_points":   cp_points = int'(value);
       "cp_trims":    cp_trims = int'(value);
       "path_delay":  path_delay = value;
@@ -301,27 +335,48 @@ package huespan_model_pkg;
   endfunction
 
   // Check the curves once the file is read: every point given, vctrl rising, each band's
-  // frequency never falling and rising over the curve, and the pump's shares finite and not
-  // negative. A flat foot is allowed: below its threshold the ring runs on its fixed current.
-  // The worst band's drift becomes vco_tc, the figure the scenarios size DRIFT from.
+  // frequency never falling and rising over the curve, every drift share given and positive, and
+  // the pump's shares finite and not negative. A flat foot is allowed: below its threshold the
+  // ring runs on its fixed current. The worst band's drift line becomes vco_tc.
   function automatic void check_curves(string path);
     bit all_given;
+    int n;
     if (vco_points < 0 || vco_points == 1 || vco_points > CurveMost)
       fail($sformatf("%s: vco_points %0d is not 0 or 2..%0d", path, vco_points, CurveMost));
-    for (int k = 0; k < vco_points; k++) begin
-      if (k > 0 && !(vco_v[k] > vco_v[k - 1])) fail($sformatf("%s: vco_v_%0d does not rise", path, k));
-      for (int b = 0; b < 16; b++) begin
+    for (int b = 0; b < 16; b++) begin
+      if (vco_band_points[b] < 0 || vco_band_points[b] == 1 || vco_band_points[b] > CurveMost)
+        fail($sformatf("%s: vco_points_%0d %0d is not 0 or 2..%0d", path, b, vco_band_points[b], CurveMost));
+      n = curve_points(b);
+      for (int k = 0; k < CurveMost; k++)
+        if (vco_band_v_given[b][k] && k >= vco_band_points[b])
+          fail($sformatf("%s: vco_v_%0d_%0d beyond vco_points_%0d", path, b, k, b));
+      for (int k = 0; k < n; k++) begin
+        if (vco_band_points[b] > 0 && !vco_band_v_given[b][k]) fail($sformatf("%s: no vco_v_%0d_%0d", path, b, k));
+        if (k > 0 && !(curve_v(b, k) > curve_v(b, k - 1)))
+          fail($sformatf("%s: band %0d's vctrl does not rise at point %0d", path, b, k));
         if (!vco_f_given[b][k]) fail($sformatf("%s: no vco_f_%0d_%0d", path, b, k));
         if (!(vco_f[b][k] > 0.0)) fail($sformatf("%s: vco_f_%0d_%0d is not positive", path, b, k));
         if (k > 0 && !(vco_f[b][k] >= vco_f[b][k - 1]))
           fail($sformatf("%s: band %0d's curve falls at point %0d", path, b, k));
-        if (k == vco_points - 1 && !(vco_f[b][k] > vco_f[b][0]))
+        if (k == n - 1 && !(vco_f[b][k] > vco_f[b][0]))
           fail($sformatf("%s: band %0d's curve is flat", path, b));
       end
+      for (int k = n; k < CurveMost; k++)
+        if (vco_f_given[b][k]) fail($sformatf("%s: vco_f_%0d_%0d beyond the band's points", path, b, k));
     end
+
+    if (drift_points < 0 || drift_points == 1 || drift_points > DriftMost)
+      fail($sformatf("%s: drift_points %0d is not 0 or 2..%0d", path, drift_points, DriftMost));
+    for (int k = 1; k < drift_points; k++)
+      if (!(drift_t[k] > drift_t[k - 1])) fail($sformatf("%s: drift_t_%0d does not rise", path, k));
     for (int b = 0; b < 16; b++)
-      for (int k = vco_points; k < CurveMost; k++)
-        if (vco_f_given[b][k]) fail($sformatf("%s: vco_f_%0d_%0d beyond vco_points", path, b, k));
+      for (int k = 0; k < DriftMost; k++) begin
+        if (k < drift_points && !(vco_drift_given[b][k] && vco_drift[b][k] > 0.0))
+          fail($sformatf("%s: no positive vco_drift_%0d_%0d", path, b, k));
+        if (k >= drift_points && vco_drift_given[b][k])
+          fail($sformatf("%s: vco_drift_%0d_%0d beyond drift_points", path, b, k));
+      end
+
     all_given = 1'b1;
     for (int b = 0; b < 16; b++)
       if (!vco_tc_given[b]) begin
@@ -354,26 +409,68 @@ package huespan_model_pkg;
     return y0 + (y1 - y0) * (x - x0) / (x1 - x0);
   endfunction
 
+  // a band's curve points: its own where the file gives them, else the common grid
+  function automatic int curve_points(int b);
+    return (vco_band_points[b] > 0) ? vco_band_points[b] : vco_points;
+  endfunction
+
+  function automatic real curve_v(int b, int k);
+    return (vco_band_points[b] > 0) ? vco_band_v[b][k] : vco_v[k];
+  endfunction
+
   function automatic real ring_curve(int b, real v);
-    int k;
-    if (v <= vco_v[0]) return vco_f[b][0];
-    if (v >= vco_v[vco_points - 1]) return vco_f[b][vco_points - 1];
+    int k, n = curve_points(b);
+    if (v <= curve_v(b, 0)) return vco_f[b][0];
+    if (v >= curve_v(b, n - 1)) return vco_f[b][n - 1];
     k = 1;
-    while (vco_v[k] < v) k++;
-    return on_line(v, vco_v[k - 1], vco_v[k], vco_f[b][k - 1], vco_f[b][k]);
+    while (curve_v(b, k) < v) k++;
+    return on_line(v, curve_v(b, k - 1), curve_v(b, k), vco_f[b][k - 1], vco_f[b][k]);
   endfunction
 
   // ring frequency of a band at vctrl, before drift and pushing
   function automatic real ring_line(int b, real v);
     real x;
-    if (vco_points > 0) return ring_curve(b, v);
+    if (curve_points(b) > 0) return ring_curve(b, v);
     x = v - vco_vref;
     return vco_f0[b] + vco_kv[b] * x + vco_k2[b] * x * x;
   endfunction
 
+  // a band's frequency at a temperature as a share of its frequency at 27 C
+  function automatic real drift_share(int b, real t);
+    int k;
+    if (drift_points == 0) return 1.0 + vco_tc_band[b] * (t - 27.0);
+    if (t <= drift_t[0]) return vco_drift[b][0];
+    if (t >= drift_t[drift_points - 1]) return vco_drift[b][drift_points - 1];
+    k = 1;
+    while (drift_t[k] < t) k++;
+    return on_line(t, drift_t[k - 1], drift_t[k], vco_drift[b][k - 1], vco_drift[b][k]);
+  endfunction
+
+  // The worst band's drift over -40 to 125 C as a share of its frequency at 27 C: the span
+  // between its highest and lowest point, which a band's turning curve makes more than the change
+  // from end to end.
+  function automatic real drift_range();
+    real worst = 0.0, low, high, share;
+    for (int b = 0; b < 16; b++) begin
+      low = drift_share(b, -40.0);
+      high = low;
+      for (int k = 0; k < drift_points; k++)
+        if (drift_t[k] > -40.0 && drift_t[k] < 125.0) begin
+          share = vco_drift[b][k];
+          if (share < low) low = share;
+          if (share > high) high = share;
+        end
+      share = drift_share(b, 125.0);
+      if (share < low) low = share;
+      if (share > high) high = share;
+      if ((high - low) / drift_share(b, 27.0) > worst) worst = (high - low) / drift_share(b, 27.0);
+    end
+    return worst;
+  endfunction
+
   // ring frequency with drift and pushing
   function automatic real ring_at(int b, real v);
-    return ring_line(b, v) * (1.0 + vco_tc_band[b] * (temp - 27.0)) + vco_push * (vdd - vdd_nominal);
+    return ring_line(b, v) * drift_share(b, temp) + vco_push * (vdd - vdd_nominal);
   endfunction
 
   // pump share at one measured trim

@@ -39,6 +39,8 @@ F_REF = 50e6
 TRIM_SWEEP = 11                   # trim of the pump sweep; Icp scales as 10 + trim
 RATIOS = list(range(8 * 256, 16 * 256 + 1, 32))   # 8 to 16 in eighths
 RATIO_EMI = 16 * 256              # 800 MHz
+RATIO_RESET = 4086                # RATIO at reset (798 MHz), where the logic's scenarios run
+DRIFT_RESET = 123                 # DRIFT at reset; the calibration's margin is (DRIFT + 21) / 4096
 DEPTH_CODE, HALF_PERIOD = 327, 794
 RUNS_AT_ONCE = 3                  # ngspice runs at once for the blocks and the lock points
 PATH_COUNT = 8                    # divider count of the path run
@@ -111,8 +113,8 @@ def quadratic(v, f, v_ref):
 
 
 def ring_grid(vdd, taps):
-    """vctrl of a band's curve: the three calibration taps, where the counts are taken, and each
-    rail with the point halfway from it to the window, where the ring's curve bends."""
+    """vctrl of a band's whole curve: the three calibration taps, where the counts are taken, and
+    each rail with the point halfway from it to the window, where the ring's curve bends."""
     vlo, vmid, vhi = taps
     return [0.0, vlo / 2, vlo, vmid, vhi, (vhi + vdd) / 2, vdd]
 
@@ -159,6 +161,21 @@ def local_gain(v, f, at):
     return float(k1 + 2 * k2 * at)
 
 
+def drift_shares(by_temp, t_ref=27):
+    """A band's drift as a curve: its frequency at each measured temperature as a share of its
+    frequency at t_ref."""
+    temps = sorted(by_temp)
+    if len(temps) < 3 or t_ref not in by_temp or any(not by_temp[t] > 0 for t in temps):
+        raise ValueError(f"a drift curve needs three or more positive frequencies, one at {t_ref:g} C: {by_temp}")
+    return {t: by_temp[t] / by_temp[t_ref] for t in temps}
+
+
+def drift_share_at(shares, temp):
+    """The drift curve straight between its temperatures, held at its ends, as the model takes it."""
+    temps = sorted(shares)
+    return float(np.interp(temp, temps, [shares[t] for t in temps]))
+
+
 def drift_coefficient(by_temp, t_ref):
     """Signed drift a degree, as a share of the frequency at t_ref: the change from the coldest
     to the hottest point over their span."""
@@ -168,32 +185,69 @@ def drift_coefficient(by_temp, t_ref):
     return (by_temp[temps[-1]] - by_temp[temps[0]]) / (temps[-1] - temps[0]) / by_temp[t_ref]
 
 
+def curve_point(corner, taps, band, vctrl):
+    """A point of a band's curve at the corner's temperature. Points below vlo get a lower guess,
+    since the ring slows toward 0 V."""
+    p = {"band": band, "vctrl": vctrl, "use": "line"}
+    if vctrl < taps[0]:
+        p["guess"] = osc_bench.guess(band, corner) * max(0.6, vctrl / taps[0])
+    return p
+
+
 def ring_points(corner, taps):
-    """Every band over its curve's vctrl at the corner's temperature, every band at vmid at the
-    drift's other temperatures, and the 800 MHz band at vmid with vdd moved both ways. Points
-    below vlo get a lower guess, since the ring slows toward 0 V."""
+    """The first ring points: every band at the three taps at the corner's temperature, every band
+    at vmid at the drift's other temperatures, and the path's band at vmid with vdd moved both ways."""
     vmid = taps[1]
-    grid = ring_grid(corner.vdd, taps)
-    points = []
-    for b in range(16):
-        for v in grid:
-            p = {"band": b, "vctrl": v, "use": "line"}
-            if v < taps[0]:
-                p["guess"] = osc_bench.guess(b, corner) * max(0.6, v / taps[0])
-            points.append(p)
+    points = [curve_point(corner, taps, b, v) for b in range(16) for v in taps]
     points += [{"band": b, "vctrl": vmid, "temp": t, "use": "drift"} for b in range(16)
                for t in DRIFT_TEMPS if t != corner.temp]
     points += [{"band": PATH_BAND, "vctrl": vmid, "vdd": corner.vdd + s * PUSH_STEP, "use": "push"} for s in (-1, 1)]
     return points
 
 
+def outer_points(corner, taps, bands):
+    """The rest of the whole curve, from each rail to the window, for the bands named."""
+    outer = [v for v in ring_grid(corner.vdd, taps) if v not in taps]
+    return [curve_point(corner, taps, b, v) for b in sorted(bands) for v in outer]
+
+
+def calibrated_band(at_taps, target, drift=DRIFT_RESET):
+    """The band a calibration with exact counts ends in: the nearest at vmid, or the next band on
+    the target's side when the nearest misses the window on that side only. at_taps holds each
+    band's frequency at vlo, vmid and vhi."""
+    margin = (drift + 21) / 4096
+    band = min(range(16), key=lambda b: (abs(at_taps[b][1] - target), b))
+    low_ok = at_taps[band][0] * (1 + margin) <= target
+    high_ok = target <= at_taps[band][2] * (1 - margin)
+    if low_ok and not high_ok and band < 15:
+        return band + 1
+    if high_ok and not low_ok and band > 0:
+        return band - 1
+    return band
+
+
+def outer_bands(points, taps):
+    """Bands whose whole curve the run reads, from the first points at the taps: those the
+    calibration picks at the reset ratio and at 800 MHz, where the logic's scenarios take vctrl to
+    the rails and the spread and jitter are judged. The other bands are read between the taps only."""
+    at_taps = {}
+    for b in range(16):
+        found = {round(p["vctrl"], 9): p["f"] for p in points if p["band"] == b and p["use"] == "line"}
+        if any(round(v, 9) not in found for v in taps):
+            sys.exit(f"model: band {b} lacks a point at a tap")
+        at_taps[b] = [found[round(v, 9)] for v in taps]
+    return sorted({calibrated_band(at_taps, code / 256 * F_REF) for code in (RATIO_RESET, RATIO_EMI)})
+
+
 def ring_pool(corner, points, tag="ring"):
     """The osc bench's ring sessions, the ring loaded as in the core, with the points queued fastest
-    band first; the caller opens the sessions."""
+    band first, the curve points ahead of the rest; the caller opens the sessions."""
     osc_corner = osc_bench.Corner(argparse.Namespace(corner=corner.name, vdd=corner.vdd, temp=corner.temp,
                                                      header=corner.header_file, workdir=str(corner.dir)))
     pool = osc_bench.Pool(osc_corner, tag)
-    pool.add(sorted(points, key=lambda p: (-p["band"], -p["vctrl"])), 1)
+    ordered = sorted(points, key=lambda p: (-p["band"], -p["vctrl"]))
+    pool.add([p for p in ordered if p["use"] == "line"], 0)
+    pool.add([p for p in ordered if p["use"] != "line"], 1)
     return pool
 
 
@@ -214,8 +268,9 @@ def lock_pushing(corner, band, vctrl):
 
 
 def ring_table(points, temp, vmid):
-    """Each band's curve over vctrl at the corner's temperature, its frequency at vmid at every
-    drift temperature, and the pushing from the two vdd points."""
+    """Each band's curve over vctrl at the corner's temperature (its own points: the taps, or the
+    whole curve), its frequency at vmid at every drift temperature, and the pushing from the two
+    vdd points."""
     if any("f" not in p for p in points):
         sys.exit("model: a ring point has no frequency")
     push = sorted((p["vdd"], p["f"]) for p in points if p["use"] == "push")
@@ -233,8 +288,6 @@ def ring_table(points, temp, vmid):
         curves[b] = (v, f)
         if raised:
             say(f"band {b}: {raised} curve points within {FLAT:.1%} below the one before, taken flat")
-        if curves[b][0] != curves[0][0]:
-            sys.exit(f"model: band {b}'s curve points are not band 0's")
         drifts[b] = {p["temp"]: p["f"] for p in points if p["band"] == b and p["use"] == "drift"}
         at_vmid = [f for v, f in line if abs(v - vmid) < 1e-9]
         if len(drifts[b]) != len(DRIFT_TEMPS) - 1 or temp in drifts[b] or len(at_vmid) != 1:
@@ -496,8 +549,9 @@ def judge_lock_points(points, excused):
 
 
 def write_params(path, corner, fit):
-    """The model's parameter file. The ring curves are measured at the corner's temperature and
-    written referred to 27 C through each band's drift, as the model takes them."""
+    """The model's parameter file. Each band's curve is written on its own points; the curves are
+    measured at the corner's temperature and written referred to 27 C through each band's drift
+    curve, as the model takes them."""
     values = {
         "f_ref": F_REF, "vdd": corner.vdd, "vdd_nominal": corner.vdd, "temp": corner.temp,
         "tap_mid": fit["vmid"] / corner.vdd, "tap_lo": fit["vlo"] / corner.vdd, "tap_hi": fit["vhi"] / corner.vdd,
@@ -507,16 +561,18 @@ def write_params(path, corner, fit):
     }
     lines = [f"# fitted by the model bench at {corner.name} ({corner.vdd:g} V, {corner.temp:g} C), schematic\n"]
     lines += [f"{key} = {value:.9g}\n" for key, value in values.items()]
-    grid = fit["curves"][0][0]
-    lines.append(f"vco_points = {len(grid)}\n")
-    lines += [f"vco_v_{k} = {v:.9g}\n" for k, v in enumerate(grid)]
-    for band, (v, f) in fit["curves"].items():
-        if v != grid:
-            sys.exit(f"model: band {band}'s curve is not on the common vctrl grid")
-        tc = fit["drift"][band]
-        scale = 1 + tc * (corner.temp - 27)
-        lines.append(f"vco_tc_{band} = {tc:.9g}\n")
+    temps = sorted(fit["drift_curve"][0])
+    lines.append(f"drift_points = {len(temps)}\n")
+    lines += [f"drift_t_{k} = {t:.9g}\n" for k, t in enumerate(temps)]
+    for band, (v, f) in sorted(fit["curves"].items()):
+        shares = fit["drift_curve"][band]
+        if sorted(shares) != temps:
+            sys.exit(f"model: band {band}'s drift temperatures are not band 0's")
+        scale = drift_share_at(shares, corner.temp)
+        lines.append(f"vco_points_{band} = {len(v)}\n")
+        lines += [f"vco_v_{band}_{k} = {x:.9g}\n" for k, x in enumerate(v)]
         lines += [f"vco_f_{band}_{k} = {x / scale:.9g}\n" for k, x in enumerate(f)]
+        lines += [f"vco_drift_{band}_{k} = {shares[t]:.9g}\n" for k, t in enumerate(temps)]
     grid, shares = fit["pump_grid"], fit["pump_shares"]
     lines += [f"cp_points = {len(grid)}\n", f"cp_trims = {len(shares)}\n"]
     lines += [f"cp_v_{k} = {v:.9g}\n" for k, v in enumerate(grid)]
@@ -549,13 +605,34 @@ def emi(corner, params, table):
     return spectrum.emi_reduction_db(edges[1], edges[0], period=period)
 
 
+def taps_in(rings, points, blocks):
+    """Wait for the ring points, or stop at once when the blocks' run fails before them."""
+    done, failed = threading.Event(), []
+
+    def wait():
+        try:
+            rings.wait(points)
+        except BaseException as error:
+            failed.append(error)
+        done.set()
+
+    threading.Thread(target=wait, daemon=True).start()
+    while not done.wait(1):
+        if blocks.done():
+            blocks.result()
+    if failed:
+        raise failed[0]
+
+
 def measure_blocks(corner, taps, after=None):
     """The rings, the pump, the filter and the divider path on RUNS_AT_ONCE ngspice runs. One run
     takes the path deck, then the pump's gain, the filter and the pump's DC sweep, and then becomes
-    a ring session like the others. Returns the ring curves, drift points and pushing, the pump,
-    the filter, the path delay, the pump's currents and the ring bias's time constant."""
+    a ring session like the others. The whole curves of the bands that outer_bands names join the
+    ring queue once every band's taps are in. Returns the ring curves, drift points and pushing,
+    the pump, the filter, the path delay, the pump's currents and the ring bias's time constant."""
     vmid = taps[1]
     points = ring_points(corner, taps)
+    first = [p for p in points if p["use"] == "line"]
     rings = ring_pool(corner, points)
     opening = threading.Lock()
     closing = []
@@ -586,6 +663,15 @@ def measure_blocks(corner, taps, after=None):
     try:
         with ThreadPoolExecutor(RUNS_AT_ONCE) as threads:
             jobs = [threads.submit(blocks)] + [threads.submit(join_rings) for _ in range(RUNS_AT_ONCE - 1)]
+
+            # add the whole curves once the taps are in, while the drift points still run
+            taps_in(rings, first, jobs[0])
+            bands = outer_bands(first, taps)
+            outer = outer_points(corner, taps, bands)
+            rings.add(sorted(outer, key=lambda p: (-p["band"], -p["vctrl"])), 0)
+            points = points + outer
+            say(f"{corner.name}: whole curves for band {', '.join(map(str, bands))}, the taps alone for the rest; "
+                f"{len(points)} ring points")
             found = jobs[0].result()
             for job in jobs[1:]:
                 job.result()
@@ -710,10 +796,11 @@ def fit_blocks(corner, taps, after=None):
     fit = {"vmid": vmid, "vlo": vlo, "vhi": vhi, "icp_unit": gain / (10 + TRIM_SWEEP), "t_reset": reset_width,
            "gain": gain, "charge0": charge0, "mismatch": charge0 / (gain * reset_width), "r": r, "c1": c1, "c2": c2,
            "path_delay": delay, "pushing": pushing, "tau_bias": tau_bias, "curves": curves,
-           "drift_points": drift_points, "drift": {}}
+           "drift_points": drift_points, "drift": {}, "drift_curve": {}}
     for band in range(16):
         try:
             fit["drift"][band] = drift_coefficient(drift_points[band], corner.temp)
+            fit["drift_curve"][band] = drift_shares(drift_points[band])
         except ValueError as error:
             sys.exit(f"model: band {band}: {error}")
     fit["pump_grid"] = [corner.vdd * k / (PUMP_POINTS - 1) for k in range(PUMP_POINTS)]
@@ -733,13 +820,14 @@ def take_out_table_error(fit, errors):
 def report_fit(corner, fit):
     """The fitted blocks, every band's curve and drift, and the pump's window."""
     vmid = fit["vmid"]
-    grid = fit["curves"][0][0]
-    say("ring curves (MHz) at vctrl " + ", ".join(f"{v:.3f}" for v in grid) + " V")
+    say("ring curves, MHz at vctrl in V")
     for band, (v, f) in fit["curves"].items():
         temps = fit["drift_points"][band]
-        say(f"band {band:2d}: " + " ".join(f"{x / 1e6:7.1f}" for x in f) + "; at vmid " +
-            ", ".join(f"{temps[t] / 1e6:.1f} at {t:g} C" for t in sorted(temps)) +
-            f"; drift {fit['drift'][band] * 1e6:+.1f} ppm/C")
+        shares = fit["drift_curve"][band]
+        say(f"band {band:2d}: " + " ".join(f"{x / 1e6:.1f}@{y:.3f}" for x, y in zip(f, v)) + "; at vmid " +
+            ", ".join(f"{temps[t] / 1e6:.1f} at {t:g} C" for t in sorted(temps)) + "; drift " +
+            ", ".join(f"{(shares[t] - 1) * 100:+.2f} %" for t in sorted(shares)) + " of 27 C" +
+            f", line {fit['drift'][band] * 1e6:+.1f} ppm/C")
     # the curve's bend: each inner point against the line through its neighbours
     bend = max(abs(f[k] - curve_at([v[k - 1], v[k + 1]], [f[k - 1], f[k + 1]], v[k])) / f[k]
                for v, f in fit["curves"].values() for k in range(1, len(v) - 1))
@@ -761,7 +849,10 @@ def report_fit(corner, fit):
     print(f"bias_tau_us = {fit['tau_bias'] * 1e6:.3f}")
     print(f"vmid_v = {vmid:.4f}")
     print(f"pushing_mhz_per_v = {fit['pushing'] / 1e6:.0f}")
-    print(f"ring_points_per_band = {len(grid)}")
+    counts = [len(v) for v, _ in fit["curves"].values()]
+    print(f"ring_points_per_band = {min(counts)}")
+    print(f"ring_whole_curves = {sum(n > 3 for n in counts)}")
+    print(f"ring_points = {sum(counts) + sum(len(t) - 1 for t in fit['drift_points'].values()) + 2}")
     print(f"ring_bend_max_pct = {bend * 100:.3f}")
     print(f"drift_worst_ppm_per_c = {fit['drift'][worst] * 1e6:+.1f}")
     print(f"drift_worst_band = {worst}")
@@ -770,9 +861,11 @@ def report_fit(corner, fit):
     say(f"pump gain from a phase-offset sweep at trim {TRIM_SWEEP}; UP and DN against vctrl from a DC sweep at "
         f"trims {', '.join(map(str, PUMP_TRIMS))}; filter from its impedance; ring bias low-pass from an AC current "
         f"into ibn at band {PATH_BAND}; path delay from the core open at "
-        f"count {PATH_COUNT}, code {PATH_CODE}, band {PATH_BAND}; rings from the osc bench's decks, "
-        f"{len(grid)} points a band from 0 V to vdd and vmid at {', '.join(map(str, DRIFT_TEMPS))} C; drift_max_pct "
-        f"as the osc bench takes d, over every band; every block a schematic at {corner.name}")
+        f"count {PATH_COUNT}, code {PATH_CODE}, band {PATH_BAND}; rings from the osc bench's decks, every band at "
+        f"vlo, vmid and vhi, {max(counts)} points from 0 V to vdd for the bands the calibration picks at ratio "
+        f"{RATIO_RESET / 256:g} and {RATIO_EMI / 256:g}, and vmid at {', '.join(map(str, DRIFT_TEMPS))} C as each "
+        f"band's drift curve; drift_max_pct as the osc bench takes d, over every band; every block a schematic "
+        f"at {corner.name}")
 
 
 def main():

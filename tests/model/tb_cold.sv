@@ -1140,7 +1140,7 @@ module tb_cold;
     real target = target_of(int'(logic_core.ratio));
     real v_cold, v_hot, v_low = 10.0, v_high = -10.0;
     start_figures();
-    drift_model = int'($ceil(magnitude(vco_tc) * 165.0 * 4096.0));
+    drift_model = int'($ceil(drift_range() * 4096.0));
     if (drift_model > 1023) drift_model = 1023;
     // judge the band at -40 C; no simulation time passes
     temp = -40.0;
@@ -1148,7 +1148,7 @@ module tb_cold;
     pass = window_passes(b, target, drift_model);
     temp = corner_temp;
     report($sformatf("temperature: the model's ring drifts %.1f %% over -40 to 125 C (DRIFT %0d); band %0d %s the window check with it",
-                     magnitude(vco_tc) * 165.0 * 100.0, drift_model, b, pass ? string'("passes") : string'("fails")));
+                     drift_range() * 100.0, drift_model, b, pass ? string'("passes") : string'("fails")));
 
     // calibrate at -40 C with DRIFT set to the model's own drift; the temperature steps only
     // once the loop is open

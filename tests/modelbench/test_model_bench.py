@@ -84,6 +84,9 @@ class Blocks(unittest.TestCase):
             def pending(self):
                 return len(self.points) if state["sessions"] < self.open_at_most else 0
 
+            def add(self, points, rank):
+                self.points = self.points + points
+
             def open(self, sessions):
                 count(sessions)
                 state["sessions"] += sessions
@@ -119,8 +122,10 @@ class Blocks(unittest.TestCase):
         print("model bench: the path, pump and filter on one run, then every run a ring session, three at once")
         found, ran, state = self.run_blocks("tt")
         (curves, drifts, pushing), blocks = found
-        self.assertEqual(curves[0][0], model.ring_grid(1.8, (0.65, 0.9, 1.15)))
-        self.assertAlmostEqual(curves[0][1][0], 3e8, delta=1)
+        self.assertEqual(curves[0][0], [0.65, 0.9, 1.15])
+        self.assertEqual(curves[2][0], model.ring_grid(1.8, (0.65, 0.9, 1.15)))
+        self.assertAlmostEqual(curves[0][1][0], 4.95e8, delta=1)
+        self.assertAlmostEqual(curves[2][1][0], 5e8, delta=1)
         self.assertAlmostEqual(pushing, 4.5e8, delta=1)
         self.assertEqual(blocks, ((42e-6, 1e-15, 150e-12), (12e3, 55e-12, 1.2e-12), 2.4e-9, "currents", 1.5e-6))
         self.assertEqual(ran, ["path", "pole", "pump", "filter", "dc"])
@@ -143,7 +148,7 @@ class Blocks(unittest.TestCase):
         print("model bench: a run that finds no ring point left opens no ring session")
         found, ran, state = self.run_blocks("tt", sessions_wanted=1)
         self.assertEqual(state["sessions"], 1)
-        self.assertAlmostEqual(found[0][0][0][1][0], 3e8, delta=1)
+        self.assertAlmostEqual(found[0][0][2][1][0], 5e8, delta=1)
 
     def test_jitter_needs_every_deck(self):
         print("model bench: the jitter budget stops when a noise deck failed or left no output in this run")
@@ -169,11 +174,23 @@ class RingTable(unittest.TestCase):
 
     def points(self, temp=27):
         corner = SimpleNamespace(vdd=1.71, temp=temp)
-        points = model.ring_points(corner, (0.6, 0.85, 1.1))
+        points = model.ring_points(corner, (0.6, 0.85, 1.1)) + model.outer_points(corner, (0.6, 0.85, 1.1), [2])
         for p in points:
             p.setdefault("temp", temp)
             p["f"] = self.frequency(p, 1.71)
         return points
+
+    def test_first_points(self):
+        print("model bench: the first points are every band at the three taps, vmid at the other two "
+              "temperatures and two pushing points, 82 in all")
+        points = model.ring_points(SimpleNamespace(vdd=1.8, temp=27), (0.6, 0.9, 1.2))
+        self.assertEqual(len(points), 82)
+        self.assertEqual(sorted({p["vctrl"] for p in points if p["use"] == "line"}), [0.6, 0.9, 1.2])
+        outer = model.outer_points(SimpleNamespace(vdd=1.8, temp=27), (0.6, 0.9, 1.2), [13, 0])
+        self.assertEqual(len(outer), 8)
+        self.assertEqual(sorted({p["vctrl"] for p in outer}), [0.0, 0.3, 1.5, 1.8])
+        self.assertTrue(all(p["guess"] < model.osc_bench.guess(0, SimpleNamespace(vdd=1.8, temp=27, name="tt"))
+                            for p in outer if p["band"] == 0 and p["vctrl"] < 0.6))
 
     def test_grid(self):
         print("model bench: seven curve points a band from 0 V to vdd, the taps among them")
@@ -189,6 +206,8 @@ class RingTable(unittest.TestCase):
             self.assertEqual(sorted(curves), list(range(16)))
             v, f = curves[2]
             self.assertEqual(v, sorted(v))
+            self.assertEqual(len(v), 7)
+            self.assertEqual(curves[3][0], [0.6, 0.85, 1.1])
             self.assertAlmostEqual(f[0], 500e6, delta=1)
             self.assertAlmostEqual(f[-1], 500e6 + 300e6 * 1.71, delta=1)
             self.assertEqual(sorted(drifts[2]), [-40, 27, 125])
@@ -202,6 +221,9 @@ class RingTable(unittest.TestCase):
         curves, drifts, _ = model.ring_table(points, 125, 0.85)
         self.assertAlmostEqual(drifts[2][125], curves[2][1][3], delta=1)
         self.assertAlmostEqual(model.drift_coefficient(drifts[2], 125), 1e-3 / 1.098, delta=1e-9)
+        shares = model.drift_shares(drifts[2])
+        self.assertAlmostEqual(shares[-40], 0.933, delta=1e-9)
+        self.assertAlmostEqual(shares[125], 1.098, delta=1e-9)
 
     def test_missing_points(self):
         print("model bench: a point with no frequency, or a missing pushing, band or drift point, stops the bench")
@@ -259,6 +281,23 @@ class Curves(unittest.TestCase):
 
 
 class Drift(unittest.TestCase):
+    def test_curve(self):
+        print("model bench: a band that rises to 27 C and falls after keeps both turns in its drift curve")
+        shares = model.drift_shares({-40: 812.6e6, 27: 826.1e6, 125: 819.4e6})
+        self.assertAlmostEqual(shares[27], 1.0, delta=1e-12)
+        self.assertAlmostEqual(shares[-40], 812.6 / 826.1, delta=1e-12)
+        self.assertAlmostEqual(model.drift_share_at(shares, -6.5), (1 + 812.6 / 826.1) / 2, delta=1e-12)
+        self.assertAlmostEqual(model.drift_share_at(shares, 76), (1 + 819.4 / 826.1) / 2, delta=1e-12)
+        self.assertAlmostEqual(model.drift_share_at(shares, 150), 819.4 / 826.1, delta=1e-12)
+        line = model.drift_coefficient({-40: 812.6e6, 27: 826.1e6, 125: 819.4e6}, 27)
+        self.assertGreater(abs(1 + line * -67 - shares[-40]), 0.01)
+
+    def test_curve_needs_three(self):
+        print("model bench: a drift curve needs three positive frequencies, one at 27 C")
+        for by_temp in ({-40: 7e8, 125: 8e8}, {-40: 7e8, 27: 0.0, 125: 8e8}, {-40: 7e8, 25: 7.5e8, 125: 8e8}):
+            with self.assertRaises(ValueError):
+                model.drift_shares(by_temp)
+
     def test_signed(self):
         print("model bench: the drift's sign follows the ring: faster when hot is positive, in both orders")
         self.assertAlmostEqual(model.drift_coefficient({-40: 706.8e6, 27: 787.1e6, 125: 823.6e6}, 27),
@@ -365,6 +404,32 @@ class Scenarios(unittest.TestCase):
                 model.parse_scenarios(text)
 
 
+class Calibration(unittest.TestCase):
+    TAPS = {b: [300e6 + 40e6 * b, 330e6 + 40e6 * b, 360e6 + 40e6 * b] for b in range(16)}
+
+    def test_nearest(self):
+        print("model bench: the calibration's band is the nearest at vmid when its window holds the target")
+        self.assertEqual(model.calibrated_band(self.TAPS, 650e6), 8)
+        self.assertEqual(model.calibrated_band(self.TAPS, 330e6), 0)
+
+    def test_next_band(self):
+        print("model bench: a target beyond the nearest band's window by the margin goes to the next band")
+        taps = {b: [f * 0.96 if k == 2 else f for k, f in enumerate(v)] for b, v in self.TAPS.items()}
+        self.assertEqual(model.calibrated_band(taps, 665e6), 9)
+        taps = {b: [f * 1.04 if k == 0 else f for k, f in enumerate(v)] for b, v in self.TAPS.items()}
+        self.assertEqual(model.calibrated_band(taps, 635e6), 7)
+        self.assertEqual(model.calibrated_band(taps, 310e6), 0)
+
+    def test_outer_bands(self):
+        print("model bench: the whole curves go to the bands picked at the reset ratio and at 800 MHz")
+        taps = (0.6, 0.9, 1.2)
+        points = [{"band": b, "vctrl": v, "use": "line", "f": 500e6 + 25e6 * b + 200e6 * (v - 0.9)}
+                  for b in range(16) for v in taps]
+        self.assertEqual(model.outer_bands(points, taps), [12])
+        with self.assertRaises(SystemExit):
+            model.outer_bands(points[1:], taps)
+
+
 class Params(unittest.TestCase):
     def test_written(self):
         print("model bench: the parameter file holds every band's curve referred to 27 C and the pump shares")
@@ -373,13 +438,18 @@ class Params(unittest.TestCase):
                "r": 12e3, "c1": 55e-12, "c2": 1.1e-12, "pushing": 4e8, "path_delay": 2.4e-9, "tau_bias": 1.8e-6,
                "curves": {b: (grid, [1e8 * (b + 1), 2e8 * (b + 1), 3e8 * (b + 1)]) for b in range(16)},
                "drift": {b: 1e-3 for b in range(16)},
+               "drift_curve": {b: {-40: 0.95, 27: 1.0, 125: 1.098} for b in range(16)},
                "pump_grid": [0.0, 1.71], "pump_shares": {0: ([1.0, 0.2], [0.1, 1.0]), 31: ([1.0, 0.0], [0.0, 1.0])}}
         out = Path(tempfile.mkdtemp()) / "model.params"
         model.write_params(out, SimpleNamespace(name="ss_hot", vdd=1.71, temp=125.0), fit)
         values = dict(line.split(" = ") for line in out.read_text().splitlines() if not line.startswith("#"))
-        self.assertEqual(values["vco_points"], "3")
+        self.assertEqual(values["vco_points_3"], "3")
+        self.assertAlmostEqual(float(values["vco_v_3_2"]), 1.71, delta=1e-9)
         self.assertAlmostEqual(float(values["vco_f_3_1"]), 8e8 / 1.098, delta=1)
-        self.assertAlmostEqual(float(values["vco_tc_3"]), 1e-3, delta=1e-12)
+        self.assertEqual(values["drift_points"], "3")
+        self.assertAlmostEqual(float(values["drift_t_0"]), -40, delta=1e-9)
+        self.assertAlmostEqual(float(values["vco_drift_3_0"]), 0.95, delta=1e-12)
+        self.assertNotIn("vco_points", values)
         self.assertEqual(values["cp_trims"], "2")
         self.assertEqual(values["cp_trim_1"], "31")
         self.assertAlmostEqual(float(values["cp_up_0_1"]), 0.2, delta=1e-9)
