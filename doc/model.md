@@ -62,7 +62,9 @@ no figure.
 | `tau_bias` | time constant of the ring bias low-pass (0: settled from the start) | s |
 | `vco_vref`, `vco_f0_B`, `vco_kv_B`, `vco_k2_B` | curve of band B about `vco_vref` | V, Hz, Hz/V, Hz/V² |
 | `vco_points`, `vco_v_K`, `vco_f_B_K` | measured curves: point K of every band at vctrl `vco_v_K`, frequency of band B there, referred to 27 °C | , V, Hz |
-| `vco_tc`, `vco_tc_B`, `vco_push` | drift with temperature (every band, or band B, signed, as a share of f), pushing with vdd | 1/°C, 1/°C, Hz/V |
+| `vco_points_B`, `vco_v_B_K` | band B's own curve points, which replace the common `vco_v_K` for that band; `vco_f_B_K` is then the frequency at `vco_v_B_K` | , V |
+| `drift_points`, `drift_t_K`, `vco_drift_B_K` | drift curve: band B's frequency at temperature `drift_t_K` as a share of its frequency at 27 °C, straight between temperatures and held beyond the outer ones | , °C, |
+| `vco_tc`, `vco_tc_B`, `vco_push` | drift line, used when the file gives no drift curve (every band, or band B, signed, as a share of f), pushing with vdd | 1/°C, 1/°C, Hz/V |
 | `cp_points`, `cp_trims`, `cp_v_K`, `cp_trim_J`, `cp_up_J_K`, `cp_dn_J_K` | UP and DN at vctrl `cp_v_K` and trim `cp_trim_J`, as shares of their current at vmid; straight between points and between trims | , , V, , , |
 | `f_lock`, `kvco`, `v_lock` | lock point of `band`; they replace that band's line, and `v_start` is `v_lock` unless given | Hz, Hz/V, V |
 | `path_delay` | fb behind the ring edge, less (1.5 + p/256) T | s |
@@ -125,8 +127,8 @@ control logic. It measures:
 | parameter | run |
 |---|---|
 | `tap_mid`, `tap_lo`, `tap_hi` | operating point of the bias block |
-| `vco_v_K`, `vco_f_B_K` | every band at nine points in the osc bench's ring decks (bias, idle pump, divider and buffer loads): 0 V, vlo/2, vlo, the window's quarters, vhi, (vhi + vdd)/2 and vdd |
-| `vco_tc_B` | every band at vmid at −40, 27 and 125 °C with the corner's process and supply: the change from −40 to 125 °C over 165 °C, as a share of the frequency at the corner's temperature |
+| `vco_v_B_K`, `vco_f_B_K` | every band at vlo, vmid and vhi in the osc bench's ring decks (bias, idle pump, divider and buffer loads); the bands that the calibration picks at the reset ratio (N = 15 + 246/256) and at N = 16 also at 0 V, vlo/2, (vhi + vdd)/2 and vdd |
+| `drift_t_K`, `vco_drift_B_K` | every band at vmid at −40, 27 and 125 °C with the corner's process and supply, each as a share of the frequency at 27 °C |
 | `vco_push` | band 13 at vmid with vdd 50 mV either side |
 | `cp_up_J_K`, `cp_dn_J_K` | UP alone and DN alone into vctrl swept from 0 V to vdd in 10 mV steps, with the bias block, at trims 0, 8, 16, 24 and 31 |
 | `icp_unit`, `mismatch`, `t_reset` | the loop bench's phase-offset sweep of PFD and pump at trim 11, vctrl held at vmid |
@@ -134,15 +136,33 @@ control logic. It measures:
 | `path_delay` | the whole core open at count 8 and code 16, vctrl held at vmid, band 13, less code 16's table error |
 | `tau_bias` | bias block and ring at vmid, band 13: an AC current into ibn, and the -3 dB point of the low-pass node (gf) against it |
 
+The bench first runs every band at the three taps and at vmid at the other two temperatures, 82
+ring points with the two for the pushing. The calibration's counts read the taps alone, and every
+lock point lies between vlo and vhi, where the curve is the same with or without the outer points.
+Only the scenarios take vctrl toward a rail: the cold start, the starts at vdd and 0 V, and the
+acquisitions from 20 % fast and slow run at the reset ratio, and the spread and jitter at N = 16.
+From the taps the bench finds the band that a calibration with exact counts picks at those two
+ratios (the nearest band at vmid, or its neighbour when the target misses the window on one side
+by the margin of DRIFT at reset) and adds that band's four outer points to the same run, 86 ring
+points in all when both ratios pick the same band and 90 when they do not. A band without outer points is held at its vlo and vhi frequencies beyond the
+taps.
+
 The curves are measured at the corner's temperature and written referred to 27 °C through each
-band's drift, so the model at the corner's temperature gives the measured curve. Leakage is zero in
+band's drift curve, so the model at the corner's temperature gives the measured curve. A band's
+drift can turn within the range, so the model takes it as a curve through the three temperatures
+rather than a line. At tt, band 13 at vmid rose 1.4 % from −40 to 27 °C and fell 0.6 % from 27 to
+125 °C (model bench at tt, schematic), where the line from −40 to 125 °C put −40 °C only 0.3 %
+below 27 °C.
+The temperature scenario sets DRIFT from the worst band's span between its highest and lowest
+point over −40 to 125 °C. Leakage is zero in
 the fitted file, and `tau_preset` is the lpf bench's typical figure. The testbench
 `benches/model/tb_bench.sv` then runs the logic and the model from reset at every eighth of the
 ratio range (8 to 16, 65 runs), writing RATIO after reset, and prints the band and trim the logic
 chose, whether it locked or raised cal_err, and vctrl in lock. Every run is judged: a ratio that
 neither locks cleanly nor raises a cal_err that the pending list names for that corner fails the
 bench, and the count judged is printed. For each clean lock point, `budget/loop.py` takes the
-slope at that vctrl of the parabola through the band's three curve points nearest it, the pump
+slope at that vctrl of the parabola through the band's three curve points nearest it (the three
+taps for a band without outer points), the pump
 current of that trim, the filter and the path delay, and gives the closed-loop bandwidth and
 peaking; the bench prints the least and greatest bandwidth and the greatest peaking. Beside the
 lock runs, `tests/model/tb_cold.sv` runs the logic's scenarios around the same fit (at ss_hot also
@@ -183,6 +203,8 @@ Zd / (1 + s C (R + Zd)) with Zd the diode's impedance, so it includes the diode'
 
 ## Not modelled yet
 
-Drift with temperature is one straight coefficient a band, taken at vmid and applied over the
-whole curve. The output buffer, supply noise and the reference's own jitter are not
-modelled. The edge table is the schematic's at tt and 800 MHz at every corner.
+Drift with temperature is taken at vmid alone and applied as one share over the whole curve of
+the band. For a band without outer points, the bias start-up takes the frequency at vlo as the
+fixed current's part, which is about 9 to 10 % above the frequency at 0 V (model bench, tt,
+schematic); the counts start after the bias wait, when the shortfall is below 0.1 %. The output
+buffer, supply noise and the reference's own jitter are not modelled. The edge table is the schematic's at tt and 800 MHz at every corner.
