@@ -977,6 +977,20 @@ passives low, is now held by `at` rows of the pump and filter benches; its colum
   interpolator's own INL (1.42 steps at code 1 on the schematic) against the logic. Fix: the
   model records the table's share of each fb edge and the check takes it out; the INL has rows
   of its own.
+- One drift line a band, from its runs at −40 and 125 °C, could not follow a band whose drift
+  turns: band 13 at vmid at tt rises 1.4 % from −40 to 27 °C and falls 0.6 % from 27 to 125 °C,
+  and its line of +47.5 ppm/°C put −40 °C only 0.3 % below 27 °C. The temperature scenario then
+  locked at −40 °C at vctrl 0.8542 V where the curve gives 0.8708 V. Fix: each band's drift is a
+  curve through its three temperatures, and the scenario's DRIFT is the worst band's span between
+  its highest and lowest point (model bench at tt, schematic).
+- The model bench ran every band at seven vctrl points, 146 ring points a corner with the drift
+  and pushing, 63 core-minutes at tt. The counts read only the taps, and every lock point lies
+  between vlo and vhi, where the outer points do not change the curve. Fix: every band at the
+  three taps, and the whole curve only for the band that the calibration picks at the reset
+  ratio and at N = 16, chosen in the same run from the taps (86 points at tt and ss_hot, band 13
+  and band 15). At tt every figure came out as with 146 points except one trim (ratio 15.125,
+  trim 4 against 3, outside the extremes), and the bench took 13.7 minutes and 47.5 core-minutes
+  against 14.6 and 63.0.
 
 ## Noise budget
 
