@@ -880,7 +880,7 @@ def main():
                              "lock points or scenarios)")
     args = parser.parse_args()
     # Yield the cores to the loop bench, but not to the interpolator's samples: sign-off starts
-    # this bench after them, and its fitted curves (about 60 core-minutes) then set the wall time.
+    # this bench after them, and its fitted curves (about 48 core-minutes) then set the wall time.
     os.nice(5)
     corner = loop_bench.Corner(args)
     if not corner.header_file:

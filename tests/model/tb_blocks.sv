@@ -160,6 +160,42 @@ module tb_blocks;
     expect_near("f at 0.6 V and -40 C, +0.1 %/C", vco.frequency(0.6), 320e6 * (1.0 - 67e-3), 1.0);
     temp = 27.0;
     vco_tc_band[13] = 0.0;
+
+    $display("blocks: vco, band 13 on its own points 300, 400, 500 MHz at 0.6, 0.9, 1.2 V");
+    vco_band_points[13] = 3;
+    vco_band_v[13][0] = 0.6;
+    vco_band_v[13][1] = 0.9;
+    vco_band_v[13][2] = 1.2;
+    vco_f[13][0] = 300e6;
+    vco_f[13][1] = 400e6;
+    vco_f[13][2] = 500e6;
+    expect_near("f at 0.75 V", vco.frequency(0.75), 350e6, 1.0);
+    expect_near("f at 1.05 V", vco.frequency(1.05), 450e6, 1.0);
+    expect_near("f held below vlo", vco.frequency(0.2), 300e6, 1.0);
+    expect_near("f held above vhi", vco.frequency(1.6), 500e6, 1.0);
+
+    $display("blocks: vco, drift curve 0.98, 1 and 0.99 of 27 C at -40, 27 and 125 C");
+    drift_points = 3;
+    drift_t[0] = -40.0;
+    drift_t[1] = 27.0;
+    drift_t[2] = 125.0;
+    for (int b = 0; b < 16; b++) begin
+      vco_drift[b][0] = 0.98;
+      vco_drift[b][1] = 1.0;
+      vco_drift[b][2] = 0.99;
+    end
+    temp = -40.0;
+    expect_near("f at 0.9 V and -40 C", vco.frequency(0.9), 392e6, 1.0);
+    temp = -6.5;
+    expect_near("f at 0.9 V and -6.5 C", vco.frequency(0.9), 396e6, 1.0);
+    temp = 76.0;
+    expect_near("f at 0.9 V and 76 C", vco.frequency(0.9), 398e6, 1.0);
+    temp = 150.0;
+    expect_near("f at 0.9 V held above 125 C", vco.frequency(0.9), 396e6, 1.0);
+    temp = 27.0;
+    expect_near("drift span of the worst band", drift_range(), 0.02, 1e-12);
+    drift_points = 0;
+    vco_band_points[13] = 0;
     vco_points = 0;
   endtask
 
