@@ -205,10 +205,12 @@ def ring_points(corner, taps):
     return points
 
 
-def outer_points(corner, taps, bands):
-    """The rest of the whole curve, from each rail to the window, for the bands named."""
+def outer_points(corner, taps, bands, gains=None):
+    """The rest of the whole curve, from each rail to the window, for the bands named, and the
+    single outer points that gains names for other bands."""
     outer = [v for v in ring_grid(corner.vdd, taps) if v not in taps]
-    return [curve_point(corner, taps, b, v) for b in sorted(bands) for v in outer]
+    wanted = {(b, v) for b in bands for v in outer} | {(b, v) for b, v in (gains or ())}
+    return [curve_point(corner, taps, b, v) for b, v in sorted(wanted)]
 
 
 def calibrated_band(at_taps, target, drift=DRIFT_RESET):
@@ -226,17 +228,41 @@ def calibrated_band(at_taps, target, drift=DRIFT_RESET):
     return band
 
 
-def outer_bands(points, taps):
-    """Bands whose whole curve the run reads, from the first points at the taps: those the
-    calibration picks at the reset ratio and at 800 MHz, where the logic's scenarios take vctrl to
-    the rails and the spread and jitter are judged. The other bands are read between the taps only."""
+def taps_table(points, taps):
+    """Each band's frequencies at vlo, vmid and vhi from the first points."""
     at_taps = {}
     for b in range(16):
         found = {round(p["vctrl"], 9): p["f"] for p in points if p["band"] == b and p["use"] == "line"}
         if any(round(v, 9) not in found for v in taps):
             sys.exit(f"model: band {b} lacks a point at a tap")
         at_taps[b] = [found[round(v, 9)] for v in taps]
+    return at_taps
+
+
+def outer_bands(points, taps):
+    """Bands whose whole curve the run reads, from the first points at the taps: those the
+    calibration picks at the reset ratio and at 800 MHz, where the logic's scenarios take vctrl to
+    the rails and the spread and jitter are judged. The other bands are read between the taps only."""
+    at_taps = taps_table(points, taps)
     return sorted({calibrated_band(at_taps, code / 256 * F_REF) for code in (RATIO_RESET, RATIO_EMI)})
+
+
+def gain_points(points, taps, vdd):
+    """Outer points that a lock point's gain reads: at every ratio of RATIOS, the band the
+    calibration picks and the vctrl where its curve between the taps meets the target, and of the
+    three points of the whole curve nearest that vctrl (those local_gain takes) the ones outside
+    the taps. Returns (band, vctrl) pairs."""
+    at_taps, grid = taps_table(points, taps), ring_grid(vdd, taps)
+    wanted = set()
+    for code in RATIOS:
+        target = code / 256 * F_REF
+        band = calibrated_band(at_taps, target)
+        if not at_taps[band][0] <= target <= at_taps[band][2]:
+            continue
+        at = float(np.interp(target, at_taps[band], taps))
+        nearest = np.argsort(np.abs(np.asarray(grid) - at), kind="stable")[:3]
+        wanted |= {(band, grid[k]) for k in nearest if grid[k] not in taps}
+    return sorted(wanted)
 
 
 def ring_pool(corner, points, tag="ring"):
@@ -667,11 +693,13 @@ def measure_blocks(corner, taps, after=None):
             # add the whole curves once the taps are in, while the drift points still run
             taps_in(rings, first, jobs[0])
             bands = outer_bands(first, taps)
-            outer = outer_points(corner, taps, bands)
+            gains = [(b, v) for b, v in gain_points(first, taps, corner.vdd) if b not in bands]
+            outer = outer_points(corner, taps, bands, gains)
             rings.add(sorted(outer, key=lambda p: (-p["band"], -p["vctrl"])), 0)
             points = points + outer
-            say(f"{corner.name}: whole curves for band {', '.join(map(str, bands))}, the taps alone for the rest; "
-                f"{len(points)} ring points")
+            say(f"{corner.name}: whole curves for band {', '.join(map(str, bands))}; for the lock points' gain " +
+                (", ".join(f"band {b} at {v:.3f} V" for b, v in gains) if gains else "no other point") +
+                f"; the taps alone for the rest; {len(points)} ring points")
             found = jobs[0].result()
             for job in jobs[1:]:
                 job.result()

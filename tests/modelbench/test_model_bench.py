@@ -122,9 +122,9 @@ class Blocks(unittest.TestCase):
         print("model bench: the path, pump and filter on one run, then every run a ring session, three at once")
         found, ran, state = self.run_blocks("tt")
         (curves, drifts, pushing), blocks = found
-        self.assertEqual(curves[0][0], [0.65, 0.9, 1.15])
+        self.assertEqual(curves[5][0], [0.65, 0.9, 1.15])
         self.assertEqual(curves[2][0], model.ring_grid(1.8, (0.65, 0.9, 1.15)))
-        self.assertAlmostEqual(curves[0][1][0], 4.95e8, delta=1)
+        self.assertAlmostEqual(curves[5][1][0], 9.95e8, delta=1)
         self.assertAlmostEqual(curves[2][1][0], 5e8, delta=1)
         self.assertAlmostEqual(pushing, 4.5e8, delta=1)
         self.assertEqual(blocks, ((42e-6, 1e-15, 150e-12), (12e3, 55e-12, 1.2e-12), 2.4e-9, "currents", 1.5e-6))
@@ -428,6 +428,20 @@ class Calibration(unittest.TestCase):
         self.assertEqual(model.outer_bands(points, taps), [12])
         with self.assertRaises(SystemExit):
             model.outer_bands(points[1:], taps)
+
+    def test_gain_points(self):
+        print("model bench: a lock point nearer an outer point than the far tap gets that point for its gain")
+        taps = (0.6, 0.9, 1.2)
+        points = [{"band": b, "vctrl": v, "use": "line", "f": 100e6 + 200e6 * b + 400e6 * (v - 0.9)}
+                  for b in range(16) for v in taps]
+        saved = model.RATIOS
+        try:
+            model.RATIOS = [3200]
+            self.assertEqual(model.gain_points(points, taps, 1.8), [(3, 0.3)])
+            model.RATIOS = [3584]
+            self.assertEqual(model.gain_points(points, taps, 1.8), [])
+        finally:
+            model.RATIOS = saved
 
 
 class Params(unittest.TestCase):

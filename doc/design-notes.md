@@ -986,9 +986,10 @@ passives low, is now held by `at` rows of the pump and filter benches; its colum
 - The model bench ran every band at seven vctrl points, 146 ring points a corner with the drift
   and pushing, 63 core-minutes at tt. The counts read only the taps, and every lock point lies
   between vlo and vhi, where the outer points do not change the curve. Fix: every band at the
-  three taps, and the whole curve only for the band that the calibration picks at the reset
-  ratio and at N = 16, chosen in the same run from the taps (86 points at tt and ss_hot, band 13
-  and band 15). At tt every figure came out as with 146 points except one trim (ratio 15.125,
+  three taps, the whole curve only for the band that the calibration picks at the reset ratio
+  and at N = 16, and any outer point that a lock point's gain reads, all chosen in the same run
+  from the taps (86 points at tt, ss_hot and ff_cold, bands 13, 15 and 10, before the lock
+  points' outer points were added; by the same taps ss_hot would add band 14 at vlo/2). At tt every figure came out as with 146 points except one trim (ratio 15.125,
   trim 4 against 3, outside the extremes), and the bench took 13.7 minutes and 47.5 core-minutes
   against 14.6 and 63.0.
 

@@ -139,12 +139,16 @@ control logic. It measures:
 The bench first runs every band at the three taps and at vmid at the other two temperatures, 82
 ring points with the two for the pushing. The calibration's counts read the taps alone, and every
 lock point lies between vlo and vhi, where the curve is the same with or without the outer points.
-Only the scenarios take vctrl toward a rail: the cold start, the starts at vdd and 0 V, and the
+The loop budget's gain at a lock point is the slope of the parabola through the three curve points
+nearest it, which near a tap can include an outer point (vlo/2 or (vhi + vdd)/2). From the taps the
+bench predicts each lock point's band and vctrl and adds those outer points as well. Only the
+scenarios take vctrl toward a rail: the cold start, the starts at vdd and 0 V, and the
 acquisitions from 20 % fast and slow run at the reset ratio, and the spread and jitter at N = 16.
 From the taps the bench finds the band that a calibration with exact counts picks at those two
 ratios (the nearest band at vmid, or its neighbour when the target misses the window on one side
-by the margin of DRIFT at reset) and adds that band's four outer points to the same run, 86 ring
-points in all when both ratios pick the same band and 90 when they do not. A band without outer points is held at its vlo and vhi frequencies beyond the
+by the margin of DRIFT at reset) and adds that band's four outer points to the same run. That
+makes 86 ring points when both ratios pick the same band and no lock point's gain needs an outer
+point, against 146 for the whole curve of every band. A band without outer points is held at its vlo and vhi frequencies beyond the
 taps.
 
 The curves are measured at the corner's temperature and written referred to 27 °C through each
