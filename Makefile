@@ -178,7 +178,7 @@ logic-figures: build/tb_loop_logic.out $(MODEL_DIR)/tb_cold/tb_cold netlists
 	@sed -n 's/^reset: \([0-9]*\) unknown output samples$$/reset_unknowns = \1/p' $< | grep . \
 	  || { echo "logic: the testbench printed no reset count"; exit 1; }
 	@# stop before the fit when the logic already fails its own testbench: the fit costs about
-	@# 50 core-minutes, and the failures figure is then the testbench's count
+	@# 25 core-minutes, and the failures figure is then the testbench's count
 	@failed=$$(sed -n 's/^[0-9]* passed, \([0-9]*\) failed$$/\1/p' $<); \
 	  if [ "$$failed" -ne 0 ]; then \
 	    echo "failures = $$failed"; \
