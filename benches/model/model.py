@@ -879,7 +879,8 @@ def report_fit(corner, fit):
     print(f"pushing_mhz_per_v = {fit['pushing'] / 1e6:.0f}")
     counts = [len(v) for v, _ in fit["curves"].values()]
     print(f"ring_points_per_band = {min(counts)}")
-    print(f"ring_whole_curves = {sum(n > 3 for n in counts)}")
+    whole = len(ring_grid(corner.vdd, (fit["vlo"], vmid, fit["vhi"])))
+    print(f"ring_whole_curves = {sum(n == whole for n in counts)}")
     print(f"ring_points = {sum(counts) + sum(len(t) - 1 for t in fit['drift_points'].values()) + 2}")
     print(f"ring_bend_max_pct = {bend * 100:.3f}")
     print(f"drift_worst_ppm_per_c = {fit['drift'][worst] * 1e6:+.1f}")

@@ -988,8 +988,9 @@ passives low, is now held by `at` rows of the pump and filter benches; its colum
   between vlo and vhi, where the outer points do not change the curve. Fix: every band at the
   three taps, the whole curve only for the band that the calibration picks at the reset ratio
   and at N = 16, and any outer point that a lock point's gain reads, all chosen in the same run
-  from the taps (86 points at tt, ss_hot and ff_cold, bands 13, 15 and 10, before the lock
-  points' outer points were added; by the same taps ss_hot would add band 14 at vlo/2). At tt every figure came out as with 146 points except one trim (ratio 15.125,
+  from the taps (86 points at tt and ff_cold with the whole curves of bands 13 and 10, 87 at
+  ss_hot with band 15's and band 14 at vlo/2; at ss_hot every figure and lock point came out as
+  with 86). At tt every figure came out as with 146 points except one trim (ratio 15.125,
   trim 4 against 3, outside the extremes), and the bench took 13.7 minutes and 47.5 core-minutes
   against 14.6 and 63.0.
 

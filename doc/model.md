@@ -177,6 +177,20 @@ output edges over four modulation periods with the spread on and off, and prints
 runs the jitter budget's `.noise` and charge-kick decks and shapes them by the loop at the
 800 MHz lock point; that figure is an estimate.
 
+These runs of the bench with the cut ring points were made with `signoff sim` on a machine at load
+7 to 13, every figure from the model fitted to the schematic blocks in the same run. The tt and
+ff_cold runs came before the lock points' outer points were added, and by their taps that rule
+adds none at those corners. At tt the same bench with 146 ring points gave every figure below
+alike, and every lock point's band and trim alike but one (ratio 15.125, trim 4 against 3).
+
+| corner | ring points | bandwidth | peaking | emi reduction | cal_err | scenarios, failures | minutes, core-minutes |
+|---|---|---|---|---|---|---|---|
+| tt | 86 | 1.634 to 2.208 MHz | 1.143 dB | 13.84 dB | none | 15, 0 | 13.7, 47.5 |
+| ss_hot | 87 | 1.663 to 2.436 MHz | 0.904 dB | 13.86 dB | 15.25, 15.375, 15.5, 15.625 | 16, 0 | 14.0, 44.8 |
+| ff_cold | 86 | 1.807 to 2.646 MHz | 1.341 dB | 13.81 dB | none | 15, 0 | 15.1, 52.4 |
+
+The jitter estimate at tt was 9.43 ps in both tt runs.
+
 ## Results at tt
 
 From the hand-written `tests/cases/model_handwritten.params` (recorded figures, model):
