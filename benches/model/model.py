@@ -11,7 +11,6 @@ import subprocess
 import sys
 import threading
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -19,9 +18,11 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "budget"))
+sys.path.append(str(ROOT / "benches"))
 import loop as budget_loop  # noqa: E402
 import noise  # noqa: E402
 import spectrum  # noqa: E402
+import kit  # noqa: E402
 
 
 def load_bench(name, path):
@@ -775,38 +776,18 @@ def scenarios(corner, params):
 def passive_corner(name):
     """The res and cap corners that the specification's corner table gives a corner, nom where it
     names none."""
-    table = tomllib.loads((ROOT / "signoff/huespan.limits.toml").read_text())
-    for corner in table.get("corner", []):
-        if corner.get("name") == name:
-            return corner.get("res", "nom"), corner.get("cap", "nom")
-    sys.exit(f"model: corner {name} is not in the specification's corner table")
+    row = kit.corner_row(name)
+    return row["res"], row["cap"]
 
 
 def write_header(corner):
     """Outside sign-off (the logic bench's own fit): the corner's models as sign-off includes them,
     with the res and cap corners of the specification's corner table, and a start-up file with its
     settings."""
-    kit = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.tech/combined"
-    if not (kit / "continuous").is_dir():
-        sys.exit(f"model: no sky130A kit under PDK_ROOT ({kit})")
     res, cap = passive_corner(corner.name)
-    rescap = "res_typical__cap_typical" if (res, cap) == ("nom", "nom") else f"res_{res}__cap_{cap}"
-    parts = [f"parameters_fet_{corner.process}", f"parameters_res_{res}", f"parameters_cap_{cap}", "models_global",
-             "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors"]
-    text = [f"* {corner.process}"] + [f".param {name}={value}" for name, value in
-                                      (("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0), ("corner_factor", 1),
-                                       ("process_mc_factor", 1), ("mismatch_factor", 1))]
-    text += [f".include {kit}/continuous/{part}.spice" for part in parts]
-    text += [f".include {kit}/corners/{corner.process}.spice",
-             f".include {kit}/corners/{corner.process}/specialized_cells.spice",
-             f".include {kit}/rescap/{rescap}.spice",
-             f".include {kit}/rescap/{rescap}__lin.spice",
-             ".option seed=1", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}", ""]
-    missing = [line.split()[1] for line in text if line.startswith(".include") and not Path(line.split()[1]).is_file()]
-    if missing:
-        sys.exit(f"model: the kit lacks {', '.join(missing)}")
+    text = kit.model_header(corner.process, corner.temp, res, cap, vdd=corner.vdd, seed=1, title=corner.process)
     header = corner.dir / "header.spice"
-    header.write_text("\n".join(text))
+    header.write_text(text)
     start = corner.dir / "spice"
     start.mkdir(exist_ok=True)
     (start / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
