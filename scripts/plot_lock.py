@@ -13,14 +13,14 @@ def main():
     parser = argparse.ArgumentParser(description="plot vctrl and the per-cycle phase error of a loop run")
     parser.add_argument("cycles", help="loop_cycles.csv written by benches/loop/loop.py")
     parser.add_argument("png")
-    parser.add_argument("--transistor", help="transistor_cycles.csv of the two-run form, drawn after the first")
+    parser.add_argument("--transistor", help="transistor_a_cycles.csv of the two-run form (run A), drawn after the first")
     parser.add_argument("--title", default="Loop run, tt, N = 15 + 246/256 (schematic transistors)")
     args = parser.parse_args()
 
     # read the per-cycle records; the transistor run continues after the settling run
     runs = [(args.cycles, "settling run" if args.transistor else "loop run", 0.0)]
     if args.transistor:
-        runs.append((args.transistor, "transistor run, started in lock", None))
+        runs.append((args.transistor, "transistor run A, started in lock", None))
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.2), dpi=100)
     end = 0.0
     for path, label, offset in runs:

@@ -26,20 +26,32 @@ T_REF = 1 / F_REF
 RATIO_CODE = 15 * 256 + 246          # N = 15 + 246/256, UQ5.8
 TRIM = 11                            # the idle pump's trim in the ring decks: Icp = (10 + trim) * 2 uA
 KVCO_REF = 287.4e6 / 798.05e6        # the probe's stand-in ring gain, a share of f per volt
-# accumulator's code after reset: the code falls by 10 a cycle, so 205 puts the count of 15, the
-# wrap to index 7 and tsel at the seventh of the last 16 cycles of a 28-cycle transistor run
-CODE_PRESET = 205
+# accumulator's code after reset: the code falls by 10 a cycle, so 95 puts the count of 15, the
+# wrap to index 7 and tsel at the seventh of the last 16 cycles of a 17-cycle transistor run
+CODE_PRESET = 95
 STEP_LATE = 1.5e-9                   # fb starts this late against ref
-START_LATE = 50e-12                  # two-run form: fb this late at the transistor run's start
+# two-run form: transistor run B starts this much later than the settled phase; the run must
+# start at least STEP_MIN away from it for its comparison with the model
+STEP_B = 200e-12
+STEP_MIN = 150e-12
 OPEN_CYCLES = 3                      # reference cycles with the loop open before it closes
 LOOP_CYCLES = 60                     # full form: reference cycles with the loop closed
 # two-run form: the settling run, long enough for the filter's tail; at 150 cycles the ss_hot run
 # handed over a charge 0.11 mV above the ring's lock point, 1.1 ps of drift a cycle
 SETTLE_CYCLES = 250
-# two-run form: closed-loop cycles on transistors alone; the run starts tens of ps off its lock
-# phase, and 12 cycles ahead of the judged 16 let that kick decay before the slope is taken
-TRANSISTOR_CYCLES = 28
+# two-run form: closed-loop cycles on transistors alone. Run A starts at the phase the balance
+# run measured, so one cycle ahead of its judged 16 absorbs the aim's miss; run B needs the
+# step's decay
+TRANSISTOR_CYCLES = 17
+STEP_CYCLES = 16
+# two-run form: the balance run, a short closed-loop run on transistors alone beside the settling
+# run, starts BALANCE_LEAD past the pump sweep's balance so that its errors spread enough for the
+# regression of the filter's charge on them
+BALANCE_CYCLES = 5
+BALANCE_LEAD = 30e-12
 LAST = 16                            # cycles judged at the end
+STEADY_MAX = 2e-12                   # run A: the last 8 errors' mean against the 8 before
+STEP_LAST = 8                        # run B: cycles judged for slips and periods
 CAL_FROM = 94e-9                     # calibration runs: ring frequency from here to their end
 CAL_STOP = 134e-9                    # the transistor run's timing needs the edges to 132 ns
 CAL_OFFSET = 4e-3                    # the two calibration runs sit this far either side
@@ -433,7 +445,7 @@ rpre_hi pre_off pre_hi 2k
         vdd = self.vdd
         vc1 = vlock if vc1 is None else vc1
         delay = edges[0]
-        data = self.corner.dir / f"{tag}.dat"
+        data = self.corner.dir / f"{tag}.raw"
         codes = " ".join(f"v(xcore.{name})" for name in CODE_NODES)
         return f"""* huespan loop run
 {self.common()}
@@ -456,17 +468,18 @@ cload clk_out 0 100f
 {self.ring_ic()}{'' if self.standins else CORE_OP}{solver_options()}.save v(ref) v(xcore.fb) v(xcore.ph0) v(xcore.q) v(vctrl) v(xcore.xlpf.{LPF_C1_NODE}) i(vddc) {codes}
 .tran 20p {t_stop:.5e} 0 {STANDIN_STEP if self.standins else MAX_STEP}
 .control
+set filetype=binary
 run
 rusage all
-wrdata {data} v(ref) v(xcore.fb) v(xcore.ph0) v(xcore.q) v(vctrl) v(xcore.xlpf.{LPF_C1_NODE}) i(vddc) {codes}
+write {data} v(ref) v(xcore.fb) v(xcore.ph0) v(xcore.q) v(vctrl) v(xcore.xlpf.{LPF_C1_NODE}) i(vddc) {codes}
 .endc
 .end
 """
 
     def simulate(self, band, vlock, edges, t_close, t_stop, tag, vc1=None):
         ngspice(self.core_deck(band, vlock, edges, t_close, t_stop, tag, vc1), self.corner.dir, tag, minutes=120)
-        t, v = read_wrdata(self.corner.dir / f"{tag}.dat",
-                           ["ref", "fb", "ph0", "q", "vctrl", "vc1", "i_vdd"] + CODE_NODES)
+        t, v = read_raw(self.corner.dir / f"{tag}.raw",
+                        ["ref", "fb", "ph0", "q", "vctrl", "vc1", "i_vdd"] + CODE_NODES)
         return t, v
 
     # open-loop runs that find fb's edges: a second, half a period later, only when needed
@@ -478,25 +491,26 @@ wrdata {data} v(ref) v(xcore.fb) v(xcore.ph0) v(xcore.q) v(vctrl) v(xcore.xlpf.{
             edges = reference_edges(delay0, 0.0, moved, first + 3)
             t_stop = delay0 + (first + 1.35) * T_REF
             name = f"{tag}_align" if k == 0 else f"{tag}_align2"
-            timing = self.align([(delay0, edges, self.simulate(band, vlock, edges, 1e-3, t_stop, name, vc1))],
-                                step, tag)
+            found = self.run_edges(*self.simulate(band, vlock, edges, 1e-3, t_stop, name, vc1))
+            timing = self.align([(delay0, edges, found)], step, tag)
             if timing is not None:
                 return timing
             print(f"loop: {tag}: no safe reference shift from the run starting at {delay0 * 1e9:.0f} ns", flush=True)
         sys.exit(f"loop: {tag}: no reference timing keeps the code capture away from the counter's edge")
 
+    def run_edges(self, t, v):
+        """The rising edges of ref, fb and q in a run."""
+        return tuple(rising_edges(t, v[name], self.vdd / 2) for name in ("ref", "fb", "q"))
+
     # time the reference so that the first edge the PFD sees leads fb by step
-    def align(self, runs, step, tag, scale=1.0):
+    def align(self, runs, step, tag):
         """The closed-loop run repeats an open-loop run exactly up to one reference period,
         stretched or shortened while the loop is still open, that moves the later reference
         edges by less than a period without sweeping across a counter edge, so every count and
-        code is captured as before and fb starts `step` late. With scale, the open-loop run's
-        ring edges are taken as if its ring ran 1/scale times as fast from time zero."""
+        code is captured as before and fb starts `step` late. Each run gives its reference
+        timing and its ref, fb and q edges."""
         first, moved = first_edges()
-        for delay0, edges, (t, v) in runs:
-            ref = rising_edges(t, v["ref"], self.vdd / 2)
-            fb = rising_edges(t, v["fb"], self.vdd / 2) * scale
-            q = rising_edges(t, v["q"], self.vdd / 2) * scale
+        for delay0, edges, (ref, fb, q) in runs:
             ref_first = ref[np.argmin(np.abs(ref - edges[first]))]
             steady = ref[(ref > ref_first - (first - moved + 0.5) * T_REF) & (ref < ref_first + 0.5 * T_REF)]
             choices = []
@@ -511,7 +525,7 @@ wrdata {data} v(ref) v(xcore.fb) v(xcore.ph0) v(xcore.q) v(vctrl) v(xcore.xlpf.{
             if choices:
                 shift = min(choices, key=abs)
                 print(f"loop: {tag}: reference period {moved} moved by {shift * 1e9:.3f} ns so that fb "
-                      f"starts {step * 1e12:.0f} ps late", flush=True)
+                      f"starts {step * 1e12:.1f} ps late", flush=True)
                 return delay0, shift
         return None
 
@@ -603,6 +617,35 @@ class RingLine:
         if abs(vctrl - self.v_low) <= abs(vctrl - self.v_high):
             return self.runs[0], self.f_low
         return self.runs[1], self.f_high
+
+    def edges_at(self, vctrl, vdd):
+        """The reference timing of the calibration runs and their ref, fb and q edges taken
+        linearly to vctrl."""
+        (delay0, edges, (t_low, v_low)), (_, _, (t_high, v_high)) = self.runs
+        low = [rising_edges(t_low, v_low[name], vdd / 2) for name in ("ref", "fb", "q")]
+        high = [rising_edges(t_high, v_high[name], vdd / 2) for name in ("ref", "fb", "q")]
+        weight = (vctrl - self.v_low) / (self.v_high - self.v_low)
+        return delay0, edges, interpolated_edges(low, high, weight)
+
+
+def interpolated_edges(low, high, weight):
+    """ref from the low run; each fb and q edge at weight between its time in the low run (0)
+    and the high run (1), the two runs' edges paired in order. The runs share their reference
+    edges, so their counter edges may part by a few hundred ps but never by a quarter period;
+    one run may hold one edge more at its start (before the logic's reset) or at its end."""
+    ref, *pairs = low
+    found = [ref]
+    for name, a, b in zip(("fb", "q"), pairs, high[1:]):
+        for x, y in ((a, b), (a[1:], b), (a, b[1:])):
+            count = min(len(x), len(y))
+            if count >= 2 and abs(len(x) - len(y)) <= 1 and np.all(np.abs(x[:count] - y[:count]) <= T_REF / 4):
+                found.append(x[:count] + weight * (y[:count] - x[:count]))
+                break
+        else:
+            sys.exit(f"loop: the calibration runs' {name} edges do not pair up: "
+                     f"{' '.join(f'{e * 1e9:.3f}' for e in a[:12])} ns against "
+                     f"{' '.join(f'{e * 1e9:.3f}' for e in b[:12])} ns")
+    return tuple(found)
 
 
 def pump_sweep(corner, trim, vlock):
@@ -834,12 +877,35 @@ def read_wrdata(path, names):
     return data[:, 0], {name: data[:, 2 * k + 1] for k, name in enumerate(names)}
 
 
+def read_raw(path, names):
+    """An ngspice binary rawfile of real vectors: the time scale, then the named vectors in the
+    order they were written. The whole core's settling run wrote 388 MB as wrdata text."""
+    try:
+        raw = path.read_bytes()
+        start = raw.index(b"Binary:\n") + len(b"Binary:\n")
+    except (OSError, ValueError):
+        sys.exit(f"loop: {path} is missing or is not a binary rawfile")
+    head = dict(line.split(":", 1) for line in raw[:start].decode(errors="replace").splitlines() if ":" in line)
+    variables, points = int(head.get("No. Variables", 0)), int(head.get("No. Points", 0))
+    if "real" not in head.get("Flags", "") or variables != len(names) + 1:
+        sys.exit(f"loop: {path} holds {variables} real vectors, expected {len(names) + 1}")
+    data = np.frombuffer(raw, dtype="<f8", offset=start)
+    if len(data) != variables * points:
+        sys.exit(f"loop: {path} holds {len(data)} values, expected {variables} vectors of {points} points")
+    data = data.reshape(points, variables)
+    return data[:, 0].copy(), {name: data[:, k + 1].copy() for k, name in enumerate(names)}
+
+
 def captured_codes(t, v, vdd, times):
     """The code p = 32 i + s that creg holds at each of the given times, and its tsel; -1
     where the select is not two adjacent hot bits."""
     codes, tsels = [], []
     for when in times:
-        level = {name: np.interp(when, t, v[name]) > vdd / 2 for name in CODE_NODES}
+        # interpolate within the few points around each time: over the whole record, 41 nodes
+        # at each of the settling run's 250 fb edges took a minute
+        near = np.searchsorted(t, when)
+        window = slice(max(near - 2, 0), near + 2)
+        level = {name: np.interp(when, t[window], v[name][window]) > vdd / 2 for name in CODE_NODES}
         index = [k for k in range(8) if level[f"sel{k}"] and level[f"sel{(k + 1) % 8}"]]
         count = sum(level[f"w{k}"] for k in range(32))
         if len(index) != 1 or sum(level[f"sel{k}"] for k in range(8)) != 2:
@@ -904,6 +970,7 @@ def judge(t, v, vdd, w, t_close, last=LAST):
     mean_error = float(np.mean(e_last))
     spread = float(np.max(np.abs(e_last - mean_error)))
     slope = float(np.polyfit(np.arange(last), e_last, 1)[0])
+    early_mean, late_mean = float(np.mean(e_last[:last // 2])), float(np.mean(e_last[last // 2:]))
 
     # every judged fb period against W ring periods, and the count that ended it
     deviation, counts = [], []
@@ -939,6 +1006,9 @@ def judge(t, v, vdd, w, t_close, last=LAST):
         "phase_error_ps": mean_error * 1e12,
         "settle_spread_ps": spread * 1e12,
         "slope_ps": slope * 1e12,
+        "early_mean_ps": early_mean * 1e12,
+        "late_mean_ps": late_mean * 1e12,
+        "steady_ps": (late_mean - early_mean) * 1e12,
         "period_dev_max_steps": max(abs(d) for d in deviation),
         "counts": counts,
         "codes": codes,
@@ -955,11 +1025,11 @@ def judge(t, v, vdd, w, t_close, last=LAST):
     }
 
 
-def print_judged(result, prefix=""):
+def print_judged(result, prefix="", run=""):
     """The counts, codes and indices of the judged cycles."""
-    print(f"loop: {prefix}judged counts M: {' '.join(str(c) for c in result['counts'])}")
-    print(f"loop: {prefix}judged codes p: {' '.join(str(c) for c in result['codes'])}")
-    print(f"loop: {prefix}judged indices: {' '.join(str(i) for i in result['indices'])}; "
+    print(f"loop: {run}judged counts M: {' '.join(str(c) for c in result['counts'])}")
+    print(f"loop: {run}judged codes p: {' '.join(str(c) for c in result['codes'])}")
+    print(f"loop: {run}judged indices: {' '.join(str(i) for i in result['indices'])}; "
           f"tsel: {' '.join(str(s) for s in result['tsels'])}")
     print(f"{prefix}judged_count_15 = {result['has_count_15']}")
     print(f"{prefix}judged_tsel = {result['has_tsel']}")
@@ -1044,25 +1114,61 @@ def correction(t, v, result):
     return 0.0, 0.0, 0.0
 
 
-def two_run_verdict(a, b, drift, corr, c1_gain):
-    """Lock from the settling run a, the transistor run b, the predicted handoff drift and the
-    pump's correction; each part is returned beside it."""
+def balance_phase(t, v, result, c1, c2):
+    """The filter's charge C1 v(C1) + C2 v(vctrl) 1 ns before each reference edge, its step over
+    each cycle regressed on the error of the edge between. Returns the error at which the
+    regression puts no charge (nan unless the charge rises with the error), the slope and the
+    correlation."""
+    error = np.asarray(result["error"])
+    when = np.asarray(result["ref_times"]) - 1e-9
+    charge = c1 * np.interp(when, t, v["vc1"]) + c2 * np.interp(when, t, v["vctrl"])
+    step = np.diff(charge)
+    if len(step) < 2 or np.std(error[:-1]) == 0 or np.std(step) == 0:
+        return float("nan"), 0.0, 0.0
+    slope, offset = np.polyfit(error[:-1], step, 1)
+    corr = float(np.corrcoef(error[:-1], step)[0, 1])
+    return zero_charge_phase(slope, offset), float(slope), corr
+
+
+def zero_charge_phase(gain, offset):
+    """The phase error at which the regression of correction() puts no charge on C1."""
+    return -offset / gain if gain > 0 else float("nan")
+
+
+def count_dip(result, last=LAST):
+    """The error at the first judged cycle with a count of 15 less the mean of its two
+    neighbours, and that cycle's index in the run; None when no judged cycle inside the
+    window's ends has that count."""
+    error = result["error"][-last:]
+    for k, count in enumerate(result["counts"]):
+        if count == 15 and 0 < k < len(error) - 1:
+            return float(error[k] - (error[k - 1] + error[k + 1]) / 2), len(result["error"]) - last + k
+    return None
+
+
+def two_run_verdict(settle, held, stepped, drift, corr, c1_gain):
+    """Lock from the settling run, transistor run A (held at the settled phase), transistor
+    run B (the step), the predicted handoff drift and run B's correction; each part is
+    returned beside it."""
     parts = {
-        "settled": int(a["settled"] and a["within"]),
+        "settled": int(settle["settled"] and settle["within"]),
         "drift": int(abs(drift) < DRIFT_MAX),
-        "corrected": int(corr > 0.5 and c1_gain > 0),
-        "holds": int(b["within"] and b["periods_ok"]),
-        "slope": int(abs(b["slope_ps"]) < DRIFT_MAX * 1e12),
-        "events": int(b["has_count_15"] and b["has_tsel"] and b["has_wrap"]),
+        "corrected": int(corr > 0.5 and c1_gain > 0 and stepped["slips"] == 0),
+        "holds": int(held["within"] and held["periods_ok"]),
+        "slope": int(abs(held["slope_ps"]) < DRIFT_MAX * 1e12),
+        "steady": int(abs(held["steady_ps"]) < STEADY_MAX * 1e12),
+        "events": int(held["has_count_15"] and held["has_tsel"] and held["has_wrap"]),
     }
     parts["locked"] = int(all(parts.values()))
     return parts
 
 
-def two_run_form(corner, band, vlock0, kvco, taps, cycles, transistor_cycles, probe):
+def two_run_form(corner, band, vlock0, kvco, taps, cycles, transistor_cycles, step_cycles, probe):
     """Two open-loop calibration runs of the core give its ring line; a settling run
     with the ring and the divider path behavioural, fitted to that line, takes the 1.5 ns
-    step; a run on transistors alone starts from the settling run's final vctrl and C1."""
+    step. Beside it a short closed-loop run on transistors alone measures the phase at which the
+    filter's charge stops moving. Two runs on transistors alone then start from the settling
+    run's final vctrl and C1, run A at that phase and run B a step away from it."""
     target = loop_target()
     trim, span = sequencer_trim(kvco, taps)
     print(f"loop: taps {taps[0]:.4f} and {taps[1]:.4f} V, count span {span}: trim {trim}, Icp {10 + trim} units",
@@ -1083,12 +1189,22 @@ def two_run_form(corner, band, vlock0, kvco, taps, cycles, transistor_cycles, pr
         sys.exit(f"loop: the stand-in path is slower than the transistors by {(delay_sb - delay_tr) * 1e12:.0f} ps")
 
     # settle from the 1.5 ns step on the core's ring line; beside it, the pump's gain and the
-    # filter as the model needs them
+    # filter as the model needs them, then the balance run
     settle = Loop(corner, STANDINS, ring_fit=(target, line.gain, vlock), pi_delay=pi_delay, trim=trim)
+
+    def beside_settle():
+        pump = pump_sweep(corner, trim, vlock)
+        lpf = filter_fit(corner, vlock)
+        aim = -pump[1] / pump[0] + BALANCE_LEAD
+        timing = core.align([line.edges_at(vlock, corner.vdd)], aim, "transistor_balance")
+        if timing is None:
+            print("loop: transistor_balance: no safe reference shift in the calibration runs", flush=True)
+        run = core.run(band, vlock, BALANCE_CYCLES, aim, "transistor_balance", vc1=vlock, timing=timing)
+        return pump, lpf, aim, run
+
     start = time.time()
-    (t_a, v_a, first_a, seconds_a), (pump, lpf) = run_all([
-        lambda: settle.run(band, vlock, cycles, STEP_LATE, "settle"),
-        lambda: (pump_sweep(corner, trim, vlock), filter_fit(corner, vlock))])
+    (t_a, v_a, first_a, seconds_settle), (pump, lpf, balance_aim, balance_run) = run_all([
+        lambda: settle.run(band, vlock, cycles, STEP_LATE, "settle"), beside_settle])
     links["settle"] = time.time() - start
     a = judge(t_a, v_a, corner.vdd, settle.w, first_a)
     if a is None:
@@ -1104,25 +1220,58 @@ def two_run_form(corner, band, vlock0, kvco, taps, cycles, transistor_cycles, pr
     v_charge = (c1_fit * vc1_h + c2_fit * vctrl_h) / (c1_fit + c2_fit)
     drift = line.drift(v_charge)
 
-    # hand the settled state to the transistors, the reference timed from the calibration run
-    # nearer the lock point, its ring scaled to the line's frequency at the handed-over vctrl
-    timing = core.align([line.nearest(vctrl_h)[0]], START_LATE, "transistor",
-                        scale=line.nearest(vctrl_h)[1] / line.frequency(vctrl_h))
-    start = time.time()
-    if timing is None:
-        print("loop: transistor: no safe reference shift in the calibration run", flush=True)
-        timing = core.find_timing(band, vctrl_h, START_LATE, "transistor", vc1=vc1_h, skip_first=True)
-    t, v, t_first, seconds_b = core.run(band, vctrl_h, transistor_cycles, START_LATE, "transistor",
-                                        vc1=vc1_h, timing=timing)
-    links["transistor"] = time.time() - start
-    b = judge(t, v, corner.vdd, core.w, t_first)
-    if b is None:
-        sys.exit("loop: transistor run: too few reference and feedback edge pairs after the loop closed")
-    write_cycles(corner.dir / "transistor_cycles.csv", b, t, v)
-    open_drift_fb, ring_open, drift_cycles = open_drift(t, v, corner.vdd, t_first)
-    corr, c1_gain, c1_offset = correction(t, v, b)
+    # the transistor loop's own settled phase: where the balance run's charge each cycle is zero
+    t, v, t_first, seconds_balance = balance_run
+    balance = judge(t, v, corner.vdd, core.w, t_first, last=BALANCE_CYCLES - 2)
+    if balance is None:
+        sys.exit("loop: balance run: too few reference and feedback edge pairs after the loop closed")
+    settled_phase, balance_gain, balance_corr = balance_phase(t, v, balance, c1_fit, c2_fit)
+    if math.isnan(settled_phase):
+        sys.exit("loop: balance run: the filter's charge each cycle does not rise with the phase error")
 
-    # the model at this corner, from the settling run's step and from the transistor run's start
+    # hand the settled state to two transistor runs side by side, the reference timed from the
+    # calibration runs' edges taken to the handed-over charge: run A at the balance run's phase,
+    # run B STEP_B later; scaling one run's edges from time zero missed its aim by 30 ps at ff_cold
+    aims = {"a": settled_phase, "b": settled_phase + STEP_B}
+    counts = {"a": transistor_cycles, "b": step_cycles}
+    calibrated = line.edges_at(v_charge, corner.vdd)
+    timings = {}
+    for run in ("a", "b"):
+        timings[run] = core.align([calibrated], aims[run], f"transistor_{run}")
+        if timings[run] is None:
+            print(f"loop: transistor_{run}: no safe reference shift in the calibration runs", flush=True)
+            timings[run] = core.find_timing(band, vctrl_h, aims[run], f"transistor_{run}", vc1=vc1_h,
+                                            skip_first=True)
+    start = time.time()
+    runs = dict(zip(("a", "b"), run_all([
+        lambda run=run: core.run(band, vctrl_h, counts[run], aims[run], f"transistor_{run}", vc1=vc1_h,
+                                 timing=timings[run]) for run in ("a", "b")])))
+    links["transistor"] = time.time() - start
+
+    # run A: the static phase error, power and the period and count check
+    t, v, t_first, seconds_held = runs["a"]
+    held = judge(t, v, corner.vdd, core.w, t_first)
+    if held is None:
+        sys.exit("loop: transistor run A: too few reference and feedback edge pairs after the loop closed")
+    write_cycles(corner.dir / "transistor_a_cycles.csv", held, t, v)
+    open_drift_fb, ring_open, drift_cycles = open_drift(t, v, corner.vdd, t_first)
+    _, held_gain, held_offset = correction(t, v, held)
+    dip = count_dip(held)
+    vctrl_lock = tail_mean(t, v, held, "vctrl")
+
+    # run B: the correction of a step and the model's gap from the run's own start
+    t, v, t_first, seconds_stepped = runs["b"]
+    stepped = judge(t, v, corner.vdd, core.w, t_first, last=STEP_LAST)
+    if stepped is None:
+        sys.exit("loop: transistor run B: too few reference and feedback edge pairs after the loop closed")
+    write_cycles(corner.dir / "transistor_b_cycles.csv", stepped, t, v)
+    corr, c1_gain, c1_offset = correction(t, v, stepped)
+    step_b = stepped["error"][0] - held["phase_error_ps"] * 1e-12
+    if step_b < STEP_MIN:
+        sys.exit(f"loop: transistor run B started {step_b * 1e12:.1f} ps from run A's static phase error, "
+                 f"under {STEP_MIN * 1e12:.0f} ps")
+
+    # the model at this corner, from the settling run's step and from run B's start
     start = time.time()
     values = {
         "f_ref": F_REF, "vdd": corner.vdd, "vdd_nominal": corner.vdd, "temp": corner.temp,
@@ -1132,14 +1281,13 @@ def two_run_form(corner, band, vlock0, kvco, taps, cycles, transistor_cycles, pr
         "v_lock": vlock, "v_start": vlock, "path_delay": delay_settle, "step": a["error"][0],
         "cycles": len(a["error"]), "open_cycles": OPEN_CYCLES, "code_preset": CODE_PRESET}
     e_model = model_step(corner, values, a["error"][0])
-    step_gap, step_worst = step_error(a["error"], e_model)
-    e_model_tr = model_step(corner, dict(values, v_start=v_charge, path_delay=delay_tr, step=b["error"][0],
-                                         cycles=len(b["error"])), b["error"][0])
-    tr_gap, tr_worst = step_error(b["error"], e_model_tr)
+    settle_gap, settle_worst = step_error(a["error"], e_model)
+    e_model_b = model_step(corner, dict(values, v_start=v_charge, path_delay=delay_tr, step=stepped["error"][0],
+                                        cycles=len(stepped["error"])), stepped["error"][0])
+    stepped_gap, stepped_worst = step_error(stepped["error"], e_model_b)
     links["model"] = time.time() - start
 
-    verdict = two_run_verdict(a, b, drift, corr, c1_gain)
-    settled, corrected = verdict["settled"], verdict["corrected"]
+    verdict = two_run_verdict(a, held, stepped, drift, corr, c1_gain)
 
     print(f"loop: calibration at {corner.name}: band {band}, ring-deck lock point {vlock0:.4f} V, the core's "
           f"ring line through its runs at {line.v_low:.4f} and {line.v_high:.4f} V")
@@ -1159,10 +1307,12 @@ def two_run_form(corner, band, vlock0, kvco, taps, cycles, transistor_cycles, pr
           f"divider path behavioural at this corner's levels, its delay fitted to the transistors'")
     print(f"settle_initial_error_ps = {a['initial_error_ps']:.1f}")
     print(f"settle_phase_error_ps = {a['phase_error_ps']:.2f}")
+    print(f"settle_final_error_ps = {a['error'][-1] * 1e12:.2f}")
     print(f"settle_spread_ps = {a['settle_spread_ps']:.1f}")
     print(f"settle_slope_ps = {a['slope_ps']:.3f}")
     print(f"settle_period_dev_max_steps = {a['period_dev_max_steps']:.2f}")
-    print(f"settle_settled = {settled}")
+    print(f"settle_slips = {a['slips']}")
+    print(f"settle_settled = {verdict['settled']}")
     print(f"loop: handoff {(t_a[-1] - t_hand) * 1e9:.1f} ns before the settling run's end, 1 ns before its last "
           f"reference edge")
     print(f"settle_vctrl_end_v = {vctrl_h:.5f}")
@@ -1173,62 +1323,105 @@ def two_run_form(corner, band, vlock0, kvco, taps, cycles, transistor_cycles, pr
           f"({line.drift(vctrl_h) * 1e12:.3f} ps a cycle at vctrl itself)")
     print(f"handoff_drift_ps = {drift * 1e12:.3f}")
 
-    print(f"loop: model at {corner.name}: real-number model (Verilator) with the pump's gain from a phase-offset "
-          f"sweep of the PFD and pump, the filter from its impedance with the idle pump, and the core's ring line")
+    print(f"loop: balance run at {corner.name}: every block transistors, vctrl and C1 at the core's lock point "
+          f"{vlock:.5f} V, {BALANCE_CYCLES} closed cycles with fb aimed {BALANCE_LEAD * 1e12:.0f} ps past the "
+          f"pump sweep's balance; the filter's charge C1 v(C1) + C2 v(vctrl) 1 ns before each reference edge, "
+          f"its step over each cycle regressed on that cycle's error")
+    print("loop: phase error (ps), balance run: " + " ".join(f"{e * 1e12:.1f}" for e in balance["error"]))
+    print(f"balance_aim_ps = {balance_aim * 1e12:.2f}")
+    print(f"balance_charge_gain_ua = {balance_gain * 1e6:.2f}")
+    print(f"balance_correlation = {balance_corr:.4f}")
+    print(f"balance_slips = {balance['slips']}")
+    print(f"balance_zero_charge_phase_ps = {settled_phase * 1e12:.2f}")
+    print(f"loop: the balance run's zero-charge phase lies {(settled_phase - a['error'][-1]) * 1e12:.2f} ps from "
+          f"the settling run's last error and {(settled_phase + charge0 / pump_gain) * 1e12:.2f} ps from the "
+          f"pump sweep's balance")
+
+    print(f"loop: transistor run A at {corner.name}: every block transistors, vctrl {vctrl_h:.5f} V and C1 "
+          f"{vc1_h:.5f} V from the settling run, {transistor_cycles} closed cycles with fb aimed at the balance "
+          f"run's zero-charge phase, {settled_phase * 1e12:.2f} ps")
+    print(f"transistor_a_open_fb_drift_ps = {open_drift_fb * 1e12:.2f}")
+    print(f"loop: fb's drift in run A is its mean period less 20 ns over the {drift_cycles} open-loop periods "
+          f"after the first counts; the ring ran at {ring_open / 1e6:.3f} MHz over the last 40 ns before the "
+          f"loop closed")
+    print(f"transistor_a_open_ring_error_pct = {(ring_open / target - 1) * 100:.4f}")
+    print("loop: phase error (ps), transistor run A: " + " ".join(f"{e * 1e12:.1f}" for e in held["error"]))
+    print(f"transistor_a_initial_error_ps = {held['initial_error_ps']:.2f}")
+    print(f"transistor_a_aim_miss_ps = {held['initial_error_ps'] - settled_phase * 1e12:.2f}")
+    print_judged(held, "transistor_a_", "transistor run A: ")
+    print(f"transistor_a_slips = {held['slips']}")
+    print(f"transistor_a_period_dev_max_steps = {held['period_dev_max_steps']:.2f}")
+    print(f"transistor_a_vctrl_lock_v = {vctrl_lock:.5f}")
+    print(f"transistor_a_spread_ps = {held['settle_spread_ps']:.2f}")
+    print(f"transistor_a_slope_ps = {held['slope_ps']:.3f}")
+    print(f"transistor_a_early_mean_ps = {held['early_mean_ps']:.2f}")
+    print(f"transistor_a_late_mean_ps = {held['late_mean_ps']:.2f}")
+    print(f"transistor_a_steady_ps = {held['steady_ps']:.2f}")
+    print(f"transistor_a_zero_charge_phase_ps = {zero_charge_phase(held_gain, held_offset) * 1e12:.1f}")
+    print(f"loop: run A's zero-charge phase is where C1's step each cycle, regressed on the phase error, "
+          f"crosses zero; its errors span only {np.ptp(held['error']) * 1e12:.1f} ps, so it is a rough figure")
+    if dip is None:
+        print("loop: transistor run A: the count of 15 is not inside its judged cycles, so no dip is measured")
+    else:
+        print(f"transistor_a_count_15_dip_ps = {dip[0] * 1e12:.2f}")
+        print(f"loop: transistor run A: the error at cycle {dip[1]} (count 15, index wrap, tsel) less the mean of "
+              f"its neighbours; the model's divider does not carry this dip")
+
+    print(f"loop: transistor run B at {corner.name}: every block transistors, the same handed-over vctrl and C1, "
+          f"{step_cycles} closed cycles with fb aimed {STEP_B * 1e12:.0f} ps later than the balance run's "
+          f"zero-charge phase; its step is counted from run A's static phase error")
+    print("loop: phase error (ps), transistor run B: " + " ".join(f"{e * 1e12:.1f}" for e in stepped["error"]))
+    print(f"transistor_b_initial_error_ps = {stepped['initial_error_ps']:.2f}")
+    print(f"transistor_b_step_ps = {step_b * 1e12:.2f}")
+    print(f"transistor_b_slips = {stepped['slips']}")
+    print(f"transistor_b_correction_corr = {corr:.3f}")
+    print(f"transistor_b_c1_step_uv_per_ps = {c1_gain * 1e-6:.4f}")
+    print(f"transistor_b_zero_charge_phase_ps = {zero_charge_phase(c1_gain, c1_offset) * 1e12:.1f}")
+    print(f"transistor_b_correction_right = {verdict['corrected']}")
+
+    print(f"loop: model at {corner.name}: real-number model (Verilator) with the pump's gain and balance from a "
+          f"phase-offset sweep of the PFD and pump, the filter from its impedance with the idle pump, and the "
+          f"core's ring line; no edge table, so the count of 15 moves no model edge")
     print(f"model_pump_gain_ua = {pump_gain * 1e6:.2f}")
     print(f"model_pump_balance_ps = {-charge0 / pump_gain * 1e12:.1f}")
     print(f"model_reset_pulse_ps = {reset_width * 1e12:.0f}")
     print(f"model_r_kohm = {r_fit / 1e3:.3f}")
     print(f"model_c1_pf = {c1_fit * 1e12:.2f}")
     print(f"model_c2_pf = {c2_fit * 1e12:.3f}")
-    n = min(10, len(e_model))
-    print("loop: first cycles' phase error (ps), model from the step: " + " ".join(f"{e * 1e12:.0f}" for e in e_model[:n]))
-    print(f"loop: the model and the settling run differ most at cycle {step_worst}: "
-          f"{a['error'][step_worst] * 1e12:.1f} ps against {e_model[step_worst] * 1e12:.1f} ps")
-    print(f"model_phase_error_ps = {np.mean(e_model[-LAST:]) * 1e12:.2f}")
-    print(f"step_error_pct = {step_gap * 100:.2f}")
-    print("loop: phase error (ps), model from the transistor run's start: "
-          + " ".join(f"{e * 1e12:.0f}" for e in e_model_tr))
-    print(f"loop: the model and the transistor run differ most at cycle {tr_worst}: "
-          f"{b['error'][tr_worst] * 1e12:.1f} ps against {e_model_tr[tr_worst] * 1e12:.1f} ps, "
-          f"model started at {v_charge:.5f} V with the transistor path delay")
-    print(f"transistor_gap_pct = {tr_gap * 100:.1f}")
-
-    print(f"loop: transistor run at {corner.name}: every block transistors, vctrl {vctrl_h:.5f} V and C1 "
-          f"{vc1_h:.5f} V from the settling run, {transistor_cycles} closed cycles with fb "
-          f"{START_LATE * 1e12:.0f} ps late at the first")
-    print(f"transistor_open_fb_drift_ps = {open_drift_fb * 1e12:.2f}")
-    print(f"loop: fb's drift is its mean period less 20 ns over the {drift_cycles} open-loop periods after the "
-          f"first counts; the ring ran at {ring_open / 1e6:.3f} MHz over the last 40 ns before the loop closed")
-    print(f"transistor_open_ring_error_pct = {(ring_open / target - 1) * 100:.4f}")
-    n = min(10, len(a["error"]), len(b["error"]))
+    n = min(10, len(e_model), len(a["error"]))
     print("loop: first cycles' phase error (ps), settling run: " + " ".join(f"{e * 1e12:.0f}" for e in a["error"][:n]))
-    print("loop: phase error (ps), transistor run: " + " ".join(f"{e * 1e12:.0f}" for e in b["error"]))
-    print(f"transistor_initial_error_ps = {b['initial_error_ps']:.1f}")
-    print(f"transistor_correction_corr = {corr:.3f}")
-    print(f"transistor_c1_step_uv_per_ps = {c1_gain * 1e-6:.4f}")
-    if c1_gain > 0:
-        print(f"transistor_pump_balance_ps = {-c1_offset / c1_gain * 1e12:.1f}")
-    print(f"transistor_correction_right = {corrected}")
-    print_judged(b)
-    print(f"transistor_slips = {b['slips']}")
-    print(f"period_dev_max_steps = {b['period_dev_max_steps']:.2f}")
-    print(f"vctrl_lock_v = {tail_mean(t, v, b, 'vctrl'):.5f}")
-    print(f"slope_ps = {b['slope_ps']:.3f}")
-    print(f"phase_error_ps = {b['phase_error_ps']:.2f}")
-    print(f"power_mw = {b['power_mw']:.3f}")
+    print("loop: first cycles' phase error (ps), model from the settling run's step: "
+          + " ".join(f"{e * 1e12:.0f}" for e in e_model[:n]))
+    print(f"loop: the model and the settling run differ most at cycle {settle_worst}: "
+          f"{a['error'][settle_worst] * 1e12:.1f} ps against {e_model[settle_worst] * 1e12:.1f} ps")
+    print(f"model_settle_phase_error_ps = {np.mean(e_model[-LAST:]) * 1e12:.2f}")
+    print(f"settle_step_error_pct = {settle_gap * 100:.2f}")
+    print("loop: phase error (ps), model from transistor run B's start: "
+          + " ".join(f"{e * 1e12:.1f}" for e in e_model_b))
+    print(f"loop: the model and transistor run B differ most at cycle {stepped_worst}: "
+          f"{stepped['error'][stepped_worst] * 1e12:.1f} ps against {e_model_b[stepped_worst] * 1e12:.1f} ps, "
+          f"the model started at {v_charge:.5f} V with the transistor path delay")
+    print(f"transistor_b_step_error_pct = {stepped_gap * 100:.2f}")
+    print("loop: step_error_pct is the worse of the settling run's and transistor run B's comparisons with the model")
+    print(f"step_error_pct = {max(settle_gap, stepped_gap) * 100:.2f}")
+
     print(f"calibration_minutes = {links['calibration'] / 60:.2f}")
     print(f"settle_link_minutes = {links['settle'] / 60:.2f}")
-    print(f"settle_run_minutes = {seconds_a / 60:.2f}")
+    print(f"settle_run_minutes = {seconds_settle / 60:.2f}")
+    print(f"balance_run_minutes = {seconds_balance / 60:.2f}")
     print(f"transistor_link_minutes = {links['transistor'] / 60:.2f}")
-    print(f"transistor_run_minutes = {seconds_b / 60:.2f}")
+    print(f"transistor_a_run_minutes = {seconds_held / 60:.2f}")
+    print(f"transistor_b_run_minutes = {seconds_stepped / 60:.2f}")
     print(f"model_minutes = {links['model'] / 60:.2f}")
-    print("loop: phase_error_ps, power_mw, slope_ps and period_dev_max_steps come from the transistor run; "
-          "locked needs the settling run settled (the mean of its last 16 errors and their spread about it each "
-          "under 5 % of its 1.5 ns step, all within 250 ps), the core's ring line predicting under 1 ps of drift "
-          "a cycle at the handed-over filter's voltage, and the transistor run correcting with the right sign, its last 16 "
-          "errors within 250 ps with a slope under 1 ps a cycle, every period within 4 steps, no slip, and its "
-          "judged cycles holding a count of 15, a code at index 7 and an index wrap")
+    print("loop: phase_error_ps (the mean of its last 16 errors) and power_mw come from transistor run A")
+    print(f"phase_error_ps = {held['phase_error_ps']:.2f}")
+    print(f"power_mw = {held['power_mw']:.3f}")
+    print("loop: locked needs the settling run settled (the mean of its last 16 errors and their spread about it "
+          "each under 5 % of its 1.5 ns step, all within 250 ps, no slip), the core's ring line predicting under "
+          "1 ps of drift a cycle at the handed-over filter's voltage, transistor run A's last 16 errors within "
+          "250 ps with a slope under 1 ps a cycle, the mean of its last 8 within 2 ps of the 8 before, every "
+          "period within 4 steps, no slip and its judged cycles holding a count of 15, a code at index 7 and an "
+          "index wrap, and transistor run B correcting its step with the right sign and no slip")
     print(f"locked = {verdict['locked']}")
 
 
@@ -1251,7 +1444,8 @@ def main():
     parser.add_argument("--vctrl", type=float, help="skip the band search: the ring-deck lock point")
     parser.add_argument("--kvco", type=float, help="ring gain in Hz/V, with --band and --vctrl")
     parser.add_argument("--cycles", type=int, help="closed-loop cycles of the full form or of the settling run")
-    parser.add_argument("--transistor-cycles", type=int, default=TRANSISTOR_CYCLES)
+    parser.add_argument("--transistor-cycles", type=int, default=TRANSISTOR_CYCLES, help="transistor run A")
+    parser.add_argument("--step-cycles", type=int, default=STEP_CYCLES, help="transistor run B")
     parser.add_argument("--trtol", type=int, default=TRTOL, help="trtol of every deck (7; 1 for the comparison)")
     args = parser.parse_args()
     TRTOL = args.trtol
@@ -1298,7 +1492,8 @@ def main():
     else:
         if math.isnan(kvco):
             sys.exit("loop: the two-run form needs the ring's gain (run the preset, or give --kvco)")
-        two_run_form(corner, band, vlock, kvco, taps, args.cycles or SETTLE_CYCLES, args.transistor_cycles, probe)
+        two_run_form(corner, band, vlock, kvco, taps, args.cycles or SETTLE_CYCLES, args.transistor_cycles,
+                     args.step_cycles, probe)
     background.shutdown()
 
     # every child has been waited for

@@ -226,6 +226,41 @@ class Judge(unittest.TestCase):
         t, v = record(np.zeros(17))
         self.assertIsNone(loop.judge(t, v, VDD, W, 5e-9))
 
+    def test_spread_bound(self):
+        print("loop bench: errors alternating 100 ps either side of zero are not settled, though their mean is nil")
+        errors = settling(0.0)
+        errors[-loop.LAST:] = 100e-12 * (-1) ** np.arange(loop.LAST)
+        t, v = record(errors)
+        result = loop.judge(t, v, VDD, W, 5e-9)
+        self.assertAlmostEqual(result["phase_error_ps"], 0, delta=0.5)
+        self.assertAlmostEqual(result["settle_spread_ps"], 100, delta=0.5)
+        self.assertFalse(result["settled"])
+        self.assertEqual(result["locked"], 0)
+        errors[-loop.LAST:] = 60e-12 * (-1) ** np.arange(loop.LAST)
+        t, v = record(errors)
+        self.assertTrue(loop.judge(t, v, VDD, W, 5e-9)["settled"])
+
+    def test_250_ps_bound(self):
+        print("loop bench: after a 9 ns step, errors settled at 260 ps are outside 250 ps and 240 ps inside, either sign")
+        for offset, within in ((260e-12, False), (-260e-12, False), (240e-12, True), (-240e-12, True)):
+            t, v = record(settling(offset, step=9e-9))
+            result = loop.judge(t, v, VDD, W, 5e-9)
+            self.assertTrue(result["settled"], offset)
+            self.assertEqual(result["slips"], 0)
+            self.assertEqual(result["within"], within, offset)
+            self.assertEqual(result["locked"], int(within), offset)
+
+    def test_halves(self):
+        print("loop bench: the means of the last 8 errors and of the 8 before, 3 ps apart, both signs")
+        for late in (3e-12, -3e-12):
+            errors = np.full(40, -20e-12)
+            errors[-8:] += late
+            t, v = record(errors)
+            result = loop.judge(t, v, VDD, W, 5e-9)
+            self.assertAlmostEqual(result["early_mean_ps"], -20, delta=0.05)
+            self.assertAlmostEqual(result["late_mean_ps"], -20 + late * 1e12, delta=0.05)
+            self.assertAlmostEqual(result["steady_ps"], late * 1e12, delta=0.05)
+
     def test_slope(self):
         print("loop bench: the slope of the last 16 errors, 1.5 ps a cycle, both signs")
         for slope in (1.5e-12, -1.5e-12):
@@ -236,26 +271,122 @@ class Judge(unittest.TestCase):
 
 class Verdict(unittest.TestCase):
     SETTLED = {"settled": True, "within": True}
-    HELD = {"within": True, "periods_ok": True, "slope_ps": 0.2, "has_count_15": 1, "has_tsel": 1,
-            "has_wrap": 1}
+    HELD = {"within": True, "periods_ok": True, "slope_ps": 0.2, "steady_ps": 0.5, "has_count_15": 1,
+            "has_tsel": 1, "has_wrap": 1}
+    STEPPED = {"slips": 0}
+
+    def verdict(self, settle=None, held=None, stepped=None, drift=0.5e-12, corr=0.99, gain=7e5):
+        return loop.two_run_verdict(dict(self.SETTLED, **(settle or {})), dict(self.HELD, **(held or {})),
+                                    dict(self.STEPPED, **(stepped or {})), drift, corr, gain)
 
     def test_all_met(self):
-        print("loop bench: settled, handed over within 1 ps a cycle, correcting and holding: locked")
-        self.assertEqual(loop.two_run_verdict(self.SETTLED, self.HELD, 0.5e-12, 0.99, 7e5)["locked"], 1)
+        print("loop bench: settled, handed over within 1 ps a cycle, held, steady and correcting: locked")
+        result = self.verdict()
+        self.assertEqual(result["locked"], 1)
+        self.assertTrue(all(result.values()))
 
     def test_slope_and_drift(self):
-        print("loop bench: a slope or a predicted drift over 1 ps a cycle, either sign, is not locked")
+        print("loop bench: a slope of run A or a predicted drift over 1 ps a cycle, either sign, is not locked")
         for slope in (1.2, -1.2):
-            held = dict(self.HELD, slope_ps=slope)
-            self.assertEqual(loop.two_run_verdict(self.SETTLED, held, 0.0, 0.99, 7e5)["locked"], 0)
+            self.assertEqual(self.verdict(held={"slope_ps": slope})["locked"], 0)
+        for slope in (0.9, -0.9):
+            self.assertEqual(self.verdict(held={"slope_ps": slope})["locked"], 1)
         for drift in (1.2e-12, -1.2e-12):
-            self.assertEqual(loop.two_run_verdict(self.SETTLED, self.HELD, drift, 0.99, 7e5)["locked"], 0)
+            self.assertEqual(self.verdict(drift=drift)["locked"], 0)
+        for drift in (0.9e-12, -0.9e-12):
+            self.assertEqual(self.verdict(drift=drift)["locked"], 1)
 
-    def test_each_part(self):
-        print("loop bench: an unsettled step, a wrong correction or a missing event is not locked")
-        self.assertEqual(loop.two_run_verdict(dict(self.SETTLED, settled=False), self.HELD, 0, 0.99, 7e5)["locked"], 0)
-        self.assertEqual(loop.two_run_verdict(self.SETTLED, self.HELD, 0, 0.99, -7e5)["locked"], 0)
-        self.assertEqual(loop.two_run_verdict(self.SETTLED, dict(self.HELD, has_wrap=0), 0, 0.99, 7e5)["locked"], 0)
+    def test_steady(self):
+        print("loop bench: run A's last 8 errors 2.5 ps from the 8 before, either sign, are not locked; 1.5 ps is")
+        for steady, locked in ((2.5, 0), (-2.5, 0), (1.5, 1), (-1.5, 1)):
+            result = self.verdict(held={"steady_ps": steady})
+            self.assertEqual(result["steady"], locked, steady)
+            self.assertEqual(result["locked"], locked, steady)
+
+    def test_settling_run(self):
+        print("loop bench: a settling run unsettled or outside 250 ps is not locked")
+        self.assertEqual(self.verdict(settle={"settled": False})["locked"], 0)
+        self.assertEqual(self.verdict(settle={"within": False})["locked"], 0)
+
+    def test_run_a_holds(self):
+        print("loop bench: run A outside 250 ps, with a slip, or with a bad period is not locked")
+        self.assertEqual(self.verdict(held={"within": False})["locked"], 0)
+        self.assertEqual(self.verdict(held={"periods_ok": False})["locked"], 0)
+
+    def test_events(self):
+        print("loop bench: run A's judged cycles without a count of 15, a tsel step or a wrap are not locked")
+        for event in ("has_count_15", "has_tsel", "has_wrap"):
+            self.assertEqual(self.verdict(held={event: 0})["locked"], 0, event)
+
+    def test_correction(self):
+        print("loop bench: run B correcting with the wrong sign, weakly or with a slip is not locked")
+        self.assertEqual(self.verdict(gain=-7e5)["locked"], 0)
+        self.assertEqual(self.verdict(gain=-7e5, corr=-0.99)["locked"], 0)
+        self.assertEqual(self.verdict(corr=0.3)["locked"], 0)
+        self.assertEqual(self.verdict(corr=0.6)["locked"], 1)
+        self.assertEqual(self.verdict(stepped={"slips": 1})["locked"], 0)
+
+
+def c1_record(errors, gain, offset, noise=None):
+    """C1 stepping by gain * e(k) + offset between reference edges k and k + 1, each step taken
+    halfway between them, so that C1 1 ns before each edge holds the sum so far."""
+    errors = np.asarray(errors)
+    ref = 10e-9 + np.arange(len(errors)) * loop.T_REF
+    steps = gain * errors[:-1] + offset + (0 if noise is None else np.asarray(noise))
+    t = np.arange(0, ref[-1] + 2e-9, 50e-12)
+    c1 = np.full_like(t, 0.9)
+    for r, step in zip(ref[:-1], steps):
+        c1[t >= r + loop.T_REF / 2] += step
+    return t, {"vc1": c1}, {"error": errors, "ref_times": ref}
+
+
+class Correction(unittest.TestCase):
+    ERRORS = 200e-12 * np.exp(-np.arange(16) / 4.0) - 20e-12
+
+    def test_known_slope(self):
+        print("loop bench: C1's step against the error, 0.76 uV a ps, zero charge at -16 ps, both signs of the pump")
+        for gain in (0.76e6, -0.76e6):
+            offset = 16e-12 * 0.76e6
+            t, v, result = c1_record(self.ERRORS, gain, offset)
+            corr, slope, found = loop.correction(t, v, result)
+            self.assertAlmostEqual(slope / gain, 1, delta=1e-6)
+            self.assertAlmostEqual(found / offset, 1, delta=1e-6)
+            self.assertAlmostEqual(corr, np.sign(gain), delta=1e-9)
+        t, v, result = c1_record(self.ERRORS, 0.76e6, 16e-12 * 0.76e6)
+        _, slope, offset = loop.correction(t, v, result)
+        self.assertAlmostEqual(loop.zero_charge_phase(slope, offset) * 1e12, -16, delta=1e-6)
+        self.assertTrue(math.isnan(loop.zero_charge_phase(-slope, offset)))
+
+    def test_weak_correlation(self):
+        print("loop bench: C1's steps that follow the error only loosely give a correlation under 0.5")
+        noise = 300e-12 * 0.76e6 * np.cos(np.arange(15) * 2.1)
+        t, v, result = c1_record(self.ERRORS, 0.76e6, 0.0, noise)
+        corr, slope, _ = loop.correction(t, v, result)
+        self.assertGreater(slope, 0)
+        self.assertLess(corr, 0.5)
+
+    def test_nothing_to_regress(self):
+        print("loop bench: a constant error or a still C1 gives no correction")
+        t, v, result = c1_record(np.full(16, 10e-12), 0.76e6, 0.0)
+        self.assertEqual(loop.correction(t, v, result), (0.0, 0.0, 0.0))
+        t, v, result = c1_record(self.ERRORS, 0.0, 0.0)
+        self.assertEqual(loop.correction(t, v, result), (0.0, 0.0, 0.0))
+
+
+class CountDip(unittest.TestCase):
+    def test_known_dip(self):
+        print("loop bench: a 6 ps dip at the count of 15 inside the judged cycles, and none at its ends")
+        error = np.full(20, -18e-12)
+        counts = [16] * 16
+        counts[6] = 15
+        error[4 + 6] -= 6e-12
+        dip, at = loop.count_dip({"error": error, "counts": counts})
+        self.assertAlmostEqual(dip * 1e12, -6, delta=1e-9)
+        self.assertEqual(at, 10)
+        for end in (0, 15):
+            counts = [16] * 16
+            counts[end] = 15
+            self.assertIsNone(loop.count_dip({"error": error, "counts": counts}))
 
 
 class Codes(unittest.TestCase):
@@ -304,6 +435,72 @@ class PathDelay(unittest.TestCase):
         t, v = self.path(2.9e-9, [2, 4], 5)
         with self.assertRaises(SystemExit):
             loop.path_delay(t, v, VDD, 0.0)
+
+
+def counter_edges(shift_per_cycle, cycles=7):
+    """ref every period from 2 ns, fb 0.3 ns and q 4 ns after it, each later by shift_per_cycle a cycle."""
+    ref = 2e-9 + np.arange(cycles) * loop.T_REF
+    drift = np.arange(cycles) * shift_per_cycle
+    return ref, ref + 0.3e-9 + drift, ref - 4e-9 + drift
+
+
+class CalibrationEdges(unittest.TestCase):
+    def test_known_weight(self):
+        print("loop bench: edges a quarter of the way from the low run to the high run")
+        low, high = counter_edges(40e-12), counter_edges(-60e-12)
+        ref, fb, q = loop.interpolated_edges(low, high, 0.25)
+        self.assertTrue(np.allclose(ref, low[0], atol=1e-15))
+        self.assertTrue(np.allclose(fb, counter_edges(15e-12)[1], atol=1e-15))
+        self.assertTrue(np.allclose(q, counter_edges(15e-12)[2], atol=1e-15))
+
+    def test_both_orders(self):
+        print("loop bench: the weight counts from the first run given, in either order")
+        low, high = counter_edges(40e-12), counter_edges(-60e-12)
+        forward = loop.interpolated_edges(low, high, 0.25)[1]
+        self.assertTrue(np.allclose(loop.interpolated_edges(high, low, 0.75)[1], forward, atol=1e-15))
+        self.assertFalse(np.allclose(loop.interpolated_edges(low, high, 0.75)[1], forward, atol=1e-13))
+
+    def test_record_end(self):
+        print("loop bench: one run's last edge past its record end is left out")
+        low, high = counter_edges(40e-12), counter_edges(-60e-12)
+        high = (high[0], high[1][:-1], high[2])
+        fb = loop.interpolated_edges(low, high, 0.5)[1]
+        self.assertEqual(len(fb), len(low[1]) - 1)
+        self.assertTrue(np.allclose(fb, counter_edges(-10e-12)[1][:-1], atol=1e-15))
+
+    def test_edge_before_reset(self):
+        print("loop bench: one run's extra first edge is left out of the pairs, in either run")
+        low, high = counter_edges(40e-12), counter_edges(-60e-12)
+        early = (high[0], np.concatenate([[1e-9], high[1]]), high[2])
+        self.assertTrue(np.allclose(loop.interpolated_edges(low, early, 0.25)[1], counter_edges(15e-12)[1],
+                                    atol=1e-15))
+        early = (low[0], np.concatenate([[1e-9], low[1]]), low[2])
+        self.assertTrue(np.allclose(loop.interpolated_edges(early, high, 0.25)[1], counter_edges(15e-12)[1],
+                                    atol=1e-15))
+
+    def test_unpaired_and_short(self):
+        print("loop bench: a missing middle edge, too few edges or a run without edges stops the bench")
+        low, high = counter_edges(40e-12), counter_edges(-60e-12)
+        for broken in ((high[0], np.delete(high[1], 3), high[2]), (high[0], high[1], np.delete(high[2], 2)),
+                       (high[0], high[1][:1], high[2]), (high[0], np.array([]), high[2])):
+            with self.assertRaises(SystemExit):
+                loop.interpolated_edges(low, broken, 0.5)
+            with self.assertRaises(SystemExit):
+                loop.interpolated_edges(broken, low, 0.5)
+
+    def test_line_edges_at(self):
+        print("loop bench: the calibration runs' edges taken to a vctrl a quarter of the way up the line")
+        t = np.arange(0, 150e-9, 5e-12)
+        runs = []
+        for shift in (40e-12, -60e-12):
+            ref, fb, q = counter_edges(shift)
+            v = {"ref": clock(t, ref, ref + 10e-9), "fb": clock(t, fb, fb + 2e-9), "q": clock(t, q, q + 3e-9)}
+            runs.append((2e-9, list(ref), (t, v)))
+        line = loop.RingLine([0.90, 0.91], [795e6, 801e6], runs)
+        delay0, edges, (ref, fb, q) = line.edges_at(0.9025, VDD)
+        self.assertEqual(delay0, 2e-9)
+        self.assertTrue(np.allclose(fb, counter_edges(15e-12)[1], atol=0.1e-12))
+        self.assertTrue(np.allclose(q, counter_edges(15e-12)[2][1:], atol=0.1e-12))
 
 
 class SequencerTrim(unittest.TestCase):
