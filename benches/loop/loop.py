@@ -1114,6 +1114,16 @@ def correction(t, v, result):
     return 0.0, 0.0, 0.0
 
 
+def run_b_step(stepped, held):
+    """Run B's first error counted from run A's static phase error; the bench stops when it is
+    under STEP_MIN, since the model's gap would then be measured on a small step."""
+    step = stepped["error"][0] - held["phase_error_ps"] * 1e-12
+    if step < STEP_MIN:
+        sys.exit(f"loop: transistor run B started {step * 1e12:.1f} ps from run A's static phase error, "
+                 f"under {STEP_MIN * 1e12:.0f} ps")
+    return float(step)
+
+
 def balance_phase(t, v, result, c1, c2):
     """The filter's charge C1 v(C1) + C2 v(vctrl) 1 ns before each reference edge, its step over
     each cycle regressed on the error of the edge between. Returns the error at which the
@@ -1266,10 +1276,7 @@ def two_run_form(corner, band, vlock0, kvco, taps, cycles, transistor_cycles, st
         sys.exit("loop: transistor run B: too few reference and feedback edge pairs after the loop closed")
     write_cycles(corner.dir / "transistor_b_cycles.csv", stepped, t, v)
     corr, c1_gain, c1_offset = correction(t, v, stepped)
-    step_b = stepped["error"][0] - held["phase_error_ps"] * 1e-12
-    if step_b < STEP_MIN:
-        sys.exit(f"loop: transistor run B started {step_b * 1e12:.1f} ps from run A's static phase error, "
-                 f"under {STEP_MIN * 1e12:.0f} ps")
+    step_b = run_b_step(stepped, held)
 
     # the model at this corner, from the settling run's step and from run B's start
     start = time.time()

@@ -373,6 +373,101 @@ class Correction(unittest.TestCase):
         self.assertEqual(loop.correction(t, v, result), (0.0, 0.0, 0.0))
 
 
+def charge_record(errors, gain, phase, shared=0.8, c1=55e-12, c2=1.1e-12):
+    """The filter's charge stepping by gain * (e(k) - phase) * T between reference edges k and
+    k + 1, each step taken halfway between them. Earlier steps are spread over C1 and C2; of the
+    latest, the share `shared` is spread and the rest is still on C2."""
+    errors = np.asarray(errors)
+    ref = 10e-9 + np.arange(len(errors)) * loop.T_REF
+    t = np.arange(0, ref[-1] + 2e-9, 50e-12)
+    vc1, vctrl = np.full_like(t, 0.9), np.full_like(t, 0.9)
+    earlier = 0.0
+    for r, e in zip(ref[:-1], errors[:-1]):
+        charge = gain * (e - phase) * loop.T_REF
+        after = t >= r + loop.T_REF / 2
+        spread = (earlier + shared * charge) / (c1 + c2)
+        vc1[after] = 0.9 + spread
+        vctrl[after] = 0.9 + spread + (1 - shared) * charge / c2
+        earlier += charge
+    return t, {"vc1": vc1, "vctrl": vctrl}, {"error": errors, "ref_times": ref}
+
+
+class BalancePhase(unittest.TestCase):
+    ERRORS = 30e-12 * np.exp(-np.arange(6) / 3.0) + 5e-12
+
+    def test_known_phase(self):
+        print("loop bench: the balance run's zero-charge phase, -17 ps and +9 ps, from charge shared unevenly")
+        for phase in (-17e-12, 9e-12):
+            t, v, result = charge_record(self.ERRORS, 42e-6 / loop.T_REF, phase)
+            found, gain, corr = loop.balance_phase(t, v, result, 55e-12, 1.1e-12)
+            self.assertAlmostEqual(found * 1e12, phase * 1e12, delta=0.01)
+            self.assertAlmostEqual(gain / 42e-6, 1, delta=1e-3)
+            self.assertAlmostEqual(corr, 1, delta=1e-6)
+
+    def test_c2_counted(self):
+        print("loop bench: with half of each step still on C2, C1 alone does not give the balance run's phase")
+        t, v, result = charge_record(self.ERRORS, 42e-6 / loop.T_REF, -17e-12, shared=0.5)
+        found, _, _ = loop.balance_phase(t, v, result, 55e-12, 1.1e-12)
+        self.assertAlmostEqual(found * 1e12, -17, delta=0.01)
+        wrong, _, _ = loop.balance_phase(t, v, result, 55e-12, 0.0)
+        self.assertFalse(abs(wrong * 1e12 + 17) < 1)
+
+    def test_wrong_sign_or_flat(self):
+        print("loop bench: charge falling with the error, a constant error or a still filter gives no phase")
+        t, v, result = charge_record(self.ERRORS, -42e-6 / loop.T_REF, -17e-12)
+        self.assertTrue(math.isnan(loop.balance_phase(t, v, result, 55e-12, 1.1e-12)[0]))
+        t, v, result = charge_record(np.full(6, 10e-12), 42e-6 / loop.T_REF, -17e-12)
+        self.assertTrue(math.isnan(loop.balance_phase(t, v, result, 55e-12, 1.1e-12)[0]))
+        t, v, result = charge_record(self.ERRORS, 0.0, -17e-12)
+        self.assertTrue(math.isnan(loop.balance_phase(t, v, result, 55e-12, 1.1e-12)[0]))
+
+
+class RunBStep(unittest.TestCase):
+    def test_step_bound(self):
+        print("loop bench: run B 160 ps from run A's static error runs on; 140 ps, or 200 ps early, stops the bench")
+        held = {"phase_error_ps": -17.0}
+        self.assertAlmostEqual(loop.run_b_step({"error": [143e-12]}, held) * 1e12, 160, delta=1e-6)
+        for first in (123e-12, -217e-12):
+            with self.assertRaises(SystemExit):
+                loop.run_b_step({"error": [first]}, held)
+
+
+class RawFile(unittest.TestCase):
+    def write(self, path, columns, points=None, flags="real"):
+        columns = np.asarray(columns, dtype="<f8")
+        head = (f"Title: test\nFlags: {flags}\nNo. Variables: {columns.shape[1]}\n"
+                f"No. Points: {points or columns.shape[0]}\nVariables:\nBinary:\n")
+        path.write_bytes(head.encode() + columns.tobytes())
+
+    def test_known_vectors(self):
+        print("loop bench: a binary rawfile's time and vectors read back in the order written")
+        import tempfile
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "run.raw"
+            columns = np.array([[0.0, 0.1, 1.8], [1e-12, 0.2, 1.7], [3e-12, 0.3, 1.6]])
+            self.write(path, columns)
+            t, v = loop.read_raw(path, ["fb", "vctrl"])
+            self.assertTrue(np.array_equal(t, columns[:, 0]))
+            self.assertTrue(np.array_equal(v["fb"], columns[:, 1]))
+            self.assertTrue(np.array_equal(v["vctrl"], columns[:, 2]))
+
+    def test_broken_files(self):
+        print("loop bench: a rawfile with other vectors, fewer points than it says, complex data or none stops the bench")
+        import tempfile
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "run.raw"
+            columns = np.array([[0.0, 0.1, 1.8], [1e-12, 0.2, 1.7]])
+            for write in (lambda: self.write(path, columns[:, :2]), lambda: self.write(path, columns, points=3),
+                          lambda: self.write(path, columns, flags="complex"),
+                          lambda: path.write_text("Title: test\n")):
+                write()
+                with self.assertRaises(SystemExit):
+                    loop.read_raw(path, ["fb", "vctrl"])
+            path.unlink()
+            with self.assertRaises(SystemExit):
+                loop.read_raw(path, ["fb", "vctrl"])
+
+
 class CountDip(unittest.TestCase):
     def test_known_dip(self):
         print("loop bench: a 6 ps dip at the count of 15 inside the judged cycles, and none at its ends")
