@@ -49,6 +49,9 @@ STEP_CYCLES = 16
 # regression of the filter's charge on them
 BALANCE_CYCLES = 5
 BALANCE_LEAD = 30e-12
+# the balance run's first closed cycle is left out of its regression: at tt its charge lay 8 %
+# under the line through the other four, whose slope matched the pump sweep's gain within 4 %
+BALANCE_SKIP = 1
 LAST = 16                            # cycles judged at the end
 STEADY_MAX = 2e-12                   # run A: the last 8 errors' mean against the 8 before
 STEP_LAST = 8                        # run B: cycles judged for slips and periods
@@ -1124,19 +1127,20 @@ def run_b_step(stepped, held):
     return float(step)
 
 
-def balance_phase(t, v, result, c1, c2):
+def balance_phase(t, v, result, c1, c2, skip=BALANCE_SKIP):
     """The filter's charge C1 v(C1) + C2 v(vctrl) 1 ns before each reference edge, its step over
-    each cycle regressed on the error of the edge between. Returns the error at which the
-    regression puts no charge (nan unless the charge rises with the error), the slope and the
-    correlation."""
+    each cycle regressed on the error of the edge between, the first `skip` cycles left out.
+    Returns the error at which the regression puts no charge (nan unless the charge rises with
+    the error), the slope and the correlation."""
     error = np.asarray(result["error"])
     when = np.asarray(result["ref_times"]) - 1e-9
     charge = c1 * np.interp(when, t, v["vc1"]) + c2 * np.interp(when, t, v["vctrl"])
-    step = np.diff(charge)
-    if len(step) < 2 or np.std(error[:-1]) == 0 or np.std(step) == 0:
+    step = np.diff(charge)[skip:]
+    error = error[skip:-1]
+    if len(step) < 2 or np.std(error) == 0 or np.std(step) == 0:
         return float("nan"), 0.0, 0.0
-    slope, offset = np.polyfit(error[:-1], step, 1)
-    corr = float(np.corrcoef(error[:-1], step)[0, 1])
+    slope, offset = np.polyfit(error, step, 1)
+    corr = float(np.corrcoef(error, step)[0, 1])
     return zero_charge_phase(slope, offset), float(slope), corr
 
 
@@ -1241,8 +1245,11 @@ def two_run_form(corner, band, vlock0, kvco, taps, cycles, transistor_cycles, st
 
     # hand the settled state to two transistor runs side by side, the reference timed from the
     # calibration runs' edges taken to the handed-over charge: run A at the balance run's phase,
-    # run B STEP_B later; scaling one run's edges from time zero missed its aim by 30 ps at ff_cold
-    aims = {"a": settled_phase, "b": settled_phase + STEP_B}
+    # run B STEP_B later; scaling one run's edges from time zero missed its aim by 30 ps at ff_cold.
+    # The aims are moved by the balance run's own miss: at tt it and run A both started about
+    # 2.5 ps early, with nearly the same reference shift
+    balance_miss = float(balance["error"][0] - balance_aim)
+    aims = {"a": settled_phase - balance_miss, "b": settled_phase - balance_miss + STEP_B}
     counts = {"a": transistor_cycles, "b": step_cycles}
     calibrated = line.edges_at(v_charge, corner.vdd)
     timings = {}
@@ -1333,12 +1340,13 @@ def two_run_form(corner, band, vlock0, kvco, taps, cycles, transistor_cycles, st
     print(f"loop: balance run at {corner.name}: every block transistors, vctrl and C1 at the core's lock point "
           f"{vlock:.5f} V, {BALANCE_CYCLES} closed cycles with fb aimed {BALANCE_LEAD * 1e12:.0f} ps past the "
           f"pump sweep's balance; the filter's charge C1 v(C1) + C2 v(vctrl) 1 ns before each reference edge, "
-          f"its step over each cycle regressed on that cycle's error")
+          f"its step over each cycle after the first {BALANCE_SKIP} regressed on that cycle's error")
     print("loop: phase error (ps), balance run: " + " ".join(f"{e * 1e12:.1f}" for e in balance["error"]))
     print(f"balance_aim_ps = {balance_aim * 1e12:.2f}")
     print(f"balance_charge_gain_ua = {balance_gain * 1e6:.2f}")
     print(f"balance_correlation = {balance_corr:.4f}")
     print(f"balance_slips = {balance['slips']}")
+    print(f"balance_aim_miss_ps = {balance_miss * 1e12:.2f}")
     print(f"balance_zero_charge_phase_ps = {settled_phase * 1e12:.2f}")
     print(f"loop: the balance run's zero-charge phase lies {(settled_phase - a['error'][-1]) * 1e12:.2f} ps from "
           f"the settling run's last error and {(settled_phase + charge0 / pump_gain) * 1e12:.2f} ps from the "
@@ -1346,7 +1354,7 @@ def two_run_form(corner, band, vlock0, kvco, taps, cycles, transistor_cycles, st
 
     print(f"loop: transistor run A at {corner.name}: every block transistors, vctrl {vctrl_h:.5f} V and C1 "
           f"{vc1_h:.5f} V from the settling run, {transistor_cycles} closed cycles with fb aimed at the balance "
-          f"run's zero-charge phase, {settled_phase * 1e12:.2f} ps")
+          f"run's zero-charge phase, {settled_phase * 1e12:.2f} ps, less the balance run's aim miss")
     print(f"transistor_a_open_fb_drift_ps = {open_drift_fb * 1e12:.2f}")
     print(f"loop: fb's drift in run A is its mean period less 20 ns over the {drift_cycles} open-loop periods "
           f"after the first counts; the ring ran at {ring_open / 1e6:.3f} MHz over the last 40 ns before the "
@@ -1354,7 +1362,8 @@ def two_run_form(corner, band, vlock0, kvco, taps, cycles, transistor_cycles, st
     print(f"transistor_a_open_ring_error_pct = {(ring_open / target - 1) * 100:.4f}")
     print("loop: phase error (ps), transistor run A: " + " ".join(f"{e * 1e12:.1f}" for e in held["error"]))
     print(f"transistor_a_initial_error_ps = {held['initial_error_ps']:.2f}")
-    print(f"transistor_a_aim_miss_ps = {held['initial_error_ps'] - settled_phase * 1e12:.2f}")
+    print(f"transistor_a_aim_miss_ps = {held['initial_error_ps'] - aims['a'] * 1e12:.2f}")
+    print(f"transistor_a_start_from_balance_ps = {held['initial_error_ps'] - settled_phase * 1e12:.2f}")
     print_judged(held, "transistor_a_", "transistor run A: ")
     print(f"transistor_a_slips = {held['slips']}")
     print(f"transistor_a_period_dev_max_steps = {held['period_dev_max_steps']:.2f}")

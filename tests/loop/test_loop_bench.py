@@ -373,7 +373,7 @@ class Correction(unittest.TestCase):
         self.assertEqual(loop.correction(t, v, result), (0.0, 0.0, 0.0))
 
 
-def charge_record(errors, gain, phase, shared=0.8, c1=55e-12, c2=1.1e-12):
+def charge_record(errors, gain, phase, shared=0.8, c1=55e-12, c2=1.1e-12, first_short=0.0):
     """The filter's charge stepping by gain * (e(k) - phase) * T between reference edges k and
     k + 1, each step taken halfway between them. Earlier steps are spread over C1 and C2; of the
     latest, the share `shared` is spread and the rest is still on C2."""
@@ -383,7 +383,7 @@ def charge_record(errors, gain, phase, shared=0.8, c1=55e-12, c2=1.1e-12):
     vc1, vctrl = np.full_like(t, 0.9), np.full_like(t, 0.9)
     earlier = 0.0
     for r, e in zip(ref[:-1], errors[:-1]):
-        charge = gain * (e - phase) * loop.T_REF
+        charge = gain * (e - phase) * loop.T_REF * (1 - (first_short if r == ref[0] else 0.0))
         after = t >= r + loop.T_REF / 2
         spread = (earlier + shared * charge) / (c1 + c2)
         vc1[after] = 0.9 + spread
@@ -403,6 +403,14 @@ class BalancePhase(unittest.TestCase):
             self.assertAlmostEqual(found * 1e12, phase * 1e12, delta=0.01)
             self.assertAlmostEqual(gain / 42e-6, 1, delta=1e-3)
             self.assertAlmostEqual(corr, 1, delta=1e-6)
+
+    def test_first_cycle_left_out(self):
+        print("loop bench: a first closed cycle 8 % short of the line leaves the balance run's phase at -17 ps")
+        t, v, result = charge_record(self.ERRORS, 42e-6 / loop.T_REF, -17e-12, first_short=0.08)
+        found, _, _ = loop.balance_phase(t, v, result, 55e-12, 1.1e-12)
+        self.assertAlmostEqual(found * 1e12, -17, delta=0.01)
+        found, _, _ = loop.balance_phase(t, v, result, 55e-12, 1.1e-12, skip=0)
+        self.assertGreater(abs(found * 1e12 + 17), 1)
 
     def test_c2_counted(self):
         print("loop bench: with half of each step still on C2, C1 alone does not give the balance run's phase")
