@@ -1127,6 +1127,13 @@ def run_b_step(stepped, held):
     return float(step)
 
 
+def transistor_aims(settled_phase, balance_start, balance_aim):
+    """fb's aims for runs A and B: the settled phase and STEP_B later, each less the balance
+    run's miss (its first error less its aim). Returns the aims and the miss."""
+    miss = float(balance_start - balance_aim)
+    return {"a": settled_phase - miss, "b": settled_phase - miss + STEP_B}, miss
+
+
 def balance_phase(t, v, result, c1, c2, skip=BALANCE_SKIP):
     """The filter's charge C1 v(C1) + C2 v(vctrl) 1 ns before each reference edge, its step over
     each cycle regressed on the error of the edge between, the first `skip` cycles left out.
@@ -1248,8 +1255,7 @@ def two_run_form(corner, band, vlock0, kvco, taps, cycles, transistor_cycles, st
     # run B STEP_B later; scaling one run's edges from time zero missed its aim by 30 ps at ff_cold.
     # The aims are moved by the balance run's own miss: at tt it and run A both started about
     # 2.5 ps early, with nearly the same reference shift
-    balance_miss = float(balance["error"][0] - balance_aim)
-    aims = {"a": settled_phase - balance_miss, "b": settled_phase - balance_miss + STEP_B}
+    aims, balance_miss = transistor_aims(settled_phase, balance["error"][0], balance_aim)
     counts = {"a": transistor_cycles, "b": step_cycles}
     calibrated = line.edges_at(v_charge, corner.vdd)
     timings = {}

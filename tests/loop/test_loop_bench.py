@@ -430,6 +430,17 @@ class BalancePhase(unittest.TestCase):
         self.assertTrue(math.isnan(loop.balance_phase(t, v, result, 55e-12, 1.1e-12)[0]))
 
 
+class Aims(unittest.TestCase):
+    def test_miss_taken_out(self):
+        print("loop bench: a balance run 2.5 ps early moves run A's aim 2.5 ps later, and run B's with it")
+        aims, miss = loop.transistor_aims(-16e-12, 18.5e-12, 21e-12)
+        self.assertAlmostEqual(miss * 1e12, -2.5, delta=1e-9)
+        self.assertAlmostEqual(aims["a"] * 1e12, -13.5, delta=1e-9)
+        self.assertAlmostEqual((aims["b"] - aims["a"]) * 1e12, loop.STEP_B * 1e12, delta=1e-9)
+        aims, _ = loop.transistor_aims(-16e-12, 23.5e-12, 21e-12)
+        self.assertAlmostEqual(aims["a"] * 1e12, -18.5, delta=1e-9)
+
+
 class RunBStep(unittest.TestCase):
     def test_step_bound(self):
         print("loop bench: run B 160 ps from run A's static error runs on; 140 ps, or 200 ps early, stops the bench")
