@@ -211,6 +211,100 @@ static phase errors. Device counts are before the output buffer's load copies we
   operating point from about 27 to 7.5 s but moved ph0 edges by up to 510 ps (the ring starts
   at another phase) and the frequency by 0.0036 %.
 
+- **Run A did not start at the transistor loop's own phase.** The two-transistor-run form (a
+  branch, merge kept in history) aimed run A at the settling run's last error. The settling
+  run's stand-in divider path has no edge error of its own, and it ended about 20 ps from where
+  the transistors settle (tt: run A started at +2.05 ps and fell towards -17 ps, the mean of its
+  last 8 errors 2.80 ps below the 8 before; ss_hot: -9.57 ps towards -29 ps, 2.60 ps), so it
+  read `locked` = 0. Fix: a balance run on transistors alone, measured in the same bench run
+  before run A starts. It runs beside the settling run on the bench's second core, after the pump
+  sweep and the filter's AC run. Every block is transistors, vctrl and C1 start at the core's
+  lock point from the calibration line, and fb is aimed 30 ps past the pump sweep's balance, so
+  that its 5 closed cycles spread their errors. The filter's charge C1 v(C1) + C2 v(vctrl), 1 ns
+  before each reference edge, is regressed on the error of the edge in between. Where the
+  regression puts no charge is the loop's settled phase. Run A is aimed there and run B 200 ps
+  later, each aim moved by the balance run's own miss (its first error less its aim).
+- In the first run of the fix (`signoff sim`, tt, commit e27ce4a, schematic) the regression
+  over all 5 cycles put the settled phase at -18.14 ps. Run A started at -20.98 ps (2.83 ps
+  early, as the balance run was 2.46 ps early), rose to about -14 ps and read a 2 ps test of
+  2.70 ps, so `locked` = 0. The balance run's first closed cycle lay off the line through the
+  other four: its charge was 0.787 fC at +18.6 ps, 8 % under that line, whose slope (24.9 uA)
+  matched the pump sweep's gain (23.9 uA) within 4 %. The bench now leaves that cycle out of the
+  regression and takes the balance run's miss out of the aims. With both, the same records give
+  -15.92 ps.
+- The bench was then run at the three corners side by side (`signoff sim`, schematic, tt at
+  commit 4b69f9f, ss_hot and ff_cold at commit 8425dc9, which only moves the aims into a function
+  of their own), on a machine shared with other runs (load 9 to 11):
+
+  | corner | locked | balance run's settled phase (ps) | run A's start (ps) | mean of the last 8 less the 8 before (ps) | phase_error_ps | zero-charge phase, run A's C1 regression (ps) | power (mW) | step_error_pct (settling run, run B) | bench (min) |
+  |---|---:|---:|---:|---:|---:|---:|---:|---|---:|
+  | tt | 1 | -15.92 | -16.16 | +0.80 | -15.81 | -14.7 | 5.712 | 6.07, 5.69 | 33.96 |
+  | ss_hot | 1 | -30.01 | -29.14 | +0.90 | -27.40 | -29.6 | 4.940 | 8.13, 7.28 | 32.39 |
+  | ff_cold | 1 | -2.71 | -0.34 | +0.18 | +0.05 | -0.8 | 6.719 | 3.54, 4.89 | 42.60 |
+
+  The settling run's last error lay 19.74, 40.03 and 22.30 ps above the balance run's phase at
+  tt, ss_hot and ff_cold, and the pump sweep's balance 6.95, 6.01 and 7.21 ps above it. Run B
+  started 201.15, 199.74 and 197.41 ps from run A's static error and corrected with the right
+  sign (0.367, 0.391 and 0.454 uV a ps, correlation 0.971, 0.948 and 0.986). The balance run's
+  miss was -2.46, +2.43 and -5.81 ps, and run A then started 0.25, 0.88 and 2.36 ps from the
+  balance run's phase. At ff_cold the balance run (13.44 minutes) was longer than the settling
+  run beside it (10.56).
+- **The dip at the count of 15 is not in the model (open).** Run A's error falls for one cycle at
+  the count of 15, which is also the wrap to index 7 and the first tsel code: -4.03 ps against its
+  neighbours at tt in the run above (-4.31 ps in the first run). The model's divider could carry
+  it only from an edge table of all 256 codes, an interpolator run that the loop bench's time does
+  not hold, so the bench prints the dip and the model leaves it out.
+- **Where the loop bench's time goes.** Every deck of the whole core holds about 1.7 GB, and one
+  reference period on transistors costs 36 to 56 s of one ngspice thread at tt with the machine's
+  load (calibration, balance and transistor runs of the two tt runs below). The critical path is the calibration, the balance run (10 reference
+  periods, beside the 250-cycle settling run of about the same length) and run A (22 periods).
+  Core decks now write a binary rawfile (88 MB for the tt settling run, against 388 MB of wrdata
+  text in the CI run of 1f75860), but ngspice's own analysis took 9.90 of that run's 9.92 minutes, so its time is
+  in the simulation, not in its output. Minutes of each stage:
+
+  | run | corner, load | band search | calibration | settling and balance runs | runs A and B | bench |
+  |---|---|---:|---:|---:|---:|---:|
+  | commit e27ce4a | tt alone, load about 8 | 0.63 | 4.03 | 8.42 | 14.72 | 27.80 |
+  | commit 4b69f9f | tt, three corners side by side | 0.73 | 5.12 | 10.12 | 17.98 | 33.96 |
+  | commit 8425dc9 | ss_hot, three corners side by side | 1.45 | 6.28 | 6.58 | 18.08 | 32.39 |
+  | commit 8425dc9 | ff_cold, three corners side by side | 1.51 | 8.53 | 13.58 | 18.98 | 42.60 |
+
+  None meets the 25 minutes a corner the budget allows. Run A needs its 16 judged cycles and one
+  ahead of them, and every transistor deck needs 5 open reference periods before its first
+  compared edge. Fewer settling cycles would not help while the balance run beside them is as
+  long.
+- **Lock conditions and their tests.** Known-answer tests feed `judge()`, `correction()`, the
+  balance run's regression, the aims, run B's step and the verdict a record or a value just
+  inside and just outside each bound, both signs. Each mutation below was applied to a scratch
+  copy of `benches/loop/loop.py`, with `tests/loop/test_loop_bench.py` (50 tests) run against it.
+  Every mutation failed at least one test, and the unmutated copy passed them all.
+
+  | mutation | tests that failed |
+  |---|---|
+  | settled mean removed, or its `abs()` dropped | `test_mean_bound`, `test_settled_off_zero` |
+  | spread bound removed | `test_spread_bound` |
+  | 250 ps bound raised to 250 ns | `test_250_ps_bound` |
+  | period bound removed | `test_bad_period_first_and_last` |
+  | slip left out of the 250 ps test | `Judge.test_missing_fb` |
+  | run A's slope test removed, or its `abs()` dropped | `test_slope_and_drift` |
+  | handoff drift test removed, or its `abs()` dropped | `test_slope_and_drift` |
+  | 2 ps test removed, or its `abs()` dropped | `test_steady` |
+  | the two halves swapped in `judge()` | `test_halves` |
+  | `corr > 0.5` dropped | `test_correction` |
+  | the correction's sign flipped in the verdict | `test_all_met`, `test_correction`, `test_slope_and_drift`, `test_steady` |
+  | C1's step negated in `correction()` | `test_known_slope`, `test_weak_correlation` |
+  | run B's slip left out | `test_correction` |
+  | run A's hold test replaced by 1, or its period or 250 ps part left out | `test_run_a_holds` |
+  | the settling run's test replaced by 1, or its 250 ps part left out | `test_settling_run` |
+  | the events test replaced by 1, or the count of 15 left out of it | `test_events` |
+  | the zero-charge phase's sign flipped | `test_known_phase`, `test_c2_counted`, `test_first_cycle_left_out`, `test_known_slope` |
+  | the zero-charge phase's slope test dropped | `test_wrong_sign_or_flat`, `test_known_slope` |
+  | balance run: C2's charge left out, or each step paired with the next cycle's error | `test_known_phase`, `test_c2_counted`, `test_first_cycle_left_out` |
+  | balance run: its first closed cycle kept in the regression | `test_first_cycle_left_out` |
+  | the balance run's miss taken with the wrong sign, or run B's aim without its step | `test_miss_taken_out` |
+  | run B's 150 ps bound removed, or its step taken as `abs()` | `test_step_bound` |
+  | the rawfile's point count not checked | `test_broken_files` |
+
 ## Schematics
 
 - The ten schematics in `xschem/` are laid out by `scripts/schematics/gen_<block>.py`, which share
