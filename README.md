@@ -110,55 +110,98 @@ design notes.
 
 ## Loop run time and size (DR-12)
 
-The core holds 2,222 kit devices (transistors, res_high_po and cap_mim_m3_1) in its blocks,
-placed as in `spice/huespan_core.sp`, and the loop-run logic runs in Icarus beside it. On
-transistors alone, one reference cycle takes about 1 minute of one ngspice thread at tt with
-KLU at trtol 7 and nearly 3 minutes at ff_cold, so the specification's full run of 3 open and
-40 closed cycles would take about 45 minutes at tt and over 2 hours at ff_cold, over the
-30 minutes that allow it. The loop bench therefore uses the
-specification's two-run form. Every transient deck of the bench runs with KLU at trtol 7 (DR-27):
-XSPICE lowers trtol to 1 unless the start-up file sets `xtrtol`, which `[spice] init` in
-`signoff/huespan.toml` does, and the bench stops when a log shows another trtol. The transistor
-decks use a largest step of 21 ps and the decks with behavioural stand-ins 25 ps (see the design
-notes). The core decks keep ngspice's gmin stepping on at every corner: with source stepping
-alone the quiet ring bias's core failed its operating point at ff_cold. The bench keeps two ngspice runs going at most.
+The core holds 2,279 kit devices (transistors, res_high_po and cap_mim_m3_1) in its blocks,
+placed as in `spice/huespan_core.sp`, and the loop-run logic runs in Icarus beside it. A deck of
+the whole core holds about 1.7 GB in ngspice, and one reference period on transistors costs 36 to
+56 s of one ngspice thread at tt, with the machine's load (the tt runs named below). The specification's full run of 3
+open and 40 closed cycles on transistors alone would take well over the 25 minutes a corner
+that the budget allows, so the loop bench uses the specification's two-run form. Every transient
+deck of the bench runs with KLU at trtol 7 (DR-27): XSPICE lowers trtol to 1 unless the start-up
+file sets `xtrtol`, which `[spice] init` in `signoff/huespan.toml` does, and the bench stops when
+a log shows another trtol. The transistor decks use a largest step of 21 ps and the decks with
+behavioural stand-ins 25 ps (see the design notes). The core decks keep ngspice's gmin stepping
+on at every corner: with source stepping alone the quiet ring bias's core failed its operating
+point at ff_cold. The core decks write binary rawfiles. The bench keeps two ngspice runs going
+at most.
 
 1. Band search. Ring decks with the bias, the idle pump, the divider and the buffer loads
    attached, two at a time and 22 ns long, find the band whose frequency at vmid is nearest
    798.05 MHz and the ring's gain there.
-2. Calibration. Two open-loop runs of the whole core side by side, with the transistor run's
+2. Calibration. Two open-loop runs of the whole core side by side, with the transistor runs'
    own reference edges and solver settings, hold vctrl 4 mV either side of the ring deck's lock
    point and measure the ring from 94 to 134 ns. The line through them gives the core's lock
-   point and gain, and the open-loop drift it predicts at any vctrl. Their fb and q edges,
-   scaled to the lock point, time the transistor run. The pump trim is the one the sequencer's
-   arithmetic keeps for the count span that gain gives between the bias taps (`TrimProduct` read
-   from the logic). Beside them a short stand-in run measures the stand-in path's own delay, a
-   phase-offset sweep of the PFD and pump with vctrl held gives the pump's gain, and an AC run of
-   the filter with the idle pump gives R, C1 and C2 for the model.
-3. A settling run. The bias, PFD, pump, filter and output buffer are transistors; the ring is
-   behavioural, linear through 798.05 MHz at the lock point with the core's gain; the divider is
-   XSPICE gates and the code register, selector and interpolator behavioural, at the corner's
-   levels, with a delay line fitted so that the path from the ring's edge to fb equals the
-   transistors' (`benches/loop/standins.sp`). It starts with fb 1.5 ns late and runs 250
-   closed-loop cycles, long enough for the filter's R*C1 tail to decay. The filter's three preset
-   inverters are left out of this run, their pfet gates tied to vdd as the inverters hold them.
-4. A transistor run. Every block is transistors, started from the settling run's final vctrl
-   and C1 voltage 1 ns before its last reference edge, with 28 closed-loop cycles and fb timed
-   50 ps late at the first. The line predicts the ring's open-loop drift at the handed-over
-   charge (`handoff_drift_ps`).
-5. The model. The real-number model, with the pump's gain, the filter and the core's ring line,
-   runs the settling run's 1.5 ns step (`step_error_pct`, the largest gap as a share of the
-   step) and the transistor run from its own start (`transistor_gap_pct`, as a share of its
-   first error).
+   point and gain, and the open-loop drift it predicts at any vctrl. Their fb and q edges, taken
+   linearly to any vctrl between them, time every transistor run that follows. The pump trim is
+   the one the sequencer's arithmetic keeps for the count span that gain gives between the bias
+   taps (`TrimProduct` read from the logic). Beside them a short stand-in run measures the
+   stand-in path's own delay.
+3. A settling run and a balance run, side by side. In the settling run the bias, PFD, pump,
+   filter and output buffer are transistors; the ring is behavioural, linear through 798.05 MHz
+   at the lock point with the core's gain; the divider is XSPICE gates and the code register,
+   selector and interpolator behavioural, at the corner's levels, with a delay line fitted so
+   that the path from the ring's edge to fb equals the transistors' (`benches/loop/standins.sp`).
+   It starts with fb 1.5 ns late and runs 250 closed-loop cycles, long enough for the filter's
+   R*C1 tail to decay. The filter's three preset inverters are left out of this run, their pfet
+   gates tied to vdd as the inverters hold them. Beside it, a phase-offset sweep of the PFD and
+   pump with vctrl held gives the pump's gain and balance, an AC run of the filter with the idle
+   pump gives R, C1 and C2, and then the balance run starts. The balance run is every block on
+   transistors, vctrl and C1 at the core's lock point and 5 closed cycles with fb aimed 30 ps
+   past the pump sweep's balance. The filter's charge C1 v(C1) + C2 v(vctrl), 1 ns before each
+   reference edge, is regressed on the error of the edge in between over its last four cycles,
+   and the error at which the regression puts no charge is the transistor loop's settled phase.
+4. Two transistor runs side by side. Every block is transistors, and both start from the
+   settling run's vctrl and C1 voltage 1 ns before its last reference edge. Run A is aimed at
+   the balance run's settled phase and runs 17 closed-loop cycles. Run B is aimed 200 ps later
+   and runs 16. Both aims are moved by the balance run's own miss (its first error less its
+   aim). The bench stops when run B starts less than 150 ps from run A's static phase error. The
+   line predicts the ring's open-loop drift at the handed-over charge (`handoff_drift_ps`).
+5. The model. The real-number model, with the pump's gain and balance, the filter and the core's
+   ring line, runs the settling run's 1.5 ns step and run B from its own start (the handed-over
+   charge, the transistor path delay and run B's first error).
 
-The logic loads code 205 into the accumulator after reset, so the 16 judged cycles of the
-transistor run hold the count of 15, the wrap from index 0 to index 7 and three codes with tsel
-set; the bench prints the counts, codes and indices it judged. `locked` needs the settling run
-settled (the mean of its last 16 errors and their spread each under 5 % of the step), the
-predicted drift at the handoff under 1 ps a cycle, and the transistor run correcting with the
-right sign (C1's step each cycle must rise with the phase error), its last 16 errors within
-250 ps with a slope under 1 ps a cycle, every fb period within 4 steps of W*T and no slip. The
-transistor run also gives the static phase error and the power.
+The logic loads code 95 into the accumulator after reset, so the 16 judged cycles of run A hold
+the count of 15, the wrap from index 0 to index 7 and three codes with tsel set, and the bench
+prints the counts, codes and indices it judged. Each printed figure names its run by its prefix
+(`settle_`, `balance_`, `transistor_a_`, `transistor_b_`, `model_`), and a line before each
+row's figure names the run it comes from.
+
+| figure | run | what it is |
+|---|---|---|
+| `phase_error_ps` | transistor run A | mean of its last 16 errors |
+| `power_mw` | transistor run A | vdd times the mean supply current over its last 16 cycles |
+| `step_error_pct` | settling run and transistor run B, each against the model | the worse of `settle_step_error_pct` and `transistor_b_step_error_pct`, each the largest gap as a share of the run's first error |
+| `locked` | every run | 1 when each condition below holds |
+| `balance_zero_charge_phase_ps` | balance run | the error at which the filter's charge each cycle is zero, where run A is aimed |
+| `transistor_a_early_mean_ps`, `transistor_a_late_mean_ps`, `transistor_a_steady_ps` | transistor run A | means of the 8 errors before the last 8 and of the last 8, and their difference |
+| `transistor_a_zero_charge_phase_ps` | transistor run A | the phase error at which C1's step each cycle, regressed on the error, is zero |
+| `transistor_a_count_15_dip_ps` | transistor run A | the error at the cycle with the count of 15 (the wrap and tsel) less the mean of its neighbours; the model's divider does not carry this dip |
+| `transistor_b_correction_corr`, `transistor_b_c1_step_uv_per_ps` | transistor run B | correlation and slope of C1's step each cycle against the phase error |
+
+`locked` is 1 when all of these hold:
+
+- the settling run has settled: the mean of its last 16 errors and their spread about it are
+  each under 5 % of its 1.5 ns step, all lie within 250 ps, and no cycle slipped;
+- the core's ring line predicts under 1 ps of drift a cycle at the handed-over charge;
+- run A's last 16 errors lie within 250 ps, with a slope under 1 ps a cycle, the mean of the last
+  8 within 2 ps of the mean of the 8 before, every fb period within 4 steps of W*T and no slip;
+- run A's judged cycles hold a count of 15, a code at index 7 (tsel) and an index wrap;
+- run B corrects its step with the right sign: C1's step each cycle rises with the phase error
+  (slope above zero, correlation above 0.5), and no cycle slips.
+
+The bench was run with `signoff sim` (schematic) at the three corners side by side, at nice 19
+on a machine shared with other runs (load 9 to 11): tt at commit 4b69f9f, ss_hot and ff_cold
+at commit 8425dc9, which differs only in where the aims are computed. Minutes of each stage:
+
+| corner | band search | calibration | settling and balance runs | runs A and B | bench | core-minutes |
+|---|---:|---:|---:|---:|---:|---:|
+| tt | 0.73 | 5.12 | 10.12 | 17.98 | 33.96 | 48.82 |
+| ss_hot | 1.45 | 6.28 | 6.58 | 18.08 | 32.39 | 45.35 |
+| ff_cold | 1.51 | 8.53 | 13.58 | 18.98 | 42.60 | 64.30 |
+
+The bench misses the 25 minutes a corner it is budgeted (pending row `loop_time`). Its critical
+path is the calibration, the balance run and run A in series, and run A's 17 cycles are one more
+than the judgement needs. Alone on the machine (load about 8, commit e27ce4a) tt took 27.80
+minutes.
 
 The CI run of commit 1f75860 on a clean clone (8 cores, empty HOME) took 93.9 minutes and
 673.3 core-minutes (user and system time of the whole `.ci/run`), and ended SIGNOFF OPEN with
