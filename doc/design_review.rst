@@ -577,7 +577,13 @@ the part or the run that would show the result does not exist yet.
      - High
      - A slow re-centering integrator of vctrl - vmid, or a compensated starving current.
      - osc bench's d and the model bench's cal_err list at every corner.
-     - Not built yet.
+     - Open (ring_drift, calibration_coverage). Four drift repairs tried with the osc bench
+       (schematic, one ``signoff sim`` run a corner, design notes): the best, n-diffusion V-to-I
+       resistors, ibn mostly Vgs/R and ring inverters of 5/2.5, gives d of 3.70, 2.63 and 3.50 %
+       at tt, ss_hot and ff_cold against 4.14, 6.61 and 2.23 %, since band 15 slows by itself
+       when hot at tt and ff_cold while a change of the current's slope moves every corner alike.
+       It raises Kvco by a third and is kept in history (merge 6ebb9a7), not in the tree, until
+       the loop, model and pump benches have run on it. The re-centering integrator is not built.
    * - DR-49
      - Eight INL samples on the slot decks would cost about 800 core-minutes, more than a whole
        CI run.
@@ -629,7 +635,7 @@ the part or the run that would show the result does not exist yet.
      - Preset it to mid-range at every vmid preset and hold it through the counts; measure its
        gain, range and offset per corner; put it in the model and in the transistor run's start.
      - A transistor bench of the integrator; the model's drift scenario.
-     - Not built yet.
+     - Not built yet: the drift repairs of DR-48 were tried first.
    * - DR-54
      - The CI budget does not add up once the INL samples are inside it.
      - High
@@ -654,12 +660,12 @@ the part or the run that would show the result does not exist yet.
        no deliberate offset. The mean of the last 8 errors must lie within 2 ps of the 8 before,
        and the zero-charge phase of the C1 regression is printed beside it.
      - Loop bench at tt, ss_hot and ff_cold.
-     - Open (loop_settled). Built on a branch kept in history (merge 8b519ef): the run started
-       at the settling run's last phase still moved 2.80 ps at tt and 2.60 ps at ss_hot between
-       its two 8-cycle means (-14.85 to -17.65 ps and -26.35 to -28.96 ps), since the
-       transistors settle about 20 ps from the stand-ins' phase, so it reads locked = 0; the
-       zero-charge phase -15.3 and -29.6 ps. The tree keeps the 50 ps late start: -18.77 and
-       -36.03 ps at tt and ss_hot on the quiet bias (this session's runs, schematic).
+     - Built. A balance run on transistors (5 closed cycles from the core's lock point, beside
+       the settling run) measures where the filter's charge each cycle is zero, and run A is
+       aimed there: tt, ss_hot and ff_cold (``signoff sim``, schematic, commits 4b69f9f and
+       8425dc9) lock with the last 8 errors' mean 0.80, 0.90 and 0.18 ps from the 8 before,
+       static phase error -15.81, -27.40 and +0.05 ps, zero-charge phase -14.7, -29.6 and
+       -0.8 ps. CI run of b3b59e4: see the README.
    * - DR-56
      - Lock conditions that no test can fail. With the spread bound deleted, the 250 ps bound
        raised to 250 ns, ``corr > 0.5`` dropped, the C1 step's sign flipped, or the two-run
@@ -669,9 +675,9 @@ the part or the run that would show the result does not exist yet.
      - High
      - A known-answer test for each lock condition, each of which fails under its mutation.
      - ``make test-benches`` with each mutation applied to a copy, the result recorded.
-     - Open (loop_settled). On the branch of merge 8b519ef, 42 tests with known answers for
-       ``correction()`` and every lock condition; each of 24 mutations applied to a copy made
-       at least one fail. The tree's bench keeps its 25 tests.
+     - Built. 50 tests with known answers for ``correction()``, the balance run's regression
+       and every lock condition; each of 34 mutations applied to a scratch copy made at least one
+       fail, and the unmutated copy passed them all (design notes).
    * - DR-57
      - The model agrees only with its own kind of ring. ``step_error_pct`` (6.00, 8.70 and
        3.22 %) compares the model with the settling run, whose ring and divider path are the
@@ -684,9 +690,11 @@ the part or the run that would show the result does not exist yet.
        the worse of the two comparisons. The dip is explained and carried by the model's divider
        from the edge table, or listed.
      - Loop bench at tt, ss_hot and ff_cold.
-     - Open (loop_settled). On the branch of merge 8b519ef the second transistor run starts
-       199.0 and 202.4 ps from the settled phase and the worse comparison is 6.12 % at tt and
-       8.25 % at ss_hot; the dip (-4.31 and -4.18 ps) is printed, not carried by the model.
+     - Built, with the dip listed (loop_count_dip). Run B starts 201.15, 199.74 and 197.41 ps
+       from run A's static error and corrects with the right sign; ``step_error_pct`` is 6.07,
+       8.13 and 4.89 % (the worse of the settling run and run B) at tt, ss_hot and ff_cold
+       (``signoff sim``, schematic). The dip (-4.03, -4.19 and -3.06 ps) is printed, not carried
+       by the model's divider, which would need an edge table of all 256 codes in the loop bench.
    * - DR-58
      - The pending entry blames the tool for the crossings that sign-off does not run, yet a row
        with ``corners = ["ff_cold"]`` and ``at = {temp = 125, vdd = 1.71}`` validates, and a
@@ -844,4 +852,9 @@ the part or the run that would show the result does not exist yet.
        model bench's ring points cut to what is read (vlo, vmid and vhi of every band, outer
        points for the bands the calibration picks), about half of today's 146.
      - Model bench at every corner; the logic bench's temperature scenario.
-     - Not built yet.
+     - Built: every band at vlo, vmid and vhi, the whole curve only of the bands the calibration
+       picks, outer points that a lock point's gain reads, and each band's drift through -40, 27
+       and 125 C, 86 or 87 ring points a corner. At tt every printed figure matched the 146-point
+       fit, and the -40 C lock of the temperature scenario moved from 0.8542 to 0.8708 V. Model
+       bench 13.65 to 15.05 minutes and 44.8 to 52.4 core-minutes a corner, the logic bench's fit
+       23.2 core-minutes (``signoff sim``, schematic and fitted model).
