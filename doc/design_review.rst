@@ -665,7 +665,7 @@ the part or the run that would show the result does not exist yet.
        aimed there: tt, ss_hot and ff_cold (``signoff sim``, schematic, commits 4b69f9f and
        8425dc9) lock with the last 8 errors' mean 0.80, 0.90 and 0.18 ps from the 8 before,
        static phase error -15.81, -27.40 and +0.05 ps, zero-charge phase -14.7, -29.6 and
-       -0.8 ps. CI run of b3b59e4: see the README.
+       -0.8 ps. The CI run of b3b59e4 gave the same figures at every corner.
    * - DR-56
      - Lock conditions that no test can fail. With the spread bound deleted, the 250 ps bound
        raised to 250 ns, ``corr > 0.5`` dropped, the C1 step's sign flipped, or the two-run
@@ -767,9 +767,12 @@ the part or the run that would show the result does not exist yet.
        minutes a corner, the interp bench at most 25 core-minutes a sample, the model bench
        split (DR-59), and each bench's time-out set from its measured time on a loaded machine.
      - CI; the README's table of minutes and core-minutes.
-     - Open (ci_time). CI run of 1f75860: 93.9 minutes and 673 core-minutes; the model bench's
-       fitted curves and the logic bench's own fit start late in sign-off's order. Time-outs set
-       from this session's runs on a loaded machine; the model bench split is not built yet.
+     - Open (ci_time, loop_time). CI run of b3b59e4: 92.1 minutes and 657 core-minutes (1f75860:
+       93.9 and 673). The model bench's ring points cut to what is read (DR-68) saved about 70
+       core-minutes with the logic bench's fit; the loop bench's balance run and second transistor
+       run (DR-55, DR-57) added 38, and it takes 29.2, 27.8 and 42.1 minutes a corner against 25.
+       The interp bench costs 22.0 to 25.7 core-minutes a sample. The model bench split is not
+       built yet.
    * - DR-63
      - The 800 MHz INL is set by the divider's output stage, not the interpolator. With no
        mismatch at ss_hot code 0 already sits 1.62 steps off, because d0's tsel multiplexer takes

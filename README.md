@@ -29,7 +29,7 @@ the reference. The scheme follows "A 32-Step Phase-Compensated Spread-Spectrum R
 
 Every figure names the run that made it and whether it comes from the transistor schematic or
 from a model. Only `signoff run` signs a figure off. "CI" below is the `.ci/run` of commit
-1f75860 on a clean clone (8 cores, empty HOME); the summing-node figure and the interpolator's
+b3b59e4 on a clean clone (8 cores, empty HOME); the summing-node figure and the interpolator's
 step check come from the runs named, outside CI. No block is drawn yet, so every transistor
 figure is from the schematics with estimated wire loads.
 
@@ -41,14 +41,14 @@ figure is from the schematics with estimated wire loads.
 | reference spur (`ref_spur`) at the calibration's trim | tt -73.69 dBc (trim 2), ss_hot -72.33 (trim 8), ff_cold -74.25 (trim 0), quiet supply; ff at 125 C and 1.71 V (`ref_spur_ff_hot`) -91.93 (trim 17) | -35 dBc | pump bench, CI | schematic transistors, Kvco measured at the lock point |
 | Icp*R at that trim | tt 0.285 V, ss_hot 0.408 V, ff_cold 0.250 V | | pump bench, CI | schematic transistors |
 | trim linearity: worst UP or DN current against its share of (10 + trim) units (`pump_trim_linearity`, `pump_trim_linearity_ff_hot`, the project's own rows) | tt 1.45 %, ss_hot 1.64 %, ff_cold 1.35 %; ff at 125 C and 1.71 V 1.84 % (all at code 31, UP) | 5 %, the loop budget's share for Icp*R | pump bench, CI | schematic transistors, one DC run at vmid |
-| lock (`lock_tt`, `lock`) | 1 at tt, ss_hot and ff_cold; slope of the last 16 errors 0.008, 0.035, -0.036 ps a cycle; predicted drift at the handoff -0.213, -0.083, 0.026 ps a cycle | 1 | loop bench, two-run form, CI | settling run and transistor run |
-| static phase error, mean of the last 16 cycles (`static_phase_error`) | tt -18.91 ps, ss_hot -36.58 ps, ff_cold -8.96 ps | within 100 ps | loop bench, transistor run, CI | schematic transistors, every block |
-| power at 798 MHz, tt (`power`) | 5.71 mW (ss_hot 4.94, ff_cold 6.72) | 16 mW | loop bench, transistor run, CI | schematic transistors, buffer and 100 fF included |
-| fb period against W*T, worst of the last 16 | tt 1.28, ss_hot 1.40, ff_cold 1.40 steps | 4 steps | loop bench, transistor run, CI | schematic transistors |
-| settling from fb 1.5 ns late, 250 cycles, mean of the last 16 | tt 10.47 ps, ss_hot 0.19 ps, ff_cold 18.21 ps | 5 % of the step, 250 ps | loop bench, settling run, CI | transistor bias, PFD, pump, filter and buffer; behavioural ring, divider path fitted at the corner |
-| model against the settling run (`model_agreement`); against the transistor run | tt 5.83 %, ss_hot 7.88 %, ff_cold 3.63 %; 107.3, 5.6, 10.8 % of the transistor run's first error (10.7, 92.9 and 88.4 ps) | 20 % | loop bench, model step, CI | real-number model fitted at the corner |
-| closed-loop bandwidth over the lock points from N = 8 to 16 (`bandwidth_min`, `bandwidth_max`) | tt 1.634 to 2.208 MHz, ss_hot 1.663 to 2.436, ff_cold 1.784 to 2.646 | 1.5 to 3 MHz | model bench, CI | real-number model fitted at the corner from the schematic blocks (each band a curve over 0 to vdd, a signed drift a band, the pump's currents against vctrl), band and trim chosen by the logic |
-| peaking over the same lock points (`peaking`) | tt 1.14 dB, ss_hot 0.90, ff_cold 1.36 | 2 dB | model bench, CI | as above |
+| lock (`lock_tt`, `lock`) | 1 at tt, ss_hot and ff_cold; run A's last 8 errors' mean 0.80, 0.90, 0.18 ps from the 8 before; its slope 0.060, 0.079, 0.002 ps a cycle; predicted drift at the handoff -0.003, -0.017, 0.039 ps a cycle | 1 | loop bench, two-run form, CI | settling run, balance run and transistor runs A and B |
+| static phase error, mean of the last 16 cycles (`static_phase_error`) | tt -15.81 ps, ss_hot -27.40 ps, ff_cold +0.05 ps; the balance run's settled phase -15.92, -30.01, -2.71 ps; run A's zero-charge phase -14.7, -29.6, -0.8 ps | within 100 ps | loop bench, transistor run A, CI | schematic transistors, every block |
+| power at 798 MHz, tt (`power`) | 5.71 mW (ss_hot 4.94, ff_cold 6.72) | 16 mW | loop bench, transistor run A, CI | schematic transistors, buffer and 100 fF included |
+| fb period against W*T, worst of the last 16 | tt 1.20, ss_hot 1.41, ff_cold 1.03 steps | 4 steps | loop bench, transistor run A, CI | schematic transistors |
+| settling from fb 1.5 ns late, 250 cycles, mean of the last 16 | tt 8.49 ps, ss_hot 4.19 ps, ff_cold 17.81 ps | 5 % of the step, 250 ps | loop bench, settling run, CI | transistor bias, PFD, pump, filter and buffer; behavioural ring, divider path fitted at the corner |
+| model against the settling run and against transistor run B, the worse of the two (`model_agreement`) | tt 6.07 % (settling run; run B 5.69), ss_hot 8.13 % (settling run; run B 7.28), ff_cold 4.89 % (run B; settling run 3.54); run B started 185.3, 172.3 and 197.5 ps late and corrected with the right sign (correlation 0.971, 0.948, 0.986); the one-cycle dip at the count of 15 in run A, -4.03, -4.19 and -3.06 ps, is not in the model | 20 % | loop bench, model step, CI | real-number model fitted at the corner, run from each run's own start |
+| closed-loop bandwidth over the lock points from N = 8 to 16 (`bandwidth_min`, `bandwidth_max`) | tt 1.634 to 2.208 MHz, ss_hot 1.663 to 2.436, ff_cold 1.807 to 2.646 | 1.5 to 3 MHz | model bench, CI | real-number model fitted at the corner from the schematic blocks (each band at its three taps and the bands the calibration picks over 0 to vdd, 86 or 87 ring points a corner, each band's drift through -40, 27 and 125 C, the pump's currents against vctrl), band and trim chosen by the logic |
+| peaking over the same lock points (`peaking`) | tt 1.14 dB, ss_hot 0.90, ff_cold 1.34 | 2 dB | model bench, CI | as above |
 | reduction of the fundamental, 0.5 % down-spread at 800 MHz (`emi_reduction`) | tt 13.84 dB, ss_hot 13.86, ff_cold 13.81 (ideal triangle 13.80) | 12 dB (stretch 14) | model bench, CI | model with an edge table simulated in the same run at the corner (div's register and output stage, psel and pi, 800 MHz, no mismatch; table peak 1.00, 1.13 and 4.03 steps), Gaussian 100 kHz RBW |
 | jitter 10 kHz to 25 MHz at 800 MHz, tt (`jitter`) | 9.43 ps (estimate); ring starving bias 5.60, assumed supply 5.48, ring stages 3.94, bias reference 3.11, filter R 1.42, pump 0.49; pushing at the lock point 252 MHz/V | 15 ps (stretch 12) | model bench, CI | schematic `.noise` and charge kicks shaped by the loop fitted at the 800 MHz lock point (band 13, trim 3, 0.853 V); the supply term assumes 100 nV/rtHz; `doc/phase_noise.png` from the same bench at tt outside CI |
 | ratios refused by calibration (cal_err), of 65; scenarios around each corner's fit | tt 0, ss_hot 4 (15.25 to 15.625), ff_cold 0; 0 failures in 15, 16 and 15 scenarios | | model bench, CI | model fitted at the corner, logic RTL |
@@ -58,7 +58,7 @@ figure is from the schematics with estimated wire loads.
 | filter preset settling to 1 mV (`lpf_preset_settle`; `lpf_preset_settle_cold` at ss, -40 C, 1.71 V; `lpf_preset_settle_ff_hot` at ff, 125 C, 1.71 V; the project's own rows) | tt 36.79 us, ss_hot 47.17, ff_cold 28.61; 58.39; 29.67 | 81.92 us, the sequencer's wait | lpf bench, CI | schematic transistors |
 | leakage at vctrl over the taps (`lpf_leakage`, `lpf_leakage_ff_hot`, the project's own rows) | tt 0.003 nA, ss_hot 0.008, ff_cold 0.003; ff at 125 C and 1.71 V 0.008 | 15 nA | lpf bench, CI | schematic transistors |
 | filter resistance from the impedance at vctrl (`lpf_resistance`, the project's own row) | tt 12.00 kOhm, ss_hot 14.37, ff_cold 10.03 | 9.5 to 15.1 kOhm, the span over which the model bench met the bandwidth rows, widened by 5 % | lpf bench, CI | schematic transistors |
-| planted faults | logic_odd_weight: logic_bench 130 failed checks (the Icarus testbench's count; the bench stops before its fit); cp_trim_switch_to_vctrl: pump_trim_linearity 9.24 to 9.32 % at every corner; lpf_short_resistor: lpf_resistance 5.13 to 7.34 kOhm | missed rows | signoff's faults check, CI (275 s) | schematic transistors and the logic |
+| planted faults | logic_odd_weight: logic_bench 130 failed checks (the Icarus testbench's count; the bench stops before its fit); cp_trim_switch_to_vctrl: pump_trim_linearity 9.24 to 9.32 % at every corner; lpf_short_resistor: lpf_resistance 5.13 to 7.34 kOhm | missed rows | signoff's faults check, CI (224 s) | schematic transistors and the logic |
 | summing-node memory, M = 7 against 8 at 400 MHz, ss_hot | 0.19 ps | 1 ps (DR-31) | `benches/interp/pchg_memory.sp` | schematic transistors |
 | interp bench's edges against slots at a 5 ps step, 16 codes, ss_hot | 400 MHz 0.038, 800 MHz 0.049 steps (both code 255; run of commit 4b6c430) | 0.05 steps | `make interp-check` | schematic transistors |
 
@@ -203,34 +203,34 @@ path is the calibration, the balance run and run A in series, and run A's 17 cyc
 than the judgement needs. Alone on the machine (load about 8, commit e27ce4a) tt took 27.80
 minutes.
 
-The CI run of commit 1f75860 on a clean clone (8 cores, empty HOME) took 93.9 minutes and
-673.3 core-minutes (user and system time of the whole `.ci/run`), and ended SIGNOFF OPEN with
-every failure on the pending list: about 4 minutes of build and tests, 84.7 minutes of
-`signoff run`'s spec check and 4.6 minutes of its faults check, with all three planted faults
-in the configuration. During that run the model bench's processes were lowered from nice 19 to
-nice 5 by hand, as commit ce1a231 now does in the bench itself. Each bench prints its wall minutes and
-the user and system time of its child processes (`bench_minutes`, `core_minutes`).
+The CI run of commit b3b59e4 on a clean clone (8 cores, empty HOME) took 92.1 minutes and
+657.0 core-minutes (user and system time of the whole `.ci/run`), and ended SIGNOFF OPEN with
+every failure on the pending list: about 7 minutes of build and tests, 81.2 minutes of
+`signoff run`'s spec check and 3.7 minutes of its faults check, with all three planted faults
+in the configuration. Each bench prints its wall minutes and the user and system time of its
+child processes (`bench_minutes`, `core_minutes`).
 
 | bench | corner | minutes | core-minutes |
 |---|---|---:|---:|
-| loop | tt / ss_hot / ff_cold | 41.6 / 40.5 / 51.5 | 44.1 / 42.8 / 58.0 |
-| osc | tt / ss_hot / ff_cold | 20.1 / 20.4 / 21.8 | 18.2 / 18.6 / 20.4 |
-| model | tt / ss_hot / ff_cold | 25.9 / 25.6 / 27.2 | 65.3 / 63.7 / 75.5 |
-| interp | ss_hot, samples 1 to 8 | 24.0 to 47.4 | 20.2 to 25.7, 181.1 in all |
-| pump | tt / ss_hot / ff_cold; ff_cold at 125 C, 1.71 V | 19.9 / 6.2 / 7.6; 3.0 | 3.0 / 2.6 / 6.7; 2.2 |
-| lpf | five corners and crossings | 1.0 to 1.2 | 0.4 to 0.5 |
-| logic | none (fit at tt and scenarios) | 15.1 | 41.6 |
-| faults: pump, lpf, logic | as their rows | 0.5 to 3.3 | 0.4 to 8.2 |
+| loop | tt / ss_hot / ff_cold | 29.2 / 27.8 / 42.1 | 55.3 / 52.1 / 75.5 |
+| osc | tt / ss_hot / ff_cold | 29.2 / 30.8 / 31.3 | 16.2 / 17.4 / 18.9 |
+| model | tt / ss_hot / ff_cold | 13.0 / 14.3 / 13.0 | 49.9 / 46.1 / 54.8 |
+| interp | ss_hot, samples 1 to 8 | 37.7 to 46.9 | 22.0 to 25.7, 197.4 in all |
+| pump | tt / ss_hot / ff_cold; ff_cold at 125 C, 1.71 V | 5.9 / 5.2 / 6.9; 1.6 | 3.1 / 2.8 / 7.3; 2.1 |
+| lpf | five corners and crossings | 0.7 to 0.9 | 0.3 to 0.5 |
+| logic | none (fit at tt and scenarios) | 10.6 | 26.7 |
+| faults: pump, lpf, logic | as their rows | 0.4 to 2.7 | 0.4 to 6.7 |
 
-signoff starts at most eight bench runs at once, in the order of the rows, so the osc and loop
-benches' three corners and the interpolator's first samples start first, and the model, pump,
-filter and logic benches wait for their slots. The model bench started 45 minutes into the spec
-check and the logic bench 70 minutes in, so those two set its length. The run is over the 75
-minutes budgeted (pending row ci_time): the model bench's fitted curves (146 ring points a
-corner) and the logic bench's own fit at tt add about 150 core-minutes against the run of
-commit cf9b8ba (54.6 minutes, 390.6 core-minutes), and the quiet ring bias's core decks keep
-gmin stepping, which lengthens the loop bench at ff_cold. A shorter run would come first from
-ring points cut to what the calibration reads, and from a loop bench of fewer transistor cycles.
+signoff starts at most eight bench runs at once, in the order of the rows, and most runs hold
+two to six ngspice processes, so the machine ran at a load of 15 to 21 for most of the spec
+check and its length follows the sum of the core-minutes: about 630 in the spec check, against
+about 80 minutes of eight cores. The run is over the 75 minutes budgeted (pending row ci_time).
+Against the run of commit 1f75860 (93.9 minutes, 673.3 core-minutes), the model bench's ring
+points cut from 146 to 86 or 87 saved about 55 core-minutes and the logic bench's fit about 15,
+while the loop bench's balance run and second transistor run added about 38 and the osc bench's
+wall time rose from about 20 to 30 minutes on the more loaded machine. The largest costs are now
+the interpolator's eight samples (197 core-minutes), the loop bench (183) and the model bench
+(151).
 
 ## Layout of the repository
 
