@@ -256,7 +256,7 @@ static phase errors. Device counts are before the output buffer's load copies we
   not hold, so the bench prints the dip and the model leaves it out.
 - **Where the loop bench's time goes.** Every deck of the whole core holds about 1.7 GB, and one
   reference period on transistors costs 36 to 56 s of one ngspice thread at tt with the machine's
-  load (calibration, balance and transistor runs of the two tt runs below). The critical path is the calibration, the balance run (10 reference
+  load (calibration, balance and transistor runs of the two tt runs named above). The critical path is the calibration, the balance run (10 reference
   periods, beside the 250-cycle settling run of about the same length) and run A (22 periods).
   Core decks now write a binary rawfile (88 MB for the tt settling run, against 388 MB of wrdata
   text in the CI run of 1f75860), but ngspice's own analysis took 9.90 of that run's 9.92 minutes, so its time is
