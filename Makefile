@@ -156,7 +156,11 @@ interp-check: netlists
 # the project's tests: the logic's own bench, then signoff on every configuration
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: all test-logic test-model test-benches
+# build and the short tests in parallel on the idle machine, each target's output kept together
+TEST_JOBS ?= 8
+
+test:
+	$(MAKE) --no-print-directory -j$(TEST_JOBS) -O all test-logic test-model test-benches
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "test: signoff run $$config"; \

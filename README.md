@@ -77,7 +77,8 @@ make            # netlist the ten schematics, build the logic for d_cosim and th
 make test       # the logic's, model's and benches' own tests, then signoff run on every configuration
 ```
 
-`make test` is what CI (`.ci/run`) runs after installing what is missing. `signoff run` prints a
+`make test` is what CI (`.ci/run`) runs after installing what is missing. It builds and runs the
+short tests eight jobs at once (`TEST_JOBS`), then runs sign-off. `signoff run` prints a
 verdict as its last line: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is listed in `signoff/pending`.
 
