@@ -51,9 +51,19 @@ FIRST_MARGIN = 4e-9
 # the step there through their truncation error. The divider deck keeps a plain 10 ps maximum.
 # Note that code decks at a plain 5 ps step are still up to 0.054 steps from the slot reference,
 # whose precharge is finite, so a finer step does not bring the check lower.
-COARSE_STEP = 60e-12
+COARSE_STEP = {400: 200e-12, 800: 60e-12}
 PACER_HZ = 11e9
 WINDOW_LEAD = 0.2e-9
+
+# The flop, d and ae/ao edges in the first ns of the window need the 9 ps step at both
+# frequencies: a window opened 0.3 ns later moved 800 MHz edges by 0.27 steps. On the summing
+# node's slow ramp after them the 400 MHz edges keep the check with longer steps, so there the
+# pacer's amplitude decays with a 1.4 ns time constant and the step before the window may reach
+# 200 ps. The 800 MHz decks stay as they were, because the model bench's table uses them and
+# every change tried there (a decaying pacer, 200 ps before the window, trtol 7) took the check
+# over 0.05. A pacer at half the frequency at 400 MHz, the same step in steps of T/256 as at
+# 800 MHz, left edges 0.087 steps off.
+PACER_DECAY = {400: 0.7e9, 800: 0}
 MAX_STEP = 10e-12
 CHECK_CODES = list(range(0, 256, 17))
 # the divider's own count at each frequency sets the reference's slot, and with it the precharge
@@ -225,8 +235,8 @@ def pacer_lines():
     return lines
 
 
-def pacer_start(start):
-    return ["alter @vpace%d[sin] = [ 4 1 %g %.6e 0 %d ]" % (k, PACER_HZ, start, 60 * k) for k in range(3)]
+def pacer_start(start, decay):
+    return ["alter @vpace%d[sin] = [ 4 1 %g %.6e %g %d ]" % (k, PACER_HZ, start, decay, 60 * k) for k in range(3)]
 
 
 # fb's record of one code in one session
@@ -258,8 +268,8 @@ def code_deck(env, codes, mhz, title, session, margin=STOP_MARGIN):
             if level != levels[name] or n == 0:
                 ctl.append("alter v%s dc = %g" % (name, level * vdd))
         levels = code_levels(code)
-        ctl += pacer_start((PHASE_START + (code >> 5) / 8) * period - WINDOW_LEAD)
-        ctl.append("tran 2p $&stopv 0 %.3e" % COARSE_STEP)
+        ctl += pacer_start((PHASE_START + (code >> 5) / 8) * period - WINDOW_LEAD, PACER_DECAY[mhz])
+        ctl.append("tran 2p $&stopv 0 %.3e" % COARSE_STEP[mhz])
         ctl.append("let tr = -1")
         ctl.append("meas tran tr when v(fb)=%g rise=1" % (vdd / 2))
         ctl.append("echo edge %d $&tr" % code)

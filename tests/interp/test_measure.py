@@ -195,6 +195,11 @@ opens = [float(line.split()[7]) for line in deck.splitlines() if line.startswith
 check("deck: code 0's window at 1.675 ns", len(opens) == 2 and abs(opens[0] - 1.675e-9) < 1e-15)
 check("deck: code 255's window at 2.76875 ns", len(opens) == 2 and abs(opens[1] - 2.76875e-9) < 1e-15)
 check("deck: every code's fb recorded", deck.count("wrdata s_800_0_fb_") == 2)
+decays = {line.split()[8] for line in deck.splitlines() if line.startswith("alter @vpace")}
+check("deck: the 800 MHz pacer holds its amplitude", decays == {"0"} and "tran 2p $&stopv 0 6.000e-11" in deck)
+slow = interp.code_deck(fake, [0, 255], 400, "title", "s_400_0")
+decays = {line.split()[8] for line in slow.splitlines() if line.startswith("alter @vpace")}
+check("deck: the 400 MHz pacer decays in 1.4 ns", decays == {"7e+08"} and "tran 2p $&stopv 0 2.000e-10" in slow)
 
 print("%d failures" % failures)
 sys.exit(1 if failures else 0)
