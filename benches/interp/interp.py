@@ -45,17 +45,18 @@ TRTOL = 1
 STOP_MARGIN = 150e-12
 FIRST_MARGIN = 4e-9
 
-# Steps of up to 60 ps are taken until shortly before the selected phase's flop edge and about
-# 9 ps from there to fb's edge. ngspice has one maximum step for a whole transient, so three
-# sines 60 degrees apart, each on a capacitor tied to nothing else, start at the window and hold
-# the step there through their truncation error. The divider deck keeps a plain 10 ps maximum.
-# Note that code decks at a plain 5 ps step are still up to 0.054 steps from the slot reference,
-# whose precharge is finite, so a finer step does not bring the check lower.
+# Steps of up to 60 ps (200 ps at 400 MHz) are taken until shortly before the selected phase's
+# flop edge and about 9 ps from there on. ngspice has one maximum step for a whole transient,
+# so three sines 60 degrees apart, each on a capacitor tied to nothing else, start at the
+# window and hold the step there through their truncation error. The divider deck keeps a
+# plain 10 ps maximum. Note that code decks at a plain 5 ps step are still up to 0.054 steps
+# from the slot reference, whose precharge is finite, so a finer step does not bring the check
+# lower.
 COARSE_STEP = {400: 200e-12, 800: 60e-12}
 PACER_HZ = 11e9
 WINDOW_LEAD = 0.2e-9
 
-# The flop, d and ae/ao edges in the first ns of the window need the 9 ps step at both
+# The flop, d and ae/ao edges in the first 1.2 ns of the window need the 9 ps step at both
 # frequencies: a window opened 0.3 ns later moved 800 MHz edges by 0.27 steps. On the summing
 # node's slow ramp after them the 400 MHz edges keep the check with longer steps, so there the
 # pacer's amplitude decays with a 1.4 ns time constant and the step before the window may reach

@@ -60,7 +60,7 @@ figure is from the schematics with estimated wire loads.
 | filter resistance from the impedance at vctrl (`lpf_resistance`, the project's own row) | tt 12.00 kOhm, ss_hot 14.37, ff_cold 10.03 | 9.5 to 15.1 kOhm, the span over which the model bench met the bandwidth rows, widened by 5 % | lpf bench, CI | schematic transistors |
 | planted faults | logic_odd_weight: logic_bench 130 failed checks (the Icarus testbench's count; the bench stops before its fit); cp_trim_switch_to_vctrl: pump_trim_linearity 9.24 to 9.32 % at every corner; lpf_short_resistor: lpf_resistance 5.13 to 7.34 kOhm | missed rows | signoff's faults check, CI (224 s) | schematic transistors and the logic |
 | summing-node memory, M = 7 against 8 at 400 MHz, ss_hot | 0.19 ps | 1 ps (DR-31) | `benches/interp/pchg_memory.sp` | schematic transistors |
-| interp bench's edges against slots at a 5 ps step, 16 codes, ss_hot | 400 MHz 0.038, 800 MHz 0.049 steps (both code 255; run of commit 4b6c430) | 0.05 steps | `make interp-check` | schematic transistors |
+| interp bench's edges against slots at a 5 ps step, 16 codes, ss_hot | 400 MHz 0.034, 800 MHz 0.049 steps (both code 255; run of commit 8b5b662) | 0.05 steps | `make interp-check` | schematic transistors |
 
 The rows of the specification that are not met yet, and the parts not built yet, are listed
 with their reasons in `signoff/pending`, which CI prints.
@@ -87,8 +87,8 @@ that failed is listed in `signoff/pending`.
 | `make test-model` | the real-number model's known answers, its step and lock runs, the model bench's testbench, and the logic's scenarios around the model (Verilator) |
 | `make test-benches` | the short tests of the benches' measurement code and of `budget/` |
 | `make logic-figures` | the logic bench's figures: reset unknowns from Icarus, then failures and scenarios around the model, which it fits at tt from the schematics in the same run (about 50 core-minutes; it stops before the fit when the Icarus testbench fails) |
-| `make interp-tt` | the interp bench at tt without mismatch, schematic (not timed at tt since the bench was rewritten; sample 1 at ss_hot cost 32.2 core-minutes beside other runs) |
-| `make interp-check` | the interp bench's edges on 16 codes at 400 and 800 MHz, ss_hot, against slots of the divider's own count at a 5 ps step (about 12 core-minutes, 6 minutes with two sessions) |
+| `make interp-tt` | the interp bench at tt without mismatch, schematic (not timed at tt since the bench was rewritten; sample 1 at ss_hot cost 15.3 core-minutes beside other runs at commit 8b5b662) |
+| `make interp-check` | the interp bench's edges on 16 codes at 400 and 800 MHz, ss_hot, against slots of the divider's own count at a 5 ps step (7.6 core-minutes, 3.9 minutes with two sessions, at commit 8b5b662) |
 | `make cosim-smoke` | ten reference cycles of the loop-run logic in ngspice's co-simulation |
 
 While designing, run one bench at one corner:

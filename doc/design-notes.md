@@ -693,6 +693,49 @@ fixed-seed mismatch sample a run. Figures below are schematic, ss_hot, `signoff 
   0.98 steps (code 255), the phase spacing errors +0.63 to +0.66 steps on d1 to d3 and d5 to d7,
   0 on d0 and d4, and -0.68 on d8, 14.9 core-minutes; emi_reduction 13.84 dB with it, as with the former
   committed table.
+- **Where the 400 MHz cost is.** In the CI run of b3b59e4 the 400 MHz sessions of sample 1
+  took 2.6 times the wall time of the 800 MHz ones, but they ran while all eight samples
+  shared the cores. Run on the check's 16 codes outside sign-off, one session a frequency, a
+  400 MHz code took 607 time points and 1946 Newton iterations (1.9 s of transient) against
+  543 and 1752 (1.8 s) at 800 MHz, so 400 MHz is about half of a sample's cost. In the 400 MHz decks the edge comes
+  about 2.9 ns after the selected flop edge, as at 800 MHz, and d, ae and ao switch in the
+  first 1.2 ns of it.
+- **A cheaper 400 MHz deck.** Each idea below was tried on the check's code decks alone,
+  outside sign-off, against the slot reference of a `make interp-check` run. The table gives
+  the check's worst edge at 400 MHz, then at 800 MHz where those decks changed.
+
+  | change | check (steps) | iterations a code |
+  |---|---|---|
+  | none | 0.038, 0.049 | 1946, 1752 |
+  | pacer at 5.5 GHz at 400 MHz (its step equal to 800 MHz's in steps of T/256) | 0.087 | 1490 |
+  | pacer at 7 GHz at 400 MHz | 0.066 | 1581 |
+  | window opened 0.1 ns after the flop edge | 0.094, 0.264 | 1923, 1725 |
+  | window opened 1.0 ns after the flop edge | 0.078, 0.409 | 1808, 1596 |
+  | trtol 7 with the pacer at 21 GHz | 0.039, 0.056 | 1816, 1714 |
+  | 200 ps largest step, pacer unchanged | 0.037, 0.054 | 1826, 1705 |
+  | pacer decaying in 2 ns | 0.031, 0.056 | 1657, 1455 |
+  | pacer decaying in 1 ns | 0.050, 0.086 | 1498, 1312 |
+  | pacer decaying in 1.4 ns, 200 ps largest step | 0.034 | 1462 |
+  | pacer at 22 GHz at 800 MHz | 800 MHz 0.064 | 800 MHz 2831 |
+
+  The 1.4 ns row is kept. On the summing node's slow ramp the pacer's sines decay with
+  a 1.4 ns time constant, and up to the window the step may reach 200 ps. `make interp-check`
+  at commit 8b5b662 reads 0.034 steps at 400 MHz and 0.049 at 800 MHz (both code 255), 7.6
+  core-minutes. The 800 MHz decks are unchanged to the byte, so the model bench's edge table
+  and emi_reduction do not move. Note that the finer 800 MHz pacer read worse, not better:
+  the 800 MHz figure sits at the slot reference's floor near 0.05 steps, and every change
+  tried there went over the limit.
+- **Sample cost with the 400 MHz deck.** `signoff sim` at ss_hot, samples 1 and 2, commit
+  8b5b662, beside other runs (load 5 to 13): 15.3 and 15.7 core-minutes, 8.2 and 9.2
+  minutes. Sample 1 reads INL 1.050 steps at 400 MHz (code 194) and 2.081 at 800 MHz, DNL
+  0.165 and 0.310, sample 2 0.703 and 1.142 (CI 0.685 and 1.142). Against CI's sample 1 the
+  400 MHz edges moved by 0.071 steps on average and 0.103 at most, and the INL by at most
+  0.032 steps (code 221). The 800 MHz tables are the same to the last digit. A 400 MHz code now averages 384 time points in these
+  sessions against 525 in CI's. The former decks, run the same way just after on sample 1,
+  gave CI's figures exactly and took 17.1 core-minutes (8.8 minutes); their 400 MHz sessions
+  took 502 s of wall time against 373 s now, the unchanged 800 MHz ones 525 s against 547 s.
+  A sample costs about 10 % less, which at CI's load would be about 22 of its 24.6
+  core-minutes, still over the 15 wanted. The 800 MHz half is now the larger part of the cost.
 - **Open: the interpolator bows by 4 steps at ff_cold.** In the CI run of this landing the
   model bench's 800 MHz tables (no mismatch) peaked at 0.98 steps at tt (code 255) and 1.13 at
   ss_hot (code 0), but at 3.99 steps at ff_cold: the error falls from -1.67 steps at code 0 to
