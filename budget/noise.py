@@ -35,7 +35,7 @@ OFFSET_RUNS = {f"{node}_{side}": (node, sign * OFFSET_STEP) for node in OFFSET_N
 SUPPLY_STEP = 0.05
 STANDALONE_RUNS = {"vctrl_low": ("vctrl", -OFFSET_STEP), "vctrl_high": ("vctrl", OFFSET_STEP),
                    "vdd_low": ("vdd", -SUPPLY_STEP), "vdd_high": ("vdd", SUPPLY_STEP)}
-RING_FROM = 50e-9
+RING_FROM = 20e-9
 # assumed, not measured: white supply noise on the ring's vdd, and the reference's phase noise
 SUPPLY_NOISE = 100e-9
 REFERENCE_FLOOR_DBC = -150.0
@@ -45,7 +45,7 @@ KICK_CHARGE = 2e-15
 KICK_WIDTH = 10e-12
 KICKS = 20
 KICK_SPACING = 5 + 1 / KICKS
-KICK_START = 60e-9
+KICK_START = 35e-9
 RING_PERIOD_GUESS = 1 / 794e6
 GUARD_CYCLES = 2
 

@@ -47,13 +47,13 @@ RUNS_AT_ONCE = 3                  # ngspice runs at once for the blocks and the 
 PATH_COUNT = 8                    # divider count of the path run
 PATH_CODE = 16                    # code of the path run: index 0, 16 slices on ao
 PATH_BAND = 13
-PATH_STOP = 46e-9
+# fb's delay from its edges after 14 ns: two or three at each corner, each within 0.2 ps of the next
+PATH_STOP = 38e-9
 PATH_FROM = 14e-9
 PUSH_STEP = 0.05                  # vdd moved this far each way for the pushing
 DRIFT_TEMPS = (-40, 27, 125)      # the osc bench's temperatures for the drift
 PUMP_TRIMS = (0, 8, 16, 24, 31)   # trims of the pump's DC sweep; the calibration picks any of them
-PUMP_STEP = 0.01                  # the DC sweep's step in vctrl
-PUMP_POINTS = 61                  # pump shares written at vdd k / 60
+PUMP_POINTS = 61                  # pump shares written at vdd k / 60, the DC sweep's own points
 # Ratios the model refuses at each corner with a cal_err that the pending list names (its
 # calibration_coverage row); keep the two lists alike.
 PENDING_CAL_ERR = {"ss_hot": (15.25, 15.375, 15.5, 15.625)}
@@ -64,6 +64,11 @@ FIT_RUNS = 3                      # ngspice runs at once of a fit-only run, whic
 TAU_PRESET = 5.2e-6               # lpf bench, tt, schematic: taps settle to 1 mV in about 36 us
 TB_BENCH = ROOT / "build/model/tb_bench/tb_bench"
 JITTER_CORNERS = ("tt",)
+# Ring points are timed from 15 ns, not from the osc bench's 60 ns. On every ring point of the CI
+# run of b3b59e4 the same four edges counted from 15 ns read within 0.016 % of those from 60 ns
+# at each corner (0.1 % from 8 ns), and a point costs a third to two thirds as much. The pool
+# sizes a point expected short from its neighbours, since ss_hot's slow bands fall below the guess.
+RING_START = 15e-9
 
 
 def say(message):
@@ -271,7 +276,7 @@ def ring_pool(corner, points, tag="ring"):
     band first, the curve points ahead of the rest; the caller opens the sessions."""
     osc_corner = osc_bench.Corner(argparse.Namespace(corner=corner.name, vdd=corner.vdd, temp=corner.temp,
                                                      header=corner.header_file, workdir=str(corner.dir)))
-    pool = osc_bench.Pool(osc_corner, tag)
+    pool = osc_bench.Pool(osc_corner, tag, RING_START, sized=True)
     ordered = sorted(points, key=lambda p: (-p["band"], -p["vctrl"]))
     pool.add([p for p in ordered if p["use"] == "line"], 0)
     pool.add([p for p in ordered if p["use"] != "line"], 1)
@@ -350,7 +355,8 @@ vpd pd 0 0
 vsweep vc 0 {vdd / 2:.4f}
 {chr(10).join(lines)}
 .control
-dc vsweep 0 {vdd:.4f} {PUMP_STEP:g}
+dc vsweep 0 {vdd:.4f} {vdd / (PUMP_POINTS - 1):.6g}
+rusage all
 wrdata {data} {' '.join(probes)}
 .endc
 .end
@@ -473,6 +479,7 @@ cload clk_out 0 100f
 .tran 20p {PATH_STOP:.4e} 0 {loop_bench.MAX_STEP}
 .control
 run
+rusage all
 wrdata {data} v(xcore.fb) v(xcore.q) v(xcore.ph0) {codes}
 .endc
 .end

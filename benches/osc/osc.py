@@ -32,6 +32,7 @@ TARGET = 800e6
 START = 60e-9
 EDGES = 4                      # ring runs: edges wanted after START
 LONGER = 2.5                   # a run short of EDGES edges is made again with its guess divided by this
+SIZED = 0.9                    # a sized pool's guess for a point expected short, as a share of the estimate
 # Largest step. At -40 C a 30 ps step took 12 to 15 Newton iterations a point against 6 at 20 ps,
 # which halves the ff_cold bench; band 15 at the window's top still reads 0.25 % higher at 15 ps.
 TMAX = 20e-12
@@ -397,11 +398,11 @@ def guess(band, corner):
     return 240e6 * (1.07 ** band)
 
 
-def stops(point):
+def stops(point, start=START):
     """A point's run length, and the longer one it gets when the first holds too few edges; rounded
     as the deck prints them, since each is also the end of that run's measurement."""
-    first = START + EDGES / point["guess"] + 0.5e-9
-    second = START + EDGES / (point["guess"] / LONGER) + 0.5e-9
+    first = start + EDGES / point["guess"] + 0.5e-9
+    second = start + EDGES / (point["guess"] / LONGER) + 0.5e-9
     return float(f"{first:.4e}"), float(f"{second:.4e}")
 
 
@@ -409,8 +410,9 @@ class Session:
     """One ngspice process in pipe mode on the ring netlist; each point is sent to it as commands, so
     that the netlist and models are read once and points can be handed out one at a time."""
 
-    def __init__(self, corner, name):
+    def __init__(self, corner, name, start=START):
         self.corner, self.name, self.marks, self.count = corner, name, 0, 0
+        self.start = start
         deck = corner.dir / f"{name}.sp"
         deck.write_text(ring_netlist(corner) + "\n.end\n")
         start_file(corner)
@@ -456,20 +458,20 @@ class Session:
         """A point's frequency over the same edges as a run of its first length, or of its second where
         the first holds fewer than EDGES: run to the first length, and again to the second if short,
         or run once to the second length where the point is expected to fall short."""
-        first, second = stops(point)
+        first, second = stops(point, self.start)
         tag = f"{self.name}_{self.count}"
         self.count += 1
         level = point["vdd"] / 2
         t, v = self.run(point, second if long_first else first, f"{tag}.dat")
         try:
-            return measure.frequency(t, v, level, START, least_edges=EDGES, end=first)
+            return measure.frequency(t, v, level, self.start, least_edges=EDGES, end=first)
         except MeasureError as error:
             short = error
         if not long_first:
             say(f"osc: {tag} ran short ({short}); running it again to {second * 1e9:.1f} ns")
             t, v = self.run(point, second, f"{tag}x.dat")
         try:
-            return measure.frequency(t, v, level, START, least_edges=EDGES, end=second)
+            return measure.frequency(t, v, level, self.start, least_edges=EDGES, end=second)
         except MeasureError as error:
             raise MeasureError(f"{tag} (band {point['band']}, vctrl {point['vctrl']:.3f} V, {point['temp']:g} C, "
                                f"vdd {point['vdd']:.3f} V): {error}")
@@ -491,10 +493,11 @@ class Session:
 class Pool:
     """Ring sessions that take points from one queue, lowest rank first. A point whose period, from
     the finished points at the same vctrl, temperature and vdd, gives fewer than EDGES - 0.5 edges in
-    its first length runs once to its second length instead of twice."""
+    its first length runs once to its second length instead of twice, or in a sized pool to a first
+    length set from that period."""
 
-    def __init__(self, corner, tag):
-        self.corner, self.tag = corner, tag
+    def __init__(self, corner, tag, start=START, sized=False):
+        self.corner, self.tag, self.start, self.sized = corner, tag, start, sized
         self.queue, self.count, self.sessions, self.threads = [], 0, [], []
         self.periods = {}
         self.failure = None
@@ -502,7 +505,7 @@ class Pool:
 
     def open(self, count):
         for _ in range(count):
-            session = Session(self.corner, f"{self.tag}{len(self.sessions)}")
+            session = Session(self.corner, f"{self.tag}{len(self.sessions)}", self.start)
             self.sessions.append(session)
             thread = threading.Thread(target=self.work, args=(session,), daemon=True)
             self.threads.append(thread)
@@ -549,11 +552,15 @@ class Pool:
     def key(self, p):
         return round(p["vctrl"], 6), p["temp"], round(p["vdd"], 6)
 
-    def long_first(self, p):
+    def expected_period(self, p):
         known = self.periods.get(self.key(p), {})
-        if len(known) < 2:
+        return measure.period_at(p["band"], known) if len(known) >= 2 else None
+
+    def long_first(self, p):
+        period = self.expected_period(p)
+        if period is None:
             return False
-        expected = (stops(p)[0] - START) / measure.period_at(p["band"], known)
+        expected = (stops(p, self.start)[0] - self.start) / period
         return expected < EDGES - 0.5
 
     def work(self, session):
@@ -564,7 +571,11 @@ class Pool:
                 point = heapq.heappop(self.queue)[2]
                 if point is None or self.failure is not None:
                     return
-                long_first = self.long_first(point)
+                long_first, sized = self.long_first(point), False
+                # a sized pool gives such a point a first length of EDGES / SIZED periods instead
+                if long_first and self.sized:
+                    point["guess"] = SIZED / self.expected_period(point)
+                    long_first, sized = False, True
             began = time.time()
             try:
                 f = session.measure(point, long_first)
@@ -575,7 +586,7 @@ class Pool:
                 return
             say(f"osc: {session.name}: band {point['band']} at {point['vctrl']:.3f} V, {point['temp']:g} C, "
                 f"vdd {point['vdd']:.3f} V: {f / 1e6:.2f} MHz in {time.time() - began:.0f} s"
-                f"{', run long at once' if long_first else ''}")
+                f"{', run long at once' if long_first else ''}{', sized from its neighbours' if sized else ''}")
             with self.changed:
                 point["f"] = f
                 self.periods.setdefault(self.key(point), {})[point["band"]] = 1 / f

@@ -1,6 +1,6 @@
 * huespan ring impulse sensitivity from charge kicks
 * cells.spice holds the bias block and a copy of the ring whose only change is one PWL
-* current source (ikick) into the node under test, 2 fC a kick, 20 kicks 5 1/20 cycles apart from 60 ns.
+* current source (ikick) into the node under test, 2 fC a kick, 20 kicks 5 1/20 cycles apart from 35 ns.
 * ibn from the bias block; point.spice sets the lock point's band and vctrl (vlock).
 * Each phase drives a divider input stage (Wn 1, Wp 2 um) and 5 fF; ph0 also the output
 * buffer's first inverter, as in the ring bench.
