@@ -557,11 +557,13 @@ class Pool:
         return measure.period_at(p["band"], known) if len(known) >= 2 else None
 
     def long_first(self, p):
+        """Whether the point's first length is expected to hold too few edges. A sized pool also
+        takes a point that may fall one edge short by its phase, since sizing it costs little."""
         period = self.expected_period(p)
         if period is None:
             return False
         expected = (stops(p, self.start)[0] - self.start) / period
-        return expected < EDGES - 0.5
+        return expected < EDGES + (0.5 if self.sized else -0.5)
 
     def work(self, session):
         while True:
