@@ -617,6 +617,93 @@ measured load beside its figures.
   the time (scratch run at tt with that run's own loop), so they run at 6 ps. A 6 ps step with
   the kicks from 35 ns gave 41.7 ps, the ring not yet settled, and was not taken.
 
+- In the CI run of b3b59e4 the model bench took 49.9, 46.1 and 54.8 core-minutes at tt, ss_hot
+  and ff_cold. Scratch copies of that run's tt decks took this much user time:
+  a ring point 15 to 18 s (86 or 87 of them a corner, and 2 more for the pushing at tt), each of
+  the four charge-kick decks 58 s, each of the four offset decks 31 s, the path deck 98 s, the
+  pump's DC sweep 83 s, the pump's phase sweep 10 s, and the bias pole, filter and taps under a
+  second each. Of the Verilator runs, each of the 65 lock runs took about 4 s (the sequencer's
+  calibration, about 38,000 reference cycles), the scenarios 154 s and each spread run 7 s. The
+  edge table, the interpolator bench's own code, took 208 + 256 + 261 + 170 s of wall time.
+- The ring points waited 60 ns for the bank's off plates, as in the osc bench, but on the quiet
+  ring bias the frequency settles much sooner. On every ring point of that CI run, the same four
+  edges counted from 15 ns read within 0.013, 0.016 and 0.012 % of those counted from 60 ns at
+  tt, ss_hot and ff_cold (worst band in the table below), which is the scatter of a four-edge
+  window, and within 0.1 % already from 8 ns. Fix: the model bench times its ring points from
+  15 ns. Band 15 at vlo then takes 5 s instead of 18 s and band 0 at vhi 9 s instead of 15 s
+  (tt, scratch decks). The osc bench keeps 60 ns.
+
+  | band | tt (%) | ss_hot (%) | ff_cold (%) |
+  |---:|---:|---:|---:|
+  | 0 | 0.003 | 0.003 | 0.001 |
+  | 1 | 0.001 | 0.003 | 0.001 |
+  | 2 | 0.001 | 0.002 | 0.002 |
+  | 3 | 0.006 | 0.004 | 0.001 |
+  | 4 | 0.002 | 0.002 | 0.004 |
+  | 5 | 0.003 | 0.005 | 0.003 |
+  | 6 | 0.003 | 0.006 | 0.002 |
+  | 7 | 0.001 | 0.002 | 0.005 |
+  | 8 | 0.004 | 0.002 | 0.002 |
+  | 9 | 0.007 | 0.008 | 0.003 |
+  | 10 | 0.004 | 0.007 | 0.001 |
+  | 11 | 0.009 | 0.012 | 0.006 |
+  | 12 | 0.007 | 0.010 | 0.010 |
+  | 13 | 0.013 | 0.016 | 0.008 |
+  | 14 | 0.012 | 0.014 | 0.010 |
+  | 15 | 0.008 | 0.014 | 0.012 |
+
+- At ss_hot the slow bands run below the ring pool's frequency guess, so about 20 points a run
+  fell one edge short and were run again, or were run at once to 2.5 times their first length.
+  Fix: the model bench's pool gives a point whose first length may hold fewer than 4.5 periods,
+  by its neighbours' periods at the same vctrl, temperature and supply, a first length of
+  4 / 0.9 of those periods. The final ss_hot run had no point run again.
+- The pump's DC sweep solves ten bias blocks every 10 mV, and at every point of the sweep the
+  bias block's Newton iteration fails and dynamic gmin stepping takes over (also with `itl2` at
+  300 or with `noopiter`), about 0.45 s a point. Fix: the sweep steps on the 61 points of the
+  grid that the parameter file takes (vdd / 60), 25 s instead of 83 s. The shares at tt are
+  unchanged; at ss_hot and ff_cold they are the sweep's own points instead of interpolated
+  between 10 mV points.
+- The path deck ran to 46 ns. From the second fb edge on, every edge gives the same delay
+  within 0.2 ps (2400.0, 3008.4 and 1865.4 ps at tt, ss_hot and ff_cold). Fix: 38 ns, which
+  leaves two or three edges after 14 ns, 83 s instead of 98 s.
+- The jitter budget's offset decks ran 90 ns and counted from 50 ns. On the CI run's four decks
+  the gains on vbp and vbn from 20 to 40 ns are within 0.01 MHz/V of those from 50 to 90 ns.
+  Fix: 40 ns, 16 s instead of 31 s a deck. The charge kicks start at 35 ns instead of 60 ns,
+  49 s instead of 58 s a deck. The note above turned 35 ns down on the ring of that time, which
+  had not yet settled. On the quiet bias the ring-stages term reads 3.83 ps with the kicks from
+  60 ns and from 35 ns (two `signoff sim` runs at tt), and the kick fit's rms residual rises
+  from about 15.5 to 17.5 fs.
+- Result, every block a schematic, commit 90825ff with `signoff sim` at each corner in turn on a
+  shared machine at load 7 to 14 (the CI run of b3b59e4 before the slash):
+
+  | figure | tt | ss_hot | ff_cold |
+  |---|---|---|---|
+  | bw_min_mhz | 1.634 / 1.633 | 1.663 / 1.662 | 1.807 / 1.807 |
+  | bw_max_mhz | 2.208 / 2.208 | 2.436 / 2.437 | 2.646 / 2.647 |
+  | peaking_max_db | 1.143 / 1.144 | 0.904 / 0.904 | 1.341 / 1.341 |
+  | emi_reduction_db | 13.84 / 13.84 | 13.86 / 13.86 | 13.81 / 13.81 |
+  | cal_err_ratios | 0 / 0 | 4 / 4 | 0 / 0 |
+  | lock_points_failed, scenario_failures | 0, 0 / 0, 0 | 0, 0 / 0, 0 | 0, 0 / 0, 0 |
+  | jitter_ps (estimate) | 9.43 / 9.37 | | |
+  | core-minutes | 49.9 / 40.3 | 46.1 / 37.9 | 54.8 / 48.6 |
+  | minutes | 13.0 / 14.4 | 14.3 / 14.1 | 13.0 / 21.2 |
+
+  Every ring point moved by at most 0.014, 0.016 and 0.011 % against the CI run. The jitter
+  moved because the lock point's vctrl moved by 18 uV (0.853438 to 0.853456 V), and the kick
+  fit's mean sensitivity moves by several per cent with it (ring stages 3.94 to 3.83 ps),
+  which is the estimate's own scatter. Core-minutes on this machine rise with its load: the
+  edge table's sessions took 524 to 642 s at ff_cold against 206 to 245 s in CI. Held to three
+  cores (taskset), the same bench took 34.5 core-minutes at tt and 33.0 at ss_hot, 15.4 and 13.1
+  less than in CI.
+- Run side by side on the same machine, eight ring points at tt (bands 0, 5, 10 and 15 at vlo
+  and vhi, one ngspice session each way) took 125.2 s of user time timed from 60 ns and 47.2 s
+  from 15 ns, about 10 s less a point, with every frequency within 0.004 %. Over 86 to 88 points
+  that is about 14 core-minutes a corner, and the path deck and DC sweep about 1 more (2 more
+  at tt with the offset and kick decks).
+- The logic bench's fit uses the same code: `make logic-figures` took 6.3 minutes and 13.5
+  core-minutes (the fit 3.7 and 10.8) with 0 failures in 15 scenarios, against 10.6 and 26.7 in
+  the CI run of b3b59e4.
+
 ## Divider, selector and interpolator (second cut)
 
 - **A tap net shorted a counter flop.** The new q tap was named `qb`, already the q-hold
