@@ -25,11 +25,12 @@ DRIFT_BANDS = (0, 15)
 KVCO_STEP = 0.25               # gain taken over vmid +/- this, the calibration taps
 PUSH_STEP = 0.05               # vdd moved by this much each way for the pushing figure
 TARGET = 800e6
-# Ring runs count their edges from START. The bank's off plates are pulled up by a small current
-# on vbp, so the ring runs fast after the operating point and slows as they settle, slowest at low
-# vctrl. Band 15 at the window's low end came within 0.05 % of its 60 to 80 ns frequency from 46 ns
-# at tt, 50.5 ns at ss_hot and 40 ns at ff_cold, having read 2.3 to 2.8 % fast from 2 ns.
-START = 60e-9
+# Ring runs count their edges from START. On the ring before its off plates got their gated
+# pull-ups, band 15 at the window's low end read 2.3 to 2.8 % fast from 2 ns and needed 40 to
+# 50 ns to come within 0.05 %. On today's ring every point of the model bench (each band's taps
+# and vmid at -40 and 125 C) read within 0.016 % from 15 ns of its frequency from 60 ns at every
+# corner, so the bench counts from 15 ns.
+START = 15e-9
 EDGES = 4                      # ring runs: edges wanted after START
 LONGER = 2.5                   # a run short of EDGES edges is made again with its guess divided by this
 SIZED = 0.9                    # a sized pool's guess for a point expected short, as a share of the estimate

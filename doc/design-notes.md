@@ -592,6 +592,14 @@ measured load beside its figures.
 - With the divider cut, a ring point's operating point at -40 C takes about 1 s (10 s with the
   whole divider, where dynamic gmin stepping failed first), so the ring decks keep gmin
   stepping.
+- **Timed from 15 ns again.** The 60 ns start was set on the ring before its off plates got
+  their gated pull-ups. On today's ring the model bench's points read within 0.016 % from 15 ns
+  of their 60 ns frequencies at every corner, so the osc bench now counts from 15 ns too.
+  `signoff sim` of the osc bench (schematic, tt alone, then ss_hot and ff_cold side by side at
+  load 9 to 14): 4.4, 6.4 and 6.8 core-minutes and 1.5, 2.2 and 2.5 minutes, against 16.2, 17.4
+  and 18.9 core-minutes in the CI run of b3b59e4. Every row's figure is unchanged; f_high moved
+  by 0.1 to 0.2 MHz, pushing at ss_hot from 326 to 327 MHz/V and the least Kvco share at
+  ff_cold from 0.645 to 0.646 per volt.
 
 ## Model bench run time
 
