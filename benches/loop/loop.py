@@ -26,15 +26,21 @@ T_REF = 1 / F_REF
 RATIO_CODE = 15 * 256 + 246          # N = 15 + 246/256, UQ5.8
 TRIM = 11                            # the idle pump's trim in the ring decks: Icp = (10 + trim) * 2 uA
 KVCO_REF = 287.4e6 / 798.05e6        # the probe's stand-in ring gain, a share of f per volt
-# accumulator's code after reset: the code falls by 10 a cycle, so 95 puts the count of 15, the
+# accumulator's code after reset: the code falls by 10 a cycle, so 75 puts the count of 15, the
 # wrap to index 7 and tsel at the seventh of the last 16 cycles of a 17-cycle transistor run
-CODE_PRESET = 95
+CODE_PRESET = 75
 STEP_LATE = 1.5e-9                   # fb starts this late against ref
 # two-run form: transistor run B starts this much later than the settled phase; the run must
 # start at least STEP_MIN away from it for its comparison with the model
 STEP_B = 200e-12
 STEP_MIN = 150e-12
-OPEN_CYCLES = 3                      # reference cycles with the loop open before it closes
+# The logic takes its presets at ref edge 1 and presents the first count of the ratio at edge 2;
+# the divider takes that count at its next reload, so from edge 3 on each ref edge lies between
+# counts a period apart, and edge 3 is the first that a period can move without sweeping it
+# across a counter edge. The loop closes there, 24 to 40 ns after the band is set, when the ring
+# runs within 0.02 % of its later rate (calibration runs at tt, ss_hot and ff_cold)
+MOVED_EDGE = 3
+OPEN_CYCLES = 1                      # reference cycles with the loop open before it closes
 LOOP_CYCLES = 60                     # full form: reference cycles with the loop closed
 # two-run form: the settling run, long enough for the filter's tail; at 150 cycles the ss_hot run
 # handed over a charge 0.11 mV above the ring's lock point, 1.1 ps of drift a cycle
@@ -55,8 +61,10 @@ BALANCE_SKIP = 1
 LAST = 16                            # cycles judged at the end
 STEADY_MAX = 2e-12                   # run A: the last 8 errors' mean against the 8 before
 STEP_LAST = 8                        # run B: cycles judged for slips and periods
-CAL_FROM = 94e-9                     # calibration runs: ring frequency from here to their end
-CAL_STOP = 134e-9                    # the transistor run's timing needs the edges to 132 ns
+# calibration runs: ring frequency from CAL_FROM to their end. The transistor runs' timing needs
+# the edges to 92 ns; at ss_hot the ring still runs 0.01 % slow between 50 and 60 ns
+CAL_FROM = 60e-9
+CAL_STOP = 100e-9
 CAL_OFFSET = 4e-3                    # the two calibration runs sit this far either side
 DRIFT_MAX = 1e-12                    # handoff drift and error slope, each a reference cycle
 # ring runs: frequency from RING_FROM to their end; the bias still pulls the period by a few
@@ -77,6 +85,7 @@ STANDIN_STEP = "25p"
 STANDINS = ["vco", "div", "creg", "psel", "pi"]   # two-run form: the settling run's behavioural blocks
 FORM = "two-run"                     # the full transistor run takes over 30 minutes a corner
 SB_PI_DELAY = 100e-12                # stand-in interpolator's delay line before fitting
+PROBE_PERIODS = 5                    # the stand-in path's probe run, loop open
 LPF_C1_NODE = "nc"                   # the filter node between R and C1
 CODE_NODES = [f"sel{k}" for k in range(8)] + ["tsel"] + [f"w{k}" for k in range(32)]
 PUMP_OFFSETS = [0.0, 0.0, 0.25e-9, -0.25e-9, 0.5e-9, -0.5e-9, 1.0e-9, -1.0e-9, 1.5e-9, -1.5e-9, 0.0]
@@ -506,7 +515,8 @@ write {data} v(ref) v(xcore.fb) v(xcore.ph0) v(xcore.q) v(vctrl) v(xcore.xlpf.{L
         return tuple(rising_edges(t, v[name], self.vdd / 2) for name in ("ref", "fb", "q"))
 
     # time the reference so that the first edge the PFD sees leads fb by step
-    def align(self, runs, step, tag):
+    @staticmethod
+    def align(runs, step, tag):
         """The closed-loop run repeats an open-loop run exactly up to one reference period,
         stretched or shortened while the loop is still open, that moves the later reference
         edges by less than a period without sweeping across a counter edge, so every count and
@@ -539,7 +549,7 @@ write {data} v(ref) v(xcore.fb) v(xcore.ph0) v(xcore.q) v(vctrl) v(xcore.xlpf.{L
             timing = self.find_timing(band, vlock, step, tag, vc1)
         delay0, shift = timing
         edges = reference_edges(delay0, shift, moved, first + cycles + 2)
-        t_close = edges[first - 2] + 2e-9
+        t_close = close_time(edges)
         t_stop = edges[first + cycles] + 1e-9
         start = time.time()
         t, v = self.simulate(band, vlock, edges, t_close, t_stop, tag, vc1)
@@ -847,9 +857,19 @@ def sequencer_trim(kvco, taps):
 
 
 def first_edges():
-    """Index of the PFD's first reference edge, and of the first edge after the moved period."""
+    """Index of the PFD's first reference edge, and of the first edge after the moved period.
+    The PFD is enabled on the ref fall inside the moved period when the two are the same edge."""
     first = OPEN_CYCLES + 2
-    return first, first - 2
+    if first < MOVED_EDGE:
+        sys.exit(f"loop: the PFD's first edge {first} comes before the moved period's edge {MOVED_EDGE}")
+    return first, MOVED_EDGE
+
+
+def close_time(edges):
+    """When loop-open falls: 2 ns after the reference edge two before the PFD's first, so that the
+    logic drops the preset switch at the next edge and enables the PFD on the ref fall after it."""
+    first, _ = first_edges()
+    return edges[first - 2] + 2e-9
 
 
 def reference_edges(delay, shift, moved, count):
@@ -1052,18 +1072,6 @@ def tail_mean(t, v, result, name, last=LAST):
     return float(np.mean(v[name][keep]))
 
 
-def open_drift(t, v, vdd, t_close):
-    """Before the loop closes: fb's drift against ref each reference cycle, over the fb edges
-    after the first counts, and the ring's frequency over the last 40 ns."""
-    fb = rising_edges(t, v["fb"], vdd / 2)
-    fb = fb[(fb > 2.5 * T_REF) & (fb < t_close + T_REF)]
-    ph0 = rising_edges(t, v["ph0"], vdd / 2)
-    ph0 = ph0[(ph0 > t_close - 40e-9) & (ph0 < t_close + T_REF)]
-    drift = float(np.mean(np.diff(fb)) - T_REF) if len(fb) >= 2 else float("nan")
-    ring = (len(ph0) - 1) / (ph0[-1] - ph0[0]) if len(ph0) >= 3 else float("nan")
-    return drift, ring, len(fb) - 1
-
-
 def full_form(corner, loop, band, vlock, cycles):
     """One closed-loop run with every block as transistors (or the chosen stand-ins)."""
     t, v, t_first, seconds = loop.run(band, vlock, cycles)
@@ -1092,9 +1100,9 @@ def probe_run(corner):
     target = loop_target()
     vstart = corner.vdd / 2
     probe = Loop(corner, STANDINS, ring_fit=(target, KVCO_REF * target, vstart))
-    first, moved = first_edges()
-    edges = reference_edges(2e-9, 0.0, moved, first + 3)
-    t, v = probe.simulate(0, vstart, edges, 1e-3, edges[first] + 0.5 * T_REF, "probe")
+    # five periods, for the median over the fb edges after the first two
+    edges = reference_edges(2e-9, 0.0, 0, PROBE_PERIODS + 3)
+    t, v = probe.simulate(0, vstart, edges, 1e-3, edges[PROBE_PERIODS] + 0.5 * T_REF, "probe")
     return path_delay(t, v, corner.vdd, 2 * T_REF)
 
 
@@ -1277,7 +1285,6 @@ def two_run_form(corner, band, vlock0, kvco, taps, cycles, transistor_cycles, st
     if held is None:
         sys.exit("loop: transistor run A: too few reference and feedback edge pairs after the loop closed")
     write_cycles(corner.dir / "transistor_a_cycles.csv", held, t, v)
-    open_drift_fb, ring_open, drift_cycles = open_drift(t, v, corner.vdd, t_first)
     _, held_gain, held_offset = correction(t, v, held)
     dip = count_dip(held)
     vctrl_lock = tail_mean(t, v, held, "vctrl")
@@ -1361,11 +1368,6 @@ def two_run_form(corner, band, vlock0, kvco, taps, cycles, transistor_cycles, st
     print(f"loop: transistor run A at {corner.name}: every block transistors, vctrl {vctrl_h:.5f} V and C1 "
           f"{vc1_h:.5f} V from the settling run, {transistor_cycles} closed cycles with fb aimed at the balance "
           f"run's zero-charge phase, {settled_phase * 1e12:.2f} ps, less the balance run's aim miss")
-    print(f"transistor_a_open_fb_drift_ps = {open_drift_fb * 1e12:.2f}")
-    print(f"loop: fb's drift in run A is its mean period less 20 ns over the {drift_cycles} open-loop periods "
-          f"after the first counts; the ring ran at {ring_open / 1e6:.3f} MHz over the last 40 ns before the "
-          f"loop closed")
-    print(f"transistor_a_open_ring_error_pct = {(ring_open / target - 1) * 100:.4f}")
     print("loop: phase error (ps), transistor run A: " + " ".join(f"{e * 1e12:.1f}" for e in held["error"]))
     print(f"transistor_a_initial_error_ps = {held['initial_error_ps']:.2f}")
     print(f"transistor_a_aim_miss_ps = {held['initial_error_ps'] - aims['a'] * 1e12:.2f}")

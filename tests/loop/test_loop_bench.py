@@ -617,6 +617,61 @@ class CalibrationEdges(unittest.TestCase):
         self.assertTrue(np.allclose(q, counter_edges(15e-12)[2][1:], atol=0.1e-12))
 
 
+def open_run(delay0, q, fb):
+    """An open-loop run's timing: ref every period from delay0, and its q and fb edges in ns."""
+    ref = delay0 + np.arange(7) * loop.T_REF
+    return delay0, list(ref), (ref, np.array(fb) * 1e-9, np.array(q) * 1e-9)
+
+
+class Timing(unittest.TestCase):
+    # counts of 8 every 10 ns until the reload after ref edge 2, then counts of the ratio
+    TT = open_run(2.122e-9, [3.400, 25.462, 35.576, 45.644, 65.753, 85.860, 105.969],
+                  [10.198, 29.468, 39.564, 50.083, 70.146, 90.205, 110.264])
+    FF = open_run(2.106e-9, [20.382, 31.580, 41.638, 51.697, 71.804, 91.911, 112.017],
+                  [25.003, 35.097, 45.153, 55.670, 75.729, 95.787, 115.843])
+
+    def test_loop_closes_after_presets(self):
+        print("loop bench: loop-open falls after the logic's presets, and the PFD's first edge is the moved one or later")
+        first, moved = loop.first_edges()
+        edges = loop.reference_edges(2e-9, -12e-9, moved, first + 3)
+        self.assertGreaterEqual(moved, 3)
+        self.assertGreaterEqual(first, moved)
+        self.assertGreater(loop.close_time(edges), edges[1] + 1e-9)
+        self.assertLess(loop.close_time(edges), edges[first - 1] - 1e-9)
+
+    def test_known_shift(self):
+        print("loop bench: the moved period puts fb 16 ps early at tt and 3 ps early at ff_cold")
+        first, _ = loop.first_edges()
+        for run, fb_first, step in ((self.TT, 50.083e-9, -16e-12), (self.FF, 55.670e-9, -3e-12)):
+            delay0, shift = loop.Loop.align([run], step, "test")
+            self.assertEqual(delay0, run[0])
+            self.assertAlmostEqual(shift, fb_first - step - run[1][first], delta=1e-15)
+
+    def test_pfd_enabled_before_fb(self):
+        print("loop bench: the ref fall that enables the PFD comes before the first compared fb edge")
+        first, moved = loop.first_edges()
+        for run, step in ((self.TT, -16e-12), (self.TT, 1.5e-9), (self.FF, -3e-12), (self.FF, 0.2e-9)):
+            delay0, shift = loop.Loop.align([run], step, "test")
+            edges = loop.reference_edges(delay0, shift, moved, first + 2)
+            enable = (edges[first - 1] + edges[first]) / 2
+            self.assertLess(enable + 1e-9, edges[first] + step)
+
+    def test_counter_edge_refused(self):
+        print("loop bench: no shift that sweeps the moved edge across a counter edge, so no timing")
+        self.assertIsNone(loop.Loop.align([self.FF], 4e-9, "test"))
+
+    def test_code_preset(self):
+        print("loop bench: the count of 15 lands at the seventh of run A's judged 16 cycles")
+        first, _ = loop.first_edges()
+        edges = np.arange(first, first + loop.TRANSISTOR_CYCLES + 1)
+        # creg holds at each fb edge the code the logic presented two reference edges before,
+        # and the logic presents the preset at edge 1 and steps it by 246 (10 down) each edge
+        codes = (loop.CODE_PRESET - 10 * (edges - 3)) % 256
+        wraps = [k for k in range(1, len(codes)) if codes[k] > codes[k - 1]]
+        self.assertEqual(len(wraps), 1)
+        self.assertEqual(wraps[0] - (len(codes) - loop.LAST), 6)
+
+
 class SequencerTrim(unittest.TestCase):
     # a gain of 468.75 MHz/V over taps 0.5 V apart counts a span of 300 in 1,024 cycles at N 16,
     # and 13 units of 300 x 4096 come nearest the logic's 4086 x 3900
