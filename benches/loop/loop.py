@@ -28,7 +28,7 @@ TRIM = 11                            # the idle pump's trim in the ring decks: I
 KVCO_REF = 287.4e6 / 798.05e6        # the probe's stand-in ring gain, a share of f per volt
 # accumulator's code after reset: the code falls by 10 a cycle, so 75 puts the count of 15, the
 # wrap to index 7 and tsel at the seventh of the last 16 cycles of a 17-cycle transistor run
-CODE_PRESET = 75
+CODE_PRESET = 85
 STEP_LATE = 1.5e-9                   # fb starts this late against ref
 # two-run form: transistor run B starts this much later than the settled phase; the run must
 # start at least STEP_MIN away from it for its comparison with the model
@@ -37,10 +37,11 @@ STEP_MIN = 150e-12
 # The logic takes its presets at ref edge 1 and presents the first count of the ratio at edge 2;
 # the divider takes that count at its next reload, so from edge 3 on each ref edge lies between
 # counts a period apart, and edge 3 is the first that a period can move without sweeping it
-# across a counter edge. The loop closes there, 24 to 40 ns after the band is set, when the ring
-# runs within 0.02 % of its later rate (calibration runs at tt, ss_hot and ff_cold)
+# across a counter edge. The PFD starts one edge later: at edge 3 it would compare the fb edge
+# that ends the last count of 8, about 10.5 ns after the one before it, and the pairing of each
+# reference edge with the fb edges within half a period would take both
 MOVED_EDGE = 3
-OPEN_CYCLES = 1                      # reference cycles with the loop open before it closes
+OPEN_CYCLES = 2                      # reference cycles with the loop open before it closes
 LOOP_CYCLES = 60                     # full form: reference cycles with the loop closed
 # two-run form: the settling run, long enough for the filter's tail; at 150 cycles the ss_hot run
 # handed over a charge 0.11 mV above the ring's lock point, 1.1 ps of drift a cycle
@@ -62,7 +63,7 @@ LAST = 16                            # cycles judged at the end
 STEADY_MAX = 2e-12                   # run A: the last 8 errors' mean against the 8 before
 STEP_LAST = 8                        # run B: cycles judged for slips and periods
 # calibration runs: ring frequency from CAL_FROM to their end. The transistor runs' timing needs
-# the edges to 92 ns; at ss_hot the ring still runs 0.01 % slow between 50 and 60 ns
+# their edges to 99 ns; at ss_hot the ring still runs 0.01 % slow between 50 and 60 ns
 CAL_FROM = 60e-9
 CAL_STOP = 100e-9
 CAL_OFFSET = 4e-3                    # the two calibration runs sit this far either side
@@ -857,11 +858,10 @@ def sequencer_trim(kvco, taps):
 
 
 def first_edges():
-    """Index of the PFD's first reference edge, and of the first edge after the moved period.
-    The PFD is enabled on the ref fall inside the moved period when the two are the same edge."""
+    """Index of the PFD's first reference edge, and of the first edge after the moved period."""
     first = OPEN_CYCLES + 2
-    if first < MOVED_EDGE:
-        sys.exit(f"loop: the PFD's first edge {first} comes before the moved period's edge {MOVED_EDGE}")
+    if first <= MOVED_EDGE:
+        sys.exit(f"loop: the PFD's first edge {first} is not after the moved period's edge {MOVED_EDGE}")
     return first, MOVED_EDGE
 
 

@@ -629,20 +629,23 @@ class Timing(unittest.TestCase):
                   [10.198, 29.468, 39.564, 50.083, 70.146, 90.205, 110.264])
     FF = open_run(2.106e-9, [20.382, 31.580, 41.638, 51.697, 71.804, 91.911, 112.017],
                   [25.003, 35.097, 45.153, 55.670, 75.729, 95.787, 115.843])
+    # the stand-in divider's last count of 8 ends 10.4 ns after the one before it
+    STANDIN = open_run(2.121e-9, [11.356, 21.397, 31.404, 41.443, 51.466, 71.515, 91.560],
+                       [15.590, 25.557, 35.580, 45.607, 55.994, 76.044, 96.090])
 
     def test_loop_closes_after_presets(self):
-        print("loop bench: loop-open falls after the logic's presets, and the PFD's first edge is the moved one or later")
+        print("loop bench: loop-open falls after the logic's presets, and the PFD starts after the moved period")
         first, moved = loop.first_edges()
         edges = loop.reference_edges(2e-9, -12e-9, moved, first + 3)
         self.assertGreaterEqual(moved, 3)
-        self.assertGreaterEqual(first, moved)
+        self.assertGreater(first, moved)
         self.assertGreater(loop.close_time(edges), edges[1] + 1e-9)
         self.assertLess(loop.close_time(edges), edges[first - 1] - 1e-9)
 
     def test_known_shift(self):
         print("loop bench: the moved period puts fb 16 ps early at tt and 3 ps early at ff_cold")
         first, _ = loop.first_edges()
-        for run, fb_first, step in ((self.TT, 50.083e-9, -16e-12), (self.FF, 55.670e-9, -3e-12)):
+        for run, fb_first, step in ((self.TT, 70.146e-9, -16e-12), (self.FF, 75.729e-9, -3e-12)):
             delay0, shift = loop.Loop.align([run], step, "test")
             self.assertEqual(delay0, run[0])
             self.assertAlmostEqual(shift, fb_first - step - run[1][first], delta=1e-15)
@@ -655,6 +658,15 @@ class Timing(unittest.TestCase):
             edges = loop.reference_edges(delay0, shift, moved, first + 2)
             enable = (edges[first - 1] + edges[first]) / 2
             self.assertLess(enable + 1e-9, edges[first] + step)
+
+    def test_one_fb_edge_paired(self):
+        print("loop bench: the PFD's first reference edge has one fb edge within half a period")
+        first, moved = loop.first_edges()
+        for run, step in ((self.TT, -16e-12), (self.STANDIN, 1.5e-9), (self.FF, -3e-12), (self.FF, 0.2e-9)):
+            delay0, shift = loop.Loop.align([run], step, "test")
+            edges = loop.reference_edges(delay0, shift, moved, first + 2)
+            fb = run[2][1]
+            self.assertEqual(np.sum(np.abs(fb - edges[first]) < loop.T_REF / 2), 1)
 
     def test_counter_edge_refused(self):
         print("loop bench: no shift that sweeps the moved edge across a counter edge, so no timing")
