@@ -129,7 +129,7 @@ at most.
    798.05 MHz and the ring's gain there.
 2. Calibration. Two open-loop runs of the whole core side by side, with the transistor runs'
    own reference edges and solver settings, hold vctrl 4 mV either side of the ring deck's lock
-   point and measure the ring from 94 to 134 ns. The line through them gives the core's lock
+   point and measure the ring from 60 to 100 ns. The line through them gives the core's lock
    point and gain, and the open-loop drift it predicts at any vctrl. Their fb and q edges, taken
    linearly to any vctrl between them, time every transistor run that follows. The pump trim is
    the one the sequencer's arithmetic keeps for the count span that gain gives between the bias
@@ -159,7 +159,18 @@ at most.
    ring line, runs the settling run's 1.5 ns step and run B from its own start (the handed-over
    charge, the transistor path delay and run B's first error).
 
-The logic loads code 95 into the accumulator after reset, so the 16 judged cycles of run A hold
+Every deck of the whole core starts alike. The reference's first edge comes at 2 ns and the
+logic leaves reset at 12 ns. At the edge of 22 ns it sets the band, the trim and the code, and at
+42 ns it presents the first count of the ratio, which the divider takes at its next reload. The
+period that ends at 62 ns is the one that is stretched or shortened to set the starting phase: it
+is the first that can move without sweeping a reference edge across a counter edge, since from
+there on the counts are a reference period long. Loop-open falls at 44 ns, and the PFD compares
+from the next edge on (82 ns, moved with the period before it), so every transistor deck spends 4
+reference periods before its first compared edge. The PFD cannot start at the moved edge itself:
+there it would meet the fb edge that ends the last count of 8, about 10.5 ns after the one before,
+and the pairing of each reference edge with the fb edges within half a period would take both.
+
+The logic loads code 85 into the accumulator after reset, so the 16 judged cycles of run A hold
 the count of 15, the wrap from index 0 to index 7 and three codes with tsel set, and the bench
 prints the counts, codes and indices it judged. Each printed figure names its run by its prefix
 (`settle_`, `balance_`, `transistor_a_`, `transistor_b_`, `model_`), and a line before each
