@@ -199,20 +199,23 @@ row's figure names the run it comes from.
 - run B corrects its step with the right sign: C1's step each cycle rises with the phase error
   (slope above zero, correlation above 0.5), and no cycle slips.
 
-The bench was run with `signoff sim` (schematic) at the three corners side by side, at nice 19
-on a machine shared with other runs (load 9 to 11): tt at commit 4b69f9f, ss_hot and ff_cold
-at commit 8425dc9, which differs only in where the aims are computed. Minutes of each stage:
+The bench below was run with `signoff sim` (schematic) at nice 19 on a machine shared with
+other runs: commit 7f0902f with tt and ff_cold side by side (load 11 to 14 through their
+calibration and settling runs) and ss_hot one corner at a time, and commit 35f2e64, whose bench
+is the same, at tt one corner at a time. Minutes of each stage:
 
-| corner | band search | calibration | settling and balance runs | runs A and B | bench | core-minutes |
+| corner, run | band search | calibration | settling and balance runs | runs A and B | bench | core-minutes |
 |---|---:|---:|---:|---:|---:|---:|
-| tt | 0.73 | 5.12 | 10.12 | 17.98 | 33.96 | 48.82 |
-| ss_hot | 1.45 | 6.28 | 6.58 | 18.08 | 32.39 | 45.35 |
-| ff_cold | 1.51 | 8.53 | 13.58 | 18.98 | 42.60 | 64.30 |
+| tt, beside ff_cold | 1.46 | 7.37 | 10.83 | 14.21 | 33.87 | 52.88 |
+| tt, one corner | 0.56 | 3.43 | 7.04 | 12.78 | 23.81 | 44.44 |
+| ss_hot, one corner | 1.44 | 3.18 | 6.02 | 14.19 | 24.83 | 46.61 |
+| ff_cold, beside tt | 3.54 | 10.85 | 11.08 | 18.45 | 43.93 | 70.71 |
 
-The bench misses the 25 minutes a corner it is budgeted (pending row `loop_time`). Its critical
-path is the calibration, the balance run and run A in series, and run A's 17 cycles are one more
-than the judgement needs. Alone on the machine (load about 8, commit e27ce4a) tt took 27.80
-minutes.
+One corner at a time, tt and ss_hot meet the 25 minutes a corner budgeted, but beside other runs
+and at ff_cold the bench does not (pending row `loop_time`). Its critical path is the
+calibration, the longer of the settling and balance runs, and run A in series. Run A's 17 cycles
+are the fewest that the judgement takes (two errors ahead of the judged 16), and at ff_cold each
+core deck's operating point took 72 to 250 s under load.
 
 The CI run of commit b3b59e4 on a clean clone (8 cores, empty HOME) took 92.1 minutes and
 657.0 core-minutes (user and system time of the whole `.ci/run`), and ended SIGNOFF OPEN with

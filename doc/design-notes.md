@@ -304,6 +304,61 @@ static phase errors. Device counts are before the output buffer's load copies we
   | the balance run's miss taken with the wrong sign, or run B's aim without its step | `test_miss_taken_out` |
   | run B's 150 ps bound removed, or its step taken as `abs()` | `test_step_bound` |
   | the rawfile's point count not checked | `test_broken_files` |
+- **Open periods before the PFD's first edge.** Every deck of the whole core spent 5 reference
+  periods before its first compared edge: the logic leaves reset at 12 ns, takes the band, trim
+  and code at the edge of 22 ns and presents the first count of the ratio at 42 ns, the period
+  that ends at 62 ns is moved to set the starting phase, and two more periods ran with the loop
+  open. Those two served nothing. The moved edge is the first that can move without crossing a
+  counter edge, and the ring runs within 0.02 % of its later rate by 50 ns at every corner (the
+  calibration runs of the CI run of b3b59e4). Started at the moved edge itself (commit 3a1cdc9,
+  tt), the transistor runs held, but the settling run read a slip and `locked` was 0: there the
+  PFD meets the fb edge that ends the last count of 8, and the stand-in divider put the edge
+  before it 10.4 ns away (10.5 ns on transistors), inside the half period about the reference
+  edge that `judge()` pairs. Fix: the PFD starts one edge later, so every core deck spends 4
+  periods before its first compared edge (run A 21 instead of 22, the balance run 9 instead of
+  10), the code preset moves from 95 to 85 to keep the count of 15 at the seventh judged cycle of
+  run A, and the calibration runs stop at 100 ns, since the timing needs their edges only to
+  99 ns, with the ring measured from 60 ns (at ss_hot it still ran 0.01 % slow between 50 and
+  60 ns). The lengths of the runs stay. `judge()` needs two errors ahead of run A's judged 16,
+  so run A keeps its 17 cycles, and the balance run keeps its 5, because with 4 the tt record of
+  commit 3a1cdc9 put the zero-charge phase at -17.04 ps against -15.57 ps. The saved vectors and
+  the rawfiles cost nothing worth cutting: in the tt run below, run A's deck took 766 s, of which
+  760 s were ngspice's analysis, and wrote 8 MB.
+
+  Runs with `signoff sim` (schematic) of the bench as it now stands, against the CI run of
+  b3b59e4:
+
+  | run | locked | phase_error_ps | run A's steady (ps) | step_error_pct | power_mw | dip at the count of 15 (ps) | bench (min) | core-minutes |
+  |---|---:|---:|---:|---:|---:|---:|---:|---:|
+  | CI run of b3b59e4, tt / ss_hot / ff_cold | 1 / 1 / 1 | -15.81 / -27.40 / +0.05 | +0.80 / +0.90 / +0.18 | 6.07 / 8.13 / 4.89 | 5.712 / 4.940 / 6.719 | -4.03 / -4.19 / -3.06 | 29.2 / 27.8 / 42.1 | 55.3 / 52.1 / 75.5 |
+  | commit 7f0902f, tt beside ff_cold | 1 | -15.62 | +0.26 | 5.86 | 5.713 | -4.33 | 33.87 | 52.88 |
+  | commit 7f0902f, ff_cold beside tt | 1 | -4.22 | -0.33 | 7.57 | 6.719 | -4.00 | 43.93 | 70.71 |
+  | commit 7f0902f, ss_hot, one corner | 1 | -28.55 | +1.62 | 7.89 | 4.940 | -4.11 | 24.83 | 46.61 |
+  | commit 35f2e64, tt, one corner | 1 | -15.62 | +0.26 | 5.86 | 5.713 | -4.33 | 23.81 | 44.44 |
+
+  Commit 35f2e64 runs the same bench as 7f0902f, and its tt figures are equal to the last digit.
+  The three corners of 7f0902f were started side by side, and the ss_hot run was stopped during
+  its settling run so that ff_cold could end in time; the run above is the one made at that
+  commit before them, one corner at a time. The machine was shared with other runs, at a load of
+  11 to 14 while tt and ff_cold ran their calibration and settling runs. The figures moved by at
+  most 4.3 ps (ff_cold's phase error) and 2.7 points of step_error_pct (ff_cold's run B against
+  the model). At ff_cold the balance run missed its aim by -6.86 ps (-5.81 in the CI run), and
+  run A started 3.25 ps above the balance run's phase and settled about 4 ps lower than in the
+  CI run. At ss_hot run A started 1.32 ps below it and rose, so the mean of its last 8 errors lay
+  1.62 ps above the 8 before, against the bound of 2 ps. Minutes of each stage:
+
+  | run | band search | calibration | settling and balance runs | runs A and B | bench |
+  |---|---:|---:|---:|---:|---:|
+  | commit 7f0902f, tt beside ff_cold | 1.46 | 7.37 | 10.83 | 14.21 | 33.87 |
+  | commit 7f0902f, ff_cold beside tt | 3.54 | 10.85 | 11.08 | 18.45 | 43.93 |
+  | commit 7f0902f, ss_hot, one corner | 1.44 | 3.18 | 6.02 | 14.19 | 24.83 |
+  | commit 35f2e64, tt, one corner | 0.56 | 3.43 | 7.04 | 12.78 | 23.81 |
+
+  Against the runs of one corner at a time before the cut (tt at commit e27ce4a, 27.80 minutes),
+  tt saves about 4 minutes: 0.6 in the calibration, 1.4 in the settling link and 1.9 in run A.
+  At tt and ss_hot the settling run beside the balance run is now the longer of the two. At
+  ff_cold the operating point of each core deck took 72 to 250 s under load (gmin stepping fails
+  twice before source stepping succeeds), three times on the critical path.
 
 ## Schematics
 
