@@ -99,9 +99,14 @@ s.capw("q1", "4f", "five flop inputs over ~25 um")
 s.capw("d0c", "4f", "five flop inputs over ~25 um")
 
 # put an identical 2:1 mux on every output: tsel = 1 puts d8 on d0
-s.inv("tsel", "tselb", 0.42, 0.84, why="tsel inverter, minimum: tsel settles 1.5 T before d0")
+s.inv("tsel", "tselb", 1.0, 2.0, why="tsel inverter n 1.0 / p 2.0: holds tselb against dm0's edge through the enable gates")
+s.inv("tselb", "dm0_sel", 1.0, 2.0, why="local tsel for mux 0, n 1.0 / p 2.0: creg's route stays off the enable gates")
+for net in ("tselb", "dm0_sel"):
+    s.newrow("cd_%s: MIM decoupling, 4 x 4 um (about 35 fF), ten times mux 0's enable gates" % net)
+    x, y = s._slot()
+    s.mim_at("cd_" + net, x, y, net, "vss", 4, 4)
 for k in range(8):
-    sel, selb = ("tsel", "tselb") if k == 0 else ("vss", "vdd")
+    sel, selb = ("dm0_sel", "tselb") if k == 0 else ("vss", "vdd")
     b = "d8r" if k == 0 else "vss"
     s.triinv("d%dr" % k, selb, sel, "dm%d" % k, wn=1.6, wp=3.2,
              why="mux %d input A (d%d): enabled when tsel = 0%s; stacks n 1.6 / p 3.2 drive the output stage" %
