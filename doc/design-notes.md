@@ -895,6 +895,28 @@ fixed-seed mismatch sample a run. Figures below are schematic, ss_hot, `signoff 
   does not cover at that corner; not checked yet. The INL rows judge ss_hot only, and
   emi_reduction at ff_cold is 13.81 dB with this table.
 
+## 800 MHz INL: the divider's output stage
+
+The 800 MHz INL misses its row in four of eight samples, and a review traced it to the
+divider's output stage: mux 0 takes its enables from `tselb`, a minimum inverter into which
+dm0's edge couples, while the other seven muxes have theirs on the rails, and each phase's
+mux stacks and flop output inverter carry mismatch that reaches every code of that phase.
+
+- **Trial: a strong local tsel pair for mux 0.** `tselb` from an n 1.0 / p 2.0 inverter, a
+  local copy of tsel from a second one for mux 0's other enables, each net with a 4 x 4 um MIM
+  capacitor to vss. The interp bench's 800 MHz decks at ss_hot (schematic, 256 codes, run
+  outside sign-off with sign-off's header and start-up file, which reproduced CI's sample 7 to
+  the last digit at 2.377 steps before the change): without mismatch code 0 moved from 1.62
+  to 0.76 steps, still 0.37 steps off code 255 at the wrap. With mismatch, seeds 1 to 8 read
+  1.57, 1.77, 1.36, 1.12, 1.20, 1.58, 2.25 and 2.86 steps, against 0.89 to 2.38 in CI with
+  four over 2. The added devices shift every later mismatch draw, so a seed is not the same
+  sample before and after and only the spread compares; two of eight are still over 2. The
+  trial is kept in history (branch wt-div), not in the tree. Left to try: the per-phase
+  devices sized for matching from the kit's Pelgrom terms, and d8 chosen at register r0's D
+  input (tsel ? d0c : q1, sampled on ph4) so that all eight output paths are the same
+  inverters with no mux in the clock-to-output path; that change needs the interp bench to
+  drive the divider's whole register, since its stand-in flop edges are fixed per phase.
+
 ## Pump bench
 
 - **The zero-charge search wandered.** At trtol 7 the charge a cycle is resolved to 0.1 to
