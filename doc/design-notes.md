@@ -906,12 +906,13 @@ mux stacks and flop output inverter carry mismatch that reaches every code of th
   local copy of tsel from a second one for mux 0's other enables, each net with a 4 x 4 um MIM
   capacitor to vss. The interp bench's 800 MHz decks at ss_hot (schematic, 256 codes, run
   outside sign-off with sign-off's header and start-up file, which reproduced CI's sample 7 to
-  the last digit at 2.377 steps before the change): without mismatch code 0 moved from 1.62
-  to 0.76 steps, still 0.37 steps off code 255 at the wrap. With mismatch, seeds 1 to 8 read
+  the last digit at 2.377 steps before the change): without mismatch code 0 reads 0.76 steps
+  (1.62 in the review's run before the change, not rerun here), still 0.37 steps off code 255
+  at the wrap. With mismatch, seeds 1 to 8 read
   1.57, 1.77, 1.36, 1.12, 1.20, 1.58, 2.25 and 2.86 steps, against 0.89 to 2.38 in CI with
   four over 2. The added devices shift every later mismatch draw, so a seed is not the same
   sample before and after and only the spread compares; two of eight are still over 2. The
-  trial is kept in history (branch wt-div), not in the tree. Left to try: the per-phase
+  trial is kept in history (merge dfd9f0c), not in the tree. Left to try: the per-phase
   devices sized for matching from the kit's Pelgrom terms, and d8 chosen at register r0's D
   input (tsel ? d0c : q1, sampled on ph4) so that all eight output paths are the same
   inverters with no mux in the clock-to-output path; that change needs the interp bench to
