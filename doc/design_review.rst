@@ -789,8 +789,11 @@ the part or the run that would show the result does not exist yet.
        twice as wide brought seed 7 to 1.60 steps and seed 4 only to 1.95, so more is needed. The
        setup and settle margins of DR-3 are measured again.
      - Interp bench at ss_hot, eight samples.
-     - Not built yet. CI run of cf9b8ba (interp bench, schematic with mismatch): 0.89 to 2.38
-       steps at 800 MHz, four samples over 2 (inl_800 pending).
+     - Not in the tree. CI run of cf9b8ba (interp bench, schematic with mismatch): 0.89 to 2.38
+       steps at 800 MHz, four samples over 2 (inl_800 pending). Trial kept in history (merge
+       dfd9f0c): a strong local tsel pair with MIM decoupling for mux 0 gives 0.76 steps at code
+       0 without mismatch and 1.12 to 2.86 steps over seeds 1 to 8, two over 2 (800 MHz decks
+       of the interp bench outside sign-off, design notes). The Pelgrom sizing is not tried yet.
    * - DR-64
      - The ff_cold edge table rests on decks with a bad start. At ff_cold gmin stepping fails in
        every code deck, the start is mid-rail (sum 1.44 V, fb 0.90 V), and the precharge is
