@@ -694,7 +694,8 @@ measured load beside its figures.
   tt, ss_hot and ff_cold (worst band in the table below), which is the scatter of a four-edge
   window, and within 0.1 % already from 8 ns. Fix: the model bench times its ring points from
   15 ns. Band 15 at vlo then takes 5 s instead of 18 s and band 0 at vhi 9 s instead of 15 s
-  (tt, scratch decks). The osc bench keeps 60 ns.
+  (tt, scratch decks). The osc bench kept 60 ns at first and now counts from 15 ns as well
+  (oscillator bench run time).
 
   | band | tt (%) | ss_hot (%) | ff_cold (%) |
   |---:|---:|---:|---:|

@@ -77,8 +77,8 @@ on the schematic netlists of commit f9e847b. The bench loads the ring as the cor
 block feeds the ring and an idle pump, the divider's first two stages take every phase, and the
 output buffer and its seven copies load ph0..ph7. The pump's window is measured in the same
 bench on the pump's transistors with the bias block (trim 11): UP and DN each within 10 % of
-their current at vdd/2 and within 5 % of each other. Frequencies are timed from 60 ns, once the
-bank's off plates have settled, with a 20 ps largest step. The corners are tt (1.8 V, 27 C),
+their current at vdd/2 and within 5 % of each other. The table's frequencies were timed from 60 ns with a
+20 ps largest step. The bench now times from 15 ns, which moves them by at most 0.02 %. The corners are tt (1.8 V, 27 C),
 ss_hot (ss, 1.71 V, 125 C, res and cap high) and ff_cold (ff, 1.89 V, -40 C, res and cap low).
 The right column of each pair is the ring before the bias was filtered and its V/R share taken
 off vdd (the CI run in the README).
