@@ -156,11 +156,13 @@ interp-check: netlists
 # the project's tests: the logic's own bench, then signoff on every configuration
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# build and the short tests in parallel on the idle machine, each target's output kept together
+# build, then the short tests, each in parallel on the idle machine with each target's output
+# kept together; the benches' tests read the netlists, so the build comes first
 TEST_JOBS ?= 8
 
 test:
-	$(MAKE) --no-print-directory -j$(TEST_JOBS) -O all test-logic test-model test-benches
+	$(MAKE) --no-print-directory -j$(TEST_JOBS) -O all
+	$(MAKE) --no-print-directory -j$(TEST_JOBS) -O test-logic test-model test-benches
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "test: signoff run $$config"; \
