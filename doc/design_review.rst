@@ -646,7 +646,8 @@ the part or the run that would show the result does not exist yet.
      - CI run of cf9b8ba: 54.6 minutes and 390.6 core-minutes with all three faults. The loop
        bench takes 30.4 and 36.0 minutes at tt and ff_cold against 30, the model bench 16.5 to
        18.1 minutes a corner and the osc bench 12 to 14 against 10 (open). A branch with a
-       20-cycle transistor run aimed at the pump's balance took 31.2 minutes at ff_cold.
+       20-cycle transistor run aimed at the pump's balance took 31.2 minutes at ff_cold. The
+       budget is now DR-62's; see its latest result.
    * - DR-55
      - The static phase error is the mean of a tail that is still moving. The transistor run
        starts 22.7, 58.2 and 79.0 ps late (50 ps aimed) at tt, ss_hot and ff_cold, and its 16
@@ -665,7 +666,9 @@ the part or the run that would show the result does not exist yet.
        aimed there: tt, ss_hot and ff_cold (``signoff sim``, schematic, commits 4b69f9f and
        8425dc9) lock with the last 8 errors' mean 0.80, 0.90 and 0.18 ps from the 8 before,
        static phase error -15.81, -27.40 and +0.05 ps, zero-charge phase -14.7, -29.6 and
-       -0.8 ps. The CI run of b3b59e4 gave the same figures at every corner.
+       -0.8 ps. The CI run of b3b59e4 gave the same figures at every corner. With 4 open
+       reference periods a core deck, the CI run of a35edf9 gives 0.26, 1.62 and 0.33 ps, static
+       phase error -15.62, -28.55 and -4.22 ps, zero-charge phase -14.7, -29.0 and -0.1 ps.
    * - DR-56
      - Lock conditions that no test can fail. With the spread bound deleted, the 250 ps bound
        raised to 250 ns, ``corr > 0.5`` dropped, the C1 step's sign flipped, or the two-run
@@ -767,12 +770,13 @@ the part or the run that would show the result does not exist yet.
        minutes a corner, the interp bench at most 25 core-minutes a sample, the model bench
        split (DR-59), and each bench's time-out set from its measured time on a loaded machine.
      - CI; the README's table of minutes and core-minutes.
-     - Open (ci_time, loop_time). CI run of b3b59e4: 92.1 minutes and 657 core-minutes (1f75860:
-       93.9 and 673). The model bench's ring points cut to what is read (DR-68) saved about 70
-       core-minutes with the logic bench's fit; the loop bench's balance run and second transistor
-       run (DR-55, DR-57) added 38, and it takes 29.2, 27.8 and 42.1 minutes a corner against 25.
-       The interp bench costs 22.0 to 25.7 core-minutes a sample. The model bench split is not
-       built yet.
+     - Open (ci_time, loop_time). CI run of a35edf9: 76.6 minutes and 546 core-minutes (b3b59e4:
+       92.1 and 657; 1f75860: 93.9 and 673). The osc and model benches' ring points timed from
+       15 ns, the model bench's shorter path, pump and noise decks, the interp bench's 400 MHz
+       decks and the loop bench's preamble cut by one period saved about 110 core-minutes, and
+       the build and short tests run eight jobs at once. The loop bench takes 27.2, 26.2 and 38.7
+       minutes a corner against 25, the interp bench 19.7 to 23.3 core-minutes a sample. The
+       model bench split is not built yet.
    * - DR-63
      - The 800 MHz INL is set by the divider's output stage, not the interpolator. With no
        mismatch at ss_hot code 0 already sits 1.62 steps off, because d0's tsel multiplexer takes

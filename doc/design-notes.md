@@ -335,6 +335,7 @@ static phase errors. Device counts are before the output buffer's load copies we
   | commit 7f0902f, ff_cold beside tt | 1 | -4.22 | -0.33 | 7.57 | 6.719 | -4.00 | 43.93 | 70.71 |
   | commit 7f0902f, ss_hot, one corner | 1 | -28.55 | +1.62 | 7.89 | 4.940 | -4.11 | 24.83 | 46.61 |
   | commit 35f2e64, tt, one corner | 1 | -15.62 | +0.26 | 5.86 | 5.713 | -4.33 | 23.81 | 44.44 |
+  | CI run of a35edf9, tt / ss_hot / ff_cold | 1 / 1 / 1 | -15.62 / -28.55 / -4.22 | +0.26 / +1.62 / -0.33 | 5.86 / 7.89 / 7.57 | 5.713 / 4.940 / 6.719 | -4.33 / -4.11 / -4.00 | 27.2 / 26.2 / 38.7 | 49.9 / 47.8 / 70.7 |
 
   Commit 35f2e64 runs the same bench as 7f0902f, and its tt figures are equal to the last digit.
   The three corners of 7f0902f were started side by side, and the ss_hot run was stopped during
