@@ -82,8 +82,8 @@ REG += [("r4", "d0c", 0), ("r5", "d0c", 1), ("r6", "d0c", 2), ("r7", "d0c", 3), 
 outs = {"q1": "q1", "r0c": "d0c"}
 for name, d, ph in REG:
     qo = outs[name] if name in outs else "d%sr" % name[1:]
-    wo = (0.84, 1.68) if name in ("q1", "r0c") else (0.5, 1.0)
-    s.tspc("f" + name, d, "bph%d" % ph, name + "_s3", qo, wo=wo,
+    wo = (0.84, 1.68) if name in ("q1", "r0c") else (1.0, 2.0)
+    s.tspc("f" + name, d, "bph%d" % ph, name + "_s3", qo, wo=wo, lo=0.15 if name in ("q1", "r0c") else 0.3,
            why="register flop %s: %s sampled by ph%d%s" % (name, d, ph,
                "; output inverter n 0.84 / p 1.68 for five flop inputs" if wo[0] > 0.6 else ""))
 
@@ -108,10 +108,10 @@ for net in ("tselb", "dm0_sel"):
 for k in range(8):
     sel, selb = ("dm0_sel", "tselb") if k == 0 else ("vss", "vdd")
     b = "d8r" if k == 0 else "vss"
-    s.triinv("d%dr" % k, selb, sel, "dm%d" % k, wn=1.6, wp=3.2,
+    s.triinv("d%dr" % k, selb, sel, "dm%d" % k, wn=3.2, wp=6.4, l=0.3,
              why="mux %d input A (d%d): enabled when tsel = 0%s; stacks n 1.6 / p 3.2 drive the output stage" %
              (k, k, "" if k == 0 else ", select tied"))
-    s.triinv(b, sel, selb, "dm%d" % k, wn=1.6, wp=3.2,
+    s.triinv(b, sel, selb, "dm%d" % k, wn=3.2, wp=6.4, l=0.3,
              why="mux %d input B (%s): enabled when tsel = 1" % (k, "d8" if k == 0 else "tied off"))
     s.inv("dm%d" % k, "d%d" % k, 5.0, 10.0,
           why="d%d output inverter: n 5 / p 10 drives 25 fF of wire, a TG and through it the selector's "

@@ -229,16 +229,16 @@ class RowSheet(Sheet):
         self.fet("p", "MP%s4" % n, "%s_%s_p2" % (y, n), bb, "vdd", wp)
 
     # place a clocked inverter: drives y = !a while en = 1
-    def triinv(self, a, en, enb, y, wn=0.8, wp=1.6, why=None):
+    def triinv(self, a, en, enb, y, wn=0.8, wp=1.6, why=None, l=0.15):
         n = self.uid("TI")
         self.newrow(why or "tri-state inverter %s -> %s: stacks of two, n %s / p %s" % (a, y, fmt_2(wn), fmt_2(wp)))
-        self.fet("n", "MN%se" % n, y, en, "%s_%s_n" % (y, n), wn)
-        self.fet("n", "MN%sa" % n, "%s_%s_n" % (y, n), a, "vss", wn)
-        self.fet("p", "MP%se" % n, y, enb, "%s_%s_p" % (y, n), wp)
-        self.fet("p", "MP%sa" % n, "%s_%s_p" % (y, n), a, "vdd", wp)
+        self.fet("n", "MN%se" % n, y, en, "%s_%s_n" % (y, n), wn, l)
+        self.fet("n", "MN%sa" % n, "%s_%s_n" % (y, n), a, "vss", wn, l)
+        self.fet("p", "MP%se" % n, y, enb, "%s_%s_p" % (y, n), wp, l)
+        self.fet("p", "MP%sa" % n, "%s_%s_p" % (y, n), a, "vdd", wp, l)
 
     # place a positive-edge TSPC flop: s3 = !D after clk rises; qo = inverter of s3
-    def tspc(self, p, d, clk, s3, qo=None, wo=(0.5, 1.0), keeper=False, why=None):
+    def tspc(self, p, d, clk, s3, qo=None, wo=(0.5, 1.0), keeper=False, why=None, lo=0.15):
         self.newrow(why or "TSPC flop %s: D %s, clk %s; stage-1 p 1.0/n 0.5, eval stacks n 1.0, "
                     "stage-3 stack n 0.6 (weak: small clk-rise dip on %s)" % (p, d, clk, s3))
         n1, n2, a, b, c = p + "_n1", p + "_n2", p + "_a", p + "_b", p + "_c"
@@ -252,8 +252,8 @@ class RowSheet(Sheet):
         self.fet("n", "MN%s_4" % p, s3, clk, c, 0.6)
         self.fet("n", "MN%s_5" % p, c, n2, "vss", 0.6)
         if qo:
-            self.fet("n", "MN%s_o" % p, qo, s3, "vss", wo[0])
-            self.fet("p", "MP%s_o" % p, qo, s3, "vdd", wo[1])
+            self.fet("n", "MN%s_o" % p, qo, s3, "vss", wo[0], lo)
+            self.fet("p", "MP%s_o" % p, qo, s3, "vdd", wo[1], lo)
         if keeper:
             # add a weak long inverter from the output back to s3: holds s3 while clk is low
             self.fet("n", "MN%s_k" % p, s3, qo, "vss", 0.42, 1.0)
