@@ -797,7 +797,10 @@ the part or the run that would show the result does not exist yet.
        steps at 800 MHz, four samples over 2 (inl_800 pending). Trial kept in history (merge
        dfd9f0c): a strong local tsel pair with MIM decoupling for mux 0 gives 0.76 steps at code
        0 without mismatch and 1.12 to 2.86 steps over seeds 1 to 8, two over 2 (800 MHz decks
-       of the interp bench outside sign-off, design notes). The Pelgrom sizing is not tried yet.
+       of the interp bench outside sign-off, design notes). Over it, mux stacks and register flop
+       output inverters with four times the gate area at L 0.3 gave 1.19 to 3.63 steps, worse
+       (merge 3e7fd83). Sizes from the kit's Pelgrom terms with the stage-3 drive scaled, and d8
+       chosen at register r0's input, are not tried yet.
    * - DR-64
      - The ff_cold edge table rests on decks with a bad start. At ff_cold gmin stepping fails in
        every code deck, the start is mid-rail (sum 1.44 V, fb 0.90 V), and the precharge is

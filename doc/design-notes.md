@@ -914,8 +914,16 @@ mux stacks and flop output inverter carry mismatch that reaches every code of th
   1.57, 1.77, 1.36, 1.12, 1.20, 1.58, 2.25 and 2.86 steps, against 0.89 to 2.38 in CI with
   four over 2. The added devices shift every later mismatch draw, so a seed is not the same
   sample before and after and only the spread compares; two of eight are still over 2. The
-  trial is kept in history (merge dfd9f0c), not in the tree. Left to try: the per-phase
-  devices sized for matching from the kit's Pelgrom terms, and d8 chosen at register r0's D
+  trial is kept in history (merge dfd9f0c), not in the tree.
+- **Trial: larger per-phase devices.** Over the strong tsel pair, each mux stack at n 3.2 /
+  p 6.4 with L 0.3 and each register flop's output inverter at n 1.0 / p 2.0 with L 0.3 (four
+  times the gate area, the same drive), measured the same way: code 0 without mismatch reads
+  1.42 steps, and seeds 1 to 8 read 2.02, 1.99, 1.19, 2.06, 1.92, 1.98, 2.04 and 3.63 steps,
+  worse than the first trial. The larger gates slow the edges from the flop's stage 3, which
+  the bench drives through a fixed n 0.6 / p 1.0 stand-in, so each phase's delay grows more
+  sensitive to what mismatch remains. Kept in history (merge 3e7fd83), not in the
+  tree. Left to try: sizes chosen from the kit's Pelgrom terms with the stage-3 drive scaled
+  with its load, and d8 chosen at register r0's D
   input (tsel ? d0c : q1, sampled on ph4) so that all eight output paths are the same
   inverters with no mux in the clock-to-output path; that change needs the interp bench to
   drive the divider's whole register, since its stand-in flop edges are fixed per phase.
