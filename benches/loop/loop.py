@@ -26,7 +26,7 @@ T_REF = 1 / F_REF
 RATIO_CODE = 15 * 256 + 246          # N = 15 + 246/256, UQ5.8
 TRIM = 11                            # the idle pump's trim in the ring decks: Icp = (10 + trim) * 2 uA
 KVCO_REF = 287.4e6 / 798.05e6        # the probe's stand-in ring gain, a share of f per volt
-# accumulator's code after reset: the code falls by 10 a cycle, so 75 puts the count of 15, the
+# accumulator's code after reset: the code falls by 10 a cycle, so 85 puts the count of 15, the
 # wrap to index 7 and tsel at the seventh of the last 16 cycles of a 17-cycle transistor run
 CODE_PRESET = 85
 STEP_LATE = 1.5e-9                   # fb starts this late against ref

@@ -64,11 +64,6 @@ FIT_RUNS = 3                      # ngspice runs at once of a fit-only run, whic
 TAU_PRESET = 5.2e-6               # lpf bench, tt, schematic: taps settle to 1 mV in about 36 us
 TB_BENCH = ROOT / "build/model/tb_bench/tb_bench"
 JITTER_CORNERS = ("tt",)
-# Ring points are timed from 15 ns, not from the osc bench's 60 ns. On every ring point of the CI
-# run of b3b59e4 the same four edges counted from 15 ns read within 0.016 % of those from 60 ns
-# at each corner (0.1 % from 8 ns), and a point costs a third to two thirds as much. The pool
-# sizes a point expected short from its neighbours, since ss_hot's slow bands fall below the guess.
-RING_START = 15e-9
 
 
 def say(message):
@@ -276,7 +271,8 @@ def ring_pool(corner, points, tag="ring"):
     band first, the curve points ahead of the rest; the caller opens the sessions."""
     osc_corner = osc_bench.Corner(argparse.Namespace(corner=corner.name, vdd=corner.vdd, temp=corner.temp,
                                                      header=corner.header_file, workdir=str(corner.dir)))
-    pool = osc_bench.Pool(osc_corner, tag, RING_START, sized=True)
+    # size a point expected short from its neighbours: ss_hot's slow bands fall below the guess
+    pool = osc_bench.Pool(osc_corner, tag, sized=True)
     ordered = sorted(points, key=lambda p: (-p["band"], -p["vctrl"]))
     pool.add([p for p in ordered if p["use"] == "line"], 0)
     pool.add([p for p in ordered if p["use"] != "line"], 1)
@@ -356,7 +352,6 @@ vsweep vc 0 {vdd / 2:.4f}
 {chr(10).join(lines)}
 .control
 dc vsweep 0 {vdd:.4f} {vdd / (PUMP_POINTS - 1):.6g}
-rusage all
 wrdata {data} {' '.join(probes)}
 .endc
 .end
@@ -479,7 +474,6 @@ cload clk_out 0 100f
 .tran 20p {PATH_STOP:.4e} 0 {loop_bench.MAX_STEP}
 .control
 run
-rusage all
 wrdata {data} v(xcore.fb) v(xcore.q) v(xcore.ph0) {codes}
 .endc
 .end

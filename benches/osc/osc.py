@@ -399,11 +399,11 @@ def guess(band, corner):
     return 240e6 * (1.07 ** band)
 
 
-def stops(point, start=START):
+def stops(point):
     """A point's run length, and the longer one it gets when the first holds too few edges; rounded
     as the deck prints them, since each is also the end of that run's measurement."""
-    first = start + EDGES / point["guess"] + 0.5e-9
-    second = start + EDGES / (point["guess"] / LONGER) + 0.5e-9
+    first = START + EDGES / point["guess"] + 0.5e-9
+    second = START + EDGES / (point["guess"] / LONGER) + 0.5e-9
     return float(f"{first:.4e}"), float(f"{second:.4e}")
 
 
@@ -411,9 +411,8 @@ class Session:
     """One ngspice process in pipe mode on the ring netlist; each point is sent to it as commands, so
     that the netlist and models are read once and points can be handed out one at a time."""
 
-    def __init__(self, corner, name, start=START):
+    def __init__(self, corner, name):
         self.corner, self.name, self.marks, self.count = corner, name, 0, 0
-        self.start = start
         deck = corner.dir / f"{name}.sp"
         deck.write_text(ring_netlist(corner) + "\n.end\n")
         start_file(corner)
@@ -459,20 +458,20 @@ class Session:
         """A point's frequency over the same edges as a run of its first length, or of its second where
         the first holds fewer than EDGES: run to the first length, and again to the second if short,
         or run once to the second length where the point is expected to fall short."""
-        first, second = stops(point, self.start)
+        first, second = stops(point)
         tag = f"{self.name}_{self.count}"
         self.count += 1
         level = point["vdd"] / 2
         t, v = self.run(point, second if long_first else first, f"{tag}.dat")
         try:
-            return measure.frequency(t, v, level, self.start, least_edges=EDGES, end=first)
+            return measure.frequency(t, v, level, START, least_edges=EDGES, end=first)
         except MeasureError as error:
             short = error
         if not long_first:
             say(f"osc: {tag} ran short ({short}); running it again to {second * 1e9:.1f} ns")
             t, v = self.run(point, second, f"{tag}x.dat")
         try:
-            return measure.frequency(t, v, level, self.start, least_edges=EDGES, end=second)
+            return measure.frequency(t, v, level, START, least_edges=EDGES, end=second)
         except MeasureError as error:
             raise MeasureError(f"{tag} (band {point['band']}, vctrl {point['vctrl']:.3f} V, {point['temp']:g} C, "
                                f"vdd {point['vdd']:.3f} V): {error}")
@@ -497,8 +496,8 @@ class Pool:
     its first length runs once to its second length instead of twice, or in a sized pool to a first
     length set from that period."""
 
-    def __init__(self, corner, tag, start=START, sized=False):
-        self.corner, self.tag, self.start, self.sized = corner, tag, start, sized
+    def __init__(self, corner, tag, sized=False):
+        self.corner, self.tag, self.sized = corner, tag, sized
         self.queue, self.count, self.sessions, self.threads = [], 0, [], []
         self.periods = {}
         self.failure = None
@@ -506,7 +505,7 @@ class Pool:
 
     def open(self, count):
         for _ in range(count):
-            session = Session(self.corner, f"{self.tag}{len(self.sessions)}", self.start)
+            session = Session(self.corner, f"{self.tag}{len(self.sessions)}")
             self.sessions.append(session)
             thread = threading.Thread(target=self.work, args=(session,), daemon=True)
             self.threads.append(thread)
@@ -563,7 +562,7 @@ class Pool:
         period = self.expected_period(p)
         if period is None:
             return False
-        expected = (stops(p, self.start)[0] - self.start) / period
+        expected = (stops(p)[0] - START) / period
         return expected < EDGES + (0.5 if self.sized else -0.5)
 
     def work(self, session):

@@ -650,21 +650,26 @@ class Timing(unittest.TestCase):
             self.assertEqual(delay0, run[0])
             self.assertAlmostEqual(shift, fb_first - step - run[1][first], delta=1e-15)
 
+    @staticmethod
+    def aligned(run, step):
+        """The reference edges of the closed-loop run timed from an open-loop run."""
+        first, moved = loop.first_edges()
+        delay0, shift = loop.Loop.align([run], step, "test")
+        return loop.reference_edges(delay0, shift, moved, first + 2)
+
     def test_pfd_enabled_before_fb(self):
         print("loop bench: the ref fall that enables the PFD comes before the first compared fb edge")
-        first, moved = loop.first_edges()
+        first, _ = loop.first_edges()
         for run, step in ((self.TT, -16e-12), (self.TT, 1.5e-9), (self.FF, -3e-12), (self.FF, 0.2e-9)):
-            delay0, shift = loop.Loop.align([run], step, "test")
-            edges = loop.reference_edges(delay0, shift, moved, first + 2)
+            edges = self.aligned(run, step)
             enable = (edges[first - 1] + edges[first]) / 2
             self.assertLess(enable + 1e-9, edges[first] + step)
 
     def test_one_fb_edge_paired(self):
         print("loop bench: the PFD's first reference edge has one fb edge within half a period")
-        first, moved = loop.first_edges()
+        first, _ = loop.first_edges()
         for run, step in ((self.TT, -16e-12), (self.STANDIN, 1.5e-9), (self.FF, -3e-12), (self.FF, 0.2e-9)):
-            delay0, shift = loop.Loop.align([run], step, "test")
-            edges = loop.reference_edges(delay0, shift, moved, first + 2)
+            edges = self.aligned(run, step)
             fb = run[2][1]
             self.assertEqual(np.sum(np.abs(fb - edges[first]) < loop.T_REF / 2), 1)
 
