@@ -136,6 +136,7 @@ test-model: $(MODEL_DIR)/tb_blocks/tb_blocks $(MODEL_DIR)/tb_model/tb_model $(MO
 
 test-benches:
 	python3 tests/osc/test_measure.py
+	python3 tests/cal/test_cal.py
 	python3 tests/pump/test_measure.py
 	python3 tests/lpf/test_settle.py
 	python3 tests/interp/test_measure.py
