@@ -10,6 +10,8 @@ import re
 import sys
 import threading
 import tomllib
+import types
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -25,15 +27,25 @@ CROSSINGS = {
     "ss_hot_rc_low": dict(process="ss", vdd=1.71, temp=125, rescap="low"),
     "ff_cold_rc_high": dict(process="ff", vdd=1.89, temp=-40, rescap="high"),
 }
+# Each process at both ends of temperature and supply, with the passives its corner takes, named
+# as ff_125_1v89.
+PASSIVES = {"tt": "typical", "ss": "high", "ff": "low"}
+CROSSINGS.update({f"{p}_{t}_{v:.2f}".replace(".", "v"): dict(process=p, vdd=v, temp=t, rescap=PASSIVES[p])
+                  for p in PASSIVES for t in (-40, 125) for v in (1.71, 1.89)})
 op.CORNERS.update(CROSSINGS)
 CORNERS = op.CORNERS
+ALL_CELLS = ["bias", "pfd", "cp", "lpf", "vco", "div", "creg", "psel", "pi", "obuf"]
 BENCHES = {
     "osc": ("osc/osc.py", ["bias", "cp", "vco", "div", "obuf"]),
     "pump": ("pump/pump.py", ["bias", "pfd", "cp", "lpf", "vco", "div", "obuf"]),
     "lpf": ("lpf/lpf.py", ["bias", "lpf"]),
     "interp": ("interp/interp.py", ["div", "psel", "pi"]),
+    "cal": ("cal/cal.py", ["bias", "cp", "lpf", "vco", "div", "obuf"]),
+    "lock": ("model/model.py", ALL_CELLS),
 }
 RUNS_AT_ONCE = 2
+# the lock runs take the interpolator as ideal: the calibration and the lock do not read its edges
+IDEAL_TABLE = ROOT / "tests" / "cases" / "model_edges_zero.table"
 
 
 def say(text):
@@ -108,6 +120,36 @@ def run_interp_subset(bench, codes):
         print(f"inl_{mhz}_subset_worst_code = {code}")
 
 
+def run_locks(bench, folder, rest):
+    """Fit the model at the crossing from the schematics, then lock it with the logic at every
+    ratio of the model bench. Exits non-zero when a ratio neither locks cleanly nor raises cal_err."""
+    params = folder / "model.params"
+    params.unlink(missing_ok=True)
+    sys.argv = ["model.py", "--workdir", str(folder), "--fit-only", str(params), *rest]
+    bench.main()
+    if not params.is_file():
+        sys.exit("crossings: the fit wrote no parameters")
+    place = types.SimpleNamespace(dir=folder)
+    with ThreadPoolExecutor(RUNS_AT_ONCE) as pool:
+        points = list(pool.map(lambda code: bench.lock_point(place, params, IDEAL_TABLE, code), bench.RATIOS))
+    refused, failed = [], []
+    for p in points:
+        ratio = p["ratio_code"] / 256
+        say(f"ratio {ratio:.3f}: band {p['band']:.0f}, trim {p['trim']:.0f}, vctrl {p['vctrl_v']:.3f} V, "
+            f"locked {p['locked']:.0f}, cal_err {p['cal_err']:.0f}, {p['failures']:.0f} failed checks")
+        if p["cal_err"] == 1 and p["locked"] == 0 and p["failures"] == 0:
+            refused.append(ratio)
+        elif not (p["locked"] == 1 and p["cal_err"] == 0 and p["failures"] == 0):
+            failed.append(ratio)
+    say("model fitted at this crossing from the schematics, interpolator ideal; calibration refused (cal_err) at " +
+        (", ".join(f"{r:.3f}" for r in refused) if refused else "no ratio"))
+    print(f"lock_points = {len(points)}")
+    print(f"cal_err_ratios = {len(refused)}")
+    print(f"lock_points_failed = {len(failed)}")
+    if failed:
+        sys.exit(f"crossings: {len(failed)} ratios neither locked cleanly nor raised cal_err: {failed}")
+
+
 def main():
     parser = argparse.ArgumentParser(description="one block bench at one corner or crossing, outside sign-off")
     parser.add_argument("bench", choices=[*BENCHES, "op"])
@@ -158,6 +200,9 @@ def main():
     if args.bench == "interp" and "--sessions" not in args.rest:
         sys.argv += ["--sessions", str(RUNS_AT_ONCE)]
     os.chdir(ROOT)
+    if args.bench == "lock":
+        run_locks(bench, folder, args.rest)
+        return
     if args.bench == "interp" and "--codes" in args.rest:
         codes = [int(c) for c in args.rest[args.rest.index("--codes") + 1].split(",")]
         run_interp_subset(bench, codes)

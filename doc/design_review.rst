@@ -10,10 +10,11 @@ DR-50 to DR-54 from the plan as those changed it. DR-55 to DR-68 came from a rev
 landing of commit 88609e9, which ran the whole CI on a clean clone of that commit and reran
 parts of it: the loop bench's code and tests with mutations applied to copies, the quiet-bias
 branch's noise decks and its bias started at ss, -40 C, 1.71 V and at ff, 125 C, 1.89 V, and the
-model's fitted plants continued past the transistor run. The table holds DR-1 to DR-68. Each
-case is stated as it fails, with its severity, the fix taken into the design (or the reason for
-none), the test or run that covers it and that run's latest result. "Not built yet" means that
-the part or the run that would show the result does not exist yet.
+model's fitted plants continued past the transistor run. The table holds DR-1 to DR-68 and one
+case from a crossing run. Each case is stated as it fails, with its severity, the fix taken into
+the design (or the reason for none), the test or run that covers it and that run's latest
+result. "Not built yet" means that the part or the run that would show the result does not exist
+yet.
 
 .. list-table::
    :header-rows: 1
@@ -104,9 +105,8 @@ the part or the run that would show the result does not exist yet.
        first ring's 15 % drift, lock holds with DRIFT at 3.0 % but vctrl climbs to 1.473 V, the top
        of the pump's window; with DRIFT at that drift cal_err is raised and no lock claimed. With
        the model fitted at ss_hot, the neighbour step took five of the ratios that the first model
-       bench run refused. In the CI run of cf9b8ba 3 of 65 ratios from 8 to 16 raise cal_err at
-       ss_hot (15.25, 15.375 and 15.5, where no band's vlo to vhi window holds the margin, listed as
-       calibration_coverage) and none at tt or ff_cold (model bench, model fitted at the corner).
+       bench run refused. No ratio of 65 from 8 to 16 raises cal_err at tt, ss_hot or ff_cold
+       (model bench, ``signoff sim``, model fitted at the corner).
    * - DR-9
      - The range rows could pass at 399 and 801 MHz while N = 8 with spread and 798 MHz near the
        window's top fail.
@@ -577,7 +577,7 @@ the part or the run that would show the result does not exist yet.
      - High
      - A slow re-centering integrator of vctrl - vmid, or a compensated starving current.
      - osc bench's d and the model bench's cal_err list at every corner.
-     - Open (ring_drift, calibration_coverage). Four drift repairs tried with the osc bench
+     - Open (ring_drift). Four drift repairs tried with the osc bench
        (schematic, one ``signoff sim`` run a corner, design notes): the best, n-diffusion V-to-I
        resistors, ibn mostly Vgs/R and ring inverters of 5/2.5, gives d of 3.70, 2.63 and 3.50 %
        at tt, ss_hot and ff_cold against 4.14, 6.61 and 2.23 %, since band 15 slows by itself
@@ -871,3 +871,9 @@ the part or the run that would show the result does not exist yet.
        fit, and the -40 C lock of the temperature scenario moved from 0.8542 to 0.8708 V. Model
        bench 13.65 to 15.05 minutes and 44.8 to 52.4 core-minutes a corner, the logic bench's fit
        23.2 core-minutes (``signoff sim``, schematic and fitted model).
+   * - Crossing
+     - At ff, 125 C, 1.89 V band 0 ran 413 MHz on vlo, so 400 MHz raised cal_err: no clock.
+     - High
+     - vlo at 10/36 of vdd; TrimProduct 4750.
+     - Cal bench, every corner and crossing.
+     - 392.08 MHz, at most 400.

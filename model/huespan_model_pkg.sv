@@ -12,7 +12,7 @@ package huespan_model_pkg;
 
   // bias taps, shares of vdd
   real tap_mid = 0.5;
-  real tap_lo = 0.36111;
+  real tap_lo = 0.27778;
   real tap_hi = 0.63889;
 
   // pfd: time both outputs stay high before the reset clears them

@@ -13,7 +13,7 @@ module huespan_logic #(
   parameter int          CountLength  = 1024,
   parameter int          LockCycles   = 1024,
   parameter int          AcquireLimit = 65536,
-  parameter int          TrimProduct  = 3900,
+  parameter int          TrimProduct  = 4750,
   parameter logic [12:0] RatioReset   = 13'd4086,
   parameter logic [8:0]  DepthReset   = 9'd327,
   parameter logic [10:0] HalfReset    = 11'd794,

@@ -9,7 +9,7 @@ module huespan_sequencer #(
   parameter int CountLength  = 1024,   // ref cycles of each frequency count
   parameter int LockCycles   = 1024,   // ref cycles without a slip to claim lock
   parameter int AcquireLimit = 65536,  // ref cycles allowed to lock before recalibrating
-  parameter int TrimProduct  = 3900    // (10 + trim) x count span per 1024 cycles, see the interface document
+  parameter int TrimProduct  = 4750    // (10 + trim) x count span per 1024 cycles, see the interface document
 ) (
   input  logic        clk,
   input  logic        rst_n,

@@ -56,7 +56,7 @@ PUMP_TRIMS = (0, 8, 16, 24, 31)   # trims of the pump's DC sweep; the calibratio
 PUMP_POINTS = 61                  # pump shares written at vdd k / 60, the DC sweep's own points
 # Ratios the model refuses at each corner with a cal_err that the pending list names (its
 # calibration_coverage row); keep the two lists alike.
-PENDING_CAL_ERR = {"ss_hot": (15.25, 15.375, 15.5, 15.625)}
+PENDING_CAL_ERR = {}
 SECOND_FILE_CORNERS = ("ss_hot",)  # the neighbour band at every ratio where the nearest misses
 TB_COLD = ROOT / "build/model/tb_cold/tb_cold"
 EDGE_TABLE = 3                    # the edge table's own sessions, beside the blocks from the start
@@ -113,11 +113,19 @@ def quadratic(v, f, v_ref):
     return float(f0), float(kv), float(k2)
 
 
-def ring_grid(vdd, taps):
-    """vctrl of a band's whole curve: the three calibration taps, where the counts are taken, and
-    each rail with the point halfway from it to the window, where the ring's curve bends."""
+def band_points(taps):
+    """vctrl of every band's points: the three calibration taps, where the counts are taken, and
+    the point halfway from vlo to vmid, since the curve bends between them and lock points lie
+    there."""
     vlo, vmid, vhi = taps
-    return [0.0, vlo / 2, vlo, vmid, vhi, (vhi + vdd) / 2, vdd]
+    return [vlo, (vlo + vmid) / 2, vmid, vhi]
+
+
+def ring_grid(vdd, taps):
+    """vctrl of a band's whole curve: every band's points and each rail with the point halfway
+    from it to the window, where the ring's curve bends."""
+    vlo, vmid, vhi = taps
+    return [0.0, vlo / 2, *band_points(taps), (vhi + vdd) / 2, vdd]
 
 
 # Below the starving transistor's threshold the ring runs on its fixed current alone, so a band's
@@ -196,10 +204,11 @@ def curve_point(corner, taps, band, vctrl):
 
 
 def ring_points(corner, taps):
-    """The first ring points: every band at the three taps at the corner's temperature, every band
-    at vmid at the drift's other temperatures, and the path's band at vmid with vdd moved both ways."""
+    """The first ring points: every band at its points between the taps at the corner's
+    temperature, every band at vmid at the drift's other temperatures, and the path's band at vmid
+    with vdd moved both ways."""
     vmid = taps[1]
-    points = [curve_point(corner, taps, b, v) for b in range(16) for v in taps]
+    points = [curve_point(corner, taps, b, v) for b in range(16) for v in band_points(taps)]
     points += [{"band": b, "vctrl": vmid, "temp": t, "use": "drift"} for b in range(16)
                for t in DRIFT_TEMPS if t != corner.temp]
     points += [{"band": PATH_BAND, "vctrl": vmid, "vdd": corner.vdd + s * PUSH_STEP, "use": "push"} for s in (-1, 1)]
@@ -209,7 +218,7 @@ def ring_points(corner, taps):
 def outer_points(corner, taps, bands, gains=None):
     """The rest of the whole curve, from each rail to the window, for the bands named, and the
     single outer points that gains names for other bands."""
-    outer = [v for v in ring_grid(corner.vdd, taps) if v not in taps]
+    outer = [v for v in ring_grid(corner.vdd, taps) if v not in band_points(taps)]
     wanted = {(b, v) for b in bands for v in outer} | {(b, v) for b, v in (gains or ())}
     return [curve_point(corner, taps, b, v) for b, v in sorted(wanted)]
 
@@ -252,7 +261,7 @@ def gain_points(points, taps, vdd):
     """Outer points that a lock point's gain reads: at every ratio of RATIOS, the band the
     calibration picks and the vctrl where its curve between the taps meets the target, and of the
     three points of the whole curve nearest that vctrl (those local_gain takes) the ones outside
-    the taps. Returns (band, vctrl) pairs."""
+    every band's own points. Returns (band, vctrl) pairs."""
     at_taps, grid = taps_table(points, taps), ring_grid(vdd, taps)
     wanted = set()
     for code in RATIOS:
@@ -262,7 +271,7 @@ def gain_points(points, taps, vdd):
             continue
         at = float(np.interp(target, at_taps[band], taps))
         nearest = np.argsort(np.abs(np.asarray(grid) - at), kind="stable")[:3]
-        wanted |= {(band, grid[k]) for k in nearest if grid[k] not in taps}
+        wanted |= {(band, grid[k]) for k in nearest if grid[k] not in band_points(taps)}
     return sorted(wanted)
 
 
@@ -295,10 +304,11 @@ def lock_pushing(corner, band, vctrl):
     return (points[1]["f"] - points[0]["f"]) / (points[1]["vdd"] - points[0]["vdd"])
 
 
-def ring_table(points, temp, vmid):
-    """Each band's curve over vctrl at the corner's temperature (its own points: the taps, or the
-    whole curve), its frequency at vmid at every drift temperature, and the pushing from the two
-    vdd points."""
+def ring_table(points, temp, taps):
+    """Each band's curve over vctrl at the corner's temperature (its own points between the taps,
+    or the whole curve), its frequency at vmid at every drift temperature, and the pushing from the
+    two vdd points."""
+    vmid = taps[1]
     if any("f" not in p for p in points):
         sys.exit("model: a ring point has no frequency")
     push = sorted((p["vdd"], p["f"]) for p in points if p["use"] == "push")
@@ -307,8 +317,9 @@ def ring_table(points, temp, vmid):
     curves, drifts = {}, {}
     for b in range(16):
         line = sorted((p["vctrl"], p["f"]) for p in points if p["band"] == b and p["use"] == "line")
-        if len(line) < 3:
-            sys.exit(f"model: band {b} has {len(line)} curve points")
+        have = {round(v, 9) for v, _ in line}
+        if any(round(v, 9) not in have for v in band_points(taps)):
+            sys.exit(f"model: band {b} lacks one of its points between the taps ({len(line)} curve points)")
         try:
             v, f, raised = band_curve([v for v, _ in line], [f for _, f in line])
         except ValueError as error:
@@ -701,7 +712,7 @@ def measure_blocks(corner, taps, after=None):
             points = points + outer
             say(f"{corner.name}: whole curves for band {', '.join(map(str, bands))}; for the lock points' gain " +
                 (", ".join(f"band {b} at {v:.3f} V" for b, v in gains) if gains else "no other point") +
-                f"; the taps alone for the rest; {len(points)} ring points")
+                f"; their points between the taps alone for the rest; {len(points)} ring points")
             found = jobs[0].result()
             for job in jobs[1:]:
                 job.result()
@@ -714,7 +725,7 @@ def measure_blocks(corner, taps, after=None):
             closing.append(True)
         rings.stop()
         raise
-    return ring_table(points, corner.temp, vmid), found
+    return ring_table(points, corner.temp, taps), found
 
 
 def jitter(corner, loop, pushing, point, decks):
@@ -873,7 +884,7 @@ def report_fit(corner, fit):
         f"trims {', '.join(map(str, PUMP_TRIMS))}; filter from its impedance; ring bias low-pass from an AC current "
         f"into ibn at band {PATH_BAND}; path delay from the core open at "
         f"count {PATH_COUNT}, code {PATH_CODE}, band {PATH_BAND}; rings from the osc bench's decks, every band at "
-        f"vlo, vmid and vhi, {max(counts)} points from 0 V to vdd for the bands the calibration picks at ratio "
+        f"vlo, halfway to vmid, vmid and vhi, {max(counts)} points from 0 V to vdd for the bands the calibration picks at ratio "
         f"{RATIO_RESET / 256:g} and {RATIO_EMI / 256:g}, and vmid at {', '.join(map(str, DRIFT_TEMPS))} C as each "
         f"band's drift curve; drift_max_pct as the osc bench takes d, over every band; every block a schematic "
         f"at {corner.name}")

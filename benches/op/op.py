@@ -54,7 +54,7 @@ def levels(block, vdd):
         v.update(up=0, upb=vdd, dn=0, dnb=vdd, vctrl=vdd / 2)
         v.update({f"trim{k}": b * vdd for k, b in zip(range(4, -1, -1), bits(TRIM, 5))})
     elif block == "lpf":
-        v.update(vmid=vdd / 2, vlo=0.36 * vdd, vhi=0.64 * vdd, pre_mid=vdd, pre_lo=0, pre_hi=0)
+        v.update(vmid=vdd / 2, vlo=10 / 36 * vdd, vhi=23 / 36 * vdd, pre_mid=vdd, pre_lo=0, pre_hi=0)
     elif block == "vco":
         v.update(vctrl=vdd / 2)
         v.update({f"band{k}": b * vdd for k, b in zip(range(3, -1, -1), bits(BAND, 4))})

@@ -22,7 +22,7 @@ RUNS_AT_ONCE = 3
 TRIM = 11                      # pump trim at the typical lock point, as the loop run presets it
 TEMPS = (-40, 27, 125)
 DRIFT_BANDS = (0, 15)
-KVCO_STEP = 0.25               # gain taken over vmid +/- this, the calibration taps
+KVCO_STEP = 0.25               # gain taken over vmid +/- this
 PUSH_STEP = 0.05               # vdd moved by this much each way for the pushing figure
 TARGET = 800e6
 # Ring runs count their edges from START. On the ring before its off plates got their gated

@@ -48,12 +48,14 @@ s.fet("MPOO", "pfet_01v8", "ibn_ota", "vbp", "vdd", "vdd", WPM, LPM, m=1, c="ibn
 
 # build the tap ladder
 s.fet("MNL", "nfet_01v8", "lbot", "pdb", "vss", "vss", 2, 0.15, c="ladder switch at the foot, 2/0.15: about 0.3 kOhm against 360 kOhm; pd lets the taps rise to vdd, which turns the V/R OTA pair off")
-taps = {12: "vref", 13: "vlo", 18: "vmid", 23: "vhi", 36: "vdd"}
+# Put vlo 10 units up. Band 0 runs fastest at ff, 125 C and 1.89 V, 378 MHz on this tap, so the
+# calibration takes 400 MHz there with its margin of 3.5 %.
+taps = {10: "vlo", 12: "vref", 18: "vmid", 23: "vhi", 36: "vdd"}
 for i in range(36):
     bot = "lbot" if i == 0 else taps.get(i, "l%d" % i)
     top = taps.get(i + 1, "l%d" % (i + 1))
     s.res("RL%d" % (i + 1), "res_high_po_0p35", top, bot, "vss", 9.2,
-          c=("ladder: 36 units of 0.35 x 9.2 um (10 kOhm); taps at 12, 13, 18, 23 units = vdd/3, vmid-0.25, vdd/2, vmid+0.25" if i == 0 else ""))
+          c=("ladder: 36 units of 0.35 x 9.2 um (10 kOhm); taps at 10, 12, 18, 23 units = vlo, vdd/3, vdd/2, vhi (vmid-0.4 and vmid+0.25 at 1.8 V)" if i == 0 else ""))
 
 # build the V/R pump reference: the OTA sets the gate of MPA so that R_ref carries vref/R_ref; MPRO copies it out
 s.fet("MPT", "pfet_01v8", "ot", "vbp", "vdd", "vdd", WPM, LPM, c="V/R OTA tail: 1 unit = 10 uA")

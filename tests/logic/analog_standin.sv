@@ -2,8 +2,8 @@
 
 `timescale 1ns / 1ps
 
-// The ring follows the typical-corner band table of the oscillator bench at vlo, vmid and
-// vhi, joined by straight lines. The filter sits on the preset tap that is selected; with
+// The ring follows a typical-corner band table that the oscillator bench gave on an earlier
+// ring, at preset taps of 0.65, 0.9 and 1.15 V, joined by straight lines. The filter sits on the preset tap that is selected; with
 // the PFD on and no preset it slews vctrl towards the voltage that puts the ring on
 // W x 50 MHz and, once there, makes fb a copy of ref. The divider is ideal: fb has period
 // W x T while the loop is not locked.

@@ -5,7 +5,7 @@
   localparam int  LockCycles  = 1024;
   localparam int  PresetWait  = 256;
   localparam int  BiasWait    = 1024;
-  localparam int  TrimProduct = 3900;
+  localparam int  TrimProduct = 4750;
   localparam int  DepthMax    = 327;
 
   localparam logic [7:0] AddrRatio  = 8'h00;

@@ -19,10 +19,11 @@ module tb_logic_sequencer;
     return best;
   endfunction
 
-  // the trim a perfect count gives: (10 + trim) x span nearest the typical product
-  function automatic int ideal_trim(input real span);
+  // the trim a perfect count gives: (10 + trim) x span nearest the typical product, scaled by
+  // the ratio in use over the ratio counted at
+  function automatic int ideal_trim(input real span, input real scale);
     int best = 0;
-    real target = real'(TrimProduct) * CountLength / 1024.0;
+    real target = real'(TrimProduct) * CountLength / 1024.0 * scale;
     for (int t = 1; t < 32; t++) begin
       real e_t = (10 + t) * span - target;
       real e_best = (10 + best) * span - target;
@@ -57,7 +58,7 @@ module tb_logic_sequencer;
     real target = n * 50.0;
     real count_target = real'(count_ratio(int'(ratio))) / 256.0 * 50.0;
     int expected_band = nearest_band(target);
-    int cycles, low_expected, high_expected, low, high;
+    int cycles, low_expected, high_expected, low, high, ideal;
     logic [31:0] counts;
 
     $display("start-up at N = %0.4f (%0.1f MHz), %s", n, target, name);
@@ -79,10 +80,9 @@ module tb_logic_sequencer;
                     low_expected, high_expected));
     check(int'(trim) == trim_from_counts(low, high, count_ratio(int'(ratio)), ratio),
           $sformatf("trim %0d from the counts", trim));
-    check(int'(trim) - ideal_trim(real'(high_expected - low_expected)) <= 1
-          && ideal_trim(real'(high_expected - low_expected)) - int'(trim) <= 1,
-          $sformatf("trim %0d within one of the ideal %0d", trim,
-                    ideal_trim(real'(high_expected - low_expected))));
+    ideal = ideal_trim(real'(high_expected - low_expected), n / (count_target / 50.0));
+    check(int'(trim) - ideal <= 1 && ideal - int'(trim) <= 1,
+          $sformatf("trim %0d within one of the ideal %0d", trim, ideal));
     check(!dut.cal_err && obuf_en && pfd_en && !pre_mid, "closed, no cal_err, output on");
   endtask
 

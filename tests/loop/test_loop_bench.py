@@ -691,12 +691,12 @@ class Timing(unittest.TestCase):
 
 class SequencerTrim(unittest.TestCase):
     # a gain of 468.75 MHz/V over taps 0.5 V apart counts a span of 300 in 1,024 cycles at N 16,
-    # and 13 units of 300 x 4096 come nearest the logic's 4086 x 3900
+    # and 16 units of 300 x 4096 come nearest the logic's 4086 x 4750
     def test_known_trim(self):
         print("loop bench: the sequencer's trim at a known span, and at twice and half the gain")
-        self.assertEqual(loop.sequencer_trim(468.75e6, (0.65, 1.15)), (3, 300))
+        self.assertEqual(loop.sequencer_trim(468.75e6, (0.65, 1.15)), (6, 300))
         self.assertEqual(loop.sequencer_trim(937.5e6, (0.65, 1.15)), (0, 600))
-        self.assertEqual(loop.sequencer_trim(234.375e6, (0.65, 1.15)), (16, 150))
+        self.assertEqual(loop.sequencer_trim(234.375e6, (0.65, 1.15)), (22, 150))
 
     def test_swapped_taps_and_missing_logic(self):
         print("loop bench: swapped taps or a missing logic file give no trim")

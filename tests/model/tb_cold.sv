@@ -8,7 +8,7 @@ module tb_cold;
   localparam int  PresetWait   = 4096;
   localparam int  LockCycles   = 1024;
   localparam int  AcquireLimit = 65536;
-  localparam int  TrimProduct  = 3900;
+  localparam int  TrimProduct  = 4750;
   localparam int  DriftReset   = 123;
   localparam real DepthMax     = 327.0 / 65536.0;
   localparam real Lsb          = 1.0 / 16777216.0;

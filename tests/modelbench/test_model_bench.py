@@ -122,7 +122,7 @@ class Blocks(unittest.TestCase):
         print("model bench: the path, pump and filter on one run, then every run a ring session, three at once")
         found, ran, state = self.run_blocks("tt")
         (curves, drifts, pushing), blocks = found
-        self.assertEqual(curves[5][0], [0.65, 0.9, 1.15])
+        self.assertEqual(curves[5][0], [0.65, 0.775, 0.9, 1.15])
         self.assertEqual(curves[2][0], model.ring_grid(1.8, (0.65, 0.9, 1.15)))
         self.assertAlmostEqual(curves[5][1][0], 9.95e8, delta=1)
         self.assertAlmostEqual(curves[2][1][0], 5e8, delta=1)
@@ -181,11 +181,11 @@ class RingTable(unittest.TestCase):
         return points
 
     def test_first_points(self):
-        print("model bench: the first points are every band at the three taps, vmid at the other two "
-              "temperatures and two pushing points, 82 in all")
+        print("model bench: the first points are every band at the three taps and halfway from vlo to vmid, "
+              "vmid at the other two temperatures and two pushing points, 98 in all")
         points = model.ring_points(SimpleNamespace(vdd=1.8, temp=27), (0.6, 0.9, 1.2))
-        self.assertEqual(len(points), 82)
-        self.assertEqual(sorted({p["vctrl"] for p in points if p["use"] == "line"}), [0.6, 0.9, 1.2])
+        self.assertEqual(len(points), 98)
+        self.assertEqual(sorted({p["vctrl"] for p in points if p["use"] == "line"}), [0.6, 0.75, 0.9, 1.2])
         outer = model.outer_points(SimpleNamespace(vdd=1.8, temp=27), (0.6, 0.9, 1.2), [13, 0])
         self.assertEqual(len(outer), 8)
         self.assertEqual(sorted({p["vctrl"] for p in outer}), [0.0, 0.3, 1.5, 1.8])
@@ -193,21 +193,21 @@ class RingTable(unittest.TestCase):
                             for p in outer if p["band"] == 0 and p["vctrl"] < 0.6))
 
     def test_grid(self):
-        print("model bench: seven curve points a band from 0 V to vdd, the taps among them")
+        print("model bench: eight curve points a band from 0 V to vdd, the taps and halfway from vlo to vmid among them")
         grid = model.ring_grid(1.8, (0.6, 0.9, 1.2))
-        self.assertEqual(len(grid), 7)
-        for want, got in zip([0, 0.3, 0.6, 0.9, 1.2, 1.5, 1.8], grid):
+        self.assertEqual(len(grid), 8)
+        for want, got in zip([0, 0.3, 0.6, 0.75, 0.9, 1.2, 1.5, 1.8], grid):
             self.assertAlmostEqual(want, got, delta=1e-12)
 
     def test_known_table(self):
         print("model bench: each band's curve in vctrl order, its drift points, pushing over 0.1 V of vdd")
         for order in (1, -1):
-            curves, drifts, pushing = model.ring_table(self.points()[::order], 27, 0.85)
+            curves, drifts, pushing = model.ring_table(self.points()[::order], 27, (0.6, 0.85, 1.1))
             self.assertEqual(sorted(curves), list(range(16)))
             v, f = curves[2]
             self.assertEqual(v, sorted(v))
-            self.assertEqual(len(v), 7)
-            self.assertEqual(curves[3][0], [0.6, 0.85, 1.1])
+            self.assertEqual(len(v), 8)
+            self.assertEqual(curves[3][0], [0.6, 0.725, 0.85, 1.1])
             self.assertAlmostEqual(f[0], 500e6, delta=1)
             self.assertAlmostEqual(f[-1], 500e6 + 300e6 * 1.71, delta=1)
             self.assertEqual(sorted(drifts[2]), [-40, 27, 125])
@@ -218,8 +218,8 @@ class RingTable(unittest.TestCase):
         print("model bench: at 125 C the curve is at 125 C and the drift points are at -40 and 27 C")
         points = self.points(temp=125)
         self.assertEqual(sorted({p["temp"] for p in points if p["use"] == "drift"}), [-40, 27])
-        curves, drifts, _ = model.ring_table(points, 125, 0.85)
-        self.assertAlmostEqual(drifts[2][125], curves[2][1][3], delta=1)
+        curves, drifts, _ = model.ring_table(points, 125, (0.6, 0.85, 1.1))
+        self.assertAlmostEqual(drifts[2][125], curves[2][1][4], delta=1)
         self.assertAlmostEqual(model.drift_coefficient(drifts[2], 125), 1e-3 / 1.098, delta=1e-9)
         shares = model.drift_shares(drifts[2])
         self.assertAlmostEqual(shares[-40], 0.933, delta=1e-9)
@@ -230,13 +230,14 @@ class RingTable(unittest.TestCase):
         points = self.points()
         del points[5]["f"]
         with self.assertRaises(SystemExit):
-            model.ring_table(points, 27, 0.85)
+            model.ring_table(points, 27, (0.6, 0.85, 1.1))
         with self.assertRaises(SystemExit):
-            model.ring_table([p for p in self.points() if p["use"] != "push"], 27, 0.85)
+            model.ring_table([p for p in self.points() if p["use"] != "push"], 27, (0.6, 0.85, 1.1))
         with self.assertRaises(SystemExit):
-            model.ring_table([p for p in self.points() if not (p["use"] == "drift" and p["band"] == 7)], 27, 0.85)
+            model.ring_table([p for p in self.points() if not (p["use"] == "drift" and p["band"] == 7)], 27,
+                             (0.6, 0.85, 1.1))
         with self.assertRaises(SystemExit):
-            model.ring_table(self.points()[1:], 27, 0.85)
+            model.ring_table(self.points()[1:], 27, (0.6, 0.85, 1.1))
 
     def test_turning_curve(self):
         print("model bench: a band whose frequency falls as vctrl rises stops the bench")
@@ -244,7 +245,7 @@ class RingTable(unittest.TestCase):
         top = [p for p in points if p["band"] == 15 and p["use"] == "line"][-2]
         top["f"] *= 1.1
         with self.assertRaises(SystemExit):
-            model.ring_table(points, 27, 0.85)
+            model.ring_table(points, 27, (0.6, 0.85, 1.1))
 
 
 class Curves(unittest.TestCase):
@@ -432,13 +433,14 @@ class Calibration(unittest.TestCase):
     def test_gain_points(self):
         print("model bench: a lock point nearer an outer point than the far tap gets that point for its gain")
         taps = (0.6, 0.9, 1.2)
-        points = [{"band": b, "vctrl": v, "use": "line", "f": 100e6 + 200e6 * b + 400e6 * (v - 0.9)}
+        points = [{"band": b, "vctrl": v, "use": "line", "f": 400e6 + 500e6 * b + 1000e6 * (v - 0.9)}
                   for b in range(16) for v in taps]
         saved = model.RATIOS
         try:
-            model.RATIOS = [3200]
-            self.assertEqual(model.gain_points(points, taps, 1.8), [(3, 0.3)])
-            model.RATIOS = [3584]
+            # 1140.04 MHz locks in band 1 at 1.14 V, nearer (vhi + vdd) / 2 than halfway from vlo to vmid
+            model.RATIOS = [5837]
+            self.assertEqual(model.gain_points(points, taps, 1.8), [(1, 1.5)])
+            model.RATIOS = [4608]
             self.assertEqual(model.gain_points(points, taps, 1.8), [])
         finally:
             model.RATIOS = saved

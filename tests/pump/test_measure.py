@@ -96,7 +96,7 @@ check("spur refuses a negative gain", raises(pump.spur_dbc, -287e6, 1e-3, 50e6))
 
 # check the calibration's trim: (10 + trim) x span x 16 nearest 4086 x 3611 / 256 = 3602.2
 logic = (Path(__file__).resolve().parents[2] / "rtl" / "huespan_logic.sv").read_text()
-check("the logic's TrimProduct reads 3900", pump.logic_parameter(logic, "TrimProduct") == 3900)
+check("the logic's TrimProduct reads 4750", pump.logic_parameter(logic, "TrimProduct") == 4750)
 check("the logic's CountLength reads 1024", pump.logic_parameter(logic, "CountLength") == 1024)
 check("a missing parameter fails", raises(pump.logic_parameter, logic, "NoSuchParameter"))
 check("a garbled parameter fails", raises(pump.logic_parameter, "  parameter int TrimProduct = 36x1,\n", "TrimProduct"))

@@ -36,7 +36,7 @@ figure is from the schematics with estimated wire loads.
 | figure | result | limit | run | source |
 |---|---|---|---|---|
 | range over the pump's window (`range_low`, `range_high`) | tt 241.6 to 1252.1 MHz, ss_hot 183.1 to 960.5, ff_cold 325.5 to 1616.8 | 400 and 800 MHz | osc bench, CI | schematic transistors, ring loaded by the bias, the idle pump and the divider's two input stages, timed from 15 ns |
-| least overlap of adjacent bands (`band_overlap`) | tt 74.0 %, ss_hot 57.3 %, ff_cold 83.6 % | 10 % | osc bench, CI | schematic transistors |
+| least overlap of adjacent bands over the pump's window (`band_overlap`) | tt 74.0 %, ss_hot 57.3 %, ff_cold 83.6 % | 10 % | osc bench, CI | schematic transistors |
 | ring drift over -40 to 125 C; pushing near 800 MHz at vmid; starving current against supply | d 4.14 %, 6.61 %, 2.23 %; 194, 327, 205 MHz/V; 7.85, 8.28, 7.70 %/V (the fixed share 10.85, 11.39, 10.79 %/V) | d 3 % (DR-29) | osc bench, CI | schematic transistors |
 | reference spur (`ref_spur`) at the calibration's trim | tt -73.69 dBc (trim 2), ss_hot -72.33 (trim 8), ff_cold -74.25 (trim 0), quiet supply; ff at 125 C and 1.71 V (`ref_spur_ff_hot`) -91.93 (trim 17) | -35 dBc | pump bench, CI | schematic transistors, Kvco measured at the lock point |
 | Icp*R at that trim | tt 0.285 V, ss_hot 0.408 V, ff_cold 0.250 V | | pump bench, CI | schematic transistors |

@@ -1469,3 +1469,50 @@ The attempts below were each measured with the osc bench (`signoff sim signoff/h
   the current moves the corners by similar amounts. Interpolating between the two scratch mixes
   with the 1.25 times wider inverters puts all three corners near 3.3 % at best (not run). The
   re-centering path remains the other way.
+
+## Calibration window at the fast process, 125 C and 1.89 V
+
+**400 MHz raised cal_err at ff, 125 C and 1.89 V, so no clock came out.** Failing case: with
+ff_cold's passives low, band 0 ran at 413.23 MHz on the vlo tap (0.684 V, then 13/36 of vdd).
+The sequencer keeps a target only above C_lo x (1 + d + 0.5 %), 427.75 MHz at the reset DRIFT,
+so ratios 8 to 8.5 raised cal_err: the loop never claimed lock, the spread never started and the
+output buffer stayed off. The cal bench shows it as the row `cal_window_low_crossings` (band 0 on
+vlo through the filter's preset, the margin read from the logic), run at each corner's process and
+passives at -40 and 125 C and 1.71 and 1.89 V, which missed only at this crossing (`signoff sim`,
+schematic, commit cc91cfe). Cause: band 0's frequency on vlo rises with supply and temperature at
+the fast process. The floor of the ring's starving current follows the supply, the taps scale
+with vdd, and the V-to-I units conduct more when hot. In a sweep of band 0 in steps of vdd/36 at
+that crossing (osc bench's ring decks, outside sign-off) the ring read 362 MHz at 0 V, 378.4 MHz
+at 10/36 of vdd and 388.5 MHz at 11/36, so the tap had to come down to 10/36.
+
+Fix: the bias block's ladder puts vlo at 10 units of 36 (0.50 V at 1.8 V), below vref, with vmid
+and vhi where they were. The count span between vlo and vhi is then 13 units instead of 10, and
+in the same sweeps the span grew by 1.22 times at tt (the curve is flat below about 11/36 there),
+so `TrimProduct` went from 3900 to 4750, which keeps the 800 MHz lock point at tt in band 13 at
+trim 3 and 0.853 V. The model bench's every
+band now also runs halfway from vlo to vmid, since with vlo lower the parabola through vlo,
+vmid and vhi read the gain at lock points just below vmid up to 22 % low at ff_cold; with the
+halfway point it reads within 4 % from 16/36 to 21/36 of vdd (98 first ring points, from 82).
+The logic's sequencer testbench now scales its ideal trim by N over N_count, as the logic does:
+with the larger `TrimProduct` the unscaled ideal at N = 8.48 fell two codes from the logic's.
+
+After the fix (`signoff sim`, schematic blocks and the model fitted to them, one corner a run):
+
+| bench | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| cal: lowest, highest target taken (MHz) | 252.93, 1125.2 | 193.34, 877.99 | 339.15, 1436.0 |
+| cal at the crossings: worst lowest, worst highest (MHz) | 392.08 at ff, 125 C, 1.89 V | 877.99 at ss_hot | |
+| model: bandwidth, peaking | 1.636 to 2.267 MHz, 1.142 dB | 1.597 to 2.307 MHz, 0.930 dB | 1.884 to 2.488 MHz, 1.298 dB |
+| model: cal_err, of 65 ratios; emi | none; 13.84 dB | none; 13.86 dB | none; 13.81 dB |
+| model: jitter (estimate) | 9.18 ps | | |
+| loop: trim; static phase error; power | 1; -14.95 ps; 5.705 mW | 7; -28.54 ps; 4.929 mW | 0; -3.65 ps; 6.719 mW |
+| loop: lock; model agreement | 1; 5.96 % | 1; 8.19 % | 1; 7.21 % |
+| pump: trim; ref_spur | 1; -73.44 dBc | 7; -72.43 dBc | 0; -73.84 dBc |
+| lpf: slowest settling; leakage | 36.79 us; 0.0048 nA | 47.17 us; 0.0098 nA | 28.61 us; 0.0051 nA |
+
+Before the fix the same benches read bandwidth 1.633 to 2.208, 1.662 to 2.437 and 1.807 to
+2.647 MHz and 9.37 ps of jitter, and the model refused 15.25 to 15.625 at ss_hot. Those four now
+calibrate in band 15 at 0.63 to 0.69 V, since its window now reaches down to 739 MHz at ss_hot.
+The pump and loop benches take the trim from the gain at the lock point times the tap span, and
+the pump bench's trims fell by one code at tt and ss_hot (2 to 1, 8 to 7). The pump's `at` row at ff, 125 C and
+1.71 V reads -93.67 dBc at trim 15, and the filter's -40 C and 125 C rows 58.39 and 29.66 us.

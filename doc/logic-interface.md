@@ -145,7 +145,7 @@ at or below 8192, so that the counts fit their 16-bit registers.
 | `CountLength` | 1024 | ref cycles in each frequency count |
 | `LockCycles` | 1024 | ref cycles without a cycle slip before lock is claimed |
 | `AcquireLimit` | 65536 | ref cycles allowed for lock after closing before a new calibration |
-| `TrimProduct` | 3900 | target (10 + trim) x count span, for a 1024-cycle count |
+| `TrimProduct` | 4750 | target (10 + trim) x count span, for a 1024-cycle count |
 | `RatioReset` | 4086 | RATIO after reset (15 + 246/256) |
 | `DepthReset`, `HalfReset` | 327, 794 | SSC depth and half-period after reset |
 | `DriftReset` | 123 | DRIFT after reset (3.0 %) |
@@ -161,14 +161,18 @@ time constants are 18.2 us (910 cycles), inside the 1,024 cycles of `BiasWait`. 
 follows before the first count, so the first count begins 5,152 cycles after power-up, about 45
 time constants at ss_hot.
 
-`TrimProduct` sets the loop gain the trim aims at. At 3611 (21 x 172, the first ring's typical
-lock point at the nominal 42 uA) the model bench's lock points over the three corners spanned
-1.474 to 2.621 MHz of bandwidth on the mended ring, the least at tt (ratio 14.125, band 11,
-locked at 1.016 V where the band's gain is about a fifth below its vlo to vhi mean). 3900 puts
-that span about equally far inside the 1.5 to 3 MHz rows. At ff_cold every lock point is at trim
-0 already, so its figures do not move. Set it again when the measured oscillator gain changes.
+`TrimProduct` sets the loop gain the trim aims at, for a count span taken between vlo and vhi.
+With 4750 the model bench's 65 lock points a corner span 1.636 to 2.267 MHz of bandwidth at tt,
+1.597 to 2.307 at ss_hot and 1.884 to 2.488 at ff_cold, where 43 sit at trim 0 and 22 at 1
+(`signoff sim` of each corner, schematic blocks and the model fitted to them). Set it again when
+the measured oscillator gain or the taps change.
 
 ## Start-up and calibration
+
+The bias block's ladder puts the preset taps vlo, vmid and vhi at 10/36, 1/2 and 23/36 of vdd
+(0.50, 0.90 and 1.15 V at 1.8 V). vlo lies lower below vmid than vhi lies above it, so that band 0
+on vlo stays under 400 MHz with the margin below at the fastest crossing of process, temperature
+and supply (ff, 125 C, 1.89 V).
 
 After reset the sequencer runs these steps, each on its own ref cycles:
 
@@ -209,8 +213,8 @@ word then does not divide by N on average. In the real-number model at the slow 
 mean modulus over a vlo count was 9.979 at N = 9.875, and the count was 1.0 % low.
 
 Each count is exact to one edge at each end of its window (0.1 % at 1024 cycles), and the gain
-count (vhi minus vlo) to two edges, which is 1.2 % for a span of 172 counts and 2.2 % for the
-smallest span at the slow corner (band 0, about 90 counts). Around the real-number model
+count (vhi minus vlo) to two edges, which is 0.6 % for band 13 at tt and N = 16 (about 360
+counts) and 1.3 % for the smallest span, band 0 at ss_hot and N = 8 (about 160 counts). Around the real-number model
 (model bench testbench, every eighth of 8 to 16) the counts at vlo, vmid and vhi of the band
 kept differ from the ring's curve by at most 0.07 % with the slow-corner parameters and 0.09 %
 with the typical ones.
@@ -457,11 +461,9 @@ The figures below come from `make logic-figures` on the RTL and model of commit 
 | 9 % inside a window | the lowest ratio that a band holds together with 1.09 times it, with 0.5 % to spare (band 7, RATIO 2108 and 2298 at tt), calibrated with manual band, then changed up and back down: lock kept, capture gap at least 2 ns |
 | second corner | only with `+second=FILE`: the second file is loaded and, at every eighth of 8 to 16 where its nearest band misses the window at DRIFT 123, a cold start must count that band and its neighbour, then lock in the neighbour without cal_err, or set cal_err there when the neighbour misses too |
 
-The model bench passes its own fit as the second file at ss_hot. Around the fit of ss_hot with
-the quiet ring bias (model bench's measuring code, passives high, a run outside sign-off) the
-scenarios found 0 failures in 16, and calibration refuses 15.25, 15.375, 15.5 and 15.625, where
-no band holds the target by the margin d + 0.5 %. That is a gap in the band coverage at the
-slow corner, not a fault of the sequence.
+The model bench passes its own fit as the second file at ss_hot. Around that fit (`signoff sim`
+at ss_hot, passives high) the scenarios found 0 failures in 16, and calibration took every
+eighth of 8 to 16 without cal_err.
 
 The model's pump stops at 0 V and at vdd, so a band that cannot reach its target leaves vctrl
 at a rail instead of beyond it.

@@ -127,7 +127,7 @@ control logic. It measures:
 | parameter | run |
 |---|---|
 | `tap_mid`, `tap_lo`, `tap_hi` | operating point of the bias block |
-| `vco_v_B_K`, `vco_f_B_K` | every band at vlo, vmid and vhi in the osc bench's ring decks (bias, idle pump, divider and buffer loads); the bands that the calibration picks at the reset ratio (N = 15 + 246/256) and at N = 16 also at 0 V, vlo/2, (vhi + vdd)/2 and vdd |
+| `vco_v_B_K`, `vco_f_B_K` | every band at vlo, halfway from vlo to vmid, vmid and vhi in the osc bench's ring decks (bias, idle pump, divider and buffer loads); the bands that the calibration picks at the reset ratio (N = 15 + 246/256) and at N = 16 also at 0 V, vlo/2, (vhi + vdd)/2 and vdd |
 | `drift_t_K`, `vco_drift_B_K` | every band at vmid at −40, 27 and 125 °C with the corner's process and supply, each as a share of the frequency at 27 °C |
 | `vco_push` | band 13 at vmid with vdd 50 mV either side |
 | `cp_up_J_K`, `cp_dn_J_K` | UP alone and DN alone into vctrl swept from 0 V to vdd in 10 mV steps, with the bias block, at trims 0, 8, 16, 24 and 31 |
@@ -136,19 +136,24 @@ control logic. It measures:
 | `path_delay` | the whole core open at count 8 and code 16, vctrl held at vmid, band 13, less code 16's table error |
 | `tau_bias` | bias block and ring at vmid, band 13: an AC current into ibn, and the -3 dB point of the low-pass node (gf) against it |
 
-The bench first runs every band at the three taps and at vmid at the other two temperatures, 82
-ring points with the two for the pushing. The calibration's counts read the taps alone, and every
-lock point lies between vlo and vhi, where the curve is the same with or without the outer points.
-The loop budget's gain at a lock point is the slope of the parabola through the three curve points
-nearest it, which near a tap can include an outer point (vlo/2 or (vhi + vdd)/2). From the taps the
+The bench first runs every band at the three taps, halfway from vlo to vmid and at vmid at the
+other two temperatures, 98 ring points with the two for the pushing. The calibration's counts read
+the taps alone, and every lock point lies between vlo and vhi, where the curve is the same with or
+without the outer points. The loop budget's gain at a lock point is the slope of the parabola
+through the three curve points nearest it, which near a tap can include an outer point (vlo/2 or
+(vhi + vdd)/2). The ring's curve bends between vlo and vmid, where it leaves the floor that its
+fixed starving current sets, and the point halfway between them follows the bend. In bands 0, 4,
+9, 13 and 15 swept in steps of vdd/36 at tt, ss_hot, ff_cold and ff at 125 C and 1.89 V (the osc
+bench's ring decks, schematic, outside sign-off), that gain lies within 4 % of the ring's slope
+from 16/36 to 21/36 of vdd, and up to 19 % below it at 14/36 and 15/36. From the taps the
 bench predicts each lock point's band and vctrl and adds those outer points as well. Only the
 scenarios take vctrl toward a rail: the cold start, the starts at vdd and 0 V, and the
 acquisitions from 20 % fast and slow run at the reset ratio, and the spread and jitter at N = 16.
 From the taps the bench finds the band that a calibration with exact counts picks at those two
 ratios (the nearest band at vmid, or its neighbour when the target misses the window on one side
 by the margin of DRIFT at reset) and adds that band's four outer points to the same run. That
-makes 86 ring points when both ratios pick the same band and no lock point's gain needs an outer
-point, against 146 for the whole curve of every band. A band without outer points is held at its vlo and vhi frequencies beyond the
+makes 102 ring points when both ratios pick the same band and no lock point's gain needs an outer
+point, against 162 for the whole curve of every band. A band without outer points is held at its vlo and vhi frequencies beyond the
 taps.
 
 The curves are measured at the corner's temperature and written referred to 27 °C through each
@@ -177,19 +182,17 @@ output edges over four modulation periods with the spread on and off, and prints
 runs the jitter budget's `.noise` and charge-kick decks and shapes them by the loop at the
 800 MHz lock point; that figure is an estimate.
 
-These runs of the bench with the cut ring points were made with `signoff sim` on a machine at load
-7 to 13, every figure from the model fitted to the schematic blocks in the same run. The tt and
-ff_cold runs came before the lock points' outer points were added, and by their taps that rule
-adds none at those corners. At tt the same bench with 146 ring points gave every figure below
-alike, and every lock point's band and trim alike but one (ratio 15.125, trim 4 against 3).
+These runs of the bench were made with `signoff sim`, one a corner, on a machine shared with the
+loop bench's three corners (load 6 to 15), every figure from the model fitted to the schematic
+blocks in the same run. Every one of the 65 lock points locked at every corner.
 
 | corner | ring points | bandwidth | peaking | emi reduction | cal_err | scenarios, failures | minutes, core-minutes |
 |---|---|---|---|---|---|---|---|
-| tt | 86 | 1.634 to 2.208 MHz | 1.143 dB | 13.84 dB | none | 15, 0 | 13.7, 47.5 |
-| ss_hot | 87 | 1.663 to 2.436 MHz | 0.904 dB | 13.86 dB | 15.25, 15.375, 15.5, 15.625 | 16, 0 | 14.0, 44.8 |
-| ff_cold | 86 | 1.807 to 2.646 MHz | 1.341 dB | 13.81 dB | none | 15, 0 | 15.1, 52.4 |
+| tt | 102 | 1.636 to 2.267 MHz | 1.142 dB | 13.84 dB | none | 15, 0 | 26.9, 45.4 |
+| ss_hot | 102 | 1.597 to 2.307 MHz | 0.930 dB | 13.86 dB | none | 16, 0 | 13.2, 38.7 |
+| ff_cold | 102 | 1.884 to 2.488 MHz | 1.298 dB | 13.81 dB | none | 15, 0 | 14.6, 46.7 |
 
-The jitter estimate at tt was 9.43 ps in both tt runs.
+The jitter estimate at tt was 9.18 ps.
 
 ## Results at tt
 

@@ -96,8 +96,14 @@ off vdd (the CI run in the README).
 | least Kvco over vmid +/- 0.25 V, bands 0 and 15 (f per V) | 0.53 | 0.49 | 0.39 | 0.38 | 0.65 | 0.60 |
 | supply pushing near 800 MHz, at the interpolated vctrl below (MHz/V) | 194 | 361 | 326 | 487 | 205 | 313 |
 
-The range budget holds at every corner: the bands reach below 398 (1 - d - 0.5 %) and 390 MHz
-and above 800 (1 + d + 0.5 %) and 820 MHz, and adjacent bands share more than 2d + 1 % of f.
+Over the pump's window the range budget holds at tt, ss_hot and ff_cold: the bands reach below
+398 (1 - d - 0.5 %) and 390 MHz and above 800 (1 + d + 0.5 %) and 820 MHz, and adjacent bands
+share more than 2d + 1 % of f. The calibration counts and checks each band only over its window
+from the vlo tap to the vhi tap (10/36 and 23/36 of vdd), a narrower span. With the margin at
+reset, the lowest target it takes is at most 392.1 MHz (ff, 125 C, 1.89 V) and the highest at
+least 878.0 MHz (ss_hot), at the three corners and at every crossing of -40 and 125 C with 1.71
+and 1.89 V (cal bench, schematic), and the model bench calibrates and locks every eighth of 8 to
+16 at each corner.
 At ss_hot band 15 reaches 960.6 MHz against the 856.9 MHz the rule needs. Counted over a 0.5 V
 window, as the drift rule counts bands (bench figure `bands_needed`), the bank would need 5
 bands at tt, 15 at ss_hot and 3 at ff_cold.
