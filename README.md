@@ -104,10 +104,14 @@ python3 benches/osc/bias_path.py startup --corner ss_hot          # the ring bia
 python3 scripts/plot_phase_noise.py build/runs/model_tt doc/phase_noise.png   # from a model bench run at tt
 ```
 
-`benches/crossings.py` runs the osc, pump, lpf, interp or op bench at the four crossings of the
-specification's ranges that the three corners do not reach (ss_cold, ff_hot_low, ss_hot_rc_low,
-ff_cold_rc_high), writing the corner's model header as sign-off does. Their results are in the
-design notes.
+`benches/crossings.py` runs the osc, pump, lpf, cal, interp or op bench at the crossings of the
+specification's ranges that the three corners do not reach, writing the corner's model header as
+sign-off does: the four of the passives against the process (ss_cold, ff_hot_low, ss_hot_rc_low,
+ff_cold_rc_high) and the twelve of each process, with its corner's passives, at -40 and 125 C and
+1.71 and 1.89 V (named as `ff_125_1v89`). Its `lock` run fits the model there from the schematics
+and locks it with the logic at every eighth of 8 to 16, with the interpolator ideal
+(`python3 benches/crossings.py lock ff_125_1v89`, about 18 core-minutes). Their results are in
+the design notes.
 
 ## Loop run time and size (DR-12)
 
@@ -261,7 +265,7 @@ core-minutes), the loop bench (168) and the model bench (117).
 | `rtl/` | the logic: sequencer, registers, spread, fb counter, frequency word, accumulator, decoder, and the loop-run logic with its d_cosim wrapper |
 | `model/` | the real-number model of the analog core, one module a block |
 | `budget/` | the loop, spectrum and noise budget in Python, with the noise decks |
-| `benches/` | the signoff benches (`loop`, `osc`, `pump`, `lpf`, `model`, `interp`), the summing-node and path-delay decks of the interpolator, and the operating-point run |
+| `benches/` | the signoff benches (`loop`, `osc`, `cal`, `pump`, `lpf`, `model`, `interp`), the summing-node and path-delay decks of the interpolator, and the operating-point run |
 | `tests/` | testbenches of the logic and the model, tests of the measurement code, test cases and planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design notes, the review table, the logic interface, the model, the budget, block notes and plots |

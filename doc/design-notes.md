@@ -1516,3 +1516,24 @@ calibrate in band 15 at 0.63 to 0.69 V, since its window now reaches down to 739
 The pump and loop benches take the trim from the gain at the lock point times the tap span, and
 the pump bench's trims fell by one code at tt and ss_hot (2 to 1, 8 to 7). The pump's `at` row at ff, 125 C and
 1.71 V reads -93.67 dBc at trim 15, and the filter's -40 C and 125 C rows 58.39 and 29.66 us.
+
+The model's calibration and lock were then run at the twelve crossings of each process, with its
+corner's passives, at -40 and 125 C and 1.71 and 1.89 V (`benches/crossings.py lock CROSSING`: the
+model fitted there from the schematics, then locked with the logic at every eighth of 8 to 16,
+the interpolator ideal; 13 to 18 core-minutes a crossing, three at a time). Every ratio locked
+without cal_err at every crossing; the bandwidth was not computed there.
+
+| crossing | N = 8 in band | N = 16 in band | trims | lock vctrl (V) |
+|---|---:|---:|---|---|
+| tt, -40 C, 1.71 V | 6 | 13 | 3 to 5 | 0.794 to 0.951 |
+| tt, -40 C, 1.89 V | 4 | 12 | 0 to 1 | 0.894 to 1.035 |
+| tt, 125 C, 1.71 V | 5 | 13 | 8 to 11 | 0.697 to 0.984 |
+| tt, 125 C, 1.89 V | 3 | 12 | 4 to 6 | 0.835 to 1.093 |
+| ss, -40 C, 1.71 V | 9 | 15 | 3 to 5 | 0.759 to 0.995 |
+| ss, -40 C, 1.89 V | 8 | 14 | 0 to 1 | 0.878 to 1.049 |
+| ss, 125 C, 1.71 V (ss_hot) | 9 | 15 | 6 to 10 | 0.631 to 0.979 |
+| ss, 125 C, 1.89 V | 7 | 14 | 3 to 5 | 0.833 to 1.098 |
+| ff, -40 C, 1.71 V | 0 | 11 | 4 to 5 | 0.804 to 0.919 |
+| ff, -40 C, 1.89 V (ff_cold) | 0 | 10 | 0 to 1 | 0.788 to 1.003 |
+| ff, 125 C, 1.71 V | 0 | 11 | 10 to 15 | 0.666 to 0.958 |
+| ff, 125 C, 1.89 V | 0 | 10 | 4 to 9 | 0.622 to 1.077 |
