@@ -29,7 +29,7 @@ the reference. The scheme follows "A 32-Step Phase-Compensated Spread-Spectrum R
 
 Every figure names the run that made it and whether it comes from the transistor schematic or
 from a model. Only `signoff run` signs a figure off. "CI" below is the `.ci/run` of commit
-a35edf9 on a clean clone (8 cores, empty HOME); the summing-node figure and the interpolator's
+446485e on a clean clone (8 cores, empty HOME); the summing-node figure and the interpolator's
 step check come from the runs named, outside CI. No block is drawn yet, so every transistor
 figure is from the schematics with estimated wire loads.
 
@@ -37,28 +37,30 @@ figure is from the schematics with estimated wire loads.
 |---|---|---|---|---|
 | range over the pump's window (`range_low`, `range_high`) | tt 241.6 to 1252.1 MHz, ss_hot 183.1 to 960.5, ff_cold 325.5 to 1616.8 | 400 and 800 MHz | osc bench, CI | schematic transistors, ring loaded by the bias, the idle pump and the divider's two input stages, timed from 15 ns |
 | least overlap of adjacent bands over the pump's window (`band_overlap`) | tt 74.0 %, ss_hot 57.3 %, ff_cold 83.6 % | 10 % | osc bench, CI | schematic transistors |
+| lowest and highest target the calibration takes, band 0 on vlo and band 15 on vhi with the margin at reset (`cal_window_low`, `cal_window_high`, the project's own rows) | tt 252.93 and 1125.2 MHz, ss_hot 193.34 and 877.99, ff_cold 339.15 and 1436.0 | at most 400, at least 800 | cal bench, CI | schematic transistors, vctrl on the filter's preset tap, ring loaded as in the osc bench |
+| the same at each corner's process and passives at -40 and 125 C and 1.71 and 1.89 V (`cal_window_low_crossings`, `cal_window_high_crossings`) | lowest at most 392.08 MHz (ff, 125 C, 1.89 V), highest at least 877.99 (ss, 125 C, 1.71 V) | at most 400, at least 800 | cal bench, CI | as above |
 | ring drift over -40 to 125 C; pushing near 800 MHz at vmid; starving current against supply | d 4.14 %, 6.61 %, 2.23 %; 194, 327, 205 MHz/V; 7.85, 8.28, 7.70 %/V (the fixed share 10.85, 11.39, 10.79 %/V) | d 3 % (DR-29) | osc bench, CI | schematic transistors |
-| reference spur (`ref_spur`) at the calibration's trim | tt -73.69 dBc (trim 2), ss_hot -72.33 (trim 8), ff_cold -74.25 (trim 0), quiet supply; ff at 125 C and 1.71 V (`ref_spur_ff_hot`) -91.93 (trim 17) | -35 dBc | pump bench, CI | schematic transistors, Kvco measured at the lock point |
-| Icp*R at that trim | tt 0.285 V, ss_hot 0.408 V, ff_cold 0.250 V | | pump bench, CI | schematic transistors |
+| reference spur (`ref_spur`) at the calibration's trim | tt -73.44 dBc (trim 1), ss_hot -72.43 (trim 7), ff_cold -73.84 (trim 0), quiet supply; ff at 125 C and 1.71 V (`ref_spur_ff_hot`) -93.67 (trim 15) | -35 dBc | pump bench, CI | schematic transistors, Kvco measured at the lock point |
+| Icp*R at that trim | tt 0.262 V, ss_hot 0.385 V, ff_cold 0.250 V | | pump bench, CI | schematic transistors |
 | trim linearity: worst UP or DN current against its share of (10 + trim) units (`pump_trim_linearity`, `pump_trim_linearity_ff_hot`, the project's own rows) | tt 1.45 %, ss_hot 1.64 %, ff_cold 1.35 %; ff at 125 C and 1.71 V 1.84 % (all at code 31, UP) | 5 %, the loop budget's share for Icp*R | pump bench, CI | schematic transistors, one DC run at vmid |
-| lock (`lock_tt`, `lock`) | 1 at tt, ss_hot and ff_cold; run A's last 8 errors' mean 0.26, 1.62, 0.33 ps from the 8 before; its slope 0.021, 0.170, 0.081 ps a cycle; predicted drift at the handoff 0.147, -0.139, -0.022 ps a cycle | 1 | loop bench, two-run form, CI | settling run, balance run and transistor runs A and B |
-| static phase error, mean of the last 16 cycles (`static_phase_error`) | tt -15.62 ps, ss_hot -28.55 ps, ff_cold -4.22 ps; the balance run's settled phase -16.02, -29.70, -2.65 ps; run A's zero-charge phase -14.7, -29.0, -0.1 ps | within 100 ps | loop bench, transistor run A, CI | schematic transistors, every block |
-| power at 798 MHz, tt (`power`) | 5.71 mW (ss_hot 4.94, ff_cold 6.72) | 16 mW | loop bench, transistor run A, CI | schematic transistors, buffer and 100 fF included |
-| fb period against W*T, worst of the last 16 | tt 1.25, ss_hot 1.41, ff_cold 1.21 steps | 4 steps | loop bench, transistor run A, CI | schematic transistors |
-| settling from fb 1.5 ns late, 250 cycles, mean of the last 16 | tt 8.00 ps, ss_hot 3.53 ps, ff_cold 16.60 ps | 5 % of the step, 250 ps | loop bench, settling run, CI | transistor bias, PFD, pump, filter and buffer; behavioural ring, divider path fitted at the corner |
-| model against the settling run and against transistor run B, the worse of the two (`model_agreement`) | tt 5.86 % (settling run; run B 5.73), ss_hot 7.89 % (settling run; run B 6.58), ff_cold 7.57 % (run B; settling run 4.02); run B started 185.3, 169.9 and 198.9 ps late and corrected with the right sign (correlation 0.970, 0.950, 0.985); the one-cycle dip at the count of 15 in run A, -4.33, -4.11 and -4.00 ps, is not in the model | 20 % | loop bench, model step, CI | real-number model fitted at the corner, run from each run's own start |
-| closed-loop bandwidth over the lock points from N = 8 to 16 (`bandwidth_min`, `bandwidth_max`) | tt 1.633 to 2.208 MHz, ss_hot 1.662 to 2.437, ff_cold 1.807 to 2.647 | 1.5 to 3 MHz | model bench, CI | real-number model fitted at the corner from the schematic blocks (each band at its three taps and the bands the calibration picks over 0 to vdd, 86 or 87 ring points a corner timed from 15 ns, each band's drift through -40, 27 and 125 C, the pump's currents against vctrl), band and trim chosen by the logic |
-| peaking over the same lock points (`peaking`) | tt 1.14 dB, ss_hot 0.90, ff_cold 1.34 | 2 dB | model bench, CI | as above |
+| lock (`lock_tt`, `lock`) | 1 at tt, ss_hot and ff_cold; run A's last 8 errors' mean -0.14, 1.16, 0.66 ps from the 8 before; its slope -0.061, 0.114, 0.056 ps a cycle; predicted drift at the handoff 0.140, -0.094, -0.014 ps a cycle | 1 | loop bench, two-run form, CI | settling run, balance run and transistor runs A and B |
+| static phase error, mean of the last 16 cycles (`static_phase_error`) | tt -14.95 ps, ss_hot -28.54 ps, ff_cold -3.65 ps; the balance run's settled phase -14.53, -29.79, -3.23 ps; run A's zero-charge phase -13.2, -29.5, -0.4 ps | within 100 ps | loop bench, transistor run A, CI | schematic transistors, every block |
+| power at 798 MHz, tt (`power`) | 5.71 mW (ss_hot 4.93, ff_cold 6.72) | 16 mW | loop bench, transistor run A, CI | schematic transistors, buffer and 100 fF included |
+| fb period against W*T, worst of the last 16 | tt 1.35, ss_hot 1.41, ff_cold 1.20 steps | 4 steps | loop bench, transistor run A, CI | schematic transistors |
+| settling from fb 1.5 ns late, 250 cycles, mean of the last 16 | tt 8.95 ps, ss_hot 4.38 ps, ff_cold 17.02 ps | 5 % of the step, 250 ps | loop bench, settling run, CI | transistor bias, PFD, pump, filter and buffer; behavioural ring, divider path fitted at the corner |
+| model against the settling run and against transistor run B, the worse of the two (`model_agreement`) | tt 5.96 % (run B; settling run 5.62), ss_hot 8.19 % (settling run; run B 6.31), ff_cold 7.21 % (run B; settling run 4.49); run B started 186.2, 170.9 and 196.5 ps late and corrected with the right sign (correlation 0.969, 0.948, 0.985); the one-cycle dip at the count of 15 in run A, -4.60, -4.08 and -3.62 ps, is not in the model | 20 % | loop bench, model step, CI | real-number model fitted at the corner, run from each run's own start |
+| closed-loop bandwidth over the lock points from N = 8 to 16 (`bandwidth_min`, `bandwidth_max`) | tt 1.636 to 2.267 MHz, ss_hot 1.597 to 2.307, ff_cold 1.884 to 2.488 | 1.5 to 3 MHz | model bench, CI | real-number model fitted at the corner from the schematic blocks (each band at its three taps and halfway from vlo to vmid, and the bands the calibration picks over 0 to vdd, 102 ring points a corner timed from 15 ns, each band's drift through -40, 27 and 125 C, the pump's currents against vctrl), band and trim chosen by the logic |
+| peaking over the same lock points (`peaking`) | tt 1.14 dB, ss_hot 0.93, ff_cold 1.30 | 2 dB | model bench, CI | as above |
 | reduction of the fundamental, 0.5 % down-spread at 800 MHz (`emi_reduction`) | tt 13.84 dB, ss_hot 13.86, ff_cold 13.81 (ideal triangle 13.80) | 12 dB (stretch 14) | model bench, CI | model with an edge table simulated in the same run at the corner (div's register and output stage, psel and pi, 800 MHz, no mismatch; table peak 1.00, 1.13 and 4.03 steps), Gaussian 100 kHz RBW |
-| jitter 10 kHz to 25 MHz at 800 MHz, tt (`jitter`) | 9.37 ps (estimate); ring starving bias 5.60, assumed supply 5.46, ring stages 3.83, bias reference 3.11, filter R 1.42, pump 0.49; pushing at the lock point 251 MHz/V | 15 ps (stretch 12) | model bench, CI | schematic `.noise` and charge kicks shaped by the loop fitted at the 800 MHz lock point (band 13, trim 3, 0.853 V); the supply term assumes 100 nV/rtHz; `doc/phase_noise.png` from the same bench at tt outside CI |
-| ratios refused by calibration (cal_err), of 65; scenarios around each corner's fit | tt 0, ss_hot 4 (15.25 to 15.625), ff_cold 0; 0 failures in 15, 16 and 15 scenarios | | model bench, CI | model fitted at the corner, logic RTL |
+| jitter 10 kHz to 25 MHz at 800 MHz, tt (`jitter`) | 9.18 ps (estimate); ring starving bias 5.51, assumed supply 5.40, ring stages 3.62, bias reference 3.04, filter R 1.43, pump 0.49; pushing at the lock point 251 MHz/V | 15 ps (stretch 12) | model bench, CI | schematic `.noise` and charge kicks shaped by the loop fitted at the 800 MHz lock point (band 13, trim 3, 0.853 V); the supply term assumes 100 nV/rtHz; `doc/phase_noise.png` from the same bench at tt outside CI |
+| ratios refused by calibration (cal_err), of 65; scenarios around each corner's fit | 0 at tt, ss_hot and ff_cold; 0 failures in 15, 16 and 15 scenarios | | model bench, CI | model fitted at the corner, logic RTL |
 | interpolator INL at ss_hot, eight fixed-seed mismatch samples (`inl_400`, `inl_800`) | 400 MHz 0.56 to 1.32 steps; 800 MHz 0.89 to 2.38 steps, samples 1, 4, 5 and 7 over 2 | 2 steps, extracted | interp bench, CI | schematic transistors with the kit's mismatch; the drawn block is not built yet |
 | logic outputs unknown after reset (`logic_reset`) | 0 | 0 | logic bench (Icarus), CI | RTL |
 | failed checks around the model, scenarios (`logic_bench`, `logic_scenarios`) | 0; 15 | 0; 6 | logic bench (Verilator), CI | RTL and the real-number model, which the bench fits at tt in the same run from the schematics |
-| filter preset settling to 1 mV (`lpf_preset_settle`; `lpf_preset_settle_cold` at ss, -40 C, 1.71 V; `lpf_preset_settle_ff_hot` at ff, 125 C, 1.71 V; the project's own rows) | tt 36.79 us, ss_hot 47.17, ff_cold 28.61; 58.39; 29.67 | 81.92 us, the sequencer's wait | lpf bench, CI | schematic transistors |
-| leakage at vctrl over the taps (`lpf_leakage`, `lpf_leakage_ff_hot`, the project's own rows) | tt 0.003 nA, ss_hot 0.008, ff_cold 0.003; ff at 125 C and 1.71 V 0.008 | 15 nA | lpf bench, CI | schematic transistors |
+| filter preset settling to 1 mV (`lpf_preset_settle`; `lpf_preset_settle_cold` at ss, -40 C, 1.71 V; `lpf_preset_settle_ff_hot` at ff, 125 C, 1.71 V; the project's own rows) | tt 36.79 us, ss_hot 47.17, ff_cold 28.61; 58.39; 29.66 | 81.92 us, the sequencer's wait | lpf bench, CI | schematic transistors |
+| leakage at vctrl over the taps (`lpf_leakage`, `lpf_leakage_ff_hot`, the project's own rows) | tt 0.005 nA, ss_hot 0.010, ff_cold 0.005; ff at 125 C and 1.71 V 0.010 | 15 nA | lpf bench, CI | schematic transistors |
 | filter resistance from the impedance at vctrl (`lpf_resistance`, the project's own row) | tt 12.00 kOhm, ss_hot 14.37, ff_cold 10.03 | 9.5 to 15.1 kOhm, the span over which the model bench met the bandwidth rows, widened by 5 % | lpf bench, CI | schematic transistors |
-| planted faults | logic_odd_weight: logic_bench 130 failed checks (the Icarus testbench's count; the bench stops before its fit); cp_trim_switch_to_vctrl: pump_trim_linearity 9.24 to 9.32 % at every corner; lpf_short_resistor: lpf_resistance 5.13 to 7.34 kOhm | missed rows | signoff's faults check, CI (226 s) | schematic transistors and the logic |
+| planted faults | logic_odd_weight: logic_bench 130 failed checks (the Icarus testbench's count; the bench stops before its fit); cp_trim_switch_to_vctrl: pump_trim_linearity 9.24 to 9.32 % at every corner; lpf_short_resistor: lpf_resistance 5.13 to 7.34 kOhm | missed rows | signoff's faults check, CI (257 s) | schematic transistors and the logic |
 | summing-node memory, M = 7 against 8 at 400 MHz, ss_hot | 0.19 ps | 1 ps (DR-31) | `benches/interp/pchg_memory.sp` | schematic transistors |
 | interp bench's edges against slots at a 5 ps step, 16 codes, ss_hot | 400 MHz 0.034, 800 MHz 0.049 steps (both code 255; run of commit 8b5b662) | 0.05 steps | `make interp-check` | schematic transistors |
 
@@ -220,40 +222,36 @@ One corner at a time, tt and ss_hot meet the 25 minutes a corner budgeted, but b
 and at ff_cold the bench does not (pending row `loop_time`). Its critical path is the
 calibration, the longer of the settling and balance runs, and run A in series. Run A's 17 cycles
 are the fewest that the judgement takes (two errors ahead of the judged 16), and at ff_cold each
-core deck's operating point took 72 to 250 s under load. In the CI run of commit a35edf9 the bench took 27.2, 26.2
-and 38.7 minutes at tt, ss_hot and ff_cold (calibration 3.9, 3.5 and 6.0, settling and balance
-runs 6.7, 6.5 and 9.4, runs A and B 15.7, 14.7 and 21.3).
+core deck's operating point took 72 to 250 s under load. In the CI run of commit 446485e the bench took 26.9, 25.6
+and 37.9 minutes at tt, ss_hot and ff_cold (calibration 3.4, 3.1 and 6.0, settling and balance
+runs 7.3, 6.9 and 9.6, runs A and B 14.8, 13.6 and 20.2).
 
-The CI run of commit a35edf9 on a clean clone (8 cores, empty HOME) took 76.6 minutes and
-546.4 core-minutes (user and system time of the whole `.ci/run`), and ended SIGNOFF OPEN with
-every failure on the pending list: 5.1 minutes of build and tests (eight jobs at once), 67.8
-minutes of `signoff run`'s spec check and 3.8 minutes of its faults check, with all three
+The CI run of commit 446485e on a clean clone (8 cores, empty HOME) took 79.2 minutes and
+564.1 core-minutes (user and system time of the whole `.ci/run`), and ended SIGNOFF OPEN with
+every failure on the pending list: about 6.1 minutes of build and tests (eight jobs at once),
+68.8 minutes of `signoff run`'s spec check and 4.3 minutes of its faults check, with all three
 planted faults in the configuration. Each bench prints its wall minutes and the user and system
 time of its child processes (`bench_minutes`, `core_minutes`).
 
 | bench | corner | minutes | core-minutes |
 |---|---|---:|---:|
-| loop | tt / ss_hot / ff_cold | 27.2 / 26.2 / 38.7 | 49.9 / 47.8 / 70.7 |
-| osc | tt / ss_hot / ff_cold | 12.0 / 13.5 / 14.7 | 6.4 / 7.5 / 7.8 |
-| model | tt / ss_hot / ff_cold | 10.9 / 11.5 / 11.5 | 39.0 / 34.9 / 42.8 |
-| interp | ss_hot, samples 1 to 8 | 29.3 to 45.2 | 19.7 to 23.3, 177.6 in all |
-| pump | tt / ss_hot / ff_cold; ff_cold at 125 C, 1.71 V | 5.2 / 5.4 / 7.6; 2.0 | 3.4 / 3.0 / 7.8; 2.4 |
-| lpf | five corners and crossings | 0.7 to 2.2 | 0.4 to 0.7 |
-| logic | none (fit at tt and scenarios) | 6.7 | 14.1 |
-| faults: pump, lpf, logic | as their rows | 0.7 to 3.7 | not read |
+| loop | tt / ss_hot / ff_cold | 26.9 / 25.6 / 37.9 | 51.4 / 48.8 / 71.0 |
+| osc | tt / ss_hot / ff_cold | 13.2 / 15.6 / 16.3 | 6.9 / 8.4 / 8.7 |
+| model | tt / ss_hot / ff_cold | 9.5 / 10.1 / 11.3 | 36.2 / 32.6 / 42.0 |
+| interp | ss_hot, samples 1 to 8 | 30.9 to 45.0 | 20.6 to 23.7, 183.1 in all |
+| pump | tt / ss_hot / ff_cold; ff_cold at 125 C, 1.71 V | 3.7 / 6.0 / 7.8; 1.8 | 2.6 / 2.8 / 7.5; 2.4 |
+| cal | three corners and twelve crossings | 0.2 to 0.4 | 0.3 to 0.6, 5.7 in all |
+| lpf | five corners and crossings | 0.5 to 1.0 | 0.4 to 0.6 |
+| logic | none (fit at tt and scenarios) | 7.7 | 17.0 |
+| faults: pump, lpf, logic | as their rows | 0.4 to 3.0 (logic: its Icarus count, not timed) | not read |
 
 signoff starts at most eight bench runs at once, in the order of the rows, and most runs hold
-two to six ngspice processes, so the machine ran at a load of 15 to 20 for most of the spec
-check and its length follows the sum of the core-minutes, about 530 in the spec check. The
-last run to end, interp sample 8, ran alone for about three and a half minutes. The run is
-1.6 minutes over the 75 budgeted (pending row ci_time). Against the run of commit b3b59e4
-(92.1 minutes, 657.0 core-minutes) the osc bench timed from 15 ns saved about 31 core-minutes,
-the model bench's shorter ring, path, pump and noise decks about 34 and the logic bench's fit
-about 13, the interp bench's 400 MHz decks about 20, the loop bench's shorter preamble about
-15, and the build and short tests in parallel about 2 minutes of wall time. A bench costs
-markedly more core-minutes on the loaded machine than alone: interp sample 1 took 15.3 beside
-a few runs and 21.8 here. The largest costs are now the interpolator's eight samples (178
-core-minutes), the loop bench (168) and the model bench (117).
+two to six ngspice processes, so the machine runs at a load of 15 to 20 for most of the spec
+check and its length follows the sum of the core-minutes, about 535 in the spec check. The run
+is 4.2 minutes over the 75 budgeted (pending row ci_time). The largest costs are the
+interpolator's eight samples (183 core-minutes), the loop bench (171) and the model bench (111).
+A bench costs markedly more core-minutes on the loaded machine than alone: interp sample 1 took
+15.3 beside a few runs and 23.2 here.
 
 ## Layout of the repository
 

@@ -1496,7 +1496,8 @@ halfway point it reads within 4 % from 16/36 to 21/36 of vdd (98 first ring poin
 The logic's sequencer testbench now scales its ideal trim by N over N_count, as the logic does:
 with the larger `TrimProduct` the unscaled ideal at N = 8.48 fell two codes from the logic's.
 
-After the fix (`signoff sim`, schematic blocks and the model fitted to them, one corner a run):
+After the fix (`signoff sim`, schematic blocks and the model fitted to them, one corner a run;
+the CI run of commit 446485e printed the same figures):
 
 | bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
