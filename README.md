@@ -52,7 +52,7 @@ figure is from the schematics with estimated wire loads.
 | closed-loop bandwidth over the lock points from N = 8 to 16 (`bandwidth_min`, `bandwidth_max`) | tt 1.636 to 2.267 MHz, ss_hot 1.597 to 2.307, ff_cold 1.884 to 2.488 | 1.5 to 3 MHz | model bench, CI | real-number model fitted at the corner from the schematic blocks (each band at its three taps and halfway from vlo to vmid, and the bands the calibration picks over 0 to vdd, 102 ring points a corner timed from 15 ns, each band's drift through -40, 27 and 125 C, the pump's currents against vctrl), band and trim chosen by the logic |
 | peaking over the same lock points (`peaking`) | tt 1.14 dB, ss_hot 0.93, ff_cold 1.30 | 2 dB | model bench, CI | as above |
 | reduction of the fundamental, 0.5 % down-spread at 800 MHz (`emi_reduction`) | tt 13.84 dB, ss_hot 13.86, ff_cold 13.81 (ideal triangle 13.80) | 12 dB (stretch 14) | model bench, CI | model with an edge table simulated in the same run at the corner (div's register and output stage, psel and pi, 800 MHz, no mismatch; table peak 1.00, 1.13 and 4.03 steps), Gaussian 100 kHz RBW |
-| jitter 10 kHz to 25 MHz at 800 MHz, tt (`jitter`) | 9.18 ps (estimate); ring starving bias 5.51, assumed supply 5.40, ring stages 3.62, bias reference 3.04, filter R 1.43, pump 0.49; pushing at the lock point 251 MHz/V | 15 ps (stretch 12) | model bench, CI | schematic `.noise` and charge kicks shaped by the loop fitted at the 800 MHz lock point (band 13, trim 3, 0.853 V); the supply term assumes 100 nV/rtHz; `doc/phase_noise.png` from the same bench at tt outside CI |
+| jitter 10 kHz to 25 MHz at 800 MHz, tt (`jitter`) | 9.18 ps (estimate); ring starving bias 5.51, assumed supply 5.40, ring stages 3.62, bias reference 3.04, filter R 1.43, pump 0.49; pushing at the lock point 251 MHz/V | 15 ps (stretch 12) | model bench, CI | schematic `.noise` and charge kicks shaped by the loop fitted at the 800 MHz lock point (band 13, trim 3, 0.853 V); the supply term assumes 100 nV/rtHz; `doc/phase_noise.png` drawn from the same CI run |
 | ratios refused by calibration (cal_err), of 65; scenarios around each corner's fit | 0 at tt, ss_hot and ff_cold; 0 failures in 15, 16 and 15 scenarios | | model bench, CI | model fitted at the corner, logic RTL |
 | interpolator INL at ss_hot, eight fixed-seed mismatch samples (`inl_400`, `inl_800`) | 400 MHz 0.56 to 1.32 steps; 800 MHz 0.89 to 2.38 steps, samples 1, 4, 5 and 7 over 2 | 2 steps, extracted | interp bench, CI | schematic transistors with the kit's mismatch; the drawn block is not built yet |
 | logic outputs unknown after reset (`logic_reset`) | 0 | 0 | logic bench (Icarus), CI | RTL |

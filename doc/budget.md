@@ -140,25 +140,24 @@ python3 budget/noise.py --workdir /tmp/budget-noise --band 13 --trim 3 --vctrl 0
 ### Results at tt
 
 Every figure below is an estimate from the schematic's `.noise`, offset and kick runs through the
-loop model, made by the model bench at tt (`signoff sim signoff/huespan.toml model --corner tt
---out build/runs/model_tt` on the netlists of commit 040d9bd). The bench locked 800 MHz in band 13
+loop model, made by the model bench at tt in the CI run of commit 446485e (schematic). The bench locked 800 MHz in band 13
 with trim 3 at vctrl 0.853 V and measured a reset pulse of 153 ps and a static phase error of
 -14.2 ps, so the pump conducts for 0.80 % of each period. The loop is the one fitted at that lock
-point (Kvco 494.5 MHz/V, -3 dB 2.047 MHz, peaking 0.97 dB). The offset runs gave -1114.6 MHz/V
-on vbp and +1197.8 MHz/V on vbn. The pushing at the lock point, from two ring runs of the same
-bench at band 13 and 0.853 V with vdd at 1.75 and 1.85 V, is 252 MHz/V, against 301 MHz/V at
+point (Kvco 505.5 MHz/V, -3 dB 2.095 MHz, peaking 0.95 dB). The offset runs gave -1114.7 MHz/V
+on vbp and +1198.0 MHz/V on vbn. The pushing at the lock point, from two ring runs of the same
+bench at band 13 and 0.853 V with vdd at 1.75 and 1.85 V, is 251 MHz/V, against 301 MHz/V at
 band 13 and vmid, which the same bench prints for the model's own parameter.
 
 | source | rms jitter, 10 kHz to 25 MHz | share of the total power |
 |---|---:|---:|
-| ring starving bias | 5.60 ps | 35.3 % |
-| supply, assumed 100 nV/rtHz | 5.48 ps | 33.8 % |
-| ring stages (kicks and device noise) | 3.94 ps | 17.5 % |
-| bias block, ring reference | 3.11 ps | 10.9 % |
-| filter R | 1.42 ps | 2.3 % |
+| ring starving bias | 5.51 ps | 36.1 % |
+| supply, assumed 100 nV/rtHz | 5.40 ps | 34.7 % |
+| ring stages (kicks and device noise) | 3.62 ps | 15.6 % |
+| bias block, ring reference | 3.04 ps | 11.0 % |
+| filter R | 1.43 ps | 2.4 % |
 | pump | 0.49 ps | 0.3 % |
 | bias block, pump reference | 0.01 ps | 0.0 % |
-| total (rss) | 9.43 ps | |
+| total (rss) | 9.18 ps | |
 
 ![phase noise by source](phase_noise.png)
 
@@ -188,15 +187,12 @@ The other figures of the same run:
 
 | figure | value |
 |---|---:|
-| least and greatest -3 dB bandwidth over the lock points | 1.634 and 2.208 MHz |
-| greatest peaking | 1.143 dB |
+| least and greatest -3 dB bandwidth over the lock points | 1.636 and 2.267 MHz |
+| greatest peaking | 1.142 dB |
 | EMI reduction, 0.5 % down-spread at 800 MHz (ideal triangle 13.80 dB) | 13.84 dB |
 | lock points judged, of 65; cal_err raised | 65; none |
-| the logic's scenarios around the fit: run, failed checks | 15, 4 |
-| bench time, beside other runs on the machine | 50.8 minutes, 89.2 core-minutes |
-
-The four failed checks are "15 -> 16 must recalibrate", the two neighbour-band cases, which find
-no neighbour case on the fitted curves, and the recheck's STATUS check.
+| the logic's scenarios around the fit: run, failed checks | 15, 0 |
+| bench time, beside the rest of CI on the machine | 9.5 minutes, 36.2 core-minutes |
 
 The budget run alone at the lock point of the tree before the bias was changed (band 13,
 trim 3, vctrl 0.860 V, reset pulse 153 ps, static phase error -14.1 ps) shows what the method
