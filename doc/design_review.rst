@@ -10,7 +10,10 @@ DR-50 to DR-54 from the plan as those changed it. DR-55 to DR-68 came from a rev
 landing of commit 88609e9, which ran the whole CI on a clean clone of that commit and reran
 parts of it: the loop bench's code and tests with mutations applied to copies, the quiet-bias
 branch's noise decks and its bias started at ss, -40 C, 1.71 V and at ff, 125 C, 1.89 V, and the
-model's fitted plants continued past the transistor run. The table holds DR-1 to DR-68 and one
+model's fitted plants continued past the transistor run. DR-69 to DR-76 came from a review after
+the landings of the quiet bias, the fitted model and the two transistor runs, which ran the
+whole CI on a clean clone of commit 2279665, mutated copies of the loop bench's and the budget's
+tests and gate-offset decks of the divider's output stage. The table holds DR-1 to DR-76 and one
 case from a crossing run. Each case is stated as it fails, with its severity, the fix taken into
 the design (or the reason for none), the test or run that covers it and that run's latest
 result. "Not built yet" means that the part or the run that would show the result does not exist
@@ -871,6 +874,74 @@ yet.
        fit, and the -40 C lock of the temperature scenario moved from 0.8542 to 0.8708 V. Model
        bench 13.65 to 15.05 minutes and 44.8 to 52.4 core-minutes a corner, the logic bench's fit
        23.2 core-minutes (``signoff sim``, schematic and fitted model).
+   * - DR-69
+     - The loop bench's count, wrap, tsel and drift measurements have no known answer: on copies
+       with each broken, all 56 loop-bench tests still pass, so a broken measurement would keep
+       the lock rows met.
+     - High
+     - Known answers for each event both ways in a synthetic record, for the ring line's drift
+       and for the split of the handed-over charge; each mutation must fail a test.
+     - ``make test-benches`` with each mutation applied to a copy.
+     - Not built yet.
+   * - DR-70
+     - Run A keeps 17 transistor cycles where DR-30 asks at least 20, and its printed figure sits
+       on the balance run's aim.
+     - Medium
+     - At least 20 transistor cycles in run A, about 2 to 3 minutes more a corner.
+     - Loop bench at three corners.
+     - Not built yet: run A holds 17 cycles (CI run of 446485e).
+   * - DR-71
+     - The jitter budget's terms have no known answer: the ring-stage term doubled or the supply
+       term times four on a copy leave all budget tests passing, and no test calls the budget
+       itself.
+     - High
+     - Synthetic ``.noise`` and kick inputs with a closed form for each term, each within 5 %.
+     - ``make test-benches``, the mutations recorded.
+     - Not built yet.
+   * - DR-72
+     - The jitter row rests on an assumed supply density of 100 nV/rtHz, which no document gives
+       as a requirement, and the terms exceed the architecture's shares without a note.
+     - Medium
+     - The allowed supply noise density stated as a supply requirement; the overruns recorded in
+       the budget document.
+     - README, budget document and datasheet.
+     - Not built yet. CI run of 446485e: 9.18 ps (estimate), of it the assumed supply 5.40 ps and
+       the ring's starving bias 5.51 ps.
+   * - DR-73
+     - The bandwidth rows take the pump's gain at vmid and ignore its fitted shares against
+       vctrl, and the lock points lie only at eighths of the ratio range.
+     - Medium
+     - The pump's gain from its shares at each lock point's vctrl; ratios added at each band
+       window's margined edges.
+     - Model bench at every corner.
+     - Not built yet. With vlo at 10/36 of vdd no ratio raises cal_err at any corner, so the
+       ss_hot hole it names is gone (CI run of 446485e).
+   * - DR-74
+     - CI is judged against 75 minutes where DR-62 makes 60 minutes and 480 core-minutes the
+       budget, and the osc and model benches exceed 10 minutes a corner.
+     - Medium
+     - ``ci_time`` and the README against 60 minutes and 480 core-minutes, with each bench's
+       limit and its last CI figure.
+     - CI.
+     - Not built yet. CI run of 446485e: 79.2 minutes, 564 core-minutes; osc 13.2 to 16.3 and
+       model 9.5 to 11.3 minutes a corner.
+   * - DR-75
+     - The two INL trials resized devices that are not the largest mismatch terms, and the interp
+       bench leaves out the largest (the divider's phase-input buffer, the flop's last stage).
+     - High
+     - d8 taken at register r0's D input, every device on each phase's rising-edge path widened
+       from the kit's mismatch terms, the bench driven through the real phase buffers and
+       register (DR-65).
+     - Interp bench at ss_hot, eight samples.
+     - Not built yet (inl_800 pending: 0.89 to 2.38 steps in the CI run of 446485e).
+   * - DR-76
+     - The interp bench holds each code static from the operating point, where creg steps the
+       codes at q rising just after the precharge is released.
+     - Medium
+     - The codes stepped by creg at q rising in the bench, with DR-64's precharge check; the
+       retiming's setup and hold margins measured at ss_hot and ff_cold.
+     - ``make interp-check`` at ss_hot and ff_cold.
+     - Not built yet.
    * - Crossing
      - At ff, 125 C, 1.89 V band 0 ran 413 MHz on vlo, so 400 MHz raised cal_err: no clock.
      - High
