@@ -132,15 +132,14 @@ def run_locks(bench, folder, rest):
     place = types.SimpleNamespace(dir=folder)
     with ThreadPoolExecutor(RUNS_AT_ONCE) as pool:
         points = list(pool.map(lambda code: bench.lock_point(place, params, IDEAL_TABLE, code), bench.RATIOS))
-    refused, failed = [], []
     for p in points:
-        ratio = p["ratio_code"] / 256
-        say(f"ratio {ratio:.3f}: band {p['band']:.0f}, trim {p['trim']:.0f}, vctrl {p['vctrl_v']:.3f} V, "
-            f"locked {p['locked']:.0f}, cal_err {p['cal_err']:.0f}, {p['failures']:.0f} failed checks")
-        if p["cal_err"] == 1 and p["locked"] == 0 and p["failures"] == 0:
-            refused.append(ratio)
-        elif not (p["locked"] == 1 and p["cal_err"] == 0 and p["failures"] == 0):
-            failed.append(ratio)
+        say(f"ratio {p['ratio_code'] / 256:.3f}: band {p['band']:.0f}, trim {p['trim']:.0f}, vctrl "
+            f"{p['vctrl_v']:.3f} V, locked {p['locked']:.0f}, cal_err {p['cal_err']:.0f}, {p['failures']:.0f} failed checks")
+
+    # report every clean cal_err, and fail on anything else that did not lock cleanly
+    _, refused, failed = bench.judge_lock_points(points, [p["ratio_code"] / 256 for p in points])
+    refused = [p["ratio_code"] / 256 for p in refused]
+    failed = [p["ratio_code"] / 256 for p in failed]
     say("model fitted at this crossing from the schematics, interpolator ideal; calibration refused (cal_err) at " +
         (", ".join(f"{r:.3f}" for r in refused) if refused else "no ratio"))
     print(f"lock_points = {len(points)}")

@@ -1,9 +1,6 @@
 #!/usr/bin/env python3
 # Calibration window at the end bands
 
-import argparse
-import importlib.util
-import os
 import re
 import resource
 import sys
@@ -14,18 +11,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 LOGIC = ROOT / "rtl" / "huespan_logic.sv"
 SEQUENCER = ROOT / "rtl" / "huespan_sequencer.sv"
-
-
-def load_bench(name, path):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    sys.path.insert(0, str(path.parent))
-    spec.loader.exec_module(module)
-    return module
-
-
-osc = load_bench("osc_bench", ROOT / "benches/osc/osc.py")
-measure = osc.measure
+sys.path.insert(0, str(ROOT / "benches" / "osc"))
+import osc  # noqa: E402
+import measure  # noqa: E402
 
 # band 0 on the vlo tap bounds the lowest target the calibration takes, band 15 on vhi the highest
 ENDS = {"low": (0, "pre_lo"), "high": (15, "pre_hi")}
@@ -104,15 +92,8 @@ def run_end(corner, lpf, end):
 
 
 def main():
-    ap = argparse.ArgumentParser()
-    ap.add_argument("--corner", default="tt")
-    ap.add_argument("--vdd", type=float, default=1.8)
-    ap.add_argument("--temp", type=float, default=27)
-    ap.add_argument("--header", default=None)
-    ap.add_argument("--workdir", default="/tmp/cal")
-    args = ap.parse_args()
     began = time.time()
-    corner = osc.Corner(args)
+    corner = osc.Corner(osc.corner_arguments("/tmp/cal"))
     blocks = osc.split_subckts(Path(corner.netlist_file).read_text() if corner.netlist_file else
                                (ROOT / "build" / "lpf.spice").read_text())
     if "lpf" not in blocks:

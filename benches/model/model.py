@@ -54,8 +54,8 @@ PUSH_STEP = 0.05                  # vdd moved this far each way for the pushing
 DRIFT_TEMPS = (-40, 27, 125)      # the osc bench's temperatures for the drift
 PUMP_TRIMS = (0, 8, 16, 24, 31)   # trims of the pump's DC sweep; the calibration picks any of them
 PUMP_POINTS = 61                  # pump shares written at vdd k / 60, the DC sweep's own points
-# Ratios the model refuses at each corner with a cal_err that the pending list names (its
-# calibration_coverage row); keep the two lists alike.
+# Ratios that may raise cal_err at a corner because the pending list names them; keep the two
+# lists alike. None is named now.
 PENDING_CAL_ERR = {}
 SECOND_FILE_CORNERS = ("ss_hot",)  # the neighbour band at every ratio where the nearest misses
 TB_COLD = ROOT / "build/model/tb_cold/tb_cold"
@@ -218,7 +218,8 @@ def ring_points(corner, taps):
 def outer_points(corner, taps, bands, gains=None):
     """The rest of the whole curve, from each rail to the window, for the bands named, and the
     single outer points that gains names for other bands."""
-    outer = [v for v in ring_grid(corner.vdd, taps) if v not in band_points(taps)]
+    own = band_points(taps)
+    outer = [v for v in ring_grid(corner.vdd, taps) if v not in own]
     wanted = {(b, v) for b in bands for v in outer} | {(b, v) for b, v in (gains or ())}
     return [curve_point(corner, taps, b, v) for b, v in sorted(wanted)]
 
@@ -262,7 +263,7 @@ def gain_points(points, taps, vdd):
     calibration picks and the vctrl where its curve between the taps meets the target, and of the
     three points of the whole curve nearest that vctrl (those local_gain takes) the ones outside
     every band's own points. Returns (band, vctrl) pairs."""
-    at_taps, grid = taps_table(points, taps), ring_grid(vdd, taps)
+    at_taps, grid, own = taps_table(points, taps), ring_grid(vdd, taps), band_points(taps)
     wanted = set()
     for code in RATIOS:
         target = code / 256 * F_REF
@@ -271,7 +272,7 @@ def gain_points(points, taps, vdd):
             continue
         at = float(np.interp(target, at_taps[band], taps))
         nearest = np.argsort(np.abs(np.asarray(grid) - at), kind="stable")[:3]
-        wanted |= {(band, grid[k]) for k in nearest if grid[k] not in band_points(taps)}
+        wanted |= {(band, grid[k]) for k in nearest if grid[k] not in own}
     return sorted(wanted)
 
 

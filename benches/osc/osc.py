@@ -615,14 +615,19 @@ def figure(name, value, fmt, source):
     print(f"{name} = {value:{fmt}}", flush=True)
 
 
-def main():
+def corner_arguments(workdir):
+    """The corner's options outside sign-off, which Corner takes where signoff's variables are unset."""
     ap = argparse.ArgumentParser()
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--vdd", type=float, default=1.8)
     ap.add_argument("--temp", type=float, default=27)
     ap.add_argument("--header", default=None)
-    ap.add_argument("--workdir", default="/tmp/osc")
-    args = ap.parse_args()
+    ap.add_argument("--workdir", default=workdir)
+    return ap.parse_args()
+
+
+def main():
+    args = corner_arguments("/tmp/osc")
     # yield the cores to the loop bench, whose serial chain sets sign-off's wall time
     os.nice(19)
     corner = Corner(args)
